@@ -1,0 +1,67 @@
+# Magic DRC, drc(full) style, on a composite of placed cells; writes the
+# composite's GDS for the KLayout deck.  Used for "each cell between two taps"
+# and for the all-pairs abutment array.
+#   NL_DRC_NAME   composite name
+#   NL_DRC_ROWS   Tcl list of rows; a row is a list of {cell orient}, orient one of
+#                 N (normal), FN (mirrored left-right); odd rows are mirrored top-bottom
+#   NL_DRC_OUT    output folder
+set root [file normalize [file dirname [info script]]/..]
+source $root/template/template.tcl
+set name $env(NL_DRC_NAME)
+set rows $env(NL_DRC_ROWS)
+set out $env(NL_DRC_OUT)
+file mkdir $out
+# cell width in um from the FIXED_BBOX written in the .mag
+proc mag_width {path} {
+    set f [open $path]; set txt [read $f]; close $f
+    set unit [expr {[regexp {magscale 1 2} $txt] ? 0.005 : 0.01}]
+    if {![regexp {string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $txt -> x1 y1 x2 y2]} {
+        error "$path: no FIXED_BBOX"
+    }
+    return [expr {($x2 - $x1) * $unit}]
+}
+set cells {}
+foreach row $rows { foreach p $row { lappend cells [lindex $p 0] } }
+foreach c [lsort -unique $cells] {
+    set m $root/build/$c/$c.mag
+    if {![file exists $m]} { puts stderr "drc_magic: $m: missing (build the cell first)"; quit -noprompt; exit 2 }
+    load $m
+}
+cellname create $name
+load $name
+edit
+set H $tpl::height
+set y 0.0
+set r 0
+foreach row $rows {
+    set x 0.0
+    foreach p $row {
+        lassign $p c orient
+        set w [mag_width $root/build/$c/$c.mag]
+        set flipv [expr {$r % 2}]
+        set flipf [expr {$orient eq "FN"}]
+        set o [expr {$flipv ? ($flipf ? "180" : "v") : ($flipf ? "h" : "0")}]
+        set px [expr {$flipf ? $x + $w : $x}]
+        set py [expr {$flipv ? $y + $H : $y}]
+        box values 0 0 0 0
+        getcell $c $o child 0 0 parent [format %.3fum $px] [format %.3fum $py]
+        set x [expr {$x + $w}]
+    }
+    set y [expr {$y + $H}]
+    incr r
+}
+save $out/$name.mag
+gds write $out/$name.gds
+drc style drc(full)
+select top cell
+drc check
+drc catchup
+set n 0
+set f [open $out/$name.magic_drc.txt w]
+foreach {why boxes} [drc listall why] {
+    incr n [llength $boxes]
+    foreach b $boxes { puts $f "$why :: $b" }
+}
+close $f
+puts "MAGIC_DRC $name $n"
+quit -noprompt
