@@ -50,7 +50,6 @@ foreach row $rows {
     set y [expr {$y + $H}]
     incr r
 }
-save $out/$name.mag
 gds write $out/$name.gds
 drc style drc(full)
 select top cell

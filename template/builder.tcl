@@ -205,7 +205,7 @@ proc nl::begin {name nsites args} {
     set sites $nsites
     set hvt [dict get $o -hvt]
     variable bands [dict get $o -bands]
-    if {$bands eq ""} { set bands [tpl::bands $hvt] }
+    if {$bands eq ""} { set bands [tpl::bands [width] $hvt] }
     cellname create ${name}__h
     load ${name}__h
     edit
@@ -241,11 +241,12 @@ proc nl::stamp_mag {path} {
     set unit [expr {[regexp {magscale 1 2} $txt] ? 0.005 : 0.01}]
     set w [width]
     set props ""
+    set hints [dict create]
     foreach b $bands {
-        lassign $b layer y1 y2
-        append props [format "string MASKHINTS_%s 0 %d %d %d\n" $layer \
-                          [expr {round($y1/$unit)}] [expr {round($w/$unit)}] [expr {round($y2/$unit)}]]
+        lassign $b layer x1 y1 x2 y2
+        foreach v [list $x1 $y1 $x2 $y2] { dict lappend hints $layer [expr {round($v/$unit)}] }
     }
+    dict for {layer vals} $hints { append props "string MASKHINTS_$layer $vals\n" }
     variable lefclass
     append props "string LEFclass $lefclass\nstring LEFsite $tpl::sitename\nstring LEFsymmetry X Y\n"
     append props [format "string FIXED_BBOX 0 0 %d %d\n" [expr {round($w/$unit)}] [expr {round($tpl::height/$unit)}]]

@@ -102,19 +102,23 @@ proc nl::cell_fill {name nsites} {
     begin $name $nsites -class "CORE SPACER"
 }
 
-# Tap: p+ tap to VGND in the pwell, n+ tap to VPWR in the nwell; implants flipped.
+# Tap: p+ tap to VGND in the pwell, n+ tap to VPWR in the nwell, each in its
+# implant island (tpl::tap_islands), tied to its rail on li1.
 proc nl::cell_tap {name nsites} {
-    begin $name $nsites -class "CORE WELLTAP" -bands [tpl::tap_bands]
-    set xc [expr {[width]/2.0}]
+    set w [expr {$nsites * $tpl::site}]
+    begin $name $nsites -class "CORE WELLTAP" -bands [tpl::tap_bands $w]
+    set xc [expr {$w/2.0}]
     set h 0.085
+    set enc [rules::kit implant.diff]
     # tap diffusion: 0.04 licon enclosure across, 0.12 along (licon.7)
     set dx [expr {$h + 0.04}]
     set rl [expr {$tpl::lirail_w/2.0}]
-    lassign $tpl::ptap_y y1 y2
+    lassign [tpl::tap_islands $w] pi ni
+    set y1 [expr {[lindex $pi 1] + $enc}]; set y2 [expr {[lindex $pi 3] - $enc}]
     rect psd [expr {$xc-$dx}] $y1 [expr {$xc+$dx}] $y2
     rect psc [expr {$xc-$h}] [expr {$y1+0.12}] [expr {$xc+$h}] [expr {$y2-0.12}]
     li_col $xc [expr {-$rl}] [expr {$y2-0.12+0.08}]
-    lassign $tpl::ntap_y y1 y2
+    set y1 [expr {[lindex $ni 1] + $enc}]; set y2 [expr {[lindex $ni 3] - $enc}]
     rect nsd [expr {$xc-$dx}] $y1 [expr {$xc+$dx}] $y2
     rect nsc [expr {$xc-$h}] [expr {$y1+0.12}] [expr {$xc+$h}] [expr {$y2-0.12}]
     li_col $xc [expr {$y1+0.12-0.08}] [expr {$tpl::height + $rl}]

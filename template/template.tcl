@@ -39,23 +39,41 @@ namespace eval tpl {
     variable gate_pitch 0.44  ;# contacted pitch of the generator's nf=1 devices
     variable sd_off    0.22   ;# S/D column centre from gate centre at L=0.15
     variable sd_half   0.145  ;# diffusion half-width about an S/D column
-    # the tap cell's own diffusions
-    variable ptap_y    {0.13 0.88}
-    variable ntap_y    {4.55 5.30}
 
-    # implant and well bands, edge to edge: {layer ylo yhi}
-    proc bands {{hvt 0}} {
+    # implant and well bands, edge to edge: {layer x1 y1 x2 y2} for a cell of width w
+    proc bands {w {hvt 0}} {
         variable height; variable nwell_y; variable npc_band
-        set b [list [list NSDM 0 $nwell_y] [list PSDM $nwell_y $height] \
-                   [list NPC {*}$npc_band]]
-        if {$hvt} { lappend b [list HVTP $nwell_y $height] }
+        set b [list [list NSDM 0 0 $w $nwell_y] [list PSDM 0 $nwell_y $w $height] \
+                   [list NPC 0 {*}[lindex $npc_band 0] $w [lindex $npc_band 1]]]
+        if {$hvt} { lappend b [list HVTP 0 $nwell_y $w $height] }
         return $b
     }
-    # the tap cell flips the implants: p+ tap in the pwell, n+ tap in the nwell
-    proc tap_bands {} {
-        variable height; variable nwell_y; variable npc_band
-        return [list [list PSDM 0 $nwell_y] [list NSDM $nwell_y $height] \
-                    [list NPC {*}$npc_band]]
+    # The tap cell keeps the core bands and sets each tap in an island of the
+    # opposite implant, inside the cell on every side (tap_island_gap of the band
+    # all round, at least an implant's minimum width), so an island never meets a
+    # cell edge and no neighbour, mirrored row or row end can make a neck or a
+    # corner touch.
+    variable tap_island_gap 0.38
+    proc tap_bands {w} {
+        variable height; variable nwell_y; variable npc_band; variable tap_island_gap
+        set g $tap_island_gap
+        lassign [tap_islands $w] pi ni
+        lassign $pi px1 py1 px2 py2
+        lassign $ni nx1 ny1 nx2 ny2
+        return [list \
+            [list NSDM 0 0 $w $py1] [list NSDM 0 $py1 $px1 $py2] [list NSDM $px2 $py1 $w $py2] \
+            [list NSDM 0 $py2 $w $nwell_y] [list PSDM $px1 $py1 $px2 $py2] \
+            [list PSDM 0 $nwell_y $w $ny1] [list PSDM 0 $ny1 $nx1 $ny2] [list PSDM $nx2 $ny1 $w $ny2] \
+            [list PSDM 0 $ny2 $w $height] [list NSDM $nx1 $ny1 $nx2 $ny2] \
+            [list NPC 0 {*}[lindex $npc_band 0] $w [lindex $npc_band 1]]]
+    }
+    # the implant islands {p-island n-island} of a tap cell of width w
+    proc tap_islands {w} {
+        variable height; variable tap_island_gap
+        set g $tap_island_gap
+        set ih 1.00  ;# island height: a tap of two stacked licons plus enclosures
+        return [list [list $g $g [expr {$w-$g}] [expr {$g+$ih}]] \
+                    [list $g [expr {$height-$g-$ih}] [expr {$w-$g}] [expr {$height-$g}]]]
     }
     proc track_x {k} { variable grid_x0; variable grid_px; return [expr {$grid_x0 + $k*$grid_px}] }
     proc track_y {k} { variable grid_y0; variable grid_py; return [expr {$grid_y0 + $k*$grid_py}] }

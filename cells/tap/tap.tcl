@@ -1,3 +1,4 @@
-# tap: well taps, two sites wide so the tap diffusion keeps its implant
-# enclosure (0.125) inside the cell and 0.30 to any neighbour's diffusion.
-nl::cell_tap tap 2
+# tap: well taps, three sites wide: each tap sits in an implant island with
+# 0.38 (an implant's minimum width) of the core band on every side, so the
+# cell abuts anything, mirrored or at a row end.
+nl::cell_tap tap 3

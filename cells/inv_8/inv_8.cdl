@@ -1,0 +1,11 @@
+* inv_8 -- hand-written schematic (not extracted).  Y = !A, four fingers.
+.SUBCKT inv_8 A Y VGND VNB VPB VPWR
+XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.30 l=0.15
+XMN1 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=1.30 l=0.15
+XMN2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.30 l=0.15
+XMN3 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=1.30 l=0.15
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=2.00 l=0.15
+XMP1 VPWR A Y VPB sky130_fd_pr__pfet_01v8 w=2.00 l=0.15
+XMP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=2.00 l=0.15
+XMP3 VPWR A Y VPB sky130_fd_pr__pfet_01v8 w=2.00 l=0.15
+.ENDS

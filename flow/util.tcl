@@ -1,0 +1,25 @@
+# Shared helpers for the tclsh side of the flow.
+
+# one-line error naming the file, then exit (2 = bad input)
+proc fail {msg {code 1}} { puts stderr $msg; exit $code }
+
+# run a Magic batch script; returns its output and keeps a log
+proc magic_run {script log} {
+    global env
+    set rc $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+    catch {exec magic -dnull -noconsole -rcfile $rc $script > $log 2>@1}
+    set f [open $log]; set txt [read $f]; close $f
+    return $txt
+}
+
+# count the items of a KLayout report database; returns {count {category n ...}}
+proc lyrdb_summary {rdb} {
+    set f [open $rdb]; set x [read $f]; close $f
+    set n 0; set cats [dict create]
+    foreach {- item} [regexp -all -inline {<item>(.*?)</item>} $x] {
+        incr n
+        regexp {<category>'?([^<']*)'?</category>} $item -> c
+        dict incr cats $c
+    }
+    return [list $n $cats]
+}
