@@ -21,10 +21,13 @@ endif
 # what every cell's build reads
 BUILDER := nodelint/rules.tcl template/template.tcl template/builder.tcl template/static.tcl flow/build_cell.tcl
 
-.PHONY: all cells views check test lef clean bench
+.PHONY: all deps cells views check test lef clean bench
 .DELETE_ON_ERROR:
 
-all: check
+all: deps check
+
+deps:
+	@bash scripts/install-deps.sh
 
 # --- per-cell rules --------------------------------------------------------
 define CELL_RULES
@@ -64,8 +67,8 @@ build/drc/abut.drc: $(foreach c,$(ALL_CELLS),build/$(c)/$(c).gds) flow/drc_magic
 
 check: lib/nodelint.lef $(foreach c,$(CELLS),build/$(c)/$(c).drc build/$(c)/$(c).lvs) build/drc/abut.drc
 
-test: lib/nodelint.lef
-	@tclsh tests/run.tcl
+test:
+	@s=$$(date +%s); $(MAKE) -k check || true; NL_MAKE_SECONDS=$$(( $$(date +%s) - s )) tclsh tests/run.tcl
 
 clean:
 	rm -rf build

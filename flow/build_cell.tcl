@@ -2,20 +2,21 @@
 # cells/<cell>/<cell>.lef.  Run by make inside Magic:  NL_CELL=<cell> magic ... flow/build_cell.tcl
 set root [file normalize [file dirname [info script]]/..]
 set cell $env(NL_CELL)
+# NL_OUT: output folder (default build/<cell>); NL_GEN: generator (default cells/<cell>/<cell>.tcl)
+set out [expr {[info exists env(NL_OUT)] ? $env(NL_OUT) : "$root/build/$cell"}]
+set gen [expr {[info exists env(NL_GEN)] ? $env(NL_GEN) : "$root/cells/$cell/$cell.tcl"}]
 if {[catch {
     source $root/nodelint/rules.tcl
     source $root/template/template.tcl
     source $root/template/builder.tcl
     source $root/template/static.tcl
-    set gen $root/cells/$cell/$cell.tcl
-    if {![file exists $gen]} { error "$gen: no generator for cell '$cell'" }
-    source $gen
+    if {![file exists $gen]} { error "no generator for cell '$cell'" }
+    if {[catch {source $gen} gerr]} { error $gerr }
     nl::power_pins
-    nl::finish $root/build/$cell $root/build/$cell/$cell.lef
+    nl::finish $out $out/$cell.lef
 } err]} {
-    puts stderr "build_cell: $cell: $err"
-    file delete -force $root/build/$cell/$cell.mag $root/build/$cell/$cell.gds $root/build/$cell/$cell.lef
-    quit -noprompt
+    puts stderr "build_cell: $gen: $err"
+    file delete -force $out/$cell.mag $out/$cell.gds $out/$cell.lef
     exit 1
 }
 quit -noprompt

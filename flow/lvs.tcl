@@ -18,7 +18,7 @@ file copy -force $cdl $ref
 set rpt $dir/$cell.lvs.txt
 file delete -force $rpt
 set setup $env(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
-if {[catch {exec netgen -batch lvs "$lay $cell" "$ref $cell" $setup $rpt -json >@ stdout 2>@ stderr} err]} {
+if {[catch {exec netgen -batch lvs "$lay $cell" "$ref $cell" $setup $rpt -json > $dir/$cell.netgen.log 2>@1} err]} {
     # netgen prints to stderr freely; the report decides
 }
 if {![file exists $rpt]} { puts "LVS $cell fail no-report"; exit 1 }

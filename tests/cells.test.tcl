@@ -1,0 +1,116 @@
+# Foundation gates: every row cell DRC-clean between taps (Magic drc(full) and
+# the KLayout deck), the all-pairs abutment array clean, netgen LVS clean
+# against the hand CDL; each gate proven on a damaged input it must flag.
+
+set cells [lsort [lmap d [glob -directory $root/cells -type d *] {
+    expr {[file exists $d/[file tail $d].tcl] ? [file tail $d] : [continue]}
+}]]
+
+foreach c $cells {
+    test "drc $c between taps (magic 0, klayout 0)" [list apply {{c} {
+        set l [result_line $::root/build/$c/$c.drc]
+        expect {[regexp {magic 0 klayout 0} $l]} $l
+    }} $c]
+    test "lvs $c against hand CDL" [list apply {{c} {
+        set l [result_line $::root/build/$c/$c.lvs]
+        expect {[regexp {^LVS \S+ pass} $l]} $l
+    }} $c]
+}
+
+test "drc abutment array: every ordered pair, left/right mirrored, rows mirrored" {
+    set l [result_line $root/build/drc/abut.drc]
+    expect {[regexp {magic 0 klayout 0} $l]} $l
+}
+
+# --- damaged inputs: each gate must flag its damage -------------------------
+
+test "damage: met1 cut below m1.2 next to the rail is flagged by both DRC decks" {
+    source $root/nodelint/rules.tcl
+    source $root/template/template.tcl
+    # a met1 strip at 0.10 um (< m1.2 = 0.14) above the VGND rail of inv_1
+    set y1 [expr {$tpl::rail_w/2.0 + 0.10}]
+    damaged_copy inv_1 dmg_m1space [list mag_add_rect metal1 0.40 $y1 1.00 [expr {$y1 + 0.30}]]
+    lassign [run tclsh $root/flow/drc.tcl cell dmg_m1space] code out
+    expect {$code != 0} "DRC passed a met1 spacing of 0.10 um: $out"
+    expect {![regexp {magic 0 } $out]} "Magic missed it: $out"
+    expect {[regexp {m1\.2} $out]} "KLayout did not report m1.2: $out"
+}
+
+test "damage: a device W changed in the CDL fails LVS" {
+    set cdl [readfile $root/cells/inv_2/inv_2.cdl]
+    set bad [string map {"w=1.30" "w=1.10"} $cdl]
+    expect {$bad ne $cdl} "no W to change"
+    writefile $root/build/dmg_cdl/inv_2_badw.cdl $bad
+    lassign [run tclsh $root/flow/lvs.tcl inv_2 $root/build/dmg_cdl/inv_2_badw.cdl] code out
+    expect {$code != 0} "LVS passed with a changed W: $out"
+    # and the undamaged schematic still passes (the gate, not the cell, changed)
+    lassign [run tclsh $root/flow/lvs.tcl inv_2] code out
+    expect {$code == 0} "undamaged inv_2 failed: $out"
+}
+
+test "damage: swapped pins A and X in the buf_4 layout fail LVS" {
+    set new dmg_buf_4_swap
+    # relabel in three steps so A->X and X->A both happen
+    file delete -force $root/build/$new
+    set p $root/build/$new/$new.mag
+    set t [readfile $root/build/buf_4/buf_4.mag]
+    set t [string map {" 0 A\n" " 0 TMP_SWAP\n"} $t]
+    set t [string map {" 0 X\n" " 0 A\n"} $t]
+    set t [string map {" 0 TMP_SWAP\n" " 0 X\n"} $t]
+    writefile $p $t
+    magic_script $root/flow/extract.tcl $root/build/$new/extract.log NL_CELL $new
+    set cdl [string map {"buf_4" $new} [readfile $root/cells/buf_4/buf_4.cdl]]
+    writefile $root/build/$new/$new.cdl $cdl
+    lassign [run tclsh $root/flow/lvs.tcl $new $root/build/$new/$new.cdl] code out
+    expect {$code != 0} "LVS passed with A and X swapped: $out"
+}
+
+# --- deterministic build, committed views, bad input -------------------------
+
+test "build is deterministic: two builds of buf_8 give identical .mag and .gds" {
+    foreach k {1 2} {
+        file delete -force $root/build/det$k
+        lassign [magic_script $root/flow/build_cell.tcl $root/build/det$k.log NL_CELL buf_8 NL_OUT $root/build/det$k] code out
+        expect {$code == 0} "build $k failed: [lindex [split $out \n] end]"
+    }
+    foreach ext {mag gds lef} {
+        set a [readfile $root/build/det1/buf_8.$ext]; set b [readfile $root/build/det2/buf_8.$ext]
+        expect {$a eq $b} "buf_8.$ext differs between two builds"
+        expect {[readfile $root/build/buf_8/buf_8.$ext] eq $a} "buf_8.$ext differs from the make build"
+    }
+}
+
+test "committed LEF equals the regenerated LEF (cells/*/*.lef, lib/nodelint.lef)" {
+    set bad {}
+    foreach p [concat [glob $root/cells/*/*.lef] [list $root/lib/nodelint.lef]] {
+        set rel [string range $p [string length $root/] end]
+        lassign [run git -C $root show HEAD:$rel] code committed
+        if {$code != 0} { lappend bad "$rel (not committed)"; continue }
+        if {[string trim $committed] ne [string trim [readfile $p]]} { lappend bad $rel }
+    }
+    expect {![llength $bad]} "regenerated LEF differs from the committed one: [join $bad {, }]"
+}
+
+test "bad input: an unknown cell on the make line is a one-line error" {
+    lassign [run make -C $root CELLS=no_such_cell cells] code out
+    expect {$code != 0} "make accepted an unknown cell"
+    expect {[regexp {unknown cell\(s\) on the make line: no_such_cell} $out]} $out
+}
+
+test "bad input: a generator that errors exits non-zero, names the file, leaves no output" {
+    set gen $root/tests/cases/bad_generator.tcl
+    set out $root/build/bad_gen
+    file delete -force $out
+    file mkdir $out
+    writefile $out/bad_gen.gds "stale"
+    lassign [magic_script $root/flow/build_cell.tcl $root/build/bad_gen.log NL_CELL bad_gen NL_OUT $out NL_GEN $gen] code txt
+    expect {$code != 0} "build of a failing generator exited 0"
+    expect {[regexp "build_cell: [string map {. \\.} $gen]: nl: nfet W=0.42 is below 0.63" $txt]} "no one-line error naming the file: [lindex [split $txt \n] end]"
+    expect {![file exists $out/bad_gen.gds] && ![file exists $out/bad_gen.mag]} "stale output left behind"
+}
+
+test "bad input: a missing CDL is a one-line error naming it" {
+    lassign [run tclsh $root/flow/lvs.tcl inv_1 $root/build/no/such.cdl] code out
+    expect {$code == 2} "exit $code, not 2"
+    expect {[regexp {lvs: .*/build/no/such.cdl: missing} $out]} $out
+}

@@ -1,0 +1,60 @@
+# nodelint
+
+nodelint is a Tcl QA kit for SKY130 standard-cell libraries. It is proven on a
+small high-drive register-file and domino library that is built here from Tcl
+generators over Magic's sky130 device generators (gencell `_draw` procedures for
+nfet_01v8, pfet_01v8, pfet_01v8_hvt). No kit cell is copied; sky130_fd_sc_hd is
+used only as a second input for reports.
+
+## Two commands (fresh machine with the `chip` image: magic, netgen, ngspice, klayout, sky130A)
+
+    make          # installs what is missing (tcllib), builds every cell, DRC + LVS, merges LEF
+    make test     # the gates and tests; last line "N passed, N failed"
+
+`.ci/run` runs `scripts/install-deps.sh` and then `make -j$(nproc) test`.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `nodelint/rules.tcl` | the one rule table: kit minimum, margin, why; the only place rule numbers live |
+| `template/template.tcl` | the 16-track template (5.44 um, site `nodelint_site` 0.46 um, rails, nwell edge, implant bands, pin grid) |
+| `template/builder.tcl` | the Tcl cell builder over the kit's device generators |
+| `template/static.tcl` | static families drawn with the builder (inverter, buffer, tie, tap, fill, decap) |
+| `cells/<name>/` | `<name>.tcl` generator (sizing and why), `<name>.cdl` hand-written schematic, `<name>.lef` (generated, committed) |
+| `flow/` | Magic/netgen/KLayout scripts: build, extract, LVS, DRC, LEF merge |
+| `lib/nodelint.lef` | merged LEF with the site (generated, committed) |
+| `tests/` | `run.tcl` runner, `*.test.tcl` tests, `cases/` inputs we wrote |
+
+## Template
+
+Height 16 x 0.34 = 5.44 um; site `nodelint_site` 0.46 x 5.44; met1 rails 0.96 wide
+centred on the bottom (VGND) and top (VPWR) edges; li1 under each rail with mcons on
+every vertical track. Pin grid: vertical tracks x = 0.23 + 0.46k, horizontal
+y = 0.17 + 0.34k; signal pins are li1 shapes covering at least two crossings.
+nwell from y = 2.50 to 5.63 in every cell; nsdm 0-2.50 and psdm 2.50-5.44 edge to
+edge (hvtp 2.50-5.44 in hvt cells); an npc band 2.025-2.735 holds the input pads.
+The tap cell (3 sites) sets its taps in implant islands fully inside the cell.
+Cells are tapless with pins VPWR, VGND, VPB (nwell), VNB (pwell).
+
+## Row cells
+
+| cell | sites | width um | nfet W (um) | pfet W (um) | why |
+|---|---|---|---|---|---|
+| inv_1 | 3 | 1.38 | 0.65 | 1.00 | 0.65: narrowest nfet with two licons per S/D column; P/N 1.54 |
+| inv_2 | 3 | 1.38 | 1.30 | 2.00 | one tall finger: the 16-track height buys drive without width |
+| inv_4 | 4 | 1.84 | 2 x 1.30 | 2 x 2.00 | two fingers share the drain column |
+| inv_8 | 6 | 2.76 | 4 x 1.30 | 4 x 2.00 | |
+| buf_4 | 6 | 2.76 | 0.65; 2 x 1.30 | 1.00; 2 x 2.00 | stage ratio 4 |
+| buf_8 | 8 | 3.68 | 1.30; 4 x 1.30 | 2.00; 4 x 2.00 | stage ratio 4 |
+| buf_16 | 13 | 5.98 | 2 x 1.30; 8 x 1.30 | 2 x 2.00; 8 x 2.00 | stage ratio 4 |
+| tiehi / tielo | 3 | 1.38 | 0.65 | 1.00 | diode-connected device holds the gate; output never sees a gate |
+| decap_4 | 4 | 1.84 | 0.70 (L 0.80) | 1.35 (L 0.80) | largest widths that keep the pads off the npc band |
+| tap | 3 | 1.38 | - | - | p+ tap to VGND, n+ tap to VPWR |
+| fill_1/2/4 | 1/2/4 | | - | - | rails, wells, bands |
+
+## Tools used where they lie
+
+Magic 8.3 (device generators, DRC `drc(full)`, extraction, LEF), netgen (LVS with
+`sky130A_setup.tcl`), KLayout (`sky130A_mr.drc` with feol, beol, offgrid),
+tcllib (json). Nothing from the PDK or ORFS is copied into the repository.
