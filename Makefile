@@ -19,7 +19,7 @@ $(error unknown cell(s) on the make line: $(UNKNOWN) (no cells/<name>/<name>.tcl
 endif
 
 # what every cell's build reads
-BUILDER := nodelint/rules.tcl template/template.tcl template/builder.tcl template/static.tcl flow/build_cell.tcl
+BUILDER := nodelint/rules.tcl $(wildcard template/*.tcl) flow/build_cell.tcl
 
 .PHONY: all deps cells views check test lef clean bench
 .DELETE_ON_ERROR:
@@ -69,6 +69,9 @@ check: lib/nodelint.lef $(foreach c,$(CELLS),build/$(c)/$(c).drc build/$(c)/$(c)
 
 test:
 	@s=$$(date +%s); $(MAKE) -k check || true; NL_MAKE_SECONDS=$$(( $$(date +%s) - s )) tclsh tests/run.tcl
+
+# parts of the build owned by other areas (characterization, blocks, nodelint, ...)
+-include $(sort $(wildcard mk/*.mk))
 
 clean:
 	rm -rf build

@@ -9,7 +9,10 @@ if {[catch {
     source $root/nodelint/rules.tcl
     source $root/template/template.tcl
     source $root/template/builder.tcl
-    source $root/template/static.tcl
+    # cell families: every other template/*.tcl holds generator procs
+    foreach fam [lsort [glob $root/template/*.tcl]] {
+        if {[file tail $fam] ni {template.tcl builder.tcl}} { source $fam }
+    }
     if {![file exists $gen]} { error "no generator for cell '$cell'" }
     if {[catch {source $gen} gerr]} { error $gerr }
     nl::power_pins
