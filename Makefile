@@ -68,7 +68,7 @@ build/drc/abut.drc: $(foreach c,$(ALL_CELLS),build/$(c)/$(c).gds) flow/drc_magic
 check: lib/nodelint.lef $(foreach c,$(CELLS),build/$(c)/$(c).drc build/$(c)/$(c).lvs) build/drc/abut.drc
 
 test:
-	@s=$$(date +%s); $(MAKE) -k check || true; NL_MAKE_SECONDS=$$(( $$(date +%s) - s )) tclsh tests/run.tcl
+	@s=$$(date +%s); $(MAKE) -k check || true; NL_MAKE_SECONDS=$$(( $$(date +%s) - s )) NL_JOBS=$${NL_JOBS:-$(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS)))} tclsh tests/run.tcl
 
 # parts of the build owned by other areas (characterization, blocks, nodelint, ...)
 -include $(sort $(wildcard mk/*.mk))
