@@ -1,0 +1,222 @@
+#!/usr/bin/env tclsh
+# rowtest block flow: OpenROAD P&R -> KLayout merge -> Magic DRC + extraction,
+# KLayout sky130A_mr.drc -> netgen LVS -> OpenSTA tt/ss -> nodelint.
+#   tclsh block/rowtest/flow.tcl all                 the whole flow (make block)
+#   tclsh block/rowtest/flow.tcl drc <gds> <dir>     Magic + KLayout DRC of a block GDS
+#   tclsh block/rowtest/flow.tcl lvs <spice> <v> <dir>   netgen LVS, report parsed
+#   tclsh block/rowtest/flow.tcl sta <corner> <lib> <dir> OpenSTA on the routed block
+#   tclsh block/rowtest/flow.tcl routeviol <route_drc.rpt> count the router's violations
+# Outputs in build/block/rowtest/: rowtest.gds (merged), rowtest.v (powered
+# netlist), result.txt ("key value" lines, read by tests/block.test.tcl), logs.
+# Liberty: lib/nodelint_tt_025C_1v80.lib and lib/nodelint_ss_100C_1v60.lib
+# (NL_LIB_TT / NL_LIB_SS override them, for trying another characterization).
+set here [file normalize [file dirname [info script]]]
+set root [file normalize $here/../..]
+source $root/flow/util.tcl
+set top rowtest
+set out $root/build/block/$top
+set pdk $env(PDK_ROOT)/sky130A
+if {![info exists env(FLOW_HOME)]} { fail "flow: FLOW_HOME is not set (ORFS: tech LEF, def2stream.py)" 2 }
+set tlef $env(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
+set leaf {inv_1 inv_2 inv_4 inv_8 buf_4 buf_8 buf_16 tiehi tielo tap fill_1 fill_2 fill_4 decap_4}
+set libs [dict create \
+    tt [expr {[info exists env(NL_LIB_TT)] ? $env(NL_LIB_TT) : "$root/lib/nodelint_tt_025C_1v80.lib"}] \
+    ss [expr {[info exists env(NL_LIB_SS)] ? $env(NL_LIB_SS) : "$root/lib/nodelint_ss_100C_1v60.lib"}]]
+
+# run a program, log to <log>; returns its output (the caller decides pass/fail)
+proc sh {log args} {
+    set code [catch {exec {*}$args > $log 2>@1}]
+    set f [open $log]; set t [read $f]; close $f
+    return [list $code $t]
+}
+proc timed {name body} {
+    set t0 [clock milliseconds]
+    set r [uplevel 1 $body]
+    dict set ::times $name [expr {([clock milliseconds] - $t0) / 1000.0}]
+    return $r
+}
+
+# --- DRC: Magic drc(full) on the top cell, KLayout deck feol/beol/offgrid ----
+proc block_drc {gds dir} {
+    global here pdk top
+    file mkdir $dir
+    if {![file exists $gds]} { fail "drc: $gds: missing" 2 }
+    set ::env(NL_GDS) $gds; set ::env(NL_TOP) $top; set ::env(NL_OUT) $dir
+    set t0 [clock milliseconds]
+    lassign [sh $dir/magic.log magic -dnull -noconsole -rcfile $pdk/libs.tech/magic/sky130A.magicrc $here/magic_check.tcl] - log
+    if {![regexp {Total DRC errors found: (\d+)} $log -> nm] || ![regexp {MAGIC_EXTRACT} $log]} {
+        fail "drc: Magic did not finish on $gds (see $dir/magic.log)"
+    }
+    set tm [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set t0 [clock milliseconds]
+    set rdb $dir/$top.lyrdb
+    file delete -force $rdb
+    sh $dir/klayout.log klayout -b -r $pdk/libs.tech/klayout/drc/sky130A_mr.drc \
+        -rd input=$gds -rd top_cell=$top -rd report=$rdb \
+        -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=2
+    if {![file exists $rdb]} { fail "drc: KLayout wrote no report (see $dir/klayout.log)" }
+    lassign [lyrdb_summary $rdb] nk cats
+    set tk [expr {([clock milliseconds] - $t0) / 1000.0}]
+    return [list $nm $nk $cats $tm $tk]
+}
+
+# --- LVS: extracted block vs write_verilog -include_pwr_gnd + hand CDLs ------
+proc block_lvs {spice verilog dir} {
+    global root here pdk top leaf
+    foreach f [list $spice $verilog] { if {![file exists $f]} { fail "lvs: $f: missing" 2 } }
+    set cdls {}
+    foreach c $leaf {
+        set cdl $root/cells/$c/$c.cdl
+        if {![file exists $cdl]} { fail "lvs: $cdl: missing" 2 }
+        lappend cdls $cdl
+    }
+    set rpt $dir/lvs.txt
+    file delete -force $rpt
+    set ::env(NL_LAYOUT) $spice; set ::env(NL_VERILOG) $verilog; set ::env(NL_CDLS) $cdls
+    set ::env(NL_TOP) $top; set ::env(NL_SETUP) $pdk/libs.tech/netgen/sky130A_setup.tcl
+    set ::env(NL_REPORT) $rpt
+    sh $dir/netgen.log netgen -batch source $here/lvs.tcl
+    if {![file exists $rpt]} { return "fail no-report (see $dir/netgen.log)" }
+    set f [open $rpt]; set t [read $f]; close $f
+    # the top-level verdict is the last "Final result"
+    set finals [regexp -all -inline {Final result:\s*([^\n]*)} $t]
+    set final [string trim [lindex $finals end]]
+    set ok [expect_match $final]
+    set prop [regexp {Property errors were found} $t]
+    if {$ok && !$prop} { return "match" }
+    return "fail [expr {$prop ? {property errors} : {circuits do not match}}] (see $rpt)"
+}
+proc expect_match {s} { return [regexp {^Circuits match uniquely\.} $s] }
+
+# --- STA ----------------------------------------------------------------------
+proc block_sta {corner lib dir} {
+    global here top
+    set ::env(NL_LIB) $lib; set ::env(NL_CORNER) $corner
+    set ::env(NL_VERILOG) $dir/${top}_sig.v; set ::env(NL_SPEF) $dir/$top.spef
+    set ::env(NL_SDC) $here/rowtest.sdc; set ::env(NL_OUT) $dir
+    lassign [sh $dir/sta_$corner.log sta -no_init -exit $here/sta.tcl] code log
+    if {$code || ![regexp -line {^STA .*$} $log line]} {
+        set why [lindex [split [string trim $log] \n] end]
+        return [list fail "$why (see $dir/sta_$corner.log)"]
+    }
+    if {[regexp -line {^Error.*$} $log e]} { return [list fail "$e (see $dir/sta_$corner.log)"] }
+    return [list ok $line]
+}
+
+# --- router report: one "violation type" entry per violation -------------------
+proc route_viol {rpt} {
+    if {![file exists $rpt]} { fail "routeviol: $rpt: missing" 2 }
+    set f [open $rpt]; set t [read $f]; close $f
+    return [regexp -all {violation type:} $t]
+}
+
+lassign $argv mode
+switch -- $mode {
+    drc {
+        lassign $argv - gds dir
+        lassign [block_drc [file normalize $gds] [file normalize $dir]] nm nk cats
+        puts "DRC magic $nm klayout $nk $cats"
+        exit [expr {$nm || $nk}]
+    }
+    lvs {
+        lassign $argv - sp v dir
+        set r [block_lvs [file normalize $sp] [file normalize $v] [file normalize $dir]]
+        puts "LVS $r"
+        exit [expr {$r ne "match"}]
+    }
+    sta {
+        lassign $argv - c lib dir
+        if {![file exists $lib]} { fail "sta: $lib: missing" 2 }
+        lassign [block_sta $c [file normalize $lib] [file normalize $dir]] st line
+        puts $line
+        exit [expr {$st ne "ok"}]
+    }
+    routeviol { puts [route_viol [lindex $argv 1]]; exit 0 }
+    all {}
+    default { fail "usage: flow.tcl all | drc <gds> <dir> | lvs <spice> <v> <dir> | sta <corner> <lib> <dir> | routeviol <rpt>" 2 }
+}
+
+# --- the whole flow -----------------------------------------------------------
+set need [list $tlef $env(FLOW_HOME)/util/def2stream.py $env(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt $root/lib/nodelint.lef]
+foreach c $leaf { lappend need $root/build/$c/$c.gds }
+foreach f $need { if {![file exists $f]} { fail "block: $f: missing" 2 } }
+dict for {c l} $libs { if {![file exists $l]} { fail "block: $l: missing (Liberty for corner $c)" 2 } }
+# nothing half-written: a previous result and the two deliverables go first
+file mkdir $out
+foreach f [list result.txt $top.gds $top.v $top.def $top.odb $top.spef ${top}_sig.v] { file delete -force $out/$f }
+set ::times [dict create]
+set res [dict create]
+
+# 1. OpenROAD (Liberty read for timing-driven steps: tt)
+set env(NL_ROOT) $root; set env(NL_OUT) $out; set env(NL_TLEF) $tlef
+set env(NL_LIBS) [dict get $libs tt]
+lassign [timed openroad { sh $out/pnr.log openroad -exit -no_init $here/pnr.tcl }] code log
+if {$code || ![regexp {PNR_DONE violations (\d+)} $log -> nviol]} {
+    fail "block: OpenROAD failed: [lindex [split [string trim $log] \n] end] (see $out/pnr.log)"
+}
+set f [open $out/pnr_metrics.txt]; set metrics [read $f]; close $f
+foreach line [split $metrics \n] {
+    if {[regexp {^time (\S+) (\S+)} $line -> s t]} { dict set ::times "or_$s" $t }
+}
+dict set res route_violations $nviol
+dict set res route_rpt_violations [route_viol $out/route_drc.rpt]
+
+# 2. merged GDS: def2stream with a .lyt made from the ORFS sky130hd one, the
+#    LEF list pointing at the tech LEF and our merged LEF
+set f [open $env(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt]; set lyt [read $f]; close $f
+regsub {<lef-files>[^<]*</lef-files>} $lyt "<lef-files>$tlef</lef-files><lef-files>$root/lib/nodelint.lef</lef-files>" lyt
+regsub {<base-path>[^<]*</base-path>} $lyt "<base-path>$out</base-path>" lyt
+regsub {<layer-properties_file>[^<]*</layer-properties_file>} $lyt {<layer-properties_file/>} lyt
+set f [open $out/$top.lyt w]; puts -nonewline $f $lyt; close $f
+set gdsin [join [lmap c $leaf { set _ $root/build/$c/$c.gds }] " "]
+lassign [timed merge {
+    sh $out/merge.log klayout -zz -rd design_name=$top -rd in_def=$out/$top.def -rd in_files=$gdsin \
+        -rd seal_file= -rd out_file=$out/tmp_$top.gds -rd tech_file=$out/$top.lyt -rd layer_map= \
+        -r $env(FLOW_HOME)/util/def2stream.py
+}] code log
+if {$code || ![file exists $out/tmp_$top.gds] || [regexp {\[ERROR\]} $log]} {
+    file delete -force $out/tmp_$top.gds
+    fail "block: merge failed (see $out/merge.log)"
+}
+file rename -force $out/tmp_$top.gds $out/$top.gds
+
+# 3. DRC (and Magic extraction)
+lassign [block_drc $out/$top.gds $out] nm nk cats tm tk
+dict set ::times magic_drc_extract $tm
+dict set ::times klayout_drc $tk
+dict set res drc_magic $nm
+dict set res drc_klayout $nk
+
+# 4. LVS
+dict set res lvs [timed lvs { block_lvs $out/$top.ext.spice $out/$top.v $out }]
+
+# 5. STA per corner
+dict for {c l} $libs {
+    lassign [timed sta_$c { block_sta $c $l $out }] st line
+    dict set res sta_$c $line
+    dict set res sta_${c}_ok [expr {$st eq "ok"}]
+}
+
+# 6. nodelint on the merged GDS (if the tool exists yet)
+set nl $root/nodelint/nodelint
+if {[file executable $nl]} {
+    lassign [timed nodelint { sh $out/nodelint.log $nl $out/$top.gds }] code log
+    dict set res nodelint "exit $code: [lindex [split [string trim $log] \n] end]"
+} else {
+    dict set res nodelint "not run: $nl not present"
+}
+
+# result file
+set f [open $out/result.txt.tmp w]
+dict for {k v} $res { puts $f "$k $v" }
+foreach line [split $metrics \n] {
+    if {[regexp {^(die_um|core_um|cell_area_um2|instances|signal_wirelength_um|count) } $line]} { puts $f $line }
+}
+dict for {s t} $::times { puts $f "time $s $t" }
+close $f
+file rename -force $out/result.txt.tmp $out/result.txt
+set f [open $out/result.txt]; puts -nonewline [read $f]; close $f
+set ok [expr {$nviol == 0 && [dict get $res route_rpt_violations] == 0 && $nm == 0 && $nk == 0
+              && [dict get $res lvs] eq "match" && [dict get $res sta_tt_ok] && [dict get $res sta_ss_ok]}]
+puts "BLOCK $top [expr {$ok ? "pass" : "FAIL"}]"
+exit [expr {!$ok}]

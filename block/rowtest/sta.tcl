@@ -1,0 +1,55 @@
+# OpenSTA on the routed rowtest block, one corner per run.
+#   sta -no_init -exit block/rowtest/sta.tcl   with
+#   NL_LIB      the corner's Liberty            NL_CORNER   tt | ss
+#   NL_VERILOG  routed signal netlist (write_verilog without power pins)
+#   NL_SPEF     OpenROAD extraction of the routed block
+#   NL_SDC      constraints                     NL_OUT      output folder
+# Writes <out>/sta_<corner>.rpt and prints
+#   STA <corner> wns <ns> tns <ns> worst_hold <ns> paths <n> unannotated <n>
+foreach v {NL_LIB NL_CORNER NL_VERILOG NL_SPEF NL_SDC NL_OUT} {
+    if {![info exists env($v)]} { puts stderr "sta.tcl: $v not set"; exit 2 }
+}
+foreach v {NL_LIB NL_VERILOG NL_SPEF NL_SDC} {
+    if {![file exists $env($v)]} { puts stderr "sta.tcl: $env($v): missing"; exit 2 }
+}
+set c $env(NL_CORNER)
+read_liberty $env(NL_LIB)
+read_verilog $env(NL_VERILOG)
+# tap, fill and decap cells have no timing arcs; they are physical only and
+# write_verilog without -include_pwr_gnd still lists them: link_design makes
+# them black boxes.  Every logic cell of the block must be in the Liberty.
+foreach cell {inv_1 inv_2 inv_4 inv_8 buf_4 buf_8 buf_16 tiehi tielo} {
+    if {[llength [get_lib_cells -quiet */$cell]] == 0} {
+        puts stderr "sta.tcl: $env(NL_LIB): no cell $cell"; exit 2
+    }
+}
+link_design rowtest
+read_sdc $env(NL_SDC)
+read_spef $env(NL_SPEF)
+set rpt $env(NL_OUT)/sta_$c.rpt
+proc grab {cmd pat} {
+    sta::redirect_string_begin
+    uplevel 1 $cmd
+    set s [sta::redirect_string_end]
+    if {![regexp $pat $s -> v]} { puts stderr "sta.tcl: cannot read '$cmd': $s"; exit 1 }
+    return $v
+}
+set num {(-?[0-9.]+(?:e[-+]?[0-9]+)?)}
+set wns [grab {report_worst_slack -max -digits 3} "worst slack max $num"]
+set whs [grab {report_worst_slack -min -digits 3} "worst slack min $num"]
+set tns [grab {report_tns -digits 3} "tns max $num"]
+report_checks -path_delay max -fields {slew cap input_pins} -digits 3 > $rpt
+report_checks -path_delay min -digits 3 >> $rpt
+report_check_types -max_slew -max_capacitance -violators >> $rpt
+report_parasitic_annotation -report_unannotated >> $rpt
+# signal drivers without SPEF parasitics (the power nets VPWR/VGND are not in the SPEF)
+sta::redirect_string_begin
+report_parasitic_annotation -report_unannotated
+set ann [sta::redirect_string_end]
+set unann 0
+if {![regexp {Found \d+ unannotated drivers\.\n(.*?)Found} $ann -> list]} { set list "" }
+foreach d [split [string trim $list] \n] {
+    if {[string trim $d] ni {"" VPWR VGND}} { incr unann }
+}
+set paths [llength [find_timing_paths -path_delay max -group_path_count 1000 -endpoint_path_count 1]]
+puts [format "STA %s wns %.3f tns %.3f worst_hold %.3f paths %d unannotated %s" $c $wns $tns $whs $paths $unann]

@@ -1,0 +1,117 @@
+# rowtest block (issue 7): the results of `make block` (a prerequisite of
+# `make check`), and each block gate proven on a damaged input.
+set blk $root/build/block/rowtest
+set blkflow $root/block/rowtest/flow.tcl
+
+proc block_result {} {
+    set p $::root/build/block/rowtest/result.txt
+    if {![file exists $p]} { error "$p: missing (make block did not finish; see build/block/rowtest/flow.log)" }
+    set r [dict create]
+    foreach line [split [readfile $p] \n] {
+        if {[regexp {^(\S+) (.*)$} $line -> k v] && $k ni {count time}} { dict set r $k $v }
+    }
+    return $r
+}
+
+test "block rowtest: every row cell instantiated, tap and fill placed" {
+    set txt [readfile $blk/result.txt]
+    foreach c {inv_1 inv_2 inv_4 inv_8 buf_4 buf_8 buf_16 tiehi tielo tap fill_1 fill_2 fill_4 decap_4} {
+        expect {[regexp -line "^count $c (\\d+)$" $txt -> n] && $n > 0} "no $c instance in the routed block"
+    }
+}
+
+test "block rowtest: 0 detailed-route violations" {
+    set r [block_result]
+    expect {[dict get $r route_violations] == 0} "router: [dict get $r route_violations] violations"
+    expect {[dict get $r route_rpt_violations] == 0} "route_drc.rpt lists [dict get $r route_rpt_violations] violations"
+}
+
+test "block rowtest: merged GDS DRC clean (Magic drc(full) 0, KLayout sky130A_mr feol/beol/offgrid 0)" {
+    set r [block_result]
+    expect {[dict get $r drc_magic] == 0 && [dict get $r drc_klayout] == 0} \
+        "magic [dict get $r drc_magic] klayout [dict get $r drc_klayout]"
+}
+
+test "block rowtest: netgen LVS of the extracted block matches write_verilog -include_pwr_gnd" {
+    set r [block_result]
+    expect {[dict get $r lvs] eq "match"} "LVS [dict get $r lvs]"
+}
+
+test "block rowtest: OpenSTA reads our Liberty and times the routed block at tt and ss" {
+    set r [block_result]
+    foreach c {tt ss} {
+        expect {[dict get $r sta_${c}_ok] == 1} "sta $c: [dict get $r sta_$c]"
+        set log [readfile $blk/sta_$c.log]
+        set e ""
+        regexp -line {^Error.*$} $log e
+        expect {$e eq ""} "sta $c: $e"
+        expect {[regexp {paths (\d+) unannotated (\d+)} [dict get $r sta_$c] -> np nu] && $np > 0 && $nu == 0} \
+            "sta $c: [dict get $r sta_$c]"
+    }
+}
+
+test "block rowtest: deliverables at build/block/rowtest/rowtest.gds and rowtest.v (powered)" {
+    expect {[file size $blk/rowtest.gds] > 0} "rowtest.gds empty"
+    set v [readfile $blk/rowtest.v]
+    expect {[regexp {\.VPWR\(VPWR\)} $v] && [regexp {\.VGND\(VGND\)} $v]} "rowtest.v has no power connections"
+}
+
+# --- damaged inputs -------------------------------------------------------------
+
+test "damage: two nets swapped in the block netlist fail block LVS" {
+    set d $root/build/block/dmg_lvs
+    file mkdir $d
+    set v [readfile $blk/rowtest.v]
+    # l0_inv_2's input and output exchanged
+    set bad [regsub {(inv_2 l0_inv_2 \(\.A\()l0_n0(\),\s*\.Y\()l0_n1\)} $v {\1l0_n1\2l0_n0)}]
+    expect {$bad ne $v} "damage did not apply (l0_inv_2 not found)"
+    writefile $d/rowtest.v $bad
+    lassign [run tclsh $::blkflow lvs $blk/rowtest.ext.spice $d/rowtest.v $d] code out
+    expect {$code != 0 && ![regexp {LVS match} $out]} "LVS passed a swapped netlist: $out"
+    # and the undamaged netlist still matches through the same entry point
+    lassign [run tclsh $::blkflow lvs $blk/rowtest.ext.spice $blk/rowtest.v $d] code out
+    expect {$code == 0} "undamaged block LVS failed: $out"
+}
+
+test "damage: a 0.10 um met1 sliver in the merged GDS is flagged by Magic and KLayout" {
+    set d $root/build/block/dmg_drc
+    file mkdir $d
+    writefile $d/damage.py {
+import pya
+l = pya.Layout(); l.read(src)
+top = l.cell("rowtest")
+top.shapes(l.layer(68, 20)).insert(pya.Box(1000, 1000, 1100, 1100))
+l.write(dst)
+}
+    lassign [run klayout -zz -rd src=$blk/rowtest.gds -rd dst=$d/rowtest.gds -r $d/damage.py] code out
+    expect {$code == 0} "klayout could not damage the GDS: $out"
+    lassign [run tclsh $::blkflow drc $d/rowtest.gds $d] code out
+    expect {$code != 0} "DRC passed a 0.10 um met1 square: $out"
+    expect {[regexp {DRC magic (\d+) klayout (\d+)} $out -> nm nk] && $nm > 0 && $nk > 0} "one deck missed it: $out"
+}
+
+test "damage: a Liberty without inv_8 makes block STA fail" {
+    set d $root/build/block/dmg_sta
+    file mkdir $d
+    set lib $root/lib/nodelint_tt_025C_1v80.lib
+    expect {[file exists $lib]} "$lib: missing"
+    set txt [readfile $lib]
+    set bad [regsub -all {cell\s*\(\s*"?inv_8"?\s*\)} $txt {cell (gone_8)}]
+    expect {$bad ne $txt} "no cell (inv_8) in $lib"
+    writefile $d/bad.lib $bad
+    foreach f {rowtest_sig.v rowtest.spef} { file copy -force $blk/$f $d/$f }
+    lassign [run tclsh $::blkflow sta tt $d/bad.lib $d] code out
+    expect {$code != 0} "STA passed without inv_8: $out"
+}
+
+test "route report parser counts router violations" {
+    set d $root/build/block/dmg_route
+    writefile $d/route_drc.rpt "violation type: Short\n\tsrcs: net:a net:b\n\tbbox = ( 1, 2 ) - ( 3, 4 ) on Layer met1\nviolation type: Metal Spacing\n\tsrcs: net:a\n\tbbox = ( 1, 2 ) - ( 3, 4 ) on Layer met2\n"
+    lassign [run tclsh $::blkflow routeviol $d/route_drc.rpt] code out
+    expect {$out eq "2"} "parser counted '$out' violations in a report with 2"
+}
+
+test "block flow: a missing input gets a one-line error and a non-zero exit" {
+    lassign [run tclsh $::blkflow drc $root/build/block/nonexistent.gds $root/build/block/dmg_missing] code out
+    expect {$code != 0 && [regexp {nonexistent\.gds: missing} $out]} "missing GDS not reported: $out"
+}
