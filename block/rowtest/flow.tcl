@@ -210,7 +210,7 @@ if {[file executable $nl]} {
 set f [open $out/result.txt.tmp w]
 dict for {k v} $res { puts $f "$k $v" }
 foreach line [split $metrics \n] {
-    if {[regexp {^(die_um|core_um|cell_area_um2|instances|signal_wirelength_um|count) } $line]} { puts $f $line }
+    if {[regexp {^(die_um|core_um|cell_area_um2|logic_area_um2|instances|signal_wirelength_um|count) } $line]} { puts $f $line }
 }
 dict for {s t} $::times { puts $f "time $s $t" }
 close $f

@@ -113,16 +113,20 @@ set wl 0.0
 foreach {- um} [regexp -all -inline -line {^\s*(?:li1|met\d)\s+([0-9.]+)um} $wltab] { set wl [expr {$wl + $um}] }
 set counts [dict create]
 set cellarea 0.0
+set logicarea 0.0
 foreach inst [$block getInsts] {
     set m [$inst getMaster]
     dict incr counts [$m getName]
-    set cellarea [expr {$cellarea + [$m getWidth] * [$m getHeight] / double($dbu * $dbu)}]
+    set a [expr {[$m getWidth] * [$m getHeight] / double($dbu * $dbu)}]
+    set cellarea [expr {$cellarea + $a}]
+    if {[$m getType] ni {CORE_SPACER CORE_WELLTAP}} { set logicarea [expr {$logicarea + $a}] }
 }
 set f [open $out/pnr_metrics.txt w]
 puts $f "route_violations $nviol"
 puts $f [format "die_um %.2f %.2f" [expr {[$die dx]/double($dbu)}] [expr {[$die dy]/double($dbu)}]]
 puts $f [format "core_um %.2f %.2f" [expr {[$core dx]/double($dbu)}] [expr {[$core dy]/double($dbu)}]]
 puts $f [format "cell_area_um2 %.2f" $cellarea]
+puts $f [format "logic_area_um2 %.2f" $logicarea]
 puts $f "instances [llength [$block getInsts]]"
 puts $f [format "signal_wirelength_um %.1f" $wl]
 dict for {m n} $counts { puts $f "count $m $n" }
