@@ -57,16 +57,31 @@ switch -- $mode {
         }
         set name abut
     }
-    default { fail "usage: drc.tcl cell <cell> | abut <cell>..." 2 }
+    rows {
+        # rows NAME ROWSFILE: a composite whose rows (same form as NL_DRC_ROWS) are
+        # in ROWSFILE; NL_DRC_DIR overrides the output folder (used by nodelint)
+        lassign $argv - name rowsfile
+        if {![file readable $rowsfile]} { fail "drc: $rowsfile: missing" 2 }
+        set f [open $rowsfile]; set rows [read $f]; close $f
+        if {[info exists env(NL_DRC_DIR)]} { set out $env(NL_DRC_DIR); file mkdir $out }
+    }
+    default { fail "usage: drc.tcl cell <cell> | abut <cell>... | rows <name> <rowsfile>" 2 }
 }
 set t0 [clock milliseconds]
 set nm [composite $name $rows $out]
-lassign [klayout_count $out/$name.gds $name $out [expr {$mode eq "abut" ? 2 : 1}]] nk cats
+lassign [klayout_count $out/$name.gds $name $out [expr {$mode in {abut rows} ? 2 : 1}]] nk cats
 set dt [expr {([clock milliseconds] - $t0)/1000.0}]
 puts "DRC $name magic $nm klayout $nk ([format %.1f $dt] s)"
 if {$nk} { puts "  klayout: $cats" }
 if {$nm} {
     set f [open $out/$name.magic_drc.txt]; set lines [split [string trim [read $f]] \n]; close $f
     puts "  magic: [lindex $lines 0]"
+}
+# name the failing pair and orientation of every error (nodelint's locator)
+if {($nm || $nk) && [file exists $out/$name.place]} {
+    source $root/nodelint/checks/abut_locate.tcl
+    set why [abut::describe $out $name]
+    foreach l [lrange $why 0 29] { puts "  $l" }
+    if {[llength $why] > 30} { puts "  ... [expr {[llength $why] - 30}] more" }
 }
 exit [expr {$nm || $nk}]

@@ -22,10 +22,20 @@ proc mag_width {path} {
 }
 set cells {}
 foreach row $rows { foreach p $row { lappend cells [lindex $p 0] } }
+# NL_DRC_GDS (optional): read the cells from these GDS files instead of
+# build/<cell>/<cell>.mag; NL_DRC_WIDTHS gives each cell's width (um) and
+# NL_DRC_HEIGHT the row height (used by nodelint for any layout, e.g. sky130_fd_sc_hd)
+if {[info exists env(NL_DRC_GDS)]} {
+    foreach g $env(NL_DRC_GDS) { gds read $g }
+    set widths $env(NL_DRC_WIDTHS)
+    proc mag_width {path} { return [dict get $::widths [file rootname [file tail $path]]] }
+    if {[info exists env(NL_DRC_HEIGHT)]} { set tpl::height $env(NL_DRC_HEIGHT) }
+} else {
 foreach c [lsort -unique $cells] {
     set m $root/build/$c/$c.mag
     if {![file exists $m]} { puts stderr "drc_magic: $m: missing (build the cell first)"; quit -noprompt; exit 2 }
     load $m
+}
 }
 cellname create $name
 load $name
@@ -33,7 +43,12 @@ edit
 set H $tpl::height
 set y 0.0
 set r 0
+# placement map for naming a failing pair: "scale <um per Magic unit>", then
+# one line per instance: row col cell orient x1 y1 x2 y2 (um) mirrored-row flag
+set placef [open $out/$name.place w]
+puts $placef "scale [cif scale out]"
 foreach row $rows {
+    set col 0
     set x 0.0
     foreach p $row {
         lassign $p c orient
@@ -45,11 +60,14 @@ foreach row $rows {
         set py [expr {$flipv ? $y + $H : $y}]
         box values 0 0 0 0
         getcell $c $o child 0 0 parent [format %.3fum $px] [format %.3fum $py]
+        puts $placef [list $r $col $c $orient $x $y [expr {$x + $w}] [expr {$y + $H}] $flipv]
+        incr col
         set x [expr {$x + $w}]
     }
     set y [expr {$y + $H}]
     incr r
 }
+close $placef
 gds write $out/$name.gds
 drc style drc(full)
 select top cell

@@ -31,7 +31,19 @@ namespace eval rules {
         implant.diff    0.125
         poly.endcap     0.13
         npc.licon       0.10
+        mcon.space      0.19
+        li1.mcon.enc    0.00
+        met1.mcon.enc   0.03
+        met1.mcon.enc1  0.06
+        nfet.wmin       0.42
+        contacts.min    2
+        pin.access.min  2
     }
+    # mcon.space ct.2; li1.mcon.enc ct.4 (li1 covers the mcon); met1.mcon.enc m1.4
+    # and met1.mcon.enc1 m1.5 (two adjacent sides): the via a router drops on an
+    # li1 pin, used by the pin-access check.  nfet.wmin: the statement of work's
+    # 0.42 um, held even under areaid.standardc.  contacts.min and pin.access.min:
+    # nodelint's invariants (two contacts per node, two access points per pin).
 
     # kit minimum for (layer, what)
     proc kitmin {layer what} { return [lindex [row $layer $what] 3] }
