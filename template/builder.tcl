@@ -283,7 +283,6 @@ proc nl::finish {outdir lefpath} {
     wells
     set H $tpl::height
     set w [width]
-    save ${cell}__h
     flatten $cell
     load $cell
     edit
