@@ -172,32 +172,39 @@ proc nl::cell_camml {name sz} {
     pin_at MATCH $tm $ya output
 }
 
-# --- write-enabled latch bit ---------------------------------------------------
+# --- write-enabled latch bit and CAM bit ----------------------------------------
 # Static storage S/SN (cross-coupled A: S->SN, B: SN->S).  Write:
 #   a1 (gate WE) passes D onto S: a 0 is written by pulling S down;
 #   nw (gate WE) in series with nd (gate D) pulls SN down: a 1 is written.
 # No inverted enable and no inverted data are needed, so every gate but the
-# cross pair and the output stage is an nfet-only gate.  Q = !SN (buffered).
-# N row: VGND|A|SN|nd|x|nw|VGND  ||  D|a1|S|B|VGND|Qi|Q
-# P row: VPWR|A|SN               ||      S|B|VPWR|Qi|Q
+# cross pair (and the latch's output stage) is an nfet-only gate.
+# N row: VGND|A|SN|nd|x|nw|VGND  ||  D|a1|S|B|VGND|<tail>
+# P row: VPWR|A|SN               ||      S|B|VPWR|<tail>
 # Pads in the mid zone: A over the first VGND column, nd over x, WE on a poly
 # bar that joins nw and a1 above the nfets (crossing the nfet-only VGND and D
-# columns), SN over the VGND/VPWR column shared by B and Qi.
-# SN joins its N and P columns and the B/Qi pad on met1 (mcons at y 0.85,
-# 4.60, 2.55; met1 at y 3.57 across); S runs on li1 above the mid zone from
-# the A pad to the S column; D on li1 from the nd pad round the WE pad.
-proc nl::cell_latwe {name sz} {
+# columns), SN over the VGND/VPWR column shared by B and the tail's first gate.
+# SN joins its N and P columns and that pad on met1 (mcons at y 0.85, 4.60,
+# 2.55; met1 at y 3.57 across); S runs on li1 at y 3.23 from the A pad to the
+# S column; D on li1 from the nd pad round the WE pad.
+# Tails:
+#   lat: Qi (gate SN, n and p) | Q              -> lat_we_1, Q = !SN = S
+#   cam: cS(SN) | y1 | cL(SL) | ML | cLN(SL_N) | y2 | cT(S) | VGND (nfets only)
+#        ML is pulled low through cL+cS when SL=1 and S=0, through cLN+cT when
+#        SL_N=1 and S=1: a NOR match line discharged on a mismatch.
+proc nl::cell_storage {name kind sz} {
     dict with sz {}
     set off [sd_off 0.15]; set h 0.085; set rl [expr {$tpl::lirail_w/2.0}]; set H $tpl::height
     set c0 [first_col]
     for {set k 1} {$k <= 3} {incr k} { set c$k [expr {$c0 + 2*$k*$off}] }
     set c4 [snap [expr {$c3 + 2*$tpl::sd_half + [rules::drawn diff space]}]]
-    for {set k 5} {$k <= 7} {incr k} { set c$k [expr {$c4 + 2*($k-4)*$off}] }
+    set ncol [expr {$kind eq "lat" ? 7 : 10}]
+    for {set k 5} {$k <= $ncol} {incr k} { set c$k [expr {$c4 + 2*($k-4)*$off}] }
     set gA [expr {$c0+$off}]; set gd [expr {$c1+$off}]; set gw [expr {$c2+$off}]
-    set g1 [expr {$c4+$off}]; set gB [expr {$c5+$off}]; set gQ [expr {$c6+$off}]
-    begin $name [sites_for [expr {$c7 + $tpl::sd_half}]]
-    foreach g [list $gA $gd $gw $g1 $gB $gQ] { nfet $g $wn }
-    pfet $gA $wpa; pfet $gB $wp; pfet $gQ $wp
+    set g1 [expr {$c4+$off}]; set gB [expr {$c5+$off}]; set gT [expr {$c6+$off}]
+    begin $name [sites_for [expr {[set c$ncol] + $tpl::sd_half}]]
+    foreach g [list $gA $gd $gw $g1 $gB $gT] { nfet $g $wn }
+    pfet $gA $wpa; pfet $gB $wp
+    if {$kind eq "lat"} { pfet $gT $wp }
     set nt [ntop $wn]
     lassign $tpl::pad_y ya yb
     # A: pad over c0
@@ -215,10 +222,11 @@ proc nl::cell_latwe {name sz} {
     set xwe [snap [expr {($c3+$c4)/2.0}]]
     lassign [poly_pad $xwe] wx1 wy1 wx2 wy2
     gate $xwe $by1 $wy1
-    # SN: pad over c6 joining B and Qi
+    # SN: pad over c6 joining B and the tail's first gate
     lassign [poly_pad $c6] px1 py1 px2 py2
-    rect poly [expr {$gB-0.075}] $py1 [expr {$gQ+0.075}] $py2
-    gate $gB $nt [pbot $wp]; gate $gQ $nt [pbot $wp]
+    rect poly [expr {$gB-0.075}] $py1 [expr {$gT+0.075}] $py2
+    gate $gB $nt [pbot $wp]
+    gate $gT $nt [expr {$kind eq "lat" ? [pbot $wp] : $py2}]
     # supply columns
     li_col $c0 [expr {-$rl}] $nt
     li_col $c0 [pbot $wpa] [expr {$H+$rl}]
@@ -228,12 +236,9 @@ proc nl::cell_latwe {name sz} {
     # S: c5 through the band; li1 from the A pad up and across at y 3.23
     li_col $c5 $tpl::ndiff_bot $tpl::pdiff_top
     set ys [tpl::track_y 9]
+    set sx2 [expr {$kind eq "lat" ? $c5 : $c10}]
     li [expr {$c0-$h}] $tpl::mid_lo [expr {$c0+$h}] [expr {$ys+$h}]
-    li [expr {$c0-$h}] [expr {$ys-$h}] [expr {$c5+$h}] [expr {$ys+$h}]
-    # Q: c7 through the band, widened right over a track
-    li_col $c7 $tpl::ndiff_bot $tpl::pdiff_top
-    set tq [tpl::track_right_of [expr {$c7+0.2}]]
-    li [expr {$c7-$h}] $tpl::mid_lo [expr {$tq+$h}] $tpl::mid_hi
+    li [expr {$c0-$h}] [expr {$ys-$h}] [expr {$sx2+$h}] [expr {$ys+$h}]
     # WE pin: pad li widened right over a track
     set tw [tpl::track_right_of $xwe]
     li [expr {$xwe-$h}] $tpl::mid_lo [expr {$tw+$h}] $tpl::mid_hi
@@ -259,5 +264,44 @@ proc nl::cell_latwe {name sz} {
     li [expr {$c1-$h}] $yp [expr {$c1+$h}] [expr {$yp+$h}]
     pin_at D $td [tpl::track_y 2] input
     pin_at WE $tw $ya input
-    pin_at Q $tq $ya output
+    if {$kind eq "lat"} {
+        # Q: c7 through the band, widened right over a track
+        li_col $c7 $tpl::ndiff_bot $tpl::pdiff_top
+        set tq [tpl::track_right_of [expr {$c7+0.2}]]
+        li [expr {$c7-$h}] $tpl::mid_lo [expr {$tq+$h}] $tpl::mid_hi
+        pin_at Q $tq $ya output
+        return
+    }
+    # --- CAM compare tail: gates cL (SL), cLN (SL_N), cT (S)
+    set gL [expr {$c7+$off}]; set gLN [expr {$c8+$off}]; set gS [expr {$c9+$off}]
+    foreach g [list $gL $gLN $gS] { nfet $g $wn }
+    li_col $c10 [expr {-$rl}] $nt
+    # cT (S): pad over the last VGND column, joined to the S line at y 3.23
+    lassign [poly_pad $c10] px1 py1 px2 py2
+    rect poly [expr {$gS-0.075}] $py1 $px1 $py2
+    gate $gS $nt $py2
+    li [expr {$c10-$h}] $tpl::mid_lo [expr {$c10+$h}] [expr {$ys+$h}]
+    # SL, SL_N: gate stripes up through the band to pads above the S line,
+    # the pads pushed apart (0.285 between them, poly.2 + margin) so that SL's
+    # li1 can reach the next track on its right 0.20 clear of SL_N's pad;
+    # licons on horizontal tracks 11 and 12
+    set yl [tpl::track_y 11]
+    set xl [expr {$gL - 0.05}]; set xln [expr {$gLN + 0.065}]
+    foreach g [list $gL $gLN] x [list $xl $xln] {
+        lassign [pad_at $x $yl] qx1 qy1 qx2 qy2
+        gate $g $nt $qy2
+    }
+    set tl [tpl::track_right_of $xl]
+    set tln [tpl::track_right_of $xln]
+    set y1 [expr {$yl-$h}]; set y2 [expr {[tpl::track_y 12]+$h}]
+    li [expr {$xl-$h}] $y1 [expr {$tl+$h}] $y2
+    li [expr {$xln-$h}] $y1 [expr {$tln+$h}] $y2
+    # ML: c8 raised to horizontal track 5 and spread over two vertical tracks
+    set tm1 [tpl::near_track_x [expr {$c8 - 0.1}]]; set tm2 [expr {$tm1 + $tpl::grid_px}]
+    set ym [tpl::track_y 5]
+    li_col $c8 $tpl::ndiff_bot [expr {$ym+$h}]
+    li [expr {$tm1-$h}] [expr {$ym-$h}] [expr {$tm2+$h}] [expr {$ym+$h}]
+    pin_at SL $tl $yl input
+    pin_at SL_N $tln $yl input
+    pin_at ML $tm1 $ym inout
 }

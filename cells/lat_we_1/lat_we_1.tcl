@@ -9,4 +9,4 @@
 #      the weakest pull-up the write stack has to beat.
 #  wp 1.00: pfets of B and of the output stage Qi (they share a diffusion);
 #      Qi is then a 1.00/1.00 stage (drive 1).
-nl::cell_latwe lat_we_1 {wn 1.00 wpa 0.63 wp 1.00}
+nl::cell_storage lat_we_1 lat {wn 1.00 wpa 0.63 wp 1.00}
