@@ -115,3 +115,9 @@ test "block flow: a missing input gets a one-line error and a non-zero exit" {
     lassign [run tclsh $::blkflow drc $root/build/block/nonexistent.gds $root/build/block/dmg_missing] code out
     expect {$code != 0 && [regexp {nonexistent\.gds: missing} $out]} "missing GDS not reported: $out"
 }
+
+test "block rowtest: nodelint ran on the merged GDS and wrote its report" {
+    set r [block_result]
+    expect {[string match "ran *" [dict get $r nodelint]]} "nodelint [dict get $r nodelint]"
+    expect {[file size $blk/nodelint/rowtest.nodelint.json] > 0} "no nodelint report"
+}

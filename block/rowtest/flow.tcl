@@ -197,11 +197,21 @@ dict for {c l} $libs {
     dict set res sta_${c}_ok [expr {$st eq "ok"}]
 }
 
-# 6. nodelint on the merged GDS (if the tool exists yet)
+# 6. nodelint on the merged GDS.  nodelint is a cell checker: on a block its
+#    template checks (height, site, well edges, pin labels) do not apply and its
+#    margin checks see router shapes drawn at the kit minimum; it reports, it
+#    does not gate the block (exit 0 clean, 1 findings, 2 bad input).
 set nl $root/nodelint/nodelint
 if {[file executable $nl]} {
-    lassign [timed nodelint { sh $out/nodelint.log $nl $out/$top.gds }] code log
-    dict set res nodelint "exit $code: [lindex [split [string trim $log] \n] end]"
+    file delete -force $out/nodelint
+    lassign [timed nodelint { sh $out/nodelint.log tclsh $nl --no-abut -q --out $out/nodelint $out/$top.gds $top }] code log
+    set summ [string trim [lindex [split [string trim $log] \n] end]]
+    if {$code > 1 || ![file exists $out/nodelint/$top.nodelint.json]} {
+        dict set res nodelint "error (exit $code): $summ"
+    } else {
+        if {$summ eq ""} { set summ "clean" }
+        dict set res nodelint "ran (exit $code): $summ"
+    }
 } else {
     dict set res nodelint "not run: $nl not present"
 }
