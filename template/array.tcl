@@ -29,11 +29,13 @@ proc nl::pin_at {name x y dir} {
 }
 
 # --- ROM bit ----------------------------------------------------------------
-# One nfet: gate WL, source VGND, drain DR.  The drain's li1 column carries an
-# mcon only in the "0" bit: that mcon joins the drain to a met1 strap whose
-# other end lands (always) on the BL pin.  rom_b0_1 (contact present) pulls a
-# precharged BL low when WL rises: it reads 0; rom_b1_1 (no contact) leaves BL
-# high: it reads 1.  The two layouts differ only in that one mcon.
+# One nfet: gate WL, drain BL (the drain column is the BL pin), source on its
+# own li1 column, kept 0.21 clear of the VGND rail's li1.  The programming
+# contact is an mcon on that source column under a met1 tongue of the VGND
+# rail: with it (rom_b0_1) the source is grounded and WL high pulls a
+# precharged BL low: the bit reads 0; without it (rom_b1_1) the source floats
+# and BL stays high: the bit reads 1.  The two layouts differ only in that
+# one mcon, and every signal pin stays on li1.
 proc nl::cell_rom {name bit sz} {
     set wn [dict get $sz wn]
     set xs [first_col]; set off [sd_off 0.15]
@@ -45,21 +47,19 @@ proc nl::cell_rom {name bit sz} {
     lassign [poly_pad $xs] px1 py1 px2 py2
     rect poly $px2 $py1 [expr {$g+0.075}] $py2
     gate $g $nt $py2
-    set h 0.085; set rl [expr {$tpl::lirail_w/2.0}]
-    li_col $xs [expr {-$rl}] $nt
-    li_col $xd $tpl::ndiff_bot $nt
+    set h 0.085; set e1 0.06; set e2 0.03
     # WL pad li1 widened over vertical track 0 (crossings y 2.21 and 2.55)
     li [expr {[tpl::track_x 0]-$h}] $tpl::mid_lo [expr {$xs+$h}] $tpl::mid_hi
-    # BL pin: li1 on track 2 over crossings y 0.51 and 0.85
-    set y0 [tpl::track_y 1]; set y1 [tpl::track_y 2]
-    li [expr {$xbl-$h}] [expr {$y0-$h}] [expr {$xbl+$h}] [expr {$y1+$h}]
-    # met1 strap from the drain column to the BL pin at y 0.85 (mcon enclosure
-    # 0.06 on the ends, 0.03 along: ct.4 / m1.4 / m1.5 of the kit)
-    m1 [expr {$xd-$h-0.06}] [expr {$y1-$h-0.06}] [expr {$xbl+$h+0.03}] [expr {$y1+$h+0.06}]
-    mcon $xbl $y1
-    if {$bit == 0} { mcon $xd $y1 }
+    # BL: drain column widened right over track 2, up to track y 1.19
+    # (crossings y 0.85 and 1.19; y 0.51 sits under the rail's met1)
+    li [expr {$xd-$h}] $tpl::ndiff_bot [expr {$xbl+$h}] [expr {[tpl::track_y 3]+$h}]
+    # source column: li1 over the diffusion only; met1 tongue of the rail
+    li_col $xs $tpl::ndiff_bot $nt
+    set yc [expr {$tpl::ndiff_bot + $h + 0.02}]
+    m1 [expr {$xs-$h-$e1}] 0 [expr {$xs+$h+$e1}] [expr {$yc+$h+$e2}]
+    if {$bit == 0} { mcon $xs $yc }
     pin_at WL [tpl::track_x 0] [lindex $tpl::pad_y 0] input
-    pin_at BL $xbl $y0 inout
+    pin_at BL $xbl [tpl::track_y 2] inout
 }
 
 # --- read port ----------------------------------------------------------------
@@ -86,15 +86,16 @@ proc nl::cell_rfrd {name sz} {
     gate $g2 $nt $qy2
     li_col $xs [expr {-$rl}] $nt
     li_col $xm $tpl::ndiff_bot $nt
-    # RBL: the drain column, widened left over track 2 (crossings y 0.51, 0.85)
+    # RBL: the drain column, widened left over track 2 and up to track y 1.19
+    # (crossings y 0.85 and 1.19; y 0.51 sits under the rail's met1)
     set t2 [tpl::track_x 2]
-    li [expr {$t2-$h}] $tpl::ndiff_bot [expr {$xr+$h}] $nt
+    li [expr {$t2-$h}] $tpl::ndiff_bot [expr {$xr+$h}] [expr {[tpl::track_y 3]+$h}]
     # B pad over track 0, RWL pad over track 2
     li [expr {[tpl::track_x 0]-$h}] $tpl::mid_lo [expr {$xs+$h}] $tpl::mid_hi
     li [expr {$t2-$h}] $tpl::mid_lo [expr {$xr+$h}] $tpl::mid_hi
     pin_at B [tpl::track_x 0] [lindex $tpl::pad_y 0] input
     pin_at RWL $t2 [lindex $tpl::pad_y 0] input
-    pin_at RBL $t2 [tpl::track_y 1] inout
+    pin_at RBL $t2 [tpl::track_y 2] inout
 }
 
 # licons of a poly pad of two stacked licons centred at x, lower licon centre y
@@ -249,7 +250,7 @@ proc nl::cell_storage {name kind sz} {
     set dx2 [expr {$xwe - $h - [rules::drawn li1 space]}]
     set dx1 [expr {$dx2 - 0.17}]
     set dy1 [expr {$nt + 0.02 + [rules::drawn li1 space]}]
-    li [expr {$c2-$h}] $tpl::mid_lo $dx2 [expr {$tpl::mid_lo+0.17}]
+    li [expr {$c2-$h}] [expr {$tpl::mid_lo-0.08}] $dx2 [expr {$tpl::mid_lo+0.17}]
     li $dx1 $dy1 $dx2 [expr {$tpl::mid_lo+0.17}]
     li $dx1 $dy1 [expr {$c4+$h}] [expr {$dy1+0.17}]
     li [expr {$c4-$h}] $nt [expr {$c4+$h}] [expr {$dy1+0.17}]
