@@ -12,7 +12,9 @@ source $root/flow/util.tcl
 proc composite {name rows out} {
     global root env
     set ::env(NL_DRC_NAME) $name
-    set ::env(NL_DRC_ROWS) $rows
+    # a large composite's rows go by file (NL_DRC_ROWS_FILE): the environment
+    # limits one variable to 128 kB
+    if {![info exists ::env(NL_DRC_ROWS_FILE)]} { set ::env(NL_DRC_ROWS) $rows }
     set ::env(NL_DRC_OUT) $out
     set log [magic_run $root/flow/drc_magic.tcl $out/$name.magic.log]
     if {![regexp {MAGIC_DRC \S+ (\d+)} $log -> n]} {
@@ -63,6 +65,7 @@ switch -- $mode {
         lassign $argv - name rowsfile
         if {![file readable $rowsfile]} { fail "drc: $rowsfile: missing" 2 }
         set f [open $rowsfile]; set rows [read $f]; close $f
+        set env(NL_DRC_ROWS_FILE) [file normalize $rowsfile]
         if {[info exists env(NL_DRC_DIR)]} { set out $env(NL_DRC_DIR); file mkdir $out }
     }
     default { fail "usage: drc.tcl cell <cell> | abut <cell>... | rows <name> <rowsfile>" 2 }

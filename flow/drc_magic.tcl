@@ -8,7 +8,11 @@
 set root [file normalize [file dirname [info script]]/..]
 source $root/template/template.tcl
 set name $env(NL_DRC_NAME)
-set rows $env(NL_DRC_ROWS)
+if {[info exists env(NL_DRC_ROWS_FILE)]} {
+    set f [open $env(NL_DRC_ROWS_FILE)]; set rows [read $f]; close $f
+} else {
+    set rows $env(NL_DRC_ROWS)
+}
 set out $env(NL_DRC_OUT)
 file mkdir $out
 # cell width in um from the FIXED_BBOX written in the .mag
@@ -80,5 +84,20 @@ foreach {why boxes} [drc listall why] {
     foreach b $boxes { puts $f "$why :: $b" }
 }
 close $f
+# On errors: each cell's own errors, alone, in its own
+# coordinates, so an error of the composite can be told from one of the cell
+if {$n} {
+    set f [open $out/$name.cell_drc.txt w]
+    foreach c [lsort -unique $cells] {
+        load $c
+        select top cell
+        drc check
+        drc catchup
+        foreach {why boxes} [drc listall why] {
+            foreach b $boxes { puts $f [list $c $why {*}$b] }
+        }
+    }
+    close $f
+}
 puts "MAGIC_DRC $name $n"
 quit -noprompt

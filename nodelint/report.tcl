@@ -7,12 +7,18 @@ namespace eval report {
     variable checks {contacts margins nfet_width abutment pin_access wells lef template}
 }
 
+# a number in um as JSON: up to 4 decimals, no trailing zeros
+proc report::num {v} {
+    set t [string trimright [string trimright [format %.4f $v] 0] .]
+    return [expr {$t in {"" "-"} ? 0 : ($t eq "-0" ? 0 : $t)}]
+}
+
 # findings: list of dicts {rule layer box net message}
 proc report::finding_json {f} {
     json::write object \
         rule    [json::write string [dict get $f rule]] \
         layer   [json::write string [dict get $f layer]] \
-        box     [json::write array {*}[lmap v [dict get $f box] { format %.4g $v }]] \
+        box     [json::write array {*}[lmap v [dict get $f box] { num $v }]] \
         net     [json::write string [dict get $f net]] \
         message [json::write string [dict get $f message]]
 }

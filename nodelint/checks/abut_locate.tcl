@@ -2,19 +2,44 @@
 # written by flow/drc_magic.tcl (which leaves <name>.place beside the results).
 #   abut::locate OUT NAME   -> list of dicts {deck rule box where cells}
 #   abut::describe OUT NAME -> one line per distinct (deck, rule, where)
-# An error box is given to the instance holding its centre; if the box lies within
-# `near` um of (touching) that instance's side, it belongs to the pair across that side
-# (left/right neighbours in the row, or the mirrored row above/below).
-namespace eval abut {
-    variable near 0.01
-}
+# An error box is given to the instance holding its centre.  A Magic error that
+# the cell also has alone (<name>.cell_drc.txt, written by flow/drc_magic.tcl
+# when the composite has errors) is the cell's own; any other error belongs to the pair across the side of
+# that instance nearest to it (left/right neighbour in the row, or the mirrored
+# row above/below).  KLayout's hierarchical deck reports a cell's own errors in
+# the cell itself, and only interactions in the composite.
+namespace eval abut {}
 
 proc abut::read_place {path} {
     set f [open $path]; set lines [split [string trim [read $f]] \n]; close $f
     set scale [lindex [lindex $lines 0] 1]
-    set insts {}
-    foreach l [lrange $lines 1 end] { lappend insts $l }
+    set insts [lrange $lines 1 end]
+    # index: per row, the instances in column order and their left edges
+    variable rows [dict create]
+    variable lefts [dict create]
+    variable H 0
+    foreach i $insts {
+        lassign $i r col c orient x1 y1 x2 y2
+        dict lappend rows $r $i
+        dict lappend lefts $r $x1
+        set H [expr {$y2 - $y1}]
+    }
     return [list $scale $insts]
+}
+
+# the instance whose box holds point (x, y), or ""
+proc abut::holder {x y} {
+    variable rows; variable lefts; variable H
+    if {$H <= 0} { return "" }
+    set r [expr {int(floor($y / $H))}]
+    if {$y - $r * $H < 1e-6 && $r > 0 && ![dict exists $rows $r]} { incr r -1 }
+    if {![dict exists $rows $r]} { return "" }
+    set k [lsearch -sorted -real -bisect [dict get $lefts $r] [expr {$x + 1e-6}]]
+    if {$k < 0} { return "" }
+    set i [lindex [dict get $rows $r] $k]
+    lassign $i - - - - x1 y1 x2 y2
+    if {$x > $x2 + 1e-6} { return "" }
+    return $i
 }
 
 proc abut::orient_name {orient flipv} {
@@ -27,40 +52,62 @@ proc abut::inst_name {i} {
     return "$c $orient"
 }
 
-# the instance(s) an error box at (x1 y1 x2 y2) um belongs to
-proc abut::where {insts box} {
-    variable near
+# the instance holding an error box at (x1 y1 x2 y2) um, and the pair across the
+# side nearest to it: {description cells}.  internal: 1 when the holder's own
+# DRC (alone) has this error at this place; then the cell, not a pair, is named.
+proc abut::where {insts box {internal 0}} {
+    variable rows
     lassign $box x1 y1 x2 y2
-    set cx [expr {($x1+$x2)/2.0}]; set cy [expr {($y1+$y2)/2.0}]
-    set home ""
-    foreach i $insts {
-        lassign $i r col c orient ix1 iy1 ix2 iy2 fv
-        if {$cx >= $ix1 - 1e-6 && $cx <= $ix2 + 1e-6 && $cy >= $iy1 - 1e-6 && $cy <= $iy2 + 1e-6} { set home $i; break }
-    }
+    set home [holder [expr {($x1+$x2)/2.0}] [expr {($y1+$y2)/2.0}]]
     if {$home eq ""} { return [list "outside every cell" {}] }
     lassign $home r col c orient ix1 iy1 ix2 iy2 fv
     set rowtxt [expr {$fv ? "row mirrored top-bottom" : "row normal"}]
-    # side neighbours
-    set left ""; set right ""; set vert {}
-    foreach i $insts {
-        lassign $i r2 col2 c2 o2 jx1 jy1 jx2 jy2
-        if {$r2 == $r && $col2 == $col - 1} { set left $i }
-        if {$r2 == $r && $col2 == $col + 1} { set right $i }
-        if {abs($r2 - $r) == 1 && $jx1 < $x2 + $near && $jx2 > $x1 - $near} {
-            if {($r2 > $r && $y2 > $iy2 - $near) || ($r2 < $r && $y1 < $iy1 + $near)} { lappend vert $i }
+    if {$internal} { return [list "inside [inst_name $home] ($rowtxt; the cell alone has it)" [list $c]] }
+    # neighbours and the distance from the error to the side shared with each
+    set best ""; set bd 1e9
+    set row [dict get $rows $r]
+    if {$col > 0} {
+        set d [expr {max(0, $x1 - $ix1)}]
+        if {$d < $bd} { set bd $d; set best [list left [lindex $row $col-1]] }
+    }
+    if {$col + 1 < [llength $row]} {
+        set d [expr {max(0, $ix2 - $x2)}]
+        if {$d < $bd} { set bd $d; set best [list right [lindex $row $col+1]] }
+    }
+    foreach r2 [list [expr {$r - 1}] [expr {$r + 1}]] {
+        if {![dict exists $rows $r2]} continue
+        foreach i [dict get $rows $r2] {
+            lassign $i - - - - jx1 jy1 jx2 jy2
+            if {!($jx1 < $x2 && $jx2 > $x1)} continue
+            set d [expr {$r2 > $r ? max(0, $iy2 - $y2) : max(0, $y1 - $iy1)}]
+            if {$d < $bd} { set bd $d; set best [list [expr {$r2 > $r ? "above" : "below"}] $i] }
         }
     }
-    if {$left ne "" && $x1 < $ix1 + $near} {
-        return [list "pair [inst_name $left] | [inst_name $home] ($rowtxt)" [list [lindex $left 2] $c]]
+    if {$best eq ""} { return [list "inside [inst_name $home] ($rowtxt)" [list $c]] }
+    lassign $best kind n
+    switch -- $kind {
+        left  { return [list "pair [inst_name $n] | [inst_name $home] ($rowtxt)" [list [lindex $n 2] $c]] }
+        right { return [list "pair [inst_name $home] | [inst_name $n] ($rowtxt)" [list $c [lindex $n 2]]] }
+        default { return [list "rows: [inst_name $home] ($rowtxt) against [inst_name $n] in the row $kind" [list $c [lindex $n 2]]] }
     }
-    if {$right ne "" && $x2 > $ix2 - $near} {
-        return [list "pair [inst_name $home] | [inst_name $right] ($rowtxt)" [list $c [lindex $right 2]]]
+}
+
+# is a composite error box (um) one the holder cell has on its own?  cellerr:
+# dict cell -> list of {why x1 y1 x2 y2} (um, cell coordinates)
+proc abut::is_internal {insts cellerr why box} {
+    lassign $box x1 y1 x2 y2
+    set i [holder [expr {($x1+$x2)/2.0}] [expr {($y1+$y2)/2.0}]]
+    if {$i eq ""} { return 0 }
+    lassign $i r col c orient ix1 iy1 ix2 iy2 fv
+    if {![dict exists $cellerr $c $why]} { return 0 }
+    # to the cell's coordinates
+    if {$orient eq "FN"} { set lx1 [expr {$ix2 - $x2}]; set lx2 [expr {$ix2 - $x1}] } else { set lx1 [expr {$x1 - $ix1}]; set lx2 [expr {$x2 - $ix1}] }
+    if {$fv} { set ly1 [expr {$iy2 - $y2}]; set ly2 [expr {$iy2 - $y1}] } else { set ly1 [expr {$y1 - $iy1}]; set ly2 [expr {$y2 - $iy1}] }
+    foreach e [dict get $cellerr $c $why] {
+        lassign $e ex1 ey1 ex2 ey2
+        if {$ex1 <= $lx2 + 1e-3 && $ex2 >= $lx1 - 1e-3 && $ey1 <= $ly2 + 1e-3 && $ey2 >= $ly1 - 1e-3} { return 1 }
     }
-    if {[llength $vert]} {
-        set v [lindex $vert 0]
-        return [list "rows: [inst_name $home] ($rowtxt) against [inst_name $v] in the row [expr {[lindex $v 0] > $r ? "above" : "below"}]" [list $c [lindex $v 2]]]
-    }
-    return [list "inside [inst_name $home] ($rowtxt)" [list $c]]
+    return 0
 }
 
 proc abut::lyrdb_items {path top} {
@@ -85,12 +132,22 @@ proc abut::lyrdb_items {path top} {
 proc abut::locate {out name} {
     lassign [read_place $out/$name.place] scale insts
     set res {}
+    set cellerr [dict create]
+    if {[file exists $out/$name.cell_drc.txt]} {
+        set f [open $out/$name.cell_drc.txt]
+        foreach l [split [string trim [read $f]] \n] {
+            lassign $l c why a b cc d
+            set e [lmap v [list $a $b $cc $d] { expr {$v * $scale} }]
+            if {[dict exists $cellerr $c $why]} { dict set cellerr $c $why [linsert [dict get $cellerr $c $why] end $e] } else { dict set cellerr $c $why [list $e] }
+        }
+        close $f
+    }
     if {[file exists $out/$name.magic_drc.txt]} {
         set f [open $out/$name.magic_drc.txt]
         foreach l [split [string trim [read $f]] \n] {
             if {![regexp {^(.*) :: (\S+) (\S+) (\S+) (\S+)$} $l -> why a b c d]} continue
             set box [lmap v [list $a $b $c $d] { expr {$v * $scale} }]
-            lassign [where $insts $box] w cells
+            lassign [where $insts $box [is_internal $insts $cellerr $why $box]] w cells
             lappend res [dict create deck magic rule $why box $box where $w cells $cells]
         }
         close $f

@@ -3,21 +3,31 @@
 # (feol, beol, offgrid) through flow/drc.tcl's composite machinery
 # (flow/drc_magic.tcl).  Every error is given to the pair and orientation it sits
 # at (nodelint/checks/abut_locate.tcl) and becomes a finding of each cell in it.
-#   abutment::self_rows CELL ?TAP?   rows for one cell: |T C C C~ C~ C T| x 3 rows
-#                                    (C~ mirrored left-right; rows alternate
-#                                    top-bottom, so top meets top and bottom bottom)
+#   abutment::self_rows CELL ?TAP?   rows for one cell: |T C C T|, |T C C~ T|,
+#                                    |T C~ C T|, |T C~ C~ T| (C~ mirrored left-right);
+#                                    rows alternate top-bottom, so top meets top
+#                                    and bottom meets bottom; a tap on each side
+#                                    keeps every diffusion within the latch-up
+#                                    distance of a tap
 #   abutment::pair_rows CELLS TAP    every ordered pair in all four left/right
 #                                    orientation pairs (as flow/drc.tcl abut)
 #   abutment::run NAME ROWS DIR ?GDS WIDTHS HEIGHT?  -> dict cell -> findings
 source [file dirname [info script]]/abut_locate.tcl
+source [file dirname [info script]]/../../flow/util.tcl
 namespace eval abutment {}
 
 proc abutment::self_rows {c {tap ""}} {
-    set row {}
-    if {$tap ne ""} { lappend row [list $tap N] }
-    lappend row [list $c N] [list $c N] [list $c FN] [list $c FN] [list $c N]
-    if {$tap ne ""} { lappend row [list $tap N] }
-    return [list $row $row $row]
+    set rows {}
+    foreach oa {N FN} {
+        foreach ob {N FN} {
+            set row {}
+            if {$tap ne ""} { lappend row [list $tap N] }
+            lappend row [list $c $oa] [list $c $ob]
+            if {$tap ne ""} { lappend row [list $tap N] }
+            lappend rows $row
+        }
+    }
+    return $rows
 }
 
 proc abutment::pair_rows {cells tap} {
@@ -57,6 +67,21 @@ proc abutment::run {name rows dir {gds {}} {widths {}} {height {}}} {
     if {![regexp {^DRC \S+ magic (\d+) klayout (\d+)} $line -> nm nk]} {
         error "abutment: composite $name did not run: [lindex [split $out \n] end] (see $dir)"
     }
+    return [list $line $nm $nk $dt [findings $dir $name $nm $nk]]
+}
+
+# results of a composite already checked (by make's flow/drc.tcl abut)
+proc abutment::reuse {name dir} {
+    set nm [llength [split [string trim [read_all $dir/$name.magic_drc.txt]] \n]]
+    if {[string trim [read_all $dir/$name.magic_drc.txt]] eq ""} { set nm 0 }
+    lassign [lyrdb_summary $dir/$name.lyrdb] nk
+    set line "DRC $name magic $nm klayout $nk (results of make's composite reused)"
+    return [list $line $nm $nk 0 [findings $dir $name $nm $nk]]
+}
+
+proc abutment::read_all {p} { set f [open $p]; set t [read $f]; close $f; return $t }
+
+proc abutment::findings {dir name nm nk} {
     set fnd [dict create]
     if {$nm || $nk} {
         set groups [dict create]
@@ -75,5 +100,5 @@ proc abutment::run {name rows dir {gds {}} {widths {}} {height {}}} {
             foreach c [lsort -unique [dict get $g cells]] { dict lappend fnd $c $fd }
         }
     }
-    return [list $line $nm $nk $dt $fnd]
+    return $fnd
 }

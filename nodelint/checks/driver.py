@@ -98,5 +98,6 @@ for job in P['jobs']:
     b, src = ctx.boundary()
     result['cells'][job['cell']] = {'checks': res, 'seconds': times,
                                     'box': [ctx.um(b.left), ctx.um(b.bottom), ctx.um(b.right), ctx.um(b.top)],
-                                    'box_from': src}
+                                    'box_from': src,
+                                    'lef_size': list(macro['size']) if macro and macro['size'] else []}
 write()

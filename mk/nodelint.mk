@@ -1,0 +1,36 @@
+# nodelint (issue 3): the QA kit over our library and over sky130_fd_sc_hd.
+#   make nodelint      every cell of ours: build/<c>/<c>.nodelint.json and
+#                      build/nodelint/summary.md (cells x checks); part of `make check`
+#   make nodelint-hd   every sky130_fd_sc_hd cell (GDS + LEF from PDK_ROOT), each
+#                      abutted with itself and the hd tap; build/nodelint/hd/ and
+#                      reports/hd_findings.md (findings per rule, wall time)
+#   make bench         (nodelint part) time per cell, the whole library with all-pairs
+#                      abutment, and every hd cell; prints the figures
+NL_SRC := nodelint/nodelint nodelint/rules.tcl nodelint/report.tcl $(wildcard nodelint/checks/*) \
+	template/template.tcl flow/drc.tcl flow/drc_magic.tcl
+NL_HD  := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
+NL_HD_ARGS := --gds $(NL_HD)/gds/sky130_fd_sc_hd.gds --lef $(NL_HD)/lef/sky130_fd_sc_hd.lef \
+	--tap sky130_fd_sc_hd__tapvpwrvgnd_1
+
+.PHONY: nodelint nodelint-hd nodelint-bench
+nodelint: build/nodelint/lib.ok
+check: nodelint
+bench: nodelint-bench
+
+# findings fail the target (the report and the table are written either way).
+# After build/drc/abut.drc: nodelint reuses that all-pairs composite's results
+# (it is the same composite) instead of running it a second time.
+build/nodelint/lib.ok: $(foreach c,$(ALL_CELLS),build/$(c)/$(c).gds) $(NL_SRC) build/drc/abut.drc
+	@mkdir -p build/nodelint
+	@rm -f $@
+	@tclsh nodelint/nodelint --lib > build/nodelint/lib.log 2>&1; st=$$?; \
+	  grep -v ': clean$$' build/nodelint/lib.log; test $$st -eq 0 && touch $@
+
+nodelint-hd: reports/hd_findings.md
+reports/hd_findings.md: $(NL_SRC)
+	@mkdir -p build/nodelint
+	@tclsh nodelint/nodelint -q $(NL_HD_ARGS) --name hd; st=$$?; \
+	  test $$st -le 1 && cp build/nodelint/hd/rules.md $@
+
+nodelint-bench: $(foreach c,$(ALL_CELLS),build/$(c)/$(c).gds)
+	@tclsh nodelint/report_bench.tcl $(ALL_CELLS)

@@ -1,0 +1,235 @@
+# nodelint (issue 3): the clean control over every cell of ours, the proof
+# cases (damaged copies made at test time by tests/cases/nodelint_*), bad input,
+# and a representative sample of sky130_fd_sc_hd (the full hd run is in
+# `make nodelint-hd` / `make bench`, not here).
+package require json
+source $root/tests/cases/nodelint_mag_damage.tcl
+namespace eval nlt {}
+source $root/nodelint/rules.tcl
+source $root/template/template.tcl
+source $root/nodelint/checks/layers.tcl
+
+set nlt::cells [lsort [lmap d [glob -directory $root/cells -type d *] {
+    expr {[file exists $d/[file tail $d].tcl] ? [file tail $d] : [continue]}
+}]]
+
+proc nlt::lay {name} { return [join [dict get $nlayers::map $name] /] }
+
+# run nodelint; returns {exitcode output}
+proc nlt::nodelint {args} {
+    lassign [run tclsh $::root/nodelint/nodelint {*}$args] code out
+    # Tcl's exec adds this line on a non-zero exit; it is not nodelint's output
+    regsub {\n?child process exited abnormally$} $out {} out
+    return [list $code $out]
+}
+
+# the findings of a report: list of {check rule layer box net message}
+proc nlt::findings {json} {
+    set d [json::json2dict [readfile $json]]
+    set out {}
+    dict for {c r} [dict get $d checks] {
+        foreach f [dict get $r findings] {
+            lappend out [list $c [dict get $f rule] [dict get $f layer] [dict get $f box] [dict get $f net] [dict get $f message]]
+        }
+    }
+    return $out
+}
+proc nlt::has {fl check rule {net *}} {
+    foreach f $fl {
+        if {[lindex $f 0] eq $check && [string match $rule [lindex $f 1]] && [string match $net [lindex $f 4]]} { return 1 }
+    }
+    return 0
+}
+
+# a damaged GDS copy via tests/cases/nodelint_damage.py
+proc nlt::damage_gds {cell new ops} {
+    file delete -force $::root/build/$new
+    file mkdir $::root/build/$new
+    set dst $::root/build/$new/$new.gds
+    lassign [run klayout -b -r $::root/tests/cases/nodelint_damage.py -rd src=$::root/build/$cell/$cell.gds \
+                 -rd cell=$cell -rd dst=$dst -rd name=$new -rd ops=$ops] code out
+    if {$code || ![file exists $dst]} { error "damage of $cell failed: $out" }
+    return $dst
+}
+
+# --- clean control --------------------------------------------------------------
+
+test "nodelint clean control: every undamaged cell of ours has zero findings (library run by make)" {
+    set bad {}
+    foreach c $nlt::cells {
+        set j $root/build/$c/$c.nodelint.json
+        if {![file exists $j]} { lappend bad "$c (no report: run make)"; continue }
+        if {[file mtime $j] < [file mtime $root/build/$c/$c.gds]} { lappend bad "$c (report older than the layout)"; continue }
+        set d [json::json2dict [readfile $j]]
+        set checks [dict keys [dict get $d checks]]
+        foreach want {contacts margins nfet_width abutment pin_access wells lef template} {
+            if {$want ni $checks} { lappend bad "$c: no $want check" }
+            set st [dict get $d checks $want status]
+            if {$st ne "pass"} { lappend bad "$c: $want $st" }
+        }
+        foreach f [nlt::findings $j] { lappend bad "$c: [lindex $f 5]" }
+    }
+    expect {![llength $bad]} "[llength $bad] problem(s): [join [lrange $bad 0 4] {; }]"
+}
+
+test "nodelint report: JSON read back by tcllib json, summary table lists every cell x every check" {
+    set d [json::json2dict [readfile $root/build/inv_1/inv_1.nodelint.json]]
+    foreach k {cell layout lef status findings summary checks} {
+        expect {[dict exists $d $k]} "inv_1 report has no '$k'"
+    }
+    expect {[regexp {^nodelint inv_1: } [dict get $d summary]]} "summary line: [dict get $d summary]"
+    set t [readfile $root/build/nodelint/summary.md]
+    expect {[regexp {\| cell \| contacts \| margins \| nfet_width \| abutment \| pin_access \| wells \| lef \| template \| findings \|} $t]} "summary header"
+    foreach c $nlt::cells { expect {[regexp "\n\\| $c \\|" $t]} "summary.md has no row for $c" }
+}
+
+# --- proof cases -------------------------------------------------------------------
+
+test "nodelint proof: one of two contacts removed (inv_2 drain column): LVS passes, nodelint flags the node" {
+    set new nl_dmg_contact
+    damaged_copy inv_2 $new [list nlc_cut_contact [rules::kit licon.size]]
+    set r [magic_script $root/flow/extract.tcl $root/build/$new/extract.log NL_CELL $new]
+    writefile $root/build/$new/$new.cdl [string map [list inv_2 $new] [readfile $root/cells/inv_2/inv_2.cdl]]
+    lassign [run tclsh $root/flow/lvs.tcl $new $root/build/$new/$new.cdl] code out
+    expect {$code == 0} "LVS does not pass on the damaged copy (it should: the node stays connected): $out"
+    lassign [nlt::nodelint --no-abut build/$new/$new.mag] code out
+    expect {$code == 1} "nodelint exit $code (want 1): $out"
+    set fl [nlt::findings $root/build/$new/$new.nodelint.json]
+    expect {[nlt::has $fl contacts NL.contacts.diff Y]} "no contacts finding on node Y: $fl"
+    # and the undamaged cell has none (the finding comes from the damage)
+    expect {![nlt::has [nlt::findings $root/build/inv_2/inv_2.nodelint.json] contacts *]} "inv_2 itself has a contacts finding"
+}
+
+test "nodelint proof: poly spacing below the margin but above the kit rule passes both DRC decks and is flagged" {
+    set new nl_dmg_polysp
+    set s [expr {([rules::kitmin poly space] + [rules::drawn poly space]) / 2.0}]
+    # 0.10 above the n-diffusion (kit poly-diff 0.075), 0.25 x 0.20 (kit width 0.15)
+    damaged_copy inv_2 $new [list nlc_poly_near_gate $s 0.10 0.25 0.20]
+    lassign [run tclsh $root/flow/drc.tcl cell $new] code out
+    expect {$code == 0 && [regexp {magic 0 klayout 0} $out]} "the DRC decks do not both pass it: $out"
+    lassign [nlt::nodelint --no-abut build/$new/$new.mag] code out
+    expect {$code == 1} "nodelint exit $code (want 1): $out"
+    set fl [nlt::findings $root/build/$new/$new.nodelint.json]
+    expect {[nlt::has $fl margins NL.margin.poly.space]} "no poly spacing finding: $fl"
+    set m [lindex [lsearch -inline -index 1 $fl NL.margin.poly.space] 5]
+    expect {[string match "poly space [format %.3f $s] < *" $m]} "finding does not state the measured space: $m"
+}
+
+test "nodelint proof: a pin moved off the track grid is flagged (pin access)" {
+    set new nl_dmg_pin
+    set dx [expr {$tpl::grid_px / 2.0}]; set dy [expr {$tpl::grid_py / 2.0}]
+    nlt::damage_gds inv_1 $new "shift_label:[nlt::lay li1]:[nlt::lay li1_lbl]:A:$dx:$dy"
+    lassign [nlt::nodelint --no-abut build/$new/$new.gds] code out
+    expect {$code == 1} "nodelint exit $code (want 1): $out"
+    set fl [nlt::findings $root/build/$new/$new.nodelint.json]
+    expect {[nlt::has $fl pin_access NL.pin.access A]} "pin A not flagged: $fl"
+    expect {![nlt::has $fl pin_access NL.pin.access Y]} "pin Y flagged too: $fl"
+}
+
+test "nodelint proof: a well gap at the cell edge is flagged (wells; both DRC decks pass it)" {
+    set new nl_dmg_well
+    damaged_copy inv_1 $new [list nlc_well_gap 0.10]
+    lassign [run tclsh $root/flow/drc.tcl cell $new] code out
+    expect {$code == 0 && [regexp {magic 0 klayout 0} $out]} "expected both DRC decks to pass the gap (nodelint is the only catch): $out"
+    lassign [nlt::nodelint --no-abut build/$new/$new.mag] code out
+    expect {$code == 1} "nodelint exit $code (want 1): $out"
+    set fl [nlt::findings $root/build/$new/$new.nodelint.json]
+    expect {[nlt::has $fl wells NL.wells.nwell]} "no wells finding: $fl"
+    set m [lindex [lsearch -inline -index 1 $fl NL.wells.nwell] 5]
+    expect {[string match "nwell at the left edge covers y none, template *" $m]} "finding: $m"
+}
+
+test "nodelint proof: a diffusion 0.10 from the side edge is clean between taps but fails abutment, naming the pair" {
+    set new nl_dmg_abut
+    # fill_2: a floating n-diffusion 0.30 x 0.30 whose right side is 0.10 from the
+    # cell's right edge; mirrored beside itself two such sit 0.20 apart (< difftap.3)
+    set w [expr {2 * $tpl::site}]
+    damaged_copy fill_2 $new [list mag_add_rect ndiff [expr {$w - 0.40}] 0.60 [expr {$w - 0.10}] 0.90]
+    lassign [run tclsh $root/flow/drc.tcl cell $new] code out
+    expect {$code == 0 && [regexp {magic 0 klayout 0} $out]} "the damaged cell is not clean between taps: $out"
+    lassign [nlt::nodelint build/$new/$new.mag] code out
+    expect {$code == 1} "nodelint exit $code (want 1): $out"
+    set fl [nlt::findings $root/build/$new/$new.nodelint.json]
+    set ab [lmap f [lsearch -all -inline -index 0 $fl abutment] {lindex $f 5}]
+    expect {[llength $ab]} "abutment not flagged: $fl"
+    expect {[regexp {magic: .* at pair nl_dmg_abut N \| nl_dmg_abut FN} [join $ab \n]]} "Magic's error does not name the pair N | FN: $ab"
+    expect {[regexp {klayout: difftap.3 at pair nl_dmg_abut N \| nl_dmg_abut FN} [join $ab \n]]} "KLayout's difftap.3 does not name the pair N | FN: $ab"
+}
+
+test "nodelint proof: a LEF pin moved off its shape is flagged (LEF equals layout)" {
+    set lef [readfile $root/cells/inv_1/inv_1.lef]
+    # shift every RECT of PIN A by 0.10 um in x
+    set i [string first "PIN A\n" $lef]; set j [string first "END A\n" $lef]
+    expect {$i > 0 && $j > $i} "no PIN A in inv_1.lef"
+    set pin [string range $lef $i $j]
+    set moved [regsub -all {RECT ([0-9.]+) ([0-9.]+) ([0-9.]+) ([0-9.]+) ;} $pin {RECT @\1 \2 @\3 \4 ;}]
+    set moved [subst -nobackslashes -novariables [regsub -all {@([0-9.]+)} $moved {[format %.3f [expr {\1 + 0.10}]]}]]
+    writefile $root/build/nl_dmg_lef/inv_1.lef [string replace $lef $i $j $moved]
+    lassign [nlt::nodelint --no-abut --out build/nl_dmg_lef --lef build/nl_dmg_lef/inv_1.lef build/inv_1/inv_1.gds] code out
+    expect {$code == 1} "nodelint exit $code (want 1): $out"
+    set fl [nlt::findings $root/build/nl_dmg_lef/inv_1.nodelint.json]
+    expect {[nlt::has $fl lef NL.lef.xor A]} "pin A not flagged: $fl"
+    expect {![nlt::has $fl lef NL.lef.xor Y]} "pin Y flagged too: $fl"
+}
+
+test "nodelint proof: an nfet narrowed to 0.40 under areaid.standardc is flagged" {
+    set new nl_dmg_nfet
+    set y [expr {$tpl::ndiff_bot + [rules::kit nfet.wmin] - 0.02}]
+    nlt::damage_gds inv_1 $new "cut:[nlt::lay diff]:0:$y:10:$tpl::nwell_y;add:[nlt::lay stdc]:0:0:10:$tpl::height"
+    lassign [nlt::nodelint --no-abut build/$new/$new.gds] code out
+    expect {$code == 1} "nodelint exit $code (want 1): $out"
+    set fl [nlt::findings $root/build/$new/$new.nodelint.json]
+    set m [lindex [lsearch -inline -index 1 $fl NL.nfet.width] 5]
+    expect {[string match "nfet W 0.400 < 0.420 under areaid.standardc*" $m]} "no nfet width finding: $fl"
+}
+
+test "nodelint proof: a rail narrowed from the template's is flagged (template)" {
+    set new nl_dmg_rail
+    set y [expr {$tpl::height - $tpl::rail_w / 2.0}]
+    nlt::damage_gds inv_1 $new "cut:[nlt::lay met1]:0:$y:10:[expr {$y + 0.03}]"
+    lassign [nlt::nodelint --no-abut build/$new/$new.gds] code out
+    expect {$code == 1} "nodelint exit $code (want 1): $out"
+    set fl [nlt::findings $root/build/$new/$new.nodelint.json]
+    expect {[nlt::has $fl template NL.template.rail]} "no rail finding: $fl"
+}
+
+# --- bad input ----------------------------------------------------------------------
+
+test "nodelint bad input: missing file, not a GDS, unknown type, unknown cell, bad LEF, bad option: exit 2, one line naming the file" {
+    writefile $root/build/nl_bad/junk.gds "not a gds\n"
+    writefile $root/build/nl_bad/junk.txt "x\n"
+    writefile $root/build/nl_bad/junk.mag "hello\n"
+    writefile $root/build/nl_bad/junk.lef "MACRO inv_1\n  SIZE 1.38 BY ;\nEND inv_1\n"
+    foreach {argv want} [list \
+        {build/nl_bad/none.gds} {build/nl_bad/none.gds: no such file} \
+        {build/nl_bad/junk.gds} {build/nl_bad/junk.gds: not a GDS file} \
+        {build/nl_bad/junk.txt} {build/nl_bad/junk.txt: unknown layout type} \
+        {build/nl_bad/junk.mag} {build/nl_bad/junk.mag: not a Magic layout} \
+        {build/inv_1/inv_1.gds no_such_cell} {build/inv_1/inv_1.gds: no cell named no_such_cell} \
+        {--lef build/nl_bad/junk.lef build/inv_1/inv_1.gds} {build/nl_bad/junk.lef: malformed SIZE} \
+        {--lib no_such_cell} {cells/no_such_cell/no_such_cell.tcl: unknown cell} \
+        {--frobnicate x.gds} {unknown option --frobnicate}] {
+        lassign [nlt::nodelint --no-abut {*}$argv] code out
+        expect {$code == 2} "nodelint $argv: exit $code, not 2: $out"
+        expect {[llength [split [string trim $out] \n]] == 1} "nodelint $argv: not one line: $out"
+        expect {[string match "*$want*" $out]} "nodelint $argv: '$out' does not say '$want'"
+    }
+    expect {![file exists $root/build/no_such_cell/no_such_cell.nodelint.json]} "report written for bad input"
+}
+
+# --- second input: a representative hd sample (the full run: make nodelint-hd) --------
+
+test "nodelint on a sky130_fd_sc_hd sample (GDS + LEF form, abutment with the hd tap): finishes, no check crashes" {
+    set hd $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+    set cells {*__inv_1 *__nand2_1 *__o21ai_1 *__mux2_1 *__dfxtp_1 *__sdfbbp_1 *__tapvpwrvgnd_1 *__fill_1 *__decap_4}
+    lassign [nlt::nodelint -q --gds $hd/gds/sky130_fd_sc_hd.gds --lef $hd/lef/sky130_fd_sc_hd.lef \
+                 --name hd_test --tap sky130_fd_sc_hd__tapvpwrvgnd_1 --cells {*}$cells] code out
+    expect {$code == 1} "exit $code (want 1: hd has findings, and no crash): $out"
+    expect {[regexp {9 cells, \d+ findings, 0 check errors} $out]} $out
+    set md [readfile $root/build/nodelint/hd_test/rules.md]
+    expect {[regexp {\| NL.template.height \| 9 \| 9 \|} $md]} "hd cells are 2.72 high: every one must fail the template height: $md"
+    foreach c {inv_1 dfxtp_1} {
+        set d [json::json2dict [readfile $root/build/nodelint/hd_test/sky130_fd_sc_hd__$c.nodelint.json]]
+        expect {[dict get $d checks abutment status] in {pass fail}} "$c: abutment did not run"
+    }
+}
