@@ -126,17 +126,19 @@ test "nodelint proof: a pin moved off the track grid is flagged (pin access)" {
     expect {![nlt::has $fl pin_access NL.pin.access Y]} "pin Y flagged too: $fl"
 }
 
-test "nodelint proof: a well gap at the cell edge is flagged (wells; both DRC decks pass it)" {
+test "nodelint proof: a well gap at the cell edge is flagged (wells; abutment names the pairs)" {
     set new nl_dmg_well
     damaged_copy inv_1 $new [list nlc_well_gap 0.10]
-    lassign [run tclsh $root/flow/drc.tcl cell $new] code out
-    expect {$code == 0 && [regexp {magic 0 klayout 0} $out]} "expected both DRC decks to pass the gap (nodelint is the only catch): $out"
-    lassign [nlt::nodelint --no-abut build/$new/$new.mag] code out
+    lassign [nlt::nodelint build/$new/$new.mag] code out
     expect {$code == 1} "nodelint exit $code (want 1): $out"
     set fl [nlt::findings $root/build/$new/$new.nodelint.json]
-    expect {[nlt::has $fl wells NL.wells.nwell]} "no wells finding: $fl"
     set m [lindex [lsearch -inline -index 1 $fl NL.wells.nwell] 5]
-    expect {[string match "nwell at the left edge covers y none, template *" $m]} "finding: $m"
+    expect {[string match "nwell at the left edge covers y none, template *" $m]} "no wells finding at the left edge: $fl"
+    # the composite is read from a copy without pin shapes (Magic's GDS reader
+    # would paint the nwell pin over the gap): both decks see the gap at the pairs
+    set ab [join [lmap f [lsearch -all -inline -index 0 $fl abutment] {lindex $f 5}] \n]
+    expect {[regexp {klayout: nwell.2a at pair tap N \| nl_dmg_well N} $ab]} "KLayout nwell.2a not named at tap | cell: $ab"
+    expect {[regexp {magic: N-well spacing < 1.27um \(nwell.2a\) at pair nl_dmg_well FN \| nl_dmg_well N} $ab]} "Magic nwell.2a not named at cell FN | cell N: $ab"
 }
 
 test "nodelint proof: a diffusion 0.10 from the side edge is clean between taps but fails abutment, naming the pair" {
@@ -193,6 +195,19 @@ test "nodelint proof: a rail narrowed from the template's is flagged (template)"
     expect {[nlt::has $fl template NL.template.rail]} "no rail finding: $fl"
 }
 
+test "nodelint reads a hierarchical .mag (a parent using inv_1 as a subcell): clean, same checks" {
+    set t [readfile $root/build/inv_1/inv_1.mag]
+    regexp {string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $t -> x1 y1 x2 y2
+    writefile $root/build/nl_hier/nl_hier.mag [join [list magic "tech sky130A" "magscale 1 2" "timestamp 0" \
+        "use inv_1 inv_1_0 ../inv_1" "timestamp 0" "transform 1 0 0 0 1 0" "box $x1 $y1 $x2 $y2" \
+        "<< properties >>" "string FIXED_BBOX $x1 $y1 $x2 $y2" "<< end >>"] \n]\n
+    lassign [nlt::nodelint --no-abut build/nl_hier/nl_hier.mag] code out
+    expect {$code == 0} "exit $code: $out"
+    expect {[regexp {nodelint nl_hier: clean \(abutment skipped, lef skipped\)} $out]} $out
+    set d [json::json2dict [readfile $root/build/nl_hier/nl_hier.nodelint.json]]
+    expect {[dict get $d checks pin_access note] eq "access points: A 2, Y 2"} "pins through the hierarchy: [dict get $d checks pin_access note]"
+}
+
 # --- bad input ----------------------------------------------------------------------
 
 test "nodelint bad input: missing file, not a GDS, unknown type, unknown cell, bad LEF, bad option: exit 2, one line naming the file" {
@@ -205,6 +220,7 @@ test "nodelint bad input: missing file, not a GDS, unknown type, unknown cell, b
         {build/nl_bad/junk.gds} {build/nl_bad/junk.gds: not a GDS file} \
         {build/nl_bad/junk.txt} {build/nl_bad/junk.txt: unknown layout type} \
         {build/nl_bad/junk.mag} {build/nl_bad/junk.mag: not a Magic layout} \
+        {build/inv_2/inv_2__h.mag} {inv_2__h.mag: subcell nl_} \
         {build/inv_1/inv_1.gds no_such_cell} {build/inv_1/inv_1.gds: no cell named no_such_cell} \
         {--lef build/nl_bad/junk.lef build/inv_1/inv_1.gds} {build/nl_bad/junk.lef: malformed SIZE} \
         {--lib no_such_cell} {cells/no_such_cell/no_such_cell.tcl: unknown cell} \

@@ -10,6 +10,7 @@ namespace eval nlayers {
         li1_lbl   {67 5}    met1_lbl  {68 5}    met2_lbl  {69 5}
         nwell_lbl {64 5}    pwell_lbl {64 59}
         li1_pin   {67 16}   met1_pin  {68 16}   nwell_pin {64 16}  pwell_pin {122 16}
+        met2_pin  {69 16}   met3_pin  {70 16}   met4_pin  {71 16}  met5_pin  {72 16}
         prbnd     {235 4}   prbnd_hd  {236 0}
     }
     # LEF layer name -> layout layer whose shapes a LEF PORT/OBS rect must equal

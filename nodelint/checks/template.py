@@ -49,10 +49,19 @@ def run(c):
     ny = box.bottom + c.d(c.tpl('nwell_y'))
     nw = c.region('nwell') & pya.Region(box)
     want = pya.Box(box.left, ny, box.right, box.top)
-    if nw.is_empty() or nw.bbox().bottom != ny or not (pya.Region(want) - nw).is_empty():
-        c.add('NL.template.nwell_edge', 'nwell', want, '', "nwell inside the cell is %s, template %.3f-%.3f over the whole width" % (
-            ("%.3f-%.3f" % (c.um(nw.bbox().bottom), c.um(nw.bbox().top))) if not nw.is_empty() else 'missing',
-            c.um(ny), c.um(box.top)))
+    if nw.is_empty():
+        c.add('NL.template.nwell_edge', 'nwell', want, '', "no nwell in the cell; template %.3f-%.3f over the whole width" % (c.um(ny), c.um(box.top)))
+    else:
+        why = []
+        if nw.bbox().bottom != ny:
+            why.append("its lowest edge is at %.3f" % c.um(nw.bbox().bottom))
+        gap = pya.Region(want) - nw
+        if not gap.is_empty():
+            g = gap.bbox()
+            why.append("it leaves %.3f-%.3f x %.3f-%.3f uncovered" % (c.um(g.left), c.um(g.right), c.um(g.bottom), c.um(g.top)))
+        if why:
+            c.add('NL.template.nwell_edge', 'nwell', want, '', "nwell: %s; template %.3f-%.3f over the whole width" % (
+                '; '.join(why), c.um(ny), c.um(box.top)))
     # pins on li1
     li_names = set(s for s, x, y in c.texts('li1_lbl'))
     for p in common.signal_pins(c):
