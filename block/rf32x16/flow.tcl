@@ -1,0 +1,137 @@
+#!/usr/bin/env tclsh
+# Register-file macro flow: generate -> OpenROAD (array placed from the plan,
+# periphery placed and everything routed) -> KLayout merge -> Magic DRC +
+# extraction, KLayout sky130A_mr.drc -> netgen LVS -> nodelint -> gate-level
+# simulation (iverilog, our Verilog models) -> result.txt.
+#   tclsh block/rf32x16/flow.tcl WORDS BITS      e.g. 32 16 (make macro), 8 4 (CI)
+# Outputs in build/macro/rf<W>x<B>/: rf<W>x<B>.gds (merged), rf<W>x<B>.v
+# (powered netlist), rf<W>x<B>.lef (abstract), result.txt ("key value" lines,
+# read by tests/macro.test.tcl), logs.
+# The DRC and LVS steps are the rowtest block's (block/rowtest/flow.tcl drc|lvs,
+# told the top and leaf cells through NL_BLOCK_TOP / NL_BLOCK_LEAF).
+set here [file normalize [file dirname [info script]]]
+set root [file normalize $here/../..]
+source $root/flow/util.tcl
+if {[llength $argv] != 2} { fail "usage: tclsh block/rf32x16/flow.tcl WORDS BITS" 2 }
+lassign $argv W B
+set top rf${W}x${B}
+set out $root/build/macro/$top
+set pdk $env(PDK_ROOT)/sky130A
+if {![info exists env(FLOW_HOME)]} { fail "macro: FLOW_HOME is not set (ORFS: tech LEF, def2stream.py)" 2 }
+set tlef $env(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
+set leaf {lat_we_1 rfrd_1 pch_4 inv_1 inv_2 dor4_1 dand4_1 nor2_1 buf_4 buf_8 tiehi tap fill_1 fill_2 fill_4}
+
+proc sh {log args} {
+    set code [catch {exec {*}$args > $log 2>@1}]
+    set f [open $log]; set t [read $f]; close $f
+    return [list $code $t]
+}
+proc timed {name body} {
+    set t0 [clock milliseconds]
+    set r [uplevel 1 $body]
+    dict set ::times $name [expr {([clock milliseconds] - $t0) / 1000.0}]
+    return $r
+}
+proc readf {p} { set f [open $p]; set t [read $f]; close $f; return $t }
+
+set need [list $tlef $env(FLOW_HOME)/util/def2stream.py $env(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt $root/lib/nodelint.lef]
+foreach c $leaf { lappend need $root/build/$c/$c.gds $root/cells/$c/$c.cdl }
+foreach f $need { if {![file exists $f]} { fail "macro: $f: missing" 2 } }
+# nothing half-written: the previous result and deliverables go first
+file mkdir $out
+foreach f [list result.txt $top.gds $top.v $top.lef $top.def $top.odb $top.spef ${top}_sig.v] { file delete -force $out/$f }
+set ::times [dict create]
+set res [dict create]
+
+# 1. netlist and plan
+lassign [timed gen { sh $out/gen.log tclsh $here/gen.tcl $W $B $out }] code log
+if {$code} { fail "macro: gen failed: [string trim $log]" 2 }
+
+# 2. OpenROAD
+set env(NL_ROOT) $root; set env(NL_OUT) $out; set env(NL_TOP) $top; set env(NL_TLEF) $tlef
+lassign [timed openroad { sh $out/pnr.log openroad -exit -no_init $here/pnr.tcl }] code log
+if {$code || ![regexp {PNR_DONE violations (\d+)} $log -> nviol]} {
+    fail "macro: OpenROAD failed: [lindex [split [string trim $log] \n] end] (see $out/pnr.log)"
+}
+set metrics [readf $out/pnr_metrics.txt]
+foreach line [split $metrics \n] {
+    if {[regexp {^time (\S+) (\S+)} $line -> s t]} { dict set ::times "or_$s" $t }
+}
+dict set res route_violations $nviol
+set rpt $out/route_drc.rpt
+dict set res route_rpt_violations [expr {[file exists $rpt] ? [regexp -all {violation type:} [readf $rpt]] : -1}]
+
+# the bit array as placed: a regular array?
+lassign [sh $out/regular.log tclsh $here/regular.tcl $out/$top.def] code log
+regexp -line {^REGULAR (.*)$} $log -> reg
+if {![info exists reg]} { set reg "error: [string trim $log]" }
+dict set res array_placement $reg
+
+# 3. merged GDS: def2stream with the ORFS sky130hd .lyt pointed at our LEFs
+set lyt [readf $env(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt]
+regsub {<lef-files>[^<]*</lef-files>} $lyt "<lef-files>$tlef</lef-files><lef-files>$root/lib/nodelint.lef</lef-files>" lyt
+regsub {<base-path>[^<]*</base-path>} $lyt "<base-path>$out</base-path>" lyt
+regsub {<layer-properties_file>[^<]*</layer-properties_file>} $lyt {<layer-properties_file/>} lyt
+set f [open $out/$top.lyt w]; puts -nonewline $f $lyt; close $f
+set gdsin [join [lmap c $leaf { set _ $root/build/$c/$c.gds }] " "]
+lassign [timed merge {
+    sh $out/merge.log klayout -zz -rd design_name=$top -rd in_def=$out/$top.def -rd in_files=$gdsin \
+        -rd seal_file= -rd out_file=$out/tmp_$top.gds -rd tech_file=$out/$top.lyt -rd layer_map= \
+        -r $env(FLOW_HOME)/util/def2stream.py
+}] code log
+if {$code || ![file exists $out/tmp_$top.gds] || [regexp {\[ERROR\]} $log]} {
+    file delete -force $out/tmp_$top.gds
+    fail "macro: merge failed (see $out/merge.log)"
+}
+file rename -force $out/tmp_$top.gds $out/$top.gds
+
+# 4. DRC (Magic drc(full) + extraction, KLayout deck) and 5. LVS, through the
+#    rowtest block's subcommands
+set env(NL_BLOCK_TOP) $top
+set env(NL_BLOCK_LEAF) $leaf
+set rflow $root/block/rowtest/flow.tcl
+lassign [timed drc { sh $out/drc.log tclsh $rflow drc $out/$top.gds $out }] code log
+if {![regexp {DRC magic (\d+) klayout (\d+)(.*)} $log -> nm nk cats]} {
+    fail "macro: DRC did not finish: [string trim $log] (see $out/drc.log)"
+}
+dict set res drc_magic $nm
+dict set res drc_klayout $nk
+if {$nk} { dict set res drc_klayout_rules [string trim $cats] }
+lassign [timed lvs { sh $out/lvs.log tclsh $rflow lvs $out/$top.ext.spice $out/$top.v $out }] code log
+regexp -line {^LVS (.*)$} $log -> lvs
+if {![info exists lvs]} { set lvs "fail: [string trim $log]" }
+dict set res lvs $lvs
+
+# 6. nodelint on the merged GDS (reports; a cell checker on a block)
+set nl $root/nodelint/nodelint
+if {[file executable $nl] || [file exists $nl]} {
+    file delete -force $out/nodelint
+    lassign [timed nodelint { sh $out/nodelint.log tclsh $nl --no-abut -q --lef $out/$top.lef --out $out/nodelint $out/$top.gds $top }] code log
+    set summ [string trim [lindex [split [string trim $log] \n] end]]
+    if {$code > 1 || ![file exists $out/nodelint/$top.nodelint.json]} {
+        dict set res nodelint "error (exit $code): $summ"
+    } else {
+        dict set res nodelint "ran (exit $code): $summ"
+    }
+} else {
+    dict set res nodelint "not run: $nl not present"
+}
+
+# 7. gate-level simulation: every word written and read back (sim.tcl)
+lassign [timed sim { sh $out/sim.log tclsh $here/sim.tcl $W $B $out/${top}_sig.v $out/sim }] code log
+if {[regexp -line {^SIM (.*)$} $log -> s]} { dict set res sim $s } else { dict set res sim "error: [lindex [split [string trim $log] \n] end]" }
+
+# result file
+set f [open $out/result.txt.tmp w]
+dict for {k v} $res { puts $f "$k $v" }
+foreach line [split $metrics \n] {
+    if {[regexp {^(die_um|core_um|die_area_um2|cell_area_um2|logic_area_um2|bit_cell_area_um2|instances|signal_wirelength_um|count) } $line]} { puts $f $line }
+}
+dict for {s t} $::times { puts $f "time $s $t" }
+close $f
+file rename -force $out/result.txt.tmp $out/result.txt
+puts -nonewline [readf $out/result.txt]
+set ok [expr {$nviol == 0 && [dict get $res route_rpt_violations] == 0 && $nm == 0 && $nk == 0
+              && $lvs eq "match" && [regexp {^pass} [dict get $res sim]] && [regexp {^ok} $reg]}]
+puts "MACRO $top [expr {$ok ? "pass" : "FAIL"}]"
+exit [expr {!$ok}]

@@ -1,0 +1,110 @@
+# Register-file macro (issue 8): the results of `make macro-ci` (the reduced
+# rf8x4, a prerequisite of `make check`), and each macro gate proven on a
+# damaged input.  The full rf32x16 is `make macro` (same flow, same gates).
+set mtop rf8x4
+set mdir $root/build/macro/$mtop
+set mflow $root/block/rf32x16
+
+proc macro_result {} {
+    set p $::mdir/result.txt
+    if {![file exists $p]} { error "$p: missing (make macro-ci did not finish; see $::mdir/flow.log)" }
+    set r [dict create]
+    foreach line [split [readfile $p] \n] {
+        if {[regexp {^(\S+) (.*)$} $line -> k v] && $k ni {count time}} { dict set r $k $v }
+    }
+    return $r
+}
+
+test "macro $mtop: bits, read ports, headers, domino read-out and decoders all instantiated" {
+    set txt [readfile $mdir/result.txt]
+    foreach {c n} {lat_we_1 32 rfrd_1 32 pch_4 16 inv_1 16 dor4_1 4 dand4_1 16 buf_4 24 nor2_1 8} {
+        expect {[regexp -line "^count $c (\\d+)$" $txt -> m] && $m == $n} "expected $n $c in the routed macro"
+    }
+}
+
+test "macro $mtop: bit array in a regular placement (one x per column, one row per word, mirrored rows)" {
+    set r [macro_result]
+    expect {[regexp {^ok words 8 bits 4} [dict get $r array_placement]]} "placement: [dict get $r array_placement]"
+}
+
+test "macro $mtop: 0 detailed-route violations" {
+    set r [macro_result]
+    expect {[dict get $r route_violations] == 0 && [dict get $r route_rpt_violations] == 0} \
+        "router [dict get $r route_violations], report [dict get $r route_rpt_violations]"
+}
+
+test "macro $mtop: merged GDS DRC clean (Magic drc(full) 0, KLayout sky130A_mr feol/beol/offgrid 0)" {
+    set r [macro_result]
+    expect {[dict get $r drc_magic] == 0 && [dict get $r drc_klayout] == 0} \
+        "magic [dict get $r drc_magic] klayout [dict get $r drc_klayout]"
+}
+
+test "macro $mtop: netgen LVS of the extracted macro matches write_verilog -include_pwr_gnd" {
+    set r [macro_result]
+    expect {[dict get $r lvs] eq "match"} "LVS [dict get $r lvs]"
+}
+
+test "macro $mtop: gate-level simulation writes and reads back every word" {
+    set r [macro_result]
+    expect {[regexp {^pass words 8 checks (\d+)} [dict get $r sim] -> n] && $n > 0} "sim: [dict get $r sim]"
+}
+
+test "macro $mtop: nodelint ran on the merged GDS" {
+    set r [macro_result]
+    expect {[regexp {^ran } [dict get $r nodelint]]} "nodelint: [dict get $r nodelint]"
+}
+
+test "macro $mtop: deliverables: merged GDS, powered netlist, abstract LEF" {
+    expect {[file size $mdir/$mtop.gds] > 0} "$mtop.gds empty"
+    set v [readfile $mdir/$mtop.v]
+    expect {[regexp {\.VPWR\(VPWR\)} $v] && [regexp {\.VGND\(VGND\)} $v]} "$mtop.v has no power connections"
+    set l [readfile $mdir/$mtop.lef]
+    expect {[regexp "MACRO $mtop" $l] && [regexp {PIN Q\[3\]} $l] && [regexp {PIN CLK} $l]} "$mtop.lef: no MACRO or pins"
+}
+
+# --- damaged inputs -------------------------------------------------------------
+
+test "damage: a latch moved one site off its column fails the regular-array check" {
+    set def [readfile $mdir/$mtop.def]
+    set re {(- bit3_2_l lat_we_1 \+ \S+ \( )(\d+)}
+    expect {[regexp -- $re $def -> - x]} "bit3_2_l not in the DEF"
+    set bad [regsub -- $re $def {\1__X__}]
+    set bad [string map [list __X__ [expr {$x + 460}]] $bad]
+    expect {$bad ne $def} "damage did not apply"
+    writefile $root/build/macro/dmg/$mtop.def $bad
+    lassign [run tclsh $mflow/regular.tcl $root/build/macro/dmg/$mtop.def] code out
+    expect {$code == 1 && [regexp {FAIL} $out]} "regular check passed a moved latch: $out"
+    lassign [run tclsh $mflow/regular.tcl $mdir/$mtop.def] code out
+    expect {$code == 0} "undamaged DEF failed: $out"
+}
+
+test "damage: two data bits swapped in the netlist fail the gate-level simulation" {
+    set v [readfile $mdir/${mtop}_sig.v]
+    # the write-data buffers of bits 0 and 1 exchange their inputs
+    set bad [string map {".A(D[0])" ".A(__T__)"} $v]
+    set bad [string map {".A(D[1])" ".A(D[0])"} $bad]
+    set bad [string map {".A(__T__)" ".A(D[1])"} $bad]
+    expect {$bad ne $v} "damage did not apply"
+    writefile $root/build/macro/dmg/${mtop}_sig.v $bad
+    lassign [run tclsh $mflow/sim.tcl 8 4 $root/build/macro/dmg/${mtop}_sig.v $root/build/macro/dmg/sim] code out
+    expect {$code == 1 && [regexp {SIM FAIL} $out]} "simulation passed swapped data bits: $out"
+}
+
+test "damage: a read word line moved to another row fails macro LVS" {
+    set v [readfile $mdir/$mtop.v]
+    # bit 1_0's read port on word 2's read word line
+    set bad [regsub {(rfrd_1 bit1_0_r \([^;]*\.RWL\()rwl1\)} $v {\1rwl2)}]
+    expect {$bad ne $v} "damage did not apply"
+    writefile $root/build/macro/dmg/$mtop.v $bad
+    set env(NL_BLOCK_TOP) $mtop
+    set env(NL_BLOCK_LEAF) {lat_we_1 rfrd_1 pch_4 inv_1 inv_2 dor4_1 dand4_1 nor2_1 buf_4 buf_8 tiehi tap fill_1 fill_2 fill_4}
+    lassign [run tclsh $root/block/rowtest/flow.tcl lvs $mdir/$mtop.ext.spice $root/build/macro/dmg/$mtop.v $root/build/macro/dmg] code out
+    unset env(NL_BLOCK_TOP) env(NL_BLOCK_LEAF)
+    expect {$code != 0 && ![regexp {LVS match} $out]} "LVS passed a moved word line: $out"
+}
+
+test "bad input: the generator refuses a word count that is not a power of two" {
+    lassign [run tclsh $mflow/gen.tcl 12 4 $root/build/macro/dmg/gen] code out
+    expect {$code == 2 && [regexp {^gen: WORDS '12'} $out]} "gen: $out"
+    expect {![file exists $root/build/macro/dmg/gen/rf12x4_in.v]} "gen left a netlist behind"
+}
