@@ -5,6 +5,7 @@
 # domino cell are in cells.test.tcl (all cells/*/ are picked up there); the
 # nodelint clean control over every cell is in nodelint.test.tcl.
 
+source $root/char/domino/plan.tcl
 namespace eval dt {
     variable cells {dor4_1 dor8_2 dor16_4 dand4_1 dmux4_2 pch_4}
 }
@@ -113,3 +114,78 @@ proc dom_sizing {cell} {
     if {![regexp {nl::cell_domino\s+(\S+)\s+\{(.*)\}\s*$} [string trim $t] -> name sz]} { error "cells/$cell/$cell.tcl: no nl::cell_domino call" }
     return [dict create name $name sz [string map {\n " "} $sz]]
 }
+
+# --- measurements --------------------------------------------------------------
+# The full per-corner runs are `make domino` (committed reports); CI runs a
+# reduced bench (tt, dor4_1 as built: delays and the two VTCs, one ngspice
+# session, about 30 s) and checks it against the committed tt report's keeper
+# row for dor4_1's keeper width.
+
+# the keeper row of a report for width w: dict clk_x a_x nml nmh (ps, V)
+proc dt::keeper_row {md w} {
+    foreach l [split $md \n] {
+        set f [lmap x [split [string trim $l |] |] {string trim $x}]
+        if {[llength $f] == 8 && [lindex $f 0] eq $w && [string is double -strict [lindex $f 1]]} {
+            return [dict create clk_x [lindex $f 1] a_x [lindex $f 2] nml [lindex $f 5] nmh [lindex $f 6]]
+        }
+    }
+    error "no keeper row for W $w"
+}
+# differences between a quick-bench result dict and a report row (empty: agree)
+proc dt::compare {res row} {
+    set bad {}
+    foreach {k rk tol} {dor4_1_clk_x clk_x 0.03 dor4_1_a_x a_x 0.03} {
+        set v [expr {[dict get $res $k]*1e12}]; set r [dict get $row $rk]
+        if {abs($v - $r) > $tol*$r} { lappend bad "$rk: bench [format %.1f $v] ps, report $r ps" }
+    }
+    foreach {k rk} {dor4_1_nml nml dor4_1_nmh nmh} {
+        set v [dict get $res $k]; set r [dict get $row $rk]
+        if {abs($v - $r) > 0.02} { lappend bad "$rk: bench [format %.3f $v] V, report $r V" }
+    }
+    return $bad
+}
+
+test "domino reports: every corner's report is committed with its tables and plots" {apply {{} {
+    global root
+    foreach c {tt ss ff hold} {
+        set p $root/char/reports/domino_$c.md
+        expect {[file exists $p]} "$p: missing (make domino)"
+        set md [readfile $p]
+        foreach s {"Keeper trade-off" "series-stack width" "Charge sharing" "Leakage hold" "Noise margins" "Beside sky130_fd_sc_hd"} {
+            expect {[string first $s $md] >= 0} "$p: no section '$s'"
+        }
+        foreach png [regexp -all -inline {\(domino_[a-z]+_[a-z]+\.png\)} $md] {
+            set f $root/char/reports/[string trim $png ()]
+            expect {[file exists $f] && [file size $f] > 1000} "$f: missing or empty"
+        }
+        foreach w $::plan::keeper_w { dt::keeper_row $md $w }
+    }
+}}}
+
+test "domino quick bench (tt, extracted dor4_1) agrees with the committed tt report" {apply {{} {
+    global root
+    lassign [run tclsh $root/char/domino/run.tcl quick] code out
+    expect {$code == 0} "quick bench failed: $out"
+    source $root/build/domino/quick/results.tcl
+    set wk [dict get [dom_sizing dor4_1] sz wk]
+    set row [dt::keeper_row [readfile $root/char/reports/domino_tt.md] $wk]
+    set bad [dt::compare $results $row]
+    expect {![llength $bad]} "quick bench and report disagree: [join $bad {; }]"
+    # the comparison can fail: a report row with A->X halved is flagged
+    dict set row a_x [expr {[dict get $row a_x]/2.0}]
+    expect {[llength [dt::compare $results $row]]} "a halved A->X in the report went unnoticed"
+}}}
+
+test "domino reports: hold keeps X low, charge sharing stays above the inverter's switching point" {apply {{} {
+    global root
+    foreach c {tt ss ff hold} {
+        set md [readfile $root/char/reports/domino_$c.md]
+        foreach cell $::plan::domino {
+            expect {[regexp "\\| $cell \\| \[0-9.\]+ \\| -?\[0-9\]+ \\| -?\[0-9\]+ \\| yes \\|" $md]} "$c: $cell does not hold X low"
+        }
+        foreach cell {dand4_1 dmux4_2} {
+            expect {[regexp "\\| $cell \\| (\[0-9.\]+) \\| -?\[0-9\]+ \\| (\[0-9.\]+) \\| (-?\[0-9\]+) \\|" $md -> dmin vm mg]} "$c: no charge-sharing row for $cell"
+            expect {$mg > 0} "$c: $cell charge sharing droops below the inverter's VM ($dmin < $vm)"
+        }
+    }
+}}}

@@ -1,0 +1,28 @@
+# What the domino benches run: corners, sweeps, the clock they are judged
+# against.  Read by char/domino/run.tcl and tests/domino.test.tcl.
+namespace eval plan {
+    # corner: model section, temperature (C), supply (V)
+    variable corners {
+        tt   {lib tt temp 25  vdd 1.80}
+        ss   {lib ss temp 100 vdd 1.60}
+        ff   {lib ff temp -40 vdd 1.95}
+        hold {lib ff temp 125 vdd 1.95}
+    }
+    # target clock 1 GHz, 50 % duty: the evaluation window is 0.5 ns; the
+    # leakage hold keeps CLK high for 10 ns (20 windows)
+    variable period 1.0e-9
+    variable window 0.5e-9
+    variable hold 10.0e-9
+    # keeper widths (dor4_1 layout variants), series-stack widths (dand4_1 variants)
+    variable keeper_w {0.63 0.84 1.05 1.26 1.68 2.10}
+    variable stack_w {0.63 0.75 0.90 1.05 1.30}
+    # output load on X (F) and the input driver (an inverter, W um) for every bench
+    variable cload 10e-15
+    variable drv_wn 1.30
+    variable drv_wp 2.00
+    # cells beside the kit
+    variable hd {sky130_fd_sc_hd__or4_1 sky130_fd_sc_hd__mux4_1}
+    variable domino {dor4_1 dor8_2 dor16_4 dand4_1 dmux4_2}
+    proc kname {w} { return [format dk_w%03d [expr {round($w*100)}]] }
+    proc sname {w} { return [format ds_w%03d [expr {round($w*100)}]] }
+}
