@@ -20,7 +20,7 @@ proc timed {args} {
     regsub {\n?child process exited abnormally$} $out {} out
     return [list [expr {([clock milliseconds] - $t0) / 1000.0}] $code $out]
 }
-set md "# nodelint benchmark\n\nMachine: $cores cores ([exec uname -m]); wall times of `nodelint/nodelint`.\n\n"
+set md "# nodelint benchmark\n\nMachine: $cores cores available ([exec uname -m]); wall times of `nodelint/nodelint`.\n\n"
 append md "## Per cell (single-cell form, all eight checks, abutment with itself and the tap)\n\n| cell | seconds | result |\n|---|---|---|\n"
 puts "nodelint bench on $cores cores"
 set tot 0
@@ -34,7 +34,7 @@ foreach c $cells {
 }
 append md "| **sum** | [format %.1f $tot] | [llength $cells] cells |\n\n"
 puts [format "  per cell: %.1f s for %d cells (mean %.1f s)" $tot [llength $cells] [expr {$tot / max(1, [llength $cells])}]]
-lassign [timed tclsh nodelint/nodelint -q --lib] dt code out
+lassign [timed tclsh nodelint/nodelint -q --lib --no-reuse] dt code out
 set l [lindex [split [string trim $out] \n] end]
 puts [format "  library (--lib, all-pairs abutment): %.1f s: %s" $dt $l]
 append md "## Whole library\n\n`nodelint --lib`: [format %.1f $dt] s ($l), including the all-pairs abutment composite.\n\n"
