@@ -53,6 +53,26 @@ Cells are tapless with pins VPWR, VGND, VPB (nwell), VNB (pwell).
 | tap | 3 | 1.38 | - | - | p+ tap to VGND, n+ tap to VPWR |
 | fill_1/2/4 | 1/2/4 | | - | - | rails, wells, bands |
 
+## Domino cells
+
+Footed domino (template/domino.tcl): PMOS precharge and NMOS footer on CLK, an nfet
+pull-down network between the dynamic node and the footer, a PMOS keeper gated by the
+output, a static inverter driving X. Evaluate while CLK is high; X is low in precharge.
+Measurements per corner: char/reports/domino_<corner>.md (`make domino`).
+
+| cell | sites | width um | pins | function | PDN W | footer | precharge | keeper | inverter n/p |
+|---|---|---|---|---|---|---|---|---|---|
+| dor4_1 | 13 | 5.98 | CLK A B C D X | X = A\|B\|C\|D | 4 x 1.00 | 1.30 | 0.65 | 0.63 | 0.65 / 1.50 |
+| dor8_2 | 19 | 8.74 | CLK A0..A7 X | X = OR of 8 | 8 x 1.00 | 2 x 1.30 | 2 x 0.65 | 0.63 | 1.30 / 2.00 |
+| dor16_4 | 30 | 13.80 | CLK A0..A15 X | X = OR of 16 | 16 x 1.00 | 2 x 1.30 | 2 x 0.65 | 0.84 | 2 x 1.30 / 2 x 2.00 |
+| dand4_1 | 14 | 6.44 | CLK A B C D X | X = A&B&C&D | stack of 4 x 1.30 | 1.30 | 0.65 | 0.63 | 0.65 / 1.50 |
+| dmux4_2 | 22 | 10.12 | CLK D0..D3 S0..S3 X | X = OR(Dk&Sk), S one-hot | 8 x 1.00 | 1.30 | 0.65 | 0.63 | 1.30 / 2.00 |
+| pch_4 | 4 | 1.84 | CLK Z | Z pulled to VPWR while CLK is low, else left to the line | - | - | 2 x 2.00 | - | - |
+
+pch_4 is the precharge header of a shared dynamic line (a read bit line, a wide-OR
+node built from several cells, a match line): it has no pull-down, no keeper and no
+inverter; the line's evaluating cells and its sense cell carry those.
+
 ## Tools used where they lie
 
 Magic 8.3 (device generators, DRC `drc(full)`, extraction, LEF), netgen (LVS with
