@@ -21,3 +21,25 @@ endef
 $(foreach a,$(ARRAY_NAMES),$(eval $(call ARRAY_RULE,$(a))))
 
 check: arrays
+
+# post-extraction simulations, one ngspice run set per corner (tt, ss)
+CHAR_ARRAY_DEPS := $(wildcard char/array/*.tcl) block/arrays/spec.tcl flow/util.tcl \
+	$(foreach a,$(ARRAY_NAMES),build/$(a)/$(a).result) \
+	$(foreach c,lat_we_1 cam_bit_1,build/$(c)/$(c).spice) build/char/array/hd/hd.ok
+char-array: build/char/array/result_tt.txt build/char/array/result_ss.txt
+
+build/char/array/result_%.txt: $(CHAR_ARRAY_DEPS)
+	@mkdir -p build/char/array
+	@s=$$(date +%s); tclsh char/array/array_char.tcl $* > build/char/array/char_$*.log 2>&1; st=$$?; \
+	  tail -1 build/char/array/char_$*.log; test $$st -eq 0
+
+# the kit cells of the comparison, extracted from the PDK's GDS into build/
+build/char/array/hd/hd.ok: char/array/extract_hd.tcl
+	@mkdir -p build/char/array/hd
+	@rm -f $@
+	@NL_HD_CELLS="dlxtp_1 xnor2_1" $(MAGIC) char/array/extract_hd.tcl > build/char/array/extract_hd.log 2>&1; \
+	  test -s build/char/array/hd/dlxtp_1.pex.spice -a -s build/char/array/hd/xnor2_1.pex.spice \
+	  || { echo "char-array: kit cells not extracted (see build/char/array/extract_hd.log)" >&2; exit 1; }
+	@touch $@
+
+check: char-array

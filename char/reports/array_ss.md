@@ -1,0 +1,94 @@
+# Array cells after extraction: ss
+
+Corner ss: `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss`, 100 C, VDD 1.60 V.
+Netlists: Magic extraction with R and coupling C (flow/extract.tcl settings).
+Command: `tclsh char/array/array_char.tcl ss` (decks in build/char/array/ss/).
+Bench sources ramp 0-100 % in 100 ps.
+
+## lat_we_1 + rfrd_1 array (arr_lat_4x4)
+
+Each word written through D/WE (1 ns WE pulse), then read back through rfrd_1: RBL
+precharged by a bench pfet (W 2.00), RWL high for 0.5 ns, RBL sensed at RWL's fall;
+a bit reads 1 when RBL is below VDD/2 there (a sense inverter's trip point).
+
+| row | written | read |
+|---|---|---|
+| 0 | 1010 | 1010 |
+| 1 | 1101 | 1101 |
+| 2 | 1100 | 1100 |
+| 3 | 0011 | 0011 |
+
+Read bit line swing (VDD - RBL) reached by a 1 within the window: **1.599 V** (worst bit;
+required: at least 0.6 VDD = 0.96 V); droop under a 0: -0.077 V
+(required: at most 0.25 VDD = 0.40 V). RWL to RBL at VDD/2 (worst bit): 134.6 ps.
+Read-back: pass.
+
+## cam_bit_1 + cam_ml_2 array (arr_cam_4x4)
+
+Words written: 1010, 1101, 1100, 0011 (rows 0-3). Each search: ML precharged
+(PCH_N low) with SL and SL_N low, then the key on SL/SL_N for 1 ns; MATCH sampled at the end.
+
+| key | expected MATCH, rows 0..3 | MATCH, rows 0..3 |
+|---|---|---|
+| 1100 | 0010 | 0010 |
+| 0111 | 0000 | 0000 |
+
+Match line swing (VDD - ML) reached by a row with a single mismatching bit: **1.600 V**
+(required: at least 0.6 VDD); droop of the hit row: 0.012 V (required: at most 0.25 VDD);
+key to MATCH falling (single-bit miss, worst): 397.0 ps.
+Search result: pass.
+
+## ROM array (arr_rom_4x4, rom_b0_1 and rom_b1_1 mixed)
+
+BL precharged (bench pfet W 2.00), WL high 0.5 ns, BL sensed at WL's fall: a 0 bit must
+pull BL below VDD/2 (a sense inverter's trip point), a 1 bit must leave it above.
+
+| row | programmed | read |
+|---|---|---|
+| 0 | 0110 | 0110 |
+| 1 | 1001 | 1001 |
+| 2 | 0011 | 0011 |
+| 3 | 1100 | 1100 |
+
+Bit line swing (VDD - BL) reached by a 0 bit: **1.600 V** (required: at least 0.6 VDD);
+droop under a 1 bit: 0.053 V (required: at most 0.25 VDD; the floating source of
+rom_b1_1 starts discharged here, the worst case, and shares its charge with BL).
+WL to BL at VDD/2 (worst 0 bit): 83.9 ps. Read: pass.
+
+## lat_we_1 beside sky130_fd_sc_hd dlxtp_1
+
+Both extracted (Magic, R+C), in one ngspice session, same input ramp, load 5 fF on Q.
+Energy: everything the DUT's own supply, D and enable sources deliver over the event.
+Setup/hold: ngspice bisects the D edge offset from the enable's fall on [-0.2, 0.4] ns
+(9 runs, 1.2 ps resolution); the value is taken (setup) or kept (hold) as seen
+1.5 ns after the edge; worst of rising and falling D.
+
+| | lat_we_1 | dlxtp_1 |
+|---|---|---|
+| D->Q rise (ps) | 190.8 | 592.5 |
+| D->Q fall (ps) | 314.7 | 432.7 |
+| enable->Q rise (ps) | 199.4 | 566.5 |
+| enable->Q fall (ps) | 312.4 | 528.5 |
+| setup (ps) | 171 | 319 |
+| hold (ps) | -114 | -65 |
+| energy, D toggle while transparent, rise (fJ) | 55.96 | 35.15 |
+| energy, D toggle while transparent, fall (fJ) | 44.67 | 20.53 |
+| energy, write cycle storing 1 (fJ) | 57.78 | 57.36 |
+| energy, write cycle storing 0 (fJ) | 44.25 | 44.55 |
+| area (um2) | 22.52 | 15.01 |
+
+## cam_bit_1 beside sky130_fd_sc_hd xnor2_1
+
+cam_bit_1 stores 0; its ML (load 5 fF) is precharged by a bench pfet (W 1.00) and falls
+when SL rises (a mismatch). xnor2_1: B = 0, A follows SL, Y (load 5 fF) falls when A rises.
+Energy per compare cycle (one output fall and one rise): every source of the DUT, including
+the precharge supply for the CAM bit. cam_bit_1's area includes its storage; xnor2_1 has none.
+
+| | cam_bit_1 | xnor2_1 |
+|---|---|---|
+| search/input rise to output fall (ps) | 70.5 | 134.6 |
+| input fall to output rise (ps) | precharge | 273.7 |
+| energy per compare cycle (fJ) | 21.31 | 26.43 |
+| area (um2) | 30.03 | 8.76 |
+
+ngspice wall time per deck (s): array_lat 14.2, array_cam 23.1, array_rom 5.6, cmp_lat 54.3, cmp_cam 6.7.
