@@ -5,6 +5,9 @@
 # simulation) and compare it with netgen against a reference netlist generated
 # from the cells' hand-written CDLs (never from the layout).
 #   tclsh block/arrays/arrays.tcl <array>...|all
+#   tclsh block/arrays/arrays.tcl --damage {{layer x1 y1 x2 y2} ...} <array>
+#       the array with extra shapes, built into build/dmg_<array>/ and only
+#       DRC-checked (both decks): the damaged input of the tests
 # Per array: build/<a>/<a>.result, one line
 #   ARRAY <a> <w>x<h> um magic <n> klayout <m> lvs pass|fail
 # Exit 0 when every array is clean, 1 otherwise, 2 on bad input.
@@ -124,9 +127,24 @@ proc run {args} {
     return [list $code $out]
 }
 
+if {[lindex $argv 0] eq "--damage"} {
+    lassign $argv - extra name
+    if {[catch {arr::spec $name} err]} { fail $err 2 }
+    set dir $root/build/dmg_$name
+    file delete -force $dir
+    file mkdir $dir
+    set env(NL_ARRAY) $name
+    set env(NL_ARRAY_OUT) $dir
+    set env(NL_ARRAY_EXTRA) $extra
+    set log [magic_run $root/block/arrays/build_array.tcl $dir/build.log]
+    if {![regexp {MAGIC_DRC \S+ (\d+)} $log -> nm]} { fail "arrays: dmg_$name: the Magic build did not finish (see $dir/build.log)" }
+    lassign [klayout_drc $dir/$name.gds $name $dir] nk cats
+    puts "ARRAY dmg_$name magic $nm klayout $nk $cats"
+    exit [expr {$nm || $nk}]
+}
 if {![llength $argv]} { fail "usage: arrays.tcl <array>...|all  (arrays: [arr::names])" 2 }
 set names [expr {$argv eq "all" ? [arr::names] : $argv}]
-foreach n $names { if {[catch {arr::spec $n} err]} { fail "arrays: $err" 2 } }
+foreach n $names { if {[catch {arr::spec $n} err]} { fail $err 2 } }
 set ok 1
 foreach n $names { if {![run_array $n]} { set ok 0 } }
 exit [expr {!$ok}]

@@ -3,12 +3,15 @@
 # label the ports, write build/<name>/<name>.mag and .gds, run drc(full).
 #   NL_ARRAY=<name> magic -dnull -noconsole -rcfile ... block/arrays/build_array.tcl
 # Prints "MAGIC_DRC <name> <n>" (n = error boxes, 0 = clean).
+# Test hooks: NL_ARRAY_OUT writes elsewhere than build/<name>; NL_ARRAY_EXTRA,
+# a list of {layer x1 y1 x2 y2} (um), paints extra shapes before the checks
+# (the damaged inputs of tests/array.test.tcl).
 set root [file normalize [file dirname [info script]]/../..]
 source $root/template/template.tcl
 source $root/block/arrays/spec.tcl
 set name $env(NL_ARRAY)
 if {[catch {arr::spec $name} sp]} { puts stderr "build_array: $sp"; quit -noprompt; exit 2 }
-set out $root/build/$name
+set out [expr {[info exists env(NL_ARRAY_OUT)] ? $env(NL_ARRAY_OUT) : "$root/build/$name"}]
 file mkdir $out
 set H $tpl::height
 
@@ -177,6 +180,9 @@ foreach pn [lsort [dict keys $ports]] {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     label $pn c $layer
     port $pn make [incr i]
+}
+if {[info exists env(NL_ARRAY_EXTRA)]} {
+    foreach e $env(NL_ARRAY_EXTRA) { r {*}$e }
 }
 property FIXED_BBOX "0 0 [expr {round($xmax/0.005)}] [expr {round($ytop/0.005)}]"
 select top cell

@@ -54,7 +54,11 @@ proc header {corner title incs} {
     append t ".temp $temp\n"
     return $t
 }
+# netlist overrides (the damaged inputs of tests/array.test.tcl): path -> path
+set pex_override [dict create]
 proc need {path} {
+    global pex_override
+    if {[dict exists $pex_override $path]} { set path [dict get $pex_override $path] }
     if {![file exists $path]} { fail "array_char: $path: missing (run make arrays / make check first)" 2 }
     return $path
 }
@@ -321,6 +325,34 @@ proc g {m k} { if {[dict exists $m $k]} { return [dict get $m $k] } ; return "" 
 proc ps {v} { return [expr {$v eq "" ? "n/a" : [format %.1f [expr {$v*1e12}]]}] }
 proc fj {v} { return [expr {$v eq "" ? "n/a" : [format %.2f [expr {$v*1e15}]]}] }
 
+# ROM read-out from the measurements: {ok swing0 droop1 delay table-rows};
+# a bit reads 0 when its BL is below VDD/2 at the sense time
+proc rom_eval {m vdd} {
+    set bitsall [dict get [arr::spec arr_rom_4x4] bits]
+    set ok 1; set sw 1e9; set dr -1e9; set rows ""; set seen {}; set trd 0
+    for {set r 0} {$r < 4} {incr r} {
+        set got {}
+        for {set c 0} {$c < 4} {incr c} {
+            set b [lindex $bitsall $r $c]
+            set v [g $m rom_bl_${r}_$c]
+            if {$v eq ""} { set ok 0; lappend got ?; continue }
+            set dv [expr {$vdd - $v}]
+            set rd [expr {$v < $vdd/2.0 ? 0 : 1}]
+            if {$rd ne $b} { set ok 0 }
+            lappend seen $rd
+            if {$b == 0} {
+                set sw [expr {min($sw,$dv)}]
+                set t [g $m rom_t_${r}_$c]
+                if {$t eq ""} { set ok 0 } else { set trd [expr {max($trd,$t)}] }
+            } else { set dr [expr {max($dr,$dv)}] }
+            lappend got $rd
+        }
+        append rows "| $r | [join [lindex $bitsall $r] {}] | [join $got {}] |\n"
+    }
+    if {0 ni $seen || 1 ni $seen} { set ok 0 }
+    return [list $ok $sw $dr $trd $rows]
+}
+
 proc run_corner {corner} {
     global root corners words keys cload ramp pdk
     lassign [dict get $corners $corner] lib temp vdd
@@ -404,28 +436,7 @@ proc run_corner {corner} {
     append md "Search result: [dict get $res cam_search].\n\n"
     # ---- ROM array
     lassign [run_deck $dir array_rom [deck_rom_array $corner]] m dt; lappend rt array_rom $dt
-    set bitsall [dict get [arr::spec arr_rom_4x4] bits]
-    set ok 1; set sw 1e9; set dr -1e9; set rows ""; set seen {}; set trd 0
-    for {set r 0} {$r < 4} {incr r} {
-        set got {}
-        for {set c 0} {$c < 4} {incr c} {
-            set b [lindex $bitsall $r $c]
-            set pre [g $m rom_pre_${r}_$c]; set v [g $m rom_bl_${r}_$c]
-            if {$pre eq "" || $v eq ""} { set ok 0; lappend got ?; continue }
-            set dv [expr {$vdd - $v}]
-            set rd [expr {$v < $vdd/2.0 ? 0 : 1}]
-            if {$rd ne $b} { set ok 0 }
-            lappend seen $rd
-            if {$b == 0} {
-                set sw [expr {min($sw,$dv)}]
-                set t [g $m rom_t_${r}_$c]
-                if {$t eq ""} { set ok 0 } else { set trd [expr {max($trd,$t)}] }
-            } else { set dr [expr {max($dr,$dv)}] }
-            lappend got $rd
-        }
-        append rows "| $r | [join [lindex $bitsall $r] {}] | [join $got {}] |\n"
-    }
-    if {0 ni $seen || 1 ni $seen} { set ok 0 }
+    lassign [rom_eval $m $vdd] ok sw dr trd rows
     dict set res rom_read [expr {$ok ? "pass" : "fail"}]
     dict set res rom_bl_swing0 [format %.3f $sw]
     dict set res rom_bl_droop1 [format %.3f $dr]
@@ -517,6 +528,8 @@ proc hd_area {cell} {
     return [expr {$w*$h}]
 }
 
+# sourced by the tests for its procs: stop here
+if {[info exists ::array_char_lib]} { return }
 set sel [expr {[llength $argv] ? $argv : {tt ss}}]
 foreach c $sel { if {![dict exists $corners $c]} { fail "array_char: unknown corner '$c' (tt ss)" 2 } }
 # the kit cells, extracted into build/ (never into the repository)

@@ -1,0 +1,162 @@
+# Array-cell family (issue 5): the 4x4 arrays (DRC both decks, LVS against a
+# netlist generated from the hand CDLs), the ROM bits' XOR, the simulations
+# after extraction at tt and ss (read-back, search, ROM read, swings) and the
+# comparison beside sky130_fd_sc_hd.  Each check also gets a damaged input.
+# Reads what `make check` (mk/array.mk: arrays, char-array) left in build/.
+
+set arr_names {arr_lat_4x4 arr_cam_4x4 arr_rom_4x4}
+
+foreach a $arr_names {
+    test "array $a: Magic drc(full) 0, KLayout 0, LVS against the hand-CDL netlist" [list apply {{a} {
+        set l [result_line $::root/build/$a/$a.result]
+        expect {[regexp {magic 0 klayout 0 lvs pass} $l]} $l
+    }} $a]
+}
+
+test "array damage: a met2 spacing cut in the ROM array is flagged by Magic and KLayout" {
+    # BL0's met2 line runs at x 2.53 (0.20 wide); a 0.20 wide strip 0.08 from it
+    lassign [run tclsh $root/block/arrays/arrays.tcl --damage "{metal2 2.71 5.0 2.91 6.0}" arr_rom_4x4] code out
+    expect {$code == 1} "damaged array not flagged (exit $code): $out"
+    expect {![regexp {magic 0 } $out]} "Magic missed the cut: $out"
+    expect {[regexp {klayout [1-9].*m2\.2} $out]} "KLayout did not report m2.2: $out"
+}
+
+test "array damage: one ROM bit flipped in the reference netlist fails LVS" {
+    set ref [readfile $root/build/arr_rom_4x4/arr_rom_4x4.ref.cdl]
+    expect {[regsub {(\nX\d+ [^\n]*) rom_b0_1\n} $ref "\\1 rom_b1_1\n" bad]} "no rom_b0_1 instance to flip"
+    writefile $root/build/dmg_cdl/arr_rom_4x4_flip.cdl $bad
+    lassign [run tclsh $root/flow/lvs.tcl arr_rom_4x4 $root/build/dmg_cdl/arr_rom_4x4_flip.cdl] code out
+    expect {$code != 0} "LVS passed a flipped bit: $out"
+}
+
+# --- ROM bits differ only in the programming contact ---------------------------
+# returns the list of problems with the XOR of two ROM bit layouts
+proc rom_xor_problems {a b} {
+    global root
+    lassign [run klayout -b -r $root/block/arrays/rom_xor.py -rd a=$a -rd b=$b] code out
+    if {$code} { return [list "rom_xor failed: $out"] }
+    set bad {}
+    set n 0
+    foreach line [split $out \n] {
+        if {![regexp {^XOR (\d+)/(\d+) (\d+) (.*)$} $line -> l d cnt boxes]} continue
+        incr n
+        if {"$l/$d" ne "67/44" || $cnt != 1} { lappend bad "layer $l/$d differs ($cnt shapes)"; continue }
+        lassign $boxes x1 y1 x2 y2
+        # one mcon (0.17 square) centred on the source column
+        source $root/nodelint/rules.tcl
+        source $root/template/template.tcl
+        set xs [expr {$tpl::edge_keep + $tpl::sd_half}]
+        if {abs(($x2-$x1) - 0.17) > 1e-3 || abs(($y2-$y1) - 0.17) > 1e-3 || abs(($x1+$x2)/2.0 - $xs) > 1e-3} {
+            lappend bad "the mcon difference is not one contact on the source column: $boxes"
+        }
+    }
+    if {$n == 0} { lappend bad "the two layouts are identical" }
+    return $bad
+}
+test "rom_b0_1 and rom_b1_1: a KLayout XOR finds only the programming contact" {
+    set p [rom_xor_problems $root/build/rom_b0_1/rom_b0_1.gds $root/build/rom_b1_1/rom_b1_1.gds]
+    expect {![llength $p]} [join $p {; }]
+}
+test "rom XOR damage: an extra li1 shape in a rom_b1_1 copy is found" {
+    set m [damaged_copy rom_b1_1 dmg_rom_b1_1 [list mag_add_rect locali 0.70 3.00 0.90 3.40]]
+    set gds $root/build/dmg_rom_b1_1/dmg_rom_b1_1.gds
+    lassign [magic_script $root/nodelint/checks/mag2gds.tcl $root/build/dmg_rom_b1_1/mag2gds.log NL_MAG $m NL_GDS $gds] code out
+    expect {$code == 0 && [file exists $gds]} "could not write the damaged copy: $out"
+    set p [rom_xor_problems $root/build/rom_b0_1/rom_b0_1.gds $gds]
+    expect {[llength $p] && [regexp {67/20} [join $p]]} "XOR did not flag the li1 change: $p"
+}
+
+# --- simulations after extraction ----------------------------------------------
+proc char_result {corner} {
+    global root
+    set p $root/build/char/array/result_$corner.txt
+    if {![file exists $p]} { error "$p: missing (make char-array did not run or failed)" }
+    set d [dict create]
+    foreach line [split [readfile $p] \n] { if {[llength $line] == 2} { dict set d {*}$line } }
+    return $d
+}
+# The stated swing requirements (char/reports/array_<corner>.md): a discharging
+# read bit line, match line or ROM bit line reaches at least 0.6 VDD within its
+# window; one that must hold droops by at most 0.25 VDD.  Returns problems.
+proc swing_problems {r} {
+    set vdd [dict get $r vdd]; set bad {}
+    foreach k {lat_rbl_swing1 cam_ml_swing1 rom_bl_swing0} {
+        if {![string is double -strict [dict get $r $k]] || [dict get $r $k] < 0.6*$vdd} { lappend bad "$k [dict get $r $k] < 0.6 VDD" }
+    }
+    foreach k {lat_rbl_droop0 cam_ml_droop_hit rom_bl_droop1} {
+        if {![string is double -strict [dict get $r $k]] || [dict get $r $k] > 0.25*$vdd} { lappend bad "$k [dict get $r $k] > 0.25 VDD" }
+    }
+    return $bad
+}
+foreach corner {tt ss} {
+    test "array sim $corner: words written through lat_we_1 read back through rfrd_1" [list apply {{c} {
+        set r [char_result $c]
+        expect {[dict get $r lat_readback] eq "pass"} "read-back [dict get $r lat_readback] (see char/reports/array_$c.md)"
+    }} $corner]
+    test "array sim $corner: CAM search hits the stored word's row only, misses every row" [list apply {{c} {
+        set r [char_result $c]
+        expect {[dict get $r cam_search] eq "pass"} "search [dict get $r cam_search] (see char/reports/array_$c.md)"
+    }} $corner]
+    test "array sim $corner: ROM reads both bit values as programmed" [list apply {{c} {
+        set r [char_result $c]
+        expect {[dict get $r rom_read] eq "pass"} "ROM read [dict get $r rom_read] (see char/reports/array_$c.md)"
+    }} $corner]
+    test "array sim $corner: read bit line, match line and ROM bit line reach the stated swing" [list apply {{c} {
+        set p [swing_problems [char_result $c]]
+        expect {![llength $p]} [join $p {; }]
+    }} $corner]
+    test "array sim $corner: comparison beside dlxtp_1 and xnor2_1 measured on both sides" [list apply {{c} {
+        set r [char_result $c]
+        set miss {}
+        foreach k {dq_r dq_f eq_r eq_f setup_ps hold_ps e_dr e_df e_wr e_wf} {
+            foreach side {lat hd} {
+                if {![string is double -strict [dict get $r ${side}_$k]]} { lappend miss ${side}_$k=[dict get $r ${side}_$k] }
+            }
+        }
+        foreach k {cam_tpd_f hd_tpd_f cam_e hd_xnor_e lat_area hd_dlxtp_area cam_area hd_xnor_area} {
+            if {![string is double -strict [dict get $r $k]]} { lappend miss $k=[dict get $r $k] }
+        }
+        expect {![llength $miss]} "not measured: $miss"
+        # while latched (enable low) a D change must not reach Q on either side
+        expect {[dict get $r lat_q_opaque] < 0.1*[dict get $r vdd] && [dict get $r hd_q_opaque] < 0.1*[dict get $r vdd]} "Q followed D while latched"
+    }} $corner]
+}
+test "swing damage: a bit line that only reaches 0.3 V, or droops 0.6 V, is flagged" {
+    set r [char_result tt]
+    dict set r lat_rbl_swing1 0.300
+    expect {[llength [swing_problems $r]] == 1} "low swing not flagged"
+    set r [char_result tt]
+    dict set r rom_bl_droop1 0.600
+    expect {[llength [swing_problems $r]] == 1} "large droop not flagged"
+}
+test "sim damage: a ROM bit whose source contact is cut in the extracted netlist reads wrong" {
+    set ::array_char_lib 1
+    source $root/char/array/array_char.tcl
+    set pex $root/build/arr_rom_4x4/arr_rom_4x4.pex.spice
+    set txt [readfile $pex]
+    # the first device whose source is on VGND (a programmed 0 bit) loses it
+    expect {[regsub -line {^(X\d+ \S+ \S+ )VGND\.t\d+ } $txt {\1dmg_src } bad]} "no grounded bit source in $pex"
+    set dir $root/build/char/array/dmg
+    file mkdir $dir
+    writefile $dir/arr_rom_4x4_cut.pex.spice $bad
+    file copy -force $env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $dir/.spiceinit
+    dict set pex_override $pex $dir/arr_rom_4x4_cut.pex.spice
+    lassign [run_deck $dir array_rom [deck_rom_array tt]] m dt
+    lassign [rom_eval $m 1.80] ok
+    expect {!$ok} "the ROM read passed with a cut source contact"
+    # the same deck on the real netlist passes (the damage, not the bench, fails it)
+    set pex_override [dict create]
+    lassign [run_deck $dir array_rom_ok [deck_rom_array tt]] m dt
+    lassign [rom_eval $m 1.80] ok
+    expect {$ok} "the undamaged ROM read failed"
+}
+
+# --- bad input -------------------------------------------------------------------
+test "bad input: an unknown array is a one-line error, exit 2" {
+    lassign [run tclsh $root/block/arrays/arrays.tcl arr_none_4x4] code out
+    expect {$code == 2 && [regexp {^arrays: unknown array 'arr_none_4x4'} $out] && ![regexp {while executing} $out]} "exit $code: $out"
+}
+test "bad input: an unknown corner for the array simulations is a one-line error, exit 2" {
+    lassign [run tclsh $root/char/array/array_char.tcl ff] code out
+    expect {$code == 2 && [regexp {unknown corner 'ff'} $out]} "exit $code: $out"
+}
