@@ -1,0 +1,522 @@
+# nodelint characterizer: per-cell specs (char/specs/<cell>.tcl), one ngspice
+# session per corner for the whole library on the Magic-extracted netlists with
+# parasitics (build/<cell>/<cell>.pex.spice), NLDM Liberty per cell and corner.
+#
+# How one corner is characterized (char::run_corner):
+#   * every measured point (arc x input slew x output load), every leakage
+#     state and every pin-capacitance point is its own instance of the cell
+#     with its own supply source, in ONE netlist;
+#   * one `op` gives every leakage state (one .op, not a transient tail);
+#   * one `tran` gives every delay, transition, energy and pin charge; the
+#     instances switch in the same phases, so the time steps are shared;
+#   * the transient is written as one binary raw file and measured here in Tcl
+#     (ngspice `meas` took longer than the simulation: ~50 ms per statement).
+# The solver is KLU; measured on this machine that is 3-8x faster than one
+# `alter`+`tran` per point (see reports/bench_char.md).
+#
+# Spec commands (a spec is a Tcl script run in namespace char::spec):
+#   describe TEXT                 function in words (datasheet)
+#   footprint NAME                Liberty cell_footprint
+#   drive X                       load-axis scale: loads = X * char::loadbase
+#   input PIN ?-clock 0|1?
+#   output PIN -function EXPR     EXPR in Liberty syntax with ! & | ^ ( ) 0 1
+#   arc FROM TO SENSE ?-stim {PIN 0101 ...}? ?-when {PIN 0|1 ...}? ?-type T?
+#       ?-cond EXPR?              SENSE positive_unate|negative_unate; the
+#                                 stimulus is one character per phase (phase 0
+#                                 is the initial state); FROM defaults to 010,
+#                                 other inputs to their -when value or 0.
+#                                 Every phase where FROM changes is measured.
+#   physical tap|filler|decap|tie dont_use/dont_touch and is_*_cell attributes
+#   nearest_hd NAME               nearest sky130_fd_sc_hd cell (reports)
+#   vectors {{PIN v ...} ...}     functional-test vectors (default: every
+#                                 input combination)
+#   phase NS                      phase length at tt (default 8 ns)
+
+namespace eval char {
+    variable root [file normalize [file dirname [info script]]/..]
+    # name -> model section, temperature (C), supply (V), phase-length factor
+    variable corners {
+        tt_025C_1v80 {model tt temp 25  vdd 1.80 pscale 1.0}
+        ss_100C_1v60 {model ss temp 100 vdd 1.60 pscale 2.0}
+        ff_n40C_1v95 {model ff temp -40 vdd 1.95 pscale 0.8}
+    }
+    # input-slew axis (ns, 20-80 %): 0.01 .. 1.5 geometric
+    variable slews {0.01 0.0231 0.0531 0.1225 0.2823 0.6507 1.5}
+    # load axis for drive 1 (pF): 0.5 fF .. 150 fF geometric; scaled by drive
+    variable loadbase {0.0005 0.00129 0.00334 0.00866 0.0224 0.058 0.15}
+    # fast edge for pins that are not the measured one (ns, 20-80 %)
+    variable side_slew 0.05
+    variable t0 1.0        ;# first phase boundary (ns)
+    variable tmax 100      ;# largest transient step (ps)
+    variable options "trtol=1 reltol=1e-4"  ;# measured: 100 ps max step with these is within 2 % of a 2 ps run
+    variable thr_lo 0.2
+    variable thr_hi 0.8
+}
+
+proc char::cfail {msg} { return -code error $msg }
+
+proc char::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} { cfail "char: unknown corner $name (known: [dict keys $corners])" }
+    return [dict get $corners $name]
+}
+
+# ---------------------------------------------------------------- specs ----
+namespace eval char::spec {}
+proc char::spec::describe {t} { variable S; dict set S describe $t }
+proc char::spec::footprint {f} { variable S; dict set S footprint $f }
+proc char::spec::drive {x} { variable S; dict set S drive $x }
+proc char::spec::phase {x} { variable S; dict set S phase $x }
+proc char::spec::nearest_hd {n} { variable S; dict set S nearest_hd $n }
+proc char::spec::vectors {v} { variable S; dict set S vectors $v }
+proc char::spec::physical {k} {
+    variable S
+    if {$k ni {tap filler decap tie}} { error "physical: $k is not tap|filler|decap|tie" }
+    dict set S physical $k
+}
+proc char::spec::input {pin args} {
+    variable S
+    set o [dict merge {-clock 0} $args]
+    dict lappend S pins [list $pin input $o]
+}
+proc char::spec::output {pin args} {
+    variable S
+    set o [dict merge {-function ""} $args]
+    if {[dict get $o -function] eq ""} { error "output $pin: -function missing" }
+    dict lappend S pins [list $pin output $o]
+}
+proc char::spec::arc {from to sense args} {
+    variable S
+    if {$sense ni {positive_unate negative_unate}} { error "arc $from $to: sense $sense (positive_unate|negative_unate)" }
+    set o [dict merge {-stim {} -when {} -type combinational -cond ""} $args]
+    dict lappend S arcs [dict create from $from to $to sense $sense \
+        stim [dict get $o -stim] when [dict get $o -when] type [dict get $o -type] cond [dict get $o -cond]]
+}
+
+proc char::spec_path {cell} { variable root; return $root/char/specs/$cell.tcl }
+
+# load and check a spec; returns a dict
+proc char::load_spec {cell} {
+    set p [spec_path $cell]
+    if {![file exists $p]} { cfail "char: $p: missing spec for cell $cell" }
+    set ::char::spec::S [dict create cell $cell describe "" footprint $cell drive 1 \
+        pins {} arcs {} physical "" nearest_hd "" vectors {} phase 8.0]
+    if {[catch {namespace eval ::char::spec [list source $p]} err]} {
+        cfail "char: $p: $err"
+    }
+    set S $::char::spec::S
+    set names [lmap p [dict get $S pins] {lindex $p 0}]
+    foreach a [dict get $S arcs] {
+        foreach k {from to} {
+            if {[dict get $a $k] ni $names} { cfail "char: $p: arc pin [dict get $a $k] is not a declared pin" }
+        }
+        foreach {pin s} [dict get $a stim] {
+            if {$pin ni $names} { cfail "char: $p: stimulus pin $pin is not a declared pin" }
+            if {![regexp {^[01]+$} $s]} { cfail "char: $p: stimulus $pin '$s' is not a string of 0/1" }
+        }
+    }
+    return $S
+}
+
+proc char::inputs {S} { lmap p [dict get $S pins] { expr {[lindex $p 1] eq "input" ? [lindex $p 0] : [continue]} } }
+proc char::outputs {S} { lmap p [dict get $S pins] { expr {[lindex $p 1] eq "output" ? [lindex $p 0] : [continue]} } }
+proc char::pinopt {S pin key} {
+    foreach p [dict get $S pins] { if {[lindex $p 0] eq $pin} { return [dict get [lindex $p 2] $key] } }
+    cfail "char: no pin $pin"
+}
+
+# the stimulus of an arc: pin -> string of 0/1 per phase (all the same length)
+proc char::arc_stim {S a} {
+    set st [dict get $a stim]
+    set from [dict get $a from]
+    if {![dict exists $st $from]} { dict set st $from 010 }
+    set n 0
+    dict for {p s} $st { set n [expr {max($n, [string length $s])}] }
+    foreach p [inputs $S] {
+        if {![dict exists $st $p]} {
+            set v [expr {[dict exists [dict get $a when] $p] ? [dict get [dict get $a when] $p] : 0}]
+            dict set st $p [string repeat $v $n]
+        }
+        set s [dict get $st $p]
+        # pad a short string with its last value
+        dict set st $p "$s[string repeat [string index $s end] [expr {$n - [string length $s]}]]"
+    }
+    return $st
+}
+
+# measured edges of an arc: list of {phase inedge outedge}
+proc char::arc_edges {S a} {
+    set st [arc_stim $S $a]
+    set s [dict get $st [dict get $a from]]
+    set e {}
+    for {set m 1} {$m < [string length $s]} {incr m} {
+        set p [string index $s [expr {$m-1}]]; set c [string index $s $m]
+        if {$p eq $c} continue
+        set in [expr {$c ? "rise" : "fall"}]
+        if {[dict get $a sense] eq "positive_unate"} { set out $in } else { set out [expr {$in eq "rise" ? "fall" : "rise"}] }
+        lappend e [list $m $in $out]
+    }
+    return $e
+}
+
+# ------------------------------------------------------------- netlists ---
+proc char::readfile {p} { set f [open $p]; set t [read $f]; close $f; return $t }
+proc char::writefile {p t} {
+    file mkdir [file dirname $p]
+    set tmp $p.tmp[pid]
+    set f [open $tmp w]; puts -nonewline $f $t; close $f
+    file rename -force $tmp $p
+}
+
+# the extracted netlist with parasitics of a cell ("" for a cell with no devices)
+proc char::pex_path {cell} { variable root; return $root/build/$cell/$cell.pex.spice }
+proc char::has_devices {cell} {
+    variable root
+    set lvs $root/build/$cell/$cell.spice
+    if {![file exists $lvs]} { cfail "char: $lvs: missing (run make to extract $cell)" }
+    return [regexp -line {^[XM]} [readfile $lvs]]
+}
+# pin order of the .subckt line of a netlist
+proc char::subckt_pins {path cell} {
+    if {![file exists $path]} { cfail "char: $path: missing (run make to extract $cell)" }
+    set t [readfile $path]
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(\[^\\n\]*)$" $t -> pins]} {
+        cfail "char: $path: no .subckt $cell line"
+    }
+    return [string trim $pins]
+}
+
+# cell area (um^2) and size from the committed per-cell LEF
+proc char::lef_size {cell} {
+    variable root
+    set p $root/cells/$cell/$cell.lef
+    if {![file exists $p]} { cfail "char: $p: missing LEF" }
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} [readfile $p] -> w h]} { cfail "char: $p: no SIZE" }
+    return [list $w $h]
+}
+
+proc char::fmt {x} {
+    if {$x == 0} { return 0 }
+    return [format %.5g $x]
+}
+
+# a PWL source text for a stimulus string; slew is the 20-80 time of the edges
+proc char::pwl {s vdd slew P} {
+    variable t0
+    set ramp [expr {$slew / 0.6}]
+    set v [expr {[string index $s 0] ? $vdd : 0}]
+    set pts [list 0 $v]
+    for {set m 1} {$m < [string length $s]} {incr m} {
+        set c [string index $s $m]
+        if {$c eq [string index $s [expr {$m-1}]]} continue
+        set t [expr {$t0 + ($m-1)*$P}]
+        set nv [expr {$c ? $vdd : 0}]
+        lappend pts [fmt ${t}]n $v [fmt [expr {$t + $ramp}]]n $nv
+        set v $nv
+    }
+    return "pwl([join $pts { }])"
+}
+
+# ---------------------------------------------------------- one corner ----
+# cells: list of cell names; out: directory for deck, log, results.
+# Returns a dict cell -> results (see char::liberty for the keys used).
+proc char::run_corner {cname cells out} {
+    variable slews; variable loadbase; variable t0; variable side_slew; variable tmax; variable options
+    variable thr_lo; variable thr_hi; variable root
+    set C [corner $cname]
+    set vdd [dict get $C vdd]
+    file mkdir $out
+    set specs [dict create]
+    foreach c $cells { dict set specs $c [load_spec $c] }
+
+    set net {}
+    lappend net "* nodelint characterization deck, corner $cname (generated by char/char.tcl)"
+    lappend net ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $C model]"
+    lappend net ".temp [dict get $C temp]"
+    lappend net ".option klu $options"
+    set included {}
+    set meas {}      ;# measurement statements
+    set saves {}
+    set leakprint {}
+    set plan [dict create]   ;# cell -> list of measurement records
+    set k 0
+    set tstop 0
+    foreach c $cells {
+        set S [dict get $specs $c]
+        if {![has_devices $c]} continue
+        set pex [pex_path $c]
+        set order [subckt_pins $pex $c]
+        lappend net ".include $pex"
+        set P [expr {[dict get $S phase] * [dict get $C pscale]}]
+        set loads [lmap l $loadbase {expr {$l * [dict get $S drive]}}]
+        set ins [inputs $S]; set outs [outputs $S]
+        # --- leakage: one instance per input state (DC), read by one .op
+        set nin [llength $ins]
+        for {set st 0} {$st < (1 << $nin)} {incr st} {
+            incr k
+            set vals {}
+            set conn [dict create VPWR p$k VPB p$k VGND 0 VNB 0]
+            for {set i 0} {$i < $nin} {incr i} {
+                set b [expr {($st >> ($nin-1-$i)) & 1}]
+                lappend vals [lindex $ins $i] $b
+                dict set conn [lindex $ins $i] n${k}_[lindex $ins $i]
+                lappend net "vl${k}_[lindex $ins $i] n${k}_[lindex $ins $i] 0 [expr {$b ? $vdd : 0}]"
+            }
+            foreach o $outs { dict set conn $o n${k}_$o }
+            lappend net "vp$k p$k 0 $vdd"
+            lappend net "x$k [lmap p $order {dict get $conn $p}] $c"
+            lappend leakprint "print i(vp$k)"
+            dict lappend plan $c [list leak $k $vals]
+        }
+        # --- arcs: one instance per (arc, slew, load)
+        set ai -1
+        foreach a [dict get $S arcs] {
+            incr ai
+            set st [arc_stim $S $a]
+            set edges [arc_edges $S $a]
+            if {![llength $edges]} { cfail "char: [spec_path $c]: arc [dict get $a from]->[dict get $a to] never switches its input" }
+            set nph [string length [dict get $st [dict get $a from]]]
+            set tstop [expr {max($tstop, $t0 + ($nph-1)*$P)}]
+            set from [dict get $a from]; set to [dict get $a to]
+            for {set i 0} {$i < [llength $slews]} {incr i} {
+                for {set j 0} {$j < [llength $loads]} {incr j} {
+                    incr k
+                    set conn [dict create VPWR p$k VPB p$k VGND 0 VNB 0]
+                    foreach p $ins {
+                        dict set conn $p n${k}_$p
+                        set sl [expr {$p eq $from ? [lindex $slews $i] : $side_slew}]
+                        lappend net "v${k}_$p n${k}_$p 0 [pwl [dict get $st $p] $vdd $sl $P]"
+                    }
+                    foreach o $outs {
+                        dict set conn $o n${k}_$o
+                        set cl [expr {$o eq $to ? [lindex $loads $j] : [lindex $loads 0]}]
+                        lappend net "c${k}_$o n${k}_$o 0 [fmt $cl]p"
+                    }
+                    lappend net "vp$k p$k 0 $vdd"
+                    lappend net "x$k [lmap p $order {dict get $conn $p}] $c"
+                    lappend saves v(n${k}_$from) v(n${k}_$to) i(vp$k) i(v${k}_$from)
+                    foreach e $edges {
+                        lassign $e m ie oe
+                        set tm [expr {$t0 + ($m-1)*$P}]
+                        set tw [expr {$tm + $P - 0.01}]
+                        set vi v(n${k}_[string tolower $from]); set vo v(n${k}_[string tolower $to])
+                        set vp i(vp$k); set vs i(v${k}_[string tolower $from])
+                        set h [expr {$vdd/2.0}]
+                        set lo [expr {$thr_lo*$vdd}]; set hi [expr {$thr_hi*$vdd}]
+                        set n m${k}_$m
+                        set tms [expr {$tm*1e-9}]; set tws [expr {$tw*1e-9}]
+                        lappend meas [list ${n}d delay $vi $h $ie $tms $vo $h $oe $tms]
+                        if {$oe eq "rise"} {
+                            lappend meas [list ${n}t delay $vo $lo rise $tms $vo $hi rise $tms]
+                        } else {
+                            lappend meas [list ${n}t delay $vo $hi fall $tms $vo $lo fall $tms]
+                        }
+                        lappend meas [list ${n}e integ $vp $tms $tws]
+                        lappend meas [list ${n}s find $vp [expr {$tms - 1e-11}]]
+                        lappend meas [list ${n}q integ $vs $tms $tws]
+                        lappend meas [list ${n}f find $vo $tws]
+                        dict lappend plan $c [list edge $k $ai $i $j $m $ie $oe [expr {$tw - $tm}]]
+                    }
+                }
+            }
+        }
+    }
+    set tstop [expr {$tstop + 0.0013}]
+    set deck [join $net \n]
+    append deck "\n.control\nset noaskquit\n"
+    append deck "op\n[join $leakprint \n]\n"
+    if {[llength $saves]} {
+        append deck "save [join $saves { }]\n"
+        append deck "tran [expr {$tmax/5.0}]p [fmt $tstop]n 0 ${tmax}p\n"
+        append deck "set filetype=binary\nwrite tran.raw\n"
+    }
+    append deck "echo CHAR_DONE\n.endc\n.end\n"
+    writefile $out/deck.cir $deck
+    file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $out/.spiceinit
+
+    set t1 [clock milliseconds]
+    set here [pwd]; cd $out
+    catch {exec ngspice -b deck.cir > ngspice.log 2>@1}
+    cd $here
+    set secs [expr {([clock milliseconds] - $t1)/1000.0}]
+    set log [readfile $out/ngspice.log]
+    if {![regexp {CHAR_DONE} $log]} { cfail "char: $out/ngspice.log: ngspice did not finish ([lindex [regexp -inline -line {.*[Ee]rror.*} $log] 0])" }
+    set val [dict create]
+    if {[llength $meas]} {
+        set raw [raw_read $out/tran.raw]
+        foreach m $meas {
+            set v [raw_meas $raw $m]
+            if {$v ne ""} { dict set val [lindex $m 0] $v }
+        }
+        file delete $out/tran.raw
+    }
+    foreach {- n v} [regexp -all -inline -line {^i\(vp(\d+)\)\s+=\s+(\S+)} $log] { dict set val leak$n $v }
+
+    # --- assemble per-cell results
+    set res [dict create]
+    foreach c $cells {
+        set S [dict get $specs $c]
+        set R [dict create spec $S corner $cname vdd $vdd slews $slews \
+                   loads [lmap l $loadbase {expr {$l * [dict get $S drive]}}] leak {} arcs {} caps {}]
+        if {![dict exists $plan $c]} { dict set res $c $R; continue }
+        set nsl [llength $slews]
+        set loads [dict get $R loads]
+        foreach r [dict get $plan $c] {
+            if {[lindex $r 0] eq "leak"} {
+                lassign $r - k vals
+                if {![dict exists $val leak$k]} { cfail "char: $out/ngspice.log: no operating point for $c state $vals" }
+                dict lappend R leak [list $vals [expr {-[dict get $val leak$k] * $vdd * 1e9}]]   ;# nW
+                continue
+            }
+            lassign $r - k ai i j m ie oe win
+            set n m${k}_$m
+            foreach x {d t e s q f} {
+                if {![dict exists $val $n$x]} {
+                    set a [lindex [dict get $S arcs] $ai]
+                    cfail "char: $c $cname: arc [dict get $a from]->[dict get $a to] $ie/$oe at slew [lindex $slews $i] ns, load [fmt [lindex $loads $j]] pF: measurement $x failed (see $out/ngspice.log)"
+                }
+            }
+            set a [lindex [dict get $S arcs] $ai]
+            set fin [dict get $val ${n}f]
+            if {($oe eq "rise" && $fin < 0.9*$vdd) || ($oe eq "fall" && $fin > 0.1*$vdd)} {
+                cfail "char: $c $cname: arc [dict get $a from]->[dict get $a to]: output $oe ended at [fmt $fin] V (phase too short or wrong sense)"
+            }
+            set cl [lindex $loads $j]
+            set d [expr {[dict get $val ${n}d] * 1e9}]
+            set t [expr {[dict get $val ${n}t] * 1e9}]
+            # energy from VPWR in the window, less the static current, in pJ
+            set e [expr {-$vdd * ([dict get $val ${n}e] - [dict get $val ${n}s] * $win * 1e-9) * 1e12}]
+            # Liberty internal energy: the half C V^2 of the load is switching power
+            set eint [expr {$e - 0.5 * $cl * $vdd * $vdd}]
+            set q [expr {-[dict get $val ${n}q] * 1e12}]   ;# pC
+            dict set R arcs $ai $oe delay $i $j $d
+            dict set R arcs $ai $oe trans $i $j $t
+            dict set R arcs $ai $oe energy $i $j $eint
+            dict set R arcs $ai $oe etotal $i $j $e
+            dict set R arcs $ai $oe inedge $ie
+            dict set R arcs $ai $oe charge $i $j [expr {$ie eq "rise" ? $q : -$q}]
+        }
+        dict set res $c $R
+    }
+    writefile $out/results.tcl [list $res]
+    return [list $res $secs]
+}
+
+# input pin capacitance (pF) of a pin: the charge drawn from the input source
+# over one edge at the middle slew and load, over VDD (Miller included)
+proc char::pin_caps {R pin} {
+    set S [dict get $R spec]
+    set vdd [dict get $R vdd]
+    set i [expr {[llength [dict get $R slews]]/2}]; set j [expr {[llength [dict get $R loads]]/2}]
+    set rc {}; set fc {}
+    set ai -1
+    foreach a [dict get $S arcs] {
+        incr ai
+        if {[dict get $a from] ne $pin} continue
+        dict for {out A} [dict get $R arcs $ai] {
+            set q [dict get $A charge $i $j]
+            if {[dict get $A inedge] eq "rise"} { lappend rc [expr {$q/$vdd}] } else { lappend fc [expr {$q/$vdd}] }
+        }
+    }
+    if {![llength $rc] && ![llength $fc]} { return {} }
+    # a pin measured on one edge only (a domino data input) uses it for both
+    if {![llength $rc]} { set rc $fc }
+    if {![llength $fc]} { set fc $rc }
+    set r [expr {[tcl::mathop::+ {*}$rc]/[llength $rc]}]
+    set f [expr {[tcl::mathop::+ {*}$fc]/[llength $fc]}]
+    return [list $r $f]
+}
+
+# ------------------------------------------------------- raw-file reader ---
+# ngspice binary raw file (one real plot) -> dict: n (variables), np (points),
+# idx (name -> column), d (flat list of doubles, point-major)
+proc char::raw_read {path} {
+    if {![file exists $path]} { cfail "char: $path: missing (ngspice wrote no transient)" }
+    set f [open $path rb]; set b [read $f]; close $f
+    set hdr_end [string first "Binary:\n" $b]
+    if {$hdr_end < 0} { cfail "char: $path: not a binary raw file" }
+    set hdr [string range $b 0 $hdr_end-1]
+    regexp {No\. Variables:\s*(\d+)} $hdr -> n
+    regexp {No\. Points:\s*(\d+)} $hdr -> np
+    set idx [dict create]
+    set vars [string range $hdr [expr {[string first "Variables:" $hdr] + 10}] end]
+    foreach line [split $vars \n] {
+        if {[regexp {^\s*(\d+)\s+(\S+)\s+\S+} $line -> i name]} { dict set idx [string tolower $name] $i }
+    }
+    binary scan [string range $b [expr {$hdr_end + 8}] end] q[expr {$n*$np}] d
+    if {[llength $d] != $n*$np} { cfail "char: $path: truncated ([llength $d] of [expr {$n*$np}] values)" }
+    return [dict create n $n np $np idx $idx d $d]
+}
+
+# first point index with time >= t (binary search)
+proc char::raw_at {R t} {
+    set d [dict get $R d]; set n [dict get $R n]
+    set lo 0; set hi [expr {[dict get $R np] - 1}]
+    while {$lo < $hi} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $d [expr {$mid*$n}]] < $t} { set lo [expr {$mid+1}] } else { set hi $mid }
+    }
+    return $lo
+}
+proc char::raw_col {R name} {
+    if {![dict exists $R idx $name]} { cfail "char: raw file has no vector $name" }
+    return [dict get $R idx $name]
+}
+# value of a column at time t (linear interpolation)
+proc char::raw_find {R name t} {
+    set c [raw_col $R $name]; set d [dict get $R d]; set n [dict get $R n]
+    set p [raw_at $R $t]
+    if {$p == 0} { return [lindex $d $c] }
+    set t1 [lindex $d [expr {($p-1)*$n}]]; set t2 [lindex $d [expr {$p*$n}]]
+    set v1 [lindex $d [expr {($p-1)*$n+$c}]]; set v2 [lindex $d [expr {$p*$n+$c}]]
+    if {$t2 == $t1} { return $v2 }
+    return [expr {$v1 + ($v2-$v1)*($t-$t1)/($t2-$t1)}]
+}
+# first time after td where the column crosses thr in direction dir; "" if none
+proc char::raw_cross {R name thr dir td} {
+    set c [raw_col $R $name]; set d [dict get $R d]; set n [dict get $R n]
+    set np [dict get $R np]
+    set p [expr {max(1, [raw_at $R $td])}]
+    set vprev [lindex $d [expr {($p-1)*$n+$c}]]
+    for {} {$p < $np} {incr p} {
+        set v [lindex $d [expr {$p*$n+$c}]]
+        if {($dir eq "rise" && $vprev < $thr && $v >= $thr) || ($dir eq "fall" && $vprev > $thr && $v <= $thr)} {
+            set t1 [lindex $d [expr {($p-1)*$n}]]; set t2 [lindex $d [expr {$p*$n}]]
+            set tc [expr {$t1 + ($thr-$vprev)*($t2-$t1)/($v-$vprev)}]
+            if {$tc >= $td} { return $tc }
+        }
+        set vprev $v
+    }
+    return ""
+}
+# integral of a column from t1 to t2 (trapezoids)
+proc char::raw_integ {R name ta tb} {
+    set c [raw_col $R $name]; set d [dict get $R d]; set n [dict get $R n]
+    set p [raw_at $R $ta]
+    set tp $ta; set vp [raw_find $R $name $ta]
+    set s 0.0
+    while {$p < [dict get $R np]} {
+        set t [lindex $d [expr {$p*$n}]]
+        if {$t >= $tb} break
+        set v [lindex $d [expr {$p*$n+$c}]]
+        set s [expr {$s + 0.5*($v+$vp)*($t-$tp)}]
+        set tp $t; set vp $v
+        incr p
+    }
+    set v [raw_find $R $name $tb]
+    return [expr {$s + 0.5*($v+$vp)*($tb-$tp)}]
+}
+# one measurement record (see run_corner); "" when it cannot be made
+proc char::raw_meas {R m} {
+    switch -- [lindex $m 1] {
+        delay {
+            lassign $m - - v1 th1 d1 td1 v2 th2 d2 td2
+            set a [raw_cross $R $v1 $th1 $d1 $td1]
+            set b [raw_cross $R $v2 $th2 $d2 $td2]
+            if {$a eq "" || $b eq ""} { return "" }
+            return [expr {$b - $a}]
+        }
+        integ { lassign $m - - v ta tb; return [raw_integ $R $v $ta $tb] }
+        find  { lassign $m - - v t; return [raw_find $R $v $t] }
+    }
+}

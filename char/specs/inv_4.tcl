@@ -1,0 +1,8 @@
+# inv_4: inverter, drive 4 (loads on the table axis scale with the drive)
+describe "Inverter, drive 4: Y = !A."
+footprint inv
+drive 4
+nearest_hd sky130_fd_sc_hd__inv_4
+input A
+output Y -function "!A"
+arc A Y negative_unate
