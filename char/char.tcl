@@ -48,6 +48,7 @@ namespace eval char {
     variable side_slew 0.05
     variable t0 1.0        ;# first phase boundary (ns)
     variable tmax 100      ;# largest transient step (ps)
+    variable points {}     ;# {i j} table points to simulate ({} = all)
     variable options "trtol=1 reltol=1e-4"  ;# measured: 100 ps max step with these is within 2 % of a 2 ps run
     variable thr_lo 0.2
     variable thr_hi 0.8
@@ -221,7 +222,7 @@ proc char::pwl {s vdd slew P} {
 # cells: list of cell names; out: directory for deck, log, results.
 # Returns a dict cell -> results (see char::liberty for the keys used).
 proc char::run_corner {cname cells out} {
-    variable slews; variable loadbase; variable t0; variable side_slew; variable tmax; variable options
+    variable slews; variable loadbase; variable t0; variable side_slew; variable tmax; variable options; variable points
     variable thr_lo; variable thr_hi; variable root
     set C [corner $cname]
     set vdd [dict get $C vdd]
@@ -280,6 +281,7 @@ proc char::run_corner {cname cells out} {
             set from [dict get $a from]; set to [dict get $a to]
             for {set i 0} {$i < [llength $slews]} {incr i} {
                 for {set j 0} {$j < [llength $loads]} {incr j} {
+                    if {[llength $points] && [list $i $j] ni $points} continue
                     incr k
                     set conn [dict create VPWR p$k VPB p$k VGND 0 VNB 0]
                     foreach p $ins {

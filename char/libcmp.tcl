@@ -1,0 +1,117 @@
+# Liberty comparison for the gates.
+#   char::lib_diff A B rel abs      token-by-token: every word equal, every
+#                                   number within rel*max(|a|,|b|) + abs;
+#                                   returns a list of differences (<= 10)
+#   char::lib_parse TEXT            our Liberty -> dict cell -> {leak caps tables}
+#   char::lib_check_points LIBTEXT R rel abs
+#                                   the table entries, pin capacitances and
+#                                   leakage that a (point-subset) run R measured
+#                                   against the committed Liberty text
+
+proc char::lib_tokens {t} {
+    regsub -all {/\*.*?\*/} $t {} t
+    return [regexp -all -inline {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[A-Za-z_][A-Za-z0-9_.]*|[^\s\w]} $t]
+}
+proc char::isnum {x} { return [string is double -strict $x] }
+
+proc char::lib_diff {a b rel abs} {
+    set ta [lib_tokens $a]; set tb [lib_tokens $b]
+    set out {}
+    set ctx ""; set grp ""
+    set n [expr {max([llength $ta], [llength $tb])}]
+    for {set i 0} {$i < $n && [llength $out] < 10} {incr i} {
+        set x [lindex $ta $i]; set y [lindex $tb $i]
+        if {$x eq "cell" && [lindex $ta $i+1] eq "("} { set ctx [lindex $ta $i+2] }
+        if {[lindex $ta $i+1] eq "(" && [regexp {^(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power|pin|timing|internal_power|leakage_power)$} $x]} { set grp $x }
+        if {[isnum $x] && [isnum $y]} {
+            if {abs($x - $y) > $rel * max(abs($x), abs($y)) + $abs} {
+                lappend out "$ctx $grp: $x vs $y"
+            }
+        } elseif {$x ne $y} {
+            lappend out "$ctx $grp: '$x' vs '$y' (structure)"
+            break
+        }
+    }
+    return $out
+}
+
+# parse our own Liberty format (as written by char::lib_cell)
+proc char::lib_parse {t} {
+    set D [dict create]
+    set cell ""; set pin ""; set rel ""; set tbl ""; set when ""; set vals {}; set inv 0
+    set i1 {}; set i2 {}
+    foreach line [split $t \n] {
+        set l [string trim $line]
+        if {[regexp {^cell \((\S+)\) \{} $l -> cell]} { dict set D $cell [dict create leak {} caps {} tables {}]; continue }
+        if {[regexp {^pin \((\S+)\) \{} $l -> pin]} { set rel ""; continue }
+        if {[regexp {^when : "(.*)";} $l -> when]} continue
+        if {[regexp {^cell_leakage_power : (\S+);} $l -> v]} { dict set D $cell cleak $v; continue }
+        if {[regexp {^value : (\S+);} $l -> v]} { dict lappend D $cell leak [list $when $v]; continue }
+        if {[regexp {^(rise|fall)_capacitance : (\S+);} $l -> rf v]} { dict set D $cell caps $pin $rf $v; continue }
+        if {[regexp {^related_pin : "(\S+)";} $l -> rel]} continue
+        if {[regexp {^(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power) \(} $l -> tbl]} { set vals {}; continue }
+        if {[regexp {^index_2 \("(.*)"\);} $l -> x]} { set i2 [split [string map {" " ""} $x] ,]; continue }
+        if {[regexp {^values \(} $l]} { set inv 1 }
+        if {$inv} {
+            foreach {- row} [regexp -all -inline {"([^"]*)"} $l] { lappend vals [split [string map {" " ""} $row] ,] }
+            if {[string match *);* $l]} {
+                set inv 0
+                set k [list $pin $rel $tbl]
+                set n 0
+                while {[dict exists $D $cell tables [linsert $k end $n]]} { incr n }
+                dict set D $cell tables [linsert $k end $n] $vals
+                dict set D $cell loads [linsert $k end $n] $i2
+            }
+        }
+    }
+    return $D
+}
+
+# compare the measured points of run R (one cell) with the parsed Liberty L
+# (one cell's entry of lib_parse); returns a list of differences
+proc char::lib_check_points {L R rel abs} {
+    set S [dict get $R spec]
+    set out {}
+    set seen [dict create]
+    set ai -1
+    foreach a [dict get $S arcs] {
+        incr ai
+        set from [dict get $a from]; set to [dict get $a to]
+        set n [expr {[dict exists $seen $from,$to] ? [dict get $seen $from,$to] : 0}]
+        dict set seen $from,$to [expr {$n+1}]
+        if {![dict exists $R arcs $ai]} continue
+        dict for {oe A} [dict get $R arcs $ai] {
+            foreach {q tbl} [list delay cell_$oe trans ${oe}_transition energy ${oe}_power] {
+                set k [list $to $from $tbl $n]
+                if {![dict exists $L tables $k]} { lappend out "$tbl $from->$to: missing from the Liberty"; continue }
+                set M [dict get $L tables $k]
+                dict for {i row} [dict get $A $q] {
+                    dict for {j v} $row {
+                        set x [lindex $M $i $j]
+                        set v [fmt $v]
+                        if {abs($x - $v) > $rel*max(abs($x),abs($v)) + $abs} {
+                            lappend out "$tbl $from->$to \[$i,$j\]: Liberty $x, re-simulated $v"
+                        }
+                    }
+                }
+            }
+        }
+    }
+    foreach pin [inputs $S] {
+        set pc [pin_caps $R $pin]
+        if {![llength $pc]} continue
+        foreach rf {rise fall} v $pc {
+            if {![dict exists $L caps $pin $rf]} { lappend out "$pin ${rf}_capacitance missing"; continue }
+            set x [dict get $L caps $pin $rf]; set v [fmt $v]
+            if {abs($x - $v) > $rel*max(abs($x),abs($v)) + $abs} { lappend out "$pin ${rf}_capacitance: Liberty $x, re-simulated $v" }
+        }
+    }
+    set lk [dict get $L leak]
+    if {![llength $lk] && [dict exists $L cleak]} { set lk [list [list "" [dict get $L cleak]]] }
+    foreach s [dict get $R leak] e $lk {
+        if {$s eq "" || $e eq ""} { lappend out "leakage state count differs"; break }
+        set x [lindex $e 1]; set v [fmt [lindex $s 1]]
+        if {abs($x - $v) > $rel*max(abs($x),abs($v)) + $abs} { lappend out "leakage [lindex $e 0]: Liberty $x, re-simulated $v" }
+    }
+    return $out
+}

@@ -1,0 +1,86 @@
+#!/usr/bin/env tclsh
+# Gates on the committed Liberty (cells/<c>/<c>_<corner>.lib at git HEAD).
+#
+#   tclsh char/verify.tcl full CORNER DIR CELL...
+#       DIR holds a full regeneration (char/run.tcl); every word of each
+#       regenerated file must equal the committed one and every number must be
+#       within REL (0.5 %) + ABS (1e-5 in the file's units).
+#   tclsh char/verify.tcl points CORNER DIR CELL...
+#       re-simulate the selected table points (corners and centre of each
+#       table, every arc and edge) plus pin capacitance and every leakage state
+#       in one ngspice session and compare with the committed tables within
+#       PREL (2 %) + ABS.  Used by CI for the corners it does not regenerate.
+#   tclsh char/verify.tcl compare CORNER DIR LIBFILE CELL
+#       compare LIBFILE with the results in DIR (from `points` or char/run.tcl):
+#       the damage test of the gate (a Liberty with one delay halved).
+#   Options (before the mode): -ref FILE-PATTERN  compare against files named by
+#   FILE-PATTERN (%c = cell, %k = corner) instead of git HEAD.
+# Exit 0 when equal, 1 with the differences listed, 2 on bad input.
+set here [file dirname [file normalize [info script]]]
+source $here/char.tcl
+source $here/liberty.tcl
+source $here/libcmp.tcl
+if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
+set REL 0.005; set PREL 0.02; set ABS 1e-5
+set ref ""
+if {[lindex $argv 0] eq "-ref"} { set ref [lindex $argv 1]; set argv [lrange $argv 2 end] }
+if {[llength $argv] < 4} { puts stderr "usage: tclsh char/verify.tcl ?-ref PAT? full|points|compare CORNER DIR ..."; exit 2 }
+set argv [lassign $argv mode corner dir]
+
+proc committed {c corner} {
+    global ref
+    if {$ref ne ""} {
+        set p [string map [list %c $c %k $corner] $ref]
+        if {![file exists $p]} { error "verify: $p: missing" }
+        return [char::readfile $p]
+    }
+    set rel cells/$c/${c}_$corner.lib
+    if {[catch {exec git -C $char::root show HEAD:$rel} t]} { error "verify: $rel: not committed" }
+    return $t
+}
+
+set bad {}; set nval 0
+if {[catch {
+    char::corner $corner
+    switch -- $mode {
+        full {
+            foreach c $argv {
+                set p $dir/$c.lib
+                if {![file exists $p]} { error "verify: $p: missing (run make)" }
+                set d [char::lib_diff [committed $c $corner] [char::readfile $p] $REL $ABS]
+                foreach x $d { lappend bad "$c: $x" }
+                incr nval [llength [lmap x [char::lib_tokens [char::readfile $p]] {expr {[char::isnum $x] ? 1 : [continue]}}]]
+            }
+            set tol "[expr {$REL*100}] % + $ABS"
+        }
+        points {
+            set char::points {{0 0} {0 6} {3 3} {6 0} {6 6}}
+            lassign [char::run_corner $corner $argv $dir] res secs
+            foreach c $argv {
+                set L [dict get [char::lib_parse [committed $c $corner]] $c]
+                foreach x [char::lib_check_points $L [dict get $res $c] $PREL $ABS] { lappend bad "$c: $x" }
+            }
+            set tol "[expr {$PREL*100}] % + $ABS"
+            set nval "5 points per table"
+        }
+        compare {
+            lassign $argv lib c
+            set res [lindex [char::readfile $dir/results.tcl] 0]
+            if {![dict exists $res $c]} { error "verify: $dir/results.tcl: no results for $c" }
+            set parsed [char::lib_parse [char::readfile $lib]]
+            if {![dict exists $parsed $c]} { error "verify: $lib: no cell $c" }
+            foreach x [char::lib_check_points [dict get $parsed $c] [dict get $res $c] $PREL $ABS] { lappend bad "$c: $x" }
+            set tol "[expr {$PREL*100}] % + $ABS"
+        }
+        default { error "verify: unknown mode $mode" }
+    }
+} err]} {
+    puts stderr [lindex [split $err \n] 0]
+    exit 2
+}
+if {[llength $bad]} {
+    puts "verify $mode $corner: FAIL, [llength $bad] difference(s) beyond $tol"
+    foreach x [lrange $bad 0 19] { puts "  $x" }
+    exit 1
+}
+puts "verify $mode $corner: pass ($nval values within $tol)"
