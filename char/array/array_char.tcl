@@ -204,7 +204,7 @@ proc deck_cam_array {corner} {
 # (setup) or after (hold) the enable's fall; the value seen at 3.5 ns says
 # whether the new D was taken (setup) or the old one kept (hold).  ngspice
 # bisects p on [sh_lo, sh_hi] for all eight copies at once (sh_iter runs).
-set sh_lo -0.2; set sh_hi 0.4; set sh_iter 9
+set sh_lo -0.2; set sh_hi 0.4; set sh_iter 8
 proc dut_line {kind inst d en q vdd} {
     if {$kind eq "lat"} { return "X$inst $d $en $q 0 $vdd 0 $vdd lat_we_1\n" }
     return "X$inst 0 $vdd $vdd 0 $q $d $en dlxtp_1_flat\n"
@@ -266,7 +266,7 @@ proc deck_cmp_lat {corner} {
     # loop vectors are made before the first analysis: they then live in the
     # const plot and stay visible after every later tran
     append d ".control\n$ctl" "let it = 0\ntran 20p 10.6n\n$meas"
-    append d "while it lt $sh_iter\n$upd  reset\n  tran 10p 3.6n\n$fin  let it = it + 1\nend\n$res.endc\n.end\n"
+    append d "while it lt $sh_iter\n$upd  reset\n  tran 20p 3.6n\n$fin  let it = it + 1\nend\n$res.endc\n.end\n"
     return $d
 }
 
@@ -495,14 +495,13 @@ proc run_corner {corner} {
     append md "| input fall to output rise (ps) | precharge | [dict get $res hd_tpd_r] |\n"
     append md "| energy per compare cycle (fJ) | [dict get $res cam_e] | [dict get $res hd_xnor_e] |\n"
     append md "| area (um2) | [format %.2f $acam] | [format %.2f $ax] |\n\n"
-    append md "ngspice wall time per deck (s): [join [lmap {a b} $rt {format "%s %.1f" $a $b}] {, }].\n"
     # ---- write
     set f [open $root/build/char/array/result_$corner.txt w]
     dict for {k v} $res { puts $f "$k $v" }
     close $f
     file mkdir $root/char/reports
     set f [open $root/char/reports/array_$corner.md w]; puts -nonewline $f $md; close $f
-    puts "array_char $corner: lat [dict get $res lat_readback], cam [dict get $res cam_search], rom [dict get $res rom_read] ([join [lmap {a b} $rt {format %.0f $b}] +] s)"
+    puts "array_char $corner: lat [dict get $res lat_readback], cam [dict get $res cam_search], rom [dict get $res rom_read] (ngspice s: [join [lmap {a b} $rt {format "%s %.0f" $a $b}] {, }])"
 }
 
 # setup or hold from the bisection: the smallest offset that worked (worst of

@@ -60,7 +60,7 @@ WL to BL at VDD/2 (worst 0 bit): 83.9 ps. Read: pass.
 Both extracted (Magic, R+C), in one ngspice session, same input ramp, load 5 fF on Q.
 Energy: everything the DUT's own supply, D and enable sources deliver over the event.
 Setup/hold: ngspice bisects the D edge offset from the enable's fall on [-0.2, 0.4] ns
-(9 runs, 1.2 ps resolution); the value is taken (setup) or kept (hold) as seen
+(8 runs, 2.3 ps resolution); the value is taken (setup) or kept (hold) as seen
 1.5 ns after the edge; worst of rising and falling D.
 
 | | lat_we_1 | dlxtp_1 |
@@ -69,8 +69,8 @@ Setup/hold: ngspice bisects the D edge offset from the enable's fall on [-0.2, 0
 | D->Q fall (ps) | 314.7 | 432.7 |
 | enable->Q rise (ps) | 199.4 | 566.5 |
 | enable->Q fall (ps) | 312.4 | 528.5 |
-| setup (ps) | 171 | 319 |
-| hold (ps) | -114 | -65 |
+| setup (ps) | 173 | 320 |
+| hold (ps) | -113 | -64 |
 | energy, D toggle while transparent, rise (fJ) | 55.96 | 35.15 |
 | energy, D toggle while transparent, fall (fJ) | 44.67 | 20.53 |
 | energy, write cycle storing 1 (fJ) | 57.78 | 57.36 |
@@ -91,4 +91,3 @@ the precharge supply for the CAM bit. cam_bit_1's area includes its storage; xno
 | energy per compare cycle (fJ) | 21.31 | 26.43 |
 | area (um2) | 30.03 | 8.76 |
 
-ngspice wall time per deck (s): array_lat 14.2, array_cam 23.1, array_rom 5.6, cmp_lat 54.3, cmp_cam 6.7.

@@ -60,7 +60,7 @@ WL to BL at VDD/2 (worst 0 bit): 60.5 ps. Read: pass.
 Both extracted (Magic, R+C), in one ngspice session, same input ramp, load 5 fF on Q.
 Energy: everything the DUT's own supply, D and enable sources deliver over the event.
 Setup/hold: ngspice bisects the D edge offset from the enable's fall on [-0.2, 0.4] ns
-(9 runs, 1.2 ps resolution); the value is taken (setup) or kept (hold) as seen
+(8 runs, 2.3 ps resolution); the value is taken (setup) or kept (hold) as seen
 1.5 ns after the edge; worst of rising and falling D.
 
 | | lat_we_1 | dlxtp_1 |
@@ -69,8 +69,8 @@ Setup/hold: ngspice bisects the D edge offset from the enable's fall on [-0.2, 0
 | D->Q fall (ps) | 215.9 | 268.9 |
 | enable->Q rise (ps) | 139.6 | 353.7 |
 | enable->Q fall (ps) | 212.5 | 320.1 |
-| setup (ps) | 120 | 193 |
-| hold (ps) | -85 | -22 |
+| setup (ps) | 121 | 194 |
+| hold (ps) | -83 | -22 |
 | energy, D toggle while transparent, rise (fJ) | 72.41 | 43.87 |
 | energy, D toggle while transparent, fall (fJ) | 52.46 | 25.98 |
 | energy, write cycle storing 1 (fJ) | 73.39 | 72.07 |
@@ -91,4 +91,3 @@ the precharge supply for the CAM bit. cam_bit_1's area includes its storage; xno
 | energy per compare cycle (fJ) | 26.18 | 33.02 |
 | area (um2) | 30.03 | 8.76 |
 
-ngspice wall time per deck (s): array_lat 14.3, array_cam 22.0, array_rom 5.5, cmp_lat 51.7, cmp_cam 7.6.
