@@ -28,8 +28,10 @@
 #                                 Every phase where FROM changes is measured.
 #   physical tap|filler|decap|tie dont_use/dont_touch and is_*_cell attributes
 #   nearest_hd NAME               nearest sky130_fd_sc_hd cell (reports)
-#   vectors {{PIN v ...} ...}     functional-test vectors (default: every
-#                                 input combination)
+#   vectors {{PIN v ...} ...}     functional-test vectors, applied in order
+#                                 (default: every input combination)
+#   verilog BODY                  Verilog model body (default: one assign per
+#                                 output from its -function)
 #   phase NS                      phase length at tt (default 8 ns)
 
 namespace eval char {
@@ -70,6 +72,7 @@ proc char::spec::drive {x} { variable S; dict set S drive $x }
 proc char::spec::phase {x} { variable S; dict set S phase $x }
 proc char::spec::nearest_hd {n} { variable S; dict set S nearest_hd $n }
 proc char::spec::vectors {v} { variable S; dict set S vectors $v }
+proc char::spec::verilog {body} { variable S; dict set S verilog $body }
 proc char::spec::physical {k} {
     variable S
     if {$k ni {tap filler decap tie}} { error "physical: $k is not tap|filler|decap|tie" }
@@ -101,7 +104,7 @@ proc char::load_spec {cell} {
     set p [spec_path $cell]
     if {![file exists $p]} { cfail "char: $p: missing spec for cell $cell" }
     set ::char::spec::S [dict create cell $cell describe "" footprint $cell drive 1 \
-        pins {} arcs {} physical "" nearest_hd "" vectors {} phase 8.0]
+        pins {} arcs {} physical "" nearest_hd "" vectors {} phase 8.0 verilog ""]
     if {[catch {namespace eval ::char::spec [list source $p]} err]} {
         cfail "char: $p: $err"
     }

@@ -3,8 +3,9 @@
 #                                   number within rel*max(|a|,|b|) + abs;
 #                                   returns a list of differences (<= 10)
 #   char::lib_parse TEXT            our Liberty -> dict cell -> {leak caps tables}
-#   char::lib_check_points LIBTEXT R rel abs
-#                                   the table entries, pin capacitances and
+#   char::lib_check_points L R rel abs ?prel?
+#                                   the table entries (internal energy within
+#                                   prel, default 5 %; everything else rel), pin capacitances and
 #                                   leakage that a (point-subset) run R measured
 #                                   against the committed Liberty text
 
@@ -46,7 +47,7 @@ proc char::lib_parse {t} {
         if {[regexp {^pin \((\S+)\) \{} $l -> pin]} { set rel ""; continue }
         if {[regexp {^when : "(.*)";} $l -> when]} continue
         if {[regexp {^cell_leakage_power : (\S+);} $l -> v]} { dict set D $cell cleak $v; continue }
-        if {[regexp {^value : (\S+);} $l -> v]} { dict lappend D $cell leak [list $when $v]; continue }
+        if {[regexp {^value : (\S+);} $l -> v]} { dict set D $cell leak [linsert [dict get $D $cell leak] end [list $when $v]]; continue }
         if {[regexp {^(rise|fall)_capacitance : (\S+);} $l -> rf v]} { dict set D $cell caps $pin $rf $v; continue }
         if {[regexp {^related_pin : "(\S+)";} $l -> rel]} continue
         if {[regexp {^(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power) \(} $l -> tbl]} { set vals {}; continue }
@@ -54,7 +55,7 @@ proc char::lib_parse {t} {
         if {[regexp {^values \(} $l]} { set inv 1 }
         if {$inv} {
             foreach {- row} [regexp -all -inline {"([^"]*)"} $l] { lappend vals [split [string map {" " ""} $row] ,] }
-            if {[string match *);* $l]} {
+            if {[string match {*);*} $l]} {
                 set inv 0
                 set k [list $pin $rel $tbl]
                 set n 0
@@ -69,7 +70,7 @@ proc char::lib_parse {t} {
 
 # compare the measured points of run R (one cell) with the parsed Liberty L
 # (one cell's entry of lib_parse); returns a list of differences
-proc char::lib_check_points {L R rel abs} {
+proc char::lib_check_points {L R rel abs {prel 0.05}} {
     set S [dict get $R spec]
     set out {}
     set seen [dict create]
@@ -89,7 +90,8 @@ proc char::lib_check_points {L R rel abs} {
                     dict for {j v} $row {
                         set x [lindex $M $i $j]
                         set v [fmt $v]
-                        if {abs($x - $v) > $rel*max(abs($x),abs($v)) + $abs} {
+                        set r [expr {$q eq "energy" ? $prel : $rel}]
+                        if {abs($x - $v) > $r*max(abs($x),abs($v)) + $abs} {
                             lappend out "$tbl $from->$to \[$i,$j\]: Liberty $x, re-simulated $v"
                         }
                     }
@@ -108,6 +110,11 @@ proc char::lib_check_points {L R rel abs} {
     }
     set lk [dict get $L leak]
     if {![llength $lk] && [dict exists $L cleak]} { set lk [list [list "" [dict get $L cleak]]] }
+    # a cell without devices: no simulation, the Liberty must say 0
+    if {![llength [dict get $R leak]]} {
+        if {[dict exists $L cleak] && [dict get $L cleak] != 0} { lappend out "cell_leakage_power [dict get $L cleak] for a cell without devices" }
+        set lk {}
+    }
     foreach s [dict get $R leak] e $lk {
         if {$s eq "" || $e eq ""} { lappend out "leakage state count differs"; break }
         set x [lindex $e 1]; set v [fmt [lindex $s 1]]

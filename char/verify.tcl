@@ -9,7 +9,9 @@
 #       re-simulate the selected table points (corners and centre of each
 #       table, every arc and edge) plus pin capacitance and every leakage state
 #       in one ngspice session and compare with the committed tables within
-#       PREL (2 %) + ABS.  Used by CI for the corners it does not regenerate.
+#       PREL (2 %; internal energy 5 %) + ABS.  Measured: the subset run and the
+#       full run differ by up to 0.5 % in delay and 4 % in internal energy at
+#       the slowest input slew (the time steps differ).  Used by CI for the corners it does not regenerate.
 #   tclsh char/verify.tcl compare CORNER DIR LIBFILE CELL
 #       compare LIBFILE with the results in DIR (from `points` or char/run.tcl):
 #       the damage test of the gate (a Liberty with one delay halved).
@@ -60,7 +62,7 @@ if {[catch {
                 set L [dict get [char::lib_parse [committed $c $corner]] $c]
                 foreach x [char::lib_check_points $L [dict get $res $c] $PREL $ABS] { lappend bad "$c: $x" }
             }
-            set tol "[expr {$PREL*100}] % + $ABS"
+            set tol "[expr {$PREL*100}] % (energy 5 %) + $ABS"
             set nval "5 points per table"
         }
         compare {
@@ -70,7 +72,7 @@ if {[catch {
             set parsed [char::lib_parse [char::readfile $lib]]
             if {![dict exists $parsed $c]} { error "verify: $lib: no cell $c" }
             foreach x [char::lib_check_points [dict get $parsed $c] [dict get $res $c] $PREL $ABS] { lappend bad "$c: $x" }
-            set tol "[expr {$PREL*100}] % + $ABS"
+            set tol "[expr {$PREL*100}] % (energy 5 %) + $ABS"
         }
         default { error "verify: unknown mode $mode" }
     }

@@ -1,0 +1,181 @@
+#!/usr/bin/env tclsh
+# Verilog model (lib/nodelint.v, iverilog) against the Magic-extracted netlist
+# with parasitics (ngspice, one session) with the same input vectors.
+#   tclsh char/functest.tcl ?-v VERILOG? CORNER OUTDIR CELL...
+# Logic cells: each vector is held for one period (4 ns at tt, scaled by the
+# corner), inputs switch with 50 ps edges, outputs carry 5 fF x drive; the
+# netlist's output is read at the end of the period: 1 above 0.8 VDD, 0 below
+# 0.2 VDD, otherwise X (a failure).  Vectors: the spec's, or every input
+# combination in counting order.
+# Cells with no logic (stated tests):
+#   decap_4 and other decaps: .op current from VPWR below 1 nA at VDD, and the
+#     capacitance between VPWR and VGND (charge of a 1 ns ramp of VPWR) above 5 fF;
+#   tap: the extracted netlist joins VPB to VPWR and VNB to VGND (Magic merges
+#     the ports) and holds no device;
+#   fillers: the extracted netlist holds no device and VPWR stays at VDD with
+#     1 kohm in series (no path to VGND).
+# Prints one line per cell and a summary; exit 1 on any mismatch.
+set here [file dirname [file normalize [info script]]]
+source $here/char.tcl
+if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
+set vfile $char::root/lib/nodelint.v
+if {[lindex $argv 0] eq "-v"} { set vfile [lindex $argv 1]; set argv [lrange $argv 2 end] }
+if {[llength $argv] < 3} { puts stderr "usage: tclsh char/functest.tcl ?-v VERILOG? CORNER OUTDIR CELL..."; exit 2 }
+set argv [lassign $argv corner out]
+
+proc vectors {S} {
+    if {[llength [dict get $S vectors]]} { return [dict get $S vectors] }
+    set ins [char::inputs $S]
+    set n [llength $ins]
+    set vs {}
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set v {}
+        for {set i 0} {$i < $n} {incr i} { lappend v [lindex $ins $i] [expr {($k >> ($n-1-$i)) & 1}] }
+        lappend vs $v
+    }
+    if {![llength $vs]} { set vs {{}} }
+    return $vs
+}
+
+set results {}
+if {[catch {
+    set C [char::corner $corner]
+    set vdd [dict get $C vdd]
+    set T [expr {4.0 * [dict get $C pscale]}]
+    file mkdir $out
+    set logic {}; set nologic {}
+    foreach c $argv {
+        set S [char::load_spec $c]
+        if {[llength [char::outputs $S]]} { lappend logic $c } else { lappend nologic $c }
+        dict set specs $c $S
+    }
+    # ---- Verilog side
+    set tb {}
+    lappend tb "`timescale 1ns/1ps" "module functest;"
+    foreach c $logic {
+        set S [dict get $specs $c]
+        set ins [char::inputs $S]; set outs [char::outputs $S]
+        foreach i $ins { lappend tb "  reg ${c}__$i;" }
+        foreach o $outs { lappend tb "  wire ${c}__$o;" }
+        set conn [lmap p [concat $ins $outs] {string cat ".$p\(${c}__$p\)"}]
+        lappend tb "  $c u_$c ([join $conn {, }]);"
+        lappend tb "  initial begin"
+        set k 0
+        foreach vec [vectors $S] {
+            foreach {p b} $vec { lappend tb "    ${c}__$p = 1'b$b;" }
+            set fmt [join [lmap o $outs {string cat %b}] ""]
+            lappend tb "    #[expr {$T - 0.1}] \$display(\"V $c $k $fmt\", [join [lmap o $outs {string cat ${c}__$o}] {, }]);"
+            lappend tb "    #0.1;"
+            incr k
+        }
+        lappend tb "  end"
+    }
+    lappend tb "endmodule"
+    char::writefile $out/functest_tb.v "[join $tb \n]\n"
+    if {[catch {exec iverilog -o $out/functest.vvp $vfile $out/functest_tb.v} err]} { error "functest: iverilog: [lindex [split $err \n] 0]" }
+    set vout [exec vvp -n $out/functest.vvp]
+    set vres [dict create]
+    foreach {- c k bits} [regexp -all -inline -line {^V (\S+) (\d+) (\S+)$} $vout] { dict set vres $c $k $bits }
+
+    # ---- SPICE side: one deck, one session
+    set net {}
+    lappend net "* nodelint functional test, $corner"
+    lappend net ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $C model]"
+    lappend net ".temp [dict get $C temp]" ".option klu"
+    set saves {}; set tstop 0; set ops {}
+    foreach c [concat $logic $nologic] {
+        if {[char::has_devices $c]} { lappend net ".include [char::pex_path $c]" }
+    }
+    foreach c $logic {
+        set S [dict get $specs $c]
+        set order [char::subckt_pins [char::pex_path $c] $c]
+        set vecs [vectors $S]
+        set conn [dict create VPWR vdd VPB vdd VGND 0 VNB 0]
+        foreach i [char::inputs $S] {
+            set s [join [lmap v $vecs {dict get $v $i}] ""]
+            dict set conn $i ${c}_$i
+            # phase m of char::pwl starts at t0 + (m-1) P: vector k sits in phase k+1
+            lappend net "v${c}_$i ${c}_$i 0 [char::pwl "[string index $s 0]$s" $vdd 0.05 $T]"
+        }
+        foreach o [char::outputs $S] {
+            dict set conn $o ${c}_$o
+            lappend net "c${c}_$o ${c}_$o 0 [char::fmt [expr {0.005 * [dict get $S drive]}]]p"
+            lappend saves v(${c}_$o)
+        }
+        lappend net "x$c [lmap p $order {dict get $conn $p}] $c"
+        set tstop [expr {max($tstop, $char::t0 + [llength $vecs] * $T)}]
+    }
+    lappend net "vdd vdd 0 $vdd"
+    # decaps: own supply for the DC current and a ramped one for the charge
+    foreach c $nologic {
+        if {![char::has_devices $c]} continue
+        set order [char::subckt_pins [char::pex_path $c] $c]
+        set conn [dict create VPWR dc_$c VPB dc_$c VGND 0 VNB 0]
+        lappend net "vdc_$c dc_$c 0 $vdd" "x$c [lmap p $order {dict get $conn $p}] $c"
+        set conn [dict create VPWR rp_$c VPB rp_$c VGND 0 VNB 0]
+        lappend net "vrp_$c rp_$c 0 pwl(0 0 1n 0 2n $vdd)" "xr$c [lmap p $order {dict get $conn $p}] $c"
+        lappend ops "print i(vdc_$c)"
+        lappend saves i(vrp_$c)
+    }
+    set tstop [expr {max($tstop, 4.0) + 0.0013}]
+    set deck "[join $net \n]\n.control\nset noaskquit\nop\n[join $ops \n]\n"
+    append deck "save [join $saves { }]\ntran 10p [char::fmt $tstop]n 0 50p\nset filetype=binary\nwrite functest.raw\necho FUNCTEST_DONE\n.endc\n.end\n"
+    char::writefile $out/functest.cir $deck
+    file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $out/.spiceinit
+    set here [pwd]; cd $out
+    catch {exec ngspice -b functest.cir > functest.log 2>@1}
+    cd $here
+    set log [char::readfile $out/functest.log]
+    if {![regexp FUNCTEST_DONE $log]} { error "functest: $out/functest.log: ngspice did not finish" }
+    set R [char::raw_read $out/functest.raw]
+    file delete $out/functest.raw
+
+    foreach c $logic {
+        set S [dict get $specs $c]
+        set k 0; set bad {}
+        foreach vec [vectors $S] {
+            set t [expr {($char::t0 + ($k+1) * $T - 0.1) * 1e-9}]
+            set bits ""
+            foreach o [char::outputs $S] {
+                set x [char::raw_find $R [string tolower v(${c}_$o)] $t]
+                append bits [expr {$x > 0.8*$vdd ? 1 : ($x < 0.2*$vdd ? 0 : "x")}]
+            }
+            set vb [expr {[dict exists $vres $c $k] ? [dict get $vres $c $k] : "?"}]
+            if {$bits ne $vb} { lappend bad "vector $k {$vec}: spice $bits, verilog $vb" }
+            incr k
+        }
+        lappend results [list $c [expr {[llength $bad] ? "FAIL" : "pass"}] \
+            [expr {[llength $bad] ? [lindex $bad 0] : "$k vectors, outputs [join [char::outputs $S] ,] equal"}]]
+    }
+    foreach c $nologic {
+        set S [dict get $specs $c]
+        set lvs [char::readfile $char::root/build/$c/$c.spice]
+        set pins [char::subckt_pins $char::root/build/$c/$c.spice $c]
+        if {[char::has_devices $c]} {
+            regexp -line "^i\\(vdc_$c\\)\\s+=\\s+(\\S+)" $log -> idc
+            set q [char::raw_integ $R [string tolower i(vrp_$c)] 0 [expr {$tstop*1e-9}]]
+            set cap [expr {-$q / $vdd * 1e15}]
+            set ok [expr {abs($idc) < 1e-9 && $cap > 5}]
+            lappend results [list $c [expr {$ok ? "pass" : "FAIL"}] \
+                [format "DC %.3g A from VPWR at %.2f V (< 1 nA), C(VPWR,VGND) %.1f fF (> 5 fF)" [expr {-$idc}] $vdd $cap]]
+        } elseif {[dict get $S physical] eq "tap"} {
+            # Magic merges a tied well with its rail: two ports, one per rail pair
+            set ok [expr {[llength $pins] == 2 && "VPB" in $pins && "VNB" in $pins}]
+            lappend results [list $c [expr {$ok ? "pass" : "FAIL"}] "extracted ports {$pins}: VPB tied to VPWR, VNB to VGND; no device"]
+        } else {
+            set ok [expr {[llength $pins] == 4}]
+            lappend results [list $c [expr {$ok ? "pass" : "FAIL"}] "extracted ports {$pins}: rails and wells separate; no device"]
+        }
+    }
+} err]} {
+    puts stderr [lindex [split $err \n] 0]
+    exit 2
+}
+set nf 0
+foreach r $results {
+    lassign $r c st msg
+    puts [format "%-9s %-4s %s" $c $st $msg]
+    if {$st ne "pass"} { incr nf }
+}
+puts "functest $corner: [expr {[llength $results] - $nf}] pass, $nf fail"
+exit [expr {$nf > 0}]
