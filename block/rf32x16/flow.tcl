@@ -2,10 +2,13 @@
 # Register-file macro flow: generate -> OpenROAD (array placed from the plan,
 # periphery placed and everything routed) -> KLayout merge -> Magic DRC +
 # extraction, KLayout sky130A_mr.drc -> netgen LVS -> nodelint -> gate-level
-# simulation (iverilog, our Verilog models) -> result.txt.
+# simulation (iverilog, our Verilog models) -> extraction with C and the
+# transistor-level read/write bench at tt and ss (ngspice), the macro's
+# Liberty per corner -> result.txt.
 #   tclsh block/rf32x16/flow.tcl WORDS BITS      e.g. 32 16 (make macro), 8 4 (CI)
 # Outputs in build/macro/rf<W>x<B>/: rf<W>x<B>.gds (merged), rf<W>x<B>.v
-# (powered netlist), rf<W>x<B>.lef (abstract), result.txt ("key value" lines,
+# (powered netlist), rf<W>x<B>.lef (abstract), rf<W>x<B>_<corner>.lib
+# (tt_025C_1v80, ss_100C_1v60), result.txt ("key value" lines,
 # read by tests/macro.test.tcl), logs.
 # The DRC and LVS steps are the rowtest block's (block/rowtest/flow.tcl drc|lvs,
 # told the top and leaf cells through NL_BLOCK_TOP / NL_BLOCK_LEAF).
@@ -121,6 +124,19 @@ if {[file executable $nl] || [file exists $nl]} {
 lassign [timed sim { sh $out/sim.log tclsh $here/sim.tcl $W $B $out/${top}_sig.v $out/sim }] code log
 if {[regexp -line {^SIM (.*)$} $log -> s]} { dict set res sim $s } else { dict set res sim "error: [lindex [split [string trim $log] \n] end]" }
 
+# 8. transistor level: the extraction with C (pex.tcl, from the DRC step's
+#    .ext files) and the ngspice read/write bench at tt and ss (spice.tcl),
+#    which also writes the macro's Liberty per corner
+set env(NL_GDS) $out/$top.gds; set env(NL_OUT) $out
+file delete -force $out/$top.pex.spice
+lassign [timed pex { sh $out/pex.log magic -dnull -noconsole -rcfile $pdk/libs.tech/magic/sky130A.magicrc $here/pex.tcl }] code log
+if {![regexp {MAGIC_PEX} $log] || ![file exists $out/$top.pex.spice]} { fail "macro: extraction with C failed (see $out/pex.log)" }
+foreach f [glob -nocomplain $out/${top}_*.lib] { file delete $f }
+lassign [timed spice { sh $out/spice.log tclsh $here/spice.tcl $W $B tt ss }] code log
+foreach c {tt ss} {
+    if {[regexp -line "^SPICE $c (.*)$" $log -> s]} { dict set res spice_$c $s } else { dict set res spice_$c "error: [lindex [split [string trim $log] \n] end]" }
+}
+
 # result file
 set f [open $out/result.txt.tmp w]
 dict for {k v} $res { puts $f "$k $v" }
@@ -132,6 +148,7 @@ close $f
 file rename -force $out/result.txt.tmp $out/result.txt
 puts -nonewline [readf $out/result.txt]
 set ok [expr {$nviol == 0 && [dict get $res route_rpt_violations] == 0 && $nm == 0 && $nk == 0
-              && $lvs eq "match" && [regexp {^pass} [dict get $res sim]] && [regexp {^ok} $reg]}]
+              && $lvs eq "match" && [regexp {^pass} [dict get $res sim]] && [regexp {^ok} $reg]
+              && [regexp {^pass} [dict get $res spice_tt]] && [regexp {^pass} [dict get $res spice_ss]]}]
 puts "MACRO $top [expr {$ok ? "pass" : "FAIL"}]"
 exit [expr {!$ok}]
