@@ -181,10 +181,10 @@ test "domino reports: hold keeps X low, charge sharing stays above the inverter'
     foreach c {tt ss ff hold} {
         set md [readfile $root/char/reports/domino_$c.md]
         foreach cell $::plan::domino {
-            expect {[regexp "\\| $cell \\| \[0-9.\]+ \\| -?\[0-9\]+ \\| -?\[0-9\]+ \\| yes \\|" $md]} "$c: $cell does not hold X low"
+            expect {[regexp "\\| $cell \\| \[0-9.\]+ \\| -?\[0-9.\]+ \\| -?\[0-9.\]+ \\| yes \\|" $md]} "$c: $cell does not hold X low"
         }
         foreach cell {dand4_1 dmux4_2} {
-            expect {[regexp "\\| $cell \\| (\[0-9.\]+) \\| -?\[0-9\]+ \\| (\[0-9.\]+) \\| (-?\[0-9\]+) \\|" $md -> dmin vm mg]} "$c: no charge-sharing row for $cell"
+            expect {[regexp "\\| $cell \\| (\[0-9.\]+) \\| -?\[0-9.\]+ \\| (\[0-9.\]+) \\| (-?\[0-9.\]+) \\|" $md -> dmin vm mg]} "$c: no charge-sharing row for $cell"
             expect {$mg > 0} "$c: $cell charge sharing droops below the inverter's VM ($dmin < $vm)"
         }
     }

@@ -176,12 +176,15 @@ proc bench {corner quick} {
             bn::m ${cell}_hold_dynmin "tran MIN v(${b}_dyn) FROM=5.1e-9 TO=[bn::num $t1]"
             bn::m ${cell}_hold_xmax "tran MAX v(${b}_x) FROM=5.1e-9 TO=[bn::num $t1]"
         }
-        # --- beside the kit: 1 GHz, the data input rises 50 ps into each evaluation
-        # and falls 50 ps into the next precharge; energy over the cycle 3..4 ns
+        # --- beside the kit: period 4 ns (or4_1's output fall is longer than the
+        # 0.5 ns precharge of the 1 GHz clock, so the comparison runs slower); the
+        # data input rises 50 ps into each evaluation and falls 50 ps into the next
+        # precharge; energy over the third cycle (8..12 ns)
+        set tc $::plan::cmp_period
         set clkts {}; set dts {}
-        for {set i 0} {$i < 6} {incr i} {
-            lappend clkts [expr {$i*$T + 0.5e-9}] [expr {($i+1)*$T}]
-            lappend dts [expr {$i*$T + 0.55e-9}] [expr {($i+1)*$T + 0.05e-9}]
+        for {set i 0} {$i < 3} {incr i} {
+            lappend clkts [expr {$i*$tc + $tc/2}] [expr {($i+1)*$tc}]
+            lappend dts [expr {$i*$tc + $tc/2 + 0.05e-9}] [expr {($i+1)*$tc + 0.05e-9}]
         }
         set cmp {
             dor4_1   {CLK clk A data B 0 C 0 D 0}
@@ -209,14 +212,15 @@ proc bench {corner quick} {
             }
             bn::dut $b $cell $map
             bn::load ${b}_x
-            bn::m ${tag}_ecell "tran INTEG i(Vdd_$b) FROM=3e-9 TO=4e-9"
-            bn::m ${tag}_edrv "tran INTEG i(Vdrv_$b) FROM=3e-9 TO=4e-9"
+            set e1 [bn::num [expr {2*$tc}]]; set e2 [bn::num [expr {3*$tc}]]
+            bn::m ${tag}_ecell "tran INTEG i(Vdd_$b) FROM=$e1 TO=$e2"
+            bn::m ${tag}_edrv "tran INTEG i(Vdrv_$b) FROM=$e1 TO=$e2"
             if {$act ne "0"} {
-                bn::m ${tag}_d_rise "tran TRIG v($dn) VAL=$h RISE=4 TARG v(${b}_x) VAL=$h RISE=4"
-                bn::m ${tag}_d_fall "tran TRIG v($dn) VAL=$h FALL=4 TARG v(${b}_x) VAL=$h FALL=4"
+                bn::m ${tag}_d_rise "tran TRIG v($dn) VAL=$h RISE=2 TARG v(${b}_x) VAL=$h RISE=2"
+                bn::m ${tag}_d_fall "tran TRIG v($dn) VAL=$h FALL=2 TARG v(${b}_x) VAL=$h FALL=2"
                 set lo [expr {0.1*$vdd}]; set hi [expr {0.9*$vdd}]
-                bn::m ${tag}_slew_in "tran TRIG v($dn) VAL=$lo RISE=4 TARG v($dn) VAL=$hi RISE=4"
-                bn::m ${tag}_slew_x "tran TRIG v(${b}_x) VAL=$lo RISE=4 TARG v(${b}_x) VAL=$hi RISE=4"
+                bn::m ${tag}_slew_in "tran TRIG v($dn) VAL=$lo RISE=2 TARG v($dn) VAL=$hi RISE=2"
+                bn::m ${tag}_slew_x "tran TRIG v(${b}_x) VAL=$lo RISE=2 TARG v(${b}_x) VAL=$hi RISE=2"
             }
             incr k
         }
@@ -305,13 +309,22 @@ proc bench {corner quick} {
         set cases {}
         foreach mode {one all} {
             lassign [nm::read_xy $out/${cell}_vtc_$mode.dat] xs ys
-            if {[catch {nm::vtc_case $xs $ys} cs]} { fail "bench: $out/${cell}_vtc_$mode.dat: $cs" }
+            if {[catch {nm::vtc_case $xs $ys} cs]} {
+                # no unity-gain point inside 0..VDD: the keeper holds DYN up (the
+                # gate does not evaluate at DC); recorded, not a crash
+                if {![regexp {slope} $cs]} { fail "bench: $out/${cell}_vtc_$mode.dat: $cs" }
+                set cs [dict create vol [lindex $ys end] voh [lindex $ys 0] vil n/a vih n/a note $cs]
+            } else { lappend cases $cs }
             dict set res ${cell}_vtc_$mode $cs
-            lappend cases $cs
         }
-        set mm [nm::margins $cases]
-        dict set res ${cell}_nml [dict get $mm NML]
-        dict set res ${cell}_nmh [dict get $mm NMH]
+        if {[llength $cases] == 2} {
+            set mm [nm::margins $cases]
+            dict set res ${cell}_nml [dict get $mm NML]
+            dict set res ${cell}_nmh [dict get $mm NMH]
+        } else {
+            dict set res ${cell}_nml n/a
+            dict set res ${cell}_nmh n/a
+        }
     }
     foreach iv $bn::invs {
         set cell [lindex $iv 0]

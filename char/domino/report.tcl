@@ -6,7 +6,7 @@ proc r_get {res key} {
     return [dict get $res $key]
 }
 proc ps {v} { expr {[string is double -strict $v] ? [format %.1f [expr {$v*1e12}]] : "n/a"} }
-proc mv {v} { expr {[string is double -strict $v] ? [format %.0f [expr {$v*1e3}]] : "n/a"} }
+proc mv {v} { expr {[string is double -strict $v] ? [format %.1f [expr {$v*1e3}]] : "n/a"} }
 proc v3 {v} { expr {[string is double -strict $v] ? [format %.3f $v] : "n/a"} }
 
 # cell area (um2) from LEF SIZE
@@ -61,7 +61,7 @@ proc report {corner} {
     writef $out/keeper.dat $pd
     set png1 $root/char/reports/domino_${corner}_keeper.png
     gnuplot "set terminal pngcairo size 800,500\nset output '$png1'\nset title 'dor4_1 keeper trade-off, $corner'\nset xlabel 'keeper W (um)'\nset ylabel 'delay (ps)'\nset y2label 'noise margin (V)'\nset ytics nomirror\nset y2tics\nset key top left\nplot '$out/keeper.dat' u 1:2 w lp t 'CLK->X', '' u 1:3 w lp t 'A->X', '' u 1:4 axes x1y2 w lp t 'NML', '' u 1:5 axes x1y2 w lp t 'NMH'\n"
-    append md "\n![keeper trade-off](domino_${corner}_keeper.png)\n\n"
+    append md "\n!\[keeper trade-off\](domino_${corner}_keeper.png)\n\n"
     # VTC plot
     set png2 $root/char/reports/domino_${corner}_vtc.png
     set pl {}
@@ -70,7 +70,7 @@ proc report {corner} {
         lappend pl "'$out/${c}_vtc_one.dat' u 1:2 w l t 'one, Wk $w'" "'$out/${c}_vtc_all.dat' u 1:2 w l dt 2 t 'all, Wk $w'"
     }
     gnuplot "set terminal pngcairo size 800,500\nset output '$png2'\nset title 'dor4_1 dynamic-node VTC (CLK high), $corner'\nset xlabel 'Vin (V)'\nset ylabel 'DYN (V)'\nset key outside right\nplot [join $pl {, }]\n"
-    append md "![dynamic-node VTC](domino_${corner}_vtc.png)\n\n"
+    append md "!\[dynamic-node VTC\](domino_${corner}_vtc.png)\n\n"
     # dor4_1 as built
     set kw [dict get [dom_sz dor4_1] wk]
     set c [plan::kname $kw]
@@ -82,7 +82,7 @@ proc report {corner} {
     append md "\nNML = [v3 [r_get $res ${c}_nml]] V, NMH = [v3 [r_get $res ${c}_nmh]] V (averaged over the two cases).\n\n"
     # stack
     append md "## 2. dand4_1 series-stack width (layout variants; A..D high, CLK rises)\n\n"
-    append md "| stack W um | CLK->DYN fall ps | CLK->X ps | within the [expr {$::plan::window*1e12}] ps window |\n|---|---|---|---|\n"
+    append md "| stack W um | CLK->DYN fall ps | CLK->X ps | within the [format %.0f [expr {$::plan::window*1e12}]] ps window |\n|---|---|---|---|\n"
     set minw ""
     foreach w [lsort -real -decreasing $::plan::stack_w] {
         set c [plan::sname $w]
@@ -112,8 +112,9 @@ proc report {corner} {
     }
     # beside the kit
     append md "\n## Beside sky130_fd_sc_hd (same drivers, same load, same session)\n\n"
-    append md "1 GHz: the data input rises 50 ps into each evaluation and falls 50 ps into the next precharge\n"
-    append md "(the hd cells see the same data wave). Energy over one cycle (3..4 ns) from the cell's supply\n"
+    append md "Period [expr {$::plan::cmp_period*1e9}] ns (sky130_fd_sc_hd__or4_1's output fall takes longer than the 0.5 ns precharge of\n"
+    append md "the 1 GHz clock): the data input rises 50 ps into each evaluation and falls 50 ps into the next\n"
+    append md "precharge (the hd cells see the same data wave). Energy over the third cycle from the cell's supply\n"
     append md "(precharge included) and from the drivers of its inputs and CLK; idle: data low, CLK running.\n"
     append md "Leakage: op per state, cell supply only.\n\n"
     append md "| cell | W x H um | area um2 | data->X rise ps | data->X fall ps | input slew ps | E cell fJ | E drivers fJ | E total fJ | E idle fJ | leakage nW (states) |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
@@ -128,7 +129,11 @@ proc report {corner} {
     }
     set dd [r_get $res dor4_1_d_rise]; set o1 [r_get $res sky130_fd_sc_hd__or4_1_d_rise]; set o2 [r_get $res sky130_fd_sc_hd__or4_1_d_fall]
     set ow [expr {max($o1,$o2)}]
-    append md "\ndor4_1 A->X / or4_1 A->X (worse edge): [format %.2f [expr {$dd/$ow}]] (target <= 0.50: [expr {$dd <= 0.5*$ow ? "met" : "not met"}]).\n"
+    append md "\ndor4_1 A->X over or4_1 A->X: [format %.2f [expr {$dd/$ow}]] against or4_1's worse (falling) edge, "
+    append md "[format %.2f [expr {$dd/$o1}]] against its rising edge (target <= 0.50: [expr {$dd <= 0.5*$ow ? "met" : "not met"}] against the worse edge, "
+    append md "[expr {$dd <= 0.5*$o1 ? "met" : "not met"}] against the rising edge). "
+    set ea [expr {-([r_get $res dor4_1_ecell]+[r_get $res dor4_1_edrv])}]; set eb [expr {-([r_get $res sky130_fd_sc_hd__or4_1_ecell]+[r_get $res sky130_fd_sc_hd__or4_1_edrv])}]
+    append md "It costs [format %.1f [expr {$ea/$eb}]]x the energy per switching cycle and [format %.1f [expr {[lindex [lef_area dor4_1] 2]/[lindex [lef_area sky130_fd_sc_hd__or4_1] 2]}]]x the area.\n"
     writef $root/char/reports/domino_$corner.md $md
     puts "report: char/reports/domino_$corner.md"
 }

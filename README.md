@@ -62,7 +62,7 @@ Measurements per corner: char/reports/domino_<corner>.md (`make domino`).
 
 | cell | sites | width um | pins | function | PDN W | footer | precharge | keeper | inverter n/p |
 |---|---|---|---|---|---|---|---|---|---|
-| dor4_1 | 13 | 5.98 | CLK A B C D X | X = A\|B\|C\|D | 4 x 1.00 | 1.30 | 0.65 | 0.63 | 0.65 / 1.50 |
+| dor4_1 | 15 | 6.90 | CLK A B C D X | X = A\|B\|C\|D | 4 x 1.40 | 2 x 1.40 | 2 x 0.65 | 0.63 | 2 x 0.65 / 2 x 2.10 |
 | dor8_2 | 19 | 8.74 | CLK A0..A7 X | X = OR of 8 | 8 x 1.00 | 2 x 1.30 | 2 x 0.65 | 0.63 | 1.30 / 2.00 |
 | dor16_4 | 30 | 13.80 | CLK A0..A15 X | X = OR of 16 | 16 x 1.00 | 2 x 1.30 | 2 x 0.65 | 0.84 | 2 x 1.30 / 2 x 2.00 |
 | dand4_1 | 14 | 6.44 | CLK A B C D X | X = A&B&C&D | stack of 4 x 1.30 | 1.30 | 0.65 | 0.63 | 0.65 / 1.50 |

@@ -1,0 +1,95 @@
+# Domino measurements, corner hold
+
+Models `ff`, 125 C, VDD 1.95 V. Every figure is from one ngspice
+session (`build/domino/hold/deck.cir`, 584 s) on Magic-extracted netlists
+with parasitic R and C (`build/<cell>/<cell>.pex.spice`, flow/extract.tcl), the sky130_fd_sc_hd
+cells extracted the same way from the PDK GDS. Inputs and CLK are driven by an inverter
+(nfet 1.30 / pfet 2.00 um) from 20 ps ideal edges; X carries 10.0 fF.
+Target clock 1 GHz, 50 % duty: evaluation window 500.00000000000006 ps; the hold test keeps CLK high
+10.0 ns (20 windows) with every input low.
+
+Made by:
+
+    make domino                                  # all corners, or:
+    tclsh char/domino/run.tcl prep               # layout variants + hd extraction
+    tclsh char/domino/run.tcl bench hold
+    tclsh char/domino/run.tcl report hold
+
+## 1. Keeper trade-off (dor4_1 layout variants, keeper L 0.15)
+
+Delay CLK->X: A high before CLK rises. A->X: A rises 0.3 ns into evaluation. VIL/VIH: where
+dDYN/dVin = -1 on the dynamic node's DC VTC (CLK high), one input (A) and all inputs swept;
+NML = VIL - VOL, NMH = VOH - VIH averaged over the two cases (nodelint/noise_margin.tcl).
+Hold droop: DYN over the 10.0 ns hold at this corner.
+
+| keeper W um | CLK->X ps | A->X ps | VIL one / all V | VIH one / all V | NML V | NMH V | hold droop mV |
+|---|---|---|---|---|---|---|---|
+| 0.63 | 88.4 | 74.1 | 0.695 / 0.565 | 0.947 / 0.787 | 0.63 | 1.083 | 0.0 |
+| 0.84 | 91.7 | 77.0 | 0.736 / 0.591 | 1.007 / 0.817 | 0.663 | 1.038 | 0.0 |
+| 1.05 | 95.6 | 80.3 | 0.781 / 0.616 | 1.067 / 0.852 | 0.698 | 0.99 | 0.0 |
+| 1.26 | 99.8 | 84.1 | 0.808 / 0.637 | 1.132 / 0.887 | 0.722 | 0.94 | 0.0 |
+| 1.68 | 110.5 | 93.3 | 0.808 / 0.68 | 1.227 / 0.947 | 0.744 | 0.863 | 0.0 |
+| 2.10 | 123.2 | 104.5 | 0.808 / 0.719 | 1.352 / 0.997 | 0.763 | 0.775 | 0.0 |
+
+![keeper trade-off](domino_hold_keeper.png)
+
+![dynamic-node VTC](domino_hold_vtc.png)
+
+## 5. Noise margins of dor4_1 as built (keeper 0.63)
+
+| case | VOL V | VOH V | VIL V | VIH V |
+|---|---|---|---|---|
+| one input | 0.0 | 1.95 | 0.695 | 0.947 |
+| all inputs | 0.0 | 1.95 | 0.565 | 0.787 |
+
+NML = 0.63 V, NMH = 1.083 V (averaged over the two cases).
+
+## 2. dand4_1 series-stack width (layout variants; A..D high, CLK rises)
+
+| stack W um | CLK->DYN fall ps | CLK->X ps | within the 500 ps window |
+|---|---|---|---|
+| 1.30 | 117.4 | 217.7 | yes |
+| 1.05 | 149.9 | 255.4 | yes |
+| 0.90 | 200.6 | 309.1 | yes |
+| 0.75 | 383.2 | 489.3 | yes |
+| 0.63 | n/a | n/a | no |
+
+Smallest stack width that evaluates within the window at this corner: **0.75 um** (the builder draws nothing narrower than 0.63: two licons per S/D column).
+
+## 3. Charge sharing (worst pattern: inner nodes left low, then no path to ground)
+
+dand4_1: cycle 1 B C D high, A low (n1..n3 discharged); cycle 2 A B C rise just after CLK, D low.
+dmux4_2: three cycles select S1, S2, S3 with data low; then S0 with D0 low and D1..D3 rising after CLK.
+Margin: lowest DYN minus the output inverter's switching point (inverter of the cell's sizes, DC).
+
+| cell | DYN min V | droop mV | inverter VM V | margin mV | X max mV |
+|---|---|---|---|---|---|
+| dand4_1 | 1.804 | 146.1 | 1.005 | 798.9 | 11.8 |
+| dmux4_2 | 1.874 | 75.6 | 0.95 | 924.4 | 14.4 |
+
+## 4. Leakage hold (10.0 ns, CLK high, every input low, 125 C)
+
+| cell | DYN min V | droop mV | X max mV | X stays low |
+|---|---|---|---|---|
+| dor4_1 | 1.95 | 0.0 | 0.8 | yes |
+| dor8_2 | 1.95 | 0.0 | 0.3 | yes |
+| dor16_4 | 1.95 | 0.0 | 0.4 | yes |
+| dand4_1 | 1.95 | 0.0 | 0.5 | yes |
+| dmux4_2 | 1.95 | 0.0 | 0.3 | yes |
+
+## Beside sky130_fd_sc_hd (same drivers, same load, same session)
+
+Period 4.0 ns (sky130_fd_sc_hd__or4_1's output fall takes longer than the 0.5 ns precharge of
+the 1 GHz clock): the data input rises 50 ps into each evaluation and falls 50 ps into the next
+precharge (the hd cells see the same data wave). Energy over the third cycle from the cell's supply
+(precharge included) and from the drivers of its inputs and CLK; idle: data low, CLK running.
+Leakage: op per state, cell supply only.
+
+| cell | W x H um | area um2 | data->X rise ps | data->X fall ps | input slew ps | E cell fJ | E drivers fJ | E total fJ | E idle fJ | leakage nW (states) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| dor4_1 | 6.900 x 5.440 | 37.54 | 75.8 | (precharge) | 22.2 | 153.7 | 57.0 | 210.8 | 42.3 | pre 1438.24, hold 1440.61, eval 394.62 |
+| sky130_fd_sc_hd__or4_1 | 2.760 x 2.720 | 7.51 | 136.3 | 411.5 | 18.0 | 75.1 | 16.0 | 91.1 | - | x0 2.40, x1 0.56 |
+| dmux4_2 | 10.120 x 5.440 | 55.05 | 156.0 | (precharge) | 18.6 | 148.4 | 42.1 | 190.5 | 26.4 | pre 689.42, hold 689.82, eval 259.25 |
+| sky130_fd_sc_hd__mux4_1 | 9.660 x 2.720 | 26.28 | 242.4 | 380.3 | 19.7 | 89.7 | 16.9 | 106.5 | - | x0 2.55, x1 1.98 |
+
+dor4_1 A->X over or4_1 A->X: 0.18 against or4_1's worse (falling) edge, 0.56 against its rising edge (target <= 0.50: met against the worse edge, not met against the rising edge). It costs 2.3x the energy per switching cycle and 5.0x the area.
