@@ -6,7 +6,8 @@
 BLOCK_LEAF := inv_1 inv_2 inv_4 inv_8 buf_4 buf_8 buf_16 tiehi tielo tap fill_1 fill_2 fill_4 decap_4
 BLOCK_DEPS := $(wildcard block/rowtest/*.tcl block/rowtest/*.v block/rowtest/*.sdc) \
 	lib/nodelint.lef $(foreach c,$(BLOCK_LEAF),build/$(c)/$(c).gds cells/$(c)/$(c).cdl) \
-	$(wildcard lib/nodelint_tt_025C_1v80.lib lib/nodelint_ss_100C_1v60.lib nodelint/nodelint)
+	$(wildcard nodelint/nodelint) build/block/rowtest/libs.sum
+BLOCK_LIBS := lib/nodelint_tt_025C_1v80.lib lib/nodelint_ss_100C_1v60.lib
 
 .PHONY: block
 block: build/block/rowtest/block.ok
@@ -19,3 +20,12 @@ build/block/rowtest/block.ok: $(BLOCK_DEPS)
 	  test $$st -eq 0 && touch $@
 
 check: block
+
+# The committed Liberty is read as it is: listing lib/*.lib as prerequisites
+# would make mk/char.mk re-characterize every corner (minutes) first.  A
+# checksum file, rewritten only when the Liberty changes, reruns the block then.
+.PHONY: block-libs-sum
+build/block/rowtest/libs.sum: block-libs-sum
+	@mkdir -p build/block/rowtest
+	@cat $(BLOCK_LIBS) 2>/dev/null | cksum > $@.tmp; \
+	  if cmp -s $@.tmp $@; then rm -f $@.tmp; else mv $@.tmp $@; fi

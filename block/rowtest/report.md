@@ -1,0 +1,86 @@
+# rowtest: a placed and routed block of every row cell
+
+`make block` (mk/block.mk, driver `block/rowtest/flow.tcl all`). All figures below
+were measured on this machine (8 cores, OpenROAD 26Q2, KLayout 0.30.8,
+magic 8.3.629, netgen 1.5.321, OpenSTA 3.1.0) from `build/block/rowtest/result.txt`
+and the logs beside it.
+
+## What it is
+
+- Netlist `rowtest_in.v`, structural: 8 lanes of inv_1 > inv_2 > inv_4 > inv_8 >
+  buf_4 > buf_8 > buf_16, a side branch per lane (inv_1 > inv_2), a cross-lane
+  inv_4 load on each buf_16, tiehi > buf_4 and tielo > inv_1, 8 decap_4. 26
+  outputs, 8 inputs. (No Yosys: the block is written cell by cell.)
+- OpenROAD (`pnr.tcl`): tech LEF `$FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef`
+  where it lies, `lib/nodelint.lef`; `initialize_floorplan -site nodelint_site`
+  (utilisation 40 %), tracks on the cells' pin grid, `tapcell -distance 14 -tapcell_master tap`,
+  PDN: 0.96 um met1 follow-pins on the cells' rails + 1.6 um met4 straps
+  (27.6 um pitch, met1-met4 via stacks, pins on met4), global placement
+  (density 0.55), detailed placement, `set_routing_layers -signal met1-met5`,
+  global + detailed route, `filler_placement {fill_4 fill_2 fill_1}`,
+  `extract_parasitics` (sky130hd rcx rules where they lie) -> SPEF,
+  `write_verilog -include_pwr_gnd` -> `build/block/rowtest/rowtest.v`.
+- Merge: `$FLOW_HOME/util/def2stream.py` with a .lyt generated in build/ from the
+  sky130hd one (LEF list = tech LEF + our LEF) and our cells' `build/<c>/<c>.gds`
+  -> `build/block/rowtest/rowtest.gds`.
+- Checks on the merged GDS: Magic `drc(full)`, `drc count total` on the top cell
+  (`magic_check.tcl`, which also extracts); KLayout `sky130A_mr.drc` feol=1 beol=1
+  offgrid=1; netgen LVS of the Magic extraction against `rowtest.v` read with
+  `readnet verilog` plus the leaf cells' hand CDLs (`lvs.tcl`; the report is parsed:
+  last "Final result" must be "Circuits match uniquely." and no property errors).
+- OpenSTA (`sta.tcl`, the standalone `sta`): our Liberty
+  `lib/nodelint_tt_025C_1v80.lib` / `lib/nodelint_ss_100C_1v60.lib`, the routed signal
+  netlist, the SPEF, `rowtest.sdc` (virtual clock 2.0 ns, 0.2 ns in/out delay,
+  0.1 ns input slew, 20 fF on outputs).
+
+## Results (make block with the committed Liberty)
+
+| item | value |
+|---|---|
+| die / core | 68.10 x 62.38 um / 57.04 x 48.96 um (9 rows of 5.44 um) |
+| cell area | 1178.6 um2 logic + decap; 2792.7 um2 with taps and fill (core full) |
+| instances | 314: inv_1 17, inv_2 16, inv_4 16, inv_8 8, buf_4 9, buf_8 8, buf_16 8, tiehi 1, tielo 1, decap_4 8, tap 22, fill_4 113, fill_2 40, fill_1 47 |
+| routed signal wire length | 1215 um (met1 397, met2 818); 280 vias |
+| detailed-route violations | 0 (`detailed_route_num_drvs`; route_drc.rpt empty) |
+| pin access | 106 pins, 20 unique instance patterns, no DRT-0073/0074 |
+| Magic drc(full), top cell | 0 |
+| KLayout sky130A_mr feol/beol/offgrid | 0 |
+| netgen LVS | Circuits match uniquely (every leaf cell matched against its hand CDL; tap/fill flattened, no devices) |
+| STA tt_025C_1v80 | WNS +0.945 ns (in[2] -> x[3], 8 stages), TNS 0, worst hold +0.757 ns, 24 timed endpoints, 0 unannotated nets |
+| STA ss_100C_1v60 | WNS +0.731 ns (in[6] -> x[7]), TNS 0, worst hold +0.876 ns, 24 endpoints, 0 unannotated |
+| nodelint (merged GDS) | runs, 299 findings; see below |
+
+Worst tt path, stage delays (ns): inv_1 0.088, inv_2 0.055, inv_4 0.062, inv_8 0.032,
+buf_4 0.113, buf_8 0.115, buf_16 0.117, inv_4 0.067; arrival 0.855 ns.
+
+## Time per step (wall, this machine)
+
+| step | s |
+|---|---|
+| OpenROAD total (read, floorplan, tapcell, PDN, place, GRT, fill, RCX, write: each < 0.1) | 4.5 |
+| of which detailed routing | 4.1 |
+| KLayout merge (def2stream) | 2.6 |
+| Magic drc(full) + extraction | 12.1 |
+| KLayout sky130A_mr (feol, beol, offgrid) | 5.4 |
+| netgen LVS | 0.1 |
+| OpenSTA tt / ss | 0.06 / 0.07 |
+| nodelint | 3.0 |
+| **make block** | **26** |
+| tests/block.test.tcl (damaged GDS re-checked by both decks: most of it) | 21 |
+
+## nodelint on the block
+
+nodelint is a cell checker; on the block it reports 299 findings, none a kit DRC
+violation: template checks that describe a cell (height 62.4 != 5.44, width not a
+whole number of sites, rails: template 7; well and implant edges: wells 9; no labelled li1 signal pins: pin_access 7), and margin
+findings where the router drew at the kit minimum rather than kit + nodelint's
+margin: met1 width 124, met1 space 105, li1 space 47 (0.195 against 0.200: the
+L1M1 via pads next to cell li1). They are reported (build/block/rowtest/nodelint/),
+not a gate.
+
+## Not done / limits
+
+- No Yosys synthesis (the structural netlist was allowed); the block has no
+  sequential cells (the library's row cells have none), so STA times
+  input-to-output paths against a virtual clock.
+- Routing used only met1/met2: the block is small (92 logic cells).
