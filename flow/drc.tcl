@@ -5,7 +5,10 @@
 #   tclsh flow/drc.tcl abut <cell>...     every ordered pair abutted, in all four
 #                                         left/right mirror combinations, rows alternately
 #                                         mirrored top-bottom so rails abut too
-# Prints "DRC <name> magic <n> klayout <m>" and exits 1 when either is non-zero.
+#   tclsh flow/drc.tcl rows <name> <rowsfile>   rows given in a file (nodelint's composites;
+#                                         NL_DRC_DIR, NL_DRC_GDS/WIDTHS/HEIGHT, see drc_magic.tcl)
+# Prints "DRC <name> magic <n> klayout <m>" and exits 1 when either is non-zero;
+# then one line per error group naming the pair and orientation it sits at.
 set root [file normalize [file dirname [info script]]/..]
 source $root/flow/util.tcl
 
