@@ -62,6 +62,34 @@ test "macro $mtop: deliverables: merged GDS, powered netlist, abstract LEF" {
     expect {[regexp "MACRO $mtop" $l] && [regexp {PIN Q\[3\]} $l] && [regexp {PIN CLK} $l]} "$mtop.lef: no MACRO or pins"
 }
 
+test "macro $mtop: transistor-level write and read back on the extracted macro at tt and ss (ngspice)" {
+    set r [macro_result]
+    foreach c {tt ss} {
+        expect {[regexp {^pass reads (\d+)/(\d+) writes (\d+)/(\d+) tacc ([0-9.]+) twrite ([0-9.]+)} [dict get $r spice_$c] -> a b w x ta tw]
+                && $a == $b && $w == $x && $b >= 5 && $ta > 0 && $tw > 0} "spice $c: [dict get $r spice_$c]"
+    }
+}
+
+test "macro $mtop: Liberty per corner read by OpenSTA; CLK->Q arc is the measured read access" {
+    set r [macro_result]
+    foreach {c lc} {tt tt_025C_1v80 ss ss_100C_1v60} {
+        set lib $mdir/${mtop}_$lc.lib
+        expect {[file exists $lib]} "$lib missing"
+        regexp {tacc ([0-9.]+)} [dict get $r spice_$c] -> ta
+        writefile $root/build/macro/dmg/libchk_$c.tcl [string map [list @L@ $lib @T@ $mtop] {
+read_liberty @L@
+set c [get_lib_cells */@T@]
+if {$c eq ""} { puts "NOCELL"; exit 1 }
+foreach a [[lindex $c 0] timing_arc_sets] { puts "ARC [get_full_name [$a from]] [get_full_name [$a to]] [$a role]" }
+}]
+        lassign [run sta -no_init -exit $root/build/macro/dmg/libchk_$c.tcl] code out
+        expect {$code == 0 && ![regexp {Error} $out]} "sta on $lib: $out"
+        expect {[regexp {ARC CLK Q\[0\] Reg Clk to Q} $out] && [regexp {ARC CLK RA\[0\] setup} $out] && [regexp {ARC CLK D\[0\] hold} $out]} "no CLK->Q arc or setup/hold checks in $lib: $out"
+        set pat "cell_rise \\(scalar\\) \\x7b values \\(\"$ta\"\\)"
+        expect {[regexp $pat [readfile $lib]]} "$lib: CLK->Q is not the measured $ta ns"
+    }
+}
+
 # --- damaged inputs -------------------------------------------------------------
 
 test "damage: a latch moved one site off its column fails the regular-array check" {
@@ -101,6 +129,18 @@ test "damage: a read word line moved to another row fails macro LVS" {
     lassign [run tclsh $root/block/rowtest/flow.tcl lvs $mdir/$mtop.ext.spice $root/build/macro/dmg/$mtop.v $root/build/macro/dmg] code out
     unset env(NL_BLOCK_TOP) env(NL_BLOCK_LEAF)
     expect {$code != 0 && ![regexp {LVS match} $out]} "LVS passed a moved word line: $out"
+}
+
+test "damage: data inputs D\[0\] and D\[1\] swapped in the extracted netlist fail the ngspice bench (tt)" {
+    set pex [readfile $mdir/$mtop.pex.spice]
+    set bad [string map {"D\[0\]" "D\[1\]" "D\[1\]" "D\[0\]"} $pex]
+    expect {$bad ne $pex} "damage did not apply"
+    set d $root/build/macro/dmg/spice
+    writefile $d/$mtop.pex.spice $bad
+    set env(NL_SPICE_PEX) $d/$mtop.pex.spice; set env(NL_SPICE_OUT) $d
+    lassign [run tclsh $mflow/spice.tcl 8 4 tt] code out
+    unset env(NL_SPICE_PEX) env(NL_SPICE_OUT)
+    expect {$code == 1 && [regexp {SPICE tt FAIL} $out]} "bench passed swapped data inputs: $out"
 }
 
 test "bad input: the generator refuses a word count that is not a power of two" {

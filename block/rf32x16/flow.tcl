@@ -24,18 +24,7 @@ if {![info exists env(FLOW_HOME)]} { fail "macro: FLOW_HOME is not set (ORFS: te
 set tlef $env(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
 set leaf {lat_we_1 rfrd_1 pch_4 inv_1 inv_2 dor4_1 dand4_1 nor2_1 buf_4 buf_8 tiehi tap fill_1 fill_2 fill_4}
 
-proc sh {log args} {
-    set code [catch {exec {*}$args > $log 2>@1}]
-    set f [open $log]; set t [read $f]; close $f
-    return [list $code $t]
-}
-proc timed {name body} {
-    set t0 [clock milliseconds]
-    set r [uplevel 1 $body]
-    dict set ::times $name [expr {([clock milliseconds] - $t0) / 1000.0}]
-    return $r
-}
-proc readf {p} { set f [open $p]; set t [read $f]; close $f; return $t }
+source $here/common.tcl
 
 set need [list $tlef $env(FLOW_HOME)/util/def2stream.py $env(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt $root/lib/nodelint.lef]
 foreach c $leaf { lappend need $root/build/$c/$c.gds $root/cells/$c/$c.cdl }
@@ -70,23 +59,8 @@ regexp -line {^REGULAR (.*)$} $log -> reg
 if {![info exists reg]} { set reg "error: [string trim $log]" }
 dict set res array_placement $reg
 
-# 3. merged GDS: def2stream with the ORFS sky130hd .lyt pointed at our LEFs
-set lyt [readf $env(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt]
-regsub {<lef-files>[^<]*</lef-files>} $lyt "<lef-files>$tlef</lef-files><lef-files>$root/lib/nodelint.lef</lef-files>" lyt
-regsub {<base-path>[^<]*</base-path>} $lyt "<base-path>$out</base-path>" lyt
-regsub {<layer-properties_file>[^<]*</layer-properties_file>} $lyt {<layer-properties_file/>} lyt
-set f [open $out/$top.lyt w]; puts -nonewline $f $lyt; close $f
-set gdsin [join [lmap c $leaf { set _ $root/build/$c/$c.gds }] " "]
-lassign [timed merge {
-    sh $out/merge.log klayout -zz -rd design_name=$top -rd in_def=$out/$top.def -rd in_files=$gdsin \
-        -rd seal_file= -rd out_file=$out/tmp_$top.gds -rd tech_file=$out/$top.lyt -rd layer_map= \
-        -r $env(FLOW_HOME)/util/def2stream.py
-}] code log
-if {$code || ![file exists $out/tmp_$top.gds] || [regexp {\[ERROR\]} $log]} {
-    file delete -force $out/tmp_$top.gds
-    fail "macro: merge failed (see $out/merge.log)"
-}
-file rename -force $out/tmp_$top.gds $out/$top.gds
+# 3. merged GDS (def2stream)
+timed merge { merge_gds $out $top $out/$top.def [list $tlef $root/lib/nodelint.lef] [lmap c $leaf { set _ $root/build/$c/$c.gds }] }
 
 # 4. DRC (Magic drc(full) + extraction, KLayout deck) and 5. LVS, through the
 #    rowtest block's subcommands

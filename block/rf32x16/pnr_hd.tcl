@@ -47,7 +47,9 @@ global_placement -density 0.65
 source $plat/setRC.tcl
 # input and output ports get buffers (an address bit drives every mux4 of its
 # level), then fan-out and slew repair
-buffer_ports -inputs -outputs
+# (buf_4 as ORFS does; delay and probe cells are not buffers here)
+set_dont_use [get_lib_cells {*/*clkdlybuf* */*dlygate* */*dlymetal* */*probe* */*lpflow*}]
+buffer_ports -inputs -outputs -buffer_cell sky130_fd_sc_hd__buf_4
 repair_design
 detailed_placement
 check_placement

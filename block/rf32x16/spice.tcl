@@ -38,6 +38,10 @@ set argv [lassign $argv W B]
 set corners [expr {[llength $argv] ? $argv : {tt ss}}]
 set top rf${W}x${B}
 set dir $root/build/macro/$top
+# NL_SPICE_PEX: another extracted netlist (tests: a damaged copy); NL_SPICE_OUT:
+# where the benches and the Liberty go (default: the macro folder)
+set pexf [expr {[info exists env(NL_SPICE_PEX)] ? $env(NL_SPICE_PEX) : "$dir/$top.pex.spice"}]
+set sdir [expr {[info exists env(NL_SPICE_OUT)] ? $env(NL_SPICE_OUT) : $dir}]
 set NA [expr {int(round(log($W)/log(2)))}]
 set cdefs {
     tt {lib tt_025C_1v80 model tt temp 25 vdd 1.80 h 5.0}
@@ -94,8 +98,8 @@ proc net_of {inst pin} {
 proc safe {n} { return [string tolower [string map {/ _ [ _ ] _ # _ . _ : _} $n]] }
 
 # ------------------------------------------------------------------ netlist ---
-set pex [readf $dir/$top.pex.spice]
-if {![regexp -line "^\\.subckt $top (.*)$" [string map {"\n+" " "} $pex] -> ports]} { fail "$dir/$top.pex.spice: no .subckt $top" }
+set pex [readf $pexf]
+if {![regexp -line "^\\.subckt $top (.*)$" [string map {"\n+" " "} $pex] -> ports]} { fail "$pexf: no .subckt $top" }
 set body {}
 set seen [dict create]
 set in 0
@@ -106,7 +110,7 @@ foreach line [split [string map {"\n+" " "} $pex] \n] {
     set t [split [regsub -all {\s+} [string trim $line] " "] " "]
     set k [string index [lindex $t 0] 0]
     if {$k eq "C" && [lindex $t 3] in {0 0f}} continue
-    if {$k eq "X"} { set nn 4 } elseif {$k eq "C"} { set nn 2 } else { fail "$dir/$top.pex.spice: unexpected line: $line" }
+    if {$k eq "X"} { set nn 4 } elseif {$k eq "C"} { set nn 2 } else { fail "$pexf: unexpected line: $line" }
     set out [list [lindex $t 0]]
     foreach n [lrange $t 1 $nn] {
         set s [safe $n]
@@ -181,11 +185,11 @@ set NC 10
 set expect [dict create 3 $P 4 $NP 6 $NP 7 $P 9 $P]
 
 proc corner_deck {c} {
-    global cdefs dir top body ports probe cyc NC expect B NA W a b P NP mask ndev env qnets
+    global cdefs dir sdir top body ports probe cyc NC expect B NA W a b P NP mask ndev env qnets
     set C [dict get $cdefs $c]
     set vdd [dict get $C vdd]; set h [dict get $C h]
     set tr [expr {0.05 * $h / 5.0 + 0.05}]     ;# input edges (0-100 %), ns
-    set cd $dir/spice/$c
+    set cd $sdir/spice/$c
     file delete -force $cd
     file mkdir $cd
     file copy -force $env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $cd/.spiceinit
@@ -325,10 +329,10 @@ proc run_all {cs} {
     return $secs
 }
 proc corner_parse {c secs} {
-    global cdefs dir ndev
+    global cdefs dir sdir ndev
     set C [dict get $cdefs $c]
     set vdd [dict get $C vdd]; set h [dict get $C h]
-    set log [readf $dir/spice/$c/ngspice.log]
+    set log [readf $sdir/spice/$c/ngspice.log]
     # parse: "name = value" lines
     set r [dict create corner $c vdd $vdd phase_ns $h seconds $secs devices $ndev]
     foreach {- k v} [regexp -all -inline -line {^(\w+)\s+=\s+(-?[0-9.eE+-]+)} $log] { dict set r $k $v }
@@ -420,7 +424,7 @@ foreach c $corners {
     dict set s devices [dict get $r devices]
     dict set s phase_ns $h
     dict set summary $c $s
-    set f [open $dir/spice/$c/results.txt w]
+    set f [open $sdir/spice/$c/results.txt w]
     dict for {k v} $s { puts $f "$k $v" }
     close $f
     puts "SPICE $c [expr {$ok ? "pass" : "FAIL"}] reads $okr/$nr writes $okw/$nw tacc [dict get $s tacc] twrite [dict get $s twrite] e_read [dict get $s e_read] e_write [dict get $s e_write_all] leak_uw [dict get $s leak_uw] ($ndev devices, [dict get $s seconds] s)[expr {$ok ? "" : ": $first"}]"
@@ -438,7 +442,7 @@ foreach c $corners {
 #   hold  D after CLK fall = CLK fall -> WWL fall  minus  D pin -> latch D pin
 #   min pulse width high = max(read access, write time); low = bit-line precharge
 proc lib_write {c s} {
-    global dir top NA B cdefs
+    global dir sdir top NA B cdefs
     set C [dict get $cdefs $c]
     set su_r [format %.4f [expr {max(0.0, [dict get $s trdpre] - [dict get $s ckrd_on])}]]
     set su_w [format %.4f [expr {max(0.0, [dict get $s twrpre] - [dict get $s ckwd_on])}]]
@@ -496,7 +500,7 @@ proc lib_write {c s} {
     append lib "      timing () { related_pin : \"CLK\"; timing_type : falling_edge;\n"
     append lib "        cell_fall (scalar) { values (\"[dict get $s treset]\"); }\n        fall_transition (scalar) { values (\"[dict get $s qslew]\"); } }\n"
     append lib "    }\n  }\n}\n"
-    writef $dir/${top}_[dict get $C lib].lib $lib
+    writef $sdir/${top}_[dict get $C lib].lib $lib
 }
 proc constraint {type v} {
     return "      timing () { related_pin : \"CLK\"; timing_type : $type;\n        rise_constraint (scalar) { values (\"$v\"); }\n        fall_constraint (scalar) { values (\"$v\"); } }\n"
