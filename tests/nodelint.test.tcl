@@ -215,12 +215,15 @@ test "nodelint bad input: missing file, not a GDS, unknown type, unknown cell, b
     writefile $root/build/nl_bad/junk.txt "x\n"
     writefile $root/build/nl_bad/junk.mag "hello\n"
     writefile $root/build/nl_bad/junk.lef "MACRO inv_1\n  SIZE 1.38 BY ;\nEND inv_1\n"
+    # a layout whose subcell is nowhere on the search path
+    writefile $root/build/nl_bad/orphan.mag [join {magic "tech sky130A" "magscale 1 2" "timestamp 0" \
+        "use nl_nfet_01v8_w065_l015 d0" "timestamp 0" "transform 1 0 0 0 1 0" "box -73 -91 73 91" "<< end >>"} \n]\n
     foreach {argv want} [list \
         {build/nl_bad/none.gds} {build/nl_bad/none.gds: no such file} \
         {build/nl_bad/junk.gds} {build/nl_bad/junk.gds: not a GDS file} \
         {build/nl_bad/junk.txt} {build/nl_bad/junk.txt: unknown layout type} \
         {build/nl_bad/junk.mag} {build/nl_bad/junk.mag: not a Magic layout} \
-        {build/inv_2/inv_2__h.mag} {inv_2__h.mag: subcell nl_} \
+        {build/nl_bad/orphan.mag} {orphan.mag: subcell nl_nfet_01v8_w065_l015 could not be read} \
         {build/inv_1/inv_1.gds no_such_cell} {build/inv_1/inv_1.gds: no cell named no_such_cell} \
         {--lef build/nl_bad/junk.lef build/inv_1/inv_1.gds} {build/nl_bad/junk.lef: malformed SIZE} \
         {--lib no_such_cell} {cells/no_such_cell/no_such_cell.tcl: unknown cell} \
