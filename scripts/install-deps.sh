@@ -18,4 +18,9 @@ if ! echo 'package require json; package require json::write' | tclsh >/dev/null
     apt-get update -qq
     apt-get install -y -qq tcllib >/dev/null
 fi
+# gnuplot: PNG plots of the domino measurements (make domino)
+if ! command -v gnuplot >/dev/null; then
+    export DEBIAN_FRONTEND=noninteractive
+    { apt-get update -qq && apt-get install -y -qq gnuplot-nox >/dev/null; } || echo "install-deps: gnuplot not installed (only make domino plots need it)" >&2
+fi
 echo "install-deps: ok"

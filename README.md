@@ -73,8 +73,26 @@ pch_4 is the precharge header of a shared dynamic line (a read bit line, a wide-
 node built from several cells, a match line): it has no pull-down, no keeper and no
 inverter; the line's evaluating cells and its sense cell carry those.
 
+## Other make targets
+
+| target | what |
+|---|---|
+| `make nodelint` | nodelint on every cell: build/<cell>/<cell>.nodelint.json, build/nodelint/summary.md (part of `make`) |
+| `make nodelint-hd` | nodelint on all sky130_fd_sc_hd cells (second input); summary in reports/hd_findings.md |
+| `make arrays` | the 4x4 arrays of the array cells, DRC + LVS (part of `make`) |
+| `make block` | block/rowtest: OpenROAD P&R of every row cell, merged GDS DRC/LVS, STA at tt/ss (part of `make`) |
+| `make macro` / `make macro-ci` | block/rf32x16: the 32x16 latch-array macro (full size) / the reduced macro run in CI |
+| `make domino`, `make char-array` | the domino and array measurements (reports in char/reports/) |
+| `make views`, `make datasheets` | Liberty per cell and corner, merged Liberty, Verilog, datasheets |
+| `make bench` | nodelint and characterization timings |
+
+Usage of the kit itself: `nodelint/nodelint [--lef FILE] LAYOUT [CELL]` (a .mag or .gds),
+`nodelint/nodelint --lib` (all our cells), `nodelint/nodelint --gds FILE --lef FILE --tap CELL`
+(another library). Exit 0 clean, 1 findings, 2 bad input.
+
 ## Tools used where they lie
 
 Magic 8.3 (device generators, DRC `drc(full)`, extraction, LEF), netgen (LVS with
 `sky130A_setup.tcl`), KLayout (`sky130A_mr.drc` with feol, beol, offgrid),
-tcllib (json). Nothing from the PDK or ORFS is copied into the repository.
+tcllib (json), OpenROAD/OpenSTA (blocks), ngspice (characterization), iverilog (Verilog models),
+gnuplot for the domino plots (`make domino` only; installed by scripts/install-deps.sh). Nothing from the PDK or ORFS is copied into the repository.
