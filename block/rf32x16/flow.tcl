@@ -101,14 +101,21 @@ if {[regexp -line {^SIM (.*)$} $log -> s]} { dict set res sim $s } else { dict s
 # 8. transistor level: the extraction with C (pex.tcl, from the DRC step's
 #    .ext files) and the ngspice read/write bench at tt and ss (spice.tcl),
 #    which also writes the macro's Liberty per corner
+#    NL_MACRO_SPICE=0 skips it (make macro: the full 32x16 takes about an
+#    hour per corner; make macro-spice runs it)
 set env(NL_GDS) $out/$top.gds; set env(NL_OUT) $out
 file delete -force $out/$top.pex.spice
+set dospice [expr {![info exists env(NL_MACRO_SPICE)] || $env(NL_MACRO_SPICE)}]
 lassign [timed pex { sh $out/pex.log magic -dnull -noconsole -rcfile $pdk/libs.tech/magic/sky130A.magicrc $here/pex.tcl }] code log
 if {![regexp {MAGIC_PEX} $log] || ![file exists $out/$top.pex.spice]} { fail "macro: extraction with C failed (see $out/pex.log)" }
-foreach f [glob -nocomplain $out/${top}_*.lib] { file delete $f }
-lassign [timed spice { sh $out/spice.log tclsh $here/spice.tcl $W $B tt ss }] code log
-foreach c {tt ss} {
-    if {[regexp -line "^SPICE $c (.*)$" $log -> s]} { dict set res spice_$c $s } else { dict set res spice_$c "error: [lindex [split [string trim $log] \n] end]" }
+if {$dospice} {
+    foreach f [glob -nocomplain $out/${top}_*.lib] { file delete $f }
+    lassign [timed spice { sh $out/spice.log tclsh $here/spice.tcl $W $B tt ss }] code log
+    foreach c {tt ss} {
+        if {[regexp -line "^SPICE $c (.*)$" $log -> s]} { dict set res spice_$c $s } else { dict set res spice_$c "error: [lindex [split [string trim $log] \n] end]" }
+    }
+} else {
+    foreach c {tt ss} { dict set res spice_$c "not run (NL_MACRO_SPICE=0)" }
 }
 
 # result file
@@ -123,6 +130,6 @@ file rename -force $out/result.txt.tmp $out/result.txt
 puts -nonewline [readf $out/result.txt]
 set ok [expr {$nviol == 0 && [dict get $res route_rpt_violations] == 0 && $nm == 0 && $nk == 0
               && $lvs eq "match" && [regexp {^pass} [dict get $res sim]] && [regexp {^ok} $reg]
-              && [regexp {^pass} [dict get $res spice_tt]] && [regexp {^pass} [dict get $res spice_ss]]}]
+              && (!$dospice || ([regexp {^pass} [dict get $res spice_tt]] && [regexp {^pass} [dict get $res spice_ss]]))}]
 puts "MACRO $top [expr {$ok ? "pass" : "FAIL"}]"
 exit [expr {!$ok}]

@@ -33,10 +33,15 @@ set root [file normalize $here/../..]
 proc fail {msg {code 2}} { puts stderr "spice: $msg"; exit $code }
 proc readf {p} { if {![file exists $p]} { fail "$p: missing" }; set f [open $p]; set t [read $f]; close $f; return $t }
 proc writef {p t} { file mkdir [file dirname $p]; set f [open $p.tmp w]; puts -nonewline $f $t; close $f; file rename -force $p.tmp $p }
-if {[llength $argv] < 2} { fail "usage: tclsh spice.tcl WORDS BITS ?CORNER ...?" }
+if {[llength $argv] < 2} { fail "usage: tclsh spice.tcl ?-hd? WORDS BITS ?CORNER ...?" }
+# -hd: the sky130_fd_sc_hd comparison array hd<W>x<B> (gen_hd.tcl): the same
+# stimulus, measured at its ports only (reads, read access RA -> Q, energy,
+# input charge); no internal probes, no Liberty
+set hd [expr {[lindex $argv 0] eq "-hd"}]
+if {$hd} { set argv [lrange $argv 1 end] }
 set argv [lassign $argv W B]
 set corners [expr {[llength $argv] ? $argv : {tt ss}}]
-set top rf${W}x${B}
+set top [expr {$hd ? "hd${W}x${B}" : "rf${W}x${B}"}]
 set dir $root/build/macro/$top
 # NL_SPICE_PEX: another extracted netlist (tests: a damaged copy); NL_SPICE_OUT:
 # where the benches and the Liberty go (default: the macro folder)
@@ -50,6 +55,9 @@ set cdefs {
 foreach c $corners { if {![dict exists $cdefs $c]} { fail "unknown corner '$c' (tt ss)" } }
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 
+# node names safe for ngspice expressions
+proc safe {n} { return [string tolower [string map {/ _ [ _ ] _ # _ . _ : _} $n]] }
+if {!$hd} {
 # ------------------------------------------------ instance -> extracted net ---
 # cell sizes from the merged LEF
 set sizes [dict create]
@@ -94,9 +102,8 @@ proc net_of {inst pin} {
     if {![dict exists $inets $id $pin]} { fail "extracted $id ($inst) has no pin $pin" }
     return [dict get $inets $id $pin]
 }
-# node names safe for ngspice expressions
-proc safe {n} { return [string tolower [string map {/ _ [ _ ] _ # _ . _ : _} $n]] }
 
+}
 # ------------------------------------------------------------------ netlist ---
 set pex [readf $pexf]
 if {![regexp -line "^\\.subckt $top (.*)$" [string map {"\n+" " "} $pex] -> ports]} { fail "$pexf: no .subckt $top" }
@@ -110,7 +117,11 @@ foreach line [split [string map {"\n+" " "} $pex] \n] {
     set t [split [regsub -all {\s+} [string trim $line] " "] " "]
     set k [string index [lindex $t 0] 0]
     if {$k eq "C" && [lindex $t 3] in {0 0f}} continue
-    if {$k eq "X"} { set nn 4 } elseif {$k eq "C"} { set nn 2 } else { fail "$pexf: unexpected line: $line" }
+    if {$k eq "X"} {
+        # nodes run up to the device (subcircuit) name: 4 for a fet, 2 for a resistor
+        set nn [expr {[lsearch -glob $t sky130_fd_pr__*] - 1}]
+        if {$nn < 2} { fail "$pexf: no device name in: $line" }
+    } elseif {$k eq "C"} { set nn 2 } else { fail "$pexf: unexpected line: $line" }
     set out [list [lindex $t 0]]
     foreach n [lrange $t 1 $nn] {
         set s [safe $n]
@@ -123,6 +134,9 @@ foreach line [split [string map {"\n+" " "} $pex] \n] {
 set ndev [llength [lsearch -all -regexp $body {^X}]]
 set body [join $body \n]
 
+set a 0; set b [expr {$W - 1}]
+set probe [dict create]; set qnets {}
+if {!$hd} {
 # probes (extracted nets, safe names)
 set a 0; set b [expr {$W - 1}]
 set probe [dict create]
@@ -162,6 +176,7 @@ dict set probe ckrd [safe [net_of rd_dec$a CLK]]
 dict set probe ckwd [safe [net_of wr_dec$a CLK]]
 foreach p {A B C D} { dict set probe rdin$p [safe [net_of rd_dec$a $p]]; dict set probe wrin$p [safe [net_of wr_dec$a $p]] }
 
+}
 set P [expr {0}]
 for {set k 0} {$k < $B} {incr k 2} { set P [expr {$P | (1 << $k)}] }
 set mask [expr {(1 << $B) - 1}]
@@ -185,7 +200,7 @@ set NC 10
 set expect [dict create 3 $P 4 $NP 6 $NP 7 $P 9 $P]
 
 proc corner_deck {c} {
-    global cdefs dir sdir top body ports probe cyc NC expect B NA W a b P NP mask ndev env qnets
+    global cdefs dir sdir top body ports probe cyc NC expect B NA W a b P NP mask ndev env qnets hd
     set C [dict get $cdefs $c]
     set vdd [dict get $C vdd]; set h [dict get $C h]
     set tr [expr {0.05 * $h / 5.0 + 0.05}]     ;# input edges (0-100 %), ns
@@ -228,11 +243,13 @@ proc corner_deck {c} {
     array unset steps
     # ports of the extracted subckt -> our names
     set pl [lmap p $ports { safe $p }]
-    foreach p $pl { if {$p ni {vgnd vpwr} && ![string match q_* $p] && ![regexp -line "^v$p " $src]} { error "port $p has no source" } }
+    # supply nets: VPWR/VGND (ours), VDD/VSS (the hd platform's PDN)
+    if {"vpwr" in $pl} { lassign {vpwr vgnd} npwr ngnd } else { lassign {vdd vss} npwr ngnd }
+    foreach p $pl { if {$p ni [list $npwr $ngnd] && ![string match q_* $p] && ![regexp -line "^v$p " $src]} { error "port $p has no source" } }
     set d "* $top transistor-level bench, corner $c ($ndev devices, extracted with C)\n"
     append d ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $C model]\n"
     append d ".temp [dict get $C temp]\n.option klu\n"
-    append d "vdd vpwr 0 $vdd\nvss vgnd 0 0\n$src"
+    append d "vdd $npwr 0 $vdd\nvss $ngnd 0 0\n$src"
     for {set k 0} {$k < $B} {incr k} { append d "cq$k q_${k}_ 0 10f\n" }
     append d "$body\n"
     # measurements
@@ -245,13 +262,14 @@ proc corner_deck {c} {
         set tr0 [lindex $clkr $k]
         for {set i 0} {$i < $B} {incr i} {
             lappend m "meas tran q${k}_$i find v(q_${i}_) at=[expr {$tr0 + 0.95*$h}]n"
-            if {($exp >> $i) & 1} {
+            if {!$hd && (($exp >> $i) & 1)} {
                 lappend m "meas tran acc${k}_$i trig v(clk) val=$vh rise=1 td=[expr {$tr0 - 0.1*$h}]n targ v(q_${i}_) val=$vh rise=1 td=[expr {$tr0 - 0.1*$h}]n"
                 lappend m "meas tran rst${k}_$i trig v(clk) val=$vh fall=1 td=[expr {$tr0 + 0.5*$h}]n targ v(q_${i}_) val=$vh fall=1 td=[expr {$tr0 + 0.5*$h}]n"
                 lappend m "meas tran qtr${k}_$i trig v(q_${i}_) val=[expr {0.2*$vdd}] rise=1 td=[expr {$tr0 - 0.1*$h}]n targ v(q_${i}_) val=[expr {0.8*$vdd}] rise=1 td=[expr {$tr0 - 0.1*$h}]n"
             }
         }
     }
+    if {!$hd} {
     # storage of word a after each write of a and word b after each write of b
     foreach {k w val} [list 1 a $P 2 b $NP 5 a $NP 6 b $P 8 a $P] {
         for {set i 0} {$i < $B} {incr i} {
@@ -293,6 +311,14 @@ proc corner_deck {c} {
             lappend m "meas tran rblmin3_$i min v([dict get $probe rbl$i]) from=[lindex $clkr 3]n to=[lindex $clkf 3]n"
         }
     }
+    } else {
+        # RA -> Q (cycle 4: RA turns from word a to word b, every bit of Q flips)
+        set ta4 [expr {2*$h*4 + 0.2*$h}]
+        set ra [expr {$NA-1}]
+        for {set i 0} {$i < $B} {incr i} {
+            lappend m "meas tran acc4_$i trig v(ra_${ra}_) val=$vh rise=1 td=[expr {$ta4 - 0.01*$h}]n targ v(q_${i}_) val=$vh cross=1 td=[expr {$ta4 - 0.01*$h}]n"
+        }
+    }
     # energy per cycle (supply charge x VDD): idle 0, write 1, read 3, write 5
     foreach k {0 1 3 5} {
         set t0 [expr {2*$h*$k}]; set t1 [expr {2*$h*($k+1)}]
@@ -306,7 +332,7 @@ proc corner_deck {c} {
     }
     # every latch starts at 0 (a .nodeset on Q, SN and S): the operating point
     # is then a stored state, not the latches' metastable point
-    append d ".nodeset [join [lmap q $qnets {format "v(%s)=%g" [lindex $q 0] [expr {[lindex $q 1]*$vdd}]}] " "]\n"
+    if {[llength $qnets]} { append d ".nodeset [join [lmap q $qnets {format "v(%s)=%g" [lindex $q 0] [expr {[lindex $q 1]*$vdd}]}] " "]\n" }
     append d ".control\nset noaskquit\nop\nprint i(vdd)\ntran 10p ${tstop}n 0 50p\n"
     foreach l $m { append d "$l\n" }
     append d "quit\n.endc\n.end\n"
@@ -375,7 +401,7 @@ foreach c $corners {
         }
         incr nr; if {!$bad} { incr okr }
     }
-    foreach {k w val} [list 1 a $P 2 b $NP 5 a $NP 6 b $P 8 a $P] {
+    foreach {k w val} [expr {$hd ? {} : [list 1 a $P 2 b $NP 5 a $NP 6 b $P 8 a $P]}] {
         set bad 0
         for {set i 0} {$i < $B} {incr i} {
             set v [get $r s${k}_$i]
@@ -508,7 +534,7 @@ proc constraint {type v} {
 set die ""
 if {[file exists $dir/pnr_metrics.txt] && [regexp -line {^die_area_um2 (\S+)} [readf $dir/pnr_metrics.txt] -> die]} {}
 dict for {c s} $summary {
-    if {![dict get $s ok]} continue
+    if {![dict get $s ok] || $hd} continue
     dict set s die_area $die
     if {[catch {lib_write $c $s} err]} { puts stderr "spice: Liberty for $c not written: $err"; set allok 0 }
 }
