@@ -5,15 +5,22 @@ proc nl::sites_for {xmax} {
     return [expr {int(ceil(($xmax + $tpl::edge_keep) / $tpl::site - 1e-6))}]
 }
 
+# An output stage of nf fingers starting at column xs: the track its output bar
+# stretches to (first track right of the last drain) and the right-hand extent
+# the cell must hold (diffusion, or that bar plus half an li1 space).
+proc nl::output_extent {xs nf} {
+    set off [sd_off 0.15]
+    set dcol_last [expr {$xs + ($nf % 2 ? $nf : $nf - 1) * 2 * $off}]
+    set ytrk [tpl::track_right_of $dcol_last]
+    set right [expr {max($xs + $nf*2*$off + $tpl::sd_half, $ytrk + 0.085 + [rules::drawn li1 space]/2.0 - $tpl::edge_keep)}]
+    return [list $ytrk $right]
+}
+
 # Inverter: one stage, pins A (pad) and Y (output bar).
 proc nl::cell_inv {name sz} {
     set xs [first_col]
     set nf [dict get $sz nf]
-    set off [sd_off 0.15]
-    set lastd [expr {$xs + (2*$nf - 1 - ($nf % 2 == 0 ? 0 : 0)) * $off}]
-    set dcol_last [expr {$xs + ($nf % 2 ? $nf : $nf - 1) * 2 * $off}]
-    set ytrk [tpl::track_right_of $dcol_last]
-    set right [expr {max($xs + $nf*2*$off + $tpl::sd_half, $ytrk + 0.085 + [rules::drawn li1 space]/2.0 - $tpl::edge_keep)}]
+    lassign [output_extent $xs $nf] ytrk right
     begin $name [sites_for $right]
     set st [inv_stage $xs $nf -wn [dict get $sz wn] -wp [dict get $sz wp] \
                 -padto [tpl::track_x 0] -barto $ytrk]
@@ -29,9 +36,7 @@ proc nl::cell_buf {name sz} {
     set last1 [expr {$xs + $nf1*2*$off}]
     # next stage's first column: diffusions 0.30 apart (difftap.3 + margin)
     set xs2 [snap [expr {$last1 + 2*$tpl::sd_half + [rules::drawn diff space]}]]
-    set dcol_last [expr {$xs2 + ($nf2 % 2 ? $nf2 : $nf2 - 1) * 2 * $off}]
-    set ytrk [tpl::track_right_of $dcol_last]
-    set right [expr {max($xs2 + $nf2*2*$off + $tpl::sd_half, $ytrk + 0.085 + [rules::drawn li1 space]/2.0 - $tpl::edge_keep)}]
+    lassign [output_extent $xs2 $nf2] ytrk right
     begin $name [sites_for $right]
     set s1 [inv_stage $xs $nf1 -wn [dict get $sz wn1] -wp [dict get $sz wp1] \
                 -padto [tpl::track_x 0] -barto $xs2]
