@@ -50,7 +50,7 @@ set sdir [expr {[info exists env(NL_SPICE_OUT)] ? $env(NL_SPICE_OUT) : $dir}]
 set NA [expr {int(round(log($W)/log(2)))}]
 set cdefs {
     tt {lib tt_025C_1v80 model tt temp 25 vdd 1.80 h 5.0}
-    ss {lib ss_100C_1v60 model ss temp 100 vdd 1.60 h 10.0}
+    ss {lib ss_100C_1v60 model ss temp 100 vdd 1.60 h 6.0}
 }
 foreach c $corners { if {![dict exists $cdefs $c]} { fail "unknown corner '$c' (tt ss)" } }
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
