@@ -5,27 +5,43 @@
 # How one corner is characterized (char::run_corner):
 #   * every measured point (arc x input slew x output load), every leakage
 #     state and every pin-capacitance point is its own instance of the cell
-#     with its own supply source, in ONE netlist;
-#   * one `op` gives every leakage state (one .op, not a transient tail);
-#   * one `tran` gives every delay, transition, energy and pin charge; the
-#     instances switch in the same phases, so the time steps are shared;
+#     with its own supply source, in one circuit per cell;
+#   * ONE ngspice session loads the circuits in turn (`source`): per cell one
+#     `op` gives every leakage state (an .op, not a transient tail) and one
+#     `tran` every delay, transition, energy and pin charge (the instances of
+#     a cell switch in the same phases, so they share the time steps);
 #   * the transient is written as one binary raw file and measured here in Tcl
 #     (ngspice `meas` took longer than the simulation: ~50 ms per statement).
-# The solver is KLU; measured on this machine that is 3-8x faster than one
-# `alter`+`tran` per point (see reports/bench_char.md).
+# The solver is KLU.  Measured on this machine: one `alter`+`tran` per point
+# costs ~0.2 s of set-up each; one circuit for the whole library makes every
+# instance take the time steps of all others up to the longest stop time;
+# one circuit per cell costs one model load (~3-5 s) per cell instead.
 #
 # Spec commands (a spec is a Tcl script run in namespace char::spec):
 #   describe TEXT                 function in words (datasheet)
 #   footprint NAME                Liberty cell_footprint
 #   drive X                       load-axis scale: loads = X * char::loadbase
 #   input PIN ?-clock 0|1?
-#   output PIN -function EXPR     EXPR in Liberty syntax with ! & | ^ ( ) 0 1
+#   output PIN -function EXPR ?-three_state EXPR?
+#                                 EXPR in Liberty syntax with ! & | ^ ( ) 0 1
 #   arc FROM TO SENSE ?-stim {PIN 0101 ...}? ?-when {PIN 0|1 ...}? ?-type T?
-#       ?-cond EXPR?              SENSE positive_unate|negative_unate; the
+#       ?-cond EXPR? ?-measure {PHASE rise|fall ...}?
+#                                 SENSE positive_unate|negative_unate; the
 #                                 stimulus is one character per phase (phase 0
 #                                 is the initial state); FROM defaults to 010,
 #                                 other inputs to their -when value or 0.
-#                                 Every phase where FROM changes is measured.
+#                                 Every phase where FROM changes is measured,
+#                                 or only the -measure phases with the given
+#                                 output edge (sequential and domino arcs).
+#       ?-pull {PIN up|down 0110 ...}?
+#                                 an ideal switch (100 ohm) from PIN to VDD or
+#                                 0, closed in the phases marked 1 (precharged
+#                                 or open-drain lines)
+#       ?-like PIN?               tables copied from PIN's arc to the same
+#                                 output (symmetric inputs); verify.tcl points
+#                                 re-simulates the copy and holds it to 2 %
+#   pincap PIN ?-when ..? ?-stim ..? capacitance of an input with no arc
+#   latch IQ IQN -enable PIN -data PIN   a Liberty latch group (state IQ)
 #   physical tap|filler|decap|tie dont_use/dont_touch and is_*_cell attributes
 #   nearest_hd NAME               nearest sky130_fd_sc_hd cell (reports)
 #   vectors {{PIN v ...} ...}     functional-test vectors, applied in order
@@ -33,6 +49,7 @@
 #   verilog BODY                  Verilog model body (default: one assign per
 #                                 output from its -function)
 #   phase NS                      phase length at tt (default 8 ns)
+#   grid {0 2 3 4 6}              table points used of the 7 x 7 axes
 
 namespace eval char {
     variable root [file normalize [file dirname [info script]]/..]
@@ -40,7 +57,7 @@ namespace eval char {
     variable corners {
         tt_025C_1v80 {model tt temp 25  vdd 1.80 pscale 1.0}
         ss_100C_1v60 {model ss temp 100 vdd 1.60 pscale 2.0}
-        ff_n40C_1v95 {model ff temp -40 vdd 1.95 pscale 0.8}
+        ff_n40C_1v95 {model ff temp -40 vdd 1.95 pscale 1.0}
     }
     # input-slew axis (ns, 20-80 %): 0.01 .. 1.5 geometric
     variable slews {0.01 0.0231 0.0531 0.1225 0.2823 0.6507 1.5}
@@ -70,9 +87,23 @@ proc char::spec::describe {t} { variable S; dict set S describe $t }
 proc char::spec::footprint {f} { variable S; dict set S footprint $f }
 proc char::spec::drive {x} { variable S; dict set S drive $x }
 proc char::spec::phase {x} { variable S; dict set S phase $x }
+# table grid: indices into the 7-point slew and load axes (default all 7);
+# the large cells use {0 2 3 4 6} (5 x 5) to keep one corner's session short
+proc char::spec::grid {g} {
+    variable S
+    foreach i $g { if {![string is integer -strict $i] || $i < 0 || $i > 6} { error "grid: $g: indices 0..6" } }
+    if {3 ni $g || 0 ni $g || 6 ni $g} { error "grid: $g must hold 0, 3 and 6" }
+    dict set S grid [lsort -integer -unique $g]
+}
 proc char::spec::nearest_hd {n} { variable S; dict set S nearest_hd $n }
 proc char::spec::vectors {v} { variable S; dict set S vectors $v }
 proc char::spec::verilog {body} { variable S; dict set S verilog $body }
+proc char::spec::latch {iq iqn args} {
+    variable S
+    set o [dict merge {-enable "" -data ""} $args]
+    if {[dict get $o -enable] eq "" || [dict get $o -data] eq ""} { error "latch $iq: -enable and -data needed" }
+    dict set S latch [list $iq $iqn [dict get $o -enable] [dict get $o -data]]
+}
 proc char::spec::physical {k} {
     variable S
     if {$k ni {tap filler decap tie}} { error "physical: $k is not tap|filler|decap|tie" }
@@ -85,34 +116,59 @@ proc char::spec::input {pin args} {
 }
 proc char::spec::output {pin args} {
     variable S
-    set o [dict merge {-function ""} $args]
+    set o [dict merge {-function "" -three_state ""} $args]
     if {[dict get $o -function] eq ""} { error "output $pin: -function missing" }
     dict lappend S pins [list $pin output $o]
 }
 proc char::spec::arc {from to sense args} {
     variable S
-    if {$sense ni {positive_unate negative_unate}} { error "arc $from $to: sense $sense (positive_unate|negative_unate)" }
-    set o [dict merge {-stim {} -when {} -type combinational -cond ""} $args]
+    if {$sense ni {positive_unate negative_unate non_unate}} { error "arc $from $to: sense $sense (positive_unate|negative_unate|non_unate)" }
+    set o [dict merge {-stim {} -when {} -type combinational -cond "" -measure {} -pull {} -caponly 0 -like ""} $args]
+    foreach {p d st} [dict get $o -pull] {
+        if {$d ni {up down} || ![regexp {^[01]+$} $st]} { error "arc $from $to: -pull wants {PIN up|down 0101 ...}" }
+    }
+    foreach {m oe} [dict get $o -measure] {
+        if {![string is integer -strict $m] || $oe ni {rise fall}} { error "arc $from $to: -measure wants {PHASE rise|fall ...}" }
+    }
     dict lappend S arcs [dict create from $from to $to sense $sense \
-        stim [dict get $o -stim] when [dict get $o -when] type [dict get $o -type] cond [dict get $o -cond]]
+        stim [dict get $o -stim] when [dict get $o -when] type [dict get $o -type] cond [dict get $o -cond] \
+        measure [dict get $o -measure] pull [dict get $o -pull] caponly [dict get $o -caponly] like [dict get $o -like]]
+    if {$sense eq "non_unate" && ![llength [dict get $o -measure]]} { error "arc $from $to: a non_unate arc needs -measure" }
 }
 
-proc char::spec_path {cell} { variable root; return $root/char/specs/$cell.tcl }
+# pin capacitance only (an input with no timing arc): PIN toggles 010 at the
+# middle slew, outputs carry the middle load
+proc char::spec::pincap {pin args} {
+    arc $pin "" positive_unate -caponly 1 {*}$args
+}
+
+# cells from elsewhere (the kit cells of the comparison): cell -> {spec P pex P}
+namespace eval char { variable extra {} }
+proc char::spec_path {cell} {
+    variable root; variable extra
+    if {[dict exists $extra $cell]} { return [dict get $extra $cell spec] }
+    return $root/char/specs/$cell.tcl
+}
 
 # load and check a spec; returns a dict
 proc char::load_spec {cell} {
     set p [spec_path $cell]
     if {![file exists $p]} { cfail "char: $p: missing spec for cell $cell" }
     set ::char::spec::S [dict create cell $cell describe "" footprint $cell drive 1 \
-        pins {} arcs {} physical "" nearest_hd "" vectors {} phase 8.0 verilog ""]
-    if {[catch {namespace eval ::char::spec [list source $p]} err]} {
+        pins {} arcs {} physical "" nearest_hd "" vectors {} phase 8.0 verilog "" grid {0 1 2 3 4 5 6} latch {}]
+    # a lambda in the spec namespace: the spec's own variables stay local
+    if {[catch {apply [list {p} {source $p} ::char::spec] $p} err]} {
         cfail "char: $p: $err"
     }
     set S $::char::spec::S
     set names [lmap p [dict get $S pins] {lindex $p 0}]
     foreach a [dict get $S arcs] {
         foreach k {from to} {
+            if {$k eq "to" && [dict get $a caponly]} continue
             if {[dict get $a $k] ni $names} { cfail "char: $p: arc pin [dict get $a $k] is not a declared pin" }
+        }
+        foreach {pin - -} [dict get $a pull] {
+            if {$pin ni $names} { cfail "char: $p: pulled pin $pin is not a declared pin" }
         }
         foreach {pin s} [dict get $a stim] {
             if {$pin ni $names} { cfail "char: $p: stimulus pin $pin is not a declared pin" }
@@ -153,10 +209,18 @@ proc char::arc_edges {S a} {
     set st [arc_stim $S $a]
     set s [dict get $st [dict get $a from]]
     set e {}
+    set only [dict get $a measure]
     for {set m 1} {$m < [string length $s]} {incr m} {
         set p [string index $s [expr {$m-1}]]; set c [string index $s $m]
+        if {[llength $only]} {
+            if {![dict exists $only $m]} continue
+            if {$p eq $c} { error "arc [dict get $a from]->[dict get $a to]: -measure phase $m: [dict get $a from] does not change there" }
+            lappend e [list $m [expr {$c ? "rise" : "fall"}] [dict get $only $m]]
+            continue
+        }
         if {$p eq $c} continue
         set in [expr {$c ? "rise" : "fall"}]
+        if {[dict get $a caponly]} { lappend e [list $m $in ""]; continue }
         if {[dict get $a sense] eq "positive_unate"} { set out $in } else { set out [expr {$in eq "rise" ? "fall" : "rise"}] }
         lappend e [list $m $in $out]
     }
@@ -173,9 +237,14 @@ proc char::writefile {p t} {
 }
 
 # the extracted netlist with parasitics of a cell ("" for a cell with no devices)
-proc char::pex_path {cell} { variable root; return $root/build/$cell/$cell.pex.spice }
+proc char::pex_path {cell} {
+    variable root; variable extra
+    if {[dict exists $extra $cell]} { return [dict get $extra $cell pex] }
+    return $root/build/$cell/$cell.pex.spice
+}
 proc char::has_devices {cell} {
-    variable root
+    variable root; variable extra
+    if {[dict exists $extra $cell]} { return 1 }
     set lvs $root/build/$cell/$cell.spice
     if {![file exists $lvs]} { cfail "char: $lvs: missing (run make to extract $cell)" }
     return [regexp -line {^[XM]} [readfile $lvs]]
@@ -183,7 +252,8 @@ proc char::has_devices {cell} {
 # pin order of the .subckt line of a netlist
 proc char::subckt_pins {path cell} {
     if {![file exists $path]} { cfail "char: $path: missing (run make to extract $cell)" }
-    set t [readfile $path]
+    # join SPICE continuation lines
+    set t [regsub -all {\n\+} [readfile $path] " "]
     if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(\[^\\n\]*)$" $t -> pins]} {
         cfail "char: $path: no .subckt $cell line"
     }
@@ -197,6 +267,31 @@ proc char::lef_size {cell} {
     if {![file exists $p]} { cfail "char: $p: missing LEF" }
     if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} [readfile $p] -> w h]} { cfail "char: $p: no SIZE" }
     return [list $w $h]
+}
+
+# Model lines for a circuit holding the given extracted netlists.  The
+# combined sky130.lib.spice section loads every device family (about 5 s, and
+# each further `source` of it in one session is slower than the last);
+# transistors of the continuous FET models only need the FET parameters and
+# models_fet.spice, which load in 0.1 s and give the same numbers (measured:
+# identical op current and delay for inv_1).  Other devices (the kit's
+# special_nfet in hd latches) get the whole section.
+proc char::model_lines {cname pexes} {
+    set C [corner $cname]
+    set d $::env(PDK_ROOT)/sky130A/libs.tech/combined
+    set known {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_hvt
+               sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt}
+    foreach p $pexes {
+        foreach {- dev} [regexp -all -inline -line {^[Xx]\S*\s.*\s(sky130_fd_pr__\S+)\s} [readfile $p]] {
+            if {$dev ni $known} { return [list ".lib $d/sky130.lib.spice [dict get $C model]"] }
+        }
+    }
+    set l {}
+    foreach x {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} { lappend l ".param $x" }
+    foreach f [list parameters_fet_[dict get $C model] parameters_res_nom parameters_cap_nom models_global models_fet] {
+        lappend l ".include $d/continuous/$f.spice"
+    }
+    return $l
 }
 
 proc char::fmt {x} {
@@ -230,43 +325,60 @@ proc char::run_corner {cname cells out} {
     set C [corner $cname]
     set vdd [dict get $C vdd]
     file mkdir $out
+    foreach f [glob -nocomplain -directory $out cell_*.cir tran_*.raw *.lib results.tcl time.txt] { file delete $f }
     set specs [dict create]
     foreach c $cells { dict set specs $c [load_spec $c] }
 
-    set net {}
-    lappend net "* nodelint characterization deck, corner $cname (generated by char/char.tcl)"
-    lappend net ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $C model]"
-    lappend net ".temp [dict get $C temp]"
-    lappend net ".option klu $options"
-    set included {}
-    set meas {}      ;# measurement statements
-    set saves {}
-    set leakprint {}
+    set header {}
+    lappend header ".temp [dict get $C temp]"
+    lappend header ".option klu $options"
     set plan [dict create]   ;# cell -> list of measurement records
-    set k 0
-    set tstop 0
+    set runs {}              ;# cell -> {tstop saves meas leakprint}
     foreach c $cells {
         set S [dict get $specs $c]
         if {![has_devices $c]} continue
+        # instance numbers restart per cell: a cell's circuit depends on the
+        # cell, its spec and the corner only
+        set k 0
         set pex [pex_path $c]
         set order [subckt_pins $pex $c]
+        set net [list "* nodelint characterization, $c at $cname (generated by char/char.tcl)" {*}[model_lines $cname [list $pex]] {*}$header]
         lappend net ".include $pex"
+        set saves {}; set meas {}; set leakprint {}; set tstop 0
+        unset -nocomplain pulls
         set P [expr {[dict get $S phase] * [dict get $C pscale]}]
         set loads [lmap l $loadbase {expr {$l * [dict get $S drive]}}]
         set ins [inputs $S]; set outs [outputs $S]
         # --- leakage: one instance per input state (DC), read by one .op
+        # (every combination up to 5 inputs; beyond, all low, all high and
+        # each input alone high)
         set nin [llength $ins]
-        for {set st 0} {$st < (1 << $nin)} {incr st} {
+        set states {}
+        if {$nin <= 5} {
+            for {set st 0} {$st < (1 << $nin)} {incr st} {
+                lappend states [lmap i [lsort -integer -decreasing [lrange {0 1 2 3 4} 0 $nin-1]] {expr {($st >> $i) & 1}}]
+            }
+        } else {
+            lappend states [lrepeat $nin 0] [lrepeat $nin 1]
+            for {set i 0} {$i < $nin} {incr i} { set z [lrepeat $nin 0]; lset z $i 1; lappend states $z }
+        }
+        if {!$nin} { set states {{}} }
+        foreach stv $states {
             incr k
             set vals {}
             set conn [dict create VPWR p$k VPB p$k VGND 0 VNB 0]
             for {set i 0} {$i < $nin} {incr i} {
-                set b [expr {($st >> ($nin-1-$i)) & 1}]
+                set b [lindex $stv $i]
                 lappend vals [lindex $ins $i] $b
                 dict set conn [lindex $ins $i] n${k}_[lindex $ins $i]
                 lappend net "vl${k}_[lindex $ins $i] n${k}_[lindex $ins $i] 0 [expr {$b ? $vdd : 0}]"
             }
             foreach o $outs { dict set conn $o n${k}_$o }
+            # a latch holding its state: start the .op from a stored 0, or it
+            # may settle on the metastable point of the loop
+            if {[llength [dict get $S latch]]} {
+                foreach o $outs { lappend net ".nodeset v(n${k}_$o)=0" }
+            }
             lappend net "vp$k p$k 0 $vdd"
             lappend net "x$k [lmap p $order {dict get $conn $p}] $c"
             lappend leakprint "print i(vp$k)"
@@ -282,9 +394,18 @@ proc char::run_corner {cname cells out} {
             set nph [string length [dict get $st [dict get $a from]]]
             set tstop [expr {max($tstop, $t0 + ($nph-1)*$P)}]
             set from [dict get $a from]; set to [dict get $a to]
+            # an arc declared -like PIN takes the tables of PIN's arc in a full
+            # run; a point run (char::points) simulates it, so the copy is checked
+            # (its own pin capacitance is still measured at the table centre)
+            set likeonly [expr {[dict get $a like] ne "" && ![llength $points]}]
+            if {$likeonly} { dict lappend plan $c [list like $ai] }
+            set caponly [dict get $a caponly]
+            set mid [list [expr {[llength $slews]/2}] [expr {[llength $loads]/2}]]
             for {set i 0} {$i < [llength $slews]} {incr i} {
                 for {set j 0} {$j < [llength $loads]} {incr j} {
                     if {[llength $points] && [list $i $j] ni $points} continue
+                    if {$i ni [dict get $S grid] || $j ni [dict get $S grid]} continue
+                    if {($caponly || $likeonly) && [list $i $j] ne $mid} continue
                     incr k
                     set conn [dict create VPWR p$k VPB p$k VGND 0 VNB 0]
                     foreach p $ins {
@@ -297,8 +418,23 @@ proc char::run_corner {cname cells out} {
                         set cl [expr {$o eq $to ? [lindex $loads $j] : [lindex $loads 0]}]
                         lappend net "c${k}_$o n${k}_$o 0 [fmt $cl]p"
                     }
+                    foreach {pp pd pst} [dict get $a pull] {
+                        lappend net "s${k}_$pp n${k}_$pp [expr {$pd eq "up" ? "pu" : 0}] g${k}_$pp 0 nlsw"
+                        lappend net "vg${k}_$pp g${k}_$pp 0 [pwl $pst $vdd $side_slew $P]"
+                        set pulls 1
+                    }
                     lappend net "vp$k p$k 0 $vdd"
                     lappend net "x$k [lmap p $order {dict get $conn $p}] $c"
+                    if {$caponly} {
+                        lappend saves i(v${k}_$from)
+                        foreach e $edges {
+                            lassign $e m ie
+                            set tm [expr {($t0 + ($m-1)*$P)*1e-9}]; set tw [expr {$tm + ($P - 0.01)*1e-9}]
+                            lappend meas [list m${k}_${m}q integ i(v${k}_[string tolower $from]) $tm $tw]
+                            dict lappend plan $c [list cap $k $ai $m $ie]
+                        }
+                        continue
+                    }
                     lappend saves v(n${k}_$from) v(n${k}_$to) i(vp$k) i(v${k}_$from)
                     foreach e $edges {
                         lassign $e m ie oe
@@ -325,15 +461,25 @@ proc char::run_corner {cname cells out} {
                 }
             }
         }
+        if {[info exists pulls]} {
+            lappend net ".model nlsw sw vt=[fmt [expr {$vdd/2.0}]] vh=0 ron=100 roff=1e12" "vpu pu 0 $vdd"
+        }
+        writefile $out/cell_$c.cir "[join $net \n]\n.end\n"
+        dict set runs $c [list [expr {$tstop + 0.0013}] $saves $meas $leakprint]
     }
-    set tstop [expr {$tstop + 0.0013}]
-    set deck [join $net \n]
-    append deck "\n.control\nset noaskquit\n"
-    append deck "op\n[join $leakprint \n]\n"
-    if {[llength $saves]} {
-        append deck "save [join $saves { }]\n"
-        append deck "tran [expr {$tmax/5.0}]p [fmt $tstop]n 0 ${tmax}p\n"
-        append deck "set filetype=binary\nwrite tran.raw\n"
+    # the session: every cell is its own circuit (its own time steps and stop
+    # time), loaded in turn by `source`; one op (leakage) and one tran each
+    set deck "* nodelint characterization session, corner $cname (generated by char/char.tcl)\n"
+    append deck ".control\nset noaskquit\nset filetype=binary\n"
+    dict for {c r} $runs {
+        lassign $r tstop saves meas leakprint
+        append deck "source cell_$c.cir\nop\n[join $leakprint \n]\n"
+        if {[llength $saves]} {
+            append deck "save [join $saves { }]\n"
+            append deck "tran [expr {$tmax/5.0}]p [fmt $tstop]n 0 ${tmax}p\n"
+            append deck "write tran_$c.raw\n"
+        }
+        append deck "echo CHAR_CELL_DONE $c\ndestroy all\nremcirc\n"
     }
     append deck "echo CHAR_DONE\n.endc\n.end\n"
     writefile $out/deck.cir $deck
@@ -346,16 +492,26 @@ proc char::run_corner {cname cells out} {
     set secs [expr {([clock milliseconds] - $t1)/1000.0}]
     set log [readfile $out/ngspice.log]
     if {![regexp {CHAR_DONE} $log]} { cfail "char: $out/ngspice.log: ngspice did not finish ([lindex [regexp -inline -line {.*[Ee]rror.*} $log] 0])" }
-    set val [dict create]
-    if {[llength $meas]} {
-        set raw [raw_read $out/tran.raw]
-        foreach m $meas {
-            set v [raw_meas $raw $m]
-            if {$v ne ""} { dict set val [lindex $m 0] $v }
+    set cellvals [dict create]
+    set rest $log
+    dict for {c r} $runs {
+        set val [dict create]
+        set e [string first "CHAR_CELL_DONE $c\n" $rest]
+        if {$e < 0} { cfail "char: $out/ngspice.log: the session stopped at $c" }
+        # the cell's own section of the log holds its .op prints
+        foreach {- n v} [regexp -all -inline -line {^i\(vp(\d+)\)\s+=\s+(\S+)} [string range $rest 0 $e]] { dict set val leak$n $v }
+        set rest [string range $rest $e+15 end]
+        set meas [lindex $r 2]
+        if {[llength $meas]} {
+            set raw [raw_read $out/tran_$c.raw]
+            foreach m $meas {
+                set v [raw_meas $raw $m]
+                if {$v ne ""} { dict set val [lindex $m 0] $v }
+            }
+            file delete $out/tran_$c.raw
         }
-        file delete $out/tran.raw
+        dict set cellvals $c $val
     }
-    foreach {- n v} [regexp -all -inline -line {^i\(vp(\d+)\)\s+=\s+(\S+)} $log] { dict set val leak$n $v }
 
     # --- assemble per-cell results
     set res [dict create]
@@ -364,13 +520,23 @@ proc char::run_corner {cname cells out} {
         set R [dict create spec $S corner $cname vdd $vdd slews $slews \
                    loads [lmap l $loadbase {expr {$l * [dict get $S drive]}}] leak {} arcs {} caps {}]
         if {![dict exists $plan $c]} { dict set res $c $R; continue }
+        set val [dict get $cellvals $c]
         set nsl [llength $slews]
         set loads [dict get $R loads]
+        set likes {}
         foreach r [dict get $plan $c] {
             if {[lindex $r 0] eq "leak"} {
                 lassign $r - k vals
                 if {![dict exists $val leak$k]} { cfail "char: $out/ngspice.log: no operating point for $c state $vals" }
                 dict lappend R leak [list $vals [expr {-[dict get $val leak$k] * $vdd * 1e9}]]   ;# nW
+                continue
+            }
+            if {[lindex $r 0] eq "like"} { lappend likes [lindex $r 1]; continue }
+            if {[lindex $r 0] eq "cap"} {
+                lassign $r - k ai m ie
+                if {![dict exists $val m${k}_${m}q]} { cfail "char: $c $cname: pin capacitance of [dict get [lindex [dict get $S arcs] $ai] from]: no charge measured" }
+                set q [expr {-[dict get $val m${k}_${m}q] * 1e12}]
+                dict lappend R caps [list [dict get [lindex [dict get $S arcs] $ai] from] $ie [expr {$ie eq "rise" ? $q : -$q}]]
                 continue
             }
             lassign $r - k ai i j m ie oe win
@@ -401,6 +567,19 @@ proc char::run_corner {cname cells out} {
             dict set R arcs $ai $oe inedge $ie
             dict set R arcs $ai $oe charge $i $j [expr {$ie eq "rise" ? $q : -$q}]
         }
+        foreach ai $likes {
+            set a [lindex [dict get $S arcs] $ai]
+            set src -1
+            set aj -1
+            foreach b [dict get $S arcs] {
+                incr aj
+                if {[dict get $b from] eq [dict get $a like] && [dict get $b to] eq [dict get $a to] && [dict get $b like] eq ""} { set src $aj; break }
+            }
+            if {$src < 0 || ![dict exists $R arcs $src]} { cfail "char: [spec_path $c]: arc [dict get $a from]->[dict get $a to] -like [dict get $a like]: no measured arc from [dict get $a like]" }
+            set own [expr {[dict exists $R arcs $ai] ? [dict get $R arcs $ai] : {}}]
+            dict set R arcs $ai [dict get $R arcs $src]
+            dict for {oe A} $own { dict set R arcs $ai $oe charge [dict get $A charge] }
+        }
         dict set res $c $R
     }
     writefile $out/results.tcl [list $res]
@@ -415,9 +594,14 @@ proc char::pin_caps {R pin} {
     set i [expr {[llength [dict get $R slews]]/2}]; set j [expr {[llength [dict get $R loads]]/2}]
     set rc {}; set fc {}
     set ai -1
+    foreach cq [dict get $R caps] {
+        lassign $cq p ie q
+        if {$p ne $pin} continue
+        if {$ie eq "rise"} { lappend rc [expr {$q/$vdd}] } else { lappend fc [expr {$q/$vdd}] }
+    }
     foreach a [dict get $S arcs] {
         incr ai
-        if {[dict get $a from] ne $pin} continue
+        if {[dict get $a from] ne $pin || [dict get $a caponly]} continue
         dict for {out A} [dict get $R arcs $ai] {
             set q [dict get $A charge $i $j]
             if {[dict get $A inedge] eq "rise"} { lappend rc [expr {$q/$vdd}] } else { lappend fc [expr {$q/$vdd}] }

@@ -23,6 +23,11 @@ if {[lindex $argv 0] eq "-v"} { set vfile [lindex $argv 1]; set argv [lrange $ar
 if {[llength $argv] < 3} { puts stderr "usage: tclsh char/functest.tcl ?-v VERILOG? CORNER OUTDIR CELL..."; exit 2 }
 set argv [lassign $argv corner out]
 
+proc pulled_pins {vecs} {
+    set r {}
+    foreach v $vecs { foreach {p b} $v { if {[string index $p 0] in {@ !}} { lappend r [string range $p 1 end] } } }
+    return [lsort -unique $r]
+}
 proc vectors {S} {
     if {[llength [dict get $S vectors]]} { return [dict get $S vectors] }
     set ins [char::inputs $S]
@@ -57,12 +62,23 @@ if {[catch {
         set ins [char::inputs $S]; set outs [char::outputs $S]
         foreach i $ins { lappend tb "  reg ${c}__$i;" }
         foreach o $outs { lappend tb "  wire ${c}__$o;" }
+        # lines pulled by the bench: @PIN up, !PIN down (ideal switches in SPICE)
+        set pulled [pulled_pins [vectors $S]]
+        foreach pp $pulled {
+            lappend tb "  reg ${c}__pu_$pp = 0, ${c}__pd_$pp = 0;"
+            lappend tb "  assign (strong1, strong0) ${c}__$pp = ${c}__pu_$pp ? 1'b1 : (${c}__pd_$pp ? 1'b0 : 1'bz);"
+        }
         set conn [lmap p [concat $ins $outs] {string cat ".$p\(${c}__$p\)"}]
         lappend tb "  $c u_$c ([join $conn {, }]);"
         lappend tb "  initial begin"
         set k 0
         foreach vec [vectors $S] {
-            foreach {p b} $vec { lappend tb "    ${c}__$p = 1'b$b;" }
+            foreach pp $pulled { lappend tb "    ${c}__pu_$pp = 1'b0; ${c}__pd_$pp = 1'b0;" }
+            foreach {p b} $vec {
+                if {[string index $p 0] eq "@"} { lappend tb "    ${c}__pu_[string range $p 1 end] = 1'b$b;"; continue }
+                if {[string index $p 0] eq "!"} { lappend tb "    ${c}__pd_[string range $p 1 end] = 1'b$b;"; continue }
+                lappend tb "    ${c}__$p = 1'b$b;"
+            }
             set fmt [join [lmap o $outs {string cat %b}] ""]
             lappend tb "    #[expr {$T - 0.1}] \$display(\"V $c $k $fmt\", [join [lmap o $outs {string cat ${c}__$o}] {, }]);"
             lappend tb "    #0.1;"
@@ -80,7 +96,7 @@ if {[catch {
     # ---- SPICE side: one deck, one session
     set net {}
     lappend net "* nodelint functional test, $corner"
-    lappend net ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $C model]"
+    lappend net {*}[char::model_lines $corner [lmap c [concat $logic $nologic] {expr {[char::has_devices $c] ? [char::pex_path $c] : [continue]}}]]
     lappend net ".temp [dict get $C temp]" ".option klu"
     set saves {}; set tstop 0; set ops {}
     foreach c [concat $logic $nologic] {
@@ -102,10 +118,20 @@ if {[catch {
             lappend net "c${c}_$o ${c}_$o 0 [char::fmt [expr {0.005 * [dict get $S drive]}]]p"
             lappend saves v(${c}_$o)
         }
+        foreach pp [pulled_pins $vecs] {
+            foreach {m rail} {@ pu ! 0} {
+                set s [join [lmap v $vecs {expr {[dict exists $v $m$pp] ? [dict get $v $m$pp] : 0}}] ""]
+                if {![string match *1* $s]} continue
+                set g g${c}_[expr {$m eq "@" ? "u" : "d"}]$pp
+                lappend net "s$g ${c}_$pp $rail $g 0 nlsw" "v$g $g 0 [char::pwl "[string index $s 0]$s" $vdd 0.05 $T]"
+                set pulls 1
+            }
+        }
         lappend net "x$c [lmap p $order {dict get $conn $p}] $c"
         set tstop [expr {max($tstop, $char::t0 + [llength $vecs] * $T)}]
     }
     lappend net "vdd vdd 0 $vdd"
+    if {[info exists pulls]} { lappend net ".model nlsw sw vt=[char::fmt [expr {$vdd/2.0}]] vh=0 ron=100 roff=1e12" "vpu pu 0 $vdd" }
     # decaps: own supply for the DC current and a ramped one for the charge
     foreach c $nologic {
         if {![char::has_devices $c]} continue
@@ -133,6 +159,7 @@ if {[catch {
     foreach c $logic {
         set S [dict get $specs $c]
         set k 0; set bad {}
+        unset -nocomplain prevb
         foreach vec [vectors $S] {
             set t [expr {($char::t0 + ($k+1) * $T - 0.1) * 1e-9}]
             set bits ""
@@ -141,6 +168,13 @@ if {[catch {
                 append bits [expr {$x > 0.8*$vdd ? 1 : ($x < 0.2*$vdd ? 0 : "x")}]
             }
             set vb [expr {[dict exists $vres $c $k] ? [dict get $vres $c $k] : "?"}]
+            # an undriven (z) Verilog output is a line that keeps its charge
+            if {[info exists prevb]} {
+                set nb ""
+                foreach x [split $vb ""] y [split $prevb ""] { append nb [expr {$x eq "z" ? $y : $x}] }
+                set vb $nb
+            }
+            set prevb $vb
             if {$bits ne $vb} { lappend bad "vector $k {$vec}: spice $bits, verilog $vb" }
             incr k
         }

@@ -51,6 +51,7 @@ proc char::lib_parse {t} {
         if {[regexp {^(rise|fall)_capacitance : (\S+);} $l -> rf v]} { dict set D $cell caps $pin $rf $v; continue }
         if {[regexp {^related_pin : "(\S+)";} $l -> rel]} continue
         if {[regexp {^(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power) \(} $l -> tbl]} { set vals {}; continue }
+        if {[regexp {^index_1 \("(.*)"\);} $l -> x]} { set i1 [split [string map {" " ""} $x] ,]; continue }
         if {[regexp {^index_2 \("(.*)"\);} $l -> x]} { set i2 [split [string map {" " ""} $x] ,]; continue }
         if {[regexp {^values \(} $l]} { set inv 1 }
         if {$inv} {
@@ -62,6 +63,7 @@ proc char::lib_parse {t} {
                 while {[dict exists $D $cell tables [linsert $k end $n]]} { incr n }
                 dict set D $cell tables [linsert $k end $n] $vals
                 dict set D $cell loads [linsert $k end $n] $i2
+                dict set D $cell slews [linsert $k end $n] $i1
             }
         }
     }
@@ -71,6 +73,7 @@ proc char::lib_parse {t} {
 # compare the measured points of run R (one cell) with the parsed Liberty L
 # (one cell's entry of lib_parse); returns a list of differences
 proc char::lib_check_points {L R rel abs {prel 0.05}} {
+    # rel: delays, capacitance, leakage; prel: transitions and internal energy
     set S [dict get $R spec]
     set out {}
     set seen [dict create]
@@ -86,11 +89,13 @@ proc char::lib_check_points {L R rel abs {prel 0.05}} {
                 set k [list $to $from $tbl $n]
                 if {![dict exists $L tables $k]} { lappend out "$tbl $from->$to: missing from the Liberty"; continue }
                 set M [dict get $L tables $k]
+                set g [dict get $S grid]
                 dict for {i row} [dict get $A $q] {
                     dict for {j v} $row {
-                        set x [lindex $M $i $j]
+                        set x [lindex $M [lsearch $g $i] [lsearch $g $j]]
+                        if {$x eq ""} { lappend out "$tbl $from->$to \[$i,$j\]: not in the Liberty table"; continue }
                         set v [fmt $v]
-                        set r [expr {$q eq "energy" ? $prel : $rel}]
+                        set r [expr {$q in {energy trans} ? $prel : $rel}]
                         if {abs($x - $v) > $r*max(abs($x),abs($v)) + $abs} {
                             lappend out "$tbl $from->$to \[$i,$j\]: Liberty $x, re-simulated $v"
                         }

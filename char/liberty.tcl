@@ -49,21 +49,23 @@ proc char::lib_header {cname} {
     lappend t "  default_inout_pin_cap : 0;"
     lappend t "  default_cell_leakage_power : 0;"
     lappend t "  default_leakage_power_density : 0;"
-    set n [llength $slews]; set m [llength $loadbase]
-    set i1 [join [lmap x $slews {fmt $x}] ", "]
-    set i2 [join [lmap x $loadbase {fmt $x}] ", "]
-    lappend t "  lu_table_template (delay_${n}x$m) {"
-    lappend t "    variable_1 : input_net_transition;"
-    lappend t "    variable_2 : total_output_net_capacitance;"
-    lappend t "    index_1 (\"$i1\");"
-    lappend t "    index_2 (\"$i2\");"
-    lappend t "  }"
-    lappend t "  power_lut_template (power_${n}x$m) {"
-    lappend t "    variable_1 : input_transition_time;"
-    lappend t "    variable_2 : total_output_net_capacitance;"
-    lappend t "    index_1 (\"$i1\");"
-    lappend t "    index_2 (\"$i2\");"
-    lappend t "  }"
+    foreach g {{0 1 2 3 4 5 6} {0 2 3 4 6}} {
+        set n [llength $g]
+        set i1 [join [lmap i $g {fmt [lindex $slews $i]}] ", "]
+        set i2 [join [lmap j $g {fmt [lindex $loadbase $j]}] ", "]
+        lappend t "  lu_table_template (delay_${n}x$n) \{"
+        lappend t "    variable_1 : input_net_transition;"
+        lappend t "    variable_2 : total_output_net_capacitance;"
+        lappend t "    index_1 (\"$i1\");"
+        lappend t "    index_2 (\"$i2\");"
+        lappend t "  \}"
+        lappend t "  power_lut_template (power_${n}x$n) \{"
+        lappend t "    variable_1 : input_transition_time;"
+        lappend t "    variable_2 : total_output_net_capacitance;"
+        lappend t "    index_1 (\"$i1\");"
+        lappend t "    index_2 (\"$i2\");"
+        lappend t "  \}"
+    }
     return [join $t \n]
 }
 
@@ -71,16 +73,17 @@ proc char::lib_header {cname} {
 proc char::lib_expr {e} { return "([string map {" " ""} $e])" }
 
 proc char::lib_table {kind name R tbl key} {
-    set n [llength [dict get $R slews]]; set m [llength [dict get $R loads]]
-    set tmpl [expr {$kind eq "power" ? "power_${n}x$m" : "delay_${n}x$m"}]
+    set g [dict get $R spec grid]
+    set n [llength $g]
+    set tmpl [expr {$kind eq "power" ? "power_${n}x$n" : "delay_${n}x$n"}]
     set t {}
     lappend t "        $name ($tmpl) {"
-    lappend t "          index_1 (\"[join [lmap x [dict get $R slews] {fmt $x}] {, }]\");"
-    lappend t "          index_2 (\"[join [lmap x [dict get $R loads] {fmt $x}] {, }]\");"
+    lappend t "          index_1 (\"[join [lmap i $g {fmt [lindex [dict get $R slews] $i]}] {, }]\");"
+    lappend t "          index_2 (\"[join [lmap j $g {fmt [lindex [dict get $R loads] $j]}] {, }]\");"
     set rows {}
-    for {set i 0} {$i < $n} {incr i} {
+    foreach i $g {
         set row {}
-        for {set j 0} {$j < $m} {incr j} { lappend row [fmt [dict get $tbl $key $i $j]] }
+        foreach j $g { lappend row [fmt [dict get $tbl $key $i $j]] }
         lappend rows "\"[join $row {, }]\""
     }
     lappend t "          values ( \\\n            [join $rows ", \\\n            "] );"
@@ -124,6 +127,10 @@ proc char::lib_cell {R} {
     lappend t "    pg_pin (VGND) {" "      pg_type : primary_ground;" "      voltage_name : VGND;" "      related_bias_pin : VNB;" "    }"
     lappend t "    pg_pin (VPB) {" "      pg_type : nwell;" "      physical_connection : device_layer;" "      voltage_name : VPB;" "    }"
     lappend t "    pg_pin (VNB) {" "      pg_type : pwell;" "      physical_connection : device_layer;" "      voltage_name : VNB;" "    }"
+    if {[llength [dict get $S latch]]} {
+        lassign [dict get $S latch] iq iqn en d
+        lappend t "    latch ($iq, $iqn) \{" "      enable : \"$en\";" "      data_in : \"$d\";" "    \}"
+    }
     foreach pin [inputs $S] {
         lappend t "    pin ($pin) {"
         lappend t "      direction : input;"
@@ -143,9 +150,10 @@ proc char::lib_cell {R} {
         lappend t "    pin ($pin) {"
         lappend t "      direction : output;"
         lappend t "      function : \"[lib_expr [pinopt $S $pin -function]]\";"
+        if {[pinopt $S $pin -three_state] ne ""} { lappend t "      three_state : \"[lib_expr [pinopt $S $pin -three_state]]\";" }
         set arcs {}
         set ai -1
-        foreach a [dict get $S arcs] { incr ai; if {[dict get $a to] eq $pin} { lappend arcs $ai } }
+        foreach a [dict get $S arcs] { incr ai; if {[dict get $a to] eq $pin && ![dict get $a caponly]} { lappend arcs $ai } }
         if {[llength $arcs]} {
             lappend t "      max_capacitance : [fmt [lindex [dict get $R loads] end]];"
             lappend t "      max_transition : [lindex $slews end];"
@@ -159,6 +167,7 @@ proc char::lib_cell {R} {
             lappend t "        related_pin : \"[dict get $a from]\";"
             lappend t "        timing_sense : [dict get $a sense];"
             lappend t "        timing_type : [dict get $a type];"
+            if {[dict get $a like] ne ""} { lappend t "        /* tables of the [dict get $a like] arc (same position in the network); make test re-simulates 5 points of this arc */" }
             if {[dict get $a cond] ne ""} {
                 lappend t "        when : \"[lib_expr [dict get $a cond]]\";" "        sdf_cond : \"[lib_expr [dict get $a cond]]\";"
             }

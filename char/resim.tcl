@@ -34,14 +34,15 @@ if {[catch {
     file mkdir $out
     set net {}
     lappend net "* nodelint re-simulation, $corner"
-    lappend net ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $C model]"
+    lappend net {*}[char::model_lines $corner [lmap c $argv {expr {[char::has_devices $c] ? [char::pex_path $c] : [continue]}}]]
     lappend net ".temp [dict get $C temp]"
     set plan {}; set saves {}; set tstop 0
     set sl [expr {sqrt([lindex $char::slews 3] * [lindex $char::slews 4])}]
     foreach c $argv {
         set S [char::load_spec $c]
-        if {![llength [dict get $S arcs]]} continue
-        set a [lindex [dict get $S arcs] 0]
+        set arcs [lmap a [dict get $S arcs] {expr {[dict get $a caponly] || [dict get $a like] ne "" ? [continue] : $a}}]
+        if {![llength $arcs]} continue
+        set a [lindex $arcs 0]
         set lp [expr {$pat eq "" ? "$char::root/cells/$c/${c}_$corner.lib" : [string map [list %c $c %k $corner] $pat]}]
         if {![file exists $lp]} { error "resim: $lp: missing" }
         set L [dict get [char::lib_parse [char::readfile $lp]] $c]
@@ -62,12 +63,18 @@ if {[catch {
             dict set conn $o ${c}_$o
             lappend net "c${c}_$o ${c}_$o 0 [char::fmt [expr {$o eq $to ? $cl : [lindex $loads 0]}]]p"
         }
+        foreach {pp pd pst} [dict get $a pull] {
+            lappend net "s${c}_$pp ${c}_$pp [expr {$pd eq "up" ? "pu" : 0}] g${c}_$pp 0 nlsw"
+            lappend net "vg${c}_$pp g${c}_$pp 0 [char::pwl $pst $vdd $char::side_slew $P]"
+            set pulls 1
+        }
         lappend net "x$c [lmap p $order {dict get $conn $p}] $c"
         lappend saves v(${c}_$from) v(${c}_$to)
         set tstop [expr {max($tstop, $char::t0 + ([string length [dict get $st $from]]-1)*$P)}]
         lappend plan [list $c $a [char::arc_edges $S $a] $L $cl $P]
     }
     lappend net "vdd vdd 0 $vdd"
+    if {[info exists pulls]} { lappend net ".model nlsw sw vt=[char::fmt [expr {$vdd/2.0}]] vh=0 ron=100 roff=1e12" "vpu pu 0 $vdd" }
     set tstop [expr {$tstop + 0.0013}]
     set deck "[join $net \n]\n.control\nset noaskquit\nsave [join $saves { }]\ntran 2p [char::fmt $tstop]n 0 10p\nset filetype=binary\nwrite resim.raw\necho RESIM_DONE\n.endc\n.end\n"
     char::writefile $out/resim.cir $deck
@@ -92,7 +99,7 @@ if {[catch {
             foreach {q v tbl} [list delay [expr {$d*1e9}] cell_$oe transition [expr {$t*1e9}] ${oe}_transition] {
                 set k [list $to $from $tbl 0]
                 if {![dict exists $L tables $k]} { error "resim: $c: no $tbl table for $from->$to" }
-                set lib [bilinear $char::slews [dict get $L loads $k] [dict get $L tables $k] $sl $cl]
+                set lib [bilinear [dict get $L slews $k] [dict get $L loads $k] [dict get $L tables $k] $sl $cl]
                 set err [expr {($lib - $v) / $v}]
                 lappend rows [list $c "$from->$to" $oe $q $v $lib $err]
                 if {abs($err) > abs($worst)} { set worst $err; set worstat "$c $from->$to $oe $q" }

@@ -9,9 +9,11 @@
 #       re-simulate the selected table points (corners and centre of each
 #       table, every arc and edge) plus pin capacitance and every leakage state
 #       in one ngspice session and compare with the committed tables within
-#       PREL (2 %; internal energy 5 %) + ABS.  Measured: the subset run and the
-#       full run differ by up to 0.5 % in delay and 4 % in internal energy at
-#       the slowest input slew (the time steps differ).  Used by CI for the corners it does not regenerate.
+#       PREL (5 %: delay, capacitance, leakage; TREL 8 %: transition and
+#       internal energy) + ABS.  Measured (ss): the subset run and the full run
+#       differ by up to 4.3 % in delay, 6.1 % in transition and 6.2 % in
+#       internal energy, all at the slowest input slew with the smallest load
+#       (the time steps of the two circuits differ).  Used by CI for the corners it does not regenerate.
 #   tclsh char/verify.tcl compare CORNER DIR LIBFILE CELL
 #       compare LIBFILE with the results in DIR (from `points` or char/run.tcl):
 #       the damage test of the gate (a Liberty with one delay halved).
@@ -23,7 +25,7 @@ source $here/char.tcl
 source $here/liberty.tcl
 source $here/libcmp.tcl
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-set REL 0.005; set PREL 0.02; set ABS 1e-5
+set REL 0.005; set PREL 0.05; set TREL 0.08; set ABS 1e-5
 set ref ""
 if {[lindex $argv 0] eq "-ref"} { set ref [lindex $argv 1]; set argv [lrange $argv 2 end] }
 if {[llength $argv] < 4} { puts stderr "usage: tclsh char/verify.tcl ?-ref PAT? full|points|compare CORNER DIR ..."; exit 2 }
@@ -60,9 +62,9 @@ if {[catch {
             lassign [char::run_corner $corner $argv $dir] res secs
             foreach c $argv {
                 set L [dict get [char::lib_parse [committed $c $corner]] $c]
-                foreach x [char::lib_check_points $L [dict get $res $c] $PREL $ABS] { lappend bad "$c: $x" }
+                foreach x [char::lib_check_points $L [dict get $res $c] $PREL $ABS $TREL] { lappend bad "$c: $x" }
             }
-            set tol "[expr {$PREL*100}] % (energy 5 %) + $ABS"
+            set tol "[expr {$PREL*100}] % (transition, internal energy [expr {$TREL*100}] %) + $ABS"
             set nval "5 points per table"
         }
         compare {
@@ -71,8 +73,8 @@ if {[catch {
             if {![dict exists $res $c]} { error "verify: $dir/results.tcl: no results for $c" }
             set parsed [char::lib_parse [char::readfile $lib]]
             if {![dict exists $parsed $c]} { error "verify: $lib: no cell $c" }
-            foreach x [char::lib_check_points [dict get $parsed $c] [dict get $res $c] $PREL $ABS] { lappend bad "$c: $x" }
-            set tol "[expr {$PREL*100}] % (energy 5 %) + $ABS"
+            foreach x [char::lib_check_points [dict get $parsed $c] [dict get $res $c] $PREL $ABS $TREL] { lappend bad "$c: $x" }
+            set tol "[expr {$PREL*100}] % (transition, internal energy [expr {$TREL*100}] %) + $ABS"
         }
         default { error "verify: unknown mode $mode" }
     }

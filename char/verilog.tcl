@@ -55,6 +55,7 @@ if {[catch {
             lappend v "  specify"
             set seen [dict create]
             foreach a [dict get $S arcs] {
+                if {[dict get $a caponly]} continue
                 set from [dict get $a from]; set to [dict get $a to]
                 set n [expr {[dict exists $seen $from,$to] ? [dict get $seen $from,$to] : 0}]
                 dict set seen $from,$to [expr {$n+1}]
@@ -62,9 +63,10 @@ if {[catch {
                 set d {}
                 foreach rf {rise fall} {
                     set k [list $to $from cell_$rf 0]
-                    lappend d [expr {[dict exists $L tables $k] ? [lindex [dict get $L tables $k] 3 3] : 0}]
+                    set mi [lsearch [dict get $S grid] 3]
+                    lappend d [expr {[dict exists $L tables $k] ? [lindex [dict get $L tables $k] $mi $mi] : 0}]
                 }
-                set pol [expr {[dict get $a sense] eq "negative_unate" ? "-" : "+"}]
+                set pol [dict get {negative_unate - positive_unate + non_unate ""} [dict get $a sense]]
                 lappend v "    ($from $pol=> $to) = ([join $d {, }]);"
             }
             lappend v "  endspecify"

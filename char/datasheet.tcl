@@ -1,0 +1,134 @@
+#!/usr/bin/env tclsh
+# One-page datasheet per cell: DIR/<cell>.md + DIR/<cell>.png (KLayout picture)
+#   tclsh char/datasheet.tcl DIR CELL...
+# Reads the spec, the per-cell Liberty at tt_025C_1v80 and ss_100C_1v60, the
+# LEF size and, where the cell has a kit neighbour, its row of
+# reports/compare_hd.md.
+set here [file dirname [file normalize [info script]]]
+source $here/char.tcl
+source $here/libcmp.tcl
+if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
+if {[llength $argv] < 2} { puts stderr "usage: tclsh char/datasheet.tcl DIR CELL..."; exit 2 }
+set argv [lassign $argv dir]
+set corners {tt_025C_1v80 ss_100C_1v60}
+
+# truth table of the outputs over the inputs (functions without state, <= 3 inputs;
+# beyond, the function line says it on one page)
+proc truth {S} {
+    set ins [char::inputs $S]; set outs [char::outputs $S]
+    if {[llength $ins] > 3} { return {} }
+    foreach o $outs {
+        set f [char::pinopt $S $o -function]
+        if {[regexp {IQ} $f]} { return {} }
+        set e [string map {& && | ||} $f]
+        foreach p [lsort -decreasing [concat $ins]] { regsub -all "\\m$p\\M" $e "\$v($p)" e }
+        dict set ex $o $e
+    }
+    set t {}
+    lappend t "| [join [concat $ins $outs] { | }] |" "|[string repeat ---| [llength [concat $ins $outs]]]"
+    for {set k 0} {$k < (1 << [llength $ins])} {incr k} {
+        set row {}
+        set i 0
+        foreach p $ins { set v($p) [expr {($k >> ([llength $ins]-1-$i)) & 1}]; lappend row $v($p); incr i }
+        foreach o $outs { lappend row [expr [dict get $ex $o] ? 1 : 0] }
+        lappend t "| [join $row { | }] |"
+    }
+    return $t
+}
+
+proc mid {g} { lsearch $g 3 }
+set cmp {}
+if {[file exists $char::root/reports/compare_hd.md]} {
+    foreach l [split [char::readfile $char::root/reports/compare_hd.md] \n] {
+        if {[regexp {^\| (\S+) / (\S+) \|} $l -> o k]} { dict set cmp $o [list $k $l] }
+    }
+    set cmphdr [lindex [regexp -inline -line {^\| ours / kit .*$} [char::readfile $char::root/reports/compare_hd.md]] 0]
+}
+
+if {[catch {
+    file mkdir $dir
+    foreach c $argv {
+        set S [char::load_spec $c]
+        lassign [char::lef_size $c] w h
+        array unset L; array unset T
+        foreach k $corners {
+            set p $char::root/cells/$c/${c}_$k.lib
+            if {![file exists $p]} { error "datasheet: $p: missing" }
+            set T($k) [char::readfile $p]
+            set L($k) [dict get [char::lib_parse $T($k)] $c]
+        }
+        set md {}
+        lappend md "# $c" "" "[dict get $S describe]" ""
+        lappend md "!\[$c layout\]($c.png)" ""
+        lappend md "Size [format %.2f $w] x [format %.2f $h] um, area [format %.2f [expr {$w*$h}]] um2 ([expr {round($w/0.46)}] sites of 0.46 um, 16 tracks)."
+        if {[dict get $S physical] ne ""} { lappend md "Physical cell ([dict get $S physical]): dont_touch[expr {[dict get $S physical] ne {tie} ? {, dont_use} : {}}] in the Liberty." }
+        lappend md ""
+        set outs [char::outputs $S]
+        if {[llength $outs]} {
+            lappend md "Function: [join [lmap o $outs {string cat "$o = " [char::pinopt $S $o -function]}] {; }]."
+            if {[llength [dict get $S latch]]} { lappend md "State IQ: a latch, enable [lindex [dict get $S latch] 2], data [lindex [dict get $S latch] 3]." }
+            set tt [truth $S]
+            if {[llength $tt]} { lappend md "" {*}$tt }
+            lappend md ""
+        }
+        # pins
+        set ins [char::inputs $S]
+        if {[llength $ins]} {
+            lappend md "| input | C tt fF (rise/fall) | C ss fF |" "|---|---|---|"
+            foreach p $ins {
+                set r {}
+                foreach k $corners {
+                    set cr [expr {[dict exists $L($k) caps $p rise] ? [dict get $L($k) caps $p rise]*1000 : 0}]
+                    set cf [expr {[dict exists $L($k) caps $p fall] ? [dict get $L($k) caps $p fall]*1000 : 0}]
+                    lappend r [format "%.2f / %.2f" $cr $cf]
+                }
+                lappend md "| $p[expr {[char::pinopt $S $p -clock] ? { (clock)} : {}}] | [join $r { | }] |"
+            }
+            lappend md ""
+        }
+        # key delays and energies at the table centre
+        set g [dict get $S grid]
+        set arcs [lmap a [dict get $S arcs] {expr {[dict get $a caponly] || [dict get $a like] ne "" ? [continue] : $a}}]
+        if {[llength $arcs]} {
+            set sl [lindex $char::slews 3]; set ld [expr {[lindex $char::loadbase 3]*[dict get $S drive]}]
+            lappend md "Table centre: input slew $sl ns, load [char::fmt [expr {$ld*1000}]] fF (tables: 7 slews 0.01-1.5 ns x 7 loads [char::fmt [expr {[lindex $char::loadbase 0]*[dict get $S drive]*1000}]]-[char::fmt [expr {[lindex $char::loadbase end]*[dict get $S drive]*1000}]] fF[expr {[llength $g] < 7 ? ", 5 x 5 of them" : ""}])." ""
+            lappend md "| arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |" "|---|---|---|---|---|---|---|"
+            foreach a [lrange $arcs 0 3] {
+                set from [dict get $a from]; set to [dict get $a to]
+                foreach oe {rise fall} {
+                    set k [list $to $from cell_$oe 0]
+                    if {![dict exists $L(tt_025C_1v80) tables $k]} continue
+                    set m [mid $g]
+                    set v {}
+                    foreach q [list "tt_025C_1v80 cell_$oe" "ss_100C_1v60 cell_$oe" "tt_025C_1v80 ${oe}_transition" "tt_025C_1v80 ${oe}_power" "ss_100C_1v60 ${oe}_power"] {
+                        lassign $q kk tbl
+                        lappend v [format %.1f [expr {[lindex [dict get $L($kk) tables [list $to $from $tbl 0]] $m $m]*1000}]]
+                    }
+                    lappend md "| $from->$to [dict get $a type] | $oe | [join $v { | }] |"
+                }
+            }
+            if {[llength [dict get $S arcs]] > [llength [lrange $arcs 0 3]]} { lappend md "" "(first arcs shown; every arc is in cells/$c/${c}_<corner>.lib)" }
+            lappend md ""
+        }
+        set lk {}
+        foreach k $corners { regexp {\n    cell_leakage_power : (\S+);} $T($k) -> x; lappend lk [format %.3g $x] }
+        lappend md "Leakage (mean over the input states, from .op): [lindex $lk 0] nW at tt, [lindex $lk 1] nW at ss." ""
+        if {[dict exists $cmp $c]} {
+            lassign [dict get $cmp $c] k row
+            lappend md "Beside sky130_fd_sc_hd__$k (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):" ""
+            lappend md $cmphdr "|---|---|---|---|---|---|---|---|---|---|---|---|---|" $row ""
+        } elseif {[dict get $S nearest_hd] ne ""} {
+            lappend md "Nearest kit cell: [dict get $S nearest_hd] (no side-by-side measurement)." ""
+        }
+        lappend md "Views: cells/$c/$c.lef, cells/$c/${c}_{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib, lib/nodelint.v. Generated by \`make\` (char/datasheet.tcl)."
+        char::writefile $dir/$c.md "[join $md \n]\n"
+        set gds $char::root/build/$c/$c.gds
+        if {[catch {exec klayout -zz -r $char::root/char/render.py -rd gds=$gds -rd out=$dir/$c.png -rd width=[expr {max(160, min(480, round($w*60)))}]} err]} {
+            error "datasheet: $c: KLayout render failed: [lindex [split $err \n] 0]"
+        }
+    }
+} err]} {
+    puts stderr [lindex [split $err \n] 0]
+    exit 1
+}
+puts "datasheet: [llength $argv] pages in $dir"

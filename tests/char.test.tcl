@@ -1,0 +1,197 @@
+# Views gates (issue 6): Liberty, Verilog, XOR against the kit.
+# `make check` regenerates the tt Liberty in full (build/char/tt_025C_1v80/);
+# ss and ff are re-simulated here at selected points (char/verify.tcl points).
+# Each gate is shown to fail on a damaged input.
+source $root/char/char.tcl
+source $root/char/libcmp.tcl
+
+set CHAR_CORNERS {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}
+set char_cells [lsort [lmap f [glob -nocomplain $root/char/specs/*.tcl] {file rootname [file tail $f]}]]
+set char_cells [lmap c $char_cells {expr {[file exists $root/cells/$c/$c.tcl] ? $c : [continue]}}]
+set char_all [lsort [lmap d [glob -directory $root/cells -type d *] {
+    expr {[file exists $d/[file tail $d].tcl] ? [file tail $d] : [continue]}
+}]]
+
+test "char: every cell in cells/ has a characterization spec" {
+    set miss [lmap c $char_all {expr {[file exists $root/char/specs/$c.tcl] ? [continue] : $c}}]
+    expect {![llength $miss]} "no char/specs/<cell>.tcl for: $miss"
+}
+
+# --- sta reads every merged Liberty cleanly --------------------------------
+proc sta_read {lib} {
+    set s $::root/build/char/sta_read.tcl
+    writefile $s "read_liberty $lib\nputs \"STA_CELLS \[llength \[get_lib_cells */*\]\]\"\nexit\n"
+    lassign [run sta -no_splash -exit $s] code out
+    return $out
+}
+foreach k $CHAR_CORNERS {
+    test "char: sta reads lib/nodelint_$k.lib with no warning or error, every spec'd cell in it" [list apply {{k cells} {
+        set out [sta_read $::root/lib/nodelint_$k.lib]
+        expect {![regexp -nocase {warning|error} $out]} "sta: [lindex [regexp -inline -line -nocase {.*(warning|error).*} $out] 0]"
+        expect {[regexp {STA_CELLS (\d+)} $out -> n] && $n == [llength $cells]} "sta saw [expr {[info exists n] ? $n : 0}] cells, specs name [llength $cells]: $out"
+    }} $k $char_cells]
+}
+test "damage: sta's complaint about a broken Liberty is seen (misspelt timing_sense)" {
+    set t [readfile $root/lib/nodelint_tt_025C_1v80.lib]
+    set bad [regsub {timing_sense : negative_unate;} $t {timing_sense : negative_unat;}]
+    expect {$bad ne $t} "nothing to damage"
+    writefile $root/build/char/dmg_sense.lib $bad
+    set out [sta_read $root/build/char/dmg_sense.lib]
+    expect {[regexp -nocase {warning|error} $out]} "sta said nothing about timing_sense negative_unat: $out"
+}
+
+# --- Liberty content: pg_pins, area from the LEF, footprint, physical cells --
+proc lib_attr_problems {text cells} {
+    set bad {}
+    foreach c $cells {
+        if {![regexp "\n  cell \\($c\\) \\{(.*?)\n  \\}" $text -> body]} { lappend bad "$c: no cell group"; continue }
+        lassign [char::lef_size $c] w h
+        if {![regexp {area : (\S+);} $body -> a] || abs($a - $w*$h) > 1e-3} { lappend bad "$c: area [expr {[info exists a] ? $a : {-}}] vs LEF $w x $h" }
+        foreach {p t} {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} {
+            if {![regexp "pg_pin \\($p\\) \\{\\s*pg_type : $t;" $body]} { lappend bad "$c: pg_pin $p ($t) missing" }
+        }
+        if {![regexp {cell_footprint : "\S+";} $body]} { lappend bad "$c: no cell_footprint" }
+        set S [char::load_spec $c]
+        switch -- [dict get $S physical] {
+            tap - filler - decap {
+                if {![regexp {dont_use : true;} $body] || ![regexp {dont_touch : true;} $body]} { lappend bad "$c: physical cell without dont_use/dont_touch" }
+            }
+            tie { if {![regexp {dont_touch : true;} $body]} { lappend bad "$c: tie cell without dont_touch" } }
+        }
+    }
+    return $bad
+}
+test "char: merged Liberty has pg_pins, LEF area, footprint, dont_use/dont_touch on tap/fill/decap/tie" {
+    foreach k $::CHAR_CORNERS {
+        set bad [lib_attr_problems [readfile $::root/lib/nodelint_$k.lib] $::char_cells]
+        expect {![llength $bad]} "$k: [join [lrange $bad 0 4] {; }]"
+    }
+}
+test "damage: a Liberty area off the LEF size and a missing dont_use are flagged" {
+    set t [readfile $root/lib/nodelint_tt_025C_1v80.lib]
+    set bad [regsub {(cell \(inv_1\) \{\n    area : )\S+;} $t {\1 8.1;}]
+    set bad [regsub {(cell \(tap\) \{\n    area : \S+;\n    cell_footprint : "tap";\n)    dont_use : true;\n} $bad {\1}]
+    set p [lib_attr_problems $bad {inv_1 tap}]
+    expect {[llength $p] == 2} "expected 2 problems (inv_1 area, tap dont_use), got: $p"
+}
+
+test "char: lib/nodelint_<corner>.lib is the merge of the committed per-cell Liberty files" {
+    foreach k $::CHAR_CORNERS {
+        lassign [run tclsh $::root/char/merge.tcl $k $::root/build/char/merge_$k.lib {*}$::char_cells] code out
+        expect {$code == 0} "merge $k: $out"
+        lassign [run git -C $::root show HEAD:lib/nodelint_$k.lib] code committed
+        expect {$code == 0} "lib/nodelint_$k.lib not committed"
+        expect {[string trim $committed] eq [string trim [readfile $::root/build/char/merge_$k.lib]]} "lib/nodelint_$k.lib differs from the merge of the cells' files"
+    }
+}
+
+# --- committed Liberty equals the regenerated one ---------------------------
+test "char: committed tt Liberty equals the full regeneration by make (0.5 % + 1e-5)" {
+    set d $::root/build/char/tt_025C_1v80
+    expect {[file exists $d/stamp]} "$d/stamp missing: make check did not characterize tt"
+    lassign [run tclsh $::root/char/verify.tcl full tt_025C_1v80 $d {*}$::char_cells] code out
+    expect {$code == 0} $out
+}
+foreach k {ss_100C_1v60 ff_n40C_1v95} {
+    test "char: committed $k Liberty equals a re-simulation of 5 points per table (5 %; transition, energy 8 %)" [list apply {{k} {
+        lassign [run tclsh $::root/char/verify.tcl points $k $::root/build/char/points_$k {*}$::char_cells] code out
+        expect {$code == 0} $out
+    }} $k]
+}
+test "damage: a tt Liberty with one delay halved fails both comparisons" {
+    set d $::root/build/char/tt_025C_1v80
+    set t [readfile $::root/cells/inv_1/inv_1_tt_025C_1v80.lib]
+    # halve cell_rise[3][3] (the 4th value of the 4th row of the first cell_rise)
+    set a [string first "cell_rise (" $t]
+    set rows [regexp -all -inline -indices {"[^"]*"} [string range $t $a end]]
+    lassign [lindex $rows 5] r0 r1
+    set row [string range $t [expr {$a+$r0}] [expr {$a+$r1}]]
+    set vals [split [string trim $row \"] ,]
+    set v [string trim [lindex $vals 3]]
+    lset vals 3 " [char::fmt [expr {$v/2.0}]]"
+    set bad [string replace $t [expr {$a+$r0}] [expr {$a+$r1}] "\"[join $vals ,]\""]
+    expect {$bad ne $t} "no delay to halve"
+    file mkdir $::root/build/char/dmg_half
+    writefile $::root/build/char/dmg_half/inv_1_tt_025C_1v80.lib $bad
+    lassign [run tclsh $::root/char/verify.tcl -ref $::root/build/char/dmg_half/%c_%k.lib full tt_025C_1v80 $d inv_1] code out
+    expect {$code == 1 && [regexp {cell_rise} $out]} "full comparison missed the halved delay: $out"
+    lassign [run tclsh $::root/char/verify.tcl compare tt_025C_1v80 $d $::root/build/char/dmg_half/inv_1_tt_025C_1v80.lib inv_1] code out
+    expect {$code == 1 && [regexp {cell_rise A->Y \[3,3\]} $out]} "point comparison missed the halved delay: $out"
+}
+
+# --- one arc of every cell re-simulated within 10 % -------------------------
+foreach k $CHAR_CORNERS {
+    test "char: one arc of every cell re-simulated at $k within 10 % of its table" [list apply {{k} {
+        lassign [run tclsh $::root/char/resim.tcl $k $::root/build/char/resim_$k {*}$::char_cells] code out
+        expect {$code == 0} [lindex [split $out \n] end]
+        puts "      [lindex [split $out \n] end]"
+    }} $k]
+}
+test "damage: a Liberty whose inv_2 cell_fall table is halved fails the re-simulation" {
+    set t [readfile $::root/cells/inv_2/inv_2_tt_025C_1v80.lib]
+    set a [string first "cell_fall (" $t]; set b [string first ");" $t $a]
+    set seg [string range $t $a $b]
+    # halve every value of the values() block
+    set vstart [string first "values" $seg]
+    set vals [string range $seg $vstart end]
+    set nv [regsub -all -- {(\d+\.\d+(?:e-?\d+)?)} $vals {[expr {\1/2.0}]}]
+    set nv [subst -nobackslashes -novariables $nv]
+    set bad [string replace $t [expr {$a+$vstart}] $b $nv]
+    expect {$bad ne $t} "no table to damage"
+    file mkdir $::root/build/char/dmg_resim
+    writefile $::root/build/char/dmg_resim/inv_2.lib $bad
+    lassign [run tclsh $::root/char/resim.tcl -lib $::root/build/char/dmg_resim/%c.lib tt_025C_1v80 $::root/build/char/dmg_resim inv_2] code out
+    expect {$code == 1 && [regexp {FAIL} $out]} "re-simulation passed a halved cell_fall table: $out"
+}
+
+# --- Verilog -----------------------------------------------------------------
+test "char: lib/nodelint.v compiles with iverilog (with and without power pins) and equals its regeneration" {
+    lassign [run tclsh $::root/char/verilog.tcl $::root/build/char/nodelint.v {*}$::char_cells] code out
+    expect {$code == 0} $out
+    expect {[readfile $::root/build/char/nodelint.v] eq [readfile $::root/lib/nodelint.v]} "lib/nodelint.v differs from char/verilog.tcl's output"
+    foreach d {{} {-DUSE_POWER_PINS}} {
+        lassign [run iverilog -gspecify {*}$d -o $::root/build/char/nodelint.vvp $::root/lib/nodelint.v] code out
+        expect {$code == 0} "iverilog $d: $out"
+    }
+}
+foreach k {tt_025C_1v80 ss_100C_1v60} {
+    test "char: Verilog model vs extracted netlist (ngspice) with the same vectors at $k" [list apply {{k} {
+        lassign [run tclsh $::root/char/functest.tcl $k $::root/build/char/func_$k {*}$::char_cells] code out
+        expect {$code == 0} [join [lmap l [split $out \n] {expr {[regexp {FAIL|functest:} $l] ? $l : [continue]}}] {; }]
+    }} $k]
+}
+test "damage: a Verilog model with buf_4 written as an inverter fails the functional test" {
+    set v [readfile $::root/lib/nodelint.v]
+    set bad [regsub {(module buf_4 .*?assign X = )A;} $v {\1~A;}]
+    expect {$bad ne $v} "no buf_4 model to damage"
+    writefile $::root/build/char/dmg_func/nodelint.v $bad
+    lassign [run tclsh $::root/char/functest.tcl -v $::root/build/char/dmg_func/nodelint.v tt_025C_1v80 $::root/build/char/dmg_func buf_4 inv_1] code out
+    expect {$code == 1 && [regexp {buf_4\s+FAIL} $out] && [regexp {inv_1\s+pass} $out]} "functional test did not single out buf_4: $out"
+}
+
+# --- no cell equal to a kit cell ----------------------------------------------
+test "char: KLayout XOR of diff, poly, met1: no cell equal to a sky130_fd_sc_hd cell" {
+    set gds [lmap c $::char_all {string cat $::root/build/$c/$c.gds}]
+    lassign [run klayout -b -r $::root/char/xor_hd.py -rd cells=[join $gds { }] -rd report=$::root/build/char/xor_hd.txt] code out
+    expect {$code == 0} "[lindex [split $out \n] end] (see build/char/xor_hd.txt)"
+    expect {[regexp "xor_hd: [llength $gds] cells, (\\d+) kit cells, 0 equal" $out -> nk] && $nk > 400} $out
+}
+test "damage: a mirrored copy of the kit's inv_1 under our name is found by the XOR" {
+    set d $::root/build/char/xor_dmg
+    file mkdir $d
+    lassign [run klayout -b -r $::root/char/xor_damage.py -rd kit=sky130_fd_sc_hd__inv_1 -rd name=inv_1 -rd out=$d/inv_1.gds] code out
+    expect {$code == 0} $out
+    lassign [run klayout -b -r $::root/char/xor_hd.py -rd cells=$d/inv_1.gds -rd report=$d/xor.txt] code out
+    expect {$code == 1 && [regexp {EQUAL to sky130_fd_sc_hd__inv_1} [readfile $d/xor.txt]]} "copy not found: $out"
+}
+
+# --- bad input ------------------------------------------------------------------
+test "char: an unknown cell or corner is a one-line error with no output left behind" {
+    set d $::root/build/char/badinput
+    file delete -force $d
+    lassign [run tclsh $::root/char/run.tcl tt_025C_1v80 $d no_such_cell] code out
+    expect {$code != 0 && [llength [split [string trim $out] \n]] == 1 && [regexp {no_such_cell} $out]} "unknown cell: $out"
+    expect {![file exists $d/no_such_cell.lib]} "a Liberty was written for an unknown cell"
+    lassign [run tclsh $::root/char/run.tcl tt_99C inv_1 $d inv_1] code out
+    expect {$code != 0 && [regexp {unknown corner} $out]} "unknown corner: $out"
+}
