@@ -73,7 +73,11 @@ proc char::lib_parse {t} {
 # compare the measured points of run R (one cell) with the parsed Liberty L
 # (one cell's entry of lib_parse); returns a list of differences
 proc char::lib_check_points {L R rel abs {prel 0.05}} {
-    # rel: delays, capacitance, leakage; prel: transitions and internal energy
+    # rel: delays, capacitance, leakage; prel: transitions and internal energy;
+    # abs: capacitance and leakage; table values have their own floor (1 ps,
+    # 0.1 fJ): a 12 ps delay at the slowest input slew moves by 0.7 ps between
+    # two runs whose time steps differ
+    set tabs {delay 0.001 trans 0.001 energy 0.0001}
     set S [dict get $R spec]
     set out {}
     set seen [dict create]
@@ -96,7 +100,7 @@ proc char::lib_check_points {L R rel abs {prel 0.05}} {
                         if {$x eq ""} { lappend out "$tbl $from->$to \[$i,$j\]: not in the Liberty table"; continue }
                         set v [fmt $v]
                         set r [expr {$q in {energy trans} ? $prel : $rel}]
-                        if {abs($x - $v) > $r*max(abs($x),abs($v)) + $abs} {
+                        if {abs($x - $v) > $r*max(abs($x),abs($v)) + [dict get $tabs $q]} {
                             lappend out "$tbl $from->$to \[$i,$j\]: Liberty $x, re-simulated $v"
                         }
                     }

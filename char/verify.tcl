@@ -10,7 +10,7 @@
 #       table, every arc and edge) plus pin capacitance and every leakage state
 #       in one ngspice session and compare with the committed tables within
 #       PREL (5 %: delay, capacitance, leakage; TREL 8 %: transition and
-#       internal energy) + ABS.  Measured (ss): the subset run and the full run
+#       internal energy) + ABS (table values: + 1 ps, 0.1 fJ).  Measured (ss): the subset run and the full run
 #       differ by up to 4.3 % in delay, 6.1 % in transition and 6.2 % in
 #       internal energy, all at the slowest input slew with the smallest load
 #       (the time steps of the two circuits differ).  Used by CI for the corners it does not regenerate.
@@ -64,7 +64,7 @@ if {[catch {
                 set L [dict get [char::lib_parse [committed $c $corner]] $c]
                 foreach x [char::lib_check_points $L [dict get $res $c] $PREL $ABS $TREL] { lappend bad "$c: $x" }
             }
-            set tol "[expr {$PREL*100}] % (transition, internal energy [expr {$TREL*100}] %) + $ABS"
+            set tol "[expr {$PREL*100}] % (transition, internal energy [expr {$TREL*100}] %) + 1 ps / 0.1 fJ / $ABS"
             set nval "5 points per table"
         }
         compare {
@@ -74,7 +74,7 @@ if {[catch {
             set parsed [char::lib_parse [char::readfile $lib]]
             if {![dict exists $parsed $c]} { error "verify: $lib: no cell $c" }
             foreach x [char::lib_check_points [dict get $parsed $c] [dict get $res $c] $PREL $ABS $TREL] { lappend bad "$c: $x" }
-            set tol "[expr {$PREL*100}] % (transition, internal energy [expr {$TREL*100}] %) + $ABS"
+            set tol "[expr {$PREL*100}] % (transition, internal energy [expr {$TREL*100}] %) + 1 ps / 0.1 fJ / $ABS"
         }
         default { error "verify: unknown mode $mode" }
     }

@@ -6,7 +6,7 @@ source $root/char/char.tcl
 source $root/char/libcmp.tcl
 
 set CHAR_CORNERS {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}
-set char_cells [lsort [lmap f [glob -nocomplain $root/char/specs/*.tcl] {file rootname [file tail $f]}]]
+set char_cells [lsort [lmap sf [glob -nocomplain $root/char/specs/*.tcl] {file rootname [file tail $sf]}]]
 set char_cells [lmap c $char_cells {expr {[file exists $root/cells/$c/$c.tcl] ? $c : [continue]}}]
 set char_all [lsort [lmap d [glob -directory $root/cells -type d *] {
     expr {[file exists $d/[file tail $d].tcl] ? [file tail $d] : [continue]}
@@ -44,11 +44,11 @@ test "damage: sta's complaint about a broken Liberty is seen (misspelt timing_se
 proc lib_attr_problems {text cells} {
     set bad {}
     foreach c $cells {
-        if {![regexp "\n  cell \\($c\\) \\{(.*?)\n  \\}" $text -> body]} { lappend bad "$c: no cell group"; continue }
+        if {![regexp "\n  cell \\($c\\) \\x7b(.*?)\n  \\x7d" $text -> body]} { lappend bad "$c: no cell group"; continue }
         lassign [char::lef_size $c] w h
         if {![regexp {area : (\S+);} $body -> a] || abs($a - $w*$h) > 1e-3} { lappend bad "$c: area [expr {[info exists a] ? $a : {-}}] vs LEF $w x $h" }
         foreach {p t} {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} {
-            if {![regexp "pg_pin \\($p\\) \\{\\s*pg_type : $t;" $body]} { lappend bad "$c: pg_pin $p ($t) missing" }
+            if {![regexp "pg_pin \\($p\\) \\x7b\\s*pg_type : $t;" $body]} { lappend bad "$c: pg_pin $p ($t) missing" }
         }
         if {![regexp {cell_footprint : "\S+";} $body]} { lappend bad "$c: no cell_footprint" }
         set S [char::load_spec $c]
@@ -190,7 +190,9 @@ test "char: an unknown cell or corner is a one-line error with no output left be
     set d $::root/build/char/badinput
     file delete -force $d
     lassign [run tclsh $::root/char/run.tcl tt_025C_1v80 $d no_such_cell] code out
-    expect {$code != 0 && [llength [split [string trim $out] \n]] == 1 && [regexp {no_such_cell} $out]} "unknown cell: $out"
+    # (exec appends its own "child process exited abnormally" line)
+    set lines [lmap l [split [string trim $out] \n] {expr {[regexp {child process exited} $l] ? [continue] : $l}}]
+    expect {$code != 0 && [llength $lines] == 1 && [regexp {no_such_cell} $out]} "unknown cell: $out"
     expect {![file exists $d/no_such_cell.lib]} "a Liberty was written for an unknown cell"
     lassign [run tclsh $::root/char/run.tcl tt_99C inv_1 $d inv_1] code out
     expect {$code != 0 && [regexp {unknown corner} $out]} "unknown corner: $out"
