@@ -49,6 +49,8 @@ Cells are tapless with pins VPWR, VGND, VPB (nwell), VNB (pwell).
 | buf_8 | 8 | 3.68 | 1.30; 4 x 1.30 | 2.00; 4 x 2.00 | stage ratio 4 |
 | buf_16 | 13 | 5.98 | 2 x 1.30; 8 x 1.30 | 2 x 2.00; 8 x 2.00 | stage ratio 4 |
 | tiehi / tielo | 3 | 1.38 | 0.65 | 1.00 | diode-connected device holds the gate; output never sees a gate |
+| nand2_1 | 4 | 1.84 | 2 x 0.82 (series) | 2 x 1.00 | widest series nfet under the Y bar (template/logic.tcl); decoder gate |
+| nor2_1 | 4 | 1.84 | 2 x 0.65 | 2 x 1.50 (series) | widest series pfet over the Y bar; register-file address predecode |
 | decap_4 | 4 | 1.84 | 0.70 (L 0.80) | 1.35 (L 0.80) | largest widths that keep the pads off the npc band |
 | tap | 3 | 1.38 | - | - | p+ tap to VGND, n+ tap to VPWR |
 | fill_1/2/4 | 1/2/4 | | - | - | rails, wells, bands |
@@ -81,9 +83,10 @@ inverter; the line's evaluating cells and its sense cell carry those.
 | `make nodelint-hd` | nodelint on all sky130_fd_sc_hd cells (second input); summary in reports/hd_findings.md |
 | `make arrays` | the 4x4 arrays of the array cells, DRC + LVS (part of `make`) |
 | `make block` | block/rowtest: OpenROAD P&R of every row cell, merged GDS DRC/LVS, STA at tt/ss (part of `make`) |
-| `make macro` / `make macro-ci` | block/rf32x16: the 32x16 latch-array macro (full size) / the reduced macro run in CI |
+| `make macro` / `make macro-ci` | block/rf32x16: the 32x16 latch-array macro (full size) / the reduced 8x4 macro run in CI; report in block/rf32x16/report.md |
+| `make macro-spice` / `make macro-hd` | the full macro at transistor level (ngspice tt/ss, its Liberty) / the same array from sky130_fd_sc_hd cells for comparison |
 | `make domino`, `make char-array` | the domino and array measurements (reports in char/reports/) |
-| `make views`, `make datasheets` | Liberty per cell and corner, merged Liberty, Verilog, datasheets |
+| `make views`, `make datasheets` | Liberty per cell and corner (cells/<c>/<c>_<corner>.lib, lib/nodelint_<corner>.lib), lib/nodelint.v, datasheets/<c>.md, reports/compare_hd.md (part of `make`; how: reports/char_notes.md) |
 | `make bench` | nodelint and characterization timings |
 
 Usage of the kit itself: `nodelint/nodelint [--lef FILE] LAYOUT [CELL]` (a .mag or .gds),
