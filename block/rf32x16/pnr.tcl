@@ -105,7 +105,12 @@ check_placement
 step_done place
 
 # --- routing ----------------------------------------------------------------
-set_routing_layers -signal met1-met5
+# Signals on met1-met3: met4 carries the PDN straps, met4/met5 stay free for
+# the parent's routing over the macro, and no met2-met3-met4 via stack leaves
+# a met3 landing below the m3.6 area (0.24 um2): seen with met1-met5, where
+# the detailed router reported 0 violations and Magic and KLayout flagged two.
+# NL_SIGNAL_LAYERS overrides the range.
+set_routing_layers -signal [expr {[info exists env(NL_SIGNAL_LAYERS)] ? $env(NL_SIGNAL_LAYERS) : "met1-met3"}]
 global_route -congestion_iterations 50
 step_done global_route
 detailed_route -output_drc $out/route_drc.rpt -verbose 1

@@ -330,10 +330,26 @@ proc corner_deck {c} {
     foreach {nm src t} [list we vwe $t1i d0 vd_0_ $t1i clk vclk [expr {3*$h}] ra vra_[expr {$NA-1}]_ $ta4] {
         lappend m "meas tran qin_$nm integ i($src) from=${t}n to=[expr {$t + 0.5*$h}]n"
     }
-    # every latch starts at 0 (a .nodeset on Q, SN and S): the operating point
-    # is then a stored state, not the latches' metastable point
+    # leakage: a separate operating point in the precharge state (every input
+    # 0, CLK low) with every latch held at 0 by sources on Q, SN and S (a
+    # .nodeset alone let the ss op settle on the latches' metastable point);
+    # those sources carry only leakage, and the ones at VDD are added back
+    if {[llength $qnets]} {
+        set l [string map [list "extracted with C)" "extracted with C): leakage op"] [lindex [split $d \n] 0]]\n
+        append l [join [lrange [split $d \n] 1 end] \n]
+        set k 0; set sum {}
+        foreach q $qnets {
+            lassign $q n v
+            append l "vfrc$k $n 0 [expr {$v*$vdd}]\n"
+            if {$v} { lappend sum "i(vfrc$k)" }
+            incr k
+        }
+        append l ".control\nset noaskquit\nop\nlet ifrc = [join $sum +]\nprint i(vdd) ifrc\nquit\n.endc\n.end\n"
+        writef $cd/leak.cir $l
+    }
+    # every latch starts at 0 (a .nodeset on Q, SN and S)
     if {[llength $qnets]} { append d ".nodeset [join [lmap q $qnets {format "v(%s)=%g" [lindex $q 0] [expr {[lindex $q 1]*$vdd}]}] " "]\n" }
-    append d ".control\nset noaskquit\nop\nprint i(vdd)\ntran 10p ${tstop}n 0 50p\n"
+    append d ".control\nset noaskquit\ntran 10p ${tstop}n 0 50p\n"
     foreach l $m { append d "$l\n" }
     append d "quit\n.endc\n.end\n"
     writef $cd/deck.cir $d
@@ -344,7 +360,9 @@ proc run_all {cs} {
     set pipes {}
     foreach c $cs {
         set cd [corner_deck $c]
-        lappend pipes $c [open "|sh -c {cd $cd && ngspice -b deck.cir > ngspice.log 2>&1; echo done}" r] [clock milliseconds]
+        set cmd "cd $cd && ngspice -b deck.cir > ngspice.log 2>&1"
+        if {[file exists $cd/leak.cir]} { append cmd " & cd $cd && ngspice -b leak.cir > leak.log 2>&1; wait" }
+        lappend pipes $c [open "|sh -c {$cmd; echo done}" r] [clock milliseconds]
     }
     set secs [dict create]
     foreach {c p t0} $pipes {
@@ -362,7 +380,12 @@ proc corner_parse {c secs} {
     # parse: "name = value" lines
     set r [dict create corner $c vdd $vdd phase_ns $h seconds $secs devices $ndev]
     foreach {- k v} [regexp -all -inline -line {^(\w+)\s+=\s+(-?[0-9.eE+-]+)} $log] { dict set r $k $v }
-    if {[regexp -line {^i\(vdd\) = (\S+)} $log -> il]} { dict set r ileak $il }
+    if {[file exists $sdir/spice/$c/leak.log]} {
+        set ll [readf $sdir/spice/$c/leak.log]
+        if {[regexp -line {^i\(vdd\) = (\S+)} $ll -> il] && [regexp -line {^ifrc = (\S+)} $ll -> ifr]} {
+            dict set r ileak [expr {$il + $ifr}]
+        }
+    }
     return $r
 }
 
