@@ -42,6 +42,8 @@
 #                                 re-simulates the copy and holds it to 2 %
 #   pincap PIN ?-when ..? ?-stim ..? capacitance of an input with no arc
 #   latch IQ IQN -enable PIN -data PIN   a Liberty latch group (state IQ)
+#   setup_hold OUT ?-when {..}?  setup_falling / hold_falling of the latch's
+#                                 data to its enable, read on OUT (= the state)
 #   physical tap|filler|decap|tie dont_use/dont_touch and is_*_cell attributes
 #   nearest_hd NAME               nearest sky130_fd_sc_hd cell (reports)
 #   vectors {{PIN v ...} ...}     functional-test vectors, applied in order
@@ -104,6 +106,13 @@ proc char::spec::latch {iq iqn args} {
     if {[dict get $o -enable] eq "" || [dict get $o -data] eq ""} { error "latch $iq: -enable and -data needed" }
     dict set S latch [list $iq $iqn [dict get $o -enable] [dict get $o -data]]
 }
+# setup and hold of the latch's data pin to the falling enable, measured by a
+# sweep of the data edge against the enable edge (see char::run_corner)
+proc char::spec::setup_hold {out args} {
+    variable S
+    set o [dict merge {-when {}} $args]
+    dict set S setup_hold [list $out [dict get $o -when]]
+}
 proc char::spec::physical {k} {
     variable S
     if {$k ni {tap filler decap tie}} { error "physical: $k is not tap|filler|decap|tie" }
@@ -155,7 +164,7 @@ proc char::load_spec {cell} {
     set p [spec_path $cell]
     if {![file exists $p]} { cfail "char: $p: missing spec for cell $cell" }
     set ::char::spec::S [dict create cell $cell describe "" footprint $cell drive 1 \
-        pins {} arcs {} physical "" nearest_hd "" vectors {} phase 8.0 verilog "" grid {0 1 2 3 4 5 6} latch {}]
+        pins {} arcs {} physical "" nearest_hd "" vectors {} phase 8.0 verilog "" grid {0 1 2 3 4 5 6} latch {} setup_hold {}]
     # a lambda in the spec namespace: the spec's own variables stay local
     if {[catch {apply [list {p} {source $p} ::char::spec] $p} err]} {
         cfail "char: $p: $err"
@@ -461,6 +470,52 @@ proc char::run_corner {cname cells out} {
                 }
             }
         }
+        # --- setup/hold of a latch: the data edge swept against the falling
+        # enable in 20 ps steps (-300..+300 ps), both at the table-centre slew;
+        # an instance passes when OUT ends at the value the check protects
+        if {[llength [dict get $S setup_hold]]} {
+            lassign [dict get $S latch] - - en d
+            lassign [dict get $S setup_hold] q when
+            set sl [lindex $slews 3]; set ramp [expr {$sl/0.6}]
+            set tf [expr {$t0 + $P}]          ;# enable starts to fall
+            set ef [expr {$tf + $ramp/2.0}]   ;# its 50 % point
+            set tend [expr {$tf + $P}]
+            set tstop [expr {max($tstop, $tend)}]
+            foreach chk {setup hold} {
+                foreach de {rise fall} {
+                    for {set off -15} {$off <= 15} {incr off} {
+                        incr k
+                        set o [expr {$off * 0.02}]
+                        # data 50 % point: before the enable edge by o (setup),
+                        # after it by o (hold)
+                        set d50 [expr {$chk eq "setup" ? $ef - $o : $ef + $o}]
+                        set dstart [expr {$d50 - $ramp/2.0}]
+                        # setup: the new value must be stored; hold: the old one kept
+                        set old [expr {$de eq "rise" ? 0 : 1}]; set new [expr {1 - $old}]
+                        set want [expr {$chk eq "setup" ? $new : $old}]
+                        set conn [dict create VPWR p$k VPB p$k VGND 0 VNB 0]
+                        foreach p $ins {
+                            dict set conn $p n${k}_$p
+                            if {$p eq $en} {
+                                set w "pwl(0 0 [fmt $t0]n 0 [fmt [expr {$t0 + $side_slew/0.6}]]n $vdd [fmt $tf]n $vdd [fmt [expr {$tf + $ramp}]]n 0)"
+                            } elseif {$p eq $d} {
+                                set v0 [expr {$old ? $vdd : 0}]; set v1 [expr {$new ? $vdd : 0}]
+                                set w "pwl(0 $v0 [fmt $dstart]n $v0 [fmt [expr {$dstart + $ramp}]]n $v1)"
+                            } else {
+                                set w [expr {[dict exists $when $p] && [dict get $when $p] ? $vdd : 0}]
+                            }
+                            lappend net "v${k}_$p n${k}_$p 0 $w"
+                        }
+                        foreach o2 $outs { dict set conn $o2 n${k}_$o2; lappend net "c${k}_$o2 n${k}_$o2 0 [fmt [lindex $loads 3]]p" }
+                        lappend net "vp$k p$k 0 $vdd"
+                        lappend net "x$k [lmap p $order {dict get $conn $p}] $c"
+                        lappend saves v(n${k}_$q)
+                        lappend meas [list m${k}_0h find v(n${k}_[string tolower $q]) [expr {($tend - 0.01)*1e-9}]]
+                        dict lappend plan $c [list sh $k $chk $de $off $want]
+                    }
+                }
+            }
+        }
         if {[info exists pulls]} {
             lappend net ".model nlsw sw vt=[fmt [expr {$vdd/2.0}]] vh=0 ron=100 roff=1e12" "vpu pu 0 $vdd"
         }
@@ -524,6 +579,7 @@ proc char::run_corner {cname cells out} {
         set nsl [llength $slews]
         set loads [dict get $R loads]
         set likes {}
+        set shpass [dict create]
         foreach r [dict get $plan $c] {
             if {[lindex $r 0] eq "leak"} {
                 lassign $r - k vals
@@ -532,6 +588,13 @@ proc char::run_corner {cname cells out} {
                 continue
             }
             if {[lindex $r 0] eq "like"} { lappend likes [lindex $r 1]; continue }
+            if {[lindex $r 0] eq "sh"} {
+                lassign $r - k chk de off want
+                if {![dict exists $val m${k}_0h]} { cfail "char: $c $cname: $chk sweep: no output value" }
+                set v [dict get $val m${k}_0h]
+                dict set shpass $chk $de $off [expr {$want ? $v > 0.5*$vdd : $v < 0.5*$vdd}]
+                continue
+            }
             if {[lindex $r 0] eq "cap"} {
                 lassign $r - k ai m ie
                 if {![dict exists $val m${k}_${m}q]} { cfail "char: $c $cname: pin capacitance of [dict get [lindex [dict get $S arcs] $ai] from]: no charge measured" }
@@ -566,6 +629,17 @@ proc char::run_corner {cname cells out} {
             dict set R arcs $ai $oe etotal $i $j $e
             dict set R arcs $ai $oe inedge $ie
             dict set R arcs $ai $oe charge $i $j [expr {$ie eq "rise" ? $q : -$q}]
+        }
+        # the constraint: the smallest offset from which every larger one passes
+        dict for {chk D} $shpass {
+            dict for {de P2} $D {
+                set offs [lsort -integer [dict keys $P2]]
+                if {[dict get $P2 [lindex $offs end]] == 0} { cfail "char: $c $cname: $chk ($de): fails even at +[expr {[lindex $offs end]*20}] ps" }
+                if {[dict get $P2 [lindex $offs 0]] == 1} { cfail "char: $c $cname: $chk ($de): passes even at [expr {[lindex $offs 0]*20}] ps (widen the sweep)" }
+                set th [lindex $offs end]
+                foreach o [lreverse $offs] { if {[dict get $P2 $o]} { set th $o } else break }
+                dict set R constraints $chk $de [expr {$th * 0.02}]
+            }
         }
         foreach ai $likes {
             set a [lindex [dict get $S arcs] $ai]

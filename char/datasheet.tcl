@@ -110,6 +110,21 @@ if {[catch {
             if {[llength [dict get $S arcs]] > [llength [lrange $arcs 0 3]]} { lappend md "" "(first arcs shown; every arc is in cells/$c/${c}_<corner>.lib)" }
             lappend md ""
         }
+        if {[llength [dict get $S latch]]} {
+            lassign [dict get $S latch] - - en d
+            set cl {}
+            foreach k $corners {
+                set x {}
+                foreach n {0 1} {
+                    foreach de {rise fall} {
+                        set key [list $d $en ${de}_constraint $n]
+                        if {[dict exists $L($k) tables $key]} { lappend x [format %.0f [expr {[lindex [dict get $L($k) tables $key] 0 0]*1000}]] }
+                    }
+                }
+                if {[llength $x] == 4} { lappend cl "[lindex [split $k _] 0]: setup [lindex $x 0] / [lindex $x 1] ps, hold [lindex $x 2] / [lindex $x 3] ps" }
+            }
+            if {[llength $cl]} { lappend md "Setup and hold of $d to the falling $en (data rise / fall, 20 ps sweep): [join $cl {; }]." "" }
+        }
         set lk {}
         foreach k $corners { regexp {\n    cell_leakage_power : (\S+);} $T($k) -> x; lappend lk [format %.3g $x] }
         lappend md "Leakage (mean over the input states, from .op): [lindex $lk 0] nW at tt, [lindex $lk 1] nW at ss." ""

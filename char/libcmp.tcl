@@ -50,7 +50,7 @@ proc char::lib_parse {t} {
         if {[regexp {^value : (\S+);} $l -> v]} { dict set D $cell leak [linsert [dict get $D $cell leak] end [list $when $v]]; continue }
         if {[regexp {^(rise|fall)_capacitance : (\S+);} $l -> rf v]} { dict set D $cell caps $pin $rf $v; continue }
         if {[regexp {^related_pin : "(\S+)";} $l -> rel]} continue
-        if {[regexp {^(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power) \(} $l -> tbl]} { set vals {}; continue }
+        if {[regexp {^(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power|rise_constraint|fall_constraint) \(} $l -> tbl]} { set vals {}; continue }
         if {[regexp {^index_1 \("(.*)"\);} $l -> x]} { set i1 [split [string map {" " ""} $x] ,]; continue }
         if {[regexp {^index_2 \("(.*)"\);} $l -> x]} { set i2 [split [string map {" " ""} $x] ,]; continue }
         if {[regexp {^values \(} $l]} { set inv 1 }
@@ -105,6 +105,18 @@ proc char::lib_check_points {L R rel abs {prel 0.05}} {
                         }
                     }
                 }
+            }
+        }
+    }
+    # latch setup (first constraint group) and hold (second): one sweep step
+    if {[dict exists $R constraints]} {
+        lassign [dict get $S latch] - - en d
+        foreach chk {setup hold} n {0 1} {
+            foreach de {rise fall} {
+                set k [list $d $en ${de}_constraint $n]
+                if {![dict exists $L tables $k]} { lappend out "$chk $de constraint of $d missing"; continue }
+                set x [lindex [dict get $L tables $k] 0 0]; set v [dict get $R constraints $chk $de]
+                if {abs($x - $v) > 0.0201} { lappend out "$chk ${de}_constraint $d: Liberty $x, re-simulated [fmt $v]" }
             }
         }
     }

@@ -144,6 +144,16 @@ proc char::lib_cell {R} {
         lappend t "      max_transition : [lindex $slews end];"
         lappend t "      related_power_pin : VPWR;"
         lappend t "      related_ground_pin : VGND;"
+        if {[dict exists $R constraints] && [llength [dict get $S latch]] && $pin eq [lindex [dict get $S latch] 3]} {
+            foreach chk {setup hold} {
+                lappend t "      timing () \{" "        related_pin : \"[lindex [dict get $S latch] 2]\";" "        timing_type : ${chk}_falling;"
+                lappend t "        /* data edge swept in 20 ps steps against the enable's fall (-300..+300 ps), slews 0.1225 ns */"
+                foreach de {rise fall} {
+                    lappend t "        ${de}_constraint (scalar) \{" "          values (\"[fmt [dict get $R constraints $chk $de]]\");" "        \}"
+                }
+                lappend t "      \}"
+            }
+        }
         lappend t "    }"
     }
     foreach pin [outputs $S] {

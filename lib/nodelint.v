@@ -424,8 +424,8 @@ module lat_we_1 (Q, D, WE
   always @* if (WE) IQ = D;
   assign Q = IQ;
   specify
-    (D +=> Q) = (0.18011, 0.26222);
-    (WE => Q) = (0.18466, 0.25279);
+    (D +=> Q) = (0.18011, 0.26233);
+    (WE => Q) = (0.18468, 0.25274);
   endspecify
 endmodule
 `endcelldefine

@@ -2,8 +2,8 @@
 # OpenSTA model: a Liberty latch (IQ; enable WE, data D), Q = IQ;
 #   D -> Q combinational positive_unate (transparent, WE high);
 #   WE -> Q rising_edge: Q rises (D = 1 stored) and falls (D = 0 stored).
-# Setup/hold of D to the falling WE are not in the Liberty yet (see
-# reports/char_notes.md); the array bench measures them (char/reports/array_*.md).
+# setup_falling / hold_falling of D to WE: a sweep of the D edge (20 ps steps).
+# (the array bench measures them its own way: char/reports/array_*.md).
 describe "Write-enabled latch bit: Q follows D while WE is high and holds while WE is low."
 footprint lat_we
 drive 1
@@ -26,3 +26,4 @@ verilog {
 vectors {
     {WE 1 D 0} {WE 0 D 0} {WE 0 D 1} {WE 1 D 1} {WE 0 D 1} {WE 0 D 0} {WE 1 D 0} {WE 1 D 1} {WE 0 D 1}
 }
+setup_hold Q

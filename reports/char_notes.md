@@ -79,8 +79,13 @@ dor4_1, dor8_2, dor16_4, dand4_1, dmux4_2 (X = CLK & f(inputs)):
 
 - lat_we_1: a Liberty latch (IQ, enable WE, data D), Q = IQ; D -> Q
   combinational positive_unate (transparent), WE -> Q rising_edge (rise with
-  D = 1 stored, fall with D = 0). Setup/hold of D to the falling WE are not in
-  the Liberty (the array bench measures them: char/reports/array_*.md).
+  D = 1 stored, fall with D = 0). D has setup_falling and hold_falling checks
+  to WE (scalar, data rise and fall): the D edge is swept against the falling
+  WE in 20 ps steps from -300 to +300 ps (both slews 0.1225 ns), each offset its
+  own instance in the same transient; the constraint is the smallest offset
+  from which every larger one stores the new value (setup) or keeps the old
+  one (hold). tt: setup 140 / 180 ps, hold -120 / -160 ps (data rise / fall).
+  Not a slew table, and no delay-pushout criterion (capture only).
 - cam_bit_1: the same latch; ML = !((SL & IQN) | (SL_N & IQ)). rfrd_1,
   rom_b0_1, rom_b1_1, cam_bit_1 pull a precharged line low (open drain): the
   Liberty function is the value of the precharged line and the arcs are fall
