@@ -70,6 +70,7 @@ namespace eval char {
     variable t0 1.0        ;# first phase boundary (ns)
     variable tmax 100      ;# largest transient step (ps)
     variable points {}     ;# {i j} table points to simulate ({} = all)
+    variable skip_setup_hold 0  ;# 1: no latch setup/hold sweep (the comparison)
     variable options "trtol=1 reltol=1e-4"  ;# measured: 100 ps max step with these is within 2 % of a 2 ps run
     variable thr_lo 0.2
     variable thr_hi 0.8
@@ -329,7 +330,7 @@ proc char::pwl {s vdd slew P} {
 # cells: list of cell names; out: directory for deck, log, results.
 # Returns a dict cell -> results (see char::liberty for the keys used).
 proc char::run_corner {cname cells out} {
-    variable slews; variable loadbase; variable t0; variable side_slew; variable tmax; variable options; variable points
+    variable slews; variable loadbase; variable t0; variable side_slew; variable tmax; variable options; variable points; variable skip_setup_hold
     variable thr_lo; variable thr_hi; variable root
     set C [corner $cname]
     set vdd [dict get $C vdd]
@@ -473,7 +474,7 @@ proc char::run_corner {cname cells out} {
         # --- setup/hold of a latch: the data edge swept against the falling
         # enable in 20 ps steps (-300..+300 ps), both at the table-centre slew;
         # an instance passes when OUT ends at the value the check protects
-        if {[llength [dict get $S setup_hold]]} {
+        if {[llength [dict get $S setup_hold]] && !$skip_setup_hold} {
             lassign [dict get $S latch] - - en d
             lassign [dict get $S setup_hold] q when
             set sl [lindex $slews 3]; set ramp [expr {$sl/0.6}]

@@ -70,6 +70,7 @@ if {[catch {
         dict set char::extra hd_$k [dict create spec $char::root/char/hd_specs/hd_$k.tcl pex $char::root/build/char/hd/hd_$k.pex.spice]
     }
     set char::points {{3 3}}
+    set char::skip_setup_hold 1
     set cells [concat $ours [lmap k [lsort -unique $hdcells] {string cat hd_$k}]]
     lassign [char::run_corner $corner $cells $char::root/build/char/compare] res secs
     set vdd [dict get [char::corner $corner] vdd]
