@@ -425,7 +425,7 @@ module lat_we_1 (Q, D, WE
   assign Q = IQ;
   specify
     (D +=> Q) = (0.18011, 0.26233);
-    (WE => Q) = (0.18468, 0.25274);
+    (WE => Q) = (0.1847, 0.2528);
   endspecify
 endmodule
 `endcelldefine
