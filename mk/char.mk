@@ -32,9 +32,12 @@ build/char/$(1)/stamp: $(CHAR_IN)
 	@mkdir -p build/char/$(1)
 	@rm -f $$@
 	@tclsh char/run.tcl $(1) build/char/$(1) $(CHAR_CELLS)
-	@for c in $(CHAR_CELLS); do cp build/char/$(1)/$$$$c.lib cells/$$$$c/$$$${c}_$(1).lib; done
 	@touch $$@
+# the per-cell files in cells/ are written only here (make views), never by
+# make check: the tests compare the committed files with build/char/ and must
+# not find the tree rewritten under them
 lib/nodelint_$(1).lib: build/char/$(1)/stamp char/merge.tcl
+	@for c in $(CHAR_CELLS); do cp build/char/$(1)/$$$$c.lib cells/$$$$c/$$$${c}_$(1).lib; done
 	@tclsh char/merge.tcl $(1) $$@ $(CHAR_CELLS)
 endef
 $(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_CORNER_RULES,$(k))))
