@@ -13,7 +13,8 @@ if ((${#missing[@]})); then
 fi
 [ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "install-deps: ${PDK_ROOT:-/opt/pdk}/sky130A: missing PDK" >&2; exit 1; }
 # tcllib: json reader/writer for the nodelint reports
-if ! echo 'package require json; package require json::write' | tclsh >/dev/null 2>&1; then
+# (tclsh reading a script from stdin exits 0 after an error: test with catch)
+if ! echo 'if {[catch {package require json; package require json::write}]} {exit 1}' | tclsh >/dev/null 2>&1; then
     export DEBIAN_FRONTEND=noninteractive
     apt-get update -qq
     apt-get install -y -qq tcllib >/dev/null
