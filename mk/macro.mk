@@ -14,8 +14,18 @@
 #                     all of the above including the ngspice benches (~2 min)
 MACRO_CELLS := lat_we_1 rfrd_1 pch_4 inv_1 inv_2 dor4_1 dand4_1 nor2_1 buf_4 buf_8 tiehi tap fill_1 fill_2 fill_4
 MACRO_DEPS := $(wildcard block/rf32x16/*.tcl) block/rowtest/flow.tcl block/rowtest/magic_check.tcl \
-	block/rowtest/lvs.tcl lib/nodelint.lef $(wildcard lib/nodelint.v) \
+	block/rowtest/lvs.tcl lib/nodelint.lef build/macro/views.sum \
 	$(foreach c,$(MACRO_CELLS),build/$(c)/$(c).gds cells/$(c)/$(c).cdl)
+
+# The gate-level simulation reads the committed lib/nodelint.v as it is: as a
+# prerequisite it would pull in its own rule (mk/char.mk: Verilog from the tt
+# Liberty, which re-characterizes tt and rewrites the committed views in the
+# middle of make check).  A checksum file reruns the macro when it changes.
+.PHONY: macro-views-sum
+build/macro/views.sum: macro-views-sum
+	@mkdir -p build/macro
+	@cat lib/nodelint.v 2>/dev/null | cksum > $@.tmp; \
+	  if cmp -s $@.tmp $@; then rm -f $@.tmp; else mv $@.tmp $@; fi
 
 .PHONY: macro macro-ci macro-spice
 macro: build/macro/rf32x16/macro.ok
