@@ -32,9 +32,9 @@
 # minima (kit + margin); the placer below only ever adds space.
 #
 # SIZING keys (um): kind or|and|mux, in {input pins} (or/and), data/sel {pins}
-# (mux), wn (PDN nfet W), wf (footer W per finger), nclk (1|2 CLK fingers),
-# wpre (precharge W per finger), wk lk (keeper W, L), nfi wni wpi (inverter
-# fingers and W per finger).
+# (mux), wn (PDN nfet W), nfp (or: PDN fingers per input, 1|2), wf (footer W
+# per finger), nclk (CLK fingers), wpre (precharge W per finger), wk lk (keeper
+# W, L), nfi wni wpi (inverter fingers and W per finger).
 
 namespace eval dom {
     variable h 0.085          ;# half a licon / mcon
@@ -142,7 +142,7 @@ proc dom::choose_pad {pmin pmax liml limr dir} {
 
 # Try a block of gates at left column xl; nets: one per column.  Returns the
 # block dict or "".
-proc dom::blk_try {xl nets} {
+proc dom::blk_try {xl nets {pair 0}} {
     variable h; variable padh
     set off [nl::sd_off 0.15]
     set n [expr {[llength $nets] - 1}]
@@ -163,6 +163,10 @@ proc dom::blk_try {xl nets} {
     set pmin [expr {[fr poly] + [sp poly] + $padh}]
     set a [choose_pad $pmin $pmax [expr {[fr li] + [sp li1]}] $limr -1]
     if {$a eq ""} { return "" }
+    # a two-finger input on a two-gate block: its one pad is the left one
+    if {$pair && $n == 2} {
+        return [dict create cols $cols gates $gates pads [list $a] zones {band} nets $nets]
+    }
     # band, right pad (last gate)
     set pmin [expr {$gl + $sk}]
     set liml -1e9
@@ -170,7 +174,9 @@ proc dom::blk_try {xl nets} {
     set b [choose_pad $pmin [expr {$pmin + 1.0}] $liml 1e9 1]
     if {$b eq ""} { return "" }
     set pads [list $a]; set zones {band}
-    if {$n == 4} {
+    if {$n == 4 && $pair} {
+        # two two-finger inputs: each pair of gates bridged in the band, pads outward
+    } elseif {$n == 4} {
         lassign $gates - g1 g2
         set u1 [choose_pad [expr {[fr upoly] + [sp poly] + $padh}] [expr {$g1 - $sk}] \
                     [expr {[fr uli] + [sp li1]}] 1e9 -1]
@@ -187,20 +193,37 @@ proc dom::blk_try {xl nets} {
 }
 
 # Place a block as far left as the lanes allow and draw it; ins: its gate pins
-# in gate order.  Returns the block dict.
-proc dom::blk {nets ins wn} {
+# in gate order.  pair 1: gates 2k and 2k+1 are two fingers of one input (ins
+# names it twice), bridged on poly in the band over the DYN column between
+# them (li1 only crosses there, no contact), one pad and one pin per input.
+# Returns the block dict.
+proc dom::blk {nets ins wn {pair 0}} {
     variable h; variable upy; variable padh
     set xl [expr {[fr ndiff] + [sp diff] + $tpl::sd_half}]
     set b ""
     for {set k 0} {$k < 400 && $b eq ""} {incr k} {
-        set b [blk_try [nl::snap [expr {$xl + 0.005*$k}]] $nets]
+        set b [blk_try [nl::snap [expr {$xl + 0.005*$k}]] $nets $pair]
     }
     if {$b eq ""} { error "dom: no tracks for the pads of $ins" }
     set nt [expr {$tpl::ndiff_bot + $wn}]
     set y0 [lindex $tpl::pad_y 0]
-    foreach g [dict get $b gates] pad [dict get $b pads] z [dict get $b zones] pin $ins {
+    set gates [dict get $b gates]; set pads [dict get $b pads]; set zones [dict get $b zones]
+    if {$pair} {
+        # every gate's stripe up into the band; the bridge of each pair spans
+        # the pad's poly height; the pads below go to the pair's outer gate
+        set gs {}; set ps {}
+        foreach {ga gb} $gates pad $pads {
+            nl::nfet $ga $wn; nl::nfet $gb $wn
+            foreach g [list $ga $gb] { nl::rect poly [expr {$g-0.075}] $nt [expr {$g+0.075}] $y0 }
+            nl::rect poly [expr {$ga-0.075}] [expr {$y0 - $h - 0.08}] [expr {$gb+0.075}] [expr {[lindex $tpl::pad_y 1] + $h + 0.08}]
+            lappend gs [expr {[lindex $pad 0] < $ga ? $ga : $gb}]
+        }
+        set gates $gs
+        set ins [lmap {i -} $ins {set i}]
+    }
+    foreach g $gates pad $pads z $zones pin $ins {
         lassign $pad p t
-        nl::nfet $g $wn
+        if {!$pair} { nl::nfet $g $wn }
         if {$z eq "band"} {
             nl::rect poly [expr {$g-0.075}] $nt [expr {$g+0.075}] $y0
             pad_to $p $g
@@ -225,6 +248,7 @@ proc dom::blk {nets ins wn} {
         bump ${lane}li [expr {max($p, $t) + $h}]
     }
     if {[lindex [dict get $b nets] end] eq "DYN"} { bump li [expr {$cr + $h}] }
+    bump poly [expr {[lindex [dict get $b gates] end] + 0.075}]
     dict set b ins $ins
     return $b
 }
@@ -264,7 +288,7 @@ proc dom::col_net {c n nt} {
 
 # --- the cell ------------------------------------------------------------------
 proc nl::cell_domino {name sz} {
-    set sz [dict merge {nclk 1 lk 0.15 nfi 1 hvt 0} $sz]
+    set sz [dict merge {nclk 1 lk 0.15 nfi 1 hvt 0 nfp 1} $sz]
     # the PDN plan: blocks of {nets ins} and links between series nodes
     set kind [dict get $sz kind]
     set blocks {}; set links {}
@@ -273,6 +297,12 @@ proc nl::cell_domino {name sz} {
             # blocks of four parallel nfets F|a|DYN|b|F|c|DYN|d|F, a last block
             # of two if the count is not a multiple of four
             set ins [dict get $sz in]
+            if {[dict get $sz nfp] == 2} {
+                # two fingers per input: blocks F|a|DYN|a|F|b|DYN|b|F
+                if {[llength $ins] % 2} { error "dom: $name: an even number of inputs" }
+                foreach {x y} $ins { lappend blocks [list {F DYN F DYN F} [list $x $x $y $y] 1] }
+                set ins {}
+            }
             while {[llength $ins] >= 4} {
                 lappend blocks [list {F DYN F DYN F} [lrange $ins 0 3]]
                 set ins [lrange $ins 4 end]
@@ -396,8 +426,8 @@ proc dom::draw {name sz blocks links} {
     # PDN blocks
     set placed {}
     foreach b $blocks {
-        lassign $b nets ins
-        lappend placed [blk $nets $ins [dict get $sz wn]]
+        lassign $b nets ins pair
+        lappend placed [blk $nets $ins [dict get $sz wn] [expr {$pair eq "" ? 0 : $pair}]]
     }
     # links between series nodes: {block col block col} joined on li1 at the
     # bottom of the nfet rows

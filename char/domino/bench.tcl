@@ -20,9 +20,8 @@ proc bn::num {v} { return [format %.6g $v] }
 
 # PWL of a logic wave: initial level l0 (0/1), toggles at times ts (s), 20 ps edges.
 # inv 1 gives the complement (for the driver's input).
-proc bn::pwl {l0 ts {inv 0}} {
+proc bn::pwl {l0 ts {inv 0} {tr 20e-12}} {
     variable vdd
-    set tr 20e-12
     set lv [expr {$inv ? 1 - $l0 : $l0}]
     set pts [list 0 [expr {$lv*$vdd}]]
     foreach t $ts {
@@ -223,6 +222,27 @@ proc bench {corner quick} {
                 bn::m ${tag}_slew_x "tran TRIG v(${b}_x) VAL=$lo RISE=2 TARG v(${b}_x) VAL=$hi RISE=2"
             }
             incr k
+        }
+        # --- the delay target against the input slew: dor4_1 and or4_1 with the
+        # data input from an ideal ramp (0-100 % in plan::ramps), same load; the
+        # cells' own input capacitance does not change the ramp, so both sides
+        # see the same slew (the driver benches above do not: dor4_1's input is
+        # the larger load)
+        foreach r $::plan::ramps {
+            set tag [format r%03d [expr {round($r*1e12)}]]
+            foreach {cell pins} {dor4_1 {CLK clk B 0 C 0 D 0} sky130_fd_sc_hd__or4_1 {B 0 C 0 D 0}} {
+                set b ${tag}_[expr {[string match d* $cell] ? "d" : "o"}]
+                bn::bench $b
+                bn::add "Vr_$b ${b}_a 0 [bn::pwl 0 $dts 0 $r]"
+                set map [dict create X ${b}_x A ${b}_a]
+                if {![string match sky130_* $cell]} { dict set map DYN ${b}_dyn }
+                foreach {p v} $pins {
+                    if {$v eq "clk"} { dict set map $p [bn::drive $b $p 0 $clkts] } else { dict set map $p 0 }
+                }
+                bn::dut $b $cell $map
+                bn::load ${b}_x
+                bn::m ${cell}_${tag}_rise "tran TRIG v(${b}_a) VAL=$h RISE=2 TARG v(${b}_x) VAL=$h RISE=2"
+            }
         }
         # --- leakage, one op: each state its own instance
         set leak {

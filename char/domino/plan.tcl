@@ -15,6 +15,8 @@ namespace eval plan {
     variable hold 10.0e-9
     # the comparison beside the hd cells runs at a 4 ns period (see bench.tcl)
     variable cmp_period 4.0e-9
+    # ideal input ramps (0-100 %) of the delay-target sweep beside or4_1
+    variable ramps {20e-12 50e-12 100e-12 200e-12 400e-12}
     # keeper widths (dor4_1 layout variants), series-stack widths (dand4_1 variants)
     variable keeper_w {0.63 0.84 1.05 1.26 1.68 2.10}
     variable stack_w {0.63 0.75 0.90 1.05 1.30}

@@ -132,6 +132,18 @@ proc report {corner} {
     append md "\ndor4_1 A->X over or4_1 A->X: [format %.2f [expr {$dd/$ow}]] against or4_1's worse (falling) edge, "
     append md "[format %.2f [expr {$dd/$o1}]] against its rising edge (target <= 0.50: [expr {$dd <= 0.5*$ow ? "met" : "not met"}] against the worse edge, "
     append md "[expr {$dd <= 0.5*$o1 ? "met" : "not met"}] against the rising edge). "
+    # the target against the input slew
+    append md "\n\nThe target against the input slew (ideal ramp on A, 0-100 %, the same on both sides; 10 fF on X):\n\n"
+    append md "| input ramp ps | dor4_1 A->X rise ps | or4_1 A->X rise ps | ratio | <= 0.50 |\n|---|---|---|---|---|\n"
+    foreach r $::plan::ramps {
+        set tag [format r%03d [expr {round($r*1e12)}]]
+        set a [r_get $res dor4_1_${tag}_rise]; set o [r_get $res sky130_fd_sc_hd__or4_1_${tag}_rise]
+        if {[string is double -strict $a] && [string is double -strict $o]} {
+            set q [format %.2f [expr {$a/$o}]]; set ok [expr {$a <= 0.5*$o ? "yes" : "no"}]
+        } else { set q n/a; set ok "n/a (measurement failed)" }
+        append md "| [expr {round($r*1e12)}] | [ps $a] | [ps $o] | $q | $ok |\n"
+    }
+    append md "\n"
     set ea [expr {-([r_get $res dor4_1_ecell]+[r_get $res dor4_1_edrv])}]; set eb [expr {-([r_get $res sky130_fd_sc_hd__or4_1_ecell]+[r_get $res sky130_fd_sc_hd__or4_1_edrv])}]
     append md "It costs [format %.1f [expr {$ea/$eb}]]x the energy per switching cycle and [format %.1f [expr {[lindex [lef_area dor4_1] 2]/[lindex [lef_area sky130_fd_sc_hd__or4_1] 2]}]]x the area.\n"
     writef $root/char/reports/domino_$corner.md $md

@@ -1,7 +1,7 @@
 # Domino measurements, corner ff
 
 Models `ff`, -40 C, VDD 1.95 V. Every figure is from one ngspice
-session (`build/domino/ff/deck.cir`, 605 s) on Magic-extracted netlists
+session (`build/domino/ff/deck.cir`, 509 s) on Magic-extracted netlists
 with parasitic R and C (`build/<cell>/<cell>.pex.spice`, flow/extract.tcl), the sky130_fd_sc_hd
 cells extracted the same way from the PDK GDS. Inputs and CLK are driven by an inverter
 (nfet 1.30 / pfet 2.00 um) from 20 ps ideal edges; X carries 10.0 fF.
@@ -24,12 +24,12 @@ Hold droop: DYN over the 10.0 ns hold at this corner.
 
 | keeper W um | CLK->X ps | A->X ps | VIL one / all V | VIH one / all V | NML V | NMH V | hold droop mV |
 |---|---|---|---|---|---|---|---|
-| 0.63 | 80.1 | 68.1 | 0.718 / 0.636 | 0.982 / 0.837 | 0.677 | 1.04 | 0.0 |
-| 0.84 | 82.3 | 70.0 | 0.74 / 0.655 | 1.022 / 0.862 | 0.698 | 1.008 | 0.0 |
-| 1.05 | 84.7 | 72.3 | 0.765 / 0.669 | 1.062 / 0.872 | 0.717 | 0.983 | 0.0 |
-| 1.26 | 87.8 | 75.1 | 0.79 / 0.682 | 1.117 / 0.907 | 0.736 | 0.938 | 0.0 |
-| 1.68 | 95.3 | 81.8 | 0.838 / 0.707 | 1.222 / 0.962 | 0.772 | 0.858 | 0.0 |
-| 2.10 | 103.9 | 89.4 | 0.863 / 0.728 | 1.317 / 1.002 | 0.795 | 0.79 | 0.0 |
+| 0.63 | 72.0 | 60.2 | 0.672 / 0.608 | 0.877 / 0.777 | 0.64 | 1.123 | 0.0 |
+| 0.84 | 73.2 | 61.2 | 0.688 / 0.62 | 0.907 / 0.792 | 0.654 | 1.1 | 0.0 |
+| 1.05 | 74.4 | 62.3 | 0.704 / 0.632 | 0.912 / 0.802 | 0.668 | 1.093 | 0.0 |
+| 1.26 | 76.0 | 63.5 | 0.718 / 0.641 | 0.962 / 0.827 | 0.68 | 1.055 | 0.0 |
+| 1.68 | 79.3 | 66.4 | 0.746 / 0.659 | 1.022 / 0.867 | 0.702 | 1.005 | 0.0 |
+| 2.10 | 82.6 | 69.5 | 0.771 / 0.673 | 1.077 / 0.892 | 0.722 | 0.965 | 0.0 |
 
 ![keeper trade-off](domino_ff_keeper.png)
 
@@ -39,10 +39,10 @@ Hold droop: DYN over the 10.0 ns hold at this corner.
 
 | case | VOL V | VOH V | VIL V | VIH V |
 |---|---|---|---|---|
-| one input | 0.0 | 1.95 | 0.718 | 0.982 |
-| all inputs | 0.0 | 1.95 | 0.636 | 0.837 |
+| one input | 0.0 | 1.95 | 0.672 | 0.877 |
+| all inputs | 0.0 | 1.95 | 0.608 | 0.777 |
 
-NML = 0.677 V, NMH = 1.04 V (averaged over the two cases).
+NML = 0.64 V, NMH = 1.123 V (averaged over the two cases).
 
 ## 2. dand4_1 series-stack width (layout variants; A..D high, CLK rises)
 
@@ -64,7 +64,7 @@ Margin: lowest DYN minus the output inverter's switching point (inverter of the 
 
 | cell | DYN min V | droop mV | inverter VM V | margin mV | X max mV |
 |---|---|---|---|---|---|
-| dand4_1 | 1.774 | 176.5 | 0.92 | 853.5 | 9.0 |
+| dand4_1 | 1.773 | 176.5 | 0.92 | 853.4 | 9.0 |
 | dmux4_2 | 1.863 | 86.6 | 0.885 | 978.4 | 10.1 |
 
 ## 4. Leakage hold (10.0 ns, CLK high, every input low, -40 C)
@@ -87,9 +87,21 @@ Leakage: op per state, cell supply only.
 
 | cell | W x H um | area um2 | data->X rise ps | data->X fall ps | input slew ps | E cell fJ | E drivers fJ | E total fJ | E idle fJ | leakage nW (states) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dor4_1 | 6.900 x 5.440 | 37.54 | 69.1 | (precharge) | 21.9 | 140.4 | 51.3 | 191.7 | 33.0 | pre 0.43, hold 0.43, eval 0.13 |
-| sky130_fd_sc_hd__or4_1 | 2.760 x 2.720 | 7.51 | 129.1 | 419.3 | 17.1 | 69.5 | 13.4 | 83.0 | - | x0 0.03, x1 0.02 |
-| dmux4_2 | 10.120 x 5.440 | 55.05 | 126.8 | (precharge) | 18.1 | 131.2 | 36.9 | 168.1 | 20.9 | pre 0.21, hold 0.21, eval 0.08 |
-| sky130_fd_sc_hd__mux4_1 | 9.660 x 2.720 | 26.28 | 220.1 | 392.1 | 18.5 | 83.3 | 14.3 | 97.6 | - | x0 0.06, x1 0.07 |
+| dor4_1 | 9.660 x 5.440 | 52.55 | 61.4 | (precharge) | 33.2 | 163.4 | 74.1 | 237.5 | 44.9 | pre 0.45, hold 0.45, eval 0.16 |
+| sky130_fd_sc_hd__or4_1 | 2.760 x 2.720 | 7.51 | 129.3 | 419.3 | 17.1 | 69.6 | 13.6 | 83.2 | - | x0 0.03, x1 0.02 |
+| dmux4_2 | 10.120 x 5.440 | 55.05 | 126.9 | (precharge) | 18.1 | 131.1 | 37.1 | 168.2 | 20.9 | pre 0.21, hold 0.21, eval 0.08 |
+| sky130_fd_sc_hd__mux4_1 | 9.660 x 2.720 | 26.28 | 220.1 | 392.1 | 18.5 | 83.2 | 14.4 | 97.7 | - | x0 0.06, x1 0.07 |
 
-dor4_1 A->X over or4_1 A->X: 0.16 against or4_1's worse (falling) edge, 0.54 against its rising edge (target <= 0.50: met against the worse edge, not met against the rising edge). It costs 2.3x the energy per switching cycle and 5.0x the area.
+dor4_1 A->X over or4_1 A->X: 0.15 against or4_1's worse (falling) edge, 0.47 against its rising edge (target <= 0.50: met against the worse edge, met against the rising edge). 
+
+The target against the input slew (ideal ramp on A, 0-100 %, the same on both sides; 10 fF on X):
+
+| input ramp ps | dor4_1 A->X rise ps | or4_1 A->X rise ps | ratio | <= 0.50 |
+|---|---|---|---|---|
+| 20 | 55.4 | 126.6 | 0.44 | yes |
+| 50 | 60.9 | 133.3 | 0.46 | yes |
+| 100 | 69.4 | 143.1 | 0.49 | yes |
+| 200 | 81.7 | 159.3 | 0.51 | no |
+| 400 | 95.6 | 177.4 | 0.54 | no |
+
+It costs 2.9x the energy per switching cycle and 7.0x the area.

@@ -1,7 +1,7 @@
 # Domino measurements, corner hold
 
 Models `ff`, 125 C, VDD 1.95 V. Every figure is from one ngspice
-session (`build/domino/hold/deck.cir`, 584 s) on Magic-extracted netlists
+session (`build/domino/hold/deck.cir`, 328 s) on Magic-extracted netlists
 with parasitic R and C (`build/<cell>/<cell>.pex.spice`, flow/extract.tcl), the sky130_fd_sc_hd
 cells extracted the same way from the PDK GDS. Inputs and CLK are driven by an inverter
 (nfet 1.30 / pfet 2.00 um) from 20 ps ideal edges; X carries 10.0 fF.
@@ -24,12 +24,12 @@ Hold droop: DYN over the 10.0 ns hold at this corner.
 
 | keeper W um | CLK->X ps | A->X ps | VIL one / all V | VIH one / all V | NML V | NMH V | hold droop mV |
 |---|---|---|---|---|---|---|---|
-| 0.63 | 88.4 | 74.1 | 0.695 / 0.565 | 0.947 / 0.787 | 0.63 | 1.083 | 0.0 |
-| 0.84 | 91.7 | 77.0 | 0.736 / 0.591 | 1.007 / 0.817 | 0.663 | 1.038 | 0.0 |
-| 1.05 | 95.6 | 80.3 | 0.781 / 0.616 | 1.067 / 0.852 | 0.698 | 0.99 | 0.0 |
-| 1.26 | 99.8 | 84.1 | 0.808 / 0.637 | 1.132 / 0.887 | 0.722 | 0.94 | 0.0 |
-| 1.68 | 110.5 | 93.3 | 0.808 / 0.68 | 1.227 / 0.947 | 0.744 | 0.863 | 0.0 |
-| 2.10 | 123.2 | 104.5 | 0.808 / 0.719 | 1.352 / 0.997 | 0.763 | 0.775 | 0.0 |
+| 0.63 | 77.5 | 63.8 | 0.617 / 0.509 | 0.832 / 0.707 | 0.563 | 1.18 | 0.0 |
+| 0.84 | 79.1 | 65.2 | 0.644 / 0.53 | 0.877 / 0.732 | 0.587 | 1.145 | 0.0 |
+| 1.05 | 80.8 | 66.6 | 0.672 / 0.55 | 0.917 / 0.757 | 0.61 | 1.113 | 0.0 |
+| 1.26 | 82.6 | 68.2 | 0.694 / 0.565 | 0.947 / 0.777 | 0.629 | 1.088 | 0.0 |
+| 1.68 | 86.8 | 71.9 | 0.698 / 0.595 | 1.012 / 0.822 | 0.646 | 1.033 | 0.0 |
+| 2.10 | 91.3 | 75.5 | 0.698 / 0.619 | 1.072 / 0.857 | 0.658 | 0.985 | 0.0 |
 
 ![keeper trade-off](domino_hold_keeper.png)
 
@@ -39,10 +39,10 @@ Hold droop: DYN over the 10.0 ns hold at this corner.
 
 | case | VOL V | VOH V | VIL V | VIH V |
 |---|---|---|---|---|
-| one input | 0.0 | 1.95 | 0.695 | 0.947 |
-| all inputs | 0.0 | 1.95 | 0.565 | 0.787 |
+| one input | 0.0 | 1.95 | 0.617 | 0.832 |
+| all inputs | 0.0 | 1.95 | 0.509 | 0.707 |
 
-NML = 0.63 V, NMH = 1.083 V (averaged over the two cases).
+NML = 0.563 V, NMH = 1.18 V (averaged over the two cases).
 
 ## 2. dand4_1 series-stack width (layout variants; A..D high, CLK rises)
 
@@ -64,7 +64,7 @@ Margin: lowest DYN minus the output inverter's switching point (inverter of the 
 
 | cell | DYN min V | droop mV | inverter VM V | margin mV | X max mV |
 |---|---|---|---|---|---|
-| dand4_1 | 1.804 | 146.1 | 1.005 | 798.9 | 11.8 |
+| dand4_1 | 1.804 | 146.2 | 1.005 | 798.9 | 11.8 |
 | dmux4_2 | 1.874 | 75.6 | 0.95 | 924.4 | 14.4 |
 
 ## 4. Leakage hold (10.0 ns, CLK high, every input low, 125 C)
@@ -87,9 +87,21 @@ Leakage: op per state, cell supply only.
 
 | cell | W x H um | area um2 | data->X rise ps | data->X fall ps | input slew ps | E cell fJ | E drivers fJ | E total fJ | E idle fJ | leakage nW (states) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dor4_1 | 6.900 x 5.440 | 37.54 | 75.8 | (precharge) | 22.2 | 153.7 | 57.0 | 210.8 | 42.3 | pre 1438.24, hold 1440.61, eval 394.62 |
-| sky130_fd_sc_hd__or4_1 | 2.760 x 2.720 | 7.51 | 136.3 | 411.5 | 18.0 | 75.1 | 16.0 | 91.1 | - | x0 2.40, x1 0.56 |
-| dmux4_2 | 10.120 x 5.440 | 55.05 | 156.0 | (precharge) | 18.6 | 148.4 | 42.1 | 190.5 | 26.4 | pre 689.42, hold 689.82, eval 259.25 |
-| sky130_fd_sc_hd__mux4_1 | 9.660 x 2.720 | 26.28 | 242.4 | 380.3 | 19.7 | 89.7 | 16.9 | 106.5 | - | x0 2.55, x1 1.98 |
+| dor4_1 | 9.660 x 5.440 | 52.55 | 65.5 | (precharge) | 32.1 | 175.6 | 80.3 | 256.0 | 54.5 | pre 1438.38, hold 1443.25, eval 492.56 |
+| sky130_fd_sc_hd__or4_1 | 2.760 x 2.720 | 7.51 | 136.3 | 411.5 | 18.0 | 75.1 | 16.2 | 91.3 | - | x0 2.40, x1 0.56 |
+| dmux4_2 | 10.120 x 5.440 | 55.05 | 156.1 | (precharge) | 18.6 | 148.4 | 42.3 | 190.6 | 26.4 | pre 689.42, hold 689.82, eval 259.25 |
+| sky130_fd_sc_hd__mux4_1 | 9.660 x 2.720 | 26.28 | 242.4 | 380.3 | 19.7 | 89.6 | 17.1 | 106.6 | - | x0 2.55, x1 1.98 |
 
-dor4_1 A->X over or4_1 A->X: 0.18 against or4_1's worse (falling) edge, 0.56 against its rising edge (target <= 0.50: met against the worse edge, not met against the rising edge). It costs 2.3x the energy per switching cycle and 5.0x the area.
+dor4_1 A->X over or4_1 A->X: 0.16 against or4_1's worse (falling) edge, 0.48 against its rising edge (target <= 0.50: met against the worse edge, met against the rising edge). 
+
+The target against the input slew (ideal ramp on A, 0-100 %, the same on both sides; 10 fF on X):
+
+| input ramp ps | dor4_1 A->X rise ps | or4_1 A->X rise ps | ratio | <= 0.50 |
+|---|---|---|---|---|
+| 20 | 59.8 | 134.0 | 0.45 | yes |
+| 50 | 64.8 | 139.5 | 0.46 | yes |
+| 100 | 72.6 | 148.1 | 0.49 | yes |
+| 200 | 84.1 | 162.1 | 0.52 | no |
+| 400 | 95.5 | 176.3 | 0.54 | no |
+
+It costs 2.8x the energy per switching cycle and 7.0x the area.

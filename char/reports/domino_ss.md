@@ -1,7 +1,7 @@
 # Domino measurements, corner ss
 
 Models `ss`, 100 C, VDD 1.60 V. Every figure is from one ngspice
-session (`build/domino/ss/deck.cir`, 560 s) on Magic-extracted netlists
+session (`build/domino/ss/deck.cir`, 333 s) on Magic-extracted netlists
 with parasitic R and C (`build/<cell>/<cell>.pex.spice`, flow/extract.tcl), the sky130_fd_sc_hd
 cells extracted the same way from the PDK GDS. Inputs and CLK are driven by an inverter
 (nfet 1.30 / pfet 2.00 um) from 20 ps ideal edges; X carries 10.0 fF.
@@ -24,12 +24,12 @@ Hold droop: DYN over the 10.0 ns hold at this corner.
 
 | keeper W um | CLK->X ps | A->X ps | VIL one / all V | VIH one / all V | NML V | NMH V | hold droop mV |
 |---|---|---|---|---|---|---|---|
-| 0.63 | 158.7 | 130.5 | 0.732 / 0.62 | 0.957 / 0.807 | 0.676 | 0.718 | 0.0 |
-| 0.84 | 167.6 | 138.3 | 0.772 / 0.645 | 1.002 / 0.842 | 0.709 | 0.678 | 0.0 |
-| 1.05 | 177.8 | 147.3 | 0.808 / 0.668 | 1.067 / 0.877 | 0.738 | 0.628 | 0.0 |
-| 1.26 | 189.0 | 157.1 | 0.808 / 0.688 | 1.117 / 0.907 | 0.748 | 0.588 | 0.0 |
-| 1.68 | 218.5 | 183.1 | 0.808 / 0.728 | 1.222 / 0.962 | 0.768 | 0.508 | 0.0 |
-| 2.10 | 258.3 | 218.5 | 0.808 / 0.764 | 1.317 / 1.002 | 0.786 | 0.44 | 0.0 |
+| 0.63 | 139.5 | 112.1 | 0.665 / 0.573 | 0.857 / 0.737 | 0.619 | 0.803 | 0.0 |
+| 0.84 | 143.6 | 115.5 | 0.693 / 0.594 | 0.887 / 0.767 | 0.643 | 0.773 | 0.0 |
+| 1.05 | 148.1 | 119.3 | 0.718 / 0.611 | 0.932 / 0.792 | 0.665 | 0.738 | 0.0 |
+| 1.26 | 152.7 | 123.2 | 0.728 / 0.626 | 0.962 / 0.812 | 0.677 | 0.713 | 0.0 |
+| 1.68 | 163.2 | 132.0 | 0.728 / 0.654 | 1.017 / 0.857 | 0.691 | 0.663 | 0.0 |
+| 2.10 | 174.7 | 141.6 | 0.728 / 0.677 | 1.082 / 0.887 | 0.702 | 0.615 | 0.0 |
 
 ![keeper trade-off](domino_ss_keeper.png)
 
@@ -39,10 +39,10 @@ Hold droop: DYN over the 10.0 ns hold at this corner.
 
 | case | VOL V | VOH V | VIL V | VIH V |
 |---|---|---|---|---|
-| one input | 0.0 | 1.6 | 0.732 | 0.957 |
-| all inputs | 0.0 | 1.6 | 0.62 | 0.807 |
+| one input | 0.0 | 1.6 | 0.665 | 0.857 |
+| all inputs | 0.0 | 1.6 | 0.573 | 0.737 |
 
-NML = 0.676 V, NMH = 0.718 V (averaged over the two cases).
+NML = 0.619 V, NMH = 0.803 V (averaged over the two cases).
 
 ## 2. dand4_1 series-stack width (layout variants; A..D high, CLK rises)
 
@@ -64,14 +64,14 @@ Margin: lowest DYN minus the output inverter's switching point (inverter of the 
 
 | cell | DYN min V | droop mV | inverter VM V | margin mV | X max mV |
 |---|---|---|---|---|---|
-| dand4_1 | 1.415 | 185.2 | 0.83 | 584.9 | 11.0 |
+| dand4_1 | 1.415 | 185.2 | 0.83 | 584.8 | 11.0 |
 | dmux4_2 | 1.502 | 98.5 | 0.8 | 701.5 | 11.3 |
 
 ## 4. Leakage hold (10.0 ns, CLK high, every input low, 100 C)
 
 | cell | DYN min V | droop mV | X max mV | X stays low |
 |---|---|---|---|---|
-| dor4_1 | 1.6 | 0.0 | 0.0 | yes |
+| dor4_1 | 1.6 | 0.0 | 0.2 | yes |
 | dor8_2 | 1.6 | 0.0 | 0.0 | yes |
 | dor16_4 | 1.6 | 0.0 | 0.0 | yes |
 | dand4_1 | 1.6 | 0.0 | 0.2 | yes |
@@ -87,9 +87,21 @@ Leakage: op per state, cell supply only.
 
 | cell | W x H um | area um2 | data->X rise ps | data->X fall ps | input slew ps | E cell fJ | E drivers fJ | E total fJ | E idle fJ | leakage nW (states) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dor4_1 | 6.900 x 5.440 | 37.54 | 133.6 | (precharge) | 29.9 | 95.9 | 35.9 | 131.8 | 22.6 | pre 6.42, hold 6.45, eval 4.31 |
-| sky130_fd_sc_hd__or4_1 | 2.760 x 2.720 | 7.51 | 240.8 | 1104.8 | 22.9 | 46.9 | 9.7 | 56.7 | - | x0 0.02, x1 0.03 |
-| dmux4_2 | 10.120 x 5.440 | 55.05 | 308.6 | (precharge) | 26.5 | 95.1 | 26.5 | 121.6 | 14.8 | pre 3.17, hold 3.17, eval 2.84 |
-| sky130_fd_sc_hd__mux4_1 | 9.660 x 2.720 | 26.28 | 507.5 | 1097.3 | 26.4 | 56.4 | 10.3 | 66.7 | - | x0 0.06, x1 0.06 |
+| dor4_1 | 9.660 x 5.440 | 52.55 | 115.2 | (precharge) | 46.2 | 110.0 | 50.6 | 160.5 | 30.2 | pre 6.45, hold 6.50, eval 5.47 |
+| sky130_fd_sc_hd__or4_1 | 2.760 x 2.720 | 7.51 | 240.8 | 1104.8 | 22.9 | 46.9 | 9.9 | 56.8 | - | x0 0.02, x1 0.03 |
+| dmux4_2 | 10.120 x 5.440 | 55.05 | 308.6 | (precharge) | 25.9 | 95.1 | 26.7 | 121.8 | 14.8 | pre 3.17, hold 3.17, eval 2.84 |
+| sky130_fd_sc_hd__mux4_1 | 9.660 x 2.720 | 26.28 | 507.1 | 1097.3 | 25.9 | 56.4 | 10.5 | 66.9 | - | x0 0.06, x1 0.06 |
 
-dor4_1 A->X over or4_1 A->X: 0.12 against or4_1's worse (falling) edge, 0.56 against its rising edge (target <= 0.50: met against the worse edge, not met against the rising edge). It costs 2.3x the energy per switching cycle and 5.0x the area.
+dor4_1 A->X over or4_1 A->X: 0.10 against or4_1's worse (falling) edge, 0.48 against its rising edge (target <= 0.50: met against the worse edge, met against the rising edge). 
+
+The target against the input slew (ideal ramp on A, 0-100 %, the same on both sides; 10 fF on X):
+
+| input ramp ps | dor4_1 A->X rise ps | or4_1 A->X rise ps | ratio | <= 0.50 |
+|---|---|---|---|---|
+| 20 | 106.9 | 234.3 | 0.46 | yes |
+| 50 | 108.8 | 242.6 | 0.45 | yes |
+| 100 | 118.6 | 255.7 | 0.46 | yes |
+| 200 | 142.8 | 282.1 | 0.51 | no |
+| 400 | 185.4 | 333.2 | 0.56 | no |
+
+It costs 2.8x the energy per switching cycle and 7.0x the area.

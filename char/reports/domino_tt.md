@@ -1,7 +1,7 @@
 # Domino measurements, corner tt
 
 Models `tt`, 25 C, VDD 1.80 V. Every figure is from one ngspice
-session (`build/domino/tt/deck.cir`, 581 s) on Magic-extracted netlists
+session (`build/domino/tt/deck.cir`, 338 s) on Magic-extracted netlists
 with parasitic R and C (`build/<cell>/<cell>.pex.spice`, flow/extract.tcl), the sky130_fd_sc_hd
 cells extracted the same way from the PDK GDS. Inputs and CLK are driven by an inverter
 (nfet 1.30 / pfet 2.00 um) from 20 ps ideal edges; X carries 10.0 fF.
@@ -24,12 +24,12 @@ Hold droop: DYN over the 10.0 ns hold at this corner.
 
 | keeper W um | CLK->X ps | A->X ps | VIL one / all V | VIH one / all V | NML V | NMH V | hold droop mV |
 |---|---|---|---|---|---|---|---|
-| 0.63 | 107.0 | 89.7 | 0.729 / 0.63 | 0.982 / 0.832 | 0.679 | 0.893 | 0.0 |
-| 0.84 | 111.6 | 93.7 | 0.762 / 0.654 | 1.037 / 0.867 | 0.708 | 0.848 | 0.0 |
-| 1.05 | 116.6 | 98.1 | 0.797 / 0.673 | 1.087 / 0.897 | 0.735 | 0.808 | 0.0 |
-| 1.26 | 122.2 | 103.0 | 0.823 / 0.689 | 1.147 / 0.927 | 0.756 | 0.763 | 0.0 |
-| 1.68 | 136.1 | 115.2 | 0.823 / 0.72 | 1.232 / 0.982 | 0.771 | 0.693 | 0.0 |
-| 2.10 | 152.8 | 130.0 | 0.823 / 0.749 | 1.347 / 1.037 | 0.786 | 0.608 | 0.0 |
+| 0.63 | 95.5 | 77.7 | 0.673 / 0.59 | 0.882 / 0.767 | 0.631 | 0.975 | 0.0 |
+| 0.84 | 97.7 | 79.6 | 0.695 / 0.611 | 0.917 / 0.792 | 0.653 | 0.945 | 0.0 |
+| 1.05 | 100.0 | 81.6 | 0.716 / 0.625 | 0.942 / 0.807 | 0.671 | 0.925 | 0.0 |
+| 1.26 | 102.6 | 83.7 | 0.734 / 0.637 | 0.982 / 0.837 | 0.686 | 0.89 | 0.0 |
+| 1.68 | 108.1 | 88.6 | 0.771 / 0.659 | 1.042 / 0.872 | 0.715 | 0.843 | 0.0 |
+| 2.10 | 113.9 | 93.5 | 0.773 / 0.677 | 1.102 / 0.897 | 0.725 | 0.8 | 0.0 |
 
 ![keeper trade-off](domino_tt_keeper.png)
 
@@ -39,10 +39,10 @@ Hold droop: DYN over the 10.0 ns hold at this corner.
 
 | case | VOL V | VOH V | VIL V | VIH V |
 |---|---|---|---|---|
-| one input | 0.0 | 1.8 | 0.729 | 0.982 |
-| all inputs | 0.0 | 1.8 | 0.63 | 0.832 |
+| one input | 0.0 | 1.8 | 0.673 | 0.882 |
+| all inputs | 0.0 | 1.8 | 0.59 | 0.767 |
 
-NML = 0.679 V, NMH = 0.893 V (averaged over the two cases).
+NML = 0.631 V, NMH = 0.975 V (averaged over the two cases).
 
 ## 2. dand4_1 series-stack width (layout variants; A..D high, CLK rises)
 
@@ -87,9 +87,21 @@ Leakage: op per state, cell supply only.
 
 | cell | W x H um | area um2 | data->X rise ps | data->X fall ps | input slew ps | E cell fJ | E drivers fJ | E total fJ | E idle fJ | leakage nW (states) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dor4_1 | 6.900 x 5.440 | 37.54 | 91.4 | (precharge) | 23.6 | 120.6 | 44.7 | 165.4 | 28.4 | pre 1.39, hold 1.39, eval 0.61 |
-| sky130_fd_sc_hd__or4_1 | 2.760 x 2.720 | 7.51 | 162.5 | 631.4 | 19.3 | 59.8 | 12.0 | 71.7 | - | x0 0.02, x1 0.02 |
-| dmux4_2 | 10.120 x 5.440 | 55.05 | 183.6 | (precharge) | 21.4 | 114.7 | 32.6 | 147.3 | 18.2 | pre 0.68, hold 0.68, eval 0.40 |
-| sky130_fd_sc_hd__mux4_1 | 9.660 x 2.720 | 26.28 | 307.5 | 611.5 | 21.5 | 71.6 | 12.7 | 84.2 | - | x0 0.05, x1 0.05 |
+| dor4_1 | 9.660 x 5.440 | 52.55 | 79.3 | (precharge) | 36.9 | 139.2 | 64.0 | 203.2 | 38.3 | pre 1.40, hold 1.41, eval 0.76 |
+| sky130_fd_sc_hd__or4_1 | 2.760 x 2.720 | 7.51 | 162.5 | 631.4 | 19.3 | 59.7 | 12.1 | 71.8 | - | x0 0.02, x1 0.02 |
+| dmux4_2 | 10.120 x 5.440 | 55.05 | 183.7 | (precharge) | 21.4 | 114.6 | 32.7 | 147.3 | 18.3 | pre 0.68, hold 0.68, eval 0.40 |
+| sky130_fd_sc_hd__mux4_1 | 9.660 x 2.720 | 26.28 | 307.5 | 611.5 | 21.5 | 71.5 | 12.8 | 84.3 | - | x0 0.05, x1 0.05 |
 
-dor4_1 A->X over or4_1 A->X: 0.14 against or4_1's worse (falling) edge, 0.56 against its rising edge (target <= 0.50: met against the worse edge, not met against the rising edge). It costs 2.3x the energy per switching cycle and 5.0x the area.
+dor4_1 A->X over or4_1 A->X: 0.13 against or4_1's worse (falling) edge, 0.49 against its rising edge (target <= 0.50: met against the worse edge, met against the rising edge). 
+
+The target against the input slew (ideal ramp on A, 0-100 %, the same on both sides; 10 fF on X):
+
+| input ramp ps | dor4_1 A->X rise ps | or4_1 A->X rise ps | ratio | <= 0.50 |
+|---|---|---|---|---|
+| 20 | 72.0 | 158.9 | 0.45 | yes |
+| 50 | 77.1 | 166.1 | 0.46 | yes |
+| 100 | 87.4 | 177.7 | 0.49 | yes |
+| 200 | 106.4 | 200.3 | 0.53 | no |
+| 400 | 132.8 | 235.0 | 0.57 | no |
+
+It costs 2.8x the energy per switching cycle and 7.0x the area.
