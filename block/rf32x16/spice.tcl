@@ -361,7 +361,10 @@ proc run_all {cs} {
     foreach c $cs {
         set cd [corner_deck $c]
         set cmd "cd $cd && ngspice -b deck.cir > ngspice.log 2>&1"
-        if {[file exists $cd/leak.cir]} { append cmd " & cd $cd && ngspice -b leak.cir > leak.log 2>&1; wait" }
+        # the leakage op after the transient, not beside it: the full 32x16
+        # needs about 6 GB per ngspice process (the kernel's OOM killer ended
+        # one of four at once on a 23 GB machine)
+        if {[file exists $cd/leak.cir]} { append cmd "; ngspice -b leak.cir > leak.log 2>&1" }
         lappend pipes $c [open "|sh -c {$cmd; echo done}" r] [clock milliseconds]
     }
     set secs [dict create]

@@ -1,0 +1,111 @@
+/* rf32x16, corner tt_025C_1v80: measured by block/rf32x16/spice.tcl on the
+   Magic-extracted macro (C only) with ngspice; scalar values at the bench's
+   input edge and 10 fF on Q.  Energy per cycle (fJ): idle 1953.7,
+   read 6084.5, write 7869.9 (all bits flipping: 8788.6). */
+library (rf32x16_tt_025C_1v80) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  capacitive_load_unit (1, pf);
+  leakage_power_unit : "1nW";
+  pulling_resistance_unit : "1kohm";
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.80;
+  operating_conditions (tt_025C_1v80) { process : 1; temperature : 25; voltage : 1.80; }
+  default_operating_conditions : tt_025C_1v80;
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_fall : 80;
+  type (addr) { base_type : array; data_type : bit; bit_width : 5; bit_from : 4; bit_to : 0; downto : true; }
+  type (data) { base_type : array; data_type : bit; bit_width : 16; bit_from : 15; bit_to : 0; downto : true; }
+  cell (rf32x16) {
+    area : 41239.6;
+    is_macro_cell : true;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 751.000;
+    pg_pin (VPWR) { pg_type : primary_power; voltage_name : VPWR; }
+    pg_pin (VGND) { pg_type : primary_ground; voltage_name : VGND; }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.00434;
+      timing () { related_pin : "CLK"; timing_type : min_pulse_width;
+        rise_constraint (scalar) { values ("1.4358"); }
+        fall_constraint (scalar) { values ("0.5829"); } }
+    }
+    pin (RE) {
+      direction : input;
+      capacitance : 0.00704;
+      timing () { related_pin : "CLK"; timing_type : setup_rising;
+        rise_constraint (scalar) { values ("0.0000"); }
+        fall_constraint (scalar) { values ("0.0000"); } }
+      timing () { related_pin : "CLK"; timing_type : hold_falling;
+        rise_constraint (scalar) { values ("0.3950"); }
+        fall_constraint (scalar) { values ("0.3950"); } }
+    }
+    pin (WE) {
+      direction : input;
+      capacitance : 0.00704;
+      timing () { related_pin : "CLK"; timing_type : setup_rising;
+        rise_constraint (scalar) { values ("0.0000"); }
+        fall_constraint (scalar) { values ("0.0000"); } }
+      timing () { related_pin : "CLK"; timing_type : hold_falling;
+        rise_constraint (scalar) { values ("0.3961"); }
+        fall_constraint (scalar) { values ("0.3961"); } }
+    }
+    bus (RA) {
+      bus_type : addr;
+      direction : input;
+      capacitance : 0.01211;
+      timing () { related_pin : "CLK"; timing_type : setup_rising;
+        rise_constraint (scalar) { values ("0.0000"); }
+        fall_constraint (scalar) { values ("0.0000"); } }
+      timing () { related_pin : "CLK"; timing_type : hold_falling;
+        rise_constraint (scalar) { values ("0.3950"); }
+        fall_constraint (scalar) { values ("0.3950"); } }
+    }
+    bus (WA) {
+      bus_type : addr;
+      direction : input;
+      capacitance : 0.01211;
+      timing () { related_pin : "CLK"; timing_type : setup_rising;
+        rise_constraint (scalar) { values ("0.0000"); }
+        fall_constraint (scalar) { values ("0.0000"); } }
+      timing () { related_pin : "CLK"; timing_type : hold_falling;
+        rise_constraint (scalar) { values ("0.3961"); }
+        fall_constraint (scalar) { values ("0.3961"); } }
+    }
+    bus (D) {
+      bus_type : data;
+      direction : input;
+      capacitance : 0.00500;
+      timing () { related_pin : "CLK"; timing_type : setup_falling;
+        rise_constraint (scalar) { values ("0.0000"); }
+        fall_constraint (scalar) { values ("0.0000"); } }
+      timing () { related_pin : "CLK"; timing_type : hold_falling;
+        rise_constraint (scalar) { values ("0.6684"); }
+        fall_constraint (scalar) { values ("0.6684"); } }
+    }
+    bus (Q) {
+      bus_type : data;
+      direction : output;
+      max_capacitance : 0.05;
+      timing () { related_pin : "CLK"; timing_type : rising_edge;
+        cell_rise (scalar) { values ("1.4358"); }
+        rise_transition (scalar) { values ("0.0970"); }
+        cell_fall (scalar) { values ("1.4358"); }
+        fall_transition (scalar) { values ("0.0970"); } }
+      timing () { related_pin : "CLK"; timing_type : falling_edge;
+        cell_fall (scalar) { values ("0.7828"); }
+        fall_transition (scalar) { values ("0.0970"); } }
+    }
+  }
+}
