@@ -23,6 +23,9 @@ set pairs {
     {buf_4 buf_4 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} ""}
     {buf_8 buf_8 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} ""}
     {buf_16 buf_16 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} ""}
+    {invh_1 inv_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "pfet_01v8_hvt, as in the kit's inv_1; our svt inv_1 is in the inv_1 / inv_1 row"}
+    {invh_4 inv_4 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "pfet_01v8_hvt; our svt inv_4 is in the inv_4 / inv_4 row"}
+    {bufh_4 buf_4 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "pfet_01v8_hvt; our svt buf_4 is in the buf_4 / buf_4 row"}
     {dor4_1 or4_1 {1 rise} {0 fall} {0 rise} {0 fall} {0} {0}
         "rise: A->X during evaluation; fall: CLK->X precharge; energy: one evaluate+precharge cycle with A high"}
     {dmux4_2 mux4_1 {1 rise} {0 fall} {0 rise} {0 fall} {0} {0}
@@ -111,8 +114,9 @@ if {[catch {
     }
     lappend md "" {*}$notes
     if {[llength $skipped]} { lappend md "" "Not yet compared (cell or spec missing): [join $skipped {, }]." }
-    lappend md "" "Our pfets are standard-Vt pfet_01v8 and the cells are 16 tracks tall; the kit's are 9 tracks with"
-    lappend md "pfet_01v8_hvt in most cells, hence much lower leakage on the kit side and more area and wire on ours."
+    lappend md "" "Our pfets are standard-Vt pfet_01v8 (pfet_01v8_hvt in the low-leakage invh_1, invh_4, bufh_4) and the"
+    lappend md "cells are 16 tracks tall; the kit's are 9 tracks with pfet_01v8_hvt in most cells, hence much lower"
+    lappend md "leakage on the kit side beside our svt cells, and more area and wire on ours."
     char::writefile $outmd "[join $md \n]\n"
 } err]} {
     puts stderr [lindex [split $err \n] 0]

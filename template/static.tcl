@@ -16,12 +16,19 @@ proc nl::output_extent {xs nf} {
     return [list $ytrk $right]
 }
 
+# Sizing key hvt (default 0): 1 draws every pfet as pfet_01v8_hvt and adds the
+# hvtp band over the nwell half (tpl::bands), for the low-leakage family
+# (invh_*, bufh_*).  One key for the whole cell: a cell with hvt and svt pfets
+# would need an hvtp edge inside the cell, and hvtp ending mid-cell next to
+# a pfet's diffusion costs hvtp enclosure space the template does not have.
+proc nl::hvt_of {sz} { return [expr {[dict exists $sz hvt] ? [dict get $sz hvt] : 0}] }
+
 # Inverter: one stage, pins A (pad) and Y (output bar).
 proc nl::cell_inv {name sz} {
     set xs [first_col]
     set nf [dict get $sz nf]
     lassign [output_extent $xs $nf] ytrk right
-    begin $name [sites_for $right]
+    begin $name [sites_for $right] -hvt [hvt_of $sz]
     set st [inv_stage $xs $nf -wn [dict get $sz wn] -wp [dict get $sz wp] \
                 -padto [tpl::track_x 0] -barto $ytrk]
     pin_in A [dict get $st pad_li]
@@ -37,7 +44,7 @@ proc nl::cell_buf {name sz} {
     # next stage's first column: diffusions 0.30 apart (difftap.3 + margin)
     set xs2 [snap [expr {$last1 + 2*$tpl::sd_half + [rules::drawn diff space]}]]
     lassign [output_extent $xs2 $nf2] ytrk right
-    begin $name [sites_for $right]
+    begin $name [sites_for $right] -hvt [hvt_of $sz]
     set s1 [inv_stage $xs $nf1 -wn [dict get $sz wn1] -wp [dict get $sz wp1] \
                 -padto [tpl::track_x 0] -barto $xs2]
     set s2 [inv_stage $xs2 $nf2 -wn [dict get $sz wn2] -wp [dict get $sz wp2] -barto $ytrk]

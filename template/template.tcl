@@ -8,7 +8,8 @@
 #   1.825 highest nfet diffusion top (Wn <= 1.425)
 #   2.125..2.635  mid zone (pad li1 reaches 2.045..2.715 over its licons): input pads (poly licons at y 2.21 and 2.55) and the
 #         output bar, both on li1 across two horizontal tracks
-#   2.50  nwell bottom edge, implant split (nsdm below, psdm and hvtp above)
+#   2.50  nwell bottom edge, implant split (nsdm below, psdm and hvtp above;
+#         hvtp, like the nwell, continues to 5.63)
 #   2.935 lowest pfet diffusion bottom (Wp <= 2.105)
 #   5.04  pfet diffusion top (all pfets top-aligned)
 #   5.44  VPWR rail centre; nwell continues to 5.63 so mirrored rows share it
@@ -40,12 +41,18 @@ namespace eval tpl {
     variable sd_off    0.22   ;# S/D column centre from gate centre at L=0.15
     variable sd_half   0.145  ;# diffusion half-width about an S/D column
 
-    # implant and well bands, edge to edge: {layer x1 y1 x2 y2} for a cell of width w
+    # implant and well bands, edge to edge: {layer x1 y1 x2 y2} for a cell of width w.
+    # hvtp runs up to nwell_top, 0.19 past the top edge like the nwell: in
+    # mirrored rows an hvt cell whose side edge lines up with another hvt
+    # cell's in the row above would otherwise touch it only at a corner (a
+    # zero-width hvtp neck, hvtp.1/hvtp.2 in sky130A_mr.drc, seen in the
+    # abutment array); with 0.19 each way the neck is 0.38, the hvtp minimum
+    # width and space.  Other offsets are whole sites (>= 0.46): no conflict.
     proc bands {w {hvt 0}} {
-        variable height; variable nwell_y; variable npc_band
+        variable height; variable nwell_y; variable nwell_top; variable npc_band
         set b [list [list NSDM 0 0 $w $nwell_y] [list PSDM 0 $nwell_y $w $height] \
                    [list NPC 0 {*}[lindex $npc_band 0] $w [lindex $npc_band 1]]]
-        if {$hvt} { lappend b [list HVTP 0 $nwell_y $w $height] }
+        if {$hvt} { lappend b [list HVTP 0 $nwell_y $w $nwell_top] }
         return $b
     }
     # The tap cell keeps the core bands and sets each tap in an island of the

@@ -48,6 +48,15 @@ test "damage: a device W changed in the CDL fails LVS" {
     expect {$code == 0} "undamaged inv_2 failed: $out"
 }
 
+test "damage: an hvt cell's CDL with standard-Vt pfets fails LVS (the device type is checked)" {
+    set cdl [readfile $root/cells/invh_1/invh_1.cdl]
+    set bad [string map {"pfet_01v8_hvt" "pfet_01v8"} $cdl]
+    expect {$bad ne $cdl} "no pfet_01v8_hvt in invh_1.cdl"
+    writefile $root/build/dmg_cdl/invh_1_svt.cdl $bad
+    lassign [run tclsh $root/flow/lvs.tcl invh_1 $root/build/dmg_cdl/invh_1_svt.cdl] code out
+    expect {$code != 0} "LVS passed invh_1 against svt pfets: $out"
+}
+
 test "damage: swapped pins A and X in the buf_4 layout fail LVS" {
     set new dmg_buf_4_swap
     # relabel in three steps so A->X and X->A both happen

@@ -1,16 +1,20 @@
 // rowtest: a structural block that instantiates every row cell of the
 // nodelint library.  8 lanes of inv_1 > inv_2 > inv_4 > inv_8 > buf_4 > buf_8 >
 // buf_16 (stage ratio about 2-4), a side branch per lane, a cross-lane load on
-// each buf_16, tie cells feeding gates, decap_4 cells.  tap cells are placed by
+// each buf_16, a low-leakage (hvt) branch per lane invh_1 > invh_4 > bufh_4
+// (so hvt cells sit beside svt cells in the rows), tie cells feeding gates,
+// decap_4 cells.  tap cells are placed by
 // OpenROAD (tapcell) and fill_1/2/4 by filler_placement; no Liberty needed to
 // read it (cells resolve from lib/nodelint.lef).
-module rowtest (in, out, br, x, hi_o, lo_o);
+module rowtest (in, out, br, x, h, hi_o, lo_o);
   input  [7:0] in;
   output [7:0] out;
   output [7:0] br;
   output [7:0] x;
+  output [7:0] h;
   output hi_o, lo_o;
   wire hi, lo;
+  wire l0_h0, l0_h1, l1_h0, l1_h1, l2_h0, l2_h1, l3_h0, l3_h1, l4_h0, l4_h1, l5_h0, l5_h1, l6_h0, l6_h1, l7_h0, l7_h1;
   wire l0_n0, l0_n1, l0_n2, l0_n3, l0_n4, l0_n5, l0_b0, l1_n0, l1_n1, l1_n2, l1_n3, l1_n4, l1_n5, l1_b0, l2_n0, l2_n1, l2_n2, l2_n3, l2_n4, l2_n5, l2_b0, l3_n0, l3_n1, l3_n2, l3_n3, l3_n4, l3_n5, l3_b0, l4_n0, l4_n1, l4_n2, l4_n3, l4_n4, l4_n5, l4_b0, l5_n0, l5_n1, l5_n2, l5_n3, l5_n4, l5_n5, l5_b0, l6_n0, l6_n1, l6_n2, l6_n3, l6_n4, l6_n5, l6_b0, l7_n0, l7_n1, l7_n2, l7_n3, l7_n4, l7_n5, l7_b0;
   inv_1 l0_inv_1 (.A(in[0]), .Y(l0_n0));
   inv_2 l0_inv_2 (.A(l0_n0), .Y(l0_n1));
@@ -22,6 +26,9 @@ module rowtest (in, out, br, x, hi_o, lo_o);
   inv_1 l0_br1 (.A(l0_n3), .Y(l0_b0));
   inv_2 l0_br2 (.A(l0_b0), .Y(br[0]));
   inv_4 l0_x (.A(out[7]), .Y(x[0]));
+  invh_1 l0_h1 (.A(l0_n1), .Y(l0_h0));
+  invh_4 l0_h4 (.A(l0_h0), .Y(l0_h1));
+  bufh_4 l0_hb (.A(l0_h1), .X(h[0]));
   inv_1 l1_inv_1 (.A(in[1]), .Y(l1_n0));
   inv_2 l1_inv_2 (.A(l1_n0), .Y(l1_n1));
   inv_4 l1_inv_4 (.A(l1_n1), .Y(l1_n2));
@@ -32,6 +39,9 @@ module rowtest (in, out, br, x, hi_o, lo_o);
   inv_1 l1_br1 (.A(l1_n3), .Y(l1_b0));
   inv_2 l1_br2 (.A(l1_b0), .Y(br[1]));
   inv_4 l1_x (.A(out[0]), .Y(x[1]));
+  invh_1 l1_h1 (.A(l1_n1), .Y(l1_h0));
+  invh_4 l1_h4 (.A(l1_h0), .Y(l1_h1));
+  bufh_4 l1_hb (.A(l1_h1), .X(h[1]));
   inv_1 l2_inv_1 (.A(in[2]), .Y(l2_n0));
   inv_2 l2_inv_2 (.A(l2_n0), .Y(l2_n1));
   inv_4 l2_inv_4 (.A(l2_n1), .Y(l2_n2));
@@ -42,6 +52,9 @@ module rowtest (in, out, br, x, hi_o, lo_o);
   inv_1 l2_br1 (.A(l2_n3), .Y(l2_b0));
   inv_2 l2_br2 (.A(l2_b0), .Y(br[2]));
   inv_4 l2_x (.A(out[1]), .Y(x[2]));
+  invh_1 l2_h1 (.A(l2_n1), .Y(l2_h0));
+  invh_4 l2_h4 (.A(l2_h0), .Y(l2_h1));
+  bufh_4 l2_hb (.A(l2_h1), .X(h[2]));
   inv_1 l3_inv_1 (.A(in[3]), .Y(l3_n0));
   inv_2 l3_inv_2 (.A(l3_n0), .Y(l3_n1));
   inv_4 l3_inv_4 (.A(l3_n1), .Y(l3_n2));
@@ -52,6 +65,9 @@ module rowtest (in, out, br, x, hi_o, lo_o);
   inv_1 l3_br1 (.A(l3_n3), .Y(l3_b0));
   inv_2 l3_br2 (.A(l3_b0), .Y(br[3]));
   inv_4 l3_x (.A(out[2]), .Y(x[3]));
+  invh_1 l3_h1 (.A(l3_n1), .Y(l3_h0));
+  invh_4 l3_h4 (.A(l3_h0), .Y(l3_h1));
+  bufh_4 l3_hb (.A(l3_h1), .X(h[3]));
   inv_1 l4_inv_1 (.A(in[4]), .Y(l4_n0));
   inv_2 l4_inv_2 (.A(l4_n0), .Y(l4_n1));
   inv_4 l4_inv_4 (.A(l4_n1), .Y(l4_n2));
@@ -62,6 +78,9 @@ module rowtest (in, out, br, x, hi_o, lo_o);
   inv_1 l4_br1 (.A(l4_n3), .Y(l4_b0));
   inv_2 l4_br2 (.A(l4_b0), .Y(br[4]));
   inv_4 l4_x (.A(out[3]), .Y(x[4]));
+  invh_1 l4_h1 (.A(l4_n1), .Y(l4_h0));
+  invh_4 l4_h4 (.A(l4_h0), .Y(l4_h1));
+  bufh_4 l4_hb (.A(l4_h1), .X(h[4]));
   inv_1 l5_inv_1 (.A(in[5]), .Y(l5_n0));
   inv_2 l5_inv_2 (.A(l5_n0), .Y(l5_n1));
   inv_4 l5_inv_4 (.A(l5_n1), .Y(l5_n2));
@@ -72,6 +91,9 @@ module rowtest (in, out, br, x, hi_o, lo_o);
   inv_1 l5_br1 (.A(l5_n3), .Y(l5_b0));
   inv_2 l5_br2 (.A(l5_b0), .Y(br[5]));
   inv_4 l5_x (.A(out[4]), .Y(x[5]));
+  invh_1 l5_h1 (.A(l5_n1), .Y(l5_h0));
+  invh_4 l5_h4 (.A(l5_h0), .Y(l5_h1));
+  bufh_4 l5_hb (.A(l5_h1), .X(h[5]));
   inv_1 l6_inv_1 (.A(in[6]), .Y(l6_n0));
   inv_2 l6_inv_2 (.A(l6_n0), .Y(l6_n1));
   inv_4 l6_inv_4 (.A(l6_n1), .Y(l6_n2));
@@ -82,6 +104,9 @@ module rowtest (in, out, br, x, hi_o, lo_o);
   inv_1 l6_br1 (.A(l6_n3), .Y(l6_b0));
   inv_2 l6_br2 (.A(l6_b0), .Y(br[6]));
   inv_4 l6_x (.A(out[5]), .Y(x[6]));
+  invh_1 l6_h1 (.A(l6_n1), .Y(l6_h0));
+  invh_4 l6_h4 (.A(l6_h0), .Y(l6_h1));
+  bufh_4 l6_hb (.A(l6_h1), .X(h[6]));
   inv_1 l7_inv_1 (.A(in[7]), .Y(l7_n0));
   inv_2 l7_inv_2 (.A(l7_n0), .Y(l7_n1));
   inv_4 l7_inv_4 (.A(l7_n1), .Y(l7_n2));
@@ -92,6 +117,9 @@ module rowtest (in, out, br, x, hi_o, lo_o);
   inv_1 l7_br1 (.A(l7_n3), .Y(l7_b0));
   inv_2 l7_br2 (.A(l7_b0), .Y(br[7]));
   inv_4 l7_x (.A(out[6]), .Y(x[7]));
+  invh_1 l7_h1 (.A(l7_n1), .Y(l7_h0));
+  invh_4 l7_h4 (.A(l7_h0), .Y(l7_h1));
+  bufh_4 l7_hb (.A(l7_h1), .X(h[7]));
   tiehi t_hi (.HI(hi));
   tielo t_lo (.LO(lo));
   buf_4 t_hb (.A(hi), .X(hi_o));

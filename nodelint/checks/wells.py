@@ -2,7 +2,8 @@
 # the template heights, so any neighbour (left, right, mirrored row above or
 # below) continues them without a gap, notch or step.
 #   side edges:   nwell nwell_y..nwell_top, nsdm 0..nwell_y, psdm nwell_y..height,
-#                 hvtp nwell_y..height when the cell has hvtp, else none
+#                 hvtp nwell_y..nwell_top when the cell has hvtp (like the nwell,
+#                 so mirrored rows overlap it and never meet at a corner), else none
 #   bottom edge:  nsdm the whole width; nwell, psdm, hvtp none
 #   top edge:     nwell and psdm the whole width (hvtp too in an hvt cell); nsdm none
 import pya
@@ -21,7 +22,7 @@ def run(c):
     e = 1  # one database unit inside the edge
     hvt = not c.region('hvtp').is_empty()
     side = {'nwell': [(y0 + ny, y0 + ntop)], 'nsdm': [(y0, y0 + ny)],
-            'psdm': [(y0 + ny, y0 + th)], 'hvtp': [(y0 + ny, y0 + th)] if hvt else []}
+            'psdm': [(y0 + ny, y0 + th)], 'hvtp': [(y0 + ny, y0 + ntop)] if hvt else []}
     full = [(x0, x0 + W)]
     bottom = {'nsdm': full, 'nwell': [], 'psdm': [], 'hvtp': []}
     top = {'nwell': full, 'psdm': full, 'nsdm': [], 'hvtp': full if hvt else []}
