@@ -59,6 +59,25 @@ module buf_8 (X, A
 endmodule
 `endcelldefine
 
+// bufh_4: Low-leakage buffer, drive 4 (two inverter stages, pfet_01v8_hvt, stage ratio about 3): X = A.
+`celldefine
+module bufh_4 (X, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output X;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A;
+  specify
+    (A +=> X) = (0.19704, 0.19206);
+  endspecify
+endmodule
+`endcelldefine
+
 // cam_bit_1: CAM bit: stores D while WE is high; ML (precharged) falls when the search lines mismatch the stored bit.
 `celldefine
 module cam_bit_1 (ML, D, WE, SL, SL_N
@@ -403,6 +422,44 @@ module inv_8 (Y, A
   assign Y = ~A;
   specify
     (A -=> Y) = (0.1223, 0.08746);
+  endspecify
+endmodule
+`endcelldefine
+
+// invh_1: Low-leakage inverter (pfet_01v8_hvt), drive 1: Y = !A.
+`celldefine
+module invh_1 (Y, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~A;
+  specify
+    (A -=> Y) = (0.12298, 0.089544);
+  endspecify
+endmodule
+`endcelldefine
+
+// invh_4: Low-leakage inverter (pfet_01v8_hvt), drive 4: Y = !A.
+`celldefine
+module invh_4 (Y, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~A;
+  specify
+    (A -=> Y) = (0.14256, 0.083299);
   endspecify
 endmodule
 `endcelldefine
