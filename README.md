@@ -33,7 +33,8 @@ centred on the bottom (VGND) and top (VPWR) edges; li1 under each rail with mcon
 every vertical track. Pin grid: vertical tracks x = 0.23 + 0.46k, horizontal
 y = 0.17 + 0.34k; signal pins are li1 shapes covering at least two crossings.
 nwell from y = 2.50 to 5.63 in every cell; nsdm 0-2.50 and psdm 2.50-5.44 edge to
-edge (hvtp 2.50-5.44 in hvt cells); an npc band 2.025-2.735 holds the input pads.
+edge (hvtp 2.50-5.63 in hvt cells: past the top edge like the nwell, so mirrored rows
+overlap it instead of meeting at a corner); an npc band 2.025-2.735 holds the input pads.
 The tap cell (3 sites) sets its taps in implant islands fully inside the cell.
 Cells are tapless with pins VPWR, VGND, VPB (nwell), VNB (pwell).
 
@@ -48,12 +49,32 @@ Cells are tapless with pins VPWR, VGND, VPB (nwell), VNB (pwell).
 | buf_4 | 6 | 2.76 | 0.65; 2 x 1.30 | 1.00; 2 x 2.00 | stage ratio 4 |
 | buf_8 | 8 | 3.68 | 1.30; 4 x 1.30 | 2.00; 4 x 2.00 | stage ratio 4 |
 | buf_16 | 13 | 5.98 | 2 x 1.30; 8 x 1.30 | 2 x 2.00; 8 x 2.00 | stage ratio 4 |
+| invh_1 | 3 | 1.38 | 0.65 | 1.50 hvt | low leakage; pfet widened (free in 3 sites) back to inv_1's rise |
+| invh_4 | 4 | 1.84 | 2 x 1.30 | 2 x 2.10 hvt | low leakage; widest pfet finger the template holds, slower rise accepted |
+| bufh_4 | 6 | 2.76 | 0.65; 2 x 1.30 | 1.50; 2 x 2.10 hvt | invh_1 driving invh_4; stage ratio about 3 |
 | tiehi / tielo | 3 | 1.38 | 0.65 | 1.00 | diode-connected device holds the gate; output never sees a gate |
 | nand2_1 | 4 | 1.84 | 2 x 0.82 (series) | 2 x 1.00 | widest series nfet under the Y bar (template/logic.tcl); decoder gate |
 | nor2_1 | 4 | 1.84 | 2 x 0.65 | 2 x 1.50 (series) | widest series pfet over the Y bar; register-file address predecode |
 | decap_4 | 4 | 1.84 | 0.70 (L 0.80) | 1.35 (L 0.80) | largest widths that keep the pads off the npc band |
 | tap | 3 | 1.38 | - | - | p+ tap to VGND, n+ tap to VPWR |
 | fill_1/2/4 | 1/2/4 | | - | - | rails, wells, bands |
+
+invh_1, invh_4 and bufh_4 are the low-leakage family: the static generators with the sizing
+key `hvt 1`, which draws pfet_01v8_hvt and the hvtp band (the sizing measurements are in each
+generator's comment). hvt buys 56-72x less leakage than our svt cells, at or below the kit's,
+for the same area, and costs up to 21 % of rise delay where the pfet cannot be widened
+(tt_025C_1v80, reports/compare_hd.md: both sides extracted with R and C, slew 0.1225 ns,
+load 8.66 fF x drive, one ngspice session):
+
+| cell | leakage nW: our svt / hvt / kit | rise ps: svt / hvt / kit | fall ps: svt / hvt / kit | area um2: hvt (= svt) / kit |
+|---|---|---|---|---|
+| invh_1 (inv_1) | 0.256 / 0.00458 / 0.0047 | 119.3 / 122.9 / 145.4 | 87.4 / 89.4 / 85.5 | 7.51 / 3.75 |
+| invh_4 (inv_4) | 0.674 / 0.00938 / 0.0188 | 117.5 / 142.5 / 149.1 | 82.9 / 83.2 / 87.6 | 10.01 / 6.26 |
+| bufh_4 (buf_4) | 0.929 / 0.014 / 0.0235 | 175.3 / 197.0 / 197.3 | 192.8 / 191.9 / 224.7 | 15.01 / 7.51 |
+
+The wider first pfet raises the input capacitance of invh_1 and bufh_4 by 10 % over inv_1's
+and buf_4's (3.60 / 3.69 fF against 3.26 / 3.35 fF). At ss_100C_1v60 the leakage is
+0.0084 / 0.016 / 0.024 nW against 1.42 / 3.15 / 4.57 nW for inv_1 / inv_4 / buf_4 (datasheets/).
 
 ## Domino cells
 
