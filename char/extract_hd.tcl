@@ -1,31 +1,30 @@
-# Magic: extract sky130_fd_sc_hd cells from the PDK's GDS with R and C, the
-# same settings as flow/extract.tcl, for the comparison (reports/compare_hd.md).
-#   NL_HD_CELLS="inv_1 buf_4" magic -dnull -noconsole -rcfile ... char/extract_hd.tcl
-# writes build/char/hd/hd_<cell>.pex.spice (subckt hd_<cell>) -- build/ only.
+# Magic: extract sky130_fd_sc_hd cells from the PDK's GDS with R and C, with
+# the recipe of our own cells (flow/pex.tcl), for the comparisons beside the
+# kit (reports/compare_hd.md, the array benches).  build/ only.
+#   NL_HD_CELLS="inv_1 buf_4" [NL_HD_OUT=dir] [NL_HD_PREFIX=hd_] \
+#       magic -dnull -noconsole -rcfile ... char/extract_hd.tcl
+# writes OUT/PREFIX<cell>.pex.spice (subckt PREFIX<cell>); OUT defaults to
+# build/char/hd, PREFIX to hd_.  An unknown cell is a one-line error, exit 2.
 set root [file normalize [file dirname [info script]]/..]
-set out $root/build/char/hd
+source $root/flow/pex.tcl
+set out [expr {[info exists env(NL_HD_OUT)] ? $env(NL_HD_OUT) : "$root/build/char/hd"}]
+set pre [expr {[info exists env(NL_HD_PREFIX)] ? $env(NL_HD_PREFIX) : "hd_"}]
 file mkdir $out
 set gds $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
-if {![file exists $gds]} { puts stderr "extract_hd: $gds: missing"; quit -noprompt }
+if {![file exists $gds]} { puts stderr "extract_hd: $gds: missing"; quit -noprompt; exit 2 }
 cd $out
 gds readonly true
 gds read $gds
 foreach c $env(NL_HD_CELLS) {
     set full sky130_fd_sc_hd__$c
-    if {[lsearch -exact [cellname list allcells] $full] < 0} { puts stderr "extract_hd: $gds: no cell $full"; continue }
+    if {[lsearch -exact [cellname list allcells] $full] < 0} {
+        puts stderr "extract_hd: $full: not in $gds"; quit -noprompt; exit 2
+    }
     load $full
-    flatten hd_$c
-    load hd_$c
+    flatten $pre$c
+    load $pre$c
     select top cell
-    extract path $out
-    extract do resistance
-    extract all
-    ext2spice lvs
-    ext2spice cthresh 0
-    ext2spice rthresh 0
-    extresist all
-    ext2spice extresist on
-    ext2spice -p $out -o $out/hd_$c.pex.spice
-    puts "extract_hd: hd_$c"
+    nl_pex $out $out/$pre$c.pex.spice
+    puts "HD_EXTRACTED $pre$c"
 }
 quit -noprompt

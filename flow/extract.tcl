@@ -16,12 +16,6 @@ ext2spice -p $dir -o $dir/$cell.spice
 # extresist has nothing to do, and crashes, on a cell with none)
 set f [open $dir/$cell.spice]; set net [read $f]; close $f
 if {![regexp -line {^[XM]} $net]} { quit -noprompt; return }
-extract do resistance
-extract all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice rthresh 0
-extresist all
-ext2spice extresist on
-ext2spice -p $dir -o $dir/$cell.pex.spice
+source $root/flow/pex.tcl
+nl_pex $dir $dir/$cell.pex.spice
 quit -noprompt

@@ -7,7 +7,7 @@
 # Both are part of `make check` (so `make test` runs them).
 ARRAY_NAMES := arr_lat_4x4 arr_cam_4x4 arr_rom_4x4
 ARRAY_CELLS := lat_we_1 rfrd_1 cam_bit_1 cam_ml_2 rom_b0_1 rom_b1_1 tap
-ARRAY_DEPS  := $(wildcard block/arrays/*.tcl) flow/lvs.tcl flow/util.tcl \
+ARRAY_DEPS  := $(wildcard block/arrays/*.tcl) flow/lvs.tcl flow/util.tcl flow/pex.tcl \
 	$(foreach c,$(ARRAY_CELLS),build/$(c)/$(c).gds cells/$(c)/$(c).cdl)
 
 .PHONY: arrays char-array
@@ -34,11 +34,11 @@ build/char/array/result_%.txt: $(CHAR_ARRAY_DEPS)
 	  tail -1 build/char/array/char_$*.log; test $$st -eq 0
 
 # the kit cells of the comparison, extracted from the PDK's GDS into build/
-build/char/array/hd/hd.ok: char/array/extract_hd.tcl
+build/char/array/hd/hd.ok: char/extract_hd.tcl flow/pex.tcl
 	@mkdir -p build/char/array/hd
 	@rm -f $@
-	@NL_HD_CELLS="dlxtp_1 xnor2_1" $(MAGIC) char/array/extract_hd.tcl > build/char/array/extract_hd.log 2>&1; \
-	  test -s build/char/array/hd/dlxtp_1.pex.spice -a -s build/char/array/hd/xnor2_1.pex.spice \
+	@NL_HD_CELLS="dlxtp_1 xnor2_1" NL_HD_OUT=$(CURDIR)/build/char/array/hd $(MAGIC) char/extract_hd.tcl > build/char/array/extract_hd.log 2>&1; \
+	  test -s build/char/array/hd/hd_dlxtp_1.pex.spice -a -s build/char/array/hd/hd_xnor2_1.pex.spice \
 	  || { echo "char-array: kit cells not extracted (see build/char/array/extract_hd.log)" >&2; exit 1; }
 	@touch $@
 

@@ -47,7 +47,7 @@ lib/nodelint.v: char/verilog.tcl char/char.tcl lib/nodelint_tt_025C_1v80.lib $(f
 	@tclsh char/verilog.tcl $@ $(CHAR_CELLS)
 
 # comparison beside sky130_fd_sc_hd: both sides extracted, one ngspice session
-reports/compare_hd.md: char/compare.tcl char/extract_hd.tcl $(CHAR_SRC) $(wildcard char/hd_specs/*.tcl) \
+reports/compare_hd.md: char/compare.tcl char/extract_hd.tcl flow/pex.tcl $(CHAR_SRC) $(wildcard char/hd_specs/*.tcl) \
 		$(foreach c,$(CHAR_CELLS),build/$(c)/$(c).spice char/specs/$(c).tcl)
 	@tclsh char/compare.tcl $@
 

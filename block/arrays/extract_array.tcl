@@ -20,13 +20,7 @@ ext2spice -p $dir -o $dir/$cell.spice
 # parasitics on a flat copy (extresist does not descend into subcells)
 flatten ${cell}_flat
 load ${cell}_flat
-extract do resistance
-extract all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice rthresh 0
-extresist all
-ext2spice extresist on
-ext2spice -p $dir -o $dir/$cell.pex.spice
+source $root/flow/pex.tcl
+nl_pex $dir $dir/$cell.pex.spice
 puts "EXTRACT_DONE $cell"
 quit -noprompt

@@ -9,7 +9,7 @@
 #              setup, hold, energy (one ngspice session, same slew and load)
 #   cmp_cam    cam_bit_1 beside sky130_fd_sc_hd xnor2_1: delay and energy
 # All netlists are Magic extractions with R and C (build/<c>/<c>.pex.spice,
-# build/<array>/<array>.pex.spice, build/char/array/hd/<c>.pex.spice).
+# build/<array>/<array>.pex.spice, build/char/array/hd/hd_<c>.pex.spice).
 # Models: .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <corner>,
 # spinit copied as .spiceinit into the run folder build/char/array/<corner>/.
 #   tclsh char/array/array_char.tcl ?tt? ?ss?
@@ -207,7 +207,7 @@ proc deck_cam_array {corner} {
 set sh_lo -0.2; set sh_hi 0.4; set sh_iter 8
 proc dut_line {kind inst d en q vdd} {
     if {$kind eq "lat"} { return "X$inst $d $en $q 0 $vdd 0 $vdd lat_we_1\n" }
-    return "X$inst 0 $vdd $vdd 0 $q $d $en dlxtp_1_flat\n"
+    return "X$inst 0 $vdd $vdd 0 $q $d $en hd_dlxtp_1\n"
 }
 proc sh_copies {} {
     set l {}
@@ -217,7 +217,7 @@ proc sh_copies {} {
 proc deck_cmp_lat {corner} {
     global root corners cload sh_lo sh_hi sh_iter ramp
     lassign [dict get $corners $corner] - - vdd
-    set incs [list [need $root/build/lat_we_1/lat_we_1.pex.spice] [need $root/build/char/array/hd/dlxtp_1.pex.spice]]
+    set incs [list [need $root/build/lat_we_1/lat_we_1.pex.spice] [need $root/build/char/array/hd/hd_dlxtp_1.pex.spice]]
     set d [header $corner "lat_we_1 beside sky130_fd_sc_hd dlxtp_1" $incs]
     set en [list {0.5 1} {4.5 0} {6.5 1} {7.5 0} {9.0 1} {10.0 0}]
     set dd [list {1.5 1} {3.0 0} {5.5 1} {8.0 0}]
@@ -280,7 +280,7 @@ proc deck_cmp_lat {corner} {
 proc deck_cmp_cam {corner} {
     global root corners cload
     lassign [dict get $corners $corner] - - vdd
-    set incs [list [need $root/build/cam_bit_1/cam_bit_1.pex.spice] [need $root/build/char/array/hd/xnor2_1.pex.spice]]
+    set incs [list [need $root/build/cam_bit_1/cam_bit_1.pex.spice] [need $root/build/char/array/hd/hd_xnor2_1.pex.spice]]
     set d [header $corner "cam_bit_1 beside sky130_fd_sc_hd xnor2_1" $incs]
     set h [expr {$vdd/2.0}]
     set a [list [list 2.5 $vdd] {3.5 0} [list 5.0 $vdd] {6.0 0}]
@@ -295,7 +295,7 @@ proc deck_cmp_cam {corner} {
     append d "Cl_cam ml 0 ${cload}f\n"
     append d [vsrc a a 0 $a]
     append d [vsrc b b 0 {}]
-    append d "XX 0 vdd_hd b y a vdd_hd 0 xnor2_1_flat\n"
+    append d "XX 0 vdd_hd b y a vdd_hd 0 hd_xnor2_1\n"
     append d "Cl_hd y 0 ${cload}f\n"
     append d ".measure tran cam_tpd_f TRIG v(sl) VAL=$h RISE=1 TARG v(ml) VAL=$h FALL=1\n"
     append d ".measure tran hd_tpd_f TRIG v(a) VAL=$h RISE=1 TARG v(y) VAL=$h FALL=1\n"
@@ -533,8 +533,8 @@ set sel [expr {[llength $argv] ? $argv : {tt ss}}]
 foreach c $sel { if {![dict exists $corners $c]} { fail "array_char: unknown corner '$c' (tt ss)" 2 } }
 # the kit cells, extracted into build/ (never into the repository)
 set hd $root/build/char/array/hd
-if {![file exists $hd/dlxtp_1.pex.spice] || ![file exists $hd/xnor2_1.pex.spice]} {
-    set env(NL_HD_CELLS) "dlxtp_1 xnor2_1"
-    magic_run $root/char/array/extract_hd.tcl $root/build/char/array/extract_hd.log
+if {![file exists $hd/hd_dlxtp_1.pex.spice] || ![file exists $hd/hd_xnor2_1.pex.spice]} {
+    set env(NL_HD_CELLS) "dlxtp_1 xnor2_1"; set env(NL_HD_OUT) $hd
+    magic_run $root/char/extract_hd.tcl $root/build/char/array/extract_hd.log
 }
 foreach c $sel { run_corner $c }
