@@ -23,7 +23,9 @@ foreach c $env(NL_HD_CELLS) {
     load $full
     flatten $pre$c
     load $pre$c
-    select top cell
+    # no 'select top cell' here: our cells are extracted without a selection,
+    # and with one extresist also adds R on unlabelled internal nets (buf_4's
+    # inter-stage node: 8 more resistors), so the two sides would differ
     nl_pex $out $out/$pre$c.pex.spice
     puts "HD_EXTRACTED $pre$c"
 }
