@@ -67,8 +67,10 @@ build/drc/abut.drc: $(foreach c,$(ALL_CELLS),build/$(c)/$(c).gds) flow/drc_magic
 
 check: lib/nodelint.lef $(foreach c,$(CELLS),build/$(c)/$(c).drc build/$(c)/$(c).lvs) build/drc/abut.drc
 
+# the jobs make was given (-jN), passed on to the script's own make -k check
+JOBS := $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),1)
 test:
-	@s=$$(date +%s); $(MAKE) -k check || true; NL_MAKE_SECONDS=$$(( $$(date +%s) - s )) NL_JOBS=$${NL_JOBS:-$(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS)))} tclsh tests/run.tcl
+	@NL_JOBS=$${NL_JOBS:-$(JOBS)} bash scripts/make-test.sh
 
 # parts of the build owned by other areas (characterization, blocks, nodelint, ...)
 -include $(sort $(wildcard mk/*.mk))

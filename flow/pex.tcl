@@ -15,4 +15,35 @@ proc nl_pex {dir file} {
     extresist all
     ext2spice extresist on
     ext2spice -p $dir -o $file
+    nl_canon_netlist $file
+}
+
+# Magic writes the coupling capacitors (and resistors) of a netlist in hash
+# order, which changes run to run; the set of elements does not.  ngspice's
+# last printed digit follows the element order, so the Liberty moved between
+# builds.  Rewrite each subcircuit's R and C cards in one canonical order:
+# terminals sorted within a card (C and R are symmetric), cards sorted by
+# terminals then value, renumbered R0.. / C0.. in that order.
+proc nl_canon_netlist {file} {
+    set f [open $file]; set lines [split [read $f] \n]; close $f
+    set out {}; set rc {R {} C {}}
+    foreach l $lines {
+        if {[regexp {^([RC])\d+\s+(\S+)\s+(\S+)\s+(.*)$} $l -> k a b rest]} {
+            if {[string compare $a $b] > 0} { lassign [list $b $a] a b }
+            dict lappend rc $k [list $a $b [string trim $rest]]
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $l]} {
+            foreach k {R C} {
+                set i 0
+                foreach e [lsort -dictionary [dict get $rc $k]] {
+                    lappend out "$k$i [join $e { }]"; incr i
+                }
+            }
+            set rc {R {} C {}}
+        }
+        lappend out $l
+    }
+    set f [open $file.canon w]; puts -nonewline $f [join $out \n]; close $f
+    file rename -force $file.canon $file
 }

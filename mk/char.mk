@@ -3,18 +3,26 @@
 #                   merged lib/nodelint_<corner>.lib, lib/nodelint.v,
 #                   datasheets/<c>.md + .png, reports/compare_hd.md
 #   make char-tt    only the tt corner (CHAR_CORNERS=... for others)
-#   make bench-char characterization time per corner on 2 cores and its growth
-#                   with the number of cells -> reports/bench_char.md
+#   make bench-char characterization wall time of every corner on 2 and 8 cores
+#                   -> build/bench/char.md (printed)
+# One ngspice session per cell and corner (build/char/<corner>/<cell>/), so
+# make -jN runs N of them at once; a cell is re-characterized only when its
+# extracted netlist, its spec or the characterizer changed.  Extraction is
+# canonical (flow/pex.tcl) and ngspice is deterministic on the same deck, so
+# a regeneration is byte-identical to the last one.
 # `make` (all) regenerates every view; `make test` does not (tests/char.test.tcl
-# regenerates tt in full and re-simulates selected points at ss and ff).
+# compares the full tt regeneration of make check with the committed files and
+# re-simulates selected points at the other corners).
 CHAR_CORNERS ?= tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 CHAR_SPECS   := $(notdir $(basename $(wildcard char/specs/*.tcl)))
 CHAR_CELLS   := $(filter $(CHAR_SPECS),$(ALL_CELLS))
 CHAR_NOSPEC  := $(filter-out $(CHAR_SPECS),$(ALL_CELLS))
 CHAR_SRC     := char/char.tcl char/liberty.tcl char/run.tcl
-CHAR_IN      := $(foreach c,$(CHAR_CELLS),build/$(c)/$(c).spice char/specs/$(c).tcl) $(CHAR_SRC)
+CHAR_DIR     ?= build/char
 
-.PHONY: views char-tt char-note char-check bench-char
+.PHONY: views char-tt char-note char-check char-all bench-char
+# every corner of every cell into CHAR_DIR, nothing copied into the tree
+char-all: $(foreach k,$(CHAR_CORNERS),$(CHAR_DIR)/$(k)/stamp)
 all: views
 views: char-note $(foreach k,$(CHAR_CORNERS),lib/nodelint_$(k).lib) lib/nodelint.v reports/compare_hd.md datasheets
 bench: bench-char
@@ -27,17 +35,23 @@ char-note:
 
 char-tt: lib/nodelint_tt_025C_1v80.lib
 
+# one cell at one corner: build/char/<corner>/<cell>.lib
+define CHAR_CELL_RULE
+$(CHAR_DIR)/$(1)/$(2).lib: build/$(2)/$(2).spice char/specs/$(2).tcl $(CHAR_SRC)
+	@tclsh char/run.tcl $(1) $(CHAR_DIR)/$(1)/$(2) $(2) > /dev/null
+	@cp $(CHAR_DIR)/$(1)/$(2)/$(2).lib $$@
+endef
+$(foreach k,$(CHAR_CORNERS),$(foreach c,$(CHAR_CELLS),$(eval $(call CHAR_CELL_RULE,$(k),$(c)))))
+
 define CHAR_CORNER_RULES
-build/char/$(1)/stamp: $(CHAR_IN)
-	@mkdir -p build/char/$(1)
-	@rm -f $$@
-	@tclsh char/run.tcl $(1) build/char/$(1) $(CHAR_CELLS)
+$(CHAR_DIR)/$(1)/stamp: $(foreach c,$(CHAR_CELLS),$(CHAR_DIR)/$(1)/$(c).lib)
+	@echo "char $(1): $(words $(CHAR_CELLS)) cells"
 	@touch $$@
 # the per-cell files in cells/ are written only here (make views), never by
 # make check: the tests compare the committed files with build/char/ and must
 # not find the tree rewritten under them
-lib/nodelint_$(1).lib: build/char/$(1)/stamp char/merge.tcl
-	@for c in $(CHAR_CELLS); do cp build/char/$(1)/$$$$c.lib cells/$$$$c/$$$${c}_$(1).lib; done
+lib/nodelint_$(1).lib: $(CHAR_DIR)/$(1)/stamp char/merge.tcl
+	@for c in $(CHAR_CELLS); do cmp -s $(CHAR_DIR)/$(1)/$$$$c.lib cells/$$$$c/$$$${c}_$(1).lib || cp $(CHAR_DIR)/$(1)/$$$$c.lib cells/$$$$c/$$$${c}_$(1).lib; done
 	@tclsh char/merge.tcl $(1) $$@ $(CHAR_CELLS)
 endef
 $(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_CORNER_RULES,$(k))))
@@ -60,4 +74,5 @@ build/char/datasheets.stamp: char/datasheet.tcl char/render.py reports/compare_h
 	@touch $@
 
 bench-char: $(foreach c,$(CHAR_CELLS),build/$(c)/$(c).spice)
-	@tclsh char/bench.tcl reports/bench_char.md $(CHAR_CELLS)
+	@mkdir -p build/bench
+	@tclsh char/bench.tcl build/bench/char.md 2 8

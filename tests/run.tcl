@@ -38,5 +38,7 @@ dict for {s ms} $stages { puts [format "%-26s %8.1f  %5s" $s [expr {$ms/1000.0}]
 if {[info exists ::env(NL_MAKE_SECONDS)]} {
     puts [format "%-26s %8.1f  %5s" "make (build+check)" $::env(NL_MAKE_SECONDS) $cores]
 }
+# the one list of unmet figures, printed just before the summary
+if {[file exists $root/UNMET.md]} { puts "\n[string trim [readfile $root/UNMET.md]]" }
 puts "\n$pass passed, $failn failed"
 exit [expr {$failn > 0}]

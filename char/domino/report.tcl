@@ -33,7 +33,7 @@ proc report {corner} {
     set vdd [dict get $res vdd]
     set md "# Domino measurements, corner $corner\n\n"
     append md "Models `[dict get $res lib]`, [dict get $res temp] C, VDD [dict get $res vdd] V. Every figure is from one ngspice\n"
-    append md "session (`build/domino/$corner/deck.cir`, [format %.0f [dict get $res seconds]] s) on Magic-extracted netlists\n"
+    append md "session (`build/domino/$corner/deck.cir`) on Magic-extracted netlists\n"
     append md "with parasitic R and C (`build/<cell>/<cell>.pex.spice`, flow/extract.tcl), the sky130_fd_sc_hd\n"
     append md "cells extracted the same way from the PDK GDS. Inputs and CLK are driven by an inverter\n"
     append md "(nfet $::plan::drv_wn / pfet $::plan::drv_wp um) from 20 ps ideal edges; X carries [expr {$::plan::cload*1e15}] fF.\n"
@@ -130,8 +130,8 @@ proc report {corner} {
     set dd [r_get $res dor4_1_d_rise]; set o1 [r_get $res sky130_fd_sc_hd__or4_1_d_rise]; set o2 [r_get $res sky130_fd_sc_hd__or4_1_d_fall]
     set ow [expr {max($o1,$o2)}]
     append md "\ndor4_1 A->X over or4_1 A->X: [format %.2f [expr {$dd/$ow}]] against or4_1's worse (falling) edge, "
-    append md "[format %.2f [expr {$dd/$o1}]] against its rising edge (target <= 0.50: [expr {$dd <= 0.5*$ow ? "met" : "not met"}] against the worse edge, "
-    append md "[expr {$dd <= 0.5*$o1 ? "met" : "not met"}] against the rising edge). "
+    append md "[format %.2f [expr {$dd/$o1}]] against its rising edge (target <= 0.50: [expr {$dd <= 0.5*$ow ? "met" : "not met \[unmet:dor4-edge\]"}] against the worse edge, "
+    append md "[expr {$dd <= 0.5*$o1 ? "met" : "not met \[unmet:dor4-edge\]"}] against the rising edge). "
     # the target against the input slew
     append md "\n\nThe target against the input slew (ideal ramp on A, 0-100 %, the same on both sides; 10 fF on X):\n\n"
     append md "| input ramp ps | dor4_1 A->X rise ps | or4_1 A->X rise ps | ratio | <= 0.50 |\n|---|---|---|---|---|\n"
@@ -139,7 +139,7 @@ proc report {corner} {
         set tag [format r%03d [expr {round($r*1e12)}]]
         set a [r_get $res dor4_1_${tag}_rise]; set o [r_get $res sky130_fd_sc_hd__or4_1_${tag}_rise]
         if {[string is double -strict $a] && [string is double -strict $o]} {
-            set q [format %.2f [expr {$a/$o}]]; set ok [expr {$a <= 0.5*$o ? "yes" : "no"}]
+            set q [format %.2f [expr {$a/$o}]]; set ok [expr {$a <= 0.5*$o ? "met" : "not met \[unmet:dor4-ramp[expr {round($r*1e12)}]\]"}]
         } else { set q n/a; set ok "n/a (measurement failed)" }
         append md "| [expr {round($r*1e12)}] | [ps $a] | [ps $o] | $q | $ok |\n"
     }

@@ -1,7 +1,7 @@
 # Domino measurements, corner ff
 
 Models `ff`, -40 C, VDD 1.95 V. Every figure is from one ngspice
-session (`build/domino/ff/deck.cir`, 509 s) on Magic-extracted netlists
+session (`build/domino/ff/deck.cir`) on Magic-extracted netlists
 with parasitic R and C (`build/<cell>/<cell>.pex.spice`, flow/extract.tcl), the sky130_fd_sc_hd
 cells extracted the same way from the PDK GDS. Inputs and CLK are driven by an inverter
 (nfet 1.30 / pfet 2.00 um) from 20 ps ideal edges; X carries 10.0 fF.
@@ -98,10 +98,10 @@ The target against the input slew (ideal ramp on A, 0-100 %, the same on both si
 
 | input ramp ps | dor4_1 A->X rise ps | or4_1 A->X rise ps | ratio | <= 0.50 |
 |---|---|---|---|---|
-| 20 | 55.4 | 126.6 | 0.44 | yes |
-| 50 | 60.9 | 133.3 | 0.46 | yes |
-| 100 | 69.4 | 143.1 | 0.49 | yes |
-| 200 | 81.7 | 159.3 | 0.51 | no |
-| 400 | 95.6 | 177.4 | 0.54 | no |
+| 20 | 55.4 | 126.6 | 0.44 | met |
+| 50 | 60.9 | 133.3 | 0.46 | met |
+| 100 | 69.4 | 143.1 | 0.49 | met |
+| 200 | 81.7 | 159.3 | 0.51 | not met [unmet:dor4-ramp200] |
+| 400 | 95.6 | 177.4 | 0.54 | not met [unmet:dor4-ramp400] |
 
 It costs 2.9x the energy per switching cycle and 7.0x the area.

@@ -1,7 +1,7 @@
 # Domino measurements, corner hold
 
 Models `ff`, 125 C, VDD 1.95 V. Every figure is from one ngspice
-session (`build/domino/hold/deck.cir`, 328 s) on Magic-extracted netlists
+session (`build/domino/hold/deck.cir`) on Magic-extracted netlists
 with parasitic R and C (`build/<cell>/<cell>.pex.spice`, flow/extract.tcl), the sky130_fd_sc_hd
 cells extracted the same way from the PDK GDS. Inputs and CLK are driven by an inverter
 (nfet 1.30 / pfet 2.00 um) from 20 ps ideal edges; X carries 10.0 fF.
@@ -98,10 +98,10 @@ The target against the input slew (ideal ramp on A, 0-100 %, the same on both si
 
 | input ramp ps | dor4_1 A->X rise ps | or4_1 A->X rise ps | ratio | <= 0.50 |
 |---|---|---|---|---|
-| 20 | 59.8 | 134.0 | 0.45 | yes |
-| 50 | 64.8 | 139.5 | 0.46 | yes |
-| 100 | 72.6 | 148.1 | 0.49 | yes |
-| 200 | 84.1 | 162.1 | 0.52 | no |
-| 400 | 95.5 | 176.3 | 0.54 | no |
+| 20 | 59.8 | 134.0 | 0.45 | met |
+| 50 | 64.8 | 139.5 | 0.46 | met |
+| 100 | 72.6 | 148.1 | 0.49 | met |
+| 200 | 84.1 | 162.1 | 0.52 | not met [unmet:dor4-ramp200] |
+| 400 | 95.5 | 176.3 | 0.54 | not met [unmet:dor4-ramp400] |
 
 It costs 2.8x the energy per switching cycle and 7.0x the area.

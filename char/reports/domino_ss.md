@@ -1,7 +1,7 @@
 # Domino measurements, corner ss
 
 Models `ss`, 100 C, VDD 1.60 V. Every figure is from one ngspice
-session (`build/domino/ss/deck.cir`, 333 s) on Magic-extracted netlists
+session (`build/domino/ss/deck.cir`) on Magic-extracted netlists
 with parasitic R and C (`build/<cell>/<cell>.pex.spice`, flow/extract.tcl), the sky130_fd_sc_hd
 cells extracted the same way from the PDK GDS. Inputs and CLK are driven by an inverter
 (nfet 1.30 / pfet 2.00 um) from 20 ps ideal edges; X carries 10.0 fF.
@@ -98,10 +98,10 @@ The target against the input slew (ideal ramp on A, 0-100 %, the same on both si
 
 | input ramp ps | dor4_1 A->X rise ps | or4_1 A->X rise ps | ratio | <= 0.50 |
 |---|---|---|---|---|
-| 20 | 106.9 | 234.3 | 0.46 | yes |
-| 50 | 108.8 | 242.6 | 0.45 | yes |
-| 100 | 118.6 | 255.7 | 0.46 | yes |
-| 200 | 142.8 | 282.1 | 0.51 | no |
-| 400 | 185.4 | 333.2 | 0.56 | no |
+| 20 | 106.9 | 234.3 | 0.46 | met |
+| 50 | 108.8 | 242.6 | 0.45 | met |
+| 100 | 118.6 | 255.7 | 0.46 | met |
+| 200 | 142.8 | 282.1 | 0.51 | not met [unmet:dor4-ramp200] |
+| 400 | 185.4 | 333.2 | 0.56 | not met [unmet:dor4-ramp400] |
 
 It costs 2.8x the energy per switching cycle and 7.0x the area.

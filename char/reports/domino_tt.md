@@ -1,7 +1,7 @@
 # Domino measurements, corner tt
 
 Models `tt`, 25 C, VDD 1.80 V. Every figure is from one ngspice
-session (`build/domino/tt/deck.cir`, 338 s) on Magic-extracted netlists
+session (`build/domino/tt/deck.cir`) on Magic-extracted netlists
 with parasitic R and C (`build/<cell>/<cell>.pex.spice`, flow/extract.tcl), the sky130_fd_sc_hd
 cells extracted the same way from the PDK GDS. Inputs and CLK are driven by an inverter
 (nfet 1.30 / pfet 2.00 um) from 20 ps ideal edges; X carries 10.0 fF.
@@ -98,10 +98,10 @@ The target against the input slew (ideal ramp on A, 0-100 %, the same on both si
 
 | input ramp ps | dor4_1 A->X rise ps | or4_1 A->X rise ps | ratio | <= 0.50 |
 |---|---|---|---|---|
-| 20 | 72.0 | 158.9 | 0.45 | yes |
-| 50 | 77.1 | 166.1 | 0.46 | yes |
-| 100 | 87.4 | 177.7 | 0.49 | yes |
-| 200 | 106.4 | 200.3 | 0.53 | no |
-| 400 | 132.8 | 235.0 | 0.57 | no |
+| 20 | 72.0 | 158.9 | 0.45 | met |
+| 50 | 77.1 | 166.1 | 0.46 | met |
+| 100 | 87.4 | 177.7 | 0.49 | met |
+| 200 | 106.4 | 200.3 | 0.53 | not met [unmet:dor4-ramp200] |
+| 400 | 132.8 | 235.0 | 0.57 | not met [unmet:dor4-ramp400] |
 
 It costs 2.8x the energy per switching cycle and 7.0x the area.

@@ -1,0 +1,22 @@
+# Figures not yet met
+
+The one list of figures that have a target and do not meet it. CI prints it
+at the end of `make test`, just before the summary line. **No release is cut
+while this list holds a row.** A report that says a target is "not met" names
+the row's id (`[unmet:ID]`); tests/unmet.test.tcl fails on a claim whose id is
+not here, and on a row here with a field missing.
+
+| id | figure | target | measured | corner | command | issue |
+|---|---|---|---|---|---|---|
+| dor4-ramp200 | dor4_1 A->X rise / sky130_fd_sc_hd__or4_1 A->X rise, ideal 200 ps input ramp, 10 fF | <= 0.50 | 0.53 tt, 0.51 ss, 0.51 ff, 0.52 hold (ff 125 C) | every domino corner, extracted | make domino (char/reports/domino_<corner>.md) | 17 |
+| dor4-ramp400 | dor4_1 A->X rise / or4_1 A->X rise, ideal 400 ps input ramp, 10 fF | <= 0.50 | 0.57 tt, 0.56 ss, 0.54 ff, 0.54 hold (ff 125 C) | every domino corner, extracted | make domino (char/reports/domino_<corner>.md) | 17 |
+| dor4-centre | dor4_1 A->X rise / or4_1 A->X rise at the Liberty centre (0.1225 ns, 8.66 fF) | <= 0.50 | 0.55 | tt_025C_1v80, extracted | make views (reports/compare_hd.md) | 17 |
+| dor4-area | dor4_1 area / or4_1 area | <= 4x | 7.0x | - | make views (reports/compare_hd.md) | 17 |
+| dor4-energy | dor4_1 energy per evaluate+precharge cycle / or4_1's | <= 2x | 2.85x | tt_025C_1v80, extracted | make views (reports/compare_hd.md) | 17 |
+| rf-area | rf32x16 die area / the same array from sky130_fd_sc_hd cells | <= 1.2x | 1.70x | - | make macro; make macro-hd (block/rf32x16/report.md) | 17 |
+| rf-read-energy | rf read energy per cycle / kit-built array's (8x4, ngspice, both extracted) | <= 2x | 9.6x (2.30 / 0.24 pJ) | tt_025C_1v80, extracted | make macro-ci; make macro-hd (block/rf32x16/report.md) | 17 |
+| rf-leakage | rf32x16 leakage / kit-built array's | <= 10x | 125x (0.751 / 0.006 uW) | tt_025C_1v80 | make macro-spice; make macro-hd (block/rf32x16/report.md) | 17 |
+| lat-we-pulse | lat_we_1 minimum WE pulse that writes both values, D driven by inv_1, WE by buf_4 | <= 0.30 ns | about 0.5 ns | ss_100C_1v60, extracted | issue 12 finding (bench to come: char/latch_write.tcl) | 12 |
+| leak-hvt | low-leakage flavour of every static and sequential cell, tt leakage at or below its kit counterpart's | every static cell | 3 of 16 static cells have one (invh_1, invh_4, bufh_4) | tt_025C_1v80, extracted | make views (reports/compare_hd.md) | 14 |
+| hd-lint-speed | nodelint on all sky130_fd_sc_hd cells with abutment, 2 cores | < 60 s | 208 s | - | make bench (nodelint part) | 15 |
+| ci-time | .ci/run from a fresh clone, taskset -c 0,1 | < 20 min | 25 min (1,509 s) | - | taskset -c 0,1 .ci/run | 16 |
