@@ -3,8 +3,9 @@
 #
 #   tclsh char/verify.tcl full CORNER DIR CELL...
 #       DIR holds a full regeneration (char/run.tcl); every word of each
-#       regenerated file must equal the committed one and every number must be
-#       within REL (0.5 %) + ABS (1e-5 in the file's units).
+#       regenerated file must equal the committed one, numbers included: the
+#       extraction is canonical and ngspice deterministic, so a regeneration
+#       is byte-identical (the differences are listed number by number).
 #   tclsh char/verify.tcl points CORNER DIR CELL...
 #       re-simulate the selected table points (corners and centre of each
 #       table, every arc and edge) plus pin capacitance and every leakage state
@@ -25,7 +26,7 @@ source $here/char.tcl
 source $here/liberty.tcl
 source $here/libcmp.tcl
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-set REL 0.005; set PREL 0.05; set TREL 0.08; set ABS 1e-5
+set REL 0; set PREL 0.05; set TREL 0.08; set ABS 1e-5
 set ref ""
 if {[lindex $argv 0] eq "-ref"} { set ref [lindex $argv 1]; set argv [lrange $argv 2 end] }
 if {[llength $argv] < 4} { puts stderr "usage: tclsh char/verify.tcl ?-ref PAT? full|points|compare CORNER DIR ..."; exit 2 }
@@ -51,11 +52,11 @@ if {[catch {
             foreach c $argv {
                 set p $dir/$c.lib
                 if {![file exists $p]} { error "verify: $p: missing (run make)" }
-                set d [char::lib_diff [committed $c $corner] [char::readfile $p] $REL $ABS]
+                set d [char::lib_diff [committed $c $corner] [char::readfile $p] $REL 0]
                 foreach x $d { lappend bad "$c: $x" }
                 incr nval [llength [lmap x [char::lib_tokens [char::readfile $p]] {expr {[char::isnum $x] ? 1 : [continue]}}]]
             }
-            set tol "[expr {$REL*100}] % + $ABS"
+            set tol "exact equality"
         }
         points {
             set char::points {{0 0} {0 6} {3 3} {6 0} {6 6}}

@@ -5,7 +5,7 @@
 source $root/char/char.tcl
 source $root/char/libcmp.tcl
 
-set CHAR_CORNERS {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}
+set CHAR_CORNERS [dict keys $char::corners]
 set char_cells [lsort [lmap sf [glob -nocomplain $root/char/specs/*.tcl] {file rootname [file tail $sf]}]]
 set char_cells [lmap c $char_cells {expr {[file exists $root/cells/$c/$c.tcl] ? $c : [continue]}}]
 set char_all [lsort [lmap d [glob -directory $root/cells -type d *] {
@@ -86,16 +86,30 @@ test "char: lib/nodelint_<corner>.lib is the merge of the committed per-cell Lib
 }
 
 # --- committed Liberty equals the regenerated one ---------------------------
-test "char: committed tt Liberty equals the full regeneration by make (0.5 % + 1e-5)" {
+test "char: committed tt Liberty equals the full regeneration by make, number for number" {
     set d $::root/build/char/tt_025C_1v80
     expect {[file exists $d/stamp]} "$d/stamp missing: make check did not characterize tt"
     lassign [run tclsh $::root/char/verify.tcl full tt_025C_1v80 $d {*}$::char_cells] code out
     expect {$code == 0} $out
 }
-foreach k {ss_100C_1v60 ff_n40C_1v95} {
+# the verdicts of mk/chargate.mk's jobs (build/char/gate/<corner>/<cell>.<kind>):
+# every cell has one, and each ends "exit 0"; returns the failures' lines
+proc gate_failures {kind corner cells} {
+    set bad {}
+    foreach c $cells {
+        set p $::root/build/char/gate/$corner/$c.$kind
+        if {![file exists $p]} { lappend bad "$c: $p missing (make check did not run the gate)"; continue }
+        set t [string trim [readfile $p]]
+        if {[lindex [split $t \n] end] ne "exit 0"} {
+            lappend bad "$c: [join [lrange [lmap l [split $t \n] {expr {[regexp {FAIL|differ|error|:\s} $l] ? [string trim $l] : [continue]}}] 0 2] { / }]"
+        }
+    }
+    return $bad
+}
+foreach k [lrange $CHAR_CORNERS 1 end] {
     test "char: committed $k Liberty equals a re-simulation of 5 points per table (5 %; transition, energy 8 %)" [list apply {{k} {
-        lassign [run tclsh $::root/char/verify.tcl points $k $::root/build/char/points_$k {*}$::char_cells] code out
-        expect {$code == 0} $out
+        set bad [gate_failures points $k $::char_cells]
+        expect {![llength $bad]} "[llength $bad] cell(s): [join [lrange $bad 0 3] {; }]"
     }} $k]
 }
 test "damage: a tt Liberty with one delay halved fails both comparisons" {
@@ -115,16 +129,15 @@ test "damage: a tt Liberty with one delay halved fails both comparisons" {
     writefile $::root/build/char/dmg_half/inv_1_tt_025C_1v80.lib $bad
     lassign [run tclsh $::root/char/verify.tcl -ref $::root/build/char/dmg_half/%c_%k.lib full tt_025C_1v80 $d inv_1] code out
     expect {$code == 1 && [regexp {cell_rise} $out]} "full comparison missed the halved delay: $out"
-    lassign [run tclsh $::root/char/verify.tcl compare tt_025C_1v80 $d $::root/build/char/dmg_half/inv_1_tt_025C_1v80.lib inv_1] code out
+    lassign [run tclsh $::root/char/verify.tcl compare tt_025C_1v80 $d/inv_1 $::root/build/char/dmg_half/inv_1_tt_025C_1v80.lib inv_1] code out
     expect {$code == 1 && [regexp {cell_rise A->Y \[3,3\]} $out]} "point comparison missed the halved delay: $out"
 }
 
 # --- one arc of every cell re-simulated within 10 % -------------------------
 foreach k $CHAR_CORNERS {
     test "char: one arc of every cell re-simulated at $k within 10 % of its table" [list apply {{k} {
-        lassign [run tclsh $::root/char/resim.tcl $k $::root/build/char/resim_$k {*}$::char_cells] code out
-        expect {$code == 0} [lindex [split $out \n] end]
-        puts "      [lindex [split $out \n] end]"
+        set bad [gate_failures resim $k $::char_cells]
+        expect {![llength $bad]} "[llength $bad] cell(s): [join [lrange $bad 0 3] {; }]"
     }} $k]
 }
 test "damage: a Liberty whose inv_2 cell_fall table is halved fails the re-simulation" {
@@ -156,9 +169,16 @@ test "char: lib/nodelint.v compiles with iverilog (with and without power pins) 
 }
 foreach k {tt_025C_1v80 ss_100C_1v60} {
     test "char: Verilog model vs extracted netlist (ngspice) with the same vectors at $k" [list apply {{k} {
-        lassign [run tclsh $::root/char/functest.tcl $k $::root/build/char/func_$k {*}$::char_cells] code out
-        expect {$code == 0} [join [lmap l [split $out \n] {expr {[regexp {FAIL|functest:} $l] ? $l : [continue]}}] {; }]
+        set bad [gate_failures func $k $::char_cells]
+        expect {![llength $bad]} "[llength $bad] cell(s): [join [lrange $bad 0 3] {; }]"
     }} $k]
+}
+test "damage: a gate verdict that failed, or is missing, is reported" {
+    set d $::root/build/char/gate/dmg_corner
+    file delete -force $d
+    writefile $d/inv_1.func "inv_1  FAIL vector 3: Y 1 vs 0\nexit 1\n"
+    set bad [gate_failures func dmg_corner {inv_1 inv_2}]
+    expect {[llength $bad] == 2 && [string match {inv_1: *FAIL*} [lindex $bad 0]] && [string match {inv_2: *missing*} [lindex $bad 1]]} "got: $bad"
 }
 test "damage: a Verilog model with buf_4 written as an inverter fails the functional test" {
     set v [readfile $::root/lib/nodelint.v]
