@@ -19,7 +19,7 @@ $(error unknown cell(s) on the make line: $(UNKNOWN) (no cells/<name>/<name>.tcl
 endif
 
 # what every cell's build reads
-BUILDER := nodelint/rules.tcl $(wildcard template/*.tcl) flow/build_cell.tcl
+BUILDER := $(wildcard tech/*.tcl tech/templates/nodelint.tcl) $(wildcard template/*.tcl) flow/build_cell.tcl
 
 .PHONY: all deps cells views check test lef clean bench
 .DELETE_ON_ERROR:
@@ -58,10 +58,11 @@ cells/%.cdl:
 
 cells: $(foreach c,$(CELLS),build/$(c)/$(c).gds)
 lef: lib/nodelint.lef
-lib/nodelint.lef: $(foreach c,$(ALL_CELLS),build/$(c)/$(c).gds) flow/merge_lef.tcl template/template.tcl
+lib/nodelint.lef: $(foreach c,$(ALL_CELLS),build/$(c)/$(c).gds) flow/merge_lef.tcl template/template.tcl tech/templates/nodelint.tcl
 	@tclsh flow/merge_lef.tcl $@ $(ALL_CELLS)
 
-build/drc/abut.drc: $(foreach c,$(ALL_CELLS),build/$(c)/$(c).gds) flow/drc_magic.tcl flow/drc.tcl
+build/drc/abut.drc: $(foreach c,$(ALL_CELLS),build/$(c)/$(c).gds) flow/drc.tcl nodelint/composite.tcl \
+	nodelint/checks/compose.py nodelint/checks/composite_magic.tcl nodelint/checks/abut_locate.tcl tech/rules.tcl
 	@mkdir -p build/drc
 	@tclsh flow/drc.tcl abut $(ALL_CELLS) > $@.tmp; st=$$?; tail -2 $@.tmp; mv $@.tmp $@; exit $$st
 

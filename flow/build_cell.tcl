@@ -6,7 +6,7 @@ set cell $env(NL_CELL)
 set out [expr {[info exists env(NL_OUT)] ? $env(NL_OUT) : "$root/build/$cell"}]
 set gen [expr {[info exists env(NL_GEN)] ? $env(NL_GEN) : "$root/cells/$cell/$cell.tcl"}]
 if {[catch {
-    source $root/nodelint/rules.tcl
+    source $root/tech/tech.tcl
     source $root/template/template.tcl
     source $root/template/builder.tcl
     # cell families: every other template/*.tcl holds generator procs

@@ -4,9 +4,13 @@
 #   tclsh flow/drc.tcl cell <cell>        the cell between two taps, normal and mirrored
 #   tclsh flow/drc.tcl abut <cell>...     every ordered pair abutted, in all four
 #                                         left/right mirror combinations, rows alternately
-#                                         mirrored top-bottom so rails abut too
-#   tclsh flow/drc.tcl rows <name> <rowsfile>   rows given in a file (nodelint's composites;
-#                                         NL_DRC_DIR, NL_DRC_GDS/WIDTHS/HEIGHT, see drc_magic.tcl)
+#                                         mirrored top-bottom so rails abut too (nodelint's
+#                                         composite engine, parallel parts; results also in
+#                                         build/drc/abut.result.tcl)
+#   tclsh flow/drc.tcl rows <name> <rowsfile>   rows given in a file, one Magic and one KLayout
+#                                         run over the whole composite (the reference the
+#                                         parallel engine is tested against; NL_DRC_DIR,
+#                                         NL_DRC_GDS/WIDTHS/HEIGHT, see drc_magic.tcl)
 # Prints "DRC <name> magic <n> klayout <m>" and exits 1 when either is non-zero;
 # then one line per error group naming the pair and orientation it sits at.
 set root [file normalize [file dirname [info script]]/..]
@@ -39,6 +43,42 @@ proc klayout_count {gds top out {thr 1}} {
     return [lyrdb_summary $rdb]
 }
 
+# the all-pairs composite through nodelint/composite.tcl
+proc abut_all {cells out} {
+    global root env
+    source $root/tech/tech.tcl
+    source $root/nodelint/checks/layers.tcl
+    source $root/nodelint/checks/abutment.tcl
+    package require json::write
+    source $root/nodelint/composite.tcl
+    set sources [dict create]; set widths [dict create]
+    foreach c [lsort -unique [concat $cells tap]] {
+        foreach x {mag gds} {
+            if {![file exists $root/build/$c/$c.$x]} { fail "drc: build/$c/$c.$x: missing (build the cell first)" 2 }
+        }
+        set f [open $root/build/$c/$c.mag]; set t [read $f]; close $f
+        if {![regexp {string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $t -> x1 - x2]} { fail "drc: build/$c/$c.mag: no FIXED_BBOX" 2 }
+        dict set widths $c [expr {($x2 - $x1) * 0.005}]
+        dict set sources $c [dict create mag $root/build/$c/$c.mag gds $root/build/$c/$c.gds]
+    }
+    set jobs [expr {[info exists env(NL_JOBS)] && $env(NL_JOBS) ne "" ? $env(NL_JOBS) : [exec nproc]}]
+    if {[catch {composite::run abut [list [abutment::pair_rows $cells tap]] $out/abut $sources $widths $tpl::height $jobs $jobs} r]} {
+        fail "drc: abut: $r"
+    }
+    set nm [dict get $r magic]; set nk [dict get $r klayout]
+    set f [open $out/abut.result.tcl.tmp w]
+    puts $f [list cells [lsort $cells] magic $nm klayout $nk seconds [dict get $r seconds] line [dict get $r line] findings [dict get $r findings]]
+    close $f
+    file rename -force $out/abut.result.tcl.tmp $out/abut.result.tcl
+    puts "DRC abut magic $nm klayout $nk ([format %.1f [dict get $r seconds]] s)"
+    set seen [dict create]
+    foreach e [dict get $r errors] { dict incr seen "[dict get $e deck] [dict get $e rule] at [dict get $e where]" }
+    set n 0
+    dict for {k v} $seen { if {[incr n] <= 30} { puts "  [expr {$v > 1 ? "$k (x$v)" : $k}]" } }
+    if {$n > 30} { puts "  ... [expr {$n - 30}] more" }
+    exit [expr {$nm || $nk}]
+}
+
 lassign $argv mode
 set out $root/build/drc
 file mkdir $out
@@ -49,18 +89,10 @@ switch -- $mode {
         set name taps_$cell
     }
     abut {
-        set cells [lrange $argv 1 end]
-        set rows {}
-        foreach oa {N FN} {
-            foreach ob {N FN} {
-                foreach a $cells {
-                    set row {{tap N}}
-                    foreach b $cells { lappend row [list $a $oa] [list $b $ob] {tap N} }
-                    lappend rows $row
-                }
-            }
-        }
-        set name abut
+        # every ordered pair: nodelint's composite engine, in parallel parts
+        # (NL_JOBS processes, default the cores available); its results are kept
+        # in abut.result.tcl for nodelint --lib
+        abut_all [lrange $argv 1 end] $out
     }
     rows {
         # rows NAME ROWSFILE: a composite whose rows (same form as NL_DRC_ROWS) are

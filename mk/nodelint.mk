@@ -6,8 +6,8 @@
 #                      reports/hd_findings.md (findings per rule, wall time)
 #   make bench         (nodelint part) time per cell, the whole library with all-pairs
 #                      abutment, and every hd cell; prints the figures
-NL_SRC := nodelint/nodelint nodelint/rules.tcl nodelint/report.tcl $(wildcard nodelint/checks/*.py nodelint/checks/*.tcl) \
-	template/template.tcl flow/drc.tcl flow/drc_magic.tcl
+NL_SRC := nodelint/nodelint $(wildcard nodelint/*.tcl nodelint/checks/*.py nodelint/checks/*.tcl tech/*.tcl tech/templates/*.tcl) \
+	flow/drc.tcl
 NL_HD  := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 NL_HD_ARGS := --gds $(NL_HD)/gds/sky130_fd_sc_hd.gds --lef $(NL_HD)/lef/sky130_fd_sc_hd.lef \
 	--tap sky130_fd_sc_hd__tapvpwrvgnd_1

@@ -125,3 +125,31 @@ proc report::per_rule {cells results} {
     }
     return $pr
 }
+
+# Markdown: findings per rule id over all cells, with the run's description
+# (no wall time or host facts: the file may be committed, e.g. reports/hd_findings.md)
+proc report::rules_md {title intro cells results} {
+    set pr [per_rule $cells $results]
+    set md "# $title\n\n$intro\n\n| rule | findings | cells |\n|---|---|---|\n"
+    foreach id [lsort [dict keys $pr]] {
+        lassign [dict get $pr $id] a b
+        append md "| $id | $a | $b |\n"
+    }
+    if {![dict size $pr]} { append md "| (none) | 0 | 0 |\n" }
+    set skipped [dict create]
+    foreach cell $cells {
+        dict for {c r} [dict get $results $cell] {
+            if {[dict get $r status] eq "skip"} { dict lappend skipped $c $cell }
+        }
+    }
+    if {[dict size $skipped]} {
+        append md "\nSkipped checks: "
+        set parts {}
+        dict for {c l} $skipped {
+            set notes [lsort -unique [lmap cell $l { dict get $results $cell $c note }]]
+            lappend parts "$c on [llength $l] cell[expr {[llength $l] == 1 ? "" : "s"}] ([join $notes {; }])"
+        }
+        append md "[join $parts {; }].\n"
+    }
+    return $md
+}

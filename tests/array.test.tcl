@@ -43,7 +43,7 @@ proc rom_xor_problems {a b} {
         if {"$l/$d" ne "67/44" || $cnt != 1} { lappend bad "layer $l/$d differs ($cnt shapes)"; continue }
         lassign $boxes x1 y1 x2 y2
         # one mcon (0.17 square) centred on the source column
-        source $root/nodelint/rules.tcl
+        source $root/tech/tech.tcl
         source $root/template/template.tcl
         set xs [expr {$tpl::edge_keep + $tpl::sd_half}]
         if {abs(($x2-$x1) - 0.17) > 1e-3 || abs(($y2-$y1) - 0.17) > 1e-3 || abs(($x1+$x2)/2.0 - $xs) > 1e-3} {

@@ -25,7 +25,7 @@ test "drc abutment array: every ordered pair, left/right mirrored, rows mirrored
 # --- damaged inputs: each gate must flag its damage -------------------------
 
 test "damage: met1 cut below m1.2 next to the rail is flagged by both DRC decks" {
-    source $root/nodelint/rules.tcl
+    source $root/tech/tech.tcl
     source $root/template/template.tcl
     # a met1 strip at 0.10 um (< m1.2 = 0.14) above the VGND rail of inv_1
     set y1 [expr {$tpl::rail_w/2.0 + 0.10}]

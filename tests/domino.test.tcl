@@ -22,7 +22,7 @@ proc dt::rects {txt layer} {
 proc dt::keeper_drain_x {sz} {
     global root
     namespace eval ::rules {}; namespace eval ::tpl {}
-    source $root/nodelint/rules.tcl
+    source $root/tech/tech.tcl
     source $root/template/template.tcl
     set snap {v {expr {round($v * 200.0) / 200.0}}}
     set sd {l {expr {round(($l/2.0 + 0.06 + [rules::kit licon.size]/2.0) * 200.0) / 200.0}}}

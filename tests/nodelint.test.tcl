@@ -5,7 +5,7 @@
 package require json
 source $root/tests/cases/nodelint_mag_damage.tcl
 namespace eval nlt {}
-source $root/nodelint/rules.tcl
+source $root/tech/tech.tcl
 source $root/template/template.tcl
 source $root/nodelint/checks/layers.tcl
 

@@ -14,26 +14,46 @@ proc abut::read_place {path} {
     set f [open $path]; set lines [split [string trim [read $f]] \n]; close $f
     set scale [lindex [lindex $lines 0] 1]
     set insts [lrange $lines 1 end]
-    # index: per row, the instances in column order and their left edges
+    index $insts
+    return [list $scale $insts]
+}
+
+# index placed instances {row col cell orient x1 y1 x2 y2 flipv}: per row, the
+# instances in column order, their left edges, and the row's y span (rows may
+# sit in groups with gaps between them)
+proc abut::index {insts} {
     variable rows [dict create]
     variable lefts [dict create]
-    variable H 0
+    variable rowy [dict create]
+    variable bottoms {}
     foreach i $insts {
         lassign $i r col c orient x1 y1 x2 y2
         dict lappend rows $r $i
         dict lappend lefts $r $x1
-        set H [expr {$y2 - $y1}]
+        if {![dict exists $rowy $r]} { dict set rowy $r [list $y1 $y2] }
     }
-    return [list $scale $insts]
+    # rows by their bottom edge, for the lookup of the row holding a point
+    set bottoms [lsort -real -index 0 [lmap r [dict keys $rowy] { list [lindex [dict get $rowy $r] 0] $r }]]
+}
+
+# the row holding height y, or "" (a point on a row boundary goes to the row
+# above it, as a half-open interval)
+proc abut::row_at {y} {
+    variable bottoms; variable rowy
+    set k [lsearch -sorted -real -bisect -index 0 $bottoms [expr {$y + 1e-6}]]
+    if {$k < 0} { return "" }
+    set r [lindex $bottoms $k 1]
+    lassign [dict get $rowy $r] y1 y2
+    if {$y > $y2 + 1e-6} { return "" }
+    # a point on the top edge of the last row of a group belongs to that row
+    return $r
 }
 
 # the instance whose box holds point (x, y), or ""
 proc abut::holder {x y} {
-    variable rows; variable lefts; variable H
-    if {$H <= 0} { return "" }
-    set r [expr {int(floor($y / $H))}]
-    if {$y - $r * $H < 1e-6 && $r > 0 && ![dict exists $rows $r]} { incr r -1 }
-    if {![dict exists $rows $r]} { return "" }
+    variable rows; variable lefts
+    set r [row_at $y]
+    if {$r eq ""} { return "" }
     set k [lsearch -sorted -real -bisect [dict get $lefts $r] [expr {$x + 1e-6}]]
     if {$k < 0} { return "" }
     set i [lindex [dict get $rows $r] $k]
@@ -74,8 +94,12 @@ proc abut::where {insts box {internal 0}} {
         set d [expr {max(0, $ix2 - $x2)}]
         if {$d < $bd} { set bd $d; set best [list right [lindex $row $col+1]] }
     }
+    variable rowy
     foreach r2 [list [expr {$r - 1}] [expr {$r + 1}]] {
         if {![dict exists $rows $r2]} continue
+        # only a row that touches this one (rows of another group are apart)
+        lassign [dict get $rowy $r2] ry1 ry2
+        if {abs($ry2 - $iy1) > 1e-6 && abs($ry1 - $iy2) > 1e-6} continue
         foreach i [dict get $rows $r2] {
             lassign $i - - - - jx1 jy1 jx2 jy2
             if {!($jx1 < $x2 && $jx2 > $x1)} continue

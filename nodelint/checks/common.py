@@ -1,7 +1,8 @@
 # Shared helpers for the nodelint geometry checks (run inside KLayout, Python).
 # Every number (rule, kit value, template figure, layer number) arrives in the
-# params file written by nodelint/nodelint from nodelint/rules.tcl,
-# template/template.tcl and nodelint/checks/layers.tcl; none is written here.
+# params file written by nodelint/nodelint from tech/rules.tcl, the template
+# (tech/templates/*.tcl or --template FILE) and nodelint/checks/layers.tcl; none
+# is written here.
 import pya
 import re
 
@@ -153,6 +154,8 @@ class Ctx:
         return self.P['kit'][name]
 
     def tpl(self, name):
+        if self.P['tpl'] is None:
+            raise KeyError("no template (template value %s)" % name)
         return self.P['tpl'][name]
 
     def rule(self, layer, what):
@@ -340,3 +343,13 @@ def power_pins(c):
         if b.left <= box.left and b.right >= box.right and s not in out:
             out.append(s)
     return out
+
+
+def rows_of(c):
+    """Rows a cell spans: those of its LEF site when the template has that site,
+    else its height over the template's row height (at least 1)."""
+    sites = dict(c.tpl('sites'))
+    if c.macro and c.macro['site'] in sites:
+        return int(sites[c.macro['site']])
+    box, _ = c.boundary()
+    return max(1, int(round(c.um(box.height()) / c.tpl('height'))))

@@ -21,6 +21,9 @@ def tracks(lo, hi, x0, px):
 
 
 def run(c):
+    if c.P['tpl'] is None:
+        c.note("no template: no routing grid to count access points on")
+        return 'skip'
     need = int(c.kit('pin.access.min'))
     gx0, gpx = c.d(c.tpl('grid_x0')), c.d(c.tpl('grid_px'))
     gy0, gpy = c.d(c.tpl('grid_y0')), c.d(c.tpl('grid_py'))
