@@ -1,12 +1,13 @@
 # rowtest block (issue 7): OpenROAD P&R of a block of every row cell, merged GDS,
-# Magic + KLayout DRC, netgen LVS, OpenSTA at tt and ss.
+# Magic + KLayout DRC, netgen LVS, OpenSTA at tt and ss, nodelint --block (a gate:
+# routed with the rule table's margins, tech/route.tcl, the block is clean).
 #   make block     leaves build/block/rowtest/rowtest.gds and rowtest.v,
 #                  result.txt (read by tests/block.test.tcl); about 25 s
 # Part of `make check` (so `make test` runs it).
 BLOCK_LEAF := inv_1 inv_2 inv_4 inv_8 buf_4 buf_8 buf_16 invh_1 invh_4 bufh_4 tiehi tielo tap fill_1 fill_2 fill_4 decap_4
-BLOCK_DEPS := $(wildcard block/rowtest/*.tcl block/rowtest/*.v block/rowtest/*.sdc) \
+BLOCK_DEPS := $(wildcard block/rowtest/*.tcl block/rowtest/*.v block/rowtest/*.sdc block/pnr_common.tcl) \
 	lib/nodelint.lef $(foreach c,$(BLOCK_LEAF),build/$(c)/$(c).gds cells/$(c)/$(c).cdl) \
-	$(wildcard nodelint/nodelint) build/block/rowtest/libs.sum
+	$(wildcard nodelint/nodelint nodelint/*.tcl nodelint/checks/* tech/*.tcl tech/templates/*.tcl) build/block/rowtest/libs.sum
 BLOCK_LIBS := lib/nodelint_tt_025C_1v80.lib lib/nodelint_ss_100C_1v60.lib
 
 .PHONY: block

@@ -13,7 +13,8 @@
 #   make macro-ci     the reduced 8x4 (part of `make check`, so `make test`):
 #                     all of the above including the ngspice benches (~2 min)
 MACRO_CELLS := lat_we_1 rfrd_1 pch_4 inv_1 inv_2 dor4_1 dand4_1 nor2_1 buf_4 buf_8 tiehi tap fill_1 fill_2 fill_4
-MACRO_DEPS := $(wildcard block/rf32x16/*.tcl) block/rowtest/flow.tcl block/rowtest/magic_check.tcl \
+MACRO_DEPS := $(wildcard block/rf32x16/*.tcl block/pnr_common.tcl nodelint/nodelint nodelint/*.tcl nodelint/checks/* tech/*.tcl tech/templates/*.tcl) \
+	block/rowtest/flow.tcl block/rowtest/magic_check.tcl \
 	block/rowtest/lvs.tcl lib/nodelint.lef build/macro/views.sum \
 	$(foreach c,$(MACRO_CELLS),build/$(c)/$(c).gds cells/$(c)/$(c).cdl)
 

@@ -218,16 +218,20 @@ proc composite::run {name groups dir sources widths H {nparts 1} {jobs 1}} {
                   composites [json::write array {*}$comps]]
     set f [open $dir/$name.compose.json w]; puts $f $spec; close $f
     if {[catch {exec [python] $here/checks/compose.py $dir/$name.compose.json 2>@1} err]} {
-        error "abutment: $name: cannot build the composite GDS: [lindex [split $err \n] end]"
+        regsub {\n?child process exited abnormally$} $err {} err
+        error "$name: cannot build the composite GDS: [lindex [split [string trim $err] \n] end]"
     }
     # both decks on every part, at most `jobs` processes at once; Magic's
     # environment is per task (each task reads its own part)
+    # Magic's parts first: they take longest
+    set tasks [concat [lsearch -all -inline -index 0 $tasks magic*] [lsearch -all -inline -index 0 $tasks klayout*]]
     set magic_tasks {}
     foreach t $tasks {
         lassign $t tn cmd log
         if {[string match magic* $tn]} {
             set pn ${name}_[string range $tn 5 end]
-            set cmd [concat [list env NL_CMP_MODE=composite NL_CMP_GDS=$magic_gds NL_CMP_MAG=$dir/$pn.mag NL_CMP_OUT=$dir/$pn.magic_drc.txt] $cmd]
+            set cmd [concat [list env NL_CMP_MODE=composite NL_CMP_GDS=$magic_gds NL_CMP_MAG=$dir/$pn.mag NL_CMP_OUT=$dir/$pn.magic_drc.txt \
+                                  NL_CMP_PLACE=$dir/$pn.place NL_CMP_MAGS=[cell_mags $sources]] $cmd]
         }
         lappend magic_tasks [list $tn $cmd $log]
     }
@@ -251,9 +255,12 @@ proc composite::run {name groups dir sources widths H {nparts 1} {jobs 1}} {
             }
         }
     }
-    # a Magic error the cell also has alone is the cell's own: the cells that
-    # hold an error are checked alone once
-    set cellerr [alone $name $dir $merr $sources $magic_gds]
+    # a Magic error the cell also has alone is the cell's own: each part
+    # checked the cells that hold one of its errors alone too
+    set cellerr [dict create]
+    for {set j 0} {$j < $k} {incr j} {
+        set cellerr [dict merge $cellerr [alone_errors $dir/${name}_$j.alone.txt]]
+    }
     set located {}
     foreach e $merr {
         lassign $e why box
@@ -282,34 +289,26 @@ proc composite::owns {owner j box} {
     return [expr {$r ne "" && [dict exists $owner $r] && [dict get $owner $r] == $j}]
 }
 
-# Magic drc(full) of each cell holding a composite error, alone:
-# dict cell -> why -> list of boxes (um, cell coordinates)
-proc composite::alone {name dir merr sources magic_gds} {
-    variable here
-    set need {}
-    foreach e $merr {
-        lassign [lindex $e 1] x1 y1 x2 y2
-        set i [abut::holder [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-        if {$i ne ""} { lappend need [lindex $i 2] }
-    }
-    set need [lsort -unique $need]
-    set cellerr [dict create]
-    if {![llength $need]} { return $cellerr }
-    set pairs {}
-    foreach c $need { lappend pairs $c [dict get $sources $c mag] }
-    set out $dir/${name}_alone.txt
-    set cmd [concat [list env NL_CMP_MODE=alone NL_CMP_GDS=$magic_gds NL_CMP_CELLS=$pairs NL_CMP_OUT=$out] [magic_cmd] [list $here/checks/composite_magic.tcl]]
-    pool [list [list alone $cmd $dir/${name}_alone.log]] 1
-    if {![file exists $out]} { error "abutment: $name: Magic's check of cells alone did not report (see $dir/${name}_alone.log)" }
-    set lines [split [string trim [read_file $out]] \n]
+# {cell .mag} pairs for Magic's check of cells alone ("" for a GDS cell)
+proc composite::cell_mags {sources} {
+    set out {}
+    dict for {c s} $sources { lappend out $c [dict get $s mag] }
+    return $out
+}
+
+# a part's check of cells alone (nodelint/checks/composite_magic.tcl): dict
+# cell -> why -> list of boxes (um, cell coordinates)
+proc composite::alone_errors {path} {
+    set out [dict create]
+    if {![file exists $path]} { return $out }
+    set lines [split [string trim [read_file $path]] \n]
     set scale [lindex [lindex $lines 0] 1]
-    set out2 [dict create]
     foreach l [lrange $lines 1 end] {
         lassign $l c why a b cc d
         set e [lmap v [list $a $b $cc $d] { expr {$v * $scale} }]
-        if {[dict exists $out2 $c $why]} { dict set out2 $c $why [linsert [dict get $out2 $c $why] end $e] } else { dict set out2 $c $why [list $e] }
+        if {[dict exists $out $c $why]} { dict set out $c $why [linsert [dict get $out $c $why] end $e] } else { dict set out $c $why [list $e] }
     }
-    return $out2
+    return $out
 }
 
 # located errors -> dict cell -> finding dicts, one per (deck, rule, where)

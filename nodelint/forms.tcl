@@ -340,14 +340,14 @@ proc forms::gds_abutment {results geo cells tpl gds lefs out} {
         lassign [check [list [dict create cell $tap gds $gds lefs $lefs]] $out/work_tap $tpl] tg
         dict set widths $tap [lindex [geometry::place_size [dict get $tg $tap]] 0]
     }
-    set H [expr {$tpl ne "" ? [format %.3f [dict get $tpl height]] : [lindex [lsort -stride 2 -index 1 -integer -decreasing $heights] 0]}]
+    set H [format %.3f [expr {$tpl ne "" ? [dict get $tpl height] : [lindex [lsort -stride 2 -index 1 -integer -decreasing $heights] 0]}]]
     set groups {}; set placed {}
     foreach c $cells {
         lassign [dict get $geo $c box] x1 y1 x2 y2
         lassign [geometry::place_size [dict get $geo $c]] w h
         if {[format %.3f $h] ne $H} {
             set k [expr {round($h / $H)}]
-            if {$k > 1 && abs($h - $k * $H) < 1e-6 && $tpl ne "" && $k in [dict values [dict get $tpl sites]]} {
+            if {$k > 1 && abs($h - $k * $H) < 1e-6} {
                 dict set results $c abutment [abut_res skip {} "spans $k rows of the template: not abutted in single-row composites"]
             } else {
                 dict set results $c abutment [abut_res run [list [dict create rule NL.abut.height layer "" box [list $x1 $y1 $x2 $y2] net "" \

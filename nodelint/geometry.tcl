@@ -24,8 +24,11 @@ proc geometry::template_json {t} {
     }
     lappend o pin_layer [json::write array {*}[lmap l [dict get $t pin_layer] { json::write string $l }]]
     lappend o sites [json::write array {*}[lmap {s n} [dict get $t sites] { json::write array [json::write string $s] $n }]]
-    lappend o sides [json::write array {*}[lmap {l a b c e w} [dict get $t sides] {
-        json::write array [json::write string $l] $a $b $c $e [json::write string $w] }]]
+    foreach key {sides tap_sides} {
+        if {![dict exists $t $key]} continue
+        lappend o $key [json::write array {*}[lmap {l a b c e w} [dict get $t $key] {
+            json::write array [json::write string $l] $a $b $c $e [json::write string $w] }]]
+    }
     return [json::write object {*}$o]
 }
 

@@ -4,7 +4,7 @@ package require json::write
 
 namespace eval report {
     # the issue's order of the checks
-    variable checks {contacts margins nfet_width abutment pin_access wells lef template}
+    variable checks {contacts margins nfet_width abutment pin_access wells lef template routing}
 }
 
 # a number in um as JSON: up to 4 decimals, no trailing zeros

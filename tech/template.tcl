@@ -1,6 +1,7 @@
 # Templates as data (tech/templates/NAME.tcl): read, checked, loaded.
 #   tech::template_path NAME|FILE  -> the file (a name is looked up in tech/templates/)
-#   tech::template_read FILE       -> dict; a malformed file or a missing key is an
+#   tech::template_read FILE       -> dict (optional key tap_sides: the side plan of
+#                                     LEF CLASS ... WELLTAP cells); a malformed file or a missing key is an
 #                                     error "FILE: ..." (nodelint turns it into exit 2)
 #   tech::template_use DICT        -> every key as a variable tpl::KEY (the builder's view)
 #   tech::template_names           -> the shipped templates
@@ -9,7 +10,7 @@ namespace eval tech {
     # keys every template has; numbers unless listed in list_keys / word_keys
     variable required {name height site sites pin_layer grid_x0 grid_px grid_y0 grid_py rail_w nwell_y nwell_top sides}
     variable word_keys {name pin_layer}
-    variable list_keys {sites sides pad_y npc_band route_tracks}
+    variable list_keys {sites sides tap_sides pad_y npc_band route_tracks}
 }
 
 proc tech::template_names {} {
@@ -47,14 +48,17 @@ proc tech::template_read {path} {
         if {![string is integer -strict $rows] || $rows < 1} { error "$path: key sites: site $s spans '$rows' rows" }
     }
     if {![llength [dict get $d sites]] || [llength [dict get $d sites]] % 2} { error "$path: key sites: want SITE ROWS pairs" }
-    set sides [dict get $d sides]
-    if {[llength $sides] % 6} { error "$path: key sides: want rows of LAYER lo_min lo_max hi_min hi_max always|if_present" }
-    foreach {l a b c e w} $sides {
-        foreach v [list $a $b $c $e] {
-            if {![string is double -strict $v]} { error "$path: key sides: $l: '$v' is not a number" }
+    foreach key {sides tap_sides} {
+        if {![dict exists $d $key]} continue
+        set sides [dict get $d $key]
+        if {[llength $sides] % 6} { error "$path: key $key: want rows of LAYER lo_min lo_max hi_min hi_max always|if_present" }
+        foreach {l a b c e w} $sides {
+            foreach v [list $a $b $c $e] {
+                if {![string is double -strict $v]} { error "$path: key $key: $l: '$v' is not a number" }
+            }
+            if {$w ni {always if_present}} { error "$path: key $key: $l: '$w' is not always or if_present" }
+            if {$a > $b || $c > $e || $b >= $c} { error "$path: key $key: $l: ranges out of order" }
         }
-        if {$w ni {always if_present}} { error "$path: key sides: $l: '$w' is not always or if_present" }
-        if {$a > $b || $c > $e || $b >= $c} { error "$path: key sides: $l: ranges out of order" }
     }
     return $d
 }

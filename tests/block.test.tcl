@@ -1,3 +1,4 @@
+package require json
 # rowtest block (issue 7): the results of `make block` (a prerequisite of
 # `make check`), and each block gate proven on a damaged input.
 set blk $root/build/block/rowtest
@@ -116,8 +117,38 @@ test "block flow: a missing input gets a one-line error and a non-zero exit" {
     expect {$code != 0 && [regexp {nonexistent\.gds: missing} $out]} "missing GDS not reported: $out"
 }
 
-test "block rowtest: nodelint ran on the merged GDS and wrote its report" {
+test "block rowtest: nodelint --block on the merged GDS: every master, every neighbour pair, the routing: zero findings" {
     set r [block_result]
-    expect {[string match "ran *" [dict get $r nodelint]]} "nodelint [dict get $r nodelint]"
-    expect {[file size $blk/nodelint/rowtest.nodelint.json] > 0} "no nodelint report"
+    expect {[regexp {^nodelint block rowtest: (\d+) cells, 0 findings, 0 check errors} [dict get $r nodelint] -> n] && $n > 10} \
+        "nodelint [dict get $r nodelint]"
+    set d [json::json2dict [readfile $blk/nodelint/rowtest.nodelint.json]]
+    expect {[dict get $d checks routing status] eq "pass" && [regexp {^[1-9]} [dict get $d checks routing note]]} \
+        "routing not checked: [dict get $d checks routing]"
+    set d [json::json2dict [readfile $blk/nodelint/inv_1.nodelint.json]]
+    expect {[regexp {neighbour pair} [dict get $d checks abutment note]]} "abutment of the pairs: [dict get $d checks abutment note]"
+}
+
+test "damage: a met1 wire 0.15 from a routed wire in the merged GDS (kit-legal, below the margin) is flagged by nodelint --block" {
+    set d $root/build/block/dmg_route_margin
+    file mkdir $d
+    # a wire beside the lowest-left routed met1 wire of the top cell, 0.15 um
+    # above it (m1.2 is 0.14, the table's drawn minimum 0.17)
+    writefile $d/damage.py {
+import pya
+l = pya.Layout(); l.read(src)
+top = l.cell("rowtest")
+li = l.layer(68, 20)
+wires = sorted((s.bbox() for s in top.shapes(li).each() if s.bbox().height() <= 200 and s.bbox().width() >= 1000),
+               key=lambda b: (b.bottom, b.left))
+b = wires[0]
+top.shapes(li).insert(pya.Box(b.left, b.top + 150, b.left + 1000, b.top + 320))
+l.write(dst)
+}
+    lassign [run klayout -zz -rd src=$blk/rowtest.gds -rd dst=$d/rowtest.gds -r $d/damage.py] code out
+    expect {$code == 0} "klayout could not damage the GDS: $out"
+    lassign [run tclsh $root/nodelint/nodelint --block $d/rowtest.gds --lef $root/lib/nodelint.lef --out $d/nl --no-abut -q] code out
+    expect {$code == 1} "nodelint --block exit $code (want 1): $out"
+    set r [json::json2dict [readfile $d/nl/rowtest.nodelint.json]]
+    set msgs [lmap f [dict get $r checks routing findings] { dict get $f message }]
+    expect {[lsearch -glob $msgs "routing: met1 space 0.150 < 0.170 = m1.2*"] >= 0} "no routing met1 space finding: $msgs"
 }

@@ -49,9 +49,9 @@ test "macro $mtop: gate-level simulation writes and reads back every word" {
     expect {[regexp {^pass words 8 checks (\d+)} [dict get $r sim] -> n] && $n > 0} "sim: [dict get $r sim]"
 }
 
-test "macro $mtop: nodelint ran on the merged GDS" {
+test "macro $mtop: nodelint --block on the merged GDS (masters, neighbour pairs, routing): zero findings" {
     set r [macro_result]
-    expect {[regexp {^ran } [dict get $r nodelint]]} "nodelint: [dict get $r nodelint]"
+    expect {[regexp "^nodelint block $mtop: \\d+ cells, 0 findings, 0 check errors" [dict get $r nodelint]]} "nodelint: [dict get $r nodelint]"
 }
 
 test "macro $mtop: deliverables: merged GDS, powered netlist, abstract LEF" {

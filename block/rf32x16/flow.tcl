@@ -21,12 +21,14 @@ set top rf${W}x${B}
 set out $root/build/macro/$top
 set pdk $env(PDK_ROOT)/sky130A
 if {![info exists env(FLOW_HOME)]} { fail "macro: FLOW_HOME is not set (ORFS: tech LEF, def2stream.py)" 2 }
-set tlef $env(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
+# the router's tech LEF: the sky130hd one with the rule table's margins (tech/route.tcl)
+set kit_tlef $env(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
+set tlef $out/nodelint_route.tlef
 set leaf {lat_we_1 rfrd_1 pch_4 inv_1 inv_2 dor4_1 dand4_1 nor2_1 buf_4 buf_8 tiehi tap fill_1 fill_2 fill_4}
 
 source $here/common.tcl
 
-set need [list $tlef $env(FLOW_HOME)/util/def2stream.py $env(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt $root/lib/nodelint.lef]
+set need [list $kit_tlef $env(FLOW_HOME)/util/def2stream.py $env(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt $root/lib/nodelint.lef]
 foreach c $leaf { lappend need $root/build/$c/$c.gds $root/cells/$c/$c.cdl }
 foreach f $need { if {![file exists $f]} { fail "macro: $f: missing" 2 } }
 # nothing half-written: the previous result and deliverables go first
@@ -34,6 +36,9 @@ file mkdir $out
 foreach f [list result.txt $top.gds $top.v $top.lef $top.def $top.odb $top.spef ${top}_sig.v] { file delete -force $out/$f }
 set ::times [dict create]
 set res [dict create]
+
+source $root/tech/route.tcl
+if {[catch {route::tech_lef $kit_tlef $tlef} err]} { fail "macro: $err" 2 }
 
 # 1. netlist and plan
 lassign [timed gen { sh $out/gen.log tclsh $here/gen.tcl $W $B $out }] code log
@@ -79,19 +84,14 @@ regexp -line {^LVS (.*)$} $log -> lvs
 if {![info exists lvs]} { set lvs "fail: [string trim $log]" }
 dict set res lvs $lvs
 
-# 6. nodelint on the merged GDS (reports; a cell checker on a block)
-set nl $root/nodelint/nodelint
-if {[file executable $nl] || [file exists $nl]} {
-    file delete -force $out/nodelint
-    lassign [timed nodelint { sh $out/nodelint.log tclsh $nl --no-abut -q --lef $out/$top.lef --out $out/nodelint $out/$top.gds $top }] code log
-    set summ [string trim [lindex [split [string trim $log] \n] end]]
-    if {$code > 1 || ![file exists $out/nodelint/$top.nodelint.json]} {
-        dict set res nodelint "error (exit $code): $summ"
-    } else {
-        dict set res nodelint "ran (exit $code): $summ"
-    }
+# 6. nodelint --block on the merged GDS (a gate: every cell master once, every
+#    distinct neighbour pair, the routing shapes against the table's margins)
+lassign [timed nodelint { sh $out/nodelint_step.log tclsh $rflow nodelint $out/$top.gds $out/nodelint }] code log
+if {[regexp -line {^NODELINT (\d+) (.*)$} $log -> nlcode nlline]} {
+    dict set res nodelint $nlline
 } else {
-    dict set res nodelint "not run: $nl not present"
+    set nlcode 2
+    dict set res nodelint "error: [lindex [split [string trim $log] \n] end]"
 }
 
 # 7. gate-level simulation: every word written and read back (sim.tcl)
@@ -129,7 +129,7 @@ close $f
 file rename -force $out/result.txt.tmp $out/result.txt
 puts -nonewline [readf $out/result.txt]
 set ok [expr {$nviol == 0 && [dict get $res route_rpt_violations] == 0 && $nm == 0 && $nk == 0
-              && $lvs eq "match" && [regexp {^pass} [dict get $res sim]] && [regexp {^ok} $reg]
+              && $lvs eq "match" && [regexp {^pass} [dict get $res sim]] && [regexp {^ok} $reg] && $nlcode == 0
               && (!$dospice || ([regexp {^pass} [dict get $res spice_tt]] && [regexp {^pass} [dict get $res spice_ss]]))}]
 puts "MACRO $top [expr {$ok ? "pass" : "FAIL"}]"
 exit [expr {!$ok}]

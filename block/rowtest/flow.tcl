@@ -6,6 +6,7 @@
 #   tclsh block/rowtest/flow.tcl lvs <spice> <v> <dir>   netgen LVS, report parsed
 #   tclsh block/rowtest/flow.tcl sta <corner> <lib> <dir> OpenSTA on the routed block
 #   tclsh block/rowtest/flow.tcl routeviol <route_drc.rpt> count the router's violations
+#   tclsh block/rowtest/flow.tcl nodelint <gds> <dir>   nodelint --block on a block GDS (a gate)
 # Outputs in build/block/rowtest/: rowtest.gds (merged), rowtest.v (powered
 # netlist), result.txt ("key value" lines, read by tests/block.test.tcl), logs.
 # Liberty: lib/nodelint_tt_025C_1v80.lib and lib/nodelint_ss_100C_1v60.lib
@@ -19,7 +20,10 @@ set top [expr {[info exists env(NL_BLOCK_TOP)] ? $env(NL_BLOCK_TOP) : "rowtest"}
 set out $root/build/block/$top
 set pdk $env(PDK_ROOT)/sky130A
 if {![info exists env(FLOW_HOME)]} { fail "flow: FLOW_HOME is not set (ORFS: tech LEF, def2stream.py)" 2 }
-set tlef $env(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
+# the router's tech LEF: the sky130hd one with the rule table's margins
+# (tech/route.tcl), written for every run
+set kit_tlef $env(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
+set tlef $out/nodelint_route.tlef
 # the leaf cells: keep in step with BLOCK_LEAF in mk/block.mk
 set leaf {inv_1 inv_2 inv_4 inv_8 buf_4 buf_8 buf_16 invh_1 invh_4 bufh_4 tiehi tielo tap fill_1 fill_2 fill_4 decap_4}
 if {[info exists env(NL_BLOCK_LEAF)]} { set leaf $env(NL_BLOCK_LEAF) }
@@ -92,6 +96,16 @@ proc block_lvs {spice verilog dir} {
 }
 proc expect_match {s} { return [regexp {^Circuits match uniquely\.} $s] }
 
+# --- nodelint --block: {exit-code summary} -------------------------------------
+proc block_nodelint {gds top dir} {
+    global root
+    file delete -force $dir
+    lassign [sh $dir.log tclsh $root/nodelint/nodelint --block $gds --top $top --lef $root/lib/nodelint.lef --out $dir -q] code log
+    set l [lindex [split [string trim $log] \n] end]
+    if {![regexp {^nodelint block } $l]} { return [list 2 "error: $l (see $dir.log)"] }
+    return [list $code [string map [list "$root/" ""] $l]]
+}
+
 # --- STA ----------------------------------------------------------------------
 proc block_sta {corner lib dir} {
     global here top
@@ -136,12 +150,18 @@ switch -- $mode {
         exit [expr {$st ne "ok"}]
     }
     routeviol { puts [route_viol [lindex $argv 1]]; exit 0 }
+    nodelint {
+        lassign $argv - gds dir
+        lassign [block_nodelint [file normalize $gds] $top [file normalize $dir]] code line
+        puts "NODELINT $code $line"
+        exit $code
+    }
     all {}
-    default { fail "usage: flow.tcl all | drc <gds> <dir> | lvs <spice> <v> <dir> | sta <corner> <lib> <dir> | routeviol <rpt>" 2 }
+    default { fail "usage: flow.tcl all | drc <gds> <dir> | lvs <spice> <v> <dir> | sta <corner> <lib> <dir> | routeviol <rpt> | nodelint <gds> <dir>" 2 }
 }
 
 # --- the whole flow -----------------------------------------------------------
-set need [list $tlef $env(FLOW_HOME)/util/def2stream.py $env(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt $root/lib/nodelint.lef]
+set need [list $kit_tlef $env(FLOW_HOME)/util/def2stream.py $env(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt $root/lib/nodelint.lef]
 foreach c $leaf { lappend need $root/build/$c/$c.gds }
 foreach f $need { if {![file exists $f]} { fail "block: $f: missing" 2 } }
 dict for {c l} $libs { if {![file exists $l]} { fail "block: $l: missing (Liberty for corner $c)" 2 } }
@@ -150,6 +170,9 @@ file mkdir $out
 foreach f [list result.txt $top.gds $top.v $top.def $top.odb $top.spef ${top}_sig.v] { file delete -force $out/$f }
 set ::times [dict create]
 set res [dict create]
+
+source $root/tech/route.tcl
+if {[catch {route::tech_lef $kit_tlef $tlef} err]} { fail "block: $err" 2 }
 
 # 1. OpenROAD (Liberty read for timing-driven steps: tt)
 set env(NL_ROOT) $root; set env(NL_OUT) $out; set env(NL_TLEF) $tlef
@@ -201,24 +224,11 @@ dict for {c l} $libs {
     dict set res sta_${c}_ok [expr {$st eq "ok"}]
 }
 
-# 6. nodelint on the merged GDS.  nodelint is a cell checker: on a block its
-#    template checks (height, site, well edges, pin labels) do not apply and its
-#    margin checks see router shapes drawn at the kit minimum; it reports, it
-#    does not gate the block (exit 0 clean, 1 findings, 2 bad input).
-set nl $root/nodelint/nodelint
-if {[file executable $nl]} {
-    file delete -force $out/nodelint
-    lassign [timed nodelint { sh $out/nodelint.log tclsh $nl --no-abut -q --out $out/nodelint $out/$top.gds $top }] code log
-    set summ [string trim [lindex [split [string trim $log] \n] end]]
-    if {$code > 1 || ![file exists $out/nodelint/$top.nodelint.json]} {
-        dict set res nodelint "error (exit $code): $summ"
-    } else {
-        if {$summ eq ""} { set summ "clean" }
-        dict set res nodelint "ran (exit $code): $summ"
-    }
-} else {
-    dict set res nodelint "not run: $nl not present"
-}
+# 6. nodelint on the merged GDS (a gate: the block must be clean): every cell
+#    master once, every distinct neighbour pair, the routing shapes against
+#    the rule table's margins
+lassign [timed nodelint { block_nodelint $out/$top.gds $top $out/nodelint }] nlcode nlline
+dict set res nodelint $nlline
 
 # result file
 set f [open $out/result.txt.tmp w]
@@ -231,6 +241,6 @@ close $f
 file rename -force $out/result.txt.tmp $out/result.txt
 set f [open $out/result.txt]; puts -nonewline [read $f]; close $f
 set ok [expr {$nviol == 0 && [dict get $res route_rpt_violations] == 0 && $nm == 0 && $nk == 0
-              && [dict get $res lvs] eq "match" && [dict get $res sta_tt_ok] && [dict get $res sta_ss_ok]}]
+              && [dict get $res lvs] eq "match" && [dict get $res sta_tt_ok] && [dict get $res sta_ss_ok] && $nlcode == 0}]
 puts "BLOCK $top [expr {$ok ? "pass" : "FAIL"}]"
 exit [expr {!$ok}]

@@ -2,7 +2,8 @@
 #   openroad -exit -no_init block/rowtest/pnr.tcl
 # Environment:
 #   NL_ROOT   repository root          NL_OUT   output folder (build/block/rowtest)
-#   NL_TLEF   tech LEF (sky130hd tlef where it lies under $FLOW_HOME)
+#   NL_TLEF   the router's tech LEF (tech/route.tcl: the sky130hd tlef with the
+#             rule table's margins)
 #   NL_LIBS   Liberty files to read (optional; space-separated)
 # Writes to NL_OUT: rowtest.odb, rowtest.def, rowtest.v (write_verilog
 # -include_pwr_gnd), rowtest_sig.v (signal-only, for STA), rowtest.spef,
@@ -12,124 +13,32 @@ set out  $env(NL_OUT)
 set top  rowtest
 set here $root/block/rowtest
 file mkdir $out
+source $root/block/pnr_common.tcl
 
-set ::steps {}
-set ::t0 [clock milliseconds]
-proc step_done {name} {
-    set t [clock milliseconds]
-    lappend ::steps $name [expr {($t - $::t0) / 1000.0}]
-    set ::t0 $t
-}
-proc die {msg} { puts stderr "pnr: $msg"; exit 1 }
-
-foreach f [list $env(NL_TLEF) $root/lib/nodelint.lef $here/rowtest_in.v $here/rowtest.sdc] {
-    if {![file exists $f]} { die "$f: missing" }
-}
-read_lef $env(NL_TLEF)
-read_lef $root/lib/nodelint.lef
-if {[info exists env(NL_LIBS)]} {
-    foreach l $env(NL_LIBS) { read_liberty $l }
-}
-read_verilog $here/rowtest_in.v
-link_design $top
+pnr::read_design $env(NL_TLEF) $here/rowtest_in.v $top [list $here/rowtest.sdc]
 read_sdc $here/rowtest.sdc
-step_done read
+pnr::step_done read
 
 # --- floorplan on our own site ---------------------------------------------
-# core: 12 rows of 5.44 um; width chosen for about 45 % utilisation
-initialize_floorplan -site nodelint_site -utilization 40 -aspect_ratio 0.9 -core_space 5.44
-# routing tracks on the cells' pin grid (vertical x = 0.23 + 0.46k, horizontal y = 0.17 + 0.34k)
-make_tracks li1  -x_offset 0.23 -x_pitch 0.46 -y_offset 0.17 -y_pitch 0.34
-make_tracks met1 -x_offset 0.17 -x_pitch 0.34 -y_offset 0.17 -y_pitch 0.34
-make_tracks met2 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.23 -y_pitch 0.46
-make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
-make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
-make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
-step_done floorplan
+# core: 12 rows; width chosen for about 45 % utilisation
+initialize_floorplan -site [route::site] -utilization 40 -aspect_ratio 0.9 -core_space [route::row_height]
+pnr::tracks
+pnr::step_done floorplan
 
 # --- well taps --------------------------------------------------------------
 # 14 um between taps in a row, alternate rows offset (checkerboard): every
 # diffusion lies within the LU.2/LU.3 distance of a tap (Magic checks it).
 tapcell -distance 14 -tapcell_master tap
-step_done tapcell
+pnr::step_done tapcell
 
-# --- power: the cells' 0.96 um met1 rails, met4 straps ---------------------
-add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
-add_global_connection -net VPWR -pin_pattern {^VPB$}
-add_global_connection -net VGND -pin_pattern {^VGND$} -ground
-add_global_connection -net VGND -pin_pattern {^VNB$}
-global_connect
-set_voltage_domain -power VPWR -ground VGND
-define_pdn_grid -name core -pins met4
-add_pdn_stripe -grid core -layer met1 -width 0.96 -followpins
-add_pdn_stripe -grid core -layer met4 -width 1.60 -pitch 27.60 -offset 6.90
-add_pdn_connect -grid core -layers {met1 met4}
-pdngen
-step_done pdn
+pnr::power
+pnr::step_done pdn
 
 # --- pins, placement --------------------------------------------------------
 place_pins -hor_layers met3 -ver_layers met2
 global_placement -density 0.55
 detailed_placement
 check_placement
-step_done place
+pnr::step_done place
 
-# --- routing ----------------------------------------------------------------
-set_routing_layers -signal met1-met5
-global_route -congestion_iterations 50
-step_done global_route
-detailed_route -output_drc $out/route_drc.rpt -verbose 1
-set nviol [detailed_route_num_drvs]
-step_done detailed_route
-
-# --- fill -------------------------------------------------------------------
-filler_placement {fill_4 fill_2 fill_1}
-global_connect
-check_placement
-step_done fill
-
-# --- parasitics, outputs ----------------------------------------------------
-set rcx $env(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
-source $env(FLOW_HOME)/platforms/sky130hd/setRC.tcl
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $rcx
-write_spef $out/$top.spef
-write_def $out/$top.def
-write_db $out/$top.odb
-write_verilog -include_pwr_gnd $out/$top.v
-write_verilog $out/${top}_sig.v
-step_done write
-
-# --- figures ----------------------------------------------------------------
-set block [ord::get_db_block]
-set core [$block getCoreArea]
-set die  [$block getDieArea]
-set dbu [$block getDbUnitsPerMicron]
-# routed signal wire length, summed from the router's per-layer table
-sta::redirect_string_begin
-report_wire_length -net [get_nets *] -detailed_route -summary
-set wltab [sta::redirect_string_end]
-set wl 0.0
-foreach {- um} [regexp -all -inline -line {^\s*(?:li1|met\d)\s+([0-9.]+)um} $wltab] { set wl [expr {$wl + $um}] }
-set counts [dict create]
-set cellarea 0.0
-set logicarea 0.0
-foreach inst [$block getInsts] {
-    set m [$inst getMaster]
-    dict incr counts [$m getName]
-    set a [expr {[$m getWidth] * [$m getHeight] / double($dbu * $dbu)}]
-    set cellarea [expr {$cellarea + $a}]
-    if {[$m getType] ni {CORE_SPACER CORE_WELLTAP}} { set logicarea [expr {$logicarea + $a}] }
-}
-set f [open $out/pnr_metrics.txt w]
-puts $f "route_violations $nviol"
-puts $f [format "die_um %.2f %.2f" [expr {[$die dx]/double($dbu)}] [expr {[$die dy]/double($dbu)}]]
-puts $f [format "core_um %.2f %.2f" [expr {[$core dx]/double($dbu)}] [expr {[$core dy]/double($dbu)}]]
-puts $f [format "cell_area_um2 %.2f" $cellarea]
-puts $f [format "logic_area_um2 %.2f" $logicarea]
-puts $f "instances [llength [$block getInsts]]"
-puts $f [format "signal_wirelength_um %.1f" $wl]
-dict for {m n} $counts { puts $f "count $m $n" }
-foreach {s t} $::steps { puts $f "time $s $t" }
-close $f
-puts "PNR_DONE violations $nviol"
+pnr::metrics $out [pnr::route_fill_write $out $top met1-met5]

@@ -8,17 +8,20 @@
 
 def row_bands(sides, H, rows):
     """layer -> [((lo_min, lo_max), (hi_min, hi_max)), ...] over `rows` rows,
-    merged where bands of neighbouring rows overlap or touch."""
+    merged where bands of neighbouring rows overlap or touch (a layer may have
+    several side rows: several bands per row)."""
     out = {}
+    bands_of = {}
     for s in sides:
         layer, a, b, c, e = s[0], s[1], s[2], s[3], s[4]
-        bands = []
+        bands = bands_of.setdefault(layer, [])
         for k in range(rows):
             y0 = k * H
             if k % 2 == 0:
                 bands.append(((y0 + a, y0 + b), (y0 + c, y0 + e)))
             else:  # mirrored: y -> y0 + H - y
                 bands.append(((y0 + H - e, y0 + H - c), (y0 + H - b, y0 + H - a)))
+    for layer, bands in bands_of.items():
         merged = []
         for lo, hi in sorted(bands):
             if merged and lo[0] <= merged[-1][1][1] + 1e-9:
@@ -36,7 +39,8 @@ def edge_cover(sides, H, rows):
         layer, a, b, c, e = s[0], s[1], s[2], s[3], s[4]
         bottom = b <= 1e-9
         top = (c >= H - 1e-9) if (rows - 1) % 2 == 0 else bottom
-        out[layer] = (bottom, top)
+        was = out.get(layer, (False, False))
+        out[layer] = (was[0] or bottom, was[1] or top)
     return out
 
 

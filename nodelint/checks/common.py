@@ -42,7 +42,7 @@ def parse_lef(path):
             if i + 1 >= n:
                 raise ValueError("%s: MACRO without a name" % path)
             name = toks[i + 1]
-            m = {'size': None, 'origin': (0.0, 0.0), 'site': None, 'pins': {}, 'obs': {},
+            m = {'size': None, 'origin': (0.0, 0.0), 'site': None, 'class': '', 'pins': {}, 'obs': {},
                  'pin_order': []}
             macros[name] = m
             i += 2
@@ -59,6 +59,9 @@ def parse_lef(path):
                 elif k == 'SITE':
                     s, i = stmt(i + 1)
                     m['site'] = s[0] if s else None
+                elif k == 'CLASS':
+                    s, i = stmt(i + 1)
+                    m['class'] = ' '.join(s)
                 elif k == 'PIN':
                     pname = toks[i + 1]
                     p = {'use': None, 'direction': None, 'shapes': {}}
@@ -192,16 +195,24 @@ class Ctx:
         return out
 
     def boundary(self):
-        """Cell box in dbu: the layout's prBoundary, else the LEF SIZE, else the bbox."""
-        for nm in ('prbnd', 'prbnd_hd'):
-            r = self.region(nm)
-            if not r.is_empty():
-                return r.bbox(), nm
+        """Cell box in dbu: the LEF SIZE (what a placer abuts), else the layout's
+        prBoundary, else the bbox."""
         if self.macro and self.macro['size']:
             ox, oy = self.macro['origin']
             w, h = self.macro['size']
             return pya.Box(self.d(-ox), self.d(-oy), self.d(w - ox), self.d(h - oy)), 'lef'
+        return self.layout_box()
+
+    def layout_box(self):
+        """The layout's own cell box: its prBoundary, else its bbox."""
+        for nm in ('prbnd', 'prbnd_hd'):
+            r = self.region(nm)
+            if not r.is_empty():
+                return r.bbox(), nm
         return self.cell.bbox(), 'bbox'
+
+    def is_welltap(self):
+        return bool(self.macro) and 'WELLTAP' in self.macro['class'].split()
 
     # --- nets ----------------------------------------------------------------
     def l2n(self):
@@ -217,11 +228,12 @@ class Ctx:
                 li = self.lidx(nm)
                 L[nm] = l2n.make_text_layer(li, nm) if li is not None else l2n.make_text_layer(nm)
 
-            for nm in ('diff', 'tap', 'poly', 'licon', 'li1', 'mcon', 'met1', 'via', 'met2', 'nwell'):
+            for nm in ('diff', 'tap', 'poly', 'licon', 'li1', 'mcon', 'met1', 'via', 'met2', 'via2', 'met3',
+                       'via3', 'met4', 'via4', 'met5', 'nwell'):
                 mk(nm)
             mk('pwell_pin')
             L['pwell'] = L['pwell_pin']
-            for nm in ('li1_lbl', 'met1_lbl', 'met2_lbl', 'nwell_lbl', 'pwell_lbl'):
+            for nm in ('li1_lbl', 'met1_lbl', 'met2_lbl', 'met3_lbl', 'met4_lbl', 'met5_lbl', 'nwell_lbl', 'pwell_lbl'):
                 mt(nm)
             sd = L['diff'] - L['poly']
             l2n.register(sd, 'sd')
@@ -233,13 +245,17 @@ class Ctx:
             l2n.register(ntap, 'ntap')
             l2n.register(ptap, 'ptap')
             L['ntap'], L['ptap'] = ntap, ptap
-            for nm in ('sd', 'tap', 'poly', 'licon', 'li1', 'mcon', 'met1', 'via', 'met2', 'nwell', 'pwell'):
+            for nm in ('sd', 'tap', 'poly', 'licon', 'li1', 'mcon', 'met1', 'via', 'met2', 'via2', 'met3',
+                       'via3', 'met4', 'via4', 'met5', 'nwell', 'pwell'):
                 l2n.connect(L[nm])
             for a, b in (('tap', 'ntap'), ('tap', 'ptap'), ('ntap', 'nwell'), ('ptap', 'pwell'),
                          ('pwell', 'pwell_lbl'),
                          ('sd', 'licon'), ('tap', 'licon'), ('poly', 'licon'), ('licon', 'li1'),
                          ('li1', 'mcon'), ('mcon', 'met1'), ('met1', 'via'), ('via', 'met2'),
-                         ('li1', 'li1_lbl'), ('met1', 'met1_lbl'), ('met2', 'met2_lbl'),
+                         ('met2', 'via2'), ('via2', 'met3'), ('met3', 'via3'), ('via3', 'met4'),
+                         ('met4', 'via4'), ('via4', 'met5'),
+                         ('li1', 'li1_lbl'), ('met1', 'met1_lbl'), ('met2', 'met2_lbl'), ('met3', 'met3_lbl'),
+                         ('met4', 'met4_lbl'), ('met5', 'met5_lbl'),
                          ('nwell', 'nwell_lbl')):
                 l2n.connect(L[a], L[b])
             l2n.extract_netlist()
@@ -346,10 +362,6 @@ def power_pins(c):
 
 
 def rows_of(c):
-    """Rows a cell spans: those of its LEF site when the template has that site,
-    else its height over the template's row height (at least 1)."""
-    sites = dict(c.tpl('sites'))
-    if c.macro and c.macro['site'] in sites:
-        return int(sites[c.macro['site']])
+    """Rows a cell spans: its height over the template's row height (at least 1)."""
     box, _ = c.boundary()
     return max(1, int(round(c.um(box.height()) / c.tpl('height'))))

@@ -14,24 +14,30 @@ def run(c):
         c.note("no template")
         return 'skip'
     box, src = c.boundary()
+    lbox, lsrc = c.layout_box()
     W, H = box.width(), box.height()
     th, site = c.d(c.tpl('height')), c.d(c.tpl('site'))
     sites = dict(c.tpl('sites'))
     rows = common.rows_of(c)
-    if src == 'bbox':
+    if src == 'bbox' or (lsrc == 'bbox' and not c.macro):
         c.add('NL.template.boundary', 'prBoundary', box, '', "no prBoundary in the layout and no LEF SIZE: the cell box is its bounding box")
     if box.left != 0 or box.bottom != 0:
         c.add('NL.template.origin', 'prBoundary', box, '', "cell box starts at (%.3f, %.3f), not at the origin" % (c.um(box.left), c.um(box.bottom)))
     if H != rows * th:
         c.add('NL.template.height', 'prBoundary', box, '', "height %.3f, template %.3f%s" % (
             c.um(H), c.um(rows * th), (" (%d rows)" % rows) if rows > 1 else ''))
+    elif c.macro and c.macro['site'] in sites and rows % int(sites[c.macro['site']]):
+        c.add('NL.template.height', 'prBoundary', box, '', "height %.3f is %d rows, not whole sites %s of %d rows" % (
+            c.um(H), rows, c.macro['site'], int(sites[c.macro['site']])))
     if W % site:
         c.add('NL.template.site', 'prBoundary', box, '', "width %.3f is not a whole number of %.3f sites" % (c.um(W), c.um(site)))
     if c.macro:
         w, h = c.macro['size'] or (None, None)
-        if w is None or c.d(w) != W or c.d(h) != H:
-            c.add('NL.template.lef_size', 'prBoundary', box, '', "LEF SIZE %s, layout %.3f x %.3f" % (
-                ("%.3f x %.3f" % (w, h)) if w is not None else 'missing', c.um(W), c.um(H)))
+        # against the layout's prBoundary (a bounding box says nothing of the cell's size)
+        if w is None or (lsrc != 'bbox' and (c.d(w) != lbox.width() or c.d(h) != lbox.height())):
+            c.add('NL.template.lef_size', 'prBoundary', lbox, '', "LEF SIZE %s, layout %s %.3f x %.3f" % (
+                ("%.3f x %.3f" % (w, h)) if w is not None else 'missing',
+                'prBoundary' if lsrc != 'bbox' else 'bounding box', c.um(lbox.width()), c.um(lbox.height())))
         if c.macro['site'] not in sites:
             c.add('NL.template.lef_site', 'prBoundary', box, '', "LEF SITE %s, template %s" % (
                 c.macro['site'], ' or '.join(sorted(sites))))

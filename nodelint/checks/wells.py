@@ -26,14 +26,15 @@ def run(c):
     x0, y0 = box.left, box.bottom
     th = c.tpl('height')
     rows = common.rows_of(c)
-    sides = c.tpl('sides')
+    # well-tap cells have a plan of their own when the template gives one
+    sides = c.tpl('tap_sides') if c.is_welltap() and c.P['tpl'].get('tap_sides') else c.tpl('sides')
     plan = bands.row_bands(sides, th, rows)
     cover = bands.edge_cover(sides, th, rows)
     e = 1  # one database unit inside the edge
     far = 10 * max(H, W)
     full = [(x0, x0 + W)]
-    for s in sides:
-        layer = s[0]
+    for layer in sorted(set(s[0] for s in sides), key=[s[0] for s in sides].index):
+        s = [r for r in sides if r[0] == layer][0]
         reg = c.region(layer)
         need = bands.required(s, not reg.is_empty())
         want_side = [((lo[0] + c.um(y0), lo[1] + c.um(y0)), (hi[0] + c.um(y0), hi[1] + c.um(y0)))
