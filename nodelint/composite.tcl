@@ -15,7 +15,10 @@
 # the centre of its box.  Every part is a complete composite of its own (a .mag
 # for Magic, a GDS for KLayout, written at the rows' own coordinates), so each
 # deck checks every owned row with everything its rules can see around it;
-# tests/nodelint.test.tcl proves the parts give the findings of one whole run.
+# tests/nodelint.test.tcl proves the parts give the findings of one whole run
+# (and, for one group cut into parts, the same error boxes too: Magic draws the
+# extent of a hierarchical-overlap error a little differently when other
+# groups share the composite, so across groups only the findings are equal).
 #
 #   composite::run NAME GROUPS DIR SOURCES WIDTHS HEIGHT ?PARTS? ?JOBS?
 #     SOURCES: dict cell -> {mag PATH-or-"" gds PATH} (Magic reads the .mag when
@@ -179,6 +182,8 @@ proc composite::magic_errors {path} {
 proc composite::run {name groups dir sources widths H {nparts 1} {jobs 1}} {
     variable here
     set t0 [clock milliseconds]
+    # absolute: KLayout writes its report only to an absolute path
+    set dir [file normalize $dir]
     file mkdir $dir
     foreach f [glob -nocomplain -directory $dir ${name}_*] { file delete -force $f }
     set reach [rules::kit lu.tap.reach]
@@ -236,13 +241,16 @@ proc composite::run {name groups dir sources widths H {nparts 1} {jobs 1}} {
         lappend magic_tasks [list $tn $cmd $log]
     }
     pool $magic_tasks $jobs
-    # keep each part's errors in the rows it owns
+    # keep each part's errors in the rows it owns.  Magic reports error tiles
+    # whose split depends on where its check grid falls (the composite's box),
+    # so touching tiles of one rule are merged into one error region first:
+    # the regions, unlike the tiles, are the same whichever part finds them
     set merr {}; set kitems {}; set seen [dict create]
     for {set j 0} {$j < $k} {incr j} {
         set pn ${name}_$j
         if {![file exists $dir/$pn.magic_drc.txt]} { error "abutment: $pn: Magic did not report (see $dir/$pn.magic.log)" }
         if {![file exists $dir/$pn.lyrdb]} { error "abutment: $pn: KLayout wrote no report (see $dir/$pn.klayout.log)" }
-        foreach e [magic_errors $dir/$pn.magic_drc.txt] {
+        foreach e [merge_tiles [magic_errors $dir/$pn.magic_drc.txt]] {
             if {[owns $owner $j [lindex $e 1]]} { lappend merr $e }
         }
         foreach it [abut::lyrdb_items $dir/$pn.lyrdb $pn] {
@@ -282,6 +290,52 @@ proc composite::run {name groups dir sources widths H {nparts 1} {jobs 1}} {
                 findings [findings $located] errors $located]
 }
 
+# Magic error tiles {why box} -> error regions {why bbox}: the tiles of one
+# rule that overlap or touch (edge or corner) joined
+proc composite::merge_tiles {tiles} {
+    set byrule [dict create]
+    foreach t $tiles { dict lappend byrule [lindex $t 0] [lindex $t 1] }
+    set out {}
+    dict for {why boxes} $byrule {
+        set boxes [lsort -real -index 0 $boxes]
+        set n [llength $boxes]
+        set parent {}
+        for {set i 0} {$i < $n} {incr i} { lappend parent $i }
+        for {set i 0} {$i < $n} {incr i} {
+            lassign [lindex $boxes $i] ax1 ay1 ax2 ay2
+            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                lassign [lindex $boxes $j] bx1 by1 bx2 by2
+                if {$bx1 > $ax2 + 1e-6} break
+                if {$by1 <= $ay2 + 1e-6 && $ay1 <= $by2 + 1e-6} {
+                    set ri [find_root parent $i]; set rj [find_root parent $j]
+                    if {$ri != $rj} { lset parent $rj $ri }
+                }
+            }
+        }
+        set regions [dict create]
+        for {set i 0} {$i < $n} {incr i} {
+            set r [find_root parent $i]
+            lassign [lindex $boxes $i] x1 y1 x2 y2
+            if {[dict exists $regions $r]} {
+                lassign [dict get $regions $r] a b c d
+                dict set regions $r [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
+            } else {
+                dict set regions $r [list $x1 $y1 $x2 $y2]
+            }
+        }
+        dict for {r b} $regions { lappend out [list $why $b] }
+    }
+    return $out
+}
+proc composite::find_root {pvar i} {
+    upvar 1 $pvar parent
+    while {[lindex $parent $i] != $i} {
+        lset parent $i [lindex $parent [lindex $parent $i]]
+        set i [lindex $parent $i]
+    }
+    return $i
+}
+
 # does part j own the row at the centre of box?
 proc composite::owns {owner j box} {
     lassign $box x1 y1 x2 y2
@@ -311,11 +365,20 @@ proc composite::alone_errors {path} {
     return $out
 }
 
+proc composite::by_box {a b} {
+    foreach u [dict get $a box] v [dict get $b box] {
+        if {$u < $v - 1e-9} { return -1 }
+        if {$u > $v + 1e-9} { return 1 }
+    }
+    return [string compare [dict get $a rule] [dict get $b rule]]
+}
+
 # located errors -> dict cell -> finding dicts, one per (deck, rule, where)
 proc composite::findings {located} {
     set fnd [dict create]
     set groups [dict create]
-    foreach e $located {
+    # the first box of a group is its lowest-leftmost: the same whatever the parts
+    foreach e [lsort -command composite::by_box $located] {
         set key [list [dict get $e deck] [dict get $e rule] [dict get $e where]]
         if {![dict exists $groups $key]} {
             dict set groups $key [dict create box [dict get $e box] cells [dict get $e cells] n 0]

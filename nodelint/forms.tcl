@@ -23,15 +23,25 @@ proc forms::template {default} {
 }
 proc forms::template_name {tpl} { return [expr {$tpl eq "" ? "none" : [dict get $tpl name]}] }
 
-# geometry checks -> {raw results}; a driver's input fault is bad input
+# geometry checks -> {raw results}; a driver's input fault is bad input, its
+# files named as the user gave them
 proc forms::check {jobs work tpl {checks ""}} {
     if {[catch {geometry::run $jobs $work $tpl $::opt(j) $checks} geo]} {
-        if {[lindex $geo 0] eq "bad"} { bad [lindex $geo 1] }
+        if {[lindex $geo 0] eq "bad"} { bad [string map [given_map] [lindex $geo 1]] }
         bad "geometry checks failed: $geo"
     }
     set results [dict create]
     dict for {c cr} $geo { dict set results $c [geometry::results $cr] }
     return [list $geo $results]
+}
+
+# normalized path -> the path on the command line
+proc forms::given_map {} {
+    set m {}
+    foreach p [concat $::opt(lefs) [list $::opt(gds) $::opt(block)]] {
+        if {$p ne "" && [file normalize $p] ne $p} { lappend m [file normalize $p] $p }
+    }
+    return $m
 }
 
 proc forms::abut_res {status fl note} {

@@ -59,7 +59,7 @@ proc magicrules::value {kw id {msgglob *}} {
     variable stmts; variable path
     load
     foreach s $stmts {
-        if {[lindex $s 0] ne $kw} continue
+        if {![regexp {^(\S+)} $s -> first] || $first ne $kw} continue
         if {![regexp {"([^"]*)"} $s -> msg]} continue
         if {![regexp "\\(\[^)\]*\\m[string map {. \\.} $id](\\M|\\))" $msg]} continue
         if {![string match $msgglob $msg]} continue

@@ -238,11 +238,11 @@ test "nodelint bad input: missing file, not a GDS, unknown type, unknown cell, b
 
 # --- second input: a representative hd sample (the full run: make nodelint-hd) --------
 
-test "nodelint on a sky130_fd_sc_hd sample (GDS + LEF form, abutment with the hd tap): finishes, no check crashes" {
+test "nodelint on a sky130_fd_sc_hd sample (GDS + LEF form, our template, abutment with the hd tap): finishes, no check crashes" {
     set hd $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
     set cells {*__inv_1 *__nand2_1 *__o21ai_1 *__mux2_1 *__dfxtp_1 *__sdfbbp_1 *__tapvpwrvgnd_1 *__fill_1 *__decap_4}
     lassign [nlt::nodelint -q --gds $hd/gds/sky130_fd_sc_hd.gds --lef $hd/lef/sky130_fd_sc_hd.lef \
-                 --name hd_test --tap sky130_fd_sc_hd__tapvpwrvgnd_1 --cells {*}$cells] code out
+                 --name hd_test --template nodelint --tap sky130_fd_sc_hd__tapvpwrvgnd_1 --cells {*}$cells] code out
     expect {$code == 1} "exit $code (want 1: hd has findings, and no crash): $out"
     expect {[regexp {9 cells, \d+ findings, 0 check errors} $out]} $out
     set md [readfile $root/build/nodelint/hd_test/rules.md]
@@ -251,4 +251,134 @@ test "nodelint on a sky130_fd_sc_hd sample (GDS + LEF form, abutment with the hd
         set d [json::json2dict [readfile $root/build/nodelint/hd_test/sky130_fd_sc_hd__$c.nodelint.json]]
         expect {[dict get $d checks abutment status] in {pass fail}} "$c: abutment did not run"
     }
+}
+
+# --- templates ---------------------------------------------------------------------
+
+test "nodelint --template none: template, wells and pin access are skipped and the report says so" {
+    lassign [nlt::nodelint --no-abut --template none --out $root/build/nl_notpl build/inv_1/inv_1.gds] code out
+    expect {$code == 0} "exit $code: $out"
+    set d [json::json2dict [readfile $root/build/nl_notpl/inv_1.nodelint.json]]
+    expect {[dict get $d template] eq "none"} "template [dict get $d template]"
+    foreach c {template wells pin_access} {
+        expect {[dict get $d checks $c status] eq "skip" && [string match "no template*" [dict get $d checks $c note]]} \
+            "$c: [dict get $d checks $c status] [dict get $d checks $c note]"
+    }
+    foreach c {contacts margins nfet_width lef} {
+        expect {[dict get $d checks $c status] eq "pass"} "$c did not run: [dict get $d checks $c status]"
+    }
+}
+
+test "nodelint --template: hd cells against hd's template have no template or well finding; against ours every one fails the height" {
+    set hd $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+    set cells {*__inv_1 *__nand2_1 *__o21ai_1 *__mux2_1 *__dfxtp_1 *__sdfbbp_1 *__tapvpwrvgnd_1 *__fill_1 *__decap_4}
+    foreach {tname rname} {sky130_fd_sc_hd hd_tpl_hd nodelint hd_tpl_ours} {
+        lassign [nlt::nodelint -q --no-abut --gds $hd/gds/sky130_fd_sc_hd.gds --lef $hd/lef/sky130_fd_sc_hd.lef \
+                     --template $tname --name $rname --cells {*}$cells] code out
+        expect {$code == 1 && [regexp {9 cells, \d+ findings, 0 check errors} $out]} "$tname: exit $code: $out"
+    }
+    set md [readfile $root/build/nodelint/hd_tpl_hd/rules.md]
+    expect {![regexp {\| NL\.(template|wells)\.} $md]} "template or well findings with hd's own template: $md"
+    expect {[regexp {\| NL.contacts.diff \| \d+} $md] && [regexp {\| NL.nfet.width \| \d+} $md]} "the real findings are gone too: $md"
+    set md [readfile $root/build/nodelint/hd_tpl_ours/rules.md]
+    expect {[regexp {\| NL.template.height \| 9 \| 9 \|} $md]} "hd cells against our 5.44 um template must all fail the height: $md"
+}
+
+test "nodelint --template FILE with a missing key: exit 2, one line naming the file" {
+    writefile $root/build/nl_bad/tpl.tcl [regsub -line {^rail_w .*$} [readfile $root/tech/templates/nodelint.tcl] ""]
+    lassign [nlt::nodelint --no-abut --template build/nl_bad/tpl.tcl build/inv_1/inv_1.gds] code out
+    expect {$code == 2 && [llength [split [string trim $out] \n]] == 1} "exit $code: $out"
+    expect {[string match "*build/nl_bad/tpl.tcl: missing key rail_w*" $out]} $out
+}
+
+# --- bad input and where reports go --------------------------------------------------
+
+test "nodelint bad input: a .mag with an unknown layer section or a bad rect line, a GDS and LEF whose cells disagree: exit 2, one line, nothing written" {
+    set t [readfile $root/build/inv_1/inv_1.mag]
+    writefile $root/build/nl_badmag/unknown.mag [regsub {<< pdiff >>} $t {<< pdifx >>}]
+    writefile $root/build/nl_badmag/rect.mag [regsub {rect 36 80 94 92} $t {rect 36 80 94}]
+    writefile $root/build/nl_badmag/rect2.mag [regsub {rect 36 80 94 92} $t {rect 36 80 9.4 92}]
+    foreach {argv want} [list \
+        {build/nl_badmag/unknown.mag} {build/nl_badmag/unknown.mag:*: unknown layer section '<< pdifx >>'} \
+        {build/nl_badmag/rect.mag} {build/nl_badmag/rect.mag:*: bad rect line 'rect 36 80 94'} \
+        {build/nl_badmag/rect2.mag} {build/nl_badmag/rect2.mag:*: bad rect line} \
+        {--gds build/inv_1/inv_1.gds --lef cells/inv_2/inv_2.lef --name nl_mismatch} {cells/inv_2/inv_2.lef: 1 LEF macro(s) with no cell in build/inv_1/inv_1.gds (inv_2)} \
+        {--gds build/inv_1/inv_1.gds --lef cells/inv_1/inv_1.lef --lef cells/inv_2/inv_2.lef --name nl_mismatch} {*LEF macro(s) with no cell in*} \
+        {--gds build/nl_gds2/two.gds --lef cells/inv_1/inv_1.lef --name nl_mismatch} {build/nl_gds2/two.gds: 1 cell(s) with no LEF macro in cells/inv_1/inv_1.lef (tap)}] {
+        if {[string match *two.gds* $argv]} {
+            # a GDS of two cells (inv_1 and tap) against the LEF of one
+            file mkdir $root/build/nl_gds2
+            writefile $root/build/nl_gds2/two.py "try:\n    import pya\nexcept ImportError:\n    import klayout.db as pya\nimport sys\nly = pya.Layout()\nly.read(sys.argv\[1\]); ly.read(sys.argv\[2\]); ly.write(sys.argv\[3\])\n"
+            lassign [run $env(PYTHON_EXE) $root/build/nl_gds2/two.py $root/build/inv_1/inv_1.gds $root/build/tap/tap.gds $root/build/nl_gds2/two.gds] c o
+            expect {$c == 0} "could not write two.gds: $o"
+        }
+        file delete -force $root/build/nodelint/nl_mismatch
+        lassign [nlt::nodelint --no-abut {*}$argv] code out
+        expect {$code == 2} "nodelint $argv: exit $code, not 2: $out"
+        expect {[llength [split [string trim $out] \n]] == 1} "nodelint $argv: not one line: $out"
+        expect {[string match "nodelint: $want*" $out]} "nodelint $argv: '$out' does not say '$want'"
+    }
+    foreach c {unknown rect rect2} {
+        expect {![llength [glob -nocomplain $root/build/nl_badmag/$c.nodelint.json $root/build/nodelint/in/$c.mag/*]]} "report written for $c.mag"
+    }
+    expect {![file exists $root/build/nodelint/nl_mismatch/summary.md]} "report written for the mismatch"
+}
+
+test "nodelint on an outside file named like one of our cells: the report goes to a folder named after the input, never over the cell's own" {
+    set own $root/build/inv_1/inv_1.nodelint.json
+    expect {[file exists $own]} "$own: missing (run make)"
+    set before [readfile $own]; set mt [file mtime $own]
+    set ext $root/build/nl_outside/elsewhere/inv_1.gds
+    # the outside file is inv_1 with a pin moved off the grid: its report differs
+    nlt::damage_gds inv_1 nl_outside_src "shift_label:[nlt::lay li1]:[nlt::lay li1_lbl]:A:[expr {$tpl::grid_px / 2.0}]:[expr {$tpl::grid_py / 2.0}]"
+    file mkdir [file dirname $ext]
+    exec $env(PYTHON_EXE) -c "import klayout.db as db; ly = db.Layout(); ly.read('$root/build/nl_outside_src/nl_outside_src.gds'); ly.cell('nl_outside_src').name = 'inv_1'; ly.write('$ext')"
+    lassign [nlt::nodelint --no-abut $ext] code out
+    expect {$code == 1} "exit $code: $out"
+    expect {[regexp {build/nodelint/in/inv_1\.gds/inv_1\.nodelint\.json} $out]} "report not in the input's folder: $out"
+    expect {[file mtime $own] == $mt && [readfile $own] eq $before} "the library's own report of inv_1 was touched"
+}
+
+# --- the composite engine: parts give the findings of one whole run ---------------------
+
+test "nodelint composite: parts (rows owned by part, context rows around) give the located errors of one whole run and of flow/drc.tcl's reference" {
+    set d $root/build/nl_eq
+    file delete -force $d
+    file mkdir $d
+    # a test set with errors: two damaged cells among clean ones
+    set w [expr {2 * $tpl::site}]
+    damaged_copy fill_2 nl_eq_abut [list mag_add_rect ndiff [expr {$w - 0.40}] 0.60 [expr {$w - 0.10}] 0.90]
+    damaged_copy inv_1 nl_eq_well [list nlc_well_gap 0.10]
+    foreach c {nl_eq_abut nl_eq_well} {
+        lassign [magic_script $root/nodelint/checks/mag2gds.tcl $d/$c.log NL_MAG $root/build/$c/$c.mag NL_GDS $root/build/$c/$c.gds] code out
+        expect {[file exists $root/build/$c/$c.gds]} "$c: no GDS: $out"
+    }
+    set cells {inv_1 nl_eq_abut nl_eq_well fill_2 nand2_1}
+    foreach k {1 3} {
+        lassign [run tclsh $root/tests/cases/composite_eq.tcl pairs $k $d/pairs_$k.txt {*}$cells] code out
+        expect {$code == 0} "pairs in $k parts: $out"
+    }
+    set one [readfile $d/pairs_1.txt]
+    expect {[llength [split [string trim $one] \n]] > 100} "the test set has too few errors to prove anything: [string range $one 0 200]"
+    expect {$one eq [readfile $d/pairs_3.txt]} "3 parts differ from one run"
+    expect {[readfile $d/pairs_1.findings] eq [readfile $d/pairs_3.findings]} "3 parts give other findings than one run"
+    # against the reference: the same errors (deck, rule, box)
+    lassign [run tclsh $root/tests/cases/composite_eq.tcl ref $d/ref.txt {*}$cells] code out
+    expect {$code == 0} "reference: $out"
+    proc nlt::errs {t} { lsort [lmap l [split [string trim $t] \n] { regsub { @ .* (\S+ \S+ \S+ \S+)$} $l { \1} }] }
+    expect {[nlt::errs $one] eq [nlt::errs [readfile $d/ref.txt]]} "errors differ from flow/drc.tcl's single run"
+    # groups of GDS cells (hd, one with errors of its own) split over parts
+    set hd $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+    set hdlef $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+    set hcells {sky130_fd_sc_hd__probec_p_8 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfxtp_1}
+    foreach k {1 2} {
+        lassign [run tclsh $root/tests/cases/composite_eq.tcl self $k $d/self_$k.txt $hd $hdlef sky130_fd_sc_hd__tapvpwrvgnd_1 {*}$hcells] code out
+        expect {$code == 0} "hd groups in $k parts: $out"
+    }
+    # Magic's hierarchical-overlap check draws an error's extent a little
+    # differently with other groups in the composite (seen: 7.120 against
+    # 7.140 um), so on groups the findings, not the boxes, are compared
+    set one [readfile $d/self_1.findings]
+    expect {[llength [split [string trim $one] \n]] > 20} "the hd set has too few findings to prove anything"
+    expect {$one eq [readfile $d/self_2.findings]} "2 parts give other findings than one run on the hd groups"
 }
