@@ -19,7 +19,8 @@ $(error unknown cell(s) on the make line: $(UNKNOWN) (no cells/<name>/<name>.tcl
 endif
 
 # what every cell's build reads
-BUILDER := $(wildcard tech/*.tcl tech/templates/nodelint.tcl) $(wildcard template/*.tcl) flow/build_cell.tcl
+TECH    := tech/tech.tcl tech/rules.tcl tech/magic_rules.tcl tech/template.tcl tech/templates/nodelint.tcl
+BUILDER := $(TECH) $(wildcard template/*.tcl) flow/build_cell.tcl
 
 .PHONY: all deps cells views check test lef clean bench
 .DELETE_ON_ERROR:
@@ -58,7 +59,7 @@ cells/%.cdl:
 
 cells: $(foreach c,$(CELLS),build/$(c)/$(c).gds)
 lef: lib/nodelint.lef
-lib/nodelint.lef: $(foreach c,$(ALL_CELLS),build/$(c)/$(c).gds) flow/merge_lef.tcl template/template.tcl tech/templates/nodelint.tcl
+lib/nodelint.lef: $(foreach c,$(ALL_CELLS),build/$(c)/$(c).gds) flow/merge_lef.tcl $(TECH)
 	@tclsh flow/merge_lef.tcl $@ $(ALL_CELLS)
 
 build/drc/abut.drc: $(foreach c,$(ALL_CELLS),build/$(c)/$(c).gds) flow/drc.tcl nodelint/composite.tcl \

@@ -6,7 +6,7 @@
 #                 N (normal), FN (mirrored left-right); odd rows are mirrored top-bottom
 #   NL_DRC_OUT    output folder
 set root [file normalize [file dirname [info script]]/..]
-source $root/template/template.tcl
+source $root/tech/tech.tcl
 set name $env(NL_DRC_NAME)
 if {[info exists env(NL_DRC_ROWS_FILE)]} {
     set f [open $env(NL_DRC_ROWS_FILE)]; set rows [read $f]; close $f

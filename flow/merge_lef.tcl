@@ -3,7 +3,7 @@
 # our SITE.   tclsh flow/merge_lef.tcl OUT cell...
 set root [file normalize [file dirname [info script]]/..]
 source $root/flow/util.tcl
-source $root/template/template.tcl
+source $root/tech/tech.tcl
 set out [lindex $argv 0]
 set body ""
 foreach c [lrange $argv 1 end] {

@@ -77,7 +77,9 @@ proc composite::parts {groups insts nparts context} {
         set n [llength $grp]
         set glen 0.0
         for {set r $r0} {$r < $r0 + $n} {incr r} { set glen [expr {$glen + [dict get $len $r]}] }
-        set k [expr {$glen > 1.5 * $target && $n > 2 * $context ? min($nparts, max(1, int(ceil($glen / $target)))) : 1}]
+        # cut only where each piece owns at least four times its context rows
+        set k [expr {$glen > 1.5 * $target ? min($nparts, int(ceil($glen / $target)), $n / (4 * $context)) : 1}]
+        set k [expr {max(1, $k)}]
         set step [expr {int(ceil(double($n) / $k))}]
         for {set a 0} {$a < $n} {incr a $step} {
             set b [expr {min($n, $a + $step) - 1}]

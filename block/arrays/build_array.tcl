@@ -7,7 +7,7 @@
 # a list of {layer x1 y1 x2 y2} (um), paints extra shapes before the checks
 # (the damaged inputs of tests/array.test.tcl).
 set root [file normalize [file dirname [info script]]/../..]
-source $root/template/template.tcl
+source $root/tech/tech.tcl
 source $root/block/arrays/spec.tcl
 set name $env(NL_ARRAY)
 if {[catch {arr::spec $name} sp]} { puts stderr "build_array: $sp"; quit -noprompt; exit 2 }

@@ -1,5 +1,5 @@
 # Check 2, margins: every width and spacing on the rule table's layers is at
-# least the kit minimum plus the table's margin (nodelint/rules.tcl).  The 'diff'
+# least the kit minimum plus the table's margin (tech/rules.tcl).  The 'diff'
 # rows apply to both diffusion (diff) and tap, each on its own.
 import pya
 

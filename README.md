@@ -17,8 +17,12 @@ used only as a second input for reports.
 
 | path | what |
 |---|---|
-| `nodelint/rules.tcl` | the one rule table: kit minimum, margin, why; the only place rule numbers live |
-| `template/template.tcl` | the 16-track template (5.44 um, site `nodelint_site` 0.46 um, rails, nwell edge, implant bands, pin grid) |
+| `tech/rules.tcl` | the one rule table: Magic rule, margin, why; the kit minimum and every kit value generators use are read from Magic's sky130A ruleset (`tech/magic_rules.tcl`), never typed |
+| `tech/templates/*.tcl` | templates as data: `nodelint.tcl` (ours: 5.44 um, site `nodelint_site` 0.46 um, rails, nwell edge, implant bands, pin grid, routing tracks) and `sky130_fd_sc_hd.tcl` (read off hd's GDS, LEF and tech LEF by `tech/derive_template.py`) |
+| `tech/tech.tcl`, `tech/template.tcl` | the one entry (rules + our template as `tpl::` variables); template files read and checked |
+| `tech/route.tcl` | the router's view: site, tracks, rail width from the template; a tech LEF with the rule table's widths and spaces (`route::tech_lef`) |
+| `tech/audit.tcl` | bare kit/template numbers in code (`tclsh tech/audit.tcl DIR...`) |
+| `template/template.tcl` | the template's builder procs (bands, tap islands, track positions) |
 | `template/builder.tcl` | the Tcl cell builder over the kit's device generators |
 | `template/static.tcl` | static families drawn with the builder (inverter, buffer, tie, tap, fill, decap) |
 | `cells/<name>/` | `<name>.tcl` generator (sizing and why), `<name>.cdl` hand-written schematic, `<name>.lef` (generated, committed) |
@@ -104,18 +108,25 @@ inverter; the line's evaluating cells and its sense cell carry those.
 | target | what |
 |---|---|
 | `make nodelint` | nodelint on every cell: build/<cell>/<cell>.nodelint.json, build/nodelint/summary.md (part of `make`) |
-| `make nodelint-hd` | nodelint on all sky130_fd_sc_hd cells (second input); summary in reports/hd_findings.md |
+| `make nodelint-hd` | nodelint on all sky130_fd_sc_hd cells (second input) against hd's own template; findings per rule in reports/hd_findings.md |
 | `make arrays` | the 4x4 arrays of the array cells, DRC + LVS (part of `make`) |
-| `make block` | block/rowtest: OpenROAD P&R of every row cell, merged GDS DRC/LVS, STA at tt/ss (part of `make`) |
+| `make block` | block/rowtest: OpenROAD P&R of every row cell (router tech LEF with the rule table's margins), merged GDS DRC/LVS, STA at tt/ss, nodelint --block (zero findings: a gate; part of `make`) |
 | `make macro` / `make macro-ci` | block/rf32x16: the 32x16 latch-array macro (full size) / the reduced 8x4 macro run in CI; report in block/rf32x16/report.md |
 | `make macro-spice` / `make macro-hd` | the full macro at transistor level (ngspice tt/ss, its Liberty) / the same array from sky130_fd_sc_hd cells for comparison |
 | `make domino`, `make char-array` | the domino and array measurements (reports in char/reports/) |
 | `make views`, `make datasheets` | Liberty per cell and corner (cells/<c>/<c>_<corner>.lib, lib/nodelint_<corner>.lib), lib/nodelint.v, datasheets/<c>.md, reports/compare_hd.md (part of `make`; how: reports/char_notes.md) |
-| `make bench` | nodelint and characterization timings |
+| `make bench` | nodelint (on 2 cores: `taskset -c 0,1`) and characterization timings |
 
-Usage of the kit itself: `nodelint/nodelint [--lef FILE] LAYOUT [CELL]` (a .mag or .gds),
-`nodelint/nodelint --lib` (all our cells), `nodelint/nodelint --gds FILE --lef FILE --tap CELL`
-(another library). Exit 0 clean, 1 findings, 2 bad input.
+Usage of the kit itself: `nodelint/nodelint [--template NAME|FILE] [--lef FILE] LAYOUT [CELL]`
+(a .mag or .gds), `nodelint/nodelint --lib` (all our cells),
+`nodelint/nodelint --gds FILE --lef FILE... [--template NAME|FILE] [--tap CELL]` (another library;
+the GDS's cells and the LEF's macros must agree), `nodelint/nodelint --block GDS --lef FILE [--top CELL]`
+(a routed block: every cell master once, every distinct neighbour pair, the routing shapes against
+the rule table's margins; `make block` and `make macro-ci` gate on it). Without a template
+(`--template none`, the default of `--gds`) the template, well and pin-access checks are skipped
+and the report says so. The abutment composites run as parallel parts (`-j N`, default the cores
+available; `nodelint/composite.tcl`). Exit 0 clean, 1 findings, 2 bad input (one line naming the
+file). A report of a file outside our build tree goes to `--out` or `build/nodelint/in/FILE/`.
 
 ## Tools used where they lie
 
