@@ -46,15 +46,19 @@ precharge by charge for the length of the high phase.
 | gate-level simulation (iverilog, lib/nodelint.v) | pass: every word written and read back, pattern and complement, 196 checks | - |
 
 Step times of `make macro` (2 cores of an 8-core machine shared with other
-jobs, build/macro/rf32x16/result.txt): OpenROAD 133 s (detailed route 131 s),
-merge 4 s, Magic DRC + extraction and KLayout DRC 457 s, LVS 0.5 s, nodelint
-82 s, simulation 0.2 s; 678 s in all. The hd array (earlier run, 8 cores):
-OpenROAD 169 s, DRC 427 s.
+jobs, load average near 20, build/macro/rf32x16/result.txt): OpenROAD 1472 s
+(detailed route 1471 s), merge 3 s, Magic DRC + extraction and KLayout DRC 514 s,
+nodelint 76 s; 2069 s in all. With the kit's tech LEF the detailed route took 131 s
+(678 s in all): met1 at the table's 0.17 width and 0.17 space fills the 0.34 um
+track pitch exactly, and the router needs many more iterations to clear it. The hd
+array (earlier run, 8 cores): OpenROAD 169 s, DRC 427 s.
 
-nodelint on the merged GDS reports (it is a cell checker: on a block its
-margin check sees router shapes drawn at the kit minimum, its template checks
-do not apply): 9067 findings, 8874 of them margins (pin_access 45, wells 9,
-lef 89, template 50).
+nodelint --block on the merged GDS (every cell master once, every distinct
+neighbour pair of its instances abutted between taps, the routing shapes against
+the rule table's margins; a gate of the flow): 0 findings, 15 masters. Before
+the router took the table's margins (tech/route.tcl writes its tech LEF) nodelint
+reported 9067 findings on this GDS, 8874 of them margins where the router drew at
+the kit minimum.
 
 ## Transistor level (make macro-spice, full 32x16; make macro-ci, 8x4)
 
@@ -69,13 +73,18 @@ at the end of the phase) and every latch output holds its word.
 | | rf32x16 tt | rf32x16 ss | rf8x4 tt | rf8x4 ss |
 |---|---|---|---|---|
 | reads / writes correct | 5/5, 5/5 | 5/5, 5/5 | 5/5, 5/5 | 5/5, 5/5 |
-| read access CLK rise -> Q (ns) | 1.436 | 2.165 | 0.944 | 1.453 |
-| write time CLK rise -> latch flipped (ns) | 1.143 | 1.739 | 0.836 | 1.294 |
-| bit-line precharge CLK fall -> RBL 90 % (ns) | 0.583 | 0.742 | 0.407 | 0.521 |
-| energy per read cycle (pJ) | 6.08 | 4.81 | 2.30 | 1.75 |
-| energy per write cycle, 16 (4) bits flipping (pJ) | 8.79 | 6.89 | 2.98 | 2.25 |
+| read access CLK rise -> Q (ns) | 1.436 | 2.165 | 0.965 | 1.490 |
+| write time CLK rise -> latch flipped (ns) | 1.143 | 1.739 | 0.837 | 1.295 |
+| bit-line precharge CLK fall -> RBL 90 % (ns) | 0.583 | 0.742 | 0.408 | 0.525 |
+| energy per read cycle (pJ) | 6.08 | 4.81 | 2.39 | 1.74 |
+| energy per write cycle, 16 (4) bits flipping (pJ) | 8.79 | 6.89 | 3.08 | 2.26 |
 | leakage, precharge state, every latch 0 (uW) | 0.751 | 4.005 | 0.107 | 0.542 |
-| ngspice time (s) | 2101 | 2185 | 130 | 137 |
+| ngspice time (s) | 2101 | 2185 | 162 | 168 |
+
+The 32x16 columns are from the routing before the router kept the rule table's
+margins (make macro-spice, about an hour per corner, not re-run); the 8x4 columns
+from `make macro-ci` routed with the margins (met1 wires 0.17 um apart instead of
+0.14: the 8x4 read access 0.944 -> 0.965 ns at tt, 1.453 -> 1.490 ns at ss).
 
 Energy is the supply charge times VDD over one cycle window; it is dominated
 by the clocked circuits, not by the bits: every cycle precharges all 64
