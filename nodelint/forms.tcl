@@ -381,6 +381,7 @@ proc forms::block {} {
     if {![llength $opt(lefs)]} { bad "--block needs --lef FILE (the LEF of the block's cells)" }
     foreach l $opt(lefs) { inputs::lef $l }
     set tpl [template nodelint]
+    if {$tpl eq ""} { bad "--block needs a template (the masters' rows and the abutment composite's row height)" }
     set gds [file normalize $opt(block)]
     set lefs [lmap l $opt(lefs) { file normalize $l }]
     set scan [block_scan $gds $lefs]
