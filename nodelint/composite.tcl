@@ -244,15 +244,16 @@ proc composite::run {name groups dir sources widths H {nparts 1} {jobs 1}} {
     }
     pool $magic_tasks $jobs
     # keep each part's errors in the rows it owns.  Magic reports error tiles
-    # whose split depends on where its check grid falls (the composite's box),
-    # so touching tiles of one rule are merged into one error region first:
-    # the regions, unlike the tiles, are the same whichever part finds them
+    # whose split depends on where its check grid falls, so the tiles of one
+    # rule are first cut along the instances' edges and joined inside each
+    # instance: the pieces, unlike the tiles, are the same whichever part finds
+    # them, and each stays with the instance (and pair) it lies in
     set merr {}; set kitems {}; set seen [dict create]
     for {set j 0} {$j < $k} {incr j} {
         set pn ${name}_$j
         if {![file exists $dir/$pn.magic_drc.txt]} { error "abutment: $pn: Magic did not report (see $dir/$pn.magic.log)" }
         if {![file exists $dir/$pn.lyrdb]} { error "abutment: $pn: KLayout wrote no report (see $dir/$pn.klayout.log)" }
-        foreach e [merge_tiles [magic_errors $dir/$pn.magic_drc.txt]] {
+        foreach e [merge_tiles [cut_tiles [magic_errors $dir/$pn.magic_drc.txt]]] {
             if {[owns $owner $j [lindex $e 1]]} { lappend merr $e }
         }
         foreach it [abut::lyrdb_items $dir/$pn.lyrdb $pn] {
@@ -292,11 +293,39 @@ proc composite::run {name groups dir sources widths H {nparts 1} {jobs 1}} {
                 findings [findings $located] errors $located]
 }
 
-# Magic error tiles {why box} -> error regions {why bbox}: the tiles of one
-# rule that overlap or touch (edge or corner) joined
+# Magic error tiles {why box} -> pieces {why box key}: each tile cut along the
+# row edges and, inside a row, the instances' edges (key: the row and column
+# the piece lies in, or "out" between rows)
+proc composite::cut_tiles {tiles} {
+    set ys [lsort -real -unique [concat {*}[dict values $abut::rowy]]]
+    set out {}
+    foreach t $tiles {
+        lassign $t why box
+        lassign $box x1 y1 x2 y2
+        set cuts [concat $y1 [lmap y $ys { expr {$y > $y1 + 1e-6 && $y < $y2 - 1e-6 ? $y : [continue]} }] $y2]
+        foreach ya [lrange $cuts 0 end-1] yb [lrange $cuts 1 end] {
+            set r [abut::row_at [expr {($ya + $yb) / 2.0}]]
+            if {$r eq "" || ![dict exists $abut::rows $r]} {
+                lappend out [list $why [list $x1 $ya $x2 $yb] out]
+                continue
+            }
+            set edges {}
+            foreach i [dict get $abut::rows $r] { lappend edges [lindex $i 4] [lindex $i 6] }
+            set xc [concat $x1 [lmap x [lsort -real -unique $edges] { expr {$x > $x1 + 1e-6 && $x < $x2 - 1e-6 ? $x : [continue]} }] $x2]
+            foreach xa [lrange $xc 0 end-1] xb [lrange $xc 1 end] {
+                set i [abut::holder [expr {($xa + $xb) / 2.0}] [expr {($ya + $yb) / 2.0}]]
+                lappend out [list $why [list $xa $ya $xb $yb] [expr {$i eq "" ? "out" : "[lindex $i 0] [lindex $i 1]"}]]
+            }
+        }
+    }
+    return $out
+}
+
+# pieces {why box key} -> error regions {why bbox}: the pieces of one rule and
+# one key that overlap or touch (edge or corner) joined
 proc composite::merge_tiles {tiles} {
     set byrule [dict create]
-    foreach t $tiles { dict lappend byrule [lindex $t 0] [lindex $t 1] }
+    foreach t $tiles { dict lappend byrule [list [lindex $t 0] [lindex $t 2]] [lindex $t 1] }
     set out {}
     dict for {why boxes} $byrule {
         set boxes [lsort -real -index 0 $boxes]
@@ -325,7 +354,7 @@ proc composite::merge_tiles {tiles} {
                 dict set regions $r [list $x1 $y1 $x2 $y2]
             }
         }
-        dict for {r b} $regions { lappend out [list $why $b] }
+        dict for {r b} $regions { lappend out [list [lindex $why 0] $b] }
     }
     return $out
 }

@@ -83,7 +83,8 @@ proc report::write_file {path text} {
 # Markdown table: one row per cell, one column per check ("ok", a count, "skip",
 # "ERROR"), then the total
 proc report::table {title cells results} {
-    variable checks
+    # the columns: the checks any of these cells has
+    set checks [lmap c $report::checks { expr {[llength [lmap cell $cells { expr {[dict exists $results $cell $c] ? 1 : [continue]} }]] ? $c : [continue]} }]
     set t "# $title\n\n| cell | [join $checks { | }] | findings |\n|---|[string repeat ---| [llength $checks]]---|\n"
     set tot [dict create]
     foreach cell $cells {

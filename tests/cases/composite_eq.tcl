@@ -70,12 +70,12 @@ switch -- $mode {
         set env(NL_DRC_DIR) $dir
         catch {exec tclsh $root/flow/drc.tcl rows ref $dir/rows 2>@1} log
         if {![regexp {DRC ref magic} $log]} { puts stderr "ref: $log"; exit 1 }
-        # Magic's tiles joined into regions as the engine does
+        # Magic's tiles cut and joined as the engine does
         set errs {}; set tiles {}
         foreach e [abut::locate $dir ref] {
             if {[dict get $e deck] eq "magic"} { lappend tiles [list [dict get $e rule] [dict get $e box]] } else { lappend errs $e }
         }
-        foreach t [composite::merge_tiles $tiles] {
+        foreach t [composite::merge_tiles [composite::cut_tiles $tiles]] {
             lappend errs [dict create deck magic rule [lindex $t 0] where - box [lindex $t 1]]
         }
         write_errors $out $errs
