@@ -15,7 +15,7 @@ LEF SIZE/SITE against the template sky130_fd_sc_hd (2.72 um rows).
 | rule | findings | cells |
 |---|---|---|
 | NL.abut.klayout | 30 | 5 |
-| NL.abut.magic | 82 | 8 |
+| NL.abut.magic | 92 | 8 |
 | NL.contacts.diff | 5214 | 421 |
 | NL.contacts.poly | 2334 | 370 |
 | NL.contacts.tap | 24 | 10 |
