@@ -9,6 +9,8 @@
 import os
 import sys
 
+sys.dont_write_bytecode = True  # no __pycache__ in the source tree
+
 try:
     import pya
 except ImportError:
