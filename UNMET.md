@@ -18,5 +18,7 @@ not here, and on a row here with a field missing.
 | rf-leakage | rf32x16 leakage / kit-built array's | <= 10x | 125x (0.751 / 0.006 uW) | tt_025C_1v80 | make macro-spice; make macro-hd (block/rf32x16/report.md) | 17 |
 | lat-we-pulse | lat_we_1 minimum WE pulse that writes both values, D driven by inv_1, WE by buf_4 | <= 0.30 ns | about 0.5 ns | ss_100C_1v60, extracted | issue 12 finding (bench to come: char/latch_write.tcl) | 12 |
 | leak-hvt | low-leakage flavour of every static and sequential cell, tt leakage at or below its kit counterpart's | every static cell | 3 of 16 static cells have one (invh_1, invh_4, bufh_4) | tt_025C_1v80, extracted | make views (reports/compare_hd.md) | 14 |
-| hd-lint-speed | nodelint on all sky130_fd_sc_hd cells with abutment, 2 cores | < 60 s | 208 s | - | make bench (nodelint part) | 15 |
+| lint-cell-speed | nodelint, one cell of ours, every check with abutment, 2 cores | < 1 s | 5.4 s wall, 5.7 s CPU (inv_1); 5.6-8.3 s, median 6.8 s over the 31 cells (was 13.7 s); floor: the kit's KLayout deck, about 4 s on any input | 2 cores (taskset -c 0,1), host load 15-19 | `taskset -c 0,1 tclsh nodelint/nodelint build/inv_1/inv_1.gds`; make nodelint-bench | 15 |
+| lint-lib-speed | nodelint --lib, every check and all-pairs abutment, 2 cores | < 30 s | 106 s wall, 138 s CPU (was 170 s for the composite alone) | 2 cores (taskset -c 0,1), host load 15-19 | `taskset -c 0,1 tclsh nodelint/nodelint -q --lib --no-reuse` | 15 |
+| hd-lint-speed | nodelint on every sky130_fd_sc_hd cell with abutment, 2 cores | < 60 s | 79-105 s wall over three runs (was 208 s) | 2 cores (taskset -c 0,1), host load 15-19 | taskset -c 0,1 make nodelint-hd | 15 |
 | ci-time | .ci/run from a fresh clone, taskset -c 0,1 | < 20 min | 25 min (1,509 s) | - | taskset -c 0,1 .ci/run | 16 |
