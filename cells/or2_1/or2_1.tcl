@@ -1,0 +1,1 @@
+nl::cell_andor2 or2_1 or {wn1 0.65 wp1 1.00 wn2 0.65 wp2 1.00}
