@@ -32,6 +32,17 @@ set pairs {
         "rise: D0->X during evaluation (S0 high); fall: CLK->X precharge; kit: A0->X with S0=S1=0"}
     {lat_we_1 dlxtp_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0}
         "D->Q while transparent; the D input of lat_we_1 drives the storage node through the pass device and overpowers the feedback, so its input charge (Cin) includes that contention"}
+    {nand2_2 nand2_2 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A->Y with B high on both sides"}
+    {nand3_1 nand3_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A->Y with B, C high on both sides"}
+    {nand4_1 nand4_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A->Y with B, C, D high on both sides"}
+    {nor2_2 nor2_2 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A->Y with B low on both sides"}
+    {nor3_1 nor3_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A->Y with B, C low on both sides"}
+    {and2_1 and2_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A->X with B high on both sides"}
+    {or2_1 or2_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A->X with B low on both sides"}
+    {aoi21_1 a21oi_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A1->Y with A2 high, B1 low on both sides"}
+    {oai21_1 o21ai_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A1->Y with A2 low, B1 high on both sides"}
+    {aoi22_1 a22oi_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A1->Y with A2, B1 high, B2 low on both sides"}
+    {oai22_1 o22ai_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A1->Y with A2, B2 low, B1 high on both sides"}
     {cam_bit_1 xnor2_1 {} {0 fall} {} {0 fall} {} {}
         "fall: SL->ML (mismatch, stored 0) vs A->Y (B high); ML is precharged outside the cell and discharged to VGND, so the cell draws no energy per cycle from VPWR: not compared"}
 }

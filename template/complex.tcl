@@ -224,10 +224,10 @@ proc cx::strap {row ks} {
 }
 
 # --- output pins ------------------------------------------------------------------
-# Pin on node k's li1 in row n|p: the li1 widened over the row's devices to a
-# vertical track that keeps li1 space from the neighbouring nodes; the label
-# on the row's middle horizontal track.
-proc cx::row_pin {name k row} {
+# Pin on node k's li1 in row n|p: the li1 widened over the row's devices (up
+# to ytop if given: a bar above them) to a vertical track that keeps li1 space
+# from the neighbouring nodes; the label on the row's middle horizontal track.
+proc cx::row_pin {name k row {ytop ""}} {
     variable h
     set sli [rules::drawn li1 space]
     set lo [expr {$k > 0 ? [x2 [expr {$k-1}]] + $h + $sli : $sli/2.0}]
@@ -239,6 +239,7 @@ proc cx::row_pin {name k row} {
     }
     if {$best eq ""} { error "nl: no track for pin $name on node $k" }
     if {$row eq "n"} { set y1 $tpl::ndiff_bot; set y2 [nl::ntop $cx::wn] } else { set y1 [nl::pbot $cx::wp]; set y2 $tpl::pdiff_top }
+    if {$ytop ne ""} { set y2 $ytop }
     nl::li [expr {min($best,[x1 $k])-$h}] $y1 [expr {max($best,[x2 $k])+$h}] $y2
     set y [track_y_le [expr {($y1 + $y2)/2.0}]]
     nl::pin $name locali [expr {$best-$h}] [expr {$y-$h}] [expr {$best+$h}] [expr {$y+$h}] output signal
@@ -338,33 +339,33 @@ proc nl::cell_gate2f {name kind sz} {
     pin Y locali [expr {$t-$h}] [expr {[lindex $tpl::pad_y 0]-$h}] [expr {$t+$h}] [expr {[lindex $tpl::pad_y 0]+$h}] output signal
 }
 
-# aoi21 / oai21 / aoi22 / oai22: the n row full height, the p row short
-# (<= 1.505) so that Y's bar runs under it; Y's n node rises through the mid
-# zone to the bar, the bar joins Y's p node; the split internal node joins on
-# a met1 strap near its rail.
-#   aoi21  order A2 + A1 B1
+# aoi21 / oai21 / aoi22 / oai22: the p row full height (the pull-up is the
+# slow side), the n row short (<= 0.825) so that Y's bar runs over it; Y's p
+# node drops through the mid zone to the bar, the bar joins Y's n node; the
+# split internal node (p1 / n1) joins on a met1 strap near its rail.
+#   aoi21  order A2 A1 + B1
 #          n: VGND | A2 | n1 | A1 | Y | B1 | VGND     p: p1 | A2 | Y | A1 | p1 | B1 | VPWR
-#   oai21  order A2 A1 + B1
+#   oai21  order A2 + A1 B1
 #          n: n1 | A2 | Y | A1 | n1 | B1 | VGND       p: VPWR | A2 | p1 | A1 | Y | B1 | VPWR
-#   aoi22  order A1 + A2 B2 + B1
+#   aoi22  order A1 A2 + B2 + B1
 #          n: VGND | A1 | n1 | A2 | Y | B2 | n2 | B1 | VGND
 #          p: p1 | A1 | Y | A2 | p1 | B2 | VPWR | B1 | p1
-#   oai22  order A1 A2 + B2 + B1
+#   oai22  order A1 + A2 B2 + B1
 #          n: n1 | A1 | Y | A2 | n1 | B2 | VGND | B1 | n1
 #          p: VPWR | A1 | p1 | A2 | Y | B2 | p2 | B1 | VPWR
-# Pads on the end nodes and on the wide nodes; the Y pin widens Y's node in
-# the row away from the strap.  SIZING: wn wp
+# Pads on the end nodes and on the wide nodes.  The Y pin widens node 2 in
+# the row without the strap (aoi: n, up to the bar; oai: p).  SIZING: wn wp
 proc nl::cell_ao {name kind sz} {
     set wn [dict get $sz wn]; set wp [dict get $sz wp]
     set plans {
-        aoi21 {order {A2 + A1 B1} n {VGND n1 Y VGND} p {p1 Y p1 VPWR}
-               rise 2 join 1 strap {p {0 2}} pads {A2 0 left A1 1 left B1 2 right} pin {2 n}}
-        oai21 {order {A2 A1 + B1} n {n1 Y n1 VGND} p {VPWR p1 Y VPWR}
-               rise 1 join 2 strap {n {0 2}} pads {A2 0 left A1 1 right B1 2 right} pin {2 p}}
-        aoi22 {order {A1 + A2 B2 + B1} n {VGND n1 Y n2 VGND} p {p1 Y p1 VPWR p1}
-               rise 2 join 1 strap {p {0 2 4}} pads {A1 0 left A2 1 left B2 2 right B1 3 right} pin {2 n}}
-        oai22 {order {A1 A2 + B2 + B1} n {n1 Y n1 VGND n1} p {VPWR p1 Y p2 VPWR}
-               rise 1 join 2 strap {n {0 2 4}} pads {A1 0 left A2 1 right B2 2 right B1 3 right} pin {2 p}}
+        aoi21 {order {A2 A1 + B1} n {VGND n1 Y VGND} p {p1 Y p1 VPWR}
+               rise 1 join 2 strap {p {0 2}} pads {A2 0 left A1 1 right B1 2 right} pin n}
+        oai21 {order {A2 + A1 B1} n {n1 Y n1 VGND} p {VPWR p1 Y VPWR}
+               rise 2 join 1 strap {n {0 2}} pads {A2 0 left A1 1 left B1 2 right} pin p}
+        aoi22 {order {A1 A2 + B2 + B1} n {VGND n1 Y n2 VGND} p {p1 Y p1 VPWR p1}
+               rise 1 join 2 strap {p {0 2 4}} pads {A1 0 left A2 1 right B2 2 right B1 3 right} pin n}
+        oai22 {order {A1 + A2 B2 + B1} n {n1 Y n1 VGND n1} p {VPWR p1 Y p2 VPWR}
+               rise 2 join 1 strap {n {0 2 4}} pads {A1 0 left A2 1 left B2 2 right B1 3 right} pin p}
     }
     if {![dict exists $plans $kind]} { error "nl: $name: ao kind '$kind' is not one of [dict keys $plans]" }
     dict with plans $kind {}
@@ -372,12 +373,12 @@ proc nl::cell_ao {name kind sz} {
     begin $name [sites_for [cx::diff_right]]
     cx::devices $wn $wp
     cx::rows_li $n $p
-    set yb [cx::bar_y p]
-    cx::bar p $yb [expr {min($rise,$join)}] [expr {max($rise,$join)}] [list $join]
-    cx::riser $rise p $yb
+    set yb [cx::bar_y n]
+    cx::bar n $yb [expr {min($rise,$join)}] [expr {max($rise,$join)}] [list $join]
+    cx::riser $rise n $yb
     foreach {in g side} $pads { cx::pad $in $g $side }
     cx::strap {*}$strap
-    cx::row_pin Y {*}$pin
+    cx::row_pin Y 2 $pin [expr {$pin eq "n" ? $yb + 0.085 : ""}]
 }
 
 # and2 / or2: a nand2 / nor2 (logic.tcl's plan) driving an inverter.

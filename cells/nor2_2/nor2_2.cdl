@@ -6,8 +6,8 @@ XMNA0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMNA1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMNB0 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMNB1 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMPA0 Y A p1 VPB sky130_fd_pr__pfet_01v8 w=2.00 l=0.15
-XMPA1 Y A p1 VPB sky130_fd_pr__pfet_01v8 w=2.00 l=0.15
-XMPB0 p1 B VPWR VPB sky130_fd_pr__pfet_01v8 w=2.00 l=0.15
-XMPB1 p1 B VPWR VPB sky130_fd_pr__pfet_01v8 w=2.00 l=0.15
+XMPA0 Y A p1 VPB sky130_fd_pr__pfet_01v8 w=2.10 l=0.15
+XMPA1 Y A p1 VPB sky130_fd_pr__pfet_01v8 w=2.10 l=0.15
+XMPB0 p1 B VPWR VPB sky130_fd_pr__pfet_01v8 w=2.10 l=0.15
+XMPB1 p1 B VPWR VPB sky130_fd_pr__pfet_01v8 w=2.10 l=0.15
 .ENDS

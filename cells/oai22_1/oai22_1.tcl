@@ -1,1 +1,10 @@
-nl::cell_ao oai22_1 oai22 {wn 1.30 wp 1.50}
+# oai22_1: drive 1.  The pull-up (pfets) is the slow side, so the p row takes
+# the full height and the Y bar runs over the nfets (template/complex.tcl).
+#  wp 2.10: the widest pfet the template holds (2.105).
+#  wn 0.82: the widest nfet under the Y bar (<= 0.825).
+#  Measured (tclsh char/sizing.tcl oai22_1 tt_025C_1v80 ..., schematic, slew
+#  0.1225 ns, load 8.66 fF), worst arc rise / fall ps, mean Cin fF:
+#      wn 0.65 wp 2.10: 121.7 / 144.0, 3.33    wn 0.82 wp 2.00: 128.6 / 118.4, 3.46
+#      wn 0.82 wp 2.10: 125.3 / 120.1, 3.58    wn 1.00 wp 1.50: 156.6 /  97.4, 3.17
+#  (wn 1.00 wp 1.50: the other plan, with the bar under pfets <= 1.505.)
+nl::cell_ao oai22_1 oai22 {wn 0.82 wp 2.10}
