@@ -57,6 +57,20 @@ test "damage: an hvt cell's CDL with standard-Vt pfets fails LVS (the device typ
     expect {$code != 0} "LVS passed invh_1 against svt pfets: $out"
 }
 
+test "damage: inputs A1 and B1 of aoi21_1 swapped in the CDL fail LVS (the asymmetric AOI is checked)" {
+    set cdl [readfile $root/cells/aoi21_1/aoi21_1.cdl]
+    # exchange the gate nets of the A1 and B1 devices only (the port list stays)
+    set bad [join [lmap l [split $cdl \n] {
+        expr {[string match X* $l] ? [string map {" A1 " " B1 " " B1 " " A1 "} $l] : $l}
+    }] \n]
+    expect {$bad ne $cdl} "no A1/B1 gate in aoi21_1.cdl"
+    writefile $root/build/dmg_cdl/aoi21_1_swap.cdl $bad
+    lassign [run tclsh $root/flow/lvs.tcl aoi21_1 $root/build/dmg_cdl/aoi21_1_swap.cdl] code out
+    expect {$code != 0} "LVS passed aoi21_1 with A1 and B1 swapped: $out"
+    lassign [run tclsh $root/flow/lvs.tcl aoi21_1] code out
+    expect {$code == 0} "undamaged aoi21_1 failed: $out"
+}
+
 test "damage: swapped pins A and X in the buf_4 layout fail LVS" {
     set new dmg_buf_4_swap
     # relabel in three steps so A->X and X->A both happen
@@ -116,6 +130,16 @@ test "bad input: a generator that errors exits non-zero, names the file, leaves 
     expect {$code != 0} "build of a failing generator exited 0"
     expect {[regexp "build_cell: [string map {. \\.} $gen]: nl: nfet W=0.42 is below 0.63" $txt]} "no one-line error naming the file: [lindex [split $txt \n] end]"
     expect {![file exists $out/bad_gen.gds] && ![file exists $out/bad_gen.mag]} "stale output left behind"
+}
+
+test "bad input: a complex gate whose pfets leave no room for the Y bar is refused with one line" {
+    set gen $root/tests/cases/bar_too_narrow.tcl
+    set out $root/build/bar_gen
+    file delete -force $out
+    lassign [magic_script $root/flow/build_cell.tcl $root/build/bar_gen.log NL_CELL bar_gen NL_OUT $out NL_GEN $gen] code txt
+    expect {$code != 0} "build of nand3 with 1.60 pfets exited 0"
+    expect {[regexp "build_cell: [string map {. \\.} $gen]: nl: wp 1.60: no room for a li1 bar under the pfets" $txt]} "no one-line error naming the file: [lindex [split $txt \n] end]"
+    expect {![file exists $out/bar_gen.gds]} "output left behind"
 }
 
 test "bad input: a missing CDL is a one-line error naming it" {

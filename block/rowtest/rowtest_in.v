@@ -3,17 +3,21 @@
 // buf_16 (stage ratio about 2-4), a side branch per lane, a cross-lane load on
 // each buf_16, a low-leakage (hvt) branch per lane invh_1 > invh_4 > bufh_4
 // (so hvt cells sit beside svt cells in the rows), tie cells feeding gates,
-// decap_4 cells.  tap cells are placed by
+// decap_4 cells, and the static logic gates (nand2..nand4, nor2..nor3,
+// and2, or2, aoi/oai 21 and 22, drive 1 and 2) fed from the lanes, one or two
+// deep, on outputs g.  tap cells are placed by
 // OpenROAD (tapcell) and fill_1/2/4 by filler_placement; no Liberty needed to
 // read it (cells resolve from lib/nodelint.lef).
-module rowtest (in, out, br, x, h, hi_o, lo_o);
+module rowtest (in, out, br, x, h, g, hi_o, lo_o);
   input  [7:0] in;
   output [7:0] out;
   output [7:0] br;
   output [7:0] x;
   output [7:0] h;
+  output [7:0] g;
   output hi_o, lo_o;
   wire hi, lo;
+  wire g_w0, g_w1, g_w2, g_w3, g_w4;
   wire l0_h0, l0_h1, l1_h0, l1_h1, l2_h0, l2_h1, l3_h0, l3_h1, l4_h0, l4_h1, l5_h0, l5_h1, l6_h0, l6_h1, l7_h0, l7_h1;
   wire l0_n0, l0_n1, l0_n2, l0_n3, l0_n4, l0_n5, l0_b0, l1_n0, l1_n1, l1_n2, l1_n3, l1_n4, l1_n5, l1_b0, l2_n0, l2_n1, l2_n2, l2_n3, l2_n4, l2_n5, l2_b0, l3_n0, l3_n1, l3_n2, l3_n3, l3_n4, l3_n5, l3_b0, l4_n0, l4_n1, l4_n2, l4_n3, l4_n4, l4_n5, l4_b0, l5_n0, l5_n1, l5_n2, l5_n3, l5_n4, l5_n5, l5_b0, l6_n0, l6_n1, l6_n2, l6_n3, l6_n4, l6_n5, l6_b0, l7_n0, l7_n1, l7_n2, l7_n3, l7_n4, l7_n5, l7_b0;
   inv_1 l0_inv_1 (.A(in[0]), .Y(l0_n0));
@@ -120,6 +124,19 @@ module rowtest (in, out, br, x, h, hi_o, lo_o);
   invh_1 l7_h1 (.A(l7_n1), .Y(l7_h0));
   invh_4 l7_h4 (.A(l7_h0), .Y(l7_h1));
   bufh_4 l7_hb (.A(l7_h1), .X(h[7]));
+  nand3_1 g_nand3 (.A(l0_n0), .B(l1_n0), .C(l2_n0), .Y(g_w0));
+  nor2_2 g_nor2_2 (.A(g_w0), .B(l3_n0), .Y(g[0]));
+  nand4_1 g_nand4 (.A(l4_n0), .B(l5_n0), .C(l6_n0), .D(l7_n0), .Y(g_w1));
+  nand2_2 g_nand2_2 (.A(g_w1), .B(l0_b0), .Y(g[1]));
+  nor3_1 g_nor3 (.A(l1_b0), .B(l2_b0), .C(l3_b0), .Y(g[2]));
+  and2_1 g_and2 (.A(l4_b0), .B(l5_b0), .X(g_w2));
+  aoi21_1 g_aoi21 (.A1(g_w2), .A2(l6_b0), .B1(l7_b0), .Y(g[3]));
+  or2_1 g_or2 (.A(l0_h0), .B(l1_h0), .X(g_w3));
+  oai21_1 g_oai21 (.A1(g_w3), .A2(l2_h0), .B1(l3_h0), .Y(g[4]));
+  aoi22_1 g_aoi22 (.A1(l4_h0), .A2(l5_h0), .B1(l6_h0), .B2(l7_h0), .Y(g[5]));
+  oai22_1 g_oai22 (.A1(l0_n1), .A2(l1_n1), .B1(l2_n1), .B2(l3_n1), .Y(g[6]));
+  nand2_1 g_nand2_1 (.A(l4_n1), .B(l5_n1), .Y(g_w4));
+  nor2_1 g_nor2_1 (.A(g_w4), .B(l6_n1), .Y(g[7]));
   tiehi t_hi (.HI(hi));
   tielo t_lo (.LO(lo));
   buf_4 t_hb (.A(hi), .X(hi_o));
