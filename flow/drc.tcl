@@ -16,8 +16,15 @@ proc composite {name rows out} {
     global root env
     set ::env(NL_DRC_NAME) $name
     # a large composite's rows go by file (NL_DRC_ROWS_FILE): the environment
-    # limits one variable to 128 kB
-    if {![info exists ::env(NL_DRC_ROWS_FILE)]} { set ::env(NL_DRC_ROWS) $rows }
+    # limits one variable to 128 kB (the all-pairs rows of 42 cells are 200 kB)
+    if {![info exists ::env(NL_DRC_ROWS_FILE)]} {
+        if {[string length $rows] > 65536} {
+            set f [open $out/$name.rows w]; puts -nonewline $f $rows; close $f
+            set ::env(NL_DRC_ROWS_FILE) $out/$name.rows
+        } else {
+            set ::env(NL_DRC_ROWS) $rows
+        }
+    }
     set ::env(NL_DRC_OUT) $out
     set log [magic_run $root/flow/drc_magic.tcl $out/$name.magic.log]
     if {![regexp {MAGIC_DRC \S+ (\d+)} $log -> n]} {
