@@ -21,6 +21,7 @@ used only as a second input for reports.
 | `template/template.tcl` | the 16-track template (5.44 um, site `nodelint_site` 0.46 um, rails, nwell edge, implant bands, pin grid) |
 | `template/builder.tcl` | the Tcl cell builder over the kit's device generators |
 | `template/static.tcl` | static families drawn with the builder (inverter, buffer, tie, tap, fill, decap) |
+| `template/complex.tcl` | static gates: nand2_2/3/4, nor2_2/3, and2, or2, aoi21/oai21/aoi22/oai22 |
 | `cells/<name>/` | `<name>.tcl` generator (sizing and why), `<name>.cdl` hand-written schematic, `<name>.lef` (generated, committed) |
 | `flow/` | Magic/netgen/KLayout scripts: build, extract, LVS, DRC, LEF merge |
 | `lib/nodelint.lef` | merged LEF with the site (generated, committed) |
@@ -55,9 +56,28 @@ Cells are tapless with pins VPWR, VGND, VPB (nwell), VNB (pwell).
 | tiehi / tielo | 3 | 1.38 | 0.65 | 1.00 | diode-connected device holds the gate; output never sees a gate |
 | nand2_1 | 4 | 1.84 | 2 x 0.82 (series) | 2 x 1.00 | widest series nfet under the Y bar (template/logic.tcl); decoder gate |
 | nor2_1 | 4 | 1.84 | 2 x 0.65 | 2 x 1.50 (series) | widest series pfet over the Y bar; register-file address predecode |
+| nand2_2 | 6 | 2.76 | 2 x 1.00 per input (series) | 2 x 2.00 per input | two fingers an input (A A B B); balanced edges at 17.3 fF (template/complex.tcl) |
+| nand3_1 | 6 | 2.76 | 3 x 1.40 (series) | 3 x 1.50 | full-height stack; widest pfet under the Y bar |
+| nand4_1 | 8 | 3.68 | 4 x 1.40 (series) | 4 x 1.50 | as nand3_1; one wide node per inner pad |
+| nor2_2 | 6 | 2.76 | 2 x 0.65 per input | 2 x 2.10 per input (series) | two fingers an input; widest pfet the template holds |
+| nor3_1 | 6 | 2.76 | 3 x 0.65 | 3 x 2.10 (series) | full-height stack; the rise is the slow edge whatever the nfet |
+| and2_1 | 6 | 2.76 | 0.82 (series); 0.82 | 1.50; 1.50 | nand2 + inverter, equal rise and fall |
+| or2_1 | 6 | 2.76 | 0.65; 1.30 | 1.50 (series); 1.50 | nor2 + inverter; pfets bounded by the y0 bar |
+| aoi21_1 | 6 | 2.76 | 0.82 | 2.10 | p row full height (the slow side), Y bar over the nfets |
+| oai21_1 | 6 | 2.76 | 0.82 | 2.10 | as aoi21_1 |
+| aoi22_1 | 7 | 3.22 | 0.82 | 2.10 | as aoi21_1 |
+| oai22_1 | 7 | 3.22 | 0.82 | 2.10 | as aoi21_1 |
 | decap_4 | 4 | 1.84 | 0.70 (L 0.80) | 1.35 (L 0.80) | largest widths that keep the pads off the npc band |
 | tap | 3 | 1.38 | - | - | p+ tap to VGND, n+ tap to VPWR |
 | fill_1/2/4 | 1/2/4 | | - | - | rails, wells, bands |
+
+The static gates of template/complex.tcl (nand2_2 to oai22_1) are sized for speed: the
+template's height holds one tall device an input where a 9-track cell needs two, and
+each generator quotes the sweep its widths come from (`tclsh char/sizing.tcl CELL CORNER
+VARIANT...`, schematic, tt). A pad for an inner input needs a "wide" node (two contact
+columns 0.34 apart), which is what makes them wider than the kit's cells; every net with a
+pin stays on li1 (Y crosses the rows on a li1 riser and a bar beside the mid zone, so one
+row is kept short), internal split nodes of the aoi/oai cells join on met1.
 
 invh_1, invh_4 and bufh_4 are the low-leakage family: the static generators with the sizing
 key `hvt 1`, which draws pfet_01v8_hvt and the hvtp band (the sizing measurements are in each
