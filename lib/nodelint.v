@@ -2,6 +2,75 @@
 // the tt_025C_1v80 Liberty. Do not edit.
 `timescale 1ns/1ps
 
+// and2_1: Two-input AND, drive 1: X = A&B (a NAND2 driving an inverter).
+`celldefine
+module and2_1 (X, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output X;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A&B;
+  specify
+    (A +=> X) = (0.14226, 0.13056);
+    (B +=> X) = (0.14429, 0.1397);
+  endspecify
+endmodule
+`endcelldefine
+
+// aoi21_1: AND-OR-INVERT, drive 1: Y = !((A1&A2)|B1).
+`celldefine
+module aoi21_1 (Y, A1, A2, B1
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A1;
+  input A2;
+  input B1;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~((A1&A2)|B1);
+  specify
+    (A1 -=> Y) = (0.12338, 0.10901);
+    (A2 -=> Y) = (0.13267, 0.10953);
+    (B1 -=> Y) = (0.15543, 0.099738);
+  endspecify
+endmodule
+`endcelldefine
+
+// aoi22_1: AND-OR-INVERT, drive 1: Y = !((A1&A2)|(B1&B2)).
+`celldefine
+module aoi22_1 (Y, A1, A2, B1, B2
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A1;
+  input A2;
+  input B1;
+  input B2;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~((A1&A2)|(B1&B2));
+  specify
+    (A1 -=> Y) = (0.12921, 0.10944);
+    (A2 -=> Y) = (0.12025, 0.1089);
+    (B1 -=> Y) = (0.15961, 0.13504);
+    (B2 -=> Y) = (0.14832, 0.1315);
+  endspecify
+endmodule
+`endcelldefine
+
 // buf_16: Buffer, drive 16 (two inverter stages, stage ratio 4): X = A.
 `celldefine
 module buf_16 (X, A
@@ -508,6 +577,75 @@ module nand2_1 (Y, A, B
 endmodule
 `endcelldefine
 
+// nand2_2: Two-input NAND, drive 2: Y = !(A&B).
+`celldefine
+module nand2_2 (Y, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A&B);
+  specify
+    (A -=> Y) = (0.091376, 0.093336);
+    (B -=> Y) = (0.099576, 0.097179);
+  endspecify
+endmodule
+`endcelldefine
+
+// nand3_1: Three-input NAND, drive 1: Y = !(A&B&C).
+`celldefine
+module nand3_1 (Y, A, B, C
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+  input C;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A&B&C);
+  specify
+    (A -=> Y) = (0.11082, 0.09134);
+    (B -=> Y) = (0.12368, 0.099838);
+    (C -=> Y) = (0.13781, 0.10238);
+  endspecify
+endmodule
+`endcelldefine
+
+// nand4_1: Four-input NAND, drive 1: Y = !(A&B&C&D).
+`celldefine
+module nand4_1 (Y, A, B, C, D
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+  input C;
+  input D;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A&B&C&D);
+  specify
+    (A -=> Y) = (0.11661, 0.10658);
+    (B -=> Y) = (0.12944, 0.12063);
+    (C -=> Y) = (0.14021, 0.12903);
+    (D -=> Y) = (0.15051, 0.13329);
+  endspecify
+endmodule
+`endcelldefine
+
 // nor2_1: Two-input NOR, drive 1: Y = !(A|B).
 `celldefine
 module nor2_1 (Y, A, B
@@ -525,6 +663,119 @@ module nor2_1 (Y, A, B
   specify
     (A -=> Y) = (0.14149, 0.092735);
     (B -=> Y) = (0.1549, 0.10109);
+  endspecify
+endmodule
+`endcelldefine
+
+// nor2_2: Two-input NOR, drive 2: Y = !(A|B).
+`celldefine
+module nor2_2 (Y, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A|B);
+  specify
+    (A -=> Y) = (0.11629, 0.092938);
+    (B -=> Y) = (0.13574, 0.10636);
+  endspecify
+endmodule
+`endcelldefine
+
+// nor3_1: Three-input NOR, drive 1: Y = !(A|B|C).
+`celldefine
+module nor3_1 (Y, A, B, C
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+  input C;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A|B|C);
+  specify
+    (A -=> Y) = (0.15065, 0.098626);
+    (B -=> Y) = (0.18449, 0.11125);
+    (C -=> Y) = (0.19799, 0.11942);
+  endspecify
+endmodule
+`endcelldefine
+
+// oai21_1: OR-AND-INVERT, drive 1: Y = !((A1|A2)&B1).
+`celldefine
+module oai21_1 (Y, A1, A2, B1
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A1;
+  input A2;
+  input B1;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~((A1|A2)&B1);
+  specify
+    (A1 -=> Y) = (0.12466, 0.10918);
+    (A2 -=> Y) = (0.14085, 0.12475);
+    (B1 -=> Y) = (0.099675, 0.1126);
+  endspecify
+endmodule
+`endcelldefine
+
+// oai22_1: OR-AND-INVERT, drive 1: Y = !((A1|A2)&(B1|B2)).
+`celldefine
+module oai22_1 (Y, A1, A2, B1, B2
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A1;
+  input A2;
+  input B1;
+  input B2;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~((A1|A2)&(B1|B2));
+  specify
+    (A1 -=> Y) = (0.1419, 0.1404);
+    (A2 -=> Y) = (0.12575, 0.125);
+    (B1 -=> Y) = (0.16017, 0.14987);
+    (B2 -=> Y) = (0.14347, 0.13435);
+  endspecify
+endmodule
+`endcelldefine
+
+// or2_1: Two-input OR, drive 1: X = A|B (a NOR2 driving an inverter).
+`celldefine
+module or2_1 (X, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output X;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A|B;
+  specify
+    (A +=> X) = (0.13963, 0.15222);
+    (B +=> X) = (0.15106, 0.1661);
   endspecify
 endmodule
 `endcelldefine
