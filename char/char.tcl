@@ -45,6 +45,8 @@
 #   setup_hold OUT ?-when {..}?  setup_falling / hold_falling of the latch's
 #                                 data to its enable, read on OUT (= the state)
 #   physical tap|filler|decap|tie dont_use/dont_touch and is_*_cell attributes
+#   physical antenna              an antenna diode: its pin has a capacitance
+#                                 and no function (as the kit's diode_2)
 #   nearest_hd NAME               nearest sky130_fd_sc_hd cell (reports)
 #   vectors {{PIN v ...} ...}     functional-test vectors, applied in order
 #                                 (default: every input combination)
@@ -118,7 +120,7 @@ proc char::spec::setup_hold {out args} {
 }
 proc char::spec::physical {k} {
     variable S
-    if {$k ni {tap filler decap tie}} { error "physical: $k is not tap|filler|decap|tie" }
+    if {$k ni {tap filler decap tie antenna}} { error "physical: $k is not tap|filler|decap|tie|antenna" }
     dict set S physical $k
 }
 proc char::spec::input {pin args} {

@@ -61,7 +61,9 @@ if {[catch {
         lappend md "# $c" "" "[dict get $S describe]" ""
         lappend md "!\[$c layout\]($c.png)" ""
         lappend md "Size [format %.2f $w] x [format %.2f $h] um, area [format %.2f [expr {$w*$h}]] um2 ([expr {round($w/0.46)}] sites of 0.46 um, 16 tracks)."
-        if {[dict get $S physical] ne ""} { lappend md "Physical cell ([dict get $S physical]): dont_touch[expr {[dict get $S physical] ne {tie} ? {, dont_use} : {}}] in the Liberty." }
+        if {[dict get $S physical] eq "antenna"} {
+            lappend md "Physical cell (antenna): LEF CLASS CORE ANTENNACELL with ANTENNADIFFAREA on [join [char::inputs $S] {, }]; in the Liberty an input pin with its capacitance, no function (as the kit's diode_2)."
+        } elseif {[dict get $S physical] ne ""} { lappend md "Physical cell ([dict get $S physical]): dont_touch[expr {[dict get $S physical] ne {tie} ? {, dont_use} : {}}] in the Liberty." }
         lappend md ""
         set outs [char::outputs $S]
         if {[llength $outs]} {

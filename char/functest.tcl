@@ -14,6 +14,9 @@
 #     the ports) and holds no device;
 #   fillers: the extracted netlist holds no device and VPWR stays at VDD with
 #     1 kohm in series (no path to VGND).
+#   antenna diodes: .op current into the pin below 1 nA with the pin at VDD
+#     (reverse biased: the net is left alone) and above 1 uA with the pin at
+#     -0.7 V (forward: the junction clamps a net charged below VNB).
 # Prints one line per cell and a summary; exit 1 on any mismatch.
 set here [file dirname [file normalize [info script]]]
 source $here/char.tcl
@@ -132,9 +135,21 @@ if {[catch {
     }
     lappend net "vdd vdd 0 $vdd"
     if {[info exists pulls]} { lappend net ".model nlsw sw vt=[char::fmt [expr {$vdd/2.0}]] vh=0 ron=100 roff=1e12" "vpu pu 0 $vdd" }
+    # antenna diodes: the pin at VDD (reverse) and at -0.7 V (forward)
+    foreach c $nologic {
+        set S [dict get $specs $c]
+        if {[dict get $S physical] ne "antenna"} continue
+        set order [char::subckt_pins [char::pex_path $c] $c]
+        foreach {k v} [list r $vdd f -0.7] {
+            set conn [dict create VPWR vdd VPB vdd VGND 0 VNB 0]
+            foreach i [char::inputs $S] { dict set conn $i a${k}_$c; lappend net "va${k}_${c}_$i a${k}_$c 0 $v" }
+            lappend net "xa${k}_$c [lmap p $order {dict get $conn $p}] $c"
+            foreach i [char::inputs $S] { lappend ops "print i(va${k}_${c}_$i)" }
+        }
+    }
     # decaps: own supply for the DC current and a ramped one for the charge
     foreach c $nologic {
-        if {![char::has_devices $c]} continue
+        if {![char::has_devices $c] || [dict get $specs $c physical] eq "antenna"} continue
         set order [char::subckt_pins [char::pex_path $c] $c]
         set conn [dict create VPWR dc_$c VPB dc_$c VGND 0 VNB 0]
         lappend net "vdc_$c dc_$c 0 $vdd" "x$c [lmap p $order {dict get $conn $p}] $c"
@@ -185,7 +200,16 @@ if {[catch {
         set S [dict get $specs $c]
         set lvs [char::readfile $char::root/build/$c/$c.spice]
         set pins [char::subckt_pins $char::root/build/$c/$c.spice $c]
-        if {[char::has_devices $c]} {
+        if {[dict get $S physical] eq "antenna"} {
+            set ok 1; set msg {}
+            foreach i [char::inputs $S] {
+                regexp -nocase -line "^i\\(var_${c}_$i\\)\\s+=\\s+(\\S+)" $log -> ir
+                regexp -nocase -line "^i\\(vaf_${c}_$i\\)\\s+=\\s+(\\S+)" $log -> iff
+                set ok [expr {$ok && abs($ir) < 1e-9 && abs($iff) > 1e-6}]
+                lappend msg [format "%s at %.2f V: %.3g A (< 1 nA), at -0.7 V: %.3g A (> 1 uA)" $i $vdd [expr {abs($ir)}] [expr {abs($iff)}]]
+            }
+            lappend results [list $c [expr {$ok ? "pass" : "FAIL"}] [join $msg {; }]]
+        } elseif {[char::has_devices $c]} {
             regexp -line "^i\\(vdc_$c\\)\\s+=\\s+(\\S+)" $log -> idc
             set q [char::raw_integ $R [string tolower i(vrp_$c)] 0 [expr {$tstop*1e-9}]]
             set cap [expr {-$q / $vdd * 1e15}]

@@ -105,6 +105,11 @@ proc char::lib_cell {R} {
         filler { lappend t "    dont_use : true;" "    dont_touch : true;" "    is_filler_cell : true;" }
         decap  { lappend t "    dont_use : true;" "    dont_touch : true;" "    is_decap_cell : true;" }
         tie    { lappend t "    dont_touch : true;" "    is_tie_cell : true;" }
+        antenna {
+            # as the kit's diode_2: no attribute, an input pin with its
+            # capacitance and no function; the router finds it by its LEF
+            # class (CORE ANTENNACELL), and synthesis cannot map onto it
+        }
     }
     # leakage: one value per input state (from one .op), the mean for the cell
     set lk [dict get $R leak]

@@ -12,10 +12,11 @@ extract path $dir
 extract all
 ext2spice lvs
 ext2spice -p $dir -o $dir/$cell.spice
+source $root/flow/pex.tcl
+nl_diode_units $dir/$cell.spice
 # parasitic netlist: coupling C and resistance (only where there are devices:
 # extresist has nothing to do, and crashes, on a cell with none)
 set f [open $dir/$cell.spice]; set net [read $f]; close $f
 if {![regexp -line {^[XM]} $net]} { quit -noprompt; return }
-source $root/flow/pex.tcl
 nl_pex $dir $dir/$cell.pex.spice
 quit -noprompt

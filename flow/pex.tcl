@@ -15,4 +15,27 @@ proc nl_pex {dir file} {
     extresist all
     ext2spice extresist on
     ext2spice -p $dir -o $file
+    nl_diode_units $file
+}
+
+# Magic's sky130A tech extracts diodes with a=area*1E12 p=perim*1E6 (its note:
+# "SkyWater diode models have bizarre units"), meant for areas in m2; this
+# Magic gives them in um2, so a diode comes out 1e12 too large (0.728 um2 as
+# area=7.28e+11: 0.7 nF in ngspice instead of 0.85 fF).  The sky130 diode
+# subcircuits take um2 and um: rewrite area= and perim= of diode instances so
+# LVS compares, and ngspice simulates, the drawn diode.
+proc nl_diode_units {file} {
+    set f [open $file]; set txt [read $f]; close $f
+    set out {}
+    foreach line [split $txt \n] {
+        if {[regexp {^[Xx]\S*\s.*\ssky130_fd_pr__diode_\S+\s} $line]} {
+            foreach {k s} {area 1e12 perim 1e6} {
+                if {[regexp "\\s$k=(\\S+)" $line -> v] && [string is double -strict $v]} {
+                    regsub "\\s$k=\\S+" $line " $k=[format %.6g [expr {$v / $s}]]" line
+                }
+            }
+        }
+        lappend out $line
+    }
+    set f [open $file w]; puts -nonewline $f [join $out \n]; close $f
 }

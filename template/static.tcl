@@ -170,3 +170,27 @@ proc nl::cell_decap {name nsites sz} {
     rect locali $cx1 [expr {$ny1-0.08}] $cx2 [expr {$ny2+0.08}]
     rect locali $cx1 [expr {$py1-0.08}] $cx2 [expr {$py2+0.08}]
 }
+
+# --- antenna diode (issue 13) ------------------------------------------------
+# An n+ diffusion diode (Magic ndiode: sky130_fd_pr__diode_pw2nd_05v5) in the
+# pwell half, under the core nsdm band: cathode DIODE on li1, anode the pwell
+# (VNB).  A router ties DIODE to a long net's gate side; the reverse-biased
+# junction drains the plasma charge.  The diffusion keeps edge_keep from the
+# side edges like every diffusion; its contact array (Magic fills the ndiodec
+# area with licons) is covered by the li1 pin, which spans two vertical
+# tracks.  sz: h (diode diffusion height, um).  LEF class CORE ANTENNACELL.
+proc nl::cell_diode {name nsites sz} {
+    begin $name $nsites -class "CORE ANTENNACELL"
+    set w [width]
+    set x1 $tpl::edge_keep; set x2 [expr {$w - $tpl::edge_keep}]
+    set y1 $tpl::ndiff_bot; set y2 [expr {$y1 + [dict get $sz h]}]
+    rect ndiode $x1 $y1 $x2 $y2
+    # licon.5: diffusion encloses a licon by 0.06 (the generator's figure)
+    set e 0.06
+    rect ndiodec [expr {$x1+$e}] [expr {$y1+$e}] [expr {$x2-$e}] [expr {$y2-$e}]
+    # the pin: li1 over the contacts, out to the first and last vertical tracks
+    set lx1 [expr {min($x1+$e, [tpl::track_x 0]-0.085)}]
+    set lx2 [expr {max($x2-$e, [tpl::track_x [expr {$nsites-1}]]+0.085)}]
+    rect locali $lx1 [expr {$y1+$e}] $lx2 [expr {$y2-$e}]
+    pin DIODE locali $lx1 [expr {$y1+$e}] $lx2 [expr {$y2-$e}] input signal
+}

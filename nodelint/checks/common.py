@@ -42,7 +42,7 @@ def parse_lef(path):
                 raise ValueError("%s: MACRO without a name" % path)
             name = toks[i + 1]
             m = {'size': None, 'origin': (0.0, 0.0), 'site': None, 'pins': {}, 'obs': {},
-                 'pin_order': []}
+                 'pin_order': [], 'class': ''}
             macros[name] = m
             i += 2
             while i < n and not (toks[i] == 'END' and i + 1 < n and toks[i + 1] == name):
@@ -58,9 +58,12 @@ def parse_lef(path):
                 elif k == 'SITE':
                     s, i = stmt(i + 1)
                     m['site'] = s[0] if s else None
+                elif k == 'CLASS':
+                    s, i = stmt(i + 1)
+                    m['class'] = ' '.join(s).upper()
                 elif k == 'PIN':
                     pname = toks[i + 1]
-                    p = {'use': None, 'direction': None, 'shapes': {}}
+                    p = {'use': None, 'direction': None, 'shapes': {}, 'antennadiffarea': None}
                     m['pins'][pname] = p
                     m['pin_order'].append(pname)
                     i += 2
@@ -71,6 +74,9 @@ def parse_lef(path):
                             s, i = stmt(i + 1); p['use'] = s[0].upper() if s else None
                         elif k2 == 'DIRECTION':
                             s, i = stmt(i + 1); p['direction'] = s[0].upper() if s else None
+                        elif k2 == 'ANTENNADIFFAREA':
+                            s, i = stmt(i + 1)
+                            p['antennadiffarea'] = (p['antennadiffarea'] or 0.0) + nums(s[:1], 'ANTENNADIFFAREA')[0]
                         elif k2 == 'LAYER':
                             s, i = stmt(i + 1); layer = s[0]
                         elif k2 in ('RECT', 'POLYGON'):

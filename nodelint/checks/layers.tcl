@@ -6,7 +6,7 @@ namespace eval nlayers {
         diff      {65 20}   tap       {65 44}   poly      {66 20}   licon     {66 44}
         li1       {67 20}   mcon      {67 44}   met1      {68 20}   via       {68 44}
         met2      {69 20}   nwell     {64 20}   nsdm      {93 44}   psdm      {94 20}
-        hvtp      {78 44}   npc       {95 20}   stdc      {81 4}
+        hvtp      {78 44}   npc       {95 20}   stdc      {81 4}    diode     {81 23}
         li1_lbl   {67 5}    met1_lbl  {68 5}    met2_lbl  {69 5}
         nwell_lbl {64 5}    pwell_lbl {64 59}
         li1_pin   {67 16}   met1_pin  {68 16}   nwell_pin {64 16}  pwell_pin {122 16}

@@ -35,6 +35,34 @@ def compare(c, what, net, layer, lef, lay):
         c.add('NL.lef.xor', layer, x.bbox(), net, "%s on %s: %d more XOR pieces" % (what, layer, len(pieces) - CAP))
 
 
+def antenna(c):
+    diode = c.region('diode') & c.region('diff')
+    is_ant = 'ANTENNACELL' in c.macro['class'].split()
+    if diode.is_empty():
+        if is_ant:
+            c.add('NL.lef.antenna.class', 'diff', c.boundary()[0], '',
+                  "LEF CLASS %s, but the layout has no diode diffusion" % c.macro['class'])
+        return
+    if not is_ant:
+        c.add('NL.lef.antenna.class', 'diff', diode.bbox(), '',
+              "the layout has %.4f um2 of diode diffusion, but the LEF CLASS is '%s', not ANTENNACELL" % (
+                  diode.area() * c.dbu * c.dbu, c.macro['class']))
+    for p in c.macro['pin_order']:
+        net = c.net_named(p)
+        if net is None:
+            continue
+        a = (c.net_shapes(net, 'sd') & diode).area() * c.dbu * c.dbu
+        if a == 0:
+            continue
+        got = c.macro['pins'][p]['antennadiffarea']
+        if got is None:
+            c.add('NL.lef.antenna.area', 'diff', diode.bbox(), p,
+                  "pin %s reaches %.4f um2 of diode diffusion; the LEF gives no ANTENNADIFFAREA" % (p, a))
+        elif abs(got - a) > 0.0005 + 1e-9:
+            c.add('NL.lef.antenna.area', 'diff', diode.bbox(), p,
+                  "pin %s: LEF ANTENNADIFFAREA %.4f, drawn diode diffusion %.4f um2" % (p, got, a))
+
+
 def run(c):
     if not c.lef_path:
         c.note("no LEF given")
@@ -68,5 +96,6 @@ def run(c):
             continue
         rest = c.region(lay_layer) - pinned.get(L, pya.Region())
         compare(c, "OBS", '', L, lef_region(c, c.macro['obs'].get(L, [])), rest)
+    antenna(c)
     c.note("pins %s; layers %s" % (' '.join(c.macro['pin_order']), ' '.join(sorted(lmap.keys()))))
 
