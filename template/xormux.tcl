@@ -22,11 +22,10 @@
 #   * Signal pins are li1 only (nodelint's template check): an input reaches
 #     all its gates on poly and li1; only internal nets use met1.
 #   * An S/D column's li1 crosses the band (the mid zone) only beside no pad;
-#     otherwise nets change rows on li1 bars on horizontal track 4 (y 1.53,
-#     under the band) or track 9 (y 3.23, over it), as in nand2/nor2
-#     (template/logic.tcl): a column a bar crosses must stop 0.20 short of it,
-#     which bounds the width of the devices on that column (nfet <= 0.825,
-#     pfet <= 1.505; the generator refuses a wider one).  The rest (a second
+#     otherwise nets change rows on li1 bars just under or over the band
+#     (y 1.76 and 3.00, xm::ybar): a column a bar crosses must stop 0.20
+#     short of it, which bounds the width of the devices on that column
+#     (nfet <= 1.055, pfet <= 1.735; the generator refuses a wider one).  The rest (a second
 #     use of an input, an internal node between far columns) runs on met1:
 #     mcons on li1, met1 at least 0.17 from every pin's access landing.
 
@@ -38,7 +37,16 @@ namespace eval xm {
 }
 
 proc xm::r {v} { return [expr {round($v * 1000) / 1000.0}] }
-proc xm::ybar {which} { return [tpl::track_y [expr {$which eq "lo" ? 4 : 9}]] }
+# The bars under and over the band: as close to it as li.3 + margin allows
+# beside a pad's li1 (which runs 0.08 past its licons), so the columns they
+# cross may be as wide as possible (nfet <= 1.055, pfet <= 1.735).  Bars are
+# internal wiring, not pins, so they need not lie on a track.
+proc xm::ybar {which} {
+    variable h
+    lassign $tpl::pad_y ya yb
+    set e [expr {$h + 0.08 + [rules::drawn li1 space] + $h}]
+    return [r [expr {$which eq "lo" ? $ya - $e : $yb + $e}]]
+}
 
 # Column x positions of consecutive groups: groups = list of stripe counts.
 # Returns {cols stripes}: every column left to right and every stripe's x.
