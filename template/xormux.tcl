@@ -250,3 +250,66 @@ proc nl::cell_xor2 {name kind sz} {
     pin_at B $tB $ya input
     pin_at Y $tY $ya output
 }
+
+# --- MUX2 --------------------------------------------------------------------------
+# X = S ? A1 : A0 as SN = !S (Si), Y = !(A0&SN | A1&S) (AOI22), X = !Y (O).
+# Stripes: G0 Si | G1 S, G2 A1 | G3 A0, G4 SN | G5 O; columns c0..c9:
+#        c0  c1   | c2    c3  c4 | c5  c6    c7   | c8    c9
+#   n:   SN  VGND | VGND  b   Y  | Y   a     VGND | VGND  X
+#   p:   SN  VPWR | m     Y   m  | m   VPWR  m    | VPWR  X
+# Pads: S bridged across the first break (G0, G1; pin S); A1 centred on G2
+# (G1 steps left in the band; pin A1); A0 in the second break joining G3
+# (pin A0); SN centred on G4 (G3 steps left); Y in the third break joining G5.
+# li1: SN through the band on c0; m on the bar over the band (c2-c7); Y on the
+# bar under it from c4, c5 to a riser into its pad; X through the band on c9
+# (the pin).  met1: SN from c0 to its pad (under the nfets' top, y 0.85), Y
+# from c3's pfet (y 4.25) to its pad.
+# SIZING: wn1 wp1 (Si), wn2 wp2 (S, A1), wn3 wp3 (A0, SN), wn4 wp4 (O).
+proc nl::cell_mux2 {name sz} {
+    dict with sz {}
+    set h $xm::h; set J $xm::jog
+    set padw [expr {2*$xm::padh + [rules::drawn poly space]}]
+    lassign [xm::place {1 2 2 1}] cols g
+    lassign $cols c0 c1 c2 c3 c4 c5 c6 c7 c8 c9
+    lassign $g g0 g1 g2 g3 g4 g5
+    begin $name [sites_for [expr {$c9 + $tpl::sd_half}]]
+    foreach x $g wn [list $wn1 $wn2 $wn2 $wn3 $wn3 $wn4] wp [list $wp1 $wp2 $wp2 $wp3 $wp3 $wp4] \
+            jog [list 0 [expr {-$J}] 0 [expr {-$J}] 0 0] {
+        xm::stripe $x $wn $wp $jog
+    }
+    xm::clears $name hi $wp2   ;# c3 (Y) under the m bar
+    xm::clears $name lo $wn3   ;# c6, c7 over the Y bar
+    xm::clears $name hi $wp3   ;# c6 (VPWR) under the m bar
+    xm::clears $name lo $wn4   ;# c8 beside the Y riser
+    set ws [list [list $wn1 $wp1] [list $wn1 $wp1] [list $wn2 $wp2] [list $wn2 $wp2] [list $wn2 $wp2] \
+                [list $wn3 $wp3] [list $wn3 $wp3] [list $wn3 $wp3] [list $wn4 $wp4] [list $wn4 $wp4]]
+    set spec {{pass -} {rail rail} {rail hi} {dev dev} {lo hi} {lo hi} {dev rail} {rail hi} {rail rail} {pass -}}
+    xm::columns $cols $ws $spec
+    # pads
+    lassign $tpl::pad_y ya yb
+    set x1 [nl::snap [expr {($c1 + $c2)/2.0}]]
+    set x2 [nl::snap [expr {max(($c4 + $c5)/2.0, $g2 + $padw)}]]
+    set x3 [nl::snap [expr {max(($c7 + $c8)/2.0, $g4 + $padw + 0.01)}]]
+    set tS [tpl::near_track_x $x1]; set tA1 [tpl::near_track_x $g2]; set tA0 [tpl::near_track_x $x2]
+    xm::pad $x1 [list $g0 [expr {$g1-$J}]] [expr {$tS-$h}] [expr {$tS+$h}]
+    xm::pad $g2 {} [expr {$tA1-$h}] [expr {$tA1+$h}]
+    xm::pad $x2 [list [expr {$g3-$J}]] [expr {$tA0-$h}] [expr {$tA0+$h}]
+    xm::pad $g4 {}
+    xm::pad $x3 [list $g5]
+    # m over the band, Y under it to a riser into its pad
+    xm::bar hi $c2 $c7
+    xm::bar lo $c4 $x3
+    nl::li_col $x3 [expr {[xm::ybar lo]-$h}] $tpl::mid_lo
+    # X: c9 in the band, widened right over a track
+    set tX [tpl::track_right_of $c9]
+    nl::li [expr {$c9-$h}] $tpl::mid_lo [expr {$tX+$h}] $tpl::mid_hi
+    # met1: SN from c0 to its pad, Y from c3's pfet to its pad
+    set ym 0.85; set yp 4.25
+    foreach {x y} [list $c0 $ya $g4 $ya $c3 $yp $x3 $yb] { xm::via $x $y }
+    xm::m1path $c0 $ya $c0 $ym $g4 $ym $g4 $ya
+    xm::m1path $c3 $yp $x3 $yp $x3 $yb
+    pin_at S $tS $ya input
+    pin_at A1 $tA1 $ya input
+    pin_at A0 $tA0 $ya input
+    pin_at X $tX $ya output
+}
