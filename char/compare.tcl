@@ -26,6 +26,15 @@ set pairs {
     {invh_1 inv_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "pfet_01v8_hvt, as in the kit's inv_1; our svt inv_1 is in the inv_1 / inv_1 row"}
     {invh_4 inv_4 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "pfet_01v8_hvt; our svt inv_4 is in the inv_4 / inv_4 row"}
     {bufh_4 buf_4 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "pfet_01v8_hvt; our svt buf_4 is in the buf_4 / buf_4 row"}
+    {buf_1 buf_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} ""}
+    {buf_2 buf_2 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} ""}
+    {clkinv_4 clkinv_4 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "pfets sized for equal rise and fall delay (both cells)"}
+    {clkbuf_4 clkbuf_4 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "pfets sized for equal rise and fall delay (both cells)"}
+    {clkbuf_8 clkbuf_8 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "pfets sized for equal rise and fall delay (both cells)"}
+    {xor2_1 xor2_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A->Y (X) with B low; energy: A rising and falling with B low"}
+    {xnor2_1 xnor2_1 {1 rise} {1 fall} {0 rise} {0 fall} {1} {0} "A->Y with B high; energy: A rising and falling with B high"}
+    {mux2_1 mux2_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A0->X with S low"}
+    {diode_2 diode_2 {} {} {} {} {} {} "antenna diodes: no arc; Cin is the DIODE pin's capacitance, leakage from VPWR (none: the junction leaks from the pin)"}
     {dor4_1 or4_1 {1 rise} {0 fall} {0 rise} {0 fall} {0} {0}
         "rise: A->X during evaluation; fall: CLK->X precharge; energy: one evaluate+precharge cycle with A high"}
     {dmux4_2 mux4_1 {1 rise} {0 fall} {0 rise} {0 fall} {0} {0}
@@ -104,8 +113,9 @@ if {[catch {
         foreach ai $ek { dict for {oe A} [dict get $Rk arcs $ai] { set enk [expr {$enk + [dict get $A etotal 3 3]}] } }
         set lo [mean [lmap s [dict get $Ro leak] {lindex $s 1}]]
         set lk [mean [lmap s [dict get $Rk leak] {lindex $s 1}]]
-        set pin_o [dict get [lindex [dict get $Ro spec arcs] [lindex [concat $ro $fo] 0]] from]
-        set pin_k [dict get [lindex [dict get $Rk spec arcs] [lindex [concat $rk $fk] 0]] from]
+        # Cin of the compared arc's input; a cell with no arc: its first input
+        set pin_o [expr {[llength [concat $ro $fo]] ? [dict get [lindex [dict get $Ro spec arcs] [lindex [concat $ro $fo] 0]] from] : [lindex [char::inputs [dict get $Ro spec]] 0]}]
+        set pin_k [expr {[llength [concat $rk $fk]] ? [dict get [lindex [dict get $Rk spec arcs] [lindex [concat $rk $fk] 0]] from] : [lindex [char::inputs [dict get $Rk spec]] 0]}]
         set co [mean [char::pin_caps $Ro $pin_o]]; set ck [mean [char::pin_caps $Rk $pin_k]]
         set ps {}
         foreach x {dro drk dfo dfk} { set $x [expr {[set $x] eq "" ? "" : [set $x]*1000}] }

@@ -67,6 +67,11 @@ if {[catch {
                     lappend d [expr {[dict exists $L tables $k] ? [lindex [dict get $L tables $k] $mi $mi] : 0}]
                 }
                 set pol [dict get {negative_unate - positive_unate + non_unate ""} [dict get $a sense]]
+                # a pin with arcs of both senses to the output (xor, a mux's
+                # select) is non-unate for the path: no polarity
+                foreach b [dict get $S arcs] {
+                    if {[dict get $b from] eq $from && [dict get $b to] eq $to && [dict get $b sense] ne [dict get $a sense]} { set pol "" }
+                }
                 lappend v "    ($from $pol=> $to) = ([join $d {, }]);"
             }
             lappend v "  endspecify"
