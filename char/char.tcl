@@ -47,6 +47,11 @@
 #   physical tap|filler|decap|tie dont_use/dont_touch and is_*_cell attributes
 #   physical antenna              an antenna diode: its pin has a capacitance
 #                                 and no function (as the kit's diode_2)
+#   clock_cell -balance F         a clock cell: its first arc's rise and fall
+#                                 delay at the tt table centre agree within F
+#                                 (|rise/fall - 1| <= F; char/balance.tcl).
+#                                 No Liberty attribute: OpenROAD's CTS picks
+#                                 clkbuf_* by name (measured, see README)
 #   nearest_hd NAME               nearest sky130_fd_sc_hd cell (reports)
 #   vectors {{PIN v ...} ...}     functional-test vectors, applied in order
 #                                 (default: every input combination)
@@ -103,6 +108,13 @@ proc char::spec::grid {g} {
     dict set S grid [lsort -integer -unique $g]
 }
 proc char::spec::nearest_hd {n} { variable S; dict set S nearest_hd $n }
+proc char::spec::clock_cell {args} {
+    variable S
+    set o [dict merge {-balance ""} $args]
+    set b [dict get $o -balance]
+    if {![string is double -strict $b] || $b <= 0} { error "clock_cell: -balance wants a positive fraction, not '$b'" }
+    dict set S clock [list balance $b]
+}
 proc char::spec::vectors {v} { variable S; dict set S vectors $v }
 proc char::spec::verilog {body} { variable S; dict set S verilog $body }
 proc char::spec::latch {iq iqn args} {
@@ -169,7 +181,7 @@ proc char::load_spec {cell} {
     set p [spec_path $cell]
     if {![file exists $p]} { cfail "char: $p: missing spec for cell $cell" }
     set ::char::spec::S [dict create cell $cell describe "" footprint $cell drive 1 \
-        pins {} arcs {} physical "" nearest_hd "" vectors {} phase 8.0 verilog "" grid {0 1 2 3 4 5 6} latch {} setup_hold {} tmax ""]
+        pins {} arcs {} physical "" clock {} nearest_hd "" vectors {} phase 8.0 verilog "" grid {0 1 2 3 4 5 6} latch {} setup_hold {} tmax ""]
     # a lambda in the spec namespace: the spec's own variables stay local
     if {[catch {apply [list {p} {source $p} ::char::spec] $p} err]} {
         cfail "char: $p: $err"

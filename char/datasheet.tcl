@@ -127,6 +127,16 @@ if {[catch {
             }
             if {[llength $cl]} { lappend md "Setup and hold of $d to the falling $en (data rise / fall, 20 ps sweep): [join $cl {; }]." "" }
         }
+        if {[llength [dict get $S clock]]} {
+            set a0 [lindex [dict get $S arcs] 0]
+            set bal {}
+            foreach k $corners {
+                set x {}
+                foreach rf {rise fall} { lappend x [expr {[lindex [dict get $L($k) tables [list [dict get $a0 to] [dict get $a0 from] cell_$rf 0]] [mid $g] [mid $g]]*1000}] }
+                lappend bal [format "%s %.1f / %.1f ps (%.3f)" [lindex [split $k _] 0] {*}$x [expr {[lindex $x 0]/[lindex $x 1]}]]
+            }
+            lappend md "Clock cell: pfets sized for equal rise and fall delay at tt (limit 1 +- [dict get $S clock balance], char/balance.tcl); [dict get $a0 from]->[dict get $a0 to] rise / fall at the table centre: [join $bal {; }]." ""
+        }
         set lk {}
         foreach k $corners { regexp {\n    cell_leakage_power : (\S+);} $T($k) -> x; lappend lk [format %.3g $x] }
         lappend md "Leakage (mean over the input states, from .op): [lindex $lk 0] nW at tt, [lindex $lk 1] nW at ss." ""

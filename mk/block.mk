@@ -3,7 +3,7 @@
 #   make block     leaves build/block/rowtest/rowtest.gds and rowtest.v,
 #                  result.txt (read by tests/block.test.tcl); about 25 s
 # Part of `make check` (so `make test` runs it).
-BLOCK_LEAF := inv_1 inv_2 inv_4 inv_8 buf_4 buf_8 buf_16 invh_1 invh_4 bufh_4 tiehi tielo tap fill_1 fill_2 fill_4 decap_4
+BLOCK_LEAF := inv_1 inv_2 inv_4 inv_8 buf_4 buf_8 buf_16 invh_1 invh_4 bufh_4 tiehi tielo tap fill_1 fill_2 fill_4 decap_4 buf_1 buf_2 xor2_1 xnor2_1 mux2_1 clkbuf_4 clkbuf_8 clkinv_4 diode_2
 BLOCK_DEPS := $(wildcard block/rowtest/*.tcl block/rowtest/*.v block/rowtest/*.sdc) \
 	lib/nodelint.lef $(foreach c,$(BLOCK_LEAF),build/$(c)/$(c).gds cells/$(c)/$(c).cdl) \
 	$(wildcard nodelint/nodelint) build/block/rowtest/libs.sum

@@ -15,7 +15,7 @@ proc block_result {} {
 
 test "block rowtest: every row cell instantiated, tap and fill placed" {
     set txt [readfile $blk/result.txt]
-    foreach c {inv_1 inv_2 inv_4 inv_8 buf_4 buf_8 buf_16 invh_1 invh_4 bufh_4 tiehi tielo tap fill_1 fill_2 fill_4 decap_4} {
+    foreach c {inv_1 inv_2 inv_4 inv_8 buf_4 buf_8 buf_16 invh_1 invh_4 bufh_4 tiehi tielo tap fill_1 fill_2 fill_4 decap_4 buf_1 buf_2 xor2_1 xnor2_1 mux2_1 clkbuf_4 clkbuf_8 clkinv_4 diode_2} {
         expect {[regexp -line "^count $c (\\d+)$" $txt -> n] && $n > 0} "no $c instance in the routed block"
     }
 }

@@ -57,6 +57,28 @@ test "damage: an hvt cell's CDL with standard-Vt pfets fails LVS (the device typ
     expect {$code != 0} "LVS passed invh_1 against svt pfets: $out"
 }
 
+test "damage: xor2_1 CDL with input B cut from the AOI's nfet (wired to A) fails LVS" {
+    set cdl [readfile $root/cells/xor2_1/xor2_1.cdl]
+    set bad [regsub -line {^(XMN2 y1) B } $cdl {\1 A }]
+    expect {$bad ne $cdl} "no XMN2 y1 B in xor2_1.cdl"
+    writefile $root/build/dmg_cdl/xor2_1_cut.cdl $bad
+    lassign [run tclsh $root/flow/lvs.tcl xor2_1 $root/build/dmg_cdl/xor2_1_cut.cdl] code out
+    expect {$code != 0} "LVS passed xor2_1 with B cut: $out"
+    lassign [run tclsh $root/flow/lvs.tcl xor2_1] code out
+    expect {$code == 0} "undamaged xor2_1 failed: $out"
+}
+
+test "damage: a diode area off by 10 % in the diode_2 CDL fails LVS (diode area and perimeter are compared)" {
+    set cdl [readfile $root/cells/diode_2/diode_2.cdl]
+    expect {[regexp {area=([0-9.]+)} $cdl -> a]} "no area= in diode_2.cdl"
+    set bad [regsub {area=[0-9.]+} $cdl "area=[format %.4f [expr {$a * 1.1}]]"]
+    writefile $root/build/dmg_cdl/diode_2_area.cdl $bad
+    lassign [run tclsh $root/flow/lvs.tcl diode_2 $root/build/dmg_cdl/diode_2_area.cdl] code out
+    expect {$code != 0 && [regexp {property errors} $out]} "LVS passed a diode 10 % too large: $out"
+    lassign [run tclsh $root/flow/lvs.tcl diode_2] code out
+    expect {$code == 0} "undamaged diode_2 failed: $out"
+}
+
 test "damage: swapped pins A and X in the buf_4 layout fail LVS" {
     set new dmg_buf_4_swap
     # relabel in three steps so A->X and X->A both happen

@@ -144,6 +144,26 @@ test "damage: a Liberty whose inv_2 cell_fall table is halved fails the re-simul
     expect {$code == 1 && [regexp {FAIL} $out]} "re-simulation passed a halved cell_fall table: $out"
 }
 
+# --- clock cells: rise and fall delay balanced at tt -------------------------
+test "char: clock cells (spec clock_cell) have rise and fall delay within their -balance at the tt table centre" {
+    lassign [run tclsh $::root/char/balance.tcl tt_025C_1v80 {*}$::char_cells] code out
+    expect {$code == 0} $out
+    expect {[regexp {balance tt_025C_1v80: (\d+) clock cells} $out -> n] && $n > 0} "no clock cell checked: $out"
+}
+test "damage: a clkinv_4 Liberty whose cell_rise is 10 % slower fails the balance check" {
+    set t [readfile $::root/cells/clkinv_4/clkinv_4_tt_025C_1v80.lib]
+    set a [string first "cell_rise (" $t]; set b [string first ");" $t $a]
+    set seg [string range $t $a $b]
+    set vstart [string first "values" $seg]
+    set nv [regsub -all -- {(\d+\.\d+(?:e-?\d+)?)} [string range $seg $vstart end] {[expr {\1*1.1}]}]
+    set nv [subst -nobackslashes -novariables $nv]
+    set bad [string replace $t [expr {$a+$vstart}] $b $nv]
+    expect {$bad ne $t} "no cell_rise to damage"
+    writefile $::root/build/char/dmg_bal/clkinv_4.lib $bad
+    lassign [run tclsh $::root/char/balance.tcl -lib $::root/build/char/dmg_bal/%c.lib tt_025C_1v80 clkinv_4] code out
+    expect {$code == 1 && [regexp {clkinv_4 .* FAIL} $out]} "balance check passed a 10 % slower rise: $out"
+}
+
 # --- Verilog -----------------------------------------------------------------
 test "char: lib/nodelint.v compiles with iverilog (with and without power pins) and equals its regeneration" {
     lassign [run tclsh $::root/char/verilog.tcl $::root/build/char/nodelint.v {*}$::char_cells] code out

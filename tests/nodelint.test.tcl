@@ -126,6 +126,32 @@ test "nodelint proof: a pin moved off the track grid is flagged (pin access)" {
     expect {![nlt::has $fl pin_access NL.pin.access Y]} "pin Y flagged too: $fl"
 }
 
+test "nodelint proof: antenna LEF attributes -- a diode without ANTENNADIFFAREA or CLASS ANTENNACELL, and ANTENNACELL without a diode, are flagged (lef)" {
+    # diode_2 clean, then its LEF with ANTENNADIFFAREA removed, then CLASS CORE
+    set lef [readfile $root/cells/diode_2/diode_2.lef]
+    expect {[regexp {ANTENNADIFFAREA} $lef] && [regexp {CLASS CORE ANTENNACELL} $lef]} "diode_2.lef has no antenna attributes to damage"
+    foreach {tag bad rule} [list noarea [regsub -all -line {^.*ANTENNADIFFAREA.*\n} $lef {}] NL.lef.antenna.area \
+                                 class [string map {{CLASS CORE ANTENNACELL} {CLASS CORE}} $lef] NL.lef.antenna.class] {
+        expect {$bad ne $lef} "damage $tag did not apply"
+        set d $root/build/nl_dmg_ant_$tag
+        file delete -force $d
+        writefile $d/diode_2.lef $bad
+        lassign [nlt::nodelint --no-abut --lef $d/diode_2.lef --out $d build/diode_2/diode_2.gds] code out
+        expect {$code == 1} "$tag: nodelint exit $code (want 1): $out"
+        set fl [nlt::findings $d/diode_2.nodelint.json]
+        expect {[nlt::has $fl lef $rule]} "$tag: no $rule finding: $fl"
+    }
+    # a cell with no diode declared as an antenna cell
+    set d $root/build/nl_dmg_ant_inv
+    file delete -force $d
+    writefile $d/inv_1.lef [string map {{CLASS CORE ;} {CLASS CORE ANTENNACELL ;}} [readfile $root/cells/inv_1/inv_1.lef]]
+    lassign [nlt::nodelint --no-abut --lef $d/inv_1.lef --out $d build/inv_1/inv_1.gds] code out
+    expect {$code == 1} "inv_1 as ANTENNACELL: nodelint exit $code (want 1): $out"
+    expect {[nlt::has [nlt::findings $d/inv_1.nodelint.json] lef NL.lef.antenna.class]} "inv_1 as ANTENNACELL not flagged"
+    # the committed diode_2 itself is clean
+    expect {![llength [nlt::findings $root/build/diode_2/diode_2.nodelint.json]]} "diode_2 has findings"
+}
+
 test "nodelint proof: a well gap at the cell edge is flagged (wells; abutment names the pairs)" {
     set new nl_dmg_well
     damaged_copy inv_1 $new [list nlc_well_gap 0.10]

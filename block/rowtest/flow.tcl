@@ -21,7 +21,7 @@ set pdk $env(PDK_ROOT)/sky130A
 if {![info exists env(FLOW_HOME)]} { fail "flow: FLOW_HOME is not set (ORFS: tech LEF, def2stream.py)" 2 }
 set tlef $env(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
 # the leaf cells: keep in step with BLOCK_LEAF in mk/block.mk
-set leaf {inv_1 inv_2 inv_4 inv_8 buf_4 buf_8 buf_16 invh_1 invh_4 bufh_4 tiehi tielo tap fill_1 fill_2 fill_4 decap_4}
+set leaf {inv_1 inv_2 inv_4 inv_8 buf_4 buf_8 buf_16 invh_1 invh_4 bufh_4 tiehi tielo tap fill_1 fill_2 fill_4 decap_4 buf_1 buf_2 xor2_1 xnor2_1 mux2_1 clkbuf_4 clkbuf_8 clkinv_4 diode_2}
 if {[info exists env(NL_BLOCK_LEAF)]} { set leaf $env(NL_BLOCK_LEAF) }
 set libs [dict create \
     tt [expr {[info exists env(NL_LIB_TT)] ? $env(NL_LIB_TT) : "$root/lib/nodelint_tt_025C_1v80.lib"}] \

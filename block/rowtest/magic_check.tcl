@@ -32,5 +32,8 @@ extract path $out/ext
 extract all
 ext2spice lvs
 ext2spice -p $out/ext -o $out/$top.ext.spice
+# diode area/perimeter in the units the hand CDLs use (see flow/pex.tcl)
+source [file normalize [file dirname [info script]]/../../flow/pex.tcl]
+nl_diode_units $out/$top.ext.spice
 puts "MAGIC_EXTRACT $out/$top.ext.spice"
 quit -noprompt

@@ -3,17 +3,22 @@
 // buf_16 (stage ratio about 2-4), a side branch per lane, a cross-lane load on
 // each buf_16, a low-leakage (hvt) branch per lane invh_1 > invh_4 > bufh_4
 // (so hvt cells sit beside svt cells in the rows), tie cells feeding gates,
-// decap_4 cells.  tap cells are placed by
+// decap_4 cells, a logic branch per lane xor2_1 > xnor2_1 > mux2_1 > buf_1 >
+// buf_2, a clock-style chain per lane clkbuf_4 > clkbuf_8 > clkinv_4 with an
+// antenna diode_2 on its first net.  tap cells are placed by
 // OpenROAD (tapcell) and fill_1/2/4 by filler_placement; no Liberty needed to
 // read it (cells resolve from lib/nodelint.lef).
-module rowtest (in, out, br, x, h, hi_o, lo_o);
+module rowtest (in, out, br, x, h, s, c, hi_o, lo_o);
   input  [7:0] in;
   output [7:0] out;
   output [7:0] br;
   output [7:0] x;
   output [7:0] h;
+  output [7:0] s;
+  output [7:0] c;
   output hi_o, lo_o;
   wire hi, lo;
+  wire l0_s0, l0_s1, l0_s2, l0_s3, l0_c0, l0_c1, l1_s0, l1_s1, l1_s2, l1_s3, l1_c0, l1_c1, l2_s0, l2_s1, l2_s2, l2_s3, l2_c0, l2_c1, l3_s0, l3_s1, l3_s2, l3_s3, l3_c0, l3_c1, l4_s0, l4_s1, l4_s2, l4_s3, l4_c0, l4_c1, l5_s0, l5_s1, l5_s2, l5_s3, l5_c0, l5_c1, l6_s0, l6_s1, l6_s2, l6_s3, l6_c0, l6_c1, l7_s0, l7_s1, l7_s2, l7_s3, l7_c0, l7_c1;
   wire l0_h0, l0_h1, l1_h0, l1_h1, l2_h0, l2_h1, l3_h0, l3_h1, l4_h0, l4_h1, l5_h0, l5_h1, l6_h0, l6_h1, l7_h0, l7_h1;
   wire l0_n0, l0_n1, l0_n2, l0_n3, l0_n4, l0_n5, l0_b0, l1_n0, l1_n1, l1_n2, l1_n3, l1_n4, l1_n5, l1_b0, l2_n0, l2_n1, l2_n2, l2_n3, l2_n4, l2_n5, l2_b0, l3_n0, l3_n1, l3_n2, l3_n3, l3_n4, l3_n5, l3_b0, l4_n0, l4_n1, l4_n2, l4_n3, l4_n4, l4_n5, l4_b0, l5_n0, l5_n1, l5_n2, l5_n3, l5_n4, l5_n5, l5_b0, l6_n0, l6_n1, l6_n2, l6_n3, l6_n4, l6_n5, l6_b0, l7_n0, l7_n1, l7_n2, l7_n3, l7_n4, l7_n5, l7_b0;
   inv_1 l0_inv_1 (.A(in[0]), .Y(l0_n0));
@@ -132,4 +137,77 @@ module rowtest (in, out, br, x, h, hi_o, lo_o);
   decap_4 dcap_5 ();
   decap_4 dcap_6 ();
   decap_4 dcap_7 ();
+  // logic branch and clock-style chain per lane
+  xor2_1 l0_xo (.A(l0_n0), .B(l0_n1), .Y(l0_s0));
+  xnor2_1 l0_xn (.A(l0_s0), .B(l0_n2), .Y(l0_s1));
+  mux2_1 l0_mx (.A0(l0_s1), .A1(l0_n0), .S(in[1]), .X(l0_s2));
+  buf_1 l0_b1 (.A(l0_s2), .X(l0_s3));
+  buf_2 l0_b2 (.A(l0_s3), .X(s[0]));
+  clkbuf_4 l0_c4 (.A(in[0]), .X(l0_c0));
+  clkbuf_8 l0_c8 (.A(l0_c0), .X(l0_c1));
+  clkinv_4 l0_ci (.A(l0_c1), .Y(c[0]));
+  diode_2 l0_d (.DIODE(l0_c0));
+  xor2_1 l1_xo (.A(l1_n0), .B(l1_n1), .Y(l1_s0));
+  xnor2_1 l1_xn (.A(l1_s0), .B(l1_n2), .Y(l1_s1));
+  mux2_1 l1_mx (.A0(l1_s1), .A1(l1_n0), .S(in[2]), .X(l1_s2));
+  buf_1 l1_b1 (.A(l1_s2), .X(l1_s3));
+  buf_2 l1_b2 (.A(l1_s3), .X(s[1]));
+  clkbuf_4 l1_c4 (.A(in[1]), .X(l1_c0));
+  clkbuf_8 l1_c8 (.A(l1_c0), .X(l1_c1));
+  clkinv_4 l1_ci (.A(l1_c1), .Y(c[1]));
+  diode_2 l1_d (.DIODE(l1_c0));
+  xor2_1 l2_xo (.A(l2_n0), .B(l2_n1), .Y(l2_s0));
+  xnor2_1 l2_xn (.A(l2_s0), .B(l2_n2), .Y(l2_s1));
+  mux2_1 l2_mx (.A0(l2_s1), .A1(l2_n0), .S(in[3]), .X(l2_s2));
+  buf_1 l2_b1 (.A(l2_s2), .X(l2_s3));
+  buf_2 l2_b2 (.A(l2_s3), .X(s[2]));
+  clkbuf_4 l2_c4 (.A(in[2]), .X(l2_c0));
+  clkbuf_8 l2_c8 (.A(l2_c0), .X(l2_c1));
+  clkinv_4 l2_ci (.A(l2_c1), .Y(c[2]));
+  diode_2 l2_d (.DIODE(l2_c0));
+  xor2_1 l3_xo (.A(l3_n0), .B(l3_n1), .Y(l3_s0));
+  xnor2_1 l3_xn (.A(l3_s0), .B(l3_n2), .Y(l3_s1));
+  mux2_1 l3_mx (.A0(l3_s1), .A1(l3_n0), .S(in[4]), .X(l3_s2));
+  buf_1 l3_b1 (.A(l3_s2), .X(l3_s3));
+  buf_2 l3_b2 (.A(l3_s3), .X(s[3]));
+  clkbuf_4 l3_c4 (.A(in[3]), .X(l3_c0));
+  clkbuf_8 l3_c8 (.A(l3_c0), .X(l3_c1));
+  clkinv_4 l3_ci (.A(l3_c1), .Y(c[3]));
+  diode_2 l3_d (.DIODE(l3_c0));
+  xor2_1 l4_xo (.A(l4_n0), .B(l4_n1), .Y(l4_s0));
+  xnor2_1 l4_xn (.A(l4_s0), .B(l4_n2), .Y(l4_s1));
+  mux2_1 l4_mx (.A0(l4_s1), .A1(l4_n0), .S(in[5]), .X(l4_s2));
+  buf_1 l4_b1 (.A(l4_s2), .X(l4_s3));
+  buf_2 l4_b2 (.A(l4_s3), .X(s[4]));
+  clkbuf_4 l4_c4 (.A(in[4]), .X(l4_c0));
+  clkbuf_8 l4_c8 (.A(l4_c0), .X(l4_c1));
+  clkinv_4 l4_ci (.A(l4_c1), .Y(c[4]));
+  diode_2 l4_d (.DIODE(l4_c0));
+  xor2_1 l5_xo (.A(l5_n0), .B(l5_n1), .Y(l5_s0));
+  xnor2_1 l5_xn (.A(l5_s0), .B(l5_n2), .Y(l5_s1));
+  mux2_1 l5_mx (.A0(l5_s1), .A1(l5_n0), .S(in[6]), .X(l5_s2));
+  buf_1 l5_b1 (.A(l5_s2), .X(l5_s3));
+  buf_2 l5_b2 (.A(l5_s3), .X(s[5]));
+  clkbuf_4 l5_c4 (.A(in[5]), .X(l5_c0));
+  clkbuf_8 l5_c8 (.A(l5_c0), .X(l5_c1));
+  clkinv_4 l5_ci (.A(l5_c1), .Y(c[5]));
+  diode_2 l5_d (.DIODE(l5_c0));
+  xor2_1 l6_xo (.A(l6_n0), .B(l6_n1), .Y(l6_s0));
+  xnor2_1 l6_xn (.A(l6_s0), .B(l6_n2), .Y(l6_s1));
+  mux2_1 l6_mx (.A0(l6_s1), .A1(l6_n0), .S(in[7]), .X(l6_s2));
+  buf_1 l6_b1 (.A(l6_s2), .X(l6_s3));
+  buf_2 l6_b2 (.A(l6_s3), .X(s[6]));
+  clkbuf_4 l6_c4 (.A(in[6]), .X(l6_c0));
+  clkbuf_8 l6_c8 (.A(l6_c0), .X(l6_c1));
+  clkinv_4 l6_ci (.A(l6_c1), .Y(c[6]));
+  diode_2 l6_d (.DIODE(l6_c0));
+  xor2_1 l7_xo (.A(l7_n0), .B(l7_n1), .Y(l7_s0));
+  xnor2_1 l7_xn (.A(l7_s0), .B(l7_n2), .Y(l7_s1));
+  mux2_1 l7_mx (.A0(l7_s1), .A1(l7_n0), .S(in[0]), .X(l7_s2));
+  buf_1 l7_b1 (.A(l7_s2), .X(l7_s3));
+  buf_2 l7_b2 (.A(l7_s3), .X(s[7]));
+  clkbuf_4 l7_c4 (.A(in[7]), .X(l7_c0));
+  clkbuf_8 l7_c8 (.A(l7_c0), .X(l7_c1));
+  clkinv_4 l7_ci (.A(l7_c1), .Y(c[7]));
+  diode_2 l7_d (.DIODE(l7_c0));
 endmodule

@@ -18,7 +18,7 @@ read_verilog $env(NL_VERILOG)
 # tap, fill and decap cells have no timing arcs; they are physical only and
 # write_verilog without -include_pwr_gnd still lists them: link_design makes
 # them black boxes.  Every logic cell of the block must be in the Liberty.
-foreach cell {inv_1 inv_2 inv_4 inv_8 buf_4 buf_8 buf_16 invh_1 invh_4 bufh_4 tiehi tielo} {
+foreach cell {inv_1 inv_2 inv_4 inv_8 buf_4 buf_8 buf_16 invh_1 invh_4 bufh_4 tiehi tielo buf_1 buf_2 xor2_1 xnor2_1 mux2_1 clkbuf_4 clkbuf_8 clkinv_4 diode_2} {
     if {[llength [get_lib_cells -quiet */$cell]] == 0} {
         puts stderr "sta.tcl: $env(NL_LIB): no cell $cell"; exit 2
     }

@@ -3,6 +3,7 @@ describe "Clock buffer, drive 4 (two inverter stages, pfets sized for equal rise
 footprint clkbuf
 drive 4
 nearest_hd sky130_fd_sc_hd__clkbuf_4
+clock_cell -balance 0.02
 input A
 output X -function "A"
 arc A X positive_unate

@@ -3,6 +3,7 @@ describe "Clock buffer, drive 8 (two inverter stages, pfets sized for equal rise
 footprint clkbuf
 drive 8
 nearest_hd sky130_fd_sc_hd__clkbuf_8
+clock_cell -balance 0.02
 input A
 output X -function "A"
 arc A X positive_unate
