@@ -61,6 +61,10 @@ switch -- $mode {
             }
         }
         set name abut
+        # the rows go by file: with 40 cells they pass the environment's 128 kB
+        # limit on one variable (Magic then never starts)
+        set f [open $out/$name.rows w]; puts -nonewline $f $rows; close $f
+        set env(NL_DRC_ROWS_FILE) [file normalize $out/$name.rows]
     }
     rows {
         # rows NAME ROWSFILE: a composite whose rows (same form as NL_DRC_ROWS) are

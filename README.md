@@ -55,6 +55,15 @@ Cells are tapless with pins VPWR, VGND, VPB (nwell), VNB (pwell).
 | tiehi / tielo | 3 | 1.38 | 0.65 | 1.00 | diode-connected device holds the gate; output never sees a gate |
 | nand2_1 | 4 | 1.84 | 2 x 0.82 (series) | 2 x 1.00 | widest series nfet under the Y bar (template/logic.tcl); decoder gate |
 | nor2_1 | 4 | 1.84 | 2 x 0.65 | 2 x 1.50 (series) | widest series pfet over the Y bar; register-file address predecode |
+| buf_1 | 5 | 2.30 | 0.65; 0.65 | 1.00; 1.00 | two inv_1 stages; rise/fall 141.0/141.9 ps at tt |
+| buf_2 | 5 | 2.30 | 0.65; 1.30 | 1.00; 2.00 | inv_1 driving one tall inv_2 finger |
+| clkinv_4 | 6 | 2.76 | 4 x 0.65 | 4 x 1.90 | clock inverter: pfets for equal rise/fall delay at tt (90.8/91.0 ps) |
+| clkbuf_4 | 8 | 3.68 | 0.65; 4 x 0.65 | 2.10; 4 x 1.90 | clock buffer, balanced at tt (174.9/176.4 ps) |
+| clkbuf_8 | 13 | 5.98 | 2 x 0.65; 8 x 0.65 | 2 x 2.10; 8 x 1.90 | clock buffer, balanced at tt (170.9/173.1 ps) |
+| xor2_1 | 9 | 4.14 | 0.82, 1.05 | 1.70, 1.73 | NOR2 + AOI21 (template/xormux.tcl); widest the bars allow |
+| xnor2_1 | 9 | 4.14 | 1.05 | 1.73, 2.10 | NAND2 + OAI21, the dual |
+| mux2_1 | 11 | 5.06 | 1.05 | 1.50, 1.73, 2.10 | S inverter, AOI22, output inverter |
+| diode_2 | 2 | 0.92 | ndiode 0.56 x 1.30 | - | antenna diode (LEF CLASS CORE ANTENNACELL, ANTENNADIFFAREA 0.728) |
 | decap_4 | 4 | 1.84 | 0.70 (L 0.80) | 1.35 (L 0.80) | largest widths that keep the pads off the npc band |
 | tap | 3 | 1.38 | - | - | p+ tap to VGND, n+ tap to VPWR |
 | fill_1/2/4 | 1/2/4 | | - | - | rails, wells, bands |
@@ -75,6 +84,37 @@ load 8.66 fF x drive, one ngspice session):
 The wider first pfet raises the input capacitance of invh_1 and bufh_4 by 10 % over inv_1's
 and buf_4's (3.60 / 3.69 fF against 3.26 / 3.35 fF). At ss_100C_1v60 the leakage is
 0.0084 / 0.016 / 0.024 nW against 1.42 / 3.15 / 4.57 nW for inv_1 / inv_4 / buf_4 (datasheets/).
+
+## Static logic, clock and antenna cells (issue 13)
+
+The widths in each generator's comment were measured with `char/sweep.tcl` (variants built,
+extracted with R and C, one table point each in one ngspice session, tt_025C_1v80, slew
+0.1225 ns, 8.66 fF x drive).
+
+- xor2_1, xnor2_1, mux2_1 (template/xormux.tcl): devices in groups of one to three gate
+  stripes split by diffusion breaks. Each input used twice (xor/xnor A and B, the mux's S)
+  has its two stripes facing each other across a break, bridged on poly under one pad, so
+  every pin stays on li1; internal nets change rows on li1 bars just under or over the npc
+  band (y 1.76 / 3.00, the closest legal to the pads, which bound the devices those bars
+  cross to nfet 1.055 / pfet 1.735) or run on met1 (OBS). A pad between two stripes 0.44
+  apart sits centred on its stripe while the neighbours step 0.02 out inside the band.
+- clkinv_4, clkbuf_4, clkbuf_8: pfets sized so that the first arc's rise and fall delay
+  agree at the tt table centre; the spec says `clock_cell -balance 0.02` and
+  `char/balance.tcl` (run by `make test`) holds the committed tt Liberty to it. The
+  Liberty carries no clock attribute, as the kit's: OpenROAD 26Q2 `clock_tree_synthesis`
+  (no buffer list) on 64 lat_we_1 enables picked clkbuf_4 as root and clkbuf_8 at the sinks
+  by their names, the same with `is_clock_cell : true` added, and buf_4/buf_8 once the
+  clkbufs were dont_use. Drive 4 and 8 (not 2): the tree's branches and its root/trunk; a
+  clkbuf_2 would add little beside buf_2, already within 3 % (151.7 / 156.0 ps).
+- diode_2: an n+ diffusion diode (Magic ndiode, sky130_fd_pr__diode_pw2nd_05v5) in the
+  pwell, cathode DIODE on li1. Magic's `lef write` emits `CLASS CORE ANTENNACELL` from the
+  cell's LEFclass property and ANTENNAGATEAREA / ANTENNADIFFAREA (0.728 = the drawn
+  diode) on DIODE itself, as the kit's diode_2 has them; no post-processing. nodelint's lef
+  check flags a diode without ANTENNACELL or without an ANTENNADIFFAREA equal to the drawn
+  diode, and ANTENNACELL without a diode. Magic's tech extracts a diode with area*1E12 /
+  perim*1E6 (meant for m2): `nl_diode_units` (flow/pex.tcl) rewrites them to um2 / um in
+  every extracted netlist, so LVS compares and ngspice simulates the drawn diode. In the
+  Liberty DIODE is an input pin with its capacitance and no function (as the kit's).
 
 ## Domino cells
 
