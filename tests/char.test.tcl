@@ -152,12 +152,12 @@ test "char: clock cells (spec clock_cell) have rise and fall delay within their 
 }
 test "damage: a clkinv_4 Liberty whose cell_rise is 10 % slower fails the balance check" {
     set t [readfile $::root/cells/clkinv_4/clkinv_4_tt_025C_1v80.lib]
-    set a [string first "cell_rise (" $t]; set b [string first ");" $t $a]
-    set seg [string range $t $a $b]
-    set vstart [string first "values" $seg]
-    set nv [regsub -all -- {(\d+\.\d+(?:e-?\d+)?)} [string range $seg $vstart end] {[expr {\1*1.1}]}]
+    # the values block of the first cell_rise table, every number times 1.1
+    set a [string first "values (" $t [string first "cell_rise (" $t]]
+    set b [string first ");" $t $a]
+    set nv [regsub -all -- {(\d+\.\d+(?:e-?\d+)?)} [string range $t $a $b] {[expr {\1*1.1}]}]
     set nv [subst -nobackslashes -novariables $nv]
-    set bad [string replace $t [expr {$a+$vstart}] $b $nv]
+    set bad [string replace $t $a $b $nv]
     expect {$bad ne $t} "no cell_rise to damage"
     writefile $::root/build/char/dmg_bal/clkinv_4.lib $bad
     lassign [run tclsh $::root/char/balance.tcl -lib $::root/build/char/dmg_bal/%c.lib tt_025C_1v80 clkinv_4] code out
