@@ -95,18 +95,26 @@ if {[catch {
             set sl [lindex $char::slews 3]; set ld [expr {[lindex $char::loadbase 3]*[dict get $S drive]}]
             lappend md "Table centre: input slew $sl ns, load [char::fmt [expr {$ld*1000}]] fF (tables: 7 slews 0.01-1.5 ns x 7 loads [char::fmt [expr {[lindex $char::loadbase 0]*[dict get $S drive]*1000}]]-[char::fmt [expr {[lindex $char::loadbase end]*[dict get $S drive]*1000}]] fF[expr {[llength $g] < 7 ? ", 5 x 5 of them" : ""}])." ""
             lappend md "| arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |" "|---|---|---|---|---|---|---|"
+            set seen [dict create]
             foreach a [lrange $arcs 0 3] {
                 set from [dict get $a from]; set to [dict get $a to]
+                # the n-th arc between the same pins is the n-th timing group
+                set n [expr {[dict exists $seen $from,$to] ? [dict get $seen $from,$to] : 0}]
+                dict set seen $from,$to [expr {$n + 1}]
+                set cond [join [lmap {p v} [dict get $a when] {string cat $p=$v}] ,]
+                # the condition only tells apart arcs between the same pins (xor, a mux's select)
+                set same [llength [lmap b $arcs {expr {[dict get $b from] eq $from && [dict get $b to] eq $to ? 1 : [continue]}}]]
+                set lbl [expr {$cond eq "" || $same < 2 ? "$from->$to" : "$from->$to ($cond)"}]
                 foreach oe {rise fall} {
-                    set k [list $to $from cell_$oe 0]
+                    set k [list $to $from cell_$oe $n]
                     if {![dict exists $L(tt_025C_1v80) tables $k]} continue
                     set m [mid $g]
                     set v {}
                     foreach q [list "tt_025C_1v80 cell_$oe" "ss_100C_1v60 cell_$oe" "tt_025C_1v80 ${oe}_transition" "tt_025C_1v80 ${oe}_power" "ss_100C_1v60 ${oe}_power"] {
                         lassign $q kk tbl
-                        lappend v [format %.1f [expr {[lindex [dict get $L($kk) tables [list $to $from $tbl 0]] $m $m]*1000}]]
+                        lappend v [format %.1f [expr {[lindex [dict get $L($kk) tables [list $to $from $tbl $n]] $m $m]*1000}]]
                     }
-                    lappend md "| $from->$to [dict get $a type] | $oe | [join $v { | }] |"
+                    lappend md "| $lbl [dict get $a type] | $oe | [join $v { | }] |"
                 }
             }
             if {[llength [dict get $S arcs]] > [llength [lrange $arcs 0 3]]} { lappend md "" "(first arcs shown; every arc is in cells/$c/${c}_<corner>.lib)" }

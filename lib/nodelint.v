@@ -2,6 +2,25 @@
 // the tt_025C_1v80 Liberty. Do not edit.
 `timescale 1ns/1ps
 
+// buf_1: Buffer, drive 1 (two inverter stages): X = A.
+`celldefine
+module buf_1 (X, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output X;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A;
+  specify
+    (A +=> X) = (0.14118, 0.142);
+  endspecify
+endmodule
+`endcelldefine
+
 // buf_16: Buffer, drive 16 (two inverter stages, stage ratio 4): X = A.
 `celldefine
 module buf_16 (X, A
@@ -17,6 +36,25 @@ module buf_16 (X, A
   assign X = A;
   specify
     (A +=> X) = (0.17212, 0.18954);
+  endspecify
+endmodule
+`endcelldefine
+
+// buf_2: Buffer, drive 2 (two inverter stages): X = A.
+`celldefine
+module buf_2 (X, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output X;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A;
+  specify
+    (A +=> X) = (0.15172, 0.15606);
   endspecify
 endmodule
 `endcelldefine
@@ -123,6 +161,63 @@ module cam_ml_2 (MATCH, ML, PCH_N
 endmodule
 `endcelldefine
 
+// clkbuf_4: Clock buffer, drive 4 (two inverter stages, pfets sized for equal rise and fall delay at tt): X = A.
+`celldefine
+module clkbuf_4 (X, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output X;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A;
+  specify
+    (A +=> X) = (0.17505, 0.1766);
+  endspecify
+endmodule
+`endcelldefine
+
+// clkbuf_8: Clock buffer, drive 8 (two inverter stages, pfets sized for equal rise and fall delay at tt): X = A.
+`celldefine
+module clkbuf_8 (X, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output X;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A;
+  specify
+    (A +=> X) = (0.17108, 0.17325);
+  endspecify
+endmodule
+`endcelldefine
+
+// clkinv_4: Clock inverter, drive 4, pfet sized for equal rise and fall delay at tt: Y = !A.
+`celldefine
+module clkinv_4 (Y, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~A;
+  specify
+    (A -=> Y) = (0.090775, 0.091136);
+  endspecify
+endmodule
+`endcelldefine
+
 // dand4_1: Footed domino AND4: CLK low precharges (X = 0); CLK high evaluates X = A&B&C&D.
 `celldefine
 module dand4_1 (X, CLK, A, B, C, D
@@ -160,6 +255,22 @@ module decap_4 (
 `ifdef USE_POWER_PINS
   inout VPWR, VGND, VPB, VNB;
 `endif
+endmodule
+`endcelldefine
+
+// diode_2: Antenna diode: DIODE is the cathode of an n+/pwell junction (0.73 um2) to VNB; it clamps a routed net that charges below VNB and leaves it alone between VGND and VPWR.
+`celldefine
+module diode_2 (DIODE
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input DIODE;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  specify
+  endspecify
 endmodule
 `endcelldefine
 
@@ -487,6 +598,29 @@ module lat_we_1 (Q, D, WE
 endmodule
 `endcelldefine
 
+// mux2_1: 2:1 multiplexer, drive 1: X = S ? A1 : A0 (SN = !S; AOI22 Y = !(A0&SN | A1&S); X = !Y).
+`celldefine
+module mux2_1 (X, A0, A1, S
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output X;
+  input A0;
+  input A1;
+  input S;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = (A0&~S)|(A1&S);
+  specify
+    (A0 +=> X) = (0.1613, 0.18644);
+    (A1 +=> X) = (0.13376, 0.15171);
+    (S => X) = (0.13372, 0.17027);
+  endspecify
+endmodule
+`endcelldefine
+
 // nand2_1: Two-input NAND, drive 1: Y = !(A&B).
 `celldefine
 module nand2_1 (Y, A, B
@@ -646,5 +780,47 @@ module tielo (LO
   inout VPWR, VGND, VPB, VNB;
 `endif
   assign LO = 1'b0;
+endmodule
+`endcelldefine
+
+// xnor2_1: Two-input XNOR, drive 1: Y = !(A^B) (NAND2 P = !(A&B) feeding OAI21 Y = !((A|B) & P)).
+`celldefine
+module xnor2_1 (Y, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A^B);
+  specify
+    (A => Y) = (0.15032, 0.099794);
+    (B => Y) = (0.17285, 0.11289);
+  endspecify
+endmodule
+`endcelldefine
+
+// xor2_1: Two-input XOR, drive 1: Y = A^B (NOR2 N = !(A|B) feeding AOI21 Y = !(A&B | N)).
+`celldefine
+module xor2_1 (Y, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = A^B;
+  specify
+    (A => Y) = (0.19057, 0.18821);
+    (B => Y) = (0.1728, 0.16849);
+  endspecify
 endmodule
 `endcelldefine
