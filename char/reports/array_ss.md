@@ -65,16 +65,16 @@ Setup/hold: ngspice bisects the D edge offset from the enable's fall on [-0.2, 0
 
 | | lat_we_1 | dlxtp_1 |
 |---|---|---|
-| D->Q rise (ps) | 190.8 | 592.5 |
-| D->Q fall (ps) | 314.7 | 432.7 |
-| enable->Q rise (ps) | 199.4 | 566.5 |
-| enable->Q fall (ps) | 312.4 | 528.5 |
-| setup (ps) | 173 | 320 |
-| hold (ps) | -113 | -64 |
-| energy, D toggle while transparent, rise (fJ) | 55.96 | 35.15 |
-| energy, D toggle while transparent, fall (fJ) | 44.67 | 20.53 |
-| energy, write cycle storing 1 (fJ) | 57.78 | 57.36 |
-| energy, write cycle storing 0 (fJ) | 44.25 | 44.55 |
+| D->Q rise (ps) | 190.8 | 567.2 |
+| D->Q fall (ps) | 314.7 | 413.2 |
+| enable->Q rise (ps) | 199.4 | 546.6 |
+| enable->Q fall (ps) | 312.4 | 485.5 |
+| setup (ps) | 170 | 306 |
+| hold (ps) | -113 | -80 |
+| energy, D toggle while transparent, rise (fJ) | 55.96 | 32.37 |
+| energy, D toggle while transparent, fall (fJ) | 44.67 | 20.02 |
+| energy, write cycle storing 1 (fJ) | 57.78 | 51.35 |
+| energy, write cycle storing 0 (fJ) | 44.25 | 39.88 |
 | area (um2) | 22.52 | 15.01 |
 
 ## cam_bit_1 beside sky130_fd_sc_hd xnor2_1

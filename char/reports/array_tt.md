@@ -65,16 +65,16 @@ Setup/hold: ngspice bisects the D edge offset from the enable's fall on [-0.2, 0
 
 | | lat_we_1 | dlxtp_1 |
 |---|---|---|
-| D->Q rise (ps) | 134.5 | 376.3 |
-| D->Q fall (ps) | 215.9 | 268.9 |
-| enable->Q rise (ps) | 139.6 | 353.7 |
-| enable->Q fall (ps) | 212.5 | 320.1 |
-| setup (ps) | 121 | 194 |
-| hold (ps) | -83 | -22 |
-| energy, D toggle while transparent, rise (fJ) | 72.41 | 43.87 |
-| energy, D toggle while transparent, fall (fJ) | 52.46 | 25.98 |
-| energy, write cycle storing 1 (fJ) | 73.39 | 72.07 |
-| energy, write cycle storing 0 (fJ) | 52.94 | 55.14 |
+| D->Q rise (ps) | 134.5 | 363.0 |
+| D->Q fall (ps) | 215.9 | 260.0 |
+| enable->Q rise (ps) | 139.6 | 344.6 |
+| enable->Q fall (ps) | 212.5 | 298.2 |
+| setup (ps) | 121 | 187 |
+| hold (ps) | -85 | -31 |
+| energy, D toggle while transparent, rise (fJ) | 72.41 | 40.67 |
+| energy, D toggle while transparent, fall (fJ) | 52.46 | 25.36 |
+| energy, write cycle storing 1 (fJ) | 73.38 | 64.58 |
+| energy, write cycle storing 0 (fJ) | 52.94 | 49.55 |
 | area (um2) | 22.52 | 15.01 |
 
 ## cam_bit_1 beside sky130_fd_sc_hd xnor2_1
