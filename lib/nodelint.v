@@ -2,71 +2,21 @@
 // the tt_025C_1v80 Liberty. Do not edit.
 `timescale 1ns/1ps
 
-// and2_1: Two-input AND, drive 1: X = A&B (a NAND2 driving an inverter).
+// buf_1: Buffer, drive 1 (two inverter stages): X = A.
 `celldefine
-module and2_1 (X, A, B
+module buf_1 (X, A
 `ifdef USE_POWER_PINS
   , VPWR, VGND, VPB, VNB
 `endif
 );
   output X;
   input A;
-  input B;
 `ifdef USE_POWER_PINS
   inout VPWR, VGND, VPB, VNB;
 `endif
-  assign X = A&B;
+  assign X = A;
   specify
-    (A +=> X) = (0.14226, 0.13056);
-    (B +=> X) = (0.14429, 0.1397);
-  endspecify
-endmodule
-`endcelldefine
-
-// aoi21_1: AND-OR-INVERT, drive 1: Y = !((A1&A2)|B1).
-`celldefine
-module aoi21_1 (Y, A1, A2, B1
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A1;
-  input A2;
-  input B1;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~((A1&A2)|B1);
-  specify
-    (A1 -=> Y) = (0.12338, 0.10901);
-    (A2 -=> Y) = (0.13267, 0.10953);
-    (B1 -=> Y) = (0.15543, 0.099738);
-  endspecify
-endmodule
-`endcelldefine
-
-// aoi22_1: AND-OR-INVERT, drive 1: Y = !((A1&A2)|(B1&B2)).
-`celldefine
-module aoi22_1 (Y, A1, A2, B1, B2
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A1;
-  input A2;
-  input B1;
-  input B2;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~((A1&A2)|(B1&B2));
-  specify
-    (A1 -=> Y) = (0.12921, 0.10944);
-    (A2 -=> Y) = (0.12025, 0.1089);
-    (B1 -=> Y) = (0.15961, 0.13504);
-    (B2 -=> Y) = (0.14832, 0.1315);
+    (A +=> X) = (0.14118, 0.142);
   endspecify
 endmodule
 `endcelldefine
@@ -86,6 +36,25 @@ module buf_16 (X, A
   assign X = A;
   specify
     (A +=> X) = (0.17212, 0.18954);
+  endspecify
+endmodule
+`endcelldefine
+
+// buf_2: Buffer, drive 2 (two inverter stages): X = A.
+`celldefine
+module buf_2 (X, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output X;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A;
+  specify
+    (A +=> X) = (0.15172, 0.15606);
   endspecify
 endmodule
 `endcelldefine
@@ -192,6 +161,63 @@ module cam_ml_2 (MATCH, ML, PCH_N
 endmodule
 `endcelldefine
 
+// clkbuf_4: Clock buffer, drive 4 (two inverter stages, pfets sized for equal rise and fall delay at tt): X = A.
+`celldefine
+module clkbuf_4 (X, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output X;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A;
+  specify
+    (A +=> X) = (0.17505, 0.1766);
+  endspecify
+endmodule
+`endcelldefine
+
+// clkbuf_8: Clock buffer, drive 8 (two inverter stages, pfets sized for equal rise and fall delay at tt): X = A.
+`celldefine
+module clkbuf_8 (X, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output X;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A;
+  specify
+    (A +=> X) = (0.17108, 0.17325);
+  endspecify
+endmodule
+`endcelldefine
+
+// clkinv_4: Clock inverter, drive 4, pfet sized for equal rise and fall delay at tt: Y = !A.
+`celldefine
+module clkinv_4 (Y, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~A;
+  specify
+    (A -=> Y) = (0.090775, 0.091136);
+  endspecify
+endmodule
+`endcelldefine
+
 // dand4_1: Footed domino AND4: CLK low precharges (X = 0); CLK high evaluates X = A&B&C&D.
 `celldefine
 module dand4_1 (X, CLK, A, B, C, D
@@ -229,6 +255,22 @@ module decap_4 (
 `ifdef USE_POWER_PINS
   inout VPWR, VGND, VPB, VNB;
 `endif
+endmodule
+`endcelldefine
+
+// diode_2: Antenna diode: DIODE is the cathode of an n+/pwell junction (0.73 um2) to VNB; it clamps a routed net that charges below VNB and leaves it alone between VGND and VPWR.
+`celldefine
+module diode_2 (DIODE
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input DIODE;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  specify
+  endspecify
 endmodule
 `endcelldefine
 
@@ -556,6 +598,29 @@ module lat_we_1 (Q, D, WE
 endmodule
 `endcelldefine
 
+// mux2_1: 2:1 multiplexer, drive 1: X = S ? A1 : A0 (SN = !S; AOI22 Y = !(A0&SN | A1&S); X = !Y).
+`celldefine
+module mux2_1 (X, A0, A1, S
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output X;
+  input A0;
+  input A1;
+  input S;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = (A0&~S)|(A1&S);
+  specify
+    (A0 +=> X) = (0.1613, 0.18644);
+    (A1 +=> X) = (0.13376, 0.15171);
+    (S => X) = (0.13372, 0.17027);
+  endspecify
+endmodule
+`endcelldefine
+
 // nand2_1: Two-input NAND, drive 1: Y = !(A&B).
 `celldefine
 module nand2_1 (Y, A, B
@@ -577,75 +642,6 @@ module nand2_1 (Y, A, B
 endmodule
 `endcelldefine
 
-// nand2_2: Two-input NAND, drive 2: Y = !(A&B).
-`celldefine
-module nand2_2 (Y, A, B
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A;
-  input B;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~(A&B);
-  specify
-    (A -=> Y) = (0.091376, 0.093336);
-    (B -=> Y) = (0.099576, 0.097179);
-  endspecify
-endmodule
-`endcelldefine
-
-// nand3_1: Three-input NAND, drive 1: Y = !(A&B&C).
-`celldefine
-module nand3_1 (Y, A, B, C
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A;
-  input B;
-  input C;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~(A&B&C);
-  specify
-    (A -=> Y) = (0.11082, 0.09134);
-    (B -=> Y) = (0.12368, 0.099838);
-    (C -=> Y) = (0.13781, 0.10238);
-  endspecify
-endmodule
-`endcelldefine
-
-// nand4_1: Four-input NAND, drive 1: Y = !(A&B&C&D).
-`celldefine
-module nand4_1 (Y, A, B, C, D
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A;
-  input B;
-  input C;
-  input D;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~(A&B&C&D);
-  specify
-    (A -=> Y) = (0.11661, 0.10658);
-    (B -=> Y) = (0.12944, 0.12063);
-    (C -=> Y) = (0.14021, 0.12903);
-    (D -=> Y) = (0.15051, 0.13329);
-  endspecify
-endmodule
-`endcelldefine
-
 // nor2_1: Two-input NOR, drive 1: Y = !(A|B).
 `celldefine
 module nor2_1 (Y, A, B
@@ -663,119 +659,6 @@ module nor2_1 (Y, A, B
   specify
     (A -=> Y) = (0.14149, 0.092735);
     (B -=> Y) = (0.1549, 0.10109);
-  endspecify
-endmodule
-`endcelldefine
-
-// nor2_2: Two-input NOR, drive 2: Y = !(A|B).
-`celldefine
-module nor2_2 (Y, A, B
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A;
-  input B;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~(A|B);
-  specify
-    (A -=> Y) = (0.11629, 0.092938);
-    (B -=> Y) = (0.13574, 0.10636);
-  endspecify
-endmodule
-`endcelldefine
-
-// nor3_1: Three-input NOR, drive 1: Y = !(A|B|C).
-`celldefine
-module nor3_1 (Y, A, B, C
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A;
-  input B;
-  input C;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~(A|B|C);
-  specify
-    (A -=> Y) = (0.15065, 0.098626);
-    (B -=> Y) = (0.18449, 0.11125);
-    (C -=> Y) = (0.19799, 0.11942);
-  endspecify
-endmodule
-`endcelldefine
-
-// oai21_1: OR-AND-INVERT, drive 1: Y = !((A1|A2)&B1).
-`celldefine
-module oai21_1 (Y, A1, A2, B1
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A1;
-  input A2;
-  input B1;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~((A1|A2)&B1);
-  specify
-    (A1 -=> Y) = (0.12466, 0.10918);
-    (A2 -=> Y) = (0.14085, 0.12475);
-    (B1 -=> Y) = (0.099675, 0.1126);
-  endspecify
-endmodule
-`endcelldefine
-
-// oai22_1: OR-AND-INVERT, drive 1: Y = !((A1|A2)&(B1|B2)).
-`celldefine
-module oai22_1 (Y, A1, A2, B1, B2
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A1;
-  input A2;
-  input B1;
-  input B2;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~((A1|A2)&(B1|B2));
-  specify
-    (A1 -=> Y) = (0.1419, 0.1404);
-    (A2 -=> Y) = (0.12575, 0.125);
-    (B1 -=> Y) = (0.16017, 0.14987);
-    (B2 -=> Y) = (0.14347, 0.13435);
-  endspecify
-endmodule
-`endcelldefine
-
-// or2_1: Two-input OR, drive 1: X = A|B (a NOR2 driving an inverter).
-`celldefine
-module or2_1 (X, A, B
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output X;
-  input A;
-  input B;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign X = A|B;
-  specify
-    (A +=> X) = (0.13963, 0.15222);
-    (B +=> X) = (0.15106, 0.1661);
   endspecify
 endmodule
 `endcelldefine
@@ -897,5 +780,47 @@ module tielo (LO
   inout VPWR, VGND, VPB, VNB;
 `endif
   assign LO = 1'b0;
+endmodule
+`endcelldefine
+
+// xnor2_1: Two-input XNOR, drive 1: Y = !(A^B) (NAND2 P = !(A&B) feeding OAI21 Y = !((A|B) & P)).
+`celldefine
+module xnor2_1 (Y, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A^B);
+  specify
+    (A => Y) = (0.15032, 0.099794);
+    (B => Y) = (0.17285, 0.11289);
+  endspecify
+endmodule
+`endcelldefine
+
+// xor2_1: Two-input XOR, drive 1: Y = A^B (NOR2 N = !(A|B) feeding AOI21 Y = !(A&B | N)).
+`celldefine
+module xor2_1 (Y, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = A^B;
+  specify
+    (A => Y) = (0.19057, 0.18821);
+    (B => Y) = (0.1728, 0.16849);
+  endspecify
 endmodule
 `endcelldefine

@@ -8,7 +8,7 @@ namespace eval nlayers {
         met2      {69 20}   via2      {69 44}   met3      {70 20}   via3      {70 44}
         met4      {71 20}   via4      {71 44}   met5      {72 20}
         nwell     {64 20}   nsdm      {93 44}   psdm      {94 20}
-        hvtp      {78 44}   npc       {95 20}   stdc      {81 4}
+        hvtp      {78 44}   npc       {95 20}   stdc      {81 4}    diode     {81 23}
         li1_lbl   {67 5}    met1_lbl  {68 5}    met2_lbl  {69 5}    met3_lbl  {70 5}
         met4_lbl  {71 5}    met5_lbl  {72 5}
         nwell_lbl {64 5}    pwell_lbl {64 59}
