@@ -15,14 +15,9 @@ if {![file exists $gds]} { puts stderr "extract_hd: $gds: missing"; quit -noprom
 cd $out
 gds readonly true
 gds read $gds
-# Magic's parasitic pass gives the first cell a session extracts no resistors
-# on its unlabelled internal nets, and every later cell has them (hd buf_16:
-# 340 resistors first, 462 after any other cell), so a cell's netlist hung on
-# its place in the list.  A throwaway pass on the first cell (into warmup/)
-# makes every listed cell a later one, whatever the list.
+# (nl_pex warms the session up itself: every cell gets the full netlist,
+# whatever its place in the list; flow/pex.tcl)
 set cells $env(NL_HD_CELLS)
-if {[llength $cells]} { set cells [linsert $cells 0 [lindex $cells 0]] }
-set k 0
 foreach c $cells {
     set full sky130_fd_sc_hd__$c
     if {[lsearch -exact [cellname list allcells] $full] < 0} {
@@ -34,12 +29,6 @@ foreach c $cells {
     # no 'select top cell' here: our cells are extracted without a selection,
     # and with one extresist also adds R on unlabelled internal nets (buf_4's
     # inter-stage node: 8 more resistors), so the two sides would differ
-    if {[incr k] == 1} {
-        file mkdir $out/warmup
-        nl_pex $out/warmup $out/warmup/$pre$c.pex.spice
-        cellname delete $pre$c
-        continue
-    }
     nl_pex $out $out/$pre$c.pex.spice
     puts "HD_EXTRACTED $pre$c"
 }

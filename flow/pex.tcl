@@ -5,7 +5,22 @@
 # into subcells) and hold devices (extresist crashes on a cell with none).
 #   nl_pex DIR FILE    extract the loaded cell into DIR, write FILE with
 #                      resistance and coupling C, no thresholds
+#
+# Magic's parasitic pass gives the first cell a session extracts no resistors
+# on its unlabelled internal nets; every later cell has them (hd buf_16: 340
+# resistors first, 462 after any other cell; our buf_4: 43 and 51, the 8 on
+# its inter-stage node).  So a session's first call runs the recipe once into
+# DIR/warmup and throws it away: every netlist is then the full one, whatever
+# the script and the order of its cells.
 proc nl_pex {dir file} {
+    if {![info exists ::nl_pex_warm]} {
+        set ::nl_pex_warm 1
+        file mkdir $dir/warmup
+        nl_pex_once $dir/warmup $dir/warmup/[file tail $file]
+    }
+    nl_pex_once $dir $file
+}
+proc nl_pex_once {dir file} {
     extract path $dir
     extract do resistance
     extract all
