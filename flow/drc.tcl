@@ -4,9 +4,11 @@
 #   tclsh flow/drc.tcl cell <cell>        the cell between two taps, normal and mirrored
 #   tclsh flow/drc.tcl abut <cell>...     every ordered pair abutted, in all four
 #                                         left/right mirror combinations, rows alternately
-#                                         mirrored top-bottom so rails abut too (nodelint's
-#                                         composite engine, parallel parts; results also in
-#                                         build/drc/abut.result.tcl)
+#                                         mirrored top-bottom so rails abut too: one chain
+#                                         holding every pair's seam once, taps within the
+#                                         latch-up distance (abutment::chain_groups;
+#                                         nodelint's composite engine, parallel parts;
+#                                         results also in build/drc/abut.result.tcl)
 #   tclsh flow/drc.tcl rows <name> <rowsfile>   rows given in a file, one Magic and one KLayout
 #                                         run over the whole composite (the reference the
 #                                         parallel engine is tested against; NL_DRC_DIR,
@@ -69,7 +71,7 @@ proc abut_all {cells out} {
         dict set sources $c [dict create mag $root/build/$c/$c.mag gds $root/build/$c/$c.gds]
     }
     set jobs [expr {[info exists env(NL_JOBS)] && $env(NL_JOBS) ne "" ? $env(NL_JOBS) : [exec nproc]}]
-    if {[catch {composite::run abut [list [abutment::pair_rows $cells tap]] $out/abut $sources $widths $tpl::height $jobs $jobs} r]} {
+    if {[catch {composite::run abut [abutment::chain_groups $cells tap $widths [rules::kit lu.tap.reach]] $out/abut $sources $widths $tpl::height $jobs $jobs} r]} {
         fail "drc: abut: $r"
     }
     set nm [dict get $r magic]; set nk [dict get $r klayout]

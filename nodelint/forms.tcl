@@ -239,7 +239,7 @@ proc forms::lib {pos} {
             dict set widths $c $w
             dict set sources $c [dict create mag $nlroot/build/$c/$c.mag gds $nlroot/build/$c/$c.gds]
         }
-        set note "all ordered pairs of [llength $cells] cells with tap, left/right mirrored, rows mirrored"
+        set note "all ordered pairs of [llength $cells] cells and the tap, left/right mirrored, in one chain (each seam once), rows mirrored"
         set r [reuse_abut $cells $all]
         if {$r ne ""} {
             set fnd [dict get $r findings]
@@ -248,7 +248,7 @@ proc forms::lib {pos} {
                     "$note; magic [dict get $r magic] klayout [dict get $r klayout] (make's composite, build/drc/abut)"]
             }
         } else {
-            lassign [abut $results abut [list [abutment::pair_rows $cells tap]] $nlroot/build/nodelint/abut \
+            lassign [abut $results abut [abutment::chain_groups $cells tap $widths [rules::kit lu.tap.reach]] $nlroot/build/nodelint/abut \
                          $sources $widths [dict get $tpl height] $cells $note] results r
         }
         append timing ", abutment composite [format %.1f [dict get $r seconds]] s[expr {[info exists fnd] ? " when make ran it (reused)" : ""}]: [dict get $r line]"

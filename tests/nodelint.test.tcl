@@ -8,6 +8,7 @@ namespace eval nlt {}
 source $root/tech/tech.tcl
 source $root/template/template.tcl
 source $root/nodelint/checks/layers.tcl
+source $root/nodelint/checks/abutment.tcl
 
 set nlt::cells [lsort [lmap d [glob -directory $root/cells -type d *] {
     expr {[file exists $d/[file tail $d].tcl] ? [file tail $d] : [continue]}
@@ -366,6 +367,82 @@ test "nodelint on an outside file named like one of our cells: the report goes t
 }
 
 # --- the composite engine: parts give the findings of one whole run ---------------------
+
+test "abutment chain: every ordered pair in all four orientations and every tap seam once, taps within the latch-up distance; a lost cell or tap is caught" {
+    set w [dict create]
+    foreach c [concat $nlt::cells] {
+        regexp {string FIXED_BBOX (\S+) \S+ (\S+)} [readfile $root/build/$c/$c.mag] -> x1 x2
+        dict set w $c [expr {($x2 - $x1) * 0.005}]
+    }
+    set cells [lsearch -all -inline -not -exact $nlt::cells tap]
+    set reach [rules::kit lu.tap.reach]
+    set limit [expr {2.0 * ($reach - [dict get $w tap])}]
+    set g [abutment::chain_groups $cells tap $w $reach]
+    set miss [abutment::missing_seams $cells tap $g]
+    expect {![llength $miss]} "the chain lacks [llength $miss] seams: [lrange $miss 0 4]"
+    set long [abutment::overlong_runs $g tap $w $limit]
+    expect {![llength $long]} "runs between taps longer than [format %.2f $limit] um: [lrange $long 0 1]"
+    # the chain is smaller than the pair rows it replaces
+    set len {apply {{g w} { set s 0.0; foreach grp $g { foreach r $grp { foreach p $r { set s [expr {$s + [dict get $w [lindex $p 0]]}] } } }; return $s }}}
+    set old [list [abutment::pair_rows $cells tap]]
+    expect {![llength [abutment::missing_seams $cells tap $old]]} "pair_rows lacks seams"
+    expect {[{*}$len $g $w] < 0.75 * [{*}$len $old $w]} "the chain is not smaller: [{*}$len $g $w] against [{*}$len $old $w] um"
+    # damaged: one cell dropped from the middle of a chain row, one tap dropped
+    set rows [lindex $g 0]
+    set r [lindex $rows 3]
+    set k [expr {[llength $r] / 2}]
+    if {[lindex $r $k 0] eq "tap"} { incr k }
+    set bad [list [lreplace $rows 3 3 [lreplace $r $k $k]] {*}[lrange $g 1 end]]
+    expect {[llength [abutment::missing_seams $cells tap $bad]]} "a dropped cell was not missed"
+    set t [lsearch -exact -index 0 [lrange $r 1 end-1] tap]
+    expect {$t >= 0} "no inner tap in row 3"
+    set bad [list [lreplace $rows 3 3 [lreplace $r $t+1 $t+1]] {*}[lrange $g 1 end]]
+    expect {[llength [abutment::overlong_runs $bad tap $w $limit]]} "a dropped tap was not caught"
+}
+
+test "abutment chain: on a damaged test set the same cells are flagged by the same decks as in the pair rows, each damaged pair named with its rule" {
+    set d $root/build/nl_eqc
+    file delete -force $d
+    file mkdir $d
+    set w [expr {2 * $tpl::site}]
+    damaged_copy fill_2 nl_eqc_abut [list mag_add_rect ndiff [expr {$w - 0.40}] 0.60 [expr {$w - 0.10}] 0.90]
+    damaged_copy inv_1 nl_eqc_well [list nlc_well_gap 0.10]
+    foreach c {nl_eqc_abut nl_eqc_well} {
+        lassign [magic_script $root/nodelint/checks/mag2gds.tcl $d/$c.log NL_MAG $root/build/$c/$c.mag NL_GDS $root/build/$c/$c.gds] code out
+        expect {[file exists $root/build/$c/$c.gds]} "$c: no GDS: $out"
+    }
+    set cells {inv_1 nl_eqc_abut nl_eqc_well fill_2 nand2_1}
+    foreach m {pairs chain} {
+        lassign [run tclsh $root/tests/cases/composite_eq.tcl $m 2 $d/$m.txt {*}$cells] code out
+        expect {$code == 0} "$m: $out"
+    }
+    # which of a cell's rules fire also depends on the cells that happen to
+    # sit beyond a narrow neighbour or in the row above (corners, islands
+    # between two damaged cells): those differ between any two arrangements;
+    # the cells flagged, by which deck, and the damaged seams do not
+    set pf [readfile $d/pairs.findings]; set cf [readfile $d/chain.findings]
+    set a [lsort -unique [lmap x [nlt::cell_rules $pf] { lrange $x 0 1 }]]
+    set b [lsort -unique [lmap x [nlt::cell_rules $cf] { lrange $x 0 1 }]]
+    expect {[llength $a] >= 8} "the test set flags too few cells to prove anything: $a"
+    expect {$a eq $b} "other cells or decks flagged: pair rows $a, chain $b"
+    foreach t [list $pf $cf] {
+        foreach deck {magic klayout} {
+            expect {[regexp "nl_eqc_abut: $deck: \[^\n\]* at pair nl_eqc_abut N \\| nl_eqc_abut FN" $t]} "$deck does not name the pair nl_eqc_abut N | FN"
+        }
+        expect {[regexp {nl_eqc_abut: klayout: difftap.3 at pair nl_eqc_abut N \| nl_eqc_abut FN} $t]} "difftap.3 not at nl_eqc_abut N | FN"
+        expect {[regexp {nl_eqc_well: klayout: nwell.2a at pair tap N \| nl_eqc_well N} $t]} "KLayout nwell.2a not at tap N | nl_eqc_well N"
+        expect {[regexp {nl_eqc_well: magic: N-well spacing [^\n]* at pair nl_eqc_well FN \| nl_eqc_well N} $t]} "Magic nwell.2a not at nl_eqc_well FN | nl_eqc_well N"
+    }
+}
+
+# findings "cell: deck: rule at WHERE (xN)" -> sorted unique {cell deck rule}
+proc nlt::cell_rules {text} {
+    set out {}
+    foreach l [split [string trim $text] \n] {
+        if {[regexp {^(\S+): (\S+): (.*?) at } $l -> c deck rule]} { lappend out [list $c $deck $rule] }
+    }
+    return [lsort -unique $out]
+}
 
 test "nodelint composite: parts (rows owned by part, context rows around) give the located errors of one whole run and of flow/drc.tcl's reference" {
     set d $root/build/nl_eq

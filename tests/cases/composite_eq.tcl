@@ -5,6 +5,8 @@
 #   tclsh composite_eq.tcl self PARTS OUT GDS LEF TAP CELL...  each cell with itself between
 #                                                        taps, a group per cell (cells from GDS,
 #                                                        sizes from the LEF)
+#   tclsh composite_eq.tcl chain PARTS OUT CELL...        the same pairs as one chain
+#                                                        (abutment::chain_groups, as make and --lib)
 #   tclsh composite_eq.tcl ref OUT CELL...               the pairs through flow/drc.tcl rows
 #                                                        (one Magic, one KLayout run: the reference)
 set root [file normalize [file dirname [info script]]/../..]
@@ -34,7 +36,7 @@ proc write_errors {path errors} {
 
 lassign $argv mode
 switch -- $mode {
-    pairs {
+    pairs - chain {
         lassign $argv - parts out
         set cells [lrange $argv 3 end]
         set src [dict create]; set w [dict create]
@@ -42,7 +44,8 @@ switch -- $mode {
             dict set src $c [dict create mag $root/build/$c/$c.mag gds $root/build/$c/$c.gds]
             dict set w $c [mag_w $c]
         }
-        set r [composite::run eq [list [abutment::pair_rows $cells tap]] [file dirname $out]/work_$parts $src $w $tpl::height $parts $parts]
+        set groups [expr {$mode eq "pairs" ? [list [abutment::pair_rows $cells tap]] : [abutment::chain_groups $cells tap $w [rules::kit lu.tap.reach]]}]
+        set r [composite::run eq $groups [file dirname $out]/work_${mode}_$parts $src $w $tpl::height $parts $parts]
         write_errors $out [dict get $r errors]
         write_findings [file rootname $out].findings [dict get $r findings]
     }
