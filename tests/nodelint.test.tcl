@@ -368,7 +368,7 @@ test "nodelint on an outside file named like one of our cells: the report goes t
 
 # --- the composite engine: parts give the findings of one whole run ---------------------
 
-test "abutment chain: every ordered pair in all four orientations and every tap seam once, taps within the latch-up distance; a lost cell or tap is caught" {
+test "abutment chain: every ordered pair in all four orientations (or its mirror image) and every tap seam, taps within the latch-up distance; a lost cell or tap is caught" {
     set w [dict create]
     foreach c [concat $nlt::cells] {
         regexp {string FIXED_BBOX (\S+) \S+ (\S+)} [readfile $root/build/$c/$c.mag] -> x1 x2
@@ -386,7 +386,7 @@ test "abutment chain: every ordered pair in all four orientations and every tap 
     set len {apply {{g w} { set s 0.0; foreach grp $g { foreach r $grp { foreach p $r { set s [expr {$s + [dict get $w [lindex $p 0]]}] } } }; return $s }}}
     set old [list [abutment::pair_rows $cells tap]]
     expect {![llength [abutment::missing_seams $cells tap $old]]} "pair_rows lacks seams"
-    expect {[{*}$len $g $w] < 0.75 * [{*}$len $old $w]} "the chain is not smaller: [{*}$len $g $w] against [{*}$len $old $w] um"
+    expect {[{*}$len $g $w] < 0.5 * [{*}$len $old $w]} "the chain is not half the size: [{*}$len $g $w] against [{*}$len $old $w] um"
     # damaged: one cell dropped from the middle of a chain row, one tap dropped
     set rows [lindex $g 0]
     set r [lindex $rows 3]
@@ -398,6 +398,32 @@ test "abutment chain: every ordered pair in all four orientations and every tap 
     expect {$t >= 0} "no inner tap in row 3"
     set bad [list [lreplace $rows 3 3 [lreplace $r $t+1 $t+1]] {*}[lrange $g 1 end]]
     expect {[llength [abutment::overlong_runs $bad tap $w $limit]]} "a dropped tap was not caught"
+}
+
+test "abutment mirror twins: on a damaged test set each pair |A oA B oB| and its mirror image |B oB' A oA'| give the same rules, KLayout's boxes mirrored exactly" {
+    set d $root/build/nl_mir
+    file delete -force $d
+    file mkdir $d
+    set w [expr {2 * $tpl::site}]
+    damaged_copy fill_2 nl_eqc_abut [list mag_add_rect ndiff [expr {$w - 0.40}] 0.60 [expr {$w - 0.10}] 0.90]
+    damaged_copy inv_1 nl_eqc_well [list nlc_well_gap 0.10]
+    foreach c {nl_eqc_abut nl_eqc_well} {
+        lassign [magic_script $root/nodelint/checks/mag2gds.tcl $d/$c.log NL_MAG $root/build/$c/$c.mag NL_GDS $root/build/$c/$c.gds] code out
+        expect {[file exists $root/build/$c/$c.gds]} "$c: no GDS: $out"
+    }
+    lassign [run tclsh $root/tests/cases/composite_eq.tcl mirror $d/m.txt inv_1 nl_eqc_abut nl_eqc_well fill_2 nand2_1] code out
+    expect {$code == 0} "mirror: $out"
+    set a [split [string trim [readfile $d/m.txt]] \n]
+    set b [split [string trim [readfile $d/m.txt.twin]] \n]
+    expect {[llength $a] > 100} "the test set has too few errors to prove anything: [llength $a]"
+    # KLayout: the same errors at the same (mirrored) places
+    set ka [lsearch -all -inline $a {*: klayout *}]
+    expect {[llength $ka] > 20 && $ka eq [lsearch -all -inline $b {*: klayout *}]} "KLayout's errors of the pairs and of their mirror images differ"
+    # Magic marks a spacing error on one side of the gap, so a twin's box sits
+    # on the other side (and may be cut in other pieces); the rules do not move
+    set ra [lsort -unique [lmap l $a { regsub { @ .*} $l {} }]]
+    set rb [lsort -unique [lmap l $b { regsub { @ .*} $l {} }]]
+    expect {$ra eq $rb} "rules at a pair and at its mirror image differ: [lrange [lmap x $ra { expr {$x ni $rb ? $x : [continue]} }] 0 3] / [lrange [lmap x $rb { expr {$x ni $ra ? $x : [continue]} }] 0 3]"
 }
 
 test "abutment chain: on a damaged test set the same cells are flagged by the same decks as in the pair rows, each damaged pair named with its rule" {

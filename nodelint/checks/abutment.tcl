@@ -12,9 +12,9 @@
 #                                    orientation pairs, each between taps
 #   abutment::chain_groups CELLS TAP WIDTHS REACH
 #                                    the same pairs as one chain (flow/drc.tcl
-#                                    abut, nodelint --lib): each pair's seam once,
-#                                    a cell's width once per seam instead of twice
-#                                    plus a tap
+#                                    abut, nodelint --lib): each seam once (a pair
+#                                    and its mirror image are one), a cell's width
+#                                    once per seam instead of twice plus a tap
 # The composites are checked by nodelint/composite.tcl.
 namespace eval abutment {}
 
@@ -47,48 +47,31 @@ proc abutment::pair_rows {cells tap} {
 }
 
 
-# An Euler circuit of the complete directed graph, loops included, on NODES:
-# a walk in which every node is followed exactly once by every node (n*n + 1
-# steps).  Hierholzer's algorithm; node u's k-th edge goes to u + k (mod n), so
-# the walk is the same on every run.
-proc abutment::euler {nodes} {
-    set n [llength $nodes]
-    set next [lrepeat $n 0]
-    set stack [list 0]; set circ {}
-    while {[llength $stack]} {
-        set u [lindex $stack end]
-        set k [lindex $next $u]
-        if {$k < $n} {
-            lset next $u [expr {$k + 1}]
-            lappend stack [expr {($u + $k) % $n}]
-        } else {
-            lappend circ $u
-            set stack [lrange $stack 0 end-1]
-        }
-    }
-    return [lmap i [lreverse $circ] { lindex $nodes $i }]
-}
-
 # Every ordered pair of CELLS in all four left/right orientations, as groups
-# for nodelint/composite.tcl:
-#  1. the chain: an Euler circuit over the cells' normal and mirrored
-#     orientations (each cell-orientation followed once by every one, itself
-#     included), so each pair's seam is drawn once and each cell stands between
-#     two seams; cut into rows (alternately mirrored by the composite) that
-#     begin and end with a tap.  A tap goes in wherever the cells since the last
-#     one would span more than 2 (REACH - tap width): a point between two taps
-#     is then at most half that from the nearer tap's edge, and that tap's
-#     contact lies within the tap's width, so every diffusion keeps a tap
-#     within REACH (the latch-up distance), as between the pair rows' taps.
-#     The cell before the tap is repeated after it, so no seam of the chain is
-#     lost; a row holds about four such spans, the chain going on in the next
-#     row from its last cell.
-#  2. every cell-orientation between two taps, in a normal and a mirrored row
-#     (the tap seams of each cell, as pair_rows has them).
+# for nodelint/composite.tcl, each seam drawn once:
+#  - "A oA | B oB" and "B oB' | A oA'" (' the other orientation) are one seam
+#    seen in a mirror: the same two cell sides meet, and the layout of one is
+#    the left-right mirror image of the other.  Both decks' rules (widths,
+#    spaces, enclosures, areas, angles, the 5 nm grid, which the mirror axis
+#    on a cell edge keeps) do not change under a mirror, so one of the two
+#    is drawn (tests/nodelint.test.tcl checks on a damaged set that every
+#    pair's errors are its twin's, mirrored).  There are N(2N+1) such seams:
+#    the unordered pairs of the 2N cell sides, a side with itself included.
+#  - the chain: a walk that enters each cell by one side and leaves by the
+#    other, joining every two sides once (an Euler circuit, see chain_walk),
+#    cut into rows (alternately mirrored by the composite) that begin and end
+#    with a tap.  A tap goes in wherever the cells since the last one would
+#    span more than 2 (REACH - tap width): a point between two taps is then at
+#    most half that from the nearer tap's edge, and that tap's contact lies
+#    within the tap's width, so every diffusion keeps a tap within REACH (the
+#    latch-up distance), as between the pair rows' taps.  The cell before the
+#    tap is repeated after it, so no seam of the chain is lost; a row holds
+#    about four such spans, the chain going on in the next row from its last
+#    cell.
+#  - every cell-orientation between two taps, in a normal and a mirrored row
+#    (the tap seams of each cell, as pair_rows has them).
 proc abutment::chain_groups {cells tap widths reach} {
-    set nodes {}
-    foreach c $cells { lappend nodes [list $c N] [list $c FN] }
-    set chain [euler $nodes]
+    set chain [chain_walk $cells]
     set span [expr {2.0 * ($reach - [dict get $widths $tap])}]
     set rowlen [expr {4 * $span}]
     set rows {}
@@ -113,8 +96,62 @@ proc abutment::chain_groups {cells tap widths reach} {
     lappend row [list $tap N]
     lappend rows $row
     set trow [list [list $tap N]]
-    foreach p $nodes { lappend trow $p [list $tap N] }
+    foreach c $cells { lappend trow [list $c N] [list $tap N] [list $c FN] [list $tap N] }
     return [list $rows [list $trow $trow]]
+}
+
+# The chain as {cell orient} instances.  Sides: s = 2i is cell i's left side,
+# 2i+1 its right side; an instance entered by its left side is normal (N), by
+# its right side mirrored (FN), and is left by its other side.  Each of the
+# N(2N+1) side pairs {s, t} is a seam, walked once from s (leaving a cell) to
+# t (entering the next), then on from t's partner side.  The direction of
+# each seam is chosen so that every side is left as often as its partner is
+# entered (then the walk is an Euler circuit of the graph "s -> partner(t)"):
+# sides sit on a circle, right sides at 0..N-1, left sides at N..2N-1; a
+# seam goes from s to t when t lies 1..N-1 places after s, a seam across the
+# circle from the right side to the left one, a side with itself is a loop.
+# Each side then leaves N-1 or N seams to others (left or right side) and
+# enters the rest, which balances the walk; Hierholzer's algorithm walks it,
+# the same on every run.
+proc abutment::chain_walk {cells} {
+    set n [llength $cells]
+    set m [expr {2 * $n}]
+    # circle position of side s and back
+    set pos {}; set side [lrepeat $m 0]
+    for {set s 0} {$s < $m} {incr s} {
+        set p [expr {$s % 2 ? $s / 2 : $n + $s / 2}]
+        lappend pos $p
+        lset side $p $s
+    }
+    # out-edges of each side in the graph: s -> partner(t), labelled t
+    set out [lrepeat $m {}]
+    for {set s 0} {$s < $m} {incr s} {
+        for {set d 0} {$d < $m} {incr d} {
+            set t [lindex $side [expr {([lindex $pos $s] + $d) % $m}]]
+            set fwd [expr {$d == 0 || ($d >= 1 && $d <= $n - 1) || ($d == $n && $s % 2 == 1)}]
+            if {$fwd} { lset out $s [linsert [lindex $out $s] end $t] }
+        }
+    }
+    # Hierholzer over the seams; the walk starts leaving cell 0 by its right side
+    set next [lrepeat $m 0]
+    set stack [list [list 1 ""]]; set circ {}
+    while {[llength $stack]} {
+        lassign [lindex $stack end] s
+        set k [lindex $next $s]
+        set ts [lindex $out $s]
+        if {$k < [llength $ts]} {
+            lset next $s [expr {$k + 1}]
+            set t [lindex $ts $k]
+            lappend stack [list [expr {$t ^ 1}] $t]
+        } else {
+            lappend circ [lindex $stack end 1]
+            set stack [lrange $stack 0 end-1]
+        }
+    }
+    # the entered sides in order (the first entry of the stack entered nothing)
+    set entered [lrange [lreverse $circ] 1 end]
+    set first [list [lindex $cells 0] N]
+    return [concat [list $first] [lmap t $entered { list [lindex $cells [expr {$t / 2}]] [expr {$t % 2 ? "FN" : "N"}] }]]
 }
 
 # the ordered pairs {A oA B oB} that abut in some groups' rows (for the test
@@ -130,10 +167,15 @@ proc abutment::seams {groups} {
 }
 
 # the seams of pair_rows that GROUPS lack: every ordered pair of CELLS in all
-# four orientations, and each cell-orientation with TAP on either side
+# four orientations (drawn, or its mirror twin "B oB' | A oA'" drawn), and
+# each cell-orientation with TAP on either side
 proc abutment::missing_seams {cells tap groups} {
     set have [dict create]
-    foreach s [seams $groups] { dict set have $s 1 }
+    foreach s [seams $groups] {
+        dict set have $s 1
+        lassign $s a oa b ob
+        if {$a ne $tap && $b ne $tap} { dict set have [list $b [flip $ob] $a [flip $oa]] 1 }
+    }
     set miss {}
     foreach a $cells {
         foreach oa {N FN} {
@@ -172,3 +214,5 @@ proc abutment::overlong_runs {groups tap widths limit} {
     }
     return $out
 }
+
+proc abutment::flip {o} { return [expr {$o eq "N" ? "FN" : "N"}] }

@@ -7,6 +7,11 @@
 #                                                        sizes from the LEF)
 #   tclsh composite_eq.tcl chain PARTS OUT CELL...        the same pairs as one chain
 #                                                        (abutment::chain_groups, as make and --lib)
+#   tclsh composite_eq.tcl mirror OUT CELL...            every ordered pair |tap A oA B oB tap| in a
+#                                                        group of two rows, and beside it its mirror
+#                                                        image |tap' B oB' A oA' tap'|; writes each
+#                                                        pair's errors (OUT) and its twin's mirrored
+#                                                        back (OUT.twin), in the group's coordinates
 #   tclsh composite_eq.tcl ref OUT CELL...               the pairs through flow/drc.tcl rows
 #                                                        (one Magic, one KLayout run: the reference)
 set root [file normalize [file dirname [info script]]/../..]
@@ -63,6 +68,40 @@ switch -- $mode {
         set r [composite::run eq $groups [file dirname $out]/work_$parts $src $w $H $parts $parts]
         write_errors $out [dict get $r errors]
         write_findings [file rootname $out].findings [dict get $r findings]
+    }
+    mirror {
+        lassign $argv - out
+        set cells [lrange $argv 2 end]
+        set src [dict create]; set w [dict create]
+        foreach c [concat $cells tap] {
+            dict set src $c [dict create mag $root/build/$c/$c.mag gds $root/build/$c/$c.gds]
+            dict set w $c [mag_w $c]
+        }
+        set groups {}; set keys {}
+        foreach a $cells { foreach oa {N FN} { foreach b $cells { foreach ob {N FN} {
+            set row [list {tap N} [list $a $oa] [list $b $ob] {tap N}]
+            set twin [list {tap FN} [list $b [abutment::flip $ob]] [list $a [abutment::flip $oa]] {tap FN}]
+            lappend groups [list $row $row] [list $twin $twin]
+            lappend keys "$a $oa | $b $ob"
+        } } } }
+        set r [composite::run eq $groups [file dirname $out]/work_mirror $src $w $tpl::height 2 2]
+        # group k sits from y = k (2 H + gap); its rows are W wide
+        set H $tpl::height
+        set gap [expr {ceil(2.0 * [rules::kit lu.tap.reach] / $H) * $H}]
+        set pitch [expr {2 * $H + $gap}]
+        set lines [dict create 0 {} 1 {}]
+        foreach e [dict get $r errors] {
+            lassign [dict get $e box] x1 y1 x2 y2
+            set g [expr {int(floor(($y1 + $y2) / 2.0 / $pitch))}]
+            set k [expr {$g / 2}]; set tw [expr {$g % 2}]
+            lassign [split [lindex $keys $k] |] pa pb
+            set W [expr {2 * [dict get $w tap] + [dict get $w [lindex $pa 0]] + [dict get $w [lindex $pb 0]]}]
+            set y0 [expr {$g * $pitch}]
+            if {$tw} { lassign [list [expr {$W - $x2}] [expr {$W - $x1}]] x1 x2 }
+            dict lappend lines $tw [format "%s: %s %s @ %.3f %.3f %.3f %.3f" [lindex $keys $k] [dict get $e deck] [dict get $e rule] $x1 [expr {$y1 - $y0}] $x2 [expr {$y2 - $y0}]]
+        }
+        set f [open $out w]; puts $f [join [lsort [dict get $lines 0]] \n]; close $f
+        set f [open $out.twin w]; puts $f [join [lsort [dict get $lines 1]] \n]; close $f
     }
     ref {
         lassign $argv - out

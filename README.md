@@ -194,7 +194,12 @@ the GDS's cells and the LEF's macros must agree), `nodelint/nodelint --block GDS
 the rule table's margins; `make block` and `make macro-ci` gate on it). Without a template
 (`--template none`, the default of `--gds`) the template, well and pin-access checks are skipped
 and the report says so. The abutment composites run as parallel parts (`-j N`, default the cores
-available; `nodelint/composite.tcl`). Exit 0 clean, 1 findings, 2 bad input (one line naming the
+available; `nodelint/composite.tcl`). The all-pairs composite (`make check`'s build/drc/abut.drc and
+`--lib`) draws every seam once (`abutment::chain_groups`): a pair "A oA | B oB" and its mirror image
+"B oB' | A oA'" are one seam (both decks' rules do not change under a mirror; a test checks it on
+damaged pairs), and all N(2N+1) seams are one chain that enters each cell by one side and leaves by
+the other, with a tap wherever the latch-up distance asks for one: about a quarter of the pair rows'
+area (each pair between its own taps). Exit 0 clean, 1 findings, 2 bad input (one line naming the
 file). A report of a file outside our build tree goes to `--out` or `build/nodelint/in/FILE/`.
 
 ## Tools used where they lie
