@@ -184,7 +184,7 @@ proc forms::single {pos} {
             dict set sources $tap [dict create mag "" gds $nlroot/build/$tap/$tap.gds]
         }
         lassign [abut $results ab_$cell [list [abutment::self_rows $cell $tap]] $work/abut $sources $widths $H [list $cell] \
-            "with itself in all orientations[expr {$tap ne "" ? " between $tap cells" : ""}], rows mirrored"] results
+            "with itself in all orientations (C~ | C~ as its mirror image C | C)[expr {$tap ne "" ? " between $tap cells" : ""}], rows mirrored"] results
     } else {
         set results [no_abut $results [list $cell] "--no-abut"]
     }
@@ -308,7 +308,7 @@ proc forms::gds {} {
     if {$opt(abut)} {
         lassign [gds_abutment $results $geo $cells $tpl $gds $lefs $out] results r
         append timing ", abutment composite [format %.1f [dict get $r seconds]] s"
-        set abutline "each cell with itself in all orientations[expr {$opt(tap) ne "" ? " between $opt(tap) cells" : ""}], rows mirrored (Magic drc(full) + KLayout sky130A_mr.drc)"
+        set abutline "each cell with itself in all orientations (C~ | C~ as its mirror image C | C)[expr {$opt(tap) ne "" ? " between $opt(tap) cells" : ""}], rows mirrored (Magic drc(full) + KLayout sky130A_mr.drc)"
     } else {
         set results [no_abut $results $cells "--no-abut"]
     }
@@ -371,7 +371,7 @@ proc forms::gds_abutment {results geo cells tpl gds lefs out} {
     set sources [dict create]
     foreach c [concat $placed [expr {$tap ne "" ? $tap : {}}]] { dict set sources $c [dict create mag "" gds $gds] }
     return [abut $results abut $groups $out/abut $sources $widths $H $placed \
-                "with itself in all orientations[expr {$tap ne "" ? " between $tap cells" : ""}], rows mirrored"]
+                "with itself in all orientations (C~ | C~ as its mirror image C | C)[expr {$tap ne "" ? " between $tap cells" : ""}], rows mirrored"]
 }
 
 # --- a routed block ------------------------------------------------------------------

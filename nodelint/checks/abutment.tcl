@@ -3,11 +3,13 @@
 # (feol, beol, offgrid) in parallel parts (nodelint/composite.tcl).  Every error is given to the pair and orientation it sits
 # at (nodelint/checks/abut_locate.tcl) and becomes a finding of each cell in it.
 #   abutment::self_rows CELL ?TAP?   rows for one cell: |T C C T|, |T C C~ T|,
-#                                    |T C~ C T|, |T C~ C~ T| (C~ mirrored left-right);
-#                                    rows alternate top-bottom, so top meets top
-#                                    and bottom meets bottom; a tap on each side
-#                                    keeps every diffusion within the latch-up
-#                                    distance of a tap
+#                                    |T C~ C T| (C~ mirrored left-right; |T C~ C~ T|
+#                                    is |T C C T| in a mirror, see chain_groups, and
+#                                    its tap seams are in the other rows); rows
+#                                    alternate top-bottom, so top meets top and
+#                                    bottom meets bottom; a tap on each side keeps
+#                                    every diffusion within the latch-up distance
+#                                    of a tap
 #   abutment::pair_rows CELLS TAP    every ordered pair in all four left/right
 #                                    orientation pairs, each between taps
 #   abutment::chain_groups CELLS TAP WIDTHS REACH
@@ -20,14 +22,12 @@ namespace eval abutment {}
 
 proc abutment::self_rows {c {tap ""}} {
     set rows {}
-    foreach oa {N FN} {
-        foreach ob {N FN} {
-            set row {}
-            if {$tap ne ""} { lappend row [list $tap N] }
-            lappend row [list $c $oa] [list $c $ob]
-            if {$tap ne ""} { lappend row [list $tap N] }
-            lappend rows $row
-        }
+    foreach {oa ob} {N N N FN FN N} {
+        set row {}
+        if {$tap ne ""} { lappend row [list $tap N] }
+        lappend row [list $c $oa] [list $c $ob]
+        if {$tap ne ""} { lappend row [list $tap N] }
+        lappend rows $row
     }
     return $rows
 }

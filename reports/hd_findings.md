@@ -2,7 +2,7 @@
 
 Input: `sky130_fd_sc_hd.gds` + `sky130_fd_sc_hd.lef`, 437 cells matching sky130_fd_sc_hd__*; rule numbers from tech/rules.tcl (kit values read from Magic's sky130A ruleset); template sky130_fd_sc_hd (tech/templates/sky130_fd_sc_hd.tcl).
 Command: `nodelint/nodelint -q --gds $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds --lef $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef --tap sky130_fd_sc_hd__tapvpwrvgnd_1 --template sky130_fd_sc_hd --cells sky130_fd_sc_hd__* --name hd`.
-Abutment: each cell with itself in all orientations between sky130_fd_sc_hd__tapvpwrvgnd_1 cells, rows mirrored (Magic drc(full) + KLayout sky130A_mr.drc).
+Abutment: each cell with itself in all orientations (C~ | C~ as its mirror image C | C) between sky130_fd_sc_hd__tapvpwrvgnd_1 cells, rows mirrored (Magic drc(full) + KLayout sky130A_mr.drc).
 
 Rule ids: NL.contacts.* a diffusion node, tap or contacted poly with fewer than 2 licons;
 NL.margin.LAYER.WHAT a width or space below the kit minimum plus the margin of tech/rules.tcl;
@@ -14,8 +14,8 @@ LEF SIZE/SITE against the template sky130_fd_sc_hd (2.72 um rows).
 
 | rule | findings | cells |
 |---|---|---|
-| NL.abut.klayout | 30 | 5 |
-| NL.abut.magic | 92 | 8 |
+| NL.abut.klayout | 24 | 5 |
+| NL.abut.magic | 79 | 8 |
 | NL.contacts.diff | 5214 | 421 |
 | NL.contacts.poly | 2334 | 370 |
 | NL.contacts.tap | 24 | 10 |
