@@ -63,7 +63,7 @@ lib/nodelint.lef: $(foreach c,$(ALL_CELLS),build/$(c)/$(c).gds) flow/merge_lef.t
 	@tclsh flow/merge_lef.tcl $@ $(ALL_CELLS)
 
 build/drc/abut.drc: $(foreach c,$(ALL_CELLS),build/$(c)/$(c).gds) flow/drc.tcl nodelint/composite.tcl \
-	nodelint/checks/compose.py nodelint/checks/composite_magic.tcl nodelint/checks/abut_locate.tcl tech/rules.tcl
+	nodelint/checks/compose.py nodelint/checks/composite_magic.tcl nodelint/checks/abut_locate.tcl nodelint/checks/abutment.tcl tech/rules.tcl
 	@mkdir -p build/drc
 	@tclsh flow/drc.tcl abut $(ALL_CELLS) > $@.tmp; st=$$?; tail -2 $@.tmp; mv $@.tmp $@; exit $$st
 
