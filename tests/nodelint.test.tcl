@@ -387,17 +387,18 @@ test "abutment chain: every ordered pair in all four orientations (or its mirror
     set old [list [abutment::pair_rows $cells tap]]
     expect {![llength [abutment::missing_seams $cells tap $old]]} "pair_rows lacks seams"
     expect {[{*}$len $g $w] < 0.5 * [{*}$len $old $w]} "the chain is not half the size: [{*}$len $g $w] against [{*}$len $old $w] um"
-    # damaged: one cell dropped from the middle of a chain row, one tap dropped
+    # damaged: one cell dropped from the middle of a chain row; two rows
+    # joined without their taps (the second row's repeated first cell dropped)
     set rows [lindex $g 0]
     set r [lindex $rows 3]
     set k [expr {[llength $r] / 2}]
-    if {[lindex $r $k 0] eq "tap"} { incr k }
+    expect {[lindex $r $k 0] ne "tap"} "row 3 holds no cell in its middle: $r"
     set bad [list [lreplace $rows 3 3 [lreplace $r $k $k]] {*}[lrange $g 1 end]]
     expect {[llength [abutment::missing_seams $cells tap $bad]]} "a dropped cell was not missed"
-    set t [lsearch -exact -index 0 [lrange $r 1 end-1] tap]
-    expect {$t >= 0} "no inner tap in row 3"
-    set bad [list [lreplace $rows 3 3 [lreplace $r $t+1 $t+1]] {*}[lrange $g 1 end]]
-    expect {[llength [abutment::overlong_runs $bad tap $w $limit]]} "a dropped tap was not caught"
+    set joined [concat [lrange $r 0 end-1] [lrange [lindex $rows 4] 2 end]]
+    set bad [list [lreplace $rows 3 4 $joined] {*}[lrange $g 1 end]]
+    expect {![llength [abutment::missing_seams $cells tap $bad]]} "joining two rows lost a seam"
+    expect {[llength [abutment::overlong_runs $bad tap $w $limit]]} "two rows joined without their taps were not caught"
 }
 
 test "abutment mirror twins: on a damaged test set each pair |A oA B oB| and its mirror image |B oB' A oA'| give the same rules, KLayout's boxes mirrored exactly" {

@@ -59,39 +59,34 @@ proc abutment::pair_rows {cells tap} {
 #    the unordered pairs of the 2N cell sides, a side with itself included.
 #  - the chain: a walk that enters each cell by one side and leaves by the
 #    other, joining every two sides once (an Euler circuit, see chain_walk),
-#    cut into rows (alternately mirrored by the composite) that begin and end
-#    with a tap.  A tap goes in wherever the cells since the last one would
-#    span more than 2 (REACH - tap width): a point between two taps is then at
-#    most half that from the nearer tap's edge, and that tap's contact lies
-#    within the tap's width, so every diffusion keeps a tap within REACH (the
-#    latch-up distance), as between the pair rows' taps.  The cell before the
-#    tap is repeated after it, so no seam of the chain is lost; a row holds
-#    about four such spans, the chain going on in the next row from its last
-#    cell.
+#    cut into rows (alternately mirrored by the composite) between two taps.
+#    A row ends wherever its cells would span more than 2 (REACH - tap width):
+#    a point between two taps is then at most half that from the nearer tap's
+#    edge, and that tap's contact lies within the tap's width, so every
+#    diffusion keeps a tap within REACH (the latch-up distance), as between
+#    the pair rows' taps.  The next row begins with the row's last cell, so
+#    no seam of the chain is lost.  Rows of one span: Magic checks longer
+#    rows slower (12 cells: 8, 10, 15 s for rows of 1, 4, 16 spans).
 #  - every cell-orientation between two taps, in a normal and a mirrored row
 #    (the tap seams of each cell, as pair_rows has them).
 proc abutment::chain_groups {cells tap widths reach} {
     set chain [chain_walk $cells]
     set span [expr {2.0 * ($reach - [dict get $widths $tap])}]
-    set rowlen [expr {4 * $span}]
     set rows {}
     set first [lindex $chain 0]
     set row [list [list $tap N] $first]
-    set seg [dict get $widths [lindex $first 0]]; set len $seg
+    set seg [dict get $widths [lindex $first 0]]
     foreach p [lrange $chain 1 end] prev [lrange $chain 0 end-1] {
         set w [dict get $widths [lindex $p 0]]
         if {$seg + $w > $span} {
             lappend row [list $tap N]
-            if {$len + $w > $rowlen} {
-                lappend rows $row
-                set row [list [list $tap N]]; set len 0.0
-            }
+            lappend rows $row
+            set row [list [list $tap N]]
             lappend row $prev
             set seg [dict get $widths [lindex $prev 0]]
-            set len [expr {$len + $seg}]
         }
         lappend row $p
-        set seg [expr {$seg + $w}]; set len [expr {$len + $w}]
+        set seg [expr {$seg + $w}]
     }
     lappend row [list $tap N]
     lappend rows $row
