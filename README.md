@@ -198,8 +198,8 @@ available; `nodelint/composite.tcl`). The all-pairs composite (`make check`'s bu
 `--lib`) draws every seam once (`abutment::chain_groups`): a pair "A oA | B oB" and its mirror image
 "B oB' | A oA'" are one seam (both decks' rules do not change under a mirror; a test checks it on
 damaged pairs), and all N(2N+1) seams are one chain that enters each cell by one side and leaves by
-the other, with a tap wherever the latch-up distance asks for one: about a quarter of the pair rows'
-area (each pair between its own taps). Exit 0 clean, 1 findings, 2 bad input (one line naming the
+the other, in rows of one tap span (as far apart as the latch-up distance lets taps be): about a
+quarter of the pair rows' area (each pair between its own taps), a third of their CPU time. Exit 0 clean, 1 findings, 2 bad input (one line naming the
 file). A report of a file outside our build tree goes to `--out` or `build/nodelint/in/FILE/`.
 
 ## Tools used where they lie

@@ -18,7 +18,7 @@ not here, and on a row here with a field missing.
 | rf-leakage | rf32x16 leakage / kit-built array's | <= 10x | 125x (0.751 / 0.006 uW) | tt_025C_1v80 | make macro-spice; make macro-hd (block/rf32x16/report.md) | 17 |
 | lat-we-pulse | lat_we_1 minimum WE pulse that writes both values, D driven by inv_1, WE by buf_4 | <= 0.30 ns | about 0.5 ns | ss_100C_1v60, extracted | issue 12 finding (bench to come: char/latch_write.tcl) | 12 |
 | leak-hvt | low-leakage flavour of every static and sequential cell, tt leakage at or below its kit counterpart's | every static cell | 3 of 16 static cells have one (invh_1, invh_4, bufh_4) | tt_025C_1v80, extracted | make views (reports/compare_hd.md) | 14 |
-| lint-cell-speed | nodelint, one cell of ours, every check with abutment, 2 cores | < 1 s | 16.4-18.3 s wall, 15.2-15.4 s CPU (inv_1) at host load 25, where the same command gave 5.4 s / 5.7 s CPU at load 15-19; without abutment 1.1 s; floor: a fresh KLayout running an empty script costs 5.8 s CPU here (its Ruby and Python bindings registered at startup, `klayout -b -d 31`), the kit's deck on inv_1 alone 10.8 s CPU of which its 785 operations 1.7 s, so not below 1 s with the kit's deck in a KLayout process per run | 2 cores (taskset -c 0,1), host load 25 | `taskset -c 0,1 tclsh nodelint/nodelint build/inv_1/inv_1.gds`; make nodelint-bench | 15 |
-| lint-lib-speed | nodelint --lib, every check and all-pairs abutment, 2 cores | < 30 s | 272 s wall, 264 s CPU for 51 cells (geometry 3.8 s, abutment composite 267 s) at host load 25; the composite draws each seam once (one chain, a pair and its mirror image one seam): 268 s CPU against 684 s for the pair rows (flow/drc.tcl abut, NL_JOBS=2, taskset -c 2,3, load 25), Magic drc(full) about 185 s of it | 2 cores (taskset -c 0,1), host load 25 | `taskset -c 0,1 tclsh nodelint/nodelint -q --lib --no-reuse` | 15 |
+| lint-cell-speed | nodelint, one cell of ours, every check with abutment, 2 cores | < 1 s | 16.4-18.3 s wall, 15.2-15.4 s CPU (inv_1) at host load 25-27, where the same command gave 5.4 s / 5.7 s CPU at load 15-19; without abutment 1.1 s; floor: a fresh KLayout running an empty script costs 5.8 s CPU here (its Ruby and Python bindings registered at startup, `klayout -b -d 31`), the kit's deck on inv_1 alone 10.8 s CPU of which its 785 operations 1.7 s, so not below 1 s with the kit's deck in a KLayout process per run | 2 cores (taskset -c 0,1), host load 25-27 | `taskset -c 0,1 tclsh nodelint/nodelint build/inv_1/inv_1.gds`; make nodelint-bench | 15 |
+| lint-lib-speed | nodelint --lib, every check and all-pairs abutment, 2 cores | < 30 s | 220 s wall, 216 s CPU for 51 cells at host load 27 (geometry 3.8 s, abutment composite 214.5 s); the composite draws each seam once (one chain in rows of one tap span, a pair and its mirror image one seam): make's build/drc/abut.drc 192 s wall / 212 s CPU against 701 s / 684 s for the pair rows at load 25 (NL_JOBS=2, two cores), Magic drc(full) the larger part | 2 cores (taskset -c 0,1), host load 27 | `taskset -c 0,1 tclsh nodelint/nodelint -q --lib --no-reuse` | 15 |
 | hd-lint-speed | nodelint on every sky130_fd_sc_hd cell with abutment, 2 cores | < 60 s | 371 s wall, 293 s CPU at host load 25 (79-105 s wall at load 15-19 before); same session on taskset -c 4,5: 313 s / 344 s CPU with four self-abutment rows, 284 s / 291 s with three (geometry about 40 s, Magic about 145 s, KLayout about 90 s wall) | 2 cores (taskset -c 0,1), host load 25 | taskset -c 0,1 make nodelint-hd | 15 |
 | ci-time | .ci/run from a fresh clone, taskset -c 0,1 | < 20 min | 25 min (1,509 s) | - | taskset -c 0,1 .ci/run | 16 |
