@@ -5,7 +5,9 @@
 # parasitics, outputs, figures.
 #   pnr::read_design TLEF VERILOG TOP   tech LEF, lib/nodelint.lef, Liberty (NL_LIBS), netlist
 #   pnr::tracks                     routing tracks of the template
+#   pnr::taps MASTER                well taps (checkerboard)
 #   pnr::power                      VPWR/VGND, met1 followpins on the rails, met4 straps
+#   pnr::pdn_grid                   the same grid defined, pdngen left to the caller (ORFS)
 #   pnr::route_fill_write OUT TOP LAYERS ?ABSTRACT?   route, fill, RC, write files
 #   pnr::metrics OUT VIOL ?EXTRA?   pnr_metrics.txt ("key value" lines)
 source [file join [file dirname [file normalize [info script]]] .. tech route.tcl]
@@ -38,8 +40,17 @@ proc pnr::read_design {tlef verilog top {extra {}}} {
 
 proc pnr::tracks {} { route::make_tracks }
 
+# well taps: 14 um between taps in a row, alternate rows offset (checkerboard):
+# every diffusion lies within the LU.2/LU.3 distance of a tap (Magic checks it)
+proc pnr::taps {master} { tapcell -distance 14 -tapcell_master $master }
+
 # the cells' met1 rails joined by followpins of the template's rail width, met4 straps
 proc pnr::power {} {
+    pdn_grid
+    pdngen
+}
+# the grid pnr::power builds, without running pdngen (ORFS's PDN step runs it)
+proc pnr::pdn_grid {} {
     add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
     add_global_connection -net VPWR -pin_pattern {^VPB$}
     add_global_connection -net VGND -pin_pattern {^VGND$} -ground
@@ -50,7 +61,6 @@ proc pnr::power {} {
     add_pdn_stripe -grid core -layer met1 -width [route::rail_w] -followpins
     add_pdn_stripe -grid core -layer met4 -width 1.60 -pitch 27.60 -offset 6.90
     add_pdn_connect -grid core -layers {met1 met4}
-    pdngen
 }
 
 # route on LAYERS, fill with our fill cells, extract RC, write the outputs:

@@ -15,7 +15,8 @@ set here [file normalize [file dirname [info script]]]
 set root [file normalize $here/../..]
 source $root/flow/util.tcl
 # NL_BLOCK_TOP / NL_BLOCK_LEAF: another block's top cell and leaf cells for the
-# drc and lvs subcommands (used by block/rf32x16/flow.tcl)
+# drc and lvs subcommands (used by block/rf32x16/flow.tcl and block/gcd/flow.tcl);
+# NL_BLOCK_CDLS {cell path ...}: other schematics for some leaf cells (lvs)
 set top [expr {[info exists env(NL_BLOCK_TOP)] ? $env(NL_BLOCK_TOP) : "rowtest"}]
 set out $root/build/block/$top
 set pdk $env(PDK_ROOT)/sky130A
@@ -77,6 +78,8 @@ proc block_lvs {spice verilog dir} {
     set cdls {}
     foreach c $leaf {
         set cdl $root/cells/$c/$c.cdl
+        # NL_BLOCK_CDLS: {cell path ...} schematics read instead of cells/<c>/<c>.cdl
+        if {[info exists ::env(NL_BLOCK_CDLS)] && [dict exists $::env(NL_BLOCK_CDLS) $c]} { set cdl [dict get $::env(NL_BLOCK_CDLS) $c] }
         if {![file exists $cdl]} { fail "lvs: $cdl: missing" 2 }
         lappend cdls $cdl
     }

@@ -25,10 +25,8 @@ initialize_floorplan -site [route::site] -utilization 40 -aspect_ratio 0.9 -core
 pnr::tracks
 pnr::step_done floorplan
 
-# --- well taps --------------------------------------------------------------
-# 14 um between taps in a row, alternate rows offset (checkerboard): every
-# diffusion lies within the LU.2/LU.3 distance of a tap (Magic checks it).
-tapcell -distance 14 -tapcell_master tap
+# --- well taps (pnr::taps: checkerboard within the LU.2/LU.3 distance) -------
+pnr::taps tap
 pnr::step_done tapcell
 
 pnr::power

@@ -1,0 +1,54 @@
+# ORFS platform for our library (platform/nodelint) and gcd through it (issue 13).
+#   make platform   build/platform/nodelint/: the router's tech LEF and
+#                   platform.mk (site, tap/fill/tie/buffer cells, dont_use, read
+#                   off tech/ and lib/), then platform/nodelint/check.tcl
+#   make gcd        ORFS's gcd ($FLOW_HOME/designs/src/gcd) through the platform
+#                   at the period of block/gcd/constraint.sdc: synthesis to
+#                   merged GDS, Magic + KLayout DRC, netgen LVS, STA tt/ss ->
+#                   build/gcd/nodelint/gcd/result.txt (a gate)
+#   make gcd-step   the same for gcd_step (block/gcd/gcd_step.v, no flip-flop)
+#   make gcd-hd     gcd through the same ORFS on sky130hd (figures only)
+#   make blocks-report   reports/blocks.md: the shortest closing clock period
+#                   at tt and ss on both libraries (searched: many ORFS runs, about
+#                   an hour), power at a common clock; wall times to build/gcd/bench.md
+GCD_PERIOD := $(shell sed -n 's/^set clk_period \([0-9.]*\)$$/\1/p' block/gcd/constraint.sdc)
+PLATFORM_OUT := build/platform/nodelint
+PLATFORM_DEPS := $(wildcard platform/nodelint/*) lib/nodelint.lef $(foreach c,$(ALL_CELLS),build/$(c)/$(c).gds) \
+	tech/route.tcl $(TECH) build/gcd/libs.sum
+GCD_DEPS := $(PLATFORM_OUT)/platform.mk $(wildcard block/gcd/*) block/rowtest/flow.tcl block/rowtest/magic_check.tcl \
+	block/rowtest/lvs.tcl block/pnr_common.tcl $(foreach c,$(ALL_CELLS),cells/$(c)/$(c).cdl)
+
+.PHONY: platform gcd gcd-step gcd-hd blocks-report
+platform: $(PLATFORM_OUT)/platform.mk
+$(PLATFORM_OUT)/platform.mk: $(PLATFORM_DEPS)
+	@tclsh platform/nodelint/derive.tcl $(PLATFORM_OUT)
+	@tclsh platform/nodelint/check.tcl platform/nodelint || { rm -f $@; exit 1; }
+
+gcd: build/gcd/nodelint/gcd/gcd.ok
+gcd-step: build/gcd/nodelint/gcd_step/gcd.ok
+gcd-hd: build/gcd/sky130hd/gcd/gcd.ok
+build/gcd/nodelint/%/gcd.ok: $(GCD_DEPS)
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	@s=$$(date +%s); tclsh block/gcd/flow.tcl nodelint $* $(GCD_PERIOD) $(dir $@) > $(dir $@)flow.log 2>&1; st=$$?; \
+	  echo "$*: $$(tail -1 $(dir $@)flow.log) ($$(( $$(date +%s) - s )) s, see $(dir $@)result.txt)"; \
+	  test $$st -eq 0 && touch $@
+build/gcd/sky130hd/gcd/gcd.ok: $(wildcard block/gcd/*)
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	@tclsh block/gcd/flow.tcl sky130hd gcd $(GCD_PERIOD) $(dir $@) > $(dir $@)flow.log 2>&1; st=$$?; \
+	  echo "sky130hd gcd: $$(tail -1 $(dir $@)flow.log)"; test $$st -eq 0 && touch $@
+
+# until the library has a flip-flop, CI brings the platform up on gcd_step
+check: gcd-step
+
+blocks-report: $(PLATFORM_OUT)/platform.mk
+	@tclsh block/gcd/search.tcl reports/blocks.md build/gcd/search
+
+# The committed Liberty is read as it is (see mk/block.mk): a checksum file
+# reruns the platform and gcd when it changes.
+.PHONY: gcd-libs-sum
+build/gcd/libs.sum: gcd-libs-sum
+	@mkdir -p build/gcd
+	@cat lib/nodelint_tt_025C_1v80.lib lib/nodelint_ss_100C_1v60.lib 2>/dev/null | cksum > $@.tmp; \
+	  if cmp -s $@.tmp $@; then rm -f $@.tmp; else mv $@.tmp $@; fi

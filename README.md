@@ -176,6 +176,10 @@ inverter; the line's evaluating cells and its sense cell carry those.
 | `make domino`, `make char-array` | the domino and array measurements (reports in char/reports/) |
 | `make views`, `make datasheets` | Liberty per cell and corner (cells/<c>/<c>_<corner>.lib, lib/nodelint_<corner>.lib), lib/nodelint.v, datasheets/<c>.md, reports/compare_hd.md (part of `make`; how: reports/char_notes.md) |
 | `make bench` | nodelint (on 2 cores: `taskset -c 0,1`) and characterization timings |
+| `make platform` | the ORFS platform `platform/nodelint/`: its tech LEF (rule table's margins) and `platform.mk` (site, tap/fill/tie/buffer cells, dont_use) read off tech/ and lib/ into build/platform/nodelint/, then checked against tech/ (`platform/nodelint/check.tcl`) |
+| `make gcd` | ORFS's gcd (`$FLOW_HOME/designs/src/gcd`) through `$FLOW_HOME`'s Makefile on our platform (design config block/gcd/config.mk): synthesis to merged GDS, Magic drc(full) + KLayout DRC, netgen LVS with the hand CDLs, STA at tt/ss with the routed parasitics; build/gcd/nodelint/gcd/result.txt (needs a flip-flop in the Liberty) |
+| `make gcd-step` / `make gcd-hd` | the same for gcd_step (block/gcd/gcd_step.v, a combinational gcd step: the bring-up design, part of `make check`) / gcd through the same ORFS on sky130hd |
+| `make blocks-report` | reports/blocks.md: both libraries through the same ORFS, shortest closing clock period at tt and ss (searched, full ORFS runs), power at a common clock, leakage, area, route DRC; wall times to build/gcd/search/bench.md |
 
 Usage of the kit itself: `nodelint/nodelint [--template NAME|FILE] [--lef FILE] LAYOUT [CELL]`
 (a .mag or .gds), `nodelint/nodelint --lib` (all our cells),
@@ -187,6 +191,36 @@ the rule table's margins; `make block` and `make macro-ci` gate on it). Without 
 and the report says so. The abutment composites run as parallel parts (`-j N`, default the cores
 available; `nodelint/composite.tcl`). Exit 0 clean, 1 findings, 2 bad input (one line naming the
 file). A report of a file outside our build tree goes to `--out` or `build/nodelint/in/FILE/`.
+
+## ORFS platform (platform/nodelint)
+
+`platform/nodelint/config.mk` is an ORFS platform for the library, used through
+`$FLOW_HOME`'s Makefile with a design config that sets `PLATFORM = nodelint` and
+`PLATFORM_DIR` to it (block/gcd/config.mk does, for gcd on either library):
+
+    make platform
+    make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/gcd/config.mk WORK_HOME=$PWD/build/x
+    make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/gcd/config.mk WORK_HOME=$PWD/build/y PLATFORM=sky130hd
+
+Nothing in it is typed that tech/ or the library says: `make platform` writes
+build/platform/nodelint/platform.mk with the site (tech/templates/nodelint.tcl), the
+tap, fill and tie cells (Liberty `is_tap_cell`, `is_filler_cell`, `is_tie_cell`), the
+antenna cell (LEF `CLASS CORE ANTENNACELL`), the smallest buffer, and DONT_USE_CELLS:
+every cell the Liberty marks `dont_use`, or whose group shows it is no static gate or
+flip-flop/latch (a three-state output, a clock pin without an ff/latch group, an
+output arc with a table for one edge only, an input no output reads, a constant output
+in a cell that is not a tie cell: the domino, array and precharge cells;
+platform/nodelint/liberty.tcl). The router's tech LEF is sky130hd's with the rule
+table's widths and spaces (tech/route.tcl); tracks (make_tracks.tcl), taps
+(tapcell.tcl) and the power grid (pdn.tcl) call the procs every block of ours uses
+(tech/route.tcl, block/pnr_common.tcl). RC and extraction rules, and the KLayout layer
+map for the GDS merge, are sky130hd's, read where they lie (the metal stack is the
+kit's). The cells' GDS are build/<cell>/<cell>.gds. `check.tcl` evaluates config.mk as
+ORFS does and refuses a site other than the template's (name or size), a cell LEF on
+another site, a tech LEF other than the one tech/route.tcl writes; block/gcd/flow.tcl
+runs it before ORFS. gcd runs flat (`OPENROAD_HIERARCHICAL` 0 on both libraries):
+with the hierarchical flow `read_spef` left 58-73 drivers of the routed block
+without parasitics.
 
 ## Tools used where they lie
 
