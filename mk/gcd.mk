@@ -10,7 +10,8 @@
 #   make gcd-hd     gcd through the same ORFS on sky130hd (figures only)
 #   make blocks-report   reports/blocks.md: the shortest closing clock period
 #                   at tt and ss on both libraries (searched: many ORFS runs, about
-#                   an hour), power at a common clock; wall times to build/gcd/bench.md
+#                   an hour), power at a common clock; wall times to build/gcd/search/bench.md
+#   make gcd-bench  (part of make bench) the CI design's gate on 2 cores (taskset -c 0,1)
 GCD_PERIOD := $(shell sed -n 's/^set clk_period \([0-9.]*\)$$/\1/p' block/gcd/constraint.sdc)
 PLATFORM_OUT := build/platform/nodelint
 PLATFORM_DEPS := $(wildcard platform/nodelint/*) lib/nodelint.lef $(foreach c,$(ALL_CELLS),build/$(c)/$(c).gds) \
@@ -40,10 +41,22 @@ build/gcd/sky130hd/gcd/gcd.ok: $(wildcard block/gcd/*)
 	  echo "sky130hd gcd: $$(tail -1 $(dir $@)flow.log)"; test $$st -eq 0 && touch $@
 
 # until the library has a flip-flop, CI brings the platform up on gcd_step
+GCD_CI := gcd_step
 check: gcd-step
 
+BLOCKS_DESIGNS ?= gcd_step
 blocks-report: $(PLATFORM_OUT)/platform.mk
-	@tclsh block/gcd/search.tcl reports/blocks.md build/gcd/search
+	@tclsh block/gcd/search.tcl reports/blocks.md build/gcd/search $(BLOCKS_DESIGNS)
+
+# wall time of the CI design's whole gate (ORFS, DRC, LVS, STA) on 2 cores
+.PHONY: gcd-bench
+bench: gcd-bench
+gcd-bench: $(PLATFORM_OUT)/platform.mk
+	@mkdir -p build/bench
+	@rm -rf build/bench/gcd_$(GCD_CI)
+	@s=$$(date +%s); NL_JOBS=2 taskset -c 0,1 tclsh block/gcd/flow.tcl nodelint $(GCD_CI) $(GCD_PERIOD) build/bench/gcd_$(GCD_CI) > build/bench/gcd_$(GCD_CI).log 2>&1; \
+	  t=$$(( $$(date +%s) - s )); { echo "# $(GCD_CI) through ORFS on platform/nodelint, make gcd's gate, taskset -c 0,1 (NUM_CORES=2)"; \
+	  echo "- $$(tail -1 build/bench/gcd_$(GCD_CI).log): $$t s wall"; sed 's/^time /- /' build/bench/gcd_$(GCD_CI)/times.txt; } > build/bench/gcd.md; cat build/bench/gcd.md
 
 # The committed Liberty is read as it is (see mk/block.mk): a checksum file
 # reruns the platform and gcd when it changes.

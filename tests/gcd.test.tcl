@@ -134,7 +134,7 @@ test "damage: a cell schematic with two pins swapped fails the block's LVS" {
     set masters [dict get $r masters]
     # an asymmetric cell of the block: swapping its pins changes the circuit
     set pick ""
-    foreach {c a b} {dfxtp_1 CLK D mux2_1 S A0 aoi21_1 A1 B1 oai21_1 A1 B1 or2_1 A X and2_1 A X nand2_1 A Y} {
+    foreach {c a b} {dfxtp_1 CK D dfrtp_1 CK D mux2_1 S A0 aoi21_1 A1 B1 oai21_1 A1 B1 or2_1 A X and2_1 A X nand2_1 A Y} {
         if {$c in $masters} { set pick [list $c $a $b]; break }
     }
     expect {$pick ne ""} "none of the damage cells in the block ($masters)"

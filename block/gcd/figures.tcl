@@ -41,7 +41,8 @@ puts "FIG tns_$c [grab {report_tns -digits 4} "tns max $num"]"
 report_checks -path_delay max -fields {slew cap input_pins} -digits 3 > $env(NL_OUT)/sta_$c.rpt
 report_checks -path_delay min -digits 3 >> $env(NL_OUT)/sta_$c.rpt
 report_check_types -max_slew -max_capacitance -violators >> $env(NL_OUT)/sta_$c.rpt
-# signal drivers the SPEF left without parasitics (power nets aside)
+# signal drivers the SPEF left without parasitics (power nets and drivers
+# without a net aside)
 sta::redirect_string_begin
 report_parasitic_annotation -report_unannotated
 set ann [sta::redirect_string_end]
@@ -49,7 +50,12 @@ set unann 0; set in 0
 foreach l [split $ann \n] {
     if {[regexp {^Found \d+ unannotated drivers} $l]} { set in 1; continue }
     if {[regexp {^Found} $l]} { set in 0; continue }
-    if {$in && [string trim $l] ni {"" VPWR VGND VDD VSS}} { incr unann }
+    set d [string trim $l]
+    if {!$in || $d in {"" VPWR VGND VDD VSS}} continue
+    # a driver with no net (CTS's dummy clock loads, clkload*) drives no wire
+    set n [get_nets -quiet -of_objects [get_pins -quiet $d]]
+    if {$n eq "" || $n eq "NULL"} continue
+    incr unann
 }
 puts "FIG unannotated_$c $unann"
 
