@@ -7,10 +7,11 @@
 #                   merged GDS, Magic + KLayout DRC, netgen LVS, STA tt/ss ->
 #                   build/gcd/nodelint/gcd/result.txt (a gate)
 #   make gcd-step   the same for gcd_step (block/gcd/gcd_step.v, no flip-flop)
-#   make gcd-hd     gcd through the same ORFS on sky130hd (figures only)
-#   make blocks-report   reports/blocks.md: the shortest closing clock period
-#                   at tt and ss on both libraries (searched: many ORFS runs, about
-#                   an hour), power at a common clock; wall times to build/gcd/search/bench.md
+#   make gcd-hd     gcd through the same ORFS on sky130hd (figures only;
+#                   gcd-step-hd for gcd_step)
+#   make blocks-report   reports/blocks.md from those runs: both libraries side
+#                   by side, shortest closing period at tt and ss, power at a
+#                   common clock (block/gcd/report.tcl)
 #   make gcd-bench  (part of make bench) the CI design's gate on 2 cores (taskset -c 0,1)
 GCD_PERIOD := $(shell sed -n 's/^set clk_period \([0-9.]*\)$$/\1/p' block/gcd/constraint.sdc)
 PLATFORM_OUT := build/platform/nodelint
@@ -19,7 +20,7 @@ PLATFORM_DEPS := $(wildcard platform/nodelint/*) lib/nodelint.lef $(foreach c,$(
 GCD_DEPS := $(PLATFORM_OUT)/platform.mk $(wildcard block/gcd/*) block/rowtest/flow.tcl block/rowtest/magic_check.tcl \
 	block/rowtest/lvs.tcl block/pnr_common.tcl $(foreach c,$(ALL_CELLS),cells/$(c)/$(c).cdl)
 
-.PHONY: platform gcd gcd-step gcd-hd blocks-report
+.PHONY: platform gcd gcd-step gcd-hd gcd-step-hd blocks-report
 platform: $(PLATFORM_OUT)/platform.mk
 $(PLATFORM_OUT)/platform.mk: $(PLATFORM_DEPS)
 	@tclsh platform/nodelint/derive.tcl $(PLATFORM_OUT)
@@ -28,25 +29,26 @@ $(PLATFORM_OUT)/platform.mk: $(PLATFORM_DEPS)
 gcd: build/gcd/nodelint/gcd/gcd.ok
 gcd-step: build/gcd/nodelint/gcd_step/gcd.ok
 gcd-hd: build/gcd/sky130hd/gcd/gcd.ok
+gcd-step-hd: build/gcd/sky130hd/gcd_step/gcd.ok
 build/gcd/nodelint/%/gcd.ok: $(GCD_DEPS)
 	@mkdir -p $(dir $@)
 	@rm -f $@
 	@s=$$(date +%s); tclsh block/gcd/flow.tcl nodelint $* $(GCD_PERIOD) $(dir $@) > $(dir $@)flow.log 2>&1; st=$$?; \
 	  echo "$*: $$(tail -1 $(dir $@)flow.log) ($$(( $$(date +%s) - s )) s, see $(dir $@)result.txt)"; \
 	  test $$st -eq 0 && touch $@
-build/gcd/sky130hd/gcd/gcd.ok: $(wildcard block/gcd/*)
+build/gcd/sky130hd/%/gcd.ok: $(wildcard block/gcd/*)
 	@mkdir -p $(dir $@)
 	@rm -f $@
-	@tclsh block/gcd/flow.tcl sky130hd gcd $(GCD_PERIOD) $(dir $@) > $(dir $@)flow.log 2>&1; st=$$?; \
-	  echo "sky130hd gcd: $$(tail -1 $(dir $@)flow.log)"; test $$st -eq 0 && touch $@
+	@tclsh block/gcd/flow.tcl sky130hd $* $(GCD_PERIOD) $(dir $@) > $(dir $@)flow.log 2>&1; st=$$?; \
+	  echo "sky130hd $*: $$(tail -1 $(dir $@)flow.log)"; test $$st -eq 0 && touch $@
 
 # until the library has a flip-flop, CI brings the platform up on gcd_step
 GCD_CI := gcd_step
 check: gcd-step
 
 BLOCKS_DESIGNS ?= gcd_step
-blocks-report: $(PLATFORM_OUT)/platform.mk
-	@tclsh block/gcd/search.tcl reports/blocks.md build/gcd/search $(BLOCKS_DESIGNS)
+blocks-report: $(foreach d,$(BLOCKS_DESIGNS),build/gcd/nodelint/$(d)/gcd.ok build/gcd/sky130hd/$(d)/gcd.ok)
+	@tclsh block/gcd/report.tcl reports/blocks.md $(BLOCKS_DESIGNS)
 
 # wall time of the CI design's whole gate (ORFS, DRC, LVS, STA) on 2 cores
 .PHONY: gcd-bench

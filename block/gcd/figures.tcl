@@ -6,6 +6,8 @@
 #   NL_LIB      the corner's Liberty      NL_CORNER  its name (tt | ss)
 #   NL_OUT      output folder             NL_POWER_PERIOD  clock period (ns) for report_power
 #   NL_NETLIST  1: also write NL_OUT/<top>.v with power pins and every cell (for LVS)
+#   NL_SDC, NL_STEP_PS  (optional) search the shortest closing period of the
+#               routed block: our SDC at each period, grid NL_STEP_PS ps
 # Prints "FIG key value" lines; the caller (block/gcd/flow.tcl) files them.
 foreach v {NL_RESULTS NL_LIB NL_CORNER NL_OUT NL_POWER_PERIOD} {
     if {![info exists env($v)]} { puts stderr "figures: $v not set"; exit 2 }
@@ -58,6 +60,46 @@ foreach l [split $ann \n] {
     incr unann
 }
 puts "FIG unannotated_$c $unann"
+
+# The shortest clock period at which this routed block closes at this corner
+# (setup and hold slack >= 0): our SDC (NL_SDC, its 'set clk_period' line
+# replaced) sourced at each period tried, bisection on a grid of NL_STEP_PS;
+# the block and its parasitics stay as routed.
+proc constrain {p} {
+    set f [open $::env(NL_SDC)]; set t [read $f]; close $f
+    if {![regsub -line {^set clk_period \S+$} $t "set clk_period $p" t]} { puts stderr "figures: $::env(NL_SDC): no 'set clk_period' line"; exit 2 }
+    eval $t
+    propagate
+}
+proc closes_at {p} {
+    constrain $p
+    expr {[sta::worst_slack_cmd max] >= 0 && [sta::worst_slack_cmd min] >= 0}
+}
+if {[info exists env(NL_SDC)]} {
+    set step [expr {$env(NL_STEP_PS) / 1000.0}]
+    # a closing upper bound: double from the run's own period
+    set hi [expr {$step * ceil([get_property [lindex [all_clocks] 0] period] / $step)}]
+    set lo 0.0
+    constrain $hi
+    if {[sta::worst_slack_cmd min] < 0} {
+        # hold fails whatever the period (same-edge checks): it never closes
+        puts "FIG pmin_$c none"
+        set hi ""
+    }
+    while {$hi ne "" && ![closes_at $hi]} { set lo $hi; set hi [expr {2 * $hi}]; if {$hi > 1000} { puts stderr "figures: no closing period below 1 us"; exit 1 } }
+    while {$hi ne "" && $hi - $lo > $step * 1.5} {
+        set mid [expr {$step * round(($lo + $hi) / 2.0 / $step)}]
+        if {[closes_at $mid]} { set hi $mid } else { set lo $mid }
+    }
+    if {$hi ne ""} {
+        puts [format "FIG pmin_%s %.2f" $c $hi]
+        constrain $hi
+    }
+    sta::redirect_string_begin
+    report_checks -path_delay max -digits 3
+    set rpt [sta::redirect_string_end]
+    set f [open $env(NL_OUT)/sta_${c}_pmin.rpt w]; puts $f $rpt; close $f
+}
 
 # power at the common clock: the clock redefined on the same port, the routed
 # design unchanged; OpenROAD's default activities

@@ -5,8 +5,10 @@
 #                 netgen LVS of the Magic-extracted GDS against the powered
 #                 netlist with the cells' hand CDLs (block/rowtest/flow.tcl
 #                 drc / lvs), the gate;
-#   both:         OpenROAD STA at tt and ss with the routed parasitics, power at
-#                 a common clock, area and instance figures (block/gcd/figures.tcl).
+#   both:         OpenROAD STA at tt and ss with the routed parasitics, the
+#                 shortest period at which the routed block closes at each corner
+#                 (bisection in STA on a 10 ps grid), power at a common clock,
+#                 area and instance figures (block/gcd/figures.tcl).
 #   tclsh block/gcd/flow.tcl LIB DESIGN PERIOD OUT
 #     LIB nodelint | sky130hd, DESIGN gcd | gcd_step, PERIOD ns, OUT a folder
 # Environment: NL_JOBS (cores for ORFS, default 2), NL_PLATFORM_DIR (another
@@ -30,6 +32,8 @@ foreach v {FLOW_HOME PDK_ROOT} { if {![info exists env($v)]} { fail "gcd flow: $
 set out [file normalize $out]
 set jobs [expr {[info exists env(NL_JOBS)] ? $env(NL_JOBS) : 2}]
 set ppower [expr {[info exists env(NL_POWER_PERIOD)] ? $env(NL_POWER_PERIOD) : $period}]
+# the grid of the shortest-closing-period search on the routed block (ps)
+set step_ps 10
 
 set libs [dict create \
     nodelint [dict create tt $root/lib/nodelint_tt_025C_1v80.lib ss $root/lib/nodelint_ss_100C_1v60.lib] \
@@ -66,7 +70,10 @@ proc orfs {lib design period out} {
     # our SDC with the period of this run
     set f [open $root/block/gcd/constraint.sdc]; set sdc [read $f]; close $f
     if {![regsub -line {^set clk_period \S+$} $sdc "set clk_period $period" sdc]} { fail "gcd flow: block/gcd/constraint.sdc: no 'set clk_period' line" 2 }
-    set f [open $out/constraint.sdc w]; puts -nonewline $f $sdc; close $f
+    # rewritten only when it changes: ORFS reruns from synthesis on a newer SDC
+    set old ""
+    if {[file exists $out/constraint.sdc]} { set f [open $out/constraint.sdc]; set old [read $f]; close $f }
+    if {$sdc ne $old} { set f [open $out/constraint.sdc w]; puts -nonewline $f $sdc; close $f }
     clean_env
     lassign [sh $out/orfs.log make -f $env(FLOW_HOME)/Makefile DESIGN_CONFIG=$root/block/gcd/config.mk \
         NL_DESIGN=$design PLATFORM=$lib WORK_HOME=$out/orfs SDC_FILE=$out/constraint.sdc NUM_CORES=$jobs finish] code log
@@ -80,6 +87,7 @@ proc figures {res corner liberty out netlist} {
     global env root ppower
     set env(NL_RESULTS) $res; set env(NL_LIB) $liberty; set env(NL_CORNER) $corner
     set env(NL_OUT) $out; set env(NL_POWER_PERIOD) $ppower; set env(NL_NETLIST) $netlist
+    set env(NL_SDC) $root/block/gcd/constraint.sdc; set env(NL_STEP_PS) $::step_ps
     lassign [sh $out/figures_$corner.log openroad -exit -no_init $root/block/gcd/figures.tcl] code log
     if {$code || ![regexp "FIG done $corner" $log]} { fail "gcd flow: figures at $corner: [last_line $log] (see $out/figures_$corner.log)" }
     set d [dict create]
@@ -109,7 +117,7 @@ foreach c {tt ss} {
     set fig [dict merge $fig [timed sta_$c { figures $res $c [dict get $libs $lib $c] $out [expr {$c eq "tt" && $lib eq "nodelint"}] }]]
 }
 foreach k {die_um cell_area_um2 instances masters wns_tt whs_tt tns_tt wns_ss whs_ss tns_ss unannotated_tt unannotated_ss
-        power_w_tt leakage_w_tt power_w_ss leakage_w_ss} {
+        pmin_tt pmin_ss power_w_tt leakage_w_tt power_w_ss leakage_w_ss} {
     dict set r $k [dict get $fig $k]
 }
 set ok [expr {[dict get $r route_violations] == 0 && [dict get $r unannotated_tt] == 0 && [dict get $r unannotated_ss] == 0}]

@@ -179,7 +179,7 @@ inverter; the line's evaluating cells and its sense cell carry those.
 | `make platform` | the ORFS platform `platform/nodelint/`: its tech LEF (rule table's margins) and `platform.mk` (site, tap/fill/tie/buffer cells, dont_use) read off tech/ and lib/ into build/platform/nodelint/, then checked against tech/ (`platform/nodelint/check.tcl`) |
 | `make gcd` | ORFS's gcd (`$FLOW_HOME/designs/src/gcd`) through `$FLOW_HOME`'s Makefile on our platform (design config block/gcd/config.mk): synthesis to merged GDS, Magic drc(full) + KLayout DRC, netgen LVS with the hand CDLs, STA at tt/ss with the routed parasitics; build/gcd/nodelint/gcd/result.txt (needs a flip-flop in the Liberty) |
 | `make gcd-step` / `make gcd-hd` | the same for gcd_step (block/gcd/gcd_step.v, a combinational gcd step: the bring-up design, part of `make check`) / gcd through the same ORFS on sky130hd |
-| `make blocks-report` | reports/blocks.md: both libraries through the same ORFS, shortest closing clock period at tt and ss (searched, full ORFS runs), power at a common clock, leakage, area, route DRC; wall times to build/gcd/search/bench.md |
+| `make blocks-report` | reports/blocks.md: both libraries through the same ORFS (the runs of make gcd and gcd-hd), shortest period at which the routed block closes at tt and ss (bisection in STA), power at a common clock, leakage, area, route DRC; `make gcd-bench` (in `make bench`): the CI gate's wall time on 2 cores |
 
 Usage of the kit itself: `nodelint/nodelint [--template NAME|FILE] [--lef FILE] LAYOUT [CELL]`
 (a .mag or .gds), `nodelint/nodelint --lib` (all our cells),
