@@ -14,6 +14,10 @@
 #                   common clock (block/gcd/report.tcl)
 #   make gcd-bench  (part of make bench) the CI design's gate on 2 cores (taskset -c 0,1)
 GCD_PERIOD := $(shell sed -n 's/^set clk_period \([0-9.]*\)$$/\1/p' block/gcd/constraint.sdc)
+# gcd_step is bound by its input-to-output paths (60 % of the period): at 2.0 ns
+# sky130hd's post-route repair upsized cells past what detailed placement
+# could legalize (DPL-0036, ORFS 26Q2); both libraries run it at 3.0 ns
+GCD_PERIOD_gcd_step := 3.0
 PLATFORM_OUT := build/platform/nodelint
 PLATFORM_DEPS := $(wildcard platform/nodelint/*) lib/nodelint.lef $(foreach c,$(ALL_CELLS),build/$(c)/$(c).gds) \
 	tech/route.tcl $(TECH) build/gcd/libs.sum
@@ -33,13 +37,13 @@ gcd-step-hd: build/gcd/sky130hd/gcd_step/gcd.ok
 build/gcd/nodelint/%/gcd.ok: $(GCD_DEPS)
 	@mkdir -p $(dir $@)
 	@rm -f $@
-	@s=$$(date +%s); tclsh block/gcd/flow.tcl nodelint $* $(GCD_PERIOD) $(dir $@) > $(dir $@)flow.log 2>&1; st=$$?; \
+	@s=$$(date +%s); tclsh block/gcd/flow.tcl nodelint $* $(or $(GCD_PERIOD_$*),$(GCD_PERIOD)) $(dir $@) > $(dir $@)flow.log 2>&1; st=$$?; \
 	  echo "$*: $$(tail -1 $(dir $@)flow.log) ($$(( $$(date +%s) - s )) s, see $(dir $@)result.txt)"; \
 	  test $$st -eq 0 && touch $@
 build/gcd/sky130hd/%/gcd.ok: $(wildcard block/gcd/*)
 	@mkdir -p $(dir $@)
 	@rm -f $@
-	@tclsh block/gcd/flow.tcl sky130hd $* $(GCD_PERIOD) $(dir $@) > $(dir $@)flow.log 2>&1; st=$$?; \
+	@tclsh block/gcd/flow.tcl sky130hd $* $(or $(GCD_PERIOD_$*),$(GCD_PERIOD)) $(dir $@) > $(dir $@)flow.log 2>&1; st=$$?; \
 	  echo "sky130hd $*: $$(tail -1 $(dir $@)flow.log)"; test $$st -eq 0 && touch $@
 
 # until the library has a flip-flop, CI brings the platform up on gcd_step
@@ -56,7 +60,7 @@ bench: gcd-bench
 gcd-bench: $(PLATFORM_OUT)/platform.mk
 	@mkdir -p build/bench
 	@rm -rf build/bench/gcd_$(GCD_CI)
-	@s=$$(date +%s); NL_JOBS=2 taskset -c 0,1 tclsh block/gcd/flow.tcl nodelint $(GCD_CI) $(GCD_PERIOD) build/bench/gcd_$(GCD_CI) > build/bench/gcd_$(GCD_CI).log 2>&1; \
+	@s=$$(date +%s); NL_JOBS=2 taskset -c 0,1 tclsh block/gcd/flow.tcl nodelint $(GCD_CI) $(or $(GCD_PERIOD_$(GCD_CI)),$(GCD_PERIOD)) build/bench/gcd_$(GCD_CI) > build/bench/gcd_$(GCD_CI).log 2>&1; \
 	  t=$$(( $$(date +%s) - s )); { echo "# $(GCD_CI) through ORFS on platform/nodelint, make gcd's gate, taskset -c 0,1 (NUM_CORES=2)"; \
 	  echo "- $$(tail -1 build/bench/gcd_$(GCD_CI).log): $$t s wall"; sed 's/^time /- /' build/bench/gcd_$(GCD_CI)/times.txt; } > build/bench/gcd.md; cat build/bench/gcd.md
 

@@ -129,6 +129,25 @@ test "gcd: STA at tt and ss on the routed parasitics (every driver annotated), p
     expect {[dict get $r wns_ss] < [dict get $r wns_tt]} "ss slack [dict get $r wns_ss] not below tt [dict get $r wns_tt]"
 }
 
+test "gcd: the shortest closing period of the routed block at tt and ss, and it closes there and not 10 ps below" {
+    set r [gcd_result]
+    foreach c {tt ss} {
+        expect {[string is double -strict [dict get $r pmin_$c]]} "$c: pmin '[dict get $r pmin_$c]'"
+    }
+    expect {[dict get $r pmin_ss] > [dict get $r pmin_tt]} "ss period [dict get $r pmin_ss] not above tt [dict get $r pmin_tt]"
+    # the routed block re-timed at that period closes, 10 ps below it does not
+    set pm [dict get $r pmin_tt]
+    set below [format %.2f [expr {$pm - 0.01}]]
+    foreach {k v} [list NL_RESULTS $gcdout/orfs/results/nodelint/$gcd_ci/base NL_LIB $root/lib/nodelint_tt_025C_1v80.lib \
+            NL_CORNER tt NL_OUT $root/build/gcd/dmg NL_POWER_PERIOD $pm NL_NETLIST 0 \
+            NL_SDC $root/block/gcd/constraint.sdc NL_STEP_PS 10 NL_CHECK_PERIODS [list $pm $below]] { set ::env($k) $v }
+    file mkdir $root/build/gcd/dmg
+    lassign [run openroad -exit -no_init $root/block/gcd/figures.tcl] code out
+    foreach k {NL_RESULTS NL_LIB NL_CORNER NL_OUT NL_POWER_PERIOD NL_NETLIST NL_SDC NL_STEP_PS NL_CHECK_PERIODS} { unset ::env($k) }
+    expect {$code == 0 && [regexp -line "^FIG closes_tt_$pm 1" $out]} "does not close at $pm ns: $out"
+    expect {[regexp -line "^FIG closes_tt_$below 0" $out]} "closes at $below ns too: the search missed it: $out"
+}
+
 test "damage: a cell schematic with two pins swapped fails the block's LVS" {
     set r [gcd_result]
     set masters [dict get $r masters]

@@ -75,6 +75,12 @@ proc closes_at {p} {
     constrain $p
     expr {[sta::worst_slack_cmd max] >= 0 && [sta::worst_slack_cmd min] >= 0}
 }
+# NL_CHECK_PERIODS: only tell whether the block closes at each of these periods
+if {[info exists env(NL_SDC)] && [info exists env(NL_CHECK_PERIODS)]} {
+    foreach p $env(NL_CHECK_PERIODS) { puts "FIG closes_${c}_$p [closes_at $p]" }
+    puts "FIG done $c"
+    exit 0
+}
 if {[info exists env(NL_SDC)]} {
     set step [expr {$env(NL_STEP_PS) / 1000.0}]
     # a closing upper bound: double from the run's own period
