@@ -22,6 +22,9 @@ ifeq ($(NL_DESIGN),gcd)
 else ifeq ($(NL_DESIGN),gcd_step)
   export DESIGN_NAME = gcd_step
   export VERILOG_FILES = $(NL_ROOT)/block/gcd/gcd_step.v
+  # 49 pins around 300 cells: at 40 % sky130hd's input buffers could not be
+  # legalized beside the pins (DPL-0036 in CTS and global route, ORFS 26Q2)
+  NL_UTILIZATION = 25
 else
   $(error block/gcd/config.mk: NL_DESIGN=$(NL_DESIGN): want gcd or gcd_step)
 endif
@@ -33,5 +36,5 @@ export SDC_FILE ?= $(NL_ROOT)/block/gcd/constraint.sdc
 # 58-73 drivers of the routed block unannotated (seen on both libraries), and
 # STA must see the routed parasitics of every net
 export ADDER_MAP_FILE :=
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = $(or $(NL_UTILIZATION),40)
 export TNS_END_PERCENT = 100

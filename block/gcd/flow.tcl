@@ -70,10 +70,9 @@ proc orfs {lib design period out} {
     # our SDC with the period of this run
     set f [open $root/block/gcd/constraint.sdc]; set sdc [read $f]; close $f
     if {![regsub -line {^set clk_period \S+$} $sdc "set clk_period $period" sdc]} { fail "gcd flow: block/gcd/constraint.sdc: no 'set clk_period' line" 2 }
-    # rewritten only when it changes: ORFS reruns from synthesis on a newer SDC
-    set old ""
-    if {[file exists $out/constraint.sdc]} { set f [open $out/constraint.sdc]; set old [read $f]; close $f }
-    if {$sdc ne $old} { set f [open $out/constraint.sdc w]; puts -nonewline $f $sdc; close $f }
+    set f [open $out/constraint.sdc w]; puts -nonewline $f $sdc; close $f
+    # a fresh ORFS run: its make does not see a changed design config or platform
+    file delete -force $out/orfs
     clean_env
     lassign [sh $out/orfs.log make -f $env(FLOW_HOME)/Makefile DESIGN_CONFIG=$root/block/gcd/config.mk \
         NL_DESIGN=$design PLATFORM=$lib WORK_HOME=$out/orfs SDC_FILE=$out/constraint.sdc NUM_CORES=$jobs finish] code log
