@@ -22,3 +22,5 @@ not here, and on a row here with a field missing.
 | lint-lib-speed | nodelint --lib, every check and all-pairs abutment, 2 cores | < 30 s | 106 s wall, 138 s CPU (was 170 s for the composite alone) | 2 cores (taskset -c 0,1), host load 15-19 | `taskset -c 0,1 tclsh nodelint/nodelint -q --lib --no-reuse` | 15 |
 | hd-lint-speed | nodelint on every sky130_fd_sc_hd cell with abutment, 2 cores | < 60 s | 79-105 s wall over three runs (was 208 s) | 2 cores (taskset -c 0,1), host load 15-19 | taskset -c 0,1 make nodelint-hd | 15 |
 | ci-time | .ci/run from a fresh clone, taskset -c 0,1 | < 20 min | 25 min (1,509 s) | - | taskset -c 0,1 .ci/run | 16 |
+| gcd-period | gcd shortest closing clock period at tt, ours / sky130_fd_sc_hd, same ORFS (routed block, STA with its parasitics) | <= 0.80 | gcd not run: the Liberty has no flip-flop yet (synthesis stops at $_DFFE_PP_); gcd_step (combinational gcd step, implemented at 3.0 ns): 0.96 (3.79 / 3.96 ns) tt, 0.70 (5.41 / 7.75 ns) ss | tt_025C_1v80, routed, OpenRCX | make gcd; make gcd-hd; make blocks-report (reports/blocks.md) | 13 |
+| gcd-area | gcd cell area (logic cells), ours / sky130_fd_sc_hd, same ORFS | <= 2x | gcd not run (no flip-flop in the Liberty); gcd_step 2.38x (7204 / 3032 um2) | - | make gcd; make gcd-hd; make blocks-report (reports/blocks.md) | 13 |
