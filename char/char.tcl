@@ -23,7 +23,10 @@
 #   drive X                       load-axis scale: loads = X * char::loadbase
 #   input PIN ?-clock 0|1?
 #   output PIN -function EXPR ?-three_state EXPR?
-#                                 EXPR in Liberty syntax with ! & | ^ ( ) 0 1
+#                                 EXPR in Liberty syntax with ! & | ^ ( ) 0 1;
+#                                 -function none: no Boolean (a domino output,
+#                                 a line that is only released); -three_state:
+#                                 released (high-Z) while EXPR is true
 #   arc FROM TO SENSE ?-stim {PIN 0101 ...}? ?-when {PIN 0|1 ...}? ?-type T?
 #       ?-cond EXPR? ?-measure {PHASE rise|fall ...}?
 #                                 SENSE positive_unate|negative_unate; the
@@ -44,7 +47,14 @@
 #   latch IQ IQN -enable PIN -data PIN   a Liberty latch group (state IQ)
 #   setup_hold OUT ?-when {..}?  setup_falling / hold_falling of the latch's
 #                                 data to its enable, read on OUT (= the state)
-#   physical tap|filler|decap|tie dont_use/dont_touch and is_*_cell attributes
+#   domino CLK OUT -eval EXPR     a footed domino output (EXPR: what it evaluates
+#                                 to while CLK is high): CLK -> OUT is written
+#                                 as rising_edge (evaluate, rise tables) and
+#                                 falling_edge (precharge, fall tables); every
+#                                 measured data arc gets its timing windows to
+#                                 CLK measured (char/window.tcl)
+#   physical tap|filler|decap|tie dont_touch and is_*_cell attributes
+#                                 (dont_use: the table char/dont_use.tcl)
 #   physical antenna              an antenna diode: its pin has a capacitance
 #                                 and no function (as the kit's diode_2)
 #   clock_cell -balance F         a clock cell: its first arc's rise and fall
@@ -130,6 +140,12 @@ proc char::spec::setup_hold {out args} {
     set o [dict merge {-when {}} $args]
     dict set S setup_hold [list $out [dict get $o -when]]
 }
+proc char::spec::domino {clk out args} {
+    variable S
+    set o [dict merge {-eval ""} $args]
+    if {[dict get $o -eval] eq ""} { error "domino $clk $out: -eval EXPR (what OUT evaluates to) missing" }
+    dict set S domino [list $clk $out [dict get $o -eval]]
+}
 proc char::spec::physical {k} {
     variable S
     if {$k ni {tap filler decap tie antenna}} { error "physical: $k is not tap|filler|decap|tie|antenna" }
@@ -143,7 +159,7 @@ proc char::spec::input {pin args} {
 proc char::spec::output {pin args} {
     variable S
     set o [dict merge {-function "" -three_state ""} $args]
-    if {[dict get $o -function] eq ""} { error "output $pin: -function missing" }
+    if {[dict get $o -function] eq ""} { error "output $pin: -function missing (EXPR, or none)" }
     dict lappend S pins [list $pin output $o]
 }
 proc char::spec::arc {from to sense args} {
@@ -181,7 +197,7 @@ proc char::load_spec {cell} {
     set p [spec_path $cell]
     if {![file exists $p]} { cfail "char: $p: missing spec for cell $cell" }
     set ::char::spec::S [dict create cell $cell describe "" footprint $cell drive 1 \
-        pins {} arcs {} physical "" clock {} nearest_hd "" vectors {} phase 8.0 verilog "" grid {0 1 2 3 4 5 6} latch {} setup_hold {} tmax ""]
+        pins {} arcs {} physical "" clock {} nearest_hd "" vectors {} phase 8.0 verilog "" grid {0 1 2 3 4 5 6} latch {} setup_hold {} domino {} tmax ""]
     # a lambda in the spec namespace: the spec's own variables stay local
     if {[catch {apply [list {p} {source $p} ::char::spec] $p} err]} {
         cfail "char: $p: $err"
@@ -200,6 +216,9 @@ proc char::load_spec {cell} {
             if {$pin ni $names} { cfail "char: $p: stimulus pin $pin is not a declared pin" }
             if {![regexp {^[01]+$} $s]} { cfail "char: $p: stimulus $pin '$s' is not a string of 0/1" }
         }
+    }
+    foreach pin [lrange [dict get $S domino] 0 1] {
+        if {$pin ni $names} { cfail "char: $p: domino pin $pin is not a declared pin" }
     }
     return $S
 }
@@ -586,6 +605,13 @@ proc char::run_corner {cname cells out} {
         dict set cellvals $c $val
     }
 
+    # --- domino windows: bisection sessions of their own (char/window.tcl)
+    set windows [dict create]
+    if {!$skip_setup_hold} {
+        set dom [lmap c $cells {expr {[llength [dict get $specs $c domino]] ? $c : [continue]}}]
+        if {[llength $dom]} { set windows [win_measure $cname $dom $specs $out] }
+    }
+
     # --- assemble per-cell results
     set res [dict create]
     foreach c $cells {
@@ -659,6 +685,7 @@ proc char::run_corner {cname cells out} {
                 dict set R constraints $chk $de [expr {$th * 0.02}]
             }
         }
+        if {[dict exists $windows $c]} { dict set R windows [dict get $windows $c] }
         foreach ai $likes {
             set a [lindex [dict get $S arcs] $ai]
             set src -1
@@ -787,6 +814,16 @@ proc char::raw_integ {R name ta tb} {
     set v [raw_find $R $name $tb]
     return [expr {$s + 0.5*($v+$vp)*($tb-$tp)}]
 }
+# largest value of a column from ta to tb (the points in between and both ends)
+proc char::raw_max {R name ta tb} {
+    set c [raw_col $R $name]; set d [dict get $R d]; set n [dict get $R n]
+    set m [expr {max([raw_find $R $name $ta], [raw_find $R $name $tb])}]
+    for {set p [raw_at $R $ta]} {$p < [dict get $R np]} {incr p} {
+        if {[lindex $d [expr {$p*$n}]] >= $tb} break
+        set m [expr {max($m, [lindex $d [expr {$p*$n+$c}]])}]
+    }
+    return $m
+}
 # one measurement record (see run_corner); "" when it cannot be made
 proc char::raw_meas {R m} {
     switch -- [lindex $m 1] {
@@ -799,5 +836,8 @@ proc char::raw_meas {R m} {
         }
         integ { lassign $m - - v ta tb; return [raw_integ $R $v $ta $tb] }
         find  { lassign $m - - v t; return [raw_find $R $v $t] }
+        max   { lassign $m - - v ta tb; return [raw_max $R $v $ta $tb] }
     }
 }
+
+source [file join [file dirname [info script]] window.tcl]

@@ -120,6 +120,22 @@ proc char::lib_check_points {L R rel abs {prel 0.05}} {
             }
         }
     }
+    # domino windows (char/window.tcl): within one bisection step
+    if {[dict exists $R windows]} {
+        set clk [lindex [dict get $S domino] 0]
+        set step [expr {0.02 * [dict get [corner [dict get $R corner]] pscale]}]
+        dict for {pin W} [dict get $R windows] {
+            set seen [dict create]
+            foreach {chk de} $::char::win_checks {
+                set n [expr {[dict exists $seen $de] ? [dict get $seen $de] : 0}]
+                dict set seen $de [expr {$n + 1}]
+                set k [list $pin $clk ${de}_constraint $n]
+                if {![dict exists $L tables $k]} { lappend out "$chk ${de}_constraint of $pin missing"; continue }
+                set x [lindex [dict get $L tables $k] 0 0]; set v [dict get $W $chk]
+                if {abs($x - $v) > $step + 0.0001} { lappend out "$chk ${de}_constraint $pin: Liberty $x, re-simulated [fmt $v]" }
+            }
+        }
+    }
     foreach pin [inputs $S] {
         set pc [pin_caps $R $pin]
         if {![llength $pc]} continue

@@ -2,6 +2,8 @@
 #   char::lib_header CORNER     library header (units, thresholds, templates)
 #   char::lib_cell R            one cell group
 #   char::lib_file CORNER Rs    a whole library of the given cells
+# dont_use comes from one table, char/dont_use.tcl.
+source [file join [file dirname [info script]] dont_use.tcl]
 
 proc char::lib_header {cname} {
     variable slews; variable loadbase; variable thr_lo; variable thr_hi
@@ -72,6 +74,14 @@ proc char::lib_header {cname} {
 # Liberty boolean expression -> the same in Liberty's own form (spaces kept out)
 proc char::lib_expr {e} { return "([string map {" " ""} $e])" }
 
+# an output's function: a latch's state variable stays bare ("IQ"): Yosys's
+# dfflibmap matches a latch only when the output function is the variable
+# itself, and finds none in "(IQ)"
+proc char::lib_function {S f} {
+    if {[llength [dict get $S latch]] && $f in [lrange [dict get $S latch] 0 1]} { return $f }
+    return [lib_expr $f]
+}
+
 proc char::lib_table {kind name R tbl key} {
     set g [dict get $R spec grid]
     set n [llength $g]
@@ -100,10 +110,17 @@ proc char::lib_cell {R} {
     lappend t "  cell ($c) {"
     lappend t "    area : [fmt [expr {$w*$h}]];"
     lappend t "    cell_footprint : \"[dict get $S footprint]\";"
+    variable dont_use
+    if {[dict get $S physical] in {tap filler decap} && ![dict exists $dont_use $c]} {
+        cfail "char: $c: a [dict get $S physical] cell missing from char/dont_use.tcl"
+    }
+    if {[dict exists $dont_use $c]} {
+        lappend t "    /* dont_use: [dict get $dont_use $c] (char/dont_use.tcl) */" "    dont_use : true;"
+    }
     switch -- [dict get $S physical] {
-        tap    { lappend t "    dont_use : true;" "    dont_touch : true;" "    is_tap_cell : true;" }
-        filler { lappend t "    dont_use : true;" "    dont_touch : true;" "    is_filler_cell : true;" }
-        decap  { lappend t "    dont_use : true;" "    dont_touch : true;" "    is_decap_cell : true;" }
+        tap    { lappend t "    dont_touch : true;" "    is_tap_cell : true;" }
+        filler { lappend t "    dont_touch : true;" "    is_filler_cell : true;" }
+        decap  { lappend t "    dont_touch : true;" "    is_decap_cell : true;" }
         tie    { lappend t "    dont_touch : true;" "    is_tie_cell : true;" }
         antenna {
             # as the kit's diode_2: no attribute, an input pin with its
@@ -159,12 +176,15 @@ proc char::lib_cell {R} {
                 lappend t "      \}"
             }
         }
+        if {[dict exists $R windows $pin]} {
+            lappend t {*}[lib_windows $S [dict get $R windows $pin]]
+        }
         lappend t "    }"
     }
     foreach pin [outputs $S] {
         lappend t "    pin ($pin) {"
         lappend t "      direction : output;"
-        lappend t "      function : \"[lib_expr [pinopt $S $pin -function]]\";"
+        if {[pinopt $S $pin -function] ne "none"} { lappend t "      function : \"[lib_function $S [pinopt $S $pin -function]]\";" }
         if {[pinopt $S $pin -three_state] ne ""} { lappend t "      three_state : \"[lib_expr [pinopt $S $pin -three_state]]\";" }
         set arcs {}
         set ai -1
@@ -178,20 +198,31 @@ proc char::lib_cell {R} {
         foreach ai $arcs {
             set a [lindex [dict get $S arcs] $ai]
             set A [dict get $R arcs $ai]
-            lappend t "      timing () {"
-            lappend t "        related_pin : \"[dict get $a from]\";"
-            lappend t "        timing_sense : [dict get $a sense];"
-            lappend t "        timing_type : [dict get $a type];"
-            if {[dict get $a like] ne ""} { lappend t "        /* tables of the [dict get $a like] arc (same position in the network); make test re-simulates 5 points of this arc */" }
-            if {[dict get $a cond] ne ""} {
-                lappend t "        when : \"[lib_expr [dict get $a cond]]\";" "        sdf_cond : \"[lib_expr [dict get $a cond]]\";"
+            # a domino's CLK arc: evaluation launched by CLK's rise (X rises),
+            # precharge by its fall (X falls), as a register's clock arcs
+            if {[llength [dict get $S domino]] && [dict get $a from] eq [lindex [dict get $S domino] 0]} {
+                set groups {rise {rising_edge non_unate "evaluation: CLK rises with the inputs set"} fall {falling_edge non_unate "precharge: CLK falls"}}
+            } else {
+                set groups [list {} [list [dict get $a type] [dict get $a sense] ""]]
             }
-            foreach out {rise fall} {
-                if {![dict exists $A $out]} continue
-                lappend t [lib_table delay cell_$out $R [dict get $A $out] delay]
-                lappend t [lib_table delay ${out}_transition $R [dict get $A $out] trans]
+            foreach {only g} $groups {
+                lassign $g type sense why
+                lappend t "      timing () {"
+                lappend t "        related_pin : \"[dict get $a from]\";"
+                lappend t "        timing_sense : $sense;"
+                lappend t "        timing_type : $type;"
+                if {$why ne ""} { lappend t "        /* $why */" }
+                if {[dict get $a like] ne ""} { lappend t "        /* tables of the [dict get $a like] arc (same position in the network); make test re-simulates 5 points of this arc */" }
+                if {[dict get $a cond] ne ""} {
+                    lappend t "        when : \"[lib_expr [dict get $a cond]]\";" "        sdf_cond : \"[lib_expr [dict get $a cond]]\";"
+                }
+                foreach out {rise fall} {
+                    if {![dict exists $A $out] || ($only ne "" && $out ne $only)} continue
+                    lappend t [lib_table delay cell_$out $R [dict get $A $out] delay]
+                    lappend t [lib_table delay ${out}_transition $R [dict get $A $out] trans]
+                }
+                lappend t "      }"
             }
-            lappend t "      }"
             lappend t "      internal_power () {"
             lappend t "        related_pin : \"[dict get $a from]\";"
             if {[dict get $a cond] ne ""} { lappend t "        when : \"[lib_expr [dict get $a cond]]\";" }
@@ -205,6 +236,26 @@ proc char::lib_cell {R} {
     }
     lappend t "  }"
     return [join $t \n]
+}
+
+# a domino data pin's timing windows to CLK (char/window.tcl): one constraint
+# group per check, the data edge it constrains only
+proc char::lib_windows {S W} {
+    set clk [lindex [dict get $S domino] 0]
+    set why {
+        setup_rising  "a falling input is down before evaluation begins"
+        hold_rising   "a high input stays high until the evaluation has discharged the dynamic node"
+        setup_falling "an input rising during evaluation rises early enough for a full output pulse"
+        hold_falling  "an input rising for the next cycle waits until precharge has begun"
+    }
+    set t {}
+    foreach {chk de} $::char::win_checks {
+        lappend t "      timing () \{" "        related_pin : \"$clk\";" "        timing_type : $chk;"
+        lappend t "        /* [dict get $why $chk]: measured, char/window.tcl */"
+        lappend t "        ${de}_constraint (scalar) \{" "          values (\"[fmt [dict get $W $chk]]\");" "        \}"
+        lappend t "      \}"
+    }
+    return $t
 }
 
 proc char::lib_file {cname Rs} {

@@ -17,7 +17,10 @@ CHAR_CORNERS ?= tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 CHAR_SPECS   := $(notdir $(basename $(wildcard char/specs/*.tcl)))
 CHAR_CELLS   := $(filter $(CHAR_SPECS),$(ALL_CELLS))
 CHAR_NOSPEC  := $(filter-out $(CHAR_SPECS),$(ALL_CELLS))
-CHAR_SRC     := char/char.tcl char/liberty.tcl char/run.tcl
+# the measurements depend on CHAR_SIM; the Liberty text also on CHAR_LIBW
+CHAR_SIM     := char/char.tcl char/window.tcl char/run.tcl
+CHAR_LIBW    := char/liberty.tcl char/dont_use.tcl char/writelib.tcl
+CHAR_SRC     := $(sort $(CHAR_SIM) $(CHAR_LIBW))
 CHAR_DIR     ?= build/char
 
 .PHONY: views char-tt char-note char-check char-all bench-char
@@ -35,10 +38,13 @@ char-note:
 
 char-tt: lib/nodelint_tt_025C_1v80.lib
 
-# one cell at one corner: build/char/<corner>/<cell>.lib
+# one cell at one corner: the measurements build/char/<corner>/<cell>/results.tcl,
+# then the Liberty build/char/<corner>/<cell>.lib written from them
 define CHAR_CELL_RULE
-$(CHAR_DIR)/$(1)/$(2).lib: build/$(2)/$(2).spice char/specs/$(2).tcl $(CHAR_SRC)
+$(CHAR_DIR)/$(1)/$(2)/results.tcl: build/$(2)/$(2).spice char/specs/$(2).tcl $(CHAR_SIM)
 	@tclsh char/run.tcl $(1) $(CHAR_DIR)/$(1)/$(2) $(2) > /dev/null
+$(CHAR_DIR)/$(1)/$(2).lib: $(CHAR_DIR)/$(1)/$(2)/results.tcl $(CHAR_LIBW)
+	@tclsh char/writelib.tcl $(1) $(CHAR_DIR)/$(1)/$(2) $(2)
 	@cp $(CHAR_DIR)/$(1)/$(2)/$(2).lib $$@
 endef
 $(foreach k,$(CHAR_CORNERS),$(foreach c,$(CHAR_CELLS),$(eval $(call CHAR_CELL_RULE,$(k),$(c)))))

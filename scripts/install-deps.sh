@@ -24,4 +24,10 @@ if ! command -v gnuplot >/dev/null; then
     export DEBIAN_FRONTEND=noninteractive
     { apt-get update -qq && apt-get install -y -qq gnuplot-nox >/dev/null; } || echo "install-deps: gnuplot not installed (only make domino plots need it)" >&2
 fi
+# verilator: tests/views.test.tcl lints lib/nodelint.v with verilator --lint-only
+if ! command -v verilator >/dev/null; then
+    export DEBIAN_FRONTEND=noninteractive
+    apt-get update -qq
+    apt-get install -y -qq verilator >/dev/null
+fi
 echo "install-deps: ok"

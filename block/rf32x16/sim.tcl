@@ -6,7 +6,9 @@
 #   tclsh block/rf32x16/sim.tcl WORDS BITS NETLIST OUTDIR
 #     NETLIST  OpenROAD's write_verilog (no power pins) of rf<W>x<B>
 #     models   lib/nodelint.v (NL_MODELS overrides it)
-# Read bit lines are declared wand in the simulated copy (see below).
+# Read bit lines stay plain wires: rfrd_1 pulls its line to 0 or releases it
+# (z), pch_4 precharges it and keeps its charge while CLK is high (the models
+# in lib/nodelint.v), as the silicon.
 # Prints "SIM pass words W checks N" or "SIM FAIL <first mismatch>"; exit 0/1,
 # 2 on bad input.  Physical-only cells (tap, fill) are dropped from the copy
 # of the netlist that is simulated.
@@ -25,15 +27,11 @@ file mkdir $out
 set f [open $net]; set t [read $f]; close $f
 regsub -all -line {^\s*(tap|fill_\d+|decap_\d+)\s+\S+\s*\(\s*\);\s*$} $t {} t
 regsub -all {\n\s*(tap|fill_\d+|decap_\d+)\s+\S+\s*\(\s*\);} $t {} t
-# read bit lines: each rfrd_1 model is the precharged line as seen by one
-# port (RBL = !(RWL & B)) and pch_4 releases the line (z) while CLK is high;
-# several ports on one line compose as a wired AND, so those nets are
-# declared wand (a line reads 1 unless some port pulls it low)
+# every read bit line must have its precharge header (else it floats: z)
 set rbl [lsort -unique [lmap {- n} [regexp -all -inline {\.RBL\(([^)\s]+)\)} $t] {set n}]]
 if {![llength $rbl]} { fail "$net: no rfrd_1 RBL connections" }
-foreach n $rbl {
-    if {![regsub -line "^(\\s*)wire [string map {[ \\[ ] \\]} $n];" $t "\\1wand $n;" t]} { fail "$net: no wire declaration for $n" }
-}
+set pz [lmap {- n} [regexp -all -inline {\.Z\(([^)\s]+)\)} $t] {set n}]
+foreach n $rbl { if {$n ni $pz} { fail "$net: read bit line $n has no pch_4" } }
 set f [open $out/${top}_sim.v w]; puts -nonewline $f $t; close $f
 
 set mask [expr {(1 << $B) - 1}]

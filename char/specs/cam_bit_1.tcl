@@ -1,5 +1,6 @@
 # cam_bit_1: CAM bit -- lat_we_1 storage plus an XNOR compare on the match
-# line ML (open drain, precharged).  ML = !((SL & !IQ) | (SL_N & IQ)).
+# line ML (open drain, precharged): pulled to 0 while (SL & !IQ) | (SL_N & IQ),
+# released (high-Z) otherwise.
 describe "CAM bit: stores D while WE is high; ML (precharged) falls when the search lines mismatch the stored bit."
 footprint cam_bit
 drive 1
@@ -10,18 +11,18 @@ input D
 input WE -clock 1
 input SL
 input SL_N
-output ML -function "!((SL&IQN)|(SL_N&IQ))"
+output ML -function "0" -three_state "!((SL&IQN)|(SL_N&IQ))"
 latch IQ IQN -enable WE -data D
 # stored 0 (written in phase 1), ML released in phase 3, SL rises in phase 4
-arc SL ML negative_unate -stim {WE 01000 D 00000 SL 00001} -pull {ML up 11100} -measure {4 fall}
+arc SL ML negative_unate -type three_state_enable -stim {WE 01000 D 00000 SL 00001} -pull {ML up 11100} -measure {4 fall}
 # stored 1, SL_N rises
-arc SL_N ML negative_unate -stim {WE 01000 D 11111 SL_N 00001} -pull {ML up 11100} -measure {4 fall}
+arc SL_N ML negative_unate -type three_state_enable -stim {WE 01000 D 11111 SL_N 00001} -pull {ML up 11100} -measure {4 fall}
 pincap D -when {WE 0} -pull {ML up 111}
 pincap WE -when {D 0} -pull {ML up 111}
 verilog {
     reg IQ;
     always @* if (WE) IQ = D;
-    assign ML = !((SL & !IQ) | (SL_N & IQ));
+    assign ML = ((SL & !IQ) | (SL_N & IQ)) ? 1'b0 : 1'bz;
 }
 vectors {
     {WE 1 D 0 SL 0 SL_N 0 @ML 1} {WE 0 D 0 SL 0 SL_N 0 @ML 1} {WE 0 D 0 SL 0 SL_N 0} {WE 0 D 0 SL 1 SL_N 0}

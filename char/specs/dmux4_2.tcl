@@ -1,7 +1,7 @@
 # dmux4_2: footed domino 4:1 read mux, one-hot selects, drive 2.
-# CLK -> X positive_unate (D0 = S0 = 1); Dk -> X and Sk -> X positive_unate,
-# rise only, with the other of the pair high.  Selects and data may fall only
-# while CLK is low.
+# CLK -> X rising_edge / falling_edge (D0 = S0 = 1); Dk -> X and Sk -> X
+# positive_unate, rise only, with the other of the pair high; no function on
+# X; the windows of D0 and S0 to CLK measured (the others take theirs).
 describe "Footed domino 4:1 mux, drive 2: CLK high evaluates X = D0&S0 | D1&S1 | D2&S2 | D3&S3 (S one-hot)."
 footprint dmux4
 drive 2
@@ -10,7 +10,8 @@ nearest_hd sky130_fd_sc_hd__mux4_1
 input CLK -clock 1
 foreach k {0 1 2 3} { input D$k }
 foreach k {0 1 2 3} { input S$k }
-output X -function "CLK&((D0&S0)|(D1&S1)|(D2&S2)|(D3&S3))"
+output X -function none
+domino CLK X -eval "(D0&S0)|(D1&S1)|(D2&S2)|(D3&S3)"
 arc CLK X positive_unate -when {D0 1 S0 1}
 foreach k {0 1 2 3} {
     set like [expr {$k ? {-like D0} : {}}]

@@ -1,6 +1,6 @@
 # dor16_4: footed domino OR16, drive 4 (wide-OR read-out).  Modelled like dor4_1:
-# CLK -> X positive_unate (evaluate rise, precharge fall), each input -> X
-# positive_unate rise only; inputs may fall only while CLK is low.
+# CLK -> X rising_edge (evaluate) / falling_edge (precharge), each input -> X
+# positive_unate rise only, no function on X; measured input windows to CLK.
 describe "Footed domino OR16, drive 4: CLK low precharges (X = 0); CLK high evaluates X = A0|...|A15."
 footprint dor16
 drive 4
@@ -8,7 +8,8 @@ grid {0 2 3 4 6}
 input CLK -clock 1
 set ins {}
 for {set i 0} {$i < 16} {incr i} { input A$i; lappend ins A$i }
-output X -function "CLK&([join $ins |])"
+output X -function none
+domino CLK X -eval "[join $ins |]"
 arc CLK X positive_unate -when {A0 1}
 arc A0 X positive_unate -stim {CLK 011 A0 001}
 foreach p [lrange $ins 1 end] { arc $p X positive_unate -stim [list CLK 011 $p 001] -like A0 }

@@ -1,13 +1,13 @@
 # dor4_1: footed domino OR4 with keeper and static output inverter.
-# OpenSTA model: X = CLK & (A|B|C|D) with
-#   CLK -> X positive_unate: CLK rise evaluates (X rises, A high), CLK fall
-#            precharges (X falls) -- both tables;
+# OpenSTA model (reports/char_notes.md): X has no Boolean function (CLK&f
+# would lie: an input falling during evaluation does not lower X);
+#   CLK -> X rising_edge (evaluation, X rises, A high) and falling_edge
+#            (precharge, X falls), measured as one arc;
 #   A..D -> X positive_unate, rise only: an input rising while CLK is high
 #            discharges DYN; an input falling cannot raise DYN again, so there
-#            is no fall arc (X falls only through CLK).
-# Constraint the data inputs must meet (not yet in the Liberty, see
-# reports/char_notes.md): an input may rise at any time but may fall only
-# while CLK is low (after CLK falls, before the next CLK rise).
+#            is no fall arc (X falls only through CLK);
+#   each input's timing windows to CLK (setup/hold to both CLK edges),
+#            measured by char/window.tcl.
 describe "Footed domino OR4: CLK low precharges (X = 0); CLK high evaluates X = A|B|C|D."
 footprint dor4
 drive 1
@@ -15,7 +15,8 @@ grid {0 2 3 4 6}
 nearest_hd sky130_fd_sc_hd__or4_1
 input CLK -clock 1
 foreach p {A B C D} { input $p }
-output X -function "CLK&(A|B|C|D)"
+output X -function none
+domino CLK X -eval "A|B|C|D"
 arc CLK X positive_unate -when {A 1}
 arc A X positive_unate -stim {CLK 011 A 001}
 foreach p {B C D} { arc $p X positive_unate -stim [list CLK 011 $p 001] -like A }

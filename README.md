@@ -163,6 +163,48 @@ pch_4 is the precharge header of a shared dynamic line (a read bit line, a wide-
 node built from several cells, a match line): it has no pull-down, no keeper and no
 inverter; the line's evaluating cells and its sense cell carry those.
 
+## Using the library in a flow
+
+The views are lib/nodelint_<corner>.lib (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95),
+lib/nodelint.lef and lib/nodelint.v. What a tool may pick on its own:
+
+- **For synthesis and the resizer:** the static cells (inverters, buffers, the
+  hvt family, nand/nor/and/or/aoi/oai, xor/xnor, mux2, the clock cells), tiehi/tielo
+  (hilomap / insert_tiecells) and lat_we_1, the library's latch: a plain Yosys run
+  (`dfflibmap -liberty` then `abc -liberty`, no `-dont_use`) maps latch RTL onto it.
+- **For generators and designers only (`dont_use : true`):** the domino cells
+  (dor4_1, dor8_2, dor16_4, dand4_1, dmux4_2: CLK must be a clock and the inputs must
+  rise only while it is high; a mapper drove CLK with data), pch_4 (a precharge header),
+  the array cells rfrd_1, rom_b0_1, rom_b1_1 (they pull a precharged line low and never
+  drive it high), cam_bit_1, cam_ml_2, and tap, fill_*, decap_4 (placed by their flow
+  steps). The list and the reason for each are in one table, `char/dont_use.tcl`; the
+  Liberty writer copies the reason beside the flag and `tests/views.test.tcl` holds every
+  Liberty to that table.
+- **What the Liberty says, so tools read it as meant:** lat_we_1's Q is the bare state
+  variable (`function : "IQ"`) of its latch group. Open-drain outputs (rfrd_1 RBL,
+  rom_b0_1 / rom_b1_1 BL, cam_bit_1 ML) are `three_state` with function 0 (rom_b1_1:
+  always released), pch_4's Z is 1 while CLK is low and released while it is high; their
+  arcs are `three_state_enable`. A domino output X has **no function** (CLK & f would
+  lie: an input that falls during evaluation does not lower X); STA needs only its arcs:
+  CLK -> X `rising_edge` (evaluation) and `falling_edge` (precharge), each data input ->
+  X rise only.
+- **Domino constraints (measured per corner, char/window.tcl):** on every data input,
+  relative to CLK: `setup_rising` (a falling input is down before evaluation begins) and
+  `hold_rising` (an input high when evaluation begins stays high until the dynamic node
+  has discharged), `setup_falling` (an input rising during evaluation rises early enough
+  for a full X pulse) and `hold_falling` (an input rising for the next cycle waits until
+  precharge has begun). An input that falls later in the evaluation is outside the domino
+  rule (inputs only rise while CLK is high) but does not disturb the silicon: X keeps its
+  1 until CLK falls, and the Verilog model reports the fall. OpenSTA shows them as setup
+  and hold checks at the pins (`report_checks -to inst/A`).
+- **Gate-level simulation (lib/nodelint.v):** open-drain outputs are z when released and
+  0 when pulling; pch_4 keeps its line's charge while CLK is high (1, or 0 once pulled),
+  so a precharged line routed as a plain wire reads as the silicon. A domino output is
+  0 in precharge, rises when its function is 1 during evaluation and keeps 1 until CLK
+  falls, printing `DOMINO ...` on an input that falls while CLK is high. The Liberty's
+  constraints are `$setuphold` checks (iverilog parses and ignores timing checks).
+  iverilog, Yosys `read_verilog` and `verilator --lint-only` read the file without error.
+
 ## Other make targets
 
 | target | what |
@@ -193,4 +235,5 @@ file). A report of a file outside our build tree goes to `--out` or `build/nodel
 Magic 8.3 (device generators, DRC `drc(full)`, extraction, LEF), netgen (LVS with
 `sky130A_setup.tcl`), KLayout (`sky130A_mr.drc` with feol, beol, offgrid),
 tcllib (json), OpenROAD/OpenSTA (blocks), ngspice (characterization), iverilog (Verilog models),
+Yosys and Verilator (the views tests; Verilator installed by scripts/install-deps.sh when missing),
 gnuplot for the domino plots (`make domino` only; installed by scripts/install-deps.sh). Nothing from the PDK or ORFS is copied into the repository.

@@ -55,22 +55,32 @@ spec per cell in `char/specs/`), make targets in `mk/char.mk`, gates in
 
 ## How the domino cells are modelled for OpenSTA
 
-dor4_1, dor8_2, dor16_4, dand4_1, dmux4_2 (X = CLK & f(inputs)):
+dor4_1, dor8_2, dor16_4, dand4_1, dmux4_2 (spec `domino CLK X -eval f`):
 
-- CLK is a clock pin. CLK -> X is a combinational positive_unate arc with both
-  tables: CLK rise evaluates (X rises, measured with the inputs that make f
-  true), CLK fall precharges (X falls). A clock through this arc times the
-  read-out as a pulse.
+- X has no `function`: X = CLK & f would lie (an input falling during evaluation
+  does not lower X: the dynamic node cannot recharge), and with no function no
+  mapper can use the cell (it is `dont_use` as well, char/dont_use.tcl).
+- CLK is a clock pin. CLK -> X is measured as one arc (CLK rise with the inputs
+  that make f true: X rises; CLK fall: X falls) and written as two timing groups,
+  `rising_edge` with the rise tables (evaluation) and `falling_edge` with the fall
+  tables (precharge), so OpenSTA launches X from CLK as from a register.
 - Each data input -> X is positive_unate with rise tables only, measured with
   CLK already high (CLK 0-1-1, the input 0-0-1): an input rising during
-  evaluation discharges DYN and raises X. A falling input cannot raise DYN
-  again, so there is no fall arc; X falls only through CLK.
-- Constraints between them (the Liberty does not hold them yet): an input may
-  rise at any time but must not fall while CLK is high, i.e. a non-sequential
-  hold check of the input's fall after CLK's fall and a setup of the input's
-  fall before CLK's rise (so that no input is still falling when evaluation
-  starts). They are not measured here; the domino bench
-  (`make domino`, char/reports/domino_*.md) gives the evaluation window.
+  evaluation discharges DYN and raises X. There is no fall arc.
+- Each data input has four scalar constraints to CLK, measured by char/window.tcl
+  at every corner (both slews 0.1225 ns, X at the middle load, bisection on a
+  20 ps grid, 40 ps at ss, from -400 to +480 ps, twice at ss): `setup_rising`
+  fall_constraint (a falling input is down before evaluation begins: X stays below
+  50 % and ends below 20 %), `hold_rising` fall_constraint (an input high when
+  evaluation begins stays high until X ends the evaluation above 80 %),
+  `setup_falling` rise_constraint (an input rising during evaluation rises early
+  enough for X to reach 80 % before precharge) and `hold_falling` rise_constraint
+  (an input rising for the next cycle leaves X below 50 %). The -like inputs take
+  the measured input's values; dand4_1's four inputs (stack positions) and
+  dmux4_2's D0 and S0 are measured each. Why not "hold the input until CLK falls":
+  measured, an input that falls after hold_rising leaves X at its evaluated 1 until
+  precharge, so no electrical window ends at CLK's fall; that rule (inputs only
+  rise during evaluation) is the model's report, not an STA check.
 - pch_4 (precharge header): Z is three_state "CLK" with function 1; CLK -> Z
   is a three_state_enable arc with the rise tables (Z pulled up when CLK
   falls), measured with Z pulled low by an ideal switch beforehand.
@@ -86,12 +96,32 @@ dor4_1, dor8_2, dor16_4, dand4_1, dmux4_2 (X = CLK & f(inputs)):
   from which every larger one stores the new value (setup) or keeps the old
   one (hold). tt: setup 140 / 180 ps, hold -120 / -160 ps (data rise / fall).
   Not a slew table, and no delay-pushout criterion (capture only).
-- cam_bit_1: the same latch; ML = !((SL & IQN) | (SL_N & IQ)). rfrd_1,
-  rom_b0_1, rom_b1_1, cam_bit_1 pull a precharged line low (open drain): the
-  Liberty function is the value of the precharged line and the arcs are fall
-  arcs, measured with the line precharged by an ideal switch that opens one
-  phase before the read. cam_ml_2: ML is the line the bits pull down, taken
+- Q's function is the bare state variable "IQ": Yosys's dfflibmap finds no
+  latch in "(IQ)" (char::lib_function).
+- cam_bit_1: the same latch; ML pulled to 0 while (SL & IQN) | (SL_N & IQ).
+  rfrd_1, rom_b0_1, rom_b1_1, cam_bit_1 pull a precharged line low (open drain):
+  the Liberty output is `three_state` (released) when the cell does not pull,
+  with function 0 (rom_b1_1: three_state "1", no function: it never drives its
+  line), and the arcs are three_state_enable fall arcs, measured with the line
+  precharged by an ideal switch that opens one phase before the read. cam_ml_2: ML is the line the bits pull down, taken
   as an input (MATCH = ML); PCH_N has its capacitance only.
+
+## dont_use
+
+One table, `char/dont_use.tcl`: the cells a synthesizer or resizer must not
+pick on its own (domino, pch_4, rfrd_1, rom_b0_1, rom_b1_1, cam_bit_1,
+cam_ml_2, tap, fill_*, decap_4), each with its reason, which the writer puts
+as a comment beside `dont_use : true`. Not listed, as in sky130_fd_sc_hd:
+tiehi/tielo, diode_2 and lat_we_1 (the latch synthesis maps onto; dfflibmap
+honours dont_use).
+
+## Make: measurements and Liberty text apart
+
+`build/char/<corner>/<cell>/results.tcl` (char/run.tcl: the ngspice session)
+depends on the netlist, the spec and char/char.tcl, window.tcl, run.tcl; the
+Liberty text (`char/writelib.tcl` from results.tcl) also on char/liberty.tcl and
+char/dont_use.tcl, so a change of the writer or of the table rewrites every
+Liberty without simulating again.
 
 ## CI and `make`
 
