@@ -7,6 +7,7 @@
 set here [file dirname [file normalize [info script]]]
 source $here/char.tcl
 source $here/libcmp.tcl
+source $here/dont_use.tcl
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 if {[llength $argv] < 2} { puts stderr "usage: tclsh char/datasheet.tcl DIR CELL..."; exit 2 }
 set argv [lassign $argv dir]
@@ -19,7 +20,7 @@ proc truth {S} {
     if {[llength $ins] > 3} { return {} }
     foreach o $outs {
         set f [char::pinopt $S $o -function]
-        if {[regexp {IQ} $f]} { return {} }
+        if {[regexp {IQ} $f] || $f eq "none" || [char::pinopt $S $o -three_state] ne ""} { return {} }
         set e [string map {& && | ||} $f]
         foreach p [lsort -decreasing [concat $ins]] { regsub -all "\\m$p\\M" $e "\$v($p)" e }
         dict set ex $o $e
@@ -34,6 +35,19 @@ proc truth {S} {
         lappend t "| [join $row { | }] |"
     }
     return $t
+}
+
+# an output's function as the Liberty and the Verilog model have it
+proc function_words {S o} {
+    set f [char::pinopt $S $o -function]
+    set ts [char::pinopt $S $o -three_state]
+    if {[llength [dict get $S domino]] && [lindex [dict get $S domino] 1] eq $o} {
+        lassign [dict get $S domino] clk - ev
+        return "$o = 0 while $clk is low; while $clk is high $o rises when $ev is 1 and keeps 1 until $clk falls (no Liberty function: inputs may only rise during evaluation)"
+    }
+    if {$ts eq "1"} { return "$o never driven (released, high-Z)" }
+    if {$ts ne ""} { return "$o = $f, released (high-Z) while $ts" }
+    return "$o = $f"
 }
 
 proc mid {g} { lsearch $g 3 }
@@ -63,11 +77,12 @@ if {[catch {
         lappend md "Size [format %.2f $w] x [format %.2f $h] um, area [format %.2f [expr {$w*$h}]] um2 ([expr {round($w/0.46)}] sites of 0.46 um, 16 tracks)."
         if {[dict get $S physical] eq "antenna"} {
             lappend md "Physical cell (antenna): LEF CLASS CORE ANTENNACELL with ANTENNADIFFAREA on [join [char::inputs $S] {, }]; in the Liberty an input pin with its capacitance, no function (as the kit's diode_2)."
-        } elseif {[dict get $S physical] ne ""} { lappend md "Physical cell ([dict get $S physical]): dont_touch[expr {[dict get $S physical] ne {tie} ? {, dont_use} : {}}] in the Liberty." }
+        } elseif {[dict get $S physical] ne ""} { lappend md "Physical cell ([dict get $S physical]): dont_touch in the Liberty." }
+        if {[dict exists $char::dont_use $c]} { lappend md "dont_use in the Liberty: [dict get $char::dont_use $c] (char/dont_use.tcl)." }
         lappend md ""
         set outs [char::outputs $S]
         if {[llength $outs]} {
-            lappend md "Function: [join [lmap o $outs {string cat "$o = " [char::pinopt $S $o -function]}] {; }]."
+            lappend md "Function: [join [lmap o $outs {function_words $S $o}] {; }]."
             if {[llength [dict get $S latch]]} { lappend md "State IQ: a latch, enable [lindex [dict get $S latch] 2], data [lindex [dict get $S latch] 3]." }
             set tt [truth $S]
             if {[llength $tt]} { lappend md "" {*}$tt }

@@ -74,7 +74,7 @@ reports/compare_hd.md: char/compare.tcl char/extract_hd.tcl flow/pex.tcl $(CHAR_
 # one page per cell: datasheets/<c>.md + <c>.png (KLayout picture)
 .PHONY: datasheets
 datasheets: build/char/datasheets.stamp
-build/char/datasheets.stamp: char/datasheet.tcl char/render.py reports/compare_hd.md \
+build/char/datasheets.stamp: char/datasheet.tcl char/dont_use.tcl char/render.py reports/compare_hd.md \
 		lib/nodelint_tt_025C_1v80.lib lib/nodelint_ss_100C_1v60.lib $(foreach c,$(CHAR_CELLS),build/$(c)/$(c).gds)
 	@tclsh char/datasheet.tcl datasheets $(CHAR_CELLS)
 	@touch $@

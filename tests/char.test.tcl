@@ -70,7 +70,7 @@ test "char: merged Liberty has pg_pins, LEF area, footprint, dont_use/dont_touch
 test "damage: a Liberty area off the LEF size and a missing dont_use are flagged" {
     set t [readfile $root/lib/nodelint_tt_025C_1v80.lib]
     set bad [regsub {(cell \(inv_1\) \{\n    area : )\S+;} $t {\1 8.1;}]
-    set bad [regsub {(cell \(tap\) \{\n    area : \S+;\n    cell_footprint : "tap";\n)    dont_use : true;\n} $bad {\1}]
+    set bad [regsub {(cell \(tap\) \{\n    area : \S+;\n    cell_footprint : "tap";\n(?:    /\*[^\n]*\*/\n)?)    dont_use : true;\n} $bad {\1}]
     set p [lib_attr_problems $bad {inv_1 tap}]
     expect {[llength $p] == 2} "expected 2 problems (inv_1 area, tap dont_use), got: $p"
 }

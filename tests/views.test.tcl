@@ -44,29 +44,31 @@ test "views: plain Yosys (dfflibmap + abc -liberty, no -dont_use) maps tests/cas
         expect {![llength $bad]} "$k: [join $bad {; }]"
     }
 }
-# the issue's finding, made again: dor4_1 with the Boolean it used to carry
-# (X = CLK&(A|B|C|D)) and without dont_use is picked by abc; with dont_use
-# alone it is not
-proc vt::dor4_with_boolean {keep_dont_use} {
+# the issue's finding, made again: dand4_1 with the Boolean it used to carry
+# (X = CLK&A&B&C&D) and without dont_use is picked by abc (for clk & (&a));
+# with dont_use alone it is not
+proc vt::dand4_with_boolean {keep_dont_use} {
     set t [readfile $vt::tt]
-    set a [string first "\n  cell (dor4_1) \{" $t]
+    set a [string first "\n  cell (dand4_1) \{" $t]
     set b [string first "\n  cell (" $t [expr {$a + 1}]]
     set c [string range $t $a $b]
-    set n [regsub {(pin \(X\) \{\n      direction : output;\n)} $c "\\1      function : \"(CLK\\&(A|B|C|D))\";\n" c]
-    if {!$keep_dont_use} { incr n [regsub {\n    /\* dont_use:[^\n]*\*/\n    dont_use : true;} $c "" c] }
-    if {$n != ($keep_dont_use ? 1 : 2)} { error "dor4_1 in $vt::tt: nothing to damage" }
-    set p $vt::out/dor4_boolean_$keep_dont_use.lib
+    set n [regsub {(pin \(X\) \{\n      direction : output;\n)} $c "\\1      function : \"(CLK\\&A\\&B\\&C\\&D)\";\n" c]
+    if {!$keep_dont_use} { incr n [regsub {\n    /\*[^\n]*\*/\n    dont_use : true;} $c "" c] }
+    if {$n != ($keep_dont_use ? 1 : 2)} { error "dand4_1 in $vt::tt: nothing to damage" }
+    set p $vt::out/dand4_boolean_$keep_dont_use.lib
     writefile $p [string replace $t $a $b $c]
     return $p
 }
-test "damage: dor4_1 given back its Boolean and its dont_use removed is mapped by abc, and the check flags it" {
-    lassign [vt::yosys_map [vt::dor4_with_boolean 0] dmg] types log
+test "damage: dand4_1 given back its Boolean and its dont_use removed is mapped by abc, and the check flags it" {
+    file mkdir $vt::out
+    lassign [vt::yosys_map [vt::dand4_with_boolean 0] dmg] types log
     expect {$types ne ""} "yosys failed: [lindex [split [string trim $log] \n] end]"
     set bad [vt::map_problems $types]
-    expect {[regexp {dor4_1} $bad]} "abc did not pick dor4_1, or the check missed it: $types"
+    expect {[regexp {dand4_1} $bad]} "abc did not pick dand4_1, or the check missed it: $types"
 }
-test "views: dor4_1 given back its Boolean but keeping dont_use is not mapped (the flag alone keeps abc off)" {
-    lassign [vt::yosys_map [vt::dor4_with_boolean 1] keep] types log
+test "views: dand4_1 given back its Boolean but keeping dont_use is not mapped (the flag alone keeps abc off)" {
+    file mkdir $vt::out
+    lassign [vt::yosys_map [vt::dand4_with_boolean 1] keep] types log
     expect {$types ne ""} "yosys failed: [lindex [split [string trim $log] \n] end]"
     set bad [vt::map_problems $types]
     expect {![llength $bad]} [join $bad {; }]
@@ -195,14 +197,25 @@ test "views: OpenSTA reports dor4_1's data-input setup and hold to CLK and its C
         expect {[regexp {u/CLK \(dor4_1\)} $log] && [regexp {u/X \(dor4_1\)} $log]} "$k: no CLK -> X path through u: $log"
     }
 }
+# a cell group without its setup/hold timing groups (each from its
+# "timing () {" line to the "      }" that closes it)
+proc vt::drop_constraints {c} {
+    while {[regexp -indices {\n      timing \(\) \{\n        related_pin : "CLK";\n        timing_type : (?:setup|hold)_} $c m]} {
+        set a [lindex $m 0]
+        set b [string first "\n      \}" $c [lindex $m 1]]
+        set c [string replace $c $a [expr {$b + 7}]]
+    }
+    return $c
+}
 test "damage: a Liberty whose dor4_1 has no constraint groups shows no setup/hold at u/A" {
     set t [readfile $vt::tt]
     set a [string first "\n  cell (dor4_1) \{" $t]
     set b [string first "\n  cell (" $t [expr {$a + 1}]]
-    set c [regsub -all {\n      timing \(\) \{\n        related_pin : "CLK";\n        timing_type : (setup|hold)_(rising|falling);.*?\n      \}(?=\n)} [string range $t $a $b] ""]
+    set c [vt::drop_constraints [string range $t $a $b]]
     set bad [string replace $t $a $b $c]
     expect {$bad ne $t} "no dor4_1 constraint to remove"
     writefile $vt::out/no_window.lib $bad
     set log [vt::sta_domino $vt::out/no_window.lib dmg]
+    expect {![regexp -nocase {warning|error} $log]} "the damaged Liberty does not read cleanly: [lindex [regexp -inline -line -nocase {.*(warning|error).*} $log] 0]"
     expect {![regexp {library setup time} $log] && ![regexp {library hold time} $log]} "still a check at u/A: $log"
 }
