@@ -1,6 +1,7 @@
 # Views that tell the truth (issue 12): what Yosys, OpenSTA, iverilog and
 # Verilator make of lib/nodelint_<corner>.lib and lib/nodelint.v.  Each check
 # is shown to fail on a damaged copy (the damage is made at test time).
+source $root/char/char.tcl
 source $root/char/dont_use.tcl
 package require json
 
@@ -77,8 +78,13 @@ test "views: dand4_1 given back its Boolean but keeping dont_use is not mapped (
 # --- the dont_use flags are exactly char/dont_use.tcl's list -----------------
 proc vt::dont_use_cells {text} {
     set r {}
-    foreach {- c body} [regexp -all -inline {\n  cell \((\S+)\) \{(.*?)\n  \}} $text] {
-        if {[regexp {\n    dont_use : true;} $body]} { lappend r $c }
+    set i [string first "\n  cell (" $text]
+    while {$i >= 0} {
+        set j [string first "\n  cell (" $text [expr {$i + 1}]]
+        set body [string range $text $i [expr {$j < 0 ? "end" : $j - 1}]]
+        regexp {^\n  cell \(([^)]+)\)} $body -> c
+        if {[string first "\n    dont_use : true;" $body] >= 0} { lappend r $c }
+        set i $j
     }
     return [lsort $r]
 }
