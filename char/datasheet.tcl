@@ -129,7 +129,9 @@ if {[catch {
                         lassign $q kk tbl
                         lappend v [format %.1f [expr {[lindex [dict get $L($kk) tables [list $to $from $tbl $n]] $m $m]*1000}]]
                     }
-                    lappend md "| $lbl [dict get $a type] | $oe | [join $v { | }] |"
+                    set ty [dict get $a type]
+                    if {[llength [dict get $S domino]] && $from eq [lindex [dict get $S domino] 0]} { set ty [expr {$oe eq "rise" ? "rising_edge" : "falling_edge"}] }
+                    lappend md "| $lbl $ty | $oe | [join $v { | }] |"
                 }
             }
             if {[llength [dict get $S arcs]] > [llength [lrange $arcs 0 3]]} { lappend md "" "(first arcs shown; every arc is in cells/$c/${c}_<corner>.lib)" }
@@ -149,6 +151,22 @@ if {[catch {
                 if {[llength $x] == 4} { lappend cl "[lindex [split $k _] 0]: setup [lindex $x 0] / [lindex $x 1] ps, hold [lindex $x 2] / [lindex $x 3] ps" }
             }
             if {[llength $cl]} { lappend md "Setup and hold of $d to the falling $en (data rise / fall, 20 ps sweep): [join $cl {; }]." "" }
+        }
+        if {[llength [dict get $S domino]]} {
+            set clk [lindex [dict get $S domino] 0]
+            set wl {}
+            foreach pw [char::win_arcs $S] {
+                set p [lindex $pw 0]
+                foreach k $corners {
+                    set x {}
+                    foreach de {fall fall rise rise} n {0 1 0 1} {
+                        set key [list $p $clk ${de}_constraint $n]
+                        if {[dict exists $L($k) tables $key]} { lappend x [format %.0f [expr {[lindex [dict get $L($k) tables $key] 0 0]*1000}]] }
+                    }
+                    if {[llength $x] == 4} { lappend wl "$p [lindex [split $k _] 0]: [join $x { / }]" }
+                }
+            }
+            if {[llength $wl]} { lappend md "Input windows to $clk in ps (setup_rising / hold_rising of a falling input, setup_falling / hold_falling of a rising input; char/window.tcl): [join $wl {; }]." "" }
         }
         if {[llength [dict get $S clock]]} {
             set a0 [lindex [dict get $S arcs] 0]

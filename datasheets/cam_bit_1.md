@@ -5,23 +5,24 @@ CAM bit: stores D while WE is high; ML (precharged) falls when the search lines 
 ![cam_bit_1 layout](cam_bit_1.png)
 
 Size 5.52 x 5.44 um, area 30.03 um2 (12 sites of 0.46 um, 16 tracks).
+dont_use in the Liberty: CAM bit: a latch whose output only pulls a precharged match line low (char/dont_use.tcl).
 
-Function: ML = !((SL&IQN)|(SL_N&IQ)).
+Function: ML = 0, released (high-Z) while !((SL&IQN)|(SL_N&IQ)).
 State IQ: a latch, enable WE, data D.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| D | 3.54 / 3.53 | 3.58 / 3.57 |
-| WE (clock) | 3.79 / 3.53 | 3.69 / 3.44 |
-| SL | 2.91 / 2.91 | 2.86 / 2.86 |
-| SL_N | 2.86 / 2.86 | 2.81 / 2.81 |
+| D | 3.24 / 3.22 | 3.28 / 3.28 |
+| WE (clock) | 3.67 / 3.40 | 3.57 / 3.32 |
+| SL | 2.74 / 2.74 | 2.68 / 2.68 |
+| SL_N | 2.73 / 2.73 | 2.68 / 2.68 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF, 5 x 5 of them).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| SL->ML combinational | fall | 80.7 | 110.9 | 63.9 | -15.1 | -11.9 |
-| SL_N->ML combinational | fall | 80.8 | 111.1 | 64.0 | -15.0 | -11.8 |
+| SL->ML three_state_enable | fall | 80.5 | 110.6 | 64.0 | -14.7 | -11.6 |
+| SL_N->ML three_state_enable | fall | 80.6 | 110.7 | 64.0 | -14.7 | -11.6 |
 
 (first arcs shown; every arc is in cells/cam_bit_1/cam_bit_1_<corner>.lib)
 

@@ -5,6 +5,7 @@ Match-line sense: PCH_N low precharges ML; MATCH = ML (buffered), a long keeper 
 ![cam_ml_2 layout](cam_ml_2.png)
 
 Size 3.68 x 5.44 um, area 20.02 um2 (8 sites of 0.46 um, 16 tracks).
+dont_use in the Liberty: match-line sense: precharges and keeps ML, which the CAM bits pull low; built into arrays (char/dont_use.tcl).
 
 Function: MATCH = ML.
 
@@ -17,15 +18,15 @@ Function: MATCH = ML.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| ML | 6.30 / 9.52 | 6.34 / 9.06 |
-| PCH_N | 1.96 / 1.96 | 1.96 / 1.96 |
+| ML | 5.57 / 8.70 | 5.62 / 8.22 |
+| PCH_N | 1.90 / 1.90 | 1.90 / 1.90 |
 
 Table centre: input slew 0.1225 ns, load 17.32 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 1-300 fF, 5 x 5 of them).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| ML->MATCH combinational | rise | 171.4 | 227.8 | 98.5 | 45.5 | 36.2 |
-| ML->MATCH combinational | fall | 185.7 | 240.2 | 58.9 | 10.1 | 7.5 |
+| ML->MATCH combinational | rise | 169.4 | 224.1 | 98.9 | 43.1 | 34.2 |
+| ML->MATCH combinational | fall | 182.4 | 234.9 | 58.8 | 10.0 | 7.3 |
 
 (first arcs shown; every arc is in cells/cam_ml_2/cam_ml_2_<corner>.lib)
 

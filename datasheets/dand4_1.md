@@ -5,28 +5,31 @@ Footed domino AND4: CLK low precharges (X = 0); CLK high evaluates X = A&B&C&D.
 ![dand4_1 layout](dand4_1.png)
 
 Size 6.44 x 5.44 um, area 35.03 um2 (14 sites of 0.46 um, 16 tracks).
+dont_use in the Liberty: domino: CLK must be a clock and the inputs must only rise while CLK is high; a mapper would drive CLK with data (char/dont_use.tcl).
 
-Function: X = CLK&A&B&C&D.
+Function: X = 0 while CLK is low; while CLK is high X rises when A&B&C&D is 1 and keeps 1 until CLK falls (no Liberty function: inputs may only rise during evaluation).
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| CLK (clock) | 3.92 / 3.87 | 3.84 / 3.80 |
-| A | 3.00 / 3.00 | 2.92 / 2.92 |
-| B | 3.06 / 3.06 | 3.00 / 3.00 |
-| C | 2.99 / 2.99 | 2.93 / 2.93 |
-| D | 2.44 / 2.44 | 2.38 / 2.38 |
+| CLK (clock) | 3.75 / 3.71 | 3.68 / 3.64 |
+| A | 2.75 / 2.75 | 2.68 / 2.68 |
+| B | 2.98 / 2.98 | 2.91 / 2.91 |
+| C | 2.94 / 2.94 | 2.88 / 2.88 |
+| D | 2.37 / 2.37 | 2.30 / 2.30 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF, 5 x 5 of them).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| CLK->X combinational | rise | 263.7 | 447.9 | 107.8 | 51.7 | 46.4 |
-| CLK->X combinational | fall | 306.1 | 409.8 | 84.6 | 34.5 | 28.1 |
-| A->X combinational | rise | 216.9 | 336.8 | 105.5 | 53.7 | 45.5 |
-| B->X combinational | rise | 233.2 | 378.8 | 106.7 | 53.6 | 46.7 |
-| C->X combinational | rise | 245.0 | 408.9 | 107.1 | 53.7 | 47.5 |
+| CLK->X rising_edge | rise | 271.6 | 454.3 | 108.6 | 47.7 | 43.0 |
+| CLK->X falling_edge | fall | 305.4 | 406.1 | 82.9 | 36.1 | 29.4 |
+| A->X combinational | rise | 217.4 | 329.8 | 106.3 | 49.7 | 41.9 |
+| B->X combinational | rise | 237.0 | 378.5 | 107.6 | 49.6 | 43.2 |
+| C->X combinational | rise | 251.6 | 412.9 | 108.1 | 49.8 | 44.1 |
 
 (first arcs shown; every arc is in cells/dand4_1/dand4_1_<corner>.lib)
+
+Input windows to CLK in ps (setup_rising / hold_rising of a falling input, setup_falling / hold_falling of a rising input; char/window.tcl): A tt: -240 / 280 / 200 / -160; A ss: -400 / 440 / 320 / -240; B tt: -240 / 260 / 220 / -180; B ss: -400 / 440 / 400 / -280; C tt: -220 / 240 / 240 / -200; C ss: -360 / 400 / 400 / -320; D tt: -200 / 220 / 260 / -200; D ss: -360 / 400 / 440 / -360.
 
 Leakage (mean over the input states, from .op): 0.587 nW at tt, 2.93 nW at ss.
 

@@ -5,7 +5,8 @@ Decoupling capacitor, 4 sites: nfet gate on VPWR over a VGND channel, pfet gate 
 ![decap_4 layout](decap_4.png)
 
 Size 1.84 x 5.44 um, area 10.01 um2 (4 sites of 0.46 um, 16 tracks).
-Physical cell (decap): dont_touch, dont_use in the Liberty.
+Physical cell (decap): dont_touch in the Liberty.
+dont_use in the Liberty: decoupling capacitor: placed by the filler step (char/dont_use.tcl).
 
 Leakage (mean over the input states, from .op): 4.99e-07 nW at tt, 4.49e-07 nW at ss.
 

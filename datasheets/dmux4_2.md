@@ -5,31 +5,34 @@ Footed domino 4:1 mux, drive 2: CLK high evaluates X = D0&S0 | D1&S1 | D2&S2 | D
 ![dmux4_2 layout](dmux4_2.png)
 
 Size 10.12 x 5.44 um, area 55.05 um2 (22 sites of 0.46 um, 16 tracks).
+dont_use in the Liberty: domino: CLK must be a clock, the selects one-hot and the inputs must only rise while CLK is high (char/dont_use.tcl).
 
-Function: X = CLK&((D0&S0)|(D1&S1)|(D2&S2)|(D3&S3)).
+Function: X = 0 while CLK is low; while CLK is high X rises when (D0&S0)|(D1&S1)|(D2&S2)|(D3&S3) is 1 and keeps 1 until CLK falls (no Liberty function: inputs may only rise during evaluation).
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| CLK (clock) | 3.92 / 3.88 | 3.85 / 3.81 |
-| D0 | 2.61 / 2.61 | 2.56 / 2.56 |
-| D1 | 2.64 / 2.64 | 2.58 / 2.58 |
-| D2 | 2.61 / 2.61 | 2.56 / 2.56 |
-| D3 | 2.46 / 2.46 | 2.41 / 2.41 |
-| S0 | 2.74 / 2.74 | 2.70 / 2.70 |
-| S1 | 2.71 / 2.71 | 2.67 / 2.67 |
-| S2 | 2.73 / 2.73 | 2.69 / 2.69 |
-| S3 | 2.69 / 2.69 | 2.64 / 2.64 |
+| CLK (clock) | 3.76 / 3.72 | 3.69 / 3.65 |
+| D0 | 2.35 / 2.35 | 2.30 / 2.30 |
+| D1 | 2.39 / 2.39 | 2.34 / 2.34 |
+| D2 | 2.35 / 2.35 | 2.30 / 2.30 |
+| D3 | 2.26 / 2.26 | 2.21 / 2.21 |
+| S0 | 2.62 / 2.62 | 2.58 / 2.58 |
+| S1 | 2.61 / 2.61 | 2.57 / 2.57 |
+| S2 | 2.63 / 2.63 | 2.59 / 2.59 |
+| S3 | 2.59 / 2.59 | 2.55 / 2.55 |
 
 Table centre: input slew 0.1225 ns, load 17.32 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 1-300 fF, 5 x 5 of them).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| CLK->X combinational | rise | 267.6 | 432.4 | 127.0 | 73.0 | 62.6 |
-| CLK->X combinational | fall | 313.0 | 426.6 | 85.6 | 24.6 | 20.8 |
-| D0->X combinational | rise | 254.3 | 391.3 | 126.0 | 76.0 | 63.6 |
-| S0->X combinational | rise | 258.8 | 405.9 | 126.3 | 75.2 | 63.6 |
+| CLK->X rising_edge | rise | 276.4 | 440.0 | 129.7 | 68.5 | 58.8 |
+| CLK->X falling_edge | fall | 313.1 | 424.5 | 84.5 | 26.5 | 22.4 |
+| D0->X combinational | rise | 260.8 | 394.8 | 128.5 | 71.7 | 60.0 |
+| S0->X combinational | rise | 267.1 | 412.2 | 128.8 | 70.9 | 59.9 |
 
 (first arcs shown; every arc is in cells/dmux4_2/dmux4_2_<corner>.lib)
+
+Input windows to CLK in ps (setup_rising / hold_rising of a falling input, setup_falling / hold_falling of a rising input; char/window.tcl): D0 tt: -240 / 260 / 260 / -200; D0 ss: -360 / 400 / 400 / -320; S0 tt: -220 / 240 / 260 / -200; S0 ss: -360 / 400 / 400 / -320.
 
 Leakage (mean over the input states, from .op): 0.66 nW at tt, 3.14 nW at ss.
 

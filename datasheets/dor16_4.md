@@ -5,38 +5,41 @@ Footed domino OR16, drive 4: CLK low precharges (X = 0); CLK high evaluates X = 
 ![dor16_4 layout](dor16_4.png)
 
 Size 13.80 x 5.44 um, area 75.07 um2 (30 sites of 0.46 um, 16 tracks).
+dont_use in the Liberty: domino: CLK must be a clock and the inputs must only rise while CLK is high; a mapper would drive CLK with data (char/dont_use.tcl).
 
-Function: X = CLK&(A0|A1|A2|A3|A4|A5|A6|A7|A8|A9|A10|A11|A12|A13|A14|A15).
+Function: X = 0 while CLK is low; while CLK is high X rises when A0|A1|A2|A3|A4|A5|A6|A7|A8|A9|A10|A11|A12|A13|A14|A15 is 1 and keeps 1 until CLK falls (no Liberty function: inputs may only rise during evaluation).
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| CLK (clock) | 7.05 / 6.97 | 6.92 / 6.83 |
-| A0 | 2.50 / 2.50 | 2.45 / 2.45 |
-| A1 | 2.85 / 2.85 | 2.80 / 2.80 |
-| A2 | 2.81 / 2.81 | 2.75 / 2.75 |
-| A3 | 2.44 / 2.44 | 2.39 / 2.39 |
-| A4 | 2.41 / 2.41 | 2.36 / 2.36 |
-| A5 | 2.87 / 2.87 | 2.82 / 2.82 |
-| A6 | 2.83 / 2.83 | 2.77 / 2.77 |
-| A7 | 2.43 / 2.43 | 2.38 / 2.38 |
-| A8 | 2.42 / 2.42 | 2.37 / 2.37 |
-| A9 | 2.85 / 2.85 | 2.80 / 2.80 |
-| A10 | 2.85 / 2.85 | 2.80 / 2.80 |
-| A11 | 2.42 / 2.42 | 2.37 / 2.37 |
-| A12 | 2.43 / 2.43 | 2.37 / 2.37 |
-| A13 | 2.83 / 2.83 | 2.77 / 2.77 |
-| A14 | 2.83 / 2.83 | 2.78 / 2.78 |
-| A15 | 2.24 / 2.24 | 2.19 / 2.19 |
+| CLK (clock) | 6.77 / 6.69 | 6.63 / 6.55 |
+| A0 | 2.31 / 2.31 | 2.26 / 2.26 |
+| A1 | 2.67 / 2.67 | 2.62 / 2.62 |
+| A2 | 2.67 / 2.67 | 2.62 / 2.62 |
+| A3 | 2.26 / 2.26 | 2.21 / 2.21 |
+| A4 | 2.21 / 2.21 | 2.16 / 2.16 |
+| A5 | 2.71 / 2.71 | 2.66 / 2.66 |
+| A6 | 2.68 / 2.68 | 2.63 / 2.63 |
+| A7 | 2.24 / 2.24 | 2.19 / 2.19 |
+| A8 | 2.22 / 2.22 | 2.17 / 2.17 |
+| A9 | 2.70 / 2.70 | 2.65 / 2.65 |
+| A10 | 2.70 / 2.70 | 2.65 / 2.65 |
+| A11 | 2.23 / 2.23 | 2.18 / 2.18 |
+| A12 | 2.23 / 2.23 | 2.18 / 2.18 |
+| A13 | 2.68 / 2.68 | 2.63 / 2.63 |
+| A14 | 2.68 / 2.68 | 2.63 / 2.63 |
+| A15 | 2.07 / 2.07 | 2.02 / 2.02 |
 
 Table centre: input slew 0.1225 ns, load 34.64 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 2-600 fF, 5 x 5 of them).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| CLK->X combinational | rise | 262.4 | 402.6 | 119.4 | 120.7 | 101.0 |
-| CLK->X combinational | fall | 309.3 | 419.7 | 86.0 | 49.0 | 42.6 |
-| A0->X combinational | rise | 252.4 | 365.3 | 117.3 | 125.3 | 102.6 |
+| CLK->X rising_edge | rise | 280.6 | 424.8 | 125.2 | 115.1 | 96.4 |
+| CLK->X falling_edge | fall | 320.6 | 433.3 | 88.1 | 57.8 | 49.5 |
+| A0->X combinational | rise | 264.8 | 378.2 | 122.7 | 119.8 | 98.1 |
 
 (first arcs shown; every arc is in cells/dor16_4/dor16_4_<corner>.lib)
+
+Input windows to CLK in ps (setup_rising / hold_rising of a falling input, setup_falling / hold_falling of a rising input; char/window.tcl): A0 tt: -240 / 260 / 260 / -200; A0 ss: -360 / 400 / 360 / -280.
 
 Leakage (mean over the input states, from .op): 1.4 nW at tt, 6.35 nW at ss.
 

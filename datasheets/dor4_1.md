@@ -5,26 +5,29 @@ Footed domino OR4: CLK low precharges (X = 0); CLK high evaluates X = A|B|C|D.
 ![dor4_1 layout](dor4_1.png)
 
 Size 9.66 x 5.44 um, area 52.55 um2 (21 sites of 0.46 um, 16 tracks).
+dont_use in the Liberty: domino: CLK must be a clock and the inputs must only rise while CLK is high; a mapper would drive CLK with data (char/dont_use.tcl).
 
-Function: X = CLK&(A|B|C|D).
+Function: X = 0 while CLK is low; while CLK is high X rises when A|B|C|D is 1 and keeps 1 until CLK falls (no Liberty function: inputs may only rise during evaluation).
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| CLK (clock) | 10.71 / 10.58 | 10.49 / 10.34 |
-| A | 5.47 / 5.47 | 5.32 / 5.32 |
-| B | 5.44 / 5.44 | 5.29 / 5.29 |
-| C | 5.42 / 5.42 | 5.26 / 5.26 |
-| D | 5.26 / 5.26 | 5.11 / 5.11 |
+| CLK (clock) | 10.27 / 10.14 | 10.04 / 9.90 |
+| A | 5.16 / 5.16 | 5.01 / 5.01 |
+| B | 5.13 / 5.13 | 4.98 / 4.98 |
+| C | 5.08 / 5.08 | 4.93 / 4.93 |
+| D | 4.97 / 4.97 | 4.83 / 4.83 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF, 5 x 5 of them).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| CLK->X combinational | rise | 107.1 | 151.8 | 38.6 | 49.4 | 39.7 |
-| CLK->X combinational | fall | 216.3 | 289.3 | 52.6 | 74.3 | 61.8 |
-| A->X combinational | rise | 103.2 | 139.1 | 38.4 | 57.3 | 45.3 |
+| CLK->X rising_edge | rise | 113.0 | 158.5 | 40.3 | 43.8 | 35.2 |
+| CLK->X falling_edge | fall | 221.3 | 295.0 | 53.2 | 80.0 | 66.3 |
+| A->X combinational | rise | 108.5 | 143.8 | 40.2 | 51.8 | 40.9 |
 
 (first arcs shown; every arc is in cells/dor4_1/dor4_1_<corner>.lib)
+
+Input windows to CLK in ps (setup_rising / hold_rising of a falling input, setup_falling / hold_falling of a rising input; char/window.tcl): A tt: -120 / 140 / 100 / -80; A ss: -160 / 200 / 160 / -80.
 
 Leakage (mean over the input states, from .op): 1.11 nW at tt, 6.01 nW at ss.
 

@@ -5,30 +5,33 @@ Footed domino OR8, drive 2: CLK low precharges (X = 0); CLK high evaluates X = A
 ![dor8_2 layout](dor8_2.png)
 
 Size 8.74 x 5.44 um, area 47.55 um2 (19 sites of 0.46 um, 16 tracks).
+dont_use in the Liberty: domino: CLK must be a clock and the inputs must only rise while CLK is high; a mapper would drive CLK with data (char/dont_use.tcl).
 
-Function: X = CLK&(A0|A1|A2|A3|A4|A5|A6|A7).
+Function: X = 0 while CLK is low; while CLK is high X rises when A0|A1|A2|A3|A4|A5|A6|A7 is 1 and keeps 1 until CLK falls (no Liberty function: inputs may only rise during evaluation).
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| CLK (clock) | 6.98 / 6.90 | 6.85 / 6.75 |
-| A0 | 2.33 / 2.33 | 2.27 / 2.27 |
-| A1 | 2.86 / 2.86 | 2.81 / 2.81 |
-| A2 | 2.81 / 2.81 | 2.76 / 2.76 |
-| A3 | 2.44 / 2.44 | 2.38 / 2.38 |
-| A4 | 2.41 / 2.41 | 2.36 / 2.36 |
-| A5 | 2.87 / 2.87 | 2.81 / 2.81 |
-| A6 | 2.79 / 2.79 | 2.74 / 2.74 |
-| A7 | 2.25 / 2.25 | 2.20 / 2.20 |
+| CLK (clock) | 6.69 / 6.61 | 6.56 / 6.48 |
+| A0 | 2.13 / 2.13 | 2.08 / 2.08 |
+| A1 | 2.68 / 2.68 | 2.63 / 2.63 |
+| A2 | 2.67 / 2.67 | 2.62 / 2.62 |
+| A3 | 2.25 / 2.25 | 2.20 / 2.20 |
+| A4 | 2.21 / 2.21 | 2.16 / 2.16 |
+| A5 | 2.71 / 2.71 | 2.66 / 2.66 |
+| A6 | 2.66 / 2.66 | 2.61 / 2.61 |
+| A7 | 2.10 / 2.10 | 2.05 / 2.05 |
 
 Table centre: input slew 0.1225 ns, load 17.32 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 1-300 fF, 5 x 5 of them).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| CLK->X combinational | rise | 201.5 | 295.5 | 113.5 | 66.6 | 54.5 |
-| CLK->X combinational | fall | 233.8 | 312.8 | 71.8 | 36.8 | 31.3 |
-| A0->X combinational | rise | 202.1 | 276.8 | 112.4 | 72.4 | 57.9 |
+| CLK->X rising_edge | rise | 210.1 | 305.0 | 115.4 | 61.9 | 50.7 |
+| CLK->X falling_edge | fall | 237.9 | 317.2 | 72.6 | 41.1 | 34.7 |
+| A0->X combinational | rise | 208.3 | 282.2 | 114.1 | 67.9 | 54.2 |
 
 (first arcs shown; every arc is in cells/dor8_2/dor8_2_<corner>.lib)
+
+Input windows to CLK in ps (setup_rising / hold_rising of a falling input, setup_falling / hold_falling of a rising input; char/window.tcl): A0 tt: -180 / 200 / 200 / -140; A0 ss: -240 / 280 / 280 / -200.
 
 Leakage (mean over the input states, from .op): 0.707 nW at tt, 3.32 nW at ss.
 

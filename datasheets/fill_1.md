@@ -5,7 +5,8 @@ Filler, 1 site(s): rails, wells and implant bands; no devices.
 ![fill_1 layout](fill_1.png)
 
 Size 0.46 x 5.44 um, area 2.50 um2 (1 sites of 0.46 um, 16 tracks).
-Physical cell (filler): dont_touch, dont_use in the Liberty.
+Physical cell (filler): dont_touch in the Liberty.
+dont_use in the Liberty: filler: placed by the filler step (char/dont_use.tcl).
 
 Leakage (mean over the input states, from .op): 0 nW at tt, 0 nW at ss.
 

@@ -5,7 +5,8 @@ Filler, 2 site(s): rails, wells and implant bands; no devices.
 ![fill_2 layout](fill_2.png)
 
 Size 0.92 x 5.44 um, area 5.00 um2 (2 sites of 0.46 um, 16 tracks).
-Physical cell (filler): dont_touch, dont_use in the Liberty.
+Physical cell (filler): dont_touch in the Liberty.
+dont_use in the Liberty: filler: placed by the filler step (char/dont_use.tcl).
 
 Leakage (mean over the input states, from .op): 0 nW at tt, 0 nW at ss.
 

@@ -5,7 +5,8 @@ Filler, 4 site(s): rails, wells and implant bands; no devices.
 ![fill_4 layout](fill_4.png)
 
 Size 1.84 x 5.44 um, area 10.01 um2 (4 sites of 0.46 um, 16 tracks).
-Physical cell (filler): dont_touch, dont_use in the Liberty.
+Physical cell (filler): dont_touch in the Liberty.
+dont_use in the Liberty: filler: placed by the filler step (char/dont_use.tcl).
 
 Leakage (mean over the input states, from .op): 0 nW at tt, 0 nW at ss.
 

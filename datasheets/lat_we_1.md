@@ -11,19 +11,19 @@ State IQ: a latch, enable WE, data D.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| D | 24.93 / 20.68 | 19.84 / 20.91 |
-| WE (clock) | 3.38 / 3.38 | 3.30 / 3.30 |
+| D | 24.21 / 19.55 | 19.27 / 19.58 |
+| WE (clock) | 3.25 / 3.25 | 3.17 / 3.17 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF, 5 x 5 of them).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| D->Q combinational | rise | 180.1 | 246.5 | 103.9 | 39.9 | 32.6 |
-| D->Q combinational | fall | 262.3 | 369.3 | 56.8 | 46.4 | 38.1 |
-| WE->Q rising_edge | rise | 184.7 | 254.0 | 104.5 | 42.2 | 33.3 |
-| WE->Q rising_edge | fall | 252.8 | 362.0 | 56.8 | 45.4 | 37.2 |
+| D->Q combinational | rise | 176.4 | 239.5 | 102.4 | 38.3 | 31.1 |
+| D->Q combinational | fall | 255.0 | 354.9 | 55.1 | 41.7 | 33.8 |
+| WE->Q rising_edge | rise | 181.1 | 247.2 | 102.7 | 40.6 | 31.8 |
+| WE->Q rising_edge | fall | 244.6 | 347.3 | 55.3 | 41.2 | 33.6 |
 
-Setup and hold of D to the falling WE (data rise / fall, 20 ps sweep): tt: setup 140 / 180 ps, hold -120 / -160 ps; ss: setup 180 / 240 ps, hold -160 / -220 ps.
+Setup and hold of D to the falling WE (data rise / fall, 20 ps sweep): tt: setup 140 / 180 ps, hold -120 / -160 ps; ss: setup 180 / 220 ps, hold -160 / -200 ps.
 
 Leakage (mean over the input states, from .op): 0.404 nW at tt, 2.45 nW at ss.
 

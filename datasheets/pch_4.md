@@ -5,13 +5,9 @@ Precharge header, drive 4: Z is pulled to VPWR while CLK is low, released while 
 ![pch_4 layout](pch_4.png)
 
 Size 1.84 x 5.44 um, area 10.01 um2 (4 sites of 0.46 um, 16 tracks).
+dont_use in the Liberty: precharge header of a shared dynamic line; it only pulls up while CLK is low (char/dont_use.tcl).
 
-Function: Z = 1.
-
-| CLK | Z |
-|---|---|
-| 0 | 1 |
-| 1 | 1 |
+Function: Z = 1, released (high-Z) while CLK.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|

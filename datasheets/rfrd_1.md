@@ -5,27 +5,21 @@ Read port: RBL (precharged) is pulled low while RWL is high and the bit B is 1.
 ![rfrd_1 layout](rfrd_1.png)
 
 Size 1.84 x 5.44 um, area 10.01 um2 (4 sites of 0.46 um, 16 tracks).
+dont_use in the Liberty: read port: pulls a precharged bit line low, never drives it high (char/dont_use.tcl).
 
-Function: RBL = !(RWL&B).
-
-| B | RWL | RBL |
-|---|---|---|
-| 0 | 0 | 1 |
-| 0 | 1 | 1 |
-| 1 | 0 | 1 |
-| 1 | 1 | 0 |
+Function: RBL = 0, released (high-Z) while !(RWL&B).
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| B | 1.62 / 1.62 | 1.58 / 1.58 |
-| RWL | 1.66 / 1.66 | 1.63 / 1.63 |
+| B | 1.60 / 1.60 | 1.57 / 1.57 |
+| RWL | 1.66 / 1.66 | 1.62 / 1.62 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF, 5 x 5 of them).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| RWL->RBL combinational | fall | 99.3 | 139.0 | 82.1 | -14.2 | -11.2 |
-| B->RBL combinational | fall | 99.2 | 144.1 | 78.1 | -14.2 | -11.2 |
+| RWL->RBL three_state_enable | fall | 99.6 | 139.2 | 82.7 | -14.2 | -11.2 |
+| B->RBL three_state_enable | fall | 99.6 | 144.8 | 78.7 | -14.2 | -11.2 |
 
 Leakage (mean over the input states, from .op): 0 nW at tt, 0 nW at ss.
 

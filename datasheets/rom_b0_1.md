@@ -5,13 +5,9 @@ ROM bit, programmed 0: BL (precharged) is pulled low while WL is high.
 ![rom_b0_1 layout](rom_b0_1.png)
 
 Size 1.38 x 5.44 um, area 7.51 um2 (3 sites of 0.46 um, 16 tracks).
+dont_use in the Liberty: ROM bit: pulls a precharged bit line low, never drives it high (char/dont_use.tcl).
 
-Function: BL = !WL.
-
-| WL | BL |
-|---|---|
-| 0 | 1 |
-| 1 | 0 |
+Function: BL = 0, released (high-Z) while !WL.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
@@ -21,7 +17,7 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| WL->BL combinational | fall | 79.1 | 104.9 | 59.7 | -14.2 | -11.2 |
+| WL->BL three_state_enable | fall | 79.1 | 104.9 | 59.7 | -14.2 | -11.2 |
 
 Leakage (mean over the input states, from .op): 0 nW at tt, 0 nW at ss.
 

@@ -5,17 +5,13 @@ ROM bit, programmed 1: the access device has no source contact; BL stays high.
 ![rom_b1_1 layout](rom_b1_1.png)
 
 Size 1.38 x 5.44 um, area 7.51 um2 (3 sites of 0.46 um, 16 tracks).
+dont_use in the Liberty: ROM bit: never drives its bit line (char/dont_use.tcl).
 
-Function: BL = 1.
-
-| WL | BL |
-|---|---|
-| 0 | 1 |
-| 1 | 1 |
+Function: BL never driven (released, high-Z).
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| WL | 0.90 / 0.97 | 0.90 / 0.97 |
+| WL | 0.90 / 0.96 | 0.89 / 0.96 |
 
 Leakage (mean over the input states, from .op): 0 nW at tt, 0 nW at ss.
 

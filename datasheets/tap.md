@@ -5,7 +5,8 @@ Well tap: p+ tap ties VNB to VGND, n+ tap ties VPB to VPWR. No devices.
 ![tap layout](tap.png)
 
 Size 1.38 x 5.44 um, area 7.51 um2 (3 sites of 0.46 um, 16 tracks).
-Physical cell (tap): dont_touch, dont_use in the Liberty.
+Physical cell (tap): dont_touch in the Liberty.
+dont_use in the Liberty: well tap: placed by the tapcell step (char/dont_use.tcl).
 
 Leakage (mean over the input states, from .op): 0 nW at tt, 0 nW at ss.
 
