@@ -66,10 +66,10 @@ module aoi22_1 (Y, A1, A2, B1, B2
 `endif
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 => Y) = (0.12921, 0.10944);
-    (A2 => Y) = (0.12025, 0.1089);
-    (B1 => Y) = (0.15961, 0.13504);
-    (B2 => Y) = (0.14832, 0.1315);
+    (A1 => Y) = (0.13231, 0.10852);
+    (A2 => Y) = (0.11882, 0.10768);
+    (B1 => Y) = (0.16342, 0.13593);
+    (B2 => Y) = (0.14824, 0.13277);
   endspecify
 endmodule
 `endcelldefine
@@ -107,7 +107,7 @@ module buf_16 (X, A
 `endif
   assign X = A;
   specify
-    (A => X) = (0.17212, 0.18954);
+    (A => X) = (0.18417, 0.19985);
   endspecify
 endmodule
 `endcelldefine
@@ -126,7 +126,7 @@ module buf_2 (X, A
 `endif
   assign X = A;
   specify
-    (A => X) = (0.15172, 0.15606);
+    (A => X) = (0.14983, 0.1536);
   endspecify
 endmodule
 `endcelldefine
@@ -145,7 +145,7 @@ module buf_4 (X, A
 `endif
   assign X = A;
   specify
-    (A => X) = (0.17535, 0.19283);
+    (A => X) = (0.17441, 0.19082);
   endspecify
 endmodule
 `endcelldefine
@@ -164,7 +164,7 @@ module buf_8 (X, A
 `endif
   assign X = A;
   specify
-    (A => X) = (0.17331, 0.19305);
+    (A => X) = (0.17562, 0.19438);
   endspecify
 endmodule
 `endcelldefine
@@ -183,7 +183,7 @@ module bufh_4 (X, A
 `endif
   assign X = A;
   specify
-    (A => X) = (0.19704, 0.19206);
+    (A => X) = (0.19658, 0.19023);
   endspecify
 endmodule
 `endcelldefine
@@ -247,7 +247,7 @@ module clkbuf_4 (X, A
 `endif
   assign X = A;
   specify
-    (A => X) = (0.17505, 0.1766);
+    (A => X) = (0.17284, 0.1755);
   endspecify
 endmodule
 `endcelldefine
@@ -266,7 +266,7 @@ module clkbuf_8 (X, A
 `endif
   assign X = A;
   specify
-    (A => X) = (0.17108, 0.17325);
+    (A => X) = (0.175, 0.18004);
   endspecify
 endmodule
 `endcelldefine
@@ -948,9 +948,9 @@ module mux2_1 (X, A0, A1, S
 `endif
   assign X = (A0&~S)|(A1&S);
   specify
-    (A0 => X) = (0.1613, 0.18644);
-    (A1 => X) = (0.13376, 0.15171);
-    (S => X) = (0.13372, 0.17027);
+    (A0 => X) = (0.16406, 0.19174);
+    (A1 => X) = (0.1335, 0.15586);
+    (S => X) = (0.13601, 0.18261);
   endspecify
 endmodule
 `endcelldefine
@@ -970,8 +970,8 @@ module nand2_1 (Y, A, B
 `endif
   assign Y = ~(A&B);
   specify
-    (A => Y) = (0.12427, 0.098322);
-    (B => Y) = (0.13419, 0.098677);
+    (A => Y) = (0.12382, 0.098664);
+    (B => Y) = (0.13442, 0.09917);
   endspecify
 endmodule
 `endcelldefine
@@ -991,8 +991,8 @@ module nand2_2 (Y, A, B
 `endif
   assign Y = ~(A&B);
   specify
-    (A => Y) = (0.091376, 0.093336);
-    (B => Y) = (0.099576, 0.097179);
+    (A => Y) = (0.091091, 0.094786);
+    (B => Y) = (0.099528, 0.097915);
   endspecify
 endmodule
 `endcelldefine
@@ -1013,9 +1013,9 @@ module nand3_1 (Y, A, B, C
 `endif
   assign Y = ~(A&B&C);
   specify
-    (A => Y) = (0.11082, 0.09134);
-    (B => Y) = (0.12368, 0.099838);
-    (C => Y) = (0.13781, 0.10238);
+    (A => Y) = (0.11048, 0.092564);
+    (B => Y) = (0.12386, 0.10156);
+    (C => Y) = (0.13845, 0.10428);
   endspecify
 endmodule
 `endcelldefine
@@ -1037,10 +1037,10 @@ module nand4_1 (Y, A, B, C, D
 `endif
   assign Y = ~(A&B&C&D);
   specify
-    (A => Y) = (0.11661, 0.10658);
-    (B => Y) = (0.12944, 0.12063);
-    (C => Y) = (0.14021, 0.12903);
-    (D => Y) = (0.15051, 0.13329);
+    (A => Y) = (0.11625, 0.10822);
+    (B => Y) = (0.12964, 0.12347);
+    (C => Y) = (0.14087, 0.13273);
+    (D => Y) = (0.15145, 0.1373);
   endspecify
 endmodule
 `endcelldefine
@@ -1060,8 +1060,8 @@ module nor2_1 (Y, A, B
 `endif
   assign Y = ~(A|B);
   specify
-    (A => Y) = (0.14149, 0.092735);
-    (B => Y) = (0.1549, 0.10109);
+    (A => Y) = (0.1412, 0.092304);
+    (B => Y) = (0.15569, 0.10123);
   endspecify
 endmodule
 `endcelldefine
@@ -1081,8 +1081,8 @@ module nor2_2 (Y, A, B
 `endif
   assign Y = ~(A|B);
   specify
-    (A => Y) = (0.11629, 0.092938);
-    (B => Y) = (0.13574, 0.10636);
+    (A => Y) = (0.11781, 0.092386);
+    (B => Y) = (0.1376, 0.10629);
   endspecify
 endmodule
 `endcelldefine
@@ -1103,9 +1103,9 @@ module nor3_1 (Y, A, B, C
 `endif
   assign Y = ~(A|B|C);
   specify
-    (A => Y) = (0.15065, 0.098626);
-    (B => Y) = (0.18449, 0.11125);
-    (C => Y) = (0.19799, 0.11942);
+    (A => Y) = (0.15063, 0.098107);
+    (B => Y) = (0.18676, 0.11139);
+    (C => Y) = (0.20144, 0.1198);
   endspecify
 endmodule
 `endcelldefine
@@ -1126,9 +1126,9 @@ module oai21_1 (Y, A1, A2, B1
 `endif
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 => Y) = (0.12466, 0.10918);
-    (A2 => Y) = (0.14085, 0.12475);
-    (B1 => Y) = (0.099675, 0.1126);
+    (A1 => Y) = (0.12368, 0.10852);
+    (A2 => Y) = (0.14085, 0.12952);
+    (B1 => Y) = (0.099367, 0.11259);
   endspecify
 endmodule
 `endcelldefine
@@ -1150,10 +1150,10 @@ module oai22_1 (Y, A1, A2, B1, B2
 `endif
   assign Y = ~((A1|A2)&(B1|B2));
   specify
-    (A1 => Y) = (0.1419, 0.1404);
-    (A2 => Y) = (0.12575, 0.125);
-    (B1 => Y) = (0.16017, 0.14987);
-    (B2 => Y) = (0.14347, 0.13435);
+    (A1 => Y) = (0.1411, 0.14694);
+    (A2 => Y) = (0.1241, 0.12941);
+    (B1 => Y) = (0.16068, 0.15568);
+    (B2 => Y) = (0.14298, 0.13793);
   endspecify
 endmodule
 `endcelldefine
@@ -1173,8 +1173,8 @@ module or2_1 (X, A, B
 `endif
   assign X = A|B;
   specify
-    (A => X) = (0.13963, 0.15222);
-    (B => X) = (0.15106, 0.1661);
+    (A => X) = (0.13762, 0.14892);
+    (B => X) = (0.15008, 0.16319);
   endspecify
 endmodule
 `endcelldefine
@@ -1325,8 +1325,8 @@ module xnor2_1 (Y, A, B
 `endif
   assign Y = ~(A^B);
   specify
-    (A => Y) = (0.15032, 0.099794);
-    (B => Y) = (0.17285, 0.11289);
+    (A => Y) = (0.15761, 0.099111);
+    (B => Y) = (0.17994, 0.11427);
   endspecify
 endmodule
 `endcelldefine
@@ -1346,8 +1346,8 @@ module xor2_1 (Y, A, B
 `endif
   assign Y = A^B;
   specify
-    (A => Y) = (0.19057, 0.18821);
-    (B => Y) = (0.1728, 0.16849);
+    (A => Y) = (0.18839, 0.18778);
+    (B => Y) = (0.16649, 0.16859);
   endspecify
 endmodule
 `endcelldefine

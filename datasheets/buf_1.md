@@ -15,14 +15,14 @@ Function: X = A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 3.39 / 3.40 | 3.35 / 3.35 |
+| A | 3.06 / 3.06 | 3.35 / 3.35 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 141.2 | 187.9 | 98.6 | 22.5 | 18.2 |
-| A->X combinational | fall | 142.0 | 185.6 | 55.5 | 2.6 | 2.2 |
+| A->X combinational | rise | 135.7 | 187.9 | 97.0 | 20.4 | 18.2 |
+| A->X combinational | fall | 136.0 | 185.6 | 54.5 | 2.0 | 2.2 |
 
 Leakage (mean over the input states, from .op): 0.511 nW at tt, 2.83 nW at ss.
 

@@ -15,14 +15,14 @@ Function: X = A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 9.96 / 9.97 | 9.80 / 9.80 |
+| A | 9.55 / 9.55 | 9.80 / 9.80 |
 
 Table centre: input slew 0.1225 ns, load 138.56 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 8-2400 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 172.1 | 221.7 | 104.3 | 325.1 | 259.0 |
-| A->X combinational | fall | 189.5 | 241.9 | 66.3 | -105.0 | -82.0 |
+| A->X combinational | rise | 184.2 | 221.7 | 110.0 | 317.8 | 259.0 |
+| A->X combinational | fall | 199.8 | 241.9 | 72.0 | -105.8 | -82.0 |
 
 Leakage (mean over the input states, from .op): 3.37 nW at tt, 15.8 nW at ss.
 

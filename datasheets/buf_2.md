@@ -15,14 +15,14 @@ Function: X = A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 3.35 / 3.35 | 3.31 / 3.31 |
+| A | 3.07 / 3.07 | 3.31 / 3.31 |
 
 Table centre: input slew 0.1225 ns, load 17.32 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 1-300 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 151.7 | 199.9 | 96.7 | 42.3 | 34.0 |
-| A->X combinational | fall | 156.1 | 200.2 | 55.7 | -6.2 | -4.6 |
+| A->X combinational | rise | 149.8 | 199.9 | 96.3 | 40.5 | 34.0 |
+| A->X combinational | fall | 153.6 | 200.2 | 55.5 | -6.4 | -4.6 |
 
 Leakage (mean over the input states, from .op): 0.593 nW at tt, 3 nW at ss.
 

@@ -15,14 +15,14 @@ Function: X = A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 3.35 / 3.35 | 3.31 / 3.31 |
+| A | 3.08 / 3.08 | 3.31 / 3.31 |
 
 Table centre: input slew 0.1225 ns, load 34.64 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 2-600 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 175.3 | 231.6 | 97.9 | 82.0 | 65.5 |
-| A->X combinational | fall | 192.8 | 248.9 | 63.5 | -24.0 | -18.6 |
+| A->X combinational | rise | 174.4 | 231.6 | 98.2 | 79.5 | 65.5 |
+| A->X combinational | fall | 190.8 | 248.9 | 63.6 | -24.3 | -18.6 |
 
 Leakage (mean over the input states, from .op): 0.929 nW at tt, 4.57 nW at ss.
 

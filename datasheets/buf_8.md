@@ -15,14 +15,14 @@ Function: X = A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 5.17 / 5.17 | 5.09 / 5.09 |
+| A | 4.91 / 4.92 | 5.09 / 5.09 |
 
 Table centre: input slew 0.1225 ns, load 69.28 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 4-1200 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 173.3 | 224.2 | 101.4 | 164.2 | 131.0 |
-| A->X combinational | fall | 193.1 | 247.6 | 65.3 | -51.0 | -39.7 |
+| A->X combinational | rise | 175.6 | 224.2 | 102.6 | 160.0 | 131.0 |
+| A->X combinational | fall | 194.4 | 247.6 | 66.5 | -51.3 | -39.7 |
 
 Leakage (mean over the input states, from .op): 1.68 nW at tt, 7.88 nW at ss.
 

@@ -15,14 +15,14 @@ Function: X = A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 3.69 / 3.69 | 3.63 / 3.62 |
+| A | 3.42 / 3.42 | 3.63 / 3.62 |
 
 Table centre: input slew 0.1225 ns, load 34.64 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 2-600 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 197.0 | 268.5 | 115.5 | 81.7 | 65.3 |
-| A->X combinational | fall | 192.1 | 251.6 | 59.7 | -22.1 | -17.2 |
+| A->X combinational | rise | 196.6 | 268.5 | 115.7 | 79.2 | 65.3 |
+| A->X combinational | fall | 190.2 | 251.6 | 59.7 | -22.3 | -17.2 |
 
 Leakage (mean over the input states, from .op): 0.014 nW at tt, 0.0244 nW at ss.
 

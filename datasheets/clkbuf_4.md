@@ -15,16 +15,16 @@ Function: X = A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 4.38 / 4.38 | 4.33 / 4.33 |
+| A | 4.09 / 4.09 | 4.33 / 4.33 |
 
 Table centre: input slew 0.1225 ns, load 34.64 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 2-600 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 175.1 | 236.1 | 66.3 | 98.0 | 78.2 |
-| A->X combinational | fall | 176.6 | 228.8 | 61.2 | -10.5 | -7.5 |
+| A->X combinational | rise | 172.8 | 236.1 | 66.7 | 93.5 | 78.2 |
+| A->X combinational | fall | 175.5 | 228.8 | 61.2 | -11.5 | -7.5 |
 
-Clock cell: pfets sized for equal rise and fall delay at tt (limit 1 +- 0.02, char/balance.tcl); A->X rise / fall at the table centre: tt 175.1 / 176.6 ps (0.991); ss 236.1 / 228.8 ps (1.032).
+Clock cell: pfets sized for equal rise and fall delay at tt (limit 1 +- 0.02, char/balance.tcl); A->X rise / fall at the table centre: tt 172.8 / 175.5 ps (0.985); ss 236.1 / 228.8 ps (1.032).
 
 Leakage (mean over the input states, from .op): 1.66 nW at tt, 7.79 nW at ss.
 

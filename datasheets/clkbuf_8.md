@@ -15,16 +15,16 @@ Function: X = A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 8.32 / 8.32 | 8.22 / 8.22 |
+| A | 7.87 / 7.87 | 8.22 / 8.22 |
 
 Table centre: input slew 0.1225 ns, load 69.28 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 4-1200 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 171.1 | 229.4 | 67.2 | 192.2 | 153.1 |
-| A->X combinational | fall | 173.2 | 223.7 | 61.7 | -23.3 | -16.9 |
+| A->X combinational | rise | 175.0 | 229.4 | 71.4 | 184.5 | 153.1 |
+| A->X combinational | fall | 180.0 | 223.7 | 65.2 | -25.4 | -16.9 |
 
-Clock cell: pfets sized for equal rise and fall delay at tt (limit 1 +- 0.02, char/balance.tcl); A->X rise / fall at the table centre: tt 171.1 / 173.2 ps (0.987); ss 229.4 / 223.7 ps (1.025).
+Clock cell: pfets sized for equal rise and fall delay at tt (limit 1 +- 0.02, char/balance.tcl); A->X rise / fall at the table centre: tt 175.0 / 180.0 ps (0.972); ss 229.4 / 223.7 ps (1.025).
 
 Leakage (mean over the input states, from .op): 3.31 nW at tt, 15.6 nW at ss.
 

@@ -21,22 +21,22 @@ Function: X = (A0&!S)|(A1&S).
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A0 | 4.97 / 4.97 | 4.91 / 4.91 |
-| A1 | 4.69 / 4.69 | 4.62 / 4.62 |
-| S | 7.97 / 7.96 | 7.83 / 7.80 |
+| A0 | 4.53 / 4.53 | 4.91 / 4.91 |
+| A1 | 4.53 / 4.53 | 4.62 / 4.62 |
+| S | 7.65 / 7.64 | 7.83 / 7.80 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A0->X combinational | rise | 161.3 | 229.6 | 58.8 | 39.5 | 32.9 |
-| A0->X combinational | fall | 186.4 | 251.4 | 49.5 | 20.8 | 17.4 |
-| A1->X combinational | rise | 133.8 | 184.8 | 57.4 | 28.7 | 23.4 |
-| A1->X combinational | fall | 151.7 | 199.7 | 44.9 | 14.5 | 12.1 |
-| S->X (A0=0,A1=1) combinational | rise | 133.7 | 188.6 | 57.4 | 33.4 | 27.4 |
-| S->X (A0=0,A1=1) combinational | fall | 170.3 | 227.4 | 51.2 | 36.5 | 29.5 |
-| S->X (A0=1,A1=0) combinational | rise | 218.8 | 304.0 | 59.1 | 70.7 | 57.5 |
-| S->X (A0=1,A1=0) combinational | fall | 242.5 | 342.0 | 52.0 | 19.3 | 16.5 |
+| A0->X combinational | rise | 164.1 | 229.6 | 59.5 | 35.4 | 32.9 |
+| A0->X combinational | fall | 191.7 | 251.4 | 51.0 | 24.7 | 17.4 |
+| A1->X combinational | rise | 133.5 | 184.8 | 57.4 | 25.6 | 23.4 |
+| A1->X combinational | fall | 155.9 | 199.7 | 46.1 | 15.5 | 12.1 |
+| S->X (A0=0,A1=1) combinational | rise | 136.0 | 188.6 | 57.4 | 29.1 | 27.4 |
+| S->X (A0=0,A1=1) combinational | fall | 182.6 | 227.4 | 53.5 | 39.4 | 29.5 |
+| S->X (A0=1,A1=0) combinational | rise | 217.4 | 304.0 | 59.8 | 64.9 | 57.5 |
+| S->X (A0=1,A1=0) combinational | fall | 251.3 | 342.0 | 54.0 | 22.1 | 16.5 |
 
 Leakage (mean over the input states, from .op): 1.08 nW at tt, 5.45 nW at ss.
 

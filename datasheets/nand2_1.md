@@ -17,17 +17,17 @@ Function: Y = !(A&B).
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 3.75 / 3.75 | 3.70 / 3.71 |
-| B | 3.65 / 3.63 | 3.61 / 3.59 |
+| A | 3.74 / 3.75 | 3.70 / 3.71 |
+| B | 3.64 / 3.62 | 3.61 / 3.59 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->Y combinational | rise | 124.3 | 147.3 | 108.0 | 25.2 | 20.1 |
-| A->Y combinational | fall | 98.3 | 137.2 | 75.7 | -14.8 | -11.4 |
-| B->Y combinational | rise | 134.2 | 159.5 | 115.7 | 28.8 | 23.0 |
-| B->Y combinational | fall | 98.7 | 142.5 | 71.8 | -14.7 | -11.3 |
+| A->Y combinational | rise | 123.8 | 147.3 | 107.4 | 25.0 | 20.1 |
+| A->Y combinational | fall | 98.7 | 137.2 | 76.3 | -14.8 | -11.4 |
+| B->Y combinational | rise | 134.4 | 159.5 | 115.7 | 28.9 | 23.0 |
+| B->Y combinational | fall | 99.2 | 142.5 | 72.4 | -14.7 | -11.3 |
 
 Leakage (mean over the input states, from .op): 0.258 nW at tt, 1.42 nW at ss.
 

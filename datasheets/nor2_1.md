@@ -17,17 +17,17 @@ Function: Y = !(A|B).
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 3.96 / 3.96 | 3.91 / 3.91 |
-| B | 3.86 / 3.87 | 3.83 / 3.83 |
+| A | 3.94 / 3.95 | 3.91 / 3.91 |
+| B | 3.84 / 3.85 | 3.83 / 3.83 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->Y combinational | rise | 141.5 | 174.0 | 139.7 | 26.7 | 21.2 |
-| A->Y combinational | fall | 92.7 | 122.6 | 63.8 | -15.2 | -11.7 |
-| B->Y combinational | rise | 154.9 | 193.0 | 138.8 | 29.6 | 23.7 |
-| B->Y combinational | fall | 101.1 | 134.6 | 68.7 | -12.7 | -9.5 |
+| A->Y combinational | rise | 141.2 | 174.0 | 140.1 | 26.6 | 21.2 |
+| A->Y combinational | fall | 92.3 | 122.6 | 63.4 | -15.6 | -11.7 |
+| B->Y combinational | rise | 155.7 | 193.0 | 139.4 | 30.2 | 23.7 |
+| B->Y combinational | fall | 101.2 | 134.6 | 68.8 | -13.0 | -9.5 |
 
 Leakage (mean over the input states, from .op): 0.212 nW at tt, 1.22 nW at ss.
 

@@ -13,7 +13,7 @@ Function: HI = 1.
 |---|
 | 1 |
 
-Leakage (mean over the input states, from .op): 3.16e-08 nW at tt, 3.92e-08 nW at ss.
+Leakage (mean over the input states, from .op): 3.47e-08 nW at tt, 3.92e-08 nW at ss.
 
 Nearest kit cell: sky130_fd_sc_hd__conb_1 (no side-by-side measurement).
 

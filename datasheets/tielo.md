@@ -13,7 +13,7 @@ Function: LO = 0.
 |---|
 | 0 |
 
-Leakage (mean over the input states, from .op): 3.4e-08 nW at tt, 4.55e-08 nW at ss.
+Leakage (mean over the input states, from .op): 3.71e-08 nW at tt, 4.55e-08 nW at ss.
 
 Nearest kit cell: sky130_fd_sc_hd__conb_1 (no side-by-side measurement).
 

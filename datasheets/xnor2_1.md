@@ -17,21 +17,21 @@ Function: Y = !(A^B).
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 8.48 / 8.46 | 8.34 / 8.30 |
-| B | 8.14 / 8.21 | 8.04 / 8.11 |
+| A | 8.08 / 8.06 | 8.34 / 8.30 |
+| B | 7.85 / 7.91 | 8.04 / 8.11 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->Y (B=0) combinational | rise | 150.3 | 185.6 | 141.1 | 41.1 | 33.0 |
-| A->Y (B=0) combinational | fall | 99.8 | 144.7 | 62.5 | -17.5 | -13.4 |
-| A->Y (B=1) combinational | rise | 141.7 | 200.4 | 61.4 | 29.4 | 24.4 |
-| A->Y (B=1) combinational | fall | 166.9 | 223.6 | 75.6 | 29.5 | 24.2 |
-| B->Y (A=0) combinational | rise | 172.8 | 216.5 | 141.2 | 44.4 | 35.8 |
-| B->Y (A=0) combinational | fall | 112.9 | 168.0 | 74.9 | -7.6 | -4.6 |
-| B->Y (A=1) combinational | rise | 137.3 | 189.2 | 61.4 | 26.9 | 22.1 |
-| B->Y (A=1) combinational | fall | 152.5 | 205.2 | 61.5 | 19.8 | 16.2 |
+| A->Y (B=0) combinational | rise | 157.6 | 185.6 | 151.5 | 40.5 | 33.0 |
+| A->Y (B=0) combinational | fall | 99.1 | 144.7 | 61.5 | -18.0 | -13.4 |
+| A->Y (B=1) combinational | rise | 141.9 | 200.4 | 61.0 | 24.9 | 24.4 |
+| A->Y (B=1) combinational | fall | 166.3 | 223.6 | 78.7 | 30.5 | 24.2 |
+| B->Y (A=0) combinational | rise | 179.9 | 216.5 | 152.0 | 45.6 | 35.8 |
+| B->Y (A=0) combinational | fall | 114.3 | 168.0 | 77.9 | -9.3 | -4.6 |
+| B->Y (A=1) combinational | rise | 140.5 | 189.2 | 61.0 | 22.3 | 22.1 |
+| B->Y (A=1) combinational | fall | 148.4 | 205.2 | 60.4 | 20.4 | 16.2 |
 
 Leakage (mean over the input states, from .op): 0.9 nW at tt, 4.37 nW at ss.
 

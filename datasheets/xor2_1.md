@@ -17,21 +17,21 @@ Function: Y = A^B.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 8.31 / 8.40 | 8.22 / 8.33 |
-| B | 7.74 / 7.71 | 7.61 / 7.60 |
+| A | 7.90 / 7.97 | 8.22 / 8.33 |
+| B | 7.43 / 7.40 | 7.61 / 7.60 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->Y (B=0) combinational | rise | 190.6 | 255.5 | 147.7 | 32.7 | 27.5 |
-| A->Y (B=0) combinational | fall | 188.2 | 254.4 | 51.7 | 25.8 | 21.2 |
-| A->Y (B=1) combinational | rise | 158.8 | 200.0 | 131.1 | 40.4 | 32.4 |
-| A->Y (B=1) combinational | fall | 102.7 | 144.4 | 73.2 | -16.2 | -11.7 |
-| B->Y (A=0) combinational | rise | 172.8 | 231.4 | 130.0 | 22.1 | 18.1 |
-| B->Y (A=0) combinational | fall | 168.5 | 225.2 | 51.4 | 21.2 | 17.3 |
-| B->Y (A=1) combinational | rise | 178.1 | 224.5 | 148.1 | 43.5 | 35.0 |
-| B->Y (A=1) combinational | fall | 106.1 | 155.4 | 70.8 | -12.9 | -9.1 |
+| A->Y (B=0) combinational | rise | 188.4 | 255.5 | 152.4 | 29.5 | 27.5 |
+| A->Y (B=0) combinational | fall | 187.8 | 254.4 | 51.3 | 25.2 | 21.2 |
+| A->Y (B=1) combinational | rise | 157.7 | 200.0 | 128.6 | 40.9 | 32.4 |
+| A->Y (B=1) combinational | fall | 109.0 | 144.4 | 80.3 | -17.2 | -11.7 |
+| B->Y (A=0) combinational | rise | 166.5 | 231.4 | 127.3 | 19.9 | 18.1 |
+| B->Y (A=0) combinational | fall | 168.6 | 225.2 | 51.0 | 19.3 | 17.3 |
+| B->Y (A=1) combinational | rise | 181.5 | 224.5 | 153.0 | 44.3 | 35.0 |
+| B->Y (A=1) combinational | fall | 109.8 | 155.4 | 78.1 | -14.1 | -9.1 |
 
 Leakage (mean over the input states, from .op): 0.504 nW at tt, 2.87 nW at ss.
 
