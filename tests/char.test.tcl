@@ -41,10 +41,21 @@ test "damage: sta's complaint about a broken Liberty is seen (misspelt timing_se
 }
 
 # --- Liberty content: pg_pins, area from the LEF, footprint, physical cells --
+# the text of cell C's group in a merged Liberty ("" if none): from its
+# header to the first closing brace at the cell's own indentation (a
+# non-greedy regexp over the whole file took minutes per corner)
+proc lib_cell_body {text c} {
+    set a [string first "\n  cell ($c) \{" $text]
+    if {$a < 0} { return "" }
+    set e [string first "\n  \}" $text $a+1]
+    if {$e < 0} { return "" }
+    return [string range $text $a $e]
+}
 proc lib_attr_problems {text cells} {
     set bad {}
     foreach c $cells {
-        if {![regexp "\n  cell \\($c\\) \\x7b(.*?)\n  \\x7d" $text -> body]} { lappend bad "$c: no cell group"; continue }
+        set body [lib_cell_body $text $c]
+        if {$body eq ""} { lappend bad "$c: no cell group"; continue }
         lassign [char::lef_size $c] w h
         if {![regexp {area : (\S+);} $body -> a] || abs($a - $w*$h) > 1e-3} { lappend bad "$c: area [expr {[info exists a] ? $a : {-}}] vs LEF $w x $h" }
         foreach {p t} {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} {
