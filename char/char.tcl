@@ -42,8 +42,50 @@
 #                                 re-simulates the copy and holds it to 2 %
 #   pincap PIN ?-when ..? ?-stim ..? capacitance of an input with no arc
 #   latch IQ IQN -enable PIN -data PIN   a Liberty latch group (state IQ)
-#   setup_hold OUT ?-when {..}?  setup_falling / hold_falling of the latch's
-#                                 data to its enable, read on OUT (= the state)
+#
+# Sequential words (char/seq.tcl; every figure is simulated on the extracted
+# netlist, searched to 1/875 of its start range, written at the pin's 50 %
+# points):
+#   ff IQ IQN -clocked_on PIN -next_state PIN ?-clear EXPR? ?-preset EXPR?
+#                                 a Liberty ff group (state IQ); clock-to-Q
+#                                 tables are ordinary arcs: arc CK Q non_unate
+#                                 -type rising_edge -stim {..} -measure {..}
+#   driver CELL                   library cell driving every constrained pin
+#                                 (default inv_1; stated in the Liberty header)
+#   clock_driver CELL             library cell driving a pulsed pin in
+#                                 min_pulse (default buf_4)
+#   setup_hold PIN -related CLK -edge rising|falling -out OUT ?-when {P v ..}?
+#           ?-pullup OUT?         setup_<edge> / hold_<edge> of PIN to CLK's
+#                                 capturing (ff: rising) or closing (latch with
+#                                 an active-high enable: falling) edge; rise and
+#                                 fall constraint tables, index_1 the slew PIN
+#                                 gets from the driver (driver input ramps
+#                                 char::slews {0 3 6}), index_2 CLK's slew
+#                                 (ideal ramps, the same points); pass: OUT at
+#                                 the end shows the new (setup) / old (hold)
+#                                 state (OUT's function evaluated with -when;
+#                                 -pullup: a resistor to VDD on an open-drain OUT)
+#   recovery_removal PIN -related CLK -edge rising|falling -out OUT
+#           -active 0|1 -state 0|1  an asynchronous PIN that forces the state
+#                                 to -state while at -active: recovery_<edge> /
+#                                 removal_<edge> of its release (the data pin
+#                                 holds !state: recovery passes when the edge
+#                                 captures it, removal when the state stays)
+#   min_pulse PIN high|low -out OUT ?-when ..? ?-pullup OUT?
+#                                 min_pulse_width_<level> of PIN: the shortest
+#                                 pulse at the pin (through clock_driver, data
+#                                 through driver) after which both values are
+#                                 stored
+#   Example (lat_we_1):  latch IQ IQN -enable WE -data D
+#                        setup_hold D -related WE -edge falling -out Q
+#                        min_pulse WE high -out Q
+#   Example (a D flip-flop with clear RN):
+#                        ff IQ IQN -clocked_on CK -next_state D -clear !RN
+#                        arc CK Q non_unate -type rising_edge -stim {CK 0101010 D 0001110} -measure {3 rise 5 fall}
+#                        setup_hold D -related CK -edge rising -out Q
+#                        recovery_removal RN -related CK -edge rising -out Q -active 0 -state 0
+#                        min_pulse CK high -out Q ; min_pulse CK low -out Q
+#
 #   physical tap|filler|decap|tie dont_use/dont_touch and is_*_cell attributes
 #   physical antenna              an antenna diode: its pin has a capacitance
 #                                 and no function (as the kit's diode_2)
@@ -78,7 +120,7 @@ namespace eval char {
     variable t0 1.0        ;# first phase boundary (ns)
     variable tmax 100      ;# largest transient step (ps)
     variable points {}     ;# {i j} table points to simulate ({} = all)
-    variable skip_setup_hold 0  ;# 1: no latch setup/hold sweep (the comparison)
+    variable skip_setup_hold 0  ;# 1: no sequential measurements (char/seq.tcl; the comparison)
     variable options "trtol=1 reltol=1e-4"  ;# measured: 100 ps max step with these is within 2 % of a 2 ps run
     variable thr_lo 0.2
     variable thr_hi 0.8
@@ -122,13 +164,6 @@ proc char::spec::latch {iq iqn args} {
     set o [dict merge {-enable "" -data ""} $args]
     if {[dict get $o -enable] eq "" || [dict get $o -data] eq ""} { error "latch $iq: -enable and -data needed" }
     dict set S latch [list $iq $iqn [dict get $o -enable] [dict get $o -data]]
-}
-# setup and hold of the latch's data pin to the falling enable, measured by a
-# sweep of the data edge against the enable edge (see char::run_corner)
-proc char::spec::setup_hold {out args} {
-    variable S
-    set o [dict merge {-when {}} $args]
-    dict set S setup_hold [list $out [dict get $o -when]]
 }
 proc char::spec::physical {k} {
     variable S
@@ -181,12 +216,14 @@ proc char::load_spec {cell} {
     set p [spec_path $cell]
     if {![file exists $p]} { cfail "char: $p: missing spec for cell $cell" }
     set ::char::spec::S [dict create cell $cell describe "" footprint $cell drive 1 \
-        pins {} arcs {} physical "" clock {} nearest_hd "" vectors {} phase 8.0 verilog "" grid {0 1 2 3 4 5 6} latch {} setup_hold {} tmax ""]
+        pins {} arcs {} physical "" clock {} nearest_hd "" vectors {} phase 8.0 verilog "" grid {0 1 2 3 4 5 6} latch {} tmax ""]
+    set ::char::spec::S [dict merge $::char::spec::S [seq::spec_defaults]]
     # a lambda in the spec namespace: the spec's own variables stay local
     if {[catch {apply [list {p} {source $p} ::char::spec] $p} err]} {
         cfail "char: $p: $err"
     }
     set S $::char::spec::S
+    if {[catch {seq::validate $S} err]} { cfail "char: $p: $err" }
     set names [lmap p [dict get $S pins] {lindex $p 0}]
     foreach a [dict get $S arcs] {
         foreach k {from to} {
@@ -487,52 +524,6 @@ proc char::run_corner {cname cells out} {
                 }
             }
         }
-        # --- setup/hold of a latch: the data edge swept against the falling
-        # enable in 20 ps steps (-300..+300 ps), both at the table-centre slew;
-        # an instance passes when OUT ends at the value the check protects
-        if {[llength [dict get $S setup_hold]] && !$skip_setup_hold} {
-            lassign [dict get $S latch] - - en d
-            lassign [dict get $S setup_hold] q when
-            set sl [lindex $slews 3]; set ramp [expr {$sl/0.6}]
-            set tf [expr {$t0 + $P}]          ;# enable starts to fall
-            set ef [expr {$tf + $ramp/2.0}]   ;# its 50 % point
-            set tend [expr {$tf + $P}]
-            set tstop [expr {max($tstop, $tend)}]
-            foreach chk {setup hold} {
-                foreach de {rise fall} {
-                    for {set off -15} {$off <= 15} {incr off} {
-                        incr k
-                        set o [expr {$off * 0.02}]
-                        # data 50 % point: before the enable edge by o (setup),
-                        # after it by o (hold)
-                        set d50 [expr {$chk eq "setup" ? $ef - $o : $ef + $o}]
-                        set dstart [expr {$d50 - $ramp/2.0}]
-                        # setup: the new value must be stored; hold: the old one kept
-                        set old [expr {$de eq "rise" ? 0 : 1}]; set new [expr {1 - $old}]
-                        set want [expr {$chk eq "setup" ? $new : $old}]
-                        set conn [dict create VPWR p$k VPB p$k VGND 0 VNB 0]
-                        foreach p $ins {
-                            dict set conn $p n${k}_$p
-                            if {$p eq $en} {
-                                set w "pwl(0 0 [fmt $t0]n 0 [fmt [expr {$t0 + $side_slew/0.6}]]n $vdd [fmt $tf]n $vdd [fmt [expr {$tf + $ramp}]]n 0)"
-                            } elseif {$p eq $d} {
-                                set v0 [expr {$old ? $vdd : 0}]; set v1 [expr {$new ? $vdd : 0}]
-                                set w "pwl(0 $v0 [fmt $dstart]n $v0 [fmt [expr {$dstart + $ramp}]]n $v1)"
-                            } else {
-                                set w [expr {[dict exists $when $p] && [dict get $when $p] ? $vdd : 0}]
-                            }
-                            lappend net "v${k}_$p n${k}_$p 0 $w"
-                        }
-                        foreach o2 $outs { dict set conn $o2 n${k}_$o2; lappend net "c${k}_$o2 n${k}_$o2 0 [fmt [lindex $loads 3]]p" }
-                        lappend net "vp$k p$k 0 $vdd"
-                        lappend net "x$k [lmap p $order {dict get $conn $p}] $c"
-                        lappend saves v(n${k}_$q)
-                        lappend meas [list m${k}_0h find v(n${k}_[string tolower $q]) [expr {($tend - 0.01)*1e-9}]]
-                        dict lappend plan $c [list sh $k $chk $de $off $want]
-                    }
-                }
-            }
-        }
         if {[info exists pulls]} {
             lappend net ".model nlsw sw vt=[fmt [expr {$vdd/2.0}]] vh=0 ron=100 roff=1e12" "vpu pu 0 $vdd"
         }
@@ -597,7 +588,6 @@ proc char::run_corner {cname cells out} {
         set nsl [llength $slews]
         set loads [dict get $R loads]
         set likes {}
-        set shpass [dict create]
         foreach r [dict get $plan $c] {
             if {[lindex $r 0] eq "leak"} {
                 lassign $r - k vals
@@ -606,13 +596,6 @@ proc char::run_corner {cname cells out} {
                 continue
             }
             if {[lindex $r 0] eq "like"} { lappend likes [lindex $r 1]; continue }
-            if {[lindex $r 0] eq "sh"} {
-                lassign $r - k chk de off want
-                if {![dict exists $val m${k}_0h]} { cfail "char: $c $cname: $chk sweep: no output value" }
-                set v [dict get $val m${k}_0h]
-                dict set shpass $chk $de $off [expr {$want ? $v > 0.5*$vdd : $v < 0.5*$vdd}]
-                continue
-            }
             if {[lindex $r 0] eq "cap"} {
                 lassign $r - k ai m ie
                 if {![dict exists $val m${k}_${m}q]} { cfail "char: $c $cname: pin capacitance of [dict get [lindex [dict get $S arcs] $ai] from]: no charge measured" }
@@ -648,17 +631,6 @@ proc char::run_corner {cname cells out} {
             dict set R arcs $ai $oe inedge $ie
             dict set R arcs $ai $oe charge $i $j [expr {$ie eq "rise" ? $q : -$q}]
         }
-        # the constraint: the smallest offset from which every larger one passes
-        dict for {chk D} $shpass {
-            dict for {de P2} $D {
-                set offs [lsort -integer [dict keys $P2]]
-                if {[dict get $P2 [lindex $offs end]] == 0} { cfail "char: $c $cname: $chk ($de): fails even at +[expr {[lindex $offs end]*20}] ps" }
-                if {[dict get $P2 [lindex $offs 0]] == 1} { cfail "char: $c $cname: $chk ($de): passes even at [expr {[lindex $offs 0]*20}] ps (widen the sweep)" }
-                set th [lindex $offs end]
-                foreach o [lreverse $offs] { if {[dict get $P2 $o]} { set th $o } else break }
-                dict set R constraints $chk $de [expr {$th * 0.02}]
-            }
-        }
         foreach ai $likes {
             set a [lindex [dict get $S arcs] $ai]
             set src -1
@@ -671,6 +643,11 @@ proc char::run_corner {cname cells out} {
             set own [expr {[dict exists $R arcs $ai] ? [dict get $R arcs $ai] : {}}]
             dict set R arcs $ai [dict get $R arcs $src]
             dict for {oe A} $own { dict set R arcs $ai $oe charge [dict get $A charge] }
+        }
+        # setup/hold, recovery/removal, pulse widths: searches of their own
+        # (char/seq.tcl), not in a point run (the gates check them apart)
+        if {[llength [dict get $S seq]] && !$skip_setup_hold && ![llength $points]} {
+            dict set R seq [seq::measure $cname $c $S $out/seq_$c]
         }
         dict set res $c $R
     }
@@ -801,3 +778,5 @@ proc char::raw_meas {R m} {
         find  { lassign $m - - v t; return [raw_find $R $v $t] }
     }
 }
+
+source [file join [file dirname [info script]] seq.tcl]

@@ -108,18 +108,7 @@ proc char::lib_check_points {L R rel abs {prel 0.05}} {
             }
         }
     }
-    # latch setup (first constraint group) and hold (second): one sweep step
-    if {[dict exists $R constraints]} {
-        lassign [dict get $S latch] - - en d
-        foreach chk {setup hold} n {0 1} {
-            foreach de {rise fall} {
-                set k [list $d $en ${de}_constraint $n]
-                if {![dict exists $L tables $k]} { lappend out "$chk $de constraint of $d missing"; continue }
-                set x [lindex [dict get $L tables $k] 0 0]; set v [dict get $R constraints $chk $de]
-                if {abs($x - $v) > 0.0201} { lappend out "$chk ${de}_constraint $d: Liberty $x, re-simulated [fmt $v]" }
-            }
-        }
-    }
+    # sequential constraints and pulse widths: char/seqcheck.tcl (a gate of their own)
     foreach pin [inputs $S] {
         set pc [pin_caps $R $pin]
         if {![llength $pc]} continue

@@ -9,7 +9,7 @@ source $here/liberty.tcl
 if {[llength $argv] < 3} { puts stderr "usage: tclsh char/merge.tcl CORNER OUT.lib CELL..."; exit 2 }
 set argv [lassign $argv corner out]
 if {[catch {
-    set t [char::lib_header $corner]
+    set t [char::lib_header $corner [lmap c $argv {char::load_spec $c}]]
     foreach c $argv {
         set p $char::root/cells/$c/${c}_$corner.lib
         if {![file exists $p]} { error "merge: $p: missing (run make to characterize $c)" }

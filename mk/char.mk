@@ -17,7 +17,7 @@ CHAR_CORNERS ?= tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 CHAR_SPECS   := $(notdir $(basename $(wildcard char/specs/*.tcl)))
 CHAR_CELLS   := $(filter $(CHAR_SPECS),$(ALL_CELLS))
 CHAR_NOSPEC  := $(filter-out $(CHAR_SPECS),$(ALL_CELLS))
-CHAR_SRC     := char/char.tcl char/liberty.tcl char/run.tcl
+CHAR_SRC     := char/char.tcl char/liberty.tcl char/run.tcl char/seq.tcl
 CHAR_DIR     ?= build/char
 
 .PHONY: views char-tt char-note char-check char-all bench-char

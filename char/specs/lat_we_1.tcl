@@ -2,7 +2,8 @@
 # OpenSTA model: a Liberty latch (IQ; enable WE, data D), Q = IQ;
 #   D -> Q combinational positive_unate (transparent, WE high);
 #   WE -> Q rising_edge: Q rises (D = 1 stored) and falls (D = 0 stored).
-# setup_falling / hold_falling of D to WE: a sweep of the D edge (20 ps steps).
+# setup_falling / hold_falling of D to WE (3 x 3 tables, D driven by inv_1)
+# and WE's min_pulse_width_high (WE through buf_4, D through inv_1): char/seq.tcl
 # (the array bench measures them its own way: char/reports/array_*.md).
 describe "Write-enabled latch bit: Q follows D while WE is high and holds while WE is low."
 footprint lat_we
@@ -26,7 +27,8 @@ verilog {
 vectors {
     {WE 1 D 0} {WE 0 D 0} {WE 0 D 1} {WE 1 D 1} {WE 0 D 1} {WE 0 D 0} {WE 1 D 0} {WE 1 D 1} {WE 0 D 1}
 }
-setup_hold Q
+setup_hold D -related WE -edge falling -out Q
+min_pulse WE high -out Q
 # 20 ps steps: at 100 ps the WE->Q write energy moved by 5 % between two
 # circuits (measured at ss: 22.5 / 22.6 fJ at 100 ps, 21.78 / 21.79 fJ at 20 ps)
 tmax 20

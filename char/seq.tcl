@@ -1,0 +1,546 @@
+# Sequential measurements of the characterizer (latches, flip-flops, bit cells):
+# setup/hold (and recovery/removal) tables indexed by the constrained pin's slew
+# and the related pin's slew, minimum pulse widths.  Sourced by char/char.tcl;
+# the spec commands are listed at the top of char/char.tcl.
+#
+# Every constrained input (data, asynchronous set/clear) is driven by a
+# LIBRARY CELL (spec `driver`, default inv_1, extracted netlist), not by an
+# ideal source: the cell's input ramp is an ideal ramp, so the slew at the pin
+# is the driver's, measured (20-80 %) and used as the table index.  The
+# related pin (clock, enable) is an ideal ramp of the table's related slew.
+# A minimum pulse is applied through the spec's `clock_driver` (default
+# buf_4), the data through `driver`; the width is measured at the cell's pin
+# (50 %-50 %).
+#
+# Each measurement is a monotonic pass/fail search of one parameter (an edge
+# offset, a pulse width): every candidate is its own instance in one
+# transient; a round of candidates brackets the boundary, the next rounds
+# refine inside the bracket (rounds {8 4 4 4}: 1/875 of the start range, 4.6 ps at tt).
+# The result is the PIN-LEVEL figure (offset between the 50 % points, width
+# between the 50 % points) of the smallest passing candidate above which every
+# candidate passes.  Pass: the output read at the end shows the state the
+# check protects (setup/recovery: the new value stored; hold/removal: the old
+# one kept; pulse: both values written), with the output's own Liberty
+# function evaluated on that state and the -when pins.
+#
+# Stimulus (phase P as in the spec, times from char::t0; phase m starts at
+# t0 + (m-1) P):
+#   constraint, edge rising:  related 0101, edge falling: 1010 (phase 1 stores
+#     the old value, the tested edge starts phase 3); the constrained pin
+#     switches old -> new at the edge minus (setup) / plus (hold) the offset.
+#   pulse high: related 010 then a pulse of the width at phase 3; low: 101
+#     then the low pulse; the data switches to the new value in mid phase 2.
+
+namespace eval char::seq {
+    variable rounds {8 4 4 4}
+    variable rel_slews {0 3 6}     ;# indices into char::slews: related pin ramps
+    variable drv_slews {0 3 6}     ;# indices: ramps at the driver's input
+    variable pullup_r 50k          ;# pull-up of an open-drain output read as the state
+    variable tmax 100              ;# largest transient step (ps); the edges add their own points
+    variable pack 24               ;# instances per circuit (measured: 12 DFF instances, 13 ns, 5 s)
+}
+
+# ------------------------------------------------------------ spec words ---
+proc char::seq::spec_defaults {} {
+    return [dict create driver inv_1 clock_driver buf_4 ff {} seq {}]
+}
+proc char::spec::driver {cell} { variable S; dict set S driver $cell }
+proc char::spec::clock_driver {cell} { variable S; dict set S clock_driver $cell }
+proc char::spec::ff {iq iqn args} {
+    variable S
+    set o [dict merge {-clocked_on "" -next_state "" -clear "" -preset ""} $args]
+    if {[dict get $o -clocked_on] eq "" || [dict get $o -next_state] eq ""} { error "ff $iq: -clocked_on and -next_state needed" }
+    dict set S ff [list $iq $iqn [dict get $o -clocked_on] [dict get $o -next_state] [dict get $o -clear] [dict get $o -preset]]
+}
+proc char::seq::opts {what defaults args} {
+    if {[llength $args] % 2} { error "$what: options come in pairs" }
+    foreach {k -} $args { if {![dict exists $defaults $k]} { error "$what: unknown option $k (known: [dict keys $defaults])" } }
+    return [dict merge $defaults $args]
+}
+proc char::seq::check_edge {what e} {
+    if {$e ni {rising falling}} { error "$what: -edge $e (rising|falling)" }
+}
+# setup_hold PIN -related CLK -edge rising|falling -out OUT ?-when {..}? ?-pullup PIN?
+proc char::spec::setup_hold {pin args} {
+    variable S
+    set o [char::seq::opts "setup_hold $pin" {-related "" -edge "" -out "" -when {} -pullup ""} {*}$args]
+    char::seq::check_edge "setup_hold $pin" [dict get $o -edge]
+    if {[dict get $o -related] eq "" || [dict get $o -out] eq ""} { error "setup_hold $pin: -related and -out needed" }
+    dict lappend S seq [dict create kind constraint checks {setup hold} pin $pin related [dict get $o -related] \
+        edge [dict get $o -edge] out [dict get $o -out] when [dict get $o -when] pullup [dict get $o -pullup] active "" state ""]
+}
+# recovery_removal PIN -related CLK -edge rising|falling -out OUT -active 0|1 -state 0|1
+#   PIN asserted (-active level) forces the state to -state; its release is checked
+proc char::spec::recovery_removal {pin args} {
+    variable S
+    set o [char::seq::opts "recovery_removal $pin" {-related "" -edge "" -out "" -when {} -pullup "" -active "" -state ""} {*}$args]
+    char::seq::check_edge "recovery_removal $pin" [dict get $o -edge]
+    foreach k {-active -state} { if {[dict get $o $k] ni {0 1}} { error "recovery_removal $pin: $k 0|1" } }
+    dict lappend S seq [dict create kind constraint checks {recovery removal} pin $pin related [dict get $o -related] \
+        edge [dict get $o -edge] out [dict get $o -out] when [dict get $o -when] pullup [dict get $o -pullup] \
+        active [dict get $o -active] state [dict get $o -state]]
+}
+# min_pulse PIN high|low -out OUT ?-when {..}? ?-pullup PIN?
+proc char::spec::min_pulse {pin level args} {
+    variable S
+    if {$level ni {high low}} { error "min_pulse $pin: level $level (high|low)" }
+    set o [char::seq::opts "min_pulse $pin" {-out "" -when {} -pullup ""} {*}$args]
+    if {[dict get $o -out] eq ""} { error "min_pulse $pin: -out needed" }
+    dict lappend S seq [dict create kind pulse pin $pin level $level out [dict get $o -out] \
+        when [dict get $o -when] pullup [dict get $o -pullup]]
+}
+
+# the storage element of a spec: {kind iq iqn clock data}
+proc char::seq::element {S} {
+    if {[llength [dict get $S latch]]} {
+        lassign [dict get $S latch] iq iqn en d
+        return [list latch $iq $iqn $en $d]
+    }
+    if {[llength [dict get $S ff]]} {
+        lassign [dict get $S ff] iq iqn ck d
+        return [list ff $iq $iqn $ck $d]
+    }
+    return {}
+}
+
+# checks a spec's sequential words against its pins (load_spec calls it)
+proc char::seq::validate {S} {
+    set names [lmap p [dict get $S pins] {lindex $p 0}]
+    if {[llength [dict get $S seq]] && ![llength [element $S]]} { error "sequential checks need a latch or ff group" }
+    foreach q [dict get $S seq] {
+        foreach k {pin related out pullup} {
+            if {[dict exists $q $k] && [dict get $q $k] ne "" && [dict get $q $k] ni $names} { error "[dict get $q kind] [dict get $q pin]: $k [dict get $q $k] is not a declared pin" }
+        }
+        foreach {p v} [dict get $q when] {
+            if {$p ni $names || $v ni {0 1}} { error "[dict get $q kind] [dict get $q pin]: -when $p $v" }
+        }
+    }
+}
+
+# the value an output shows for a stored state (its Liberty function, with the
+# -when pins and IQ/IQN substituted)
+proc char::seq::out_value {S q state} {
+    lassign [element $S] - iq iqn
+    set f [char::pinopt $S [dict get $q out] -function]
+    set vals [dict merge [dict create $iq $state $iqn [expr {!$state}]] [dict get $q when]]
+    set e [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $f {[char::seq::lookup vals &]}]
+    return [expr [subst -nobackslashes -novariables $e]]
+}
+proc char::seq::lookup {dname name} {
+    upvar 1 $dname d
+    if {![dict exists $d $name]} { error "output function: $name has no value (give it with -when)" }
+    return [dict get $d $name]
+}
+
+# ------------------------------------------------------------ waveforms ---
+# A wave: {v0 {t1 s1} {t2 s2} ...}: initial level 0|1, then toggles whose
+# ramps start at t (ns) and last slew/0.6 (20-80 % slew s ns).
+proc char::seq::pwl {wave vdd} {
+    set v [lindex $wave 0]
+    set pts [list 0 [expr {$v ? $vdd : 0}]]
+    foreach e [lrange $wave 1 end] {
+        lassign $e t s
+        set nv [expr {!$v}]
+        lappend pts [char::fmt $t]n [expr {$v ? $vdd : 0}] [char::fmt [expr {$t + $s/0.6}]]n [expr {$nv ? $vdd : 0}]
+        set v $nv
+    }
+    return "pwl([join $pts { }])"
+}
+
+# does a library driver invert (its spec's first arc)?
+proc char::seq::inverts {cell} {
+    set D [char::load_spec $cell]
+    return [expr {[dict get [lindex [dict get $D arcs] 0] sense] eq "negative_unate"}]
+}
+
+# Simulate groups of instances: every group is its own circuit (its own time
+# steps: a circuit of many instances with edges at different times steps at
+# all of them), loaded in turn by `source` into ONE ngspice session, one
+# transient each.  groups: list of instance lists; an instance is a dict
+#   waves {PIN WAVE ...}   pins with edges (others static from `static`)
+#   drivers {PIN CELL ...} pins driven through a library cell (WAVE is the pin's
+#                          intended levels; the cell's input gets them inverted
+#                          when the cell inverts)
+#   static {PIN 0|1 ...}   pullup OUT (or "")   out OUT (saved)
+# Returns one raw (char::raw_read) per group; instance k of a group is n<k>_*.
+proc char::seq::simulate {cname cell S groups tstop out} {
+    variable pullup_r; variable tmax
+    set C [char::corner $cname]; set vdd [dict get $C vdd]
+    file mkdir $out
+    foreach f [glob -nocomplain -directory $out g*.cir g*.raw] { file delete $f }
+    set pex [char::pex_path $cell]
+    set order [char::subckt_pins $pex $cell]
+    set drvcells {}
+    foreach g $groups { foreach i $g { lappend drvcells {*}[dict values [dict get $i drivers]] } }
+    set drvcells [lsort -unique $drvcells]
+    set pexes [list $pex {*}[lmap d $drvcells {char::pex_path $d}]]
+    foreach d $drvcells {
+        set dorder($d) [char::subckt_pins [char::pex_path $d] $d]
+        set dinv($d) [inverts $d]
+        set a0 [lindex [dict get [char::load_spec $d] arcs] 0]
+        set dpins($d) [list [dict get $a0 from] [dict get $a0 to]]
+    }
+    set head [list {*}[char::model_lines $cname $pexes] ".temp [dict get $C temp]" ".option klu $char::options"]
+    foreach p $pexes { lappend head ".include $p" }
+    set deck "* nodelint sequential measurement, $cell at $cname (generated by char/seq.tcl)\n.control\nset noaskquit\nset filetype=binary\n"
+    set gi 0
+    foreach g $groups {
+        incr gi
+        set net [list "* $cell at $cname, group $gi" {*}$head "vdd vdd 0 $vdd"]
+        set saves {}
+        set k 0
+        foreach i $g {
+            incr k
+            set conn [dict create VPWR vdd VPB vdd VGND 0 VNB 0]
+            foreach p [char::inputs $S] {
+                set n n${k}_$p
+                dict set conn $p $n
+                if {[dict exists $i waves $p]} {
+                    set w [dict get $i waves $p]
+                    if {[dict exists $i drivers $p]} {
+                        set d [dict get $i drivers $p]
+                        if {$dinv($d)} { lset w 0 [expr {![lindex $w 0]}] }
+                        set dc [dict create VPWR vdd VPB vdd VGND 0 VNB 0 [lindex $dpins($d) 0] d${k}_$p [lindex $dpins($d) 1] $n]
+                        lappend net "vd${k}_$p d${k}_$p 0 [pwl $w $vdd]"
+                        lappend net "xd${k}_$p [lmap x $dorder($d) {dict get $dc $x}] $d"
+                    } else {
+                        lappend net "v${k}_$p $n 0 [pwl $w $vdd]"
+                    }
+                    lappend saves v($n)
+                } else {
+                    set v [expr {[dict exists $i static $p] ? [dict get $i static $p] : 0}]
+                    lappend net "v${k}_$p $n 0 [expr {$v ? $vdd : 0}]"
+                }
+            }
+            foreach o [char::outputs $S] {
+                dict set conn $o n${k}_$o
+                lappend net "c${k}_$o n${k}_$o 0 [char::fmt [lindex $char::loadbase 3]]p"
+            }
+            set pu [dict get $i pullup]
+            if {$pu ne ""} { lappend net "r${k}_pu n${k}_$pu vdd $pullup_r" }
+            lappend saves v(n${k}_[dict get $i out])
+            lappend net "x$k [lmap p $order {dict get $conn $p}] $cell"
+        }
+        char::writefile $out/g$gi.cir "[join $net \n]\n.end\n"
+        append deck "source g$gi.cir\nsave [join [lsort -unique $saves] { }]\ntran [expr {$tmax/5.0}]p [char::fmt $tstop]n 0 ${tmax}p\nwrite g$gi.raw\ndestroy all\nremcirc\n"
+    }
+    append deck "echo SEQ_DONE\n.endc\n.end\n"
+    char::writefile $out/deck.cir $deck
+    file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $out/.spiceinit
+    set here [pwd]; cd $out
+    catch {exec ngspice -b deck.cir > ngspice.log 2>@1}
+    cd $here
+    if {![regexp {SEQ_DONE} [char::readfile $out/ngspice.log]]} { char::cfail "char: $out/ngspice.log: ngspice did not finish ([lindex [regexp -inline -line {.*[Ee]rror.*} [char::readfile $out/ngspice.log]] 0])" }
+    set raws {}
+    for {set j 1} {$j <= $gi} {incr j} {
+        lappend raws [char::raw_read $out/g$j.raw]
+        file delete $out/g$j.raw
+    }
+    return $raws
+}
+
+# 50 % crossing of a pin's n-th edge (its wave's n-th toggle; direction from
+# the wave), searched from the toggle's start at the driver's input
+proc char::seq::pin_cross {raw k pin wave n vdd} {
+    set v0 [lindex $wave 0]
+    set dir [expr {($v0 + $n) % 2 == 0 ? "rise" : "fall"}]
+    set t [lindex $wave [expr {$n+1}] 0]
+    set c [char::raw_cross $raw v(n${k}_[string tolower $pin]) [expr {$vdd/2.0}] $dir [expr {($t - 0.001)*1e-9}]]
+    if {$c eq ""} { char::cfail "char: seq: $pin edge $n ($dir) never crossed 50 %" }
+    return [expr {$c*1e9}]
+}
+proc char::seq::pin_slew {raw k pin wave n vdd} {
+    set v0 [lindex $wave 0]
+    set dir [expr {($v0 + $n) % 2 == 0 ? "rise" : "fall"}]
+    set t [expr {([lindex $wave [expr {$n+1}] 0] - 0.001)*1e-9}]
+    set node v(n${k}_[string tolower $pin])
+    set lo [expr {$char::thr_lo*$vdd}]; set hi [expr {$char::thr_hi*$vdd}]
+    set a [char::raw_cross $raw $node [expr {$dir eq "rise" ? $lo : $hi}] $dir $t]
+    set b [char::raw_cross $raw $node [expr {$dir eq "rise" ? $hi : $lo}] $dir $t]
+    if {$a eq "" || $b eq ""} { char::cfail "char: seq: $pin edge $n: no 20-80 % transition" }
+    return [expr {($b - $a)*1e9}]
+}
+
+# ------------------------------------------------------------ the search ---
+# searches: list of dicts {id lo hi make} where `make X` (a command prefix)
+# returns {instances judge}: instances for parameter X and a command prefix
+# `judge raw k0` -> {pass figure} (k0: the instance number before the first).
+# Returns id -> {figure X extra}.
+proc char::seq::search {cname cell S searches tstop out} {
+    variable rounds; variable pack
+    set C [char::corner $cname]; set vdd [dict get $C vdd]
+    set res [dict create]
+    set state [dict create]
+    foreach s $searches { dict set state [dict get $s id] [list [dict get $s lo] [dict get $s hi]] }
+    set r 0
+    foreach n $rounds {
+        incr r
+        # candidates packed into circuits of up to `pack` instances (one
+        # circuit each costs a model load; a large one steps at every edge)
+        set groups {}; set plan {}; set cur {}
+        foreach s $searches {
+            set id [dict get $s id]
+            lassign [dict get $state $id] lo hi
+            # round 1 spans [lo, hi] itself; later rounds the open bracket
+            for {set m 0} {$m < $n} {incr m} {
+                set x [expr {$r == 1 ? $lo + ($hi-$lo)*$m/double($n-1) : $lo + ($hi-$lo)*($m+1)/double($n+1)}]
+                lassign [{*}[dict get $s make] $x] ii judge
+                if {[llength $cur] + [llength $ii] > $pack} { lappend groups $cur; set cur {} }
+                lappend plan [list $id $x [llength $groups] [llength $cur] $judge]
+                lappend cur {*}$ii
+            }
+        }
+        if {[llength $cur]} { lappend groups $cur }
+        set raws [simulate $cname $cell $S $groups $tstop $out/round$r]
+        set got [dict create]
+        foreach p $plan {
+            lassign $p id x gi k0 judge
+            dict lappend got $id [list $x {*}[{*}$judge [lindex $raws $gi] $k0]]
+        }
+        dict for {id l} $got {
+            # the boundary: the smallest x above which every candidate passes
+            set l [lsort -real -index 0 $l]
+            lassign [dict get $state $id] lo hi
+            if {$r == 1} {
+                if {![lindex $l end 1]} { char::cfail "char: $cell $cname: seq $id fails even at [char::fmt [lindex $l end 0]] (widen the range)" }
+                if {[lindex $l 0 1]} { char::cfail "char: $cell $cname: seq $id passes even at [char::fmt [lindex $l 0 0]] (widen the range)" }
+            }
+            set best ""; set fail $lo
+            foreach e [lreverse $l] {
+                if {[lindex $e 1]} { set best $e } else { set fail [lindex $e 0]; break }
+            }
+            if {$best eq ""} {
+                # nothing inside the bracket passed: the boundary is at hi
+                dict set state $id [list $fail $hi]
+            } else {
+                dict set state $id [list $fail [lindex $best 0]]
+                dict set res $id $best
+            }
+        }
+    }
+    return $res
+}
+
+# --------------------------------------------------------- measurements ---
+# instances of one constraint candidate: offset x (ns, at the driver's input,
+# positive = the constrained edge earlier (setup) / later (hold) than the
+# related edge), constrained-pin ramp ds at the driver input, related ramp rs
+proc char::seq::constraint_make {cname S q chk de ds rs x} {
+    set P [expr {[dict get $S phase] * [dict get [char::corner $cname] pscale]}]
+    set t0 $char::t0
+    set T [expr {$t0 + 2*$P}]
+    set rel [dict get $q related]
+    set rwave [expr {[dict get $q edge] eq "rising" ? [list 0 [list $t0 $rs] [list [expr {$t0+$P}] $rs] [list $T $rs]] \
+                                                   : [list 1 [list $t0 $rs] [list [expr {$t0+$P}] $rs] [list $T $rs]]}]
+    set r50 [expr {$T + $rs/0.6/2.0}]
+    set tc [expr {$chk in {setup recovery} ? $r50 - $x : $r50 + $x}]
+    set start [expr {$tc - $ds/0.6/2.0}]
+    set pin [dict get $q pin]
+    lassign [element $S] kind - - clk dpin
+    if {$chk in {setup hold}} {
+        set old [expr {$de eq "rise" ? 0 : 1}]
+        set new [expr {!$old}]
+        set want [expr {$chk eq "setup" ? $new : $old}]
+        set static [dict get $q when]
+    } else {
+        set act [dict get $q active]
+        set old $act; set new [expr {!$act}]
+        # the data pin holds the value opposite to the forced state
+        set dval [expr {![dict get $q state]}]
+        set want [expr {$chk eq "recovery" ? $dval : [dict get $q state]}]
+        set static [dict merge [dict get $q when] [dict create $dpin $dval]]
+    }
+    set inst [dict create waves [dict create $rel $rwave $pin [list $old [list $start $ds]]] \
+        drivers [dict create $pin [dict get $S driver]] static $static pullup [dict get $q pullup] out [dict get $q out]]
+    set expect [out_value $S $q $want]
+    return [list [list $inst] [list char::seq::constraint_judge $cname $S $q $chk $expect [dict get $inst waves]]]
+}
+proc char::seq::constraint_judge {cname S q chk expect waves raw k0} {
+    set vdd [dict get [char::corner $cname] vdd]
+    set k [expr {$k0 + 1}]
+    set rel [dict get $q related]; set pin [dict get $q pin]
+    set tr [pin_cross $raw $k $rel [dict get $waves $rel] 2 $vdd]
+    set td [pin_cross $raw $k $pin [dict get $waves $pin] 0 $vdd]
+    set fig [expr {$chk in {setup recovery} ? $tr - $td : $td - $tr}]
+    set tend [expr {[lindex [dict get $raw d] [expr {([dict get $raw np]-1)*[dict get $raw n]}]] - 1e-11}]
+    set v [char::raw_find $raw v(n${k}_[string tolower [dict get $q out]]) $tend]
+    set pass [expr {$expect ? $v > 0.5*$vdd : $v < 0.5*$vdd}]
+    return [list $pass $fig [pin_slew $raw $k $pin [dict get $waves $pin] 0 $vdd]]
+}
+
+# instances of one pulse-width candidate x (ns, at the clock driver's input):
+# one write of each value
+proc char::seq::pulse_make {cname S q x} {
+    set P [expr {[dict get $S phase] * [dict get [char::corner $cname] pscale]}]
+    set t0 $char::t0
+    # sharp edges at the drivers' inputs (the drivers shape them): a pulse
+    # down to 20 ps fits between its two ramps
+    set s [lindex $char::slews 0]
+    set pin [dict get $q pin]
+    lassign [element $S] kind - - clk dpin
+    set base [expr {[dict get $q level] eq "high" ? 0 : 1}]
+    set T [expr {$t0 + 2*$P}]
+    set w [list $base [list $t0 $s] [list [expr {$t0+$P}] $s] [list $T $s] [list [expr {$T + $x}] $s]]
+    set insts {}; set exp {}
+    foreach old {0 1} {
+        set new [expr {!$old}]
+        set dw [list $old [list [expr {$t0 + 1.5*$P}] $s]]
+        lappend insts [dict create waves [dict create $pin $w $dpin $dw] \
+            drivers [dict create $pin [dict get $S clock_driver] $dpin [dict get $S driver]] \
+            static [dict get $q when] pullup [dict get $q pullup] out [dict get $q out]]
+        lappend exp [out_value $S $q $new]
+    }
+    return [list $insts [list char::seq::pulse_judge $cname $q $exp $w]]
+}
+proc char::seq::pulse_judge {cname q exp w raw k0} {
+    set vdd [dict get [char::corner $cname] vdd]
+    set pass 1; set fig ""
+    set tend [expr {[lindex [dict get $raw d] [expr {([dict get $raw np]-1)*[dict get $raw n]}]] - 1e-11}]
+    foreach e $exp n {1 2} {
+        set k [expr {$k0 + $n}]
+        set v [char::raw_find $raw v(n${k}_[string tolower [dict get $q out]]) $tend]
+        if {!($e ? $v > 0.5*$vdd : $v < 0.5*$vdd)} { set pass 0 }
+        # a pulse the driver swallowed never reaches 50 % at the pin: a failure
+        if {[catch {
+            set a [pin_cross $raw $k [dict get $q pin] $w 2 $vdd]
+            set b [pin_cross $raw $k [dict get $q pin] $w 3 $vdd]
+        }]} { set pass 0; continue }
+        set fig [expr {$b - $a}]
+    }
+    return [list $pass $fig]
+}
+
+# every sequential figure of a cell at a corner: dict
+#   constraint {PIN,REL,CHK {DE {tbl {i j fig} slews {i s}}}}  pulse {PIN,LEVEL fig}
+proc char::seq::measure {cname cell S out} {
+    variable rel_slews; variable drv_slews
+    set P [expr {[dict get $S phase] * [dict get [char::corner $cname] pscale]}]
+    set searches {}
+    set qi -1
+    foreach q [dict get $S seq] {
+        incr qi
+        if {[dict get $q kind] eq "pulse"} {
+            lappend searches [dict create id p$qi lo 0.02 hi [expr {$P/2.0}] make [list char::seq::pulse_make $cname $S $q]]
+            continue
+        }
+        set edges [expr {[dict get $q active] eq "" ? {rise fall} : [list [expr {[dict get $q active] ? "fall" : "rise"}]]}]
+        foreach chk [dict get $q checks] {
+            foreach de $edges {
+                foreach i $drv_slews {
+                    foreach j $rel_slews {
+                        set ds [lindex $char::slews $i]; set rs [lindex $char::slews $j]
+                        lappend searches [dict create id c$qi,$chk,$de,$i,$j lo [expr {-$P/2.0}] hi [expr {$P/2.0}] \
+                            make [list char::seq::constraint_make $cname $S $q $chk $de $ds $rs]]
+                    }
+                }
+            }
+        }
+    }
+    set tstop [expr {$char::t0 + 3*$P}]
+    set found [search $cname $cell $S $searches $tstop $out]
+    set R [dict create]
+    dict for {id best} $found {
+        if {[string index $id 0] eq "p"} {
+            dict set R pulse [string range $id 1 end] [lindex $best 2]
+        } else {
+            lassign [split [string range $id 1 end] ,] qi chk de i j
+            dict set R constraint $qi $chk $de fig $i $j [lindex $best 2]
+            # the constrained pin's slew at the pin (from the driver), per driver ramp
+            dict set R constraint $qi $chk $de slew $i [lindex $best 3]
+        }
+    }
+    return $R
+}
+
+# ------------------------------------------------------------- Liberty ---
+proc char::seq::lib_header_lines {} {
+    variable rel_slews; variable drv_slews
+    set i1 [join [lmap i $drv_slews {char::fmt [lindex $char::slews $i]}] ", "]
+    set i2 [join [lmap j $rel_slews {char::fmt [lindex $char::slews $j]}] ", "]
+    set n [llength $drv_slews]; set m [llength $rel_slews]
+    return [list "  lu_table_template (constraint_${n}x$m) \{" \
+        "    variable_1 : constrained_pin_transition;" "    variable_2 : related_pin_transition;" \
+        "    index_1 (\"$i1\");" "    index_2 (\"$i2\");" "  \}"]
+}
+# does any of the specs have sequential checks (the header then states the drivers)
+proc char::seq::any {Ss} {
+    foreach S $Ss { if {[llength [dict get $S seq]]} { return 1 } }
+    return 0
+}
+proc char::seq::driver_note {Ss} {
+    set d {}; set c {}
+    foreach S $Ss { if {[llength [dict get $S seq]]} { lappend d [dict get $S driver]; lappend c [dict get $S clock_driver] } }
+    return "   Sequential constraints (setup/hold, recovery/removal) are characterized with the\n   library cell [join [lsort -unique $d] /] (extracted) driving the constrained pin (index_1: the slew it\n   gives at the pin, measured 20-80 %) and an ideal ramp on the related pin (index_2);\n   min_pulse_width with [join [lsort -unique $c] /] driving the pulsed pin and [join [lsort -unique $d] /] the data."
+}
+
+# ff / latch group lines of a cell with an ff
+proc char::seq::lib_state_lines {S} {
+    if {![llength [dict get $S ff]]} { return {} }
+    lassign [dict get $S ff] iq iqn ck d clr pre
+    set t [list "    ff ($iq, $iqn) \{" "      clocked_on : \"$ck\";" "      next_state : \"$d\";"]
+    if {$clr ne ""} { lappend t "      clear : \"$clr\";" }
+    if {$pre ne ""} { lappend t "      preset : \"$pre\";" }
+    lappend t "    \}"
+    return $t
+}
+
+# lines inside the pin group of PIN: its constraint timing groups and pulse widths
+proc char::seq::lib_pin_lines {R pin} {
+    set S [dict get $R spec]
+    if {![dict exists $R seq]} { return {} }
+    set Q [dict get $R seq]
+    set t {}
+    set qi -1
+    foreach q [dict get $S seq] {
+        incr qi
+        if {[dict get $q pin] ne $pin} continue
+        if {[dict get $q kind] eq "pulse"} {
+            if {![dict exists $Q pulse $qi]} continue
+            lappend t "      /* shortest [dict get $q level] pulse at the pin (50 %-50 %) that writes both values, through [dict get $S clock_driver], data through [dict get $S driver] */"
+            lappend t "      min_pulse_width_[dict get $q level] : [char::fmt [dict get $Q pulse $qi]];"
+            continue
+        }
+        if {![dict exists $Q constraint $qi]} continue
+        set edge [expr {[dict get $q edge] eq "rising" ? "rising" : "falling"}]
+        foreach chk [dict get $q checks] {
+            lappend t "      timing () \{" "        related_pin : \"[dict get $q related]\";" "        timing_type : ${chk}_$edge;"
+            lappend t "        /* $pin driven by [dict get $S driver] (index_1: its slew at the pin), [dict get $q related] an ideal ramp (index_2); capture read at the end */"
+            dict for {de D} [dict get $Q constraint $qi $chk] {
+                set n [dict size [dict get $D slew]]
+                set m [llength $char::seq::rel_slews]
+                lappend t "        ${de}_constraint (constraint_${n}x$m) \{"
+                lappend t "          index_1 (\"[join [lmap {i s} [dict get $D slew] {char::fmt $s}] {, }]\");"
+                lappend t "          index_2 (\"[join [lmap j $char::seq::rel_slews {char::fmt [lindex $char::slews $j]}] {, }]\");"
+                set rows {}
+                foreach i [dict keys [dict get $D slew]] {
+                    lappend rows "\"[join [lmap j $char::seq::rel_slews {char::fmt [dict get $D fig $i $j]}] {, }]\""
+                }
+                lappend t "          values ( \\\n            [join $rows ", \\\n            "] );"
+                lappend t "        \}"
+            }
+            lappend t "      \}"
+        }
+    }
+    return $t
+}
+
+# one write of each value with a pulse of WIDTH ns at the pin (the clock
+# driver's input width is corrected by the driver's own width change, measured
+# first on a long pulse); returns {ok pin_width {Q-after-write-1 Q-after-write-0}}
+proc char::seq::write_at {cname cell S q width out} {
+    set P [expr {[dict get $S phase] * [dict get [char::corner $cname] pscale]}]
+    set tstop [expr {$char::t0 + 3*$P}]
+    set vdd [dict get [char::corner $cname] vdd]
+    set long [expr {$P/4.0}]
+    lassign [pulse_make $cname $S $q $long] ii judge
+    set raw [lindex [simulate $cname $cell $S [list $ii] $tstop $out/cal] 0]
+    lassign [{*}$judge $raw 0] - wl
+    set x [expr {$width - ($wl - $long)}]
+    lassign [pulse_make $cname $S $q $x] ii judge
+    set raw [lindex [simulate $cname $cell $S [list $ii] $tstop $out/at] 0]
+    lassign [{*}$judge $raw 0] ok wp
+    set tend [expr {[lindex [dict get $raw d] [expr {([dict get $raw np]-1)*[dict get $raw n]}]] - 1e-11}]
+    set vals {}
+    foreach k {1 2} { lappend vals [format %.3f [char::raw_find $raw v(n${k}_[string tolower [dict get $q out]]) $tend]] }
+    return [list $ok $wp $vals]
+}
