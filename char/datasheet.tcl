@@ -128,12 +128,21 @@ if {[catch {
                 foreach n {0 1} {
                     foreach de {rise fall} {
                         set key [list $d $en ${de}_constraint $n]
-                        if {[dict exists $L($k) tables $key]} { lappend x [format %.0f [expr {[lindex [dict get $L($k) tables $key] 0 0]*1000}]] }
+                        if {[dict exists $L($k) tables $key]} {
+                            set tb [dict get $L($k) tables $key]
+                            set m [expr {[llength $tb]/2}]
+                            lappend x [format %.0f [expr {[lindex $tb $m [expr {[llength [lindex $tb $m]]/2}]]*1000}]]
+                        }
                     }
                 }
                 if {[llength $x] == 4} { lappend cl "[lindex [split $k _] 0]: setup [lindex $x 0] / [lindex $x 1] ps, hold [lindex $x 2] / [lindex $x 3] ps" }
             }
-            if {[llength $cl]} { lappend md "Setup and hold of $d to the falling $en (data rise / fall, 20 ps sweep): [join $cl {; }]." "" }
+            if {[llength $cl]} { lappend md "Setup and hold of $d to the falling $en (data rise / fall, table centre: $d through [dict get $S driver], $en ramp 0.1225 ns; char/seq.tcl): [join $cl {; }]." "" }
+            set pw {}
+            foreach k $corners {
+                if {[regexp {min_pulse_width_high : ([0-9.eE+-]+);} [char::readfile $char::root/cells/$c/${c}_$k.lib] -> w]} { lappend pw "[lindex [split $k _] 0] [format %.1f [expr {$w*1000}]] ps" }
+            }
+            if {[llength $pw]} { lappend md "Minimum $en pulse (high, at the pin; $en through [dict get $S clock_driver], $d through [dict get $S driver]): [join $pw {; }]." "" }
         }
         if {[llength [dict get $S clock]]} {
             set a0 [lindex [dict get $S arcs] 0]

@@ -22,10 +22,10 @@ if {[catch {
     foreach corner $argv {
         char::corner $corner
         if {$width eq ""} {
-            set P [expr {[dict get $S phase] * [dict get [char::corner $corner] pscale]}]
+            set P [char::seq::phase $S]
             set hi [expr {$P/2.0}]
             if {[catch {char::seq::search $corner $cell $S [list [dict create id w lo 0.02 hi $hi \
-                    make [list char::seq::pulse_make $corner $S $q]]] [expr {$char::t0 + 3*$P}] $out/$corner} r]} {
+                    make [list char::seq::pulse_make $corner $S $q]]] [char::seq::tstop $S $corner] $out/$corner} r]} {
                 if {![regexp {fails even at} $r]} { error $r }
                 # no width in the range writes both: show the longest one
                 lassign [char::seq::write_at $corner $cell $S $q $hi $out/$corner/max] ok pin vals

@@ -23,13 +23,13 @@
 # one kept; pulse: both values written), with the output's own Liberty
 # function evaluated on that state and the -when pins.
 #
-# Stimulus (phase P as in the spec, times from char::t0; phase m starts at
-# t0 + (m-1) P):
-#   constraint, edge rising:  related 0101, edge falling: 1010 (phase 1 stores
-#     the old value, the tested edge starts phase 3); the constrained pin
-#     switches old -> new at the edge minus (setup) / plus (hold) the offset.
-#   pulse high: related 010 then a pulse of the width at phase 3; low: 101
-#     then the low pulse; the data switches to the new value in mid phase 2.
+# Stimulus (P the spec's phase, char::seq::phase; times from char::t0):
+#   constraint, edge rising: related 0101, edge falling: 1010, edges at t0,
+#     t0 + P/2 and the tested one at T = t0 + P (the first stores the old
+#     value); the constrained pin switches old -> new at T minus (setup) /
+#     plus (hold) the offset, searched within P/2.
+#   pulse high: related 0-1-0 then the pulse at T; low: 1-0-1 then the low
+#     pulse; the data switches to the new value at t0 + 3P/4.
 
 namespace eval char::seq {
     variable rounds {8 4 4 4}
@@ -37,7 +37,7 @@ namespace eval char::seq {
     variable drv_slews {0 3 6}     ;# indices: ramps at the driver's input
     variable pullup_r 50k          ;# pull-up of an open-drain output read as the state
     variable tmax 100              ;# largest transient step (ps); the edges add their own points
-    variable pack 24               ;# instances per circuit (measured: 12 DFF instances, 13 ns, 5 s)
+    variable pack 4                ;# instances per circuit (measured on lat_we_1 extracted, tt: 1.7 / 1.5 / 2.0 / 5 s of CPU an instance for 1 / 4 / 8 / 24)
 }
 
 # ------------------------------------------------------------ spec words ---
@@ -322,16 +322,30 @@ proc char::seq::search {cname cell S searches tstop out} {
 }
 
 # --------------------------------------------------------- measurements ---
+# Stimulus times (P: char::seq::phase): the related pin's
+# preparing edges at t0 and t0 + P/2, the tested edge (or the pulse) at
+# T = t0 + P; offsets and widths within P/2 of it; the state read at
+# T + 3P/4 (measured at tt: the transient is the cost; 13 ns per instance
+# took 1.5 s of CPU with 4 instances a circuit, 5 s with 24).
+# The phase of the sequential stimuli: the spec's phase at every corner (not
+# stretched at ss like the arcs' phases): offsets and widths up to P/2 = 2 ns
+# cover the 1.5 ns ramps at ss as well, and the run is half as long there.
+proc char::seq::phase {S} { return [dict get $S phase] }
+proc char::seq::tstop {S cname} {
+    set P [phase $S]
+    return [expr {$char::t0 + 1.75*$P}]
+}
 # instances of one constraint candidate: offset x (ns, at the driver's input,
 # positive = the constrained edge earlier (setup) / later (hold) than the
 # related edge), constrained-pin ramp ds at the driver input, related ramp rs
 proc char::seq::constraint_make {cname S q chk de ds rs x} {
-    set P [expr {[dict get $S phase] * [dict get [char::corner $cname] pscale]}]
+    set P [phase $S]
     set t0 $char::t0
-    set T [expr {$t0 + 2*$P}]
+    set T [expr {$t0 + $P}]
     set rel [dict get $q related]
-    set rwave [expr {[dict get $q edge] eq "rising" ? [list 0 [list $t0 $rs] [list [expr {$t0+$P}] $rs] [list $T $rs]] \
-                                                   : [list 1 [list $t0 $rs] [list [expr {$t0+$P}] $rs] [list $T $rs]]}]
+    # the preparing edges are sharp (char::side_slew), the tested one has rs
+    set sl $char::side_slew
+    set rwave [list [expr {[dict get $q edge] eq "rising" ? 0 : 1}] [list $t0 $sl] [list [expr {$t0+$P/2.0}] $sl] [list $T $rs]]
     set r50 [expr {$T + $rs/0.6/2.0}]
     set tc [expr {$chk in {setup recovery} ? $r50 - $x : $r50 + $x}]
     set start [expr {$tc - $ds/0.6/2.0}]
@@ -365,13 +379,15 @@ proc char::seq::constraint_judge {cname S q chk expect waves raw k0} {
     set tend [expr {[lindex [dict get $raw d] [expr {([dict get $raw np]-1)*[dict get $raw n]}]] - 1e-11}]
     set v [char::raw_find $raw v(n${k}_[string tolower [dict get $q out]]) $tend]
     set pass [expr {$expect ? $v > 0.5*$vdd : $v < 0.5*$vdd}]
-    return [list $pass $fig [pin_slew $raw $k $pin [dict get $waves $pin] 0 $vdd]]
+    # the slew at the pin (the table index); "" when the edge ends after the run
+    if {[catch {pin_slew $raw $k $pin [dict get $waves $pin] 0 $vdd} sl]} { set sl "" }
+    return [list $pass $fig $sl]
 }
 
 # instances of one pulse-width candidate x (ns, at the clock driver's input):
 # one write of each value
 proc char::seq::pulse_make {cname S q x} {
-    set P [expr {[dict get $S phase] * [dict get [char::corner $cname] pscale]}]
+    set P [phase $S]
     set t0 $char::t0
     # sharp edges at the drivers' inputs (the drivers shape them): a pulse
     # down to 20 ps fits between its two ramps
@@ -379,12 +395,12 @@ proc char::seq::pulse_make {cname S q x} {
     set pin [dict get $q pin]
     lassign [element $S] kind - - clk dpin
     set base [expr {[dict get $q level] eq "high" ? 0 : 1}]
-    set T [expr {$t0 + 2*$P}]
-    set w [list $base [list $t0 $s] [list [expr {$t0+$P}] $s] [list $T $s] [list [expr {$T + $x}] $s]]
+    set T [expr {$t0 + $P}]
+    set w [list $base [list $t0 $s] [list [expr {$t0+$P/2.0}] $s] [list $T $s] [list [expr {$T + $x}] $s]]
     set insts {}; set exp {}
     foreach old {0 1} {
         set new [expr {!$old}]
-        set dw [list $old [list [expr {$t0 + 1.5*$P}] $s]]
+        set dw [list $old [list [expr {$t0 + 0.75*$P}] $s]]
         lappend insts [dict create waves [dict create $pin $w $dpin $dw] \
             drivers [dict create $pin [dict get $S clock_driver] $dpin [dict get $S driver]] \
             static [dict get $q when] pullup [dict get $q pullup] out [dict get $q out]]
@@ -414,7 +430,7 @@ proc char::seq::pulse_judge {cname q exp w raw k0} {
 #   constraint {PIN,REL,CHK {DE {tbl {i j fig} slews {i s}}}}  pulse {PIN,LEVEL fig}
 proc char::seq::measure {cname cell S out} {
     variable rel_slews; variable drv_slews
-    set P [expr {[dict get $S phase] * [dict get [char::corner $cname] pscale]}]
+    set P [phase $S]
     set searches {}
     set qi -1
     foreach q [dict get $S seq] {
@@ -436,17 +452,28 @@ proc char::seq::measure {cname cell S out} {
             }
         }
     }
-    set tstop [expr {$char::t0 + 3*$P}]
-    set found [search $cname $cell $S $searches $tstop $out]
+    set found [search $cname $cell $S $searches [tstop $S $cname] $out]
     set R [dict create]
+    set slew [dict create]
     dict for {id best} $found {
         if {[string index $id 0] eq "p"} {
             dict set R pulse [string range $id 1 end] [lindex $best 2]
         } else {
             lassign [split [string range $id 1 end] ,] qi chk de i j
             dict set R constraint $qi $chk $de fig $i $j [lindex $best 2]
-            # the constrained pin's slew at the pin (from the driver), per driver ramp
-            dict set R constraint $qi $chk $de slew $i [lindex $best 3]
+            # the constrained pin's slew at the pin (from the driver) per driver
+            # ramp and edge, the first measured: one index for both checks
+            if {![dict exists $slew $qi $de $i] && [lindex $best 3] ne ""} { dict set slew $qi $de $i [lindex $best 3] }
+        }
+    }
+    dict for {qi C} [expr {[dict exists $R constraint] ? [dict get $R constraint] : {}}] {
+        dict for {chk D} $C {
+            dict for {de T} $D {
+                foreach i $drv_slews {
+                    if {![dict exists $slew $qi $de $i]} { char::cfail "char: $cell $cname: seq: no slew measured at the pin for driver ramp [lindex $char::slews $i] ns ($de)" }
+                    dict set R constraint $qi $chk $de slew $i [dict get $slew $qi $de $i]
+                }
+            }
         }
     }
     return $R
@@ -528,8 +555,8 @@ proc char::seq::lib_pin_lines {R pin} {
 # driver's input width is corrected by the driver's own width change, measured
 # first on a long pulse); returns {ok pin_width {Q-after-write-1 Q-after-write-0}}
 proc char::seq::write_at {cname cell S q width out} {
-    set P [expr {[dict get $S phase] * [dict get [char::corner $cname] pscale]}]
-    set tstop [expr {$char::t0 + 3*$P}]
+    set P [phase $S]
+    set tstop [tstop $S $cname]
     set vdd [dict get [char::corner $cname] vdd]
     set long [expr {$P/4.0}]
     lassign [pulse_make $cname $S $q $long] ii judge

@@ -27,3 +27,10 @@ char-gates: $(foreach k,$(GATE_POINTS),$(foreach c,$(CHAR_CELLS),build/char/gate
 	$(foreach k,$(CHAR_CORNERS),$(foreach c,$(CHAR_CELLS),build/char/gate/$(k)/$(c).resim)) \
 	$(foreach k,$(GATE_FUNC),$(foreach c,$(CHAR_CELLS),build/char/gate/$(k)/$(c).func))
 check: char-gates
+
+# sequential figures (char/seq.tcl) of the cells whose spec has them: the
+# Liberty's min_pulse_width and table-centre setup/hold re-simulated
+# (char/seqcheck.tcl), every corner
+SEQ_CELLS := $(filter $(CHAR_CELLS),$(notdir $(basename $(shell grep -l '^\(setup_hold\|min_pulse\|recovery_removal\) ' char/specs/*.tcl))))
+$(foreach k,$(CHAR_CORNERS),$(foreach c,$(SEQ_CELLS),$(eval $(call GATE_RULE,$(k),$(c),seq,tclsh char/seqcheck.tcl $(k),char/seqcheck.tcl char/seq.tcl cells/$(c)/$(c)_$(k).lib))))
+char-gates: $(foreach k,$(CHAR_CORNERS),$(foreach c,$(SEQ_CELLS),build/char/gate/$(k)/$(c).seq))

@@ -29,3 +29,11 @@ vectors {
     {WE 0 D 1 SL 0 SL_N 0 @ML 1} {WE 1 D 1 SL 0 SL_N 0 @ML 1} {WE 0 D 1 SL 0 SL_N 0 @ML 1} {WE 0 D 1 SL 0 SL_N 1}
     {WE 0 D 1 SL 0 SL_N 0 @ML 1} {WE 0 D 1 SL 1 SL_N 0}
 }
+# the stored bit is read on ML with SL high, SL_N low (ML = IQ) and ML pulled
+# up by a resistor (char/seq.tcl): setup/hold of D to WE's fall, WE's pulse
+setup_hold D -related WE -edge falling -out ML -when {SL 1 SL_N 0} -pullup ML
+min_pulse WE high -out ML -when {SL 1 SL_N 0} -pullup ML
+# D driven by buf_4 (the macro's column write driver): with inv_1 on D no WE
+# pulse writes a 1 (D is pulled to ~0.35 V through the pass device against the
+# storage; char/latch_write.tcl, UNMET lat-we-pulse)
+driver buf_4

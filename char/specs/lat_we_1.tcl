@@ -32,3 +32,7 @@ min_pulse WE high -out Q
 # 20 ps steps: at 100 ps the WE->Q write energy moved by 5 % between two
 # circuits (measured at ss: 22.5 / 22.6 fJ at 100 ps, 21.78 / 21.79 fJ at 20 ps)
 tmax 20
+# D driven by buf_4 (the macro's column write driver): with inv_1 on D no WE
+# pulse writes a 1 (D is pulled to ~0.35 V through the pass device against the
+# storage; char/latch_write.tcl, UNMET lat-we-pulse)
+driver buf_4

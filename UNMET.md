@@ -16,7 +16,8 @@ not here, and on a row here with a field missing.
 | rf-area | rf32x16 die area / the same array from sky130_fd_sc_hd cells | <= 1.2x | 1.70x | - | make macro; make macro-hd (block/rf32x16/report.md) | 17 |
 | rf-read-energy | rf read energy per cycle / kit-built array's (8x4, ngspice, both extracted) | <= 2x | 9.6x (2.30 / 0.24 pJ) | tt_025C_1v80, extracted | make macro-ci; make macro-hd (block/rf32x16/report.md) | 17 |
 | rf-leakage | rf32x16 leakage / kit-built array's | <= 10x | 125x (0.751 / 0.006 uW) | tt_025C_1v80 | make macro-spice; make macro-hd (block/rf32x16/report.md) | 17 |
-| lat-we-pulse | lat_we_1 minimum WE pulse that writes both values, D driven by inv_1, WE by buf_4 | <= 0.30 ns | about 0.5 ns | ss_100C_1v60, extracted | issue 12 finding (bench to come: char/latch_write.tcl) | 12 |
+| lat-we-pulse | lat_we_1 minimum WE pulse that writes both values, D driven by inv_1, WE by buf_4 | <= 0.30 ns | no pulse writes a 1 at any corner (tried up to 2.0 / 4.0 / 2.0 ns tt/ss/ff: D is pulled to 0.35 V through the pass device against the storage); with D through buf_4 0.118 / 0.189 / 0.078 ns; a 12-transistor differential-write bit reaches 0.076 / 0.114 / 0.059 ns on its hand schematic but is not drawn (reports/latch_write.md) | every corner, extracted | tclsh char/latch_write.tcl lat_we_1 build/lw CORNER | 12 |
+| cam-we-pulse | cam_bit_1 minimum WE pulse that writes both values, D driven by inv_1, WE by buf_4 | <= 0.30 ns | no pulse up to 4.0 ns writes a 1 (the lat_we_1 storage); with D through buf_4 0.111 / 0.183 / 0.074 ns tt/ss/ff | ss_100C_1v60 (inv_1), every corner (buf_4), extracted | tclsh char/latch_write.tcl cam_bit_1 build/lw CORNER | 12 |
 | leak-hvt | low-leakage flavour of every static and sequential cell, tt leakage at or below its kit counterpart's | every static cell | 3 of 16 static cells have one (invh_1, invh_4, bufh_4) | tt_025C_1v80, extracted | make views (reports/compare_hd.md) | 14 |
 | lint-cell-speed | nodelint, one cell of ours, every check with abutment, 2 cores | < 1 s | 5.4 s wall, 5.7 s CPU (inv_1); 5.6-8.3 s, median 6.8 s over the 31 cells (was 13.7 s); floor: the kit's KLayout deck, about 4 s on any input | 2 cores (taskset -c 0,1), host load 15-19 | `taskset -c 0,1 tclsh nodelint/nodelint build/inv_1/inv_1.gds`; make nodelint-bench | 15 |
 | lint-lib-speed | nodelint --lib, every check and all-pairs abutment, 2 cores | < 30 s | 106 s wall, 138 s CPU (was 170 s for the composite alone) | 2 cores (taskset -c 0,1), host load 15-19 | `taskset -c 0,1 tclsh nodelint/nodelint -q --lib --no-reuse` | 15 |

@@ -79,13 +79,35 @@ dor4_1, dor8_2, dor16_4, dand4_1, dmux4_2 (X = CLK & f(inputs)):
 
 - lat_we_1: a Liberty latch (IQ, enable WE, data D), Q = IQ; D -> Q
   combinational positive_unate (transparent), WE -> Q rising_edge (rise with
-  D = 1 stored, fall with D = 0). D has setup_falling and hold_falling checks
-  to WE (scalar, data rise and fall): the D edge is swept against the falling
-  WE in 20 ps steps from -300 to +300 ps (both slews 0.1225 ns), each offset its
-  own instance in the same transient; the constraint is the smallest offset
-  from which every larger one stores the new value (setup) or keeps the old
-  one (hold). tt: setup 140 / 180 ps, hold -120 / -160 ps (data rise / fall).
-  Not a slew table, and no delay-pushout criterion (capture only).
+  D = 1 stored, fall with D = 0).
+- Sequential figures (char/seq.tcl, spec words at the top of char/char.tcl):
+  every constrained input is driven by a library cell, never an ideal source.
+  The driver is the spec's `driver` (default inv_1); **lat_we_1 and cam_bit_1
+  use buf_4** (the macro's column write driver): through inv_1 no WE pulse writes
+  a 1 into either (reports/latch_write.md, UNMET lat-we-pulse, cam-we-pulse). The
+  merged Liberty's header names the drivers.
+  - setup_falling / hold_falling of D to WE: 3 x 3 tables per data edge,
+    index_1 the slew D gets at the pin from the driver (measured 20-80 %, the
+    driver's input ramps 0.01 / 0.1225 / 1.5 ns), index_2 WE's ramp (ideal,
+    0.01 / 0.1225 / 1.5 ns). The D edge is searched against WE's fall (offset at
+    the pins' 50 % points): a first round of 8 offsets over +-P/2 (P the spec's
+    phase, 4 ns, at every corner), then three rounds of 4 inside the bracket
+    (4.6 ps); pass: the output read at the end holds
+    the new value (setup) / the old one (hold). Capture only, no delay-pushout
+    criterion.
+  - min_pulse_width_high of WE: the shortest WE pulse at the pin (50 %-50 %),
+    WE through buf_4 (the spec's `clock_driver`) and D through the driver,
+    after which both values are stored; same search.
+  - The same words give a positive-edge flip-flop its setup_rising /
+    hold_rising, recovery_rising / removal_rising of an asynchronous clear or
+    preset, and min_pulse_width_high / low on the clock (the hand-drawn test
+    flip-flop tests/cases/seq_dff is measured by tests/seq.test.tcl); clock-to-Q
+    tables are ordinary arcs.
+  - Gates (make check): char/seqcheck.tcl re-simulates every min_pulse_width and
+    the centre of every setup/hold table at every corner: at the Liberty's value
+    the write (capture) must succeed, max(10 ps, 10 %) inside it must fail.
+  - Cost: every candidate is its own instance; 4 instances a circuit (measured on
+    the extracted lat_we_1: 1.5 s of CPU an instance, 5 s with 24 a circuit).
 - cam_bit_1: the same latch; ML = !((SL & IQN) | (SL_N & IQ)). rfrd_1,
   rom_b0_1, rom_b1_1, cam_bit_1 pull a precharged line low (open drain): the
   Liberty function is the value of the precharged line and the arcs are fall
