@@ -60,8 +60,9 @@
 #                                 an active-high enable: falling) edge; rise and
 #                                 fall constraint tables, index_1 the slew PIN
 #                                 gets from the driver (driver input ramps
-#                                 char::slews {0 3 6}), index_2 CLK's slew
-#                                 (ideal ramps, the same points); pass: OUT at
+#                                 char::slews {0 3 5}: 0.01, 0.1225, 0.65 ns),
+#                                 index_2 CLK's slew (ideal ramps, the same
+#                                 points); pass: OUT at
 #                                 the end shows the new (setup) / old (hold)
 #                                 state (OUT's function evaluated with -when;
 #                                 -pullup: a resistor to VDD on an open-drain OUT)

@@ -33,8 +33,11 @@
 
 namespace eval char::seq {
     variable rounds {8 4 4 4}
-    variable rel_slews {0 3 6}     ;# indices into char::slews: related pin ramps
-    variable drv_slews {0 3 6}     ;# indices: ramps at the driver's input
+    # table points: indices into char::slews (0.01, 0.1225, 0.6507 ns); the
+    # 1.5 ns point is left to extrapolation: its 2.5 ns ramps would lengthen
+    # every run by a third (the run is the cost, see pack)
+    variable rel_slews {0 3 5}     ;# related pin ramps
+    variable drv_slews {0 3 5}     ;# ramps at the driver's input
     variable pullup_r 50k          ;# pull-up of an open-drain output read as the state
     variable tmax 100              ;# largest transient step (ps); the edges add their own points
     variable pack 4                ;# instances per circuit (measured on lat_we_1 extracted, tt: 1.7 / 1.5 / 2.0 / 5 s of CPU an instance for 1 / 4 / 8 / 24)
@@ -332,8 +335,11 @@ proc char::seq::search {cname cell S searches tstop out} {
 # cover the 1.5 ns ramps at ss as well, and the run is half as long there.
 proc char::seq::phase {S} { return [dict get $S phase] }
 proc char::seq::tstop {S cname} {
+    variable rel_slews; variable drv_slews
     set P [phase $S]
-    return [expr {$char::t0 + 1.75*$P}]
+    # and the slowest ramp, which moves the tested edge's 50 % point
+    set r [lindex $char::slews [lindex [lsort -integer [concat $rel_slews $drv_slews]] end]]
+    return [expr {$char::t0 + 1.75*$P + $r/0.6}]
 }
 # instances of one constraint candidate: offset x (ns, at the driver's input,
 # positive = the constrained edge earlier (setup) / later (hold) than the

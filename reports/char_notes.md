@@ -88,8 +88,9 @@ dor4_1, dor8_2, dor16_4, dand4_1, dmux4_2 (X = CLK & f(inputs)):
   merged Liberty's header names the drivers.
   - setup_falling / hold_falling of D to WE: 3 x 3 tables per data edge,
     index_1 the slew D gets at the pin from the driver (measured 20-80 %, the
-    driver's input ramps 0.01 / 0.1225 / 1.5 ns), index_2 WE's ramp (ideal,
-    0.01 / 0.1225 / 1.5 ns). The D edge is searched against WE's fall (offset at
+    driver's input ramps 0.01 / 0.1225 / 0.6507 ns), index_2 WE's ramp (ideal,
+    0.01 / 0.1225 / 0.6507 ns; the 1.5 ns axis point is left to STA's
+    extrapolation: its ramps would lengthen every run by a third). The D edge is searched against WE's fall (offset at
     the pins' 50 % points): a first round of 8 offsets over +-P/2 (P the spec's
     phase, 4 ns, at every corner), then three rounds of 4 inside the bracket
     (4.6 ps); pass: the output read at the end holds
