@@ -542,10 +542,16 @@ proc char::seq::lib_pin_lines {R pin} {
                 set n [dict size [dict get $D slew]]
                 set m [llength $char::seq::rel_slews]
                 lappend t "        ${de}_constraint (constraint_${n}x$m) \{"
-                lappend t "          index_1 (\"[join [lmap {i s} [dict get $D slew] {char::fmt $s}] {, }]\");"
+                # rows in the order of the slew measured at the pin: a buffer
+                # driver gives nearly the same edge for every input ramp, so the
+                # driver-ramp order need not be the slew order
+                set order [lsort -real -stride 2 -index 1 [dict get $D slew]]
+                set sl [lmap {i s} $order {char::fmt $s}]
+                if {[llength [lsort -unique -real $sl]] < [llength $sl]} { char::cfail "char: [dict get $S cell]: $pin ${chk} ${de}: two driver ramps give the same slew at the pin ([join $sl {, }] ns)" }
+                lappend t "          index_1 (\"[join $sl {, }]\");"
                 lappend t "          index_2 (\"[join [lmap j $char::seq::rel_slews {char::fmt [lindex $char::slews $j]}] {, }]\");"
                 set rows {}
-                foreach i [dict keys [dict get $D slew]] {
+                foreach {i s} $order {
                     lappend rows "\"[join [lmap j $char::seq::rel_slews {char::fmt [dict get $D fig $i $j]}] {, }]\""
                 }
                 lappend t "          values ( \\\n            [join $rows ", \\\n            "] );"

@@ -61,14 +61,40 @@ proc run_at {cell S make xs dir} {
     return [lmap p $plan {lassign $p k0 judge; {*}$judge $raw $k0}]
 }
 
-# pin-level target -> pass flags at {target, inside}; problems appended to `bad`
+# the driver's input parameter that puts a pin-level figure at `target`: the
+# figure is not the input shifted by a constant (a buffer narrows a short pulse,
+# D's load changes as WE closes), so a row of inputs around the value is
+# simulated and the target interpolated between the two that bracket it
+proc input_for {cell S make lv targets dir} {
+    # the shift at the value itself first (a driver's delay moves an edge)
+    set f0 [lindex [run_at $cell $S $make [list $lv] $dir/shift] 0 1]
+    set c [expr {$f0 eq "" ? $lv : 2*$lv - $f0}]
+    set xs {}
+    for {set k -6} {$k <= 2} {incr k} { lappend xs [expr {$c + 0.01*$k}] }
+    set figs [lmap r [run_at $cell $S $make $xs $dir] {lindex $r 1}]
+    set out {}
+    foreach tg $targets {
+        set x ""
+        for {set i 0} {$i < [llength $xs]-1} {incr i} {
+            set f1 [lindex $figs $i]; set f2 [lindex $figs $i+1]
+            if {$f1 eq "" || $f2 eq "" || $f1 == $f2} continue
+            if {($tg - $f1)*($tg - $f2) <= 0} {
+                set x [expr {[lindex $xs $i] + ([lindex $xs $i+1]-[lindex $xs $i])*($tg-$f1)/($f2-$f1)}]
+                break
+            }
+        }
+        if {$x eq ""} { error "seqcheck: $cell: no input around [char::fmt $lv] gives [char::fmt $tg] at the pin ([join $figs {, }])" }
+        lappend out $x
+    }
+    return $out
+}
+
+# pass at the Liberty's value (+2 ps at the pin), fail `inside` it; problems
+# appended to `bad`
 proc check_figure {cell S make lv inside what dir badvar} {
     upvar 1 $badvar bad
-    set cal [lindex [run_at $cell $S $make [list $lv] $dir/cal] 0]
-    set fig [lindex $cal 1]
-    if {$fig eq ""} { set fig $lv }
-    set d [expr {$fig - $lv}]
-    lassign [run_at $cell $S $make [list [expr {$lv + 0.002 - $d}] [expr {$inside - $d}]] $dir/at] at in
+    lassign [input_for $cell $S $make $lv [list [expr {$lv + 0.002}] $inside] $dir/cal] xa xi
+    lassign [run_at $cell $S $make [list $xa $xi] $dir/at] at in
     if {![lindex $at 0]} { lappend bad "$cell $what [char::fmt $lv]: fails at the Liberty's own value (pin [char::fmt [lindex $at 1]])" }
     if {[lindex $in 0]} { lappend bad "$cell $what [char::fmt $lv]: still passes at [char::fmt [lindex $in 1]] (loose by more than max(10 ps, 10 %))" }
 }

@@ -109,6 +109,9 @@ dor4_1, dor8_2, dor16_4, dand4_1, dmux4_2 (X = CLK & f(inputs)):
     the write (capture) must succeed, max(10 ps, 10 %) inside it must fail.
   - Cost: every candidate is its own instance; 4 instances a circuit (measured on
     the extracted lat_we_1: 1.5 s of CPU an instance, 5 s with 24 a circuit).
+    One corner of lat_we_1 (36 table searches and the pulse, 4 rounds) took
+    27 min of wall time on the shared machine (tt, char/run.tcl), which make
+    check's tt regeneration now pays for lat_we_1 and cam_bit_1.
 - cam_bit_1: the same latch; ML = !((SL & IQN) | (SL_N & IQ)). rfrd_1,
   rom_b0_1, rom_b1_1, cam_bit_1 pull a precharged line low (open drain): the
   Liberty function is the value of the precharged line and the arcs are fall

@@ -29,6 +29,13 @@ storage node S, which the feedback inverter B holds low through its 1.00 nfet; i
 pulls SN down. Writing a 0 works with inv_1 (D low pulls S low through a1). With
 buf_4 on D (the macro's column driver, `dbuf<b>` in block/rf32x16) the cell writes.
 
+Liberty (char/seq.tcl, compact stimulus), tt_025C_1v80, D through buf_4:
+lat_we_1 min_pulse_width_high 117.6 ps, setup_falling / hold_falling at the table
+centre 116.7 / -112.5 ps (D rise), 149.1 / -144.5 ps (D fall); cam_bit_1
+min_pulse_width_high 110.9 ps. ss and ff were not regenerated in this session
+(each corner's run of one cell took about 27 min under the shared machine's load):
+their committed files still hold the earlier single-value constraints.
+
 So the Liberty of lat_we_1 and cam_bit_1 is characterized with **buf_4** on D
 (spec word `driver buf_4`; the header of the merged Liberty says so); the inv_1
 target stays open: UNMET `lat-we-pulse`, `cam-we-pulse`.
