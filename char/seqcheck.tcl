@@ -83,7 +83,16 @@ proc input_for {cell S make lv targets dir} {
                 break
             }
         }
-        if {$x eq ""} { error "seqcheck: $cell: no input around [char::fmt $lv] gives [char::fmt $tg] at the pin ([join $figs {, }])" }
+        if {$x eq ""} {
+            # out of reach (a pulse the driver swallows): the nearest figure
+            # above the target that the driver does give
+            set best ""
+            foreach xx $xs f $figs {
+                if {$f ne "" && $f >= $tg && ($best eq "" || $f < [lindex $best 1])} { set best [list $xx $f] }
+            }
+            if {$best eq ""} { error "seqcheck: $cell: no input around [char::fmt $lv] gives [char::fmt $tg] or more at the pin ([join $figs {, }])" }
+            set x [lindex $best 0]
+        }
         lappend out $x
     }
     return $out
