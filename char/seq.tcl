@@ -574,7 +574,33 @@ proc char::seq::write_at {cname cell S q width out} {
     lassign [pulse_make $cname $S $q $long] ii judge
     set raw [lindex [simulate $cname $cell $S [list $ii] $tstop $out/cal] 0]
     lassign [{*}$judge $raw 0] - wl
-    set x [expr {$width - ($wl - $long)}]
+    set x0 [expr {$width - ($wl - $long)}]
+    # the driver narrows or widens a short pulse (not a constant shift): a row
+    # of inputs around x0, the width interpolated between the two that bracket it
+    set xs {}; set insts {}; set judges {}
+    for {set k -4} {$k <= 4} {incr k} {
+        set xk [expr {max(0.005, $x0 + 0.01*$k)}]
+        lappend xs $xk
+        lassign [pulse_make $cname $S $q $xk] ii judge
+        lappend judges [list [llength $insts] $judge]
+        lappend insts {*}$ii
+    }
+    set raw [lindex [simulate $cname $cell $S [list $insts] $tstop $out/row] 0]
+    set figs [lmap j $judges {lassign $j k0 judge; lindex [{*}$judge $raw $k0] 1}]
+    set x ""
+    for {set i 0} {$i < [llength $xs]-1} {incr i} {
+        set f1 [lindex $figs $i]; set f2 [lindex $figs $i+1]
+        if {$f1 eq "" || $f2 eq "" || $f1 == $f2} continue
+        if {($width - $f1)*($width - $f2) <= 0} {
+            set x [expr {[lindex $xs $i] + ([lindex $xs $i+1]-[lindex $xs $i])*($width-$f1)/($f2-$f1)}]
+            break
+        }
+    }
+    # out of reach: the nearest width above the target the driver gives
+    if {$x eq ""} {
+        foreach xx $xs f $figs { if {$f ne "" && $f >= $width} { set x $xx; break } }
+    }
+    if {$x eq ""} { set x $x0 }
     lassign [pulse_make $cname $S $q $x] ii judge
     set raw [lindex [simulate $cname $cell $S [list $ii] $tstop $out/at] 0]
     lassign [{*}$judge $raw 0] ok wp

@@ -48,7 +48,8 @@ test "seq: on the test flip-flop (schematic, tt) a CK high pulse of the searched
     lassign [char::seq::write_at $k seq_dff $S $q $w $out/full] ok1 w1
     lassign [char::seq::write_at $k seq_dff $S $q [expr {$w/2.0}] $out/half] ok2 w2
     dict unset char::extra seq_dff
-    expect {$ok1 && !$ok2} "min pulse [char::fmt $w] ns: at [char::fmt $w1] ns ok=$ok1, at [char::fmt $w2] ns ok=$ok2"
+    # a pulse buf_4 swallows has no width at the pin ("")
+    expect {$ok1 && !$ok2} "min pulse [char::fmt $w] ns: at '$w1' ns ok=$ok1, at '$w2' ns ok=$ok2"
 }
 
 # --- gate verdicts (mk/chargate.mk, char/seqcheck.tcl) ------------------------
