@@ -18,7 +18,7 @@ CHAR_SPECS   := $(notdir $(basename $(wildcard char/specs/*.tcl)))
 CHAR_CELLS   := $(filter $(CHAR_SPECS),$(ALL_CELLS))
 CHAR_NOSPEC  := $(filter-out $(CHAR_SPECS),$(ALL_CELLS))
 # the measurements depend on CHAR_SIM; the Liberty text also on CHAR_LIBW
-CHAR_SIM     := char/char.tcl char/window.tcl char/run.tcl
+CHAR_SIM     := char/char.tcl char/window.tcl char/seq.tcl char/run.tcl
 CHAR_LIBW    := char/liberty.tcl char/dont_use.tcl char/writelib.tcl
 CHAR_SRC     := $(sort $(CHAR_SIM) $(CHAR_LIBW))
 CHAR_DIR     ?= build/char
