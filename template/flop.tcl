@@ -1,0 +1,272 @@
+# Static master-slave flip-flops on the 16-track template (issue 13), drawn
+# with the builder (template/builder.tcl) and the xor/mux helpers (xm::).
+#
+#   nl::cell_dff NAME SIZING     dfxtp: D flip-flop, positive edge, Q
+#
+# Circuit (C2MOS latches; every latch is two clocked inverters on one node):
+#   K      CKN = !CK, CKB = !CKN (the clock pair every latch gate sees)
+#   master M = !D while CK is low (C0: D, enabled by CKN/CKB), held by
+#          C1 (MN -> M) while CK is high; MN = !M (Im)
+#   slave  S = !MN while CK is high (C3), held by C2 (SN -> S) while CK is
+#          low; SN = !S (Is), Q = !S (Iq: the output never loads the loop)
+#
+# How a latch (two clocked inverters on one output node) is laid out.  A
+# clocked inverter has complementary clocks on its n and p devices; a gate
+# stripe that crosses both rows carries one net.  The two inverters of a
+# latch have opposite enables, so the n device of one shares a stripe with
+# the p device of the other: with the n row shifted one stripe right of the
+# p row, every full stripe carries one net (enable E: n gate E, p gate EB):
+#   stripes   s0      s1     s2     s3     s4
+#   p row  R | EB0 | a | IN | OUT | E1p | c | FB | R
+#   n row          R | IN | b | E0n | OUT | FB | d | E1n | R
+# (master: IN = D, FB = MN, s0 = s4 = CKB, s2 = CKN; slave: IN = MN, FB = SN,
+# s0 = s4 = CKN, s2 = CKB.)  s0 is a p-only stripe, s4 an n-only one.  OUT
+# is a different column in each row (p: node 2, n: node 3), joined on met1.
+#
+# Band rules (the npc band holds every poly contact): a pad is 0.27 wide and
+# keeps the drawn poly space (0.25) from any other poly, so two pads are at
+# least 0.52 apart and a pad 0.46 from a stripe that crosses the band.  Every
+# stripe of a latch needs its own pad, so the nodes between s0..s3 are WIDE
+# (two contact columns 0.34 apart, the devices' own, diffusion between): each
+# pad sits over the right column of its node (s0's over node 0, s4's over
+# node 5), 0.78 from the next.  No node column of a latch crosses the band.
+#
+# Nets between the groups:
+#   CKB  on the li1 bar under the band (y 1.76, xm::ybar lo), CKN on the bar
+#        over it (y 3.00): pads reach them by a li1 riser, so no met1 carries
+#        a clock.  The bars bound the devices they cross (nfet <= 1.055, pfet
+#        <= 1.735, xm::clears) and no column between their ends crosses the
+#        band (K's CKB column joins its n and p drains on met1).
+#   M, MN, S, SN on met1 (OBS): an mcon on the p column at y 4.59, on the n
+#        column at y 0.85, on a pad at y 2.21 / 2.55; horizontal runs at y
+#        0.85, 3.23 and 4.59, clear of the pins' access landings.
+#   D, CK, Q: li1 pins on the pad (D, CK) or the output column (Q), widened
+#        over a vertical track in the band.
+
+namespace eval fl {
+    variable h 0.085
+}
+
+proc fl::r {v} { return [expr {round($v * 1000) / 1000.0}] }
+
+# a device pair at stripe x: wn or wp 0 leaves that row empty
+proc fl::dev {x wn wp} {
+    if {$wn > 0} { nl::nfet $x $wn }
+    if {$wp > 0} { nl::pfet $x $wp }
+}
+
+# Gate stripe at x: full (n and p), n-only (up into the band, to the pad's
+# top) or p-only (down into the band, to the pad's bottom).
+proc fl::stripe {x wn wp} {
+    dev $x $wn $wp
+    set py1 [expr {[lindex $tpl::pad_y 0] - $xm::h - 0.08}]
+    set py2 [expr {[lindex $tpl::pad_y 1] + $xm::h + 0.08}]
+    set y1 [expr {$wn > 0 ? [nl::ntop $wn] : $py1}]
+    set y2 [expr {$wp > 0 ? [nl::pbot $wp] : $py2}]
+    nl::gate $x $y1 $y2
+}
+
+# Poly pad over column xp joined on poly to the stripe at xs (either side).
+# Returns the pad's li1 box in the band.
+proc fl::pad {xp xs} {
+    variable h
+    lassign [nl::poly_pad $xp] px1 py1 px2 py2
+    nl::rect poly [expr {min($px1, $xs-0.075)}] $py1 [expr {max($px2, $xs+0.075)}] $py2
+    return [list [expr {$xp-$h}] $py1 [expr {$xp+$h}] $py2]
+}
+
+# li1 riser from a pad at x to the bar under (lo) or over (hi) the band
+proc fl::riser {x which} {
+    variable h
+    set y [xm::ybar $which]
+    set py1 [expr {[lindex $tpl::pad_y 0] - $h - 0.08}]
+    set py2 [expr {[lindex $tpl::pad_y 1] + $h + 0.08}]
+    if {$which eq "lo"} { nl::li [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] $py1 } \
+    else { nl::li [expr {$x-$h}] $py2 [expr {$x+$h}] [expr {$y+$h}] }
+}
+
+# A node of one row over columns xa..xb (xa = xb: one column): diffusion
+# between the columns of a wide node, li1 over the columns joined, to the
+# row's rail when rail is 1.
+proc fl::node {row xa xb w rail} {
+    variable h
+    set ovr 0.02; set rl [expr {$tpl::lirail_w/2.0}]
+    if {$row eq "n"} {
+        set d1 $tpl::ndiff_bot; set d2 [nl::ntop $w]; set layer ndiffusion
+        set y1 [expr {$rail ? -$rl : $d1 - $ovr}]; set y2 [expr {$d2 + $ovr}]
+    } else {
+        set d1 [nl::pbot $w]; set d2 $tpl::pdiff_top; set layer pdiffusion
+        set y1 [expr {$d1 - $ovr}]; set y2 [expr {$rail ? $tpl::height + $rl : $d2 + $ovr}]
+    }
+    if {$xb - $xa > 0.3} {
+        # between the contact columns only: paint over a contact would replace it
+        nl::rect $layer [expr {$xa+0.1}] $d1 [expr {$xb-0.1}] $d2
+    }
+    nl::li [expr {$xa-$h}] $y1 [expr {$xb+$h}] $y2
+}
+
+# A column's li1 from its row's diffusion to the bar lo|hi
+proc fl::to_bar {x row w which} { xm::col $x $row $w $which }
+
+# --- one latch: two clocked inverters on one output node -------------------------
+# x0: node 0 (p row rail column).  Returns a dict of the x positions:
+#   s0..s4 stripes, n0 n1a n1b n2a n2b n3a n3b n4 n5 columns, and the pads
+#   pad0..pad4 (li1 boxes; pad k drives stripe k).
+proc fl::latch {x0 wn wp} {
+    set off [nl::sd_off 0.15]
+    set wide [expr {[rules::kit licon.size] + [rules::kit licon.space]}]
+    set L [dict create n0 $x0]
+    set x $x0
+    foreach {s nxt wd} {s0 n1 1 s1 n2 1 s2 n3 1 s3 n4 0 s4 n5 0} {
+        set sx [r [expr {$x + $off}]]
+        dict set L $s $sx
+        set x [r [expr {$sx + $off}]]
+        if {$wd} {
+            dict set L ${nxt}a $x
+            set x [r [expr {$x + $wide}]]
+            dict set L ${nxt}b $x
+        } else {
+            dict set L $nxt $x
+        }
+    }
+    dict with L {}
+    # devices: p row s0..s3, n row s1..s4
+    stripe $s0 0 $wp
+    stripe $s1 $wn $wp
+    stripe $s2 $wn $wp
+    stripe $s3 $wn $wp
+    stripe $s4 $wn 0
+    # p row: R | a (wide) | OUT (wide) | c (wide) | R
+    node p $n0 $n0 $wp 1
+    node p $n1a $n1b $wp 0
+    node p $n2a $n2b $wp 0
+    node p $n3a $n3b $wp 0
+    node p $n4 $n4 $wp 1
+    # n row: R (n1b) | b (wide) | OUT (wide) | d | R
+    node n $n1b $n1b $wn 1
+    node n $n2a $n2b $wn 0
+    node n $n3a $n3b $wn 0
+    node n $n4 $n4 $wn 0
+    node n $n5 $n5 $wn 1
+    # pads: over node 0 (s0), over the right columns of nodes 1..3, node 5 (s4)
+    dict set L pad0 [pad $n0 $s0]
+    dict set L pad1 [pad $n1b $s1]
+    dict set L pad2 [pad $n2b $s2]
+    dict set L pad3 [pad $n3b $s3]
+    dict set L pad4 [pad $n5 $s4]
+    return $L
+}
+# the extent of a latch from its node 0 to its node 5
+proc fl::latch_len {} {
+    set off [nl::sd_off 0.15]
+    set wide [expr {[rules::kit licon.size] + [rules::kit licon.space]}]
+    return [r [expr {10*$off + 3*$wide}]]
+}
+
+# --- an inverter group: rail column xr, stripe, output column (right) -----------
+# pad over the rail column; the output column's rows are left to the caller.
+proc fl::inv {xr wn wp} {
+    set off [nl::sd_off 0.15]
+    set g [r [expr {$xr + $off}]]
+    set xo [r [expr {$g + $off}]]
+    stripe $g $wn $wp
+    node n $xr $xr $wn 1
+    node p $xr $xr $wp 1
+    return [dict create g $g xo $xo pad [pad $xr $g]]
+}
+
+# --- D flip-flop -------------------------------------------------------------------
+# Groups left to right, split by diffusion breaks:
+#   K  CK -> CKN (output column through the band, joined on li1 in the band
+#      to the pad of the second stage), CKN -> CKB (n drain to the CKB bar,
+#      p drain joined on met1)
+#   master latch (C0 + C1), Im (M -> MN), slave latch (C3 + C2),
+#   Is + Iq (SN | S | R | S | Q: one S pad over the shared rail column)
+# SIZING: wn wp (every device), wnq wpq (Is, Iq; one diffusion, one width)
+proc nl::cell_dff {name sz} {
+    dict with sz {}
+    set h $fl::h
+    set off [sd_off 0.15]
+    set brk [expr {2*$tpl::sd_half + [rules::drawn diff space]}]
+    set ll [fl::latch_len]
+    lassign $tpl::pad_y ya yb
+    xm::clears $name lo $wn; xm::clears $name hi $wp
+    # x plan
+    set c0 [first_col]
+    set c1 [fl::r [expr {$c0 + 2*$off}]]
+    set c2 [fl::r [expr {$c1 + $brk}]]
+    set c3 [fl::r [expr {$c2 + 2*$off}]]
+    set xm0 [fl::r [expr {$c3 + $brk}]]
+    set xi [fl::r [expr {$xm0 + $ll + $brk}]]
+    set xs0 [fl::r [expr {$xi + 2*$off + $brk}]]
+    set xo [fl::r [expr {$xs0 + $ll + $brk}]]
+    set cR [fl::r [expr {$xo + 4*$off}]]
+    set tQ [tpl::track_right_of $cR]
+    begin $name [sites_for [expr {max($cR + $tpl::sd_half, $tQ + $h + [rules::drawn li1 space]/2.0 - $tpl::edge_keep)}]]
+
+    # K: CK -> CKN -> CKB
+    set k1 [fl::inv $c0 $wn $wp]
+    fl::node n $c1 $c1 $wn 0; fl::node p $c1 $c1 $wp 0
+    li_col $c1 $tpl::ndiff_bot $tpl::pdiff_top
+    set k2 [fl::inv $c2 $wn $wp]
+    li [expr {$c1-$h}] $tpl::mid_lo [expr {$c2+$h}] $tpl::mid_hi
+    fl::node p $c3 $c3 $wp 0
+    fl::to_bar $c3 n $wn lo
+    set tCK [tpl::track_x 0]
+    li [expr {$tCK-$h}] $tpl::mid_lo [expr {$c0+$h}] $tpl::mid_hi
+    xm::via $c3 0.85; xm::via $c3 4.25
+    xm::m1path $c3 0.85 $c3 4.25
+
+    # master latch: s0 s4 CKB, s1 D, s2 CKN, s3 MN; OUT = M
+    set m [fl::latch $xm0 $wn $wp]
+    fl::riser [dict get $m n0] lo
+    fl::riser [dict get $m n2b] hi
+    fl::riser [dict get $m n5] lo
+    # D pin: the s1 pad widened over the nearest track
+    set xd [dict get $m n1b]
+    set tD [tpl::near_track_x $xd]
+    li [expr {min($tD,$xd)-$h}] $tpl::mid_lo [expr {max($tD,$xd)+$h}] $tpl::mid_hi
+
+    # Im: M -> MN
+    set im [fl::inv $xi $wn $wp]
+    set xmn [dict get $im xo]
+    fl::node n $xmn $xmn $wn 0; fl::node p $xmn $xmn $wp 0
+
+    # slave latch: s0 s4 CKN, s1 MN, s2 CKB, s3 SN; OUT = S
+    set s [fl::latch $xs0 $wn $wp]
+    fl::riser [dict get $s n0] hi
+    fl::riser [dict get $s n2b] lo
+    fl::riser [dict get $s n5] hi
+
+    # Is + Iq: SN | S | R | S | Q
+    set gL [fl::r [expr {$xo + $off}]]; set cM [fl::r [expr {$xo + 2*$off}]]; set gR [fl::r [expr {$xo + 3*$off}]]
+    fl::stripe $gL $wnq $wpq; fl::stripe $gR $wnq $wpq
+    fl::node n $cM $cM $wnq 1; fl::node p $cM $cM $wpq 1
+    foreach x [list $xo $cR] {
+        fl::node n $x $x $wnq 0; fl::node p $x $x $wpq 0
+        li_col $x $tpl::ndiff_bot $tpl::pdiff_top
+    }
+    fl::pad $cM $gL; fl::pad $cM $gR
+    li [expr {$cR-$h}] $tpl::mid_lo [expr {$tQ+$h}] $tpl::mid_hi
+
+    # clock bars
+    xm::bar lo $c3 [dict get $s n2b]
+    xm::bar hi $c1 [dict get $s n5]
+
+    # met1: M, MN, S, SN
+    set yn 0.85; set yp 4.59; set yq 3.23
+    set xi_pad $xi
+    foreach {x y d} [list [dict get $m n2a] $yp h [dict get $m n3a] $yn h $xi_pad $ya v] { xm::via $x $y $d }
+    xm::m1path [dict get $m n2a] $yp [dict get $m n2b] $yp [dict get $m n2b] $yn $xi_pad $yn $xi_pad $ya
+    foreach {x y} [list [dict get $m n3b] $yb $xmn $yn $xmn 4.25 [dict get $s n1b] $yb] { xm::via $x $y }
+    xm::m1path [dict get $m n3b] $yb [dict get $m n3b] $yq [dict get $s n1b] $yq [dict get $s n1b] $yb
+    xm::m1path $xmn $yn $xmn 4.25
+    foreach {x y d} [list [dict get $s n2a] $yp h [dict get $s n3a] $yn h $cM $ya v] { xm::via $x $y $d }
+    xm::m1path [dict get $s n2a] $yp [dict get $s n2b] $yp [dict get $s n2b] $yn $cM $yn $cM $ya
+    foreach {x y d} [list [dict get $s n3b] $yb v $xo $yq h] { xm::via $x $y $d }
+    xm::m1path [dict get $s n3b] $yb [dict get $s n3b] $yq $xo $yq
+
+    pin_at CK $tCK $ya input
+    pin_at D $tD $ya input
+    pin_at Q $tQ $ya output
+}
