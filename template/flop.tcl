@@ -175,6 +175,31 @@ proc fl::inv {xr wn wp} {
     return [dict create g $g xo $xo pad [pad $xr $g]]
 }
 
+
+# --- the clock pair K: CK -> CKN -> CKB ------------------------------------------
+# Stage 1 (rail column c0, CK pad over it, pin on track 0) drives CKN on its
+# output column c1, which crosses the band: joined there on li1 to the pad of
+# stage 2 (rail column c2) and, over the band, to the CKN bar.  Stage 2's
+# output column c3 takes its n drain up to the CKB bar; its p drain joins on
+# met1 (the CKN bar lies between them).  Returns the CK pin's track.
+proc fl::clock_pair {c0 c2 wn wp} {
+    variable h
+    set off [nl::sd_off 0.15]
+    set c1 [r [expr {$c0 + 2*$off}]]; set c3 [r [expr {$c2 + 2*$off}]]
+    inv $c0 $wn $wp
+    node n $c1 $c1 $wn 0; node p $c1 $c1 $wp 0
+    nl::li_col $c1 $tpl::ndiff_bot $tpl::pdiff_top
+    inv $c2 $wn $wp
+    nl::li [expr {$c1-$h}] $tpl::mid_lo [expr {$c2+$h}] $tpl::mid_hi
+    node p $c3 $c3 $wp 0
+    to_bar $c3 n $wn lo
+    set tCK [tpl::track_x 0]
+    nl::li [expr {$tCK-$h}] $tpl::mid_lo [expr {$c0+$h}] $tpl::mid_hi
+    xm::via $c3 0.85; xm::via $c3 4.25
+    xm::m1path $c3 0.85 $c3 4.25
+    return $tCK
+}
+
 # --- D flip-flop -------------------------------------------------------------------
 # Groups left to right, split by diffusion breaks:
 #   K  CK -> CKN (output column through the band, joined on li1 in the band
@@ -204,18 +229,7 @@ proc nl::cell_dff {name sz} {
     set tQ [tpl::track_right_of $cR]
     begin $name [sites_for [expr {max($cR + $tpl::sd_half, $tQ + $h + [rules::drawn li1 space]/2.0 - $tpl::edge_keep)}]]
 
-    # K: CK -> CKN -> CKB
-    set k1 [fl::inv $c0 $wn $wp]
-    fl::node n $c1 $c1 $wn 0; fl::node p $c1 $c1 $wp 0
-    li_col $c1 $tpl::ndiff_bot $tpl::pdiff_top
-    set k2 [fl::inv $c2 $wn $wp]
-    li [expr {$c1-$h}] $tpl::mid_lo [expr {$c2+$h}] $tpl::mid_hi
-    fl::node p $c3 $c3 $wp 0
-    fl::to_bar $c3 n $wn lo
-    set tCK [tpl::track_x 0]
-    li [expr {$tCK-$h}] $tpl::mid_lo [expr {$c0+$h}] $tpl::mid_hi
-    xm::via $c3 0.85; xm::via $c3 4.25
-    xm::m1path $c3 0.85 $c3 4.25
+    set tCK [fl::clock_pair $c0 $c2 $wn $wp]
 
     # master latch: s0 s4 CKB, s1 D, s2 CKN, s3 MN; OUT = M
     set m [fl::latch $xm0 $wn $wp]
@@ -268,5 +282,168 @@ proc nl::cell_dff {name sz} {
 
     pin_at CK $tCK $ya input
     pin_at D $tD $ya input
+    pin_at Q $tQ $ya output
+}
+
+# --- two NAND2s sharing the reset pad ----------------------------------------------
+# NAND_m (M, RB -> MN) and NAND_s (S, RB -> SN) in one group, the RB stripes
+# side by side on the shared rail column with one pad, so the reset pin stays
+# on li1 and poly (a signal pin's net may not use met1):
+#   stripes    M         RB        RB'       S
+#   n row  MN | M | x  | RB | R | RB | y | S | SN
+#   p row  R  | M | MN | RB | R | RB | SN | S | R
+# Pads: M over c0, RB over c2, S over c4 (their columns stay in the rows).
+# Returns the columns c0..c4.
+proc fl::nand_pair {x0 wn wp} {
+    set off [nl::sd_off 0.15]
+    set P [dict create]
+    for {set k 0} {$k <= 4} {incr k} { dict set P c$k [r [expr {$x0 + 2*$k*$off}]] }
+    for {set k 0} {$k < 4} {incr k} { dict set P g$k [r [expr {$x0 + (2*$k+1)*$off}]] }
+    dict with P {}
+    foreach g [list $g0 $g1 $g2 $g3] { stripe $g $wn $wp }
+    foreach x [list $c0 $c1 $c3 $c4] { node n $x $x $wn 0 }
+    node n $c2 $c2 $wn 1
+    foreach x [list $c0 $c2 $c4] { node p $x $x $wp 1 }
+    foreach x [list $c1 $c3] { node p $x $x $wp 0 }
+    pad $c0 $g0
+    pad $c2 $g1; pad $c2 $g2
+    pad $c4 $g3
+    return $P
+}
+
+# --- D flip-flop with asynchronous active-low reset ------------------------------
+# dfrtp: Q = 0 while RESET_B is low.  The storage inverters become NAND2s
+# with RESET_B (MN = !(M & RB), SN = !(S & RB)); the loop polarity then needs
+# the data inverted at the input (Id: DN = !D) and Q taken from SN (Iq):
+#   D -> DN -> M = D -> MN = !D -> S = D -> SN = !D -> Q = D;
+#   RESET_B low: MN = SN = 1, so S = 0 (C3 or C2, whichever is on) and Q = 0,
+#   with no device fighting another (the NANDs are never clocked).
+# Groups: K | Id | master | NAND pair | slave | Iq.  Nets:
+#   CKB, CKN   the bars under and over the band (as dfxtp)
+#   DN         met1: Id's drains to the master's s1 pad
+#   M          met1: master OUT (p y 4.59, n y 0.85) and along y 1.87 to the M pad
+#   MN         li1 line over the CKN bar (y 3.37, fl::yline hi) from the master's
+#              s3 pad to the slave's s1 pad; NAND_m's p drain reaches it on li1,
+#              its n drain on met1
+#   S          met1: slave OUT and along y 1.87 to the S pad
+#   SN         li1 line under the CKB bar (y 1.355, fl::yline lo) from NAND_s
+#              to Iq's pad; NAND_s's n drain reaches it on li1, its p drain,
+#              the slave's s3 pad and Iq's pad on met1
+# SIZING: wn wp (every device), wnq wpq (Iq)
+proc fl::yline {which} {
+    variable h
+    set sp [rules::drawn li1 space]
+    if {$which eq "lo"} { return [r [expr {[xm::ybar lo] - 2*$h - $sp}]] }
+    return [r [expr {[xm::ybar hi] + 2*$h + $sp}]]
+}
+proc fl::lline {which x1 x2} {
+    variable h
+    set y [yline $which]
+    nl::li [expr {$x1-$h}] [expr {$y-$h}] [expr {$x2+$h}] [expr {$y+$h}]
+}
+proc nl::cell_dfr {name sz} {
+    dict with sz {}
+    set h $fl::h
+    set off [sd_off 0.15]
+    set brk [expr {2*$tpl::sd_half + [rules::drawn diff space]}]
+    set ll [fl::latch_len]
+    lassign $tpl::pad_y ya yb
+    xm::clears $name lo $wn; xm::clears $name hi $wp
+    set y1 [fl::yline lo]; set y4 [fl::yline hi]
+    # the rows' columns must stay 0.20 clear of the li1 lines
+    if {[nl::ntop $wn] + 0.02 + [rules::drawn li1 space] > $y1 - $h + 1e-6} { error "nl: $name: wn $wn reaches the li1 line at y $y1" }
+    if {[nl::pbot $wp] - 0.02 - [rules::drawn li1 space] < $y4 + $h - 1e-6} { error "nl: $name: wp $wp reaches the li1 line at y $y4" }
+    set c0 [first_col]
+    set c2 [fl::r [expr {$c0 + 2*$off + $brk}]]
+    set xd [fl::r [expr {$c2 + 2*$off + $brk}]]
+    set xdn [fl::r [expr {$xd + 2*$off}]]
+    set xm0 [fl::r [expr {$xdn + $brk}]]
+    set xn [fl::r [expr {$xm0 + $ll + $brk}]]
+    set xs0 [fl::r [expr {$xn + 8*$off + $brk}]]
+    set xq [fl::r [expr {$xs0 + $ll + $brk}]]
+    set cQ [fl::r [expr {$xq + 2*$off}]]
+    set tQ [tpl::track_right_of $cQ]
+    begin $name [sites_for [expr {max($cQ + $tpl::sd_half, $tQ + $h + [rules::drawn li1 space]/2.0 - $tpl::edge_keep)}]]
+
+    set tCK [fl::clock_pair $c0 $c2 $wn $wp]
+    # Id: D -> DN; D pin on its pad
+    fl::inv $xd $wn $wp
+    fl::node n $xdn $xdn $wn 0; fl::node p $xdn $xdn $wp 0
+    set tD [tpl::near_track_x $xd]
+    li [expr {min($tD,$xd)-$h}] $tpl::mid_lo [expr {max($tD,$xd)+$h}] $tpl::mid_hi
+
+    # master: s0 s4 CKB, s1 DN, s2 CKN, s3 MN; OUT = M
+    set m [fl::latch $xm0 $wn $wp]
+    fl::riser [dict get $m n0] lo
+    fl::riser [dict get $m n2b] hi
+    fl::riser [dict get $m n5] lo
+
+    # NAND pair; RESET_B pin on the RB pad, widened over the nearest track
+    set nn [fl::nand_pair $xn $wn $wp]
+    set xrb [dict get $nn c2]
+    set tR [tpl::near_track_x $xrb]
+    li [expr {min($tR,$xrb)-$h}] $tpl::mid_lo [expr {max($tR,$xrb)+$h}] $tpl::mid_hi
+    # the met1 joins beside the pin (MN on c1, SN on c3) keep its landing clear
+    set need [expr {2*$h + [rules::kit met1.mcon.enc]*2 + [rules::kitmin met1 space]}]
+    foreach c {c1 c3} {
+        if {abs($tR - [dict get $nn $c]) < $need - 1e-6} { error "nl: $name: RESET_B track $tR too close to the met1 on [dict get $nn $c]" }
+    }
+
+    # slave: s0 s4 CKN, s1 MN, s2 CKB, s3 SN; OUT = S
+    set s [fl::latch $xs0 $wn $wp]
+    fl::riser [dict get $s n0] hi
+    fl::riser [dict get $s n2b] lo
+    fl::riser [dict get $s n5] hi
+
+    # Iq: SN -> Q
+    fl::inv $xq $wnq $wpq
+    fl::node n $cQ $cQ $wnq 0; fl::node p $cQ $cQ $wpq 0
+    li_col $cQ $tpl::ndiff_bot $tpl::pdiff_top
+    li [expr {$cQ-$h}] $tpl::mid_lo [expr {$tQ+$h}] $tpl::mid_hi
+
+    # clock bars
+    xm::bar lo [expr {$c2 + 2*$off}] [dict get $s n2b]
+    xm::bar hi [expr {$c0 + 2*$off}] [dict get $s n5]
+
+    set yn 0.85; set yp 4.59; set ym 1.87; set yq 3.23; set ypd 4.25
+    # DN: Id's drains joined over the master's node 0 column, to the s1 pad
+    set xj [dict get $m n0]
+    foreach {x y d} [list $xdn $yn h $xdn $ypd h [dict get $m n1b] $yb v] { xm::via $x $y $d }
+    xm::m1path $xdn $yn $xj $yn $xj $ypd $xdn $ypd
+    xm::m1path $xj $yq [dict get $m n1b] $yq [dict get $m n1b] $yb
+    # M: master OUT, along y 1.87 to NAND_m's pad
+    set xmp [dict get $nn c0]
+    foreach {x y d} [list [dict get $m n2a] $yp h [dict get $m n3a] $yn h $xmp $ya v] { xm::via $x $y $d }
+    xm::m1path [dict get $m n2a] $yp [dict get $m n2b] $yp [dict get $m n2b] $yn [dict get $m n3a] $yn
+    xm::m1path [dict get $m n2b] $ym $xmp $ym $xmp $ya
+    # MN: the upper li1 line from the master's s3 pad to the slave's s1 pad
+    set x1 [dict get $nn c1]
+    fl::lline hi [dict get $m n3b] [dict get $s n1b]
+    li [expr {$x1-$h}] [expr {$y4-$h}] [expr {$x1+$h}] [nl::pbot $wp]
+    foreach x [list [dict get $m n3b] [dict get $s n1b]] {
+        xm::via $x $yb v; xm::via $x $y4 v
+        xm::m1path $x $yb $x $y4
+    }
+    xm::via $xmp $yn h; xm::via $x1 $y4 v
+    xm::m1path $xmp $yn $x1 $yn $x1 $y4
+    # S: slave OUT, along y 1.87 to NAND_s's pad
+    set xsp [dict get $nn c4]
+    foreach {x y d} [list [dict get $s n2a] $yp h [dict get $s n3a] $yn h $xsp $ya v] { xm::via $x $y $d }
+    xm::m1path [dict get $s n2a] $yp [dict get $s n2b] $yp [dict get $s n2b] $yn [dict get $s n3a] $yn
+    xm::m1path [dict get $s n2b] $ym $xsp $ym $xsp $ya
+    # SN: the lower li1 line from NAND_s to Iq's pad
+    set x3 [dict get $nn c3]
+    fl::lline lo $x3 $xq
+    li [expr {$xsp-$h}] [nl::ntop $wn] [expr {$xsp+$h}] [expr {$y1+$h}]
+    xm::via $x3 $ypd v; xm::via $x3 $y1 v
+    xm::m1path $x3 $ypd $x3 $y1
+    foreach x [list [dict get $s n3b] $xq] {
+        xm::via $x $y1 v; xm::via $x $ya v
+        xm::m1path $x $y1 $x $ya
+    }
+
+    pin_at CK $tCK $ya input
+    pin_at D $tD $ya input
+    pin_at RESET_B $tR $ya input
     pin_at Q $tQ $ya output
 }
