@@ -82,6 +82,23 @@ test "damage: xor2_1 CDL with input B cut from the AOI's nfet (wired to A) fails
     expect {$code == 0} "undamaged xor2_1 failed: $out"
 }
 
+foreach c {dfxtp_1 dfrtp_1} {
+    test "damage: clock CK and data D swapped in the $c CDL fail LVS (the flip-flop's pins are told apart)" [list apply {{c} {
+        global root
+        set cdl [readfile $root/cells/$c/$c.cdl]
+        # exchange the gate nets CK and D on the device lines only (the port list stays)
+        set bad [join [lmap l [split $cdl \n] {
+            expr {[string match X* $l] ? [string map {" CK " " D " " D " " CK "} $l] : $l}
+        }] \n]
+        expect {$bad ne $cdl} "no CK/D gate in $c.cdl"
+        writefile $root/build/dmg_cdl/${c}_ckd.cdl $bad
+        lassign [run tclsh $root/flow/lvs.tcl $c $root/build/dmg_cdl/${c}_ckd.cdl] code out
+        expect {$code != 0} "LVS passed $c with CK and D swapped: $out"
+        lassign [run tclsh $root/flow/lvs.tcl $c] code out
+        expect {$code == 0} "undamaged $c failed: $out"
+    }} $c]
+}
+
 test "damage: a diode area off by 10 % in the diode_2 CDL fails LVS (diode area and perimeter are compared)" {
     set cdl [readfile $root/cells/diode_2/diode_2.cdl]
     expect {[regexp {area=([0-9.]+)} $cdl -> a]} "no area= in diode_2.cdl"
