@@ -7,6 +7,9 @@
 # netlist's output is read at the end of the period: 1 above 0.8 VDD, 0 below
 # 0.2 VDD, otherwise X (a failure).  Vectors: the spec's, or every input
 # combination in counting order.
+# A flip-flop with no reset has no state before its first capture: the model's
+# x matches either value until that output has once been 0 or 1 in the model
+# (an output that never is fails).
 # Cells with no logic (stated tests):
 #   decap_4 and other decaps: .op current from VPWR below 1 nA at VDD, and the
 #     capacitance between VPWR and VGND (charge of a 1 ns ramp of VPWR) above 5 fF;
@@ -174,7 +177,7 @@ if {[catch {
     foreach c $logic {
         set S [dict get $specs $c]
         set k 0; set bad {}
-        unset -nocomplain prevb
+        unset -nocomplain prevb known
         foreach vec [vectors $S] {
             set t [expr {($char::t0 + ($k+1) * $T - 0.1) * 1e-9}]
             set bits ""
@@ -190,9 +193,24 @@ if {[catch {
                 set vb $nb
             }
             set prevb $vb
-            if {$bits ne $vb} { lappend bad "vector $k {$vec}: spice $bits, verilog $vb" }
+            # a flip-flop without reset has no state before its first capture:
+            # the model says x there and the netlist holds whatever its loop
+            # settled to; such an x is accepted only until the model's output
+            # has been 0 or 1 once (an x after that is a failure)
+            set cmp $vb
+            if {![info exists known]} { set known [lrepeat [string length $vb] 0] }
+            set i 0; set nb ""
+            foreach x [split $vb ""] y [split $bits ""] {
+                if {$x in {0 1}} { lset known $i 1 }
+                append nb [expr {$x eq "x" && ![lindex $known $i] ? $y : $x}]
+                incr i
+            }
+            set cmp $nb
+            if {$bits ne $cmp} { lappend bad "vector $k {$vec}: spice $bits, verilog $vb" }
             incr k
         }
+        # ... and a model that never gives a value is a failure
+        if {[info exists known] && 0 in $known} { lappend bad "the model's output [join [lmap o [char::outputs $S] b $known {expr {$b ? [continue] : $o}}] ,] is never 0 or 1" }
         lappend results [list $c [expr {[llength $bad] ? "FAIL" : "pass"}] \
             [expr {[llength $bad] ? [lindex $bad 0] : "$k vectors, outputs [join [char::outputs $S] ,] equal"}]]
     }

@@ -26,6 +26,7 @@ used only as a second input for reports.
 | `template/builder.tcl` | the Tcl cell builder over the kit's device generators |
 | `template/static.tcl` | static families drawn with the builder (inverter, buffer, tie, tap, fill, decap) |
 | `template/complex.tcl` | static gates: nand2_2/3/4, nor2_2/3, and2, or2, aoi21/oai21/aoi22/oai22 |
+| `template/flop.tcl` | flip-flops: dfxtp_1, dfrtp_1 (C2MOS latches, clock pair, NAND pair, enable mux) |
 | `cells/<name>/` | `<name>.tcl` generator (sizing and why), `<name>.cdl` hand-written schematic, `<name>.lef` (generated, committed) |
 | `flow/` | Magic/netgen/KLayout scripts: build, extract, LVS, DRC, LEF merge |
 | `lib/nodelint.lef` | merged LEF with the site (generated, committed) |
@@ -80,6 +81,8 @@ Cells are tapless with pins VPWR, VGND, VPB (nwell), VNB (pwell).
 | xnor2_1 | 9 | 4.14 | 1.05 | 1.73, 2.10 | NAND2 + OAI21, the dual |
 | mux2_1 | 11 | 5.06 | 1.05 | 1.50, 1.73, 2.10 | S inverter, AOI22, output inverter |
 | diode_2 | 2 | 0.92 | ndiode 0.56 x 1.30 | - | antenna diode (LEF CLASS CORE ANTENNACELL, ANTENNADIFFAREA 0.728) |
+| dfxtp_1 | 27 | 12.42 | 0.65 (26 devices) | 1.00 | positive-edge D flip-flop, C2MOS master-slave (template/flop.tcl); narrowest two-licon nfet: the latch nodes see no outside load |
+| dfrtp_1 | 31 | 14.26 | 0.65 (32 devices) | 1.00 | as dfxtp_1 with NAND2 storage gates on RESET_B (one shared pad), input inverter, Q = !SN |
 | decap_4 | 4 | 1.84 | 0.70 (L 0.80) | 1.35 (L 0.80) | largest widths that keep the pads off the npc band |
 | tap | 3 | 1.38 | - | - | p+ tap to VGND, n+ tap to VPWR |
 | fill_1/2/4 | 1/2/4 | | - | - | rails, wells, bands |
@@ -139,6 +142,38 @@ extracted with R and C, one table point each in one ngspice session, tt_025C_1v8
   perim*1E6 (meant for m2): `nl_diode_units` (flow/pex.tcl) rewrites them to um2 / um in
   every extracted netlist, so LVS compares and ngspice simulates the drawn diode. In the
   Liberty DIODE is an input pin with its capacitance and no function (as the kit's).
+
+## Flip-flops (issue 13)
+
+dfxtp_1 and dfrtp_1 (template/flop.tcl) are static C2MOS master-slave flip-flops:
+a clock pair (CKN = !CK, CKB = !CKN), a master latch (M = !D while CK is low,
+held while it is high), a slave latch (S = !MN while CK is high) and an output
+inverter that keeps the load off the loop. dfrtp_1 turns the storage inverters
+into NAND2s with RESET_B (Q = 0 while it is low; the NANDs are never clocked, so
+no device fights another during a reset) and inverts D at the input.
+
+- A latch is two clocked inverters on one node with opposite enables. A gate
+  stripe that crosses both rows carries one net, so the n row is shifted one
+  stripe right of the p row: the n device of one clocked inverter then shares its
+  stripe with the p device of the other (same clock net), and only the two end
+  stripes are single-row (p-only on the left, n-only on the right).
+- Every stripe of a latch needs its own pad in the npc band (0.52 apart at
+  least); the nodes between the first four stripes are wide (two contact columns
+  0.34 apart), each pad sits over a node's right column, and no node column of a
+  latch crosses the band. The latch's output is a different column in each row,
+  joined on met1.
+- CKB runs on the li1 bar under the band and CKN on the bar over it; pads reach
+  them by short li1 risers, so no met1 carries a clock. M, MN, S and SN are met1
+  (OBS); in dfrtp_1 MN and SN use two more li1 lines beside the bars, so that the
+  met1 routes never cross. RESET_B reaches both NANDs on poly from one pad (a pin's
+  net stays on li1 and poly).
+- D, CK (and RESET_B) are li1 pins on their pads, Q on the output column, each
+  widened over a vertical track in the band.
+
+A flip-flop with enable (edfxtp_1: an AOI22 mux with S fed back) is drawn by
+`nl::cell_edf` and is DRC and LVS clean, but at 38 sites two of them side by side
+between taps leave diffusion beyond the latch-up reach (LU.2/LU.3 in the
+all-pairs array; 31 sites is the widest that passes), so it is not yet a cell.
 
 ## Domino cells
 
