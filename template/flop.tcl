@@ -2,6 +2,8 @@
 # with the builder (template/builder.tcl) and the xor/mux helpers (xm::).
 #
 #   nl::cell_dff NAME SIZING     dfxtp: D flip-flop, positive edge, Q
+#   nl::cell_dfr NAME SIZING     dfrtp: with asynchronous active-low reset
+#   nl::cell_edf NAME SIZING     edfxtp: with enable (a gated master clock)
 #
 # Circuit (C2MOS latches; every latch is two clocked inverters on one node):
 #   K      CKN = !CK, CKB = !CKN (the clock pair every latch gate sees)
@@ -448,77 +450,32 @@ proc nl::cell_dfr {name sz} {
     pin_at Q $tQ $ya output
 }
 
-# --- enable mux in front of the master ----------------------------------------------
-# Ide (DE -> DEN) and an AOI22: DN = !(D & DE | S & DEN), S the slave's node
-# that carries Q's value.  Ide's stripe and the AOI's DE stripe face each
-# other across a diffusion break, bridged on poly under one pad (the DE pin).
-#   AOI stripes    DE         D          S          DEN
-#   n row   R  | DE | x (wide) | D | DN (wide) | S | y | DEN | R
-#   p row   m  | DE | R  (wide) | D | m  (wide) | S | DN | DEN | m
-# Pads: DE in the break, D over k1b, S over k2b, DEN over k4 (every column
-# stays in its row).  m joins on a met1 strap at y 4.59.
-# Returns the columns r0 r1 (Ide), xde (DE pad), k0 k1a k1b k2a k2b k3 k4.
-proc fl::enable_mux {x0 wn wp} {
-    set off [nl::sd_off 0.15]
-    set brk [expr {2*$tpl::sd_half + [rules::drawn diff space]}]
-    set wide [expr {[rules::kit licon.size] + [rules::kit licon.space]}]
-    set P [dict create r0 $x0]
-    dict set P g0 [r [expr {$x0 + $off}]]
-    dict set P r1 [r [expr {$x0 + 2*$off}]]
-    dict set P k0 [r [expr {[dict get $P r1] + $brk}]]
-    dict set P xde [r [expr {([dict get $P r1] + [dict get $P k0])/2.0}]]
-    set x [dict get $P k0]
-    foreach {s nxt wd} {gDE k1 1 gD k2 1 gS k3 0 gDEN k4 0} {
-        set sx [r [expr {$x + $off}]]
-        dict set P $s $sx
-        set x [r [expr {$sx + $off}]]
-        if {$wd} {
-            dict set P ${nxt}a $x
-            set x [r [expr {$x + $wide}]]
-            dict set P ${nxt}b $x
-        } else {
-            dict set P $nxt $x
-        }
-    }
-    dict with P {}
-    # Ide
-    stripe $g0 $wn $wp
-    node n $r0 $r0 $wn 1; node p $r0 $r0 $wp 1
-    node n $r1 $r1 $wn 0; node p $r1 $r1 $wp 0
-    # AOI22
-    foreach g [list $gDE $gD $gS $gDEN] { stripe $g $wn $wp }
-    node n $k0 $k0 $wn 1; node n $k1a $k1b $wn 0; node n $k2a $k2b $wn 0
-    node n $k3 $k3 $wn 0; node n $k4 $k4 $wn 1
-    node p $k0 $k0 $wp 0; node p $k1a $k1b $wp 1; node p $k2a $k2b $wp 0
-    node p $k3 $k3 $wp 0; node p $k4 $k4 $wp 0
-    pad $xde $g0; pad $xde $gDE
-    pad $k1b $gD
-    pad $k2b $gS
-    pad $k4 $gDEN
-    # m: met1 strap over the p row
-    foreach xx [list $k0 $k2a $k4] { xm::via $xx 4.59 h }
-    xm::m1path $k0 4.59 $k4 4.59
-    return $P
-}
-
 # --- D flip-flop with enable ---------------------------------------------------------
 # edfxtp: Q takes D on the rising CK edge while DE is high, keeps its value
-# while DE is low.  The enable mux (fl::enable_mux) feeds the master; the
-# feedback is the slave's S (it carries Q's value), so the output pin's net
-# stays on li1.  Polarity as dfrtp (inverters for its NANDs):
-#   DN = !(DE ? D : S) -> M = !DN -> MN -> S = M -> SN = !S -> Q = !SN = S.
-# Groups: K | Ide + AOI22 | master | Im | slave | Is | Iq.  Nets:
-#   CKB, CKN   the bars under and over the band (as dfxtp)
-#   DEN        Ide's n drain on the lower li1 line (y 1.39) to the DEN pad,
-#              its p drain on met1
-#   DN         met1: the AOI's drains (n y 0.85, p y 3.91) along y 3.23 to the
-#              master's s1 pad
-#   M, MN      met1 as in dfxtp
-#   S          met1 from the slave's OUT to Is's pad (y 0.85) and the upper
-#              li1 line (y 3.37) back to the AOI's S pad
-#   SN         Is's output column through the band to Iq's pad; met1 (y 3.23)
-#              to the slave's s3 pad
-# SIZING: wn wp (every device), wnq wpq (Iq)
+# while DE is low.  The enable gates the master's clock instead of muxing its
+# data: the master is dfxtp's latch clocked by G = CKN & DE (GB = !G), so
+# while DE is low it stays closed and keeps the value the slave already
+# holds; the slave, Im, Is and Iq are dfxtp's.  This needs no feedback from
+# the slave and no mux on D: four stripes fewer than an AOI22 mux with its DE
+# inverter (38 sites; two side by side between taps broke LU.2/LU.3).
+#   GB = !(CKN & DE) (NAND2), G = !GB.  DE only matters while CK is low (while
+#   CK is high CKN = 0 holds GB high), so it has a setup and hold to the
+#   rising edge like D.  G falls one stage after CKB rises: the master closes
+#   one inverter later than dfxtp's (its hold time is that much longer).
+# Groups:  K1 (CK -> CKN) | K2 + NAND (CKB | CKN | R | CKN | x/GB | DE | GB/R) |
+#          Ig (GB -> G) | master | Im | slave | Is + Iq
+# K2's CKN stripe and the NAND's face each other over the shared rail column
+# under one pad; the DE pad sits over the group's last column.  Nets:
+#   CKN   K1's output column through the band, joined in the band to the CKN
+#         pad and running on the li1 line over the CKN bar (fl::yline hi) to
+#         the slave, where it steps down onto the bar
+#   CKB   K2's n drain up to the li1 line under the band (fl::yline lo) to the
+#         slave, up onto the CKB bar there; its p drain on met1
+#   GB    met1: the NAND's p drain (y 4.25), down Ig's rail column (Ig's pad)
+#         to its n drain (y 0.85); from the pad down to the lo bar (master)
+#   G     met1 on Ig's output column with an mcon on the hi bar (master)
+#   M, MN, S, SN as dfxtp
+# SIZING: wn wp (every device), wnq wpq (Is, Iq)
 proc nl::cell_edf {name sz} {
     dict with sz {}
     set h $fl::h
@@ -528,105 +485,127 @@ proc nl::cell_edf {name sz} {
     lassign $tpl::pad_y ya yb
     xm::clears $name lo $wn; xm::clears $name hi $wp
     set y1 [fl::yline lo]; set y4 [fl::yline hi]
+    # the rows' columns must stay 0.20 clear of the li1 lines
     if {[nl::ntop $wn] + 0.02 + [rules::drawn li1 space] > $y1 - $h + 1e-6} { error "nl: $name: wn $wn reaches the li1 line at y $y1" }
     if {[nl::pbot $wp] - 0.02 - [rules::drawn li1 space] < $y4 + $h - 1e-6} { error "nl: $name: wp $wp reaches the li1 line at y $y4" }
+    # x plan
     set c0 [first_col]
-    set c2 [fl::r [expr {$c0 + 2*$off + $brk}]]
-    set xmux [fl::r [expr {$c2 + 2*$off + $brk}]]
-    # the mux's extent: Ide, a break, the AOI's 4 stripes and 2 wide nodes
-    set wide [expr {[rules::kit licon.size] + [rules::kit licon.space]}]
-    set xm0 [fl::r [expr {$xmux + 2*$off + $brk + 8*$off + 2*$wide + $brk}]]
+    set c1 [fl::r [expr {$c0 + 2*$off}]]
+    set k0 [fl::r [expr {$c1 + $brk}]]
+    foreach k {1 2 3} { set k$k [fl::r [expr {$k0 + 2*$k*$off}]] }
+    set xg [fl::r [expr {$k3 + $brk}]]
+    set xG [fl::r [expr {$xg + 2*$off}]]
+    set xm0 [fl::r [expr {$xG + $brk}]]
     set xi [fl::r [expr {$xm0 + $ll + $brk}]]
-    set xs0 [fl::r [expr {$xi + 2*$off + $brk}]]
+    set xmn [fl::r [expr {$xi + 2*$off}]]
+    set xs0 [fl::r [expr {$xmn + $brk}]]
     set xo [fl::r [expr {$xs0 + $ll + $brk}]]
-    set xsn [fl::r [expr {$xo + 2*$off}]]
-    set xq [fl::r [expr {$xsn + $brk}]]
-    set cQ [fl::r [expr {$xq + 2*$off}]]
-    set tQ [tpl::track_right_of $cQ]
-    begin $name [sites_for [expr {max($cQ + $tpl::sd_half, $tQ + $h + [rules::drawn li1 space]/2.0 - $tpl::edge_keep)}]]
+    set cR [fl::r [expr {$xo + 4*$off}]]
+    set tQ [tpl::track_right_of $cR]
+    begin $name [sites_for [expr {max($cR + $tpl::sd_half, $tQ + $h + [rules::drawn li1 space]/2.0 - $tpl::edge_keep)}]]
 
-    set tCK [fl::clock_pair $c0 $c2 $wn $wp]
-    set mx [fl::enable_mux $xmux $wn $wp]
-    if {[dict get $mx k4] + $brk > $xm0 + 1e-6} { error "nl: $name: the mux overlaps the master" }
-    # DE pin: the bridge pad widened over a track whose landing keeps clear
-    # of the met1 on Ide's output column
-    set need [expr {2*$h + [rules::kit met1.mcon.enc]*2 + [rules::kitmin met1 space]}]
-    set xde [dict get $mx xde]; set r1 [dict get $mx r1]
-    set tDE ""
-    foreach t [list [tpl::near_track_x $xde] [tpl::track_right_of [expr {$xde + 0.01}]]] {
-        if {abs($t - $r1) >= $need - 1e-6 && abs($t - $xde) <= $tpl::grid_px} { set tDE $t; break }
-    }
-    if {$tDE eq ""} { error "nl: $name: no track for the DE pin clear of the DEN met1" }
-    li [expr {min($tDE,$xde)-$h}] $tpl::mid_lo [expr {max($tDE,$xde)+$h}] $tpl::mid_hi
-    # D pin on its pad
-    set xdp [dict get $mx k1b]
-    set tD [tpl::near_track_x $xdp]
-    li [expr {min($tD,$xdp)-$h}] $tpl::mid_lo [expr {max($tD,$xdp)+$h}] $tpl::mid_hi
+    # K1: CK -> CKN; CK pin on track 0, CKN's column through the band
+    fl::inv $c0 $wn $wp
+    fl::node n $c1 $c1 $wn 0; fl::node p $c1 $c1 $wp 0
+    li_col $c1 $tpl::ndiff_bot $tpl::pdiff_top
+    set tCK [tpl::track_x 0]
+    li [expr {$tCK-$h}] $tpl::mid_lo [expr {$c0+$h}] $tpl::mid_hi
 
-    # master: s0 s4 CKB, s1 DN, s2 CKN, s3 MN; OUT = M
+    # K2 + NAND: stripes CKN (K2), CKN (NAND), DE over columns k0..k3
+    #   n row  CKB | CKN | R | CKN | x  | DE | GB
+    #   p row  CKB | CKN | R | CKN | GB | DE | R
+    set t0 [fl::r [expr {$k0 + $off}]]; set t1 [fl::r [expr {$k1 + $off}]]; set t2 [fl::r [expr {$k2 + $off}]]
+    foreach t [list $t0 $t1 $t2] { fl::stripe $t $wn $wp }
+    fl::node n $k0 $k0 $wn 0; fl::node p $k0 $k0 $wp 0
+    fl::node n $k1 $k1 $wn 1; fl::node p $k1 $k1 $wp 1
+    fl::node n $k2 $k2 $wn 0; fl::node p $k2 $k2 $wp 0
+    fl::node n $k3 $k3 $wn 0; fl::node p $k3 $k3 $wp 1
+    fl::pad $k1 $t0; fl::pad $k1 $t1
+    fl::pad $k3 $t2
+    # CKN: K1's column joined in the band to the shared pad
+    li [expr {$c1-$h}] $tpl::mid_lo [expr {$k1+$h}] $tpl::mid_hi
+
+    # Ig: GB -> G (pad over its rail column)
+    fl::inv $xg $wn $wp
+    fl::node n $xG $xG $wn 0; fl::node p $xG $xG $wp 0
+
+    # master: s0 s4 GB, s1 D, s2 G, s3 MN; OUT = M
     set m [fl::latch $xm0 $wn $wp]
     fl::riser [dict get $m n0] lo
     fl::riser [dict get $m n2b] hi
     fl::riser [dict get $m n5] lo
+    # D pin: the s1 pad widened over the nearest track
+    set xd [dict get $m n1b]
+    set tD [tpl::near_track_x $xd]
+    li [expr {min($tD,$xd)-$h}] $tpl::mid_lo [expr {max($tD,$xd)+$h}] $tpl::mid_hi
+
     # Im: M -> MN
-    set im [fl::inv $xi $wn $wp]
-    set xmn [dict get $im xo]
+    fl::inv $xi $wn $wp
     fl::node n $xmn $xmn $wn 0; fl::node p $xmn $xmn $wp 0
+
     # slave: s0 s4 CKN, s1 MN, s2 CKB, s3 SN; OUT = S
     set s [fl::latch $xs0 $wn $wp]
     fl::riser [dict get $s n0] hi
     fl::riser [dict get $s n2b] lo
     fl::riser [dict get $s n5] hi
-    # Is: S -> SN (output column through the band to Iq's pad), Iq: SN -> Q
-    fl::inv $xo $wn $wp
-    fl::node n $xsn $xsn $wn 0; fl::node p $xsn $xsn $wp 0
-    li_col $xsn $tpl::ndiff_bot $tpl::pdiff_top
-    fl::inv $xq $wnq $wpq
-    li [expr {$xsn-$h}] $tpl::mid_lo [expr {$xq+$h}] $tpl::mid_hi
-    fl::node n $cQ $cQ $wnq 0; fl::node p $cQ $cQ $wpq 0
-    li_col $cQ $tpl::ndiff_bot $tpl::pdiff_top
-    li [expr {$cQ-$h}] $tpl::mid_lo [expr {$tQ+$h}] $tpl::mid_hi
 
-    # clock bars
-    xm::bar lo [expr {$c2 + 2*$off}] [dict get $s n2b]
-    xm::bar hi [expr {$c0 + 2*$off}] [dict get $s n5]
+    # Is + Iq: SN | S | R | S | Q
+    set gL [fl::r [expr {$xo + $off}]]; set cM [fl::r [expr {$xo + 2*$off}]]; set gR [fl::r [expr {$xo + 3*$off}]]
+    fl::stripe $gL $wnq $wpq; fl::stripe $gR $wnq $wpq
+    fl::node n $cM $cM $wnq 1; fl::node p $cM $cM $wpq 1
+    foreach x [list $xo $cR] {
+        fl::node n $x $x $wnq 0; fl::node p $x $x $wpq 0
+        li_col $x $tpl::ndiff_bot $tpl::pdiff_top
+    }
+    fl::pad $cM $gL; fl::pad $cM $gR
+    li [expr {$cR-$h}] $tpl::mid_lo [expr {$tQ+$h}] $tpl::mid_hi
 
-    set yn 0.85; set yp 4.59; set yq 3.23; set ypd 4.25; set ypl 3.91
-    # DEN: Ide's n drain up to the lower li1 line, its p drain on met1; the
-    # line to the DEN pad
-    set k4 [dict get $mx k4]
-    fl::lline lo $r1 $k4
-    li [expr {$r1-$h}] [nl::ntop $wn] [expr {$r1+$h}] [expr {$y1+$h}]
-    xm::via $r1 $ypd v; xm::via $r1 $y1 v
-    xm::m1path $r1 $ypd $r1 $y1
-    xm::via $k4 $y1 v; xm::via $k4 $ya v
-    xm::m1path $k4 $y1 $k4 $ya
-    # DN: the AOI's n drain (k2b) and p drain (k3, its li1 down to y 3.91),
-    # along y 3.23 to the master's s1 pad
-    set k3 [dict get $mx k3]; set k2b [dict get $mx k2b]; set n1b [dict get $m n1b]
-    li [expr {$k3-$h}] [expr {$ypl-$h}] [expr {$k3+$h}] [nl::pbot $wp]
-    foreach {x y d} [list $k2b $yn h $k3 $ypl v $n1b $yb v] { xm::via $x $y $d }
-    xm::m1path $k2b $yn $k3 $yn $k3 $ypl
-    xm::m1path $k3 $yq $n1b $yq $n1b $yb
-    # M: as dfxtp
+    # clocks: the master's G and GB on the bars; CKN and CKB on the li1
+    # lines past the master and Im, stepping onto the slave's bars in the
+    # break before it
+    set yn 0.85; set yp 4.59; set yq 3.23; set ypd 4.25
+    set xj [fl::r [expr {$xmn + $brk/2.0}]]
+    xm::bar lo $xg [dict get $m n5]
+    fl::riser $xg lo
+    xm::bar hi $xG [dict get $m n2b]
+    fl::lline hi $c1 $xj
+    li [expr {$k0-$h}] [nl::ntop $wn] [expr {$k0+$h}] [expr {$y1+$h}]
+    fl::lline lo $k0 $xj
+    li [expr {$xj-$h}] [expr {[xm::ybar hi]-$h}] [expr {$xj+$h}] [expr {$y4+$h}]
+    li [expr {$xj-$h}] [expr {$y1-$h}] [expr {$xj+$h}] [expr {[xm::ybar lo]+$h}]
+    xm::bar hi $xj [dict get $s n5]
+    xm::bar lo $xj [dict get $s n2b]
+    # CKB: K2's p drain down to its n drain on met1
+    xm::via $k0 $yn; xm::via $k0 $ypd
+    xm::m1path $k0 $yn $k0 $ypd
+    # GB: NAND p drain (k2) along y 4.25 to Ig's rail column, down through
+    # Ig's pad to the NAND n drain (k3) at y 0.85
+    foreach {x y d} [list $k2 $ypd h $xg $ya v $k3 $yn h] { xm::via $x $y $d }
+    xm::m1path $k2 $ypd $xg $ypd $xg $yn $k3 $yn
+    # G: Ig's drains and the hi bar on one met1 column
+    foreach y [list $yn [xm::ybar hi] $ypd] { xm::via $xG $y }
+    xm::m1path $xG $yn $xG $ypd
+
+    # DE pin: the pad widened over a track whose landing keeps clear of the
+    # met1 columns k0 (CKB) and xg (GB)
+    set need [expr {2*$h + [rules::kit met1.mcon.enc]*2 + [rules::kitmin met1 space]}]
+    set tDE ""
+    foreach t [list [tpl::near_track_x $k3] [tpl::track_right_of $k3] [tpl::track_x [expr {int(floor(($k3 - $tpl::grid_x0)/$tpl::grid_px))}]]] {
+        if {abs($t - $k0) >= $need - 1e-6 && abs($t - $xg) >= $need - 1e-6 && abs($t - $k3) <= $tpl::grid_px} { set tDE $t; break }
+    }
+    if {$tDE eq ""} { error "nl: $name: no track for the DE pin clear of the met1 on k0 and Ig" }
+    li [expr {min($tDE,$k3)-$h}] $tpl::mid_lo [expr {max($tDE,$k3)+$h}] $tpl::mid_hi
+
+    # met1: M, MN, S, SN as dfxtp
     foreach {x y d} [list [dict get $m n2a] $yp h [dict get $m n3a] $yn h $xi $ya v] { xm::via $x $y $d }
     xm::m1path [dict get $m n2a] $yp [dict get $m n2b] $yp [dict get $m n2b] $yn $xi $yn $xi $ya
-    # MN: as dfxtp
     foreach {x y} [list [dict get $m n3b] $yb $xmn $yn $xmn $ypd [dict get $s n1b] $yb] { xm::via $x $y }
     xm::m1path [dict get $m n3b] $yb [dict get $m n3b] $yq [dict get $s n1b] $yq [dict get $s n1b] $yb
     xm::m1path $xmn $yn $xmn $ypd
-    # S: slave OUT to Is's pad; the slave's p OUT column down to the upper li1
-    # line, which runs back to the AOI's S pad
-    foreach {x y d} [list [dict get $s n2a] $yp h [dict get $s n3a] $yn h $xo $ya v] { xm::via $x $y $d }
-    xm::m1path [dict get $s n2a] $yp [dict get $s n2b] $yp [dict get $s n2b] $yn $xo $yn $xo $ya
-    set n2a [dict get $s n2a]
-    fl::lline hi $k2b $n2a
-    li [expr {$n2a-$h}] [expr {$y4-$h}] [expr {$n2a+$h}] [nl::pbot $wp]
-    xm::via $k2b $yb v; xm::via $k2b $y4 v
-    xm::m1path $k2b $yb $k2b $y4
-    # SN: the slave's s3 pad to Is's output column
-    foreach {x y d} [list [dict get $s n3b] $yb v $xsn $yq h] { xm::via $x $y $d }
-    xm::m1path [dict get $s n3b] $yb [dict get $s n3b] $yq $xsn $yq
+    foreach {x y d} [list [dict get $s n2a] $yp h [dict get $s n3a] $yn h $cM $ya v] { xm::via $x $y $d }
+    xm::m1path [dict get $s n2a] $yp [dict get $s n2b] $yp [dict get $s n2b] $yn $cM $yn $cM $ya
+    foreach {x y d} [list [dict get $s n3b] $yb v $xo $yq h] { xm::via $x $y $d }
+    xm::m1path [dict get $s n3b] $yb [dict get $s n3b] $yq $xo $yq
 
     pin_at CK $tCK $ya input
     pin_at D $tD $ya input

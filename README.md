@@ -26,7 +26,7 @@ used only as a second input for reports.
 | `template/builder.tcl` | the Tcl cell builder over the kit's device generators |
 | `template/static.tcl` | static families drawn with the builder (inverter, buffer, tie, tap, fill, decap) |
 | `template/complex.tcl` | static gates: nand2_2/3/4, nor2_2/3, and2, or2, aoi21/oai21/aoi22/oai22 |
-| `template/flop.tcl` | flip-flops: dfxtp_1, dfrtp_1 (C2MOS latches, clock pair, NAND pair, enable mux) |
+| `template/flop.tcl` | flip-flops: dfxtp_1, dfrtp_1, edfxtp_1 (C2MOS latches, clock pair, NAND pair, gated master clock) |
 | `cells/<name>/` | `<name>.tcl` generator (sizing and why), `<name>.cdl` hand-written schematic, `<name>.lef` (generated, committed) |
 | `flow/` | Magic/netgen/KLayout scripts: build, extract, LVS, DRC, LEF merge |
 | `lib/nodelint.lef` | merged LEF with the site (generated, committed) |
@@ -83,6 +83,7 @@ Cells are tapless with pins VPWR, VGND, VPB (nwell), VNB (pwell).
 | diode_2 | 2 | 0.92 | ndiode 0.56 x 1.30 | - | antenna diode (LEF CLASS CORE ANTENNACELL, ANTENNADIFFAREA 0.728) |
 | dfxtp_1 | 27 | 12.42 | 0.65 (26 devices) | 1.00 | positive-edge D flip-flop, C2MOS master-slave (template/flop.tcl); narrowest two-licon nfet: the latch nodes see no outside load |
 | dfrtp_1 | 31 | 14.26 | 0.65 (32 devices) | 1.00 | as dfxtp_1 with NAND2 storage gates on RESET_B (one shared pad), input inverter, Q = !SN |
+| edfxtp_1 | 31 | 14.26 | 0.65 (32 devices) | 1.00 | as dfxtp_1 with the master clocked by G = CKN & DE (NAND2 + inverter): with DE low the master stays closed on the value the slave holds |
 | decap_4 | 4 | 1.84 | 0.70 (L 0.80) | 1.35 (L 0.80) | largest widths that keep the pads off the npc band |
 | tap | 3 | 1.38 | - | - | p+ tap to VGND, n+ tap to VPWR |
 | fill_1/2/4 | 1/2/4 | | - | - | rails, wells, bands |
@@ -170,10 +171,18 @@ no device fights another during a reset) and inverts D at the input.
 - D, CK (and RESET_B) are li1 pins on their pads, Q on the output column, each
   widened over a vertical track in the band.
 
-A flip-flop with enable (edfxtp_1: an AOI22 mux with S fed back) is drawn by
-`nl::cell_edf` and is DRC and LVS clean, but at 38 sites two of them side by side
-between taps leave diffusion beyond the latch-up reach (LU.2/LU.3 in the
-all-pairs array; 31 sites is the widest that passes), so it is not yet a cell.
+edfxtp_1 (enable; chosen over a scan flop because Yosys maps `$_DFFE_PP_`, which
+ORFS's gcd needs, straight onto a cell whose next_state is (D&DE)|(IQ&!DE)) gates
+the master's clock instead of muxing its data: G = CKN & DE (a NAND2 and an
+inverter), so with DE low the master stays closed on the value the slave already
+holds, and no feedback from the slave or mux on D is needed. DE matters only while
+CK is low (CKN = 0 holds GB high), so it has a setup and hold to the rising edge as
+D does. The master's G/GB take the bars; CKN and CKB pass it on the li1 lines
+beside the bars and step onto the slave's bars in the break before it. The NAND's
+CKN stripe faces the clock pair's second stage over a shared rail column under
+one pad. 31 sites; an AOI22 mux with S fed back (the first try) took 38, and two
+of those side by side between taps left diffusion beyond the latch-up reach
+(LU.2/LU.3 in the all-pairs array; 31 sites is the widest that passes).
 
 ## Domino cells
 
