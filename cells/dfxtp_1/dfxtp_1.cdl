@@ -5,36 +5,36 @@
 * Is: SN = !S; Iq: Q = !S.  a*, b*: series nodes of the clocked inverters.
 .SUBCKT dfxtp_1 CK D Q VGND VNB VPB VPWR
 * clock pair
-XK0N CKN CK VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XK0P CKN CK VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-XK1N CKB CKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XK1P CKB CKN VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
+XK0N CKN CK VGND VNB sky130_fd_pr__nfet_01v8 w=1.00 l=0.15
+XK0P CKN CK VPWR VPB sky130_fd_pr__pfet_01v8 w=1.50 l=0.15
+XK1N CKB CKN VGND VNB sky130_fd_pr__nfet_01v8 w=1.00 l=0.15
+XK1P CKB CKN VPWR VPB sky130_fd_pr__pfet_01v8 w=1.50 l=0.15
 * master C0: VPWR - CKB - a0 - D - M;  M - CKN - b0 - D - VGND
-XC0P1 a0 CKB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-XC0P2 M D a0 VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-XC0N1 b0 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XC0N2 M CKN b0 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XC0P1 a0 CKB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.50 l=0.15
+XC0P2 M D a0 VPB sky130_fd_pr__pfet_01v8 w=1.50 l=0.15
+XC0N1 b0 D VGND VNB sky130_fd_pr__nfet_01v8 w=1.00 l=0.15
+XC0N2 M CKN b0 VNB sky130_fd_pr__nfet_01v8 w=1.00 l=0.15
 * master C1: M - CKN - a1 - MN - VPWR;  M - MN - b1 - CKB - VGND
-XC1P1 a1 CKN M VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-XC1P2 VPWR MN a1 VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-XC1N1 b1 MN M VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XC1N2 VGND CKB b1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XC1P1 a1 CKN M VPB sky130_fd_pr__pfet_01v8 w=1.50 l=0.15
+XC1P2 VPWR MN a1 VPB sky130_fd_pr__pfet_01v8 w=1.50 l=0.15
+XC1N1 b1 MN M VNB sky130_fd_pr__nfet_01v8 w=1.00 l=0.15
+XC1N2 VGND CKB b1 VNB sky130_fd_pr__nfet_01v8 w=1.00 l=0.15
 * Im
-XIMN MN M VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XIMP MN M VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
+XIMN MN M VGND VNB sky130_fd_pr__nfet_01v8 w=1.00 l=0.15
+XIMP MN M VPWR VPB sky130_fd_pr__pfet_01v8 w=1.50 l=0.15
 * slave C3: VPWR - CKN - a2 - MN - S;  VGND - MN - b2 - CKB - S
-XC3P1 a2 CKN VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-XC3P2 S MN a2 VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-XC3N1 b2 MN VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XC3N2 S CKB b2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XC3P1 a2 CKN VPWR VPB sky130_fd_pr__pfet_01v8 w=1.50 l=0.15
+XC3P2 S MN a2 VPB sky130_fd_pr__pfet_01v8 w=1.50 l=0.15
+XC3N1 b2 MN VGND VNB sky130_fd_pr__nfet_01v8 w=1.00 l=0.15
+XC3N2 S CKB b2 VNB sky130_fd_pr__nfet_01v8 w=1.00 l=0.15
 * slave C2: S - CKB - a3 - SN - VPWR;  S - SN - b3 - CKN - VGND
-XC2P1 a3 CKB S VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-XC2P2 VPWR SN a3 VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-XC2N1 b3 SN S VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XC2N2 VGND CKN b3 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XC2P1 a3 CKB S VPB sky130_fd_pr__pfet_01v8 w=1.50 l=0.15
+XC2P2 VPWR SN a3 VPB sky130_fd_pr__pfet_01v8 w=1.50 l=0.15
+XC2N1 b3 SN S VNB sky130_fd_pr__nfet_01v8 w=1.00 l=0.15
+XC2N2 VGND CKN b3 VNB sky130_fd_pr__nfet_01v8 w=1.00 l=0.15
 * Is, Iq
-XISN SN S VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XISP SN S VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-XIQN Q S VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XIQP Q S VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
+XISN SN S VGND VNB sky130_fd_pr__nfet_01v8 w=1.00 l=0.15
+XISP SN S VPWR VPB sky130_fd_pr__pfet_01v8 w=1.50 l=0.15
+XIQN Q S VGND VNB sky130_fd_pr__nfet_01v8 w=1.00 l=0.15
+XIQP Q S VPWR VPB sky130_fd_pr__pfet_01v8 w=1.50 l=0.15
 .ENDS

@@ -81,7 +81,7 @@ Cells are tapless with pins VPWR, VGND, VPB (nwell), VNB (pwell).
 | xnor2_1 | 9 | 4.14 | 1.05 | 1.73, 2.10 | NAND2 + OAI21, the dual |
 | mux2_1 | 11 | 5.06 | 1.05 | 1.50, 1.73, 2.10 | S inverter, AOI22, output inverter |
 | diode_2 | 2 | 0.92 | ndiode 0.56 x 1.30 | - | antenna diode (LEF CLASS CORE ANTENNACELL, ANTENNADIFFAREA 0.728) |
-| dfxtp_1 | 27 | 12.42 | 0.65 (26 devices) | 1.00 | positive-edge D flip-flop, C2MOS master-slave (template/flop.tcl); narrowest two-licon nfet: the latch nodes see no outside load |
+| dfxtp_1 | 27 | 12.42 | 1.00 (26 devices) | 1.50 | positive-edge D flip-flop, C2MOS master-slave (template/flop.tcl); sized by clock-to-Q (char/sweep.tcl at tt: 352/356 ps at 0.65/1.00, 302/314 ps at 1.00/1.50 for 30 % more CK capacitance) |
 | dfrtp_1 | 31 | 14.26 | 0.65 (32 devices) | 1.00 | as dfxtp_1 with NAND2 storage gates on RESET_B (one shared pad), input inverter, Q = !SN |
 | edfxtp_1 | 31 | 14.26 | 0.65 (32 devices) | 1.00 | as dfxtp_1 with the master clocked by G = CKN & DE (NAND2 + inverter): with DE low the master stays closed on the value the slave holds |
 | decap_4 | 4 | 1.84 | 0.70 (L 0.80) | 1.35 (L 0.80) | largest widths that keep the pads off the npc band |
