@@ -24,10 +24,43 @@
 set here [file dirname [file normalize [info script]]]
 source $here/char.tcl
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
+source $here/libmodel.tcl
 set vfile $char::root/lib/nodelint.v
-if {[lindex $argv 0] eq "-v"} { set vfile [lindex $argv 1]; set argv [lrange $argv 2 end] }
-if {[llength $argv] < 3} { puts stderr "usage: tclsh char/functest.tcl ?-v VERILOG? CORNER OUTDIR CELL..."; exit 2 }
+set libfile ""
+while {[lindex $argv 0] in {-v -lib}} {
+    if {[lindex $argv 0] eq "-v"} { set vfile [lindex $argv 1] } else { set libfile [lindex $argv 1] }
+    set argv [lrange $argv 2 end]
+}
+if {[llength $argv] < 3} { puts stderr "usage: tclsh char/functest.tcl ?-v VERILOG | -lib LIBERTY? CORNER OUTDIR CELL..."; exit 2 }
 set argv [lassign $argv corner out]
+
+# The timing checks a flip-flop's Verilog model must hold: one per constraint
+# and pulse width of its tt Liberty ($setup/$hold to the clock edge,
+# $recovery/$removal, $width per pulse level).  Returns the missing ones.
+proc missing_checks {c vtext} {
+    set p $char::root/cells/$c/${c}_tt_025C_1v80.lib
+    if {![file exists $p]} { return {} }
+    if {![regexp "module $c \\(.*?endmodule" $vtext m]} { return [list "no module $c"] }
+    regsub -all {//[^\n]*} $m {} m
+    set body [lm::cell [char::readfile $p] $c]
+    set miss {}
+    foreach pg [lm::groups $body pin] {
+        set pin [lindex $pg 2 0]; set b [lindex $pg 3]
+        foreach t [lm::groups $b timing] {
+            set tb [lindex $t 3]
+            set rel [lm::attr $tb related_pin]
+            if {![regexp {^(setup|hold|recovery|removal)_(rising|falling)$} [lm::attr $tb timing_type] -> chk edge]} continue
+            set e [expr {$edge eq "rising" ? "posedge" : "negedge"}]
+            set pat [expr {$chk in {setup recovery} ? "\\$$chk\\s*\\(\\s*(?:\\w+edge\\s+)?$pin\\s*,\\s*$e\\s+$rel\\s*," : "\\$$chk\\s*\\(\\s*$e\\s+$rel\\s*,\\s*(?:\\w+edge\\s+)?$pin\\s*,"}]
+            if {![regexp $pat $m]} { lappend miss "\$$chk $pin to $e $rel" }
+        }
+        foreach {lvl e} {high posedge low negedge} {
+            if {[lm::attr $b min_pulse_width_$lvl] eq ""} continue
+            if {![regexp "\\\$width\\s*\\(\\s*$e\\s+$pin\\s*," $m]} { lappend miss "\$width $e $pin" }
+        }
+    }
+    return $miss
+}
 
 proc pulled_pins {vecs} {
     set r {}
@@ -60,7 +93,20 @@ if {[catch {
         if {[llength [char::outputs $S]]} { lappend logic $c } else { lappend nologic $c }
         dict set specs $c $S
     }
-    # ---- Verilog side
+    # ---- Verilog side (-lib: a model read off the Liberty's own logic)
+    if {$libfile ne ""} {
+        if {![file exists $libfile]} { error "functest: $libfile: missing" }
+        set lt [char::readfile $libfile]
+        set mv [list "`timescale 1ns/1ps"]
+        foreach c $logic {
+            if {[catch {lm::cell $lt $c} body]} { error "functest: $libfile: $body" }
+            if {[catch {lm::module $c $body} m]} { error "functest: $libfile: $m" }
+            lappend mv "" {*}$m
+        }
+        set vfile $out/libmodel.v
+        char::writefile $vfile "[join $mv \n]\n"
+    }
+    set vtext [char::readfile $vfile]
     set tb {}
     lappend tb "`timescale 1ns/1ps" "module functest;"
     foreach c $logic {
@@ -208,6 +254,10 @@ if {[catch {
             set cmp $nb
             if {$bits ne $cmp} { lappend bad "vector $k {$vec}: spice $bits, verilog $vb" }
             incr k
+        }
+        # the model's timing checks: one per Liberty constraint and pulse width
+        if {$libfile eq ""} {
+            foreach x [missing_checks $c $vtext] { lappend bad "the model has no $x (the Liberty has the constraint)" }
         }
         # ... and a model that never gives a value is a failure
         if {[info exists known] && 0 in $known} { lappend bad "the model's output [join [lmap o [char::outputs $S] b $known {expr {$b ? [continue] : $o}}] ,] is never 0 or 1" }

@@ -9,6 +9,7 @@
 set here [file dirname [file normalize [info script]]]
 source $here/char.tcl
 source $here/libcmp.tcl
+source $here/libmodel.tcl
 if {[llength $argv] < 2} { puts stderr "usage: tclsh char/verilog.tcl OUT.v CELL..."; exit 2 }
 set argv [lassign $argv out]
 
@@ -18,6 +19,72 @@ proc vexpr {e} {
     regsub -all {(^|[^A-Za-z0-9_'])1(?![A-Za-z0-9_])} $e {\11'b1} e
     regsub -all {(^|[^A-Za-z0-9_'])0(?![A-Za-z0-9_])} $e {\11'b0} e
     return $e
+}
+
+# the ff's next-state expression (Verilog), and its clear / preset pin expression
+# (the first input pin the ff's next state or the latch's data names: a
+# plain pin, which every reader takes)
+proc state_source {S} {
+    set e ""
+    if {[dict exists $S ff] && [llength [dict get $S ff]]} { set e [lindex [dict get $S ff] 3] }
+    if {[dict exists $S latch] && [llength [dict get $S latch]]} { set e [lindex [dict get $S latch] 3] }
+    foreach w [regexp -all -inline {[A-Za-z_]\w*} $e] { if {$w in [char::inputs $S]} { return $w } }
+    error "verilog: an edge arc with no ff or latch data pin"
+}
+proc state_reg {S} {
+    foreach k {ff latch} {
+        if {[dict exists $S $k] && [llength [dict get $S $k]]} { return [lindex [dict get $S $k] 0] }
+    }
+    error "verilog: a cell with timing checks and no ff or latch"
+}
+proc state_pin {S which} {
+    if {![dict exists $S ff] || ![llength [dict get $S ff]]} { return "" }
+    return [lindex [dict get $S ff] [expr {$which eq "clear" ? 4 : 5}]]
+}
+
+# Timing checks of a sequential cell from its tt Liberty: $setup/$hold
+# ($recovery/$removal) per constraint, the larger of the rise and fall
+# constraint at the table centre (each axis' middle index); $width per pulse
+# level.  IEEE 1364 takes non-negative limits in $setup/$hold/$recovery/
+# $removal: a negative figure (no requirement) is written as 0, a check that
+# is stricter than the cell.  Every check toggles `notifier`; the model makes
+# its state x on a violation (in simulators that run timing checks).
+proc timing_checks {c S} {
+    set p $char::root/cells/$c/${c}_tt_025C_1v80.lib
+    if {![file exists $p]} { return {} }
+    set body [lm::cell [char::readfile $p] $c]
+    set out {}
+    foreach pg [lm::groups $body pin] {
+        set pin [lindex $pg 2 0]; set b [lindex $pg 3]
+        foreach t [lm::groups $b timing] {
+            set tb [lindex $t 3]
+            set rel [lm::attr $tb related_pin]
+            if {![regexp {^(setup|hold|recovery|removal)_(rising|falling)$} [lm::attr $tb timing_type] -> chk edge]} continue
+            set e [expr {$edge eq "rising" ? "posedge" : "negedge"}]
+            set lim -1e9
+            foreach tab [concat [lm::groups $tb rise_constraint] [lm::groups $tb fall_constraint]] {
+                set vals [split [string map {"\\" ""} [lm::attr [lindex $tab 3] values]] ,]
+                set vals [lmap x $vals {string trim $x { "}}]
+                set vals [lmap x $vals {expr {$x eq "" ? [continue] : $x}}]
+                set n [llength $vals]
+                set m [expr {int(round(sqrt($n)))}]
+                if {$m * $m != $n} { set m 1 }
+                set mid [expr {($m/2) * $m + $m/2}]
+                set lim [expr {max($lim, [lindex $vals [expr {$n == 1 ? 0 : $mid}]])}]
+            }
+            set lim [format %.3f [expr {max(0.0, $lim)}]]
+            if {$chk in {setup recovery}} {
+                lappend out "    \$${chk}($pin, $e $rel, $lim, notifier);"
+            } else {
+                lappend out "    \$${chk}($e $rel, $pin, $lim, notifier);"
+            }
+        }
+        foreach {lvl e} {high posedge low negedge} {
+            set w [lm::attr $b min_pulse_width_$lvl]
+            if {$w ne ""} { lappend out "    \$width($e $pin, [format %.3f $w], 0, notifier);" }
+        }
+    }
+    return $out
 }
 
 if {[catch {
@@ -46,10 +113,17 @@ if {[catch {
         foreach o $outs { lappend v "  output $o;" }
         foreach i $ins { lappend v "  input $i;" }
         lappend v "`ifdef USE_POWER_PINS" "  inout VPWR, VGND, VPB, VNB;" "`endif"
+        set checks [timing_checks $c $S]
         if {[dict get $S verilog] ne ""} {
             foreach l [split [string trim [dict get $S verilog] \n] \n] { lappend v "  [string trim $l]" }
         } else {
             foreach o $outs { lappend v "  assign $o = [vexpr [char::pinopt $S $o -function]];" }
+        }
+        if {[llength $checks]} {
+            # a violated check makes the state unknown (simulation only: not
+            # for synthesis or Verilator, where a second driver is an error)
+            lappend v "  reg notifier;" "`ifndef SYNTHESIS" "`ifndef VERILATOR"
+            lappend v "  always @(notifier) [state_reg $S] <= 1'bx;" "`endif" "`endif"
         }
         if {[llength [dict get $S arcs]]} {
             lappend v "  specify"
@@ -72,8 +146,19 @@ if {[catch {
                 foreach b [dict get $S arcs] {
                     if {[dict get $b from] eq $from && [dict get $b to] eq $to && [dict get $b sense] ne [dict get $a sense]} { set pol "" }
                 }
-                lappend v "    ($from $pol=> $to) = ([join $d {, }]);"
+                set ty [dict get $a type]
+                if {$ty in {rising_edge falling_edge}} {
+                    # edge-sensitive path; the data source is the state's next value
+                    set e [expr {$ty eq "rising_edge" ? "posedge" : "negedge"}]
+                    lappend v "    ($e $from => ($to : [state_source $S])) = ([join $d {, }]);"
+                } elseif {$ty in {clear preset}} {
+                    set e [expr {[string match !* [state_pin $S $ty]] ? "negedge" : "posedge"}]
+                    lappend v "    ($e $from => ($to [expr {$ty eq "clear" ? "-" : "+"}]: $from)) = ([join $d {, }]);"
+                } else {
+                    lappend v "    ($from [expr {$pol eq "" ? "" : "$pol "}]=> $to) = ([join $d {, }]);"
+                }
             }
+            lappend v {*}$checks
             lappend v "  endspecify"
         }
         lappend v "endmodule" "`endcelldefine"

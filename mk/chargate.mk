@@ -6,6 +6,9 @@
 #                                           regenerated in full by make check)
 #   build/char/gate/<corner>/<cell>.resim   one arc re-simulated within 10 %
 #   build/char/gate/<corner>/<cell>.func    Verilog model vs extracted netlist
+#   build/char/gate/<corner>/<cell>.libfunc the Liberty's own logic (ff or latch
+#                                           group, clock arcs; char/libmodel.tcl) vs
+#                                           extracted netlist, sequential cells at tt
 # Each file holds the script's output and last "exit N"; the job itself never
 # fails, so make -k check runs every gate and the test names what failed.
 GATE_POINTS := $(filter-out tt_025C_1v80,$(CHAR_CORNERS))
@@ -21,9 +24,13 @@ endef
 $(foreach k,$(GATE_POINTS),$(foreach c,$(CHAR_CELLS),$(eval $(call GATE_RULE,$(k),$(c),points,tclsh char/verify.tcl points $(k),char/verify.tcl cells/$(c)/$(c)_$(k).lib))))
 $(foreach k,$(CHAR_CORNERS),$(foreach c,$(CHAR_CELLS),$(eval $(call GATE_RULE,$(k),$(c),resim,tclsh char/resim.tcl $(k),char/resim.tcl cells/$(c)/$(c)_$(k).lib))))
 $(foreach k,$(GATE_FUNC),$(foreach c,$(CHAR_CELLS),$(eval $(call GATE_RULE,$(k),$(c),func,tclsh char/functest.tcl $(k),char/functest.tcl build/macro/views.sum))))
+# the cells whose spec has a state group (ff or latch)
+SEQ_CELLS := $(filter $(patsubst char/specs/%.tcl,%,$(shell grep -lE '^(ff|latch) ' char/specs/*.tcl)),$(CHAR_CELLS))
+$(foreach c,$(SEQ_CELLS),$(eval $(call GATE_RULE,tt_025C_1v80,$(c),libfunc,tclsh char/functest.tcl -lib cells/$(c)/$(c)_tt_025C_1v80.lib tt_025C_1v80,char/functest.tcl char/libmodel.tcl cells/$(c)/$(c)_tt_025C_1v80.lib)))
 
 .PHONY: char-gates
 char-gates: $(foreach k,$(GATE_POINTS),$(foreach c,$(CHAR_CELLS),build/char/gate/$(k)/$(c).points)) \
 	$(foreach k,$(CHAR_CORNERS),$(foreach c,$(CHAR_CELLS),build/char/gate/$(k)/$(c).resim)) \
-	$(foreach k,$(GATE_FUNC),$(foreach c,$(CHAR_CELLS),build/char/gate/$(k)/$(c).func))
+	$(foreach k,$(GATE_FUNC),$(foreach c,$(CHAR_CELLS),build/char/gate/$(k)/$(c).func)) \
+	$(foreach c,$(SEQ_CELLS),build/char/gate/tt_025C_1v80/$(c).libfunc)
 check: char-gates

@@ -18,7 +18,8 @@ test "block rowtest: every row cell instantiated, tap and fill placed" {
     set txt [readfile $blk/result.txt]
     foreach c {inv_1 inv_2 inv_4 inv_8 buf_4 buf_8 buf_16 invh_1 invh_4 bufh_4 tiehi tielo tap fill_1 fill_2 fill_4 decap_4
         nand2_1 nor2_1 nand2_2 nor2_2 nand3_1 nand4_1 nor3_1 and2_1 or2_1 aoi21_1 oai21_1 aoi22_1 oai22_1
-        buf_1 buf_2 xor2_1 xnor2_1 mux2_1 clkbuf_4 clkbuf_8 clkinv_4 diode_2} {
+        buf_1 buf_2 xor2_1 xnor2_1 mux2_1 clkbuf_4 clkbuf_8 clkinv_4 diode_2
+        dfxtp_1 dfrtp_1 edfxtp_1} {
         expect {[regexp -line "^count $c (\\d+)$" $txt -> n] && $n > 0} "no $c instance in the routed block"
     }
 }
@@ -40,7 +41,7 @@ test "block rowtest: netgen LVS of the extracted block matches write_verilog -in
     expect {[dict get $r lvs] eq "match"} "LVS [dict get $r lvs]"
 }
 
-test "block rowtest: OpenSTA reads our Liberty and times the routed block at tt and ss" {
+test "block rowtest: OpenSTA reads our Liberty and times the routed block at tt and ss (flip-flops with setup and hold paths)" {
     set r [block_result]
     foreach c {tt ss} {
         expect {[dict get $r sta_${c}_ok] == 1} "sta $c: [dict get $r sta_$c]"
@@ -48,7 +49,7 @@ test "block rowtest: OpenSTA reads our Liberty and times the routed block at tt 
         set e ""
         regexp -line {^Error.*$} $log e
         expect {$e eq ""} "sta $c: $e"
-        expect {[regexp {paths (\d+) unannotated (\d+)} [dict get $r sta_$c] -> np nu] && $np > 0 && $nu == 0} \
+        expect {[regexp {paths (\d+) regpaths (\d+) unannotated (\d+)} [dict get $r sta_$c] -> np nr nu] && $np > 0 && $nr > 0 && $nu == 0} \
             "sta $c: [dict get $r sta_$c]"
     }
 }

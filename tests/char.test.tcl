@@ -8,6 +8,8 @@ source $root/char/libcmp.tcl
 set CHAR_CORNERS [dict keys $char::corners]
 set char_cells [lsort [lmap sf [glob -nocomplain $root/char/specs/*.tcl] {file rootname [file tail $sf]}]]
 set char_cells [lmap c $char_cells {expr {[file exists $root/cells/$c/$c.tcl] ? $c : [continue]}}]
+# the cells whose spec has a state group (ff or latch): mk/chargate.mk's SEQ_CELLS
+set seq_cells [lmap c $char_cells {expr {[regexp -line {^(ff|latch) } [readfile $root/char/specs/$c.tcl]] ? $c : [continue]}}]
 set char_all [lsort [lmap d [glob -directory $root/cells -type d *] {
     expr {[file exists $d/[file tail $d].tcl] ? [file tail $d] : [continue]}
 }]]
@@ -207,6 +209,73 @@ test "damage: a Verilog model with buf_4 written as an inverter fails the functi
     writefile $::root/build/char/dmg_func/nodelint.v $bad
     lassign [run tclsh $::root/char/functest.tcl -v $::root/build/char/dmg_func/nodelint.v tt_025C_1v80 $::root/build/char/dmg_func buf_4 inv_1] code out
     expect {$code == 1 && [regexp {buf_4\s+FAIL} $out] && [regexp {inv_1\s+pass} $out]} "functional test did not single out buf_4: $out"
+}
+
+# --- flip-flops (issue 13): Verilog readers, the Liberty's logic, Yosys -------
+test "char: lib/nodelint.v parses in yosys read_verilog and verilator --lint-only (a broken copy does not)" {
+    set v $::root/lib/nodelint.v
+    set bad [regsub {endspecify\s*\nendmodule} [readfile $v] "endspecify\n  assign = ;\nendmodule"]
+    expect {$bad ne [readfile $v]} "no module to break in $v"
+    writefile $::root/build/char/dmg_parse/nodelint.v $bad
+    foreach {f want} [list $v 0 $::root/build/char/dmg_parse/nodelint.v 1] {
+        lassign [run yosys -q -p "read_verilog $f"] code out
+        expect {($code != 0) == $want} "yosys read_verilog $f: exit $code: [string range $out 0 300]"
+        # warnings (specify blocks ignored, several top modules) are not failures
+        lassign [run verilator --lint-only -Wno-fatal $f] code out
+        expect {($code != 0 || [regexp {%Error} $out]) == $want} "verilator --lint-only $f: exit $code: [string range $out 0 300]"
+    }
+}
+test "char: every sequential cell's Liberty logic (ff or latch group, clock arcs) matches its extracted netlist at tt" {
+    set bad [gate_failures libfunc tt_025C_1v80 $::seq_cells]
+    expect {![llength $bad]} "[llength $bad] cell(s): [join [lrange $bad 0 3] {; }]"
+}
+test "damage: a dfxtp_1 Liberty clocked on the falling edge fails the Liberty-logic test; a falling_edge CK arc beside clocked_on CK is refused" {
+    set lib [readfile $::root/cells/dfxtp_1/dfxtp_1_tt_025C_1v80.lib]
+    set d $::root/build/char/dmg_edge
+    set neg [string map {{clocked_on : "CK";} {clocked_on : "!CK";} {timing_type : rising_edge;} {timing_type : falling_edge;}} $lib]
+    expect {$neg ne $lib} "no clocked_on \"CK\" in the dfxtp_1 Liberty"
+    writefile $d/neg.lib $neg
+    lassign [run tclsh $::root/char/functest.tcl -lib $d/neg.lib tt_025C_1v80 $d/neg dfxtp_1] code out
+    expect {$code == 1 && [regexp {dfxtp_1\s+FAIL} $out]} "a falling-edge Liberty passed: $out"
+    set arc [string map {{timing_type : rising_edge;} {timing_type : falling_edge;}} $lib]
+    writefile $d/arc.lib $arc
+    lassign [run tclsh $::root/char/functest.tcl -lib $d/arc.lib tt_025C_1v80 $d/arc dfxtp_1] code out
+    expect {$code == 1 && [regexp {falling_edge but the ff is clocked_on} $out]} "a falling_edge arc passed: $out"
+    lassign [run tclsh $::root/char/functest.tcl -lib $::root/cells/dfxtp_1/dfxtp_1_tt_025C_1v80.lib tt_025C_1v80 $d/ok dfxtp_1] code out
+    expect {$code == 0} "the committed dfxtp_1 Liberty failed: $out"
+}
+test "damage: a dfxtp_1 Verilog model with its \$setup check removed fails the functional test" {
+    set v [readfile $::root/lib/nodelint.v]
+    set bad [regsub {(module dfxtp_1 .*?)\n\s*\$setup\([^\n]*} $v {\1}]
+    expect {$bad ne $v} "no \$setup in the dfxtp_1 model"
+    writefile $::root/build/char/dmg_setup/nodelint.v $bad
+    lassign [run tclsh $::root/char/functest.tcl -v $::root/build/char/dmg_setup/nodelint.v tt_025C_1v80 $::root/build/char/dmg_setup dfxtp_1] code out
+    expect {$code == 1 && [regexp {dfxtp_1\s+FAIL.*no \$setup D} $out]} "a model without \$setup passed: $out"
+}
+# Yosys's synth leaves $_DFF_P_, $_DFF_PN0_ and $_DFFE_PP_ (tests/cases/ffmap.v);
+# dfflibmap must map each onto our flip-flop with that function
+proc yosys_ffmap {lib dir} {
+    file mkdir $dir
+    lassign [run yosys -q -p "read_verilog $::root/tests/cases/ffmap.v; synth -top ffmap; dfflibmap -liberty $lib; tee -o $dir/stat.txt stat"] code out
+    if {$code} { return [list $code $out {}] }
+    set st [readfile $dir/stat.txt]
+    set n [dict create]
+    foreach c {dfxtp_1 dfrtp_1 edfxtp_1} { dict set n $c [expr {[regexp -line "^\\s+(\\d+)\\s+$c\$" $st -> k] ? $k : 0}] }
+    dict set n unmapped [regexp -all {\$_[A-Z]*DFF[A-Z0-9_]*_} $st]
+    return [list 0 $st $n]
+}
+test "char: yosys dfflibmap maps \$_DFF_P_, \$_DFF_PN0_, \$_DFFE_PP_ onto dfxtp_1, dfrtp_1, edfxtp_1 (and not without edfxtp_1's enable)" {
+    set lib $::root/lib/nodelint_tt_025C_1v80.lib
+    lassign [yosys_ffmap $lib $::root/build/char/ffmap] code out n
+    expect {$code == 0} "yosys: $out"
+    expect {[dict get $n dfxtp_1] == 1 && [dict get $n dfrtp_1] == 1 && [dict get $n edfxtp_1] == 1 && [dict get $n unmapped] == 0} "mapped: $n\n$out"
+    # edfxtp_1 with a plain D next state: the enable flop is no longer there
+    set t [readfile $lib]
+    set bad [string map {{next_state : "(D&DE)|(IQ&!DE)";} {next_state : "D";}} $t]
+    expect {$bad ne $t} "no enable next_state in $lib"
+    writefile $::root/build/char/ffmap_dmg/nodelint.lib $bad
+    lassign [yosys_ffmap $::root/build/char/ffmap_dmg/nodelint.lib $::root/build/char/ffmap_dmg] code out n
+    expect {$code != 0 || [dict get $n edfxtp_1] == 0} "a Liberty without the enable flop still mapped \$_DFFE_PP_ onto edfxtp_1: $n"
 }
 
 # --- no cell equal to a kit cell ----------------------------------------------

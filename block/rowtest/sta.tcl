@@ -5,7 +5,9 @@
 #   NL_SPEF     OpenROAD extraction of the routed block
 #   NL_SDC      constraints                     NL_OUT      output folder
 # Writes <out>/sta_<corner>.rpt and prints
-#   STA <corner> wns <ns> tns <ns> worst_hold <ns> paths <n> unannotated <n>
+#   STA <corner> wns <ns> tns <ns> worst_hold <ns> paths <n> regpaths <n> unannotated <n>
+# (regpaths: setup and hold paths that end on a flip-flop's data pin, clocked
+# at both ends)
 foreach v {NL_LIB NL_CORNER NL_VERILOG NL_SPEF NL_SDC NL_OUT} {
     if {![info exists env($v)]} { puts stderr "sta.tcl: $v not set"; exit 2 }
 }
@@ -20,7 +22,8 @@ read_verilog $env(NL_VERILOG)
 # them black boxes.  Every logic cell of the block must be in the Liberty.
 foreach cell {inv_1 inv_2 inv_4 inv_8 buf_4 buf_8 buf_16 invh_1 invh_4 bufh_4 tiehi tielo
         nand2_1 nor2_1 nand2_2 nor2_2 nand3_1 nand4_1 nor3_1 and2_1 or2_1 aoi21_1 oai21_1 aoi22_1 oai22_1
-        buf_1 buf_2 xor2_1 xnor2_1 mux2_1 clkbuf_4 clkbuf_8 clkinv_4} {
+        buf_1 buf_2 xor2_1 xnor2_1 mux2_1 clkbuf_4 clkbuf_8 clkinv_4
+        dfxtp_1 dfrtp_1 edfxtp_1} {
     if {[llength [get_lib_cells -quiet */$cell]] == 0} {
         puts stderr "sta.tcl: $env(NL_LIB): no cell $cell"; exit 2
     }
@@ -54,4 +57,12 @@ foreach d [split [string trim $list] \n] {
     if {[string trim $d] ni {"" VPWR VGND}} { incr unann }
 }
 set paths [llength [find_timing_paths -path_delay max -group_path_count 1000 -endpoint_path_count 1]]
-puts [format "STA %s wns %.3f tns %.3f worst_hold %.3f paths %d unannotated %s" $c $wns $tns $whs $paths $unann]
+# the flip-flops' setup and hold checks: paths that end on a register's data
+# pin, each with a clock at both ends
+set regpaths 0
+foreach pd {max min} {
+    foreach p [find_timing_paths -path_delay $pd -to [all_registers -data_pins] -group_path_count 1000 -endpoint_path_count 1] {
+        if {[get_property $p startpoint_clock] ne "" && [get_property $p endpoint_clock] ne ""} { incr regpaths }
+    }
+}
+puts [format "STA %s wns %.3f tns %.3f worst_hold %.3f paths %d regpaths %d unannotated %s" $c $wns $tns $whs $paths $regpaths $unann]
