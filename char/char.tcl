@@ -65,6 +65,11 @@
 #                                 the end shows the new (setup) / old (hold)
 #                                 state (OUT's function evaluated with -when;
 #                                 -pullup: a resistor to VDD on an open-drain OUT)
+#           ?-prior {P v ..}?     pin values through the first (settling) edge,
+#                                 switched to the checked ones half a phase
+#                                 later: an enable DE is checked with -when
+#                                 {D 1} -prior {DE 1 D 0} (state 0 stored first,
+#                                 so the new / old state is DE's new / old value)
 #   recovery_removal PIN -related CLK -edge rising|falling -out OUT
 #           -active 0|1 -state 0|1  an asynchronous PIN that forces the state
 #                                 to -state while at -active: recovery_<edge> /

@@ -8,6 +8,7 @@
 # A pair is left out (and said so) when one of its cells is not there yet.
 set here [file dirname [file normalize [info script]]]
 source $here/char.tcl
+source $here/flop_energy.tcl
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 if {[llength $argv] < 1} { puts stderr "usage: tclsh char/compare.tcl OUT.md ?CORNER?"; exit 2 }
 lassign $argv outmd corner
@@ -56,6 +57,16 @@ set pairs {
         "fall: SL->ML (mismatch, stored 0) vs A->Y (B high); ML is precharged outside the cell and discharged to VGND, so the cell draws no energy per cycle from VPWR: not compared"}
 }
 
+# flip-flops: ours kit, note.  Their own table: area, clock-to-Q (the CK arc
+# at the table centre), setup and hold of D (char/seq.tcl at the centre: D
+# driven by the spec's driver cell from a 0.1225 ns ramp, the clock a
+# 0.1225 ns ramp; the larger of the rise and fall constraint), energy per
+# clock with D still and toggling (char/flop_energy.tcl), leakage, CK Cin
+set flop_pairs {
+    {dfxtp_1 dfxtp_1 ""}
+    {dfrtp_1 dfrtp_1 "RESET_B high"}
+}
+
 proc mean {l} { expr {[llength $l] ? [tcl::mathop::+ {*}$l] / double([llength $l]) : 0} }
 proc hd_size {c} {
     set lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
@@ -75,12 +86,83 @@ proc pick {R ed q} {
 proc ratio {a b} { expr {($a eq "" || $b eq "" || $b == 0) ? "-" : [format %.2f [expr {$a / double($b)}]]} }
 proc f {x {fmt %.1f}} { expr {$x eq "" ? "-" : [format $fmt $x]} }
 
+# setup and hold of D at the table centre (the larger of its rise and fall
+# constraint), measured as the characterizer does (char/seq.tcl) on one point
+proc d_setup_hold {corner c out} {
+    set S [char::load_spec $c]
+    set qs [lmap q [dict get $S seq] {expr {[dict get $q kind] eq "constraint" && [dict get $q pin] eq "D" ? $q : [continue]}}]
+    if {![llength $qs]} { return {"" ""} }
+    dict set S seq [lrange $qs 0 0]
+    set char::seq::rel_slews {3}; set char::seq::drv_slews {3}
+    set R [char::seq::measure $corner $c $S $out]
+    set r {}
+    foreach chk {setup hold} {
+        set v ""
+        dict for {de D} [dict get $R constraint 0 $chk] {
+            set x [dict get $D fig 3 3]
+            if {$v eq "" || $x > $v} { set v $x }
+        }
+        lappend r $v
+    }
+    return $r
+}
+proc flop_rows {corner fours res} {
+    global flop_pairs
+    set md {}
+    set E [char::flop_energy $corner [concat $fours [lmap p $flop_pairs {expr {[lindex $p 0] in $fours ? "hd_[lindex $p 1]" : [continue]}}]] $char::root/build/char/compare/energy]
+    lappend md "" "## Flip-flops" ""
+    lappend md "Clock-to-Q: the CK -> Q arc at the table centre (CK ramp 0.1225 ns, 8.66 fF), rise / fall. Setup and hold of D:"
+    lappend md "char/seq.tcl at the table centre on both sides (D through the spec's driver cell from a 0.1225 ns ramp, the clock a"
+    lappend md "0.1225 ns ramp; the larger of the rise and fall constraint; a negative hold: D may change before the edge)."
+    lappend md "Energy per clock (char/flop_energy.tcl): everything drawn from VPWR per clock cycle (period 2 x the spec's"
+    lappend md "phase), D still (low) and D toggling every cycle (Q toggles), Q loaded with 8.66 fF. Ratio = ours / kit." ""
+    lappend md "| ours / kit | area um2 | ratio | CK->Q rise ps | ratio | CK->Q fall ps | ratio | setup ps | ratio | hold ps | ratio | energy/clock D still fJ | ratio | D toggling fJ | ratio | leakage nW | ratio | CK Cin fF | ratio |"
+    lappend md "|[string repeat ---| 19]"
+    set notes {}
+    foreach p $flop_pairs {
+        lassign $p o k note
+        if {$o ni $fours} continue
+        set row [list "$o / $k"]
+        lassign [char::lef_size $o] w h; set ao [expr {$w*$h}]
+        lassign [hd_size $k] w h; set ak [expr {$w*$h}]
+        set vals [list [list $ao $ak %.2f]]
+        set Ro [dict get $res $o]; set Rk [dict get $res hd_$k]
+        foreach oe {rise fall} {
+            set a [pick $Ro [list 0 $oe] delay]; set b [pick $Rk [list 0 $oe] delay]
+            lappend vals [list [expr {$a eq "" ? "" : $a*1000}] [expr {$b eq "" ? "" : $b*1000}] %.1f]
+        }
+        lassign [d_setup_hold $corner $o $char::root/build/char/compare/seq_$o] so ho
+        lassign [d_setup_hold $corner hd_$k $char::root/build/char/compare/seq_hd_$k] sk hk
+        foreach {a b} [list $so $sk $ho $hk] { lappend vals [list [expr {$a eq "" ? "" : $a*1000}] [expr {$b eq "" ? "" : $b*1000}] %.1f] }
+        lassign [dict get $E $o] eso eto; lassign [dict get $E hd_$k] esk etk
+        lappend vals [list [expr {$eso*1e15}] [expr {$esk*1e15}] %.1f] [list [expr {$eto*1e15}] [expr {$etk*1e15}] %.1f]
+        lappend vals [list [mean [lmap s [dict get $Ro leak] {lindex $s 1}]] [mean [lmap s [dict get $Rk leak] {lindex $s 1}]] %.3g]
+        set cko [lindex [char::inputs [dict get $Ro spec]] 0]; set ckk [lindex [char::inputs [dict get $Rk spec]] 0]
+        lappend vals [list [expr {[mean [char::pin_caps $Ro $cko]]*1000}] [expr {[mean [char::pin_caps $Rk $ckk]]*1000}] %.2f]
+        foreach v $vals {
+            lassign $v a b fm
+            # a ratio of signed figures (setup, hold) is no measure: only magnitudes of like sign
+            set r [expr {($a ne "" && $b ne "" && $a*$b > 0) ? [ratio $a $b] : "-"}]
+            lappend row "[f $a $fm] / [f $b $fm]" $r
+        }
+        lappend md "| [join $row { | }] |"
+        if {$note ne ""} { lappend notes "- $o / $k: $note." }
+    }
+    lappend md "" {*}$notes
+    return $md
+}
+
 if {[catch {
-    set hdcells {}; set ours {}; set skipped {}
+    set hdcells {}; set ours {}; set skipped {}; set fours {}
     foreach p $pairs {
         lassign $p o k
         if {![file exists $char::root/build/$o/$o.pex.spice] || ![file exists $char::root/char/specs/$o.tcl]} { lappend skipped "$o/$k"; continue }
         lappend ours $o; lappend hdcells $k
+    }
+    foreach p $flop_pairs {
+        lassign $p o k
+        if {![file exists $char::root/build/$o/$o.pex.spice] || ![file exists $char::root/char/specs/$o.tcl]} { lappend skipped "$o/$k"; continue }
+        lappend fours $o; lappend hdcells $k
     }
     # the kit side, extracted into build/char/hd (Magic, from the PDK GDS)
     set need [lmap k [lsort -unique $hdcells] {expr {[file exists $char::root/build/char/hd/hd_$k.pex.spice] ? [continue] : $k}}]
@@ -94,7 +176,7 @@ if {[catch {
     }
     set char::points {{3 3}}
     set char::skip_setup_hold 1
-    set cells [concat $ours [lmap k [lsort -unique $hdcells] {string cat hd_$k}]]
+    set cells [concat $ours $fours [lmap k [lsort -unique $hdcells] {string cat hd_$k}]]
     lassign [char::run_corner $corner $cells $char::root/build/char/compare] res secs
     set vdd [dict get [char::corner $corner] vdd]
 
@@ -134,6 +216,7 @@ if {[catch {
         if {$note ne ""} { lappend notes "- $o / $k: $note." }
     }
     lappend md "" {*}$notes
+    if {[llength $fours]} { lappend md {*}[flop_rows $corner $fours $res] }
     if {[llength $skipped]} { lappend md "" "Not yet compared (cell or spec missing): [join $skipped {, }]." }
     lappend md "" "Our pfets are standard-Vt pfet_01v8 (pfet_01v8_hvt in the low-leakage invh_1, invh_4, bufh_4) and the"
     lappend md "cells are 16 tracks tall; the kit's are 9 tracks with pfet_01v8_hvt in most cells, hence much lower"

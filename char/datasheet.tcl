@@ -135,6 +135,44 @@ if {[catch {
             }
             if {[llength $cl]} { lappend md "Setup and hold of $d to the falling $en (data rise / fall, 20 ps sweep): [join $cl {; }]." "" }
         }
+        if {[dict exists $S ff] && [llength [dict get $S ff]]} {
+            # flip-flop constraints at the table centre (constrained pin's and
+            # related pin's slew), rise / fall constraint; pulse widths
+            set seen [dict create]
+            foreach q [dict get $S seq] {
+                if {[dict get $q kind] ne "constraint"} continue
+                set pin [dict get $q pin]; set rel [dict get $q related]
+                foreach chk [dict get $q checks] {
+                    set n [expr {[dict exists $seen $pin] ? [dict get $seen $pin] : 0}]
+                    dict set seen $pin [expr {$n + 1}]
+                    set cl {}
+                    foreach k $corners {
+                        set x {}
+                        foreach de {rise fall} {
+                            set key [list $pin $rel ${de}_constraint $n]
+                            if {[dict exists $L($k) tables $key]} {
+                                set tb [dict get $L($k) tables $key]
+                                set mi [expr {[llength $tb] / 2}]
+                                lappend x [format %.1f [expr {[lindex $tb $mi $mi]*1000}]]
+                            }
+                        }
+                        if {[llength $x]} { lappend cl "[lindex [split $k _] 0] [join $x { / }] ps" }
+                    }
+                    if {[llength $cl]} { lappend md "- $chk of $pin to the [dict get $q edge] $rel (rise / fall constraint, table centre): [join $cl {; }]" }
+                }
+            }
+            foreach q [dict get $S seq] {
+                if {[dict get $q kind] ne "pulse"} continue
+                set pin [dict get $q pin]; set lvl [dict get $q level]
+                set cl {}
+                foreach k $corners {
+                    set b [string first "\n    pin ($pin) \{" $T($k)]
+                    if {$b >= 0 && [regexp "min_pulse_width_$lvl : (\\S+);" [string range $T($k) $b end] -> w]} { lappend cl "[lindex [split $k _] 0] [format %.1f [expr {$w*1000}]] ps" }
+                }
+                if {[llength $cl]} { lappend md "- shortest $lvl pulse on $pin that writes both values: [join $cl {; }]" }
+            }
+            if {[llength [dict get $S seq]]} { lappend md "" }
+        }
         if {[llength [dict get $S clock]]} {
             set a0 [lindex [dict get $S arcs] 0]
             set bal {}

@@ -51,7 +51,8 @@ proc missing_checks {c vtext} {
             set rel [lm::attr $tb related_pin]
             if {![regexp {^(setup|hold|recovery|removal)_(rising|falling)$} [lm::attr $tb timing_type] -> chk edge]} continue
             set e [expr {$edge eq "rising" ? "posedge" : "negedge"}]
-            set pat [expr {$chk in {setup recovery} ? "\\$$chk\\s*\\(\\s*(?:\\w+edge\\s+)?$pin\\s*,\\s*$e\\s+$rel\\s*," : "\\$$chk\\s*\\(\\s*$e\\s+$rel\\s*,\\s*(?:\\w+edge\\s+)?$pin\\s*,"}]
+            # setup, recovery, removal: (PIN, edge REL); hold: (edge REL, PIN)
+            set pat [expr {$chk ne "hold" ? "\\$$chk\\s*\\(\\s*(?:\\w+edge\\s+)?$pin\\s*,\\s*$e\\s+$rel\\s*," : "\\$$chk\\s*\\(\\s*$e\\s+$rel\\s*,\\s*(?:\\w+edge\\s+)?$pin\\s*,"}]
             if {![regexp $pat $m]} { lappend miss "\$$chk $pin to $e $rel" }
         }
         foreach {lvl e} {high posedge low negedge} {

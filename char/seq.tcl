@@ -61,13 +61,18 @@ proc char::seq::check_edge {what e} {
     if {$e ni {rising falling}} { error "$what: -edge $e (rising|falling)" }
 }
 # setup_hold PIN -related CLK -edge rising|falling -out OUT ?-when {..}? ?-pullup PIN?
+#   ?-prior {P v ..}?  pin values during the first (settling) edge, which switch
+#   to the checked ones half a phase after it: an enable's check needs the
+#   state opposite to the data before the tested edge (stored with the
+#   enable on), e.g. setup_hold DE ... -when {D 1} -prior {DE 1 D 0}
 proc char::spec::setup_hold {pin args} {
     variable S
-    set o [char::seq::opts "setup_hold $pin" {-related "" -edge "" -out "" -when {} -pullup ""} {*}$args]
+    set o [char::seq::opts "setup_hold $pin" {-related "" -edge "" -out "" -when {} -pullup "" -prior {}} {*}$args]
     char::seq::check_edge "setup_hold $pin" [dict get $o -edge]
     if {[dict get $o -related] eq "" || [dict get $o -out] eq ""} { error "setup_hold $pin: -related and -out needed" }
     dict lappend S seq [dict create kind constraint checks {setup hold} pin $pin related [dict get $o -related] \
-        edge [dict get $o -edge] out [dict get $o -out] when [dict get $o -when] pullup [dict get $o -pullup] active "" state ""]
+        edge [dict get $o -edge] out [dict get $o -out] when [dict get $o -when] pullup [dict get $o -pullup] active "" state "" \
+        prior [dict get $o -prior]]
 }
 # recovery_removal PIN -related CLK -edge rising|falling -out OUT -active 0|1 -state 0|1
 #   PIN asserted (-active level) forces the state to -state; its release is checked
@@ -350,7 +355,21 @@ proc char::seq::constraint_make {cname S q chk de ds rs x} {
         set want [expr {$chk eq "recovery" ? $dval : [dict get $q state]}]
         set static [dict merge [dict get $q when] [dict create $dpin $dval]]
     }
-    set inst [dict create waves [dict create $rel $rwave $pin [list $old [list $start $ds]]] \
+    set waves [dict create $rel $rwave $pin [list $old [list $start $ds]]]
+    # -prior: those values through the first edge, the checked ones from half
+    # a phase after it (the tested toggle stays the pin's last)
+    if {[dict exists $q prior]} {
+        set tp [expr {$t0 + $P/2.0}]
+        dict for {p v} [dict get $q prior] {
+            if {$p eq $pin} {
+                if {$v != $old} { dict set waves $pin [list $v [list $tp $ds] [list $start $ds]] }
+            } else {
+                set sv [expr {[dict exists $static $p] ? [dict get $static $p] : 0}]
+                if {$v != $sv} { dict set waves $p [list $v [list $tp $char::side_slew]] }
+            }
+        }
+    }
+    set inst [dict create waves $waves \
         drivers [dict create $pin [dict get $S driver]] static $static pullup [dict get $q pullup] out [dict get $q out]]
     set expect [out_value $S $q $want]
     return [list [list $inst] [list char::seq::constraint_judge $cname $S $q $chk $expect [dict get $inst waves]]]
@@ -360,12 +379,14 @@ proc char::seq::constraint_judge {cname S q chk expect waves raw k0} {
     set k [expr {$k0 + 1}]
     set rel [dict get $q related]; set pin [dict get $q pin]
     set tr [pin_cross $raw $k $rel [dict get $waves $rel] 2 $vdd]
-    set td [pin_cross $raw $k $pin [dict get $waves $pin] 0 $vdd]
+    # the tested toggle is the pin's last (a -prior toggle may come first)
+    set tn [expr {[llength [dict get $waves $pin]] - 2}]
+    set td [pin_cross $raw $k $pin [dict get $waves $pin] $tn $vdd]
     set fig [expr {$chk in {setup recovery} ? $tr - $td : $td - $tr}]
     set tend [expr {[lindex [dict get $raw d] [expr {([dict get $raw np]-1)*[dict get $raw n]}]] - 1e-11}]
     set v [char::raw_find $raw v(n${k}_[string tolower [dict get $q out]]) $tend]
     set pass [expr {$expect ? $v > 0.5*$vdd : $v < 0.5*$vdd}]
-    return [list $pass $fig [pin_slew $raw $k $pin [dict get $waves $pin] 0 $vdd]]
+    return [list $pass $fig [pin_slew $raw $k $pin [dict get $waves $pin] $tn $vdd]]
 }
 
 # instances of one pulse-width candidate x (ns, at the clock driver's input):

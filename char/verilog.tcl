@@ -73,10 +73,16 @@ proc timing_checks {c S} {
                 set lim [expr {max($lim, [lindex $vals [expr {$n == 1 ? 0 : $mid}]])}]
             }
             set lim [format %.3f [expr {max(0.0, $lim)}]]
-            if {$chk in {setup recovery}} {
+            if {$chk eq "setup"} {
                 lappend out "    \$${chk}($pin, $e $rel, $lim, notifier);"
-            } else {
+            } elseif {$chk eq "hold"} {
                 lappend out "    \$${chk}($e $rel, $pin, $lim, notifier);"
+            } else {
+                # $recovery / $removal (control_event, clock_event): the
+                # release edge of the asynchronous pin (rising for an
+                # active-low clear or preset)
+                set ce [expr {[regexp "!\\s*$pin\\M" "[state_pin $S clear] [state_pin $S preset]"] ? "posedge" : "negedge"}]
+                lappend out "    \$${chk}($ce $pin, $e $rel, $lim, notifier);"
             }
         }
         foreach {lvl e} {high posedge low negedge} {

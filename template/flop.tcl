@@ -3,7 +3,7 @@
 #
 #   nl::cell_dff NAME SIZING     dfxtp: D flip-flop, positive edge, Q
 #   nl::cell_dfr NAME SIZING     dfrtp: with asynchronous active-low reset
-#   nl::cell_edf NAME SIZING     edfxtp: with enable (a gated master clock)
+#   nl::cell_edf NAME SIZING     edfxtp: with enable (a gated master clock; parked, see below)
 #
 # Circuit (C2MOS latches; every latch is two clocked inverters on one node):
 #   K      CKN = !CK, CKB = !CKN (the clock pair every latch gate sees)
@@ -459,9 +459,13 @@ proc nl::cell_dfr {name sz} {
 # the slave and no mux on D: four stripes fewer than an AOI22 mux with its DE
 # inverter (38 sites; two side by side between taps broke LU.2/LU.3).
 #   GB = !(CKN & DE) (NAND2), G = !GB.  DE only matters while CK is low (while
-#   CK is high CKN = 0 holds GB high), so it has a setup and hold to the
-#   rising edge like D.  G falls one stage after CKB rises: the master closes
-#   one inverter later than dfxtp's (its hold time is that much longer).
+#   CK is high CKN = 0 holds GB high).  G falls one stage after CKB rises: the
+#   master closes one inverter later than dfxtp's.
+# LIMIT (measured, char/seq.tcl at tt on the extracted cell): the master keeps
+# what it took while CK was low and DE high, so a DE that falls during the low
+# phase still lets Q take D.  This is an enable flip-flop only with DE still
+# while CK is low (a setup to the falling edge): parked in
+# template/parked/edfxtp_1/, not a library cell (README, Flip-flops).
 # Groups:  K1 (CK -> CKN) | K2 + NAND (CKB | CKN | R | CKN | x/GB | DE | GB/R) |
 #          Ig (GB -> G) | master | Im | slave | Is + Iq
 # K2's CKN stripe and the NAND's face each other over the shared rail column

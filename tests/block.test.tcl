@@ -19,7 +19,7 @@ test "block rowtest: every row cell instantiated, tap and fill placed" {
     foreach c {inv_1 inv_2 inv_4 inv_8 buf_4 buf_8 buf_16 invh_1 invh_4 bufh_4 tiehi tielo tap fill_1 fill_2 fill_4 decap_4
         nand2_1 nor2_1 nand2_2 nor2_2 nand3_1 nand4_1 nor3_1 and2_1 or2_1 aoi21_1 oai21_1 aoi22_1 oai22_1
         buf_1 buf_2 xor2_1 xnor2_1 mux2_1 clkbuf_4 clkbuf_8 clkinv_4 diode_2
-        dfxtp_1 dfrtp_1 edfxtp_1} {
+        dfxtp_1 dfrtp_1} {
         expect {[regexp -line "^count $c (\\d+)$" $txt -> n] && $n > 0} "no $c instance in the routed block"
     }
 }

@@ -82,7 +82,7 @@ test "damage: xor2_1 CDL with input B cut from the AOI's nfet (wired to A) fails
     expect {$code == 0} "undamaged xor2_1 failed: $out"
 }
 
-foreach c {dfxtp_1 dfrtp_1 edfxtp_1} {
+foreach c {dfxtp_1 dfrtp_1} {
     test "damage: clock CK and data D swapped in the $c CDL fail LVS (the flip-flop's pins are told apart)" [list apply {{c} {
         global root
         set cdl [readfile $root/cells/$c/$c.cdl]

@@ -240,7 +240,7 @@ test "damage: a dfxtp_1 Liberty clocked on the falling edge fails the Liberty-lo
     set arc [string map {{timing_type : rising_edge;} {timing_type : falling_edge;}} $lib]
     writefile $d/arc.lib $arc
     lassign [run tclsh $::root/char/functest.tcl -lib $d/arc.lib tt_025C_1v80 $d/arc dfxtp_1] code out
-    expect {$code == 1 && [regexp {falling_edge but the ff is clocked_on} $out]} "a falling_edge arc passed: $out"
+    expect {$code != 0 && [regexp {falling_edge but the ff is clocked_on} $out]} "a falling_edge arc passed: $out"
     lassign [run tclsh $::root/char/functest.tcl -lib $::root/cells/dfxtp_1/dfxtp_1_tt_025C_1v80.lib tt_025C_1v80 $d/ok dfxtp_1] code out
     expect {$code == 0} "the committed dfxtp_1 Liberty failed: $out"
 }
@@ -252,30 +252,30 @@ test "damage: a dfxtp_1 Verilog model with its \$setup check removed fails the f
     lassign [run tclsh $::root/char/functest.tcl -v $::root/build/char/dmg_setup/nodelint.v tt_025C_1v80 $::root/build/char/dmg_setup dfxtp_1] code out
     expect {$code == 1 && [regexp {dfxtp_1\s+FAIL.*no \$setup D} $out]} "a model without \$setup passed: $out"
 }
-# Yosys's synth leaves $_DFF_P_, $_DFF_PN0_ and $_DFFE_PP_ (tests/cases/ffmap.v);
-# dfflibmap must map each onto our flip-flop with that function
+# Yosys's synth leaves $_DFF_P_ and $_DFF_PN0_ (tests/cases/ffmap.v): dfflibmap
+# must map each onto our flip-flop with that function (no enable flip-flop in
+# the library yet: $_DFFE_PP_ becomes dfxtp_1 and a mux)
 proc yosys_ffmap {lib dir} {
     file mkdir $dir
     lassign [run yosys -q -p "read_verilog $::root/tests/cases/ffmap.v; synth -top ffmap; dfflibmap -liberty $lib; tee -o $dir/stat.txt stat"] code out
     if {$code} { return [list $code $out {}] }
     set st [readfile $dir/stat.txt]
     set n [dict create]
-    foreach c {dfxtp_1 dfrtp_1 edfxtp_1} { dict set n $c [expr {[regexp -line "^\\s+(\\d+)\\s+$c\$" $st -> k] ? $k : 0}] }
+    foreach c {dfxtp_1 dfrtp_1} { dict set n $c [expr {[regexp -line "^\\s+(\\d+)\\s+$c\$" $st -> k] ? $k : 0}] }
     dict set n unmapped [regexp -all {\$_[A-Z]*DFF[A-Z0-9_]*_} $st]
     return [list 0 $st $n]
 }
-test "char: yosys dfflibmap maps \$_DFF_P_, \$_DFF_PN0_, \$_DFFE_PP_ onto dfxtp_1, dfrtp_1, edfxtp_1 (and not without edfxtp_1's enable)" {
+test "char: yosys dfflibmap maps \$_DFF_P_ and \$_DFF_PN0_ onto dfxtp_1 and dfrtp_1 (and not a dfrtp_1 without its clear)" {
     set lib $::root/lib/nodelint_tt_025C_1v80.lib
     lassign [yosys_ffmap $lib $::root/build/char/ffmap] code out n
     expect {$code == 0} "yosys: $out"
-    expect {[dict get $n dfxtp_1] == 1 && [dict get $n dfrtp_1] == 1 && [dict get $n edfxtp_1] == 1 && [dict get $n unmapped] == 0} "mapped: $n\n$out"
-    # edfxtp_1 with a plain D next state: the enable flop is no longer there
+    expect {[dict get $n dfxtp_1] >= 1 && [dict get $n dfrtp_1] == 1 && [dict get $n unmapped] == 0} "mapped: $n\n$out"
     set t [readfile $lib]
-    set bad [string map {{next_state : "(D&DE)|(IQ&!DE)";} {next_state : "D";}} $t]
-    expect {$bad ne $t} "no enable next_state in $lib"
+    set bad [regsub {(cell \(dfrtp_1\).*?)\n\s*clear : "!RESET_B";} $t {\1}]
+    expect {$bad ne $t} "no clear in dfrtp_1 of $lib"
     writefile $::root/build/char/ffmap_dmg/nodelint.lib $bad
     lassign [yosys_ffmap $::root/build/char/ffmap_dmg/nodelint.lib $::root/build/char/ffmap_dmg] code out n
-    expect {$code != 0 || [dict get $n edfxtp_1] == 0} "a Liberty without the enable flop still mapped \$_DFFE_PP_ onto edfxtp_1: $n"
+    expect {$code != 0 || [dict get $n dfrtp_1] == 0} "a dfrtp_1 without its clear still took \$_DFF_PN0_: $n"
 }
 
 # --- no cell equal to a kit cell ----------------------------------------------

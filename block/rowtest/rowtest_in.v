@@ -8,12 +8,12 @@
 // deep, on outputs g, a logic branch per lane xor2_1 > xnor2_1 > mux2_1 > buf_1 >
 // buf_2 (outputs s), a clock-style chain per lane clkbuf_4 > clkbuf_8 > clkinv_4
 // with an antenna diode_2 on its first net (outputs c), and a register chain per
-// lane dfxtp_1 > dfrtp_1 > edfxtp_1 clocked by clk (reset rst_n, enable en;
-// outputs q), fed from the logic branch.  tap cells are placed by
+// lane dfxtp_1 > dfrtp_1 clocked by clk (reset rst_n; outputs q), fed from the
+// logic branch.  tap cells are placed by
 // OpenROAD (tapcell) and fill_1/2/4 by filler_placement; no Liberty needed to
 // read it (cells resolve from lib/nodelint.lef).
-module rowtest (clk, rst_n, en, in, out, br, x, h, g, s, c, q, hi_o, lo_o);
-  input  clk, rst_n, en;
+module rowtest (clk, rst_n, in, out, br, x, h, g, s, c, q, hi_o, lo_o);
+  input  clk, rst_n;
   input  [7:0] in;
   output [7:0] out;
   output [7:0] br;
@@ -25,7 +25,7 @@ module rowtest (clk, rst_n, en, in, out, br, x, h, g, s, c, q, hi_o, lo_o);
   output [7:0] q;
   output hi_o, lo_o;
   wire hi, lo;
-  wire l0_q0, l0_q1, l1_q0, l1_q1, l2_q0, l2_q1, l3_q0, l3_q1, l4_q0, l4_q1, l5_q0, l5_q1, l6_q0, l6_q1, l7_q0, l7_q1;
+  wire l0_q0, l1_q0, l2_q0, l3_q0, l4_q0, l5_q0, l6_q0, l7_q0;
   wire l0_s0, l0_s1, l0_s2, l0_s3, l0_c0, l0_c1, l1_s0, l1_s1, l1_s2, l1_s3, l1_c0, l1_c1, l2_s0, l2_s1, l2_s2, l2_s3, l2_c0, l2_c1, l3_s0, l3_s1, l3_s2, l3_s3, l3_c0, l3_c1, l4_s0, l4_s1, l4_s2, l4_s3, l4_c0, l4_c1, l5_s0, l5_s1, l5_s2, l5_s3, l5_c0, l5_c1, l6_s0, l6_s1, l6_s2, l6_s3, l6_c0, l6_c1, l7_s0, l7_s1, l7_s2, l7_s3, l7_c0, l7_c1;
   wire g_w0, g_w1, g_w2, g_w3, g_w4;
   wire l0_h0, l0_h1, l1_h0, l1_h1, l2_h0, l2_h1, l3_h0, l3_h1, l4_h0, l4_h1, l5_h0, l5_h1, l6_h0, l6_h1, l7_h0, l7_h1;
@@ -233,27 +233,19 @@ module rowtest (clk, rst_n, en, in, out, br, x, h, g, s, c, q, hi_o, lo_o);
   clkinv_4 l7_ci (.A(l7_c1), .Y(c[7]));
   diode_2 l7_d (.DIODE(l7_c0));
   dfxtp_1 l0_f0 (.CK(clk), .D(l0_s3), .Q(l0_q0));
-  dfrtp_1 l0_f1 (.CK(clk), .D(l0_q0), .RESET_B(rst_n), .Q(l0_q1));
-  edfxtp_1 l0_f2 (.CK(clk), .D(l0_q1), .DE(en), .Q(q[0]));
+  dfrtp_1 l0_f1 (.CK(clk), .D(l0_q0), .RESET_B(rst_n), .Q(q[0]));
   dfxtp_1 l1_f0 (.CK(clk), .D(l1_s3), .Q(l1_q0));
-  dfrtp_1 l1_f1 (.CK(clk), .D(l1_q0), .RESET_B(rst_n), .Q(l1_q1));
-  edfxtp_1 l1_f2 (.CK(clk), .D(l1_q1), .DE(en), .Q(q[1]));
+  dfrtp_1 l1_f1 (.CK(clk), .D(l1_q0), .RESET_B(rst_n), .Q(q[1]));
   dfxtp_1 l2_f0 (.CK(clk), .D(l2_s3), .Q(l2_q0));
-  dfrtp_1 l2_f1 (.CK(clk), .D(l2_q0), .RESET_B(rst_n), .Q(l2_q1));
-  edfxtp_1 l2_f2 (.CK(clk), .D(l2_q1), .DE(en), .Q(q[2]));
+  dfrtp_1 l2_f1 (.CK(clk), .D(l2_q0), .RESET_B(rst_n), .Q(q[2]));
   dfxtp_1 l3_f0 (.CK(clk), .D(l3_s3), .Q(l3_q0));
-  dfrtp_1 l3_f1 (.CK(clk), .D(l3_q0), .RESET_B(rst_n), .Q(l3_q1));
-  edfxtp_1 l3_f2 (.CK(clk), .D(l3_q1), .DE(en), .Q(q[3]));
+  dfrtp_1 l3_f1 (.CK(clk), .D(l3_q0), .RESET_B(rst_n), .Q(q[3]));
   dfxtp_1 l4_f0 (.CK(clk), .D(l4_s3), .Q(l4_q0));
-  dfrtp_1 l4_f1 (.CK(clk), .D(l4_q0), .RESET_B(rst_n), .Q(l4_q1));
-  edfxtp_1 l4_f2 (.CK(clk), .D(l4_q1), .DE(en), .Q(q[4]));
+  dfrtp_1 l4_f1 (.CK(clk), .D(l4_q0), .RESET_B(rst_n), .Q(q[4]));
   dfxtp_1 l5_f0 (.CK(clk), .D(l5_s3), .Q(l5_q0));
-  dfrtp_1 l5_f1 (.CK(clk), .D(l5_q0), .RESET_B(rst_n), .Q(l5_q1));
-  edfxtp_1 l5_f2 (.CK(clk), .D(l5_q1), .DE(en), .Q(q[5]));
+  dfrtp_1 l5_f1 (.CK(clk), .D(l5_q0), .RESET_B(rst_n), .Q(q[5]));
   dfxtp_1 l6_f0 (.CK(clk), .D(l6_s3), .Q(l6_q0));
-  dfrtp_1 l6_f1 (.CK(clk), .D(l6_q0), .RESET_B(rst_n), .Q(l6_q1));
-  edfxtp_1 l6_f2 (.CK(clk), .D(l6_q1), .DE(en), .Q(q[6]));
+  dfrtp_1 l6_f1 (.CK(clk), .D(l6_q0), .RESET_B(rst_n), .Q(q[6]));
   dfxtp_1 l7_f0 (.CK(clk), .D(l7_s3), .Q(l7_q0));
-  dfrtp_1 l7_f1 (.CK(clk), .D(l7_q0), .RESET_B(rst_n), .Q(l7_q1));
-  edfxtp_1 l7_f2 (.CK(clk), .D(l7_q1), .DE(en), .Q(q[7]));
+  dfrtp_1 l7_f1 (.CK(clk), .D(l7_q0), .RESET_B(rst_n), .Q(q[7]));
 endmodule

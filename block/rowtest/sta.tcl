@@ -23,7 +23,7 @@ read_verilog $env(NL_VERILOG)
 foreach cell {inv_1 inv_2 inv_4 inv_8 buf_4 buf_8 buf_16 invh_1 invh_4 bufh_4 tiehi tielo
         nand2_1 nor2_1 nand2_2 nor2_2 nand3_1 nand4_1 nor3_1 and2_1 or2_1 aoi21_1 oai21_1 aoi22_1 oai22_1
         buf_1 buf_2 xor2_1 xnor2_1 mux2_1 clkbuf_4 clkbuf_8 clkinv_4
-        dfxtp_1 dfrtp_1 edfxtp_1} {
+        dfxtp_1 dfrtp_1} {
     if {[llength [get_lib_cells -quiet */$cell]] == 0} {
         puts stderr "sta.tcl: $env(NL_LIB): no cell $cell"; exit 2
     }

@@ -1,6 +1,7 @@
 // Three registers as a synthesis flow writes them: Yosys's synth turns them
-// into $_DFF_P_, $_DFF_PN0_ and $_DFFE_PP_, which dfflibmap must map onto
-// dfxtp_1, dfrtp_1 and edfxtp_1 (tests/char.test.tcl).
+// into $_DFF_P_, $_DFF_PN0_ and $_DFFE_PP_; dfflibmap must map the first two
+// onto dfxtp_1 and dfrtp_1 (tests/char.test.tcl); the third, with no enable
+// flip-flop in the library yet, onto dfxtp_1 and a mux.
 module ffmap (clk, rst_n, en, d0, d1, d2, q0, q1, q2);
   input clk, rst_n, en, d0, d1, d2;
   output reg q0, q1, q2;

@@ -1,3 +1,7 @@
+# PARKED, not a library cell (README, Flip-flops): with DE falling while CK is
+# low the master keeps D (measured), so this is an enable flip-flop only with
+# DE still during the low phase.  To try it: copy this file and edfxtp_1.cdl
+# to cells/edfxtp_1/, edfxtp_1.spec.tcl to char/specs/edfxtp_1.tcl.
 # edfxtp_1: positive-edge D flip-flop with enable DE (Q takes D on the rising
 # CK edge while DE is high, keeps its value while DE is low), Q, drive 1
 # (template/flop.tcl, nl::cell_edf).  dfxtp_1's latches; the master is

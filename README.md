@@ -26,7 +26,7 @@ used only as a second input for reports.
 | `template/builder.tcl` | the Tcl cell builder over the kit's device generators |
 | `template/static.tcl` | static families drawn with the builder (inverter, buffer, tie, tap, fill, decap) |
 | `template/complex.tcl` | static gates: nand2_2/3/4, nor2_2/3, and2, or2, aoi21/oai21/aoi22/oai22 |
-| `template/flop.tcl` | flip-flops: dfxtp_1, dfrtp_1, edfxtp_1 (C2MOS latches, clock pair, NAND pair, gated master clock) |
+| `template/flop.tcl` | flip-flops: dfxtp_1, dfrtp_1 (C2MOS latches, clock pair, NAND pair); nl::cell_edf (gated master clock, parked in template/parked/edfxtp_1) |
 | `cells/<name>/` | `<name>.tcl` generator (sizing and why), `<name>.cdl` hand-written schematic, `<name>.lef` (generated, committed) |
 | `flow/` | Magic/netgen/KLayout scripts: build, extract, LVS, DRC, LEF merge |
 | `lib/nodelint.lef` | merged LEF with the site (generated, committed) |
@@ -83,7 +83,6 @@ Cells are tapless with pins VPWR, VGND, VPB (nwell), VNB (pwell).
 | diode_2 | 2 | 0.92 | ndiode 0.56 x 1.30 | - | antenna diode (LEF CLASS CORE ANTENNACELL, ANTENNADIFFAREA 0.728) |
 | dfxtp_1 | 27 | 12.42 | 1.00 (26 devices) | 1.50 | positive-edge D flip-flop, C2MOS master-slave (template/flop.tcl); sized by clock-to-Q (char/sweep.tcl at tt: 352/356 ps at 0.65/1.00, 302/314 ps at 1.00/1.50 for 30 % more CK capacitance) |
 | dfrtp_1 | 31 | 14.26 | 0.65 (32 devices) | 1.00 | as dfxtp_1 with NAND2 storage gates on RESET_B (one shared pad), input inverter, Q = !SN |
-| edfxtp_1 | 31 | 14.26 | 0.65 (32 devices) | 1.00 | as dfxtp_1 with the master clocked by G = CKN & DE (NAND2 + inverter): with DE low the master stays closed on the value the slave holds |
 | decap_4 | 4 | 1.84 | 0.70 (L 0.80) | 1.35 (L 0.80) | largest widths that keep the pads off the npc band |
 | tap | 3 | 1.38 | - | - | p+ tap to VGND, n+ tap to VPWR |
 | fill_1/2/4 | 1/2/4 | | - | - | rails, wells, bands |
@@ -171,18 +170,44 @@ no device fights another during a reset) and inverts D at the input.
 - D, CK (and RESET_B) are li1 pins on their pads, Q on the output column, each
   widened over a vertical track in the band.
 
-edfxtp_1 (enable; chosen over a scan flop because Yosys maps `$_DFFE_PP_`, which
-ORFS's gcd needs, straight onto a cell whose next_state is (D&DE)|(IQ&!DE)) gates
-the master's clock instead of muxing its data: G = CKN & DE (a NAND2 and an
-inverter), so with DE low the master stays closed on the value the slave already
-holds, and no feedback from the slave or mux on D is needed. DE matters only while
-CK is low (CKN = 0 holds GB high), so it has a setup and hold to the rising edge as
-D does. The master's G/GB take the bars; CKN and CKB pass it on the li1 lines
-beside the bars and step onto the slave's bars in the break before it. The NAND's
-CKN stripe faces the clock pair's second stage over a shared rail column under
-one pad. 31 sites; an AOI22 mux with S fed back (the first try) took 38, and two
-of those side by side between taps left diffusion beyond the latch-up reach
-(LU.2/LU.3 in the all-pairs array; 31 sites is the widest that passes).
+An enable flip-flop (edfxtp_1; enable rather than scan because Yosys maps `$_DFFE_PP_`,
+which ORFS's gcd needs, straight onto a cell whose next_state is (D&DE)|(IQ&!DE)) is drawn
+by `nl::cell_edf` and parked in template/parked/edfxtp_1/ (generator line, hand CDL, specs),
+not in cells/:
+- The first try, an AOI22 mux with S fed back, took 38 sites: two side by side between taps
+  left diffusion beyond the latch-up reach (LU.2/LU.3; 31 sites is the widest that passes).
+- The present one gates the master's clock instead (G = CKN & DE, a NAND2 whose CKN stripe
+  faces the clock pair's over one rail column, and an inverter; CKN and CKB pass the master on
+  the li1 lines beside the bars): 31 sites, 32 devices, DRC 0/0, LVS pass, nodelint clean, all
+  pairs abutted clean. But it is an enable flip-flop only while DE stays still during the low
+  phase of CK: the master, open while CK is low and DE high, keeps what it took when DE falls,
+  so a DE that falls during the low phase still lets Q take D (char/seq.tcl on the extracted
+  cell at tt: DE falling 2 ns before the rising edge, D high, Q rose). Its Liberty would need
+  DE's setup to the falling edge of CK (and its hold to the rising one), which char/seq.tcl
+  does not measure yet; the functional vectors of its spec change DE while CK is low and
+  must fail on it. Either that Liberty (DE stable while CK is low: a half-cycle path for DE)
+  or a mux on D within 31 sites is left to do.
+
+Views of the flip-flops (specs char/specs/dfxtp_1.tcl, dfrtp_1.tcl; the kit's in
+char/hd_specs/):
+- Liberty `ff` groups with clock-to-Q tables, setup/hold (recovery/removal for RESET_B) tables
+  indexed by the constrained pin's slew (from the driver cell inv_1) and the clock's, and
+  min_pulse_width (char/seq.tcl). An enable's check (`setup_hold DE -when {D 1} -prior {DE 1 D 0}`:
+  a 0 stored with DE on first) makes the state DE's new / old value (the parked edfxtp_1's and
+  the kit's edfxtp_1 specs use it).
+- Verilog models (char/verilog.tcl): edge paths `(posedge CK => (Q : D))`, and
+  `$setup/$hold` (`$recovery/$removal`), `$width` per pulse level from the tt Liberty's table
+  centres, with a notifier that makes the state x (outside synthesis and Verilator).
+  lib/nodelint.v is read by iverilog, yosys read_verilog and verilator --lint-only (a test).
+- Gates: the model against the extracted netlist at tt and ss (functest, which also fails a
+  model missing a check its Liberty constrains); the Liberty's own logic (char/libmodel.tcl: a
+  model read off the ff/latch group and the clock arcs' edge) against the extracted netlist at
+  tt for every sequential cell (`.libfunc`: a Liberty clocked on the wrong edge fails).
+- Yosys: `synth; dfflibmap -liberty lib/nodelint_tt_025C_1v80.lib` maps `$_DFF_P_` and
+  `$_DFF_PN0_` onto dfxtp_1 and dfrtp_1 (tests/cases/ffmap.v); `$_DFFE_PP_` becomes dfxtp_1
+  and a mux until an enable flip-flop is in the library.
+- Energy per clock with D still and toggling: char/flop_energy.tcl (reports/compare_hd.md's
+  flip-flop table).
 
 ## Domino cells
 
