@@ -164,7 +164,15 @@ proc char::lib_cell {R} {
     foreach pin [outputs $S] {
         lappend t "    pin ($pin) {"
         lappend t "      direction : output;"
-        lappend t "      function : \"[lib_expr [pinopt $S $pin -function]]\";"
+        # an output that is the state itself is written bare ("IQ", not
+        # "(IQ)"): Yosys's dfflibmap takes a cell as a flip-flop or latch only
+        # when its output's function is the state's name (measured: with
+        # "(IQ)" it maps no $_DFF_P_ and says "D flip-flops are not supported")
+        set fn [pinopt $S $pin -function]
+        set st {}
+        foreach k {ff latch} { if {[dict exists $S $k] && [llength [dict get $S $k]]} { lappend st {*}[lrange [dict get $S $k] 0 1] } }
+        set fl [expr {[string trim $fn] in $st ? [string trim $fn] : [lib_expr $fn]}]
+        lappend t "      function : \"$fl\";"
         if {[pinopt $S $pin -three_state] ne ""} { lappend t "      three_state : \"[lib_expr [pinopt $S $pin -three_state]]\";" }
         set arcs {}
         set ai -1

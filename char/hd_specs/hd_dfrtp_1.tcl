@@ -1,7 +1,7 @@
 describe "sky130_fd_sc_hd__dfrtp_1"
 drive 1
 grid {0 2 3 4 6}
-phase 4
+phase 6
 input CLK -clock 1
 input D
 input RESET_B

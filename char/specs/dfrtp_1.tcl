@@ -7,7 +7,9 @@ describe "Positive-edge D flip-flop with asynchronous active-low reset, drive 1:
 footprint dfrtp
 drive 1
 grid {0 2 3 4 6}
-phase 4
+# phase 6 ns: Iq (0.65 / 1.00, bounded by the li1 lines) takes Q to 150 fF
+# more slowly than 4 ns allow (measured: 1.61 V at the end of a 4 ns phase, tt)
+phase 6
 nearest_hd sky130_fd_sc_hd__dfrtp_1
 input CK -clock 1
 input D
