@@ -209,6 +209,15 @@ char/hd_specs/):
 - Energy per clock with D still and toggling: char/flop_energy.tcl (reports/compare_hd.md's
   flip-flop table).
 
+Not yet done for the flip-flops (the committed lib/*.lib, lib/nodelint.v, datasheets and
+reports/compare_hd.md do not hold them): `make views`. Its cost measured here: char/seq.tcl's
+3x3 setup/hold tables of one flip-flop at tt took about 2.7 min per circuit of 24 extracted
+instances, some 50 circuits (over 2 h per cell and corner with the host at load 30); a scratch
+run with the constraints at the table centre only took 5.5 min for dfxtp_1. And before it is
+trusted: the .op leakage of dfrtp_1 in the state CK=0, D=1, RESET_B=1 came out 70 uA (the
+slave loop solved at its metastable point; the other seven states 1.8-3.1 nW): a flip-flop's
+leakage states need their loops set (a write first, or .nodeset).
+
 ## Domino cells
 
 Footed domino (template/domino.tcl): PMOS precharge and NMOS footer on CLK, an nfet
