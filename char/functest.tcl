@@ -7,6 +7,9 @@
 # netlist's output is read at the end of the period: 1 above 0.8 VDD, 0 below
 # 0.2 VDD, otherwise X (a failure).  Vectors: the spec's, or every input
 # combination in counting order.
+# A flip-flop with no reset has no state before its first capture: the model's
+# x matches either value until that output has once been 0 or 1 in the model
+# (an output that never is fails).
 # Cells with no logic (stated tests):
 #   decap_4 and other decaps: .op current from VPWR below 1 nA at VDD, and the
 #     capacitance between VPWR and VGND (charge of a 1 ns ramp of VPWR) above 5 fF;
@@ -21,10 +24,44 @@
 set here [file dirname [file normalize [info script]]]
 source $here/char.tcl
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
+source $here/libmodel.tcl
 set vfile $char::root/lib/nodelint.v
-if {[lindex $argv 0] eq "-v"} { set vfile [lindex $argv 1]; set argv [lrange $argv 2 end] }
-if {[llength $argv] < 3} { puts stderr "usage: tclsh char/functest.tcl ?-v VERILOG? CORNER OUTDIR CELL..."; exit 2 }
+set libfile ""
+while {[lindex $argv 0] in {-v -lib}} {
+    if {[lindex $argv 0] eq "-v"} { set vfile [lindex $argv 1] } else { set libfile [lindex $argv 1] }
+    set argv [lrange $argv 2 end]
+}
+if {[llength $argv] < 3} { puts stderr "usage: tclsh char/functest.tcl ?-v VERILOG | -lib LIBERTY? CORNER OUTDIR CELL..."; exit 2 }
 set argv [lassign $argv corner out]
+
+# The timing checks a flip-flop's Verilog model must hold: one per constraint
+# and pulse width of its tt Liberty ($setup/$hold to the clock edge,
+# $recovery/$removal, $width per pulse level).  Returns the missing ones.
+proc missing_checks {c vtext} {
+    set p $char::root/cells/$c/${c}_tt_025C_1v80.lib
+    if {![file exists $p]} { return {} }
+    if {![regexp "module $c \\(.*?endmodule" $vtext m]} { return [list "no module $c"] }
+    regsub -all {//[^\n]*} $m {} m
+    set body [lm::cell [char::readfile $p] $c]
+    set miss {}
+    foreach pg [lm::groups $body pin] {
+        set pin [lindex $pg 2 0]; set b [lindex $pg 3]
+        foreach t [lm::groups $b timing] {
+            set tb [lindex $t 3]
+            set rel [lm::attr $tb related_pin]
+            if {![regexp {^(setup|hold|recovery|removal)_(rising|falling)$} [lm::attr $tb timing_type] -> chk edge]} continue
+            set e [expr {$edge eq "rising" ? "posedge" : "negedge"}]
+            # setup, recovery, removal: (PIN, edge REL); hold: (edge REL, PIN)
+            set pat [expr {$chk ne "hold" ? "\\$$chk\\s*\\(\\s*(?:\\w+edge\\s+)?$pin\\s*,\\s*$e\\s+$rel\\s*," : "\\$$chk\\s*\\(\\s*$e\\s+$rel\\s*,\\s*(?:\\w+edge\\s+)?$pin\\s*,"}]
+            if {![regexp $pat $m]} { lappend miss "\$$chk $pin to $e $rel" }
+        }
+        foreach {lvl e} {high posedge low negedge} {
+            if {[lm::attr $b min_pulse_width_$lvl] eq ""} continue
+            if {![regexp "\\\$width\\s*\\(\\s*$e\\s+$pin\\s*," $m]} { lappend miss "\$width $e $pin" }
+        }
+    }
+    return $miss
+}
 
 proc pulled_pins {vecs} {
     set r {}
@@ -57,7 +94,20 @@ if {[catch {
         if {[llength [char::outputs $S]]} { lappend logic $c } else { lappend nologic $c }
         dict set specs $c $S
     }
-    # ---- Verilog side
+    # ---- Verilog side (-lib: a model read off the Liberty's own logic)
+    if {$libfile ne ""} {
+        if {![file exists $libfile]} { error "functest: $libfile: missing" }
+        set lt [char::readfile $libfile]
+        set mv [list "`timescale 1ns/1ps"]
+        foreach c $logic {
+            if {[catch {lm::cell $lt $c} body]} { error "functest: $libfile: $body" }
+            if {[catch {lm::module $c $body} m]} { error "functest: $libfile: $m" }
+            lappend mv "" {*}$m
+        }
+        set vfile $out/libmodel.v
+        char::writefile $vfile "[join $mv \n]\n"
+    }
+    set vtext [char::readfile $vfile]
     set tb {}
     lappend tb "`timescale 1ns/1ps" "module functest;"
     foreach c $logic {
@@ -174,7 +224,7 @@ if {[catch {
     foreach c $logic {
         set S [dict get $specs $c]
         set k 0; set bad {}
-        unset -nocomplain prevb
+        unset -nocomplain prevb known
         foreach vec [vectors $S] {
             set t [expr {($char::t0 + ($k+1) * $T - 0.1) * 1e-9}]
             set bits ""
@@ -190,9 +240,28 @@ if {[catch {
                 set vb $nb
             }
             set prevb $vb
-            if {$bits ne $vb} { lappend bad "vector $k {$vec}: spice $bits, verilog $vb" }
+            # a flip-flop without reset has no state before its first capture:
+            # the model says x there and the netlist holds whatever its loop
+            # settled to; such an x is accepted only until the model's output
+            # has been 0 or 1 once (an x after that is a failure)
+            set cmp $vb
+            if {![info exists known]} { set known [lrepeat [string length $vb] 0] }
+            set i 0; set nb ""
+            foreach x [split $vb ""] y [split $bits ""] {
+                if {$x in {0 1}} { lset known $i 1 }
+                append nb [expr {$x eq "x" && ![lindex $known $i] ? $y : $x}]
+                incr i
+            }
+            set cmp $nb
+            if {$bits ne $cmp} { lappend bad "vector $k {$vec}: spice $bits, verilog $vb" }
             incr k
         }
+        # the model's timing checks: one per Liberty constraint and pulse width
+        if {$libfile eq ""} {
+            foreach x [missing_checks $c $vtext] { lappend bad "the model has no $x (the Liberty has the constraint)" }
+        }
+        # ... and a model that never gives a value is a failure
+        if {[info exists known] && 0 in $known} { lappend bad "the model's output [join [lmap o [char::outputs $S] b $known {expr {$b ? [continue] : $o}}] ,] is never 0 or 1" }
         lappend results [list $c [expr {[llength $bad] ? "FAIL" : "pass"}] \
             [expr {[llength $bad] ? [lindex $bad 0] : "$k vectors, outputs [join [char::outputs $S] ,] equal"}]]
     }

@@ -86,7 +86,9 @@ proc char::lib_expr {e} { return "([string map {" " ""} $e])" }
 # dfflibmap matches a latch only when the output function is the variable
 # itself, and finds none in "(IQ)"
 proc char::lib_function {S f} {
-    if {[llength [dict get $S latch]] && $f in [lrange [dict get $S latch] 0 1]} { return $f }
+    foreach k {latch ff} {
+        if {[dict exists $S $k] && [llength [dict get $S $k]] && [string trim $f] in [lrange [dict get $S $k] 0 1]} { return [string trim $f] }
+    }
     return [lib_expr $f]
 }
 

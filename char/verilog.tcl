@@ -12,13 +12,15 @@
 #   - a domino output (spec `domino`) is 0 while CLK is low, rises when its
 #     -eval expression is 1 while CLK is high and keeps 1 until CLK falls; an
 #     input falling while CLK is high is reported ($display "DOMINO ...");
-#   - the Liberty's constraints become $setuphold checks (the latch's data to
-#     its enable, the domino inputs' windows to CLK).
+#   - the Liberty's constraints (per-cell tt Liberty) become $setup/$hold,
+#     $recovery/$removal and $width checks: flip-flops, the latch's data to its
+#     enable, the domino inputs' windows to CLK.
 # Specify paths carry no polarity ((A => X)): Yosys read_verilog rejects
 # "+=>"; Verilator ignores specify blocks (SPECIFYIGN switched off for it).
 set here [file dirname [file normalize [info script]]]
 source $here/char.tcl
 source $here/libcmp.tcl
+source $here/libmodel.tcl
 if {[llength $argv] < 2} { puts stderr "usage: tclsh char/verilog.tcl OUT.v CELL..."; exit 2 }
 set argv [lassign $argv out]
 
@@ -74,33 +76,77 @@ proc domino_body {S} {
     return $b
 }
 
-# the Liberty's constraints as timing checks: latch data to the enable's
-# fall, domino data windows to both CLK edges (setup and hold of one edge in
-# one $setuphold; the groups are read in the order the writer puts them)
-proc timing_checks {S L} {
-    set r {}
-    set tbl [expr {[dict exists $L tables] ? [dict get $L tables] : {}}]
-    if {[llength [dict get $S latch]]} {
-        lassign [dict get $S latch] - - en d
-        foreach de {rise fall} e {posedge negedge} {
-            set su [list $d $en ${de}_constraint 0]; set ho [list $d $en ${de}_constraint 1]
-            if {[dict exists $tbl $su] && [dict exists $tbl $ho]} {
-                lappend r "    \$setuphold(negedge $en, $e $d, [lindex [dict get $tbl $su] 0 0], [lindex [dict get $tbl $ho] 0 0]);"
+# the ff's next-state expression (Verilog), and its clear / preset pin expression
+# (the first input pin the ff's next state or the latch's data names: a
+# plain pin, which every reader takes)
+proc state_source {S} {
+    set e ""
+    if {[dict exists $S ff] && [llength [dict get $S ff]]} { set e [lindex [dict get $S ff] 3] }
+    if {[dict exists $S latch] && [llength [dict get $S latch]]} { set e [lindex [dict get $S latch] 3] }
+    foreach w [regexp -all -inline {[A-Za-z_]\w*} $e] { if {$w in [char::inputs $S]} { return $w } }
+    error "verilog: an edge arc with no ff or latch data pin"
+}
+# the state register of a latch or flip-flop ("" for a cell with none)
+proc state_reg {S} {
+    foreach k {ff latch} {
+        if {[dict exists $S $k] && [llength [dict get $S $k]]} { return [lindex [dict get $S $k] 0] }
+    }
+    return ""
+}
+proc state_pin {S which} {
+    if {![dict exists $S ff] || ![llength [dict get $S ff]]} { return "" }
+    return [lindex [dict get $S ff] [expr {$which eq "clear" ? 4 : 5}]]
+}
+
+# Timing checks of a sequential cell from its tt Liberty: $setup/$hold
+# ($recovery/$removal) per constraint, the larger of the rise and fall
+# constraint at the table centre (each axis' middle index); $width per pulse
+# level.  IEEE 1364 takes non-negative limits in $setup/$hold/$recovery/
+# $removal: a negative figure (no requirement) is written as 0, a check that
+# is stricter than the cell.  Every check toggles `notifier`; the model makes
+# its state x on a violation (in simulators that run timing checks).
+proc timing_checks {c S} {
+    set p $char::root/cells/$c/${c}_tt_025C_1v80.lib
+    if {![file exists $p]} { return {} }
+    set body [lm::cell [char::readfile $p] $c]
+    set out {}
+    foreach pg [lm::groups $body pin] {
+        set pin [lindex $pg 2 0]; set b [lindex $pg 3]
+        foreach t [lm::groups $b timing] {
+            set tb [lindex $t 3]
+            set rel [lm::attr $tb related_pin]
+            if {![regexp {^(setup|hold|recovery|removal)_(rising|falling)$} [lm::attr $tb timing_type] -> chk edge]} continue
+            set e [expr {$edge eq "rising" ? "posedge" : "negedge"}]
+            set lim -1e9
+            foreach tab [concat [lm::groups $tb rise_constraint] [lm::groups $tb fall_constraint]] {
+                set vals [split [string map {"\\" ""} [lm::attr [lindex $tab 3] values]] ,]
+                set vals [lmap x $vals {string trim $x { "}}]
+                set vals [lmap x $vals {expr {$x eq "" ? [continue] : $x}}]
+                set n [llength $vals]
+                set m [expr {int(round(sqrt($n)))}]
+                if {$m * $m != $n} { set m 1 }
+                set mid [expr {($m/2) * $m + $m/2}]
+                set lim [expr {max($lim, [lindex $vals [expr {$n == 1 ? 0 : $mid}]])}]
+            }
+            set lim [format %.3f [expr {max(0.0, $lim)}]]
+            if {$chk eq "setup"} {
+                lappend out "    \$${chk}($pin, $e $rel, $lim, notifier);"
+            } elseif {$chk eq "hold"} {
+                lappend out "    \$${chk}($e $rel, $pin, $lim, notifier);"
+            } else {
+                # $recovery / $removal (control_event, clock_event): the
+                # release edge of the asynchronous pin (rising for an
+                # active-low clear or preset)
+                set ce [expr {[regexp "!\\s*$pin\\M" "[state_pin $S clear] [state_pin $S preset]"] ? "posedge" : "negedge"}]
+                lappend out "    \$${chk}($ce $pin, $e $rel, $lim, notifier);"
             }
         }
-    }
-    if {[llength [dict get $S domino]]} {
-        set clk [lindex [dict get $S domino] 0]
-        foreach p [char::inputs $S] {
-            foreach ce {posedge negedge} de {fall rise} e {negedge posedge} {
-                set su [list $p $clk ${de}_constraint 0]; set ho [list $p $clk ${de}_constraint 1]
-                if {[dict exists $tbl $su] && [dict exists $tbl $ho]} {
-                    lappend r "    \$setuphold($ce $clk, $e $p, [lindex [dict get $tbl $su] 0 0], [lindex [dict get $tbl $ho] 0 0]);"
-                }
-            }
+        foreach {lvl e} {high posedge low negedge} {
+            set w [lm::attr $b min_pulse_width_$lvl]
+            if {$w ne ""} { lappend out "    \$width($e $pin, [format %.3f $w], 0, notifier);" }
         }
     }
-    return $r
+    return $out
 }
 
 if {[catch {
@@ -132,12 +178,22 @@ if {[catch {
         foreach o $outs { lappend v "  output $o;" }
         foreach i $ins { lappend v "  input $i;" }
         lappend v "`ifdef USE_POWER_PINS" "  inout VPWR, VGND, VPB, VNB;" "`endif"
+        set checks [timing_checks $c $S]
         if {[dict get $S verilog] ne ""} {
             lappend v {*}[body_lines [dict get $S verilog]]
         } elseif {[llength [dict get $S domino]]} {
             lappend v {*}[domino_body $S]
         } else {
             foreach o $outs { lappend v "  assign $o = [out_expr $S $o];" }
+        }
+        if {[llength $checks]} {
+            # a violated check makes the state unknown (simulation only: not
+            # for synthesis or Verilator, where a second driver is an error)
+            lappend v "  reg notifier;"
+            if {[state_reg $S] ne ""} {
+                lappend v "`ifndef SYNTHESIS" "`ifndef VERILATOR"
+                lappend v "  always @(notifier) [state_reg $S] <= 1'bx;" "`endif" "`endif"
+            }
         }
         if {[llength [dict get $S arcs]]} {
             lappend v "  specify"
@@ -154,9 +210,17 @@ if {[catch {
                     set mi [lsearch [dict get $S grid] 3]
                     lappend d [expr {[dict exists $L tables $k] ? [lindex [dict get $L tables $k] $mi $mi] : 0}]
                 }
-                lappend v "    ($from => $to) = ([join $d {, }]);"
+                set ty [dict get $a type]
+                if {$ty in {rising_edge falling_edge} && [state_reg $S] ne ""} {
+                    # edge-sensitive path; the data source is the state's next value
+                    set e [expr {$ty eq "rising_edge" ? "posedge" : "negedge"}]
+                    lappend v "    ($e $from => ($to : [state_source $S])) = ([join $d {, }]);"
+                } else {
+                    # no polarity: Yosys's read_verilog rejects +=> and -=>
+                    lappend v "    ($from => $to) = ([join $d {, }]);"
+                }
             }
-            lappend v {*}[timing_checks $S $L]
+            lappend v {*}$checks
             lappend v "  endspecify"
         }
         lappend v "endmodule" "`endcelldefine"
