@@ -53,6 +53,9 @@
 #                                 No Liberty attribute: OpenROAD's CTS picks
 #                                 clkbuf_* by name (measured, see README)
 #   nearest_hd NAME               nearest sky130_fd_sc_hd cell (reports)
+#   like CELL                     CELL's spec first (a flavour's spec: its
+#                                 base's pins, arcs and footprint; then its
+#                                 own describe)
 #   vectors {{PIN v ...} ...}     functional-test vectors, applied in order
 #                                 (default: every input combination)
 #   verilog BODY                  Verilog model body (default: one assign per
@@ -108,6 +111,11 @@ proc char::spec::grid {g} {
     dict set S grid [lsort -integer -unique $g]
 }
 proc char::spec::nearest_hd {n} { variable S; dict set S nearest_hd $n }
+proc char::spec::like {base} {
+    set p [char::spec_path $base]
+    if {![file exists $p]} { return -code error "like $base: no spec $p" }
+    uplevel 1 [list source $p]
+}
 proc char::spec::clock_cell {args} {
     variable S
     set o [dict merge {-balance ""} $args]

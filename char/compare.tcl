@@ -23,9 +23,6 @@ set pairs {
     {buf_4 buf_4 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} ""}
     {buf_8 buf_8 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} ""}
     {buf_16 buf_16 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} ""}
-    {invh_1 inv_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "pfet_01v8_hvt, as in the kit's inv_1; our svt inv_1 is in the inv_1 / inv_1 row"}
-    {invh_4 inv_4 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "pfet_01v8_hvt; our svt inv_4 is in the inv_4 / inv_4 row"}
-    {bufh_4 buf_4 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "pfet_01v8_hvt; our svt buf_4 is in the buf_4 / buf_4 row"}
     {buf_1 buf_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} ""}
     {buf_2 buf_2 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} ""}
     {clkinv_4 clkinv_4 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "pfets sized for equal rise and fall delay (both cells)"}
@@ -41,6 +38,8 @@ set pairs {
         "rise: D0->X during evaluation (S0 high); fall: CLK->X precharge; kit: A0->X with S0=S1=0"}
     {lat_we_1 dlxtp_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0}
         "D->Q while transparent; the D input of lat_we_1 drives the storage node through the pass device and overpowers the feedback, so its input charge (Cin) includes that contention"}
+    {nand2_1 nand2_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A->Y with B high on both sides"}
+    {nor2_1 nor2_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A->Y with B low on both sides"}
     {nand2_2 nand2_2 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A->Y with B high on both sides"}
     {nand3_1 nand3_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A->Y with B, C high on both sides"}
     {nand4_1 nand4_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A->Y with B, C, D high on both sides"}
@@ -54,6 +53,53 @@ set pairs {
     {oai22_1 o22ai_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A1->Y with A2, B2 low, B1 high on both sides"}
     {cam_bit_1 xnor2_1 {} {0 fall} {} {0 fall} {} {}
         "fall: SL->ML (mismatch, stored 0) vs A->Y (B high); ML is precharged outside the cell and discharged to VGND, so the cell draws no energy per cycle from VPWR: not compared"}
+}
+
+# every flavour (template/flavour.tcl: a generator "nl::flavour NAME BASE
+# {KEYS}") beside its base's kit cell, measured alike, right after the base's
+# row; the low-leakage ones (hvt 1) get the table of svt / low-leakage / kit
+proc flavours {} {
+    set fl {}
+    foreach g [lsort [glob -nocomplain $char::root/cells/*/*.tcl]] {
+        if {[regexp -line {^nl::flavour (\S+) (\S+) \{(.*)\}} [char::readfile $g] -> n b keys]} { lappend fl $n $b $keys }
+    }
+    return $fl
+}
+proc with_flavours {pairs fl} {
+    set out {}
+    foreach p $pairs {
+        lappend out $p
+        foreach {n b keys} $fl {
+            if {[lindex $p 0] ne $b} continue
+            set hvt [expr {[dict exists $keys hvt] && [dict get $keys hvt]}]
+            lappend out [lreplace $p 0 0 $n]
+            lset out end end [string trimright "[expr {$hvt ? "low-leakage flavour of $b (pfet_01v8_hvt)" : "flavour of $b"}][expr {[lindex $p end] ne "" ? "; [lindex $p end]" : ""}]"]
+        }
+    }
+    return $out
+}
+set fl [flavours]
+set pairs [with_flavours $pairs $fl]
+
+# Low-leakage flavours: leakage and delay of the svt base, the flavour and the
+# kit cell (the rows above); the delay penalty is the flavour's over the base's
+proc hvt_table {fl vals} {
+    set md {}
+    foreach {n b keys} $fl {
+        if {!([dict exists $keys hvt] && [dict get $keys hvt]) || ![dict exists $vals $n] || ![dict exists $vals $b]} continue
+        if {![llength $md]} {
+            lappend md "" "## Low-leakage flavours: svt / low-leakage / kit" ""
+            lappend md "Each low-leakage cell (pfet_01v8_hvt) beside its svt base and the base's kit cell, from the rows above."
+            lappend md "Penalty: low-leakage delay / svt delay - 1." ""
+            lappend md "| low-leakage (svt base) / kit | leakage nW: svt / low-leakage / kit | low-leakage / kit | rise ps: svt / low-leakage / kit | rise penalty | fall ps: svt / low-leakage / kit | fall penalty |"
+            lappend md "|---|---|---|---|---|---|---|"
+        }
+        lassign [dict get $vals $b] k ls lk rs rk fs fk
+        lassign [dict get $vals $n] - lh - rh - fh -
+        set pen {{a b} { expr {$a eq "" || $b eq "" ? "-" : [format %+.0f%% [expr {100.0*($a/$b - 1)}]]} }}
+        lappend md "| $n ($b) / $k | [f $ls %.3g] / [f $lh %.3g] / [f $lk %.3g] | [ratio $lh $lk] | [f $rs] / [f $rh] / [f $rk] | [apply $pen $rh $rs] | [f $fs] / [f $fh] / [f $fk] | [apply $pen $fh $fs] |"
+    }
+    return $md
 }
 
 proc mean {l} { expr {[llength $l] ? [tcl::mathop::+ {*}$l] / double([llength $l]) : 0} }
@@ -86,6 +132,8 @@ if {[catch {
     set need [lmap k [lsort -unique $hdcells] {expr {[file exists $char::root/build/char/hd/hd_$k.pex.spice] ? [continue] : $k}}]
     if {[llength $need]} {
         set env(NL_HD_CELLS) $need
+        # its log goes beside build/char/hd (a fresh tree has no build/char yet)
+        file mkdir $char::root/build/char
         catch {exec magic -dnull -noconsole -rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $char::root/char/extract_hd.tcl > $char::root/build/char/extract_hd.log 2>@1}
         foreach k $need { if {![file exists $char::root/build/char/hd/hd_$k.pex.spice]} { error "compare: hd $k not extracted (see build/char/extract_hd.log)" } }
     }
@@ -100,6 +148,7 @@ if {[catch {
 
     set rows {}
     set md {}
+    set vals [dict create]
     lappend md "# Our cells beside sky130_fd_sc_hd" ""
     lappend md "Generated by \`make\` (char/compare.tcl). Corner $corner: sky130 [dict get [char::corner $corner] model] models, [dict get [char::corner $corner] temp] C, VDD $vdd V."
     lappend md "Both sides Magic-extracted with parasitic R and C (ours: flow/extract.tcl; the kit's cells: char/extract_hd.tcl"
@@ -132,11 +181,13 @@ if {[catch {
         foreach x {dro drk dfo dfk} { set $x [expr {[set $x] eq "" ? "" : [set $x]*1000}] }
         lappend md "| $o / $k | [f $ao %.2f] / [f $ak %.2f] | [ratio $ao $ak] | [f $dro] / [f $drk] | [ratio $dro $drk] | [f $dfo] / [f $dfk] | [ratio $dfo $dfk] | [f [expr {$eno eq "" ? "" : $eno*1000}]] / [f [expr {$enk eq "" ? "" : $enk*1000}]] | [ratio $eno $enk] | [f $lo %.3g] / [f $lk %.3g] | [ratio $lo $lk] | [f [expr {$co*1000}] %.2f] / [f [expr {$ck*1000}] %.2f] | [ratio $co $ck] |"
         if {$note ne ""} { lappend notes "- $o / $k: $note." }
+        dict set vals $o [list $k $lo $lk $dro $drk $dfo $dfk]
     }
     lappend md "" {*}$notes
+    lappend md {*}[hvt_table $fl $vals]
     if {[llength $skipped]} { lappend md "" "Not yet compared (cell or spec missing): [join $skipped {, }]." }
-    lappend md "" "Our pfets are standard-Vt pfet_01v8 (pfet_01v8_hvt in the low-leakage invh_1, invh_4, bufh_4) and the"
-    lappend md "cells are 16 tracks tall; the kit's are 9 tracks with pfet_01v8_hvt in most cells, hence much lower"
+    lappend md "" "Our svt pfets are standard-Vt pfet_01v8 (pfet_01v8_hvt in the low-leakage flavours, <function>h_<drive>) and"
+    lappend md "the cells are 16 tracks tall; the kit's are 9 tracks with pfet_01v8_hvt in most cells, hence much lower"
     lappend md "leakage on the kit side beside our svt cells, and more area and wire on ours."
     char::writefile $outmd "[join $md \n]\n"
 } err]} {

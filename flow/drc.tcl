@@ -69,7 +69,7 @@ proc abut_all {cells out} {
         dict set sources $c [dict create mag $root/build/$c/$c.mag gds $root/build/$c/$c.gds]
     }
     set jobs [expr {[info exists env(NL_JOBS)] && $env(NL_JOBS) ne "" ? $env(NL_JOBS) : [exec nproc]}]
-    if {[catch {composite::run abut [list [abutment::pair_rows $cells tap]] $out/abut $sources $widths $tpl::height $jobs $jobs} r]} {
+    if {[catch {composite::run abut [list [abutment::pair_rows $cells tap $widths [rules::kit lu.tap.reach]]] $out/abut $sources $widths $tpl::height $jobs $jobs} r]} {
         fail "drc: abut: $r"
     }
     set nm [dict get $r magic]; set nk [dict get $r klayout]

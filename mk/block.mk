@@ -6,7 +6,8 @@
 # Part of `make check` (so `make test` runs it).
 BLOCK_LEAF := inv_1 inv_2 inv_4 inv_8 buf_4 buf_8 buf_16 invh_1 invh_4 bufh_4 tiehi tielo tap fill_1 fill_2 fill_4 decap_4 \
 	nand2_1 nor2_1 nand2_2 nor2_2 nand3_1 nand4_1 nor3_1 and2_1 or2_1 aoi21_1 oai21_1 aoi22_1 oai22_1 \
-	buf_1 buf_2 xor2_1 xnor2_1 mux2_1 clkbuf_4 clkbuf_8 clkinv_4 diode_2
+	buf_1 buf_2 xor2_1 xnor2_1 mux2_1 clkbuf_4 clkbuf_8 clkinv_4 diode_2 \
+	invh_2 invh_8 bufh_1 bufh_2 bufh_8 bufh_16 nand2h_1 nor2h_1 nand2h_2 nor2h_2 nand3h_1 nand4h_1 nor3h_1 and2h_1 or2h_1 aoi21h_1 oai21h_1 aoi22h_1 oai22h_1 xor2h_1 xnor2h_1 mux2h_1 clkbufh_4 clkbufh_8
 BLOCK_DEPS := $(wildcard block/rowtest/*.tcl block/rowtest/*.v block/rowtest/*.sdc block/pnr_common.tcl) \
 	lib/nodelint.lef $(foreach c,$(BLOCK_LEAF),build/$(c)/$(c).gds cells/$(c)/$(c).cdl) \
 	$(wildcard nodelint/nodelint nodelint/*.tcl nodelint/checks/* tech/*.tcl tech/templates/*.tcl) build/block/rowtest/libs.sum

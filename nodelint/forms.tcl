@@ -248,7 +248,7 @@ proc forms::lib {pos} {
                     "$note; magic [dict get $r magic] klayout [dict get $r klayout] (make's composite, build/drc/abut)"]
             }
         } else {
-            lassign [abut $results abut [list [abutment::pair_rows $cells tap]] $nlroot/build/nodelint/abut \
+            lassign [abut $results abut [list [abutment::pair_rows $cells tap $widths [rules::kit lu.tap.reach]]] $nlroot/build/nodelint/abut \
                          $sources $widths [dict get $tpl height] $cells $note] results r
         }
         append timing ", abutment composite [format %.1f [dict get $r seconds]] s[expr {[info exists fnd] ? " when make ran it (reused)" : ""}]: [dict get $r line]"

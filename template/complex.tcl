@@ -281,7 +281,7 @@ proc nl::cell_stack {name kind n sz} {
     cx::place [join $ins " + "]
     # room right of the last node for the Y pin's run to the next track
     set t [tpl::track_right_of [cx::x2 $n]]
-    begin $name [sites_for [expr {max([cx::diff_right], $t + 0.085 + [rules::drawn li1 space]/2.0 - $tpl::edge_keep)}]]
+    begin $name [sites_for [expr {max([cx::diff_right], $t + 0.085 + [rules::drawn li1 space]/2.0 - $tpl::edge_keep)}]] -hvt [hvt_of $sz]
     cx::devices $wn $wp
     set stack [list VGND {*}[lmap k [lrange {n3 n2 n1} [expr {4-$n}] end] {set k}] Y]
     set par {}
@@ -315,7 +315,7 @@ proc nl::cell_gate2f {name kind sz} {
     set wn [dict get $sz wn]; set wp [dict get $sz wp]
     if {$kind ni {nand nor}} { error "nl: $name: gate2f kind '$kind' is not nand|nor" }
     cx::place {A A B B}
-    begin $name [sites_for [cx::diff_right]]
+    begin $name [sites_for [cx::diff_right]] -hvt [hvt_of $sz]
     cx::devices $wn $wp
     set h 0.085
     if {$kind eq "nand"} {
@@ -354,7 +354,21 @@ proc nl::cell_gate2f {name kind sz} {
 #          n: n1 | A1 | Y | A2 | n1 | B2 | VGND | B1 | n1
 #          p: VPWR | A1 | p1 | A2 | Y | B2 | p2 | B1 | VPWR
 # Pads on the end nodes and on the wide nodes.  The Y pin widens node 2 in
-# the row without the strap (aoi: n, up to the bar; oai: p).  SIZING: wn wp
+# the row without the strap (aoi: n, up to the bar; oai: p).
+# Sizing key yfirst 1 (the low-leakage flavours): the series stack the other
+# way round, B1's device next to Y and the A pair next to the rail, as the
+# kit orders it.  Then in the states where B1 holds Y (half of them) one
+# device terminal sits across its junction from the well instead of four or
+# five (the A pair's and the split node's, held at Y's level through the
+# on A devices): tt leakage of the hvt flavour 0.0116 -> see aoi21h_1.
+#   aoi21y order B1 A1 + A2
+#          n: VGND | B1 | Y | A1 | n1 | A2 | VGND     p: Y | B1 | p1 | A1 | VPWR | A2 | p1
+#          Y's n node rises to a bar under the pfets (wp <= 1.505), which
+#          joins its p node 0; node 0 holds B1's pad (no riser there)
+#   oai21y order B1 A1 + A2
+#          n: Y | B1 | n1 | A1 | VGND | A2 | n1       p: VPWR | B1 | Y | A1 | p1 | A2 | VPWR
+#          Y's p node drops to the bar over the nfets, as oai21
+# SIZING: wn wp ?yfirst?
 proc nl::cell_ao {name kind sz} {
     set wn [dict get $sz wn]; set wp [dict get $sz wp]
     set plans {
@@ -366,19 +380,28 @@ proc nl::cell_ao {name kind sz} {
                rise 1 join 2 strap {p {0 2 4}} pads {A1 0 left A2 1 right B2 2 right B1 3 right} pin n}
         oai22 {order {A1 + A2 B2 + B1} n {n1 Y n1 VGND n1} p {VPWR p1 Y p2 VPWR}
                rise 2 join 1 strap {n {0 2 4}} pads {A1 0 left A2 1 left B2 2 right B1 3 right} pin p}
+        aoi21y {order {B1 A1 + A2} n {VGND Y n1 VGND} p {Y p1 VPWR p1}
+               rise 1 join 0 bar p strap {p {1 3}} pads {B1 0 left A1 1 right A2 2 right} pin {0 p}}
+        oai21y {order {B1 A1 + A2} n {Y n1 VGND n1} p {VPWR Y p1 VPWR}
+               rise 1 join 0 strap {n {1 3}} pads {B1 0 left A1 1 right A2 2 right} pin {0 n}}
     }
+    if {[dict exists $sz yfirst] && [dict get $sz yfirst]} { append kind y }
     if {![dict exists $plans $kind]} { error "nl: $name: ao kind '$kind' is not one of [dict keys $plans]" }
+    set bar n
     dict with plans $kind {}
+    # pin: row (node 2) or {node row}
+    if {[llength $pin] == 1} { set pin [list 2 $pin] }
     cx::place $order
-    begin $name [sites_for [cx::diff_right]]
+    begin $name [sites_for [cx::diff_right]] -hvt [hvt_of $sz]
     cx::devices $wn $wp
     cx::rows_li $n $p
-    set yb [cx::bar_y n]
-    cx::bar n $yb [expr {min($rise,$join)}] [expr {max($rise,$join)}] [list $join]
-    cx::riser $rise n $yb
+    set yb [cx::bar_y $bar]
+    cx::bar $bar $yb [expr {min($rise,$join)}] [expr {max($rise,$join)}] [list $join]
+    cx::riser $rise $bar $yb
     foreach {in g side} $pads { cx::pad $in $g $side }
     cx::strap {*}$strap
-    cx::row_pin Y 2 $pin [expr {$pin eq "n" ? $yb + 0.085 : ""}]
+    lassign $pin pk prow
+    cx::row_pin Y $pk $prow [expr {$prow eq "n" && $bar eq "n" ? $yb + 0.085 : ""}]
 }
 
 # and2 / or2: a nand2 / nor2 (logic.tcl's plan) driving an inverter.
@@ -397,7 +420,7 @@ proc nl::cell_andor2 {name kind sz} {
     cx::place {A B}
     set xi [snap [expr {[cx::x2 2] + 2*$tpl::sd_half + [rules::drawn diff space]}]]
     lassign [output_extent $xi 1] ytrk right
-    begin $name [sites_for $right]
+    begin $name [sites_for $right] -hvt [hvt_of $sz]
     cx::devices $wn1 $wp1
     set h 0.085
     if {$kind eq "and"} {

@@ -40,7 +40,7 @@ proc nl::cell_gate2 {name kind sz} {
     set gB [snap [expr {$c0 + 3*$off}]]
     set tA [tpl::track_x 0]
     set tB [tpl::near_track_x $c2]
-    begin $name [sites_for [expr {$c2 + $tpl::sd_half}]]
+    begin $name [sites_for [expr {$c2 + $tpl::sd_half}]] -hvt [hvt_of $sz]
     foreach g [list $gA $gB] { nfet $g $wn; pfet $g $wp }
     set nt [ntop $wn]; set pb [pbot $wp]
     set rl [expr {$tpl::lirail_w/2.0}]; set H $tpl::height

@@ -17,8 +17,9 @@ proc nl::output_extent {xs nf} {
 }
 
 # Sizing key hvt (default 0): 1 draws every pfet as pfet_01v8_hvt and adds the
-# hvtp band over the nwell half (tpl::bands), for the low-leakage family
-# (invh_*, bufh_*).  One key for the whole cell: a cell with hvt and svt pfets
+# hvtp band over the nwell half (tpl::bands), for the low-leakage flavours
+# (<function>h_<drive>, template/flavour.tcl); every family generator passes
+# -hvt [hvt_of $sz] to nl::begin.  One key for the whole cell: a cell with hvt and svt pfets
 # would need an hvtp edge inside the cell, and hvtp ending mid-cell next to
 # a pfet's diffusion costs hvtp enclosure space the template does not have.
 proc nl::hvt_of {sz} { return [expr {[dict exists $sz hvt] ? [dict get $sz hvt] : 0}] }

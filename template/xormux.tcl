@@ -209,7 +209,7 @@ proc nl::cell_xor2 {name kind sz} {
     lassign [xm::place {1 2 2}] cols g
     lassign $cols c0 c1 c2 c3 c4 c5 c6 c7
     lassign $g g0 g1 g2 g3 g4
-    begin $name [sites_for [expr {$c7 + $tpl::sd_half}]]
+    begin $name [sites_for [expr {$c7 + $tpl::sd_half}]] -hvt [hvt_of $sz]
     foreach x $g wn [list $wn1 $wn2 $wn2 $wn3 $wn3] wp [list $wp1 $wp2 $wp2 $wp3 $wp3] { xm::stripe $x $wn $wp }
     set ws [list [list $wn1 $wp1] [list $wn1 $wp1] [list $wn2 $wp2] [list $wn2 $wp2] [list $wn2 $wp2] \
                 [list $wn3 $wp3] [list $wn3 $wp3] [list $wn3 $wp3]]
@@ -272,7 +272,7 @@ proc nl::cell_mux2 {name sz} {
     lassign [xm::place {1 2 2 1}] cols g
     lassign $cols c0 c1 c2 c3 c4 c5 c6 c7 c8 c9
     lassign $g g0 g1 g2 g3 g4 g5
-    begin $name [sites_for [expr {$c9 + $tpl::sd_half}]]
+    begin $name [sites_for [expr {$c9 + $tpl::sd_half}]] -hvt [hvt_of $sz]
     foreach x $g wn [list $wn1 $wn2 $wn2 $wn3 $wn3 $wn4] wp [list $wp1 $wp2 $wp2 $wp3 $wp3 $wp4] \
             jog [list 0 [expr {-$J}] 0 [expr {-$J}] 0 0] {
         xm::stripe $x $wn $wp $jog

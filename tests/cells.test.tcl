@@ -22,6 +22,50 @@ test "drc abutment array: every ordered pair, left/right mirrored, rows mirrored
     expect {[regexp {magic 0 klayout 0} $l]} $l
 }
 
+# the library's cells and widths, as flow/drc.tcl abut reads them
+proc abut_widths {cells} {
+    set w [dict create]
+    foreach c [concat $cells tap] {
+        regexp {string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} [readfile $::root/build/$c/$c.mag] -> x1 - x2
+        dict set w $c [expr {($x2 - $x1) * 0.005}]
+    }
+    return $w
+}
+# packed rows against unpacked ones: the junctions missing from the packed,
+# and whether a run between taps passes a cell farther than the latch-up reach
+proc abut_packing_gaps {cells packed w} {
+    set want [abutment::junctions [abutment::pair_rows $cells tap]]
+    set have [abutment::junctions $packed]
+    set miss [lmap j $want { expr {[lsearch -exact -sorted $have $j] < 0 ? $j : [continue]} }]
+    set run [abutment::longest_run $packed tap $w]
+    set wide [expr {max(0.0, {*}[lmap c $cells {dict get $w $c}])}]
+    # a run longer than 2 reach - tap width is allowed only where it is one
+    # unpacked unit |A B| (each cell beside a tap)
+    return [list $miss [expr {$run > 2*[rules::kit lu.tap.reach] - [dict get $w tap] + 1e-6 && $run > 2*$wide + 1e-6}]]
+}
+
+test "drc abutment array: the packed rows hold every junction of the unpacked ones, runs within the latch-up reach" {
+    source $::root/tech/tech.tcl
+    source $::root/nodelint/checks/abutment.tcl
+    set cells [lsort [lmap c $::cells { expr {$c eq "tap" ? [continue] : $c} }]]
+    lappend cells tap
+    set w [abut_widths $cells]
+    set packed [abutment::pair_rows $cells tap $w [rules::kit lu.tap.reach]]
+    lassign [abut_packing_gaps $cells $packed $w] miss long
+    expect {![llength $miss]} "packed rows miss [llength $miss] junctions, e.g. [lrange $miss 0 2]"
+    expect {!$long} "a run between taps is longer than the latch-up reach allows"
+    # damage: one cell taken out of a packed row (its two junctions go), and
+    # a row whose taps are dropped (one run of the whole row)
+    # (row 1 is |T A A A B A ...|: element 4 is B, met by A on both sides)
+    set r [lindex $packed 1]
+    set bad [lreplace $packed 1 1 [lreplace $r 4 4]]
+    lassign [abut_packing_gaps $cells $bad $w] miss -
+    expect {[llength $miss]} "a cell taken out of a packed row was not missed"
+    set bad [lreplace $packed 0 0 [lmap p [lindex $packed 0] { expr {[lindex $p 0] eq "tap" ? [continue] : $p} }]]
+    lassign [abut_packing_gaps $cells $bad $w] - long
+    expect {$long} "a row without taps was not flagged"
+}
+
 # --- damaged inputs: each gate must flag its damage -------------------------
 
 test "damage: met1 cut below m1.2 next to the rail is flagged by both DRC decks" {
@@ -46,6 +90,29 @@ test "damage: a device W changed in the CDL fails LVS" {
     # and the undamaged schematic still passes (the gate, not the cell, changed)
     lassign [run tclsh $root/flow/lvs.tcl inv_2] code out
     expect {$code == 0} "undamaged inv_2 failed: $out"
+}
+
+# flavours (template/flavour.tcl): built by the base's family generator with
+# the keys merged; a family that ignores the hvt key is refused
+proc build_flavour {name line} {
+    set d $::root/build/$name
+    file delete -force $d
+    writefile $d/$name.tcl "$line\n"
+    magic_script $::root/flow/build_cell.tcl $d/build.log NL_CELL $name NL_OUT $d NL_GEN $d/$name.tcl
+}
+test "flavour: nand2h_1 is nand2_1's generator with hvt pfets, the hvtp band and its own pfet W" {
+    set m [readfile $root/build/nand2h_1/nand2h_1.mag]
+    expect {[regexp {<< pmoshvt >>} $m] && ![regexp {<< pmos >>} $m]} "nand2h_1 has svt pfets or no hvt pfets"
+    expect {[regexp {MASKHINTS_HVTP} $m]} "nand2h_1 has no hvtp band"
+    expect {![regexp {MASKHINTS_HVTP} [readfile $root/build/nand2_1/nand2_1.mag]]} "nand2_1 has an hvtp band"
+    expect {[regexp {sky130_fd_pr__pfet_01v8_hvt w=1.50} [readfile $root/cells/nand2h_1/nand2h_1.cdl]]} "nand2h_1.cdl: no hvt pfet of 1.50"
+}
+test "damage: a flavour whose family ignores the hvt key (tie cells) is refused" {
+    lassign [build_flavour fl_dmg_tie "nl::flavour fl_dmg_tie tiehi {hvt 1}"] code out
+    expect {$code != 0 || ![file exists $root/build/fl_dmg_tie/fl_dmg_tie.gds]} "a tie flavour with hvt 1 was built"
+    expect {[regexp {ignores the hvt key} [readfile $root/build/fl_dmg_tie/build.log]]} "no 'ignores the hvt key' in build/fl_dmg_tie/build.log"
+    lassign [build_flavour fl_dmg_base "nl::flavour fl_dmg_base no_such_cell {hvt 1}"] code out
+    expect {[regexp {no base generator} [readfile $root/build/fl_dmg_base/build.log]]} "a missing base was not named"
 }
 
 test "damage: an hvt cell's CDL with standard-Vt pfets fails LVS (the device type is checked)" {

@@ -27,7 +27,8 @@ set tlef $out/nodelint_route.tlef
 # the leaf cells: keep in step with BLOCK_LEAF in mk/block.mk
 set leaf {inv_1 inv_2 inv_4 inv_8 buf_4 buf_8 buf_16 invh_1 invh_4 bufh_4 tiehi tielo tap fill_1 fill_2 fill_4 decap_4
     nand2_1 nor2_1 nand2_2 nor2_2 nand3_1 nand4_1 nor3_1 and2_1 or2_1 aoi21_1 oai21_1 aoi22_1 oai22_1
-    buf_1 buf_2 xor2_1 xnor2_1 mux2_1 clkbuf_4 clkbuf_8 clkinv_4 diode_2}
+    buf_1 buf_2 xor2_1 xnor2_1 mux2_1 clkbuf_4 clkbuf_8 clkinv_4 diode_2
+    invh_2 invh_8 bufh_1 bufh_2 bufh_8 bufh_16 nand2h_1 nor2h_1 nand2h_2 nor2h_2 nand3h_1 nand4h_1 nor3h_1 and2h_1 or2h_1 aoi21h_1 oai21h_1 aoi22h_1 oai22h_1 xor2h_1 xnor2h_1 mux2h_1 clkbufh_4 clkbufh_8}
 if {[info exists env(NL_BLOCK_LEAF)]} { set leaf $env(NL_BLOCK_LEAF) }
 set libs [dict create \
     tt [expr {[info exists env(NL_LIB_TT)] ? $env(NL_LIB_TT) : "$root/lib/nodelint_tt_025C_1v80.lib"}] \

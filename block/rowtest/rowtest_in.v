@@ -7,10 +7,13 @@
 // and2, or2, aoi/oai 21 and 22, drive 1 and 2) fed from the lanes, one or two
 // deep, on outputs g, a logic branch per lane xor2_1 > xnor2_1 > mux2_1 > buf_1 >
 // buf_2 (outputs s), a clock-style chain per lane clkbuf_4 > clkbuf_8 > clkinv_4
-// with an antenna diode_2 on its first net (outputs c).  tap cells are placed by
+// with an antenna diode_2 on its first net (outputs c), and one instance of every
+// other low-leakage flavour (<function>h_<drive>, pfet_01v8_hvt) in small
+// chains fed from the lanes (outputs lp), so hvt cells sit beside svt cells and
+// beside each other in the rows.  tap cells are placed by
 // OpenROAD (tapcell) and fill_1/2/4 by filler_placement; no Liberty needed to
 // read it (cells resolve from lib/nodelint.lef).
-module rowtest (in, out, br, x, h, g, s, c, hi_o, lo_o);
+module rowtest (in, out, br, x, h, g, s, c, lp, hi_o, lo_o);
   input  [7:0] in;
   output [7:0] out;
   output [7:0] br;
@@ -19,10 +22,12 @@ module rowtest (in, out, br, x, h, g, s, c, hi_o, lo_o);
   output [7:0] g;
   output [7:0] s;
   output [7:0] c;
+  output [7:0] lp;
   output hi_o, lo_o;
   wire hi, lo;
   wire l0_s0, l0_s1, l0_s2, l0_s3, l0_c0, l0_c1, l1_s0, l1_s1, l1_s2, l1_s3, l1_c0, l1_c1, l2_s0, l2_s1, l2_s2, l2_s3, l2_c0, l2_c1, l3_s0, l3_s1, l3_s2, l3_s3, l3_c0, l3_c1, l4_s0, l4_s1, l4_s2, l4_s3, l4_c0, l4_c1, l5_s0, l5_s1, l5_s2, l5_s3, l5_c0, l5_c1, l6_s0, l6_s1, l6_s2, l6_s3, l6_c0, l6_c1, l7_s0, l7_s1, l7_s2, l7_s3, l7_c0, l7_c1;
   wire g_w0, g_w1, g_w2, g_w3, g_w4;
+  wire p_w0, p_w1, p_w2, p_w3, p_w4, p_w5, p_w6, p_w7, p_s0, p_s1, p_s2, p_s3, p_i0, p_i1, p_i2, p_c0;
   wire l0_h0, l0_h1, l1_h0, l1_h1, l2_h0, l2_h1, l3_h0, l3_h1, l4_h0, l4_h1, l5_h0, l5_h1, l6_h0, l6_h1, l7_h0, l7_h1;
   wire l0_n0, l0_n1, l0_n2, l0_n3, l0_n4, l0_n5, l0_b0, l1_n0, l1_n1, l1_n2, l1_n3, l1_n4, l1_n5, l1_b0, l2_n0, l2_n1, l2_n2, l2_n3, l2_n4, l2_n5, l2_b0, l3_n0, l3_n1, l3_n2, l3_n3, l3_n4, l3_n5, l3_b0, l4_n0, l4_n1, l4_n2, l4_n3, l4_n4, l4_n5, l4_b0, l5_n0, l5_n1, l5_n2, l5_n3, l5_n4, l5_n5, l5_b0, l6_n0, l6_n1, l6_n2, l6_n3, l6_n4, l6_n5, l6_b0, l7_n0, l7_n1, l7_n2, l7_n3, l7_n4, l7_n5, l7_b0;
   inv_1 l0_inv_1 (.A(in[0]), .Y(l0_n0));
@@ -142,6 +147,31 @@ module rowtest (in, out, br, x, h, g, s, c, hi_o, lo_o);
   oai22_1 g_oai22 (.A1(l0_n1), .A2(l1_n1), .B1(l2_n1), .B2(l3_n1), .Y(g[6]));
   nand2_1 g_nand2_1 (.A(l4_n1), .B(l5_n1), .Y(g_w4));
   nor2_1 g_nor2_1 (.A(g_w4), .B(l6_n1), .Y(g[7]));
+  // low-leakage flavours (pfet_01v8_hvt), one instance each
+  nand2h_1 p_nand2 (.A(l0_h0), .B(l1_h0), .Y(p_w0));
+  nor2h_1 p_nor2 (.A(p_w0), .B(l2_h0), .Y(p_w1));
+  nand3h_1 p_nand3 (.A(p_w1), .B(l3_h0), .C(l4_h0), .Y(p_w2));
+  nor2h_2 p_nor2_2 (.A(p_w2), .B(l5_h0), .Y(lp[0]));
+  nand4h_1 p_nand4 (.A(l0_h1), .B(l1_h1), .C(l2_h1), .D(l3_h1), .Y(p_w3));
+  nand2h_2 p_nand2_2 (.A(p_w3), .B(l4_h1), .Y(lp[1]));
+  nor3h_1 p_nor3 (.A(l5_h1), .B(l6_h1), .C(l7_h1), .Y(p_w4));
+  and2h_1 p_and2 (.A(p_w4), .B(l6_h0), .X(p_w5));
+  aoi21h_1 p_aoi21 (.A1(p_w5), .A2(l7_h0), .B1(l0_h1), .Y(lp[2]));
+  or2h_1 p_or2 (.A(l0_n2), .B(l1_n2), .X(p_w6));
+  oai21h_1 p_oai21 (.A1(p_w6), .A2(l2_n2), .B1(l3_n2), .Y(lp[3]));
+  aoi22h_1 p_aoi22 (.A1(l4_n2), .A2(l5_n2), .B1(l6_n2), .B2(l7_n2), .Y(p_w7));
+  oai22h_1 p_oai22 (.A1(p_w7), .A2(l0_b0), .B1(l1_b0), .B2(l2_b0), .Y(lp[4]));
+  xor2h_1 p_xo (.A(l3_b0), .B(l4_b0), .Y(p_s0));
+  xnor2h_1 p_xn (.A(p_s0), .B(l5_b0), .Y(p_s1));
+  mux2h_1 p_mx (.A0(p_s1), .A1(l6_b0), .S(l7_b0), .X(p_s2));
+  bufh_1 p_b1 (.A(p_s2), .X(p_s3));
+  bufh_2 p_b2 (.A(p_s3), .X(lp[5]));
+  invh_2 p_i2 (.A(l1_h1), .Y(p_i0));
+  invh_8 p_i8 (.A(p_i0), .Y(p_i1));
+  bufh_8 p_b8 (.A(p_i1), .X(p_i2));
+  bufh_16 p_b16 (.A(p_i2), .X(lp[6]));
+  clkbufh_4 p_c4 (.A(in[7]), .X(p_c0));
+  clkbufh_8 p_c8 (.A(p_c0), .X(lp[7]));
   tiehi t_hi (.HI(hi));
   tielo t_lo (.LO(lo));
   buf_4 t_hb (.A(hi), .X(hi_o));

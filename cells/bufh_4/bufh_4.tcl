@@ -11,4 +11,4 @@
 # template's widest finger; a larger stage 1 (0.90/1.70) would recover most
 # of it but raises the input capacitance about 1.6x over buf_4's, so the rise
 # is left 12 % slower (equal to sky130_fd_sc_hd__buf_4's 197.3 ps).
-nl::cell_buf bufh_4 {nf1 1 wn1 0.65 wp1 1.50  nf2 2 wn2 1.30 wp2 2.10 hvt 1}
+nl::flavour bufh_4 buf_4 {hvt 1 wp1 1.50 wp2 2.10}

@@ -12,4 +12,4 @@
 #   hvt wp 2.00            109.7 / 91.3 ps / 0.0045 nW
 # 1.50 recovers inv_1's rise; wider only buys rise past inv_1's at more input
 # capacitance.  The leakage left is the off nfet (A=0) and the hvt pfet (A=1).
-nl::cell_inv invh_1 {nf 1 wn 0.65 wp 1.50 hvt 1}
+nl::flavour invh_1 inv_1 {hvt 1 wp 1.50}

@@ -12,4 +12,4 @@
 # site (+25 % area), +44 % leakage, more input capacitance and a slower fall;
 # 2 x 2.10 still rises faster than sky130_fd_sc_hd__inv_4 (149.1 ps at the
 # same point), which is the cell this family stands beside.
-nl::cell_inv invh_4 {nf 2 wn 1.30 wp 2.10 hvt 1}
+nl::flavour invh_4 inv_4 {hvt 1 wp 2.10}

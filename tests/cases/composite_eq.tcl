@@ -42,7 +42,7 @@ switch -- $mode {
             dict set src $c [dict create mag $root/build/$c/$c.mag gds $root/build/$c/$c.gds]
             dict set w $c [mag_w $c]
         }
-        set r [composite::run eq [list [abutment::pair_rows $cells tap]] [file dirname $out]/work_$parts $src $w $tpl::height $parts $parts]
+        set r [composite::run eq [list [abutment::pair_rows $cells tap $w [rules::kit lu.tap.reach]]] [file dirname $out]/work_$parts $src $w $tpl::height $parts $parts]
         write_errors $out [dict get $r errors]
         write_findings [file rootname $out].findings [dict get $r findings]
     }
@@ -66,7 +66,9 @@ switch -- $mode {
         set cells [lrange $argv 2 end]
         set dir [file dirname $out]/ref
         file mkdir $dir
-        set f [open $dir/rows w]; puts $f [abutment::pair_rows $cells tap]; close $f
+        set w [dict create]
+        foreach c [concat $cells tap] { dict set w $c [mag_w $c] }
+        set f [open $dir/rows w]; puts $f [abutment::pair_rows $cells tap $w [rules::kit lu.tap.reach]]; close $f
         set env(NL_DRC_DIR) $dir
         catch {exec tclsh $root/flow/drc.tcl rows ref $dir/rows 2>@1} log
         if {![regexp {DRC ref magic} $log]} { puts stderr "ref: $log"; exit 1 }

@@ -1,0 +1,3 @@
+# clkbufh_8: low-leakage flavour of clkbuf_8 (pfet_01v8_hvt): its pins, arcs and footprint
+like clkbuf_8
+describe "Low-leakage clock buffer (pfet_01v8_hvt), drive 8 (two inverter stages, output-stage pfets sized for equal rise and fall delay at tt): X = A."

@@ -1,0 +1,3 @@
+# nand3h_1: low-leakage flavour of nand3_1 (pfet_01v8_hvt): its pins, arcs and footprint
+like nand3_1
+describe "Low-leakage three-input NAND (pfet_01v8_hvt), drive 1: Y = !(A&B&C)."

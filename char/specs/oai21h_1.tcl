@@ -1,0 +1,3 @@
+# oai21h_1: low-leakage flavour of oai21_1 (pfet_01v8_hvt): its pins, arcs and footprint
+like oai21_1
+describe "Low-leakage OR-AND-INVERT (pfet_01v8_hvt), drive 1: Y = !((A1|A2)&B1)."

@@ -1,0 +1,3 @@
+# oai22h_1: low-leakage flavour of oai22_1 (pfet_01v8_hvt): its pins, arcs and footprint
+like oai22_1
+describe "Low-leakage OR-AND-INVERT (pfet_01v8_hvt), drive 1: Y = !((A1|A2)&(B1|B2))."
