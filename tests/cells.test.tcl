@@ -38,7 +38,7 @@ proc abut_packing_gaps {cells packed w} {
     set have [abutment::junctions $packed]
     set miss [lmap j $want { expr {[lsearch -exact -sorted $have $j] < 0 ? $j : [continue]} }]
     set run [abutment::longest_run $packed tap $w]
-    set wide [expr {max(0.0, {*}[lmap c $cells {dict get $w $c}])}]
+    set wide [tcl::mathfunc::max 0.0 {*}[lmap c $cells {dict get $w $c}]]
     # a run longer than 2 reach - tap width is allowed only where it is one
     # unpacked unit |A B| (each cell beside a tap)
     return [list $miss [expr {$run > 2*[rules::kit lu.tap.reach] - [dict get $w tap] + 1e-6 && $run > 2*$wide + 1e-6}]]
@@ -106,6 +106,42 @@ test "flavour: nand2h_1 is nand2_1's generator with hvt pfets, the hvtp band and
     expect {[regexp {MASKHINTS_HVTP} $m]} "nand2h_1 has no hvtp band"
     expect {![regexp {MASKHINTS_HVTP} [readfile $root/build/nand2_1/nand2_1.mag]]} "nand2_1 has an hvtp band"
     expect {[regexp {sky130_fd_pr__pfet_01v8_hvt w=1.50} [readfile $root/cells/nand2h_1/nand2h_1.cdl]]} "nand2h_1.cdl: no hvt pfet of 1.50"
+}
+# every flavour {name base keys} (cells/<name>/<name>.tcl is one nl::flavour line)
+proc flavours {} {
+    set fl {}
+    foreach c $::cells {
+        if {[regexp -line {^nl::flavour (\S+) (\S+) \{(.*)\}} [readfile $::root/cells/$c/$c.tcl] -> n b k]} { lappend fl [list $n $b $k] }
+    }
+    return $fl
+}
+# a LEF macro's size and pin names, or a one-line complaint
+proc lef_face {lef} {
+    if {![regexp {SIZE (\S+) BY (\S+) ;} $lef -> w h]} { return "" }
+    return [list $w $h [lsort [regexp -all -inline -line {^  PIN (\S+)$} $lef]]]
+}
+proc same_face {a b alef blef} {
+    set fa [lef_face $alef]; set fb [lef_face $blef]
+    return [expr {$fa ne "" && $fa eq $fb ? "" : "$a ([lrange $fa 0 1], [llength [lindex $fa 2]] pins) is not $b's footprint ([lrange $fb 0 1], [llength [lindex $fb 2]] pins)"}]
+}
+test "flavour: every low-leakage flavour has its base's footprint (LEF size, pins) and Liberty cell_footprint" {
+    set fl [flavours]
+    expect {[llength $fl] >= 27} "only [llength $fl] flavours"
+    foreach f $fl {
+        lassign $f n b
+        set e [same_face $n $b [readfile $root/cells/$n/$n.lef] [readfile $root/cells/$b/$b.lef]]
+        expect {$e eq ""} $e
+        set ln [readfile $root/cells/$n/${n}_tt_025C_1v80.lib]; set lb [readfile $root/cells/$b/${b}_tt_025C_1v80.lib]
+        regexp {cell_footprint : "?([^";]+)"?;} $ln -> fn; regexp {cell_footprint : "?([^";]+)"?;} $lb -> fb
+        expect {[info exists fn] && [info exists fb] && $fn eq $fb} "$n: cell_footprint differs from $b's"
+        unset -nocomplain fn fb
+    }
+}
+test "damage: a flavour LEF one site wider than its base is not its footprint" {
+    set lef [readfile $root/cells/nand2h_1/nand2h_1.lef]
+    regexp {SIZE (\S+) BY} $lef -> w
+    set bad [regsub {SIZE \S+ BY} $lef "SIZE [format %.3f [expr {$w + 0.46}]] BY"]
+    expect {[same_face nand2h_1 nand2_1 $bad [readfile $root/cells/nand2_1/nand2_1.lef]] ne ""} "a wider nand2h_1 passed as nand2_1's footprint"
 }
 test "damage: a flavour whose family ignores the hvt key (tie cells) is refused" {
     lassign [build_flavour fl_dmg_tie "nl::flavour fl_dmg_tie tiehi {hvt 1}"] code out
