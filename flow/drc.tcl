@@ -3,7 +3,8 @@
 # on composites of our cells.
 #   tclsh flow/drc.tcl cell <cell>        the cell between two taps, normal and mirrored
 #   tclsh flow/drc.tcl abut <cell>...     every ordered pair abutted, in all four
-#                                         left/right mirror combinations, rows alternately
+#                                         left/right mirror combinations (rows packed:
+#                                         nodelint/checks/abutment.tcl), rows alternately
 #                                         mirrored top-bottom so rails abut too (nodelint's
 #                                         composite engine, parallel parts; results also in
 #                                         build/drc/abut.result.tcl)

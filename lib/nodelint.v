@@ -2,6 +2,144 @@
 // the tt_025C_1v80 Liberty. Do not edit.
 `timescale 1ns/1ps
 
+// and2_1: Two-input AND, drive 1: X = A&B (a NAND2 driving an inverter).
+`celldefine
+module and2_1 (X, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output X;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A&B;
+  specify
+    (A +=> X) = (0.14226, 0.13056);
+    (B +=> X) = (0.14429, 0.1397);
+  endspecify
+endmodule
+`endcelldefine
+
+// and2h_1: Low-leakage two-input AND (pfet_01v8_hvt), drive 1: X = A&B (a NAND2 driving an inverter).
+`celldefine
+module and2h_1 (X, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output X;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A&B;
+  specify
+    (A +=> X) = (0.15137, 0.14446);
+    (B +=> X) = (0.15298, 0.15283);
+  endspecify
+endmodule
+`endcelldefine
+
+// aoi21_1: AND-OR-INVERT, drive 1: Y = !((A1&A2)|B1).
+`celldefine
+module aoi21_1 (Y, A1, A2, B1
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A1;
+  input A2;
+  input B1;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~((A1&A2)|B1);
+  specify
+    (A1 -=> Y) = (0.12338, 0.10901);
+    (A2 -=> Y) = (0.13267, 0.10953);
+    (B1 -=> Y) = (0.15543, 0.099738);
+  endspecify
+endmodule
+`endcelldefine
+
+// aoi21h_1: Low-leakage AND-OR-INVERT (pfet_01v8_hvt), drive 1: Y = !((A1&A2)|B1).
+`celldefine
+module aoi21h_1 (Y, A1, A2, B1
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A1;
+  input A2;
+  input B1;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~((A1&A2)|B1);
+  specify
+    (A1 -=> Y) = (0.20688, 0.11574);
+    (A2 -=> Y) = (0.23487, 0.11778);
+    (B1 -=> Y) = (0.21076, 0.08246);
+  endspecify
+endmodule
+`endcelldefine
+
+// aoi22_1: AND-OR-INVERT, drive 1: Y = !((A1&A2)|(B1&B2)).
+`celldefine
+module aoi22_1 (Y, A1, A2, B1, B2
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A1;
+  input A2;
+  input B1;
+  input B2;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~((A1&A2)|(B1&B2));
+  specify
+    (A1 -=> Y) = (0.12921, 0.10944);
+    (A2 -=> Y) = (0.12025, 0.1089);
+    (B1 -=> Y) = (0.15961, 0.13504);
+    (B2 -=> Y) = (0.14832, 0.1315);
+  endspecify
+endmodule
+`endcelldefine
+
+// aoi22h_1: Low-leakage AND-OR-INVERT (pfet_01v8_hvt), drive 1: Y = !((A1&A2)|(B1&B2)).
+`celldefine
+module aoi22h_1 (Y, A1, A2, B1, B2
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A1;
+  input A2;
+  input B1;
+  input B2;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~((A1&A2)|(B1&B2));
+  specify
+    (A1 -=> Y) = (0.17022, 0.10904);
+    (A2 -=> Y) = (0.15257, 0.10806);
+    (B1 -=> Y) = (0.20736, 0.13405);
+    (B2 -=> Y) = (0.1875, 0.13095);
+  endspecify
+endmodule
+`endcelldefine
+
 // buf_1: Buffer, drive 1 (two inverter stages): X = A.
 `celldefine
 module buf_1 (X, A
@@ -97,6 +235,63 @@ module buf_8 (X, A
 endmodule
 `endcelldefine
 
+// bufh_1: Low-leakage buffer (pfet_01v8_hvt), drive 1 (two inverter stages): X = A.
+`celldefine
+module bufh_1 (X, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output X;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A;
+  specify
+    (A +=> X) = (0.13891, 0.14928);
+  endspecify
+endmodule
+`endcelldefine
+
+// bufh_16: Low-leakage buffer (pfet_01v8_hvt), drive 16 (two inverter stages, stage ratio 4): X = A.
+`celldefine
+module bufh_16 (X, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output X;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A;
+  specify
+    (A +=> X) = (0.20713, 0.22669);
+  endspecify
+endmodule
+`endcelldefine
+
+// bufh_2: Low-leakage buffer (pfet_01v8_hvt), drive 2 (two inverter stages): X = A.
+`celldefine
+module bufh_2 (X, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output X;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A;
+  specify
+    (A +=> X) = (0.17244, 0.15782);
+  endspecify
+endmodule
+`endcelldefine
+
 // bufh_4: Low-leakage buffer, drive 4 (two inverter stages, pfet_01v8_hvt, stage ratio about 3): X = A.
 `celldefine
 module bufh_4 (X, A
@@ -112,6 +307,25 @@ module bufh_4 (X, A
   assign X = A;
   specify
     (A +=> X) = (0.19704, 0.19206);
+  endspecify
+endmodule
+`endcelldefine
+
+// bufh_8: Low-leakage buffer (pfet_01v8_hvt), drive 8 (two inverter stages, stage ratio 4): X = A.
+`celldefine
+module bufh_8 (X, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output X;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A;
+  specify
+    (A +=> X) = (0.19639, 0.22348);
   endspecify
 endmodule
 `endcelldefine
@@ -195,6 +409,44 @@ module clkbuf_8 (X, A
   assign X = A;
   specify
     (A +=> X) = (0.17108, 0.17325);
+  endspecify
+endmodule
+`endcelldefine
+
+// clkbufh_4: Low-leakage clock buffer (pfet_01v8_hvt), drive 4 (two inverter stages, output-stage pfets sized for equal rise and fall delay at tt): X = A.
+`celldefine
+module clkbufh_4 (X, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output X;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A;
+  specify
+    (A +=> X) = (0.19177, 0.1899);
+  endspecify
+endmodule
+`endcelldefine
+
+// clkbufh_8: Low-leakage clock buffer (pfet_01v8_hvt), drive 8 (two inverter stages, output-stage pfets sized for equal rise and fall delay at tt): X = A.
+`celldefine
+module clkbufh_8 (X, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output X;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A;
+  specify
+    (A +=> X) = (0.19428, 0.19483);
   endspecify
 endmodule
 `endcelldefine
@@ -556,6 +808,25 @@ module invh_1 (Y, A
 endmodule
 `endcelldefine
 
+// invh_2: Low-leakage inverter (pfet_01v8_hvt), drive 2: Y = !A.
+`celldefine
+module invh_2 (Y, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~A;
+  specify
+    (A -=> Y) = (0.14465, 0.084419);
+  endspecify
+endmodule
+`endcelldefine
+
 // invh_4: Low-leakage inverter (pfet_01v8_hvt), drive 4: Y = !A.
 `celldefine
 module invh_4 (Y, A
@@ -571,6 +842,25 @@ module invh_4 (Y, A
   assign Y = ~A;
   specify
     (A -=> Y) = (0.14256, 0.083299);
+  endspecify
+endmodule
+`endcelldefine
+
+// invh_8: Low-leakage inverter (pfet_01v8_hvt), drive 8: Y = !A.
+`celldefine
+module invh_8 (Y, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~A;
+  specify
+    (A -=> Y) = (0.14813, 0.087588);
   endspecify
 endmodule
 `endcelldefine
@@ -621,6 +911,29 @@ module mux2_1 (X, A0, A1, S
 endmodule
 `endcelldefine
 
+// mux2h_1: Low-leakage 2:1 multiplexer (pfet_01v8_hvt), drive 1: X = S ? A1 : A0 (SN = !S; AOI22 Y = !(A0&SN | A1&S); X = !Y).
+`celldefine
+module mux2h_1 (X, A0, A1, S
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output X;
+  input A0;
+  input A1;
+  input S;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = (A0&~S)|(A1&S);
+  specify
+    (A0 +=> X) = (0.17812, 0.22532);
+    (A1 +=> X) = (0.14931, 0.18327);
+    (S => X) = (0.15205, 0.22075);
+  endspecify
+endmodule
+`endcelldefine
+
 // nand2_1: Two-input NAND, drive 1: Y = !(A&B).
 `celldefine
 module nand2_1 (Y, A, B
@@ -642,6 +955,165 @@ module nand2_1 (Y, A, B
 endmodule
 `endcelldefine
 
+// nand2_2: Two-input NAND, drive 2: Y = !(A&B).
+`celldefine
+module nand2_2 (Y, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A&B);
+  specify
+    (A -=> Y) = (0.091376, 0.093336);
+    (B -=> Y) = (0.099576, 0.097179);
+  endspecify
+endmodule
+`endcelldefine
+
+// nand2h_1: Low-leakage two-input NAND (pfet_01v8_hvt), drive 1: Y = !(A&B).
+`celldefine
+module nand2h_1 (Y, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A&B);
+  specify
+    (A -=> Y) = (0.12785, 0.10169);
+    (B -=> Y) = (0.13722, 0.10237);
+  endspecify
+endmodule
+`endcelldefine
+
+// nand2h_2: Low-leakage two-input NAND (pfet_01v8_hvt), drive 2: Y = !(A&B).
+`celldefine
+module nand2h_2 (Y, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A&B);
+  specify
+    (A -=> Y) = (0.11194, 0.095645);
+    (B -=> Y) = (0.12136, 0.098929);
+  endspecify
+endmodule
+`endcelldefine
+
+// nand3_1: Three-input NAND, drive 1: Y = !(A&B&C).
+`celldefine
+module nand3_1 (Y, A, B, C
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+  input C;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A&B&C);
+  specify
+    (A -=> Y) = (0.11082, 0.09134);
+    (B -=> Y) = (0.12368, 0.099838);
+    (C -=> Y) = (0.13781, 0.10238);
+  endspecify
+endmodule
+`endcelldefine
+
+// nand3h_1: Low-leakage three-input NAND (pfet_01v8_hvt), drive 1: Y = !(A&B&C).
+`celldefine
+module nand3h_1 (Y, A, B, C
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+  input C;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A&B&C);
+  specify
+    (A -=> Y) = (0.13467, 0.13154);
+    (B -=> Y) = (0.1451, 0.14147);
+    (C -=> Y) = (0.15696, 0.1439);
+  endspecify
+endmodule
+`endcelldefine
+
+// nand4_1: Four-input NAND, drive 1: Y = !(A&B&C&D).
+`celldefine
+module nand4_1 (Y, A, B, C, D
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+  input C;
+  input D;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A&B&C&D);
+  specify
+    (A -=> Y) = (0.11661, 0.10658);
+    (B -=> Y) = (0.12944, 0.12063);
+    (C -=> Y) = (0.14021, 0.12903);
+    (D -=> Y) = (0.15051, 0.13329);
+  endspecify
+endmodule
+`endcelldefine
+
+// nand4h_1: Low-leakage four-input NAND (pfet_01v8_hvt), drive 1: Y = !(A&B&C&D).
+`celldefine
+module nand4h_1 (Y, A, B, C, D
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+  input C;
+  input D;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A&B&C&D);
+  specify
+    (A -=> Y) = (0.14204, 0.17745);
+    (B -=> Y) = (0.15155, 0.19456);
+    (C -=> Y) = (0.15965, 0.20432);
+    (D -=> Y) = (0.16693, 0.20878);
+  endspecify
+endmodule
+`endcelldefine
+
 // nor2_1: Two-input NOR, drive 1: Y = !(A|B).
 `celldefine
 module nor2_1 (Y, A, B
@@ -659,6 +1131,253 @@ module nor2_1 (Y, A, B
   specify
     (A -=> Y) = (0.14149, 0.092735);
     (B -=> Y) = (0.1549, 0.10109);
+  endspecify
+endmodule
+`endcelldefine
+
+// nor2_2: Two-input NOR, drive 2: Y = !(A|B).
+`celldefine
+module nor2_2 (Y, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A|B);
+  specify
+    (A -=> Y) = (0.11629, 0.092938);
+    (B -=> Y) = (0.13574, 0.10636);
+  endspecify
+endmodule
+`endcelldefine
+
+// nor2h_1: Low-leakage two-input NOR (pfet_01v8_hvt), drive 1: Y = !(A|B).
+`celldefine
+module nor2h_1 (Y, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A|B);
+  specify
+    (A -=> Y) = (0.18167, 0.092309);
+    (B -=> Y) = (0.19887, 0.10056);
+  endspecify
+endmodule
+`endcelldefine
+
+// nor2h_2: Low-leakage two-input NOR (pfet_01v8_hvt), drive 2: Y = !(A|B).
+`celldefine
+module nor2h_2 (Y, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A|B);
+  specify
+    (A -=> Y) = (0.14999, 0.092448);
+    (B -=> Y) = (0.17303, 0.10533);
+  endspecify
+endmodule
+`endcelldefine
+
+// nor3_1: Three-input NOR, drive 1: Y = !(A|B|C).
+`celldefine
+module nor3_1 (Y, A, B, C
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+  input C;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A|B|C);
+  specify
+    (A -=> Y) = (0.15065, 0.098626);
+    (B -=> Y) = (0.18449, 0.11125);
+    (C -=> Y) = (0.19799, 0.11942);
+  endspecify
+endmodule
+`endcelldefine
+
+// nor3h_1: Low-leakage three-input NOR (pfet_01v8_hvt), drive 1: Y = !(A|B|C).
+`celldefine
+module nor3h_1 (Y, A, B, C
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+  input C;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A|B|C);
+  specify
+    (A -=> Y) = (0.19703, 0.098054);
+    (B -=> Y) = (0.23919, 0.11036);
+    (C -=> Y) = (0.25699, 0.11751);
+  endspecify
+endmodule
+`endcelldefine
+
+// oai21_1: OR-AND-INVERT, drive 1: Y = !((A1|A2)&B1).
+`celldefine
+module oai21_1 (Y, A1, A2, B1
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A1;
+  input A2;
+  input B1;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~((A1|A2)&B1);
+  specify
+    (A1 -=> Y) = (0.12466, 0.10918);
+    (A2 -=> Y) = (0.14085, 0.12475);
+    (B1 -=> Y) = (0.099675, 0.1126);
+  endspecify
+endmodule
+`endcelldefine
+
+// oai21h_1: Low-leakage OR-AND-INVERT (pfet_01v8_hvt), drive 1: Y = !((A1|A2)&B1).
+`celldefine
+module oai21h_1 (Y, A1, A2, B1
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A1;
+  input A2;
+  input B1;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~((A1|A2)&B1);
+  specify
+    (A1 -=> Y) = (0.17336, 0.10909);
+    (A2 -=> Y) = (0.19345, 0.12687);
+    (B1 -=> Y) = (0.11181, 0.10268);
+  endspecify
+endmodule
+`endcelldefine
+
+// oai22_1: OR-AND-INVERT, drive 1: Y = !((A1|A2)&(B1|B2)).
+`celldefine
+module oai22_1 (Y, A1, A2, B1, B2
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A1;
+  input A2;
+  input B1;
+  input B2;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~((A1|A2)&(B1|B2));
+  specify
+    (A1 -=> Y) = (0.1419, 0.1404);
+    (A2 -=> Y) = (0.12575, 0.125);
+    (B1 -=> Y) = (0.16017, 0.14987);
+    (B2 -=> Y) = (0.14347, 0.13435);
+  endspecify
+endmodule
+`endcelldefine
+
+// oai22h_1: Low-leakage OR-AND-INVERT (pfet_01v8_hvt), drive 1: Y = !((A1|A2)&(B1|B2)).
+`celldefine
+module oai22h_1 (Y, A1, A2, B1, B2
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A1;
+  input A2;
+  input B1;
+  input B2;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~((A1|A2)&(B1|B2));
+  specify
+    (A1 -=> Y) = (0.17864, 0.1443);
+    (A2 -=> Y) = (0.15873, 0.12825);
+    (B1 -=> Y) = (0.20465, 0.15309);
+    (B2 -=> Y) = (0.18433, 0.1369);
+  endspecify
+endmodule
+`endcelldefine
+
+// or2_1: Two-input OR, drive 1: X = A|B (a NOR2 driving an inverter).
+`celldefine
+module or2_1 (X, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output X;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A|B;
+  specify
+    (A +=> X) = (0.13963, 0.15222);
+    (B +=> X) = (0.15106, 0.1661);
+  endspecify
+endmodule
+`endcelldefine
+
+// or2h_1: Low-leakage two-input OR (pfet_01v8_hvt), drive 1: X = A|B (a NOR2 driving an inverter).
+`celldefine
+module or2h_1 (X, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output X;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A|B;
+  specify
+    (A +=> X) = (0.15604, 0.17739);
+    (B +=> X) = (0.16774, 0.19527);
   endspecify
 endmodule
 `endcelldefine
@@ -804,6 +1523,27 @@ module xnor2_1 (Y, A, B
 endmodule
 `endcelldefine
 
+// xnor2h_1: Low-leakage two-input XNOR (pfet_01v8_hvt), drive 1: Y = !(A^B) (NAND2 P = !(A&B) feeding OAI21 Y = !((A|B) & P)).
+`celldefine
+module xnor2h_1 (Y, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A^B);
+  specify
+    (A => Y) = (0.20379, 0.099509);
+    (B => Y) = (0.22961, 0.11359);
+  endspecify
+endmodule
+`endcelldefine
+
 // xor2_1: Two-input XOR, drive 1: Y = A^B (NOR2 N = !(A|B) feeding AOI21 Y = !(A&B | N)).
 `celldefine
 module xor2_1 (Y, A, B
@@ -821,6 +1561,27 @@ module xor2_1 (Y, A, B
   specify
     (A => Y) = (0.19057, 0.18821);
     (B => Y) = (0.1728, 0.16849);
+  endspecify
+endmodule
+`endcelldefine
+
+// xor2h_1: Low-leakage two-input XOR (pfet_01v8_hvt), drive 1: Y = A^B (NOR2 N = !(A|B) feeding AOI21 Y = !(A&B | N)).
+`celldefine
+module xor2h_1 (Y, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = A^B;
+  specify
+    (A => Y) = (0.22637, 0.21999);
+    (B => Y) = (0.19884, 0.19296);
   endspecify
 endmodule
 `endcelldefine
