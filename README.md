@@ -26,6 +26,7 @@ used only as a second input for reports.
 | `template/builder.tcl` | the Tcl cell builder over the kit's device generators |
 | `template/static.tcl` | static families drawn with the builder (inverter, buffer, tie, tap, fill, decap) |
 | `template/complex.tcl` | static gates: nand2_2/3/4, nor2_2/3, and2, or2, aoi21/oai21/aoi22/oai22 |
+| `template/flavour.tcl` | `nl::flavour NAME BASE {KEYS}`: a cell built by its base's generator with sizing keys changed (the low-leakage flavours, `hvt 1`) |
 | `cells/<name>/` | `<name>.tcl` generator (sizing and why), `<name>.cdl` hand-written schematic, `<name>.lef` (generated, committed) |
 | `flow/` | Magic/netgen/KLayout scripts: build, extract, LVS, DRC, LEF merge |
 | `lib/nodelint.lef` | merged LEF with the site (generated, committed) |
@@ -54,9 +55,6 @@ Cells are tapless with pins VPWR, VGND, VPB (nwell), VNB (pwell).
 | buf_4 | 6 | 2.76 | 0.65; 2 x 1.30 | 1.00; 2 x 2.00 | stage ratio 4 |
 | buf_8 | 8 | 3.68 | 1.30; 4 x 1.30 | 2.00; 4 x 2.00 | stage ratio 4 |
 | buf_16 | 13 | 5.98 | 2 x 1.30; 8 x 1.30 | 2 x 2.00; 8 x 2.00 | stage ratio 4 |
-| invh_1 | 3 | 1.38 | 0.65 | 1.50 hvt | low leakage; pfet widened (free in 3 sites) back to inv_1's rise |
-| invh_4 | 4 | 1.84 | 2 x 1.30 | 2 x 2.10 hvt | low leakage; widest pfet finger the template holds, slower rise accepted |
-| bufh_4 | 6 | 2.76 | 0.65; 2 x 1.30 | 1.50; 2 x 2.10 hvt | invh_1 driving invh_4; stage ratio about 3 |
 | tiehi / tielo | 3 | 1.38 | 0.65 | 1.00 | diode-connected device holds the gate; output never sees a gate |
 | nand2_1 | 4 | 1.84 | 2 x 0.82 (series) | 2 x 1.00 | widest series nfet under the Y bar (template/logic.tcl); decoder gate |
 | nor2_1 | 4 | 1.84 | 2 x 0.65 | 2 x 1.50 (series) | widest series pfet over the Y bar; register-file address predecode |
@@ -92,22 +90,8 @@ columns 0.34 apart), which is what makes them wider than the kit's cells; every 
 pin stays on li1 (Y crosses the rows on a li1 riser and a bar beside the mid zone, so one
 row is kept short), internal split nodes of the aoi/oai cells join on met1.
 
-invh_1, invh_4 and bufh_4 are the low-leakage family: the static generators with the sizing
-key `hvt 1`, which draws pfet_01v8_hvt and the hvtp band (the sizing measurements are in each
-generator's comment). hvt buys 56-72x less leakage than our svt cells, at or below the kit's,
-for the same area, and costs up to 21 % of rise delay where the pfet cannot be widened
-(tt_025C_1v80, reports/compare_hd.md: both sides extracted with R and C, slew 0.1225 ns,
-load 8.66 fF x drive, one ngspice session):
-
-| cell | leakage nW: our svt / hvt / kit | rise ps: svt / hvt / kit | fall ps: svt / hvt / kit | area um2: hvt (= svt) / kit |
-|---|---|---|---|---|
-| invh_1 (inv_1) | 0.256 / 0.00458 / 0.0047 | 119.3 / 122.9 / 145.4 | 87.4 / 89.4 / 85.5 | 7.51 / 3.75 |
-| invh_4 (inv_4) | 0.674 / 0.00938 / 0.0188 | 117.5 / 142.5 / 149.1 | 82.9 / 83.2 / 87.6 | 10.01 / 6.26 |
-| bufh_4 (buf_4) | 0.929 / 0.014 / 0.0235 | 175.3 / 197.0 / 197.3 | 192.8 / 191.9 / 224.7 | 15.01 / 7.51 |
-
-The wider first pfet raises the input capacitance of invh_1 and bufh_4 by 10 % over inv_1's
-and buf_4's (3.60 / 3.69 fF against 3.26 / 3.35 fF). At ss_100C_1v60 the leakage is
-0.0084 / 0.016 / 0.024 nW against 1.42 / 3.15 / 4.57 nW for inv_1 / inv_4 / buf_4 (datasheets/).
+The low-leakage flavour of each static cell (`<function>h_<drive>`, pfet_01v8_hvt) is in
+the section below.
 
 ## Static logic, clock and antenna cells (issue 13)
 
@@ -139,6 +123,138 @@ extracted with R and C, one table point each in one ngspice session, tt_025C_1v8
   perim*1E6 (meant for m2): `nl_diode_units` (flow/pex.tcl) rewrites them to um2 / um in
   every extracted netlist, so LVS compares and ngspice simulates the drawn diode. In the
   Liberty DIODE is an input pin with its capacitance and no function (as the kit's).
+
+## Low-leakage flavours (issue 14)
+
+Every static logic cell but clkinv_4 (see clock cells below) has a low-leakage flavour,
+27 cells named `<function>h_<drive>` (inv_4 ->
+invh_4, nand2_1 -> nand2h_1, clkbuf_8 -> clkbufh_8): every pfet is pfet_01v8_hvt and the
+cell carries the hvtp band (2.50-5.63, past the top edge like the nwell). A flavour has its
+base's footprint (width in sites, pin names) and its base's Liberty `cell_footprint`, so a
+tool can swap the two in place (pins sit where the base's do, but for aoi21h_1 and
+oai21h_1, whose inputs are in the kit's stack order).
+
+**How a flavour is made.** Its generator is one line, `nl::flavour NAME BASE {KEYS}`
+(template/flavour.tcl): the base's generator is sourced with its family generator
+(whatever `nl::cell_*` proc it calls) building NAME, KEYS merged over the base's sizing.
+`hvt 1` draws pfet_01v8_hvt and the hvtp band in every family (static.tcl inv/buf,
+logic.tcl nand2/nor2, complex.tcl stack/gate2f/ao/andor2, xormux.tcl xor2/mux2: each
+passes `-hvt [hvt_of $sz]` to `nl::begin`); `nl::flavour` refuses a family that ignores
+the key (the tie cells', tests/cells.test.tcl). mk/flavour.mk makes the base's generator
+a prerequisite, so a flavour follows its base when the base is re-sized. Adding the
+flavour of a cell X:
+
+1. `cells/Xh/Xh.tcl`: `nl::flavour Xh X {hvt 1 ...}` (pfet widths that differ, and why);
+2. `cells/Xh/Xh.cdl`: the hand-written schematic (pfet_01v8_hvt, its widths);
+3. `char/specs/Xh.tcl`: `like X` and a `describe` line (pins, arcs, footprint, clock
+   balance come from X's spec);
+4. an instance in block/rowtest/rowtest_in.v and the name in the rowtest leaf lists
+   (mk/block.mk, block/rowtest/flow.tcl, sta.tcl, tests/block.test.tcl).
+
+reports/compare_hd.md pairs every flavour with its base's kit cell by itself. A flip-flop
+family (h/flop) gets its flavour the same way once its generator passes
+`-hvt [hvt_of $sz]` to `nl::begin` and draws its pfets with `nl::pfet`.
+
+**Sizing.** The hvt pfet is weaker; it is widened where the template holds it (a full-height
+pfet row takes 2.10, a row beside a li1 bar 1.505 or 1.735), as invh_1 did. Each generator
+quotes its sweep (char/sweep.tcl, extracted with R and C, tt_025C_1v80).
+
+| cell | base | sites | pfet W (um), changes from the base | why |
+|---|---|---|---|---|
+| invh_1, invh_2, invh_4, invh_8 | inv_* | 3, 3, 4, 6 | 1.50; 2.10; 2 x 2.10; 4 x 2.10 | invh_1 back to inv_1's rise; the others at the widest finger |
+| bufh_1, bufh_2, bufh_4 | buf_* | 5, 5, 6 | 1.50 + 1.50; 1.50 + 2.10; 1.50 + 2 x 2.10 | stage 1 as invh_1, stage 2 at the widest finger |
+| bufh_8, bufh_16 | buf_* | 8, 13 | stage 1 and 2 at 2.10 | widest finger |
+| nand2h_1, nand2h_2 | nand2_* | 4, 6 | 1.50; 2.10 | the p row has no bar |
+| nand3h_1, nand4h_1 | nand3_1, nand4_1 | 6, 8 | 1.50 (at the Y bar's limit); nfets 1.40 -> 0.82 / 0.75 | only narrower nfets bring the leakage under the kit's |
+| nor2h_1, nor2h_2, nor3h_1 | nor* | 4, 6, 6 | unchanged (1.50, 2.10, 2.10: at the limit) | |
+| and2h_1, or2h_1 | and2_1, or2_1 | 6, 6 | and2: 2.10 both stages; or2 unchanged (bar) | |
+| aoi21h_1, oai21h_1 | aoi21_1, oai21_1 | 6, 6 | aoi21h: 1.50; oai21h: 2.10; stack order B1 next to Y (`yfirst 1`) | see below |
+| aoi22h_1, oai22h_1 | aoi22_1, oai22_1 | 7, 7 | unchanged (2.10) | |
+| xor2h_1, xnor2h_1, mux2h_1 | xor2_1, xnor2_1, mux2_1 | 9, 9, 11 | the one pfet group free of the bars to 2.10 | |
+| clkbufh_4, clkbufh_8 | clkbuf_* | 8, 13 | output stage 1.90 -> 1.50 / 1.60 | rise and fall equal again at tt |
+
+aoi21h_1 and oai21h_1 use the kit's stack order (complex.tcl `yfirst 1`: B1's device next
+to Y, the A pair next to the rail; same sites). With aoi21_1's order their leakage was 1.56x
+and 1.48x the kit's: in the states where B1 holds Y, the A pair's and the split node's
+terminals (four or five) sat at Y's level across the junction from their well, against the
+kit's one; per state 0.0137-0.0158 nW against 0.0059 (aoi21, B1 high). At our widths the
+leakage of a device hardly follows its width (aoi21h: wn 0.82 -> 0.65 or wp 2.10 -> 1.50 move
+it by 1-2 %): what sets it is how many terminals sit across a junction, so the order matters
+and the width does not.
+
+**Clock cells.** clkbufh_4 and clkbufh_8 are low-leakage clock buffers for gated or idle
+clock-tree sections, where the tree leaks without switching (in a running tree leakage is
+a small part of its power: clkbuf_4 draws 194 fJ a cycle, 19 uW at 100 MHz, and leaks
+1.7 nW). A clock cell must keep
+equal rise and fall (`clock_cell -balance 0.02`, char/balance.tcl): stage 1's hvt pfet is at
+the widest finger, so the output stage's pfets are narrowed until the edges agree. There is
+no clkinvh_4: a one-stage inverter is balanced only by its own pfet/nfet ratio, and with hvt
+pfets at the widest finger (4 x 2.10) and nfets at the narrowest with two licons (0.65) its rise
+stays 20 % slower than its fall (109.2 / 91.4 ps); an unbalanced clock inverter would bend the
+duty cycle, so clock inversion in a low-leakage tree is left to clkinv_4 (or clkbufh_*).
+The tie cells need no flavour: tiehi/tielo leak 3e-8 nW (no path between the rails).
+
+**Abutment array.** A flavour cannot borrow its base's pairs: its hvtp band reaches every
+side edge, and a widened pfet moves pdiff, licons and li1 in the columns next to the edges
+(KLayout XOR of nand2h_1 against nand2_1: diff, licon, li1 and hvtp differ; of a flavour
+with its base's widths: hvtp only). Nor does "every distinct side geometry once": at
+the farthest reach of Magic's rules short of the latch-up distance (nwell.2a, 1.27 um), 92
+of the 102 side strips of the 51 svt cells are already distinct, and no entry of the rule
+table bounds the other rules' reach more tightly. So the array keeps every ordered pair in
+all four orientations and is packed instead (nodelint/checks/abutment.tcl): the row of the
+k-th cell A holds only the cells from the k-th on, chained `|T A B A B' A ... T|`, so each B
+meets A on both sides and one row gives both orders; a tap closes a run before the latch-up
+reach. tests/cells.test.tcl proves the packed rows hold exactly the junctions of the
+unpacked ones (and flags a cell taken out, or a run without taps). For the 75 cells the
+packed array is 44 % shorter (102 216 um of rows against 181 056, 31 524 instances against
+67 800) for the same 22 800 distinct junctions, 2.5x the 51 svt cells' 9 024. Measured with
+`NL_JOBS=2 make build/drc/abut.drc`: 75 cells packed, Magic 0, KLayout 0, 1253 s at host load
+21-25; the 51 svt cells unpacked took 296 s at load 14-15 on the same day. The 75-cell array
+was not run unpacked, so the packing's gain in time is not measured yet.
+
+**Leakage and delay** (tt_025C_1v80, reports/compare_hd.md: both sides extracted with R
+and C, slew 0.1225 ns, 8.66 fF x drive, one ngspice session; first arc, 50 %-50 %; penalty =
+low-leakage / svt - 1):
+
+| low-leakage (svt base) / kit | leakage nW: svt / low-leakage / kit | low-leakage / kit | rise ps: svt / low-leakage / kit | rise penalty | fall ps: svt / low-leakage / kit | fall penalty |
+|---|---|---|---|---|---|---|
+| and2h_1 (and2_1) / and2_1 | 0.736 / 0.0116 / 0.0127 | 0.91 | 139.2 / 151.2 / 192.8 | +9% | 127.7 / 144.2 / 205.3 | +13% |
+| aoi21h_1 (aoi21_1) / a21oi_1 | 0.288 / 0.00741 / 0.00747 | 0.99 | 122.1 / 206.9 / 266.1 | +70% | 108.0 / 115.7 / 124.9 | +7% |
+| aoi22h_1 (aoi22_1) / a22oi_1 | 0.366 / 0.0118 / 0.012 | 0.98 | 132.2 / 170.1 / 354.1 | +29% | 108.5 / 109.0 / 138.4 | +0% |
+| bufh_1 (buf_1) / buf_1 | 0.511 / 0.00916 / 0.00923 | 0.99 | 135.6 / 138.9 / 172.3 | +2% | 136.0 / 148.8 / 161.6 | +9% |
+| bufh_16 (buf_16) / buf_16 | 3.37 / 0.047 / 0.103 | 0.46 | 184.2 / 207.1 / 189.8 | +12% | 199.9 / 226.5 / 199.4 | +13% |
+| bufh_2 (buf_2) / buf_2 | 0.593 / 0.00927 / 0.0139 | 0.66 | 149.7 / 172.5 / 183.6 | +15% | 153.6 / 157.7 / 202.3 | +3% |
+| bufh_4 (buf_4) / buf_4 | 0.929 / 0.014 / 0.0235 | 0.6 | 174.3 / 196.6 / 197.3 | +13% | 190.7 / 190.0 / 224.7 | -0% |
+| bufh_8 (buf_8) / buf_8 | 1.68 / 0.0235 / 0.0516 | 0.46 | 175.5 / 196.3 / 186.5 | +12% | 194.3 / 223.1 / 197.2 | +15% |
+| clkbufh_4 (clkbuf_4) / clkbuf_4 | 1.66 / 0.0228 / 0.0231 | 0.99 | 172.6 / 191.6 / 218.1 | +11% | 175.3 / 189.7 / 234.2 | +8% |
+| clkbufh_8 (clkbuf_8) / clkbuf_8 | 3.31 / 0.0454 / 0.0462 | 0.98 | 174.7 / 194.1 / 221.7 | +11% | 180.0 / 194.7 / 233.5 | +8% |
+| invh_1 (inv_1) / inv_1 | 0.256 / 0.00458 / 0.0047 | 0.97 | 119.3 / 122.9 / 145.4 | +3% | 87.4 / 89.4 / 85.5 | +2% |
+| invh_2 (inv_2) / inv_2 | 0.337 / 0.00469 / 0.00939 | 0.5 | 118.7 / 144.9 / 142.5 | +22% | 84.1 / 84.3 / 83.7 | +0% |
+| invh_4 (inv_4) / inv_4 | 0.674 / 0.00938 / 0.0188 | 0.5 | 117.5 / 142.5 / 149.1 | +21% | 82.9 / 83.2 / 87.6 | +0% |
+| invh_8 (inv_8) / inv_8 | 1.35 / 0.0188 / 0.0376 | 0.5 | 122.4 / 148.3 / 149.4 | +21% | 87.3 / 87.5 / 88.1 | +0% |
+| mux2h_1 (mux2_1) / mux2_1 | 1.08 / 0.0211 / 0.022 | 0.96 | 164.0 / 178.0 / 211.5 | +9% | 191.3 / 225.0 / 333.0 | +18% |
+| nand2h_1 (nand2_1) / nand2_1 | 0.258 / 0.00672 / 0.00678 | 0.99 | 123.9 / 127.8 / 150.8 | +3% | 98.6 / 101.6 / 112.1 | +3% |
+| nand2h_2 (nand2_2) / nand2_2 | 0.678 / 0.0133 / 0.0136 | 0.98 | 91.1 / 112.0 / 150.3 | +23% | 94.6 / 95.5 / 117.0 | +1% |
+| nand3h_1 (nand3_1) / nand3_1 | 0.225 / 0.00765 / 0.00768 | 1.0 | 110.5 / 134.6 / 163.5 | +22% | 92.5 / 131.5 / 147.8 | +42% |
+| nand4h_1 (nand4_1) / nand4_1 | 0.153 / 0.00803 / 0.00805 | 1.0 | 116.2 / 142.2 / 164.9 | +22% | 108.2 / 177.4 / 173.3 | +64% |
+| nor2h_1 (nor2_1) / nor2_1 | 0.212 / 0.00658 / 0.00671 | 0.98 | 141.1 / 181.8 / 246.7 | +29% | 92.2 / 92.3 / 93.2 | +0% |
+| nor2h_2 (nor2_2) / nor2_2 | 0.494 / 0.0129 / 0.0134 | 0.96 | 117.8 / 149.9 / 260.0 | +27% | 92.3 / 92.4 / 94.0 | +0% |
+| nor3h_1 (nor3_1) / nor3_1 | 0.16 / 0.00758 / 0.00785 | 0.97 | 150.6 / 196.9 / 395.1 | +31% | 97.9 / 98.0 / 103.9 | +0% |
+| oai21h_1 (oai21_1) / o21ai_1 | 0.388 / 0.00756 / 0.00778 | 0.97 | 123.6 / 173.2 / 276.9 | +40% | 108.4 / 109.1 / 129.6 | +1% |
+| oai22h_1 (oai22_1) / o22ai_1 | 0.373 / 0.012 / 0.0123 | 0.97 | 141.0 / 178.6 / 296.9 | +27% | 146.6 / 144.0 / 148.3 | -2% |
+| or2h_1 (or2_1) / or2_1 | 0.361 / 0.011 / 0.0114 | 0.97 | 137.5 / 156.0 / 173.5 | +13% | 148.8 / 177.2 / 304.7 | +19% |
+| xnor2h_1 (xnor2_1) / xnor2_1 | 0.9 / 0.0166 / 0.0168 | 0.99 | 141.8 / 160.3 / 191.5 | +13% | 166.2 / 193.1 / 196.6 | +16% |
+| xor2h_1 (xor2_1) / xor2_1 | 0.504 / 0.0154 / 0.0155 | 1.0 | 188.0 / 226.0 / 282.4 | +20% | 187.7 / 219.7 / 224.1 | +17% |
+
+Every low-leakage cell leaks at or below its kit cell at tt (0.46x to 0.998x: nand3h_1,
+nand4h_1 and xor2h_1, printed 1.0, are 0.00765 / 0.00768, 0.00803 / 0.00805 and 0.01543 /
+0.01549 nW; their generators quote the sweep). Against our svt cells the flavours cost up to
++31 % of rise where the pfet could not be widened (nor3h_1), +70 % / +40 % of rise for aoi21h_1
+/ oai21h_1 (the kit's stack order, aoi21h_1's pfets bounded to 1.50 by the bar), and +42 % /
++64 % of fall for nand3h_1 / nand4h_1 (nfets narrowed to reach the kit's leakage); every
+flavour but invh_1 (fall, +5 %), invh_2, bufh_8, bufh_16 (rise and fall, up to +14 %) and
+nand4h_1 (fall, +2 %) still switches faster than its kit cell. At ss_100C_1v60 and ff_n40C_1v95 the leakage of each
+flavour is in its Liberty and datasheet.
 
 ## Domino cells
 

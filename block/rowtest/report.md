@@ -39,6 +39,15 @@ and the logs beside it.
 
 ## Results (make block with the committed Liberty)
 
+Re-measured with the low-leakage flavours (issue 14: one instance each of the 24 new
+`<function>h_<drive>` cells on outputs lp, fed from the lanes' inv_2/inv_4 outputs), `make
+block` on a host at load 21-25: 861 instances, 64 masters, detailed route 0 violations,
+Magic drc(full) 0, KLayout 0, LVS match, nodelint --block 0 findings; STA tt WNS +0.410 ns,
+ss WNS -0.042 ns (TNS -0.105: the svt lane in[3] > inv_1 > inv_2 > xor2_1 > xnor2_1 > mux2_1 >
+buf_1 > buf_2 > s[3], whose inv_2 output now also drives three low-leakage gates); 442 s
+(detailed route 171, Magic drc + extraction 126, nodelint 106). The tables below are from
+earlier runs.
+
 | item | value |
 |---|---|
 | die / core | 74.10 x 67.78 um / 63.02 x 54.40 um (10 rows of 5.44 um) |
