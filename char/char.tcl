@@ -61,14 +61,10 @@
 #   grid {0 2 3 4 6}              table points used of the 7 x 7 axes
 #   tmax PS                       largest transient step for this cell (100)
 
+# char::corners, the signoff corners (the one list)
+source [file join [file dirname [file normalize [info script]]] corners.tcl]
 namespace eval char {
     variable root [file normalize [file dirname [info script]]/..]
-    # name -> model section, temperature (C), supply (V), phase-length factor
-    variable corners {
-        tt_025C_1v80 {model tt temp 25  vdd 1.80 pscale 1.0}
-        ss_100C_1v60 {model ss temp 100 vdd 1.60 pscale 2.0}
-        ff_n40C_1v95 {model ff temp -40 vdd 1.95 pscale 1.0}
-    }
     # input-slew axis (ns, 20-80 %): 0.01 .. 1.5 geometric
     variable slews {0.01 0.0231 0.0531 0.1225 0.2823 0.6507 1.5}
     # load axis for drive 1 (pF): 0.5 fF .. 150 fF geometric; scaled by drive

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Verilog model (lib/nodelint.v, iverilog) against the Magic-extracted netlist
 # with parasitics (ngspice, one session) with the same input vectors.
-#   tclsh char/functest.tcl ?-v VERILOG? CORNER OUTDIR CELL...
+#   tclsh char/functest.tcl ?-v VERILOG? ?-spice PATTERN? CORNER OUTDIR CELL...
 # Logic cells: each vector is held for one period (4 ns at tt, scaled by the
 # corner), inputs switch with 50 ps edges, outputs carry 5 fF x drive; the
 # netlist's output is read at the end of the period: 1 above 0.8 VDD, 0 below
@@ -23,7 +23,12 @@ source $here/char.tcl
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 set vfile $char::root/lib/nodelint.v
 if {[lindex $argv 0] eq "-v"} { set vfile [lindex $argv 1]; set argv [lrange $argv 2 end] }
-if {[llength $argv] < 3} { puts stderr "usage: tclsh char/functest.tcl ?-v VERILOG? CORNER OUTDIR CELL..."; exit 2 }
+# -spice PATTERN: the SPICE side of logic cells read from an earlier run's
+# PATTERN/spice_bits.tcl (%c = cell; the gate of make check) instead of
+# simulated again: the damage test of the Verilog side
+set spicepat ""
+if {[lindex $argv 0] eq "-spice"} { set spicepat [lindex $argv 1]; set argv [lrange $argv 2 end] }
+if {[llength $argv] < 3} { puts stderr "usage: tclsh char/functest.tcl ?-v VERILOG? ?-spice PATTERN? CORNER OUTDIR CELL..."; exit 2 }
 set argv [lassign $argv corner out]
 
 proc pulled_pins {vecs} {
@@ -96,7 +101,18 @@ if {[catch {
     set vres [dict create]
     foreach {- c k bits} [regexp -all -inline -line {^V (\S+) (\d+) (\S+)$} $vout] { dict set vres $c $k $bits }
 
-    # ---- SPICE side: one deck, one session
+    # ---- SPICE side: one deck, one session (or the bits of an earlier one)
+    if {$spicepat ne ""} {
+        if {[llength $nologic]} { error "functest: -spice: $nologic: cells with no logic are always simulated" }
+        set sbits [dict create]
+        foreach c $logic {
+            set p [string map [list %c $c] $spicepat]/spice_bits.tcl
+            if {![file exists $p]} { error "functest: $p: missing (run the func gate first)" }
+            set b [lindex [char::readfile $p] 0]
+            if {![dict exists $b $c]} { error "functest: $p: no bits of $c" }
+            dict set sbits $c [dict get $b $c]
+        }
+    } else {
     set net {}
     lappend net "* nodelint functional test, $corner"
     lappend net {*}[char::model_lines $corner [lmap c [concat $logic $nologic] {expr {[char::has_devices $c] ? [char::pex_path $c] : [continue]}}]]
@@ -170,11 +186,11 @@ if {[catch {
     if {![regexp FUNCTEST_DONE $log]} { error "functest: $out/functest.log: ngspice did not finish" }
     set R [char::raw_read $out/functest.raw]
     file delete $out/functest.raw
-
+    # the netlist's outputs at the end of each vector's period
+    set sbits [dict create]
     foreach c $logic {
         set S [dict get $specs $c]
-        set k 0; set bad {}
-        unset -nocomplain prevb
+        set k 0
         foreach vec [vectors $S] {
             set t [expr {($char::t0 + ($k+1) * $T - 0.1) * 1e-9}]
             set bits ""
@@ -182,6 +198,19 @@ if {[catch {
                 set x [char::raw_find $R [string tolower v(${c}_$o)] $t]
                 append bits [expr {$x > 0.8*$vdd ? 1 : ($x < 0.2*$vdd ? 0 : "x")}]
             }
+            dict lappend sbits $c $bits
+            incr k
+        }
+    }
+    char::writefile $out/spice_bits.tcl [list $sbits]
+    }
+
+    foreach c $logic {
+        set S [dict get $specs $c]
+        set k 0; set bad {}
+        unset -nocomplain prevb
+        foreach vec [vectors $S] {
+            set bits [lindex [dict get $sbits $c] $k]
             set vb [expr {[dict exists $vres $c $k] ? [dict get $vres $c $k] : "?"}]
             # an undriven (z) Verilog output is a line that keeps its charge
             if {[info exists prevb]} {

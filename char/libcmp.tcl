@@ -141,5 +141,11 @@ proc char::lib_check_points {L R rel abs {prel 0.05}} {
         set x [lindex $e 1]; set v [fmt [lindex $s 1]]
         if {abs($x - $v) > $rel*max(abs($x),abs($v)) + $abs} { lappend out "leakage [lindex $e 0]: Liberty $x, re-simulated $v" }
     }
+    # the cell's leakage (what a reader without the states uses) is their mean
+    if {[llength [dict get $R leak]] && [dict exists $L cleak]} {
+        set v [fmt [expr {[tcl::mathop::+ {*}[lmap s [dict get $R leak] {lindex $s 1}]] / [llength [dict get $R leak]]}]]
+        set x [dict get $L cleak]
+        if {abs($x - $v) > $rel*max(abs($x),abs($v)) + $abs} { lappend out "cell_leakage_power: Liberty $x, re-simulated mean $v" }
+    }
     return $out
 }

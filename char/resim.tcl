@@ -9,13 +9,17 @@
 # Fails when a delay or a transition differs by more than 10 %.
 # -lib PATTERN: Liberty file per cell (%c cell, %k corner); default the
 # committed cells/<c>/<c>_<corner>.lib in the working tree.
+# -measured PATTERN: the SPICE values from an earlier run's PATTERN/measured.tcl
+# (%c cell; the gate of make check, which writes it) instead of a new
+# simulation of the same deck: the damage test of the comparison.
 set here [file dirname [file normalize [info script]]]
 source $here/char.tcl
 source $here/libcmp.tcl
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-set pat ""
+set pat ""; set mpat ""
 if {[lindex $argv 0] eq "-lib"} { set pat [lindex $argv 1]; set argv [lrange $argv 2 end] }
-if {[llength $argv] < 3} { puts stderr "usage: tclsh char/resim.tcl ?-lib PATTERN? CORNER OUTDIR CELL..."; exit 2 }
+if {[lindex $argv 0] eq "-measured"} { set mpat [lindex $argv 1]; set argv [lrange $argv 2 end] }
+if {[llength $argv] < 3} { puts stderr "usage: tclsh char/resim.tcl ?-lib PATTERN? ?-measured PATTERN? CORNER OUTDIR CELL..."; exit 2 }
 set argv [lassign $argv corner out]
 set TOL 0.10
 
@@ -77,6 +81,17 @@ if {[catch {
     if {[info exists pulls]} { lappend net ".model nlsw sw vt=[char::fmt [expr {$vdd/2.0}]] vh=0 ron=100 roff=1e12" "vpu pu 0 $vdd" }
     set tstop [expr {$tstop + 0.0013}]
     set deck "[join $net \n]\n.control\nset noaskquit\nsave [join $saves { }]\ntran 2p [char::fmt $tstop]n 0 10p\nset filetype=binary\nwrite resim.raw\necho RESIM_DONE\n.endc\n.end\n"
+    set measured [dict create]   ;# cell -> {oe -> {delay ns transition ns}}
+    if {$mpat ne ""} {
+        foreach p $plan {
+            set c [lindex $p 0]
+            set f [string map [list %c $c] $mpat]/measured.tcl
+            if {![file exists $f]} { error "resim: $f: missing (run the resim gate first)" }
+            set M [lindex [char::readfile $f] 0]
+            if {![dict exists $M $c]} { error "resim: $f: no values of $c" }
+            dict set measured $c [dict get $M $c]
+        }
+    } else {
     char::writefile $out/resim.cir $deck
     file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $out/.spiceinit
     set here [pwd]; cd $out
@@ -96,7 +111,18 @@ if {[catch {
             set d [char::raw_meas $R [list d delay $vi $h $ie $tm $vo $h $oe $tm]]
             if {$oe eq "rise"} { set t [char::raw_meas $R [list t delay $vo $lo rise $tm $vo $hi rise $tm]] } else { set t [char::raw_meas $R [list t delay $vo $hi fall $tm $vo $lo fall $tm]] }
             if {$d eq "" || $t eq ""} { error "resim: $c $from->$to $oe: no output edge (see $out/resim.log)" }
-            foreach {q v tbl} [list delay [expr {$d*1e9}] cell_$oe transition [expr {$t*1e9}] ${oe}_transition] {
+            dict set measured $c $m$oe [list delay [expr {$d*1e9}] transition [expr {$t*1e9}]]
+        }
+    }
+    char::writefile $out/measured.tcl [list $measured]
+    }
+    foreach p $plan {
+        lassign $p c a edges L cl P
+        set from [dict get $a from]; set to [dict get $a to]
+        foreach e $edges {
+            lassign $e m ie oe
+            set V [dict get $measured $c $m$oe]
+            foreach {q v tbl} [list delay [dict get $V delay] cell_$oe transition [dict get $V transition] ${oe}_transition] {
                 set k [list $to $from $tbl 0]
                 if {![dict exists $L tables $k]} { error "resim: $c: no $tbl table for $from->$to" }
                 set lib [bilinear [dict get $L slews $k] [dict get $L loads $k] [dict get $L tables $k] $sl $cl]

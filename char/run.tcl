@@ -4,21 +4,37 @@
 # writes OUTDIR/deck.cir, OUTDIR/ngspice.log, OUTDIR/results.tcl,
 # OUTDIR/<cell>.lib (a one-cell library per cell) and OUTDIR/time.txt
 # (seconds of the ngspice session).  Exit 1 with a one-line error otherwise.
+#   tclsh char/run.tcl -results CORNER OUTDIR CELL...
+# only the Liberty files, rewritten from OUTDIR/results.tcl (no simulation):
+# make reruns this alone when the Liberty writer or a LEF changed.
 set here [file dirname [file normalize [info script]]]
 source $here/char.tcl
 source $here/liberty.tcl
-if {[llength $argv] < 3} { puts stderr "usage: tclsh char/run.tcl CORNER OUTDIR CELL..."; exit 2 }
+set simulate [expr {[lindex $argv 0] ne "-results"}]
+if {!$simulate} { set argv [lrange $argv 1 end] }
+if {[llength $argv] < 3} { puts stderr "usage: tclsh char/run.tcl ?-results? CORNER OUTDIR CELL..."; exit 2 }
 set argv [lassign $argv corner out]
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 if {[catch {
     char::corner $corner
-    lassign [char::run_corner $corner $argv $out] res secs
+    if {$simulate} {
+        lassign [char::run_corner $corner $argv $out] res secs
+    } else {
+        set p $out/results.tcl
+        if {![file exists $p]} { error "char: $p: missing (simulate first: tclsh char/run.tcl $corner $out ...)" }
+        set res [lindex [char::readfile $p] 0]
+    }
     foreach c $argv {
+        if {![dict exists $res $c]} { error "char: $out/results.tcl: no results for $c" }
         char::writefile $out/$c.lib [char::lib_file $corner [list [dict get $res $c]]]
     }
-    char::writefile $out/time.txt "$secs [llength $argv]\n"
+    if {$simulate} { char::writefile $out/time.txt "$secs [llength $argv]\n" }
 } err]} {
     puts stderr [lindex [split $err \n] 0]
     exit 1
 }
-puts "char $corner: [llength $argv] cells in $secs s (one ngspice session)"
+if {$simulate} {
+    puts "char $corner: [llength $argv] cells in $secs s (one ngspice session)"
+} else {
+    puts "char $corner: [llength $argv] Liberty files from $out/results.tcl"
+}

@@ -7,8 +7,11 @@
 #       extraction is canonical and ngspice deterministic, so a regeneration
 #       is byte-identical (the differences are listed number by number).
 #   tclsh char/verify.tcl points CORNER DIR CELL...
-#       re-simulate the selected table points (corners and centre of each
-#       table, every arc and edge) plus pin capacitance and every leakage state
+#       re-simulate two points of every table (its centre and one of its four
+#       corners, gate_points: the corner of the table turns with the corner's
+#       place in char::corners, so the five corners not regenerated in full
+#       together check all four table corners; every arc and edge) plus pin
+#       capacitance, every leakage state and the cell's mean leakage
 #       in one ngspice session and compare with the committed tables within
 #       PREL (5 %: delay, capacitance, leakage; TREL 8 %: transition and
 #       internal energy) + ABS (table values: + 1 ps, 0.1 fJ).  Measured (ss): the subset run and the full run
@@ -44,6 +47,17 @@ proc committed {c corner} {
     return $t
 }
 
+# the table points the points gate re-simulates at a corner: the centre and
+# one table corner, turning with the corner's place in char::corners (the
+# first corner is regenerated in full by make check and not point-checked).
+# Two points instead of five keep the gate's cost flat as corners are added
+# (measured: the cost of a point run grows with its instances).
+proc gate_points {corner} {
+    set i [lsearch [dict keys $char::corners] $corner]
+    set edge [lindex {{6 6} {0 0} {0 6} {6 0}} [expr {max($i - 1, 0) % 4}]]
+    return [list {3 3} $edge]
+}
+
 set bad {}; set nval 0
 if {[catch {
     char::corner $corner
@@ -59,14 +73,14 @@ if {[catch {
             set tol "exact equality"
         }
         points {
-            set char::points {{0 0} {0 6} {3 3} {6 0} {6 6}}
+            set char::points [gate_points $corner]
             lassign [char::run_corner $corner $argv $dir] res secs
             foreach c $argv {
                 set L [dict get [char::lib_parse [committed $c $corner]] $c]
                 foreach x [char::lib_check_points $L [dict get $res $c] $PREL $ABS $TREL] { lappend bad "$c: $x" }
             }
             set tol "[expr {$PREL*100}] % (transition, internal energy [expr {$TREL*100}] %) + 1 ps / 0.1 fJ / $ABS"
-            set nval "5 points per table"
+            set nval "table points $char::points of every table:"
         }
         compare {
             lassign $argv lib c

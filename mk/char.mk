@@ -1,23 +1,39 @@
-# Characterization and views (issue 6).
+# Characterization and views (issue 6, corners issue 14).
 #   make views      Liberty per cell and corner (cells/<c>/<c>_<corner>.lib),
 #                   merged lib/nodelint_<corner>.lib, lib/nodelint.v,
 #                   datasheets/<c>.md + .png, reports/compare_hd.md
 #   make char-tt    only the tt corner (CHAR_CORNERS=... for others)
 #   make bench-char characterization wall time of every corner on 2 and 8 cores
 #                   -> build/bench/char.md (printed)
-# One ngspice session per cell and corner (build/char/<corner>/<cell>/), so
-# make -jN runs N of them at once; a cell is re-characterized only when its
-# extracted netlist, its spec or the characterizer changed.  Extraction is
-# canonical (flow/pex.tcl) and ngspice is deterministic on the same deck, so
-# a regeneration is byte-identical to the last one.
+# The corners are char::corners (char/corners.tcl, the one list), read here by
+# running it.  One ngspice session per cell and corner
+# (build/char/<corner>/<cell>/), so make -jN runs N of them at once.  Two steps
+# per cell and corner, so that each reruns only for what it reads:
+#   <cell>/results.tcl  the simulation: extracted netlist, spec, the
+#                       characterizer (CHAR_SIM) and the corner's definition
+#                       (<corner>/corner.def, rewritten only when it changes:
+#                       a new or changed corner simulates that corner only)
+#   <cell>.lib          the Liberty written from results.tcl (CHAR_LIB, LEF)
+# Extraction is canonical (flow/pex.tcl) and ngspice is deterministic on the
+# same deck, so a regeneration is byte-identical to the last one.
 # `make` (all) regenerates every view; `make test` does not (tests/char.test.tcl
 # compares the full tt regeneration of make check with the committed files and
-# re-simulates selected points at the other corners).
-CHAR_CORNERS ?= tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+# re-simulates selected points at the other corners, mk/chargate.mk).
+CHAR_ALL_CORNERS := $(shell tclsh char/corners.tcl)
+ifeq ($(CHAR_ALL_CORNERS),)
+$(error char/corners.tcl printed no corner)
+endif
+CHAR_CORNERS ?= $(CHAR_ALL_CORNERS)
+# the corner make check regenerates in full: the first of char/corners.tcl
+# (the others are gated by re-simulated points, mk/chargate.mk)
+CHAR_FULL    := $(firstword $(CHAR_ALL_CORNERS))
 CHAR_SPECS   := $(notdir $(basename $(wildcard char/specs/*.tcl)))
 CHAR_CELLS   := $(filter $(CHAR_SPECS),$(ALL_CELLS))
 CHAR_NOSPEC  := $(filter-out $(CHAR_SPECS),$(ALL_CELLS))
-CHAR_SRC     := char/char.tcl char/liberty.tcl char/run.tcl
+# what a simulation reads, and what writing the Liberty from its results reads
+CHAR_SIM     := char/char.tcl char/run.tcl
+CHAR_LIB     := char/liberty.tcl
+CHAR_SRC     := $(CHAR_SIM) $(CHAR_LIB)
 CHAR_DIR     ?= build/char
 
 .PHONY: views char-tt char-note char-check char-all bench-char
@@ -28,20 +44,27 @@ views: char-note $(foreach k,$(CHAR_CORNERS),lib/nodelint_$(k).lib) lib/nodelint
 bench: bench-char
 # make check (so make test) regenerates tt in full for tests/char.test.tcl
 check: char-check
-char-check: char-note build/char/tt_025C_1v80/stamp
+char-check: char-note build/char/$(CHAR_FULL)/stamp
 
 char-note:
 	@$(if $(CHAR_NOSPEC),echo "char: no spec (char/specs/<cell>.tcl) yet for: $(CHAR_NOSPEC); not in the Liberty" >&2,true)
 
-char-tt: lib/nodelint_tt_025C_1v80.lib
+char-tt: lib/nodelint_$(CHAR_FULL).lib
 
-# one cell at one corner: build/char/<corner>/<cell>.lib
+# one cell at one corner: simulation, then build/char/<corner>/<cell>.lib
 define CHAR_CELL_RULE
-$(CHAR_DIR)/$(1)/$(2).lib: build/$(2)/$(2).spice char/specs/$(2).tcl $(CHAR_SRC)
+$(CHAR_DIR)/$(1)/$(2)/results.tcl: build/$(2)/$(2).spice char/specs/$(2).tcl $(CHAR_SIM) $(CHAR_DIR)/$(1)/corner.def
 	@tclsh char/run.tcl $(1) $(CHAR_DIR)/$(1)/$(2) $(2) > /dev/null
+$(CHAR_DIR)/$(1)/$(2).lib: $(CHAR_DIR)/$(1)/$(2)/results.tcl $(CHAR_LIB) cells/$(2)/$(2).lef
+	@tclsh char/run.tcl -results $(1) $(CHAR_DIR)/$(1)/$(2) $(2) > /dev/null
 	@cp $(CHAR_DIR)/$(1)/$(2)/$(2).lib $$@
 endef
 $(foreach k,$(CHAR_CORNERS),$(foreach c,$(CHAR_CELLS),$(eval $(call CHAR_CELL_RULE,$(k),$(c)))))
+
+# a corner's definition, rewritten only when it changes (char/corners.tcl)
+$(CHAR_DIR)/%/corner.def: char/corners.tcl
+	@mkdir -p $(@D)
+	@tclsh char/corners.tcl $* > $@.tmp && { cmp -s $@.tmp $@ && rm -f $@.tmp || mv $@.tmp $@; }
 
 define CHAR_CORNER_RULES
 $(CHAR_DIR)/$(1)/stamp: $(foreach c,$(CHAR_CELLS),$(CHAR_DIR)/$(1)/$(c).lib)
@@ -69,7 +92,7 @@ reports/compare_hd.md: char/compare.tcl char/extract_hd.tcl flow/pex.tcl $(CHAR_
 .PHONY: datasheets
 datasheets: build/char/datasheets.stamp
 build/char/datasheets.stamp: char/datasheet.tcl char/render.py reports/compare_hd.md \
-		lib/nodelint_tt_025C_1v80.lib lib/nodelint_ss_100C_1v60.lib $(foreach c,$(CHAR_CELLS),build/$(c)/$(c).gds)
+		$(foreach k,$(CHAR_ALL_CORNERS),lib/nodelint_$(k).lib) $(foreach c,$(CHAR_CELLS),build/$(c)/$(c).gds)
 	@tclsh char/datasheet.tcl datasheets $(CHAR_CELLS)
 	@touch $@
 

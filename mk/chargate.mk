@@ -2,28 +2,33 @@
 # that make -jN runs them side by side (the test runner is serial; it only
 # reads the verdicts, tests/char.test.tcl):
 #   build/char/gate/<corner>/<cell>.points  committed Liberty vs a re-simulation
-#                                           of 5 points per table (corners not
-#                                           regenerated in full by make check)
+#                                           of two points of every table, every
+#                                           leakage state and pin capacitance
+#                                           (every corner but CHAR_FULL, which
+#                                           make check regenerates in full)
 #   build/char/gate/<corner>/<cell>.resim   one arc re-simulated within 10 %
+#                                           (every corner)
 #   build/char/gate/<corner>/<cell>.func    Verilog model vs extracted netlist
-# Each file holds the script's output and last "exit N"; the job itself never
-# fails, so make -k check runs every gate and the test names what failed.
-GATE_POINTS := $(filter-out tt_025C_1v80,$(CHAR_CORNERS))
-GATE_FUNC   := tt_025C_1v80 ss_100C_1v60
-GATE_IN      = build/$(2)/$(2).spice char/specs/$(2).tcl $(CHAR_SRC) char/libcmp.tcl
+# Each file holds the script's output, its CPU and wall time ("gate cpu"
+# line; make bench sums them) and last "exit N"; the job itself never fails,
+# so make -k check runs every gate and the test names what failed.
+GATE_POINTS ?= $(filter-out $(CHAR_FULL),$(CHAR_ALL_CORNERS))
+GATE_RESIM  ?= $(CHAR_ALL_CORNERS)
+GATE_FUNC   ?= tt_025C_1v80 ss_100C_1v60
+GATE_IN      = build/$(2)/$(2).spice char/specs/$(2).tcl $(CHAR_SRC) char/libcmp.tcl build/char/$(1)/corner.def
 
 # $(1) corner, $(2) cell, $(3) kind, $(4) command (the out dir is its last word but one)
 define GATE_RULE
 build/char/gate/$(1)/$(2).$(3): $(call GATE_IN,$(1),$(2)) $(5)
 	@mkdir -p build/char/gate/$(1)
-	@{ $(4) build/char/gate/$(1)/$(2)_$(3) $(2) 2>&1; echo "exit $$$$?"; } > $$@.tmp; mv $$@.tmp $$@
+	@{ TIMEFORMAT='gate cpu %U user %S sys, wall %R s'; time $(4) build/char/gate/$(1)/$(2)_$(3) $(2) 2>&1; echo "exit $$$$?"; } > $$@.tmp 2>&1; mv $$@.tmp $$@
 endef
 $(foreach k,$(GATE_POINTS),$(foreach c,$(CHAR_CELLS),$(eval $(call GATE_RULE,$(k),$(c),points,tclsh char/verify.tcl points $(k),char/verify.tcl cells/$(c)/$(c)_$(k).lib))))
-$(foreach k,$(CHAR_CORNERS),$(foreach c,$(CHAR_CELLS),$(eval $(call GATE_RULE,$(k),$(c),resim,tclsh char/resim.tcl $(k),char/resim.tcl cells/$(c)/$(c)_$(k).lib))))
+$(foreach k,$(GATE_RESIM),$(foreach c,$(CHAR_CELLS),$(eval $(call GATE_RULE,$(k),$(c),resim,tclsh char/resim.tcl $(k),char/resim.tcl cells/$(c)/$(c)_$(k).lib))))
 $(foreach k,$(GATE_FUNC),$(foreach c,$(CHAR_CELLS),$(eval $(call GATE_RULE,$(k),$(c),func,tclsh char/functest.tcl $(k),char/functest.tcl build/macro/views.sum))))
 
 .PHONY: char-gates
 char-gates: $(foreach k,$(GATE_POINTS),$(foreach c,$(CHAR_CELLS),build/char/gate/$(k)/$(c).points)) \
-	$(foreach k,$(CHAR_CORNERS),$(foreach c,$(CHAR_CELLS),build/char/gate/$(k)/$(c).resim)) \
+	$(foreach k,$(GATE_RESIM),$(foreach c,$(CHAR_CELLS),build/char/gate/$(k)/$(c).resim)) \
 	$(foreach k,$(GATE_FUNC),$(foreach c,$(CHAR_CELLS),build/char/gate/$(k)/$(c).func))
 check: char-gates

@@ -1,13 +1,14 @@
 # Domino measurements (issue 4): ngspice on Magic-extracted netlists with R and C,
 # one session per corner; reports char/reports/domino_<corner>.md + PNG plots.
-#   make domino        every corner (tt ss ff hold), about 10 min on 4 cores
+#   make domino        every corner of char/domino/plan.tcl (tt ss ff sscold
+#                      hold), about 2.5 min a corner on a core
 #   make domino-prep   layout variants (keeper W, stack W) built, LVS-checked and
 #                      extracted; hd or4_1 / mux4_1 extracted into build/
 # Not part of `make check`: tests/domino.test.tcl runs a reduced tt bench and
 # checks it against the committed tt report.  Needs gnuplot for the plots.
-DOM_CORNERS := tt ss ff hold
+DOM_CORNERS := $(shell echo 'source char/domino/plan.tcl; puts [dict keys $$plan::corners]' | tclsh)
 DOM_CELLS   := dor4_1 dor8_2 dor16_4 dand4_1 dmux4_2
-DOM_SRC     := char/domino/run.tcl char/domino/bench.tcl char/domino/plan.tcl \
+DOM_SRC     := char/domino/run.tcl char/domino/bench.tcl char/domino/plan.tcl char/corners.tcl \
 	char/domino/report.tcl nodelint/noise_margin.tcl
 .PHONY: domino domino-prep
 domino-prep: build/domino/prep.ok

@@ -1,7 +1,8 @@
-# Views gates (issue 6): Liberty, Verilog, XOR against the kit.
-# `make check` regenerates the tt Liberty in full (build/char/tt_025C_1v80/);
-# ss and ff are re-simulated here at selected points (char/verify.tcl points).
-# Each gate is shown to fail on a damaged input.
+# Views gates (issue 6, corners issue 14): Liberty, Verilog, XOR against the kit.
+# `make check` regenerates the first corner of char/corners.tcl (tt) in full
+# (build/char/tt_025C_1v80/); the other corners are re-simulated at selected
+# points by mk/chargate.mk's jobs (char/verify.tcl points), whose verdicts are
+# read here.  Each gate is shown to fail on a damaged input.
 source $root/char/char.tcl
 source $root/char/libcmp.tcl
 
@@ -17,19 +18,83 @@ test "char: every cell in cells/ has a characterization spec" {
     expect {![llength $miss]} "no char/specs/<cell>.tcl for: $miss"
 }
 
-# --- sta reads every merged Liberty cleanly --------------------------------
+# --- every corner's merged Liberty (issue 14): sta reads it with no warning,
+# it holds every characterized cell and nothing else, its operating conditions
+# are the corner's definition (char/corners.tcl), and each cell has as many
+# leakage_power (one per input state), timing and internal_power groups as at
+# tt (so no corner lost a state or an arc) ------------------------------------
 proc sta_read {lib} {
     set s $::root/build/char/sta_read.tcl
-    writefile $s "read_liberty $lib\nputs \"STA_CELLS \[llength \[get_lib_cells */*\]\]\"\nexit\n"
+    writefile $s "read_liberty $lib\nforeach c \[get_lib_cells */*\] { puts \"STA_CELL \[get_name \$c\]\" }\nexit\n"
     lassign [run sta -no_splash -exit $s] code out
     return $out
 }
+# cell -> {leakage_power timing internal_power} group counts of a Liberty text
+proc lib_group_counts {text} {
+    set n [dict create]
+    foreach part [lrange [split [string map [list "\n  cell (" \x01] $text] \x01] 1 end] {
+        regexp {^(\S+)\)} $part -> c
+        dict set n $c [lmap g {leakage_power timing internal_power} {regexp -all "\n\\s+$g \\(" $part}]
+    }
+    return $n
+}
+proc corner_lib_problems {lib corner cells} {
+    set bad {}
+    set out [sta_read $lib]
+    if {[regexp -nocase -line {^.*(warning|error).*$} $out l]} { lappend bad "sta: $l" }
+    set seen [lsort [lmap {- c} [regexp -all -inline -line {^STA_CELL (\S+)$} $out] {set c}]]
+    foreach c $cells { if {$c ni $seen} { lappend bad "cell $c missing" } }
+    foreach c $seen { if {$c ni $cells} { lappend bad "cell $c has no spec" } }
+    set text [readfile $lib]
+    set C [char::corner $corner]
+    foreach {attr key} {nom_temperature temp nom_voltage vdd} {
+        if {![regexp "\n  $attr : (\\S+);" $text -> v] || $v != [dict get $C $key]} {
+            lappend bad "$attr [expr {[info exists v] ? $v : {-}}], corner $corner says [dict get $C $key]"
+        }
+    }
+    set ref [lib_group_counts [readfile $::root/lib/nodelint_tt_025C_1v80.lib]]
+    dict for {c n} [lib_group_counts $text] {
+        if {[dict exists $ref $c] && $n ne [dict get $ref $c]} {
+            lappend bad "$c: leakage_power/timing/internal_power groups $n, at tt [dict get $ref $c]"
+        }
+    }
+    return $bad
+}
 foreach k $CHAR_CORNERS {
-    test "char: sta reads lib/nodelint_$k.lib with no warning or error, every spec'd cell in it" [list apply {{k cells} {
-        set out [sta_read $::root/lib/nodelint_$k.lib]
-        expect {![regexp -nocase {warning|error} $out]} "sta: [lindex [regexp -inline -line -nocase {.*(warning|error).*} $out] 0]"
-        expect {[regexp {STA_CELLS (\d+)} $out -> n] && $n == [llength $cells]} "sta saw [expr {[info exists n] ? $n : 0}] cells, specs name [llength $cells]: $out"
+    test "char: lib/nodelint_$k.lib: sta reads it with no warning, every characterized cell, corner's conditions, leakage per state and internal power per arc as at tt" [list apply {{k cells} {
+        set bad [corner_lib_problems $::root/lib/nodelint_$k.lib $k $cells]
+        expect {![llength $bad]} "[llength $bad] problem(s): [join [lrange $bad 0 3] {; }]"
     }} $k $char_cells]
+}
+# one cell group cut out of a Liberty text
+proc lib_without_cell {text c} {
+    set a [string first "\n  cell ($c) \{" $text]
+    set b [string first "\n  \}\n" $text $a]
+    return [string replace $text $a [expr {$b + 4}]]
+}
+test "damage: a corner's Liberty without one cell, or with another corner's conditions, or a lost leakage state is flagged" {
+    set k [lindex $::CHAR_CORNERS end]
+    set t [readfile $::root/lib/nodelint_$k.lib]
+    set bad [lib_without_cell $t nand2_1]
+    expect {[string length $bad] < [string length $t]} "no nand2_1 to cut"
+    writefile $::root/build/char/dmg_corner/miss.lib $bad
+    set p [corner_lib_problems $::root/build/char/dmg_corner/miss.lib $k $::char_cells]
+    expect {$p eq {{cell nand2_1 missing}}} "cut nand2_1: $p"
+    # the same file read as another corner's (one of another temperature and
+    # supply): both conditions flagged
+    set C [char::corner $k]
+    foreach o $::CHAR_CORNERS {
+        set O [char::corner $o]
+        if {[dict get $O temp] != [dict get $C temp] && [dict get $O vdd] != [dict get $C vdd]} break
+    }
+    set p [corner_lib_problems $::root/lib/nodelint_$k.lib $o $::char_cells]
+    expect {[llength $p] == 2 && [string match nom_temperature* [lindex $p 0]]} "$k's file read as $o: $p"
+    # one leakage_power group of inv_1 dropped
+    set bad [regsub {(\n  cell \(inv_1\) \{.*?)\n    leakage_power \(\) \{\n[^\}]*\}} $t {\1}]
+    expect {$bad ne $t} "no inv_1 leakage state to drop"
+    writefile $::root/build/char/dmg_corner/leak.lib $bad
+    set p [corner_lib_problems $::root/build/char/dmg_corner/leak.lib $k $::char_cells]
+    expect {[llength $p] == 1 && [string match {inv_1: leakage_power*} [lindex $p 0]]} "dropped leakage state: $p"
 }
 test "damage: sta's complaint about a broken Liberty is seen (misspelt timing_sense)" {
     set t [readfile $root/lib/nodelint_tt_025C_1v80.lib]
@@ -75,14 +140,54 @@ test "damage: a Liberty area off the LEF size and a missing dont_use are flagged
     expect {[llength $p] == 2} "expected 2 problems (inv_1 area, tap dont_use), got: $p"
 }
 
-test "char: lib/nodelint_<corner>.lib is the merge of the committed per-cell Liberty files" {
-    foreach k $::CHAR_CORNERS {
-        lassign [run tclsh $::root/char/merge.tcl $k $::root/build/char/merge_$k.lib {*}$::char_cells] code out
-        expect {$code == 0} "merge $k: $out"
+# the cells whose group in a merged Liberty text differs from the merge of the
+# committed per-cell files (char/merge.tcl)
+proc merge_problems {text k cells} {
+    set m $::root/build/char/merge_$k.lib
+    lassign [run tclsh $::root/char/merge.tcl $k $m {*}$cells] code out
+    if {$code != 0} { return [list "merge $k: $out"] }
+    set want [readfile $m]
+    if {[string trim $want] eq [string trim $text]} { return {} }
+    set bad {}
+    foreach c $cells {
+        set a [string first "\n  cell ($c) \{" $want]; set b [string first "\n  \}\n" $want $a]
+        set x [string first "\n  cell ($c) \{" $text]; set y [string first "\n  \}\n" $text $x]
+        if {$x < 0 || [string range $want $a $b] ne [string range $text $x $y]} { lappend bad "$c differs from cells/$c/${c}_$k.lib" }
+    }
+    if {![llength $bad]} { lappend bad "header differs from char::lib_header" }
+    return $bad
+}
+foreach k $CHAR_CORNERS {
+    test "char: committed lib/nodelint_$k.lib is the merge of the committed per-cell Liberty files" [list apply {{k} {
         lassign [run git -C $::root show HEAD:lib/nodelint_$k.lib] code committed
         expect {$code == 0} "lib/nodelint_$k.lib not committed"
-        expect {[string trim $committed] eq [string trim [readfile $::root/build/char/merge_$k.lib]]} "lib/nodelint_$k.lib differs from the merge of the cells' files"
-    }
+        set bad [merge_problems $committed $k $::char_cells]
+        expect {![llength $bad]} [join [lrange $bad 0 3] {; }]
+    }} $k]
+}
+# one leakage value (the first state of CELL) times 10
+proc leak_times10 {text c} {
+    set a [string first "\n  cell ($c) \{" $text]
+    set v [string first "      value : " $text $a]
+    set e [string first ";" $text $v]
+    set x [string range $text [expr {$v + 14}] [expr {$e - 1}]]
+    return [string replace $text [expr {$v + 14}] [expr {$e - 1}] [char::fmt [expr {$x * 10}]]]
+}
+test "damage: one leakage value off by 10x in one corner's files is caught (merged file: the merge check; per-cell file: the points gate's results)" {
+    set k ff_100C_1v95
+    expect {$k in $::CHAR_CORNERS && $k ne [lindex $::CHAR_CORNERS 0]} "no corner $k other than the fully regenerated one"
+    set bad [leak_times10 [readfile $::root/lib/nodelint_$k.lib] inv_1]
+    expect {$bad ne [readfile $::root/lib/nodelint_$k.lib]} "no inv_1 leakage to damage"
+    set p [merge_problems $bad $k $::char_cells]
+    expect {$p eq {{inv_1 differs from cells/inv_1/inv_1_ff_100C_1v95.lib}}} "merged file: $p"
+    # the per-cell file against what the points gate of make check re-simulated
+    set d $::root/build/char/gate/$k/inv_1_points
+    expect {[file exists $d/results.tcl]} "$d/results.tcl missing: make check did not run the points gate at $k"
+    writefile $::root/build/char/dmg_leak/inv_1.lib [leak_times10 [readfile $::root/cells/inv_1/inv_1_$k.lib] inv_1]
+    lassign [run tclsh $::root/char/verify.tcl compare $k $d $::root/build/char/dmg_leak/inv_1.lib inv_1] code out
+    expect {$code == 1 && [regexp {leakage} $out]} "points comparison missed the 10x leakage: $out"
+    lassign [run tclsh $::root/char/verify.tcl compare $k $d $::root/cells/inv_1/inv_1_$k.lib inv_1] code out
+    expect {$code == 0} "the undamaged inv_1 at $k fails the same comparison: $out"
 }
 
 # --- committed Liberty equals the regenerated one ---------------------------
@@ -107,7 +212,7 @@ proc gate_failures {kind corner cells} {
     return $bad
 }
 foreach k [lrange $CHAR_CORNERS 1 end] {
-    test "char: committed $k Liberty equals a re-simulation of 5 points per table (5 %; transition, energy 8 %)" [list apply {{k} {
+    test "char: committed $k Liberty equals a re-simulation of two points of every table, every leakage state and pin capacitance (5 %; transition, energy 8 %)" [list apply {{k} {
         set bad [gate_failures points $k $::char_cells]
         expect {![llength $bad]} "[llength $bad] cell(s): [join [lrange $bad 0 3] {; }]"
     }} $k]
@@ -153,7 +258,8 @@ test "damage: a Liberty whose inv_2 cell_fall table is halved fails the re-simul
     expect {$bad ne $t} "no table to damage"
     file mkdir $::root/build/char/dmg_resim
     writefile $::root/build/char/dmg_resim/inv_2.lib $bad
-    lassign [run tclsh $::root/char/resim.tcl -lib $::root/build/char/dmg_resim/%c.lib tt_025C_1v80 $::root/build/char/dmg_resim inv_2] code out
+    # the SPICE values of the resim gate of make check (the same deck: not simulated twice)
+    lassign [run tclsh $::root/char/resim.tcl -lib $::root/build/char/dmg_resim/%c.lib -measured $::root/build/char/gate/tt_025C_1v80/%c_resim tt_025C_1v80 $::root/build/char/dmg_resim inv_2] code out
     expect {$code == 1 && [regexp {FAIL} $out]} "re-simulation passed a halved cell_fall table: $out"
 }
 
@@ -205,7 +311,8 @@ test "damage: a Verilog model with buf_4 written as an inverter fails the functi
     set bad [regsub {(module buf_4 .*?assign X = )A;} $v {\1~A;}]
     expect {$bad ne $v} "no buf_4 model to damage"
     writefile $::root/build/char/dmg_func/nodelint.v $bad
-    lassign [run tclsh $::root/char/functest.tcl -v $::root/build/char/dmg_func/nodelint.v tt_025C_1v80 $::root/build/char/dmg_func buf_4 inv_1] code out
+    # the SPICE side of the func gates of make check (not simulated twice)
+    lassign [run tclsh $::root/char/functest.tcl -v $::root/build/char/dmg_func/nodelint.v -spice $::root/build/char/gate/tt_025C_1v80/%c_func tt_025C_1v80 $::root/build/char/dmg_func buf_4 inv_1] code out
     expect {$code == 1 && [regexp {buf_4\s+FAIL} $out] && [regexp {inv_1\s+pass} $out]} "functional test did not single out buf_4: $out"
 }
 

@@ -147,7 +147,7 @@ proc dt::compare {res row} {
 
 test "domino reports: every corner's report is committed with its tables and plots" {apply {{} {
     global root
-    foreach c {tt ss ff hold} {
+    foreach c [dict keys $::plan::corners] {
         set p $root/char/reports/domino_$c.md
         expect {[file exists $p]} "$p: missing (make domino)"
         set md [readfile $p]
@@ -178,7 +178,7 @@ test "domino quick bench (tt, extracted dor4_1) agrees with the committed tt rep
 
 test "domino reports: hold keeps X low, charge sharing stays above the inverter's switching point" {apply {{} {
     global root
-    foreach c {tt ss ff hold} {
+    foreach c [dict keys $::plan::corners] {
         set md [readfile $root/char/reports/domino_$c.md]
         foreach cell $::plan::domino {
             expect {[regexp "\\| $cell \\| \[0-9.\]+ \\| -?\[0-9.\]+ \\| -?\[0-9.\]+ \\| yes \\|" $md]} "$c: $cell does not hold X low"

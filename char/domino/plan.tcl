@@ -1,13 +1,20 @@
 # What the domino benches run: corners, sweeps, the clock they are judged
 # against.  Read by char/domino/run.tcl and tests/domino.test.tcl.
+source [file join [file dirname [file normalize [info script]]] .. corners.tcl]
 namespace eval plan {
-    # corner: model section, temperature (C), supply (V)
-    variable corners {
-        tt   {lib tt temp 25  vdd 1.80}
-        ss   {lib ss temp 100 vdd 1.60}
-        ff   {lib ff temp -40 vdd 1.95}
-        hold {lib ff temp 125 vdd 1.95}
+    # corner: model section, temperature (C), supply (V).  The signoff
+    # corners are char::corners (char/corners.tcl) by name: the domino
+    # figures are measured at tt, both slow corners (ss hot, and ss cold where
+    # temperature inversion can make it the slower) and ff cold; ff hot and tt
+    # hot are bounded by `hold`, a stress corner beyond signoff (ff models at
+    # 125 C: more leakage against the keeper than ff_100C_1v95 or tt_100C_1v80)
+    variable corners {}
+    foreach {k sign} {tt tt_025C_1v80 ss ss_100C_1v60 ff ff_n40C_1v95 sscold ss_n40C_1v60} {
+        set C [dict get $::char::corners $sign]
+        dict set corners $k [list lib [dict get $C model] temp [dict get $C temp] vdd [dict get $C vdd] signoff $sign]
     }
+    dict set corners hold {lib ff temp 125 vdd 1.95 signoff -}
+    unset k sign C
     # target clock 1 GHz, 50 % duty: the evaluation window is 0.5 ns; the
     # leakage hold keeps CLK high for 10 ns (20 windows)
     variable period 1.0e-9

@@ -9,8 +9,9 @@
 #   tclsh char/domino/run.tcl report CORNER   char/reports/domino_CORNER.md + PNGs
 #   tclsh char/domino/run.tcl quick           reduced bench (tt, dor4_1 as built):
 #                                             build/domino/quick/ (used by the test)
-# CORNER: tt (25 C 1.80 V), ss (100 C 1.60 V), ff (-40 C 1.95 V), hold (ff models
-# 125 C 1.95 V: the worst-leakage case).
+# CORNER: tt (25 C 1.80 V), ss (100 C 1.60 V), ff (-40 C 1.95 V), sscold (ss
+# models -40 C 1.60 V), hold (ff models 125 C 1.95 V: the worst-leakage case);
+# char/domino/plan.tcl takes the first four from the signoff corners.
 set root [file normalize [file dirname [info script]]/../..]
 source $root/flow/util.tcl
 source $root/nodelint/noise_margin.tcl
@@ -103,12 +104,12 @@ lassign $argv cmd corner
 switch -- $cmd {
     prep { prep }
     bench {
-        if {![dict exists $::plan::corners $corner]} { fail "run.tcl: unknown corner '$corner' (tt ss ff hold)" 2 }
+        if {![dict exists $::plan::corners $corner]} { fail "run.tcl: unknown corner '$corner' ([dict keys $::plan::corners])" 2 }
         bench $corner 0
     }
     quick { bench tt 1 }
     report {
-        if {![dict exists $::plan::corners $corner]} { fail "run.tcl: unknown corner '$corner' (tt ss ff hold)" 2 }
+        if {![dict exists $::plan::corners $corner]} { fail "run.tcl: unknown corner '$corner' ([dict keys $::plan::corners])" 2 }
         report $corner
     }
     default { fail "usage: run.tcl prep | bench CORNER | report CORNER | quick" 2 }

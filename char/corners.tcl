@@ -1,0 +1,37 @@
+# The signoff corners: the one list.  char/char.tcl sources it; mk/char.mk
+# and the tests read the names from it:
+#   tclsh char/corners.tcl          the names, one line, in this order
+#   tclsh char/corners.tcl NAME     one corner's definition (a Tcl dict)
+# The first is the corner make check regenerates in full (the others are
+# gated by re-simulated points, mk/chargate.mk, char/verify.tcl).
+# name -> model section, temperature (C), supply (V), phase-length factor
+# (the slow corners' edges need longer phases to settle; char::run_corner
+# fails on an output that has not, so a factor too small cannot pass).
+#   tt_025C_1v80  typical
+#   ss_100C_1v60  slow, hot: the setup corner
+#   ff_n40C_1v95  fast, cold: the hold corner
+#   ss_n40C_1v60  slow, cold: temperature inversion (at low VDD the higher
+#                 threshold in the cold can outweigh the mobility gain; which
+#                 ss corner is slower is measured per arc, not assumed)
+#   ff_100C_1v95  fast, hot: worst leakage
+#   tt_100C_1v80  typical at the hot end (leakage and EM at nominal process)
+namespace eval char {
+    variable corners {
+        tt_025C_1v80 {model tt temp 25  vdd 1.80 pscale 1.0}
+        ss_100C_1v60 {model ss temp 100 vdd 1.60 pscale 2.0}
+        ff_n40C_1v95 {model ff temp -40 vdd 1.95 pscale 1.0}
+        ss_n40C_1v60 {model ss temp -40 vdd 1.60 pscale 2.0}
+        ff_100C_1v95 {model ff temp 100 vdd 1.95 pscale 1.0}
+        tt_100C_1v80 {model tt temp 100 vdd 1.80 pscale 1.0}
+    }
+}
+
+# run as a script: print the names, or one corner's definition
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {![llength $::argv]} { puts [dict keys $char::corners]; exit 0 }
+    set k [lindex $::argv 0]
+    if {![dict exists $char::corners $k]} {
+        puts stderr "char/corners.tcl: unknown corner $k (known: [dict keys $char::corners])"; exit 2
+    }
+    puts [list $k [dict get $char::corners $k]]
+}

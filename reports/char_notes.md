@@ -93,14 +93,50 @@ dor4_1, dor8_2, dor16_4, dand4_1, dmux4_2 (X = CLK & f(inputs)):
   phase before the read. cam_ml_2: ML is the line the bits pull down, taken
   as an input (MATCH = ML); PCH_N has its capacitance only.
 
+## Corners
+
+The six signoff corners are `char::corners` in `char/corners.tcl`, the one
+list: mk/char.mk reads the names by running it (`tclsh char/corners.tcl`),
+the tests and char/domino/plan.tcl read the Tcl dict.
+
+| corner | models | temperature C | VDD V | phase factor | why |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | tt | 25 | 1.80 | 1.0 | typical; regenerated in full by `make check` |
+| ss_100C_1v60 | ss | 100 | 1.60 | 2.0 | slow, hot: setup |
+| ff_n40C_1v95 | ff | -40 | 1.95 | 1.0 | fast, cold: hold |
+| ss_n40C_1v60 | ss | -40 | 1.60 | 2.0 | slow, cold: temperature inversion |
+| ff_100C_1v95 | ff | 100 | 1.95 | 1.0 | fast, hot: worst leakage |
+| tt_100C_1v80 | tt | 100 | 1.80 | 1.0 | typical process at the hot end |
+
+Every characterized cell is in every corner's Liberty with the same groups:
+one `leakage_power` per input state (`when`; every state up to 5 inputs,
+beyond that all low, all high and each input alone high) and its mean as
+`cell_leakage_power`, `internal_power` per timing arc, latch setup/hold
+(`setup_falling`/`hold_falling`) at every corner. The domino benches
+(`make domino`) run at tt, ss, ff and sscold (= tt_025C_1v80, ss_100C_1v60,
+ff_n40C_1v95, ss_n40C_1v60, read from char/corners.tcl) and at `hold`, ff
+models at 125 C, a stress corner beyond signoff that bounds ff_100C_1v95 and
+tt_100C_1v80 for the keeper and leakage figures. The macro Liberty
+(block/rf32x16/views) is made at tt_025C_1v80 and ss_100C_1v60.
+
 ## CI and `make`
 
 - `make` regenerates every corner in full (cells/<c>/<c>_<corner>.lib,
   lib/nodelint_<corner>.lib), lib/nodelint.v, reports/compare_hd.md and the
-  datasheets.
-- `make check` (so `make test`) regenerates tt in full; tests/char.test.tcl
-  compares it with the committed files (every word equal, numbers within
-  0.5 % + 1e-5), re-simulates five points per table at ss and ff (2 %,
-  internal energy 5 %), re-simulates one arc of every cell in a deck of its
-  own at every corner (10 %), runs the Verilog-vs-SPICE vectors at tt and ss,
-  the KLayout XOR against the kit, and the damaged copies.
+  datasheets. Per cell and corner two steps: the simulation
+  (build/char/<corner>/<cell>/results.tcl, rerun when the extracted netlist,
+  the spec, char/char.tcl, char/run.tcl or the corner's own definition
+  changed: build/char/<corner>/corner.def is rewritten only when its line of
+  char/corners.tcl changes, so a new corner simulates that corner only) and
+  the Liberty written from its results (rerun alone when char/liberty.tcl or
+  the cell's LEF changed). A second `make views` does nothing.
+- `make check` (so `make test`) regenerates the first corner (tt) in full;
+  tests/char.test.tcl compares it with the committed files (every word equal,
+  numbers included). At each of the other five corners the points gate
+  re-simulates two points of every table (the centre and one table corner; the
+  table corner turns with the corner, so the five together check all four),
+  every leakage state, the mean leakage and every pin capacitance (5 %;
+  transition and internal energy 8 %). One arc of every cell is re-simulated
+  in a deck of its own at every corner (10 %); the Verilog-vs-SPICE vectors run
+  at tt and ss; then the KLayout XOR against the kit and the damaged copies.
+
