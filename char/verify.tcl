@@ -22,7 +22,9 @@
 #       compare LIBFILE with the results in DIR (from `points` or char/run.tcl):
 #       the damage test of the gate (a Liberty with one delay halved).
 #   Options (before the mode): -ref FILE-PATTERN  compare against files named by
-#   FILE-PATTERN (%c = cell, %k = corner) instead of git HEAD.
+#   FILE-PATTERN (%c = cell, %k = corner) instead of git HEAD; -points LIST
+#   the table points {i j} to re-simulate instead of gate_points (the five of
+#   the three-corner gate, {0 0} {0 6} {3 3} {6 0} {6 6}, to measure its cost).
 # Exit 0 when equal, 1 with the differences listed, 2 on bad input.
 set here [file dirname [file normalize [info script]]]
 source $here/char.tcl
@@ -30,9 +32,10 @@ source $here/liberty.tcl
 source $here/libcmp.tcl
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 set REL 0; set PREL 0.05; set TREL 0.08; set ABS 1e-5
-set ref ""
+set ref ""; set pts ""
 if {[lindex $argv 0] eq "-ref"} { set ref [lindex $argv 1]; set argv [lrange $argv 2 end] }
-if {[llength $argv] < 4} { puts stderr "usage: tclsh char/verify.tcl ?-ref PAT? full|points|compare CORNER DIR ..."; exit 2 }
+if {[lindex $argv 0] eq "-points"} { set pts [lindex $argv 1]; set argv [lrange $argv 2 end] }
+if {[llength $argv] < 4} { puts stderr "usage: tclsh char/verify.tcl ?-ref PAT? ?-points LIST? full|points|compare CORNER DIR ..."; exit 2 }
 set argv [lassign $argv mode corner dir]
 
 proc committed {c corner} {
@@ -73,7 +76,7 @@ if {[catch {
             set tol "exact equality"
         }
         points {
-            set char::points [gate_points $corner]
+            set char::points [expr {$pts ne "" ? $pts : [gate_points $corner]}]
             lassign [char::run_corner $corner $argv $dir] res secs
             foreach c $argv {
                 set L [dict get [char::lib_parse [committed $c $corner]] $c]

@@ -1,7 +1,7 @@
 # Domino measurements (issue 4): ngspice on Magic-extracted netlists with R and C,
 # one session per corner; reports char/reports/domino_<corner>.md + PNG plots.
-#   make domino        every corner of char/domino/plan.tcl (tt ss ff sscold
-#                      hold), about 2.5 min a corner on a core
+#   make domino        every corner of char/domino/plan.tcl (tt ss ff hold),
+#                      about 10 min on 4 cores
 #   make domino-prep   layout variants (keeper W, stack W) built, LVS-checked and
 #                      extracted; hd or4_1 / mux4_1 extracted into build/
 # Not part of `make check`: tests/domino.test.tcl runs a reduced tt bench and

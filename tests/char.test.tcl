@@ -174,12 +174,13 @@ proc leak_times10 {text c} {
     return [string replace $text [expr {$v + 14}] [expr {$e - 1}] [char::fmt [expr {$x * 10}]]]
 }
 test "damage: one leakage value off by 10x in one corner's files is caught (merged file: the merge check; per-cell file: the points gate's results)" {
-    set k ff_100C_1v95
-    expect {$k in $::CHAR_CORNERS && $k ne [lindex $::CHAR_CORNERS 0]} "no corner $k other than the fully regenerated one"
+    # the last corner (never the first, which make check regenerates in full)
+    set k [lindex $::CHAR_CORNERS end]
+    expect {[llength $::CHAR_CORNERS] > 1} "one corner only: no points gate to damage"
     set bad [leak_times10 [readfile $::root/lib/nodelint_$k.lib] inv_1]
     expect {$bad ne [readfile $::root/lib/nodelint_$k.lib]} "no inv_1 leakage to damage"
     set p [merge_problems $bad $k $::char_cells]
-    expect {$p eq {{inv_1 differs from cells/inv_1/inv_1_ff_100C_1v95.lib}}} "merged file: $p"
+    expect {$p eq [list "inv_1 differs from cells/inv_1/inv_1_$k.lib"]} "merged file: $p"
     # the per-cell file against what the points gate of make check re-simulated
     set d $::root/build/char/gate/$k/inv_1_points
     expect {[file exists $d/results.tcl]} "$d/results.tcl missing: make check did not run the points gate at $k"

@@ -2,14 +2,13 @@
 # against.  Read by char/domino/run.tcl and tests/domino.test.tcl.
 source [file join [file dirname [file normalize [info script]]] .. corners.tcl]
 namespace eval plan {
-    # corner: model section, temperature (C), supply (V).  The signoff
-    # corners are char::corners (char/corners.tcl) by name: the domino
-    # figures are measured at tt, both slow corners (ss hot, and ss cold where
-    # temperature inversion can make it the slower) and ff cold; ff hot and tt
-    # hot are bounded by `hold`, a stress corner beyond signoff (ff models at
-    # 125 C: more leakage against the keeper than ff_100C_1v95 or tt_100C_1v80)
+    # corner: model section, temperature (C), supply (V).  tt, ss and ff are
+    # signoff corners of char::corners (char/corners.tcl), read by name;
+    # `hold` is a stress corner beyond signoff (ff models at 125 C: more
+    # leakage against the keeper than ff_100C_1v95 or tt_100C_1v80, which it
+    # bounds for the keeper, hold and noise-margin figures)
     variable corners {}
-    foreach {k sign} {tt tt_025C_1v80 ss ss_100C_1v60 ff ff_n40C_1v95 sscold ss_n40C_1v60} {
+    foreach {k sign} {tt tt_025C_1v80 ss ss_100C_1v60 ff ff_n40C_1v95} {
         set C [dict get $::char::corners $sign]
         dict set corners $k [list lib [dict get $C model] temp [dict get $C temp] vdd [dict get $C vdd] signoff $sign]
     }

@@ -9,9 +9,9 @@
 #   tclsh char/domino/run.tcl report CORNER   char/reports/domino_CORNER.md + PNGs
 #   tclsh char/domino/run.tcl quick           reduced bench (tt, dor4_1 as built):
 #                                             build/domino/quick/ (used by the test)
-# CORNER: tt (25 C 1.80 V), ss (100 C 1.60 V), ff (-40 C 1.95 V), sscold (ss
-# models -40 C 1.60 V), hold (ff models 125 C 1.95 V: the worst-leakage case);
-# char/domino/plan.tcl takes the first four from the signoff corners.
+# CORNER: tt (25 C 1.80 V), ss (100 C 1.60 V), ff (-40 C 1.95 V), hold (ff models
+# 125 C 1.95 V: the worst-leakage case); char/domino/plan.tcl reads the first
+# three from the signoff corners (char/corners.tcl).
 set root [file normalize [file dirname [info script]]/../..]
 source $root/flow/util.tcl
 source $root/nodelint/noise_margin.tcl

@@ -113,10 +113,12 @@ one `leakage_power` per input state (`when`; every state up to 5 inputs,
 beyond that all low, all high and each input alone high) and its mean as
 `cell_leakage_power`, `internal_power` per timing arc, latch setup/hold
 (`setup_falling`/`hold_falling`) at every corner. The domino benches
-(`make domino`) run at tt, ss, ff and sscold (= tt_025C_1v80, ss_100C_1v60,
-ff_n40C_1v95, ss_n40C_1v60, read from char/corners.tcl) and at `hold`, ff
-models at 125 C, a stress corner beyond signoff that bounds ff_100C_1v95 and
-tt_100C_1v80 for the keeper and leakage figures. The macro Liberty
+(`make domino`, char/reports/domino_<corner>.md) run at tt, ss and ff (=
+tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, read from char/corners.tcl) and at
+`hold`, ff models at 125 C, a stress corner beyond signoff that bounds
+ff_100C_1v95 and tt_100C_1v80 for the keeper, hold and leakage figures; a
+domino report at ss_n40C_1v60 (the cold slow corner, for the delay ratios) is
+not made yet. The macro Liberty
 (block/rf32x16/views) is made at tt_025C_1v80 and ss_100C_1v60.
 
 ## CI and `make`
