@@ -10,7 +10,7 @@ not here, and on a row here with a field missing.
 |---|---|---|---|---|---|---|
 | dor4-ramp200 | dor4_1 A->X rise / sky130_fd_sc_hd__or4_1 A->X rise, ideal 200 ps input ramp, 10 fF | <= 0.50 | 0.53 tt, 0.51 ss, 0.51 ff, 0.52 hold (ff 125 C) | every domino corner, extracted | make domino (char/reports/domino_<corner>.md) | 17 |
 | dor4-ramp400 | dor4_1 A->X rise / or4_1 A->X rise, ideal 400 ps input ramp, 10 fF | <= 0.50 | 0.57 tt, 0.56 ss, 0.54 ff, 0.54 hold (ff 125 C) | every domino corner, extracted | make domino (char/reports/domino_<corner>.md) | 17 |
-| dor4-centre | dor4_1 A->X rise / or4_1 A->X rise at the Liberty centre (0.1225 ns, 8.66 fF) | <= 0.50 | 0.55 | tt_025C_1v80, extracted | make views (reports/compare_hd.md) | 17 |
+| dor4-centre | dor4_1 A->X rise / or4_1 A->X rise at the Liberty centre (0.1225 ns, 8.66 fF) | <= 0.50 | 0.58 | tt_025C_1v80, extracted | make views (reports/compare_hd.md) | 17 |
 | dor4-area | dor4_1 area / or4_1 area | <= 4x | 7.0x | - | make views (reports/compare_hd.md) | 17 |
 | dor4-energy | dor4_1 energy per evaluate+precharge cycle / or4_1's | <= 2x | 2.85x | tt_025C_1v80, extracted | make views (reports/compare_hd.md) | 17 |
 | rf-area | rf32x16 die area / the same array from sky130_fd_sc_hd cells | <= 1.2x | 1.70x | - | make macro; make macro-hd (block/rf32x16/report.md) | 17 |
