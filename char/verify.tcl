@@ -7,10 +7,10 @@
 #       extraction is canonical and ngspice deterministic, so a regeneration
 #       is byte-identical (the differences are listed number by number).
 #   tclsh char/verify.tcl points CORNER DIR CELL...
-#       re-simulate two points of every table (its centre and one of its four
-#       corners, gate_points: the corner of the table turns with the corner's
-#       place in char::corners, so the five corners not regenerated in full
-#       together check all four table corners; every arc and edge) plus pin
+#       re-simulate points of every table (its centre and the corner's share
+#       of its four corners, gate_points: dealt over the corners not
+#       regenerated in full, which together check all four; every arc and
+#       edge) plus pin
 #       capacitance, every leakage state and the cell's mean leakage
 #       in one ngspice session and compare with the committed tables within
 #       PREL (5 %: delay, capacitance, leakage; TREL 8 %: transition and
@@ -51,14 +51,22 @@ proc committed {c corner} {
 }
 
 # the table points the points gate re-simulates at a corner: the centre and
-# one table corner, turning with the corner's place in char::corners (the
-# first corner is regenerated in full by make check and not point-checked).
-# Two points instead of five keep the gate's cost flat as corners are added
-# (measured: the cost of a point run grows with its instances).
+# the corner's share of the four table corners, dealt round-robin over the
+# corners after the first (which make check regenerates in full): each table
+# corner is checked at some corner, every corner checks at least one.  With
+# two gated corners each checks three points, with four or more two; the
+# five-point gate of three corners re-simulated ten point sets, six corners
+# re-simulate ten again (the cost of a point run grows with its instances).
 proc gate_points {corner} {
-    set i [lsearch [dict keys $char::corners] $corner]
-    set edge [lindex {{6 6} {0 0} {0 6} {6 0}} [expr {max($i - 1, 0) % 4}]]
-    return [list {3 3} $edge]
+    set gated [lrange [dict keys $char::corners] 1 end]
+    set i [lsearch $gated $corner]
+    set n [llength $gated]
+    set pts [list {3 3}]
+    if {$i < 0} { return $pts }
+    foreach e {{6 6} {0 0} {0 6} {6 0}} j {0 1 2 3} {
+        if {$j % $n == $i || ($n > 4 && $j == $i % 4)} { lappend pts $e }
+    }
+    return $pts
 }
 
 set bad {}; set nval 0

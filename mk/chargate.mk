@@ -2,8 +2,10 @@
 # that make -jN runs them side by side (the test runner is serial; it only
 # reads the verdicts, tests/char.test.tcl):
 #   build/char/gate/<corner>/<cell>.points  committed Liberty vs a re-simulation
-#                                           of two points of every table, every
-#                                           leakage state and pin capacitance
+#                                           of the centre and a share of the
+#                                           corners of every table (verify.tcl
+#                                           gate_points), every leakage state
+#                                           and pin capacitance
 #                                           (every corner but CHAR_FULL, which
 #                                           make check regenerates in full)
 #   build/char/gate/<corner>/<cell>.resim   one arc re-simulated within 10 %

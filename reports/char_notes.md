@@ -134,9 +134,10 @@ not made yet. The macro Liberty
   the cell's LEF changed). A second `make views` does nothing.
 - `make check` (so `make test`) regenerates the first corner (tt) in full;
   tests/char.test.tcl compares it with the committed files (every word equal,
-  numbers included). At each of the other five corners the points gate
-  re-simulates two points of every table (the centre and one table corner; the
-  table corner turns with the corner, so the five together check all four),
+  numbers included). At each of the other corners the points gate
+  re-simulates the centre of every table and its share of the four table
+  corners (dealt round-robin over those corners, so together they check all
+  four; char/verify.tcl gate_points),
   every leakage state, the mean leakage and every pin capacitance (5 %;
   transition and internal energy 8 %). One arc of every cell is re-simulated
   in a deck of its own at every corner (10 %); the Verilog-vs-SPICE vectors run
