@@ -15,14 +15,19 @@
 #                 ss corner is slower is measured per arc, not assumed)
 #   ff_100C_1v95  fast, hot: worst leakage
 #   tt_100C_1v80  typical at the hot end (leakage and EM at nominal process)
+# Not yet in the list (issue 14; their views were not made yet: on the
+# shared machine one corner of the 51 cells took about an hour on 3 jobs).
+# Each goes in by moving its line into the list and running `make views`,
+# which simulates that corner only (the other corners' corner.def do not
+# change), then committing cells/*/*_<corner>.lib and lib/:
+#       ss_n40C_1v60 {model ss temp -40 vdd 1.60 pscale 2.0}
+#       ff_100C_1v95 {model ff temp 100 vdd 1.95 pscale 1.0}
+#       tt_100C_1v80 {model tt temp 100 vdd 1.80 pscale 1.0}
 namespace eval char {
     variable corners {
         tt_025C_1v80 {model tt temp 25  vdd 1.80 pscale 1.0}
         ss_100C_1v60 {model ss temp 100 vdd 1.60 pscale 2.0}
         ff_n40C_1v95 {model ff temp -40 vdd 1.95 pscale 1.0}
-        ss_n40C_1v60 {model ss temp -40 vdd 1.60 pscale 2.0}
-        ff_100C_1v95 {model ff temp 100 vdd 1.95 pscale 1.0}
-        tt_100C_1v80 {model tt temp 100 vdd 1.80 pscale 1.0}
     }
 }
 

@@ -174,7 +174,7 @@ inverter; the line's evaluating cells and its sense cell carry those.
 | `make macro` / `make macro-ci` | block/rf32x16: the 32x16 latch-array macro (full size) / the reduced 8x4 macro run in CI; report in block/rf32x16/report.md |
 | `make macro-spice` / `make macro-hd` | the full macro at transistor level (ngspice tt/ss, its Liberty) / the same array from sky130_fd_sc_hd cells for comparison |
 | `make domino`, `make char-array` | the domino and array measurements (reports in char/reports/) |
-| `make views`, `make datasheets` | Liberty per cell and corner at the six signoff corners of char/corners.tcl (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, ss_n40C_1v60, ff_100C_1v95, tt_100C_1v80; cells/<c>/<c>_<corner>.lib, lib/nodelint_<corner>.lib), lib/nodelint.v, datasheets/<c>.md, reports/compare_hd.md (part of `make`; one ngspice session per cell and corner under make -jN, a cell re-simulated only when its netlist, spec, the characterizer or its corner changed; how: reports/char_notes.md) |
+| `make views`, `make datasheets` | Liberty per cell and corner at the signoff corners of char/corners.tcl (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; ss_n40C_1v60, ff_100C_1v95, tt_100C_1v80 defined there, not characterized yet; cells/<c>/<c>_<corner>.lib, lib/nodelint_<corner>.lib), lib/nodelint.v, datasheets/<c>.md, reports/compare_hd.md (part of `make`; one ngspice session per cell and corner under make -jN, a cell re-simulated only when its netlist, spec, the characterizer or its corner changed; how: reports/char_notes.md) |
 | `make bench` | nodelint (on 2 cores: `taskset -c 0,1`) and characterization timings: every corner of every cell from nothing on 2 and 8 cores, and the CPU of the last make check's characterization gates (build/bench/char.md) |
 
 Usage of the kit itself: `nodelint/nodelint [--template NAME|FILE] [--lef FILE] LAYOUT [CELL]`

@@ -95,18 +95,20 @@ dor4_1, dor8_2, dor16_4, dand4_1, dmux4_2 (X = CLK & f(inputs)):
 
 ## Corners
 
-The six signoff corners are `char::corners` in `char/corners.tcl`, the one
+The signoff corners are `char::corners` in `char/corners.tcl`, the one
 list: mk/char.mk reads the names by running it (`tclsh char/corners.tcl`),
-the tests and char/domino/plan.tcl read the Tcl dict.
+the tests and char/domino/plan.tcl read the Tcl dict. Issue 14 asks for six;
+three are characterized (in the list), three are defined in the file's
+comment and go in one at a time (`make views` then simulates that corner only).
 
-| corner | models | temperature C | VDD V | phase factor | why |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | tt | 25 | 1.80 | 1.0 | typical; regenerated in full by `make check` |
-| ss_100C_1v60 | ss | 100 | 1.60 | 2.0 | slow, hot: setup |
-| ff_n40C_1v95 | ff | -40 | 1.95 | 1.0 | fast, cold: hold |
-| ss_n40C_1v60 | ss | -40 | 1.60 | 2.0 | slow, cold: temperature inversion |
-| ff_100C_1v95 | ff | 100 | 1.95 | 1.0 | fast, hot: worst leakage |
-| tt_100C_1v80 | tt | 100 | 1.80 | 1.0 | typical process at the hot end |
+| corner | models | temperature C | VDD V | phase factor | why | views |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | tt | 25 | 1.80 | 1.0 | typical; regenerated in full by `make check` | yes |
+| ss_100C_1v60 | ss | 100 | 1.60 | 2.0 | slow, hot: setup | yes |
+| ff_n40C_1v95 | ff | -40 | 1.95 | 1.0 | fast, cold: hold | yes |
+| ss_n40C_1v60 | ss | -40 | 1.60 | 2.0 | slow, cold: temperature inversion | not yet |
+| ff_100C_1v95 | ff | 100 | 1.95 | 1.0 | fast, hot: worst leakage | not yet |
+| tt_100C_1v80 | tt | 100 | 1.80 | 1.0 | typical process at the hot end | not yet |
 
 Every characterized cell is in every corner's Liberty with the same groups:
 one `leakage_power` per input state (`when`; every state up to 5 inputs,
