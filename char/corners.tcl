@@ -31,12 +31,25 @@ namespace eval char {
     }
 }
 
-# run as a script: print the names, or one corner's definition
+# run as a script: print the names, or one corner's definition, or
+#   tclsh char/corners.tcl -write DIR NAME...
+# write DIR/NAME/corner.def for each corner, only where it changed (mk/char.mk
+# does this when it reads the makefiles: the file's date then moves only when
+# the corner's line does, and make -n shows no work that make would not do)
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {![llength $::argv]} { puts [dict keys $char::corners]; exit 0 }
-    set k [lindex $::argv 0]
-    if {![dict exists $char::corners $k]} {
-        puts stderr "char/corners.tcl: unknown corner $k (known: [dict keys $char::corners])"; exit 2
+    set write [expr {[lindex $::argv 0] eq "-write"}]
+    if {$write} { set ::argv [lassign $::argv - dir] }
+    foreach k $::argv {
+        if {![dict exists $char::corners $k]} {
+            puts stderr "char/corners.tcl: unknown corner $k (known: [dict keys $char::corners])"; exit 2
+        }
+        set def [list $k [dict get $char::corners $k]]
+        if {!$write} { puts $def; continue }
+        set p $dir/$k/corner.def
+        if {[file exists $p]} { set f [open $p]; set old [read -nonewline $f]; close $f; if {$old eq $def} continue }
+        file mkdir $dir/$k
+        set f [open $p.tmp w]; puts $f $def; close $f
+        file rename -force $p.tmp $p
     }
-    puts [list $k [dict get $char::corners $k]]
 }

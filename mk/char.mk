@@ -61,10 +61,13 @@ $(CHAR_DIR)/$(1)/$(2).lib: $(CHAR_DIR)/$(1)/$(2)/results.tcl $(CHAR_LIB) cells/$
 endef
 $(foreach k,$(CHAR_CORNERS),$(foreach c,$(CHAR_CELLS),$(eval $(call CHAR_CELL_RULE,$(k),$(c)))))
 
-# a corner's definition, rewritten only when it changes (char/corners.tcl)
-$(CHAR_DIR)/%/corner.def: char/corners.tcl
-	@mkdir -p $(@D)
-	@tclsh char/corners.tcl $* > $@.tmp && { cmp -s $@.tmp $@ && rm -f $@.tmp || mv $@.tmp $@; }
+# each corner's definition, <dir>/<corner>/corner.def, rewritten here (as the
+# makefiles are read) only when its line of char/corners.tcl changed
+CHAR_DEF_ERR := $(shell tclsh char/corners.tcl -write build/char $(CHAR_ALL_CORNERS) 2>&1; \
+	tclsh char/corners.tcl -write $(CHAR_DIR) $(CHAR_CORNERS) 2>&1)
+ifneq ($(CHAR_DEF_ERR),)
+$(error $(CHAR_DEF_ERR))
+endif
 
 define CHAR_CORNER_RULES
 $(CHAR_DIR)/$(1)/stamp: $(foreach c,$(CHAR_CELLS),$(CHAR_DIR)/$(1)/$(c).lib)

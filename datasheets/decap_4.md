@@ -7,7 +7,11 @@ Decoupling capacitor, 4 sites: nfet gate on VPWR over a VGND channel, pfet gate 
 Size 1.84 x 5.44 um, area 10.01 um2 (4 sites of 0.46 um, 16 tracks).
 Physical cell (decap): dont_touch, dont_use in the Liberty.
 
-Leakage (mean over the input states, from .op): 4.99e-07 nW at tt, 4.49e-07 nW at ss.
+| corner | leakage nW (mean over the input states, .op) |
+|---|---|
+| tt_025C_1v80 | 4.99e-07 |
+| ss_100C_1v60 | 4.49e-07 |
+| ff_n40C_1v95 | 1.05e-07 |
 
 Nearest kit cell: sky130_fd_sc_hd__decap_4 (no side-by-side measurement).
 

@@ -11,7 +11,11 @@ Physical cell (antenna): LEF CLASS CORE ANTENNACELL with ANTENNADIFFAREA on DIOD
 |---|---|---|
 | DIODE | 1.15 / 1.15 | 1.32 / 1.32 |
 
-Leakage (mean over the input states, from .op): 0 nW at tt, 0 nW at ss.
+| corner | leakage nW (mean over the input states, .op) |
+|---|---|
+| tt_025C_1v80 | 0 |
+| ss_100C_1v60 | 0 |
+| ff_n40C_1v95 | 0 |
 
 Beside sky130_fd_sc_hd__diode_2 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -7,7 +7,11 @@ Filler, 2 site(s): rails, wells and implant bands; no devices.
 Size 0.92 x 5.44 um, area 5.00 um2 (2 sites of 0.46 um, 16 tracks).
 Physical cell (filler): dont_touch, dont_use in the Liberty.
 
-Leakage (mean over the input states, from .op): 0 nW at tt, 0 nW at ss.
+| corner | leakage nW (mean over the input states, .op) |
+|---|---|
+| tt_025C_1v80 | 0 |
+| ss_100C_1v60 | 0 |
+| ff_n40C_1v95 | 0 |
 
 Nearest kit cell: sky130_fd_sc_hd__fill_2 (no side-by-side measurement).
 

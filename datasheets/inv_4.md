@@ -24,7 +24,11 @@ Table centre: input slew 0.1225 ns, load 34.64 fF (tables: 7 slews 0.01-1.5 ns x
 | A->Y combinational | rise | 117.4 | 136.9 | 100.9 | 82.9 | 65.8 |
 | A->Y combinational | fall | 83.1 | 107.6 | 60.4 | -62.8 | -48.9 |
 
-Leakage (mean over the input states, from .op): 0.674 nW at tt, 3.15 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.674 | 117.4 / 83.1 |
+| ss_100C_1v60 | 3.15 | 136.9 / 107.6 |
+| ff_n40C_1v95 | 0.203 | 105.6 / 64.7 |
 
 Beside sky130_fd_sc_hd__inv_4 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -24,7 +24,11 @@ Table centre: input slew 0.1225 ns, load 69.28 fF (tables: 7 slews 0.01-1.5 ns x
 | A->Y combinational | rise | 122.3 | 142.1 | 104.4 | 165.7 | 131.4 |
 | A->Y combinational | fall | 87.5 | 111.9 | 62.3 | -125.2 | -97.7 |
 
-Leakage (mean over the input states, from .op): 1.35 nW at tt, 6.3 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 1.35 | 122.3 / 87.5 |
+| ss_100C_1v60 | 6.3 | 142.1 / 111.9 |
+| ff_n40C_1v95 | 0.406 | 110.3 / 69.4 |
 
 Beside sky130_fd_sc_hd__inv_8 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -24,7 +24,11 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 | A->Y combinational | rise | 123.0 | 149.9 | 88.3 | 24.7 | 19.7 |
 | A->Y combinational | fall | 89.5 | 118.4 | 62.8 | -15.3 | -11.8 |
 
-Leakage (mean over the input states, from .op): 0.00458 nW at tt, 0.0084 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.00458 | 123.0 / 89.5 |
+| ss_100C_1v60 | 0.0084 | 149.9 / 118.4 |
+| ff_n40C_1v95 | 0.00784 | 110.7 / 66.5 |
 
 Beside sky130_fd_sc_hd__inv_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -24,7 +24,11 @@ Table centre: input slew 0.1225 ns, load 34.64 fF (tables: 7 slews 0.01-1.5 ns x
 | A->Y combinational | rise | 142.6 | 173.8 | 113.4 | 82.2 | 65.5 |
 | A->Y combinational | fall | 83.3 | 107.9 | 60.5 | -61.8 | -48.1 |
 
-Leakage (mean over the input states, from .op): 0.00938 nW at tt, 0.016 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.00938 | 142.6 / 83.3 |
+| ss_100C_1v60 | 0.016 | 173.8 / 107.9 |
+| ff_n40C_1v95 | 0.014 | 130.6 / 65.0 |
 
 Beside sky130_fd_sc_hd__inv_4 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -7,7 +7,11 @@ Well tap: p+ tap ties VNB to VGND, n+ tap ties VPB to VPWR. No devices.
 Size 1.38 x 5.44 um, area 7.51 um2 (3 sites of 0.46 um, 16 tracks).
 Physical cell (tap): dont_touch, dont_use in the Liberty.
 
-Leakage (mean over the input states, from .op): 0 nW at tt, 0 nW at ss.
+| corner | leakage nW (mean over the input states, .op) |
+|---|---|
+| tt_025C_1v80 | 0 |
+| ss_100C_1v60 | 0 |
+| ff_n40C_1v95 | 0 |
 
 Nearest kit cell: sky130_fd_sc_hd__tapvpwrvgnd_1 (no side-by-side measurement).
 
