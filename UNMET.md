@@ -22,3 +22,4 @@ not here, and on a row here with a field missing.
 | lint-lib-speed | nodelint --lib, every check and all-pairs abutment, 2 cores | < 30 s | 106 s wall, 138 s CPU (was 170 s for the composite alone) | 2 cores (taskset -c 0,1), host load 15-19 | `taskset -c 0,1 tclsh nodelint/nodelint -q --lib --no-reuse` | 15 |
 | hd-lint-speed | nodelint on every sky130_fd_sc_hd cell with abutment, 2 cores | < 60 s | 79-105 s wall over three runs (was 208 s) | 2 cores (taskset -c 0,1), host load 15-19 | taskset -c 0,1 make nodelint-hd | 15 |
 | ci-time | .ci/run from a fresh clone, taskset -c 0,1 | < 20 min | 25 min (1,509 s) | - | taskset -c 0,1 .ci/run | 16 |
+| clkbuf8-balance | clkbuf_8 A->X rise / fall delay at the tt table centre (spec clock_cell -balance 0.02) | 1 +- 0.02 | 0.972 (175.0 / 180.0 ps; was balanced before 0135978's extraction change) | tt_025C_1v80, extracted | tclsh char/balance.tcl tt_025C_1v80 clkbuf_8 (make test) | 13 |
