@@ -26,7 +26,11 @@ Table centre: input slew 0.1225 ns, load 34.64 fF (tables: 7 slews 0.01-1.5 ns x
 
 Clock cell: pfets sized for equal rise and fall delay at tt (limit 1 +- 0.02, char/balance.tcl); A->Y rise / fall at the table centre: tt 90.8 / 91.1 ps (0.996); ss 104.8 / 119.1 ps (0.880).
 
-Leakage (mean over the input states, from .op): 1.31 nW at tt, 6.19 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 1.31 | 90.8 / 91.1 |
+| ss_100C_1v60 | 6.19 | 104.8 / 119.1 |
+| ff_n40C_1v95 | 0.39 | 80.4 / 68.8 |
 
 Beside sky130_fd_sc_hd__clkinv_4 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

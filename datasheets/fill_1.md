@@ -8,7 +8,11 @@ Size 0.46 x 5.44 um, area 2.50 um2 (1 sites of 0.46 um, 16 tracks).
 Physical cell (filler): dont_touch in the Liberty.
 dont_use in the Liberty: filler: placed by the filler step (char/dont_use.tcl).
 
-Leakage (mean over the input states, from .op): 0 nW at tt, 0 nW at ss.
+| corner | leakage nW (mean over the input states, .op) |
+|---|---|
+| tt_025C_1v80 | 0 |
+| ss_100C_1v60 | 0 |
+| ff_n40C_1v95 | 0 |
 
 Nearest kit cell: sky130_fd_sc_hd__fill_1 (no side-by-side measurement).
 

@@ -24,7 +24,11 @@ Table centre: input slew 0.1225 ns, load 17.32 fF (tables: 7 slews 0.01-1.5 ns x
 | A->Y combinational | rise | 118.7 | 139.4 | 101.5 | 43.3 | 34.4 |
 | A->Y combinational | fall | 84.2 | 109.3 | 60.6 | -30.1 | -23.4 |
 
-Leakage (mean over the input states, from .op): 0.337 nW at tt, 1.58 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.337 | 118.7 / 84.2 |
+| ss_100C_1v60 | 1.58 | 139.4 / 109.3 |
+| ff_n40C_1v95 | 0.102 | 106.3 / 65.4 |
 
 Beside sky130_fd_sc_hd__inv_2 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

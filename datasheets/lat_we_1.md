@@ -25,7 +25,11 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 
 Setup and hold of D to the falling WE (data rise / fall, 20 ps sweep): tt: setup 140 / 180 ps, hold -120 / -160 ps; ss: setup 180 / 220 ps, hold -160 / -200 ps.
 
-Leakage (mean over the input states, from .op): 0.404 nW at tt, 2.45 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | D->Q rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.404 | 176.4 / 255.0 |
+| ss_100C_1v60 | 2.45 | 239.5 / 354.9 |
+| ff_n40C_1v95 | 0.0969 | 141.5 / 195.5 |
 
 Beside sky130_fd_sc_hd__dlxtp_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -149,14 +149,55 @@ Liberty text (`char/writelib.tcl` from results.tcl) also on char/liberty.tcl and
 char/dont_use.tcl, so a change of the writer or of the table rewrites every
 Liberty without simulating again.
 
+## Corners
+
+The signoff corners are `char::corners` in `char/corners.tcl`, the one
+list: mk/char.mk reads the names by running it (`tclsh char/corners.tcl`),
+the tests and char/domino/plan.tcl read the Tcl dict. Issue 14 asks for six;
+three are characterized (in the list), three are defined in the file's
+comment and go in one at a time (`make views` then simulates that corner only).
+
+| corner | models | temperature C | VDD V | phase factor | why | views |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | tt | 25 | 1.80 | 1.0 | typical; regenerated in full by `make check` | yes |
+| ss_100C_1v60 | ss | 100 | 1.60 | 2.0 | slow, hot: setup | yes |
+| ff_n40C_1v95 | ff | -40 | 1.95 | 1.0 | fast, cold: hold | yes |
+| ss_n40C_1v60 | ss | -40 | 1.60 | 2.0 | slow, cold: temperature inversion | not yet |
+| ff_100C_1v95 | ff | 100 | 1.95 | 1.0 | fast, hot: worst leakage | not yet |
+| tt_100C_1v80 | tt | 100 | 1.80 | 1.0 | typical process at the hot end | not yet |
+
+Every characterized cell is in every corner's Liberty with the same groups:
+one `leakage_power` per input state (`when`; every state up to 5 inputs,
+beyond that all low, all high and each input alone high) and its mean as
+`cell_leakage_power`, `internal_power` per timing arc, latch setup/hold
+(`setup_falling`/`hold_falling`) at every corner. The domino benches
+(`make domino`, char/reports/domino_<corner>.md) run at tt, ss and ff (=
+tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, read from char/corners.tcl) and at
+`hold`, ff models at 125 C, a stress corner beyond signoff that bounds
+ff_100C_1v95 and tt_100C_1v80 for the keeper, hold and leakage figures; a
+domino report at ss_n40C_1v60 (the cold slow corner, for the delay ratios) is
+not made yet. The macro Liberty
+(block/rf32x16/views) is made at tt_025C_1v80 and ss_100C_1v60.
+
 ## CI and `make`
 
 - `make` regenerates every corner in full (cells/<c>/<c>_<corner>.lib,
   lib/nodelint_<corner>.lib), lib/nodelint.v, reports/compare_hd.md and the
-  datasheets.
-- `make check` (so `make test`) regenerates tt in full; tests/char.test.tcl
-  compares it with the committed files (every word equal, numbers within
-  0.5 % + 1e-5), re-simulates five points per table at ss and ff (2 %,
-  internal energy 5 %), re-simulates one arc of every cell in a deck of its
-  own at every corner (10 %), runs the Verilog-vs-SPICE vectors at tt and ss,
-  the KLayout XOR against the kit, and the damaged copies.
+  datasheets. Per cell and corner two steps: the simulation
+  (build/char/<corner>/<cell>/results.tcl, rerun when the extracted netlist,
+  the spec, char/char.tcl, char/run.tcl or the corner's own definition
+  changed: build/char/<corner>/corner.def is rewritten only when its line of
+  char/corners.tcl changes, so a new corner simulates that corner only) and
+  the Liberty written from its results (rerun alone when char/liberty.tcl or
+  the cell's LEF changed). A second `make views` does nothing.
+- `make check` (so `make test`) regenerates the first corner (tt) in full;
+  tests/char.test.tcl compares it with the committed files (every word equal,
+  numbers included). At each of the other corners the points gate
+  re-simulates the centre of every table and its share of the four table
+  corners (dealt round-robin over those corners, so together they check all
+  four; char/verify.tcl gate_points),
+  every leakage state, the mean leakage and every pin capacitance (5 %;
+  transition and internal energy 8 %). One arc of every cell is re-simulated
+  in a deck of its own at every corner (10 %); the Verilog-vs-SPICE vectors run
+  at tt and ss; then the KLayout XOR against the kit and the damaged copies.
+
