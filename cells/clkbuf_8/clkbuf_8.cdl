@@ -6,7 +6,7 @@ XMN0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN1 VGND A n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMP0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=2.10 l=0.15
 XMP1 VPWR A n1 VPB sky130_fd_pr__pfet_01v8 w=2.10 l=0.15
-* stage 2: eight fingers of 0.65 / 1.90
+* stage 2: eight fingers of 0.65 / 1.70
 XMN2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN3 VGND n1 X VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN4 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
@@ -15,12 +15,12 @@ XMN6 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN7 VGND n1 X VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN8 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN9 VGND n1 X VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.90 l=0.15
-XMP3 VPWR n1 X VPB sky130_fd_pr__pfet_01v8 w=1.90 l=0.15
-XMP4 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.90 l=0.15
-XMP5 VPWR n1 X VPB sky130_fd_pr__pfet_01v8 w=1.90 l=0.15
-XMP6 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.90 l=0.15
-XMP7 VPWR n1 X VPB sky130_fd_pr__pfet_01v8 w=1.90 l=0.15
-XMP8 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.90 l=0.15
-XMP9 VPWR n1 X VPB sky130_fd_pr__pfet_01v8 w=1.90 l=0.15
+XMP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.70 l=0.15
+XMP3 VPWR n1 X VPB sky130_fd_pr__pfet_01v8 w=1.70 l=0.15
+XMP4 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.70 l=0.15
+XMP5 VPWR n1 X VPB sky130_fd_pr__pfet_01v8 w=1.70 l=0.15
+XMP6 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.70 l=0.15
+XMP7 VPWR n1 X VPB sky130_fd_pr__pfet_01v8 w=1.70 l=0.15
+XMP8 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.70 l=0.15
+XMP9 VPWR n1 X VPB sky130_fd_pr__pfet_01v8 w=1.70 l=0.15
 .ENDS

@@ -25,4 +25,3 @@ not here, and on a row here with a field missing.
 | ci-time | .ci/run from a fresh clone, taskset -c 0,1 | < 20 min | 25 min (1,509 s) | - | taskset -c 0,1 .ci/run | 16 |
 | gcd-period | gcd shortest closing clock period at tt, ours / sky130_fd_sc_hd, same ORFS (routed block, STA with its parasitics) | <= 0.80 | gcd not run: the Liberty has no flip-flop yet (synthesis stops at $_DFFE_PP_); gcd_step (combinational gcd step, implemented at 3.0 ns): 0.96 (3.79 / 3.96 ns) tt, 0.70 (5.41 / 7.75 ns) ss | tt_025C_1v80, routed, OpenRCX | make gcd; make gcd-hd; make blocks-report (reports/blocks.md) | 13 |
 | gcd-area | gcd cell area (logic cells), ours / sky130_fd_sc_hd, same ORFS | <= 2x | gcd not run (no flip-flop in the Liberty); gcd_step 2.38x (7204 / 3032 um2) | - | make gcd; make gcd-hd; make blocks-report (reports/blocks.md) | 13 |
-| clkbuf8-balance | clkbuf_8 A->X rise / fall delay at the tt table centre (spec clock_cell -balance 0.02) | 1 +- 0.02 | 0.972 (175.0 / 180.0 ps; was balanced before 0135978's extraction change) | tt_025C_1v80, extracted | tclsh char/balance.tcl tt_025C_1v80 clkbuf_8 (make test) | 13 |
