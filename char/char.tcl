@@ -137,6 +137,7 @@ namespace eval char {
     variable tmax 100      ;# largest transient step (ps)
     variable points {}     ;# {i j} table points to simulate ({} = all)
     variable skip_setup_hold 0  ;# 1: no sequential measurements (char/seq.tcl; the comparison)
+    variable no_seq 0      ;# 1: char/seq.tcl's searches left out, recorded in the results (make check: char/run.tcl -check)
     variable options "trtol=1 reltol=1e-4"  ;# measured: 100 ps max step with these is within 2 % of a 2 ps run
     variable thr_lo 0.2
     variable thr_hi 0.8
@@ -680,7 +681,13 @@ proc char::run_corner {cname cells out} {
         # setup/hold, recovery/removal, pulse widths: searches of their own
         # (char/seq.tcl), not in a point run (the gates check them apart)
         if {[llength [dict get $S seq]] && !$skip_setup_hold && ![llength $points]} {
-            dict set R seq [seq::measure $cname $c $S $out/seq_$c]
+            if {$::char::no_seq} {
+                # the Liberty of these results has no sequential groups; char/writelib.tcl
+                # writes it only with -check, so make views never takes it
+                dict set R seq_left_out 1
+            } else {
+                dict set R seq [seq::measure $cname $c $S $out/seq_$c]
+            }
         }
         dict set res $c $R
     }

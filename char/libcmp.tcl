@@ -3,6 +3,9 @@
 #                                   number within rel*max(|a|,|b|) + abs;
 #                                   returns a list of differences (<= 10)
 #   char::lib_parse TEXT            our Liberty -> dict cell -> {leak caps tables}
+#   char::lib_drop_seq TEXT S       our Liberty without the groups char/seq.tcl
+#                                   writes for spec S (the comparison of make
+#                                   check's regeneration, which leaves them out)
 #   char::lib_check_points L R rel abs ?prel?
 #                                   the table entries (internal energy within
 #                                   prel, default 5 %; everything else rel), pin capacitances and
@@ -147,4 +150,37 @@ proc char::lib_check_points {L R rel abs {prel 0.05}} {
         if {abs($x - $v) > $rel*max(abs($x),abs($v)) + $abs} { lappend out "leakage [lindex $e 0]: Liberty $x, re-simulated $v" }
     }
     return $out
+}
+
+# TEXT (our Liberty, one cell) less what char/seq.tcl writes for spec S: the
+# timing groups of its setup_hold / recovery_removal words (pin, related pin,
+# timing_type) and its min_pulse_width lines.  Everything else stays, the
+# domino windows' constraints (char/window.tcl) included.
+proc char::lib_drop_seq {t S} {
+    set drop {}; set pulses {}
+    foreach q [dict get $S seq] {
+        if {[dict get $q kind] eq "pulse"} { lappend pulses [dict get $q pin],[dict get $q level]; continue }
+        foreach chk [dict get $q checks] { lappend drop [dict get $q pin],[dict get $q related],${chk}_[dict get $q edge] }
+    }
+    set out {}; set pin ""; set grp ""
+    foreach line [split $t \n] {
+        if {[regexp {^    pin \((\S+)\) \{} $line -> pin]} { lappend out $line; continue }
+        if {$grp ne ""} {
+            # inside a timing group of the pin: kept or dropped whole
+            lappend grp $line
+            if {$line eq "      \}"} {
+                set keep 1
+                if {[regexp {related_pin : "([^"]*)";} [join $grp \n] -> rel] && [regexp {timing_type : (\S+);} [join $grp \n] -> ty]} {
+                    if {"$pin,$rel,$ty" in $drop} { set keep 0 }
+                }
+                if {$keep} { lappend out {*}$grp }
+                set grp ""
+            }
+            continue
+        }
+        if {$line eq "      timing () \{"} { set grp [list $line]; continue }
+        if {[regexp {^      min_pulse_width_(high|low) : } $line -> lvl] && "$pin,$lvl" in $pulses} continue
+        lappend out $line
+    }
+    return [join $out \n]
 }

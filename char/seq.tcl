@@ -14,8 +14,11 @@
 #
 # Each measurement is a monotonic pass/fail search of one parameter (an edge
 # offset, a pulse width): every candidate is its own instance in one
-# transient; a round of candidates brackets the boundary, the next rounds
-# refine inside the bracket (rounds {8 4 4 4}: 1/875 of the start range, 4.6 ps at tt).
+# transient.  A table's first check at its centre and every pulse open with 8
+# candidates over the whole range, then halve the bracket down to 5 ps
+# (char::seq::res); the other table points start from a guess made of the
+# points already found, two candidates 20 ps apart, widened when they do not
+# bracket the boundary (char::seq::search, char::seq::table_guess).
 # The result is the PIN-LEVEL figure (offset between the 50 % points, width
 # between the 50 % points) of the smallest passing candidate above which every
 # candidate passes.  Pass: the output read at the end shows the state the
@@ -32,7 +35,13 @@
 #     pulse; the data switches to the new value at t0 + 3P/4.
 
 namespace eval char::seq {
-    variable rounds {8 4 4 4}
+    # the search (char::seq::search): a full range opens with `first`
+    # candidates, a guessed one with two at -+seed_w (ns) around the guess;
+    # then the bracket is halved until it is `res` (ns) wide: below half of
+    # char/seqcheck.tcl's tolerance, max(10 ps, 10 %)
+    variable first 8
+    variable seed_w 0.01
+    variable res 0.005
     # table points: indices into char::slews (0.01, 0.1225, 0.6507 ns); the
     # 1.5 ns point is left to extrapolation: its 2.5 ns ramps would lengthen
     # every run by a third (the run is the cost, see pack)
@@ -279,28 +288,39 @@ proc char::seq::pin_slew {raw k pin wave n vdd} {
 }
 
 # ------------------------------------------------------------ the search ---
-# searches: list of dicts {id lo hi make} where `make X` (a command prefix)
-# returns {instances judge}: instances for parameter X and a command prefix
-# `judge raw k0` -> {pass figure} (k0: the instance number before the first).
-# Returns id -> {figure X extra}.
+# searches: list of dicts {id lo hi make ?guess TERMS?} where `make X` (a
+# command prefix) returns {instances judge}: instances for parameter X and a
+# command prefix `judge raw k0` -> {pass figure ...} (k0: the instance number
+# before the first).  A search without `guess` spans [lo, hi] with `first`
+# candidates (lo and hi included: it must fail at lo and pass at hi), then
+# halves the bracket.  One with guess {{COEF ID} ...} waits for those searches
+# and starts from g = sum COEF * x(ID) (x: their boundary's parameter) with
+# the two candidates g -+ seed_w, widening the step (doubling) on the side
+# that did not bracket, down to lo / up to hi, then halves.  Every search
+# stops when its bracket is `res` wide.  All the candidates of a round are
+# simulated together (one ngspice session, circuits of `pack` instances).
+# Returns id -> {x pass figure ...} of the smallest passing candidate above
+# which every candidate passes.
 proc char::seq::search {cname cell S searches tstop out} {
-    variable rounds; variable pack
-    set C [char::corner $cname]; set vdd [dict get $C vdd]
-    set res [dict create]
-    set state [dict create]
-    foreach s $searches { dict set state [dict get $s id] [list [dict get $s lo] [dict get $s hi]] }
+    variable first; variable res; variable seed_w; variable pack
+    set st [dict create]
+    foreach s $searches {
+        dict set st [dict get $s id] [dict create tested {} step [expr {2*$seed_w}]]
+    }
+    set found [dict create]
     set r 0
-    foreach n $rounds {
+    while {[dict size $found] < [llength $searches]} {
         incr r
-        # candidates packed into circuits of up to `pack` instances (one
-        # circuit each costs a model load; a large one steps at every edge)
         set groups {}; set plan {}; set cur {}
         foreach s $searches {
             set id [dict get $s id]
-            lassign [dict get $state $id] lo hi
-            # round 1 spans [lo, hi] itself; later rounds the open bracket
-            for {set m 0} {$m < $n} {incr m} {
-                set x [expr {$r == 1 ? $lo + ($hi-$lo)*$m/double($n-1) : $lo + ($hi-$lo)*($m+1)/double($n+1)}]
+            if {[dict exists $found $id]} continue
+            set xs [next_candidates $cell $cname $s [dict get $st $id] $found]
+            if {[llength $xs] && [lindex $xs 0] eq "step"} {
+                dict set st $id step [expr {2*[dict get $st $id step]}]
+                set xs [lrange $xs 1 end]
+            }
+            foreach x $xs {
                 lassign [{*}[dict get $s make] $x] ii judge
                 if {[llength $cur] + [llength $ii] > $pack} { lappend groups $cur; set cur {} }
                 lappend plan [list $id $x [llength $groups] [llength $cur] $judge]
@@ -308,34 +328,70 @@ proc char::seq::search {cname cell S searches tstop out} {
             }
         }
         if {[llength $cur]} { lappend groups $cur }
+        if {![llength $plan]} {
+            # every search left waits for a guess that no round will give
+            set left [lmap s $searches {expr {[dict exists $found [dict get $s id]] ? [continue] : [dict get $s id]}}]
+            char::cfail "char: $cell $cname: seq searches wait on each other or on no search: $left"
+        }
         set raws [simulate $cname $cell $S $groups $tstop $out/round$r]
-        set got [dict create]
         foreach p $plan {
             lassign $p id x gi k0 judge
-            dict lappend got $id [list $x {*}[{*}$judge [lindex $raws $gi] $k0]]
+            dict set st $id tested [linsert [dict get $st $id tested] end [list $x {*}[{*}$judge [lindex $raws $gi] $k0]]]
         }
-        dict for {id l} $got {
-            # the boundary: the smallest x above which every candidate passes
-            set l [lsort -real -index 0 $l]
-            lassign [dict get $state $id] lo hi
-            if {$r == 1} {
-                if {![lindex $l end 1]} { char::cfail "char: $cell $cname: seq $id fails even at [char::fmt [lindex $l end 0]] (widen the range)" }
-                if {[lindex $l 0 1]} { char::cfail "char: $cell $cname: seq $id passes even at [char::fmt [lindex $l 0 0]] (widen the range)" }
-            }
-            set best ""; set fail $lo
-            foreach e [lreverse $l] {
-                if {[lindex $e 1]} { set best $e } else { set fail [lindex $e 0]; break }
-            }
-            if {$best eq ""} {
-                # nothing inside the bracket passed: the boundary is at hi
-                dict set state $id [list $fail $hi]
-            } else {
-                dict set state $id [list $fail [lindex $best 0]]
-                dict set res $id $best
-            }
+        # a search whose bracket is narrow enough is done
+        foreach s $searches {
+            set id [dict get $s id]
+            if {[dict exists $found $id]} continue
+            lassign [bracket [dict get $st $id tested]] f p
+            if {$f ne "" && $p ne "" && [lindex $p 0] - $f <= $res + 1e-9} { dict set found $id $p }
         }
+        if {$r > 60} { char::cfail "char: $cell $cname: seq searches did not converge in 60 rounds" }
     }
-    return $res
+    return $found
+}
+# the bracket of a search's results {x pass ...}: the largest failing x ("" if
+# none) and the smallest passing result above which every result passes
+# ("" if the largest x fails)
+proc char::seq::bracket {tested} {
+    set best ""; set fail ""
+    foreach e [lsort -real -decreasing -index 0 $tested] {
+        if {[lindex $e 1]} { set best $e } else { set fail [lindex $e 0]; break }
+    }
+    return [list $fail $best]
+}
+# the candidates of a search's next round ({} while its guess waits); a list
+# starting with "step" widens the search's step after this round
+proc char::seq::next_candidates {cell cname s state found} {
+    variable first; variable seed_w
+    set lo [dict get $s lo]; set hi [dict get $s hi]; set id [dict get $s id]
+    set tested [dict get $state tested]
+    if {![llength $tested]} {
+        if {![dict exists $s guess]} {
+            set xs {}
+            for {set m 0} {$m < $first} {incr m} { lappend xs [expr {$lo + ($hi-$lo)*$m/double($first-1)}] }
+            return $xs
+        }
+        set g 0.0
+        foreach t [dict get $s guess] {
+            lassign $t c dep
+            if {![dict exists $found $dep]} { return {} }
+            set g [expr {$g + $c*[lindex [dict get $found $dep] 0]}]
+        }
+        set g [expr {min($hi - $seed_w, max($lo + $seed_w, $g))}]
+        return [list [expr {$g - $seed_w}] [expr {$g + $seed_w}]]
+    }
+    lassign [bracket $tested] f p
+    set step [dict get $state step]
+    if {$p eq ""} {
+        if {$f >= $hi} { char::cfail "char: $cell $cname: seq $id fails even at [char::fmt $hi] (widen the range)" }
+        return [list step [expr {min($hi, $f + $step)}]]
+    }
+    set px [lindex $p 0]
+    if {$f eq ""} {
+        if {$px <= $lo} { char::cfail "char: $cell $cname: seq $id passes even at [char::fmt $lo] (widen the range)" }
+        return [list step [expr {max($lo, $px - $step)}]]
+    }
+    return [list [expr {($f + $px)/2.0}]]
 }
 
 # --------------------------------------------------------- measurements ---
@@ -463,6 +519,24 @@ proc char::seq::pulse_judge {cname q exp w raw k0} {
     return [list $pass $fig]
 }
 
+# where a table point's search starts (char::seq::search's guess, offsets at
+# the driver's input): the first check's table centre is searched over the
+# full range; a point beside the centre starts at the centre's boundary; a
+# corner point at its row's and column's, less the centre's (additive in the
+# two ramps); the second check of the pair (hold, removal) at minus the first
+# one's at the same point (one instant splits "new value stored" from "old
+# value kept": setup x and hold -x meet there).  Returns {} for the full range.
+proc char::seq::table_guess {q checks chk de i j} {
+    variable drv_slews; variable rel_slews
+    set ic [lindex $drv_slews [expr {[llength $drv_slews]/2}]]
+    set jc [lindex $rel_slews [expr {[llength $rel_slews]/2}]]
+    set c1 [lindex $checks 0]
+    if {$chk ne $c1} { return [list [list -1 $q,$c1,$de,$i,$j]] }
+    if {$i == $ic && $j == $jc} { return {} }
+    if {$i == $ic || $j == $jc} { return [list [list 1 $q,$chk,$de,$ic,$jc]] }
+    return [list [list 1 $q,$chk,$de,$i,$jc] [list 1 $q,$chk,$de,$ic,$j] [list -1 $q,$chk,$de,$ic,$jc]]
+}
+
 # every sequential figure of a cell at a corner: dict
 #   constraint {PIN,REL,CHK {DE {tbl {i j fig} slews {i s}}}}  pulse {PIN,LEVEL fig}
 proc char::seq::measure {cname cell S out} {
@@ -482,8 +556,11 @@ proc char::seq::measure {cname cell S out} {
                 foreach i $drv_slews {
                     foreach j $rel_slews {
                         set ds [lindex $char::slews $i]; set rs [lindex $char::slews $j]
-                        lappend searches [dict create id c$qi,$chk,$de,$i,$j lo [expr {-$P/2.0}] hi [expr {$P/2.0}] \
+                        set s [dict create id c$qi,$chk,$de,$i,$j lo [expr {-$P/2.0}] hi [expr {$P/2.0}] \
                             make [list char::seq::constraint_make $cname $S $q $chk $de $ds $rs]]
+                        set g [table_guess c$qi [dict get $q checks] $chk $de $i $j]
+                        if {[llength $g]} { dict set s guess $g }
+                        lappend searches $s
                     }
                 }
             }
@@ -492,7 +569,11 @@ proc char::seq::measure {cname cell S out} {
     set found [search $cname $cell $S $searches [tstop $S $cname] $out]
     set R [dict create]
     set slew [dict create]
-    dict for {id best} $found {
+    # in the searches' order (the slew index below: the first check at the
+    # first related ramp, as listed)
+    foreach s $searches {
+        set id [dict get $s id]
+        set best [dict get $found $id]
         if {[string index $id 0] eq "p"} {
             dict set R pulse [string range $id 1 end] [lindex $best 2]
         } else {
@@ -579,6 +660,8 @@ proc char::seq::lib_pin_lines {R pin} {
                 set order [lsort -real -stride 2 -index 1 [dict get $D slew]]
                 set sl [lmap {i s} $order {char::fmt $s}]
                 if {[llength [lsort -unique -real $sl]] < [llength $sl]} { char::cfail "char: [dict get $S cell]: $pin ${chk} ${de}: two driver ramps give the same slew at the pin ([join $sl {, }] ns)" }
+                # which driver ramp each row is (char/seqcheck.tcl re-simulates each row with its own)
+                lappend t "          /* rows: driver input ramps [join [lmap {i s} $order {char::fmt [lindex $char::slews $i]}] {, }] ns */"
                 lappend t "          index_1 (\"[join $sl {, }]\");"
                 lappend t "          index_2 (\"[join [lmap j $char::seq::rel_slews {char::fmt [lindex $char::slews $j]}] {, }]\");"
                 set rows {}

@@ -1,22 +1,35 @@
 #!/usr/bin/env tclsh
 # Re-simulation gate of the sequential figures of a Liberty (char/seq.tcl):
-#   tclsh char/seqcheck.tcl ?-lib PATTERN? CORNER OUTDIR CELL...
+#   tclsh char/seqcheck.tcl ?-lib PATTERN? ?-points centre|all|pulse|I,J? CORNER OUTDIR CELL...
 # For every min_pulse of a cell's spec: a write of each value with a pulse of
 # the Liberty's min_pulse_width at the pin (through the spec's clock_driver,
 # data through its driver) must store both values, and one of that width less
 # max(10 ps, 10 %) must not (the figure is neither optimistic nor loose).
-# For every setup/hold (recovery/removal) table: at its centre point (driver
-# ramp and related ramp 0.1225 ns) the constrained edge placed at the table's
-# value (+2 ps) at the pin must pass, and placed max(10 ps, 10 %) inside it
-# must fail.  Offsets and widths are set at the drivers' inputs and read at the
-# pins; a first run measures the driver's own shift.  Exit 1 with one line per
+# For every setup/hold (recovery/removal) table, at its centre (-points
+# centre, the default: driver ramp and related ramp 0.1225 ns), at every
+# point (-points all: make check at tt, whose regeneration leaves the
+# searches out, mk/char.mk) or at one (-points I,J: driver ramp and related
+# ramp char::slews(I), (J); no pulse width then; -points pulse: only the
+# pulse widths): the constrained edge placed at the table's value
+# (+0 to 2 ps) at the pin must pass, placed max(10 ps, 10 %) inside it must
+# fail, and where index_1 was measured (the first check at the first related
+# ramp: the slew at the pin falls with a slower related ramp, measured on
+# lat_we_1 at tt from 0.074 to 0.039 ns, as D's edge meets the closing
+# latch) the slew the driver gives at the pin must be the row's index_1
+# (8 % + 1 ps, the transition tolerance of char/verify.tcl points).  Each row
+# is re-simulated with the driver ramp its comment names (rows are in the
+# order of the slew at the pin, not of the ramp).  Offsets and widths are set
+# at the drivers' inputs and read at the pins.  Exit 1 with one line per
 # problem; -lib as char/resim.tcl (default the committed cells/<c>/<c>_<k>.lib).
 set here [file dirname [file normalize [info script]]]
 source $here/char.tcl
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-set pat ""
-if {[lindex $argv 0] eq "-lib"} { set pat [lindex $argv 1]; set argv [lrange $argv 2 end] }
-if {[llength $argv] < 3} { puts stderr "usage: tclsh char/seqcheck.tcl ?-lib PATTERN? CORNER OUTDIR CELL..."; exit 2 }
+set pat ""; set points centre
+while {[lindex $argv 0] in {-lib -points}} {
+    set argv [lassign $argv o v]
+    if {$o eq "-lib"} { set pat $v } else { set points $v }
+}
+if {[llength $argv] < 3 || !($points in {centre all pulse} || [regexp {^\d+,\d+$} $points])} { puts stderr "usage: tclsh char/seqcheck.tcl ?-lib PATTERN? ?-points centre|all|pulse|I,J? CORNER OUTDIR CELL..."; exit 2 }
 set argv [lassign $argv corner out]
 
 # pin groups of a cell in our Liberty: pin -> text
@@ -32,20 +45,28 @@ proc lib_pins {t cell} {
     }
     return $pins
 }
-# the centre value of a constraint table of a pin group ("" if none)
-proc lib_constraint {ptext rel type de} {
+# a constraint table of a pin group: dict ramps (the driver input ramp of each
+# row, from its comment), idx1, idx2, values (rows); "" if there is none
+proc lib_table {ptext rel type de} {
     foreach g [regexp -all -inline {timing \(\) \{.*?\n      \}} $ptext] {
         if {[string first "related_pin : \"$rel\";" $g] < 0 || [string first "timing_type : $type;" $g] < 0} continue
         set a [string first "${de}_constraint (" $g]
         if {$a < 0} { return "" }
-        set v [string first "values (" $g $a]
-        set e [string first ");" $g $v]
-        set rows [regexp -all -inline {"[^"]*"} [string range $g $v $e]]
-        set row [split [string trim [lindex $rows [expr {[llength $rows]/2}]] \"] ,]
-        return [string trim [lindex $row [expr {[llength $row]/2}]]]
+        set e [string first "\n        \}" $g $a]
+        set t [string range $g $a $e]
+        set T [dict create ramps {}]
+        if {[regexp {/\* rows: driver input ramps ([^*]*) ns \*/} $t -> r]} { dict set T ramps [nums $r] }
+        foreach k {1 2} {
+            if {![regexp "index_$k \\(\"(\[^\"\]*)\"\\);" $t -> x]} { return "" }
+            dict set T idx$k [nums $x]
+        }
+        set v [string first "values (" $t]
+        dict set T values [lmap row [regexp -all -inline {"[^"]*"} [string range $t $v end]] {nums [string trim $row \"]}]
+        return $T
     }
     return ""
 }
+proc nums {s} { return [lmap x [split $s ,] {string trim $x}] }
 
 # one circuit: the instances of `make` at each parameter; returns judge results
 proc run_at {cell S make xs dir} {
@@ -108,6 +129,138 @@ proc check_figure {cell S make lv inside what dir badvar} {
     if {[lindex $in 0]} { lappend bad "$cell $what [char::fmt $lv]: still passes at [char::fmt [lindex $in 1]] (loose by more than max(10 ps, 10 %))" }
 }
 
+# Constraint figures, all of a cell in the same rounds (one ngspice session a
+# round, circuits of char::seq::pack instances).  figs: list of dicts
+#   what lv make row idx1: the Liberty's value lv, `make X` the candidate at
+#   driver-input offset X, row a key shared by the points of one table row
+#   (one driver ramp), idx1 the row's index_1.
+# Targets at the pin: A = lv + 2 ps must pass, I = lv - max(10 ps, 10 %)
+# must fail.  A result settles its target one way by itself (pass at or below
+# A, fail at or above I: the figure holds there; fail at or above A, pass at
+# or below I: it does not), so each target is aimed 0.5 ps to the side that
+# settles the outcome it last had (first: the expected one).  The input for a
+# pin offset: first from one calibrating instance per row (the driver's
+# delay), then moved by what the last instance missed by.
+proc check_constraints {cell S figs dir badvar} {
+    upvar 1 $badvar bad
+    global corner
+    set tstop [char::seq::tstop $S $corner]
+    set nudge 0.0005
+    # calibration: the pin offset of an input offset at the row's mean value
+    set rows [dict create]
+    foreach f $figs { dict lappend rows [dict get $f row] $f }
+    set cal {}
+    dict for {row fs} $rows {
+        set x [expr {[tcl::mathop::+ {*}[lmap f $fs {dict get $f lv}]]/double([llength $fs])}]
+        lappend cal [list $row [dict get [lindex $fs 0] make] $x]
+    }
+    set shift [dict create]
+    foreach c $cal r [run_batch $cell $S [lmap c $cal {lrange $c 1 2}] $tstop $dir/cal] {
+        dict set shift [lindex $c 0] [expr {[lindex $r 1] - [lindex $c 2]}]
+    }
+    # targets: {fig-index A|I target want-pass x-last f-last pass-last}
+    set open {}
+    set k -1
+    foreach f $figs {
+        incr k
+        set lv [dict get $f lv]
+        set s [dict get $shift [dict get $f row]]
+        lappend open [list $k A [expr {$lv + 0.002}] 1 "" "" 1] [list $k I [expr {$lv - max(0.01, 0.1*abs($lv))}] 0 "" "" 0]
+    }
+    set verdict [dict create]
+    for {set r 1} {$r <= 4 && [llength $open]} {incr r} {
+        set runs {}
+        foreach t $open {
+            lassign $t k - tg want xl fl pl
+            # aim below a target that should pass (a pass there settles it), above one that should fail
+            set aim [expr {$pl ? $tg - $nudge : $tg + $nudge}]
+            set x [expr {$xl eq "" ? $aim - [dict get $shift [dict get [lindex $figs $k] row]] : $xl + ($aim - $fl)}]
+            lappend runs [list [dict get [lindex $figs $k] make] $x]
+        }
+        set still {}
+        foreach t $open run $runs res [run_batch $cell $S $runs $tstop $dir/r$r] {
+            lassign $t k ab tg want
+            lassign $res pass fig sl
+            set x [lindex $run 1]
+            if {$pass && $fig <= $tg || !$pass && $fig >= $tg} {
+                dict set verdict $k $ab [list $pass $fig $sl]
+            } else {
+                lappend still [list $k $ab $tg $want $x $fig $pass]
+            }
+        }
+        set open $still
+    }
+    set k -1
+    foreach f $figs {
+        incr k
+        set what "[dict get $f what] [char::fmt [dict get $f lv]]"
+        foreach ab {A I} {
+            if {![dict exists $verdict $k $ab]} {
+                lappend bad "$cell $what: the edge was not placed at the [expr {$ab eq "A" ? "value" : "value less max(10 ps, 10 %)"}] in 4 rounds"
+                continue
+            }
+            lassign [dict get $verdict $k $ab] pass fig sl
+            if {$ab eq "A" && !$pass} { lappend bad "$cell $what: fails at the Liberty's own value (pin [char::fmt $fig])" }
+            if {$ab eq "I" && $pass} { lappend bad "$cell $what: still passes at [char::fmt $fig] (loose by more than max(10 ps, 10 %))" }
+            if {$ab eq "A" && $sl ne "" && [dict get $f idx1] ne "" && abs($sl - [dict get $f idx1]) > 0.08*[dict get $f idx1] + 0.001} {
+                lappend bad "$cell $what: the driver gives a slew of [char::fmt $sl] ns at the pin, the row's index_1 says [dict get $f idx1]"
+            }
+        }
+    }
+}
+# one instance list per {make x}, packed into circuits; the judges' results in order
+proc run_batch {cell S runs tstop dir} {
+    global corner
+    set groups {}; set cur {}; set plan {}
+    foreach run $runs {
+        lassign $run make x
+        lassign [{*}$make $x] ii judge
+        if {[llength $cur] + [llength $ii] > $char::seq::pack} { lappend groups $cur; set cur {} }
+        lappend plan [list [llength $groups] [llength $cur] $judge]
+        lappend cur {*}$ii
+    }
+    if {[llength $cur]} { lappend groups $cur }
+    set raws [char::seq::simulate $corner $cell $S $groups $tstop $dir]
+    return [lmap p $plan {lassign $p gi k0 judge; {*}$judge [lindex $raws $gi] $k0}]
+}
+
+# the table points -points selects: {row col} pairs into the Liberty's table
+proc table_points {T} {
+    global points
+    set ramps [dict get $T ramps]
+    set rel [dict get $T idx2]
+    set ic [char::fmt [lindex $char::slews [lindex $char::seq::drv_slews [expr {[llength $char::seq::drv_slews]/2}]]]]
+    set jc [char::fmt [lindex $char::slews [lindex $char::seq::rel_slews [expr {[llength $char::seq::rel_slews]/2}]]]]
+    set out {}
+    for {set r 0} {$r < [llength $ramps]} {incr r} {
+        for {set c 0} {$c < [llength $rel]} {incr c} {
+            set dr [lindex $ramps $r]; set rr [lindex $rel $c]
+            switch -- $points {
+                all { lappend out [list $r $c] }
+                centre { if {$dr == $ic && $rr == $jc} { lappend out [list $r $c] } }
+                default {
+                    lassign [split $points ,] i j
+                    if {$dr == [char::fmt [lindex $char::slews $i]] && $rr == [char::fmt [lindex $char::slews $j]]} { lappend out [list $r $c] }
+                }
+            }
+        }
+    }
+    return $out
+}
+# what is wrong with a table's shape (its axes must be char/seq.tcl's), or ""
+proc table_shape {T} {
+    set want1 [lsort -real [lmap i $char::seq::drv_slews {char::fmt [lindex $char::slews $i]}]]
+    set want2 [lmap j $char::seq::rel_slews {char::fmt [lindex $char::slews $j]}]
+    if {![llength [dict get $T ramps]]} { return "no /* rows: driver input ramps */ comment (written before char/seq.tcl named its rows: regenerate)" }
+    if {[lsort -real [dict get $T ramps]] ne $want1} { return "rows from driver ramps [join [dict get $T ramps] {, }] ns, char/seq.tcl uses [join $want1 {, }]" }
+    if {[dict get $T idx2] ne $want2} { return "index_2 [join [dict get $T idx2] {, }], char/seq.tcl uses [join $want2 {, }]" }
+    set n [llength [dict get $T ramps]]; set m [llength $want2]
+    if {[llength [dict get $T idx1]] != $n || [llength [dict get $T values]] != $n || [llength [lsearch -all -inline -not -exact [lmap v [dict get $T values] {llength $v}] $m]]} {
+        return "not a ${n}x$m table"
+    }
+    return ""
+}
+
 set bad {}; set n 0
 if {[catch {
     foreach cell $argv {
@@ -116,7 +269,7 @@ if {[catch {
         set lp [expr {$pat eq "" ? "$char::root/cells/$cell/${cell}_$corner.lib" : [string map [list %c $cell %k $corner] $pat]}]
         if {![file exists $lp]} { error "seqcheck: $lp: missing" }
         set pins [lib_pins [char::readfile $lp] $cell]
-        set mid [lindex $char::slews 3]
+        set figs {}; set axis1 [dict create]
         set qi -1
         foreach q [dict get $S seq] {
             incr qi
@@ -124,6 +277,8 @@ if {[catch {
             if {![dict exists $pins $pin]} { lappend bad "$cell: $lp has no pin $pin"; continue }
             set pt [dict get $pins $pin]
             if {[dict get $q kind] eq "pulse"} {
+                # one table point asked for: no pulse width
+                if {$points ni {all centre pulse}} continue
                 set lvl [dict get $q level]
                 if {![regexp [format {min_pulse_width_%s : ([-0-9.eE+]+);} $lvl] $pt -> lv]} { lappend bad "$cell: $lp: pin $pin has no min_pulse_width_$lvl"; continue }
                 incr n
@@ -131,24 +286,43 @@ if {[catch {
                 check_figure $cell $S [list char::seq::pulse_make $corner $S $q] $lv $inside "min_pulse_width_$lvl of $pin" $out/$cell/p$qi bad
                 continue
             }
+            if {$points eq "pulse"} continue
             set edge [dict get $q edge]
             set edges [expr {[dict get $q active] eq "" ? {rise fall} : [list [expr {[dict get $q active] ? "fall" : "rise"}]]}]
             foreach chk [dict get $q checks] {
                 foreach de $edges {
-                    set lv [lib_constraint $pt [dict get $q related] ${chk}_$edge $de]
-                    if {$lv eq ""} { lappend bad "$cell: $lp: pin $pin has no ${chk}_$edge ${de}_constraint to [dict get $q related]"; continue }
-                    incr n
-                    set inside [expr {$lv - max(0.01, 0.1*abs($lv))}]
-                    check_figure $cell $S [list char::seq::constraint_make $corner $S $q $chk $de $mid $mid] $lv $inside \
-                        "${chk}_$edge ${de}_constraint of $pin (table centre)" $out/$cell/c$qi$chk$de bad
+                    set name "${chk}_$edge ${de}_constraint of $pin"
+                    set T [lib_table $pt [dict get $q related] ${chk}_$edge $de]
+                    if {$T eq ""} { lappend bad "$cell: $lp: pin $pin has no ${chk}_$edge ${de}_constraint table to [dict get $q related]"; continue }
+                    set e [table_shape $T]
+                    if {$e ne ""} { lappend bad "$cell: $lp: $name: $e"; continue }
+                    # one index_1 (and row order) for both checks of an edge
+                    set first [expr {$chk eq [lindex [dict get $q checks] 0]}]
+                    if {$first} {
+                        dict set axis1 $qi,$de [dict get $T idx1],[dict get $T ramps]
+                    } elseif {[dict exists $axis1 $qi,$de] && [dict get $axis1 $qi,$de] ne "[dict get $T idx1],[dict get $T ramps]"} {
+                        lappend bad "$cell: $lp: $name: index_1 or its rows differ from the [lindex [dict get $q checks] 0] table's"
+                    }
+                    foreach rc [table_points $T] {
+                        lassign $rc r c
+                        set ds [lindex [dict get $T ramps] $r]; set rs [lindex [dict get $T idx2] $c]
+                        incr n
+                        # index_1 is the slew at the pin of the first check at the
+                        # first related ramp (char::seq::measure): checked there
+                        set i1 [expr {$first && $c == 0 ? [lindex [dict get $T idx1] $r] : ""}]
+                        lappend figs [dict create what "$name (driver ramp $ds ns, related ramp $rs ns)" \
+                            lv [lindex [dict get $T values] $r $c] idx1 $i1 \
+                            row $qi,$chk,$de,$r make [list char::seq::constraint_make $corner $S $q $chk $de $ds $rs]]
+                    }
                 }
             }
         }
+        if {[llength $figs]} { check_constraints $cell $S $figs $out/$cell/c bad }
     }
 } err]} {
     puts stderr [lindex [split $err \n] 0]
     exit 2
 }
 foreach b $bad { puts $b }
-puts "seqcheck $corner: $n figures re-simulated, [llength $bad] problems"
+puts "seqcheck $corner ($points): $n figures re-simulated, [llength $bad] problems"
 exit [expr {[llength $bad] > 0}]

@@ -19,7 +19,12 @@
 #       compare LIBFILE with the results in DIR (from `points` or char/run.tcl):
 #       the damage test of the gate (a Liberty with one delay halved).
 #   Options (before the mode): -ref FILE-PATTERN  compare against files named by
-#   FILE-PATTERN (%c = cell, %k = corner) instead of git HEAD.
+#   FILE-PATTERN (%c = cell, %k = corner) instead of git HEAD.  -noseq (full):
+#   DIR was regenerated without the sequential searches (make check,
+#   char/run.tcl -check), so the groups char/seq.tcl writes (setup/hold,
+#   recovery/removal tables and min_pulse_width of the spec's words) are left
+#   out of both sides (char::lib_drop_seq); char/seqcheck.tcl -points all
+#   re-simulates every one of their values instead.
 # Exit 0 when equal, 1 with the differences listed, 2 on bad input.
 set here [file dirname [file normalize [info script]]]
 source $here/char.tcl
@@ -27,9 +32,11 @@ source $here/liberty.tcl
 source $here/libcmp.tcl
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 set REL 0; set PREL 0.05; set TREL 0.08; set ABS 1e-5
-set ref ""
-if {[lindex $argv 0] eq "-ref"} { set ref [lindex $argv 1]; set argv [lrange $argv 2 end] }
-if {[llength $argv] < 4} { puts stderr "usage: tclsh char/verify.tcl ?-ref PAT? full|points|compare CORNER DIR ..."; exit 2 }
+set ref ""; set noseq 0
+while {[lindex $argv 0] in {-ref -noseq}} {
+    if {[lindex $argv 0] eq "-ref"} { set ref [lindex $argv 1]; set argv [lrange $argv 2 end] } else { set noseq 1; set argv [lrange $argv 1 end] }
+}
+if {[llength $argv] < 4} { puts stderr "usage: tclsh char/verify.tcl ?-ref PAT? ?-noseq? full|points|compare CORNER DIR ..."; exit 2 }
 set argv [lassign $argv mode corner dir]
 
 proc committed {c corner} {
@@ -52,11 +59,16 @@ if {[catch {
             foreach c $argv {
                 set p $dir/$c.lib
                 if {![file exists $p]} { error "verify: $p: missing (run make)" }
-                set d [char::lib_diff [committed $c $corner] [char::readfile $p] $REL 0]
+                set a [committed $c $corner]; set b [char::readfile $p]
+                if {$noseq} {
+                    set S [char::load_spec $c]
+                    set a [char::lib_drop_seq $a $S]; set b [char::lib_drop_seq $b $S]
+                }
+                set d [char::lib_diff $a $b $REL 0]
                 foreach x $d { lappend bad "$c: $x" }
-                incr nval [llength [lmap x [char::lib_tokens [char::readfile $p]] {expr {[char::isnum $x] ? 1 : [continue]}}]]
+                incr nval [llength [lmap x [char::lib_tokens $b] {expr {[char::isnum $x] ? 1 : [continue]}}]]
             }
-            set tol "exact equality"
+            set tol [expr {$noseq ? "exact equality (sequential groups left out)" : "exact equality"}]
         }
         points {
             set char::points {{0 0} {0 6} {3 3} {6 0} {6 6}}

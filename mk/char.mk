@@ -11,8 +11,19 @@
 # canonical (flow/pex.tcl) and ngspice is deterministic on the same deck, so
 # a regeneration is byte-identical to the last one.
 # `make` (all) regenerates every view; `make test` does not (tests/char.test.tcl
-# compares the full tt regeneration of make check with the committed files and
+# compares the tt regeneration of make check with the committed files and
 # re-simulates selected points at the other corners).
+#
+# make check's tt regeneration (CHAR_CHECK_DIR) leaves out the sequential
+# searches (char/seq.tcl: setup/hold, recovery/removal tables, min_pulse_width;
+# 11 min wall for dfxtp_1 alone): a cell with such spec words is run apart with
+# char/run.tcl -check, whose Liberty has none of those groups and whose results
+# say so; char/verify.tcl -noseq full compares everything else number for
+# number, and char/seqcheck.tcl -points all (mk/chargate.mk) re-simulates every
+# point of those tables at tt (the centre at the other corners).  A cell without
+# them gives the same file either way: its check copy is make views' own.
+# make views reads only CHAR_DIR/<corner>/, and char/writelib.tcl refuses
+# check-mode results without -check: no path takes them into cells/.
 CHAR_CORNERS ?= tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 CHAR_SPECS   := $(notdir $(basename $(wildcard char/specs/*.tcl)))
 CHAR_CELLS   := $(filter $(CHAR_SPECS),$(ALL_CELLS))
@@ -29,9 +40,13 @@ char-all: $(foreach k,$(CHAR_CORNERS),$(CHAR_DIR)/$(k)/stamp)
 all: views
 views: char-note $(foreach k,$(CHAR_CORNERS),lib/nodelint_$(k).lib) lib/nodelint.v reports/compare_hd.md datasheets
 bench: bench-char
-# make check (so make test) regenerates tt in full for tests/char.test.tcl
+# make check (so make test) regenerates tt for tests/char.test.tcl, the
+# sequential searches left out (above)
+CHAR_CHECK_CORNER := tt_025C_1v80
+CHAR_CHECK_DIR    := $(CHAR_DIR)/check/$(CHAR_CHECK_CORNER)
+CHAR_SEQ := $(filter $(CHAR_CELLS),$(notdir $(basename $(shell grep -l '^\(setup_hold\|min_pulse\|recovery_removal\) ' char/specs/*.tcl))))
 check: char-check
-char-check: char-note build/char/tt_025C_1v80/stamp
+char-check: char-note $(CHAR_CHECK_DIR)/stamp
 
 char-note:
 	@$(if $(CHAR_NOSPEC),echo "char: no spec (char/specs/<cell>.tcl) yet for: $(CHAR_NOSPEC); not in the Liberty" >&2,true)
@@ -48,6 +63,25 @@ $(CHAR_DIR)/$(1)/$(2).lib: $(CHAR_DIR)/$(1)/$(2)/results.tcl $(CHAR_LIBW)
 	@cp $(CHAR_DIR)/$(1)/$(2)/$(2).lib $$@
 endef
 $(foreach k,$(CHAR_CORNERS),$(foreach c,$(CHAR_CELLS),$(eval $(call CHAR_CELL_RULE,$(k),$(c)))))
+
+# make check's copy of one cell: run apart without the searches, or views' own file
+define CHAR_CHECK_RULE
+ifneq ($(filter $(1),$(CHAR_SEQ)),)
+$(CHAR_CHECK_DIR)/$(1)/results.tcl: build/$(1)/$(1).spice char/specs/$(1).tcl $(CHAR_SIM)
+	@tclsh char/run.tcl -check $(CHAR_CHECK_CORNER) $(CHAR_CHECK_DIR)/$(1) $(1) > /dev/null
+$(CHAR_CHECK_DIR)/$(1).lib: $(CHAR_CHECK_DIR)/$(1)/results.tcl $(CHAR_LIBW)
+	@tclsh char/writelib.tcl -check $(CHAR_CHECK_CORNER) $(CHAR_CHECK_DIR)/$(1) $(1)
+	@cp $(CHAR_CHECK_DIR)/$(1)/$(1).lib $$@
+else
+$(CHAR_CHECK_DIR)/$(1).lib: $(CHAR_DIR)/$(CHAR_CHECK_CORNER)/$(1).lib
+	@mkdir -p $(CHAR_CHECK_DIR)
+	@cp $$< $$@
+endif
+endef
+$(foreach c,$(CHAR_CELLS),$(eval $(call CHAR_CHECK_RULE,$(c))))
+$(CHAR_CHECK_DIR)/stamp: $(foreach c,$(CHAR_CELLS),$(CHAR_CHECK_DIR)/$(c).lib)
+	@echo "char $(CHAR_CHECK_CORNER) (make check, sequential searches left out: $(CHAR_SEQ)): $(words $(CHAR_CELLS)) cells"
+	@touch $@
 
 define CHAR_CORNER_RULES
 $(CHAR_DIR)/$(1)/stamp: $(foreach c,$(CHAR_CELLS),$(CHAR_DIR)/$(1)/$(c).lib)

@@ -9,6 +9,11 @@
 #   build/char/gate/<corner>/<cell>.libfunc the Liberty's own logic (ff or latch
 #                                           group, clock arcs; char/libmodel.tcl) vs
 #                                           extracted netlist, sequential cells at tt
+#   build/char/gate/<corner>/<cell>.seq     setup/hold, recovery/removal and
+#                                           min_pulse_width re-simulated: every
+#                                           table point at tt (make check's tt
+#                                           regeneration leaves them out), the
+#                                           centre elsewhere
 # Each file holds the script's output and last "exit N"; the job itself never
 # fails, so make -k check runs every gate and the test names what failed.
 GATE_POINTS := $(filter-out tt_025C_1v80,$(CHAR_CORNERS))
@@ -35,9 +40,10 @@ char-gates: $(foreach k,$(GATE_POINTS),$(foreach c,$(CHAR_CELLS),build/char/gate
 	$(foreach c,$(SEQ_CELLS),build/char/gate/tt_025C_1v80/$(c).libfunc)
 check: char-gates
 
-# sequential figures (char/seq.tcl) of the cells whose spec has them: the
-# Liberty's min_pulse_width and table-centre setup/hold re-simulated
-# (char/seqcheck.tcl), every corner
-SEQ_CELLS := $(filter $(CHAR_CELLS),$(notdir $(basename $(shell grep -l '^\(setup_hold\|min_pulse\|recovery_removal\) ' char/specs/*.tcl))))
-$(foreach k,$(CHAR_CORNERS),$(foreach c,$(SEQ_CELLS),$(eval $(call GATE_RULE,$(k),$(c),seq,tclsh char/seqcheck.tcl $(k),char/seqcheck.tcl char/seq.tcl cells/$(c)/$(c)_$(k).lib))))
-char-gates: $(foreach k,$(CHAR_CORNERS),$(foreach c,$(SEQ_CELLS),build/char/gate/$(k)/$(c).seq))
+# sequential figures (char/seq.tcl) of the cells whose spec has them
+# (CHAR_SEQ, mk/char.mk): the Liberty's min_pulse_width and setup/hold,
+# recovery/removal re-simulated (char/seqcheck.tcl): at CHAR_CHECK_CORNER every
+# table point (make check's regeneration there leaves these searches out and
+# its comparison these groups), at the other corners each table's centre
+$(foreach k,$(CHAR_CORNERS),$(foreach c,$(CHAR_SEQ),$(eval $(call GATE_RULE,$(k),$(c),seq,tclsh char/seqcheck.tcl -points $(if $(filter $(k),$(CHAR_CHECK_CORNER)),all,centre) $(k),char/seqcheck.tcl char/seq.tcl cells/$(c)/$(c)_$(k).lib))))
+char-gates: $(foreach k,$(CHAR_CORNERS),$(foreach c,$(CHAR_SEQ),build/char/gate/$(k)/$(c).seq))

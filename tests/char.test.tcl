@@ -1,6 +1,8 @@
 # Views gates (issue 6): Liberty, Verilog, XOR against the kit.
-# `make check` regenerates the tt Liberty in full (build/char/tt_025C_1v80/);
-# ss and ff are re-simulated here at selected points (char/verify.tcl points).
+# `make check` regenerates the tt Liberty (build/char/check/tt_025C_1v80/) with
+# the sequential searches left out (their groups are re-simulated at every
+# point by char/seqcheck.tcl, tests/seq.test.tcl; mk/char.mk); ss and ff are
+# re-simulated here at selected points (char/verify.tcl points).
 # Each gate is shown to fail on a damaged input.
 source $root/char/char.tcl
 source $root/char/libcmp.tcl
@@ -99,11 +101,45 @@ test "char: lib/nodelint_<corner>.lib is the merge of the committed per-cell Lib
 }
 
 # --- committed Liberty equals the regenerated one ---------------------------
-test "char: committed tt Liberty equals the full regeneration by make, number for number" {
-    set d $::root/build/char/tt_025C_1v80
+test "char: committed tt Liberty equals make check's regeneration number for number (the sequential groups left out)" {
+    set d $::root/build/char/check/tt_025C_1v80
     expect {[file exists $d/stamp]} "$d/stamp missing: make check did not characterize tt"
-    lassign [run tclsh $::root/char/verify.tcl full tt_025C_1v80 $d {*}$::char_cells] code out
+    lassign [run tclsh $::root/char/verify.tcl -noseq full tt_025C_1v80 $d {*}$::char_cells] code out
     expect {$code == 0} $out
+}
+# a committed tt Liberty of dfxtp_1 with one value changed by `map` (a command
+# prefix on the text): verify.tcl -noseq full's verdict {code out}
+proc noseq_verdict {tag map} {
+    set t [readfile $::root/cells/dfxtp_1/dfxtp_1_tt_025C_1v80.lib]
+    set bad [{*}$map $t]
+    if {$bad eq $t} { error "damage $tag left dfxtp_1's Liberty unchanged" }
+    writefile $::root/build/char/dmg_noseq/$tag/dfxtp_1_tt_025C_1v80.lib $bad
+    return [run tclsh $::root/char/verify.tcl -noseq -ref $::root/build/char/dmg_noseq/$tag/%c_%k.lib full tt_025C_1v80 $::root/build/char/check/tt_025C_1v80 dfxtp_1]
+}
+# the first value after the first occurrence of `key` in t, times f
+proc scale_first_value {key f t} {
+    set a [string first $key $t]
+    if {$a < 0} { return $t }
+    set v [string first "values (" $t $a]
+    if {![regexp -indices -start $v {[-0-9.]+[eE]?[-+0-9]*} $t r]} { return $t }
+    set x [string range $t {*}$r]
+    return [string replace $t {*}$r [char::fmt [expr {$x*$f}]]]
+}
+test "damage: make check's tt comparison flags a flip-flop's clock-to-Q delay changed by 1 %, and leaves its setup table to char/seqcheck.tcl" {
+    lassign [noseq_verdict cell_rise {scale_first_value "cell_rise (" 1.01}] code out
+    expect {$code == 1 && [regexp {dfxtp_1: .*cell_rise} $out]} "a CK->Q cell_rise 1 % off was not flagged: $out"
+    lassign [noseq_verdict setup {scale_first_value "timing_type : setup_rising;" 0.5}] code out
+    expect {$code == 0} "the setup_rising group was not left out of the comparison: $out"
+}
+test "damage: make views refuses make check's results (char/writelib.tcl without -check writes nothing)" {
+    set d $::root/build/char/dmg_views/dfxtp_1
+    file delete -force $d
+    file mkdir $d
+    file copy $::root/build/char/check/tt_025C_1v80/dfxtp_1/results.tcl $d/results.tcl
+    lassign [run tclsh $::root/char/writelib.tcl tt_025C_1v80 $d dfxtp_1] code out
+    expect {$code == 1 && [regexp {without its sequential searches} $out] && ![file exists $d/dfxtp_1.lib]} "writelib took check-mode results: $out"
+    lassign [run tclsh $::root/char/writelib.tcl -check tt_025C_1v80 $d dfxtp_1] code out
+    expect {$code == 0 && [file exists $d/dfxtp_1.lib]} "writelib -check: $out"
 }
 # the verdicts of mk/chargate.mk's jobs (build/char/gate/<corner>/<cell>.<kind>):
 # every cell has one, and each ends "exit 0"; returns the failures' lines

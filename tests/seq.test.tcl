@@ -53,8 +53,11 @@ test "seq: on the test flip-flop (schematic, tt) a CK high pulse of the searched
 }
 
 # --- gate verdicts (mk/chargate.mk, char/seqcheck.tcl) ------------------------
+# every table point at tt (make check's tt regeneration leaves these groups out
+# of its comparison, tests/char.test.tcl), the centre at the other corners
 foreach k [dict keys $char::corners] {
-    test "char: min_pulse_width and table-centre setup/hold of the storage cells re-simulated at $k (at the value: pass; max(10 ps, 10 %) inside: fail)" [list apply {{k} {
+    set where [expr {$k eq "tt_025C_1v80" ? "every point of the setup/hold, recovery/removal tables" : "table-centre setup/hold, recovery/removal"}]
+    test "char: min_pulse_width and $where of the storage cells re-simulated at $k (at the value: pass; max(10 ps, 10 %) inside: fail)" [list apply {{k} {
         set bad {}
         foreach c $::seq_cells {
             set p $::root/build/char/gate/$k/$c.seq
@@ -88,6 +91,31 @@ proc seq_damaged_lib {cell k map} {
     if {$d eq $t} { error "damage of cells/$cell/${cell}_$k.lib left it unchanged" }
     writefile $::root/build/char/dmg_seqlib/${cell}_$k.lib $d
 }
+# a value of the table row a driver ramp gives, at a related ramp (the row
+# named by the table's rows comment), moved by dv; with scale, that row's
+# index_1 multiplied by it
+proc move_point {type de ramp rel dv scale t} {
+    set a [string first "timing_type : $type;" $t]
+    set a [string first "${de}_constraint (" $t $a]
+    set e [string first "\n        \}" $t $a]
+    set g [string range $t $a $e]
+    regexp {/\* rows: driver input ramps ([^*]*) ns \*/} $g -> ramps
+    set r [lsearch -exact [lmap x [split $ramps ,] {string trim $x}] $ramp]
+    regexp {index_2 \("([^"]*)"\);} $g -> i2
+    set c [lsearch -exact [lmap x [split $i2 ,] {string trim $x}] $rel]
+    if {$r < 0 || $c < 0} { return $t }
+    regexp {index_1 \("([^"]*)"\);} $g m1 i1
+    set i1 [lmap x [split $i1 ,] {string trim $x}]
+    lset i1 $r [char::fmt [expr {[lindex $i1 $r]*$scale}]]
+    set v [string first "values (" $g]
+    set rows [regexp -all -inline -indices {"[^"]*"} [string range $g $v end]]
+    lassign [lindex $rows $r] r0 r1
+    set row [split [string trim [string range $g $v+$r0 $v+$r1] \"] ,]
+    lset row $c " [char::fmt [expr {[string trim [lindex $row $c]] + $dv}]]"
+    set g [string replace $g $v+$r0 $v+$r1 "\"[string trimleft [join $row ,]]\""]
+    set g [string map [list $m1 "index_1 (\"[join $i1 {, }]\");"] $g]
+    return [string replace $t $a $e $g]
+}
 proc halve_pulse {t} {
     regexp {min_pulse_width_high : ([0-9.eE+-]+);} $t -> w
     return [string map [list "min_pulse_width_high : $w;" "min_pulse_width_high : [char::fmt [expr {$w/2.0}]];"] $t]
@@ -100,26 +128,23 @@ test "damage: a lat_we_1 Liberty whose min_pulse_width is halved (optimistic) or
     set k tt_025C_1v80
     foreach {dmg want} {halve_pulse {fails at the Liberty's own value} double_pulse {still passes}} {
         seq_damaged_lib lat_we_1 $k $dmg
-        lassign [run tclsh $::root/char/seqcheck.tcl -lib $::root/build/char/dmg_seqlib/%c_%k.lib $k $::root/build/char/dmg_seqlib/$dmg lat_we_1] code out
+        lassign [run tclsh $::root/char/seqcheck.tcl -lib $::root/build/char/dmg_seqlib/%c_%k.lib -points pulse $k $::root/build/char/dmg_seqlib/$dmg lat_we_1] code out
         expect {$code == 1 && [regexp "min_pulse_width_high of WE \[^:\]*: $want" $out]} "$dmg: $out"
     }
 }
-proc earlier_setup {t} {
-    # the centre of the first setup_falling table made 100 ps more optimistic
-    set a [string first "timing_type : setup_falling;" $t]
-    set v [string first "values (" $t $a]
-    set e [string first ");" $t $v]
-    set rows [regexp -all -inline -indices {"[^"]*"} [string range $t $v $e]]
-    lassign [lindex $rows [expr {[llength $rows]/2}]] r0 r1
-    set row [string range $t [expr {$v+$r0}] [expr {$v+$r1}]]
-    set vals [split [string trim $row \"] ,]
-    set m [expr {[llength $vals]/2}]
-    lset vals $m " [char::fmt [expr {[string trim [lindex $vals $m]] - 0.1}]]"
-    return [string replace $t [expr {$v+$r0}] [expr {$v+$r1}] "\"[string trimleft [join $vals ,]]\""]
-}
 test "damage: a lat_we_1 Liberty whose setup_falling centre is 100 ps more optimistic fails the re-simulation gate" {
     set k tt_025C_1v80
-    seq_damaged_lib lat_we_1 $k earlier_setup
-    lassign [run tclsh $::root/char/seqcheck.tcl -lib $::root/build/char/dmg_seqlib/%c_%k.lib $k $::root/build/char/dmg_seqlib/setup lat_we_1] code out
-    expect {$code == 1 && [regexp {setup_falling rise_constraint of D \(table centre\) [^:]*: fails at the Liberty's own value} $out]} "earlier setup: $out"
+    # the centre: driver ramp and related ramp 0.1225 ns (char::slews 3)
+    seq_damaged_lib lat_we_1 $k {move_point setup_falling rise 0.1225 0.1225 -0.1 1.0}
+    lassign [run tclsh $::root/char/seqcheck.tcl -lib $::root/build/char/dmg_seqlib/%c_%k.lib -points 3,3 $k $::root/build/char/dmg_seqlib/setup lat_we_1] code out
+    expect {$code == 1 && [regexp {setup_falling rise_constraint of D \(driver ramp 0.1225 ns, related ramp 0.1225 ns\) [^:]*: fails at the Liberty's own value} $out]} "earlier setup: $out"
+}
+test "damage: a lat_we_1 tt Liberty with one corner of a setup table 30 ps more optimistic and its row's index_1 30 % off fails the re-simulation at that point" {
+    set k tt_025C_1v80
+    # the point driver ramp 0.6507 ns, related ramp 0.01 ns (char::slews 5 and 0)
+    seq_damaged_lib lat_we_1 $k {move_point setup_falling rise 0.6507 0.01 -0.03 1.3}
+    lassign [run tclsh $::root/char/seqcheck.tcl -lib $::root/build/char/dmg_seqlib/%c_%k.lib -points 5,0 $k $::root/build/char/dmg_seqlib/corner lat_we_1] code out
+    set what {setup_falling rise_constraint of D \(driver ramp 0.6507 ns, related ramp 0.01 ns\) [^:]*}
+    expect {$code == 1 && [regexp "$what: fails at the Liberty's own value" $out]} "value 30 ps optimistic: $out"
+    expect {[regexp "$what: the driver gives a slew of \[^,\]*, the row's index_1 says" $out]} "index_1 30 % off: $out"
 }
