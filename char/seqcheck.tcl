@@ -137,15 +137,16 @@ proc check_figure {cell S make lv inside what dir badvar} {
 # Targets at the pin: A = lv + 2 ps must pass, I = lv - max(10 ps, 10 %)
 # must fail.  A result settles its target one way by itself (pass at or below
 # A, fail at or above I: the figure holds there; fail at or above A, pass at
-# or below I: it does not), so each target is aimed 0.5 ps to the side that
-# settles the outcome it last had (first: the expected one).  The input for a
-# pin offset: first from one calibrating instance per row (the driver's
-# delay), then moved by what the last instance missed by.
+# or below I: it does not), so each target is aimed to the side that settles
+# the outcome it last had (first: the expected one): A 1 ps below (the search
+# puts the boundary at most its 5 ps bracket below the value), I 2.5 ps above,
+# and 0.5 ps beyond after the other outcome.  The input for a pin offset:
+# first from one calibrating instance per row (the driver's delay), then
+# moved by what the last instance missed by.
 proc check_constraints {cell S figs dir badvar} {
     upvar 1 $badvar bad
     global corner
     set tstop [char::seq::tstop $S $corner]
-    set nudge 0.0005
     # calibration: the pin offset of an input offset at the row's mean value
     set rows [dict create]
     foreach f $figs { dict lappend rows [dict get $f row] $f }
@@ -173,7 +174,7 @@ proc check_constraints {cell S figs dir badvar} {
         foreach t $open {
             lassign $t k - tg want xl fl pl
             # aim below a target that should pass (a pass there settles it), above one that should fail
-            set aim [expr {$pl ? $tg - $nudge : $tg + $nudge}]
+            set aim [expr {$tg + ($want ? ($pl ? -0.001 : 0.0005) : ($pl ? -0.0005 : 0.0025))}]
             set x [expr {$xl eq "" ? $aim - [dict get $shift [dict get [lindex $figs $k] row]] : $xl + ($aim - $fl)}]
             lappend runs [list [dict get [lindex $figs $k] make] $x]
         }

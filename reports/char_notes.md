@@ -101,11 +101,29 @@ dor4_1, dor8_2, dor16_4, dand4_1, dmux4_2 (spec `domino CLK X -eval f`):
     driver's input ramps 0.01 / 0.1225 / 0.6507 ns), index_2 WE's ramp (ideal,
     0.01 / 0.1225 / 0.6507 ns; the 1.5 ns axis point is left to STA's
     extrapolation: its ramps would lengthen every run by a third). The D edge is searched against WE's fall (offset at
-    the pins' 50 % points): a first round of 8 offsets over +-P/2 (P the spec's
-    phase, 4 ns, at every corner), then three rounds of 4 inside the bracket
-    (4.6 ps); pass: the output read at the end holds
-    the new value (setup) / the old one (hold). Capture only, no delay-pushout
-    criterion.
+    the pins' 50 % points) within +-P/2 (P the spec's phase, 4 ns, at every
+    corner); pass: the output read at the end holds the new value (setup) /
+    the old one (hold). Capture only, no delay-pushout criterion.
+  - The search (char::seq::search): each table's first check (setup,
+    recovery) at its centre opens with 8 offsets over +-P/2, then halves the
+    bracket down to 5 ps (char::seq::res; char/seqcheck.tcl's tolerance is
+    max(10 ps, 10 %)). Every other point starts from a guess (offsets at the
+    driver's input): beside the centre, the centre's boundary; a corner, its
+    row's plus its column's less the centre's; the second check (hold,
+    removal), minus the first one's at the same point (one instant splits
+    "new value stored" from "old value kept"). A guess is tried with two
+    candidates 20 ps apart, widened step by doubling steps on the side that
+    did not bracket (down to -P/2 / up to +P/2, where the old full-range
+    check applies), then halved to 5 ps. The figure is the pin-level offset
+    of the smallest passing candidate above which every candidate passes.
+  - index_1 of a table is the slew D gets at the pin in the first check at
+    the first related ramp; each table says which driver ramp each row is
+    (`/* rows: driver input ramps ... */`: the rows go in the order of the
+    slew, which with buf_4 driving need not be the ramp's). The slew at the
+    pin is not the same in every column: measured on lat_we_1 at tt (D rise
+    through buf_4 from a 0.01 ns ramp) 0.074 ns with WE's 0.01 ns ramp,
+    0.067 ns with 0.1225 ns and 0.039 ns with 0.6507 ns, as D's edge meets
+    the closing latch; the table keeps the first.
   - min_pulse_width_high of WE: the shortest WE pulse at the pin (50 %-50 %),
     WE through buf_4 (the spec's `clock_driver`) and D through the driver,
     after which both values are stored; same search.
@@ -114,14 +132,20 @@ dor4_1, dor8_2, dor16_4, dand4_1, dmux4_2 (spec `domino CLK X -eval f`):
     preset, and min_pulse_width_high / low on the clock (the hand-drawn test
     flip-flop tests/cases/seq_dff is measured by tests/seq.test.tcl); clock-to-Q
     tables are ordinary arcs.
-  - Gates (make check): char/seqcheck.tcl re-simulates every min_pulse_width and
-    the centre of every setup/hold table at every corner: at the Liberty's value
-    the write (capture) must succeed, max(10 ps, 10 %) inside it must fail.
+  - Gates (make check): char/seqcheck.tcl re-simulates every min_pulse_width,
+    every point of every setup/hold, recovery/removal table at tt
+    (`-points all`) and each table's centre at the other corners: at the
+    Liberty's value (+2 ps at most at the pin) the write (capture) must
+    succeed, max(10 ps, 10 %) inside it must fail, and where index_1 was
+    measured the driver's slew at the pin must be it (8 % + 1 ps). The
+    constraint points of a cell go in batched rounds: one calibrating
+    instance per table row (the driver's delay), then per point one instance
+    aimed at each target, aimed again (moved by what it missed by) until its
+    outcome settles the target (a pass at or below the value, a fail at or
+    above the inside point, or the opposite outcomes, which flag it).
   - Cost: every candidate is its own instance; 4 instances a circuit (measured on
     the extracted lat_we_1: 1.5 s of CPU an instance, 5 s with 24 a circuit).
-    One corner of lat_we_1 (36 table searches and the pulse, 4 rounds) took
-    27 min of wall time on the shared machine (tt, char/run.tcl), which make
-    check's tt regeneration now pays for lat_we_1 and cam_bit_1.
+    SEQCOST
 - Q's function is the bare state variable "IQ": Yosys's dfflibmap finds no
   latch in "(IQ)" (char::lib_function).
 - cam_bit_1: the same latch; ML pulled to 0 while (SL & IQN) | (SL_N & IQ).
@@ -154,9 +178,26 @@ Liberty without simulating again.
 - `make` regenerates every corner in full (cells/<c>/<c>_<corner>.lib,
   lib/nodelint_<corner>.lib), lib/nodelint.v, reports/compare_hd.md and the
   datasheets.
-- `make check` (so `make test`) regenerates tt in full; tests/char.test.tcl
-  compares it with the committed files (every word equal, numbers within
-  0.5 % + 1e-5), re-simulates five points per table at ss and ff (2 %,
-  internal energy 5 %), re-simulates one arc of every cell in a deck of its
-  own at every corner (10 %), runs the Verilog-vs-SPICE vectors at tt and ss,
-  the KLayout XOR against the kit, and the damaged copies.
+- `make check` (so `make test`) regenerates tt (build/char/check/tt_025C_1v80/)
+  with the sequential searches left out: a cell with setup_hold,
+  recovery_removal or min_pulse words is run apart (`char/run.tcl -check`);
+  its Liberty has none of those groups and its results say so
+  (`seq_left_out`); every other cell's file is make views' own
+  (build/char/tt_025C_1v80/). tests/char.test.tcl compares it with the
+  committed files (`char/verify.tcl -noseq full`: every word and number
+  equal, the groups char/seq.tcl writes for the spec's words left out of
+  both sides, `char::lib_drop_seq`); char/seqcheck.tcl -points all
+  re-simulates every value of those groups at tt instead (above). Leaving
+  the groups out rather than copying them back from the committed file: no
+  check-mode result ever holds a sequential figure, so none can be written
+  back into cells/; make views reads only build/char/<corner>/ and
+  `char/writelib.tcl` refuses check-mode results without -check (a test).
+  Damage tests: dfxtp_1's committed tt clock-to-Q delay 1 % off fails the
+  comparison (its setup table halved does not: that is seqcheck's), lat_we_1's
+  setup corner (driver ramp 0.6507, WE ramp 0.01 ns) 30 ps optimistic and its
+  row's index_1 30 % off fail seqcheck at that point, the centre 100 ps
+  optimistic fails it at the centre, min_pulse_width halved / doubled fails it.
+  Also re-simulates five points per table at ss and ff (5 %, transition and
+  internal energy 8 %), one arc of every cell in a deck of its own at every
+  corner (10 %), runs the Verilog-vs-SPICE vectors at tt and ss, the KLayout
+  XOR against the kit, and the damaged copies.
