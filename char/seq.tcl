@@ -33,6 +33,9 @@
 #     plus (hold) the offset, searched within P/2.
 #   pulse high: related 0-1-0 then the pulse at T; low: 1-0-1 then the low
 #     pulse; the data switches to the new value at t0 + 3P/4.
+#   pulse on an asynchronous clear / preset (in the ff group): the clock's
+#     active edge at t0 stores the opposite state (D held at it), the pulse
+#     at T must force the state.
 
 namespace eval char::seq {
     # the search (char::seq::search): a full range opens with `first`
@@ -489,6 +492,17 @@ proc char::seq::pulse_make {cname S q x} {
     lassign [element $S] kind - - clk dpin
     set base [expr {[dict get $q level] eq "high" ? 0 : 1}]
     set T [expr {$t0 + $P}]
+    set forced [forces $S $pin]
+    if {$forced ne ""} {
+        # an asynchronous clear / preset: the opposite state stored by a clock
+        # edge at t0 (D held at it), then the pulse at T must force the state
+        set cpin [string trimleft $clk !]
+        set cw [list [string match !* $clk] [list $t0 $s] [list [expr {$t0+$P/2.0}] $s]]
+        set w [list $base [list $T $s] [list [expr {$T + $x}] $s]]
+        set inst [dict create waves [dict create $pin $w $cpin $cw] drivers [dict create $pin [dict get $S clock_driver]] \
+            static [dict merge [dict get $q when] [dict create $dpin [expr {!$forced}]]] pullup [dict get $q pullup] out [dict get $q out]]
+        return [list [list $inst] [list char::seq::pulse_judge $cname $q [list [out_value $S $q $forced]] $w 0]]
+    }
     set w [list $base [list $t0 $s] [list [expr {$t0+$P/2.0}] $s] [list $T $s] [list [expr {$T + $x}] $s]]
     set insts {}; set exp {}
     foreach old {0 1} {
@@ -499,20 +513,32 @@ proc char::seq::pulse_make {cname S q x} {
             static [dict get $q when] pullup [dict get $q pullup] out [dict get $q out]]
         lappend exp [out_value $S $q $new]
     }
-    return [list $insts [list char::seq::pulse_judge $cname $q $exp $w]]
+    return [list $insts [list char::seq::pulse_judge $cname $q $exp $w 2]]
 }
-proc char::seq::pulse_judge {cname q exp w raw k0} {
+# the state an asynchronous pin forces (0: in its ff's clear, 1: in its
+# preset), "" for any other pin
+proc char::seq::forces {S pin} {
+    if {![llength [dict get $S ff]]} { return "" }
+    lassign [dict get $S ff] - - - - clr pre
+    if {[regexp "\\m$pin\\M" $clr]} { return 0 }
+    if {[regexp "\\m$pin\\M" $pre]} { return 1 }
+    return ""
+}
+# pass: every instance ends in its expected state; figure: the pulse's width
+# at the pin (the wave's toggles e0 and e0+1)
+proc char::seq::pulse_judge {cname q exp w e0 raw k0} {
     set vdd [dict get [char::corner $cname] vdd]
     set pass 1; set fig ""
     set tend [expr {[lindex [dict get $raw d] [expr {([dict get $raw np]-1)*[dict get $raw n]}]] - 1e-11}]
-    foreach e $exp n {1 2} {
-        set k [expr {$k0 + $n}]
+    set n 0
+    foreach e $exp {
+        set k [expr {$k0 + [incr n]}]
         set v [char::raw_find $raw v(n${k}_[string tolower [dict get $q out]]) $tend]
         if {!($e ? $v > 0.5*$vdd : $v < 0.5*$vdd)} { set pass 0 }
         # a pulse the driver swallowed never reaches 50 % at the pin: a failure
         if {[catch {
-            set a [pin_cross $raw $k [dict get $q pin] $w 2 $vdd]
-            set b [pin_cross $raw $k [dict get $q pin] $w 3 $vdd]
+            set a [pin_cross $raw $k [dict get $q pin] $w $e0 $vdd]
+            set b [pin_cross $raw $k [dict get $q pin] $w [expr {$e0+1}] $vdd]
         }]} { set pass 0; continue }
         set fig [expr {$b - $a}]
     }
@@ -641,7 +667,12 @@ proc char::seq::lib_pin_lines {R pin} {
         if {[dict get $q pin] ne $pin} continue
         if {[dict get $q kind] eq "pulse"} {
             if {![dict exists $Q pulse $qi]} continue
-            lappend t "      /* shortest [dict get $q level] pulse at the pin (50 %-50 %) that writes both values, through [dict get $S clock_driver], data through [dict get $S driver] */"
+            set f [forces $S $pin]
+            if {$f ne ""} {
+                lappend t "      /* shortest [dict get $q level] pulse at the pin (50 %-50 %) that forces a stored [expr {!$f}] to $f, through [dict get $S clock_driver] */"
+            } else {
+                lappend t "      /* shortest [dict get $q level] pulse at the pin (50 %-50 %) that writes both values, through [dict get $S clock_driver], data through [dict get $S driver] */"
+            }
             lappend t "      min_pulse_width_[dict get $q level] : [char::fmt [dict get $Q pulse $qi]];"
             continue
         }
