@@ -219,10 +219,14 @@ char/hd_specs/):
   flip-flop table).
 
 Not yet done for the flip-flops (the committed lib/*.lib, lib/nodelint.v, datasheets and
-reports/compare_hd.md do not hold them): `make views`. Its cost measured here: char/seq.tcl's
-3x3 setup/hold tables of one flip-flop at tt took about 2.7 min per circuit of 24 extracted
-instances, some 50 circuits (over 2 h per cell and corner with the host at load 30); a scratch
-run with the constraints at the table centre only took 5.5 min for dfxtp_1. And before it is
+reports/compare_hd.md do not hold them): `make views` at every corner (tt's per-cell Liberty of
+the four sequential cells is regenerated, cells/<c>/<c>_tt_025C_1v80.lib). Its cost, measured at
+tt on the extracted netlists (char/seqbench.tcl under /usr/bin/time, host load 14-22):
+dfxtp_1's searches (3x3 setup/hold tables per D edge, CK high and low pulses) are 248 transient
+instances, 551 s of CPU; with the earlier rounds of 8, 4, 4, 4 candidates per figure they were
+800 instances, 1,250 s (figures within 4.9 ps of each other, the searches' 5 ps bracket).
+`make check` does not run them: its tt regeneration leaves them out and char/seqcheck.tcl
+re-simulates every table point instead (reports/char_notes.md, "CI and make"). And before it is
 trusted: the .op leakage of dfrtp_1 in the state CK=0, D=1, RESET_B=1 came out 70 uA (the
 slave loop solved at its metastable point; the other seven states 1.8-3.1 nW): a flip-flop's
 leakage states need their loops set (a write first, or .nodeset).
