@@ -145,7 +145,15 @@ dor4_1, dor8_2, dor16_4, dand4_1, dmux4_2 (spec `domino CLK X -eval f`):
     above the inside point, or the opposite outcomes, which flag it).
   - Cost: every candidate is its own instance; 4 instances a circuit (measured on
     the extracted lat_we_1: 1.5 s of CPU an instance, 5 s with 24 a circuit).
-    SEQCOST
+    Measured at tt on the extracted cells (char/seqbench.tcl under
+    /usr/bin/time; host load 14-22, so CPU seconds are loose): lat_we_1's
+    searches 228 instances, 171 s of CPU (the earlier rounds of 8, 4, 4, 4
+    candidates per figure: 760, 597 s); dfxtp_1's 248, 551 s (800, 1,250 s).
+    The figures of the two searches agree within 4.0 ps (lat_we_1) and
+    4.9 ps (dfxtp_1), inside the 5 ps bracket. make check pays the
+    seqcheck gate instead: every point at tt, 108 s (lat_we_1), 102 s
+    (cam_bit_1), 228 s (dfxtp_1) of CPU, where the searches were 597 s
+    (lat_we_1) and 1,250 s (dfxtp_1) with the earlier rounds.
 - Q's function is the bare state variable "IQ": Yosys's dfflibmap finds no
   latch in "(IQ)" (char::lib_function).
 - cam_bit_1: the same latch; ML pulled to 0 while (SL & IQN) | (SL_N & IQ).
