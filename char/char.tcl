@@ -111,6 +111,9 @@
 #                                 No Liberty attribute: OpenROAD's CTS picks
 #                                 clkbuf_* by name (measured, see README)
 #   nearest_hd NAME               nearest sky130_fd_sc_hd cell (reports)
+#   like CELL                     CELL's spec first (a flavour's spec: its
+#                                 base's pins, arcs and footprint; then its
+#                                 own describe)
 #   vectors {{PIN v ...} ...}     functional-test vectors, applied in order
 #                                 (default: every input combination)
 #   verilog BODY                  Verilog model body (default: one assign per
@@ -119,14 +122,10 @@
 #   grid {0 2 3 4 6}              table points used of the 7 x 7 axes
 #   tmax PS                       largest transient step for this cell (100)
 
+# char::corners, the signoff corners (the one list)
+source [file join [file dirname [file normalize [info script]]] corners.tcl]
 namespace eval char {
     variable root [file normalize [file dirname [info script]]/..]
-    # name -> model section, temperature (C), supply (V), phase-length factor
-    variable corners {
-        tt_025C_1v80 {model tt temp 25  vdd 1.80 pscale 1.0}
-        ss_100C_1v60 {model ss temp 100 vdd 1.60 pscale 2.0}
-        ff_n40C_1v95 {model ff temp -40 vdd 1.95 pscale 1.0}
-    }
     # input-slew axis (ns, 20-80 %): 0.01 .. 1.5 geometric
     variable slews {0.01 0.0231 0.0531 0.1225 0.2823 0.6507 1.5}
     # load axis for drive 1 (pF): 0.5 fF .. 150 fF geometric; scaled by drive
@@ -167,6 +166,11 @@ proc char::spec::grid {g} {
     dict set S grid [lsort -integer -unique $g]
 }
 proc char::spec::nearest_hd {n} { variable S; dict set S nearest_hd $n }
+proc char::spec::like {base} {
+    set p [char::spec_path $base]
+    if {![file exists $p]} { return -code error "like $base: no spec $p" }
+    uplevel 1 [list source $p]
+}
 proc char::spec::clock_cell {args} {
     variable S
     set o [dict merge {-balance ""} $args]

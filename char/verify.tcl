@@ -7,8 +7,11 @@
 #       extraction is canonical and ngspice deterministic, so a regeneration
 #       is byte-identical (the differences are listed number by number).
 #   tclsh char/verify.tcl points CORNER DIR CELL...
-#       re-simulate the selected table points (corners and centre of each
-#       table, every arc and edge) plus pin capacitance and every leakage state
+#       re-simulate points of every table (its centre and the corner's share
+#       of its four corners, gate_points: dealt over the corners not
+#       regenerated in full, which together check all four; every arc and
+#       edge) plus pin
+#       capacitance, every leakage state and the cell's mean leakage
 #       in one ngspice session and compare with the committed tables within
 #       PREL (5 %: delay, capacitance, leakage; TREL 8 %: transition and
 #       internal energy) + ABS (table values: + 1 ps, 0.1 fJ).  Measured (ss): the subset run and the full run
@@ -19,12 +22,14 @@
 #       compare LIBFILE with the results in DIR (from `points` or char/run.tcl):
 #       the damage test of the gate (a Liberty with one delay halved).
 #   Options (before the mode): -ref FILE-PATTERN  compare against files named by
-#   FILE-PATTERN (%c = cell, %k = corner) instead of git HEAD.  -noseq (full):
-#   DIR was regenerated without the sequential searches (make check,
-#   char/run.tcl -check), so the groups char/seq.tcl writes (setup/hold,
-#   recovery/removal tables and min_pulse_width of the spec's words) are left
-#   out of both sides (char::lib_drop_seq); char/seqcheck.tcl -points all
-#   re-simulates every one of their values instead.
+#   FILE-PATTERN (%c = cell, %k = corner) instead of git HEAD; -points LIST
+#   the table points {i j} to re-simulate instead of gate_points (the five of
+#   the three-corner gate, {0 0} {0 6} {3 3} {6 0} {6 6}, to measure its cost);
+#   -noseq (full): DIR was regenerated without the sequential searches (make
+#   check, char/run.tcl -check), so the groups char/seq.tcl writes
+#   (setup/hold, recovery/removal tables and min_pulse_width of the spec's
+#   words) are left out of both sides (char::lib_drop_seq); char/seqcheck.tcl
+#   -points all re-simulates every one of their values instead.
 # Exit 0 when equal, 1 with the differences listed, 2 on bad input.
 set here [file dirname [file normalize [info script]]]
 source $here/char.tcl
@@ -32,11 +37,15 @@ source $here/liberty.tcl
 source $here/libcmp.tcl
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 set REL 0; set PREL 0.05; set TREL 0.08; set ABS 1e-5
-set ref ""; set noseq 0
-while {[lindex $argv 0] in {-ref -noseq}} {
-    if {[lindex $argv 0] eq "-ref"} { set ref [lindex $argv 1]; set argv [lrange $argv 2 end] } else { set noseq 1; set argv [lrange $argv 1 end] }
+set ref ""; set pts ""; set noseq 0
+while {[lindex $argv 0] in {-ref -points -noseq}} {
+    switch -- [lindex $argv 0] {
+        -ref { set ref [lindex $argv 1]; set argv [lrange $argv 2 end] }
+        -points { set pts [lindex $argv 1]; set argv [lrange $argv 2 end] }
+        -noseq { set noseq 1; set argv [lrange $argv 1 end] }
+    }
 }
-if {[llength $argv] < 4} { puts stderr "usage: tclsh char/verify.tcl ?-ref PAT? ?-noseq? full|points|compare CORNER DIR ..."; exit 2 }
+if {[llength $argv] < 4} { puts stderr "usage: tclsh char/verify.tcl ?-ref PAT? ?-points LIST? ?-noseq? full|points|compare CORNER DIR ..."; exit 2 }
 set argv [lassign $argv mode corner dir]
 
 proc committed {c corner} {
@@ -49,6 +58,25 @@ proc committed {c corner} {
     set rel cells/$c/${c}_$corner.lib
     if {[catch {exec git -C $char::root show HEAD:$rel} t]} { error "verify: $rel: not committed" }
     return $t
+}
+
+# the table points the points gate re-simulates at a corner: the centre and
+# the corner's share of the four table corners, dealt round-robin over the
+# corners after the first (which make check regenerates in full): each table
+# corner is checked at some corner, every corner checks at least one.  With
+# two gated corners each checks three points, with four or more two; the
+# five-point gate of three corners re-simulated ten point sets, six corners
+# re-simulate ten again (the cost of a point run grows with its instances).
+proc gate_points {corner} {
+    set gated [lrange [dict keys $char::corners] 1 end]
+    set i [lsearch $gated $corner]
+    set n [llength $gated]
+    set pts [list {3 3}]
+    if {$i < 0} { return $pts }
+    foreach e {{6 6} {0 0} {0 6} {6 0}} j {0 1 2 3} {
+        if {$j % $n == $i || ($n > 4 && $j == $i % 4)} { lappend pts $e }
+    }
+    return $pts
 }
 
 set bad {}; set nval 0
@@ -71,14 +99,14 @@ if {[catch {
             set tol [expr {$noseq ? "exact equality (sequential groups left out)" : "exact equality"}]
         }
         points {
-            set char::points {{0 0} {0 6} {3 3} {6 0} {6 6}}
+            set char::points [expr {$pts ne "" ? $pts : [gate_points $corner]}]
             lassign [char::run_corner $corner $argv $dir] res secs
             foreach c $argv {
                 set L [dict get [char::lib_parse [committed $c $corner]] $c]
                 foreach x [char::lib_check_points $L [dict get $res $c] $PREL $ABS $TREL] { lappend bad "$c: $x" }
             }
             set tol "[expr {$PREL*100}] % (transition, internal energy [expr {$TREL*100}] %) + 1 ps / 0.1 fJ / $ABS"
-            set nval "5 points per table"
+            set nval "table points $char::points of every table:"
         }
         compare {
             lassign $argv lib c

@@ -1,30 +1,44 @@
-# Characterization and views (issue 6).
+# Characterization and views (issue 6, corners issue 14).
 #   make views      Liberty per cell and corner (cells/<c>/<c>_<corner>.lib),
 #                   merged lib/nodelint_<corner>.lib, lib/nodelint.v,
 #                   datasheets/<c>.md + .png, reports/compare_hd.md
 #   make char-tt    only the tt corner (CHAR_CORNERS=... for others)
 #   make bench-char characterization wall time of every corner on 2 and 8 cores
 #                   -> build/bench/char.md (printed)
-# One ngspice session per cell and corner (build/char/<corner>/<cell>/), so
-# make -jN runs N of them at once; a cell is re-characterized only when its
-# extracted netlist, its spec or the characterizer changed.  Extraction is
-# canonical (flow/pex.tcl) and ngspice is deterministic on the same deck, so
-# a regeneration is byte-identical to the last one.
+# The corners are char::corners (char/corners.tcl, the one list), read here by
+# running it.  One ngspice session per cell and corner
+# (build/char/<corner>/<cell>/), so make -jN runs N of them at once.  Two steps
+# per cell and corner, so that each reruns only for what it reads:
+#   <cell>/results.tcl  the simulation: extracted netlist, spec, the
+#                       characterizer (CHAR_SIM) and the corner's definition
+#                       (<corner>/corner.def, rewritten only when it changes:
+#                       a new or changed corner simulates that corner only)
+#   <cell>.lib          the Liberty written from results.tcl (CHAR_LIB, LEF)
+# Extraction is canonical (flow/pex.tcl) and ngspice is deterministic on the
+# same deck, so a regeneration is byte-identical to the last one.
 # `make` (all) regenerates every view; `make test` does not (tests/char.test.tcl
 # compares the tt regeneration of make check with the committed files and
-# re-simulates selected points at the other corners).
+# re-simulates selected points at the other corners, mk/chargate.mk).
 #
-# make check's tt regeneration (CHAR_CHECK_DIR) leaves out the sequential
-# searches (char/seq.tcl: setup/hold, recovery/removal tables, min_pulse_width;
-# 11 min wall for dfxtp_1 alone): a cell with such spec words is run apart with
-# char/run.tcl -check, whose Liberty has none of those groups and whose results
-# say so; char/verify.tcl -noseq full compares everything else number for
-# number, and char/seqcheck.tcl -points all (mk/chargate.mk) re-simulates every
-# point of those tables at tt (the centre at the other corners).  A cell without
-# them gives the same file either way: its check copy is make views' own.
-# make views reads only CHAR_DIR/<corner>/, and char/writelib.tcl refuses
-# check-mode results without -check: no path takes them into cells/.
-CHAR_CORNERS ?= tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+# make check's regeneration of CHAR_FULL (tt; CHAR_CHECK_DIR) leaves out the
+# sequential searches (char/seq.tcl: setup/hold, recovery/removal tables,
+# min_pulse_width; 11 min wall for dfxtp_1 alone): a cell with such spec words
+# is run apart with char/run.tcl -check, whose Liberty has none of those groups
+# and whose results say so; char/verify.tcl -noseq full compares everything
+# else number for number, and char/seqcheck.tcl -points all (mk/chargate.mk)
+# re-simulates every point of those tables there (the centre at the other
+# corners).  A cell without them gives the same file either way: its check copy
+# is make views' own.  make views reads only CHAR_DIR/<corner>/, and
+# char/writelib.tcl (and run.tcl -results) refuses check-mode results without
+# -check: no path takes them into cells/.
+CHAR_ALL_CORNERS := $(shell tclsh char/corners.tcl)
+ifeq ($(CHAR_ALL_CORNERS),)
+$(error char/corners.tcl printed no corner)
+endif
+CHAR_CORNERS ?= $(CHAR_ALL_CORNERS)
+# the corner make check regenerates in full: the first of char/corners.tcl
+# (the others are gated by re-simulated points, mk/chargate.mk)
+CHAR_FULL    := $(firstword $(CHAR_ALL_CORNERS))
 CHAR_SPECS   := $(notdir $(basename $(wildcard char/specs/*.tcl)))
 CHAR_CELLS   := $(filter $(CHAR_SPECS),$(ALL_CELLS))
 CHAR_NOSPEC  := $(filter-out $(CHAR_SPECS),$(ALL_CELLS))
@@ -32,6 +46,7 @@ CHAR_NOSPEC  := $(filter-out $(CHAR_SPECS),$(ALL_CELLS))
 CHAR_SIM     := char/char.tcl char/window.tcl char/seq.tcl char/run.tcl
 CHAR_LIBW    := char/liberty.tcl char/dont_use.tcl char/writelib.tcl
 CHAR_SRC     := $(sort $(CHAR_SIM) $(CHAR_LIBW))
+CHAR_LIB     := $(CHAR_LIBW)
 CHAR_DIR     ?= build/char
 
 .PHONY: views char-tt char-note char-check char-all bench-char
@@ -40,10 +55,9 @@ char-all: $(foreach k,$(CHAR_CORNERS),$(CHAR_DIR)/$(k)/stamp)
 all: views
 views: char-note $(foreach k,$(CHAR_CORNERS),lib/nodelint_$(k).lib) lib/nodelint.v reports/compare_hd.md datasheets
 bench: bench-char
-# make check (so make test) regenerates tt for tests/char.test.tcl, the
-# sequential searches left out (above)
-CHAR_CHECK_CORNER := tt_025C_1v80
-CHAR_CHECK_DIR    := $(CHAR_DIR)/check/$(CHAR_CHECK_CORNER)
+# make check (so make test) regenerates CHAR_FULL for tests/char.test.tcl,
+# the sequential searches left out (above)
+CHAR_CHECK_DIR    := $(CHAR_DIR)/check/$(CHAR_FULL)
 CHAR_SEQ := $(filter $(CHAR_CELLS),$(notdir $(basename $(shell grep -l '^\(setup_hold\|min_pulse\|recovery_removal\) ' char/specs/*.tcl))))
 check: char-check
 char-check: char-note $(CHAR_CHECK_DIR)/stamp
@@ -51,36 +65,44 @@ char-check: char-note $(CHAR_CHECK_DIR)/stamp
 char-note:
 	@$(if $(CHAR_NOSPEC),echo "char: no spec (char/specs/<cell>.tcl) yet for: $(CHAR_NOSPEC); not in the Liberty" >&2,true)
 
-char-tt: lib/nodelint_tt_025C_1v80.lib
+char-tt: lib/nodelint_$(CHAR_FULL).lib
 
 # one cell at one corner: the measurements build/char/<corner>/<cell>/results.tcl,
 # then the Liberty build/char/<corner>/<cell>.lib written from them
 define CHAR_CELL_RULE
-$(CHAR_DIR)/$(1)/$(2)/results.tcl: build/$(2)/$(2).spice char/specs/$(2).tcl $(CHAR_SIM)
+$(CHAR_DIR)/$(1)/$(2)/results.tcl: build/$(2)/$(2).spice char/specs/$(2).tcl $(CHAR_SIM) $(CHAR_DIR)/$(1)/corner.def
 	@tclsh char/run.tcl $(1) $(CHAR_DIR)/$(1)/$(2) $(2) > /dev/null
-$(CHAR_DIR)/$(1)/$(2).lib: $(CHAR_DIR)/$(1)/$(2)/results.tcl $(CHAR_LIBW)
+$(CHAR_DIR)/$(1)/$(2).lib: $(CHAR_DIR)/$(1)/$(2)/results.tcl $(CHAR_LIBW) cells/$(2)/$(2).lef
 	@tclsh char/writelib.tcl $(1) $(CHAR_DIR)/$(1)/$(2) $(2)
 	@cp $(CHAR_DIR)/$(1)/$(2)/$(2).lib $$@
 endef
 $(foreach k,$(CHAR_CORNERS),$(foreach c,$(CHAR_CELLS),$(eval $(call CHAR_CELL_RULE,$(k),$(c)))))
 
+# each corner's definition, <dir>/<corner>/corner.def, rewritten here (as the
+# makefiles are read) only when its line of char/corners.tcl changed
+CHAR_DEF_ERR := $(shell tclsh char/corners.tcl -write build/char $(CHAR_ALL_CORNERS) 2>&1; \
+	tclsh char/corners.tcl -write $(CHAR_DIR) $(CHAR_CORNERS) 2>&1)
+ifneq ($(CHAR_DEF_ERR),)
+$(error $(CHAR_DEF_ERR))
+endif
+
 # make check's copy of one cell: run apart without the searches, or views' own file
 define CHAR_CHECK_RULE
 ifneq ($(filter $(1),$(CHAR_SEQ)),)
-$(CHAR_CHECK_DIR)/$(1)/results.tcl: build/$(1)/$(1).spice char/specs/$(1).tcl $(CHAR_SIM)
-	@tclsh char/run.tcl -check $(CHAR_CHECK_CORNER) $(CHAR_CHECK_DIR)/$(1) $(1) > /dev/null
-$(CHAR_CHECK_DIR)/$(1).lib: $(CHAR_CHECK_DIR)/$(1)/results.tcl $(CHAR_LIBW)
-	@tclsh char/writelib.tcl -check $(CHAR_CHECK_CORNER) $(CHAR_CHECK_DIR)/$(1) $(1)
+$(CHAR_CHECK_DIR)/$(1)/results.tcl: build/$(1)/$(1).spice char/specs/$(1).tcl $(CHAR_SIM) $(CHAR_DIR)/$(CHAR_FULL)/corner.def
+	@tclsh char/run.tcl -check $(CHAR_FULL) $(CHAR_CHECK_DIR)/$(1) $(1) > /dev/null
+$(CHAR_CHECK_DIR)/$(1).lib: $(CHAR_CHECK_DIR)/$(1)/results.tcl $(CHAR_LIBW) cells/$(1)/$(1).lef
+	@tclsh char/writelib.tcl -check $(CHAR_FULL) $(CHAR_CHECK_DIR)/$(1) $(1)
 	@cp $(CHAR_CHECK_DIR)/$(1)/$(1).lib $$@
 else
-$(CHAR_CHECK_DIR)/$(1).lib: $(CHAR_DIR)/$(CHAR_CHECK_CORNER)/$(1).lib
+$(CHAR_CHECK_DIR)/$(1).lib: $(CHAR_DIR)/$(CHAR_FULL)/$(1).lib
 	@mkdir -p $(CHAR_CHECK_DIR)
 	@cp $$< $$@
 endif
 endef
 $(foreach c,$(CHAR_CELLS),$(eval $(call CHAR_CHECK_RULE,$(c))))
 $(CHAR_CHECK_DIR)/stamp: $(foreach c,$(CHAR_CELLS),$(CHAR_CHECK_DIR)/$(c).lib)
-	@echo "char $(CHAR_CHECK_CORNER) (make check, sequential searches left out: $(CHAR_SEQ)): $(words $(CHAR_CELLS)) cells"
+	@echo "char $(CHAR_FULL) (make check, sequential searches left out: $(CHAR_SEQ)): $(words $(CHAR_CELLS)) cells"
 	@touch $@
 
 define CHAR_CORNER_RULES
@@ -109,7 +131,7 @@ reports/compare_hd.md: char/compare.tcl char/extract_hd.tcl flow/pex.tcl $(CHAR_
 .PHONY: datasheets
 datasheets: build/char/datasheets.stamp
 build/char/datasheets.stamp: char/datasheet.tcl char/dont_use.tcl char/render.py reports/compare_hd.md \
-		lib/nodelint_tt_025C_1v80.lib lib/nodelint_ss_100C_1v60.lib $(foreach c,$(CHAR_CELLS),build/$(c)/$(c).gds)
+		$(foreach k,$(CHAR_ALL_CORNERS),lib/nodelint_$(k).lib) $(foreach c,$(CHAR_CELLS),build/$(c)/$(c).gds)
 	@tclsh char/datasheet.tcl datasheets $(CHAR_CELLS)
 	@touch $@
 
