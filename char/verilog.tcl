@@ -119,7 +119,8 @@ proc timing_checks {c S} {
             set e [expr {$edge eq "rising" ? "posedge" : "negedge"}]
             set lim -1e9
             foreach tab [concat [lm::groups $tb rise_constraint] [lm::groups $tb fall_constraint]] {
-                set vals [split [string map {"\\" ""} [lm::attr [lindex $tab 3] values]] ,]
+                # values: one string per row (a list), joined before splitting
+                set vals [split [string map {"\\" ""} [join [lm::attr [lindex $tab 3] values] ,]] ,]
                 set vals [lmap x $vals {string trim $x { "}}]
                 set vals [lmap x $vals {expr {$x eq "" ? [continue] : $x}}]
                 set n [llength $vals]
