@@ -208,7 +208,8 @@ the four sequential cells is regenerated, cells/<c>/<c>_tt_025C_1v80.lib). Its c
 tt on the extracted netlists (char/seqbench.tcl under /usr/bin/time, host load 14-22):
 dfxtp_1's searches (3x3 setup/hold tables per D edge, CK high and low pulses) are 248 transient
 instances, 551 s of CPU; with the earlier rounds of 8, 4, 4, 4 candidates per figure they were
-800 instances, 1,250 s (figures within 4.9 ps of each other, the searches' 5 ps bracket).
+800 instances, 1,250 s (figures within 4.9 ps of each other, the searches' 5 ps bracket);
+dfrtp_1's whole tt run, arcs included, 1,182 s.
 `make check` does not run them: its tt regeneration leaves them out and char/seqcheck.tcl
 re-simulates every table point instead (reports/char_notes.md, "CI and make"). And before it is
 trusted: the .op leakage of dfrtp_1 in the state CK=0, D=1, RESET_B=1 came out 70 uA (the

@@ -126,7 +126,10 @@ dor4_1, dor8_2, dor16_4, dand4_1, dmux4_2 (spec `domino CLK X -eval f`):
     the closing latch; the table keeps the first.
   - min_pulse_width_high of WE: the shortest WE pulse at the pin (50 %-50 %),
     WE through buf_4 (the spec's `clock_driver`) and D through the driver,
-    after which both values are stored; same search.
+    after which both values are stored; same search. A pulse on a flip-flop's
+    asynchronous clear or preset (dfrtp_1's RESET_B low) is the shortest that
+    forces the state after a clock edge stored the opposite one (125 ps at
+    the pin at tt through buf_4).
   - The same words give a positive-edge flip-flop its setup_rising /
     hold_rising, recovery_rising / removal_rising of an asynchronous clear or
     preset, and min_pulse_width_high / low on the clock (the hand-drawn test
@@ -150,10 +153,13 @@ dor4_1, dor8_2, dor16_4, dand4_1, dmux4_2 (spec `domino CLK X -eval f`):
     searches 228 instances, 171 s of CPU (the earlier rounds of 8, 4, 4, 4
     candidates per figure: 760, 597 s); dfxtp_1's 248, 551 s (800, 1,250 s).
     The figures of the two searches agree within 4.0 ps (lat_we_1) and
-    4.9 ps (dfxtp_1), inside the 5 ps bracket. make check pays the
-    seqcheck gate instead: every point at tt, 108 s (lat_we_1), 102 s
-    (cam_bit_1), 228 s (dfxtp_1) of CPU, where the searches were 597 s
-    (lat_we_1) and 1,250 s (dfxtp_1) with the earlier rounds.
+    4.9 ps (dfxtp_1), inside the 5 ps bracket. dfrtp_1's whole tt run
+    (arcs and searches) 1,182 s. make check pays the seqcheck gate instead:
+    every point at tt, 108 s (lat_we_1), 102 s (cam_bit_1), 228 s (dfxtp_1),
+    331 s (dfrtp_1: 57 figures) of CPU, where the searches alone were 597 s
+    (lat_we_1) and 1,250 s (dfxtp_1) with the earlier rounds; plus the
+    check-mode run of their arcs (char/run.tcl -check: 101, 43, 202, 548 s),
+    which make check always paid.
 - Q's function is the bare state variable "IQ": Yosys's dfflibmap finds no
   latch in "(IQ)" (char::lib_function).
 - cam_bit_1: the same latch; ML pulled to 0 while (SL & IQN) | (SL_N & IQ).
