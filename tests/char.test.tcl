@@ -237,13 +237,15 @@ test "damage: make check's tt comparison flags a flip-flop's clock-to-Q delay ch
     lassign [noseq_verdict setup {scale_first_value "timing_type : setup_rising;" 0.5}] code out
     expect {$code == 0} "the setup_rising group was not left out of the comparison: $out"
 }
-test "damage: make views refuses make check's results (char/writelib.tcl without -check writes nothing)" {
+test "damage: make views refuses make check's results (char/writelib.tcl, char/run.tcl -results without -check write nothing)" {
     set d $::root/build/char/dmg_views/dfxtp_1
     file delete -force $d
     file mkdir $d
     file copy $::root/build/char/check/tt_025C_1v80/dfxtp_1/results.tcl $d/results.tcl
     lassign [run tclsh $::root/char/writelib.tcl tt_025C_1v80 $d dfxtp_1] code out
     expect {$code == 1 && [regexp {without its sequential searches} $out] && ![file exists $d/dfxtp_1.lib]} "writelib took check-mode results: $out"
+    lassign [run tclsh $::root/char/run.tcl -results tt_025C_1v80 $d dfxtp_1] code out
+    expect {$code == 1 && [regexp {without its sequential searches} $out] && ![file exists $d/dfxtp_1.lib]} "run.tcl -results took check-mode results: $out"
     lassign [run tclsh $::root/char/writelib.tcl -check tt_025C_1v80 $d dfxtp_1] code out
     expect {$code == 0 && [file exists $d/dfxtp_1.lib]} "writelib -check: $out"
 }
