@@ -24,7 +24,12 @@
 #   Options (before the mode): -ref FILE-PATTERN  compare against files named by
 #   FILE-PATTERN (%c = cell, %k = corner) instead of git HEAD; -points LIST
 #   the table points {i j} to re-simulate instead of gate_points (the five of
-#   the three-corner gate, {0 0} {0 6} {3 3} {6 0} {6 6}, to measure its cost).
+#   the three-corner gate, {0 0} {0 6} {3 3} {6 0} {6 6}, to measure its cost);
+#   -noseq (full): DIR was regenerated without the sequential searches (make
+#   check, char/run.tcl -check), so the groups char/seq.tcl writes
+#   (setup/hold, recovery/removal tables and min_pulse_width of the spec's
+#   words) are left out of both sides (char::lib_drop_seq); char/seqcheck.tcl
+#   -points all re-simulates every one of their values instead.
 # Exit 0 when equal, 1 with the differences listed, 2 on bad input.
 set here [file dirname [file normalize [info script]]]
 source $here/char.tcl
@@ -32,10 +37,15 @@ source $here/liberty.tcl
 source $here/libcmp.tcl
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 set REL 0; set PREL 0.05; set TREL 0.08; set ABS 1e-5
-set ref ""; set pts ""
-if {[lindex $argv 0] eq "-ref"} { set ref [lindex $argv 1]; set argv [lrange $argv 2 end] }
-if {[lindex $argv 0] eq "-points"} { set pts [lindex $argv 1]; set argv [lrange $argv 2 end] }
-if {[llength $argv] < 4} { puts stderr "usage: tclsh char/verify.tcl ?-ref PAT? ?-points LIST? full|points|compare CORNER DIR ..."; exit 2 }
+set ref ""; set pts ""; set noseq 0
+while {[lindex $argv 0] in {-ref -points -noseq}} {
+    switch -- [lindex $argv 0] {
+        -ref { set ref [lindex $argv 1]; set argv [lrange $argv 2 end] }
+        -points { set pts [lindex $argv 1]; set argv [lrange $argv 2 end] }
+        -noseq { set noseq 1; set argv [lrange $argv 1 end] }
+    }
+}
+if {[llength $argv] < 4} { puts stderr "usage: tclsh char/verify.tcl ?-ref PAT? ?-points LIST? ?-noseq? full|points|compare CORNER DIR ..."; exit 2 }
 set argv [lassign $argv mode corner dir]
 
 proc committed {c corner} {
@@ -77,11 +87,16 @@ if {[catch {
             foreach c $argv {
                 set p $dir/$c.lib
                 if {![file exists $p]} { error "verify: $p: missing (run make)" }
-                set d [char::lib_diff [committed $c $corner] [char::readfile $p] $REL 0]
+                set a [committed $c $corner]; set b [char::readfile $p]
+                if {$noseq} {
+                    set S [char::load_spec $c]
+                    set a [char::lib_drop_seq $a $S]; set b [char::lib_drop_seq $b $S]
+                }
+                set d [char::lib_diff $a $b $REL 0]
                 foreach x $d { lappend bad "$c: $x" }
-                incr nval [llength [lmap x [char::lib_tokens [char::readfile $p]] {expr {[char::isnum $x] ? 1 : [continue]}}]]
+                incr nval [llength [lmap x [char::lib_tokens $b] {expr {[char::isnum $x] ? 1 : [continue]}}]]
             }
-            set tol "exact equality"
+            set tol [expr {$noseq ? "exact equality (sequential groups left out)" : "exact equality"}]
         }
         points {
             set char::points [expr {$pts ne "" ? $pts : [gate_points $corner]}]

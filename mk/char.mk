@@ -17,8 +17,20 @@
 # Extraction is canonical (flow/pex.tcl) and ngspice is deterministic on the
 # same deck, so a regeneration is byte-identical to the last one.
 # `make` (all) regenerates every view; `make test` does not (tests/char.test.tcl
-# compares the full tt regeneration of make check with the committed files and
+# compares the tt regeneration of make check with the committed files and
 # re-simulates selected points at the other corners, mk/chargate.mk).
+#
+# make check's regeneration of CHAR_FULL (tt; CHAR_CHECK_DIR) leaves out the
+# sequential searches (char/seq.tcl: setup/hold, recovery/removal tables,
+# min_pulse_width; 11 min wall for dfxtp_1 alone): a cell with such spec words
+# is run apart with char/run.tcl -check, whose Liberty has none of those groups
+# and whose results say so; char/verify.tcl -noseq full compares everything
+# else number for number, and char/seqcheck.tcl -points all (mk/chargate.mk)
+# re-simulates every point of those tables there (the centre at the other
+# corners).  A cell without them gives the same file either way: its check copy
+# is make views' own.  make views reads only CHAR_DIR/<corner>/, and
+# char/writelib.tcl (and run.tcl -results) refuses check-mode results without
+# -check: no path takes them into cells/.
 CHAR_ALL_CORNERS := $(shell tclsh char/corners.tcl)
 ifeq ($(CHAR_ALL_CORNERS),)
 $(error char/corners.tcl printed no corner)
@@ -43,9 +55,12 @@ char-all: $(foreach k,$(CHAR_CORNERS),$(CHAR_DIR)/$(k)/stamp)
 all: views
 views: char-note $(foreach k,$(CHAR_CORNERS),lib/nodelint_$(k).lib) lib/nodelint.v reports/compare_hd.md datasheets
 bench: bench-char
-# make check (so make test) regenerates tt in full for tests/char.test.tcl
+# make check (so make test) regenerates CHAR_FULL for tests/char.test.tcl,
+# the sequential searches left out (above)
+CHAR_CHECK_DIR    := $(CHAR_DIR)/check/$(CHAR_FULL)
+CHAR_SEQ := $(filter $(CHAR_CELLS),$(notdir $(basename $(shell grep -l '^\(setup_hold\|min_pulse\|recovery_removal\) ' char/specs/*.tcl))))
 check: char-check
-char-check: char-note build/char/$(CHAR_FULL)/stamp
+char-check: char-note $(CHAR_CHECK_DIR)/stamp
 
 char-note:
 	@$(if $(CHAR_NOSPEC),echo "char: no spec (char/specs/<cell>.tcl) yet for: $(CHAR_NOSPEC); not in the Liberty" >&2,true)
@@ -70,6 +85,25 @@ CHAR_DEF_ERR := $(shell tclsh char/corners.tcl -write build/char $(CHAR_ALL_CORN
 ifneq ($(CHAR_DEF_ERR),)
 $(error $(CHAR_DEF_ERR))
 endif
+
+# make check's copy of one cell: run apart without the searches, or views' own file
+define CHAR_CHECK_RULE
+ifneq ($(filter $(1),$(CHAR_SEQ)),)
+$(CHAR_CHECK_DIR)/$(1)/results.tcl: build/$(1)/$(1).spice char/specs/$(1).tcl $(CHAR_SIM) $(CHAR_DIR)/$(CHAR_FULL)/corner.def
+	@tclsh char/run.tcl -check $(CHAR_FULL) $(CHAR_CHECK_DIR)/$(1) $(1) > /dev/null
+$(CHAR_CHECK_DIR)/$(1).lib: $(CHAR_CHECK_DIR)/$(1)/results.tcl $(CHAR_LIBW) cells/$(1)/$(1).lef
+	@tclsh char/writelib.tcl -check $(CHAR_FULL) $(CHAR_CHECK_DIR)/$(1) $(1)
+	@cp $(CHAR_CHECK_DIR)/$(1)/$(1).lib $$@
+else
+$(CHAR_CHECK_DIR)/$(1).lib: $(CHAR_DIR)/$(CHAR_FULL)/$(1).lib
+	@mkdir -p $(CHAR_CHECK_DIR)
+	@cp $$< $$@
+endif
+endef
+$(foreach c,$(CHAR_CELLS),$(eval $(call CHAR_CHECK_RULE,$(c))))
+$(CHAR_CHECK_DIR)/stamp: $(foreach c,$(CHAR_CELLS),$(CHAR_CHECK_DIR)/$(c).lib)
+	@echo "char $(CHAR_FULL) (make check, sequential searches left out: $(CHAR_SEQ)): $(words $(CHAR_CELLS)) cells"
+	@touch $@
 
 define CHAR_CORNER_RULES
 $(CHAR_DIR)/$(1)/stamp: $(foreach c,$(CHAR_CELLS),$(CHAR_DIR)/$(1)/$(c).lib)
