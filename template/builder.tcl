@@ -109,9 +109,13 @@ proc nl::poly_pad {x} {
 #   -pad 0   no pad (gate driven from elsewhere)
 #   -padto X stretch the pad's li1 to x X (e.g. a track for a pin)
 #   -barto X stretch the output bar to x X
+#   -nn N    nfets on the first N fingers only (a high-skew stage whose nfet
+#            only restores the output); the others are pfet-only fingers
 # Returns a dict: cols gates dcols pad_li bar
 proc nl::inv_stage {xs nf args} {
-    set o [dict merge {-wn 0.65 -wp 1.00 -l 0.15 -pad 1 -padto "" -barto ""} $args]
+    set o [dict merge {-wn 0.65 -wp 1.00 -l 0.15 -pad 1 -padto "" -barto "" -nn ""} $args]
+    set nn [expr {[dict get $o -nn] eq "" ? $nf : [dict get $o -nn]}]
+    if {$nn < 1 || $nn > $nf} { error "nl: inv_stage: -nn $nn is not within 1..$nf" }
     set wn [dict get $o -wn]; set wp [dict get $o -wp]; set l [dict get $o -l]
     set off [sd_off $l]; set pitch [expr {2*$off}]
     set h [expr {[rules::kit licon.size]/2.0}]
@@ -120,7 +124,7 @@ proc nl::inv_stage {xs nf args} {
     for {set k 0} {$k < $nf} {incr k} {
         set g [snap [expr {$xs + $off + $k*$pitch}]]
         lappend gates $g
-        nfet $g $wn $l
+        if {$k < $nn} { nfet $g $wn $l }
         pfet $g $wp $l
     }
     set ntop [expr {$tpl::ndiff_bot + $wn}]
@@ -129,9 +133,15 @@ proc nl::inv_stage {xs nf args} {
     set railp [expr {$tpl::height - $tpl::lirail_w/2.0}]
     # gate stripes from the nfet endcap to the pfet endcap
     set hl [expr {$l/2.0}]
-    foreach g $gates { rect poly [expr {$g-$hl}] [expr {$ntop}] [expr {$g+$hl}] [expr {$pbot}] }
     # poly bar joining the fingers across the mid zone
     set barlo [expr {([lindex $tpl::pad_y 0] + [lindex $tpl::pad_y 1])/2.0 - 0.075}]
+    set k 0
+    foreach g $gates {
+        # a pfet-only finger's stripe starts at the bar
+        set y1 [expr {$k < $nn ? $ntop : $barlo}]
+        rect poly [expr {$g-$hl}] $y1 [expr {$g+$hl}] [expr {$pbot}]
+        incr k
+    }
     if {$nf > 1} {
         rect poly [expr {[lindex $gates 0]-$hl}] $barlo [expr {[lindex $gates end]+$hl}] [expr {$barlo+0.15}]
     }
@@ -139,7 +149,8 @@ proc nl::inv_stage {xs nf args} {
     set k 0
     foreach c $cols {
         if {$k % 2 == 0} {
-            li_col $c [expr {-$railn}] [expr {$ntop}]
+            # a source column right of the last nfet has no nfet diffusion
+            if {$k <= $nn} { li_col $c [expr {-$railn}] [expr {$ntop}] }
             li_col $c $pbot [expr {$railp}]
         } else {
             lappend dcols $c

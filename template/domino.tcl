@@ -34,7 +34,9 @@
 # SIZING keys (um): kind or|and|mux, in {input pins} (or/and), data/sel {pins}
 # (mux), wn (PDN nfet W), nfp (or: PDN fingers per input, 1|2), wf (footer W
 # per finger), nclk (CLK fingers), wpre (precharge W per finger), wk lk (keeper
-# W, L), nfi wni wpi (inverter fingers and W per finger).
+# W, L), nfi wni wpi (inverter fingers and W per finger), nni (fingers with an
+# nfet, default nfi: fewer raise the inverter's switching point, the nfet only
+# restores X in precharge).
 
 namespace eval dom {
     variable h 0.085          ;# half a licon / mcon
@@ -105,7 +107,7 @@ proc dom::clear_m1 {t} {
 # The output inverter at the left edge; returns its stage dict.
 proc dom::inv {sz xbar} {
     set st [nl::inv_stage [nl::first_col] [dict get $sz nfi] -wn [dict get $sz wni] \
-                -wp [dict get $sz wpi] -barto $xbar]
+                -wp [dict get $sz wpi] -barto $xbar -nn [dict get $sz nni]]
     return $st
 }
 
@@ -289,6 +291,7 @@ proc dom::col_net {c n nt} {
 # --- the cell ------------------------------------------------------------------
 proc nl::cell_domino {name sz} {
     set sz [dict merge {nclk 1 lk 0.15 nfi 1 hvt 0 nfp 1} $sz]
+    if {![dict exists $sz nni]} { dict set sz nni [dict get $sz nfi] }
     # the PDN plan: blocks of {nets ins} and links between series nodes
     set kind [dict get $sz kind]
     set blocks {}; set links {}

@@ -19,10 +19,9 @@ XMNC1 DYN C F VNB sky130_fd_pr__nfet_01v8 w=1.40 l=0.15
 XMND0 DYN D F VNB sky130_fd_pr__nfet_01v8 w=1.40 l=0.15
 XMND1 DYN D F VNB sky130_fd_pr__nfet_01v8 w=1.40 l=0.15
 * keeper: pfet from VPWR to DYN, gate X
-XMPK DYN X VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-* static output inverter DYN -> X, two fingers
+XMPK DYN X VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.30
+* static output inverter DYN -> X, high-skew: two pfet fingers, one nfet
 XMPI0 X DYN VPWR VPB sky130_fd_pr__pfet_01v8 w=2.10 l=0.15
 XMPI1 X DYN VPWR VPB sky130_fd_pr__pfet_01v8 w=2.10 l=0.15
 XMNI0 X DYN VGND VNB sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
-XMNI1 X DYN VGND VNB sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
 .ENDS

@@ -1,26 +1,32 @@
 # dor4_1: footed domino 4-input OR, X = A|B|C|D evaluated while CLK is high.
 # Sized for the target beside sky130_fd_sc_hd__or4_1 (A->X at most half of its
-# rising delay, same input slew and 10 fF on X).  Measured on extracted
-# netlists at tt (build/ scratch variants, inputs from the bench's inverter
-# driver): the previous sizing (wn 1.40 x1, footer 2 x 1.40, inverter
-# 2 x 0.65/2.10) gave 91 ps against or4_1's 162 ps (0.56); each step below
-# took it to:
-#   nfp 2, wn 1.40  two PDN fingers per input (2.80 um): 85 ps.  The PDN was the
-#             slow stage: widening the inverter instead made it slower (nfi 3:
-#             97 ps, nfi 4: 100 ps; DYN carries its gates).  The fingers of one
-#             input are bridged on poly in the band, one pad per input.
-#   wf 1.40 x 3 (nclk 3)  footer 4.20 um, 1.5 x one input's PDN, so the series
-#             footer costs little of the discharge: 80 ps (nclk 4: 80 ps, wider).
+# rising delay at the Liberty centre and at a 200 ps ramp).  The sizing and
+# layout frontier (issue 17) is char/reports/dor4_pareto.md: 15 variants built,
+# extracted with R and C and simulated in one session beside or4_1 at tt
+# (char/domino/pareto.tcl, char/domino/dor4_variants.tcl).  This point is the
+# fastest at the area the cell had: against the previous sizing (keeper L 0.15,
+# two inverter nfets) A->X at the centre 108.4 -> 102.2 ps (0.58 -> 0.55 of
+# or4_1), energy per cycle 151.9 -> 144.8 fJ (2.85x -> 2.72x), area unchanged
+# (52.55 um2, 7.0x; 3.9x scaled to 9 tracks).  No point of the frontier meets
+# 0.5x: the fastest (nclk 4) reaches 0.54 at 7.3x; and none meets 4x area below
+# 0.67x delay: the nfet row holds every nfet of the cell (13 stripes here) and
+# sets the width, the empty nwell above the PDN cannot take them.
+#   nfp 2, wn 1.40  two PDN fingers per input (2.80 um): one finger is 10 %
+#             slower at the centre (nfp1_*); 1.40 is the tallest nfet under the
+#             band.  The fingers of one input are bridged on poly in the band.
+#   wf 1.40 x 3 (nclk 3)  footer 4.20 um, 1.5 x one input's PDN; nclk 4 buys
+#             1.6 ps for one more site.
 #   wpre 0.63 x 3  precharge, one finger per CLK stripe at the smallest width
 #             with two licons a column; restores DYN within the 0.5 ns precharge
 #             half-cycle of the 1 GHz target clock at every corner.
-#   wk 0.63 lk 0.15  keeper: the smallest drawable pfet; the sweep (0.63..2.10,
-#             char/reports/domino_<corner>.md) shows every wider keeper slower,
-#             and 0.63 holds DYN through the 10 ns hold at 125 C (ff).  A longer
-#             keeper (lk 0.30) gained 0.5 ps: not worth its area.
-#   nfi 2 wni 0.63 wpi 2.10  output inverter skewed for the rising (evaluate)
-#             edge: two fingers of the widest pfet (nfi 3 and a narrower
-#             wpi 1.80 were both slower); the nfet only restores X in precharge.
-# Cost: width 9.66 um (6.90 before), about 8 % more energy per cycle.
+#   wk 0.63 lk 0.30  keeper: the smallest drawable width at twice the length:
+#             3.7 ps faster than lk 0.15 (its fight with the PDN halved); the
+#             keeper sweep, noise margins and the 125 C hold are in
+#             char/reports/domino_<corner>.md.  lk 0.45 is slower (wider cell).
+#   nfi 2 nni 1 wni 0.63 wpi 2.10  output inverter skewed for the rising
+#             (evaluate) edge: two fingers of the widest pfet and one nfet
+#             finger (the nfet only restores X in precharge): the switching
+#             point rises and DYN carries one nfet gate less, 3.5 ps faster and
+#             5 fJ less than two nfets.
 nl::cell_domino dor4_1 {kind or in {A B C D} nfp 2
-    wn 1.40 wf 1.40 nclk 3 wpre 0.63 wk 0.63 lk 0.15 nfi 2 wni 0.63 wpi 2.10}
+    wn 1.40 wf 1.40 nclk 3 wpre 0.63 wk 0.63 lk 0.30 nfi 2 nni 1 wni 0.63 wpi 2.10}

@@ -43,7 +43,7 @@ proc report {corner} {
     append md "    tclsh char/domino/run.tcl prep               # layout variants + hd extraction\n"
     append md "    tclsh char/domino/run.tcl bench $corner\n    tclsh char/domino/run.tcl report $corner\n\n"
     # keeper table
-    append md "## 1. Keeper trade-off (dor4_1 layout variants, keeper L 0.15)\n\n"
+    append md "## 1. Keeper trade-off (dor4_1 layout variants, keeper L [format %.2f [dict get [dom_sz dor4_1] lk]])\n\n"
     append md "Delay CLK->X: A high before CLK rises. A->X: A rises 0.3 ns into evaluation. VIL/VIH: where\n"
     append md "dDYN/dVin = -1 on the dynamic node's DC VTC (CLK high), one input (A) and all inputs swept;\n"
     append md "NML = VIL - VOL, NMH = VOH - VIH averaged over the two cases (nodelint/noise_margin.tcl).\n"
