@@ -521,12 +521,14 @@ proc lib_write {c s} {
     append lib "  default_operating_conditions : [dict get $C lib];\n"
     append lib "  input_threshold_pct_rise : 50;\n  input_threshold_pct_fall : 50;\n  output_threshold_pct_rise : 50;\n  output_threshold_pct_fall : 50;\n"
     append lib "  slew_lower_threshold_pct_rise : 20;\n  slew_upper_threshold_pct_rise : 80;\n  slew_lower_threshold_pct_fall : 20;\n  slew_upper_threshold_pct_fall : 80;\n"
+    append lib "  define (max_clock_high_phase, pin, float);\n"
     append lib "  type (addr) { base_type : array; data_type : bit; bit_width : $NA; bit_from : [expr {$NA-1}]; bit_to : 0; downto : true; }\n"
     append lib "  type (data) { base_type : array; data_type : bit; bit_width : $B; bit_from : [expr {$B-1}]; bit_to : 0; downto : true; }\n"
     append lib "  cell ($top) {\n    area : [dict get $s die_area];\n    is_macro_cell : true;\n    dont_touch : true;\n    dont_use : true;\n"
     append lib "    cell_leakage_power : [format %.3f [expr {[dict get $s leak_uw] * 1000.0}]];\n"
     append lib "    pg_pin (VPWR) { pg_type : primary_power; voltage_name : VPWR; }\n    pg_pin (VGND) { pg_type : primary_ground; voltage_name : VGND; }\n"
     append lib "    pin (CLK) {\n      direction : input;\n      clock : true;\n      capacitance : [dict get $cap CLK];\n"
+    append lib [max_high_phase]
     append lib "      timing () { related_pin : \"CLK\"; timing_type : min_pulse_width;\n"
     append lib "        rise_constraint (scalar) { values (\"$mpwh\"); }\n        fall_constraint (scalar) { values (\"$mpwl\"); } }\n    }\n"
     foreach {p su ho} [list RE $su_r $ho_r WE $su_w $ho_w] {
@@ -553,6 +555,20 @@ proc lib_write {c s} {
     append lib "        cell_fall (scalar) { values (\"[dict get $s treset]\"); }\n        fall_transition (scalar) { values (\"[dict get $s qslew]\"); } }\n"
     append lib "    }\n  }\n}\n"
     writef $sdir/${top}_[dict get $C lib].lib $lib
+}
+# The longest CLK high phase for which the keeperless read bit lines hold a
+# read of 0 (block/rf32x16/bl_hold.md, tclsh block/rf32x16/bl_hold.tcl report):
+# a user attribute (OpenSTA reads it and checks no maximum pulse width or
+# period), the same in every corner's file: the bound is the worst corner's.
+proc max_high_phase {} {
+    global root
+    set t [readf $root/block/rf32x16/bl_hold.md]
+    if {![regexp -line {^max high phase \(ns\): (\S+)$} $t -> b]} { fail "block/rf32x16/bl_hold.md: no 'max high phase (ns):' line" }
+    if {$b eq "none"} { return "" }
+    set s "      /* the read bit lines have no keeper: a read of 0 holds for a high phase of at most\n"
+    append s "         this (ns; worst corner, block/rf32x16/bl_hold.md), so CLK may not stop high */\n"
+    append s "      max_clock_high_phase : $b;\n"
+    return $s
 }
 proc constraint {type v} {
     return "      timing () { related_pin : \"CLK\"; timing_type : $type;\n        rise_constraint (scalar) { values (\"$v\"); }\n        fall_constraint (scalar) { values (\"$v\"); } }\n"

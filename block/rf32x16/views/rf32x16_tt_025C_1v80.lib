@@ -23,6 +23,7 @@ library (rf32x16_tt_025C_1v80) {
   slew_upper_threshold_pct_rise : 80;
   slew_lower_threshold_pct_fall : 20;
   slew_upper_threshold_pct_fall : 80;
+  define (max_clock_high_phase, pin, float);
   type (addr) { base_type : array; data_type : bit; bit_width : 5; bit_from : 4; bit_to : 0; downto : true; }
   type (data) { base_type : array; data_type : bit; bit_width : 16; bit_from : 15; bit_to : 0; downto : true; }
   cell (rf32x16) {
@@ -37,6 +38,9 @@ library (rf32x16_tt_025C_1v80) {
       direction : input;
       clock : true;
       capacitance : 0.00434;
+      /* the read bit lines have no keeper: a read of 0 holds for a high phase of at most
+         this (ns; worst corner, block/rf32x16/bl_hold.md), so CLK may not stop high */
+      max_clock_high_phase : 680000;
       timing () { related_pin : "CLK"; timing_type : min_pulse_width;
         rise_constraint (scalar) { values ("1.4358"); }
         fall_constraint (scalar) { values ("0.5829"); } }

@@ -29,8 +29,10 @@ Timing contract (the Liberty): RA/RE and WA/WE set up before CLK rises and
 held until after CLK falls; D set up before CLK falls and held after it;
 Q valid from CLK rise + access time until CLK falls, 0 while CLK is low.
 A write and a read of the same word in one cycle read an undefined value.
-The read bit lines have no keeper: an unselected segment holds its
-precharge by charge for the length of the high phase.
+The read bit lines have no keeper: a segment line that is not discharged
+holds its precharge by charge and by the header's own off current; the high
+phase may last at most 0.68 ms (the Liberty's `max_clock_high_phase`, see
+"Read bit line hold" below).
 
 ## Layout and checks (make macro, full 32x16)
 
@@ -122,6 +124,36 @@ half our 5.44 um height and it has no precharge or domino periphery) and uses
 a tenth of the energy per access; ours gives a clocked, registered-address
 read with a 1.44 ns access at 32 words (tt; 2.17 ns at ss), against the hd
 array's 3.55 ns RA -> Q (OpenSTA, tt).
+
+## Read bit line hold (issue 17)
+
+`tclsh block/rf32x16/bl_hold.tcl report block/rf32x16/bl_hold.md` (not run by make; the
+test below runs its bench): one read-out column as gen.tcl wires it (four segments of 8
+rfrd_1 on RBL with a pch_4 header and an inv_1 sense, into one dor4_1, 10 fF on X), the
+Magic-extracted cell netlists with R and C (the routed line's wire capacitance left out:
+it only slows the droop). Worst data pattern for a read of 0: the selected cell stores 0
+with its word line high, every other cell of its segment and every cell of the three
+other segments stores 1 with its word line low (each leaks through its off word-line
+nfet). CLK low 2 ns, then held high. DC: the level the lines settle to however long the
+phase lasts; t_fail: CLK rise to X crossing VDD/2 (the read returns 1); bound: t_fail / 2.
+
+| corner | DC: RBL selected / other segments, X | DC with twice the leaking cells | t_fail | bound |
+|---|---|---|---|---|
+| ff_n40C_1v95 | 0.85 / 0.89 V, X high (wrong) | 0.75 / 0.76 V, X high | 1.37 ms | 0.68 ms |
+| ff 125 C 1.95 V | 1.95 / 1.95 V, X low | 1.95 / 1.95 V, X low | none within 1 ms | none: held at DC |
+| tt_025C_1v80 | 1.38 / 1.43 V, X low | 1.25 / 1.26 V, X low | none within 1 s | none: held at DC |
+
+Hot, the header's off current (two 2.00 um pfets) outweighs the cells' (the line stays
+within 3 mV of VDD with four times the leaking cells); cold, the cells' leakage wins but
+takes 1.37 ms to flip the sense inverter. The bound, 0.68 ms of high phase (a clock of at
+least about 0.74 kHz at 50 % duty), is five orders above the macro's phase (5 ns at tt,
+6 ns at ss in the benches above), so no keeper is added. Both Liberty files carry it on
+CLK as `max_clock_high_phase : 680000` (ns; `define (max_clock_high_phase, pin, float)`):
+OpenSTA reads the attribute but has no check of a maximum pulse width or period
+(report_check_types knows min_period, min_pulse_width, max_skew), so it is documented
+there and held by tests/bl_hold.test.tcl: the committed bound equals bl_hold.md's, the
+bench at the bound reads 0 (X below 10 % VDD), and the damaged input, a phase 2.5 times
+the bound (past t_fail), reads 1 and is flagged.
 
 ## Views
 
