@@ -1,6 +1,6 @@
 # dor4_1 sizing and layout variants for the delay / area / energy frontier
 # (issue 17), read by char/domino/pareto.tcl:
-#   tclsh char/domino/pareto.tcl -jobs 2 dor4_1 or4_1 char/reports/dor4_pareto_table.md char/domino/dor4_variants.tcl
+#   tclsh char/domino/pareto.tcl -jobs 2 dor4_1 or4_1 char/reports/dor4_pareto.md char/domino/dor4_variants.tcl
 # Label: nfp<PDN fingers per input>_c<CLK stripes: footer + precharge>_i<inverter
 # fingers>[n<fingers with an nfet>]_lk<keeper L x100>; every variant has PDN
 # nfets 1.40 (the tallest the template holds), footer 1.40 and precharge 0.63 per

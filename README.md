@@ -155,13 +155,19 @@ Footed domino (template/domino.tcl): PMOS precharge and NMOS footer on CLK, an n
 pull-down network between the dynamic node and the footer, a PMOS keeper gated by the
 output, a static inverter driving X. Evaluate while CLK is high; X is low in precharge.
 Measurements per corner: char/reports/domino_<corner>.md (`make domino`).
-dor4_1 is sized for half the delay of sky130_fd_sc_hd__or4_1 (A->X rise, same input ramp,
-10 fF): met at tt for input ramps up to 100 ps (0.45-0.49), not at 200 ps and slower (0.53,
-0.57); it costs 7.0x the area and 2.8x the energy per cycle (char/reports/domino_tt.md).
+dor4_1 is sized for half the delay of sky130_fd_sc_hd__or4_1 (A->X rise, same input ramp):
+the frontier of 15 sizing and layout variants (char/reports/dor4_pareto.md, tt, both sides
+extracted, one session) holds no point at 0.5x at the Liberty centre: the fastest is 0.54x
+at 7.3x the area; the cell is the fastest point at its previous area (0.55x at the centre,
+7.0x area, 3.9x scaled to 9 tracks, 2.72x the energy per cycle; keeper L 0.30 and a
+high-skew inverter with one nfet finger). No point reaches 4x the area below 0.67x the
+delay: the nfet row holds every nfet of the cell and sets its width (char/reports/domino_area.md:
+the cells' nfet stripes alone need 38 % less width than dor4_1 has, a lower bound that
+still leaves it at 4.3x). Ramps: char/reports/domino_<corner>.md.
 
 | cell | sites | width um | pins | function | PDN W | footer | precharge | keeper | inverter n/p |
 |---|---|---|---|---|---|---|---|---|---|
-| dor4_1 | 21 | 9.66 | CLK A B C D X | X = A\|B\|C\|D | 4 x 2 x 1.40 (two fingers an input) | 3 x 1.40 | 3 x 0.63 | 0.63 | 2 x 0.63 / 2 x 2.10 |
+| dor4_1 | 21 | 9.66 | CLK A B C D X | X = A\|B\|C\|D | 4 x 2 x 1.40 (two fingers an input) | 3 x 1.40 | 3 x 0.63 | 0.63 (L 0.30) | 0.63 / 2 x 2.10 |
 | dor8_2 | 19 | 8.74 | CLK A0..A7 X | X = OR of 8 | 8 x 1.00 | 2 x 1.30 | 2 x 0.65 | 0.63 | 1.30 / 2.00 |
 | dor16_4 | 30 | 13.80 | CLK A0..A15 X | X = OR of 16 | 16 x 1.00 | 2 x 1.30 | 2 x 0.65 | 0.84 | 2 x 1.30 / 2 x 2.00 |
 | dand4_1 | 14 | 6.44 | CLK A B C D X | X = A&B&C&D | stack of 4 x 1.30 | 1.30 | 0.65 | 0.63 | 0.65 / 1.50 |

@@ -15,7 +15,7 @@ Made by:
     tclsh char/domino/run.tcl bench ff
     tclsh char/domino/run.tcl report ff
 
-## 1. Keeper trade-off (dor4_1 layout variants, keeper L 0.15)
+## 1. Keeper trade-off (dor4_1 layout variants, keeper L 0.30)
 
 Delay CLK->X: A high before CLK rises. A->X: A rises 0.3 ns into evaluation. VIL/VIH: where
 dDYN/dVin = -1 on the dynamic node's DC VTC (CLK high), one input (A) and all inputs swept;
@@ -24,12 +24,12 @@ Hold droop: DYN over the 10.0 ns hold at this corner.
 
 | keeper W um | CLK->X ps | A->X ps | VIL one / all V | VIH one / all V | NML V | NMH V | hold droop mV |
 |---|---|---|---|---|---|---|---|
-| 0.63 | 72.0 | 60.2 | 0.672 / 0.608 | 0.877 / 0.777 | 0.64 | 1.123 | 0.0 |
-| 0.84 | 73.2 | 61.2 | 0.688 / 0.62 | 0.907 / 0.792 | 0.654 | 1.1 | 0.0 |
-| 1.05 | 74.4 | 62.3 | 0.704 / 0.632 | 0.912 / 0.802 | 0.668 | 1.093 | 0.0 |
-| 1.26 | 76.0 | 63.5 | 0.718 / 0.641 | 0.962 / 0.827 | 0.68 | 1.055 | 0.0 |
-| 1.68 | 79.3 | 66.4 | 0.746 / 0.659 | 1.022 / 0.867 | 0.702 | 1.005 | 0.0 |
-| 2.10 | 82.6 | 69.5 | 0.771 / 0.673 | 1.077 / 0.892 | 0.722 | 0.965 | 0.0 |
+| 0.63 | 74.4 | 62.6 | 0.644 / 0.586 | 0.787 / 0.722 | 0.615 | 1.195 | 0.0 |
+| 0.84 | 76.0 | 64.0 | 0.66 / 0.598 | 0.787 / 0.742 | 0.629 | 1.185 | 0.0 |
+| 1.05 | 77.7 | 65.4 | 0.674 / 0.609 | 0.787 / 0.762 | 0.641 | 1.175 | 0.0 |
+| 1.26 | 79.2 | 66.8 | 0.684 / 0.616 | 0.787 / 0.762 | 0.65 | 1.175 | 0.0 |
+| 1.68 | 82.6 | 70.0 | 0.704 / 0.631 | 0.787 / 0.787 | 0.667 | 1.163 | 0.0 |
+| 2.10 | 86.0 | 73.2 | 0.721 / 0.642 | 0.952 / 0.787 | 0.682 | 1.08 | 0.0 |
 
 ![keeper trade-off](domino_ff_keeper.png)
 
@@ -39,20 +39,20 @@ Hold droop: DYN over the 10.0 ns hold at this corner.
 
 | case | VOL V | VOH V | VIL V | VIH V |
 |---|---|---|---|---|
-| one input | 0.0 | 1.95 | 0.672 | 0.877 |
-| all inputs | 0.0 | 1.95 | 0.608 | 0.777 |
+| one input | 0.0 | 1.95 | 0.644 | 0.787 |
+| all inputs | 0.0 | 1.95 | 0.586 | 0.722 |
 
-NML = 0.64 V, NMH = 1.123 V (averaged over the two cases).
+NML = 0.615 V, NMH = 1.195 V (averaged over the two cases).
 
 ## 2. dand4_1 series-stack width (layout variants; A..D high, CLK rises)
 
 | stack W um | CLK->DYN fall ps | CLK->X ps | within the 500 ps window |
 |---|---|---|---|
-| 1.30 | 68.2 | 167.9 | yes |
-| 1.05 | 77.3 | 183.0 | yes |
-| 0.90 | 88.1 | 200.8 | yes |
-| 0.75 | 112.0 | 238.0 | yes |
-| 0.63 | 168.3 | 315.4 | yes |
+| 1.30 | 73.6 | 176.8 | yes |
+| 1.05 | 82.7 | 191.5 | yes |
+| 0.90 | 94.5 | 211.2 | yes |
+| 0.75 | 119.9 | 250.2 | yes |
+| 0.63 | 186.3 | 338.1 | yes |
 
 Smallest stack width that evaluates within the window at this corner: **0.63 um** (the builder draws nothing narrower than 0.63: two licons per S/D column).
 
@@ -64,8 +64,8 @@ Margin: lowest DYN minus the output inverter's switching point (inverter of the 
 
 | cell | DYN min V | droop mV | inverter VM V | margin mV | X max mV |
 |---|---|---|---|---|---|
-| dand4_1 | 1.773 | 176.5 | 0.92 | 853.4 | 9.0 |
-| dmux4_2 | 1.863 | 86.6 | 0.885 | 978.4 | 10.1 |
+| dand4_1 | 1.699 | 251.3 | 0.92 | 778.7 | 7.0 |
+| dmux4_2 | 1.806 | 143.9 | 0.885 | 921.1 | 5.6 |
 
 ## 4. Leakage hold (10.0 ns, CLK high, every input low, -40 C)
 
@@ -87,21 +87,21 @@ Leakage: op per state, cell supply only.
 
 | cell | W x H um | area um2 | data->X rise ps | data->X fall ps | input slew ps | E cell fJ | E drivers fJ | E total fJ | E idle fJ | leakage nW (states) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dor4_1 | 9.660 x 5.440 | 52.55 | 61.4 | (precharge) | 33.2 | 163.4 | 74.1 | 237.5 | 44.9 | pre 0.45, hold 0.45, eval 0.16 |
-| sky130_fd_sc_hd__or4_1 | 2.760 x 2.720 | 7.51 | 129.3 | 419.3 | 17.1 | 69.6 | 13.6 | 83.2 | - | x0 0.03, x1 0.02 |
-| dmux4_2 | 10.120 x 5.440 | 55.05 | 126.9 | (precharge) | 18.1 | 131.1 | 37.1 | 168.2 | 20.9 | pre 0.21, hold 0.21, eval 0.08 |
-| sky130_fd_sc_hd__mux4_1 | 9.660 x 2.720 | 26.28 | 220.1 | 392.1 | 18.5 | 83.2 | 14.4 | 97.7 | - | x0 0.06, x1 0.07 |
+| dor4_1 | 9.660 x 5.440 | 52.55 | 63.5 | (precharge) | 30.9 | 149.2 | 70.5 | 219.7 | 43.8 | pre 0.45, hold 64911.40, eval 0.12 |
+| sky130_fd_sc_hd__or4_1 | 2.760 x 2.720 | 7.51 | 126.6 | 397.1 | 16.6 | 67.6 | 12.2 | 79.9 | - | x0 0.03, x1 0.02 |
+| dmux4_2 | 10.120 x 5.440 | 55.05 | 131.9 | (precharge) | 17.6 | 126.1 | 35.4 | 161.5 | 20.5 | pre 0.21, hold 0.21, eval 0.08 |
+| sky130_fd_sc_hd__mux4_1 | 9.660 x 2.720 | 26.28 | 220.7 | 411.2 | 17.5 | 82.2 | 13.3 | 95.5 | - | x0 0.06, x1 0.07 |
 
-dor4_1 A->X over or4_1 A->X: 0.15 against or4_1's worse (falling) edge, 0.47 against its rising edge (target <= 0.50: met against the worse edge, met against the rising edge). 
+dor4_1 A->X over or4_1 A->X: 0.16 against or4_1's worse (falling) edge, 0.50 against its rising edge (target <= 0.50: met against the worse edge, not met [unmet:dor4-edge] against the rising edge). 
 
 The target against the input slew (ideal ramp on A, 0-100 %, the same on both sides; 10 fF on X):
 
 | input ramp ps | dor4_1 A->X rise ps | or4_1 A->X rise ps | ratio | <= 0.50 |
 |---|---|---|---|---|
-| 20 | 55.4 | 126.6 | 0.44 | met |
-| 50 | 60.9 | 133.3 | 0.46 | met |
-| 100 | 69.4 | 143.1 | 0.49 | met |
-| 200 | 81.7 | 159.3 | 0.51 | not met [unmet:dor4-ramp200] |
-| 400 | 95.6 | 177.4 | 0.54 | not met [unmet:dor4-ramp400] |
+| 20 | 58.1 | 124.7 | 0.47 | met |
+| 50 | 63.8 | 131.2 | 0.49 | met |
+| 100 | 71.8 | 141.0 | 0.51 | not met [unmet:dor4-ramp100] |
+| 200 | 82.1 | 156.7 | 0.52 | not met [unmet:dor4-ramp200] |
+| 400 | 92.3 | 174.2 | 0.53 | not met [unmet:dor4-ramp400] |
 
-It costs 2.9x the energy per switching cycle and 7.0x the area.
+It costs 2.7x the energy per switching cycle and 7.0x the area.

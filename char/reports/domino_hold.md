@@ -15,7 +15,7 @@ Made by:
     tclsh char/domino/run.tcl bench hold
     tclsh char/domino/run.tcl report hold
 
-## 1. Keeper trade-off (dor4_1 layout variants, keeper L 0.15)
+## 1. Keeper trade-off (dor4_1 layout variants, keeper L 0.30)
 
 Delay CLK->X: A high before CLK rises. A->X: A rises 0.3 ns into evaluation. VIL/VIH: where
 dDYN/dVin = -1 on the dynamic node's DC VTC (CLK high), one input (A) and all inputs swept;
@@ -24,12 +24,12 @@ Hold droop: DYN over the 10.0 ns hold at this corner.
 
 | keeper W um | CLK->X ps | A->X ps | VIL one / all V | VIH one / all V | NML V | NMH V | hold droop mV |
 |---|---|---|---|---|---|---|---|
-| 0.63 | 77.5 | 63.8 | 0.617 / 0.509 | 0.832 / 0.707 | 0.563 | 1.18 | 0.0 |
-| 0.84 | 79.1 | 65.2 | 0.644 / 0.53 | 0.877 / 0.732 | 0.587 | 1.145 | 0.0 |
-| 1.05 | 80.8 | 66.6 | 0.672 / 0.55 | 0.917 / 0.757 | 0.61 | 1.113 | 0.0 |
-| 1.26 | 82.6 | 68.2 | 0.694 / 0.565 | 0.947 / 0.777 | 0.629 | 1.088 | 0.0 |
-| 1.68 | 86.8 | 71.9 | 0.698 / 0.595 | 1.012 / 0.822 | 0.646 | 1.033 | 0.0 |
-| 2.10 | 91.3 | 75.5 | 0.698 / 0.619 | 1.072 / 0.857 | 0.658 | 0.985 | 0.0 |
+| 0.63 | 78.4 | 64.5 | 0.562 / 0.464 | 0.702 / 0.622 | 0.513 | 1.287 | 0.0 |
+| 0.84 | 80.0 | 65.9 | 0.583 / 0.481 | 0.762 / 0.642 | 0.532 | 1.247 | 0.0 |
+| 1.05 | 81.7 | 67.4 | 0.603 / 0.497 | 0.762 / 0.647 | 0.55 | 1.245 | 0.0 |
+| 1.26 | 83.5 | 69.0 | 0.62 / 0.51 | 0.762 / 0.647 | 0.565 | 1.245 | 0.0 |
+| 1.68 | 87.4 | 72.5 | 0.638 / 0.535 | 0.762 / 0.702 | 0.586 | 1.218 | 0.0 |
+| 2.10 | 91.4 | 76.1 | 0.638 / 0.555 | 0.762 / 0.702 | 0.596 | 1.218 | 0.0 |
 
 ![keeper trade-off](domino_hold_keeper.png)
 
@@ -39,22 +39,22 @@ Hold droop: DYN over the 10.0 ns hold at this corner.
 
 | case | VOL V | VOH V | VIL V | VIH V |
 |---|---|---|---|---|
-| one input | 0.0 | 1.95 | 0.617 | 0.832 |
-| all inputs | 0.0 | 1.95 | 0.509 | 0.707 |
+| one input | 0.0 | 1.95 | 0.562 | 0.702 |
+| all inputs | 0.0 | 1.95 | 0.464 | 0.622 |
 
-NML = 0.563 V, NMH = 1.18 V (averaged over the two cases).
+NML = 0.513 V, NMH = 1.287 V (averaged over the two cases).
 
 ## 2. dand4_1 series-stack width (layout variants; A..D high, CLK rises)
 
 | stack W um | CLK->DYN fall ps | CLK->X ps | within the 500 ps window |
 |---|---|---|---|
-| 1.30 | 117.4 | 217.7 | yes |
-| 1.05 | 149.9 | 255.4 | yes |
-| 0.90 | 200.6 | 309.1 | yes |
-| 0.75 | 383.2 | 489.3 | yes |
+| 1.30 | 124.8 | 225.4 | yes |
+| 1.05 | 156.8 | 262.1 | yes |
+| 0.90 | 211.7 | 319.3 | yes |
+| 0.75 | 410.2 | 513.4 | no |
 | 0.63 | n/a | n/a | no |
 
-Smallest stack width that evaluates within the window at this corner: **0.75 um** (the builder draws nothing narrower than 0.63: two licons per S/D column).
+Smallest stack width that evaluates within the window at this corner: **0.90 um** (the builder draws nothing narrower than 0.63: two licons per S/D column).
 
 ## 3. Charge sharing (worst pattern: inner nodes left low, then no path to ground)
 
@@ -64,14 +64,14 @@ Margin: lowest DYN minus the output inverter's switching point (inverter of the 
 
 | cell | DYN min V | droop mV | inverter VM V | margin mV | X max mV |
 |---|---|---|---|---|---|
-| dand4_1 | 1.804 | 146.2 | 1.005 | 798.9 | 11.8 |
-| dmux4_2 | 1.874 | 75.6 | 0.95 | 924.4 | 14.4 |
+| dand4_1 | 1.746 | 204.4 | 1.005 | 740.6 | 9.0 |
+| dmux4_2 | 1.828 | 122.1 | 0.95 | 877.9 | 8.9 |
 
 ## 4. Leakage hold (10.0 ns, CLK high, every input low, 125 C)
 
 | cell | DYN min V | droop mV | X max mV | X stays low |
 |---|---|---|---|---|
-| dor4_1 | 1.95 | 0.0 | 0.8 | yes |
+| dor4_1 | 1.95 | 0.0 | 1.9 | yes |
 | dor8_2 | 1.95 | 0.0 | 0.3 | yes |
 | dor16_4 | 1.95 | 0.0 | 0.4 | yes |
 | dand4_1 | 1.95 | 0.0 | 0.5 | yes |
@@ -87,21 +87,21 @@ Leakage: op per state, cell supply only.
 
 | cell | W x H um | area um2 | data->X rise ps | data->X fall ps | input slew ps | E cell fJ | E drivers fJ | E total fJ | E idle fJ | leakage nW (states) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dor4_1 | 9.660 x 5.440 | 52.55 | 65.5 | (precharge) | 32.1 | 175.6 | 80.3 | 256.0 | 54.5 | pre 1438.38, hold 1443.25, eval 492.56 |
-| sky130_fd_sc_hd__or4_1 | 2.760 x 2.720 | 7.51 | 136.3 | 411.5 | 18.0 | 75.1 | 16.2 | 91.3 | - | x0 2.40, x1 0.56 |
-| dmux4_2 | 10.120 x 5.440 | 55.05 | 156.1 | (precharge) | 18.6 | 148.4 | 42.3 | 190.6 | 26.4 | pre 689.42, hold 689.82, eval 259.25 |
-| sky130_fd_sc_hd__mux4_1 | 9.660 x 2.720 | 26.28 | 242.4 | 380.3 | 19.7 | 89.6 | 17.1 | 106.6 | - | x0 2.55, x1 1.98 |
+| dor4_1 | 9.660 x 5.440 | 52.55 | 65.8 | (precharge) | 30.4 | 159.3 | 76.7 | 236.1 | 53.4 | pre 1436.65, hold 1441.71, eval 369.34 |
+| sky130_fd_sc_hd__or4_1 | 2.760 x 2.720 | 7.51 | 133.1 | 392.6 | 17.5 | 73.1 | 14.8 | 87.9 | - | x0 2.40, x1 0.56 |
+| dmux4_2 | 10.120 x 5.440 | 55.05 | 158.7 | (precharge) | 18.3 | 143.4 | 40.6 | 184.0 | 26.1 | pre 689.42, hold 689.82, eval 259.22 |
+| sky130_fd_sc_hd__mux4_1 | 9.660 x 2.720 | 26.28 | 242.7 | 397.8 | 18.5 | 88.9 | 15.9 | 104.8 | - | x0 2.55, x1 1.98 |
 
-dor4_1 A->X over or4_1 A->X: 0.16 against or4_1's worse (falling) edge, 0.48 against its rising edge (target <= 0.50: met against the worse edge, met against the rising edge). 
+dor4_1 A->X over or4_1 A->X: 0.17 against or4_1's worse (falling) edge, 0.49 against its rising edge (target <= 0.50: met against the worse edge, met against the rising edge). 
 
 The target against the input slew (ideal ramp on A, 0-100 %, the same on both sides; 10 fF on X):
 
 | input ramp ps | dor4_1 A->X rise ps | or4_1 A->X rise ps | ratio | <= 0.50 |
 |---|---|---|---|---|
-| 20 | 59.8 | 134.0 | 0.45 | met |
-| 50 | 64.8 | 139.5 | 0.46 | met |
-| 100 | 72.6 | 148.1 | 0.49 | met |
-| 200 | 84.1 | 162.1 | 0.52 | not met [unmet:dor4-ramp200] |
-| 400 | 95.5 | 176.3 | 0.54 | not met [unmet:dor4-ramp400] |
+| 20 | 60.7 | 131.4 | 0.46 | met |
+| 50 | 65.8 | 136.9 | 0.48 | met |
+| 100 | 73.1 | 145.4 | 0.50 | not met [unmet:dor4-ramp100] |
+| 200 | 82.0 | 158.9 | 0.52 | not met [unmet:dor4-ramp200] |
+| 400 | 88.0 | 172.6 | 0.51 | not met [unmet:dor4-ramp400] |
 
-It costs 2.8x the energy per switching cycle and 7.0x the area.
+It costs 2.7x the energy per switching cycle and 7.0x the area.

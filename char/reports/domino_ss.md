@@ -15,7 +15,7 @@ Made by:
     tclsh char/domino/run.tcl bench ss
     tclsh char/domino/run.tcl report ss
 
-## 1. Keeper trade-off (dor4_1 layout variants, keeper L 0.15)
+## 1. Keeper trade-off (dor4_1 layout variants, keeper L 0.30)
 
 Delay CLK->X: A high before CLK rises. A->X: A rises 0.3 ns into evaluation. VIL/VIH: where
 dDYN/dVin = -1 on the dynamic node's DC VTC (CLK high), one input (A) and all inputs swept;
@@ -24,12 +24,12 @@ Hold droop: DYN over the 10.0 ns hold at this corner.
 
 | keeper W um | CLK->X ps | A->X ps | VIL one / all V | VIH one / all V | NML V | NMH V | hold droop mV |
 |---|---|---|---|---|---|---|---|
-| 0.63 | 139.5 | 112.1 | 0.665 / 0.573 | 0.857 / 0.737 | 0.619 | 0.803 | 0.0 |
-| 0.84 | 143.6 | 115.5 | 0.693 / 0.594 | 0.887 / 0.767 | 0.643 | 0.773 | 0.0 |
-| 1.05 | 148.1 | 119.3 | 0.718 / 0.611 | 0.932 / 0.792 | 0.665 | 0.738 | 0.0 |
-| 1.26 | 152.7 | 123.2 | 0.728 / 0.626 | 0.962 / 0.812 | 0.677 | 0.713 | 0.0 |
-| 1.68 | 163.2 | 132.0 | 0.728 / 0.654 | 1.017 / 0.857 | 0.691 | 0.663 | 0.0 |
-| 2.10 | 174.7 | 141.6 | 0.728 / 0.677 | 1.082 / 0.887 | 0.702 | 0.615 | 0.0 |
+| 0.63 | 137.6 | 110.4 | 0.622 / 0.538 | 0.782 / 0.677 | 0.58 | 0.87 | 0.0 |
+| 0.84 | 140.4 | 112.9 | 0.641 / 0.553 | 0.782 / 0.697 | 0.597 | 0.86 | 0.0 |
+| 1.05 | 143.5 | 115.5 | 0.659 / 0.568 | 0.782 / 0.717 | 0.613 | 0.85 | 0.0 |
+| 1.26 | 146.7 | 118.3 | 0.675 / 0.579 | 0.782 / 0.732 | 0.627 | 0.843 | 0.0 |
+| 1.68 | 153.7 | 124.4 | 0.688 / 0.601 | 0.782 / 0.762 | 0.644 | 0.828 | 0.0 |
+| 2.10 | 161.0 | 130.9 | 0.688 / 0.619 | 0.782 / 0.782 | 0.653 | 0.818 | 0.0 |
 
 ![keeper trade-off](domino_ss_keeper.png)
 
@@ -39,18 +39,18 @@ Hold droop: DYN over the 10.0 ns hold at this corner.
 
 | case | VOL V | VOH V | VIL V | VIH V |
 |---|---|---|---|---|
-| one input | 0.0 | 1.6 | 0.665 | 0.857 |
-| all inputs | 0.0 | 1.6 | 0.573 | 0.737 |
+| one input | 0.0 | 1.6 | 0.622 | 0.782 |
+| all inputs | 0.0 | 1.6 | 0.538 | 0.677 |
 
-NML = 0.619 V, NMH = 0.803 V (averaged over the two cases).
+NML = 0.58 V, NMH = 0.87 V (averaged over the two cases).
 
 ## 2. dand4_1 series-stack width (layout variants; A..D high, CLK rises)
 
 | stack W um | CLK->DYN fall ps | CLK->X ps | within the 500 ps window |
 |---|---|---|---|
-| 1.30 | 225.6 | 433.9 | yes |
-| 1.05 | 316.4 | 551.1 | no |
-| 0.90 | 512.4 | 760.9 | no |
+| 1.30 | 233.7 | 441.0 | yes |
+| 1.05 | 325.9 | 557.3 | no |
+| 0.90 | 546.0 | 788.3 | no |
 | 0.75 | n/a | n/a | no |
 | 0.63 | n/a | n/a | no |
 
@@ -64,17 +64,17 @@ Margin: lowest DYN minus the output inverter's switching point (inverter of the 
 
 | cell | DYN min V | droop mV | inverter VM V | margin mV | X max mV |
 |---|---|---|---|---|---|
-| dand4_1 | 1.415 | 185.2 | 0.83 | 584.8 | 11.0 |
-| dmux4_2 | 1.502 | 98.5 | 0.8 | 701.5 | 11.3 |
+| dand4_1 | 1.361 | 238.9 | 0.83 | 531.1 | 7.4 |
+| dmux4_2 | 1.461 | 139.0 | 0.8 | 661.0 | 7.5 |
 
 ## 4. Leakage hold (10.0 ns, CLK high, every input low, 100 C)
 
 | cell | DYN min V | droop mV | X max mV | X stays low |
 |---|---|---|---|---|
-| dor4_1 | 1.6 | 0.0 | 0.2 | yes |
+| dor4_1 | 1.6 | 0.0 | 2.5 | yes |
 | dor8_2 | 1.6 | 0.0 | 0.0 | yes |
 | dor16_4 | 1.6 | 0.0 | 0.0 | yes |
-| dand4_1 | 1.6 | 0.0 | 0.2 | yes |
+| dand4_1 | 1.6 | 0.0 | 0.5 | yes |
 | dmux4_2 | 1.6 | 0.0 | 0.0 | yes |
 
 ## Beside sky130_fd_sc_hd (same drivers, same load, same session)
@@ -87,21 +87,21 @@ Leakage: op per state, cell supply only.
 
 | cell | W x H um | area um2 | data->X rise ps | data->X fall ps | input slew ps | E cell fJ | E drivers fJ | E total fJ | E idle fJ | leakage nW (states) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dor4_1 | 9.660 x 5.440 | 52.55 | 115.2 | (precharge) | 46.2 | 110.0 | 50.6 | 160.5 | 30.2 | pre 6.45, hold 6.50, eval 5.47 |
-| sky130_fd_sc_hd__or4_1 | 2.760 x 2.720 | 7.51 | 240.8 | 1104.8 | 22.9 | 46.9 | 9.9 | 56.8 | - | x0 0.02, x1 0.03 |
-| dmux4_2 | 10.120 x 5.440 | 55.05 | 308.6 | (precharge) | 25.9 | 95.1 | 26.7 | 121.8 | 14.8 | pre 3.17, hold 3.17, eval 2.84 |
-| sky130_fd_sc_hd__mux4_1 | 9.660 x 2.720 | 26.28 | 507.1 | 1097.3 | 25.9 | 56.4 | 10.5 | 66.9 | - | x0 0.06, x1 0.06 |
+| dor4_1 | 9.660 x 5.440 | 52.55 | 112.4 | (precharge) | 42.6 | 100.2 | 48.1 | 148.3 | 29.5 | pre 6.45, hold 6.50, eval 4.11 |
+| sky130_fd_sc_hd__or4_1 | 2.760 x 2.720 | 7.51 | 234.5 | 1040.1 | 22.1 | 45.7 | 9.0 | 54.7 | - | x0 0.02, x1 0.03 |
+| dmux4_2 | 10.120 x 5.440 | 55.05 | 308.0 | (precharge) | 24.8 | 91.2 | 25.5 | 116.8 | 14.5 | pre 3.17, hold 3.17, eval 2.84 |
+| sky130_fd_sc_hd__mux4_1 | 9.660 x 2.720 | 26.28 | 498.3 | 1123.8 | 23.9 | 55.6 | 9.7 | 65.3 | - | x0 0.06, x1 0.06 |
 
-dor4_1 A->X over or4_1 A->X: 0.10 against or4_1's worse (falling) edge, 0.48 against its rising edge (target <= 0.50: met against the worse edge, met against the rising edge). 
+dor4_1 A->X over or4_1 A->X: 0.11 against or4_1's worse (falling) edge, 0.48 against its rising edge (target <= 0.50: met against the worse edge, met against the rising edge). 
 
 The target against the input slew (ideal ramp on A, 0-100 %, the same on both sides; 10 fF on X):
 
 | input ramp ps | dor4_1 A->X rise ps | or4_1 A->X rise ps | ratio | <= 0.50 |
 |---|---|---|---|---|
-| 20 | 106.9 | 234.3 | 0.46 | met |
-| 50 | 108.8 | 242.6 | 0.45 | met |
-| 100 | 118.6 | 255.7 | 0.46 | met |
-| 200 | 142.8 | 282.1 | 0.51 | not met [unmet:dor4-ramp200] |
-| 400 | 185.4 | 333.2 | 0.56 | not met [unmet:dor4-ramp400] |
+| 20 | 103.1 | 229.1 | 0.45 | met |
+| 50 | 106.9 | 237.3 | 0.45 | met |
+| 100 | 117.4 | 250.5 | 0.47 | met |
+| 200 | 140.9 | 276.9 | 0.51 | not met [unmet:dor4-ramp200] |
+| 400 | 179.1 | 327.8 | 0.55 | not met [unmet:dor4-ramp400] |
 
-It costs 2.8x the energy per switching cycle and 7.0x the area.
+It costs 2.7x the energy per switching cycle and 7.0x the area.

@@ -15,7 +15,7 @@ Made by:
     tclsh char/domino/run.tcl bench tt
     tclsh char/domino/run.tcl report tt
 
-## 1. Keeper trade-off (dor4_1 layout variants, keeper L 0.15)
+## 1. Keeper trade-off (dor4_1 layout variants, keeper L 0.30)
 
 Delay CLK->X: A high before CLK rises. A->X: A rises 0.3 ns into evaluation. VIL/VIH: where
 dDYN/dVin = -1 on the dynamic node's DC VTC (CLK high), one input (A) and all inputs swept;
@@ -24,12 +24,12 @@ Hold droop: DYN over the 10.0 ns hold at this corner.
 
 | keeper W um | CLK->X ps | A->X ps | VIL one / all V | VIH one / all V | NML V | NMH V | hold droop mV |
 |---|---|---|---|---|---|---|---|
-| 0.63 | 95.5 | 77.7 | 0.673 / 0.59 | 0.882 / 0.767 | 0.631 | 0.975 | 0.0 |
-| 0.84 | 97.7 | 79.6 | 0.695 / 0.611 | 0.917 / 0.792 | 0.653 | 0.945 | 0.0 |
-| 1.05 | 100.0 | 81.6 | 0.716 / 0.625 | 0.942 / 0.807 | 0.671 | 0.925 | 0.0 |
-| 1.26 | 102.6 | 83.7 | 0.734 / 0.637 | 0.982 / 0.837 | 0.686 | 0.89 | 0.0 |
-| 1.68 | 108.1 | 88.6 | 0.771 / 0.659 | 1.042 / 0.872 | 0.715 | 0.843 | 0.0 |
-| 2.10 | 113.9 | 93.5 | 0.773 / 0.677 | 1.102 / 0.897 | 0.725 | 0.8 | 0.0 |
+| 0.63 | 96.5 | 78.7 | 0.636 / 0.567 | 0.777 / 0.707 | 0.601 | 1.058 | 0.0 |
+| 0.84 | 98.5 | 80.5 | 0.654 / 0.572 | 0.777 / 0.732 | 0.613 | 1.045 | 0.0 |
+| 1.05 | 100.6 | 82.3 | 0.67 / 0.592 | 0.777 / 0.742 | 0.631 | 1.04 | 0.0 |
+| 1.26 | 102.8 | 84.2 | 0.683 / 0.601 | 0.777 / 0.752 | 0.642 | 1.035 | 0.0 |
+| 1.68 | 107.3 | 88.4 | 0.698 / 0.619 | 0.907 / 0.777 | 0.658 | 0.958 | 0.0 |
+| 2.10 | 112.1 | 92.6 | 0.698 / 0.634 | 0.907 / 0.777 | 0.666 | 0.958 | 0.0 |
 
 ![keeper trade-off](domino_tt_keeper.png)
 
@@ -39,20 +39,20 @@ Hold droop: DYN over the 10.0 ns hold at this corner.
 
 | case | VOL V | VOH V | VIL V | VIH V |
 |---|---|---|---|---|
-| one input | 0.0 | 1.8 | 0.673 | 0.882 |
-| all inputs | 0.0 | 1.8 | 0.59 | 0.767 |
+| one input | 0.0 | 1.8 | 0.636 | 0.777 |
+| all inputs | 0.0 | 1.8 | 0.567 | 0.707 |
 
-NML = 0.631 V, NMH = 0.975 V (averaged over the two cases).
+NML = 0.601 V, NMH = 1.058 V (averaged over the two cases).
 
 ## 2. dand4_1 series-stack width (layout variants; A..D high, CLK rises)
 
 | stack W um | CLK->DYN fall ps | CLK->X ps | within the 500 ps window |
 |---|---|---|---|
-| 1.30 | 113.1 | 249.0 | yes |
-| 1.05 | 135.1 | 283.7 | yes |
-| 0.90 | 165.5 | 328.8 | yes |
-| 0.75 | 259.0 | 446.8 | yes |
-| 0.63 | 1800.7 | 2004.9 | no |
+| 1.30 | 119.7 | 258.0 | yes |
+| 1.05 | 141.4 | 291.8 | yes |
+| 0.90 | 174.5 | 340.3 | yes |
+| 0.75 | 280.2 | 468.9 | yes |
+| 0.63 | n/a | n/a | no |
 
 Smallest stack width that evaluates within the window at this corner: **0.75 um** (the builder draws nothing narrower than 0.63: two licons per S/D column).
 
@@ -64,14 +64,14 @@ Margin: lowest DYN minus the output inverter's switching point (inverter of the 
 
 | cell | DYN min V | droop mV | inverter VM V | margin mV | X max mV |
 |---|---|---|---|---|---|
-| dand4_1 | 1.611 | 189.0 | 0.885 | 726.0 | 10.5 |
-| dmux4_2 | 1.705 | 94.9 | 0.85 | 855.1 | 11.1 |
+| dand4_1 | 1.545 | 255.3 | 0.885 | 659.7 | 7.7 |
+| dmux4_2 | 1.655 | 144.7 | 0.85 | 805.3 | 6.7 |
 
 ## 4. Leakage hold (10.0 ns, CLK high, every input low, 25 C)
 
 | cell | DYN min V | droop mV | X max mV | X stays low |
 |---|---|---|---|---|
-| dor4_1 | 1.8 | 0.0 | 0.0 | yes |
+| dor4_1 | 1.8 | 0.0 | 1.0 | yes |
 | dor8_2 | 1.8 | 0.0 | 0.0 | yes |
 | dor16_4 | 1.8 | 0.0 | 0.0 | yes |
 | dand4_1 | 1.8 | 0.0 | 0.0 | yes |
@@ -87,21 +87,21 @@ Leakage: op per state, cell supply only.
 
 | cell | W x H um | area um2 | data->X rise ps | data->X fall ps | input slew ps | E cell fJ | E drivers fJ | E total fJ | E idle fJ | leakage nW (states) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dor4_1 | 9.660 x 5.440 | 52.55 | 79.3 | (precharge) | 36.9 | 139.2 | 64.0 | 203.2 | 38.3 | pre 1.40, hold 1.41, eval 0.76 |
-| sky130_fd_sc_hd__or4_1 | 2.760 x 2.720 | 7.51 | 162.5 | 631.4 | 19.3 | 59.7 | 12.1 | 71.8 | - | x0 0.02, x1 0.02 |
-| dmux4_2 | 10.120 x 5.440 | 55.05 | 183.7 | (precharge) | 21.4 | 114.6 | 32.7 | 147.3 | 18.3 | pre 0.68, hold 0.68, eval 0.40 |
-| sky130_fd_sc_hd__mux4_1 | 9.660 x 2.720 | 26.28 | 307.5 | 611.5 | 21.5 | 71.5 | 12.8 | 84.3 | - | x0 0.05, x1 0.05 |
+| dor4_1 | 9.660 x 5.440 | 52.55 | 79.9 | (precharge) | 34.4 | 127.0 | 60.9 | 187.9 | 37.4 | pre 1.40, hold 1.41, eval 0.57 |
+| sky130_fd_sc_hd__or4_1 | 2.760 x 2.720 | 7.51 | 158.5 | 596.6 | 17.7 | 58.0 | 11.0 | 69.0 | - | x0 0.02, x1 0.02 |
+| dmux4_2 | 10.120 x 5.440 | 55.05 | 187.3 | (precharge) | 20.6 | 110.1 | 31.3 | 141.4 | 18.0 | pre 0.68, hold 0.68, eval 0.40 |
+| sky130_fd_sc_hd__mux4_1 | 9.660 x 2.720 | 26.28 | 305.6 | 634.7 | 20.2 | 70.6 | 11.8 | 82.4 | - | x0 0.05, x1 0.05 |
 
-dor4_1 A->X over or4_1 A->X: 0.13 against or4_1's worse (falling) edge, 0.49 against its rising edge (target <= 0.50: met against the worse edge, met against the rising edge). 
+dor4_1 A->X over or4_1 A->X: 0.13 against or4_1's worse (falling) edge, 0.50 against its rising edge (target <= 0.50: met against the worse edge, not met [unmet:dor4-edge] against the rising edge). 
 
 The target against the input slew (ideal ramp on A, 0-100 %, the same on both sides; 10 fF on X):
 
 | input ramp ps | dor4_1 A->X rise ps | or4_1 A->X rise ps | ratio | <= 0.50 |
 |---|---|---|---|---|
-| 20 | 72.0 | 158.9 | 0.45 | met |
-| 50 | 77.1 | 166.1 | 0.46 | met |
-| 100 | 87.4 | 177.7 | 0.49 | met |
-| 200 | 106.4 | 200.3 | 0.53 | not met [unmet:dor4-ramp200] |
-| 400 | 132.8 | 235.0 | 0.57 | not met [unmet:dor4-ramp400] |
+| 20 | 73.1 | 155.6 | 0.47 | met |
+| 50 | 78.7 | 162.8 | 0.48 | met |
+| 100 | 88.9 | 174.5 | 0.51 | not met [unmet:dor4-ramp100] |
+| 200 | 106.0 | 196.9 | 0.54 | not met [unmet:dor4-ramp200] |
+| 400 | 128.2 | 230.7 | 0.56 | not met [unmet:dor4-ramp400] |
 
-It costs 2.8x the energy per switching cycle and 7.0x the area.
+It costs 2.7x the energy per switching cycle and 7.0x the area.
