@@ -650,19 +650,19 @@ module dor4_1 (X, CLK, A, B, C, D
     if (CLK === 1'b1) $display("DOMINO %m: D fell while CLK is high at %0t: X stays %b until CLK falls (inputs may only rise during evaluation)", $time, X);
   end
   specify
-    (CLK => X) = (0.11305, 0.22135);
-    (A => X) = (0.10854, 0);
-    (B => X) = (0.10854, 0);
-    (C => X) = (0.10854, 0);
-    (D => X) = (0.10854, 0);
-    $setuphold(posedge CLK, negedge A, -0.12, 0.14);
-    $setuphold(negedge CLK, posedge A, 0.1, -0.08);
-    $setuphold(posedge CLK, negedge B, -0.12, 0.14);
-    $setuphold(negedge CLK, posedge B, 0.1, -0.08);
-    $setuphold(posedge CLK, negedge C, -0.12, 0.14);
-    $setuphold(negedge CLK, posedge C, 0.1, -0.08);
-    $setuphold(posedge CLK, negedge D, -0.12, 0.14);
-    $setuphold(negedge CLK, posedge D, 0.1, -0.08);
+    (CLK => X) = (0.10853, 0.25314);
+    (A => X) = (0.1024, 0);
+    (B => X) = (0.1024, 0);
+    (C => X) = (0.1024, 0);
+    (D => X) = (0.1024, 0);
+    $setuphold(posedge CLK, negedge A, -0.1, 0.12);
+    $setuphold(negedge CLK, posedge A, 0.1, -0.06);
+    $setuphold(posedge CLK, negedge B, -0.1, 0.12);
+    $setuphold(negedge CLK, posedge B, 0.1, -0.06);
+    $setuphold(posedge CLK, negedge C, -0.1, 0.12);
+    $setuphold(negedge CLK, posedge C, 0.1, -0.06);
+    $setuphold(posedge CLK, negedge D, -0.1, 0.12);
+    $setuphold(negedge CLK, posedge D, 0.1, -0.06);
   endspecify
 endmodule
 `endcelldefine
