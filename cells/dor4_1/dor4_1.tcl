@@ -8,11 +8,12 @@
 # two inverter nfets) A->X at the centre 108.4 -> 102.2 ps (0.58 -> 0.55 of
 # or4_1), energy per cycle 151.9 -> 144.8 fJ (2.85x -> 2.72x), area unchanged
 # (52.55 um2, 7.0x; 3.9x scaled to 9 tracks).  No point of the frontier meets
-# 0.5x: the fastest (nclk 4) reaches 0.54 at 7.3x; and none meets 4x area below
-# 0.67x delay: the nfet row holds every nfet of the cell (13 stripes here) and
-# sets the width, the empty nwell above the PDN cannot take them.
-#   nfp 2, wn 1.40  two PDN fingers per input (2.80 um): one finger is 10 %
-#             slower at the centre (nfp1_*); 1.40 is the tallest nfet under the
+# 0.5x: the fastest (nclk 4) reaches 0.54 at 7.3x; none reaches 4x area (the
+# smallest, one PDN finger, one CLK stripe, is 4.33x at 0.74x delay): the nfet
+# row holds every nfet of the cell (12 stripes here) and sets the width, the
+# empty nwell above the PDN cannot take them (char/reports/domino_area.md).
+#   nfp 2, wn 1.40  two PDN fingers per input (2.80 um): one finger is 12 %
+#             slower at the centre (nfp1_c3_i2_lk30: 118.8 ps); 1.40 is the tallest nfet under the
 #             band.  The fingers of one input are bridged on poly in the band.
 #   wf 1.40 x 3 (nclk 3)  footer 4.20 um, 1.5 x one input's PDN; nclk 4 buys
 #             1.6 ps for one more site.
@@ -20,9 +21,10 @@
 #             with two licons a column; restores DYN within the 0.5 ns precharge
 #             half-cycle of the 1 GHz target clock at every corner.
 #   wk 0.63 lk 0.30  keeper: the smallest drawable width at twice the length:
-#             3.7 ps faster than lk 0.15 (its fight with the PDN halved); the
+#             2.7 ps faster than lk 0.15 (its fight with the PDN halved); the
 #             keeper sweep, noise margins and the 125 C hold are in
-#             char/reports/domino_<corner>.md.  lk 0.45 is slower (wider cell).
+#             char/reports/domino_<corner>.md.  lk 0.45 was slower in a separate
+#             sweep (106.3 ps, and a site wider).
 #   nfi 2 nni 1 wni 0.63 wpi 2.10  output inverter skewed for the rising
 #             (evaluate) edge: two fingers of the widest pfet and one nfet
 #             finger (the nfet only restores X in precharge): the switching

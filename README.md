@@ -160,8 +160,8 @@ the frontier of 15 sizing and layout variants (char/reports/dor4_pareto.md, tt, 
 extracted, one session) holds no point at 0.5x at the Liberty centre: the fastest is 0.54x
 at 7.3x the area; the cell is the fastest point at its previous area (0.55x at the centre,
 7.0x area, 3.9x scaled to 9 tracks, 2.72x the energy per cycle; keeper L 0.30 and a
-high-skew inverter with one nfet finger). No point reaches 4x the area below 0.67x the
-delay: the nfet row holds every nfet of the cell and sets its width (char/reports/domino_area.md:
+high-skew inverter with one nfet finger). No point reaches 4x the area (the smallest is
+4.33x, at 0.74x the delay): the nfet row holds every nfet of the cell and sets its width (char/reports/domino_area.md:
 the cells' nfet stripes alone need 38 % less width than dor4_1 has, a lower bound that
 still leaves it at 4.3x). Ramps: char/reports/domino_<corner>.md.
 

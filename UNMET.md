@@ -13,7 +13,7 @@ not here, and on a row here with a field missing.
 | dor4-ramp200 | dor4_1 A->X rise / sky130_fd_sc_hd__or4_1 A->X rise, ideal 200 ps input ramp, 10 fF | <= 0.50 | 0.54 tt, 0.51 ss, 0.52 ff, 0.52 hold (ff 125 C); no sizing or layout variant of the frontier reaches 0.50 at the Liberty centre (fastest 0.54 at 7.3x area, char/reports/dor4_pareto.md) | every domino corner, extracted | make domino (char/reports/domino_<corner>.md) | 17 |
 | dor4-ramp400 | dor4_1 A->X rise / or4_1 A->X rise, ideal 400 ps input ramp, 10 fF | <= 0.50 | 0.56 tt, 0.55 ss, 0.53 ff, 0.51 hold (ff 125 C) | every domino corner, extracted | make domino (char/reports/domino_<corner>.md) | 17 |
 | dor4-centre | dor4_1 A->X rise / or4_1 A->X rise at the Liberty centre (0.1225 ns, 8.66 fF) | <= 0.50 | 0.55 (102.2 / 186.7 ps; 0.58 before the keeper L 0.30 and one-nfet inverter); frontier of 15 variants: fastest 0.54 (nclk 4, 7.3x area) | tt_025C_1v80, extracted | make views (reports/compare_hd.md); tclsh char/domino/pareto.tcl (char/reports/dor4_pareto.md) | 17 |
-| dor4-area | dor4_1 area / or4_1 area | <= 4x | 7.0x (3.9x scaled to 9 tracks); the frontier has no variant at or below 4x faster than 0.67x; the nfets alone on one diffusion need 13 sites (4.3x) at this sizing (char/reports/domino_area.md) | - | make views (reports/compare_hd.md); tclsh char/domino/area.tcl | 17 |
+| dor4-area | dor4_1 area / or4_1 area | <= 4x | 7.0x (3.9x scaled to 9 tracks); no variant of the frontier reaches 4x (smallest 4.33x, at 0.74x delay); the nfets alone on one diffusion need 13 sites (4.3x) at this sizing (char/reports/domino_area.md) | - | make views (reports/compare_hd.md); tclsh char/domino/area.tcl | 17 |
 | dor4-energy | dor4_1 energy per evaluate+precharge cycle / or4_1's | <= 2x | 2.72x (2.85x before); 2x or less only at nfp 1, nclk 1-2 (0.70-0.74x delay, char/reports/dor4_pareto.md) | tt_025C_1v80, extracted | make views (reports/compare_hd.md) | 17 |
 | rf-area | rf32x16 die area / the same array from sky130_fd_sc_hd cells | <= 1.2x | 1.70x | - | make macro; make macro-hd (block/rf32x16/report.md) | 17 |
 | rf-read-energy | rf read energy per cycle / kit-built array's (8x4, ngspice, both extracted) | <= 2x | 9.6x (2.30 / 0.24 pJ) | tt_025C_1v80, extracted | make macro-ci; make macro-hd (block/rf32x16/report.md) | 17 |
