@@ -19,8 +19,8 @@ a bit reads 1 when RBL is below VDD/2 there (a sense inverter's trip point).
 | 3 | 0011 | 0011 |
 
 Read bit line swing (VDD - RBL) reached by a 1 within the window: **1.599 V** (worst bit;
-required: at least 0.6 VDD = 0.96 V); droop under a 0: -0.077 V
-(required: at most 0.25 VDD = 0.40 V). RWL to RBL at VDD/2 (worst bit): 134.6 ps.
+required: at least 0.6 VDD = 0.96 V); droop under a 0: -0.081 V
+(required: at most 0.25 VDD = 0.40 V). RWL to RBL at VDD/2 (worst bit): 130.3 ps.
 Read-back: pass.
 
 ## cam_bit_1 + cam_ml_2 array (arr_cam_4x4)
@@ -34,8 +34,8 @@ Words written: 1010, 1101, 1100, 0011 (rows 0-3). Each search: ML precharged
 | 0111 | 0000 | 0000 |
 
 Match line swing (VDD - ML) reached by a row with a single mismatching bit: **1.600 V**
-(required: at least 0.6 VDD); droop of the hit row: 0.012 V (required: at most 0.25 VDD);
-key to MATCH falling (single-bit miss, worst): 397.0 ps.
+(required: at least 0.6 VDD); droop of the hit row: 0.011 V (required: at most 0.25 VDD);
+key to MATCH falling (single-bit miss, worst): 375.4 ps.
 Search result: pass.
 
 ## ROM array (arr_rom_4x4, rom_b0_1 and rom_b1_1 mixed)
@@ -51,9 +51,9 @@ pull BL below VDD/2 (a sense inverter's trip point), a 1 bit must leave it above
 | 3 | 1100 | 1100 |
 
 Bit line swing (VDD - BL) reached by a 0 bit: **1.600 V** (required: at least 0.6 VDD);
-droop under a 1 bit: 0.053 V (required: at most 0.25 VDD; the floating source of
+droop under a 1 bit: 0.049 V (required: at most 0.25 VDD; the floating source of
 rom_b1_1 starts discharged here, the worst case, and shares its charge with BL).
-WL to BL at VDD/2 (worst 0 bit): 83.9 ps. Read: pass.
+WL to BL at VDD/2 (worst 0 bit): 82.7 ps. Read: pass.
 
 ## lat_we_1 beside sky130_fd_sc_hd dlxtp_1
 
@@ -65,16 +65,16 @@ Setup/hold: ngspice bisects the D edge offset from the enable's fall on [-0.2, 0
 
 | | lat_we_1 | dlxtp_1 |
 |---|---|---|
-| D->Q rise (ps) | 190.8 | 567.2 |
-| D->Q fall (ps) | 314.7 | 413.2 |
-| enable->Q rise (ps) | 199.4 | 546.6 |
-| enable->Q fall (ps) | 312.4 | 485.5 |
-| setup (ps) | 170 | 306 |
-| hold (ps) | -113 | -80 |
-| energy, D toggle while transparent, rise (fJ) | 55.96 | 32.37 |
-| energy, D toggle while transparent, fall (fJ) | 44.67 | 20.02 |
-| energy, write cycle storing 1 (fJ) | 57.78 | 51.35 |
-| energy, write cycle storing 0 (fJ) | 44.25 | 39.88 |
+| D->Q rise (ps) | 183.8 | 567.2 |
+| D->Q fall (ps) | 300.5 | 413.2 |
+| enable->Q rise (ps) | 192.7 | 546.6 |
+| enable->Q fall (ps) | 297.6 | 485.5 |
+| setup (ps) | 163 | 306 |
+| hold (ps) | -109 | -80 |
+| energy, D toggle while transparent, rise (fJ) | 53.35 | 32.37 |
+| energy, D toggle while transparent, fall (fJ) | 40.76 | 20.02 |
+| energy, write cycle storing 1 (fJ) | 55.29 | 51.35 |
+| energy, write cycle storing 0 (fJ) | 40.05 | 39.88 |
 | area (um2) | 22.52 | 15.01 |
 
 ## cam_bit_1 beside sky130_fd_sc_hd xnor2_1
@@ -86,8 +86,8 @@ the precharge supply for the CAM bit. cam_bit_1's area includes its storage; xno
 
 | | cam_bit_1 | xnor2_1 |
 |---|---|---|
-| search/input rise to output fall (ps) | 70.5 | 134.6 |
+| search/input rise to output fall (ps) | 70.1 | 134.6 |
 | input fall to output rise (ps) | precharge | 273.7 |
-| energy per compare cycle (fJ) | 21.31 | 26.43 |
+| energy per compare cycle (fJ) | 20.85 | 26.43 |
 | area (um2) | 30.03 | 8.76 |
 

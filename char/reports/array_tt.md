@@ -19,8 +19,8 @@ a bit reads 1 when RBL is below VDD/2 there (a sense inverter's trip point).
 | 3 | 0011 | 0011 |
 
 Read bit line swing (VDD - RBL) reached by a 1 within the window: **1.800 V** (worst bit;
-required: at least 0.6 VDD = 1.08 V); droop under a 0: -0.086 V
-(required: at most 0.25 VDD = 0.45 V). RWL to RBL at VDD/2 (worst bit): 87.5 ps.
+required: at least 0.6 VDD = 1.08 V); droop under a 0: -0.085 V
+(required: at most 0.25 VDD = 0.45 V). RWL to RBL at VDD/2 (worst bit): 85.0 ps.
 Read-back: pass.
 
 ## cam_bit_1 + cam_ml_2 array (arr_cam_4x4)
@@ -35,7 +35,7 @@ Words written: 1010, 1101, 1100, 0011 (rows 0-3). Each search: ML precharged
 
 Match line swing (VDD - ML) reached by a row with a single mismatching bit: **1.800 V**
 (required: at least 0.6 VDD); droop of the hit row: 0.005 V (required: at most 0.25 VDD);
-key to MATCH falling (single-bit miss, worst): 263.9 ps.
+key to MATCH falling (single-bit miss, worst): 249.8 ps.
 Search result: pass.
 
 ## ROM array (arr_rom_4x4, rom_b0_1 and rom_b1_1 mixed)
@@ -51,9 +51,9 @@ pull BL below VDD/2 (a sense inverter's trip point), a 1 bit must leave it above
 | 3 | 1100 | 1100 |
 
 Bit line swing (VDD - BL) reached by a 0 bit: **1.800 V** (required: at least 0.6 VDD);
-droop under a 1 bit: 0.074 V (required: at most 0.25 VDD; the floating source of
+droop under a 1 bit: 0.069 V (required: at most 0.25 VDD; the floating source of
 rom_b1_1 starts discharged here, the worst case, and shares its charge with BL).
-WL to BL at VDD/2 (worst 0 bit): 60.5 ps. Read: pass.
+WL to BL at VDD/2 (worst 0 bit): 59.8 ps. Read: pass.
 
 ## lat_we_1 beside sky130_fd_sc_hd dlxtp_1
 
@@ -65,16 +65,16 @@ Setup/hold: ngspice bisects the D edge offset from the enable's fall on [-0.2, 0
 
 | | lat_we_1 | dlxtp_1 |
 |---|---|---|
-| D->Q rise (ps) | 134.5 | 363.0 |
-| D->Q fall (ps) | 215.9 | 260.0 |
-| enable->Q rise (ps) | 139.6 | 344.6 |
-| enable->Q fall (ps) | 212.5 | 298.2 |
-| setup (ps) | 121 | 187 |
-| hold (ps) | -85 | -31 |
-| energy, D toggle while transparent, rise (fJ) | 72.41 | 40.67 |
-| energy, D toggle while transparent, fall (fJ) | 52.46 | 25.36 |
-| energy, write cycle storing 1 (fJ) | 73.38 | 64.58 |
-| energy, write cycle storing 0 (fJ) | 52.94 | 49.55 |
+| D->Q rise (ps) | 131.1 | 363.0 |
+| D->Q fall (ps) | 208.3 | 260.0 |
+| enable->Q rise (ps) | 136.3 | 344.6 |
+| enable->Q fall (ps) | 204.9 | 298.2 |
+| setup (ps) | 116 | 187 |
+| hold (ps) | -83 | -31 |
+| energy, D toggle while transparent, rise (fJ) | 69.37 | 40.67 |
+| energy, D toggle while transparent, fall (fJ) | 48.15 | 25.36 |
+| energy, write cycle storing 1 (fJ) | 70.51 | 64.58 |
+| energy, write cycle storing 0 (fJ) | 48.33 | 49.55 |
 | area (um2) | 22.52 | 15.01 |
 
 ## cam_bit_1 beside sky130_fd_sc_hd xnor2_1
@@ -86,8 +86,8 @@ the precharge supply for the CAM bit. cam_bit_1's area includes its storage; xno
 
 | | cam_bit_1 | xnor2_1 |
 |---|---|---|
-| search/input rise to output fall (ps) | 50.8 | 88.2 |
+| search/input rise to output fall (ps) | 50.5 | 88.2 |
 | input fall to output rise (ps) | precharge | 194.7 |
-| energy per compare cycle (fJ) | 26.18 | 33.02 |
+| energy per compare cycle (fJ) | 25.59 | 33.02 |
 | area (um2) | 30.03 | 8.76 |
 
