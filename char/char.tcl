@@ -467,9 +467,10 @@ proc char::run_corner {cname cells out} {
                 lappend net "vl${k}_[lindex $ins $i] n${k}_[lindex $ins $i] 0 [expr {$b ? $vdd : 0}]"
             }
             foreach o $outs { dict set conn $o n${k}_$o }
-            # a latch holding its state: start the .op from a stored 0, or it
-            # may settle on the metastable point of the loop
-            if {[llength [dict get $S latch]]} {
+            # a latch or flip-flop holding its state: start the .op from a
+            # stored 0, or it may settle on the metastable point of a loop
+            # (dfrtp_1 without it: 70 uA in the state CK=0 D=1 RESET_B=1)
+            if {[llength [dict get $S latch]] || [llength [dict get $S ff]]} {
                 foreach o $outs { lappend net ".nodeset v(n${k}_$o)=0" }
             }
             lappend net "vp$k p$k 0 $vdd"
