@@ -3,6 +3,21 @@
 # one-line error naming the file, then exit (2 = bad input)
 proc fail {msg {code 1}} { puts stderr $msg; exit $code }
 
+# run a program, log to <log>; returns {exit-status output} (the caller
+# decides pass/fail)
+proc sh {log args} {
+    set code [catch {exec {*}$args > $log 2>@1}]
+    set f [open $log]; set t [read $f]; close $f
+    return [list $code $t]
+}
+# time a step into ::times (the blocks' step tables)
+proc timed {name body} {
+    set t0 [clock milliseconds]
+    set r [uplevel 1 $body]
+    dict set ::times $name [expr {([clock milliseconds] - $t0) / 1000.0}]
+    return $r
+}
+
 # run a Magic batch script; returns its output and keeps a log
 proc magic_run {script log} {
     global env

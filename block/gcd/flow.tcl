@@ -41,17 +41,7 @@ set libs [dict create \
                           ss $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib]]
 dict for {c l} [dict get $libs $lib] { if {![file exists $l]} { fail "gcd flow: $l: missing (Liberty for $c)" 2 } }
 
-proc sh {log args} {
-    set code [catch {exec {*}$args > $log 2>@1}]
-    set f [open $log]; set t [read $f]; close $f
-    return [list $code $t]
-}
-proc timed {name body} {
-    set t0 [clock milliseconds]
-    set r [uplevel 1 $body]
-    dict set ::times $name [expr {([clock milliseconds] - $t0) / 1000.0}]
-    return $r
-}
+# sh, timed: flow/util.tcl
 proc last_line {t} { return [lindex [split [string trim $t] \n] end] }
 # the environment ORFS's make sees: none of our make's own flags or variables
 proc clean_env {} {

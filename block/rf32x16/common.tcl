@@ -1,19 +1,7 @@
 # Procedures shared by the macro flow (flow.tcl) and the hd comparison
 # (hd_flow.tcl).  Needs flow/util.tcl (fail) sourced first.
 
-# run a program, log to <log>; returns {exit-status output}
-proc sh {log args} {
-    set code [catch {exec {*}$args > $log 2>@1}]
-    set f [open $log]; set t [read $f]; close $f
-    return [list $code $t]
-}
-# time a step into ::times
-proc timed {name body} {
-    set t0 [clock milliseconds]
-    set r [uplevel 1 $body]
-    dict set ::times $name [expr {([clock milliseconds] - $t0) / 1000.0}]
-    return $r
-}
+# sh, timed: flow/util.tcl
 proc readf {p} { set f [open $p]; set t [read $f]; close $f; return $t }
 
 # Merged GDS of a routed DEF: KLayout def2stream with the ORFS sky130hd .lyt

@@ -36,18 +36,7 @@ set libs [dict create \
     tt [expr {[info exists env(NL_LIB_TT)] ? $env(NL_LIB_TT) : "$root/lib/nodelint_tt_025C_1v80.lib"}] \
     ss [expr {[info exists env(NL_LIB_SS)] ? $env(NL_LIB_SS) : "$root/lib/nodelint_ss_100C_1v60.lib"}]]
 
-# run a program, log to <log>; returns its output (the caller decides pass/fail)
-proc sh {log args} {
-    set code [catch {exec {*}$args > $log 2>@1}]
-    set f [open $log]; set t [read $f]; close $f
-    return [list $code $t]
-}
-proc timed {name body} {
-    set t0 [clock milliseconds]
-    set r [uplevel 1 $body]
-    dict set ::times $name [expr {([clock milliseconds] - $t0) / 1000.0}]
-    return $r
-}
+# sh, timed: flow/util.tcl
 
 # --- DRC: Magic drc(full) on the top cell, KLayout deck feol/beol/offgrid ----
 proc block_drc {gds dir} {
