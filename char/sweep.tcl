@@ -25,7 +25,8 @@ while {[string match -* [lindex $argv 0]]} {
 if {[llength $argv] < 2} { puts stderr "usage: tclsh char/sweep.tcl ?-corner C? ?-point {I J}? SPEC GENLINE..."; exit 2 }
 set argv [lassign $argv spec]
 set root $char::root
-set magic [list magic -dnull -noconsole -rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
+source $char::root/flow/util.tcl
+set magic [magic_cmd]
 
 if {[catch {
     if {![file exists $root/char/specs/$spec.tcl]} { error "sweep: $root/char/specs/$spec.tcl: missing" }

@@ -18,11 +18,15 @@ proc timed {name body} {
     return $r
 }
 
+# the Magic command line of every batch run (no display, no console, the
+# kit's sky130A.magicrc): the one place it is written
+proc magic_cmd {} {
+    return [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
+}
+
 # run a Magic batch script; returns its output and keeps a log
 proc magic_run {script log} {
-    global env
-    set rc $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-    catch {exec magic -dnull -noconsole -rcfile $rc $script > $log 2>@1}
+    catch {exec {*}[magic_cmd] $script > $log 2>@1}
     set f [open $log]; set txt [read $f]; close $f
     return $txt
 }

@@ -32,8 +32,12 @@ namespace eval composite {
 proc composite::python {} {
     return [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
 }
+# the Magic command line: flow/util.tcl's magic_cmd (the one place)
+namespace eval composite { variable util [file join [file dirname [file dirname [file normalize [info script]]]] flow util.tcl] }
 proc composite::magic_cmd {} {
-    return [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
+    variable util
+    if {![llength [info procs ::magic_cmd]]} { uplevel #0 [list source $util] }
+    return [::magic_cmd]
 }
 proc composite::deck {} { return $::env(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc }
 

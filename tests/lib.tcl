@@ -23,7 +23,7 @@ proc result_line {path} {
 proc magic_script {script log args} {
     global env root
     foreach {k v} $args { set env($k) $v }
-    set r [run magic -dnull -noconsole -rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $script]
+    set r [run {*}[magic_cmd] $script]
     writefile $log [lindex $r 1]
     foreach {k v} $args { unset env($k) }
     return $r

@@ -106,7 +106,7 @@ if {[regexp -line {^SIM (.*)$} $log -> s]} { dict set res sim $s } else { dict s
 set env(NL_GDS) $out/$top.gds; set env(NL_OUT) $out
 file delete -force $out/$top.pex.spice
 set dospice [expr {![info exists env(NL_MACRO_SPICE)] || $env(NL_MACRO_SPICE)}]
-lassign [timed pex { sh $out/pex.log magic -dnull -noconsole -rcfile $pdk/libs.tech/magic/sky130A.magicrc $here/pex.tcl }] code log
+lassign [timed pex { sh $out/pex.log {*}[magic_cmd] $here/pex.tcl }] code log
 if {![regexp {MAGIC_PEX} $log] || ![file exists $out/$top.pex.spice]} { fail "macro: extraction with C failed (see $out/pex.log)" }
 if {$dospice} {
     foreach f [glob -nocomplain $out/${top}_*.lib] { file delete $f }

@@ -45,7 +45,7 @@ proc block_drc {gds dir} {
     if {![file exists $gds]} { fail "drc: $gds: missing" 2 }
     set ::env(NL_GDS) $gds; set ::env(NL_TOP) $top; set ::env(NL_OUT) $dir
     set t0 [clock milliseconds]
-    lassign [sh $dir/magic.log magic -dnull -noconsole -rcfile $pdk/libs.tech/magic/sky130A.magicrc $here/magic_check.tcl] - log
+    lassign [sh $dir/magic.log {*}[magic_cmd] $here/magic_check.tcl] - log
     if {![regexp {Total DRC errors found: (\d+)} $log -> nm] || ![regexp {MAGIC_EXTRACT} $log]} {
         fail "drc: Magic did not finish on $gds (see $dir/magic.log)"
     }

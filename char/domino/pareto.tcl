@@ -32,7 +32,8 @@ while {[string match -* [lindex $argv 0]]} {
 if {[llength $argv] != 4} { puts stderr "usage: tclsh char/domino/pareto.tcl ?-corner C? ?-jobs N? SPEC HD OUT.md VARIANTS.tcl"; exit 2 }
 lassign $argv spec hd outmd vfile
 set root $char::root
-set magic [list magic -dnull -noconsole -rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
+source $char::root/flow/util.tcl
+set magic [magic_cmd]
 
 # build and extract one variant in the background; returns the shell's pid
 proc pa_build {n g} {
