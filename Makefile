@@ -48,11 +48,16 @@ build/$(1)/$(1).spice: build/$(1)/$(1).gds flow/extract.tcl flow/pex.tcl
 
 build/$(1)/$(1).lvs: build/$(1)/$(1).spice cells/$(1)/$(1).cdl flow/lvs.tcl
 	@tclsh flow/lvs.tcl $(1) > $$@.tmp; st=$$$$?; tail -1 $$@.tmp; mv $$@.tmp $$@; exit $$$$st
-
-build/$(1)/$(1).drc: build/$(1)/$(1).gds build/tap/tap.gds flow/drc_magic.tcl flow/drc.tcl
-	@tclsh flow/drc.tcl cell $(1) > $$@.tmp; st=$$$$?; tail -2 $$@.tmp; mv $$@.tmp $$@; exit $$$$st
 endef
 $(foreach c,$(ALL_CELLS),$(eval $(call CELL_RULES,$(c))))
+
+# every cell between two taps: one composite for all (flow/drc.tcl cells),
+# which writes each build/<c>/<c>.drc
+COMPOSITE := nodelint/composite.tcl nodelint/checks/compose.py nodelint/checks/composite_magic.tcl \
+	nodelint/checks/abut_locate.tcl nodelint/checks/abutment.tcl tech/rules.tcl
+$(foreach c,$(CELLS),build/$(c)/$(c).drc) &: $(foreach c,$(CELLS),build/$(c)/$(c).gds) build/tap/tap.gds flow/drc.tcl $(COMPOSITE)
+	@mkdir -p build/drc
+	@tclsh flow/drc.tcl cells -write $(CELLS) > build/drc/taps.log; st=$$?; grep -v ' magic 0 klayout 0$$' build/drc/taps.log; exit $$st
 
 cells/%.cdl:
 	@echo "lvs: $@: missing hand-written schematic" >&2; exit 1
@@ -62,8 +67,7 @@ lef: lib/nodelint.lef
 lib/nodelint.lef: $(foreach c,$(ALL_CELLS),build/$(c)/$(c).gds) flow/merge_lef.tcl $(TECH)
 	@tclsh flow/merge_lef.tcl $@ $(ALL_CELLS)
 
-build/drc/abut.drc: $(foreach c,$(ALL_CELLS),build/$(c)/$(c).gds) flow/drc.tcl nodelint/composite.tcl \
-	nodelint/checks/compose.py nodelint/checks/composite_magic.tcl nodelint/checks/abut_locate.tcl nodelint/checks/abutment.tcl tech/rules.tcl
+build/drc/abut.drc: $(foreach c,$(ALL_CELLS),build/$(c)/$(c).gds) flow/drc.tcl $(COMPOSITE)
 	@mkdir -p build/drc
 	@tclsh flow/drc.tcl abut $(ALL_CELLS) > $@.tmp; st=$$?; tail -2 $@.tmp; mv $@.tmp $@; exit $$st
 

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # DRC gate: Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid on)
 # on composites of our cells.
-#   tclsh flow/drc.tcl cell <cell>        the cell between two taps, normal and mirrored
+#   tclsh flow/drc.tcl cells ?-write? <cell>...  each cell between two taps, normal and
+#                                         mirrored, all in one composite (cell: the same)
 #   tclsh flow/drc.tcl abut <cell>...     every ordered pair abutted, in all four
 #                                         left/right mirror combinations, rows alternately
 #                                         mirrored top-bottom so rails abut too: one chain
@@ -52,9 +53,9 @@ proc klayout_count {gds top out {thr 1}} {
     return [lyrdb_summary $rdb]
 }
 
-# the all-pairs composite through nodelint/composite.tcl
-proc abut_all {cells out} {
-    global root env
+# the composite engine (nodelint/composite.tcl) and each cell's sources and width
+proc engine_load {cells} {
+    global root
     source $root/tech/tech.tcl
     source $root/nodelint/checks/layers.tcl
     source $root/nodelint/checks/abutment.tcl
@@ -70,7 +71,67 @@ proc abut_all {cells out} {
         dict set widths $c [expr {($x2 - $x1) * 0.005}]
         dict set sources $c [dict create mag $root/build/$c/$c.mag gds $root/build/$c/$c.gds]
     }
-    set jobs [expr {[info exists env(NL_JOBS)] && $env(NL_JOBS) ne "" ? $env(NL_JOBS) : [exec nproc]}]
+    return [list $sources $widths]
+}
+
+proc jobs {} {
+    global env
+    return [expr {[info exists env(NL_JOBS)] && $env(NL_JOBS) ne "" ? $env(NL_JOBS) : [exec nproc]}]
+}
+
+# every cell between two taps, normal and mirrored left-right (the second row
+# mirrored top-bottom), all cells in one composite: one group per cell, the
+# groups a latch-up reach apart so each group's errors are its own (one Magic
+# and one KLayout start per part instead of per cell: the deck's start is 5 s).
+# Prints "DRC taps_<cell> magic <n> klayout <m>" per cell and the located
+# errors; with -write also into build/<cell>/<cell>.drc.  Exit 1 on any error.
+proc taps_all {cells write out} {
+    global root
+    lassign [engine_load $cells] sources widths
+    set groups [lmap c $cells { list [list {tap N} [list $c N] {tap N}] [list {tap N} [list $c FN] {tap N}] }]
+    if {[catch {composite::run taps $groups $out/taps $sources $widths $tpl::height [jobs] [jobs]} r]} {
+        fail "drc: taps: $r"
+    }
+    # an error in a group is its cell's; one inside a cell (KLayout, cell
+    # coordinates) is that cell's, or every cell's when it is inside the tap
+    set errs [dict create]
+    foreach c $cells { dict set errs $c {} }
+    foreach e [dict get $r errors] {
+        set g [dict get $e group]
+        if {$g ne ""} {
+            set owners [list [lindex $cells $g]]
+        } elseif {"tap" in [dict get $e cells] && "tap" ni $cells} {
+            set owners $cells
+        } else {
+            set owners [dict get $e cells]
+        }
+        foreach c $owners { if {[dict exists $errs $c]} { dict lappend errs $c $e } }
+    }
+    set bad 0
+    foreach c $cells {
+        set n [dict create magic 0 klayout 0]
+        set lines {}
+        foreach e [dict get $errs $c] {
+            dict incr n [dict get $e deck]
+            lappend lines "  [dict get $e deck]: [dict get $e rule] at [dict get $e where]"
+        }
+        set txt "DRC taps_$c magic [dict get $n magic] klayout [dict get $n klayout]"
+        foreach l [lsort -unique $lines] { append txt \n $l }
+        puts $txt
+        if {$write} {
+            set f [open $root/build/$c/$c.drc.tmp w]; puts $f $txt; close $f
+            file rename -force $root/build/$c/$c.drc.tmp $root/build/$c/$c.drc
+        }
+        if {[dict get $n magic] || [dict get $n klayout]} { set bad 1 }
+    }
+    puts "DRC taps: [llength $cells] cells, [dict get $r magic] magic [dict get $r klayout] klayout ([format %.1f [dict get $r seconds]] s)"
+    exit $bad
+}
+
+# the all-pairs composite through nodelint/composite.tcl
+proc abut_all {cells out} {
+    lassign [engine_load $cells] sources widths
+    set jobs [jobs]
     if {[catch {composite::run abut [abutment::chain_groups $cells tap $widths [rules::kit lu.tap.reach]] $out/abut $sources $widths $tpl::height $jobs $jobs} r]} {
         fail "drc: abut: $r"
     }
@@ -92,10 +153,13 @@ lassign $argv mode
 set out $root/build/drc
 file mkdir $out
 switch -- $mode {
-    cell {
-        set cell [lindex $argv 1]
-        set rows [list [list {tap N} [list $cell N] {tap N}] [list {tap N} [list $cell FN] {tap N}]]
-        set name taps_$cell
+    cell - cells {
+        # each cell between two taps (taps_all); -write: into build/<cell>/<cell>.drc
+        set args [lrange $argv 1 end]
+        set write [expr {[lindex $args 0] eq "-write"}]
+        if {$write} { set args [lrange $args 1 end] }
+        if {![llength $args]} { fail "usage: drc.tcl cells ?-write? <cell>..." 2 }
+        taps_all $args $write $out
     }
     abut {
         # every ordered pair: nodelint's composite engine, in parallel parts
@@ -112,7 +176,7 @@ switch -- $mode {
         set env(NL_DRC_ROWS_FILE) [file normalize $rowsfile]
         if {[info exists env(NL_DRC_DIR)]} { set out $env(NL_DRC_DIR); file mkdir $out }
     }
-    default { fail "usage: drc.tcl cell <cell> | abut <cell>... | rows <name> <rowsfile>" 2 }
+    default { fail "usage: drc.tcl cells ?-write? <cell>... | abut <cell>... | rows <name> <rowsfile>" 2 }
 }
 set t0 [clock milliseconds]
 set nm [composite $name $rows $out]

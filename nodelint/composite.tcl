@@ -276,20 +276,23 @@ proc composite::run {name groups dir sources widths H {nparts 1} {jobs 1}} {
     for {set j 0} {$j < $k} {incr j} {
         set cellerr [dict merge $cellerr [alone_errors $dir/${name}_$j.alone.txt]]
     }
+    # each error also names the group it lies in ("" for KLayout's errors
+    # inside a cell, which are in the cell's own coordinates)
     set located {}
     foreach e $merr {
         lassign $e why box
         lassign [abut::where $insts $box [abut::is_internal $insts $cellerr $why $box]] w cs
-        lappend located [dict create deck magic rule $why box $box where $w cells $cs]
+        lappend located [dict create deck magic rule $why box $box where $w cells $cs group [group_at $rowgroup $box]]
     }
     foreach it $kitems {
         lassign $it cat cell box
         if {$cell eq ""} {
             lassign [abut::where $insts $box] w cs
+            set g [group_at $rowgroup $box]
         } else {
-            set w "inside $cell (in the cell itself)"; set cs [list $cell]
+            set w "inside $cell (in the cell itself)"; set cs [list $cell]; set g ""
         }
-        lappend located [dict create deck klayout rule $cat box $box where $w cells $cs]
+        lappend located [dict create deck klayout rule $cat box $box where $w cells $cs group $g]
     }
     set nm [llength $merr]; set nk [llength $kitems]
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
@@ -369,6 +372,13 @@ proc composite::find_root {pvar i} {
         set i [lindex $parent $i]
     }
     return $i
+}
+
+# the group holding the centre of box, or ""
+proc composite::group_at {rowgroup box} {
+    lassign $box x1 y1 x2 y2
+    set r [abut::row_at [expr {($y1 + $y2) / 2.0}]]
+    return [expr {$r ne "" && [dict exists $rowgroup $r] ? [dict get $rowgroup $r] : ""}]
 }
 
 # does part j own the row at the centre of box?

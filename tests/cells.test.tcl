@@ -34,6 +34,14 @@ test "damage: met1 cut below m1.2 next to the rail is flagged by both DRC decks"
     expect {$code != 0} "DRC passed a met1 spacing of 0.10 um: $out"
     expect {![regexp {magic 0 } $out]} "Magic missed it: $out"
     expect {[regexp {m1\.2} $out]} "KLayout did not report m1.2: $out"
+    # the gate checks all cells in one composite: the error is the damaged
+    # cell's alone, and the same as when it is checked by itself
+    lassign [run tclsh $root/flow/drc.tcl cells inv_1 dmg_m1space inv_2] code2 out2
+    expect {$code2 != 0} "the batch passed the damaged cell: $out2"
+    expect {[regexp -line {^DRC taps_inv_1 magic 0 klayout 0$} $out2] && [regexp -line {^DRC taps_inv_2 magic 0 klayout 0$} $out2]} "an error of dmg_m1space was put on a clean neighbour: $out2"
+    set one [regexp -inline -line {^DRC taps_dmg_m1space .*$} $out]
+    set two [regexp -inline -line {^DRC taps_dmg_m1space .*$} $out2]
+    expect {$one ne "" && $one eq $two} "alone '$one', in the batch '$two'"
 }
 
 test "damage: a device W changed in the CDL fails LVS" {

@@ -30,7 +30,8 @@ proc magic_script {script log args} {
 }
 
 # Copy build/<cell>/<cell>.mag to build/<new>/<new>.mag, passing the text
-# through a damage command prefix (called with the text, returns new text).
+# through a damage command prefix (called with the text, returns new text),
+# and write build/<new>/<new>.gds from it.
 proc damaged_copy {cell new damage} {
     global root
     set txt [readfile $root/build/$cell/$cell.mag]
@@ -38,6 +39,10 @@ proc damaged_copy {cell new damage} {
     if {$out eq $txt} { error "damage of $cell left the layout unchanged" }
     file delete -force $root/build/$new
     writefile $root/build/$new/$new.mag $out
+    # and its GDS, as the build writes a cell's (the DRC gate's composite reads it)
+    lassign [magic_script $root/nodelint/checks/mag2gds.tcl $root/build/$new/mag2gds.log \
+                 NL_MAG $root/build/$new/$new.mag NL_GDS $root/build/$new/$new.gds] code log
+    if {$code || ![file exists $root/build/$new/$new.gds]} { error "damaged copy $new: Magic wrote no GDS: [lindex [split [string trim $log] \n] end]" }
     return $root/build/$new/$new.mag
 }
 
