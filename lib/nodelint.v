@@ -26,6 +26,27 @@ module and2_1 (X, A, B
 endmodule
 `endcelldefine
 
+// and2h_1: Low-leakage two-input AND (pfet_01v8_hvt), drive 1: X = A&B (a NAND2 driving an inverter).
+`celldefine
+module and2h_1 (X, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output X;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A&B;
+  specify
+    (A => X) = (0.15137, 0.14446);
+    (B => X) = (0.15298, 0.15283);
+  endspecify
+endmodule
+`endcelldefine
+
 // aoi21_1: AND-OR-INVERT, drive 1: Y = !((A1&A2)|B1).
 `celldefine
 module aoi21_1 (Y, A1, A2, B1
@@ -45,6 +66,29 @@ module aoi21_1 (Y, A1, A2, B1
     (A1 => Y) = (0.1222, 0.10804);
     (A2 => Y) = (0.13608, 0.10887);
     (B1 => Y) = (0.16025, 0.099587);
+  endspecify
+endmodule
+`endcelldefine
+
+// aoi21h_1: Low-leakage AND-OR-INVERT (pfet_01v8_hvt), drive 1: Y = !((A1&A2)|B1).
+`celldefine
+module aoi21h_1 (Y, A1, A2, B1
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A1;
+  input A2;
+  input B1;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~((A1&A2)|B1);
+  specify
+    (A1 => Y) = (0.20688, 0.11574);
+    (A2 => Y) = (0.23487, 0.11778);
+    (B1 => Y) = (0.21076, 0.08246);
   endspecify
 endmodule
 `endcelldefine
@@ -74,119 +118,6 @@ module aoi22_1 (Y, A1, A2, B1, B2
 endmodule
 `endcelldefine
 
-// and2_1: Two-input AND, drive 1: X = A&B (a NAND2 driving an inverter).
-`celldefine
-module and2_1 (X, A, B
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output X;
-  input A;
-  input B;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign X = A&B;
-  specify
-    (A +=> X) = (0.14226, 0.13056);
-    (B +=> X) = (0.14429, 0.1397);
-  endspecify
-endmodule
-`endcelldefine
-
-// and2h_1: Low-leakage two-input AND (pfet_01v8_hvt), drive 1: X = A&B (a NAND2 driving an inverter).
-`celldefine
-module and2h_1 (X, A, B
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output X;
-  input A;
-  input B;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign X = A&B;
-  specify
-    (A +=> X) = (0.15137, 0.14446);
-    (B +=> X) = (0.15298, 0.15283);
-  endspecify
-endmodule
-`endcelldefine
-
-// aoi21_1: AND-OR-INVERT, drive 1: Y = !((A1&A2)|B1).
-`celldefine
-module aoi21_1 (Y, A1, A2, B1
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A1;
-  input A2;
-  input B1;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~((A1&A2)|B1);
-  specify
-    (A1 -=> Y) = (0.12338, 0.10901);
-    (A2 -=> Y) = (0.13267, 0.10953);
-    (B1 -=> Y) = (0.15543, 0.099738);
-  endspecify
-endmodule
-`endcelldefine
-
-// aoi21h_1: Low-leakage AND-OR-INVERT (pfet_01v8_hvt), drive 1: Y = !((A1&A2)|B1).
-`celldefine
-module aoi21h_1 (Y, A1, A2, B1
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A1;
-  input A2;
-  input B1;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~((A1&A2)|B1);
-  specify
-    (A1 -=> Y) = (0.20688, 0.11574);
-    (A2 -=> Y) = (0.23487, 0.11778);
-    (B1 -=> Y) = (0.21076, 0.08246);
-  endspecify
-endmodule
-`endcelldefine
-
-// aoi22_1: AND-OR-INVERT, drive 1: Y = !((A1&A2)|(B1&B2)).
-`celldefine
-module aoi22_1 (Y, A1, A2, B1, B2
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A1;
-  input A2;
-  input B1;
-  input B2;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~((A1&A2)|(B1&B2));
-  specify
-    (A1 -=> Y) = (0.12921, 0.10944);
-    (A2 -=> Y) = (0.12025, 0.1089);
-    (B1 -=> Y) = (0.15961, 0.13504);
-    (B2 -=> Y) = (0.14832, 0.1315);
-  endspecify
-endmodule
-`endcelldefine
-
 // aoi22h_1: Low-leakage AND-OR-INVERT (pfet_01v8_hvt), drive 1: Y = !((A1&A2)|(B1&B2)).
 `celldefine
 module aoi22h_1 (Y, A1, A2, B1, B2
@@ -204,10 +135,10 @@ module aoi22h_1 (Y, A1, A2, B1, B2
 `endif
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 -=> Y) = (0.17022, 0.10904);
-    (A2 -=> Y) = (0.15257, 0.10806);
-    (B1 -=> Y) = (0.20736, 0.13405);
-    (B2 -=> Y) = (0.1875, 0.13095);
+    (A1 => Y) = (0.17022, 0.10904);
+    (A2 => Y) = (0.15257, 0.10806);
+    (B1 => Y) = (0.20736, 0.13405);
+    (B2 => Y) = (0.1875, 0.13095);
   endspecify
 endmodule
 `endcelldefine
@@ -321,7 +252,7 @@ module bufh_1 (X, A
 `endif
   assign X = A;
   specify
-    (A +=> X) = (0.13891, 0.14928);
+    (A => X) = (0.13891, 0.14928);
   endspecify
 endmodule
 `endcelldefine
@@ -340,7 +271,7 @@ module bufh_16 (X, A
 `endif
   assign X = A;
   specify
-    (A +=> X) = (0.20713, 0.22669);
+    (A => X) = (0.20713, 0.22669);
   endspecify
 endmodule
 `endcelldefine
@@ -359,7 +290,7 @@ module bufh_2 (X, A
 `endif
   assign X = A;
   specify
-    (A +=> X) = (0.17244, 0.15782);
+    (A => X) = (0.17244, 0.15782);
   endspecify
 endmodule
 `endcelldefine
@@ -397,7 +328,7 @@ module bufh_8 (X, A
 `endif
   assign X = A;
   specify
-    (A +=> X) = (0.19639, 0.22348);
+    (A => X) = (0.19639, 0.22348);
   endspecify
 endmodule
 `endcelldefine
@@ -420,9 +351,18 @@ module cam_bit_1 (ML, D, WE, SL, SL_N
   reg IQ;
   always @* if (WE) IQ = D;
   assign ML = ((SL & !IQ) | (SL_N & IQ)) ? 1'b0 : 1'bz;
+  reg notifier;
+`ifndef SYNTHESIS
+`ifndef VERILATOR
+  always @(notifier) IQ <= 1'bx;
+`endif
+`endif
   specify
     (SL => ML) = (0, 0.08054);
     (SL_N => ML) = (0, 0.080644);
+    $setup(D, negedge WE, 0.149, notifier);
+    $hold(negedge WE, D, 0.000, notifier);
+    $width(posedge WE, 0.115, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -480,7 +420,7 @@ module clkbuf_8 (X, A
 `endif
   assign X = A;
   specify
-    (A => X) = (0.175, 0.18004);
+    (A => X) = (0.17503, 0.17456);
   endspecify
 endmodule
 `endcelldefine
@@ -499,7 +439,7 @@ module clkbufh_4 (X, A
 `endif
   assign X = A;
   specify
-    (A +=> X) = (0.19177, 0.1899);
+    (A => X) = (0.19177, 0.1899);
   endspecify
 endmodule
 `endcelldefine
@@ -518,7 +458,7 @@ module clkbufh_8 (X, A
 `endif
   assign X = A;
   specify
-    (A +=> X) = (0.19428, 0.19483);
+    (A => X) = (0.19428, 0.19483);
   endspecify
 endmodule
 `endcelldefine
@@ -579,20 +519,29 @@ module dand4_1 (X, CLK, A, B, C, D
     #0;
     if (CLK === 1'b1) $display("DOMINO %m: D fell while CLK is high at %0t: X stays %b until CLK falls (inputs may only rise during evaluation)", $time, X);
   end
+  reg notifier;
   specify
     (CLK => X) = (0.27158, 0.30535);
     (A => X) = (0.21744, 0);
     (B => X) = (0.23701, 0);
     (C => X) = (0.25163, 0);
     (D => X) = (0.26223, 0);
-    $setuphold(posedge CLK, negedge A, -0.24, 0.28);
-    $setuphold(negedge CLK, posedge A, 0.2, -0.16);
-    $setuphold(posedge CLK, negedge B, -0.24, 0.26);
-    $setuphold(negedge CLK, posedge B, 0.22, -0.18);
-    $setuphold(posedge CLK, negedge C, -0.22, 0.24);
-    $setuphold(negedge CLK, posedge C, 0.24, -0.2);
-    $setuphold(posedge CLK, negedge D, -0.2, 0.22);
-    $setuphold(negedge CLK, posedge D, 0.26, -0.2);
+    $setup(A, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A, 0.280, notifier);
+    $setup(A, negedge CLK, 0.200, notifier);
+    $hold(negedge CLK, A, 0.000, notifier);
+    $setup(B, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, B, 0.260, notifier);
+    $setup(B, negedge CLK, 0.220, notifier);
+    $hold(negedge CLK, B, 0.000, notifier);
+    $setup(C, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, C, 0.240, notifier);
+    $setup(C, negedge CLK, 0.240, notifier);
+    $hold(negedge CLK, C, 0.000, notifier);
+    $setup(D, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, D, 0.220, notifier);
+    $setup(D, negedge CLK, 0.260, notifier);
+    $hold(negedge CLK, D, 0.000, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -607,6 +556,76 @@ module decap_4 (
 `ifdef USE_POWER_PINS
   inout VPWR, VGND, VPB, VNB;
 `endif
+endmodule
+`endcelldefine
+
+// dfrtp_1: Positive-edge D flip-flop with asynchronous active-low reset, drive 1: Q takes D on the rising edge of CK; Q = 0 while RESET_B is low.
+`celldefine
+module dfrtp_1 (Q, CK, D, RESET_B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Q;
+  input CK;
+  input D;
+  input RESET_B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  reg IQ;
+  always @(posedge CK or negedge RESET_B)
+      if (!RESET_B) IQ <= 1'b0; else IQ <= D;
+  assign Q = IQ;
+  reg notifier;
+`ifndef SYNTHESIS
+`ifndef VERILATOR
+  always @(notifier) IQ <= 1'bx;
+`endif
+`endif
+  specify
+    (posedge CK => (Q : D)) = (0.43041, 0.39478);
+    (RESET_B => Q) = (0, 0.18765);
+    $width(posedge CK, 0.170, 0, notifier);
+    $width(negedge CK, 0.229, 0, notifier);
+    $setup(D, posedge CK, 0.086, notifier);
+    $hold(posedge CK, D, 0.000, notifier);
+    $recovery(posedge RESET_B, posedge CK, 0.000, notifier);
+    $removal(posedge RESET_B, posedge CK, 0.153, notifier);
+    $width(negedge RESET_B, 0.125, 0, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+// dfxtp_1: Positive-edge D flip-flop, drive 1: Q takes D on the rising edge of CK (C2MOS master-slave).
+`celldefine
+module dfxtp_1 (Q, CK, D
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Q;
+  input CK;
+  input D;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  reg IQ;
+  always @(posedge CK) IQ <= D;
+  assign Q = IQ;
+  reg notifier;
+`ifndef SYNTHESIS
+`ifndef VERILATOR
+  always @(notifier) IQ <= 1'bx;
+`endif
+`endif
+  specify
+    (posedge CK => (Q : D)) = (0.30197, 0.31467);
+    $width(posedge CK, 0.162, 0, notifier);
+    $width(negedge CK, 0.196, 0, notifier);
+    $setup(D, posedge CK, 0.038, notifier);
+    $hold(posedge CK, D, 0.000, notifier);
+  endspecify
 endmodule
 `endcelldefine
 
@@ -683,6 +702,7 @@ module dmux4_2 (X, CLK, D0, D1, D2, D3, S0, S1, S2, S3
     #0;
     if (CLK === 1'b1) $display("DOMINO %m: S3 fell while CLK is high at %0t: X stays %b until CLK falls (inputs may only rise during evaluation)", $time, X);
   end
+  reg notifier;
   specify
     (CLK => X) = (0.27642, 0.31308);
     (D0 => X) = (0.26075, 0);
@@ -693,22 +713,38 @@ module dmux4_2 (X, CLK, D0, D1, D2, D3, S0, S1, S2, S3
     (S2 => X) = (0.2671, 0);
     (D3 => X) = (0.26075, 0);
     (S3 => X) = (0.2671, 0);
-    $setuphold(posedge CLK, negedge D0, -0.24, 0.26);
-    $setuphold(negedge CLK, posedge D0, 0.26, -0.2);
-    $setuphold(posedge CLK, negedge D1, -0.24, 0.26);
-    $setuphold(negedge CLK, posedge D1, 0.26, -0.2);
-    $setuphold(posedge CLK, negedge D2, -0.24, 0.26);
-    $setuphold(negedge CLK, posedge D2, 0.26, -0.2);
-    $setuphold(posedge CLK, negedge D3, -0.24, 0.26);
-    $setuphold(negedge CLK, posedge D3, 0.26, -0.2);
-    $setuphold(posedge CLK, negedge S0, -0.22, 0.24);
-    $setuphold(negedge CLK, posedge S0, 0.26, -0.2);
-    $setuphold(posedge CLK, negedge S1, -0.22, 0.24);
-    $setuphold(negedge CLK, posedge S1, 0.26, -0.2);
-    $setuphold(posedge CLK, negedge S2, -0.22, 0.24);
-    $setuphold(negedge CLK, posedge S2, 0.26, -0.2);
-    $setuphold(posedge CLK, negedge S3, -0.22, 0.24);
-    $setuphold(negedge CLK, posedge S3, 0.26, -0.2);
+    $setup(D0, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, D0, 0.260, notifier);
+    $setup(D0, negedge CLK, 0.260, notifier);
+    $hold(negedge CLK, D0, 0.000, notifier);
+    $setup(D1, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, D1, 0.260, notifier);
+    $setup(D1, negedge CLK, 0.260, notifier);
+    $hold(negedge CLK, D1, 0.000, notifier);
+    $setup(D2, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, D2, 0.260, notifier);
+    $setup(D2, negedge CLK, 0.260, notifier);
+    $hold(negedge CLK, D2, 0.000, notifier);
+    $setup(D3, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, D3, 0.260, notifier);
+    $setup(D3, negedge CLK, 0.260, notifier);
+    $hold(negedge CLK, D3, 0.000, notifier);
+    $setup(S0, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, S0, 0.240, notifier);
+    $setup(S0, negedge CLK, 0.260, notifier);
+    $hold(negedge CLK, S0, 0.000, notifier);
+    $setup(S1, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, S1, 0.240, notifier);
+    $setup(S1, negedge CLK, 0.260, notifier);
+    $hold(negedge CLK, S1, 0.000, notifier);
+    $setup(S2, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, S2, 0.240, notifier);
+    $setup(S2, negedge CLK, 0.260, notifier);
+    $hold(negedge CLK, S2, 0.000, notifier);
+    $setup(S3, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, S3, 0.240, notifier);
+    $setup(S3, negedge CLK, 0.260, notifier);
+    $hold(negedge CLK, S3, 0.000, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -810,6 +846,7 @@ module dor16_4 (X, CLK, A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A11, A12, A
     #0;
     if (CLK === 1'b1) $display("DOMINO %m: A15 fell while CLK is high at %0t: X stays %b until CLK falls (inputs may only rise during evaluation)", $time, X);
   end
+  reg notifier;
   specify
     (CLK => X) = (0.28055, 0.32055);
     (A0 => X) = (0.26482, 0);
@@ -828,38 +865,70 @@ module dor16_4 (X, CLK, A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A11, A12, A
     (A13 => X) = (0.26482, 0);
     (A14 => X) = (0.26482, 0);
     (A15 => X) = (0.26482, 0);
-    $setuphold(posedge CLK, negedge A0, -0.24, 0.26);
-    $setuphold(negedge CLK, posedge A0, 0.26, -0.2);
-    $setuphold(posedge CLK, negedge A1, -0.24, 0.26);
-    $setuphold(negedge CLK, posedge A1, 0.26, -0.2);
-    $setuphold(posedge CLK, negedge A2, -0.24, 0.26);
-    $setuphold(negedge CLK, posedge A2, 0.26, -0.2);
-    $setuphold(posedge CLK, negedge A3, -0.24, 0.26);
-    $setuphold(negedge CLK, posedge A3, 0.26, -0.2);
-    $setuphold(posedge CLK, negedge A4, -0.24, 0.26);
-    $setuphold(negedge CLK, posedge A4, 0.26, -0.2);
-    $setuphold(posedge CLK, negedge A5, -0.24, 0.26);
-    $setuphold(negedge CLK, posedge A5, 0.26, -0.2);
-    $setuphold(posedge CLK, negedge A6, -0.24, 0.26);
-    $setuphold(negedge CLK, posedge A6, 0.26, -0.2);
-    $setuphold(posedge CLK, negedge A7, -0.24, 0.26);
-    $setuphold(negedge CLK, posedge A7, 0.26, -0.2);
-    $setuphold(posedge CLK, negedge A8, -0.24, 0.26);
-    $setuphold(negedge CLK, posedge A8, 0.26, -0.2);
-    $setuphold(posedge CLK, negedge A9, -0.24, 0.26);
-    $setuphold(negedge CLK, posedge A9, 0.26, -0.2);
-    $setuphold(posedge CLK, negedge A10, -0.24, 0.26);
-    $setuphold(negedge CLK, posedge A10, 0.26, -0.2);
-    $setuphold(posedge CLK, negedge A11, -0.24, 0.26);
-    $setuphold(negedge CLK, posedge A11, 0.26, -0.2);
-    $setuphold(posedge CLK, negedge A12, -0.24, 0.26);
-    $setuphold(negedge CLK, posedge A12, 0.26, -0.2);
-    $setuphold(posedge CLK, negedge A13, -0.24, 0.26);
-    $setuphold(negedge CLK, posedge A13, 0.26, -0.2);
-    $setuphold(posedge CLK, negedge A14, -0.24, 0.26);
-    $setuphold(negedge CLK, posedge A14, 0.26, -0.2);
-    $setuphold(posedge CLK, negedge A15, -0.24, 0.26);
-    $setuphold(negedge CLK, posedge A15, 0.26, -0.2);
+    $setup(A0, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A0, 0.260, notifier);
+    $setup(A0, negedge CLK, 0.260, notifier);
+    $hold(negedge CLK, A0, 0.000, notifier);
+    $setup(A1, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A1, 0.260, notifier);
+    $setup(A1, negedge CLK, 0.260, notifier);
+    $hold(negedge CLK, A1, 0.000, notifier);
+    $setup(A2, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A2, 0.260, notifier);
+    $setup(A2, negedge CLK, 0.260, notifier);
+    $hold(negedge CLK, A2, 0.000, notifier);
+    $setup(A3, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A3, 0.260, notifier);
+    $setup(A3, negedge CLK, 0.260, notifier);
+    $hold(negedge CLK, A3, 0.000, notifier);
+    $setup(A4, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A4, 0.260, notifier);
+    $setup(A4, negedge CLK, 0.260, notifier);
+    $hold(negedge CLK, A4, 0.000, notifier);
+    $setup(A5, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A5, 0.260, notifier);
+    $setup(A5, negedge CLK, 0.260, notifier);
+    $hold(negedge CLK, A5, 0.000, notifier);
+    $setup(A6, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A6, 0.260, notifier);
+    $setup(A6, negedge CLK, 0.260, notifier);
+    $hold(negedge CLK, A6, 0.000, notifier);
+    $setup(A7, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A7, 0.260, notifier);
+    $setup(A7, negedge CLK, 0.260, notifier);
+    $hold(negedge CLK, A7, 0.000, notifier);
+    $setup(A8, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A8, 0.260, notifier);
+    $setup(A8, negedge CLK, 0.260, notifier);
+    $hold(negedge CLK, A8, 0.000, notifier);
+    $setup(A9, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A9, 0.260, notifier);
+    $setup(A9, negedge CLK, 0.260, notifier);
+    $hold(negedge CLK, A9, 0.000, notifier);
+    $setup(A10, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A10, 0.260, notifier);
+    $setup(A10, negedge CLK, 0.260, notifier);
+    $hold(negedge CLK, A10, 0.000, notifier);
+    $setup(A11, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A11, 0.260, notifier);
+    $setup(A11, negedge CLK, 0.260, notifier);
+    $hold(negedge CLK, A11, 0.000, notifier);
+    $setup(A12, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A12, 0.260, notifier);
+    $setup(A12, negedge CLK, 0.260, notifier);
+    $hold(negedge CLK, A12, 0.000, notifier);
+    $setup(A13, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A13, 0.260, notifier);
+    $setup(A13, negedge CLK, 0.260, notifier);
+    $hold(negedge CLK, A13, 0.000, notifier);
+    $setup(A14, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A14, 0.260, notifier);
+    $setup(A14, negedge CLK, 0.260, notifier);
+    $hold(negedge CLK, A14, 0.000, notifier);
+    $setup(A15, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A15, 0.260, notifier);
+    $setup(A15, negedge CLK, 0.260, notifier);
+    $hold(negedge CLK, A15, 0.000, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -901,20 +970,29 @@ module dor4_1 (X, CLK, A, B, C, D
     #0;
     if (CLK === 1'b1) $display("DOMINO %m: D fell while CLK is high at %0t: X stays %b until CLK falls (inputs may only rise during evaluation)", $time, X);
   end
+  reg notifier;
   specify
     (CLK => X) = (0.10853, 0.25314);
     (A => X) = (0.1024, 0);
     (B => X) = (0.1024, 0);
     (C => X) = (0.1024, 0);
     (D => X) = (0.1024, 0);
-    $setuphold(posedge CLK, negedge A, -0.1, 0.12);
-    $setuphold(negedge CLK, posedge A, 0.1, -0.06);
-    $setuphold(posedge CLK, negedge B, -0.1, 0.12);
-    $setuphold(negedge CLK, posedge B, 0.1, -0.06);
-    $setuphold(posedge CLK, negedge C, -0.1, 0.12);
-    $setuphold(negedge CLK, posedge C, 0.1, -0.06);
-    $setuphold(posedge CLK, negedge D, -0.1, 0.12);
-    $setuphold(negedge CLK, posedge D, 0.1, -0.06);
+    $setup(A, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A, 0.120, notifier);
+    $setup(A, negedge CLK, 0.100, notifier);
+    $hold(negedge CLK, A, 0.000, notifier);
+    $setup(B, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, B, 0.120, notifier);
+    $setup(B, negedge CLK, 0.100, notifier);
+    $hold(negedge CLK, B, 0.000, notifier);
+    $setup(C, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, C, 0.120, notifier);
+    $setup(C, negedge CLK, 0.100, notifier);
+    $hold(negedge CLK, C, 0.000, notifier);
+    $setup(D, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, D, 0.120, notifier);
+    $setup(D, negedge CLK, 0.100, notifier);
+    $hold(negedge CLK, D, 0.000, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -976,6 +1054,7 @@ module dor8_2 (X, CLK, A0, A1, A2, A3, A4, A5, A6, A7
     #0;
     if (CLK === 1'b1) $display("DOMINO %m: A7 fell while CLK is high at %0t: X stays %b until CLK falls (inputs may only rise during evaluation)", $time, X);
   end
+  reg notifier;
   specify
     (CLK => X) = (0.21013, 0.2379);
     (A0 => X) = (0.20832, 0);
@@ -986,22 +1065,38 @@ module dor8_2 (X, CLK, A0, A1, A2, A3, A4, A5, A6, A7
     (A5 => X) = (0.20832, 0);
     (A6 => X) = (0.20832, 0);
     (A7 => X) = (0.20832, 0);
-    $setuphold(posedge CLK, negedge A0, -0.18, 0.2);
-    $setuphold(negedge CLK, posedge A0, 0.2, -0.14);
-    $setuphold(posedge CLK, negedge A1, -0.18, 0.2);
-    $setuphold(negedge CLK, posedge A1, 0.2, -0.14);
-    $setuphold(posedge CLK, negedge A2, -0.18, 0.2);
-    $setuphold(negedge CLK, posedge A2, 0.2, -0.14);
-    $setuphold(posedge CLK, negedge A3, -0.18, 0.2);
-    $setuphold(negedge CLK, posedge A3, 0.2, -0.14);
-    $setuphold(posedge CLK, negedge A4, -0.18, 0.2);
-    $setuphold(negedge CLK, posedge A4, 0.2, -0.14);
-    $setuphold(posedge CLK, negedge A5, -0.18, 0.2);
-    $setuphold(negedge CLK, posedge A5, 0.2, -0.14);
-    $setuphold(posedge CLK, negedge A6, -0.18, 0.2);
-    $setuphold(negedge CLK, posedge A6, 0.2, -0.14);
-    $setuphold(posedge CLK, negedge A7, -0.18, 0.2);
-    $setuphold(negedge CLK, posedge A7, 0.2, -0.14);
+    $setup(A0, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A0, 0.200, notifier);
+    $setup(A0, negedge CLK, 0.200, notifier);
+    $hold(negedge CLK, A0, 0.000, notifier);
+    $setup(A1, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A1, 0.200, notifier);
+    $setup(A1, negedge CLK, 0.200, notifier);
+    $hold(negedge CLK, A1, 0.000, notifier);
+    $setup(A2, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A2, 0.200, notifier);
+    $setup(A2, negedge CLK, 0.200, notifier);
+    $hold(negedge CLK, A2, 0.000, notifier);
+    $setup(A3, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A3, 0.200, notifier);
+    $setup(A3, negedge CLK, 0.200, notifier);
+    $hold(negedge CLK, A3, 0.000, notifier);
+    $setup(A4, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A4, 0.200, notifier);
+    $setup(A4, negedge CLK, 0.200, notifier);
+    $hold(negedge CLK, A4, 0.000, notifier);
+    $setup(A5, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A5, 0.200, notifier);
+    $setup(A5, negedge CLK, 0.200, notifier);
+    $hold(negedge CLK, A5, 0.000, notifier);
+    $setup(A6, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A6, 0.200, notifier);
+    $setup(A6, negedge CLK, 0.200, notifier);
+    $hold(negedge CLK, A6, 0.000, notifier);
+    $setup(A7, posedge CLK, 0.000, notifier);
+    $hold(posedge CLK, A7, 0.200, notifier);
+    $setup(A7, negedge CLK, 0.200, notifier);
+    $hold(negedge CLK, A7, 0.000, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -1154,7 +1249,7 @@ module invh_2 (Y, A
 `endif
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.14465, 0.084419);
+    (A => Y) = (0.14465, 0.084419);
   endspecify
 endmodule
 `endcelldefine
@@ -1192,7 +1287,7 @@ module invh_8 (Y, A
 `endif
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.14813, 0.087588);
+    (A => Y) = (0.14813, 0.087588);
   endspecify
 endmodule
 `endcelldefine
@@ -1213,11 +1308,18 @@ module lat_we_1 (Q, D, WE
   reg IQ;
   always @* if (WE) IQ = D;
   assign Q = IQ;
+  reg notifier;
+`ifndef SYNTHESIS
+`ifndef VERILATOR
+  always @(notifier) IQ <= 1'bx;
+`endif
+`endif
   specify
-    (D => Q) = (0.17638, 0.255);
-    (WE => Q) = (0.18112, 0.24456);
-    $setuphold(negedge WE, posedge D, 0.14, -0.12);
-    $setuphold(negedge WE, negedge D, 0.18, -0.16);
+    (D => Q) = (0.17639, 0.25497);
+    (posedge WE => (Q : D)) = (0.18112, 0.24456);
+    $setup(D, negedge WE, 0.149, notifier);
+    $hold(negedge WE, D, 0.000, notifier);
+    $width(posedge WE, 0.121, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -1261,8 +1363,8 @@ module mux2h_1 (X, A0, A1, S
 `endif
   assign X = (A0&~S)|(A1&S);
   specify
-    (A0 +=> X) = (0.17812, 0.22532);
-    (A1 +=> X) = (0.14931, 0.18327);
+    (A0 => X) = (0.17812, 0.22532);
+    (A1 => X) = (0.14931, 0.18327);
     (S => X) = (0.15205, 0.22075);
   endspecify
 endmodule
@@ -1310,6 +1412,48 @@ module nand2_2 (Y, A, B
 endmodule
 `endcelldefine
 
+// nand2h_1: Low-leakage two-input NAND (pfet_01v8_hvt), drive 1: Y = !(A&B).
+`celldefine
+module nand2h_1 (Y, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A&B);
+  specify
+    (A => Y) = (0.12785, 0.10169);
+    (B => Y) = (0.13722, 0.10237);
+  endspecify
+endmodule
+`endcelldefine
+
+// nand2h_2: Low-leakage two-input NAND (pfet_01v8_hvt), drive 2: Y = !(A&B).
+`celldefine
+module nand2h_2 (Y, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A&B);
+  specify
+    (A => Y) = (0.11194, 0.095645);
+    (B => Y) = (0.12136, 0.098929);
+  endspecify
+endmodule
+`endcelldefine
+
 // nand3_1: Three-input NAND, drive 1: Y = !(A&B&C).
 `celldefine
 module nand3_1 (Y, A, B, C
@@ -1329,6 +1473,29 @@ module nand3_1 (Y, A, B, C
     (A => Y) = (0.11048, 0.092564);
     (B => Y) = (0.12386, 0.10156);
     (C => Y) = (0.13845, 0.10428);
+  endspecify
+endmodule
+`endcelldefine
+
+// nand3h_1: Low-leakage three-input NAND (pfet_01v8_hvt), drive 1: Y = !(A&B&C).
+`celldefine
+module nand3h_1 (Y, A, B, C
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+  input C;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A&B&C);
+  specify
+    (A => Y) = (0.13467, 0.13154);
+    (B => Y) = (0.1451, 0.14147);
+    (C => Y) = (0.15696, 0.1439);
   endspecify
 endmodule
 `endcelldefine
@@ -1358,140 +1525,6 @@ module nand4_1 (Y, A, B, C, D
 endmodule
 `endcelldefine
 
-// nand2_2: Two-input NAND, drive 2: Y = !(A&B).
-`celldefine
-module nand2_2 (Y, A, B
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A;
-  input B;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~(A&B);
-  specify
-    (A -=> Y) = (0.091376, 0.093336);
-    (B -=> Y) = (0.099576, 0.097179);
-  endspecify
-endmodule
-`endcelldefine
-
-// nand2h_1: Low-leakage two-input NAND (pfet_01v8_hvt), drive 1: Y = !(A&B).
-`celldefine
-module nand2h_1 (Y, A, B
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A;
-  input B;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~(A&B);
-  specify
-    (A -=> Y) = (0.12785, 0.10169);
-    (B -=> Y) = (0.13722, 0.10237);
-  endspecify
-endmodule
-`endcelldefine
-
-// nand2h_2: Low-leakage two-input NAND (pfet_01v8_hvt), drive 2: Y = !(A&B).
-`celldefine
-module nand2h_2 (Y, A, B
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A;
-  input B;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~(A&B);
-  specify
-    (A -=> Y) = (0.11194, 0.095645);
-    (B -=> Y) = (0.12136, 0.098929);
-  endspecify
-endmodule
-`endcelldefine
-
-// nand3_1: Three-input NAND, drive 1: Y = !(A&B&C).
-`celldefine
-module nand3_1 (Y, A, B, C
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A;
-  input B;
-  input C;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~(A&B&C);
-  specify
-    (A -=> Y) = (0.11082, 0.09134);
-    (B -=> Y) = (0.12368, 0.099838);
-    (C -=> Y) = (0.13781, 0.10238);
-  endspecify
-endmodule
-`endcelldefine
-
-// nand3h_1: Low-leakage three-input NAND (pfet_01v8_hvt), drive 1: Y = !(A&B&C).
-`celldefine
-module nand3h_1 (Y, A, B, C
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A;
-  input B;
-  input C;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~(A&B&C);
-  specify
-    (A -=> Y) = (0.13467, 0.13154);
-    (B -=> Y) = (0.1451, 0.14147);
-    (C -=> Y) = (0.15696, 0.1439);
-  endspecify
-endmodule
-`endcelldefine
-
-// nand4_1: Four-input NAND, drive 1: Y = !(A&B&C&D).
-`celldefine
-module nand4_1 (Y, A, B, C, D
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A;
-  input B;
-  input C;
-  input D;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~(A&B&C&D);
-  specify
-    (A -=> Y) = (0.11661, 0.10658);
-    (B -=> Y) = (0.12944, 0.12063);
-    (C -=> Y) = (0.14021, 0.12903);
-    (D -=> Y) = (0.15051, 0.13329);
-  endspecify
-endmodule
-`endcelldefine
-
 // nand4h_1: Low-leakage four-input NAND (pfet_01v8_hvt), drive 1: Y = !(A&B&C&D).
 `celldefine
 module nand4h_1 (Y, A, B, C, D
@@ -1509,10 +1542,10 @@ module nand4h_1 (Y, A, B, C, D
 `endif
   assign Y = ~(A&B&C&D);
   specify
-    (A -=> Y) = (0.14204, 0.17745);
-    (B -=> Y) = (0.15155, 0.19456);
-    (C -=> Y) = (0.15965, 0.20432);
-    (D -=> Y) = (0.16693, 0.20878);
+    (A => Y) = (0.14204, 0.17745);
+    (B => Y) = (0.15155, 0.19456);
+    (C => Y) = (0.15965, 0.20432);
+    (D => Y) = (0.16693, 0.20878);
   endspecify
 endmodule
 `endcelldefine
@@ -1559,6 +1592,48 @@ module nor2_2 (Y, A, B
 endmodule
 `endcelldefine
 
+// nor2h_1: Low-leakage two-input NOR (pfet_01v8_hvt), drive 1: Y = !(A|B).
+`celldefine
+module nor2h_1 (Y, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A|B);
+  specify
+    (A => Y) = (0.18167, 0.092309);
+    (B => Y) = (0.19887, 0.10056);
+  endspecify
+endmodule
+`endcelldefine
+
+// nor2h_2: Low-leakage two-input NOR (pfet_01v8_hvt), drive 2: Y = !(A|B).
+`celldefine
+module nor2h_2 (Y, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A|B);
+  specify
+    (A => Y) = (0.14999, 0.092448);
+    (B => Y) = (0.17303, 0.10533);
+  endspecify
+endmodule
+`endcelldefine
+
 // nor3_1: Three-input NOR, drive 1: Y = !(A|B|C).
 `celldefine
 module nor3_1 (Y, A, B, C
@@ -1582,6 +1657,29 @@ module nor3_1 (Y, A, B, C
 endmodule
 `endcelldefine
 
+// nor3h_1: Low-leakage three-input NOR (pfet_01v8_hvt), drive 1: Y = !(A|B|C).
+`celldefine
+module nor3h_1 (Y, A, B, C
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+  input C;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A|B|C);
+  specify
+    (A => Y) = (0.19703, 0.098054);
+    (B => Y) = (0.23919, 0.11036);
+    (C => Y) = (0.25699, 0.11751);
+  endspecify
+endmodule
+`endcelldefine
+
 // oai21_1: OR-AND-INVERT, drive 1: Y = !((A1|A2)&B1).
 `celldefine
 module oai21_1 (Y, A1, A2, B1
@@ -1601,6 +1699,29 @@ module oai21_1 (Y, A1, A2, B1
     (A1 => Y) = (0.12368, 0.10852);
     (A2 => Y) = (0.14085, 0.12952);
     (B1 => Y) = (0.099367, 0.11259);
+  endspecify
+endmodule
+`endcelldefine
+
+// oai21h_1: Low-leakage OR-AND-INVERT (pfet_01v8_hvt), drive 1: Y = !((A1|A2)&B1).
+`celldefine
+module oai21h_1 (Y, A1, A2, B1
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A1;
+  input A2;
+  input B1;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~((A1|A2)&B1);
+  specify
+    (A1 => Y) = (0.17336, 0.10909);
+    (A2 => Y) = (0.19345, 0.12687);
+    (B1 => Y) = (0.11181, 0.10268);
   endspecify
 endmodule
 `endcelldefine
@@ -1630,6 +1751,31 @@ module oai22_1 (Y, A1, A2, B1, B2
 endmodule
 `endcelldefine
 
+// oai22h_1: Low-leakage OR-AND-INVERT (pfet_01v8_hvt), drive 1: Y = !((A1|A2)&(B1|B2)).
+`celldefine
+module oai22h_1 (Y, A1, A2, B1, B2
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A1;
+  input A2;
+  input B1;
+  input B2;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~((A1|A2)&(B1|B2));
+  specify
+    (A1 => Y) = (0.17864, 0.1443);
+    (A2 => Y) = (0.15873, 0.12825);
+    (B1 => Y) = (0.20465, 0.15309);
+    (B2 => Y) = (0.18433, 0.1369);
+  endspecify
+endmodule
+`endcelldefine
+
 // or2_1: Two-input OR, drive 1: X = A|B (a NOR2 driving an inverter).
 `celldefine
 module or2_1 (X, A, B
@@ -1651,232 +1797,6 @@ module or2_1 (X, A, B
 endmodule
 `endcelldefine
 
-// nor2_2: Two-input NOR, drive 2: Y = !(A|B).
-`celldefine
-module nor2_2 (Y, A, B
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A;
-  input B;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~(A|B);
-  specify
-    (A -=> Y) = (0.11629, 0.092938);
-    (B -=> Y) = (0.13574, 0.10636);
-  endspecify
-endmodule
-`endcelldefine
-
-// nor2h_1: Low-leakage two-input NOR (pfet_01v8_hvt), drive 1: Y = !(A|B).
-`celldefine
-module nor2h_1 (Y, A, B
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A;
-  input B;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~(A|B);
-  specify
-    (A -=> Y) = (0.18167, 0.092309);
-    (B -=> Y) = (0.19887, 0.10056);
-  endspecify
-endmodule
-`endcelldefine
-
-// nor2h_2: Low-leakage two-input NOR (pfet_01v8_hvt), drive 2: Y = !(A|B).
-`celldefine
-module nor2h_2 (Y, A, B
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A;
-  input B;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~(A|B);
-  specify
-    (A -=> Y) = (0.14999, 0.092448);
-    (B -=> Y) = (0.17303, 0.10533);
-  endspecify
-endmodule
-`endcelldefine
-
-// nor3_1: Three-input NOR, drive 1: Y = !(A|B|C).
-`celldefine
-module nor3_1 (Y, A, B, C
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A;
-  input B;
-  input C;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~(A|B|C);
-  specify
-    (A -=> Y) = (0.15065, 0.098626);
-    (B -=> Y) = (0.18449, 0.11125);
-    (C -=> Y) = (0.19799, 0.11942);
-  endspecify
-endmodule
-`endcelldefine
-
-// nor3h_1: Low-leakage three-input NOR (pfet_01v8_hvt), drive 1: Y = !(A|B|C).
-`celldefine
-module nor3h_1 (Y, A, B, C
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A;
-  input B;
-  input C;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~(A|B|C);
-  specify
-    (A -=> Y) = (0.19703, 0.098054);
-    (B -=> Y) = (0.23919, 0.11036);
-    (C -=> Y) = (0.25699, 0.11751);
-  endspecify
-endmodule
-`endcelldefine
-
-// oai21_1: OR-AND-INVERT, drive 1: Y = !((A1|A2)&B1).
-`celldefine
-module oai21_1 (Y, A1, A2, B1
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A1;
-  input A2;
-  input B1;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~((A1|A2)&B1);
-  specify
-    (A1 -=> Y) = (0.12466, 0.10918);
-    (A2 -=> Y) = (0.14085, 0.12475);
-    (B1 -=> Y) = (0.099675, 0.1126);
-  endspecify
-endmodule
-`endcelldefine
-
-// oai21h_1: Low-leakage OR-AND-INVERT (pfet_01v8_hvt), drive 1: Y = !((A1|A2)&B1).
-`celldefine
-module oai21h_1 (Y, A1, A2, B1
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A1;
-  input A2;
-  input B1;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~((A1|A2)&B1);
-  specify
-    (A1 -=> Y) = (0.17336, 0.10909);
-    (A2 -=> Y) = (0.19345, 0.12687);
-    (B1 -=> Y) = (0.11181, 0.10268);
-  endspecify
-endmodule
-`endcelldefine
-
-// oai22_1: OR-AND-INVERT, drive 1: Y = !((A1|A2)&(B1|B2)).
-`celldefine
-module oai22_1 (Y, A1, A2, B1, B2
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A1;
-  input A2;
-  input B1;
-  input B2;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~((A1|A2)&(B1|B2));
-  specify
-    (A1 -=> Y) = (0.1419, 0.1404);
-    (A2 -=> Y) = (0.12575, 0.125);
-    (B1 -=> Y) = (0.16017, 0.14987);
-    (B2 -=> Y) = (0.14347, 0.13435);
-  endspecify
-endmodule
-`endcelldefine
-
-// oai22h_1: Low-leakage OR-AND-INVERT (pfet_01v8_hvt), drive 1: Y = !((A1|A2)&(B1|B2)).
-`celldefine
-module oai22h_1 (Y, A1, A2, B1, B2
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output Y;
-  input A1;
-  input A2;
-  input B1;
-  input B2;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign Y = ~((A1|A2)&(B1|B2));
-  specify
-    (A1 -=> Y) = (0.17864, 0.1443);
-    (A2 -=> Y) = (0.15873, 0.12825);
-    (B1 -=> Y) = (0.20465, 0.15309);
-    (B2 -=> Y) = (0.18433, 0.1369);
-  endspecify
-endmodule
-`endcelldefine
-
-// or2_1: Two-input OR, drive 1: X = A|B (a NOR2 driving an inverter).
-`celldefine
-module or2_1 (X, A, B
-`ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
-`endif
-);
-  output X;
-  input A;
-  input B;
-`ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPB, VNB;
-`endif
-  assign X = A|B;
-  specify
-    (A +=> X) = (0.13963, 0.15222);
-    (B +=> X) = (0.15106, 0.1661);
-  endspecify
-endmodule
-`endcelldefine
-
 // or2h_1: Low-leakage two-input OR (pfet_01v8_hvt), drive 1: X = A|B (a NOR2 driving an inverter).
 `celldefine
 module or2h_1 (X, A, B
@@ -1892,8 +1812,8 @@ module or2h_1 (X, A, B
 `endif
   assign X = A|B;
   specify
-    (A +=> X) = (0.15604, 0.17739);
-    (B +=> X) = (0.16774, 0.19527);
+    (A => X) = (0.15604, 0.17739);
+    (B => X) = (0.16774, 0.19527);
   endspecify
 endmodule
 `endcelldefine

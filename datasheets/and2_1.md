@@ -17,19 +17,23 @@ Function: X = A&B.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 3.92 / 3.92 | 4.12 / 4.12 |
-| B | 3.93 / 3.90 | 4.33 / 4.31 |
+| A | 3.92 / 3.92 | 3.87 / 3.87 |
+| B | 3.93 / 3.90 | 3.88 / 3.85 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 139.3 | 195.3 | 72.0 | 22.6 | 20.2 |
-| A->X combinational | fall | 127.8 | 169.0 | 45.8 | 7.4 | 6.4 |
-| B->X combinational | rise | 141.4 | 202.0 | 71.8 | 22.6 | 20.2 |
-| B->X combinational | fall | 137.6 | 179.3 | 45.9 | 11.4 | 9.6 |
+| A->X combinational | rise | 139.3 | 190.3 | 72.0 | 22.6 | 18.4 |
+| A->X combinational | fall | 127.8 | 165.0 | 45.8 | 7.4 | 6.1 |
+| B->X combinational | rise | 141.4 | 196.6 | 71.8 | 22.6 | 18.5 |
+| B->X combinational | fall | 137.6 | 175.9 | 45.9 | 11.4 | 9.3 |
 
-Leakage (mean over the input states, from .op): 0.736 nW at tt, 3.65 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.736 | 139.3 / 127.8 |
+| ss_100C_1v60 | 3.65 | 190.3 / 165.0 |
+| ff_n40C_1v95 | 0.204 | 107.2 / 104.6 |
 
 Beside sky130_fd_sc_hd__and2_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -29,7 +29,11 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 | B->X combinational | rise | 153.0 | 220.1 | 68.8 | 24.5 | 20.0 |
 | B->X combinational | fall | 152.8 | 197.2 | 46.5 | 14.6 | 12.0 |
 
-Leakage (mean over the input states, from .op): 0.0116 nW at tt, 0.0188 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.0116 | 151.4 / 144.5 |
+| ss_100C_1v60 | 0.0188 | 213.5 / 186.9 |
+| ff_n40C_1v95 | 0.018 | 117.5 / 122.4 |
 
 Beside sky130_fd_sc_hd__and2_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -21,22 +21,26 @@ Function: Y = !((A1&A2)|B1).
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A1 | 4.79 / 4.79 | 4.79 / 4.79 |
-| A2 | 4.54 / 4.52 | 4.55 / 4.52 |
-| B1 | 4.40 / 4.40 | 4.38 / 4.38 |
+| A1 | 4.79 / 4.79 | 4.74 / 4.73 |
+| A2 | 4.54 / 4.52 | 4.49 / 4.46 |
+| B1 | 4.40 / 4.40 | 4.35 / 4.35 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A1->Y combinational | rise | 122.2 | 150.5 | 117.8 | 31.8 | 25.8 |
-| A1->Y combinational | fall | 108.0 | 155.6 | 80.8 | -15.8 | -11.2 |
-| A2->Y combinational | rise | 136.1 | 162.3 | 130.8 | 35.6 | 28.5 |
-| A2->Y combinational | fall | 108.9 | 160.9 | 78.5 | -15.6 | -11.1 |
-| B1->Y combinational | rise | 160.2 | 194.5 | 130.3 | 41.7 | 32.4 |
-| B1->Y combinational | fall | 99.6 | 132.6 | 71.5 | -9.0 | -5.1 |
+| A1->Y combinational | rise | 122.2 | 148.8 | 117.8 | 31.8 | 25.5 |
+| A1->Y combinational | fall | 108.0 | 153.7 | 80.8 | -15.8 | -11.9 |
+| A2->Y combinational | rise | 136.1 | 165.6 | 130.8 | 35.6 | 28.5 |
+| A2->Y combinational | fall | 108.9 | 159.8 | 78.5 | -15.6 | -11.8 |
+| B1->Y combinational | rise | 160.2 | 200.3 | 130.3 | 41.7 | 33.7 |
+| B1->Y combinational | fall | 99.6 | 132.3 | 71.5 | -9.0 | -5.8 |
 
-Leakage (mean over the input states, from .op): 0.288 nW at tt, 1.56 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A1->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.288 | 122.2 / 108.0 |
+| ss_100C_1v60 | 1.56 | 148.8 / 153.7 |
+| ff_n40C_1v95 | 0.0837 | 105.9 / 80.8 |
 
 Beside sky130_fd_sc_hd__a21oi_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

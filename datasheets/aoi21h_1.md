@@ -36,7 +36,11 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 | B1->Y combinational | rise | 210.8 | 281.2 | 199.3 | 31.8 | 25.6 |
 | B1->Y combinational | fall | 82.5 | 108.4 | 63.5 | -15.0 | -11.6 |
 
-Leakage (mean over the input states, from .op): 0.00741 nW at tt, 0.0123 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A1->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.00741 | 206.9 / 115.7 |
+| ss_100C_1v60 | 0.0123 | 279.6 / 164.7 |
+| ff_n40C_1v95 | 0.011 | 175.3 / 87.9 |
 
 Beside sky130_fd_sc_hd__a21oi_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -10,25 +10,29 @@ Function: Y = !((A1&A2)|(B1&B2)).
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A1 | 4.54 / 4.52 | 4.55 / 4.53 |
-| A2 | 4.79 / 4.79 | 4.79 / 4.80 |
-| B1 | 4.31 / 4.29 | 4.36 / 4.34 |
-| B2 | 4.49 / 4.49 | 4.51 / 4.51 |
+| A1 | 4.54 / 4.52 | 4.49 / 4.47 |
+| A2 | 4.79 / 4.79 | 4.74 / 4.74 |
+| B1 | 4.31 / 4.29 | 4.27 / 4.25 |
+| B2 | 4.49 / 4.49 | 4.45 / 4.45 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A1->Y combinational | rise | 132.3 | 158.0 | 127.0 | 35.4 | 28.6 |
-| A1->Y combinational | fall | 108.5 | 160.8 | 78.2 | -15.7 | -11.1 |
-| A2->Y combinational | rise | 118.8 | 146.5 | 114.9 | 31.6 | 25.8 |
-| A2->Y combinational | fall | 107.7 | 155.5 | 80.5 | -15.8 | -11.2 |
-| B1->Y combinational | rise | 163.4 | 201.2 | 129.2 | 43.3 | 33.5 |
-| B1->Y combinational | fall | 135.9 | 206.2 | 102.5 | -6.9 | -2.5 |
-| B2->Y combinational | rise | 148.2 | 186.7 | 113.6 | 38.6 | 29.9 |
-| B2->Y combinational | fall | 132.8 | 196.1 | 102.7 | -7.0 | -2.6 |
+| A1->Y combinational | rise | 132.3 | 160.9 | 127.0 | 35.4 | 28.4 |
+| A1->Y combinational | fall | 108.5 | 159.2 | 78.2 | -15.7 | -11.8 |
+| A2->Y combinational | rise | 118.8 | 144.5 | 114.9 | 31.6 | 25.3 |
+| A2->Y combinational | fall | 107.7 | 153.1 | 80.5 | -15.8 | -11.9 |
+| B1->Y combinational | rise | 163.4 | 205.7 | 129.2 | 43.3 | 35.0 |
+| B1->Y combinational | fall | 135.9 | 207.4 | 102.5 | -6.9 | -3.9 |
+| B2->Y combinational | rise | 148.2 | 186.7 | 113.6 | 38.6 | 31.2 |
+| B2->Y combinational | fall | 132.8 | 197.3 | 102.7 | -7.0 | -4.0 |
 
-Leakage (mean over the input states, from .op): 0.366 nW at tt, 1.92 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A1->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.366 | 132.3 / 108.5 |
+| ss_100C_1v60 | 1.92 | 160.9 / 159.2 |
+| ff_n40C_1v95 | 0.106 | 114.5 / 80.0 |
 
 Beside sky130_fd_sc_hd__a22oi_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

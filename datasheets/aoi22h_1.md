@@ -28,7 +28,11 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 | B2->Y combinational | rise | 187.5 | 249.9 | 140.0 | 37.8 | 30.2 |
 | B2->Y combinational | fall | 131.0 | 191.7 | 100.1 | -7.3 | -4.4 |
 
-Leakage (mean over the input states, from .op): 0.0118 nW at tt, 0.0185 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A1->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.0118 | 170.2 / 109.0 |
+| ss_100C_1v60 | 0.0185 | 221.2 / 159.7 |
+| ff_n40C_1v95 | 0.0158 | 149.9 / 80.6 |
 
 Beside sky130_fd_sc_hd__a22oi_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

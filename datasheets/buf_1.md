@@ -15,16 +15,20 @@ Function: X = A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 3.06 / 3.06 | 3.35 / 3.35 |
+| A | 3.06 / 3.06 | 3.02 / 3.02 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 135.7 | 187.9 | 97.0 | 20.4 | 18.2 |
-| A->X combinational | fall | 136.0 | 185.6 | 54.5 | 2.0 | 2.2 |
+| A->X combinational | rise | 135.7 | 180.7 | 97.0 | 20.4 | 16.4 |
+| A->X combinational | fall | 136.0 | 177.5 | 54.5 | 2.0 | 1.7 |
 
-Leakage (mean over the input states, from .op): 0.511 nW at tt, 2.83 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.511 | 135.7 / 136.0 |
+| ss_100C_1v60 | 2.83 | 180.7 / 177.5 |
+| ff_n40C_1v95 | 0.121 | 107.8 / 111.2 |
 
 Beside sky130_fd_sc_hd__buf_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

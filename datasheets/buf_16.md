@@ -15,16 +15,20 @@ Function: X = A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 9.55 / 9.55 | 9.80 / 9.80 |
+| A | 9.55 / 9.55 | 9.38 / 9.39 |
 
 Table centre: input slew 0.1225 ns, load 138.56 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 8-2400 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 184.2 | 221.7 | 110.0 | 317.8 | 259.0 |
-| A->X combinational | fall | 199.8 | 241.9 | 72.0 | -105.8 | -82.0 |
+| A->X combinational | rise | 184.2 | 233.5 | 110.0 | 317.8 | 253.0 |
+| A->X combinational | fall | 199.8 | 253.0 | 72.0 | -105.8 | -83.0 |
 
-Leakage (mean over the input states, from .op): 3.37 nW at tt, 15.8 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 3.37 | 184.2 / 199.8 |
+| ss_100C_1v60 | 15.8 | 233.5 / 253.0 |
+| ff_n40C_1v95 | 1.02 | 153.1 / 168.9 |
 
 Beside sky130_fd_sc_hd__buf_16 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -15,16 +15,20 @@ Function: X = A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 4.91 / 4.92 | 5.09 / 5.09 |
+| A | 4.91 / 4.92 | 4.83 / 4.83 |
 
 Table centre: input slew 0.1225 ns, load 69.28 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 4-1200 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 175.6 | 224.2 | 102.6 | 160.0 | 131.0 |
-| A->X combinational | fall | 194.4 | 247.6 | 66.5 | -51.3 | -39.7 |
+| A->X combinational | rise | 175.6 | 225.8 | 102.6 | 160.0 | 127.5 |
+| A->X combinational | fall | 194.4 | 248.3 | 66.5 | -51.3 | -40.0 |
 
-Leakage (mean over the input states, from .op): 1.68 nW at tt, 7.88 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 1.68 | 175.6 / 194.4 |
+| ss_100C_1v60 | 7.88 | 225.8 / 248.3 |
+| ff_n40C_1v95 | 0.508 | 144.6 / 163.5 |
 
 Beside sky130_fd_sc_hd__buf_8 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

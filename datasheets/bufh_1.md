@@ -24,7 +24,11 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 | A->X combinational | rise | 138.9 | 190.8 | 85.2 | 21.6 | 17.5 |
 | A->X combinational | fall | 149.3 | 196.0 | 54.7 | 4.4 | 3.7 |
 
-Leakage (mean over the input states, from .op): 0.00916 nW at tt, 0.0168 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.00916 | 138.9 / 149.3 |
+| ss_100C_1v60 | 0.0168 | 190.8 / 196.0 |
+| ff_n40C_1v95 | 0.0157 | 108.3 / 122.8 |
 
 Beside sky130_fd_sc_hd__buf_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -24,7 +24,11 @@ Table centre: input slew 0.1225 ns, load 138.56 fF (tables: 7 slews 0.01-1.5 ns 
 | A->X combinational | rise | 207.1 | 271.1 | 128.6 | 317.5 | 253.0 |
 | A->X combinational | fall | 226.7 | 293.0 | 73.9 | -104.4 | -82.3 |
 
-Leakage (mean over the input states, from .op): 0.047 nW at tt, 0.08 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.047 | 207.1 / 226.7 |
+| ss_100C_1v60 | 0.08 | 271.1 / 293.0 |
+| ff_n40C_1v95 | 0.0701 | 174.6 / 196.3 |
 
 Beside sky130_fd_sc_hd__buf_16 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -24,7 +24,11 @@ Table centre: input slew 0.1225 ns, load 17.32 fF (tables: 7 slews 0.01-1.5 ns x
 | A->X combinational | rise | 172.4 | 233.4 | 115.2 | 40.2 | 32.4 |
 | A->X combinational | fall | 157.8 | 204.0 | 53.6 | -4.8 | -3.5 |
 
-Leakage (mean over the input states, from .op): 0.00927 nW at tt, 0.0198 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.00927 | 172.4 / 157.8 |
+| ss_100C_1v60 | 0.0198 | 233.4 / 204.0 |
+| ff_n40C_1v95 | 0.0148 | 139.3 / 133.6 |
 
 Beside sky130_fd_sc_hd__buf_2 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

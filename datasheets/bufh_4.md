@@ -15,16 +15,20 @@ Function: X = A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 3.42 / 3.42 | 3.63 / 3.62 |
+| A | 3.42 / 3.42 | 3.36 / 3.36 |
 
 Table centre: input slew 0.1225 ns, load 34.64 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 2-600 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 196.6 | 268.5 | 115.7 | 79.2 | 65.3 |
-| A->X combinational | fall | 190.2 | 251.6 | 59.7 | -22.3 | -17.2 |
+| A->X combinational | rise | 196.6 | 266.4 | 115.7 | 79.2 | 63.3 |
+| A->X combinational | fall | 190.2 | 248.1 | 59.7 | -22.3 | -17.4 |
 
-Leakage (mean over the input states, from .op): 0.014 nW at tt, 0.0244 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.014 | 196.6 / 190.2 |
+| ss_100C_1v60 | 0.0244 | 266.4 / 248.1 |
+| ff_n40C_1v95 | 0.0219 | 160.1 / 161.9 |
 
 Beside sky130_fd_sc_hd__buf_4 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -24,7 +24,11 @@ Table centre: input slew 0.1225 ns, load 69.28 fF (tables: 7 slews 0.01-1.5 ns x
 | A->X combinational | rise | 196.4 | 260.4 | 120.7 | 160.1 | 127.7 |
 | A->X combinational | fall | 223.5 | 291.8 | 68.9 | -50.5 | -39.6 |
 
-Leakage (mean over the input states, from .op): 0.0235 nW at tt, 0.0434 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.0235 | 196.4 / 223.5 |
+| ss_100C_1v60 | 0.0434 | 260.4 / 291.8 |
+| ff_n40C_1v95 | 0.0351 | 164.1 / 192.7 |
 
 Beside sky130_fd_sc_hd__buf_8 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -26,7 +26,15 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 
 (first arcs shown; every arc is in cells/cam_bit_1/cam_bit_1_<corner>.lib)
 
-Leakage (mean over the input states, from .op): 0.275 nW at tt, 1.74 nW at ss.
+Setup and hold of D to the falling WE (data rise / fall, table centre: D through buf_4, WE ramp 0.1225 ns; char/seq.tcl): tt: setup 109 / 149 ps, hold -104 / -144 ps; ss: setup 155 / 222 ps, hold -150 / -217 ps.
+
+Minimum WE pulse (high, at the pin; WE through buf_4, D through buf_4): tt 114.8 ps; ss 183.5 ps.
+
+| corner | leakage nW (mean over the input states, .op) | SL->ML rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.275 | - / 80.5 |
+| ss_100C_1v60 | 1.74 | - / 110.6 |
+| ff_n40C_1v95 | 2.47e+04 | - / 59.0 |
 
 Beside sky130_fd_sc_hd__xnor2_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -26,7 +26,11 @@ Table centre: input slew 0.1225 ns, load 34.64 fF (tables: 7 slews 0.01-1.5 ns x
 
 Clock cell: pfets sized for equal rise and fall delay at tt (limit 1 +- 0.02, char/balance.tcl); A->X rise / fall at the table centre: tt 191.8 / 189.9 ps (1.010); ss 263.7 / 248.2 ps (1.063).
 
-Leakage (mean over the input states, from .op): 0.0228 nW at tt, 0.0335 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.0228 | 191.8 / 189.9 |
+| ss_100C_1v60 | 0.0335 | 263.7 / 248.2 |
+| ff_n40C_1v95 | 0.0384 | 152.8 / 161.1 |
 
 Beside sky130_fd_sc_hd__clkbuf_4 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

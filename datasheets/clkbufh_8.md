@@ -26,7 +26,11 @@ Table centre: input slew 0.1225 ns, load 69.28 fF (tables: 7 slews 0.01-1.5 ns x
 
 Clock cell: pfets sized for equal rise and fall delay at tt (limit 1 +- 0.02, char/balance.tcl); A->X rise / fall at the table centre: tt 194.3 / 194.8 ps (0.997); ss 263.4 / 252.6 ps (1.043).
 
-Leakage (mean over the input states, from .op): 0.0454 nW at tt, 0.0614 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.0454 | 194.3 / 194.8 |
+| ss_100C_1v60 | 0.0614 | 263.4 / 252.6 |
+| ff_n40C_1v95 | 0.0757 | 156.2 / 165.8 |
 
 Beside sky130_fd_sc_hd__clkbuf_8 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

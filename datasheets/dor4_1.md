@@ -29,7 +29,11 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 
 Input windows to CLK in ps (setup_rising / hold_rising of a falling input, setup_falling / hold_falling of a rising input; char/window.tcl): A tt: -100 / 120 / 100 / -60; A ss: -120 / 160 / 120 / -80.
 
-Leakage (mean over the input states, from .op): 1.03 nW at tt, 5.38 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | CLK->X rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 1.03 | 108.5 / 253.1 |
+| ss_100C_1v60 | 5.38 | 151.9 / 342.7 |
+| ff_n40C_1v95 | 2.03e+03 | 81.8 / 197.7 |
 
 Beside sky130_fd_sc_hd__or4_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -24,7 +24,11 @@ Table centre: input slew 0.1225 ns, load 17.32 fF (tables: 7 slews 0.01-1.5 ns x
 | A->Y combinational | rise | 144.7 | 177.5 | 115.6 | 42.9 | 34.3 |
 | A->Y combinational | fall | 84.4 | 109.6 | 60.8 | -29.6 | -22.9 |
 
-Leakage (mean over the input states, from .op): 0.00469 nW at tt, 0.0114 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.00469 | 144.7 / 84.4 |
+| ss_100C_1v60 | 0.0114 | 177.5 / 109.6 |
+| ff_n40C_1v95 | 0.007 | 132.0 / 65.7 |
 
 Beside sky130_fd_sc_hd__inv_2 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -24,7 +24,11 @@ Table centre: input slew 0.1225 ns, load 69.28 fF (tables: 7 slews 0.01-1.5 ns x
 | A->Y combinational | rise | 148.1 | 179.9 | 117.6 | 164.2 | 130.8 |
 | A->Y combinational | fall | 87.6 | 112.0 | 62.4 | -123.2 | -96.1 |
 
-Leakage (mean over the input states, from .op): 0.0188 nW at tt, 0.032 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.0188 | 148.1 / 87.6 |
+| ss_100C_1v60 | 0.032 | 179.9 / 112.0 |
+| ff_n40C_1v95 | 0.028 | 135.9 / 69.6 |
 
 Beside sky130_fd_sc_hd__inv_8 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

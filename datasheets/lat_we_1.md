@@ -11,24 +11,26 @@ State IQ: a latch, enable WE, data D.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| D | 24.21 / 19.55 | 19.27 / 19.58 |
+| D | 24.21 / 19.54 | 19.27 / 19.59 |
 | WE (clock) | 3.25 / 3.25 | 3.17 / 3.17 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF, 5 x 5 of them).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| D->Q combinational | rise | 176.4 | 239.5 | 102.4 | 38.3 | 31.1 |
-| D->Q combinational | fall | 255.0 | 354.9 | 55.1 | 41.7 | 33.8 |
+| D->Q combinational | rise | 176.4 | 239.5 | 102.3 | 38.3 | 31.1 |
+| D->Q combinational | fall | 255.0 | 354.8 | 55.2 | 41.7 | 33.8 |
 | WE->Q rising_edge | rise | 181.1 | 247.2 | 102.7 | 40.6 | 31.8 |
 | WE->Q rising_edge | fall | 244.6 | 347.3 | 55.3 | 41.2 | 33.6 |
 
-Setup and hold of D to the falling WE (data rise / fall, 20 ps sweep): tt: setup 140 / 180 ps, hold -120 / -160 ps; ss: setup 180 / 220 ps, hold -160 / -200 ps.
+Setup and hold of D to the falling WE (data rise / fall, table centre: D through buf_4, WE ramp 0.1225 ns; char/seq.tcl): tt: setup 118 / 149 ps, hold -113 / -144 ps; ss: setup 159 / 222 ps, hold -154 / -217 ps.
+
+Minimum WE pulse (high, at the pin; WE through buf_4, D through buf_4): tt 121.2 ps; ss 189.3 ps.
 
 | corner | leakage nW (mean over the input states, .op) | D->Q rise / fall ps (table centre) |
 |---|---|---|
 | tt_025C_1v80 | 0.404 | 176.4 / 255.0 |
-| ss_100C_1v60 | 2.45 | 239.5 / 354.9 |
+| ss_100C_1v60 | 2.45 | 239.5 / 354.8 |
 | ff_n40C_1v95 | 0.0969 | 141.5 / 195.5 |
 
 Beside sky130_fd_sc_hd__dlxtp_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):

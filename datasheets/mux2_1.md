@@ -21,24 +21,28 @@ Function: X = (A0&!S)|(A1&S).
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A0 | 4.53 / 4.53 | 4.91 / 4.91 |
-| A1 | 4.53 / 4.53 | 4.62 / 4.62 |
-| S | 7.65 / 7.64 | 7.83 / 7.80 |
+| A0 | 4.53 / 4.53 | 4.47 / 4.47 |
+| A1 | 4.53 / 4.53 | 4.46 / 4.46 |
+| S | 7.65 / 7.64 | 7.51 / 7.48 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A0->X combinational | rise | 164.1 | 229.6 | 59.5 | 35.4 | 32.9 |
-| A0->X combinational | fall | 191.7 | 251.4 | 51.0 | 24.7 | 17.4 |
-| A1->X combinational | rise | 133.5 | 184.8 | 57.4 | 25.6 | 23.4 |
-| A1->X combinational | fall | 155.9 | 199.7 | 46.1 | 15.5 | 12.1 |
-| S->X (A0=0,A1=1) combinational | rise | 136.0 | 188.6 | 57.4 | 29.1 | 27.4 |
-| S->X (A0=0,A1=1) combinational | fall | 182.6 | 227.4 | 53.5 | 39.4 | 29.5 |
-| S->X (A0=1,A1=0) combinational | rise | 217.4 | 304.0 | 59.8 | 64.9 | 57.5 |
-| S->X (A0=1,A1=0) combinational | fall | 251.3 | 342.0 | 54.0 | 22.1 | 16.5 |
+| A0->X combinational | rise | 164.1 | 232.0 | 59.5 | 35.4 | 29.6 |
+| A0->X combinational | fall | 191.7 | 258.2 | 51.0 | 24.7 | 20.6 |
+| A1->X combinational | rise | 133.5 | 183.3 | 57.4 | 25.6 | 20.9 |
+| A1->X combinational | fall | 155.9 | 203.9 | 46.1 | 15.5 | 12.8 |
+| S->X (A0=0,A1=1) combinational | rise | 136.0 | 190.8 | 57.4 | 29.1 | 23.9 |
+| S->X (A0=0,A1=1) combinational | fall | 182.6 | 242.2 | 53.5 | 39.4 | 31.7 |
+| S->X (A0=1,A1=0) combinational | rise | 217.4 | 300.8 | 59.8 | 64.9 | 52.8 |
+| S->X (A0=1,A1=0) combinational | fall | 251.3 | 351.0 | 54.0 | 22.1 | 18.6 |
 
-Leakage (mean over the input states, from .op): 1.08 nW at tt, 5.45 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A0->X rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 1.08 | 164.1 / 191.7 |
+| ss_100C_1v60 | 5.45 | 232.0 / 258.2 |
+| ff_n40C_1v95 | 0.306 | 126.2 / 155.1 |
 
 Beside sky130_fd_sc_hd__mux2_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -38,7 +38,11 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 | S->X (A0=1,A1=0) combinational | rise | 240.2 | 335.0 | 71.5 | 64.1 | 52.0 |
 | S->X (A0=1,A1=0) combinational | fall | 293.2 | 428.2 | 57.5 | 21.7 | 18.2 |
 
-Leakage (mean over the input states, from .op): 0.0211 nW at tt, 0.039 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A0->X rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.0211 | 178.1 / 225.3 |
+| ss_100C_1v60 | 0.039 | 254.2 / 313.1 |
+| ff_n40C_1v95 | 0.0305 | 139.9 / 184.2 |
 
 Beside sky130_fd_sc_hd__mux2_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -17,19 +17,23 @@ Function: Y = !(A&B).
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 9.11 / 9.12 | 9.02 / 9.02 |
-| B | 8.93 / 8.87 | 8.88 / 8.81 |
+| A | 9.11 / 9.12 | 8.98 / 8.98 |
+| B | 8.93 / 8.87 | 8.80 / 8.74 |
 
 Table centre: input slew 0.1225 ns, load 17.32 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 1-300 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->Y combinational | rise | 91.1 | 106.1 | 70.8 | 55.9 | 44.6 |
-| A->Y combinational | fall | 94.8 | 128.6 | 71.5 | -30.9 | -23.4 |
-| B->Y combinational | rise | 99.5 | 114.8 | 75.3 | 66.9 | 53.1 |
-| B->Y combinational | fall | 97.9 | 139.0 | 67.2 | -30.7 | -23.1 |
+| A->Y combinational | rise | 91.1 | 105.8 | 70.8 | 55.9 | 44.2 |
+| A->Y combinational | fall | 94.8 | 129.9 | 71.5 | -30.9 | -23.4 |
+| B->Y combinational | rise | 99.5 | 114.8 | 75.3 | 66.9 | 53.2 |
+| B->Y combinational | fall | 97.9 | 140.2 | 67.2 | -30.7 | -23.2 |
 
-Leakage (mean over the input states, from .op): 0.678 nW at tt, 3.15 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.678 | 91.1 / 94.8 |
+| ss_100C_1v60 | 3.15 | 105.8 / 129.9 |
+| ff_n40C_1v95 | 0.208 | 80.2 / 71.6 |
 
 Beside sky130_fd_sc_hd__nand2_2 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

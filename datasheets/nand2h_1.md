@@ -29,7 +29,11 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 | B->Y combinational | rise | 137.2 | 169.0 | 100.5 | 30.3 | 24.3 |
 | B->Y combinational | fall | 102.4 | 148.5 | 74.6 | -14.4 | -11.0 |
 
-Leakage (mean over the input states, from .op): 0.00672 nW at tt, 0.00971 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.00672 | 127.8 / 101.7 |
+| ss_100C_1v60 | 0.00971 | 156.8 / 142.4 |
+| ff_n40C_1v95 | 0.0103 | 114.8 / 75.8 |
 
 Beside sky130_fd_sc_hd__nand2_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -29,7 +29,11 @@ Table centre: input slew 0.1225 ns, load 17.32 fF (tables: 7 slews 0.01-1.5 ns x
 | B->Y combinational | rise | 121.4 | 145.7 | 80.9 | 66.5 | 53.2 |
 | B->Y combinational | fall | 98.9 | 141.6 | 67.9 | -29.1 | -22.0 |
 
-Leakage (mean over the input states, from .op): 0.0133 nW at tt, 0.0177 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.0133 | 111.9 / 95.6 |
+| ss_100C_1v60 | 0.0177 | 133.5 / 131.3 |
+| ff_n40C_1v95 | 0.0189 | 102.9 / 72.4 |
 
 Beside sky130_fd_sc_hd__nand2_2 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -21,22 +21,26 @@ Function: Y = !(A&B&C).
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 5.00 / 5.01 | 4.97 / 4.97 |
-| B | 4.82 / 4.78 | 4.80 / 4.75 |
-| C | 4.62 / 4.58 | 4.57 / 4.52 |
+| A | 5.00 / 5.01 | 4.92 / 4.92 |
+| B | 4.82 / 4.78 | 4.74 / 4.70 |
+| C | 4.62 / 4.58 | 4.55 / 4.50 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->Y combinational | rise | 110.5 | 130.9 | 89.0 | 30.6 | 24.7 |
-| A->Y combinational | fall | 92.6 | 128.1 | 76.9 | -11.0 | -7.9 |
-| B->Y combinational | rise | 123.9 | 147.2 | 98.3 | 38.6 | 30.9 |
-| B->Y combinational | fall | 101.6 | 147.0 | 74.2 | -10.8 | -7.8 |
-| C->Y combinational | rise | 138.4 | 163.8 | 113.4 | 46.1 | 36.8 |
-| C->Y combinational | fall | 104.3 | 155.8 | 72.3 | -10.8 | -7.7 |
+| A->Y combinational | rise | 110.5 | 130.4 | 89.0 | 30.6 | 24.4 |
+| A->Y combinational | fall | 92.6 | 129.1 | 76.9 | -11.0 | -7.9 |
+| B->Y combinational | rise | 123.9 | 147.4 | 98.3 | 38.6 | 31.0 |
+| B->Y combinational | fall | 101.6 | 149.2 | 74.2 | -10.8 | -7.8 |
+| C->Y combinational | rise | 138.4 | 164.6 | 113.4 | 46.1 | 37.2 |
+| C->Y combinational | fall | 104.3 | 158.6 | 72.3 | -10.8 | -7.7 |
 
-Leakage (mean over the input states, from .op): 0.225 nW at tt, 1.11 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.225 | 110.5 / 92.6 |
+| ss_100C_1v60 | 1.11 | 130.4 / 129.1 |
+| ff_n40C_1v95 | 0.066 | 98.9 / 68.6 |
 
 Beside sky130_fd_sc_hd__nand3_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -36,7 +36,11 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 | C->Y combinational | rise | 157.0 | 195.9 | 123.1 | 37.3 | 30.0 |
 | C->Y combinational | fall | 143.9 | 228.9 | 118.3 | -10.1 | -7.3 |
 
-Leakage (mean over the input states, from .op): 0.00765 nW at tt, 0.013 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.00765 | 134.7 / 131.5 |
+| ss_100C_1v60 | 0.013 | 167.1 / 198.1 |
+| ff_n40C_1v95 | 0.0107 | 120.4 / 97.0 |
 
 Beside sky130_fd_sc_hd__nand3_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -10,25 +10,29 @@ Function: Y = !(A&B&C&D).
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 4.97 / 4.97 | 4.92 / 4.93 |
-| B | 4.82 / 4.78 | 4.80 / 4.75 |
-| C | 4.78 / 4.73 | 4.75 / 4.71 |
-| D | 4.68 / 4.63 | 4.62 / 4.57 |
+| A | 4.97 / 4.97 | 4.88 / 4.89 |
+| B | 4.82 / 4.78 | 4.74 / 4.70 |
+| C | 4.78 / 4.73 | 4.70 / 4.65 |
+| D | 4.68 / 4.63 | 4.60 / 4.55 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->Y combinational | rise | 116.2 | 138.5 | 96.1 | 32.7 | 26.3 |
-| A->Y combinational | fall | 108.2 | 155.6 | 101.3 | -8.1 | -5.4 |
-| B->Y combinational | rise | 129.6 | 155.0 | 106.2 | 40.7 | 32.6 |
-| B->Y combinational | fall | 123.5 | 185.0 | 102.6 | -7.9 | -5.2 |
-| C->Y combinational | rise | 140.9 | 167.9 | 117.2 | 48.4 | 38.6 |
-| C->Y combinational | fall | 132.7 | 204.0 | 102.5 | -7.9 | -5.2 |
-| D->Y combinational | rise | 151.4 | 179.2 | 131.7 | 55.7 | 44.3 |
-| D->Y combinational | fall | 137.3 | 213.6 | 102.0 | -7.9 | -5.2 |
+| A->Y combinational | rise | 116.2 | 138.0 | 96.1 | 32.7 | 26.0 |
+| A->Y combinational | fall | 108.2 | 157.2 | 101.3 | -8.1 | -5.4 |
+| B->Y combinational | rise | 129.6 | 155.1 | 106.2 | 40.7 | 32.7 |
+| B->Y combinational | fall | 123.5 | 188.5 | 102.6 | -7.9 | -5.2 |
+| C->Y combinational | rise | 140.9 | 168.6 | 117.2 | 48.4 | 39.0 |
+| C->Y combinational | fall | 132.7 | 208.8 | 102.5 | -7.9 | -5.2 |
+| D->Y combinational | rise | 151.4 | 180.2 | 131.7 | 55.7 | 44.9 |
+| D->Y combinational | fall | 137.3 | 219.0 | 102.0 | -7.9 | -5.2 |
 
-Leakage (mean over the input states, from .op): 0.153 nW at tt, 0.746 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.153 | 116.2 / 108.2 |
+| ss_100C_1v60 | 0.746 | 138.0 / 157.2 |
+| ff_n40C_1v95 | 0.0474 | 103.9 / 81.0 |
 
 Beside sky130_fd_sc_hd__nand4_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -28,7 +28,11 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 | D->Y combinational | rise | 166.9 | 208.9 | 138.7 | 42.4 | 34.1 |
 | D->Y combinational | fall | 208.8 | 349.3 | 188.2 | -7.1 | -4.8 |
 
-Leakage (mean over the input states, from .op): 0.00803 nW at tt, 0.0138 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.00803 | 142.0 / 177.4 |
+| ss_100C_1v60 | 0.0138 | 177.1 / 283.1 |
+| ff_n40C_1v95 | 0.0105 | 126.6 / 124.1 |
 
 Beside sky130_fd_sc_hd__nand4_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -17,19 +17,23 @@ Function: Y = !(A|B).
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 3.94 / 3.95 | 3.91 / 3.91 |
-| B | 3.84 / 3.85 | 3.83 / 3.83 |
+| A | 3.94 / 3.95 | 3.90 / 3.90 |
+| B | 3.84 / 3.85 | 3.81 / 3.81 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->Y combinational | rise | 141.2 | 174.0 | 140.1 | 26.6 | 21.2 |
-| A->Y combinational | fall | 92.3 | 122.6 | 63.4 | -15.6 | -11.7 |
-| B->Y combinational | rise | 155.7 | 193.0 | 139.4 | 30.2 | 23.7 |
-| B->Y combinational | fall | 101.2 | 134.6 | 68.8 | -13.0 | -9.5 |
+| A->Y combinational | rise | 141.2 | 173.5 | 140.1 | 26.6 | 21.2 |
+| A->Y combinational | fall | 92.3 | 122.0 | 63.4 | -15.6 | -12.0 |
+| B->Y combinational | rise | 155.7 | 194.2 | 139.4 | 30.2 | 24.2 |
+| B->Y combinational | fall | 101.2 | 134.8 | 68.8 | -13.0 | -9.7 |
 
-Leakage (mean over the input states, from .op): 0.212 nW at tt, 1.22 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.212 | 141.2 / 92.3 |
+| ss_100C_1v60 | 1.22 | 173.5 / 122.0 |
+| ff_n40C_1v95 | 0.056 | 122.3 / 68.8 |
 
 Beside sky130_fd_sc_hd__nor2_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

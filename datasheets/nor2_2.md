@@ -17,19 +17,23 @@ Function: Y = !(A|B).
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 8.31 / 8.32 | 8.29 / 8.29 |
-| B | 8.16 / 8.17 | 8.20 / 8.20 |
+| A | 8.31 / 8.32 | 8.21 / 8.22 |
+| B | 8.16 / 8.17 | 8.08 / 8.08 |
 
 Table centre: input slew 0.1225 ns, load 17.32 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 1-300 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->Y combinational | rise | 117.8 | 139.4 | 113.5 | 55.5 | 44.3 |
-| A->Y combinational | fall | 92.4 | 122.6 | 62.3 | -35.0 | -26.4 |
-| B->Y combinational | rise | 137.6 | 166.1 | 111.7 | 66.0 | 51.6 |
-| B->Y combinational | fall | 106.3 | 142.7 | 71.4 | -25.9 | -17.7 |
+| A->Y combinational | rise | 117.8 | 140.9 | 113.5 | 55.5 | 44.2 |
+| A->Y combinational | fall | 92.4 | 121.9 | 62.3 | -35.0 | -27.0 |
+| B->Y combinational | rise | 137.6 | 168.3 | 111.7 | 66.0 | 53.0 |
+| B->Y combinational | fall | 106.3 | 142.6 | 71.4 | -25.9 | -18.9 |
 
-Leakage (mean over the input states, from .op): 0.494 nW at tt, 2.66 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.494 | 117.8 / 92.4 |
+| ss_100C_1v60 | 2.66 | 140.9 / 121.9 |
+| ff_n40C_1v95 | 0.141 | 103.4 / 69.1 |
 
 Beside sky130_fd_sc_hd__nor2_2 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -29,7 +29,11 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 | B->Y combinational | rise | 198.9 | 266.3 | 171.7 | 29.7 | 23.6 |
 | B->Y combinational | fall | 100.6 | 133.0 | 68.0 | -13.0 | -9.8 |
 
-Leakage (mean over the input states, from .op): 0.00658 nW at tt, 0.0106 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.00658 | 181.7 / 92.3 |
+| ss_100C_1v60 | 0.0106 | 240.2 / 121.9 |
+| ff_n40C_1v95 | 0.0101 | 155.8 / 69.0 |
 
 Beside sky130_fd_sc_hd__nor2_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

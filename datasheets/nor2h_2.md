@@ -29,7 +29,11 @@ Table centre: input slew 0.1225 ns, load 17.32 fF (tables: 7 slews 0.01-1.5 ns x
 | B->Y combinational | rise | 173.0 | 224.7 | 133.6 | 64.8 | 51.3 |
 | B->Y combinational | fall | 105.3 | 139.8 | 70.0 | -26.0 | -19.2 |
 
-Leakage (mean over the input states, from .op): 0.0129 nW at tt, 0.0189 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.0129 | 150.0 / 92.4 |
+| ss_100C_1v60 | 0.0189 | 190.8 / 121.9 |
+| ff_n40C_1v95 | 0.0185 | 133.7 / 69.4 |
 
 Beside sky130_fd_sc_hd__nor2_2 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -21,22 +21,26 @@ Function: Y = !(A|B|C).
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 4.50 / 4.50 | 4.51 / 4.51 |
-| B | 4.34 / 4.34 | 4.37 / 4.37 |
-| C | 4.15 / 4.15 | 4.15 / 4.15 |
+| A | 4.50 / 4.50 | 4.46 / 4.46 |
+| B | 4.34 / 4.34 | 4.30 / 4.30 |
+| C | 4.15 / 4.15 | 4.11 / 4.11 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->Y combinational | rise | 150.6 | 190.0 | 173.6 | 32.4 | 26.2 |
-| A->Y combinational | fall | 98.1 | 131.8 | 66.3 | -15.9 | -11.9 |
-| B->Y combinational | rise | 186.8 | 236.7 | 177.2 | 37.2 | 29.5 |
-| B->Y combinational | fall | 111.4 | 151.8 | 75.0 | -10.8 | -7.2 |
-| C->Y combinational | rise | 201.4 | 257.5 | 176.9 | 41.9 | 32.6 |
-| C->Y combinational | fall | 119.8 | 164.7 | 86.4 | -6.5 | -3.1 |
+| A->Y combinational | rise | 150.6 | 189.4 | 173.6 | 32.4 | 26.1 |
+| A->Y combinational | fall | 98.1 | 131.0 | 66.3 | -15.9 | -12.1 |
+| B->Y combinational | rise | 186.8 | 239.6 | 177.2 | 37.2 | 30.1 |
+| B->Y combinational | fall | 111.4 | 152.0 | 75.0 | -10.8 | -7.6 |
+| C->Y combinational | rise | 201.4 | 261.9 | 176.9 | 41.9 | 34.0 |
+| C->Y combinational | fall | 119.8 | 165.3 | 86.4 | -6.5 | -3.8 |
 
-Leakage (mean over the input states, from .op): 0.16 nW at tt, 0.961 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.16 | 150.6 / 98.1 |
+| ss_100C_1v60 | 0.961 | 189.4 / 131.0 |
+| ff_n40C_1v95 | 0.0464 | 126.9 / 73.3 |
 
 Beside sky130_fd_sc_hd__nor3_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -36,7 +36,11 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 | C->Y combinational | rise | 257.0 | 355.3 | 217.5 | 41.1 | 32.7 |
 | C->Y combinational | fall | 117.5 | 159.4 | 83.5 | -7.4 | -4.6 |
 
-Leakage (mean over the input states, from .op): 0.00758 nW at tt, 0.0138 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.00758 | 197.0 / 98.1 |
+| ss_100C_1v60 | 0.0138 | 266.7 / 130.8 |
+| ff_n40C_1v95 | 0.0106 | 169.8 / 73.5 |
 
 Beside sky130_fd_sc_hd__nor3_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

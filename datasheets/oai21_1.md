@@ -21,22 +21,26 @@ Function: Y = !((A1|A2)&B1).
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A1 | 4.79 / 4.79 | 4.78 / 4.78 |
-| A2 | 4.37 / 4.37 | 4.38 / 4.38 |
-| B1 | 4.59 / 4.57 | 4.56 / 4.53 |
+| A1 | 4.79 / 4.79 | 4.73 / 4.73 |
+| A2 | 4.37 / 4.37 | 4.32 / 4.32 |
+| B1 | 4.59 / 4.57 | 4.54 / 4.51 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A1->Y combinational | rise | 123.7 | 152.7 | 116.8 | 31.6 | 25.9 |
-| A1->Y combinational | fall | 108.5 | 155.4 | 82.5 | -15.2 | -11.2 |
-| A2->Y combinational | rise | 140.8 | 175.3 | 115.2 | 36.5 | 29.2 |
-| A2->Y combinational | fall | 129.5 | 182.5 | 100.0 | -10.5 | -6.8 |
-| B1->Y combinational | rise | 99.4 | 115.6 | 74.3 | 37.7 | 30.1 |
-| B1->Y combinational | fall | 112.6 | 165.9 | 80.4 | -15.9 | -11.5 |
+| A1->Y combinational | rise | 123.7 | 151.1 | 116.8 | 31.6 | 25.3 |
+| A1->Y combinational | fall | 108.5 | 154.1 | 82.5 | -15.2 | -11.5 |
+| A2->Y combinational | rise | 140.8 | 175.4 | 115.2 | 36.5 | 29.4 |
+| A2->Y combinational | fall | 129.5 | 187.9 | 100.0 | -10.5 | -7.3 |
+| B1->Y combinational | rise | 99.4 | 115.2 | 74.3 | 37.7 | 30.3 |
+| B1->Y combinational | fall | 112.6 | 165.9 | 80.4 | -15.9 | -12.0 |
 
-Leakage (mean over the input states, from .op): 0.388 nW at tt, 1.87 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A1->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.388 | 123.7 / 108.5 |
+| ss_100C_1v60 | 1.87 | 151.1 / 154.1 |
+| ff_n40C_1v95 | 0.12 | 106.8 / 81.5 |
 
 Beside sky130_fd_sc_hd__o21ai_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

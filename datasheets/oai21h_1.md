@@ -36,7 +36,11 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 | B1->Y combinational | rise | 111.8 | 133.7 | 73.6 | 28.6 | 22.9 |
 | B1->Y combinational | fall | 102.7 | 144.8 | 77.8 | -15.2 | -11.5 |
 
-Leakage (mean over the input states, from .op): 0.00756 nW at tt, 0.0113 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A1->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.00756 | 173.4 / 109.1 |
+| ss_100C_1v60 | 0.0113 | 225.6 / 160.5 |
+| ff_n40C_1v95 | 0.011 | 152.6 / 80.1 |
 
 Beside sky130_fd_sc_hd__o21ai_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

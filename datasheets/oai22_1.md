@@ -10,25 +10,29 @@ Function: Y = !((A1|A2)&(B1|B2)).
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A1 | 4.37 / 4.37 | 4.38 / 4.38 |
-| A2 | 4.79 / 4.79 | 4.78 / 4.78 |
-| B1 | 4.33 / 4.30 | 4.36 / 4.33 |
-| B2 | 4.67 / 4.64 | 4.68 / 4.65 |
+| A1 | 4.37 / 4.37 | 4.32 / 4.32 |
+| A2 | 4.79 / 4.79 | 4.73 / 4.73 |
+| B1 | 4.33 / 4.30 | 4.28 / 4.26 |
+| B2 | 4.67 / 4.64 | 4.61 / 4.58 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A1->Y combinational | rise | 141.1 | 177.2 | 144.1 | 41.4 | 32.5 |
-| A1->Y combinational | fall | 146.9 | 210.4 | 111.2 | -5.6 | -2.0 |
-| A2->Y combinational | rise | 124.1 | 154.5 | 146.0 | 36.6 | 29.2 |
-| A2->Y combinational | fall | 129.4 | 183.7 | 96.9 | -10.1 | -6.2 |
-| B1->Y combinational | rise | 160.7 | 200.6 | 161.1 | 49.3 | 38.4 |
-| B1->Y combinational | fall | 155.7 | 230.8 | 111.4 | -5.6 | -1.9 |
-| B2->Y combinational | rise | 143.0 | 177.4 | 161.7 | 44.3 | 35.0 |
-| B2->Y combinational | fall | 137.9 | 203.8 | 96.0 | -10.1 | -6.0 |
+| A1->Y combinational | rise | 141.1 | 176.1 | 144.1 | 41.4 | 33.5 |
+| A1->Y combinational | fall | 146.9 | 218.0 | 111.2 | -5.6 | -2.9 |
+| A2->Y combinational | rise | 124.1 | 152.0 | 146.0 | 36.6 | 29.5 |
+| A2->Y combinational | fall | 129.4 | 188.3 | 96.9 | -10.1 | -7.0 |
+| B1->Y combinational | rise | 160.7 | 201.1 | 161.1 | 49.3 | 40.0 |
+| B1->Y combinational | fall | 155.7 | 238.7 | 111.4 | -5.6 | -2.9 |
+| B2->Y combinational | rise | 143.0 | 176.4 | 161.7 | 44.3 | 35.8 |
+| B2->Y combinational | fall | 137.9 | 208.7 | 96.0 | -10.1 | -6.9 |
 
-Leakage (mean over the input states, from .op): 0.373 nW at tt, 2 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A1->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.373 | 141.1 / 146.9 |
+| ss_100C_1v60 | 2 | 176.1 / 218.0 |
+| ff_n40C_1v95 | 0.108 | 120.9 / 109.2 |
 
 Beside sky130_fd_sc_hd__o22ai_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

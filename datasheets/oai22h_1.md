@@ -28,7 +28,11 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 | B2->Y combinational | rise | 184.3 | 242.5 | 194.9 | 43.7 | 35.1 |
 | B2->Y combinational | fall | 136.9 | 205.1 | 94.5 | -10.0 | -7.1 |
 
-Leakage (mean over the input states, from .op): 0.012 nW at tt, 0.0168 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A1->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.012 | 178.6 / 144.3 |
+| ss_100C_1v60 | 0.0168 | 236.7 / 210.5 |
+| ff_n40C_1v95 | 0.0166 | 155.7 / 108.2 |
 
 Beside sky130_fd_sc_hd__o22ai_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -17,19 +17,23 @@ Function: X = A|B.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 3.69 / 3.69 | 3.91 / 3.90 |
-| B | 3.72 / 3.72 | 4.12 / 4.12 |
+| A | 3.69 / 3.69 | 3.65 / 3.65 |
+| B | 3.72 / 3.72 | 3.68 / 3.68 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 137.6 | 185.6 | 72.7 | 24.3 | 21.5 |
-| A->X combinational | fall | 148.9 | 199.6 | 42.3 | 9.1 | 7.6 |
-| B->X combinational | rise | 150.1 | 201.3 | 73.3 | 27.0 | 23.8 |
-| B->X combinational | fall | 163.2 | 220.2 | 42.3 | 12.7 | 10.4 |
+| A->X combinational | rise | 137.6 | 182.3 | 72.7 | 24.3 | 19.9 |
+| A->X combinational | fall | 148.9 | 194.4 | 42.3 | 9.1 | 7.4 |
+| B->X combinational | rise | 150.1 | 198.9 | 73.3 | 27.0 | 22.2 |
+| B->X combinational | fall | 163.2 | 215.6 | 42.3 | 12.7 | 10.5 |
 
-Leakage (mean over the input states, from .op): 0.361 nW at tt, 1.96 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.361 | 137.6 / 148.9 |
+| ss_100C_1v60 | 1.96 | 182.3 / 194.4 |
+| ff_n40C_1v95 | 0.0987 | 107.4 / 122.3 |
 
 Beside sky130_fd_sc_hd__or2_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -29,7 +29,11 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 | B->X combinational | rise | 167.7 | 228.3 | 90.7 | 26.7 | 21.9 |
 | B->X combinational | fall | 195.3 | 268.5 | 44.9 | 12.3 | 9.9 |
 
-Leakage (mean over the input states, from .op): 0.011 nW at tt, 0.0229 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.011 | 156.0 / 177.4 |
+| ss_100C_1v60 | 0.0229 | 213.3 / 241.0 |
+| ff_n40C_1v95 | 0.016 | 122.9 / 146.5 |
 
 Beside sky130_fd_sc_hd__or2_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -13,7 +13,11 @@ Function: HI = 1.
 |---|
 | 1 |
 
-Leakage (mean over the input states, from .op): 3.47e-08 nW at tt, 3.92e-08 nW at ss.
+| corner | leakage nW (mean over the input states, .op) |
+|---|---|
+| tt_025C_1v80 | 3.47e-08 |
+| ss_100C_1v60 | 3.92e-08 |
+| ff_n40C_1v95 | 6.3e-08 |
 
 Nearest kit cell: sky130_fd_sc_hd__conb_1 (no side-by-side measurement).
 

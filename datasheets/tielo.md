@@ -13,7 +13,11 @@ Function: LO = 0.
 |---|
 | 0 |
 
-Leakage (mean over the input states, from .op): 3.71e-08 nW at tt, 4.55e-08 nW at ss.
+| corner | leakage nW (mean over the input states, .op) |
+|---|---|
+| tt_025C_1v80 | 3.71e-08 |
+| ss_100C_1v60 | 4.61e-08 |
+| ff_n40C_1v95 | 7.02e-08 |
 
 Nearest kit cell: sky130_fd_sc_hd__conb_1 (no side-by-side measurement).
 

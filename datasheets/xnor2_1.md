@@ -17,23 +17,27 @@ Function: Y = !(A^B).
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 8.08 / 8.06 | 8.34 / 8.30 |
-| B | 7.85 / 7.91 | 8.04 / 8.11 |
+| A | 8.08 / 8.06 | 7.94 / 7.91 |
+| B | 7.85 / 7.91 | 7.76 / 7.81 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->Y (B=0) combinational | rise | 157.6 | 185.6 | 151.5 | 40.5 | 33.0 |
-| A->Y (B=0) combinational | fall | 99.1 | 144.7 | 61.5 | -18.0 | -13.4 |
-| A->Y (B=1) combinational | rise | 141.9 | 200.4 | 61.0 | 24.9 | 24.4 |
-| A->Y (B=1) combinational | fall | 166.3 | 223.6 | 78.7 | 30.5 | 24.2 |
-| B->Y (A=0) combinational | rise | 179.9 | 216.5 | 152.0 | 45.6 | 35.8 |
-| B->Y (A=0) combinational | fall | 114.3 | 168.0 | 77.9 | -9.3 | -4.6 |
-| B->Y (A=1) combinational | rise | 140.5 | 189.2 | 61.0 | 22.3 | 22.1 |
-| B->Y (A=1) combinational | fall | 148.4 | 205.2 | 60.4 | 20.4 | 16.2 |
+| A->Y (B=0) combinational | rise | 157.6 | 192.8 | 151.5 | 40.5 | 32.6 |
+| A->Y (B=0) combinational | fall | 99.1 | 143.5 | 61.5 | -18.0 | -13.7 |
+| A->Y (B=1) combinational | rise | 141.9 | 199.8 | 61.0 | 24.9 | 20.7 |
+| A->Y (B=1) combinational | fall | 166.3 | 220.5 | 78.7 | 30.5 | 24.9 |
+| B->Y (A=0) combinational | rise | 179.9 | 224.5 | 152.0 | 45.6 | 36.8 |
+| B->Y (A=0) combinational | fall | 114.3 | 169.8 | 77.9 | -9.3 | -6.1 |
+| B->Y (A=1) combinational | rise | 140.5 | 190.1 | 61.0 | 22.3 | 18.4 |
+| B->Y (A=1) combinational | fall | 148.4 | 198.8 | 60.4 | 20.4 | 16.6 |
 
-Leakage (mean over the input states, from .op): 0.9 nW at tt, 4.37 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.9 | 157.6 / 99.1 |
+| ss_100C_1v60 | 4.37 | 192.8 / 143.5 |
+| ff_n40C_1v95 | 0.265 | 135.9 / 73.2 |
 
 Beside sky130_fd_sc_hd__xnor2_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

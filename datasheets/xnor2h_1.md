@@ -33,7 +33,11 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 | B->Y (A=1) combinational | rise | 159.6 | 222.0 | 73.7 | 22.6 | 18.8 |
 | B->Y (A=1) combinational | fall | 163.3 | 219.4 | 60.7 | 20.9 | 17.0 |
 
-Leakage (mean over the input states, from .op): 0.0166 nW at tt, 0.0291 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.0166 | 203.8 / 99.5 |
+| ss_100C_1v60 | 0.0291 | 267.1 / 143.9 |
+| ff_n40C_1v95 | 0.0238 | 177.7 / 73.6 |
 
 Beside sky130_fd_sc_hd__xnor2_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

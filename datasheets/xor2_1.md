@@ -17,23 +17,27 @@ Function: Y = A^B.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 7.90 / 7.97 | 8.22 / 8.33 |
-| B | 7.43 / 7.40 | 7.61 / 7.60 |
+| A | 7.90 / 7.97 | 7.81 / 7.89 |
+| B | 7.43 / 7.40 | 7.30 / 7.28 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->Y (B=0) combinational | rise | 188.4 | 255.5 | 152.4 | 29.5 | 27.5 |
-| A->Y (B=0) combinational | fall | 187.8 | 254.4 | 51.3 | 25.2 | 21.2 |
-| A->Y (B=1) combinational | rise | 157.7 | 200.0 | 128.6 | 40.9 | 32.4 |
-| A->Y (B=1) combinational | fall | 109.0 | 144.4 | 80.3 | -17.2 | -11.7 |
-| B->Y (A=0) combinational | rise | 166.5 | 231.4 | 127.3 | 19.9 | 18.1 |
-| B->Y (A=0) combinational | fall | 168.6 | 225.2 | 51.0 | 19.3 | 17.3 |
-| B->Y (A=1) combinational | rise | 181.5 | 224.5 | 153.0 | 44.3 | 35.0 |
-| B->Y (A=1) combinational | fall | 109.8 | 155.4 | 78.1 | -14.1 | -9.1 |
+| A->Y (B=0) combinational | rise | 188.4 | 250.7 | 152.4 | 29.5 | 24.8 |
+| A->Y (B=0) combinational | fall | 187.8 | 252.8 | 51.3 | 25.2 | 20.7 |
+| A->Y (B=1) combinational | rise | 157.7 | 198.5 | 128.6 | 40.9 | 33.0 |
+| A->Y (B=1) combinational | fall | 109.0 | 151.4 | 80.3 | -17.2 | -12.6 |
+| B->Y (A=0) combinational | rise | 166.5 | 222.6 | 127.3 | 19.9 | 16.3 |
+| B->Y (A=0) combinational | fall | 168.6 | 223.2 | 51.0 | 19.3 | 15.7 |
+| B->Y (A=1) combinational | rise | 181.5 | 228.1 | 153.0 | 44.3 | 35.7 |
+| B->Y (A=1) combinational | fall | 109.8 | 161.2 | 78.1 | -14.1 | -10.1 |
 
-Leakage (mean over the input states, from .op): 0.504 nW at tt, 2.87 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.504 | 188.4 / 187.8 |
+| ss_100C_1v60 | 2.87 | 250.7 / 252.8 |
+| ff_n40C_1v95 | 0.132 | 148.0 / 151.3 |
 
 Beside sky130_fd_sc_hd__xor2_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -33,7 +33,11 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 | B->Y (A=1) combinational | rise | 231.6 | 311.2 | 189.3 | 43.5 | 34.9 |
 | B->Y (A=1) combinational | fall | 108.6 | 158.1 | 76.8 | -14.1 | -10.4 |
 
-Leakage (mean over the input states, from .op): 0.0154 nW at tt, 0.0309 nW at ss.
+| corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
+|---|---|---|
+| tt_025C_1v80 | 0.0154 | 226.4 / 220.0 |
+| ss_100C_1v60 | 0.0309 | 316.8 / 305.5 |
+| ff_n40C_1v95 | 0.0203 | 179.7 / 180.3 |
 
 Beside sky130_fd_sc_hd__xor2_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

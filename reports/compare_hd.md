@@ -11,66 +11,168 @@ Ratio = ours / kit.
 | ours / kit | area um2 | ratio | rise ps | ratio | fall ps | ratio | energy/cycle fJ | ratio | leakage nW | ratio | Cin fF | ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | inv_1 / inv_1 | 7.51 / 3.75 | 2.0 | 119.3 / 145.4 | 0.82 | 87.4 / 85.5 | 1.02 | 36.3 / 35.0 | 1.04 | 0.256 / 0.0047 | 54.41 | 3.26 / 2.61 | 1.25 |
-| inv_2 / inv_2 | 7.51 / 3.75 | 2.0 | 118.7 / 142.5 | 0.83 | 84.1 / 83.7 | 1.0 | 69.4 / 66.9 | 1.04 | 0.337 / 0.00939 | 35.88 | 5.1 / 4.99 | 1.02 |
-| inv_4 / inv_4 | 10.01 / 6.26 | 1.6 | 117.5 / 149.1 | 0.79 | 82.9 / 87.6 | 0.95 | 132.5 / 134.6 | 0.98 | 0.674 / 0.0188 | 35.9 | 9.88 / 10.29 | 0.96 |
-| inv_8 / inv_8 | 15.01 / 11.26 | 1.33 | 122.4 / 149.4 | 0.82 | 87.3 / 88.1 | 0.99 | 265.2 / 271.1 | 0.98 | 1.35 / 0.0376 | 35.87 | 19.48 / 20.5 | 0.95 |
-| buf_4 / buf_4 | 15.01 / 7.51 | 2.0 | 174.3 / 197.3 | 0.88 | 190.7 / 224.7 | 0.85 | 167.8 / 166.2 | 1.01 | 0.929 / 0.0235 | 39.58 | 3.08 / 2.48 | 1.24 |
-| buf_8 / buf_8 | 20.02 / 15.01 | 1.33 | 175.5 / 186.5 | 0.94 | 194.3 / 197.2 | 0.99 | 333.3 / 336.8 | 0.99 | 1.68 / 0.0516 | 32.64 | 4.92 / 7.18 | 0.68 |
-| buf_16 / buf_16 | 32.53 / 27.53 | 1.18 | 184.2 / 189.8 | 0.97 | 199.9 / 199.4 | 1.0 | 661.2 / 674.7 | 0.98 | 3.37 / 0.103 | 32.64 | 9.55 / 14.19 | 0.67 |
 | invh_1 / inv_1 | 7.51 / 3.75 | 2.0 | 122.9 / 145.4 | 0.85 | 89.4 / 85.5 | 1.05 | 37.4 / 35.0 | 1.07 | 0.00458 / 0.0047 | 0.97 | 3.6 / 2.61 | 1.38 |
+| inv_2 / inv_2 | 7.51 / 3.75 | 2.0 | 118.7 / 142.5 | 0.83 | 84.1 / 83.7 | 1.0 | 69.4 / 66.9 | 1.04 | 0.337 / 0.00939 | 35.88 | 5.1 / 4.99 | 1.02 |
+| invh_2 / inv_2 | 7.51 / 3.75 | 2.0 | 144.9 / 142.5 | 1.02 | 84.3 / 83.7 | 1.01 | 69.5 / 66.9 | 1.04 | 0.00469 / 0.00939 | 0.5 | 5.05 / 4.99 | 1.01 |
+| inv_4 / inv_4 | 10.01 / 6.26 | 1.6 | 117.5 / 149.1 | 0.79 | 82.9 / 87.6 | 0.95 | 132.5 / 134.6 | 0.98 | 0.674 / 0.0188 | 35.9 | 9.88 / 10.29 | 0.96 |
 | invh_4 / inv_4 | 10.01 / 6.26 | 1.6 | 142.5 / 149.1 | 0.96 | 83.2 / 87.6 | 0.95 | 133.0 / 134.6 | 0.99 | 0.00938 / 0.0188 | 0.5 | 9.78 / 10.29 | 0.95 |
+| inv_8 / inv_8 | 15.01 / 11.26 | 1.33 | 122.4 / 149.4 | 0.82 | 87.3 / 88.1 | 0.99 | 265.2 / 271.1 | 0.98 | 1.35 / 0.0376 | 35.87 | 19.48 / 20.5 | 0.95 |
+| invh_8 / inv_8 | 15.01 / 11.26 | 1.33 | 148.3 / 149.4 | 0.99 | 87.5 / 88.1 | 0.99 | 265.7 / 271.1 | 0.98 | 0.0188 / 0.0376 | 0.5 | 19.29 / 20.5 | 0.94 |
+| buf_4 / buf_4 | 15.01 / 7.51 | 2.0 | 174.3 / 197.3 | 0.88 | 190.7 / 224.7 | 0.85 | 167.8 / 166.2 | 1.01 | 0.929 / 0.0235 | 39.58 | 3.08 / 2.48 | 1.24 |
 | bufh_4 / buf_4 | 15.01 / 7.51 | 2.0 | 196.6 / 197.3 | 1.0 | 190.0 / 224.7 | 0.85 | 169.2 / 166.2 | 1.02 | 0.014 / 0.0235 | 0.6 | 3.42 / 2.48 | 1.38 |
+| buf_8 / buf_8 | 20.02 / 15.01 | 1.33 | 175.5 / 186.5 | 0.94 | 194.3 / 197.2 | 0.99 | 333.3 / 336.8 | 0.99 | 1.68 / 0.0516 | 32.64 | 4.92 / 7.18 | 0.68 |
+| bufh_8 / buf_8 | 20.02 / 15.01 | 1.33 | 196.3 / 186.5 | 1.05 | 223.1 / 197.2 | 1.13 | 333.8 / 336.8 | 0.99 | 0.0235 / 0.0516 | 0.46 | 4.86 / 7.18 | 0.68 |
+| buf_16 / buf_16 | 32.53 / 27.53 | 1.18 | 184.2 / 189.8 | 0.97 | 199.9 / 199.4 | 1.0 | 661.2 / 674.7 | 0.98 | 3.37 / 0.103 | 32.64 | 9.55 / 14.19 | 0.67 |
+| bufh_16 / buf_16 | 32.53 / 27.53 | 1.18 | 207.1 / 189.8 | 1.09 | 226.5 / 199.4 | 1.14 | 662.4 / 674.7 | 0.98 | 0.047 / 0.103 | 0.46 | 9.46 / 14.19 | 0.67 |
 | buf_1 / buf_1 | 12.51 / 3.75 | 3.33 | 135.6 / 172.3 | 0.79 | 136.0 / 161.6 | 0.84 | 50.3 / 44.3 | 1.13 | 0.511 / 0.00923 | 55.37 | 3.06 / 2.14 | 1.43 |
+| bufh_1 / buf_1 | 12.51 / 3.75 | 3.33 | 138.9 / 172.3 | 0.81 | 148.8 / 161.6 | 0.92 | 54.4 / 44.3 | 1.23 | 0.00916 / 0.00923 | 0.99 | 3.4 / 2.14 | 1.59 |
 | buf_2 / buf_2 | 12.51 / 5.0 | 2.5 | 149.7 / 183.6 | 0.82 | 153.6 / 202.3 | 0.76 | 90.1 / 84.6 | 1.06 | 0.593 / 0.0139 | 42.51 | 3.07 / 1.87 | 1.64 |
+| bufh_2 / buf_2 | 12.51 / 5.0 | 2.5 | 172.5 / 183.6 | 0.94 | 157.7 / 202.3 | 0.78 | 91.3 / 84.6 | 1.08 | 0.00927 / 0.0139 | 0.66 | 3.41 / 1.87 | 1.83 |
 | clkinv_4 / clkinv_4 | 15.01 / 8.76 | 1.71 | 90.8 / 121.3 | 0.75 | 91.0 / 112.6 | 0.81 | 143.0 / 140.5 | 1.02 | 1.31 / 0.0244 | 53.7 | 15.34 / 12.1 | 1.27 |
 | clkbuf_4 / clkbuf_4 | 20.02 / 7.51 | 2.67 | 172.6 / 218.1 | 0.79 | 175.3 / 234.2 | 0.75 | 194.3 / 159.3 | 1.22 | 1.66 / 0.0231 | 71.7 | 4.09 / 2.22 | 1.84 |
-| clkbuf_8 / clkbuf_8 | 32.53 / 13.76 | 2.36 | 174.7 / 221.7 | 0.79 | 180.0 / 233.5 | 0.77 | 384.5 / 318.4 | 1.21 | 3.31 / 0.0462 | 71.81 | 7.88 / 4.27 | 1.84 |
+| clkbufh_4 / clkbuf_4 | 20.02 / 7.51 | 2.67 | 191.6 / 218.1 | 0.88 | 189.7 / 234.2 | 0.81 | 184.9 / 159.3 | 1.16 | 0.0228 / 0.0231 | 0.99 | 3.95 / 2.22 | 1.77 |
+| clkbuf_8 / clkbuf_8 | 32.53 / 13.76 | 2.36 | 174.8 / 221.7 | 0.79 | 174.5 / 233.5 | 0.75 | 375.7 / 318.4 | 1.18 | 3.18 / 0.0462 | 68.82 | 7.87 / 4.27 | 1.84 |
+| clkbufh_8 / clkbuf_8 | 32.53 / 13.76 | 2.36 | 194.1 / 221.7 | 0.88 | 194.7 / 233.5 | 0.83 | 367.6 / 318.4 | 1.15 | 0.0454 / 0.0462 | 0.98 | 7.57 / 4.27 | 1.77 |
 | xor2_1 / xor2_1 | 22.52 / 8.76 | 2.57 | 188.0 / 282.4 | 0.67 | 187.7 / 224.1 | 0.84 | 83.0 / 56.2 | 1.48 | 0.504 / 0.0155 | 32.5 | 7.94 / 4.67 | 1.7 |
+| xor2h_1 / xor2_1 | 22.52 / 8.76 | 2.57 | 226.0 / 282.4 | 0.8 | 219.7 / 224.1 | 0.98 | 84.1 / 56.2 | 1.5 | 0.0154 / 0.0155 | 1.0 | 7.65 / 4.67 | 1.64 |
 | xnor2_1 / xnor2_1 | 22.52 / 8.76 | 2.57 | 141.8 / 191.5 | 0.74 | 166.2 / 196.6 | 0.85 | 83.9 / 53.8 | 1.56 | 0.9 / 0.0168 | 53.45 | 8.07 / 4.89 | 1.65 |
+| xnor2h_1 / xnor2_1 | 22.52 / 8.76 | 2.57 | 160.3 / 191.5 | 0.84 | 193.1 / 196.6 | 0.98 | 83.4 / 53.8 | 1.55 | 0.0166 / 0.0168 | 0.99 | 7.77 / 4.89 | 1.59 |
 | mux2_1 / mux2_1 | 27.53 / 11.26 | 2.44 | 164.0 / 211.5 | 0.78 | 191.3 / 333.0 | 0.57 | 88.1 / 50.3 | 1.75 | 1.08 / 0.022 | 49.23 | 4.53 / 2.2 | 2.06 |
+| mux2h_1 / mux2_1 | 27.53 / 11.26 | 2.44 | 178.0 / 211.5 | 0.84 | 225.0 / 333.0 | 0.68 | 86.3 / 50.3 | 1.72 | 0.0211 / 0.022 | 0.96 | 4.39 / 2.2 | 1.99 |
 | diode_2 / diode_2 | 5.0 / 2.5 | 2.0 | - / - | - | - / - | - | - / - | - | 0 / 0 | - | 1.15 / 1.22 | 0.94 |
 | dor4_1 / or4_1 | 52.55 / 7.51 | 7.0 | 102.2 / 186.7 | 0.55 | 253.1 / 620.4 | 0.41 | 144.9 / 53.3 | 2.72 | 1.03 / 0.0127 | 80.98 | 5.03 / 1.61 | 3.13 |
-| dmux4_2 / mux4_1 | 55.05 / 26.28 | 2.1 | 260.8 / 322.4 | 0.81 | 313.0 / 668.0 | 0.47 | 151.2 / 66.2 | 2.28 | 0.66 / 0.0538 | 12.27 | 2.35 / 1.85 | 1.27 |
+| dmux4_2 / mux4_1 | 55.05 / 26.28 | 2.1 | 260.8 / 322.4 | 0.81 | 313.0 / 668.3 | 0.47 | 151.2 / 66.2 | 2.28 | 0.66 / 0.0538 | 12.27 | 2.35 / 1.85 | 1.27 |
 | lat_we_1 / dlxtp_1 | 22.52 / 15.01 | 1.5 | 176.2 / 411.8 | 0.43 | 254.9 / 302.5 | 0.84 | 108.3 / 77.4 | 1.4 | 0.404 / 0.0374 | 10.81 | 21.8 / 1.92 | 11.36 |
+| nand2_1 / nand2_1 | 10.01 / 3.75 | 2.67 | 123.9 / 150.8 | 0.82 | 98.6 / 112.1 | 0.88 | 38.2 / 37.0 | 1.03 | 0.258 / 0.00678 | 38.0 | 3.74 / 2.71 | 1.38 |
+| nand2h_1 / nand2_1 | 10.01 / 3.75 | 2.67 | 127.8 / 150.8 | 0.85 | 101.6 / 112.1 | 0.91 | 40.0 / 37.0 | 1.08 | 0.00672 / 0.00678 | 0.99 | 4.06 / 2.71 | 1.5 |
+| nor2_1 / nor2_1 | 10.01 / 3.75 | 2.67 | 141.1 / 246.7 | 0.57 | 92.2 / 93.2 | 0.99 | 38.9 / 40.1 | 0.97 | 0.212 / 0.00671 | 31.62 | 3.95 / 2.7 | 1.46 |
+| nor2h_1 / nor2_1 | 10.01 / 3.75 | 2.67 | 181.8 / 246.7 | 0.74 | 92.3 / 93.2 | 0.99 | 38.9 / 40.1 | 0.97 | 0.00658 / 0.00671 | 0.98 | 3.83 / 2.7 | 1.42 |
 | nand2_2 / nand2_2 | 15.01 / 6.26 | 2.4 | 91.1 / 150.3 | 0.61 | 94.6 / 117.0 | 0.81 | 81.0 / 71.5 | 1.13 | 0.678 / 0.0136 | 49.99 | 9.11 / 5.18 | 1.76 |
+| nand2h_2 / nand2_2 | 15.01 / 6.26 | 2.4 | 112.0 / 150.3 | 0.74 | 95.5 / 117.0 | 0.82 | 81.9 / 71.5 | 1.15 | 0.0133 / 0.0136 | 0.98 | 9.0 / 5.18 | 1.74 |
 | nand3_1 / nand3_1 | 15.01 / 5.0 | 3.0 | 110.5 / 163.5 | 0.68 | 92.5 / 147.8 | 0.63 | 48.0 / 41.4 | 1.16 | 0.225 / 0.00768 | 29.31 | 5.01 / 2.73 | 1.83 |
+| nand3h_1 / nand3_1 | 15.01 / 5.0 | 3.0 | 134.6 / 163.5 | 0.82 | 131.5 / 147.8 | 0.89 | 46.2 / 41.4 | 1.12 | 0.00765 / 0.00768 | 1.0 | 4.09 / 2.73 | 1.5 |
 | nand4_1 / nand4_1 | 20.02 / 6.26 | 3.2 | 116.2 / 164.9 | 0.7 | 108.2 / 173.3 | 0.62 | 52.9 / 42.1 | 1.26 | 0.153 / 0.00805 | 19.01 | 4.97 / 2.83 | 1.75 |
+| nand4h_1 / nand4_1 | 20.02 / 6.26 | 3.2 | 142.2 / 164.9 | 0.86 | 177.4 / 173.3 | 1.02 | 51.0 / 42.1 | 1.21 | 0.00803 / 0.00805 | 1.0 | 3.96 / 2.83 | 1.4 |
 | nor2_2 / nor2_2 | 15.01 / 6.26 | 2.4 | 117.8 / 260.0 | 0.45 | 92.3 / 94.0 | 0.98 | 76.9 / 79.8 | 0.96 | 0.494 / 0.0134 | 36.81 | 8.32 / 4.9 | 1.7 |
+| nor2h_2 / nor2_2 | 15.01 / 6.26 | 2.4 | 149.9 / 260.0 | 0.58 | 92.4 / 94.0 | 0.98 | 77.0 / 79.8 | 0.96 | 0.0129 / 0.0134 | 0.96 | 8.01 / 4.9 | 1.63 |
 | nor3_1 / nor3_1 | 15.01 / 5.0 | 3.0 | 150.6 / 395.1 | 0.38 | 97.9 / 103.9 | 0.94 | 44.6 / 47.6 | 0.94 | 0.16 / 0.00785 | 20.4 | 4.5 / 2.9 | 1.55 |
+| nor3h_1 / nor3_1 | 15.01 / 5.0 | 3.0 | 196.9 / 395.1 | 0.5 | 98.0 / 103.9 | 0.94 | 44.7 / 47.6 | 0.94 | 0.00758 / 0.00785 | 0.97 | 4.35 / 2.9 | 1.5 |
 | and2_1 / and2_1 | 15.01 / 6.26 | 2.4 | 139.2 / 192.8 | 0.72 | 127.7 / 205.3 | 0.62 | 58.5 / 47.2 | 1.24 | 0.736 / 0.0127 | 58.11 | 3.92 / 1.77 | 2.21 |
+| and2h_1 / and2_1 | 15.01 / 6.26 | 2.4 | 151.2 / 192.8 | 0.78 | 144.2 / 205.3 | 0.7 | 63.4 / 47.2 | 1.34 | 0.0116 / 0.0127 | 0.91 | 4.3 / 1.77 | 2.43 |
 | or2_1 / or2_1 | 15.01 / 6.26 | 2.4 | 137.5 / 173.5 | 0.79 | 148.8 / 304.7 | 0.49 | 61.5 / 48.5 | 1.27 | 0.361 / 0.0114 | 31.8 | 3.69 / 1.62 | 2.28 |
+| or2h_1 / or2_1 | 15.01 / 6.26 | 2.4 | 156.0 / 173.5 | 0.9 | 177.2 / 304.7 | 0.58 | 61.0 / 48.5 | 1.26 | 0.011 / 0.0114 | 0.97 | 3.58 / 1.62 | 2.21 |
 | aoi21_1 / a21oi_1 | 15.01 / 5.0 | 3.0 | 122.1 / 266.1 | 0.46 | 108.0 / 124.9 | 0.86 | 44.2 / 42.2 | 1.05 | 0.288 / 0.00747 | 38.56 | 4.8 / 2.92 | 1.64 |
+| aoi21h_1 / a21oi_1 | 15.01 / 5.0 | 3.0 | 206.9 / 266.1 | 0.78 | 115.7 / 124.9 | 0.93 | 47.7 / 42.2 | 1.13 | 0.00741 / 0.00747 | 0.99 | 4.05 / 2.92 | 1.39 |
 | oai21_1 / o21ai_1 | 15.01 / 5.0 | 3.0 | 123.6 / 276.9 | 0.45 | 108.4 / 129.6 | 0.84 | 44.6 / 44.4 | 1.01 | 0.388 / 0.00778 | 49.84 | 4.79 / 2.52 | 1.9 |
+| oai21h_1 / o21ai_1 | 15.01 / 5.0 | 3.0 | 173.2 / 276.9 | 0.63 | 109.1 / 129.6 | 0.84 | 47.8 / 44.4 | 1.08 | 0.00756 / 0.00778 | 0.97 | 4.5 / 2.52 | 1.79 |
 | aoi22_1 / a22oi_1 | 17.52 / 7.51 | 2.33 | 132.2 / 354.1 | 0.37 | 108.5 / 138.4 | 0.78 | 47.8 / 51.9 | 0.92 | 0.366 / 0.012 | 30.46 | 4.53 / 2.83 | 1.6 |
+| aoi22h_1 / a22oi_1 | 17.52 / 7.51 | 2.33 | 170.1 / 354.1 | 0.48 | 109.0 / 138.4 | 0.79 | 48.1 / 51.9 | 0.93 | 0.0118 / 0.012 | 0.98 | 4.38 / 2.83 | 1.55 |
 | oai22_1 / o22ai_1 | 17.52 / 6.26 | 2.8 | 141.0 / 296.9 | 0.47 | 146.6 / 148.3 | 0.99 | 64.1 / 51.4 | 1.25 | 0.373 / 0.0123 | 30.19 | 4.37 / 2.51 | 1.74 |
+| oai22h_1 / o22ai_1 | 17.52 / 6.26 | 2.8 | 178.6 / 296.9 | 0.6 | 144.0 / 148.3 | 0.97 | 62.4 / 51.4 | 1.21 | 0.012 / 0.0123 | 0.97 | 4.21 / 2.51 | 1.67 |
 | cam_bit_1 / xnor2_1 | 30.03 / 8.76 | 3.43 | - / - | - | 80.5 / 196.6 | 0.41 | - / - | - | 0.275 / 0.0168 | 16.31 | 2.74 / 4.89 | 0.56 |
 
-- invh_1 / inv_1: pfet_01v8_hvt, as in the kit's inv_1; our svt inv_1 is in the inv_1 / inv_1 row.
-- invh_4 / inv_4: pfet_01v8_hvt; our svt inv_4 is in the inv_4 / inv_4 row.
-- bufh_4 / buf_4: pfet_01v8_hvt; our svt buf_4 is in the buf_4 / buf_4 row.
+- invh_1 / inv_1: low-leakage flavour of inv_1 (pfet_01v8_hvt).
+- invh_2 / inv_2: low-leakage flavour of inv_2 (pfet_01v8_hvt).
+- invh_4 / inv_4: low-leakage flavour of inv_4 (pfet_01v8_hvt).
+- invh_8 / inv_8: low-leakage flavour of inv_8 (pfet_01v8_hvt).
+- bufh_4 / buf_4: low-leakage flavour of buf_4 (pfet_01v8_hvt).
+- bufh_8 / buf_8: low-leakage flavour of buf_8 (pfet_01v8_hvt).
+- bufh_16 / buf_16: low-leakage flavour of buf_16 (pfet_01v8_hvt).
+- bufh_1 / buf_1: low-leakage flavour of buf_1 (pfet_01v8_hvt).
+- bufh_2 / buf_2: low-leakage flavour of buf_2 (pfet_01v8_hvt).
 - clkinv_4 / clkinv_4: pfets sized for equal rise and fall delay (both cells).
 - clkbuf_4 / clkbuf_4: pfets sized for equal rise and fall delay (both cells).
+- clkbufh_4 / clkbuf_4: low-leakage flavour of clkbuf_4 (pfet_01v8_hvt); pfets sized for equal rise and fall delay (both cells).
 - clkbuf_8 / clkbuf_8: pfets sized for equal rise and fall delay (both cells).
+- clkbufh_8 / clkbuf_8: low-leakage flavour of clkbuf_8 (pfet_01v8_hvt); pfets sized for equal rise and fall delay (both cells).
 - xor2_1 / xor2_1: A->Y (X) with B low; energy: A rising and falling with B low.
+- xor2h_1 / xor2_1: low-leakage flavour of xor2_1 (pfet_01v8_hvt); A->Y (X) with B low; energy: A rising and falling with B low.
 - xnor2_1 / xnor2_1: A->Y with B high; energy: A rising and falling with B high.
+- xnor2h_1 / xnor2_1: low-leakage flavour of xnor2_1 (pfet_01v8_hvt); A->Y with B high; energy: A rising and falling with B high.
 - mux2_1 / mux2_1: A0->X with S low.
+- mux2h_1 / mux2_1: low-leakage flavour of mux2_1 (pfet_01v8_hvt); A0->X with S low.
 - diode_2 / diode_2: antenna diodes: no arc; Cin is the DIODE pin's capacitance, leakage from VPWR (none: the junction leaks from the pin).
 - dor4_1 / or4_1: rise: A->X during evaluation; fall: CLK->X precharge; energy: one evaluate+precharge cycle with A high.
 - dmux4_2 / mux4_1: rise: D0->X during evaluation (S0 high); fall: CLK->X precharge; kit: A0->X with S0=S1=0.
 - lat_we_1 / dlxtp_1: D->Q while transparent; the D input of lat_we_1 drives the storage node through the pass device and overpowers the feedback, so its input charge (Cin) includes that contention.
+- nand2_1 / nand2_1: A->Y with B high on both sides.
+- nand2h_1 / nand2_1: low-leakage flavour of nand2_1 (pfet_01v8_hvt); A->Y with B high on both sides.
+- nor2_1 / nor2_1: A->Y with B low on both sides.
+- nor2h_1 / nor2_1: low-leakage flavour of nor2_1 (pfet_01v8_hvt); A->Y with B low on both sides.
 - nand2_2 / nand2_2: A->Y with B high on both sides.
+- nand2h_2 / nand2_2: low-leakage flavour of nand2_2 (pfet_01v8_hvt); A->Y with B high on both sides.
 - nand3_1 / nand3_1: A->Y with B, C high on both sides.
+- nand3h_1 / nand3_1: low-leakage flavour of nand3_1 (pfet_01v8_hvt); A->Y with B, C high on both sides.
 - nand4_1 / nand4_1: A->Y with B, C, D high on both sides.
+- nand4h_1 / nand4_1: low-leakage flavour of nand4_1 (pfet_01v8_hvt); A->Y with B, C, D high on both sides.
 - nor2_2 / nor2_2: A->Y with B low on both sides.
+- nor2h_2 / nor2_2: low-leakage flavour of nor2_2 (pfet_01v8_hvt); A->Y with B low on both sides.
 - nor3_1 / nor3_1: A->Y with B, C low on both sides.
+- nor3h_1 / nor3_1: low-leakage flavour of nor3_1 (pfet_01v8_hvt); A->Y with B, C low on both sides.
 - and2_1 / and2_1: A->X with B high on both sides.
+- and2h_1 / and2_1: low-leakage flavour of and2_1 (pfet_01v8_hvt); A->X with B high on both sides.
 - or2_1 / or2_1: A->X with B low on both sides.
+- or2h_1 / or2_1: low-leakage flavour of or2_1 (pfet_01v8_hvt); A->X with B low on both sides.
 - aoi21_1 / a21oi_1: A1->Y with A2 high, B1 low on both sides.
+- aoi21h_1 / a21oi_1: low-leakage flavour of aoi21_1 (pfet_01v8_hvt); A1->Y with A2 high, B1 low on both sides.
 - oai21_1 / o21ai_1: A1->Y with A2 low, B1 high on both sides.
+- oai21h_1 / o21ai_1: low-leakage flavour of oai21_1 (pfet_01v8_hvt); A1->Y with A2 low, B1 high on both sides.
 - aoi22_1 / a22oi_1: A1->Y with A2, B1 high, B2 low on both sides.
+- aoi22h_1 / a22oi_1: low-leakage flavour of aoi22_1 (pfet_01v8_hvt); A1->Y with A2, B1 high, B2 low on both sides.
 - oai22_1 / o22ai_1: A1->Y with A2, B2 low, B1 high on both sides.
+- oai22h_1 / o22ai_1: low-leakage flavour of oai22_1 (pfet_01v8_hvt); A1->Y with A2, B2 low, B1 high on both sides.
 - cam_bit_1 / xnor2_1: fall: SL->ML (mismatch, stored 0) vs A->Y (B high); ML is precharged outside the cell and discharged to VGND, so the cell draws no energy per cycle from VPWR: not compared.
 
-Our pfets are standard-Vt pfet_01v8 (pfet_01v8_hvt in the low-leakage invh_1, invh_4, bufh_4) and the
-cells are 16 tracks tall; the kit's are 9 tracks with pfet_01v8_hvt in most cells, hence much lower
+## Flip-flops
+
+Clock-to-Q: the CK -> Q arc at the table centre (CK ramp 0.1225 ns, 8.66 fF), rise / fall. Setup and hold of D:
+char/seq.tcl at the table centre on both sides (D through the spec's driver cell from a 0.1225 ns ramp, the clock a
+0.1225 ns ramp; the larger of the rise and fall constraint; a negative hold: D may change before the edge).
+Energy per clock (char/flop_energy.tcl): everything drawn from VPWR per clock cycle (period 2 x the spec's
+phase), D still (low) and D toggling every cycle (Q toggles), Q loaded with 8.66 fF. Ratio = ours / kit.
+
+| ours / kit | area um2 | ratio | CK->Q rise ps | ratio | CK->Q fall ps | ratio | setup ps | ratio | hold ps | ratio | energy/clock D still fJ | ratio | D toggling fJ | ratio | leakage nW | ratio | CK Cin fF | ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| dfxtp_1 / dfxtp_1 | 67.56 / 20.02 | 3.38 | 301.6 / 388.3 | 0.78 | 314.3 / 356.1 | 0.88 | 38.1 / 84.2 | 0.45 | -17.7 / -35.7 | 0.5 | 77.6 / 34.4 | 2.25 | 171.7 / 83.4 | 2.06 | 1.57 / 0.0592 | 26.52 | 4.02 / 1.93 | 2.08 |
+| dfrtp_1 / dfrtp_1 | 77.57 / 25.02 | 3.1 | 430.2 / 417.9 | 1.03 | 395.1 / 434.0 | 0.91 | 86.5 / 91.3 | 0.95 | -64.9 / -37.7 | 1.72 | 62.0 / 35.8 | 1.73 | 147.2 / 84.8 | 1.73 | 2.33 / 0.0624 | 37.26 | 3.08 / 1.93 | 1.59 |
+
+- dfrtp_1 / dfrtp_1: RESET_B high.
+
+## Low-leakage flavours: svt / low-leakage / kit
+
+Each low-leakage cell (pfet_01v8_hvt) beside its svt base and the base's kit cell, from the rows above.
+Penalty: low-leakage delay / svt delay - 1.
+
+| low-leakage (svt base) / kit | leakage nW: svt / low-leakage / kit | low-leakage / kit | rise ps: svt / low-leakage / kit | rise penalty | fall ps: svt / low-leakage / kit | fall penalty |
+|---|---|---|---|---|---|---|
+| and2h_1 (and2_1) / and2_1 | 0.736 / 0.0116 / 0.0127 | 0.91 | 139.2 / 151.2 / 192.8 | +9% | 127.7 / 144.2 / 205.3 | +13% |
+| aoi21h_1 (aoi21_1) / a21oi_1 | 0.288 / 0.00741 / 0.00747 | 0.99 | 122.1 / 206.9 / 266.1 | +70% | 108.0 / 115.7 / 124.9 | +7% |
+| aoi22h_1 (aoi22_1) / a22oi_1 | 0.366 / 0.0118 / 0.012 | 0.98 | 132.2 / 170.1 / 354.1 | +29% | 108.5 / 109.0 / 138.4 | +0% |
+| bufh_1 (buf_1) / buf_1 | 0.511 / 0.00916 / 0.00923 | 0.99 | 135.6 / 138.9 / 172.3 | +2% | 136.0 / 148.8 / 161.6 | +9% |
+| bufh_16 (buf_16) / buf_16 | 3.37 / 0.047 / 0.103 | 0.46 | 184.2 / 207.1 / 189.8 | +12% | 199.9 / 226.5 / 199.4 | +13% |
+| bufh_2 (buf_2) / buf_2 | 0.593 / 0.00927 / 0.0139 | 0.66 | 149.7 / 172.5 / 183.6 | +15% | 153.6 / 157.7 / 202.3 | +3% |
+| bufh_4 (buf_4) / buf_4 | 0.929 / 0.014 / 0.0235 | 0.6 | 174.3 / 196.6 / 197.3 | +13% | 190.7 / 190.0 / 224.7 | -0% |
+| bufh_8 (buf_8) / buf_8 | 1.68 / 0.0235 / 0.0516 | 0.46 | 175.5 / 196.3 / 186.5 | +12% | 194.3 / 223.1 / 197.2 | +15% |
+| clkbufh_4 (clkbuf_4) / clkbuf_4 | 1.66 / 0.0228 / 0.0231 | 0.99 | 172.6 / 191.6 / 218.1 | +11% | 175.3 / 189.7 / 234.2 | +8% |
+| clkbufh_8 (clkbuf_8) / clkbuf_8 | 3.18 / 0.0454 / 0.0462 | 0.98 | 174.8 / 194.1 / 221.7 | +11% | 174.5 / 194.7 / 233.5 | +12% |
+| invh_1 (inv_1) / inv_1 | 0.256 / 0.00458 / 0.0047 | 0.97 | 119.3 / 122.9 / 145.4 | +3% | 87.4 / 89.4 / 85.5 | +2% |
+| invh_2 (inv_2) / inv_2 | 0.337 / 0.00469 / 0.00939 | 0.5 | 118.7 / 144.9 / 142.5 | +22% | 84.1 / 84.3 / 83.7 | +0% |
+| invh_4 (inv_4) / inv_4 | 0.674 / 0.00938 / 0.0188 | 0.5 | 117.5 / 142.5 / 149.1 | +21% | 82.9 / 83.2 / 87.6 | +0% |
+| invh_8 (inv_8) / inv_8 | 1.35 / 0.0188 / 0.0376 | 0.5 | 122.4 / 148.3 / 149.4 | +21% | 87.3 / 87.5 / 88.1 | +0% |
+| mux2h_1 (mux2_1) / mux2_1 | 1.08 / 0.0211 / 0.022 | 0.96 | 164.0 / 178.0 / 211.5 | +9% | 191.3 / 225.0 / 333.0 | +18% |
+| nand2h_1 (nand2_1) / nand2_1 | 0.258 / 0.00672 / 0.00678 | 0.99 | 123.9 / 127.8 / 150.8 | +3% | 98.6 / 101.6 / 112.1 | +3% |
+| nand2h_2 (nand2_2) / nand2_2 | 0.678 / 0.0133 / 0.0136 | 0.98 | 91.1 / 112.0 / 150.3 | +23% | 94.6 / 95.5 / 117.0 | +1% |
+| nand3h_1 (nand3_1) / nand3_1 | 0.225 / 0.00765 / 0.00768 | 1.0 | 110.5 / 134.6 / 163.5 | +22% | 92.5 / 131.5 / 147.8 | +42% |
+| nand4h_1 (nand4_1) / nand4_1 | 0.153 / 0.00803 / 0.00805 | 1.0 | 116.2 / 142.2 / 164.9 | +22% | 108.2 / 177.4 / 173.3 | +64% |
+| nor2h_1 (nor2_1) / nor2_1 | 0.212 / 0.00658 / 0.00671 | 0.98 | 141.1 / 181.8 / 246.7 | +29% | 92.2 / 92.3 / 93.2 | +0% |
+| nor2h_2 (nor2_2) / nor2_2 | 0.494 / 0.0129 / 0.0134 | 0.96 | 117.8 / 149.9 / 260.0 | +27% | 92.3 / 92.4 / 94.0 | +0% |
+| nor3h_1 (nor3_1) / nor3_1 | 0.16 / 0.00758 / 0.00785 | 0.97 | 150.6 / 196.9 / 395.1 | +31% | 97.9 / 98.0 / 103.9 | +0% |
+| oai21h_1 (oai21_1) / o21ai_1 | 0.388 / 0.00756 / 0.00778 | 0.97 | 123.6 / 173.2 / 276.9 | +40% | 108.4 / 109.1 / 129.6 | +1% |
+| oai22h_1 (oai22_1) / o22ai_1 | 0.373 / 0.012 / 0.0123 | 0.97 | 141.0 / 178.6 / 296.9 | +27% | 146.6 / 144.0 / 148.3 | -2% |
+| or2h_1 (or2_1) / or2_1 | 0.361 / 0.011 / 0.0114 | 0.97 | 137.5 / 156.0 / 173.5 | +13% | 148.8 / 177.2 / 304.7 | +19% |
+| xnor2h_1 (xnor2_1) / xnor2_1 | 0.9 / 0.0166 / 0.0168 | 0.99 | 141.8 / 160.3 / 191.5 | +13% | 166.2 / 193.1 / 196.6 | +16% |
+| xor2h_1 (xor2_1) / xor2_1 | 0.504 / 0.0154 / 0.0155 | 1.0 | 188.0 / 226.0 / 282.4 | +20% | 187.7 / 219.7 / 224.1 | +17% |
+
+Our svt pfets are standard-Vt pfet_01v8 (pfet_01v8_hvt in the low-leakage flavours, <function>h_<drive>) and
+the cells are 16 tracks tall; the kit's are 9 tracks with pfet_01v8_hvt in most cells, hence much lower
 leakage on the kit side beside our svt cells, and more area and wire on ours.
