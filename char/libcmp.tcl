@@ -91,6 +91,11 @@ proc char::lib_check_points {L R rel abs {prel 0.05}} {
         set n [expr {[dict exists $seen $from,$to] ? [dict get $seen $from,$to] : 0}]
         dict set seen $from,$to [expr {$n+1}]
         if {![dict exists $R arcs $ai]} continue
+        # each table point is its own circuit (char::cell_circuit), so a point
+        # re-simulated alone is the characterization's own run: equal to the
+        # printed digit.  An arc declared -like another pin's carries that
+        # pin's tables: its own simulation is held to them within the tolerance
+        set exact [expr {[dict get $a like] eq ""}]
         dict for {oe A} [dict get $R arcs $ai] {
             foreach {q tbl} [list delay cell_$oe trans ${oe}_transition energy ${oe}_power] {
                 set k [list $to $from $tbl $n]
@@ -103,7 +108,7 @@ proc char::lib_check_points {L R rel abs {prel 0.05}} {
                         if {$x eq ""} { lappend out "$tbl $from->$to \[$i,$j\]: not in the Liberty table"; continue }
                         set v [fmt $v]
                         set r [expr {$q in {energy trans} ? $prel : $rel}]
-                        if {abs($x - $v) > $r*max(abs($x),abs($v)) + [dict get $tabs $q]} {
+                        if {$exact ? $x != $v : abs($x - $v) > $r*max(abs($x),abs($v)) + [dict get $tabs $q]} {
                             lappend out "$tbl $from->$to \[$i,$j\]: Liberty $x, re-simulated $v"
                         }
                     }
@@ -134,7 +139,7 @@ proc char::lib_check_points {L R rel abs {prel 0.05}} {
         foreach rf {rise fall} v $pc {
             if {![dict exists $L caps $pin $rf]} { lappend out "$pin ${rf}_capacitance missing"; continue }
             set x [dict get $L caps $pin $rf]; set v [fmt $v]
-            if {abs($x - $v) > $rel*max(abs($x),abs($v)) + $abs} { lappend out "$pin ${rf}_capacitance: Liberty $x, re-simulated $v" }
+            if {$x != $v} { lappend out "$pin ${rf}_capacitance: Liberty $x, re-simulated $v" }
         }
     }
     set lk [dict get $L leak]
@@ -147,13 +152,13 @@ proc char::lib_check_points {L R rel abs {prel 0.05}} {
     foreach s [dict get $R leak] e $lk {
         if {$s eq "" || $e eq ""} { lappend out "leakage state count differs"; break }
         set x [lindex $e 1]; set v [fmt [lindex $s 1]]
-        if {abs($x - $v) > $rel*max(abs($x),abs($v)) + $abs} { lappend out "leakage [lindex $e 0]: Liberty $x, re-simulated $v" }
+        if {$x != $v} { lappend out "leakage [lindex $e 0]: Liberty $x, re-simulated $v" }
     }
     # the cell's leakage (what a reader without the states uses) is their mean
     if {[llength [dict get $R leak]] && [dict exists $L cleak]} {
         set v [fmt [expr {[tcl::mathop::+ {*}[lmap s [dict get $R leak] {lindex $s 1}]] / [llength [dict get $R leak]]}]]
         set x [dict get $L cleak]
-        if {abs($x - $v) > $rel*max(abs($x),abs($v)) + $abs} { lappend out "cell_leakage_power: Liberty $x, re-simulated mean $v" }
+        if {$x != $v} { lappend out "cell_leakage_power: Liberty $x, re-simulated mean $v" }
     }
     return $out
 }

@@ -88,7 +88,7 @@ proc lm::vexpr {e} {
 
 # one module from a cell group
 proc lm::module {cell body} {
-    set ins {}; set outs {}; set funcs [dict create]; set arcs {}
+    set ins {}; set outs {}; set funcs [dict create]; set tris [dict create]; set arcs {}
     foreach p [groups $body pin] {
         set n [lindex $p 2 0]; set b [lindex $p 3]
         switch -- [attr $b direction] {
@@ -96,6 +96,7 @@ proc lm::module {cell body} {
             output {
                 lappend outs $n
                 dict set funcs $n [attr $b function]
+                dict set tris $n [attr $b three_state]
                 foreach t [groups $b timing] {
                     lappend arcs [list $n [attr [lindex $t 3] related_pin] [attr [lindex $t 3] timing_type combinational]]
                 }
@@ -134,8 +135,14 @@ proc lm::module {cell body} {
         lappend v "  reg $iq;" "  wire $iqn = ~$iq;"
         lappend v "  always @* if ([vexpr [attr $b enable]]) $iq = [vexpr [attr $b data_in]];"
     }
+    # a three_state output is released (z) while its three_state is true
     foreach o $outs {
-        if {[dict get $funcs $o] ne ""} { lappend v "  assign $o = [vexpr [dict get $funcs $o]];" }
+        if {[dict get $funcs $o] eq ""} continue
+        if {[dict get $tris $o] ne ""} {
+            lappend v "  assign $o = ([vexpr [dict get $tris $o]]) ? 1'bz : [vexpr [dict get $funcs $o]];"
+        } else {
+            lappend v "  assign $o = [vexpr [dict get $funcs $o]];"
+        }
     }
     lappend v "endmodule"
     return $v

@@ -12,12 +12,15 @@
 #       regenerated in full, which together check all four; every arc and
 #       edge) plus pin
 #       capacitance, every leakage state and the cell's mean leakage
-#       in one ngspice session and compare with the committed tables within
-#       PREL (5 %: delay, capacitance, leakage; TREL 8 %: transition and
-#       internal energy) + ABS (table values: + 1 ps, 0.1 fJ).  Measured (ss): the subset run and the full run
-#       differ by up to 4.3 % in delay, 6.1 % in transition and 6.2 % in
-#       internal energy, all at the slowest input slew with the smallest load
-#       (the time steps of the two circuits differ).  Used by CI for the corners it does not regenerate.
+#       in one ngspice session and compare with the committed tables: equal
+#       to the printed digit, since each table point is a circuit of its own
+#       (char::cell_circuit) and the point run simulates it exactly as the
+#       full run did (when all points shared one circuit, their time steps
+#       differed between the two runs: up to 18 % at the slowest slew with the
+#       smallest load, dor4_1 at ff).  An arc declared -like another pin's
+#       carries that pin's tables; its own simulation is held to them within
+#       PREL (5 %: delay; TREL 8 %: transition and internal energy) + 1 ps /
+#       0.1 fJ.  Used by CI for the corners it does not regenerate.
 #   tclsh char/verify.tcl compare CORNER DIR LIBFILE CELL
 #       compare LIBFILE with the results in DIR (from `points` or char/run.tcl):
 #       the damage test of the gate (a Liberty with one delay halved).
@@ -105,7 +108,7 @@ if {[catch {
                 set L [dict get [char::lib_parse [committed $c $corner]] $c]
                 foreach x [char::lib_check_points $L [dict get $res $c] $PREL $ABS $TREL] { lappend bad "$c: $x" }
             }
-            set tol "[expr {$PREL*100}] % (transition, internal energy [expr {$TREL*100}] %) + 1 ps / 0.1 fJ / $ABS"
+            set tol "the printed digit (arcs -like another pin's: [expr {$PREL*100}] %, transition and internal energy [expr {$TREL*100}] %, + 1 ps / 0.1 fJ)"
             set nval "table points $char::points of every table:"
         }
         compare {
@@ -115,7 +118,7 @@ if {[catch {
             set parsed [char::lib_parse [char::readfile $lib]]
             if {![dict exists $parsed $c]} { error "verify: $lib: no cell $c" }
             foreach x [char::lib_check_points [dict get $parsed $c] [dict get $res $c] $PREL $ABS $TREL] { lappend bad "$c: $x" }
-            set tol "[expr {$PREL*100}] % (transition, internal energy [expr {$TREL*100}] %) + 1 ps / 0.1 fJ / $ABS"
+            set tol "the printed digit (arcs -like another pin's: [expr {$PREL*100}] %, transition and internal energy [expr {$TREL*100}] %, + 1 ps / 0.1 fJ)"
         }
         default { error "verify: unknown mode $mode" }
     }

@@ -264,7 +264,7 @@ proc gate_failures {kind corner cells} {
     return $bad
 }
 foreach k [lrange $CHAR_CORNERS 1 end] {
-    test "char: committed $k Liberty equals a re-simulation of the centre and its share of the corners of every table, every leakage state and pin capacitance (5 %; transition, energy 8 %)" [list apply {{k} {
+    test "char: committed $k Liberty equals a re-simulation of the centre and its share of the corners of every table, every leakage state and pin capacitance (equal to the printed digit; -like arcs 5 %, transition and energy 8 %)" [list apply {{k} {
         set bad [gate_failures points $k $::char_cells]
         expect {![llength $bad]} "[llength $bad] cell(s): [join [lrange $bad 0 3] {; }]"
     }} $k]
