@@ -39,8 +39,11 @@ if {[catch {
                 [dict get $S driver] [dict get $S clock_driver]]
         } else {
             lassign [char::seq::write_at $corner $cell $S $q $width $out/$corner] ok pin vals
-            puts [format "%s %s WE pulse %.1f ps at the pin: %s (Q after writing 1 / 0: %s)" $cell $corner \
-                [expr {$pin*1000}] [expr {$ok ? "writes both values" : "FAILS"}] $vals]
+            # a pulse too short for the WE driver never reaches the pin (no width there)
+            set at [expr {$pin eq "" ? "no pulse at the pin ([format %.1f [expr {$width*1000}]] ps at the driver's input)" : [format "%.1f ps at the pin" [expr {$pin*1000}]]}]
+            if {$pin eq ""} { set ok 0 }
+            puts [format "%s %s WE pulse %s: %s (Q after writing 1 / 0: %s)" $cell $corner \
+                $at [expr {$ok ? "writes both values" : "FAILS"}] $vals]
             if {!$ok} { set failed 1 }
         }
     }

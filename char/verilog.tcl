@@ -221,7 +221,11 @@ if {[catch {
                     lappend v "    ($from => $to) = ([join $d {, }]);"
                 }
             }
-            lappend v {*}$checks
+            # the timing checks are for simulators: Yosys's read_verilog
+            # -specify knows no $width and reads a $setup/$hold/$recovery's
+            # notifier as a second limit ("T_LIMIT2_MIN with non-constant
+            # value"); it keeps the path delays above
+            if {[llength $checks]} { lappend v "`ifndef YOSYS" {*}$checks "`endif" }
             lappend v "  endspecify"
         }
         lappend v "endmodule" "`endcelldefine"

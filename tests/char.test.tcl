@@ -403,7 +403,8 @@ test "damage: a dfxtp_1 Liberty clocked on the falling edge fails the Liberty-lo
 }
 test "damage: a dfxtp_1 Verilog model with its \$setup check removed fails the functional test" {
     set v [readfile $::root/lib/nodelint.v]
-    set bad [regsub {(module dfxtp_1 .*?)\n\s*\$setup\([^\n]*} $v {\1}]
+    # (the whole expression is non-greedy after .*?, so the check is cut at its ';')
+    set bad [regsub {(module dfxtp_1 .*?)\n\s*\$setup\([^;]*;} $v {\1}]
     expect {$bad ne $v} "no \$setup in the dfxtp_1 model"
     writefile $::root/build/char/dmg_setup/nodelint.v $bad
     lassign [run tclsh $::root/char/functest.tcl -v $::root/build/char/dmg_setup/nodelint.v tt_025C_1v80 $::root/build/char/dmg_setup dfxtp_1] code out
