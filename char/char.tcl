@@ -5,17 +5,20 @@
 # How one corner is characterized (char::run_corner):
 #   * every measured point (arc x input slew x output load), every leakage
 #     state and every pin-capacitance point is its own instance of the cell
-#     with its own supply source, in one circuit per cell;
+#     with its own supply source;
 #   * ONE ngspice session loads the circuits in turn (`source`): per cell one
-#     `op` gives every leakage state (an .op, not a transient tail) and one
-#     `tran` every delay, transition, energy and pin charge (the instances of
-#     a cell switch in the same phases, so they share the time steps);
-#   * the transient is written as one binary raw file and measured here in Tcl
+#     circuit of all its leakage states, read by one `op` (an .op, not a
+#     transient tail), then one circuit per arc point, one `tran` each (its
+#     own time steps: a point re-simulated alone, char/verify.tcl points, is
+#     the same simulation, equal to the printed digit);
+#   * each transient is written as a binary raw file and measured here in Tcl
 #     (ngspice `meas` took longer than the simulation: ~50 ms per statement).
 # The solver is KLU.  Measured on this machine: one `alter`+`tran` per point
-# costs ~0.2 s of set-up each; one circuit for the whole library makes every
-# instance take the time steps of all others up to the longest stop time;
-# one circuit per cell costs one model load (~3-5 s) per cell instead.
+# costs ~0.2 s of set-up each; a `source` of a point circuit with the
+# continuous FET models ~0.03 s; when all points of a cell shared one circuit,
+# every instance took the time steps of all others (xor2_1 tt 57 s against
+# 36 s now, dor4_1 111 s against 12 s) and a point run differed from the full
+# run by up to 18 % at the slowest slew.
 #
 # Spec commands (a spec is a Tcl script run in namespace char::spec):
 #   describe TEXT                 function in words (datasheet)

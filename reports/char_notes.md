@@ -7,12 +7,19 @@ spec per cell in `char/specs/`), make targets in `mk/char.mk`, gates in
 
 ## The session
 
-- One ngspice session per corner (`char/run.tcl CORNER DIR CELL...`). Each
-  cell is its own circuit (`DIR/cell_<c>.cir`), loaded in turn with `source`:
-  one `op` reads every leakage state of the cell, one `tran` every table point,
-  written as a binary raw file and measured in Tcl (delay, 20-80 % transition,
-  supply energy, input charge). Every table point, leakage state and
-  pin-capacitance point is its own instance with its own supply source.
+- One ngspice session per corner (`char/run.tcl CORNER DIR CELL...`), loaded
+  in turn with `source`: per cell one circuit of its leakage states
+  (`DIR/cell_<c>.cir`, one `op` reads every state), then one circuit per arc
+  table point (`DIR/cell_<c>_<k>.cir`, one `tran` each, written as a binary
+  raw file and measured in Tcl: delay, 20-80 % transition, supply energy,
+  input charge). Every table point, leakage state and pin-capacitance point is
+  its own instance with its own supply source. A point in its own circuit has
+  its own time steps, so a point re-simulated alone (`char/verify.tcl
+  points`, the gate of the corners make check does not regenerate) is the
+  same simulation and gives the committed value to the printed digit; when a
+  cell's points shared one circuit the two runs differed by up to 18 % at the
+  slowest slew (dor4_1 at ff), and the shared steps made the run slower
+  (xor2_1 tt 57 -> 36 s, dor4_1 111 -> 12 s on one core).
 - Why this shape (measured on this machine): one `alter`+`tran` per point
   costs ~0.2 s of set-up each; ngspice `meas` took ~50 ms per statement (longer
   than the simulation); one circuit for the whole library makes every instance
