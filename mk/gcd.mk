@@ -46,11 +46,13 @@ build/gcd/sky130hd/%/gcd.ok: $(wildcard block/gcd/*)
 	@tclsh block/gcd/flow.tcl sky130hd $* $(or $(GCD_PERIOD_$*),$(GCD_PERIOD)) $(dir $@) > $(dir $@)flow.log 2>&1; st=$$?; \
 	  echo "sky130hd $*: $$(tail -1 $(dir $@)flow.log)"; test $$st -eq 0 && touch $@
 
-# until the library has a flip-flop, CI brings the platform up on gcd_step
-GCD_CI := gcd_step
-check: gcd-step
+# the design make check (so CI) runs through the platform: ORFS's gcd (with
+# dfxtp_1; gcd_step, the bring-up design of the library before it had a
+# flip-flop, stays a target and a row of reports/blocks.md)
+GCD_CI := gcd
+check: gcd
 
-BLOCKS_DESIGNS ?= gcd_step
+BLOCKS_DESIGNS ?= gcd gcd_step
 blocks-report: $(foreach d,$(BLOCKS_DESIGNS),build/gcd/nodelint/$(d)/gcd.ok build/gcd/sky130hd/$(d)/gcd.ok)
 	@tclsh block/gcd/report.tcl reports/blocks.md $(BLOCKS_DESIGNS)
 

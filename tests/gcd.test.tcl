@@ -1,14 +1,13 @@
 # ORFS platform (platform/nodelint) and a design through it (issue 13): the
 # platform read off tech/ and the Liberty, the routed block's gate (make
-# gcd-step / make gcd, a prerequisite of make check), and each check on a
+# gcd, a prerequisite of make check), and each check on a
 # damaged input.
 source $root/tech/audit.tcl
 source $root/tech/route.tcl
 source $root/platform/nodelint/liberty.tcl
 
-# the design make check runs through the platform (mk/gcd.mk: gcd_step until
-# the library has a flip-flop)
-set gcd_ci gcd_step
+# the design make check runs through the platform (mk/gcd.mk GCD_CI)
+set gcd_ci gcd
 set gcdout $root/build/gcd/nodelint/$gcd_ci
 set pcheck $root/platform/nodelint/check.tcl
 
@@ -61,7 +60,7 @@ test "damage: a platform copy with another site name fails the check, and the gc
     expect {$code == 1 && [string match "*PLACE_SITE unithd, the template's site is [route::site]*" $out]} "check passed or said: $out"
     set saved [array get ::env NL_PLATFORM_DIR]
     set ::env(NL_PLATFORM_DIR) $d
-    lassign [run tclsh $root/block/gcd/flow.tcl nodelint gcd_step 2.0 $root/build/gcd/dmg/site_name/run] code out
+    lassign [run tclsh $root/block/gcd/flow.tcl nodelint gcd 2.0 $root/build/gcd/dmg/site_name/run] code out
     unset ::env(NL_PLATFORM_DIR)
     array set ::env $saved
     expect {$code != 0 && [string match "*platform check failed*" $out]} "flow ran on a damaged platform: $out"
