@@ -377,17 +377,47 @@ proc char::model_lines {cname pexes} {
     set d $::env(PDK_ROOT)/sky130A/libs.tech/combined
     set known {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_hvt
                sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt}
+    set used {}
     foreach p $pexes {
         foreach {- dev} [regexp -all -inline -line {^[Xx]\S*\s.*\s(sky130_fd_pr__\S+)\s} [readfile $p]] {
             if {$dev ni $known} { return [list ".lib $d/sky130.lib.spice [dict get $C model]"] }
+            if {$dev ni $used} { lappend used $dev }
         }
     }
     set l {}
     foreach x {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} { lappend l ".param $x" }
-    foreach f [list parameters_fet_[dict get $C model] parameters_res_nom parameters_cap_nom models_global models_fet] {
+    foreach f [list parameters_fet_[dict get $C model] parameters_res_nom parameters_cap_nom models_global] {
         lappend l ".include $d/continuous/$f.spice"
     }
+    if {[llength $used]} { lappend l ".include [fet_models $d/continuous/models_fet.spice [lsort $used]]" }
     return $l
+}
+
+# The kit's models_fet.spice with only the device subcircuits the circuit
+# uses (each holds its own model bins) and the lines outside any subcircuit:
+# every arc point is a circuit of its own, and parsing the 2 MB file of 22
+# device families was most of a point's `source` (nand2_1: 0.10 -> 0.06 s with
+# three families; results byte-identical).  Written once per family set into
+# build/char/models/ (a run-time copy outside the sources), atomically:
+# sessions run side by side.
+proc char::fet_models {src keep} {
+    variable root
+    set out $root/build/char/models/models_fet_[join [lmap k $keep { string map {sky130_fd_pr__ ""} $k }] -].spice
+    if {[file exists $out] && [file mtime $out] >= [file mtime $src]} { return $out }
+    set f [open $src]; set lines [split [read $f] \n]; close $f
+    set kept {}; set in ""
+    foreach line $lines {
+        if {$in eq "" && [regexp {^\.subckt\s+(\S+)} $line -> name]} {
+            set in $name; set take [expr {$name in $keep}]
+        }
+        if {$in eq "" || $take} { lappend kept $line }
+        if {$in ne "" && [regexp -nocase {^\.ends\M} $line]} { set in "" }
+    }
+    file mkdir [file dirname $out]
+    set tmp $out.[pid]
+    set f [open $tmp w]; puts -nonewline $f [join $kept \n]; close $f
+    file rename -force $tmp $out
+    return $out
 }
 
 proc char::fmt {x} {
