@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Characterize cells at one corner in one ngspice session.
 #   tclsh char/run.tcl ?-check? CORNER OUTDIR CELL...
-# writes OUTDIR/deck.cir, OUTDIR/ngspice.log, OUTDIR/results.tcl,
+# writes OUTDIR/deck_<i>.cir (a few circuits each, one ngspice process each), OUTDIR/ngspice.log, OUTDIR/results.tcl,
 # OUTDIR/<cell>.lib (a one-cell library per cell) and OUTDIR/time.txt
 # (seconds of the ngspice session).  Exit 1 with a one-line error otherwise.
 #   tclsh char/run.tcl -results CORNER OUTDIR CELL...

@@ -430,7 +430,7 @@ lib/nodelint.lef and lib/nodelint.v. What a tool may pick on its own:
 | `make macro` / `make macro-ci` | block/rf32x16: the 32x16 latch-array macro (full size) / the reduced 8x4 macro run in CI; report in block/rf32x16/report.md |
 | `make macro-spice` / `make macro-hd` | the full macro at transistor level (ngspice tt/ss, its Liberty) / the same array from sky130_fd_sc_hd cells for comparison |
 | `make domino`, `make char-array` | the domino and array measurements (reports in char/reports/) |
-| `make views`, `make datasheets` | Liberty per cell and corner at the signoff corners of char/corners.tcl (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; ss_n40C_1v60, ff_100C_1v95, tt_100C_1v80 defined there, not characterized yet; cells/<c>/<c>_<corner>.lib, lib/nodelint_<corner>.lib), lib/nodelint.v, datasheets/<c>.md, reports/compare_hd.md (part of `make`; one ngspice session per cell and corner under make -jN, a cell re-simulated only when its netlist, spec, the characterizer or its corner changed; how: reports/char_notes.md) |
+| `make views`, `make datasheets` | Liberty per cell and corner at the signoff corners of char/corners.tcl (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; ss_n40C_1v60, ff_100C_1v95, tt_100C_1v80 defined there, not characterized yet; cells/<c>/<c>_<corner>.lib, lib/nodelint_<corner>.lib), lib/nodelint.v, datasheets/<c>.md, reports/compare_hd.md (part of `make`; one ngspice session per cell and corner under make -jN, each table point a circuit of its own, a cell re-simulated only when its netlist, spec, the characterizer or its corner changed; how: reports/char_notes.md) |
 | `make bench` | nodelint (on 2 cores: `taskset -c 0,1`) and characterization timings: every corner of every cell from nothing on 2 and 8 cores, and the CPU of the last make check's characterization gates (build/bench/char.md) |
 | `make platform` | the ORFS platform `platform/nodelint/`: its tech LEF (rule table's margins) and `platform.mk` (site, tap/fill/tie/buffer cells, dont_use) read off tech/ and lib/ into build/platform/nodelint/, then checked against tech/ (`platform/nodelint/check.tcl`) |
 | `make gcd` | ORFS's gcd (`$FLOW_HOME/designs/src/gcd`) through `$FLOW_HOME`'s Makefile on our platform (design config block/gcd/config.mk): synthesis to merged GDS, Magic drc(full) + KLayout DRC, netgen LVS with the hand CDLs, STA at tt/ss with the routed parasitics; build/gcd/nodelint/gcd/result.txt (part of `make check`: the CI design) |
