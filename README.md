@@ -421,21 +421,23 @@ lib/nodelint.lef and lib/nodelint.v. What a tool may pick on its own:
 
 ## Other make targets
 
-| target | what |
-|---|---|
-| `make nodelint` | nodelint on every cell: build/<cell>/<cell>.nodelint.json, build/nodelint/summary.md (part of `make`) |
-| `make nodelint-hd` | nodelint on all sky130_fd_sc_hd cells (second input) against hd's own template; findings per rule in reports/hd_findings.md |
-| `make arrays` | the 4x4 arrays of the array cells, DRC + LVS (part of `make`) |
-| `make block` | block/rowtest: OpenROAD P&R of every row cell (router tech LEF with the rule table's margins), merged GDS DRC/LVS, STA at tt/ss, nodelint --block (zero findings: a gate; part of `make`) |
-| `make macro` / `make macro-ci` | block/rf32x16: the 32x16 latch-array macro (full size) / the reduced 8x4 macro run in CI; report in block/rf32x16/report.md |
-| `make macro-spice` / `make macro-hd` | the full macro at transistor level (ngspice tt/ss, its Liberty) / the same array from sky130_fd_sc_hd cells for comparison |
-| `make domino`, `make char-array` | the domino and array measurements (reports in char/reports/) |
-| `make views`, `make datasheets` | Liberty per cell and corner at the signoff corners of char/corners.tcl (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; ss_n40C_1v60, ff_100C_1v95, tt_100C_1v80 defined there, not characterized yet; cells/<c>/<c>_<corner>.lib, lib/nodelint_<corner>.lib), lib/nodelint.v, datasheets/<c>.md, reports/compare_hd.md (part of `make`; one ngspice session per cell and corner under make -jN, each table point a circuit of its own, a cell re-simulated only when its netlist, spec, the characterizer or its corner changed; how: reports/char_notes.md) |
-| `make bench` | nodelint (on 2 cores: `taskset -c 0,1`) and characterization timings: every corner of every cell from nothing on 2 and 8 cores, and the CPU of the last make check's characterization gates (build/bench/char.md) |
-| `make platform` | the ORFS platform `platform/nodelint/`: its tech LEF (rule table's margins) and `platform.mk` (site, tap/fill/tie/buffer cells, dont_use) read off tech/ and lib/ into build/platform/nodelint/, then checked against tech/ (`platform/nodelint/check.tcl`) |
-| `make gcd` | ORFS's gcd (`$FLOW_HOME/designs/src/gcd`) through `$FLOW_HOME`'s Makefile on our platform (design config block/gcd/config.mk): synthesis to merged GDS, Magic drc(full) + KLayout DRC, netgen LVS with the hand CDLs, STA at tt/ss with the routed parasitics; build/gcd/nodelint/gcd/result.txt (part of `make check`: the CI design) |
-| `make gcd-step` / `make gcd-hd` | the same for gcd_step (block/gcd/gcd_step.v, a combinational gcd step: the bring-up design before the library had a flip-flop) / gcd through the same ORFS on sky130hd |
-| `make blocks-report` | reports/blocks.md: both libraries through the same ORFS (the runs of make gcd and gcd-hd), shortest period at which the routed block closes at tt and ss (bisection in STA), power at a common clock, leakage, area, route DRC; `make gcd-bench` (in `make bench`): the CI gate's wall time on 2 cores |
+`make` and `make test` (the two commands above): see the stage table that `make test` prints last (CI on two cores: reports in the closing notes of the issues; the figure is UNMET ci-time). Every target below is a dry run under `make -n`.
+
+| target | what | cost (wall, measured on this machine) |
+|---|---|---|
+| `make nodelint` | nodelint on every cell: build/<cell>/<cell>.nodelint.json, build/nodelint/summary.md (part of `make`) | 3.3 s for the library once build/drc/abut.drc is there (its all-pairs composite: 201 s on 2 cores, 90 s at -j6) |
+| `make nodelint-hd` | nodelint on all sky130_fd_sc_hd cells (second input) against hd's own template; findings per rule in reports/hd_findings.md | 6 min wall on 2 cores at load 25 (UNMET hd-lint-speed) |
+| `make arrays` | the 4x4 arrays of the array cells, DRC + LVS (part of `make`) | 20 s per array, the three side by side |
+| `make block` | block/rowtest: OpenROAD P&R of every row cell (router tech LEF with the rule table's margins), merged GDS DRC/LVS, STA at tt/ss, nodelint --block (zero findings: a gate; part of `make`) | 184 s wall (make test at -j6) |
+| `make macro` / `make macro-ci` | block/rf32x16: the 32x16 latch-array macro (full size) / the reduced 8x4 macro run in CI; report in block/rf32x16/report.md | macro-ci 228 s wall (make test at -j6); the full macro much longer |
+| `make macro-spice` / `make macro-hd` | the full macro at transistor level (ngspice tt/ss, its Liberty) / the same array from sky130_fd_sc_hd cells for comparison | not measured in this session |
+| `make domino`, `make char-array` | the domino and array measurements (reports in char/reports/) | char-array about 2 min; domino not measured in this session |
+| `make views`, `make datasheets` | Liberty per cell and corner at the signoff corners of char/corners.tcl (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; ss_n40C_1v60, ff_100C_1v95, tt_100C_1v80 defined there, not characterized yet; cells/<c>/<c>_<corner>.lib, lib/nodelint_<corner>.lib), lib/nodelint.v, datasheets/<c>.md, reports/compare_hd.md (part of `make`; one ngspice session per cell and corner under make -jN, each table point a circuit of its own, a cell re-simulated only when its netlist, spec, the characterizer or its corner changed; how: reports/char_notes.md) | every cell at three corners from nothing: 62 min wall on 8 cores (make -j8, with other jobs beside it); tt alone about 20 min; compare_hd 4-7 min; datasheets 3 min |
+| `make bench` | nodelint (on 2 cores: `taskset -c 0,1`) and characterization timings: every corner of every cell from nothing on 2 and 8 cores, and the CPU of the last make check's characterization gates (build/bench/char.md) | not run in this session (it characterizes every corner from nothing on 2 and on 8 cores) |
+| `make platform` | the ORFS platform `platform/nodelint/`: its tech LEF (rule table's margins) and `platform.mk` (site, tap/fill/tie/buffer cells, dont_use) read off tech/ and lib/ into build/platform/nodelint/, then checked against tech/ (`platform/nodelint/check.tcl`) | under 10 s |
+| `make gcd` | ORFS's gcd (`$FLOW_HOME/designs/src/gcd`) through `$FLOW_HOME`'s Makefile on our platform (design config block/gcd/config.mk): synthesis to merged GDS, Magic drc(full) + KLayout DRC, netgen LVS with the hand CDLs, STA at tt/ss with the routed parasitics; build/gcd/nodelint/gcd/result.txt (part of `make check`: the CI design) | 487 s wall with NL_JOBS=2 (ORFS 286 s, merged-GDS DRC 198 s, LVS 1 s) |
+| `make gcd-step` / `make gcd-hd` | the same for gcd_step (block/gcd/gcd_step.v, a combinational gcd step: the bring-up design before the library had a flip-flop) / gcd through the same ORFS on sky130hd | gcd-step 184 s (make test at -j6); gcd-hd 460 s with one core |
+| `make blocks-report` | reports/blocks.md: both libraries through the same ORFS (the runs of make gcd and gcd-hd), shortest period at which the routed block closes at tt and ss (bisection in STA), power at a common clock, leakage, area, route DRC; `make gcd-bench` (in `make bench`): the CI gate's wall time on 2 cores | under 10 s after the four runs it reads |
 
 Usage of the kit itself: `nodelint/nodelint [--template NAME|FILE] [--lef FILE] LAYOUT [CELL]`
 (a .mag or .gds), `nodelint/nodelint --lib` (all our cells),

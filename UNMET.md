@@ -12,9 +12,9 @@ not here, and on a row here with a field missing.
 | dor4-edge | dor4_1 A->X rise / or4_1 A->X rise, both inputs from the bench's inverter driver, 10 fF | <= 0.50 | 0.50 tt (above before rounding), 0.48 ss, 0.50 ff (above before rounding), 0.49 hold | every domino corner, extracted | make domino (char/reports/domino_<corner>.md) | 17 |
 | dor4-ramp200 | dor4_1 A->X rise / sky130_fd_sc_hd__or4_1 A->X rise, ideal 200 ps input ramp, 10 fF | <= 0.50 | 0.54 tt, 0.51 ss, 0.52 ff, 0.52 hold (ff 125 C); no sizing or layout variant of the frontier reaches 0.50 at the Liberty centre (fastest 0.54 at 7.3x area, char/reports/dor4_pareto.md) | every domino corner, extracted | make domino (char/reports/domino_<corner>.md) | 17 |
 | dor4-ramp400 | dor4_1 A->X rise / or4_1 A->X rise, ideal 400 ps input ramp, 10 fF | <= 0.50 | 0.56 tt, 0.55 ss, 0.53 ff, 0.51 hold (ff 125 C) | every domino corner, extracted | make domino (char/reports/domino_<corner>.md) | 17 |
-| dor4-centre | dor4_1 A->X rise / or4_1 A->X rise at the Liberty centre (0.1225 ns, 8.66 fF) | <= 0.50 | 0.55 (102.2 / 186.7 ps; 0.58 before the keeper L 0.30 and one-nfet inverter); frontier of 15 variants: fastest 0.54 (nclk 4, 7.3x area) | tt_025C_1v80, extracted | make views (reports/compare_hd.md); tclsh char/domino/pareto.tcl (char/reports/dor4_pareto.md) | 17 |
+| dor4-centre | dor4_1 A->X rise / or4_1 A->X rise at the Liberty centre (0.1225 ns, 8.66 fF) | <= 0.50 | 0.55 (102.3 / 186.7 ps, each table point its own circuit; 0.58 before the keeper L 0.30 and one-nfet inverter); frontier of 15 variants: fastest 0.54 (nclk 4, 7.3x area) | tt_025C_1v80, extracted | make views (reports/compare_hd.md); tclsh char/domino/pareto.tcl (char/reports/dor4_pareto.md) | 17 |
 | dor4-area | dor4_1 area / or4_1 area | <= 4x | 7.0x (3.9x scaled to 9 tracks); no variant of the frontier reaches 4x (smallest 4.33x, at 0.74x delay); the nfets alone on one diffusion need 13 sites (4.3x) at this sizing (char/reports/domino_area.md) | - | make views (reports/compare_hd.md); tclsh char/domino/area.tcl | 17 |
-| dor4-energy | dor4_1 energy per evaluate+precharge cycle / or4_1's | <= 2x | 2.72x (2.85x before); 2x or less only at nfp 1, nclk 1-2 (0.70-0.74x delay, char/reports/dor4_pareto.md) | tt_025C_1v80, extracted | make views (reports/compare_hd.md) | 17 |
+| dor4-energy | dor4_1 energy per evaluate+precharge cycle / or4_1's | <= 2x | 2.73x (2.85x before); 2x or less only at nfp 1, nclk 1-2 (0.70-0.74x delay, char/reports/dor4_pareto.md) | tt_025C_1v80, extracted | make views (reports/compare_hd.md) | 17 |
 | rf-area | rf32x16 die area / the same array from sky130_fd_sc_hd cells | <= 1.2x | 1.70x | - | make macro; make macro-hd (block/rf32x16/report.md) | 17 |
 | rf-read-energy | rf read energy per cycle / kit-built array's (8x4, ngspice, both extracted) | <= 2x | 9.6x (2.30 / 0.24 pJ) | tt_025C_1v80, extracted | make macro-ci; make macro-hd (block/rf32x16/report.md) | 17 |
 | rf-leakage | rf32x16 leakage / kit-built array's | <= 10x | 125x (0.751 / 0.006 uW) | tt_025C_1v80 | make macro-spice; make macro-hd (block/rf32x16/report.md) | 17 |
@@ -24,6 +24,6 @@ not here, and on a row here with a field missing.
 | lint-cell-speed | nodelint, one cell of ours, every check with abutment, 2 cores | < 1 s | 16.4-18.3 s wall, 15.2-15.4 s CPU (inv_1) at host load 25-27, where the same command gave 5.4 s / 5.7 s CPU at load 15-19; without abutment 1.1 s; floor: a fresh KLayout running an empty script costs 5.8 s CPU here (its Ruby and Python bindings registered at startup, `klayout -b -d 31`), the kit's deck on inv_1 alone 10.8 s CPU of which its 785 operations 1.7 s, so not below 1 s with the kit's deck in a KLayout process per run | 2 cores (taskset -c 0,1), host load 25-27 | `taskset -c 0,1 tclsh nodelint/nodelint build/inv_1/inv_1.gds`; make nodelint-bench | 15 |
 | lint-lib-speed | nodelint --lib, every check and all-pairs abutment, 2 cores | < 30 s | 220 s wall, 216 s CPU for 51 cells at host load 27 (geometry 3.8 s, abutment composite 214.5 s); the composite draws each seam once (one chain in rows of one tap span, a pair and its mirror image one seam): make's build/drc/abut.drc 192 s wall / 212 s CPU against 701 s / 684 s for the pair rows at load 25 (NL_JOBS=2, two cores), Magic drc(full) the larger part | 2 cores (taskset -c 0,1), host load 27 | `taskset -c 0,1 tclsh nodelint/nodelint -q --lib --no-reuse` | 15 |
 | hd-lint-speed | nodelint on every sky130_fd_sc_hd cell with abutment, 2 cores | < 60 s | 371 s wall, 293 s CPU at host load 25 (79-105 s wall at load 15-19 before); same session on taskset -c 4,5: 313 s / 344 s CPU with four self-abutment rows, 284 s / 291 s with three (geometry about 40 s, Magic about 145 s, KLayout about 90 s wall) | 2 cores (taskset -c 0,1), host load 25 | taskset -c 0,1 make nodelint-hd | 15 |
-| ci-time | .ci/run from a fresh clone, taskset -c 0,1 | < 20 min | 25 min (1,509 s) | - | taskset -c 0,1 .ci/run | 16 |
+| ci-time | .ci/run from a fresh clone, taskset -c 0,1 | < 20 min | 54 min (3,260 s, the CI run of the last stop, 31 failing on stale views); since then the cells between taps are checked in one composite, ngspice runs one OpenMP thread per session and each characterization deck holds at most 24 circuits | 2 cores | taskset -c 0,1 .ci/run | 16 | taskset -c 0,1 .ci/run | 16 |
 | gcd-period | gcd shortest closing clock period at tt, ours / sky130_fd_sc_hd, same ORFS (routed block, STA with its parasitics) | <= 0.80 | gcd not run: the Liberty has no flip-flop yet (synthesis stops at $_DFFE_PP_); gcd_step (combinational gcd step, implemented at 3.0 ns): 0.96 (3.79 / 3.96 ns) tt, 0.70 (5.41 / 7.75 ns) ss | tt_025C_1v80, routed, OpenRCX | make gcd; make gcd-hd; make blocks-report (reports/blocks.md) | 13 |
 | gcd-area | gcd cell area (logic cells), ours / sky130_fd_sc_hd, same ORFS | <= 2x | gcd not run (no flip-flop in the Liberty); gcd_step 2.38x (7204 / 3032 um2) | - | make gcd; make gcd-hd; make blocks-report (reports/blocks.md) | 13 |

@@ -15,20 +15,20 @@ Function: X = A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 3.06 / 3.06 | 3.02 / 3.02 |
+| A | 3.06 / 3.06 | 3.02 / 3.03 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 135.7 | 180.7 | 97.0 | 20.4 | 16.4 |
-| A->X combinational | fall | 136.0 | 177.5 | 54.5 | 2.0 | 1.7 |
+| A->X combinational | rise | 135.6 | 180.6 | 97.5 | 20.4 | 16.5 |
+| A->X combinational | fall | 136.0 | 177.3 | 54.3 | 1.8 | 2.0 |
 
 | corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
 |---|---|---|
-| tt_025C_1v80 | 0.511 | 135.7 / 136.0 |
-| ss_100C_1v60 | 2.83 | 180.7 / 177.5 |
-| ff_n40C_1v95 | 0.121 | 107.8 / 111.2 |
+| tt_025C_1v80 | 0.511 | 135.6 / 136.0 |
+| ss_100C_1v60 | 2.83 | 180.6 / 177.3 |
+| ff_n40C_1v95 | 0.121 | 107.7 / 111.2 |
 
 Beside sky130_fd_sc_hd__buf_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -15,20 +15,20 @@ Function: X = A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 9.55 / 9.55 | 9.38 / 9.39 |
+| A | 9.55 / 9.55 | 9.38 / 9.40 |
 
 Table centre: input slew 0.1225 ns, load 138.56 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 8-2400 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 184.2 | 233.5 | 110.0 | 317.8 | 253.0 |
-| A->X combinational | fall | 199.8 | 253.0 | 72.0 | -105.8 | -83.0 |
+| A->X combinational | rise | 184.2 | 233.6 | 111.1 | 317.9 | 253.1 |
+| A->X combinational | fall | 199.8 | 252.9 | 72.3 | -105.6 | -82.3 |
 
 | corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
 |---|---|---|
 | tt_025C_1v80 | 3.37 | 184.2 / 199.8 |
-| ss_100C_1v60 | 15.8 | 233.5 / 253.0 |
-| ff_n40C_1v95 | 1.02 | 153.1 / 168.9 |
+| ss_100C_1v60 | 15.8 | 233.6 / 252.9 |
+| ff_n40C_1v95 | 1.02 | 153.0 / 168.9 |
 
 Beside sky130_fd_sc_hd__buf_16 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -15,18 +15,18 @@ Function: X = A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 3.07 / 3.07 | 3.03 / 3.04 |
+| A | 3.07 / 3.07 | 3.03 / 3.03 |
 
 Table centre: input slew 0.1225 ns, load 17.32 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 1-300 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 149.8 | 197.1 | 96.3 | 40.5 | 32.5 |
-| A->X combinational | fall | 153.6 | 196.5 | 55.5 | -6.4 | -4.8 |
+| A->X combinational | rise | 149.8 | 197.1 | 96.7 | 40.6 | 32.6 |
+| A->X combinational | fall | 153.5 | 196.5 | 55.7 | -6.6 | -4.0 |
 
 | corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
 |---|---|---|
-| tt_025C_1v80 | 0.593 | 149.8 / 153.6 |
+| tt_025C_1v80 | 0.593 | 149.8 / 153.5 |
 | ss_100C_1v60 | 3 | 197.1 / 196.5 |
 | ff_n40C_1v95 | 0.162 | 118.0 / 129.9 |
 

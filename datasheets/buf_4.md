@@ -15,20 +15,20 @@ Function: X = A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 3.08 / 3.08 | 3.04 / 3.04 |
+| A | 3.07 / 3.08 | 3.03 / 3.05 |
 
 Table centre: input slew 0.1225 ns, load 34.64 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 2-600 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 174.4 | 229.1 | 98.2 | 79.5 | 63.4 |
-| A->X combinational | fall | 190.8 | 245.4 | 63.6 | -24.3 | -18.9 |
+| A->X combinational | rise | 174.3 | 228.7 | 99.0 | 79.6 | 63.5 |
+| A->X combinational | fall | 190.8 | 244.9 | 63.9 | -24.0 | -18.3 |
 
 | corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
 |---|---|---|
-| tt_025C_1v80 | 0.929 | 174.4 / 190.8 |
-| ss_100C_1v60 | 4.57 | 229.1 / 245.4 |
-| ff_n40C_1v95 | 0.264 | 139.6 / 162.5 |
+| tt_025C_1v80 | 0.929 | 174.3 / 190.8 |
+| ss_100C_1v60 | 4.57 | 228.7 / 244.9 |
+| ff_n40C_1v95 | 0.264 | 139.6 / 162.4 |
 
 Beside sky130_fd_sc_hd__buf_4 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -21,14 +21,14 @@ Table centre: input slew 0.1225 ns, load 69.28 fF (tables: 7 slews 0.01-1.5 ns x
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 175.6 | 225.8 | 102.6 | 160.0 | 127.5 |
-| A->X combinational | fall | 194.4 | 248.3 | 66.5 | -51.3 | -40.0 |
+| A->X combinational | rise | 175.5 | 225.6 | 103.2 | 160.1 | 127.6 |
+| A->X combinational | fall | 194.3 | 247.8 | 66.7 | -51.3 | -42.1 |
 
 | corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
 |---|---|---|
-| tt_025C_1v80 | 1.68 | 175.6 / 194.4 |
-| ss_100C_1v60 | 7.88 | 225.8 / 248.3 |
-| ff_n40C_1v95 | 0.508 | 144.6 / 163.5 |
+| tt_025C_1v80 | 1.68 | 175.5 / 194.3 |
+| ss_100C_1v60 | 7.88 | 225.6 / 247.8 |
+| ff_n40C_1v95 | 0.508 | 144.5 / 163.4 |
 
 Beside sky130_fd_sc_hd__buf_8 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -15,20 +15,20 @@ Function: X = A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 3.41 / 3.41 | 3.35 / 3.35 |
+| A | 3.41 / 3.40 | 3.34 / 3.36 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 138.9 | 190.8 | 85.2 | 21.6 | 17.5 |
-| A->X combinational | fall | 149.3 | 196.0 | 54.7 | 4.4 | 3.7 |
+| A->X combinational | rise | 138.9 | 190.7 | 85.6 | 21.6 | 17.5 |
+| A->X combinational | fall | 148.8 | 195.6 | 54.6 | 4.7 | 3.8 |
 
 | corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
 |---|---|---|
-| tt_025C_1v80 | 0.00916 | 138.9 / 149.3 |
-| ss_100C_1v60 | 0.0168 | 190.8 / 196.0 |
-| ff_n40C_1v95 | 0.0157 | 108.3 / 122.8 |
+| tt_025C_1v80 | 0.00916 | 138.9 / 148.8 |
+| ss_100C_1v60 | 0.0168 | 190.7 / 195.6 |
+| ff_n40C_1v95 | 0.0157 | 108.2 / 122.7 |
 
 Beside sky130_fd_sc_hd__buf_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

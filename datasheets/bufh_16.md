@@ -15,19 +15,19 @@ Function: X = A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 9.45 / 9.45 | 9.24 / 9.24 |
+| A | 9.45 / 9.47 | 9.24 / 9.25 |
 
 Table centre: input slew 0.1225 ns, load 138.56 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 8-2400 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 207.1 | 271.1 | 128.6 | 317.5 | 253.0 |
-| A->X combinational | fall | 226.7 | 293.0 | 73.9 | -104.4 | -82.3 |
+| A->X combinational | rise | 207.1 | 271.3 | 129.5 | 317.6 | 253.1 |
+| A->X combinational | fall | 226.5 | 292.4 | 74.3 | -104.2 | -81.3 |
 
 | corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
 |---|---|---|
-| tt_025C_1v80 | 0.047 | 207.1 / 226.7 |
-| ss_100C_1v60 | 0.08 | 271.1 / 293.0 |
+| tt_025C_1v80 | 0.047 | 207.1 / 226.5 |
+| ss_100C_1v60 | 0.08 | 271.3 / 292.4 |
 | ff_n40C_1v95 | 0.0701 | 174.6 / 196.3 |
 
 Beside sky130_fd_sc_hd__buf_16 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):

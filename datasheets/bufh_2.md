@@ -15,20 +15,20 @@ Function: X = A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 3.42 / 3.42 | 3.36 / 3.36 |
+| A | 3.42 / 3.41 | 3.35 / 3.36 |
 
 Table centre: input slew 0.1225 ns, load 17.32 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 1-300 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 172.4 | 233.4 | 115.2 | 40.2 | 32.4 |
-| A->X combinational | fall | 157.8 | 204.0 | 53.6 | -4.8 | -3.5 |
+| A->X combinational | rise | 172.5 | 233.5 | 115.3 | 40.3 | 32.4 |
+| A->X combinational | fall | 157.7 | 203.8 | 53.8 | -5.1 | -3.5 |
 
 | corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
 |---|---|---|
-| tt_025C_1v80 | 0.00927 | 172.4 / 157.8 |
-| ss_100C_1v60 | 0.0198 | 233.4 / 204.0 |
-| ff_n40C_1v95 | 0.0148 | 139.3 / 133.6 |
+| tt_025C_1v80 | 0.00927 | 172.5 / 157.7 |
+| ss_100C_1v60 | 0.0198 | 233.5 / 203.8 |
+| ff_n40C_1v95 | 0.0148 | 139.3 / 133.5 |
 
 Beside sky130_fd_sc_hd__buf_2 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -15,20 +15,20 @@ Function: X = A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 3.42 / 3.42 | 3.36 / 3.36 |
+| A | 3.42 / 3.42 | 3.36 / 3.35 |
 
 Table centre: input slew 0.1225 ns, load 34.64 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 2-600 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 196.6 | 266.4 | 115.7 | 79.2 | 63.3 |
-| A->X combinational | fall | 190.2 | 248.1 | 59.7 | -22.3 | -17.4 |
+| A->X combinational | rise | 196.6 | 266.3 | 116.3 | 79.2 | 63.3 |
+| A->X combinational | fall | 190.0 | 247.7 | 59.9 | -22.3 | -16.7 |
 
 | corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
 |---|---|---|
-| tt_025C_1v80 | 0.014 | 196.6 / 190.2 |
-| ss_100C_1v60 | 0.0244 | 266.4 / 248.1 |
-| ff_n40C_1v95 | 0.0219 | 160.1 / 161.9 |
+| tt_025C_1v80 | 0.014 | 196.6 / 190.0 |
+| ss_100C_1v60 | 0.0244 | 266.3 / 247.7 |
+| ff_n40C_1v95 | 0.0219 | 160.2 / 161.6 |
 
 Beside sky130_fd_sc_hd__buf_4 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

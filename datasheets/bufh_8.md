@@ -15,20 +15,20 @@ Function: X = A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 4.86 / 4.87 | 4.76 / 4.76 |
+| A | 4.86 / 4.86 | 4.77 / 4.77 |
 
 Table centre: input slew 0.1225 ns, load 69.28 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 4-1200 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 196.4 | 260.4 | 120.7 | 160.1 | 127.7 |
-| A->X combinational | fall | 223.5 | 291.8 | 68.9 | -50.5 | -39.6 |
+| A->X combinational | rise | 196.3 | 260.2 | 121.5 | 160.1 | 127.8 |
+| A->X combinational | fall | 223.1 | 291.1 | 69.3 | -50.8 | -39.5 |
 
 | corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
 |---|---|---|
-| tt_025C_1v80 | 0.0235 | 196.4 / 223.5 |
-| ss_100C_1v60 | 0.0434 | 260.4 / 291.8 |
-| ff_n40C_1v95 | 0.0351 | 164.1 / 192.7 |
+| tt_025C_1v80 | 0.0235 | 196.3 / 223.1 |
+| ss_100C_1v60 | 0.0434 | 260.2 / 291.1 |
+| ff_n40C_1v95 | 0.0351 | 164.1 / 192.6 |
 
 Beside sky130_fd_sc_hd__buf_8 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -12,17 +12,17 @@ State IQ: a latch, enable WE, data D.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| D | 3.24 / 3.22 | 3.28 / 3.28 |
-| WE (clock) | 3.67 / 3.40 | 3.57 / 3.32 |
+| D | 3.23 / 3.21 | 3.26 / 3.27 |
+| WE (clock) | 3.66 / 3.40 | 3.56 / 3.31 |
 | SL | 2.74 / 2.74 | 2.68 / 2.68 |
-| SL_N | 2.73 / 2.73 | 2.68 / 2.68 |
+| SL_N | 2.73 / 2.73 | 2.67 / 2.67 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF, 5 x 5 of them).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| SL->ML three_state_enable | fall | 80.5 | 110.6 | 64.0 | -14.7 | -11.6 |
-| SL_N->ML three_state_enable | fall | 80.6 | 110.7 | 64.0 | -14.7 | -11.6 |
+| SL->ML three_state_enable | fall | 80.5 | 110.6 | 64.5 | -14.7 | -11.6 |
+| SL_N->ML three_state_enable | fall | 80.5 | 110.7 | 64.4 | -14.7 | -11.6 |
 
 (first arcs shown; every arc is in cells/cam_bit_1/cam_bit_1_<corner>.lib)
 
@@ -34,7 +34,7 @@ Minimum WE pulse (high, at the pin; WE through buf_4, D through buf_4): tt 114.8
 |---|---|---|
 | tt_025C_1v80 | 0.275 | - / 80.5 |
 | ss_100C_1v60 | 1.74 | - / 110.6 |
-| ff_n40C_1v95 | 2.47e+04 | - / 59.0 |
+| ff_n40C_1v95 | 2.47e+04 | - / 58.8 |
 
 Beside sky130_fd_sc_hd__xnor2_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -21,16 +21,16 @@ Table centre: input slew 0.1225 ns, load 34.64 fF (tables: 7 slews 0.01-1.5 ns x
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 172.8 | 231.2 | 66.7 | 93.5 | 74.6 |
-| A->X combinational | fall | 175.5 | 226.4 | 61.2 | -11.5 | -8.3 |
+| A->X combinational | rise | 172.6 | 230.8 | 66.9 | 93.7 | 74.7 |
+| A->X combinational | fall | 175.3 | 226.0 | 61.4 | -11.5 | -8.2 |
 
-Clock cell: pfets sized for equal rise and fall delay at tt (limit 1 +- 0.02, char/balance.tcl); A->X rise / fall at the table centre: tt 172.8 / 175.5 ps (0.985); ss 231.2 / 226.4 ps (1.021).
+Clock cell: pfets sized for equal rise and fall delay at tt (limit 1 +- 0.02, char/balance.tcl); A->X rise / fall at the table centre: tt 172.6 / 175.3 ps (0.985); ss 230.8 / 226.0 ps (1.021).
 
 | corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
 |---|---|---|
-| tt_025C_1v80 | 1.66 | 172.8 / 175.5 |
-| ss_100C_1v60 | 7.79 | 231.2 / 226.4 |
-| ff_n40C_1v95 | 0.495 | 136.8 / 144.2 |
+| tt_025C_1v80 | 1.66 | 172.6 / 175.3 |
+| ss_100C_1v60 | 7.79 | 230.8 / 226.0 |
+| ff_n40C_1v95 | 0.495 | 136.7 / 144.2 |
 
 Beside sky130_fd_sc_hd__clkbuf_4 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

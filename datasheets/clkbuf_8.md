@@ -15,22 +15,22 @@ Function: X = A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 7.87 / 7.88 | 7.77 / 7.78 |
+| A | 7.87 / 7.88 | 7.79 / 7.78 |
 
 Table centre: input slew 0.1225 ns, load 69.28 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 4-1200 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 175.0 | 230.4 | 74.5 | 178.7 | 142.3 |
-| A->X combinational | fall | 174.6 | 223.5 | 64.0 | -28.0 | -21.1 |
+| A->X combinational | rise | 174.8 | 230.1 | 74.9 | 178.8 | 142.4 |
+| A->X combinational | fall | 174.5 | 223.2 | 64.3 | -27.6 | -20.7 |
 
-Clock cell: pfets sized for equal rise and fall delay at tt (limit 1 +- 0.02, char/balance.tcl); A->X rise / fall at the table centre: tt 175.0 / 174.6 ps (1.003); ss 230.4 / 223.5 ps (1.031).
+Clock cell: pfets sized for equal rise and fall delay at tt (limit 1 +- 0.02, char/balance.tcl); A->X rise / fall at the table centre: tt 174.8 / 174.5 ps (1.002); ss 230.1 / 223.2 ps (1.031).
 
 | corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
 |---|---|---|
-| tt_025C_1v80 | 3.18 | 175.0 / 174.6 |
-| ss_100C_1v60 | 15.2 | 230.4 / 223.5 |
-| ff_n40C_1v95 | 0.927 | 140.3 / 143.8 |
+| tt_025C_1v80 | 3.18 | 174.8 / 174.5 |
+| ss_100C_1v60 | 15.2 | 230.1 / 223.2 |
+| ff_n40C_1v95 | 0.927 | 140.1 / 143.8 |
 
 Beside sky130_fd_sc_hd__clkbuf_8 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -15,22 +15,22 @@ Function: X = A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 3.94 / 3.94 | 3.87 / 3.87 |
+| A | 3.94 / 3.95 | 3.88 / 3.87 |
 
 Table centre: input slew 0.1225 ns, load 34.64 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 2-600 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 191.8 | 263.7 | 90.5 | 86.9 | 69.5 |
-| A->X combinational | fall | 189.9 | 248.2 | 61.1 | -14.3 | -10.9 |
+| A->X combinational | rise | 191.6 | 263.1 | 91.0 | 86.9 | 69.5 |
+| A->X combinational | fall | 189.7 | 247.4 | 61.2 | -14.3 | -10.1 |
 
-Clock cell: pfets sized for equal rise and fall delay at tt (limit 1 +- 0.02, char/balance.tcl); A->X rise / fall at the table centre: tt 191.8 / 189.9 ps (1.010); ss 263.7 / 248.2 ps (1.063).
+Clock cell: pfets sized for equal rise and fall delay at tt (limit 1 +- 0.02, char/balance.tcl); A->X rise / fall at the table centre: tt 191.6 / 189.7 ps (1.010); ss 263.1 / 247.4 ps (1.064).
 
 | corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
 |---|---|---|
-| tt_025C_1v80 | 0.0228 | 191.8 / 189.9 |
-| ss_100C_1v60 | 0.0335 | 263.7 / 248.2 |
-| ff_n40C_1v95 | 0.0384 | 152.8 / 161.1 |
+| tt_025C_1v80 | 0.0228 | 191.6 / 189.7 |
+| ss_100C_1v60 | 0.0335 | 263.1 / 247.4 |
+| ff_n40C_1v95 | 0.0384 | 152.6 / 160.8 |
 
 Beside sky130_fd_sc_hd__clkbuf_4 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

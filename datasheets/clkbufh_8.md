@@ -15,22 +15,22 @@ Function: X = A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 7.58 / 7.58 | 7.43 / 7.43 |
+| A | 7.58 / 7.57 | 7.44 / 7.44 |
 
 Table centre: input slew 0.1225 ns, load 69.28 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 4-1200 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->X combinational | rise | 194.3 | 263.4 | 92.3 | 173.8 | 138.7 |
-| A->X combinational | fall | 194.8 | 252.6 | 64.8 | -29.6 | -22.8 |
+| A->X combinational | rise | 194.1 | 263.2 | 92.4 | 173.9 | 138.7 |
+| A->X combinational | fall | 194.7 | 252.1 | 64.9 | -30.7 | -23.1 |
 
-Clock cell: pfets sized for equal rise and fall delay at tt (limit 1 +- 0.02, char/balance.tcl); A->X rise / fall at the table centre: tt 194.3 / 194.8 ps (0.997); ss 263.4 / 252.6 ps (1.043).
+Clock cell: pfets sized for equal rise and fall delay at tt (limit 1 +- 0.02, char/balance.tcl); A->X rise / fall at the table centre: tt 194.1 / 194.7 ps (0.997); ss 263.2 / 252.1 ps (1.044).
 
 | corner | leakage nW (mean over the input states, .op) | A->X rise / fall ps (table centre) |
 |---|---|---|
-| tt_025C_1v80 | 0.0454 | 194.3 / 194.8 |
-| ss_100C_1v60 | 0.0614 | 263.4 / 252.6 |
-| ff_n40C_1v95 | 0.0757 | 156.2 / 165.8 |
+| tt_025C_1v80 | 0.0454 | 194.1 / 194.7 |
+| ss_100C_1v60 | 0.0614 | 263.2 / 252.1 |
+| ff_n40C_1v95 | 0.0757 | 156.0 / 165.6 |
 
 Beside sky130_fd_sc_hd__clkbuf_8 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -21,16 +21,16 @@ Table centre: input slew 0.1225 ns, load 34.64 fF (tables: 7 slews 0.01-1.5 ns x
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->Y combinational | rise | 90.8 | 104.8 | 70.4 | 100.1 | 79.2 |
-| A->Y combinational | fall | 91.1 | 119.1 | 62.1 | -69.7 | -53.9 |
+| A->Y combinational | rise | 90.8 | 104.8 | 71.6 | 100.4 | 79.1 |
+| A->Y combinational | fall | 91.0 | 119.0 | 62.6 | -69.6 | -53.8 |
 
-Clock cell: pfets sized for equal rise and fall delay at tt (limit 1 +- 0.02, char/balance.tcl); A->Y rise / fall at the table centre: tt 90.8 / 91.1 ps (0.996); ss 104.8 / 119.1 ps (0.880).
+Clock cell: pfets sized for equal rise and fall delay at tt (limit 1 +- 0.02, char/balance.tcl); A->Y rise / fall at the table centre: tt 90.8 / 91.0 ps (0.998); ss 104.8 / 119.0 ps (0.881).
 
 | corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
 |---|---|---|
-| tt_025C_1v80 | 1.31 | 90.8 / 91.1 |
-| ss_100C_1v60 | 6.19 | 104.8 / 119.1 |
-| ff_n40C_1v95 | 0.39 | 80.4 / 68.8 |
+| tt_025C_1v80 | 1.31 | 90.8 / 91.0 |
+| ss_100C_1v60 | 6.19 | 104.8 / 119.0 |
+| ff_n40C_1v95 | 0.39 | 80.5 / 68.6 |
 
 Beside sky130_fd_sc_hd__clkinv_4 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

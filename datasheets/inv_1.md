@@ -15,20 +15,20 @@ Function: Y = !A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 3.26 / 3.26 | 3.22 / 3.22 |
+| A | 3.26 / 3.25 | 3.21 / 3.22 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->Y combinational | rise | 119.3 | 140.7 | 103.9 | 23.5 | 18.7 |
-| A->Y combinational | fall | 87.5 | 115.6 | 62.2 | -15.3 | -11.8 |
+| A->Y combinational | rise | 119.3 | 140.5 | 104.9 | 23.6 | 18.6 |
+| A->Y combinational | fall | 87.4 | 115.5 | 62.6 | -15.3 | -11.8 |
 
 | corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
 |---|---|---|
-| tt_025C_1v80 | 0.256 | 119.3 / 87.5 |
-| ss_100C_1v60 | 1.42 | 140.7 / 115.6 |
-| ff_n40C_1v95 | 0.0606 | 108.8 / 64.8 |
+| tt_025C_1v80 | 0.256 | 119.3 / 87.4 |
+| ss_100C_1v60 | 1.42 | 140.5 / 115.5 |
+| ff_n40C_1v95 | 0.0606 | 108.9 / 64.8 |
 
 Beside sky130_fd_sc_hd__inv_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

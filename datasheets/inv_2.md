@@ -15,20 +15,20 @@ Function: Y = !A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 5.10 / 5.10 | 5.02 / 5.02 |
+| A | 5.10 / 5.10 | 5.02 / 5.01 |
 
 Table centre: input slew 0.1225 ns, load 17.32 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 1-300 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->Y combinational | rise | 118.7 | 139.4 | 101.5 | 43.3 | 34.4 |
-| A->Y combinational | fall | 84.2 | 109.3 | 60.6 | -30.1 | -23.4 |
+| A->Y combinational | rise | 118.7 | 139.5 | 102.5 | 43.4 | 34.6 |
+| A->Y combinational | fall | 84.1 | 109.2 | 61.2 | -30.1 | -23.3 |
 
 | corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
 |---|---|---|
-| tt_025C_1v80 | 0.337 | 118.7 / 84.2 |
-| ss_100C_1v60 | 1.58 | 139.4 / 109.3 |
-| ff_n40C_1v95 | 0.102 | 106.3 / 65.4 |
+| tt_025C_1v80 | 0.337 | 118.7 / 84.1 |
+| ss_100C_1v60 | 1.58 | 139.5 / 109.2 |
+| ff_n40C_1v95 | 0.102 | 106.4 / 65.3 |
 
 Beside sky130_fd_sc_hd__inv_2 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -21,14 +21,14 @@ Table centre: input slew 0.1225 ns, load 34.64 fF (tables: 7 slews 0.01-1.5 ns x
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->Y combinational | rise | 117.4 | 136.9 | 100.9 | 82.9 | 65.8 |
-| A->Y combinational | fall | 83.1 | 107.6 | 60.4 | -62.8 | -48.9 |
+| A->Y combinational | rise | 117.5 | 136.9 | 101.9 | 83.0 | 65.8 |
+| A->Y combinational | fall | 82.9 | 107.5 | 60.8 | -62.7 | -48.9 |
 
 | corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
 |---|---|---|
-| tt_025C_1v80 | 0.674 | 117.4 / 83.1 |
-| ss_100C_1v60 | 3.15 | 136.9 / 107.6 |
-| ff_n40C_1v95 | 0.203 | 105.6 / 64.7 |
+| tt_025C_1v80 | 0.674 | 117.5 / 82.9 |
+| ss_100C_1v60 | 3.15 | 136.9 / 107.5 |
+| ff_n40C_1v95 | 0.203 | 105.7 / 64.7 |
 
 Beside sky130_fd_sc_hd__inv_4 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

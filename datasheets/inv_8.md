@@ -15,20 +15,20 @@ Function: Y = !A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 19.47 / 19.49 | 19.14 / 19.16 |
+| A | 19.48 / 19.49 | 19.15 / 19.15 |
 
 Table centre: input slew 0.1225 ns, load 69.28 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 4-1200 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->Y combinational | rise | 122.3 | 142.1 | 104.4 | 165.7 | 131.4 |
-| A->Y combinational | fall | 87.5 | 111.9 | 62.3 | -125.2 | -97.7 |
+| A->Y combinational | rise | 122.4 | 142.3 | 105.0 | 165.8 | 131.3 |
+| A->Y combinational | fall | 87.3 | 111.8 | 62.9 | -125.1 | -97.6 |
 
 | corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
 |---|---|---|
-| tt_025C_1v80 | 1.35 | 122.3 / 87.5 |
-| ss_100C_1v60 | 6.3 | 142.1 / 111.9 |
-| ff_n40C_1v95 | 0.406 | 110.3 / 69.4 |
+| tt_025C_1v80 | 1.35 | 122.4 / 87.3 |
+| ss_100C_1v60 | 6.3 | 142.3 / 111.8 |
+| ff_n40C_1v95 | 0.406 | 110.4 / 69.1 |
 
 Beside sky130_fd_sc_hd__inv_8 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -15,20 +15,20 @@ Function: Y = !A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 3.60 / 3.61 | 3.54 / 3.54 |
+| A | 3.61 / 3.60 | 3.54 / 3.54 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->Y combinational | rise | 123.0 | 149.9 | 88.3 | 24.7 | 19.7 |
-| A->Y combinational | fall | 89.5 | 118.4 | 62.8 | -15.3 | -11.8 |
+| A->Y combinational | rise | 122.9 | 150.1 | 89.7 | 24.7 | 19.6 |
+| A->Y combinational | fall | 89.4 | 118.3 | 63.3 | -15.3 | -11.8 |
 
 | corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
 |---|---|---|
-| tt_025C_1v80 | 0.00458 | 123.0 / 89.5 |
-| ss_100C_1v60 | 0.0084 | 149.9 / 118.4 |
-| ff_n40C_1v95 | 0.00784 | 110.7 / 66.5 |
+| tt_025C_1v80 | 0.00458 | 122.9 / 89.4 |
+| ss_100C_1v60 | 0.0084 | 150.1 / 118.3 |
+| ff_n40C_1v95 | 0.00784 | 110.7 / 66.3 |
 
 Beside sky130_fd_sc_hd__inv_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -15,20 +15,20 @@ Function: Y = !A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 5.05 / 5.05 | 4.94 / 4.95 |
+| A | 5.05 / 5.04 | 4.94 / 4.94 |
 
 Table centre: input slew 0.1225 ns, load 17.32 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 1-300 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->Y combinational | rise | 144.7 | 177.5 | 115.6 | 42.9 | 34.3 |
-| A->Y combinational | fall | 84.4 | 109.6 | 60.8 | -29.6 | -22.9 |
+| A->Y combinational | rise | 144.9 | 177.9 | 116.1 | 43.0 | 34.2 |
+| A->Y combinational | fall | 84.3 | 109.5 | 61.0 | -29.6 | -22.9 |
 
 | corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
 |---|---|---|
-| tt_025C_1v80 | 0.00469 | 144.7 / 84.4 |
-| ss_100C_1v60 | 0.0114 | 177.5 / 109.6 |
-| ff_n40C_1v95 | 0.007 | 132.0 / 65.7 |
+| tt_025C_1v80 | 0.00469 | 144.9 / 84.3 |
+| ss_100C_1v60 | 0.0114 | 177.9 / 109.5 |
+| ff_n40C_1v95 | 0.007 | 132.1 / 65.6 |
 
 Beside sky130_fd_sc_hd__inv_2 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -15,20 +15,20 @@ Function: Y = !A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 9.78 / 9.79 | 9.56 / 9.57 |
+| A | 9.78 / 9.78 | 9.57 / 9.57 |
 
 Table centre: input slew 0.1225 ns, load 34.64 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 2-600 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->Y combinational | rise | 142.6 | 173.8 | 113.4 | 82.2 | 65.5 |
-| A->Y combinational | fall | 83.3 | 107.9 | 60.5 | -61.8 | -48.1 |
+| A->Y combinational | rise | 142.5 | 173.9 | 113.8 | 82.4 | 65.5 |
+| A->Y combinational | fall | 83.2 | 107.7 | 61.1 | -61.7 | -48.1 |
 
 | corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
 |---|---|---|
-| tt_025C_1v80 | 0.00938 | 142.6 / 83.3 |
-| ss_100C_1v60 | 0.016 | 173.8 / 107.9 |
-| ff_n40C_1v95 | 0.014 | 130.6 / 65.0 |
+| tt_025C_1v80 | 0.00938 | 142.5 / 83.2 |
+| ss_100C_1v60 | 0.016 | 173.9 / 107.7 |
+| ff_n40C_1v95 | 0.014 | 130.6 / 64.7 |
 
 Beside sky130_fd_sc_hd__inv_4 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

@@ -15,20 +15,20 @@ Function: Y = !A.
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 19.28 / 19.29 | 18.85 / 18.87 |
+| A | 19.29 / 19.29 | 18.86 / 18.86 |
 
 Table centre: input slew 0.1225 ns, load 69.28 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 4-1200 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->Y combinational | rise | 148.1 | 179.9 | 117.6 | 164.2 | 130.8 |
-| A->Y combinational | fall | 87.6 | 112.0 | 62.4 | -123.2 | -96.1 |
+| A->Y combinational | rise | 148.3 | 180.4 | 118.4 | 164.3 | 130.5 |
+| A->Y combinational | fall | 87.5 | 111.9 | 63.0 | -123.1 | -96.0 |
 
 | corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
 |---|---|---|
-| tt_025C_1v80 | 0.0188 | 148.1 / 87.6 |
-| ss_100C_1v60 | 0.032 | 179.9 / 112.0 |
-| ff_n40C_1v95 | 0.028 | 135.9 / 69.6 |
+| tt_025C_1v80 | 0.0188 | 148.3 / 87.5 |
+| ss_100C_1v60 | 0.032 | 180.4 / 111.9 |
+| ff_n40C_1v95 | 0.028 | 136.0 / 69.3 |
 
 Beside sky130_fd_sc_hd__inv_8 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

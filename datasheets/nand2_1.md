@@ -17,23 +17,23 @@ Function: Y = !(A&B).
 
 | input | C tt fF (rise/fall) | C ss fF |
 |---|---|---|
-| A | 3.74 / 3.75 | 3.69 / 3.70 |
-| B | 3.64 / 3.62 | 3.59 / 3.57 |
+| A | 3.74 / 3.75 | 3.69 / 3.69 |
+| B | 3.64 / 3.61 | 3.59 / 3.58 |
 
 Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 7 loads 0.5-150 fF).
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| A->Y combinational | rise | 123.8 | 146.8 | 107.4 | 25.0 | 19.9 |
-| A->Y combinational | fall | 98.7 | 137.4 | 76.3 | -14.8 | -11.4 |
-| B->Y combinational | rise | 134.4 | 159.7 | 115.7 | 28.9 | 23.1 |
-| B->Y combinational | fall | 99.2 | 143.3 | 72.4 | -14.7 | -11.3 |
+| A->Y combinational | rise | 123.9 | 146.9 | 108.9 | 24.9 | 20.2 |
+| A->Y combinational | fall | 98.6 | 137.4 | 77.2 | -14.8 | -11.4 |
+| B->Y combinational | rise | 134.5 | 159.6 | 117.2 | 28.8 | 23.3 |
+| B->Y combinational | fall | 99.1 | 143.2 | 72.5 | -14.7 | -11.3 |
 
 | corner | leakage nW (mean over the input states, .op) | A->Y rise / fall ps (table centre) |
 |---|---|---|
-| tt_025C_1v80 | 0.258 | 123.8 / 98.7 |
-| ss_100C_1v60 | 1.42 | 146.8 / 137.4 |
-| ff_n40C_1v95 | 0.063 | 112.8 / 73.4 |
+| tt_025C_1v80 | 0.258 | 123.9 / 98.6 |
+| ss_100C_1v60 | 1.42 | 146.9 / 137.4 |
+| ff_n40C_1v95 | 0.063 | 112.8 / 73.2 |
 
 Beside sky130_fd_sc_hd__nand2_1 (both extracted, same slew and load, one ngspice session; reports/compare_hd.md):
 

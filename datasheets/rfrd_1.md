@@ -18,12 +18,12 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 
 | arc | edge | delay tt ps | delay ss ps | transition tt ps | internal energy tt fJ | internal energy ss fJ |
 |---|---|---|---|---|---|---|
-| RWL->RBL three_state_enable | fall | 99.6 | 139.2 | 82.7 | -14.2 | -11.2 |
-| B->RBL three_state_enable | fall | 99.6 | 144.8 | 78.7 | -14.2 | -11.2 |
+| RWL->RBL three_state_enable | fall | 99.5 | 139.2 | 84.3 | -14.2 | -11.2 |
+| B->RBL three_state_enable | fall | 99.5 | 144.8 | 79.2 | -14.2 | -11.2 |
 
 | corner | leakage nW (mean over the input states, .op) | RWL->RBL rise / fall ps (table centre) |
 |---|---|---|
-| tt_025C_1v80 | 0 | - / 99.6 |
+| tt_025C_1v80 | 0 | - / 99.5 |
 | ss_100C_1v60 | 0 | - / 139.2 |
 | ff_n40C_1v95 | 0 | - / 72.9 |
 
