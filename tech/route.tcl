@@ -67,3 +67,24 @@ proc route::tech_lef {src dst} {
 proc route::fmt {v} { return [format %.3f $v] }
 # layers of the table the router draws on (front-end layers are the cells')
 proc route::routed {layer} { return [expr {$layer in {li1 met1 met2 met3 met4 met5}}] }
+
+# The KLayout technology of the GDS merge (def2stream): sky130hd's, with a
+# block's own pins (DEF PINS) written as drawn metal.  sky130hd's writes them
+# on the pin purpose only (met3.pin 70/16), which the kit's deck does not see
+# as metal: a router wire that ends inside a pin is then a stub below the
+# metal's minimum area (gcd on met3: KLayout m3.6, 0.13 um2), while the router
+# and Magic take the pin shape as the metal it is.  Labels stay (.label).
+# EXTRA: {pattern replacement ...} further substitutions (the rowtest flow's
+# LEF list and base path).
+proc route::merge_lyt {src dst {extra {}}} {
+    set f [open $src]; set t [read $f]; close $f
+    foreach {k v} {suffix .drawing datatype 20} {
+        if {![regsub "<special-pins-$k-string>\[^<\]*</special-pins-$k-string>" $t "<special-pins-$k-string>$v</special-pins-$k-string>" t]} {
+            error "$src: no special-pins-$k-string"
+        }
+    }
+    foreach {p r} $extra { regsub $p $t $r t }
+    set tmp $dst.tmp
+    set f [open $tmp w]; puts -nonewline $f $t; close $f
+    file rename -force $tmp $dst
+}

@@ -84,6 +84,12 @@ test "damage: a platform copy on the kit's own tech LEF (no rule-table margins) 
     expect {$code == 1 && [string match "*not the tech LEF tech/route.tcl writes*" $out]} "check passed or said: $out"
 }
 
+test "damage: a platform copy that merges the GDS with sky130hd's own technology (pins on the pin purpose only) fails the check" {
+    set d [damaged_platform lyt "export KLAYOUT_TECH_FILE = $::env(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt"]
+    lassign [run tclsh $pcheck $d] code out
+    expect {$code == 1 && [string match "*not the GDS merge technology tech/route.tcl writes*" $out]} "check passed or said: $out"
+}
+
 test "platform: dont_use is read off the Liberty: every domino, array and physical cell, no static gate" {
     set mk [readfile $root/build/platform/nodelint/platform.mk]
     expect {[regexp -line {^export DONT_USE_CELLS = (.*)$} $mk -> du]} "platform.mk: no DONT_USE_CELLS"

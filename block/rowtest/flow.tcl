@@ -186,11 +186,11 @@ dict set res route_rpt_violations [route_viol $out/route_drc.rpt]
 
 # 2. merged GDS: def2stream with a .lyt made from the ORFS sky130hd one, the
 #    LEF list pointing at the tech LEF and our merged LEF
-set f [open $env(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt]; set lyt [read $f]; close $f
-regsub {<lef-files>[^<]*</lef-files>} $lyt "<lef-files>$tlef</lef-files><lef-files>$root/lib/nodelint.lef</lef-files>" lyt
-regsub {<base-path>[^<]*</base-path>} $lyt "<base-path>$out</base-path>" lyt
-regsub {<layer-properties_file>[^<]*</layer-properties_file>} $lyt {<layer-properties_file/>} lyt
-set f [open $out/$top.lyt w]; puts -nonewline $f $lyt; close $f
+#    (tech/route.tcl route::merge_lyt: the block's pins as drawn metal)
+route::merge_lyt $env(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt $out/$top.lyt [list \
+    {<lef-files>[^<]*</lef-files>} "<lef-files>$tlef</lef-files><lef-files>$root/lib/nodelint.lef</lef-files>" \
+    {<base-path>[^<]*</base-path>} "<base-path>$out</base-path>" \
+    {<layer-properties_file>[^<]*</layer-properties_file>} {<layer-properties_file/>}]
 set gdsin [join [lmap c $leaf { set _ $root/build/$c/$c.gds }] " "]
 lassign [timed merge {
     sh $out/merge.log klayout -zz -rd design_name=$top -rd in_def=$out/$top.def -rd in_files=$gdsin \

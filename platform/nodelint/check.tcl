@@ -18,7 +18,7 @@ if {![file exists $pdir/config.mk]} { fail "platform check: $pdir/config.mk: mis
 if {![info exists env(FLOW_HOME)]} { fail "platform check: FLOW_HOME is not set" 2 }
 
 # the variables as ORFS reads them: config.mk included with PLATFORM_DIR set
-set vars {PLACE_SITE TECH_LEF SC_LEF LIB_FILES GDS_FILES TAP_CELL_NAME FILL_CELLS TIEHI_CELL_AND_PORT TIELO_CELL_AND_PORT MAKE_TRACKS}
+set vars {PLACE_SITE TECH_LEF KLAYOUT_TECH_FILE SC_LEF LIB_FILES GDS_FILES TAP_CELL_NAME FILL_CELLS TIEHI_CELL_AND_PORT TIELO_CELL_AND_PORT MAKE_TRACKS}
 set mk "PLATFORM_DIR := $pdir\nNL_ROOT := $root\ninclude $pdir/config.mk\nprint:\n"
 foreach v $vars { append mk "\t@echo '$v=\$($v)'\n" }
 foreach v {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} { unset -nocomplain env($v) }
@@ -63,6 +63,21 @@ if {![file exists $tlef]} {
     set f [open $want]; set b [read $f]; close $f
     file delete $want
     if {$a ne $b} { fault "$tlef: not the tech LEF tech/route.tcl writes (rule table's widths and spaces)" }
+}
+
+# GDS merge: exactly the technology route::merge_lyt writes (the block's pins
+# as drawn metal; sky130hd's own leaves them on the pin purpose only)
+set lyt [dict get $cfg KLAYOUT_TECH_FILE]
+set want [file join [file dirname $lyt] check_[file tail $lyt]]
+if {![file exists $lyt]} {
+    fault "$pdir: KLAYOUT_TECH_FILE $lyt: missing (make platform)"
+} elseif {[catch {route::merge_lyt $env(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt $want} err]} {
+    fault "platform check: $err"
+} else {
+    set f [open $lyt]; set a [read $f]; close $f
+    set f [open $want]; set b [read $f]; close $f
+    file delete $want
+    if {$a ne $b} { fault "$lyt: not the GDS merge technology tech/route.tcl writes (the block's pins as drawn metal)" }
 }
 
 # the cells the platform names are in the cell LEF

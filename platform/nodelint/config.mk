@@ -51,9 +51,10 @@ export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
 export RCX_RULES = $(NL_KIT_PLATFORM)/rcx_patterns.rules
 
 #-----------------------------------------------------
-# GDS merge: the sky130A layer map of sky130hd's KLayout technology
+# GDS merge: sky130hd's KLayout technology (the sky130A layer map) with the
+# block's pins written as drawn metal (KLAYOUT_TECH_FILE in platform.mk,
+# tech/route.tcl route::merge_lyt)
 #-----------------------------------------------------
-export KLAYOUT_TECH_FILE = $(NL_KIT_PLATFORM)/sky130hd.lyt
 
 # IR drop: our rails
 export PWR_NETS_VOLTAGES ?= VPWR 1.8

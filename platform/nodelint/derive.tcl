@@ -93,6 +93,7 @@ set lines [list \
     "export NL_ROW_H = [route::row_height]" \
     "export PLACE_SITE = $site" \
     "export TECH_LEF = $out/nodelint_route.tlef" \
+    "export KLAYOUT_TECH_FILE = $out/nodelint.lyt" \
     "export TAP_CELL_NAME = [lindex $taps 0]" \
     "export FILL_CELLS = $fills" \
     "export NL_ANTENNA_CELLS = $diodes" \
@@ -109,6 +110,7 @@ set lines [list \
 
 file mkdir $out
 if {[catch {route::tech_lef $kit_tlef $out/nodelint_route.tlef} err]} { fail "platform: $err" 2 }
+if {[catch {route::merge_lyt $env(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt $out/nodelint.lyt} err]} { fail "platform: $err" 2 }
 set f [open $out/platform.mk.tmp w]; puts $f [join $lines \n]; close $f
 file rename -force $out/platform.mk.tmp $out/platform.mk
 puts "platform: $out/platform.mk ([llength $dont_use] dont_use, site $site, tap [lindex $taps 0], fill $fills, antenna $diodes)"
