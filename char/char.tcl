@@ -127,6 +127,8 @@
 
 # char::corners, the signoff corners (the one list)
 source [file join [file dirname [file normalize [info script]]] corners.tcl]
+# spiceinit DIR: the .spiceinit of every ngspice run (one thread)
+source [file join [file dirname [file normalize [info script]]] .. flow spiceinit.tcl]
 namespace eval char {
     variable root [file normalize [file dirname [info script]]/..]
     # input-slew axis (ns, 20-80 %): 0.01 .. 1.5 geometric
@@ -683,10 +685,10 @@ proc char::session_decks {cname runs} {
     return $decks
 }
 
-# ngspice on each OUT/deck_<i>.cir in turn (the kit's spinit beside them);
+# ngspice on each OUT/deck_<i>.cir in turn (spiceinit beside them);
 # their logs, in order, in OUT/ngspice.log -> {log seconds}
 proc char::run_session {out decks} {
-    file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $out/.spiceinit
+    spiceinit $out
     foreach f [glob -nocomplain -directory $out deck_*.cir] { file delete $f }
     set t1 [clock milliseconds]
     set here [pwd]; cd $out

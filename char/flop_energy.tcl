@@ -90,7 +90,7 @@ proc char::fe::run {cname cells out} {
     lappend net "vdd vdd 0 $vdd"
     set deck "[join $net \n]\n.control\nset noaskquit\nsave [join $saves { }]\ntran 10p [char::fmt $tstop]n 0 20p\nset filetype=binary\nwrite fe.raw\necho FE_DONE\n.endc\n.end\n"
     char::writefile $out/fe.cir $deck
-    file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $out/.spiceinit
+    spiceinit $out
     set here [pwd]; cd $out
     catch {exec ngspice -b fe.cir > fe.log 2>@1}
     cd $here

@@ -231,7 +231,7 @@ if {[catch {
     set deck "[join $net \n]\n.control\nset noaskquit\nop\n[join $ops \n]\n"
     append deck "save [join $saves { }]\ntran 10p [char::fmt $tstop]n 0 50p\nset filetype=binary\nwrite functest.raw\necho FUNCTEST_DONE\n.endc\n.end\n"
     char::writefile $out/functest.cir $deck
-    file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $out/.spiceinit
+    spiceinit $out
     set here [pwd]; cd $out
     catch {exec ngspice -b functest.cir > functest.log 2>@1}
     cd $here

@@ -93,7 +93,7 @@ if {[catch {
         }
     } else {
     char::writefile $out/resim.cir $deck
-    file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $out/.spiceinit
+    spiceinit $out
     set here [pwd]; cd $out
     catch {exec ngspice -b resim.cir > resim.log 2>@1}
     cd $here

@@ -255,7 +255,7 @@ proc char::seq::simulate {cname cell S groups tstop out} {
     }
     append deck "echo SEQ_DONE\n.endc\n.end\n"
     char::writefile $out/deck.cir $deck
-    file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $out/.spiceinit
+    spiceinit $out
     set here [pwd]; cd $out
     catch {exec ngspice -b deck.cir > ngspice.log 2>@1}
     cd $here

@@ -42,3 +42,6 @@ proc lyrdb_summary {rdb} {
     }
     return [list $n $cats]
 }
+
+# spiceinit DIR: the .spiceinit of every ngspice run
+source [file join [file dirname [file normalize [info script]]] spiceinit.tcl]

@@ -139,7 +139,7 @@ test "sim damage: a ROM bit whose source contact is cut in the extracted netlist
     set dir $root/build/char/array/dmg
     file mkdir $dir
     writefile $dir/arr_rom_4x4_cut.pex.spice $bad
-    file copy -force $env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $dir/.spiceinit
+    spiceinit $dir
     dict set pex_override $pex $dir/arr_rom_4x4_cut.pex.spice
     lassign [run_deck $dir array_rom [deck_rom_array tt]] m dt
     lassign [rom_eval $m 1.80] ok

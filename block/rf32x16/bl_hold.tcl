@@ -19,6 +19,7 @@
 # make build/<cell>/<cell>.spice); the routed line's wire capacitance is left
 # out, which only speeds the droop: the bound is conservative.
 set root [file normalize [file dirname [info script]]/../..]
+source $root/flow/spiceinit.tcl
 
 namespace eval blh {
     # name: model section, temperature (C), supply (V), longest high phase run (s)
@@ -102,7 +103,7 @@ proc blh::bench {corner leak phase} {
     set out $::root/build/bl_hold/$corner[expr {$leak != 1 ? "_x$leak" : ""}][expr {$phase ne "" ? "_p$phase" : ""}]
     file delete -force $out
     writef $out/deck.cir [deck $corner $leak $tend]
-    file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $out/.spiceinit
+    spiceinit $out
     catch {exec sh -c "cd $out && ngspice -b deck.cir > ngspice.log 2>&1"}
     set r [dict create corner $corner leak $leak tend [expr {$tend - $tpre}]]
     foreach l [split [readf $out/ngspice.log] \n] {

@@ -30,6 +30,7 @@
 # state (every latch holding 0); input capacitance from the charge an input source delivers on an edge.
 set here [file normalize [file dirname [info script]]]
 set root [file normalize $here/../..]
+source $root/flow/spiceinit.tcl
 proc fail {msg {code 2}} { puts stderr "spice: $msg"; exit $code }
 proc readf {p} { if {![file exists $p]} { fail "$p: missing" }; set f [open $p]; set t [read $f]; close $f; return $t }
 proc writef {p t} { file mkdir [file dirname $p]; set f [open $p.tmp w]; puts -nonewline $f $t; close $f; file rename -force $p.tmp $p }
@@ -207,7 +208,7 @@ proc corner_deck {c} {
     set cd $sdir/spice/$c
     file delete -force $cd
     file mkdir $cd
-    file copy -force $env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $cd/.spiceinit
+    spiceinit $cd
     # sources: piecewise-linear per port from the cycle table
     set pw [dict create]
     proc add {pwv port t v} { upvar $pwv pw; dict lappend pw $port $t $v }

@@ -358,7 +358,7 @@ proc run_corner {corner} {
     lassign [dict get $corners $corner] lib temp vdd
     set dir $root/build/char/array/$corner
     file mkdir $dir
-    file copy -force $pdk/libs.tech/combined/spinit $dir/.spiceinit
+    spiceinit $dir
     set res [dict create corner $corner vdd $vdd temp $temp]
     set md "# Array cells after extraction: $corner\n\n"
     append md "Corner $corner: `.lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $lib`, $temp C, VDD $vdd V.\n"

@@ -314,7 +314,7 @@ proc bench {corner quick} {
     foreach vv $bn::vtc { lassign $vv name node; append d "wrdata $out/$name.dat v($node)\n" }
     append d "quit\n.endc\n.end\n"
     writef $out/deck.cir $d
-    file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $out/.spiceinit
+    spiceinit $out
     set t0 [clock milliseconds]
     catch {exec sh -c "cd $out && ngspice -b deck.cir > ngspice.log 2>&1"}
     set dt [expr {([clock milliseconds] - $t0)/1000.0}]

@@ -483,7 +483,16 @@ ORFS does and refuses a site other than the template's (name or size), a cell LE
 another site, a tech LEF other than the one tech/route.tcl writes; block/gcd/flow.tcl
 runs it before ORFS. gcd runs flat (`OPENROAD_HIERARCHICAL` 0 on both libraries):
 with the hierarchical flow `read_spef` left 58-73 drivers of the routed block
-without parasitics.
+without parasitics. The GDS merge writes the block's own pins as drawn metal
+(tech/route.tcl `route::merge_lyt`; sky130hd's technology leaves them on the pin purpose,
+and a router wire ending inside a pin was then a met3 stub below minimum area for the
+kit's deck).
+
+ORFS's gcd through the platform (`make gcd`, the CI design; reports/blocks.md beside
+sky130hd through the same ORFS): routed with 0 violations, Magic 0 / KLayout 0 on the
+merged GDS, LVS match; shortest closing period 2.76 ns at tt against 3.88 ns (0.71x) and
+4.06 against 7.71 ns at ss; cell area 10,002 against 4,359 um2 (2.29x, UNMET gcd-area);
+synthesis maps its enable flip-flops onto dfxtp_1 and a mux2_1.
 
 ## Tools used where they lie
 

@@ -25,5 +25,4 @@ not here, and on a row here with a field missing.
 | lint-lib-speed | nodelint --lib, every check and all-pairs abutment, 2 cores | < 30 s | 220 s wall, 216 s CPU for 51 cells at host load 27 (geometry 3.8 s, abutment composite 214.5 s); the composite draws each seam once (one chain in rows of one tap span, a pair and its mirror image one seam): make's build/drc/abut.drc 192 s wall / 212 s CPU against 701 s / 684 s for the pair rows at load 25 (NL_JOBS=2, two cores), Magic drc(full) the larger part | 2 cores (taskset -c 0,1), host load 27 | `taskset -c 0,1 tclsh nodelint/nodelint -q --lib --no-reuse` | 15 |
 | hd-lint-speed | nodelint on every sky130_fd_sc_hd cell with abutment, 2 cores | < 60 s | 371 s wall, 293 s CPU at host load 25 (79-105 s wall at load 15-19 before); same session on taskset -c 4,5: 313 s / 344 s CPU with four self-abutment rows, 284 s / 291 s with three (geometry about 40 s, Magic about 145 s, KLayout about 90 s wall) | 2 cores (taskset -c 0,1), host load 25 | taskset -c 0,1 make nodelint-hd | 15 |
 | ci-time | .ci/run from a fresh clone, taskset -c 0,1 | < 20 min | 54 min (3,260 s, the CI run of the last stop, 31 failing on stale views); since then the cells between taps are checked in one composite, ngspice runs one OpenMP thread per session and each characterization deck holds at most 24 circuits | 2 cores | taskset -c 0,1 .ci/run | 16 | taskset -c 0,1 .ci/run | 16 |
-| gcd-period | gcd shortest closing clock period at tt, ours / sky130_fd_sc_hd, same ORFS (routed block, STA with its parasitics) | <= 0.80 | gcd not run: the Liberty has no flip-flop yet (synthesis stops at $_DFFE_PP_); gcd_step (combinational gcd step, implemented at 3.0 ns): 0.96 (3.79 / 3.96 ns) tt, 0.70 (5.41 / 7.75 ns) ss | tt_025C_1v80, routed, OpenRCX | make gcd; make gcd-hd; make blocks-report (reports/blocks.md) | 13 |
-| gcd-area | gcd cell area (logic cells), ours / sky130_fd_sc_hd, same ORFS | <= 2x | gcd not run (no flip-flop in the Liberty); gcd_step 2.38x (7204 / 3032 um2) | - | make gcd; make gcd-hd; make blocks-report (reports/blocks.md) | 13 |
+| gcd-area | gcd cell area (logic cells), ours / sky130_fd_sc_hd, same ORFS | <= 2x | 2.29x (10002 / 4359 um2; 570 / 448 instances); the 16-track cells at the template's height are 2-3.4x the kit's area cell for cell (reports/compare_hd.md), the shorter period (0.71x at tt) was met; gcd_step 1.87x (5680 / 3032 um2) | - | make gcd; make gcd-hd; make blocks-report (reports/blocks.md) | 13 |
