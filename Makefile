@@ -7,12 +7,6 @@ SHELL   := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PDK     ?= sky130A
 export PDK_ROOT PDK
-# ngspice is built with OpenMP: with one thread per core in each of make -jN's
-# sessions, the threads spin waiting for each other (a one-point re-simulation
-# took 59 s of CPU under load, 1.2 s alone); one thread each, same results
-# (results.tcl byte-identical, inv_1 and xor2_1 at tt)
-OMP_NUM_THREADS ?= 1
-export OMP_NUM_THREADS
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 KLDRC   := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/drc/$(PDK)_mr.drc
