@@ -69,19 +69,22 @@ proc route::fmt {v} { return [format %.3f $v] }
 proc route::routed {layer} { return [expr {$layer in {li1 met1 met2 met3 met4 met5}}] }
 
 # The KLayout technology of the GDS merge (def2stream): sky130hd's, with a
-# block's own pins (DEF PINS) written as drawn metal.  sky130hd's writes them
-# on the pin purpose only (met3.pin 70/16), which the kit's deck does not see
-# as metal: a router wire that ends inside a pin is then a stub below the
-# metal's minimum area (gcd on met3: KLayout m3.6, 0.13 um2), while the router
-# and Magic take the pin shape as the metal it is.  Labels stay (.label).
-# EXTRA: {pattern replacement ...} further substitutions (the rowtest flow's
-# LEF list and base path).
+# block's own pins (DEF PINS, on the pin purpose, xx/16) also written as drawn
+# metal (xx/20): sky130hd's technology leaves them on the pin purpose only,
+# which the kit's deck does not see as metal, so a router wire ending inside a
+# pin was a stub below the metal's minimum area (gcd on met3: KLayout m3.6,
+# 0.13 um2) while the router and Magic take the pin shape as the metal it is.
+# The pin purpose stays (Magic makes the block's ports from it: without it
+# the rowtest block's LVS failed pin matching).  EXTRA: {pattern replacement
+# ...} further substitutions (the rowtest flow's LEF list and base path).
 proc route::merge_lyt {src dst {extra {}}} {
     set f [open $src]; set t [read $f]; close $f
-    foreach {k v} {suffix .drawing datatype 20} {
-        if {![regsub "<special-pins-$k-string>\[^<\]*</special-pins-$k-string>" $t "<special-pins-$k-string>$v</special-pins-$k-string>" t]} {
-            error "$src: no special-pins-$k-string"
-        }
+    set add {}
+    foreach {- lay l} [regexp -all -inline {'((?:li1|met[1-5])\.pin) : (\d+)/16'} $t] {
+        lappend add "'+$lay : $l/20'"
+    }
+    if {[llength $add] != 6 || ![regsub {(<layer-map>layer_map\('[^<]*')\)</layer-map>} $t "\\1;[join $add {;}])</layer-map>" t]} {
+        error "$src: no layer map with the pin purpose of li1 and met1-met5"
     }
     foreach {p r} $extra { regsub $p $t $r t }
     set tmp $dst.tmp
