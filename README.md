@@ -483,10 +483,11 @@ ORFS does and refuses a site other than the template's (name or size), a cell LE
 another site, a tech LEF other than the one tech/route.tcl writes; block/gcd/flow.tcl
 runs it before ORFS. gcd runs flat (`OPENROAD_HIERARCHICAL` 0 on both libraries):
 with the hierarchical flow `read_spef` left 58-73 drivers of the routed block
-without parasitics. The GDS merge writes the block's own pins as drawn metal
-(tech/route.tcl `route::merge_lyt`; sky130hd's technology leaves them on the pin purpose,
-and a router wire ending inside a pin was then a met3 stub below minimum area for the
-kit's deck).
+without parasitics. The GDS merge writes the block's own pins on the pin purpose and as drawn
+metal (tech/route.tcl `route::merge_lyt`; sky130hd's technology leaves them on the pin
+purpose only, and a router wire ending inside a pin was then a met3 stub below minimum
+area for the kit's deck; on drawing only, Magic made no ports of them and LVS failed pin
+matching).
 
 ORFS's gcd through the platform (`make gcd`, the CI design; reports/blocks.md beside
 sky130hd through the same ORFS): routed with 0 violations, Magic 0 / KLayout 0 on the
