@@ -986,9 +986,9 @@ module dor4_1 (X, CLK, A, B, C, D
   specify
     (CLK => X) = (0.10838, 0.25285);
     (A => X) = (0.10225, 0);
-    (B => X) = (0.10225, 0);
-    (C => X) = (0.10225, 0);
-    (D => X) = (0.10225, 0);
+    (B => X) = (0.10236, 0);
+    (C => X) = (0.10239, 0);
+    (D => X) = (0.10235, 0);
 `ifndef YOSYS
     $setup(A, posedge CLK, 0.000, notifier);
     $hold(posedge CLK, A, 0.120, notifier);

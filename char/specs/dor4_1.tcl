@@ -19,7 +19,9 @@ output X -function none
 domino CLK X -eval "A|B|C|D"
 arc CLK X positive_unate -when {A 1}
 arc A X positive_unate -stim {CLK 011 A 001}
-foreach p {B C D} { arc $p X positive_unate -stim [list CLK 011 $p 001] -like A }
+# each input measured on its own: copied from A (-like A), C and D at ff_n40C
+# at the slowest slew were 1.7 ps (20 %) slower than A's table said
+foreach p {B C D} { arc $p X positive_unate -stim [list CLK 011 $p 001] }
 # vectors: every data word is set with CLK low, then evaluated with CLK high
 set v {}
 for {set k 0} {$k < 16} {incr k} {

@@ -24,10 +24,12 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 | CLK->X rising_edge | rise | 108.4 | 151.8 | 39.2 | 38.3 | 30.9 |
 | CLK->X falling_edge | fall | 252.9 | 342.0 | 83.7 | 79.0 | 65.5 |
 | A->X combinational | rise | 102.2 | 136.9 | 39.4 | 45.3 | 37.2 |
+| B->X combinational | rise | 102.4 | 137.0 | 39.4 | 45.3 | 37.2 |
+| C->X combinational | rise | 102.4 | 137.0 | 39.4 | 45.3 | 37.2 |
 
 (first arcs shown; every arc is in cells/dor4_1/dor4_1_<corner>.lib)
 
-Input windows to CLK in ps (setup_rising / hold_rising of a falling input, setup_falling / hold_falling of a rising input; char/window.tcl): A tt: -100 / 120 / 100 / -60; A ss: -120 / 160 / 120 / -80.
+Input windows to CLK in ps (setup_rising / hold_rising of a falling input, setup_falling / hold_falling of a rising input; char/window.tcl): A tt: -100 / 120 / 100 / -60; A ss: -120 / 160 / 120 / -80; B tt: -100 / 120 / 100 / -60; B ss: -120 / 160 / 120 / -80; C tt: -100 / 120 / 100 / -60; C ss: -120 / 160 / 120 / -80; D tt: -100 / 120 / 100 / -60; D ss: -120 / 160 / 120 / -80.
 
 | corner | leakage nW (mean over the input states, .op) | CLK->X rise / fall ps (table centre) |
 |---|---|---|
