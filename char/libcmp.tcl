@@ -75,6 +75,18 @@ proc char::lib_parse {t} {
 
 # compare the measured points of run R (one cell) with the parsed Liberty L
 # (one cell's entry of lib_parse); returns a list of differences
+# two values the Liberty prints with %.5g (char::fmt) are the same figure:
+# equal, or one unit of the fifth significant digit apart (a value at the
+# rounding boundary prints either side of it from runs that agree to ~1e-12:
+# aoi22h_1's A2 fall capacitance at ss, 0.0045574 / 0.0045575)
+proc char::same_print {x v} {
+    if {$x == $v} { return 1 }
+    set m [expr {max(abs($x), abs($v))}]
+    if {$m == 0} { return 1 }
+    set unit [expr {pow(10, floor(log10($m)) - 4)}]
+    return [expr {abs($x - $v) <= 1.0001 * $unit}]
+}
+
 proc char::lib_check_points {L R rel abs {prel 0.05}} {
     # rel: delays, capacitance, leakage; prel: transitions and internal energy;
     # abs: capacitance and leakage; table values have their own floor (1 ps,
@@ -93,8 +105,10 @@ proc char::lib_check_points {L R rel abs {prel 0.05}} {
         if {![dict exists $R arcs $ai]} continue
         # each table point is its own circuit (char::cell_circuit), so a point
         # re-simulated alone is the characterization's own run: equal to the
-        # printed digit.  An arc declared -like another pin's carries that
-        # pin's tables: its own simulation is held to them within the tolerance
+        # printed digit (char::same_print: one unit of the fifth significant
+        # digit, where two runs round either side).  An arc declared -like
+        # another pin's carries that pin's tables: its own simulation is held
+        # to them within the tolerance
         set exact [expr {[dict get $a like] eq ""}]
         dict for {oe A} [dict get $R arcs $ai] {
             foreach {q tbl} [list delay cell_$oe trans ${oe}_transition energy ${oe}_power] {
@@ -108,7 +122,7 @@ proc char::lib_check_points {L R rel abs {prel 0.05}} {
                         if {$x eq ""} { lappend out "$tbl $from->$to \[$i,$j\]: not in the Liberty table"; continue }
                         set v [fmt $v]
                         set r [expr {$q in {energy trans} ? $prel : $rel}]
-                        if {$exact ? $x != $v : abs($x - $v) > $r*max(abs($x),abs($v)) + [dict get $tabs $q]} {
+                        if {$exact ? ![same_print $x $v] : abs($x - $v) > $r*max(abs($x),abs($v)) + [dict get $tabs $q]} {
                             lappend out "$tbl $from->$to \[$i,$j\]: Liberty $x, re-simulated $v"
                         }
                     }
@@ -139,7 +153,7 @@ proc char::lib_check_points {L R rel abs {prel 0.05}} {
         foreach rf {rise fall} v $pc {
             if {![dict exists $L caps $pin $rf]} { lappend out "$pin ${rf}_capacitance missing"; continue }
             set x [dict get $L caps $pin $rf]; set v [fmt $v]
-            if {$x != $v} { lappend out "$pin ${rf}_capacitance: Liberty $x, re-simulated $v" }
+            if {![same_print $x $v]} { lappend out "$pin ${rf}_capacitance: Liberty $x, re-simulated $v" }
         }
     }
     set lk [dict get $L leak]
@@ -152,13 +166,13 @@ proc char::lib_check_points {L R rel abs {prel 0.05}} {
     foreach s [dict get $R leak] e $lk {
         if {$s eq "" || $e eq ""} { lappend out "leakage state count differs"; break }
         set x [lindex $e 1]; set v [fmt [lindex $s 1]]
-        if {$x != $v} { lappend out "leakage [lindex $e 0]: Liberty $x, re-simulated $v" }
+        if {![same_print $x $v]} { lappend out "leakage [lindex $e 0]: Liberty $x, re-simulated $v" }
     }
     # the cell's leakage (what a reader without the states uses) is their mean
     if {[llength [dict get $R leak]] && [dict exists $L cleak]} {
         set v [fmt [expr {[tcl::mathop::+ {*}[lmap s [dict get $R leak] {lindex $s 1}]] / [llength [dict get $R leak]]}]]
         set x [dict get $L cleak]
-        if {$x != $v} { lappend out "cell_leakage_power: Liberty $x, re-simulated mean $v" }
+        if {![same_print $x $v]} { lappend out "cell_leakage_power: Liberty $x, re-simulated mean $v" }
     }
     return $out
 }

@@ -13,7 +13,8 @@
 #       edge) plus pin
 #       capacitance, every leakage state and the cell's mean leakage
 #       in one ngspice session and compare with the committed tables: equal
-#       to the printed digit, since each table point is a circuit of its own
+#       to the printed digit (within one unit of the fifth significant digit,
+#       char::same_print), since each table point is a circuit of its own
 #       (char::cell_circuit) and the point run simulates it exactly as the
 #       full run did (when all points shared one circuit, their time steps
 #       differed between the two runs: up to 18 % at the slowest slew with the
@@ -108,7 +109,7 @@ if {[catch {
                 set L [dict get [char::lib_parse [committed $c $corner]] $c]
                 foreach x [char::lib_check_points $L [dict get $res $c] $PREL $ABS $TREL] { lappend bad "$c: $x" }
             }
-            set tol "the printed digit (arcs -like another pin's: [expr {$PREL*100}] %, transition and internal energy [expr {$TREL*100}] %, + 1 ps / 0.1 fJ)"
+            set tol "the printed digit, one unit of the fifth (arcs -like another pin's: [expr {$PREL*100}] %, transition and internal energy [expr {$TREL*100}] %, + 1 ps / 0.1 fJ)"
             set nval "table points $char::points of every table:"
         }
         compare {
@@ -118,7 +119,7 @@ if {[catch {
             set parsed [char::lib_parse [char::readfile $lib]]
             if {![dict exists $parsed $c]} { error "verify: $lib: no cell $c" }
             foreach x [char::lib_check_points [dict get $parsed $c] [dict get $res $c] $PREL $ABS $TREL] { lappend bad "$c: $x" }
-            set tol "the printed digit (arcs -like another pin's: [expr {$PREL*100}] %, transition and internal energy [expr {$TREL*100}] %, + 1 ps / 0.1 fJ)"
+            set tol "the printed digit, one unit of the fifth (arcs -like another pin's: [expr {$PREL*100}] %, transition and internal energy [expr {$TREL*100}] %, + 1 ps / 0.1 fJ)"
         }
         default { error "verify: unknown mode $mode" }
     }
