@@ -13,21 +13,40 @@ Power: OpenROAD report_power (default activities) at tt, both libraries at the c
 longer of the two tt periods). Cell area and instances: logic cells (tap, fill and decap cells
 not counted).
 
-## gcd_step (implemented at 3.0 ns)
+## gcd (implemented at 2.0 ns)
 
 | figure | nodelint | sky130_fd_sc_hd | nodelint / hd |
 |---|---|---|---|
-| die (um) | 135.14 x 135.14 | 74.42 x 74.42 | 3.30 (area) |
-| cell area (um2) | 7204 | 3032 | 2.38 |
-| instances | 596 | 341 | 1.75 |
-| shortest closing period at tt (ns) | 3.79 | 3.96 | 0.96 |
-| shortest closing period at ss (ns) | 5.41 | 7.75 | 0.70 |
-| setup slack at 3.0 ns, tt / ss (ns) | -0.471 / -1.443 | -0.573 / -2.850 | |
-| power at 3.96 ns, tt (mW) | 0.639 | 0.526 | 1.21 |
-| leakage, tt (uW) | 0.277 | 0.00146 | 189.73 |
-| leakage, ss (uW) | 1.44 | 2.04 | 0.71 |
+| die (um) | 140.06 x 140.06 | 82.39 x 82.39 | 2.89 (area) |
+| cell area (um2) | 10002 | 4359 | 2.29 |
+| instances | 570 | 448 | 1.27 |
+| shortest closing period at tt (ns) | 2.76 | 3.88 | 0.71 |
+| shortest closing period at ss (ns) | 4.06 | 7.71 | 0.53 |
+| setup slack at 2.0 ns, tt / ss (ns) | -0.605 / -1.645 | -1.503 / -5.211 | |
+| power at 3.88 ns, tt (mW) | 2.15 | 2.1 | 1.02 |
+| leakage, tt (uW) | 0.282 | 0.00185 | 152.43 |
+| leakage, ss (uW) | 1.41 | 2.7 | 0.52 |
 | route DRC (violations) | 0 | 0 | |
 | merged GDS DRC, Magic drc(full) / KLayout | 0 / 0 | not run | |
 | LVS (netgen, hand CDLs) | match | not run | |
 
-Our cells in the routed gcd_step: buf_1, buf_16, buf_2, buf_4, buf_8, bufh_4, inv_1, inv_2, inv_4, invh_4, mux2_1, nand2_1, nor2_1, xnor2_1, xor2_1.
+Our cells in the routed gcd: and2_1, aoi21_1, aoi21h_1, aoi22h_1, buf_1, buf_16, buf_2, buf_4, buf_8, bufh_16, bufh_2, bufh_4, bufh_8, clkbuf_4, clkbuf_8, clkbufh_8, dfxtp_1, inv_1, inv_2, inv_4, invh_1, invh_2, invh_4, mux2_1, nand2_1, nand2_2, nand2h_2, nand3_1, nand3h_1, nand4h_1, nor2_1, nor2_2, nor2h_1, nor2h_2, nor3_1, nor3h_1, oai21_1, oai21h_1, oai22_1, oai22h_1, or2_1, or2h_1, xnor2_1, xnor2h_1, xor2h_1.
+
+## gcd_step (implemented at 3.0 ns)
+
+| figure | nodelint | sky130_fd_sc_hd | nodelint / hd |
+|---|---|---|---|
+| die (um) | 118.42 x 118.42 | 74.42 x 74.42 | 2.53 (area) |
+| cell area (um2) | 5680 | 3032 | 1.87 |
+| instances | 407 | 341 | 1.19 |
+| shortest closing period at tt (ns) | 3.26 | 3.96 | 0.82 |
+| shortest closing period at ss (ns) | 4.74 | 7.75 | 0.61 |
+| setup slack at 3.0 ns, tt / ss (ns) | -0.154 / -1.044 | -0.573 / -2.850 | |
+| power at 3.96 ns, tt (mW) | 0.534 | 0.526 | 1.02 |
+| leakage, tt (uW) | 0.17 | 0.00146 | 116.44 |
+| leakage, ss (uW) | 0.883 | 2.04 | 0.43 |
+| route DRC (violations) | 0 | 0 | |
+| merged GDS DRC, Magic drc(full) / KLayout | 0 / 0 | not run | |
+| LVS (netgen, hand CDLs) | match | not run | |
+
+Our cells in the routed gcd_step: and2_1, aoi21_1, aoi21h_1, aoi22_1, buf_1, buf_16, buf_2, buf_4, buf_8, bufh_1, bufh_16, bufh_2, bufh_4, bufh_8, clkbufh_4, inv_1, inv_2, inv_4, inv_8, invh_2, invh_4, mux2_1, nand2_1, nand2_2, nand2h_1, nand2h_2, nand3_1, nand3h_1, nand4_1, nand4h_1, nor2_1, nor2_2, nor2h_1, nor2h_2, nor3_1, nor3h_1, oai21_1, oai21h_1, oai22_1, oai22h_1, or2_1, or2h_1, xnor2_1, xnor2h_1, xor2h_1.
