@@ -28,10 +28,19 @@ spec per cell in `char/specs/`), make targets in `mk/char.mk`, gates in
   with the full `sky130.lib.spice` section costs ~5 s per load and each
   further `source` of it in the same session is slower than the last (4 loads
   took 106 s). The circuits therefore include only the FET parameters and
-  `continuous/models_fet.spice` from the PDK (in place): 0.1 s per load, and
-  the same numbers as the full section (identical op current and delay of
-  inv_1). A circuit with another device (the kit's special_nfet in the hd
-  latch of the comparison) gets the full section.
+  `continuous/models_fet.spice` from the PDK: 0.1 s per load, and the same
+  numbers as the full section (identical op current and delay of inv_1); the
+  latter as a copy holding only the device families the circuit uses
+  (build/char/models/, 0.06 s per load, byte-identical results). A circuit
+  with another device (the kit's special_nfet in the hd latch of the
+  comparison) gets the full section. A session's circuits go in decks of at
+  most 24, one ngspice process each (a process slowed with every circuit it
+  had sourced: a point of 0.3 s took 7-9 s as the 150th).
+- Threads: every run's `.spiceinit` (flow/spiceinit.tcl) is the kit's spinit
+  with `set num_threads=1`. ngspice starts 2 OpenMP threads unless told (it
+  does not read OMP_NUM_THREADS); with two sessions on two cores the threads
+  spun on one core waiting for each other and a point of 0.3 s took 6 s.
+  Results are byte-identical with one thread.
 - Solver KLU, `trtol=1 reltol=1e-4`, 100 ps largest step: within 2 % of a
   2 ps-step run on every delay and transition of inv_1 and buf_16 (the
   default tolerances were up to 50 % off on fast output edges).
