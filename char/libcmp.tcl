@@ -1,6 +1,7 @@
 # Liberty comparison for the gates.
 #   char::lib_diff A B rel abs      token-by-token: every word equal, every
-#                                   number within rel*max(|a|,|b|) + abs;
+#                                   number within rel*max(|a|,|b|) + abs (rel
+#                                   "print": char::same_print);
 #                                   returns a list of differences (<= 10)
 #   char::lib_parse TEXT            our Liberty -> dict cell -> {leak caps tables}
 #   char::lib_drop_seq TEXT S       our Liberty without the groups char/seq.tcl
@@ -28,7 +29,7 @@ proc char::lib_diff {a b rel abs} {
         if {$x eq "cell" && [lindex $ta $i+1] eq "("} { set ctx [lindex $ta $i+2] }
         if {[lindex $ta $i+1] eq "(" && [regexp {^(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power|pin|timing|internal_power|leakage_power)$} $x]} { set grp $x }
         if {[isnum $x] && [isnum $y]} {
-            if {abs($x - $y) > $rel * max(abs($x), abs($y)) + $abs} {
+            if {$rel eq "print" ? ![same_print $x $y] : abs($x - $y) > $rel * max(abs($x), abs($y)) + $abs} {
                 lappend out "$ctx $grp: $x vs $y"
             }
         } elseif {$x ne $y} {
@@ -76,9 +77,11 @@ proc char::lib_parse {t} {
 # compare the measured points of run R (one cell) with the parsed Liberty L
 # (one cell's entry of lib_parse); returns a list of differences
 # two values the Liberty prints with %.5g (char::fmt) are the same figure:
-# equal, or one unit of the fifth significant digit apart (a value at the
-# rounding boundary prints either side of it from runs that agree to ~1e-12:
-# aoi22h_1's A2 fall capacitance at ss, 0.0045574 / 0.0045575)
+# equal, or one unit of the fifth significant digit apart.  ngspice is not
+# bit-for-bit repeatable (two CI runs of the same commit on one machine gave
+# aoi22_1's A2 capacitance at tt as 0.0047894 and 0.0047893), so a value at a
+# rounding boundary prints either side of it (also the point runs at ss:
+# aoi22h_1's A2 fall capacitance, 0.0045574 / 0.0045575)
 proc char::same_print {x v} {
     if {$x == $v} { return 1 }
     set m [expr {max(abs($x), abs($v))}]

@@ -3,9 +3,11 @@
 #
 #   tclsh char/verify.tcl full CORNER DIR CELL...
 #       DIR holds a full regeneration (char/run.tcl); every word of each
-#       regenerated file must equal the committed one, numbers included: the
-#       extraction is canonical and ngspice deterministic, so a regeneration
-#       is byte-identical (the differences are listed number by number).
+#       regenerated file must equal the committed one, numbers to the printed
+#       digit: one unit of the fifth significant digit (char::same_print), as
+#       ngspice is not bit-for-bit repeatable run to run and a value at a
+#       rounding boundary prints either side (the differences are listed
+#       number by number).
 #   tclsh char/verify.tcl points CORNER DIR CELL...
 #       re-simulate points of every table (its centre and the corner's share
 #       of its four corners, gate_points: dealt over the corners not
@@ -96,11 +98,11 @@ if {[catch {
                     set S [char::load_spec $c]
                     set a [char::lib_drop_seq $a $S]; set b [char::lib_drop_seq $b $S]
                 }
-                set d [char::lib_diff $a $b $REL 0]
+                set d [char::lib_diff $a $b print 0]
                 foreach x $d { lappend bad "$c: $x" }
                 incr nval [llength [lmap x [char::lib_tokens $b] {expr {[char::isnum $x] ? 1 : [continue]}}]]
             }
-            set tol [expr {$noseq ? "exact equality (sequential groups left out)" : "exact equality"}]
+            set tol [expr {$noseq ? "the printed digit, one unit of the fifth (sequential groups left out)" : "the printed digit, one unit of the fifth"}]
         }
         points {
             set char::points [expr {$pts ne "" ? $pts : [gate_points $corner]}]

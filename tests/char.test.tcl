@@ -207,7 +207,7 @@ test "damage: one leakage value off by 10x in one corner's files is caught (merg
 }
 
 # --- committed Liberty equals the regenerated one ---------------------------
-test "char: committed tt Liberty equals make check's regeneration number for number (the sequential groups left out)" {
+test "char: committed tt Liberty equals make check's regeneration number for number, to the printed digit (the sequential groups left out)" {
     set d $::root/build/char/check/tt_025C_1v80
     expect {[file exists $d/stamp]} "$d/stamp missing: make check did not characterize tt"
     lassign [run tclsh $::root/char/verify.tcl -noseq full tt_025C_1v80 $d {*}$::char_cells] code out
@@ -236,6 +236,22 @@ test "damage: make check's tt comparison flags a flip-flop's clock-to-Q delay ch
     expect {$code == 1 && [regexp {dfxtp_1: .*cell_rise} $out]} "a CK->Q cell_rise 1 % off was not flagged: $out"
     lassign [noseq_verdict setup {scale_first_value "timing_type : setup_rising;" 0.5}] code out
     expect {$code == 0} "the setup_rising group was not left out of the comparison: $out"
+}
+# the first value after key moved by n units of its fifth significant digit
+proc nudge_first_value {key n t} {
+    set a [string first $key $t]
+    if {$a < 0} { return $t }
+    set v [string first "values (" $t $a]
+    if {![regexp -indices -start $v {[-0-9.]+[eE]?[-+0-9]*} $t r]} { return $t }
+    set x [string range $t {*}$r]
+    set unit [expr {pow(10, floor(log10(abs($x))) - 4)}]
+    return [string replace $t {*}$r [char::fmt [expr {$x + $n * $unit}]]]
+}
+test "damage: the tt comparison takes one unit of the fifth significant digit (a rounding boundary) and flags two" {
+    lassign [noseq_verdict nudge1 {nudge_first_value "cell_rise (" 1}] code out
+    expect {$code == 0} "one unit of the fifth digit was flagged: $out"
+    lassign [noseq_verdict nudge2 {nudge_first_value "cell_rise (" 2}] code out
+    expect {$code == 1 && [regexp {dfxtp_1: .*cell_rise} $out]} "two units of the fifth digit were not flagged: $out"
 }
 test "damage: make views refuses make check's results (char/writelib.tcl, char/run.tcl -results without -check write nothing)" {
     set d $::root/build/char/dmg_views/dfxtp_1
