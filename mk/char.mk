@@ -14,8 +14,11 @@
 #                       (<corner>/corner.def, rewritten only when it changes:
 #                       a new or changed corner simulates that corner only)
 #   <cell>.lib          the Liberty written from results.tcl (CHAR_LIB, LEF)
-# Extraction is canonical (flow/pex.tcl) and ngspice is deterministic on the
-# same deck, so a regeneration is byte-identical to the last one.
+# Extraction is canonical (flow/pex.tcl); ngspice on the same deck agrees to
+# about 1e-12 but not bit for bit, so a regeneration equals the last one to the
+# printed digit except where a value sits on a rounding boundary of its fifth
+# significant digit (seen once in two CI runs: aoi22_1's A2 capacitance at
+# tt); the gates hold the committed files to that (char::same_print).
 # `make` (all) regenerates every view; `make test` does not (tests/char.test.tcl
 # compares the tt regeneration of make check with the committed files and
 # re-simulates selected points at the other corners, mk/chargate.mk).

@@ -40,7 +40,10 @@ spec per cell in `char/specs/`), make targets in `mk/char.mk`, gates in
   with `set num_threads=1`. ngspice starts 2 OpenMP threads unless told (it
   does not read OMP_NUM_THREADS); with two sessions on two cores the threads
   spun on one core waiting for each other and a point of 0.3 s took 6 s.
-  Results are byte-identical with one thread.
+  Results are byte-identical with one thread. ngspice is not bit-for-bit
+  repeatable run to run (two CI runs of one commit gave aoi22_1's A2
+  capacitance at tt as 0.0047894 and 0.0047893): the figures are stable to the
+  fifth significant digit within one unit, and the gates compare to that.
 - Solver KLU, `trtol=1 reltol=1e-4`, 100 ps largest step: within 2 % of a
   2 ps-step run on every delay and transition of inv_1 and buf_16 (the
   default tolerances were up to 50 % off on fast output edges).
