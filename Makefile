@@ -8,7 +8,8 @@ PDK_ROOT ?= /opt/pdk
 PDK     ?= sky130A
 export PDK_ROOT PDK
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
+# flow/util.tcl magic_cmd: the one Magic command line (address randomization off)
+MAGIC   := $(shell echo 'source flow/util.tcl; puts [magic_cmd]' | PDK_ROOT=$(PDK_ROOT) tclsh)
 KLDRC   := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/drc/$(PDK)_mr.drc
 
 ALL_CELLS := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.tcl)))))
@@ -41,7 +42,7 @@ build/$(1)/$(1).gds: cells/$(1)/$(1).tcl $(BUILDER)
 	@cp build/$(1)/$(1).lef cells/$(1)/$(1).lef
 	@echo "built $(1)"
 
-build/$(1)/$(1).spice: build/$(1)/$(1).gds flow/extract.tcl flow/pex.tcl
+build/$(1)/$(1).spice: build/$(1)/$(1).gds flow/extract.tcl flow/pex.tcl flow/util.tcl
 	@cd build/$(1) && NL_CELL=$(1) $(MAGIC) $(CURDIR)/flow/extract.tcl > extract.log 2>&1 \
 	  || { echo "extract: $(1): magic failed (see build/$(1)/extract.log)" >&2; exit 1; }
 	@test -s $$@ || { echo "extract: $(1): no netlist" >&2; exit 1; }

@@ -283,16 +283,19 @@ proc char::pinopt {S pin key} {
     cfail "char: no pin $pin"
 }
 
-# the stimulus of an arc: pin -> string of 0/1 per phase (all the same length)
-proc char::arc_stim {S a} {
+# the stimulus of an arc: pin -> string of 0/1 per phase (all the same length);
+# STATE (pin -> 0|1, one of char::arc_states) holds the other inputs instead
+# of the arc's -when
+proc char::arc_stim {S a {state {}}} {
     set st [dict get $a stim]
     set from [dict get $a from]
     if {![dict exists $st $from]} { dict set st $from 010 }
     set n 0
     dict for {p s} $st { set n [expr {max($n, [string length $s])}] }
+    set when [dict merge [dict get $a when] $state]
     foreach p [inputs $S] {
         if {![dict exists $st $p]} {
-            set v [expr {[dict exists [dict get $a when] $p] ? [dict get [dict get $a when] $p] : 0}]
+            set v [expr {[dict exists $when $p] ? [dict get $when $p] : 0}]
             dict set st $p [string repeat $v $n]
         }
         set s [dict get $st $p]
@@ -300,6 +303,78 @@ proc char::arc_stim {S a} {
         dict set st $p "$s[string repeat [string index $s end] [expr {$n - [string length $s]}]]"
     }
     return $st
+}
+
+# The states of the other inputs that an arc's timing group covers.  A
+# Liberty timing group without `when` is applied by STA in every state of the
+# other inputs in which the related pin switches the output with the group's
+# sense; its tables must bound all of them (oai21_1 B1->Y fall with A1=0 A2=1
+# was 21 % slower than in the spec's state A1=1 A2=0, mux2_1 A1->X fall with
+# A0=1 23 % slower than with A0=0).  So a combinational arc of an output with
+# a Boolean function is measured in every such state and each table entry is
+# the slowest (char::cell_results).  -> list of states (pin -> 0|1 of every
+# input but FROM), the spec's own state (its -when, else 0) first; a single
+# {} for an arc whose state the spec sets alone (sequential, domino,
+# three-state, pulled, -stim or -like arcs, pin capacitance).
+proc char::arc_states {S a} {
+    if {![sensitized_arc $S $a]} { return [list {}] }
+    set from [dict get $a from]; set to [dict get $a to]
+    set f [pinopt $S $to -function]
+    set others [lmap p [inputs $S] {expr {$p eq $from ? [continue] : $p}}]
+    set own {}
+    foreach p $others { dict set own $p [expr {[dict exists [dict get $a when] $p] ? [dict get [dict get $a when] $p] : 0}] }
+    set want [expr {[dict get $a sense] eq "positive_unate" ? {0 1} : {1 0}}]
+    set states {}
+    for {set k 0} {$k < (1 << [llength $others])} {incr k} {
+        set st {}
+        set b [llength $others]
+        foreach p $others { incr b -1; dict set st $p [expr {($k >> $b) & 1}] }
+        if {[dict get $a cond] ne "" && ![bool_eval [dict get $a cond] $st]} continue
+        set ends [list [bool_eval $f [dict merge $st [list $from 0]]] [bool_eval $f [dict merge $st [list $from 1]]]]
+        if {$ends eq $want && $st ne $own} { lappend states $st }
+    }
+    set ends [list [bool_eval $f [dict merge $own [list $from 0]]] [bool_eval $f [dict merge $own [list $from 1]]]]
+    if {$ends ne $want} {
+        cfail "char: [spec_path [dict get $S cell]]: arc $from->$to [dict get $a sense]: its own state $own does not switch $to that way"
+    }
+    return [linsert $states 0 $own]
+}
+# an arc measured in every state its timing group covers (char::arc_states)
+proc char::sensitized_arc {S a} {
+    if {[dict get $a caponly] || [dict get $a like] ne "" || [dict get $a type] ne "combinational"} { return 0 }
+    if {[llength [dict get $a pull]] || [llength [dict get $a measure]]} { return 0 }
+    if {[dict get $a sense] ni {positive_unate negative_unate}} { return 0 }
+    if {[llength [dict keys [dict remove [dict get $a stim] [dict get $a from]]]]} { return 0 }
+    if {[llength [dict get $S domino]] || [llength [dict get $S latch]] || [llength [dict get $S ff]]} { return 0 }
+    set to [dict get $a to]
+    if {[pinopt $S $to -three_state] ne ""} { return 0 }
+    set f [pinopt $S $to -function]
+    if {$f eq "none"} { return 0 }
+    # a function of the inputs only (no state variable)
+    foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $f] {
+        if {$name ni [inputs $S]} { return 0 }
+    }
+    return 1
+}
+# a Liberty Boolean expression (! & | ^ ( ) 0 1 and pin names) in a state
+# (pin -> 0|1) -> 0 or 1
+proc char::bool_eval {e state} {
+    set x ""
+    foreach t [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^()]|\S} [string map {" " ""} $e]] {
+        switch -regexp -- $t {
+            {^[A-Za-z_]} {
+                if {![dict exists $state $t]} { cfail "char: '$e': $t is not an input" }
+                append x [dict get $state $t]
+            }
+            {^[01]$} { append x $t }
+            {^&$} { append x " && " }
+            {^\|$} { append x " || " }
+            {^\^$} { append x " ^ " }
+            {^[!()]$} { append x $t }
+            default { cfail "char: '$e': cannot read '$t'" }
+        }
+    }
+    return [expr "($x) ? 1 : 0"]
 }
 
 # measured edges of an arc: list of {phase inedge outedge}
@@ -569,10 +644,8 @@ proc char::arc_instances {ckvar C c S order} {
         set ai -1
         foreach a [dict get $S arcs] {
             incr ai
-            set st [arc_stim $S $a]
             set edges [arc_edges $S $a]
             if {![llength $edges]} { cfail "char: [spec_path $c]: arc [dict get $a from]->[dict get $a to] never switches its input" }
-            set nph [string length [dict get $st [dict get $a from]]]
             set from [dict get $a from]; set to [dict get $a to]
             # an arc declared -like PIN takes the tables of PIN's arc in a full
             # run; a point run (char::points) simulates it, so the copy is checked
@@ -581,71 +654,78 @@ proc char::arc_instances {ckvar C c S order} {
             if {$likeonly} { lappend plan [list like $ai] }
             set caponly [dict get $a caponly]
             set mid [list [expr {[llength $slews]/2}] [expr {[llength $loads]/2}]]
-            for {set i 0} {$i < [llength $slews]} {incr i} {
-                for {set j 0} {$j < [llength $loads]} {incr j} {
-                    if {[llength $points] && [list $i $j] ni $points} continue
-                    if {$i ni [dict get $S grid] || $j ni [dict get $S grid]} continue
-                    if {($caponly || $likeonly) && [list $i $j] ne $mid} continue
-                    # one circuit per point: its own time steps, so a point
-                    # re-simulated alone (verify.tcl points) is this run exactly
-                    incr k
-                    set pnet {}; set saves {}; set meas {}
-                    set conn [dict create VPWR p$k VPB p$k VGND 0 VNB 0]
-                    foreach p $ins {
-                        dict set conn $p n${k}_$p
-                        set sl [expr {$p eq $from ? [lindex $slews $i] : $side_slew}]
-                        lappend pnet "v${k}_$p n${k}_$p 0 [pwl [dict get $st $p] $vdd $sl $P]"
-                    }
-                    foreach o $outs {
-                        dict set conn $o n${k}_$o
-                        set cl [expr {$o eq $to ? [lindex $loads $j] : [lindex $loads 0]}]
-                        lappend pnet "c${k}_$o n${k}_$o 0 [fmt $cl]p"
-                    }
-                    foreach {pp pd pst} [dict get $a pull] {
-                        lappend pnet "s${k}_$pp n${k}_$pp [expr {$pd eq "up" ? "pu" : 0}] g${k}_$pp 0 nlsw"
-                        lappend pnet "vg${k}_$pp g${k}_$pp 0 [pwl $pst $vdd $side_slew $P]"
-                    }
-                    if {[llength [dict get $a pull]]} {
-                        lappend pnet ".model nlsw sw vt=[fmt [expr {$vdd/2.0}]] vh=0 ron=100 roff=1e12" "vpu pu 0 $vdd"
-                    }
-                    lappend pnet "vp$k p$k 0 $vdd"
-                    lappend pnet "x$k [lmap p $order {dict get $conn $p}] $c"
-                    set ptstop [expr {$t0 + ($nph-1)*$P + 0.0013}]
-                    if {$caponly} {
-                        lappend saves i(v${k}_$from)
+            # every state of the other inputs the arc's timing group covers
+            # (char::arc_states; the spec's own first), each point in each
+            set states [arc_states $S $a]
+            for {set si 0} {$si < [llength $states]} {incr si} {
+                set st [arc_stim $S $a [lindex $states $si]]
+                set nph [string length [dict get $st [dict get $a from]]]
+                for {set i 0} {$i < [llength $slews]} {incr i} {
+                    for {set j 0} {$j < [llength $loads]} {incr j} {
+                        if {[llength $points] && [list $i $j] ni $points} continue
+                        if {$i ni [dict get $S grid] || $j ni [dict get $S grid]} continue
+                        if {($caponly || $likeonly) && [list $i $j] ne $mid} continue
+                        # one circuit per point: its own time steps, so a point
+                        # re-simulated alone (verify.tcl points) is this run exactly
+                        incr k
+                        set pnet {}; set saves {}; set meas {}
+                        set conn [dict create VPWR p$k VPB p$k VGND 0 VNB 0]
+                        foreach p $ins {
+                            dict set conn $p n${k}_$p
+                            set sl [expr {$p eq $from ? [lindex $slews $i] : $side_slew}]
+                            lappend pnet "v${k}_$p n${k}_$p 0 [pwl [dict get $st $p] $vdd $sl $P]"
+                        }
+                        foreach o $outs {
+                            dict set conn $o n${k}_$o
+                            set cl [expr {$o eq $to ? [lindex $loads $j] : [lindex $loads 0]}]
+                            lappend pnet "c${k}_$o n${k}_$o 0 [fmt $cl]p"
+                        }
+                        foreach {pp pd pst} [dict get $a pull] {
+                            lappend pnet "s${k}_$pp n${k}_$pp [expr {$pd eq "up" ? "pu" : 0}] g${k}_$pp 0 nlsw"
+                            lappend pnet "vg${k}_$pp g${k}_$pp 0 [pwl $pst $vdd $side_slew $P]"
+                        }
+                        if {[llength [dict get $a pull]]} {
+                            lappend pnet ".model nlsw sw vt=[fmt [expr {$vdd/2.0}]] vh=0 ron=100 roff=1e12" "vpu pu 0 $vdd"
+                        }
+                        lappend pnet "vp$k p$k 0 $vdd"
+                        lappend pnet "x$k [lmap p $order {dict get $conn $p}] $c"
+                        set ptstop [expr {$t0 + ($nph-1)*$P + 0.0013}]
+                        if {$caponly} {
+                            lappend saves i(v${k}_$from)
+                            foreach e $edges {
+                                lassign $e m ie
+                                set tm [expr {($t0 + ($m-1)*$P)*1e-9}]; set tw [expr {$tm + ($P - 0.01)*1e-9}]
+                                lappend meas [list m${k}_${m}q integ i(v${k}_[string tolower $from]) $tm $tw]
+                                lappend plan [list cap $k $ai $m $ie]
+                            }
+                            lappend pts [list $k $pnet $saves $meas $ptstop]
+                            continue
+                        }
+                        lappend saves v(n${k}_$from) v(n${k}_$to) i(vp$k) i(v${k}_$from)
                         foreach e $edges {
-                            lassign $e m ie
-                            set tm [expr {($t0 + ($m-1)*$P)*1e-9}]; set tw [expr {$tm + ($P - 0.01)*1e-9}]
-                            lappend meas [list m${k}_${m}q integ i(v${k}_[string tolower $from]) $tm $tw]
-                            lappend plan [list cap $k $ai $m $ie]
+                            lassign $e m ie oe
+                            set tm [expr {$t0 + ($m-1)*$P}]
+                            set tw [expr {$tm + $P - 0.01}]
+                            set vi v(n${k}_[string tolower $from]); set vo v(n${k}_[string tolower $to])
+                            set vp i(vp$k); set vs i(v${k}_[string tolower $from])
+                            set h [expr {$vdd/2.0}]
+                            set lo [expr {$thr_lo*$vdd}]; set hi [expr {$thr_hi*$vdd}]
+                            set n m${k}_$m
+                            set tms [expr {$tm*1e-9}]; set tws [expr {$tw*1e-9}]
+                            lappend meas [list ${n}d delay $vi $h $ie $tms $vo $h $oe $tms]
+                            if {$oe eq "rise"} {
+                                lappend meas [list ${n}t delay $vo $lo rise $tms $vo $hi rise $tms]
+                            } else {
+                                lappend meas [list ${n}t delay $vo $hi fall $tms $vo $lo fall $tms]
+                            }
+                            lappend meas [list ${n}e integ $vp $tms $tws]
+                            lappend meas [list ${n}s find $vp [expr {$tms - 1e-11}]]
+                            lappend meas [list ${n}q integ $vs $tms $tws]
+                            lappend meas [list ${n}f find $vo $tws]
+                            lappend plan [list edge $k $ai $i $j $m $ie $oe [expr {$tw - $tm}] $si]
                         }
                         lappend pts [list $k $pnet $saves $meas $ptstop]
-                        continue
                     }
-                    lappend saves v(n${k}_$from) v(n${k}_$to) i(vp$k) i(v${k}_$from)
-                    foreach e $edges {
-                        lassign $e m ie oe
-                        set tm [expr {$t0 + ($m-1)*$P}]
-                        set tw [expr {$tm + $P - 0.01}]
-                        set vi v(n${k}_[string tolower $from]); set vo v(n${k}_[string tolower $to])
-                        set vp i(vp$k); set vs i(v${k}_[string tolower $from])
-                        set h [expr {$vdd/2.0}]
-                        set lo [expr {$thr_lo*$vdd}]; set hi [expr {$thr_hi*$vdd}]
-                        set n m${k}_$m
-                        set tms [expr {$tm*1e-9}]; set tws [expr {$tw*1e-9}]
-                        lappend meas [list ${n}d delay $vi $h $ie $tms $vo $h $oe $tms]
-                        if {$oe eq "rise"} {
-                            lappend meas [list ${n}t delay $vo $lo rise $tms $vo $hi rise $tms]
-                        } else {
-                            lappend meas [list ${n}t delay $vo $hi fall $tms $vo $lo fall $tms]
-                        }
-                        lappend meas [list ${n}e integ $vp $tms $tws]
-                        lappend meas [list ${n}s find $vp [expr {$tms - 1e-11}]]
-                        lappend meas [list ${n}q integ $vs $tms $tws]
-                        lappend meas [list ${n}f find $vo $tws]
-                        lappend plan [list edge $k $ai $i $j $m $ie $oe [expr {$tw - $tm}]]
-                    }
-                    lappend pts [list $k $pnet $saves $meas $ptstop]
                 }
             }
         }
@@ -765,7 +845,7 @@ proc char::cell_results {cname C c S plan cellvals windows out} {
             dict lappend R caps [list [dict get [lindex [dict get $S arcs] $ai] from] $ie [expr {$ie eq "rise" ? $q : -$q}]]
             continue
         }
-        lassign $r - k ai i j m ie oe win
+        lassign $r - k ai i j m ie oe win si
         set n m${k}_$m
         foreach x {d t e s q f} {
             if {![dict exists $val $n$x]} {
@@ -786,12 +866,40 @@ proc char::cell_results {cname C c S plan cellvals windows out} {
         # Liberty internal energy: the half C V^2 of the load is switching power
         set eint [expr {$e - 0.5 * $cl * $vdd * $vdd}]
         set q [expr {-[dict get $val ${n}q] * 1e12}]   ;# pC
-        dict set R arcs $ai $oe delay $i $j $d
-        dict set R arcs $ai $oe trans $i $j $t
-        dict set R arcs $ai $oe energy $i $j $eint
-        dict set R arcs $ai $oe etotal $i $j $e
-        dict set R arcs $ai $oe inedge $ie
-        dict set R arcs $ai $oe charge $i $j [expr {$ie eq "rise" ? $q : -$q}]
+        # every state's own figures (char/states.tcl reads them; the tables
+        # are made of them below); the input's charge (pin capacitance) and
+        # the total energy are the spec's own state's (state 0)
+        foreach {key v} [list delay $d trans $t energy $eint] { dict set R arcs $ai $oe bystate $si $key $i $j $v }
+        if {$si == 0} {
+            dict set R arcs $ai $oe etotal $i $j $e
+            dict set R arcs $ai $oe inedge $ie
+            dict set R arcs $ai $oe charge $i $j [expr {$ie eq "rise" ? $q : -$q}]
+        }
+    }
+    # the tables of an arc over its states (char::arc_states): delay and
+    # transition the slowest state's, entry by entry (a timing group without
+    # `when` must bound every state STA applies it in); internal energy their
+    # mean (what a toggle costs when each state is as likely)
+    if {[dict exists $R arcs]} {
+        dict for {ai AA} [dict get $R arcs] {
+            dict for {oe A} $AA {
+                set ns [dict size [dict get $A bystate]]
+                dict for {i row} [dict get $A bystate 0 delay] {
+                    dict for {j -} $row {
+                        set ds {}; set ts {}; set es {}
+                        for {set si 0} {$si < $ns} {incr si} {
+                            if {![dict exists $A bystate $si delay $i $j]} { cfail "char: $c $cname: arc $ai $oe state $si has no point \[$i,$j\]" }
+                            lappend ds [dict get $A bystate $si delay $i $j]
+                            lappend ts [dict get $A bystate $si trans $i $j]
+                            lappend es [dict get $A bystate $si energy $i $j]
+                        }
+                        dict set R arcs $ai $oe delay $i $j [tcl::mathfunc::max {*}$ds]
+                        dict set R arcs $ai $oe trans $i $j [tcl::mathfunc::max {*}$ts]
+                        dict set R arcs $ai $oe energy $i $j [expr {[tcl::mathop::+ {*}$es] / double($ns)}]
+                    }
+                }
+            }
+        }
     }
     if {[dict exists $windows $c]} { dict set R windows [dict get $windows $c] }
     foreach ai $likes {

@@ -9,6 +9,7 @@
 set here [file dirname [file normalize [info script]]]
 source $here/char.tcl
 source $here/flop_energy.tcl
+source [file join $here .. flow util.tcl]
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 if {[llength $argv] < 1} { puts stderr "usage: tclsh char/compare.tcl OUT.md ?CORNER?"; exit 2 }
 lassign $argv outmd corner
@@ -216,7 +217,7 @@ if {[catch {
         set env(NL_HD_CELLS) $need
         # its log goes beside build/char/hd (a fresh tree has no build/char yet)
         file mkdir $char::root/build/char
-        catch {exec magic -dnull -noconsole -rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $char::root/char/extract_hd.tcl > $char::root/build/char/extract_hd.log 2>@1}
+        catch {exec {*}[magic_cmd] $char::root/char/extract_hd.tcl > $char::root/build/char/extract_hd.log 2>@1}
         foreach k $need { if {![file exists $char::root/build/char/hd/hd_$k.pex.spice]} { error "compare: hd $k not extracted (see build/char/extract_hd.log)" } }
     }
     foreach k [lsort -unique $hdcells] {

@@ -1,17 +1,59 @@
 # Liberty comparison for the gates.
-#   char::lib_diff A B rel abs      token-by-token: every word equal, every
-#                                   number within rel*max(|a|,|b|) + abs (rel
-#                                   "print": char::same_print);
-#                                   returns a list of differences (<= 10)
+#   char::lib_diff A B              A (committed) against B (a regeneration),
+#                                   token by token: every word and every
+#                                   number that is no measurement (indices,
+#                                   area, limits, conditions) equal; every
+#                                   measured number the same figure
+#                                   (char::same_value); returns the
+#                                   differences (<= 20), each naming its cell,
+#                                   pin, related pin, table and [row,column]
+#   char::same_value KIND X V       the one tolerance of the gates that hold
+#                                   a Liberty to a re-simulation of the same
+#                                   points (char::regen_tol)
 #   char::lib_parse TEXT            our Liberty -> dict cell -> {leak caps tables}
 #   char::lib_drop_seq TEXT S       our Liberty without the groups char/seq.tcl
 #                                   writes for spec S (the comparison of make
 #                                   check's regeneration, which leaves them out)
-#   char::lib_check_points L R rel abs ?prel?
-#                                   the table entries (internal energy within
-#                                   prel, default 5 %; everything else rel), pin capacitances and
+#   char::lib_check_points L R ?like_rel? ?like_trel?
+#                                   the table entries, pin capacitances and
 #                                   leakage that a (point-subset) run R measured
 #                                   against the committed Liberty text
+
+# How far a regeneration may stand from the committed figure: REL of the
+# larger plus a floor per kind (ns, pJ, pF, nW).  Magic's extraction of one
+# layout is repeatable (flow/util.tcl magic_cmd: randomization off) and so is
+# ngspice on one deck (one thread: results byte-identical run to run); what is
+# left is the simulation's answer to a netlist that differs in its last
+# printed digits, as the same layout extracted with randomization on did
+# (lat_we_1's C43 0.14011f / 0.14012f).  Measured at tt (reports/char_notes.md,
+# "How close a regeneration is"): one capacitor moved by one unit of its fifth
+# digit moved a figure by at most 0.33 % (lat_we_1 fall_transition, 0.13 ps;
+# 32 cells x 4 such netlists); every capacitor of the cell moved so at once,
+# by at most 3.0 % (or2h_1 fall_transition 24.3 / 25.1 ps: the time steps of
+# a 100 ps maximum step fall elsewhere on a fast edge).  REL covers the one-
+# capacitor spread three times over; the floors are a tenth of a picosecond,
+# a thousandth of a femtojoule, ten attofarads, a thousandth of a nanowatt.
+namespace eval char {
+    variable regen_tol {rel 0.01 time 0.0001 energy 0.000001 cap 0.00001 leak 0.001}
+}
+proc char::same_value {kind x v} {
+    variable regen_tol
+    if {$x == $v} { return 1 }
+    set floor [dict get $regen_tol $kind]
+    return [expr {abs($x - $v) <= [dict get $regen_tol rel] * max(abs($x), abs($v)) + $floor}]
+}
+# the tolerance in words (the gates' verdict lines)
+proc char::tol_words {} {
+    variable regen_tol
+    dict with regen_tol {
+        return "[expr {$rel*100}] % + [expr {$time*1000}] ps / [expr {$energy*1000}] fJ / [expr {$cap*1000}] fF / [expr {$leak}] nW"
+    }
+}
+# the signed difference of a regenerated figure V from X, in per cent of X
+proc char::pct {x v} {
+    if {$x == 0} { return "" }
+    return [format "%+.2f %%" [expr {100.0 * ($v - $x) / abs($x)}]]
+}
 
 proc char::lib_tokens {t} {
     regsub -all {/\*.*?\*/} $t {} t
@@ -19,21 +61,55 @@ proc char::lib_tokens {t} {
 }
 proc char::isnum {x} { return [string is double -strict $x] }
 
-proc char::lib_diff {a b rel abs} {
+# the kind of figure a table or attribute holds ("" for a number that is no
+# measurement and must be equal)
+proc char::measured_kind {name} {
+    switch -regexp -- $name {
+        {^(cell_rise|cell_fall|rise_transition|fall_transition|rise_constraint|fall_constraint|min_pulse_width_(high|low))$} { return time }
+        {^(rise_power|fall_power)$} { return energy }
+        {^(capacitance|rise_capacitance|fall_capacitance)$} { return cap }
+        {^(value|cell_leakage_power)$} { return leak }
+    }
+    return ""
+}
+
+proc char::lib_diff {a b} {
     set ta [lib_tokens $a]; set tb [lib_tokens $b]
     set out {}
-    set ctx ""; set grp ""
+    set cell ""; set pin ""; set rel ""; set grp ""; set tbl ""; set attr ""
+    set ncol 0; set nidx ""; set vi -1; set inval 0; set when ""
     set n [expr {max([llength $ta], [llength $tb])}]
-    for {set i 0} {$i < $n && [llength $out] < 10} {incr i} {
+    for {set i 0} {$i < $n && [llength $out] < 20} {incr i} {
         set x [lindex $ta $i]; set y [lindex $tb $i]
-        if {$x eq "cell" && [lindex $ta $i+1] eq "("} { set ctx [lindex $ta $i+2] }
-        if {[lindex $ta $i+1] eq "(" && [regexp {^(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power|pin|timing|internal_power|leakage_power)$} $x]} { set grp $x }
+        set nx [lindex $ta $i+1]
+        # where we are
+        if {$nx eq "(" && $x in {cell pin}} { set $x [lindex $ta $i+2]; set rel ""; set grp ""; set tbl ""; set when "" }
+        if {$nx eq "(" && $x in {timing internal_power leakage_power}} { set grp $x; set rel ""; set tbl ""; set when "" }
+        if {$nx eq "(" && [measured_kind $x] ne ""} { set tbl $x; set vi -1; set inval 0 }
+        if {$nx eq ":"} { set attr $x }
+        if {$x eq "related_pin" && $nx eq ":"} { set rel [lindex $ta $i+3] }
+        if {$x eq "index_2" && $nx eq "("} {
+            set ncol 0
+            for {set j [expr {$i+2}]} {[lindex $ta $j] ne ")"} {incr j} { if {[isnum [lindex $ta $j]]} { incr ncol } }
+        }
+        if {$x eq "values" && $nx eq "("} { set inval 1; set vi -1 }
+        if {$inval && $x eq ")"} { set inval 0 }
+        set where [string trim "$cell[expr {$pin ne "" ? " pin $pin" : ""}][expr {$grp ne "" ? " $grp" : ""}][expr {$rel ne "" ? " $rel->$pin" : ""}]"]
         if {[isnum $x] && [isnum $y]} {
-            if {$rel eq "print" ? ![same_print $x $y] : abs($x - $y) > $rel * max(abs($x), abs($y)) + $abs} {
-                lappend out "$ctx $grp: $x vs $y"
+            if {$inval} {
+                incr vi
+                set at [expr {$ncol ? "\[[expr {$vi / $ncol}],[expr {$vi % $ncol}]\]" : ""}]
+                set what "$tbl $at"
+                set kind [measured_kind $tbl]
+            } else {
+                set what $attr
+                set kind [measured_kind $attr]
+            }
+            if {$kind eq "" ? $x != $y : ![same_value $kind $x $y]} {
+                lappend out "$where [string trim $what]: committed $x, regenerated $y[expr {[pct $x $y] ne "" ? " ([pct $x $y])" : ""}]"
             }
         } elseif {$x ne $y} {
-            lappend out "$ctx $grp: '$x' vs '$y' (structure)"
+            lappend out "$where [expr {$inval ? $tbl : $attr}]: committed '$x', regenerated '$y' (structure)"
             break
         }
     }
@@ -75,27 +151,15 @@ proc char::lib_parse {t} {
 }
 
 # compare the measured points of run R (one cell) with the parsed Liberty L
-# (one cell's entry of lib_parse); returns a list of differences
-# two values the Liberty prints with %.5g (char::fmt) are the same figure:
-# equal, or one unit of the fifth significant digit apart.  ngspice is not
-# bit-for-bit repeatable (two CI runs of the same commit on one machine gave
-# aoi22_1's A2 capacitance at tt as 0.0047894 and 0.0047893), so a value at a
-# rounding boundary prints either side of it (also the point runs at ss:
-# aoi22h_1's A2 fall capacitance, 0.0045574 / 0.0045575)
-proc char::same_print {x v} {
-    if {$x == $v} { return 1 }
-    set m [expr {max(abs($x), abs($v))}]
-    if {$m == 0} { return 1 }
-    set unit [expr {pow(10, floor(log10($m)) - 4)}]
-    return [expr {abs($x - $v) <= 1.0001 * $unit}]
-}
-
-proc char::lib_check_points {L R rel abs {prel 0.05}} {
-    # rel: delays, capacitance, leakage; prel: transitions and internal energy;
-    # abs: capacitance and leakage; table values have their own floor (1 ps,
-    # 0.1 fJ): a 12 ps delay at the slowest input slew moves by 0.7 ps between
-    # two runs whose time steps differ
-    set tabs {delay 0.001 trans 0.001 energy 0.0001}
+# (one cell's entry of lib_parse); returns a list of differences.  Each table
+# point is a circuit of its own (char::cell_circuit), so a point re-simulated
+# alone is the characterization's own run: held to char::same_value.  An arc
+# declared -like another pin's carries that pin's tables: its own simulation
+# is held to them within LIKE_REL (delay) and LIKE_TREL (transition and
+# internal energy), plus 1 ps / 0.1 fJ.
+proc char::lib_check_points {L R {like_rel 0.05} {like_trel 0.08}} {
+    set floors {delay 0.001 trans 0.001 energy 0.0001}
+    set kinds {delay time trans time energy energy}
     set S [dict get $R spec]
     set out {}
     set seen [dict create]
@@ -106,12 +170,6 @@ proc char::lib_check_points {L R rel abs {prel 0.05}} {
         set n [expr {[dict exists $seen $from,$to] ? [dict get $seen $from,$to] : 0}]
         dict set seen $from,$to [expr {$n+1}]
         if {![dict exists $R arcs $ai]} continue
-        # each table point is its own circuit (char::cell_circuit), so a point
-        # re-simulated alone is the characterization's own run: equal to the
-        # printed digit (char::same_print: one unit of the fifth significant
-        # digit, where two runs round either side).  An arc declared -like
-        # another pin's carries that pin's tables: its own simulation is held
-        # to them within the tolerance
         set exact [expr {[dict get $a like] eq ""}]
         dict for {oe A} [dict get $R arcs $ai] {
             foreach {q tbl} [list delay cell_$oe trans ${oe}_transition energy ${oe}_power] {
@@ -124,9 +182,9 @@ proc char::lib_check_points {L R rel abs {prel 0.05}} {
                         set x [lindex $M [lsearch $g $i] [lsearch $g $j]]
                         if {$x eq ""} { lappend out "$tbl $from->$to \[$i,$j\]: not in the Liberty table"; continue }
                         set v [fmt $v]
-                        set r [expr {$q in {energy trans} ? $prel : $rel}]
-                        if {$exact ? ![same_print $x $v] : abs($x - $v) > $r*max(abs($x),abs($v)) + [dict get $tabs $q]} {
-                            lappend out "$tbl $from->$to \[$i,$j\]: Liberty $x, re-simulated $v"
+                        set r [expr {$q in {energy trans} ? $like_trel : $like_rel}]
+                        if {$exact ? ![same_value [dict get $kinds $q] $x $v] : abs($x - $v) > $r*max(abs($x),abs($v)) + [dict get $floors $q]} {
+                            lappend out "$tbl $from->$to \[$i,$j\]: Liberty $x, re-simulated $v[expr {[pct $x $v] ne "" ? " ([pct $x $v])" : ""}]"
                         }
                     }
                 }
@@ -156,7 +214,7 @@ proc char::lib_check_points {L R rel abs {prel 0.05}} {
         foreach rf {rise fall} v $pc {
             if {![dict exists $L caps $pin $rf]} { lappend out "$pin ${rf}_capacitance missing"; continue }
             set x [dict get $L caps $pin $rf]; set v [fmt $v]
-            if {![same_print $x $v]} { lappend out "$pin ${rf}_capacitance: Liberty $x, re-simulated $v" }
+            if {![same_value cap $x $v]} { lappend out "$pin ${rf}_capacitance: Liberty $x, re-simulated $v" }
         }
     }
     set lk [dict get $L leak]
@@ -169,13 +227,13 @@ proc char::lib_check_points {L R rel abs {prel 0.05}} {
     foreach s [dict get $R leak] e $lk {
         if {$s eq "" || $e eq ""} { lappend out "leakage state count differs"; break }
         set x [lindex $e 1]; set v [fmt [lindex $s 1]]
-        if {![same_print $x $v]} { lappend out "leakage [lindex $e 0]: Liberty $x, re-simulated $v" }
+        if {![same_value leak $x $v]} { lappend out "leakage [lindex $e 0]: Liberty $x, re-simulated $v" }
     }
     # the cell's leakage (what a reader without the states uses) is their mean
     if {[llength [dict get $R leak]] && [dict exists $L cleak]} {
         set v [fmt [expr {[tcl::mathop::+ {*}[lmap s [dict get $R leak] {lindex $s 1}]] / [llength [dict get $R leak]]}]]
         set x [dict get $L cleak]
-        if {![same_print $x $v]} { lappend out "cell_leakage_power: Liberty $x, re-simulated mean $v" }
+        if {![same_value leak $x $v]} { lappend out "cell_leakage_power: Liberty $x, re-simulated mean $v" }
     }
     return $out
 }

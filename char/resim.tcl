@@ -1,11 +1,17 @@
 #!/usr/bin/env tclsh
 # Independent re-simulation of one arc of every cell against its Liberty table.
 #   tclsh char/resim.tcl ?-lib PATTERN? CORNER OUTDIR CELL...
-# For each cell with an arc: its first arc, both output edges, at an input slew
-# and a load between the table's grid points (geometric means of index 3/4 and
-# 4/5), one instance per cell in a deck of its own (not the characterization
-# deck), 10 ps maximum step, ngspice's default tolerances.  The Liberty value
-# is the bilinear interpolation of the table (as OpenSTA does inside the grid).
+# For each cell with an arc: its first arc, both output edges, at two points
+# of the table's grid (POINTS: the centre and the slowest input slew with the
+# largest load), one instance per cell, point and state of the other inputs
+# the arc's timing group covers (char::arc_states: the table must be the
+# slowest) in a deck of its own (not the characterization deck: 10 ps
+# maximum step, ngspice's default tolerances), compared with the table's own
+# entry there.  (Between grid points the table is interpolated, as OpenSTA
+# does; at the point between index 3/4 of both axes that put inv_2's fall
+# delay 4.4 % under the simulation with tables right to 0.0 % at the grid, so
+# a table scaled by 1.12 passed 10 %: the gate compares the characterization,
+# not the grid's density.)
 # Fails when a delay or a transition differs by more than 10 %.
 # -lib PATTERN: Liberty file per cell (%c cell, %k corner); default the
 # committed cells/<c>/<c>_<corner>.lib in the working tree.
@@ -21,15 +27,10 @@ if {[lindex $argv 0] eq "-lib"} { set pat [lindex $argv 1]; set argv [lrange $ar
 if {[lindex $argv 0] eq "-measured"} { set mpat [lindex $argv 1]; set argv [lrange $argv 2 end] }
 if {[llength $argv] < 3} { puts stderr "usage: tclsh char/resim.tcl ?-lib PATTERN? ?-measured PATTERN? CORNER OUTDIR CELL..."; exit 2 }
 set argv [lassign $argv corner out]
+# the statement of work's limit
 set TOL 0.10
-
-proc bilinear {xs ys M x y} {
-    for {set i 0} {$i < [llength $xs]-2 && $x > [lindex $xs $i+1]} {incr i} {}
-    for {set j 0} {$j < [llength $ys]-2 && $y > [lindex $ys $j+1]} {incr j} {}
-    set x1 [lindex $xs $i]; set x2 [lindex $xs $i+1]; set y1 [lindex $ys $j]; set y2 [lindex $ys $j+1]
-    set u [expr {($x-$x1)/($x2-$x1)}]; set w [expr {($y-$y1)/($y2-$y1)}]
-    return [expr {(1-$u)*(1-$w)*[lindex $M $i $j] + $u*(1-$w)*[lindex $M $i+1 $j] + (1-$u)*$w*[lindex $M $i $j+1] + $u*$w*[lindex $M $i+1 $j+1]}]
-}
+# {slew-index load-index} of the 7-point axes (every spec grid holds 0, 3, 6)
+set POINTS {{3 3} {6 6}}
 
 set rows {}; set worst 0.0; set worstat ""
 if {[catch {
@@ -41,7 +42,6 @@ if {[catch {
     lappend net {*}[char::model_lines $corner [lmap c $argv {expr {[char::has_devices $c] ? [char::pex_path $c] : [continue]}}]]
     lappend net ".temp [dict get $C temp]"
     set plan {}; set saves {}; set tstop 0
-    set sl [expr {sqrt([lindex $char::slews 3] * [lindex $char::slews 4])}]
     foreach c $argv {
         set S [char::load_spec $c]
         set arcs [lmap a [dict get $S arcs] {expr {[dict get $a caponly] || [dict get $a like] ne "" ? [continue] : $a}}]
@@ -51,31 +51,41 @@ if {[catch {
         if {![file exists $lp]} { error "resim: $lp: missing" }
         set L [dict get [char::lib_parse [char::readfile $lp]] $c]
         set loads [lmap l $char::loadbase {expr {$l * [dict get $S drive]}}]
-        set cl [expr {sqrt([lindex $loads 3] * [lindex $loads 4])}]
         set P [expr {[dict get $S phase] * [dict get $C pscale]}]
-        set st [char::arc_stim $S $a]
         set order [char::subckt_pins [char::pex_path $c] $c]
         lappend net ".include [char::pex_path $c]"
-        set conn [dict create VPWR vdd VPB vdd VGND 0 VNB 0]
         set from [dict get $a from]; set to [dict get $a to]
-        foreach p [char::inputs $S] {
-            dict set conn $p ${c}_$p
-            set s [expr {$p eq $from ? $sl : $char::side_slew}]
-            lappend net "v${c}_$p ${c}_$p 0 [char::pwl [dict get $st $p] $vdd $s $P]"
+        # one instance per point and state of the other inputs the arc's
+        # timing group covers (char::arc_states): the table must be the
+        # slowest of them
+        set states [char::arc_states $S $a]
+        foreach pt $POINTS {
+            lassign $pt i j
+            set sl [lindex $char::slews $i]; set cl [lindex $loads $j]
+            for {set si 0} {$si < [llength $states]} {incr si} {
+                set x ${c}_${i}${j}_s$si
+                set st [char::arc_stim $S $a [lindex $states $si]]
+                set conn [dict create VPWR vdd VPB vdd VGND 0 VNB 0]
+                foreach p [char::inputs $S] {
+                    dict set conn $p ${x}_$p
+                    set s [expr {$p eq $from ? $sl : $char::side_slew}]
+                    lappend net "v${x}_$p ${x}_$p 0 [char::pwl [dict get $st $p] $vdd $s $P]"
+                }
+                foreach o [char::outputs $S] {
+                    dict set conn $o ${x}_$o
+                    lappend net "c${x}_$o ${x}_$o 0 [char::fmt [expr {$o eq $to ? $cl : [lindex $loads 0]}]]p"
+                }
+                foreach {pp pd pst} [dict get $a pull] {
+                    lappend net "s${x}_$pp ${x}_$pp [expr {$pd eq "up" ? "pu" : 0}] g${x}_$pp 0 nlsw"
+                    lappend net "vg${x}_$pp g${x}_$pp 0 [char::pwl $pst $vdd $char::side_slew $P]"
+                    set pulls 1
+                }
+                lappend net "x$x [lmap p $order {dict get $conn $p}] $c"
+                lappend saves v(${x}_$from) v(${x}_$to)
+                set tstop [expr {max($tstop, $char::t0 + ([string length [dict get $st $from]]-1)*$P)}]
+            }
         }
-        foreach o [char::outputs $S] {
-            dict set conn $o ${c}_$o
-            lappend net "c${c}_$o ${c}_$o 0 [char::fmt [expr {$o eq $to ? $cl : [lindex $loads 0]}]]p"
-        }
-        foreach {pp pd pst} [dict get $a pull] {
-            lappend net "s${c}_$pp ${c}_$pp [expr {$pd eq "up" ? "pu" : 0}] g${c}_$pp 0 nlsw"
-            lappend net "vg${c}_$pp g${c}_$pp 0 [char::pwl $pst $vdd $char::side_slew $P]"
-            set pulls 1
-        }
-        lappend net "x$c [lmap p $order {dict get $conn $p}] $c"
-        lappend saves v(${c}_$from) v(${c}_$to)
-        set tstop [expr {max($tstop, $char::t0 + ([string length [dict get $st $from]]-1)*$P)}]
-        lappend plan [list $c $a [char::arc_edges $S $a] $L $cl $P]
+        lappend plan [list $c $a [char::arc_edges $S $a] $L $P [llength $states] [dict get $S grid]]
     }
     lappend net "vdd vdd 0 $vdd"
     if {[info exists pulls]} { lappend net ".model nlsw sw vt=[char::fmt [expr {$vdd/2.0}]] vh=0 ron=100 roff=1e12" "vpu pu 0 $vdd" }
@@ -102,33 +112,48 @@ if {[catch {
     file delete $out/resim.raw
     set h [expr {$vdd/2.0}]; set lo [expr {$char::thr_lo*$vdd}]; set hi [expr {$char::thr_hi*$vdd}]
     foreach p $plan {
-        lassign $p c a edges L cl P
+        lassign $p c a edges L P ns
         set from [dict get $a from]; set to [dict get $a to]
-        set vi [string tolower v(${c}_$from)]; set vo [string tolower v(${c}_$to)]
         foreach e $edges {
             lassign $e m ie oe
             set tm [expr {($char::t0 + ($m-1)*$P)*1e-9}]
-            set d [char::raw_meas $R [list d delay $vi $h $ie $tm $vo $h $oe $tm]]
-            if {$oe eq "rise"} { set t [char::raw_meas $R [list t delay $vo $lo rise $tm $vo $hi rise $tm]] } else { set t [char::raw_meas $R [list t delay $vo $hi fall $tm $vo $lo fall $tm]] }
-            if {$d eq "" || $t eq ""} { error "resim: $c $from->$to $oe: no output edge (see $out/resim.log)" }
-            dict set measured $c $m$oe [list delay [expr {$d*1e9}] transition [expr {$t*1e9}]]
+            foreach pt $POINTS {
+                lassign $pt i j
+                # the slowest state's delay and transition (each on its own, as the table)
+                set dmax ""; set tmax ""
+                for {set si 0} {$si < $ns} {incr si} {
+                    set x ${c}_${i}${j}_s$si
+                    set vi [string tolower v(${x}_$from)]; set vo [string tolower v(${x}_$to)]
+                    set d [char::raw_meas $R [list d delay $vi $h $ie $tm $vo $h $oe $tm]]
+                    if {$oe eq "rise"} { set t [char::raw_meas $R [list t delay $vo $lo rise $tm $vo $hi rise $tm]] } else { set t [char::raw_meas $R [list t delay $vo $hi fall $tm $vo $lo fall $tm]] }
+                    if {$d eq "" || $t eq ""} { error "resim: $c $from->$to $oe \[$i,$j\] state $si: no output edge (see $out/resim.log)" }
+                    if {$dmax eq "" || $d > $dmax} { set dmax $d }
+                    if {$tmax eq "" || $t > $tmax} { set tmax $t }
+                }
+                dict set measured $c $m$oe $i,$j [list delay [expr {$dmax*1e9}] transition [expr {$tmax*1e9}]]
+            }
         }
     }
     char::writefile $out/measured.tcl [list $measured]
     }
     foreach p $plan {
-        lassign $p c a edges L cl P
+        lassign $p c a edges L P ns g
         set from [dict get $a from]; set to [dict get $a to]
         foreach e $edges {
             lassign $e m ie oe
-            set V [dict get $measured $c $m$oe]
-            foreach {q v tbl} [list delay [dict get $V delay] cell_$oe transition [dict get $V transition] ${oe}_transition] {
-                set k [list $to $from $tbl 0]
-                if {![dict exists $L tables $k]} { error "resim: $c: no $tbl table for $from->$to" }
-                set lib [bilinear [dict get $L slews $k] [dict get $L loads $k] [dict get $L tables $k] $sl $cl]
-                set err [expr {($lib - $v) / $v}]
-                lappend rows [list $c "$from->$to" $oe $q $v $lib $err]
-                if {abs($err) > abs($worst)} { set worst $err; set worstat "$c $from->$to $oe $q" }
+            foreach pt $POINTS {
+                lassign $pt i j
+                if {![dict exists $measured $c $m$oe $i,$j]} { error "resim: $c: no measured value at \[$i,$j\] (an older gate run: run it again)" }
+                set V [dict get $measured $c $m$oe $i,$j]
+                foreach {q v tbl} [list delay [dict get $V delay] cell_$oe transition [dict get $V transition] ${oe}_transition] {
+                    set k [list $to $from $tbl 0]
+                    if {![dict exists $L tables $k]} { error "resim: $c: no $tbl table for $from->$to" }
+                    set lib [lindex [dict get $L tables $k] [lsearch $g $i] [lsearch $g $j]]
+                    if {$lib eq ""} { error "resim: $c: $tbl $from->$to has no entry \[$i,$j\]" }
+                    set err [expr {($lib - $v) / $v}]
+                    lappend rows [list $c "$from->$to" $oe "$i,$j" $q $v $lib $err]
+                    if {abs($err) > abs($worst)} { set worst $err; set worstat "$c $from->$to $oe \[$i,$j\] $q" }
+                }
             }
         }
     }
@@ -137,13 +162,13 @@ if {[catch {
     exit 2
 }
 set nf 0
-puts [format "%-9s %-7s %-4s %-10s %9s %9s %7s" cell arc edge quantity "spice ns" "table ns" "error"]
+puts [format "%-9s %-7s %-4s %-5s %-10s %9s %9s %7s" cell arc edge point quantity "spice ns" "table ns" "error"]
 foreach r $rows {
-    lassign $r c a oe q v lib err
+    lassign $r c a oe pt q v lib err
     set flag [expr {abs($err) > $TOL ? "  FAIL" : ""}]
     if {$flag ne ""} { incr nf }
-    puts [format "%-9s %-7s %-4s %-10s %9.4f %9.4f %+6.1f%%%s" $c $a $oe $q $v $lib [expr {$err*100}] $flag]
+    puts [format "%-9s %-7s %-4s %-5s %-10s %9.4f %9.4f %+6.1f%%%s" $c $a $oe $pt $q $v $lib [expr {$err*100}] $flag]
 }
-puts [format "resim %s: %d values at slew %.4f ns, load between grid points; worst %+.1f%% (%s); %d beyond 10%%" \
-    $corner [llength $rows] $sl [expr {$worst*100}] $worstat $nf]
+puts [format "resim %s: %d values at table points %s; worst %+.1f%% (%s); %d beyond %g%%" \
+    $corner [llength $rows] [join [lmap pt $POINTS {string cat \[ [join $pt ,] \]}] { }] [expr {$worst*100}] $worstat $nf [expr {$TOL*100}]]
 exit [expr {$nf > 0}]

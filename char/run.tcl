@@ -11,16 +11,29 @@
 # say so (seq_left_out); their Liberty has no setup/hold, recovery/removal or
 # min_pulse_width groups, and char/writelib.tcl or -results writes it from
 # such results only with -check (make views never takes them).
+# -pex FILE (one cell): its extracted netlist from FILE instead of
+# build/<cell>/<cell>.pex.spice (the repeatability test: two extractions of
+# one layout).
 set here [file dirname [file normalize [info script]]]
 source $here/char.tcl
 source $here/liberty.tcl
-set simulate 1; set check 0
-while {[lindex $argv 0] in {-results -check}} {
-    if {[lindex $argv 0] eq "-results"} { set simulate 0 } else { set check 1; set char::no_seq 1 }
+set simulate 1; set check 0; set pex ""
+while {[lindex $argv 0] in {-results -check -pex}} {
+    switch -- [lindex $argv 0] {
+        -results { set simulate 0 }
+        -check { set check 1; set char::no_seq 1 }
+        -pex { set pex [lindex $argv 1]; set argv [lrange $argv 1 end] }
+    }
     set argv [lrange $argv 1 end]
 }
-if {[llength $argv] < 3} { puts stderr "usage: tclsh char/run.tcl ?-results? ?-check? CORNER OUTDIR CELL..."; exit 2 }
+if {[llength $argv] < 3} { puts stderr "usage: tclsh char/run.tcl ?-results? ?-check? ?-pex FILE? CORNER OUTDIR CELL..."; exit 2 }
 set argv [lassign $argv corner out]
+if {$pex ne ""} {
+    if {[llength $argv] != 1} { puts stderr "char: -pex names the netlist of one cell"; exit 2 }
+    if {![file exists $pex]} { puts stderr "char: $pex: missing"; exit 2 }
+    set c [lindex $argv 0]
+    dict set char::extra $c [dict create spec [char::spec_path $c] pex [file normalize $pex]]
+}
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 if {[catch {
     char::corner $corner

@@ -3,34 +3,29 @@
 #
 #   tclsh char/verify.tcl full CORNER DIR CELL...
 #       DIR holds a full regeneration (char/run.tcl); every word of each
-#       regenerated file must equal the committed one, numbers to the printed
-#       digit: one unit of the fifth significant digit (char::same_print), as
-#       ngspice is not bit-for-bit repeatable run to run and a value at a
-#       rounding boundary prints either side (the differences are listed
-#       number by number).
+#       regenerated file must equal the committed one and every measured
+#       number be the same figure (char::same_value, char/libcmp.tcl: 1 % plus
+#       a floor per kind, the spread a netlist differing in its last printed
+#       digits gives); make check regenerates every corner of char/corners.tcl
+#       and runs this on each.  Each difference names cell, pin, related pin,
+#       table and [row,column].
 #   tclsh char/verify.tcl points CORNER DIR CELL...
 #       re-simulate points of every table (its centre and the corner's share
-#       of its four corners, gate_points: dealt over the corners not
-#       regenerated in full, which together check all four; every arc and
-#       edge) plus pin
-#       capacitance, every leakage state and the cell's mean leakage
-#       in one ngspice session and compare with the committed tables: equal
-#       to the printed digit (within one unit of the fifth significant digit,
-#       char::same_print), since each table point is a circuit of its own
-#       (char::cell_circuit) and the point run simulates it exactly as the
-#       full run did (when all points shared one circuit, their time steps
-#       differed between the two runs: up to 18 % at the slowest slew with the
-#       smallest load, dor4_1 at ff).  An arc declared -like another pin's
+#       of its four corners, gate_points) plus pin capacitance, every leakage
+#       state and the cell's mean leakage in one ngspice session and compare
+#       with the committed tables (char::same_value: each table point is a
+#       circuit of its own, char::cell_circuit, so the point run simulates it
+#       exactly as the full run did).  An arc declared -like another pin's
 #       carries that pin's tables; its own simulation is held to them within
-#       PREL (5 %: delay; TREL 8 %: transition and internal energy) + 1 ps /
-#       0.1 fJ.  Used by CI for the corners it does not regenerate.
+#       LIKE_REL (5 %: delay; LIKE_TREL 8 %: transition and internal energy)
+#       + 1 ps / 0.1 fJ.  make check runs it on the cells with -like arcs
+#       (their copies are what a full regeneration cannot check).
 #   tclsh char/verify.tcl compare CORNER DIR LIBFILE CELL
 #       compare LIBFILE with the results in DIR (from `points` or char/run.tcl):
-#       the damage test of the gate (a Liberty with one delay halved).
+#       the damage tests of the gate.
 #   Options (before the mode): -ref FILE-PATTERN  compare against files named by
 #   FILE-PATTERN (%c = cell, %k = corner) instead of git HEAD; -points LIST
-#   the table points {i j} to re-simulate instead of gate_points (the five of
-#   the three-corner gate, {0 0} {0 6} {3 3} {6 0} {6 6}, to measure its cost);
+#   the table points {i j} to re-simulate instead of gate_points;
 #   -noseq (full): DIR was regenerated without the sequential searches (make
 #   check, char/run.tcl -check), so the groups char/seq.tcl writes
 #   (setup/hold, recovery/removal tables and min_pulse_width of the spec's
@@ -42,7 +37,8 @@ source $here/char.tcl
 source $here/liberty.tcl
 source $here/libcmp.tcl
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-set REL 0; set PREL 0.05; set TREL 0.08; set ABS 1e-5
+# the -like arcs' own simulation against the tables they copy
+set LIKE_REL 0.05; set LIKE_TREL 0.08
 set ref ""; set pts ""; set noseq 0
 while {[lindex $argv 0] in {-ref -points -noseq}} {
     switch -- [lindex $argv 0] {
@@ -98,20 +94,20 @@ if {[catch {
                     set S [char::load_spec $c]
                     set a [char::lib_drop_seq $a $S]; set b [char::lib_drop_seq $b $S]
                 }
-                set d [char::lib_diff $a $b print 0]
+                set d [char::lib_diff $a $b]
                 foreach x $d { lappend bad "$c: $x" }
                 incr nval [llength [lmap x [char::lib_tokens $b] {expr {[char::isnum $x] ? 1 : [continue]}}]]
             }
-            set tol [expr {$noseq ? "the printed digit, one unit of the fifth (sequential groups left out)" : "the printed digit, one unit of the fifth"}]
+            set tol "[char::tol_words][expr {$noseq ? " (sequential groups left out)" : ""}]"
         }
         points {
             set char::points [expr {$pts ne "" ? $pts : [gate_points $corner]}]
             lassign [char::run_corner $corner $argv $dir] res secs
             foreach c $argv {
                 set L [dict get [char::lib_parse [committed $c $corner]] $c]
-                foreach x [char::lib_check_points $L [dict get $res $c] $PREL $ABS $TREL] { lappend bad "$c: $x" }
+                foreach x [char::lib_check_points $L [dict get $res $c] $LIKE_REL $LIKE_TREL] { lappend bad "$c: $x" }
             }
-            set tol "the printed digit, one unit of the fifth (arcs -like another pin's: [expr {$PREL*100}] %, transition and internal energy [expr {$TREL*100}] %, + 1 ps / 0.1 fJ)"
+            set tol "[char::tol_words] (arcs -like another pin's: [expr {$LIKE_REL*100}] %, transition and internal energy [expr {$LIKE_TREL*100}] %, + 1 ps / 0.1 fJ)"
             set nval "table points $char::points of every table:"
         }
         compare {
@@ -120,8 +116,8 @@ if {[catch {
             if {![dict exists $res $c]} { error "verify: $dir/results.tcl: no results for $c" }
             set parsed [char::lib_parse [char::readfile $lib]]
             if {![dict exists $parsed $c]} { error "verify: $lib: no cell $c" }
-            foreach x [char::lib_check_points [dict get $parsed $c] [dict get $res $c] $PREL $ABS $TREL] { lappend bad "$c: $x" }
-            set tol "the printed digit, one unit of the fifth (arcs -like another pin's: [expr {$PREL*100}] %, transition and internal energy [expr {$TREL*100}] %, + 1 ps / 0.1 fJ)"
+            foreach x [char::lib_check_points [dict get $parsed $c] [dict get $res $c] $LIKE_REL $LIKE_TREL] { lappend bad "$c: $x" }
+            set tol "[char::tol_words] (arcs -like another pin's: [expr {$LIKE_REL*100}] %, transition and internal energy [expr {$LIKE_TREL*100}] %, + 1 ps / 0.1 fJ)"
         }
         default { error "verify: unknown mode $mode" }
     }
@@ -131,7 +127,7 @@ if {[catch {
 }
 if {[llength $bad]} {
     puts "verify $mode $corner: FAIL, [llength $bad] difference(s) beyond $tol"
-    foreach x [lrange $bad 0 19] { puts "  $x" }
+    foreach x [lrange $bad 0 39] { puts "  $x" }
     exit 1
 }
 puts "verify $mode $corner: pass ($nval values within $tol)"

@@ -19,9 +19,29 @@ proc timed {name body} {
 }
 
 # the Magic command line of every batch run (no display, no console, the
-# kit's sky130A.magicrc): the one place it is written
+# kit's sky130A.magicrc): the one place it is written (the Makefile reads it).
+# Magic runs with address-space randomization off (setarch -R): its hash
+# tables are keyed by addresses, so the order in which extraction sums a
+# node's capacitance, and the last printed digit, followed the random
+# addresses (lat_we_1: C43 0.14011f or 0.14012f in repeated runs of one GDS,
+# aoi22_1 likewise).  With -R every run gives the same netlist, whatever the
+# folder or the environment (77 cells, five runs in folders of different
+# depth and with another environment: byte-identical).
 proc magic_cmd {} {
-    return [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
+    return [list {*}[no_aslr] magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
+}
+# "setarch -R" where the system lets a process turn randomization off, else
+# nothing (said once on stderr: the netlists' last digits may then vary)
+proc no_aslr {} {
+    if {![info exists ::no_aslr_prefix]} {
+        set ::no_aslr_prefix {}
+        if {[catch {exec setarch -R true} err]} {
+            puts stderr "magic_cmd: setarch -R refused ($err): Magic runs with address randomization, extraction's last digits may vary run to run"
+        } else {
+            set ::no_aslr_prefix {setarch -R}
+        }
+    }
+    return $::no_aslr_prefix
 }
 
 # run a Magic batch script; returns its output and keeps a log

@@ -14,33 +14,34 @@
 #                       (<corner>/corner.def, rewritten only when it changes:
 #                       a new or changed corner simulates that corner only)
 #   <cell>.lib          the Liberty written from results.tcl (CHAR_LIB, LEF)
-# Extraction is canonical (flow/pex.tcl); ngspice on the same deck agrees to
-# about 1e-12 but not bit for bit, so a regeneration equals the last one to the
-# printed digit except where a value sits on a rounding boundary of its fifth
-# significant digit (seen once in two CI runs: aoi22_1's A2 capacitance at
-# tt); the gates hold the committed files to that (char::same_print).
-# `make` (all) regenerates every view; `make test` does not (tests/char.test.tcl
-# compares the tt regeneration of make check with the committed files and
-# re-simulates selected points at the other corners, mk/chargate.mk).
+# Extraction is repeatable (flow/util.tcl magic_cmd runs Magic with address
+# randomization off; flow/pex.tcl orders the cards) and ngspice on one deck
+# gives the same bytes run to run, so a regeneration on this machine is the
+# committed file; the gates hold it to char::same_value (char/libcmp.tcl: 1 %
+# plus a floor per kind), the spread a netlist differing in its last printed
+# digits gives.
+# `make` (all) regenerates every view; `make test` does not write the tree:
+# make check regenerates EVERY corner into build/ (the sequential searches left
+# out, below) and tests/char.test.tcl compares each committed per-cell file
+# with it (char/verify.tcl full).
 #
-# make check's regeneration of CHAR_FULL (tt; CHAR_CHECK_DIR) leaves out the
+# make check's regeneration (CHAR_CHECK_DIR/<corner>/) leaves out the
 # sequential searches (char/seq.tcl: setup/hold, recovery/removal tables,
-# min_pulse_width; 11 min wall for dfxtp_1 alone): a cell with such spec words
-# is run apart with char/run.tcl -check, whose Liberty has none of those groups
-# and whose results say so; char/verify.tcl -noseq full compares everything
-# else number for number, and char/seqcheck.tcl -points all (mk/chargate.mk)
-# re-simulates every point of those tables there (the centre at the other
-# corners).  A cell without them gives the same file either way: its check copy
-# is make views' own.  make views reads only CHAR_DIR/<corner>/, and
-# char/writelib.tcl (and run.tcl -results) refuses check-mode results without
-# -check: no path takes them into cells/.
+# min_pulse_width; 11 min wall for dfxtp_1 alone at tt): a cell with such
+# spec words is run apart with char/run.tcl -check, whose Liberty has none of
+# those groups and whose results say so; char/verify.tcl -noseq full compares
+# everything else, and char/seqcheck.tcl -points all (mk/chargate.mk)
+# re-simulates every point of those tables at every corner.  A cell without
+# them gives the same file either way: its check copy is make views' own.
+# make views reads only CHAR_DIR/<corner>/, and char/writelib.tcl (and run.tcl
+# -results) refuses check-mode results without -check: no path takes them
+# into cells/.
 CHAR_ALL_CORNERS := $(shell tclsh char/corners.tcl)
 ifeq ($(CHAR_ALL_CORNERS),)
 $(error char/corners.tcl printed no corner)
 endif
 CHAR_CORNERS ?= $(CHAR_ALL_CORNERS)
-# the corner make check regenerates in full: the first of char/corners.tcl
-# (the others are gated by re-simulated points, mk/chargate.mk)
+# the first corner of char/corners.tcl (tt): the Verilog model's delays
 CHAR_FULL    := $(firstword $(CHAR_ALL_CORNERS))
 CHAR_SPECS   := $(notdir $(basename $(wildcard char/specs/*.tcl)))
 CHAR_CELLS   := $(filter $(CHAR_SPECS),$(ALL_CELLS))
@@ -58,12 +59,12 @@ char-all: $(foreach k,$(CHAR_CORNERS),$(CHAR_DIR)/$(k)/stamp)
 all: views
 views: char-note $(foreach k,$(CHAR_CORNERS),lib/nodelint_$(k).lib) lib/nodelint.v reports/compare_hd.md datasheets
 bench: bench-char
-# make check (so make test) regenerates CHAR_FULL for tests/char.test.tcl,
+# make check (so make test) regenerates every corner for tests/char.test.tcl,
 # the sequential searches left out (above)
-CHAR_CHECK_DIR    := $(CHAR_DIR)/check/$(CHAR_FULL)
+CHAR_CHECK_DIR    := $(CHAR_DIR)/check
 CHAR_SEQ := $(filter $(CHAR_CELLS),$(notdir $(basename $(shell grep -l '^\(setup_hold\|min_pulse\|recovery_removal\) ' char/specs/*.tcl))))
 check: char-check
-char-check: char-note $(CHAR_CHECK_DIR)/stamp
+char-check: char-note $(foreach k,$(CHAR_ALL_CORNERS),$(CHAR_CHECK_DIR)/$(k)/stamp)
 
 char-note:
 	@$(if $(CHAR_NOSPEC),echo "char: no spec (char/specs/<cell>.tcl) yet for: $(CHAR_NOSPEC); not in the Liberty" >&2,true)
@@ -89,24 +90,28 @@ ifneq ($(CHAR_DEF_ERR),)
 $(error $(CHAR_DEF_ERR))
 endif
 
-# make check's copy of one cell: run apart without the searches, or views' own file
+# make check's copy of one cell at one corner: run apart without the
+# searches, or views' own file
 define CHAR_CHECK_RULE
-ifneq ($(filter $(1),$(CHAR_SEQ)),)
-$(CHAR_CHECK_DIR)/$(1)/results.tcl: build/$(1)/$(1).spice char/specs/$(1).tcl $(CHAR_SIM) $(CHAR_DIR)/$(CHAR_FULL)/corner.def
-	@tclsh char/run.tcl -check $(CHAR_FULL) $(CHAR_CHECK_DIR)/$(1) $(1) > /dev/null
-$(CHAR_CHECK_DIR)/$(1).lib: $(CHAR_CHECK_DIR)/$(1)/results.tcl $(CHAR_LIBW) cells/$(1)/$(1).lef
-	@tclsh char/writelib.tcl -check $(CHAR_FULL) $(CHAR_CHECK_DIR)/$(1) $(1)
-	@cp $(CHAR_CHECK_DIR)/$(1)/$(1).lib $$@
+ifneq ($(filter $(2),$(CHAR_SEQ)),)
+$(CHAR_CHECK_DIR)/$(1)/$(2)/results.tcl: build/$(2)/$(2).spice char/specs/$(2).tcl $(CHAR_SIM) $(CHAR_DIR)/$(1)/corner.def
+	@tclsh char/run.tcl -check $(1) $(CHAR_CHECK_DIR)/$(1)/$(2) $(2) > /dev/null
+$(CHAR_CHECK_DIR)/$(1)/$(2).lib: $(CHAR_CHECK_DIR)/$(1)/$(2)/results.tcl $(CHAR_LIBW) cells/$(2)/$(2).lef
+	@tclsh char/writelib.tcl -check $(1) $(CHAR_CHECK_DIR)/$(1)/$(2) $(2)
+	@cp $(CHAR_CHECK_DIR)/$(1)/$(2)/$(2).lib $$@
 else
-$(CHAR_CHECK_DIR)/$(1).lib: $(CHAR_DIR)/$(CHAR_FULL)/$(1).lib
-	@mkdir -p $(CHAR_CHECK_DIR)
+$(CHAR_CHECK_DIR)/$(1)/$(2).lib: $(CHAR_DIR)/$(1)/$(2).lib
+	@mkdir -p $(CHAR_CHECK_DIR)/$(1)
 	@cp $$< $$@
 endif
 endef
-$(foreach c,$(CHAR_CELLS),$(eval $(call CHAR_CHECK_RULE,$(c))))
-$(CHAR_CHECK_DIR)/stamp: $(foreach c,$(CHAR_CELLS),$(CHAR_CHECK_DIR)/$(c).lib)
-	@echo "char $(CHAR_FULL) (make check, sequential searches left out: $(CHAR_SEQ)): $(words $(CHAR_CELLS)) cells"
-	@touch $@
+$(foreach k,$(CHAR_ALL_CORNERS),$(foreach c,$(CHAR_CELLS),$(eval $(call CHAR_CHECK_RULE,$(k),$(c)))))
+define CHAR_CHECK_STAMP
+$(CHAR_CHECK_DIR)/$(1)/stamp: $(foreach c,$(CHAR_CELLS),$(CHAR_CHECK_DIR)/$(1)/$(c).lib)
+	@echo "char $(1) (make check, sequential searches left out: $(CHAR_SEQ)): $(words $(CHAR_CELLS)) cells"
+	@touch $$@
+endef
+$(foreach k,$(CHAR_ALL_CORNERS),$(eval $(call CHAR_CHECK_STAMP,$(k))))
 
 define CHAR_CORNER_RULES
 $(CHAR_DIR)/$(1)/stamp: $(foreach c,$(CHAR_CELLS),$(CHAR_DIR)/$(1)/$(c).lib)

@@ -188,40 +188,173 @@ proc leak_times10 {text c} {
     set x [string range $text [expr {$v + 14}] [expr {$e - 1}]]
     return [string replace $text [expr {$v + 14}] [expr {$e - 1}] [char::fmt [expr {$x * 10}]]]
 }
-test "damage: one leakage value off by 10x in one corner's files is caught (merged file: the merge check; per-cell file: the points gate's results)" {
-    # the last corner (never the first, which make check regenerates in full)
+
+# --- editing one Liberty text (one cell's file) for the damage tests ---------
+# the character range of the values block of table TBL in the timing (or
+# internal_power) group of output PIN related to REL (the N-th such group)
+proc lib_values_range {text pin rel tbl {n 0}} {
+    set a [string first "\n    pin ($pin) \{" $text]
+    if {$a < 0} { error "no pin $pin" }
+    set at $a
+    for {set k 0} {$k <= $n} {incr k} {
+        set at [string first "related_pin : \"$rel\";" $text $at]
+        if {$at < 0} { error "no group of $pin related to $rel" }
+        set t [string first "\n        $tbl (" $text $at]
+        set next [string first "related_pin : \"" $text [expr {$at + 1}]]
+        if {$t >= 0 && ($next < 0 || $t < $next) && $k == $n} break
+        if {$k == $n} { error "no $tbl in group $n of $pin related to $rel" }
+        set at [expr {$at + 1}]
+    }
+    set v [string first "values (" $text $t]
+    set e [string first ");" $text $v]
+    return [list $v $e]
+}
+# the table as a list of rows
+proc lib_table {text pin rel tbl {n 0}} {
+    lassign [lib_values_range $text $pin $rel $tbl $n] v e
+    return [lmap {- row} [regexp -all -inline {"([^"]*)"} [string range $text $v $e]] { split [string map {" " ""} $row] , }]
+}
+# the text with entry [r,c] of the table (r, c: rows and columns of the file)
+# set by `cmd` (a command prefix on the old value), or every entry (r = *)
+proc lib_map_entry {text pin rel tbl r c cmd {n 0}} {
+    lassign [lib_values_range $text $pin $rel $tbl $n] v e
+    set rows [lib_table $text $pin $rel $tbl $n]
+    set out {}
+    for {set i 0} {$i < [llength $rows]} {incr i} {
+        set row [lindex $rows $i]
+        for {set j 0} {$j < [llength $row]} {incr j} {
+            if {$r eq "*" || ($i == $r && $j == $c)} { lset row $j [char::fmt [{*}$cmd [lindex $row $j]]] }
+        }
+        lappend out "\"[join $row {, }]\""
+    }
+    return [string replace $text $v $e "values ( \\\n            [join $out ", \\\n            "] );"]
+}
+proc times {f x} { expr {$x * $f} }
+proc setto {y x} { return $y }
+# a named attribute (capacitance, cell_leakage_power, ...) of PIN ("" for the
+# cell's own) set by `cmd`
+proc lib_map_attr {text pin attr cmd} {
+    set a [expr {$pin eq "" ? 0 : [string first "\n    pin ($pin) \{" $text]}]
+    if {$a < 0} { error "no pin $pin" }
+    if {![regexp -indices -start $a "\n\\s+$attr : (\[^;\]+);" $text -> r]} { error "no $attr" }
+    set x [string range $text {*}$r]
+    return [string replace $text {*}$r [char::fmt [{*}$cmd $x]]]
+}
+
+# The stated tolerance of the regeneration gates (README, "Characterization
+# gates"; char/libcmp.tcl char::regen_tol): 1 % of the larger figure plus a
+# floor per kind.  The limit tests below build their damaged figures from
+# these stated numbers, not from the variable, so a loosened gate fails them.
+set STATED_TOL {rel 0.01 time 0.0001 energy 0.000001 cap 0.00001 leak 0.001}
+# factors that put V just past (q = 1.25) or just inside (q = 0.75) a limit
+# of rel * max(|x|,|v|) + floor, upward (up 1) or downward (up 0)
+proc limit_factor {v rel floor q up} {
+    set v [expr {abs($v)}]
+    if {$up} { return [expr {1 + $q * ((1 + $floor/$v)/(1 - $rel) - 1)}] }
+    return [expr {1 - $q * ($rel + $floor/$v)}]
+}
+
+# --- the Liberty of every corner equals make check's regeneration ----------
+# (issue 20: make check regenerates every corner; the ss and ff files were
+# held to three re-simulated points of each table only)
+# verify.tcl -noseq full at corner k on a copy of cell c's file made by cmd
+# from the file of make check's own regeneration (so that a figure just inside
+# the limit stays inside: the damage is the only difference)
+proc regen_verdict {k c tag cmd} {
+    set d $::root/build/char/check/$k
+    set t [readfile $d/$c.lib]
+    set bad [{*}$cmd $t]
+    if {$bad eq $t} { error "damage $tag left $c's Liberty unchanged" }
+    writefile $::root/build/char/dmg_regen/$tag/${c}_$k.lib $bad
+    return [run tclsh $::root/char/verify.tcl -noseq -ref $::root/build/char/dmg_regen/$tag/%c_%k.lib full $k $d $c]
+}
+foreach k $CHAR_CORNERS {
+    test "char: committed $k Liberty equals make check's regeneration of every cell (every word; every figure within 1 % + floors: char::same_value; sequential groups left out)" [list apply {{k} {
+        set d $::root/build/char/check/$k
+        expect {[file exists $d/stamp]} "$d/stamp missing: make check did not characterize $k"
+        lassign [run tclsh $::root/char/verify.tcl -noseq full $k $d {*}$::char_cells] code out
+        expect {$code == 0} $out
+    }} $k]
+}
+test "damage (case c-corner-liberty): the checker's ss files, nand2_1 cell_fall \[2,4\] halved and and2_1 timing_sense flipped, each fail the ss comparison naming the cell and the entry" {
+    set k ss_100C_1v60
+    set f $::root/tests/fixtures/cases/c-corner-liberty
+    foreach {c want} {
+        nand2_1 {nand2_1 pin Y timing A->Y cell_fall \[2,4\]: committed 0.10369}
+        and2_1  {and2_1 pin X timing A->X timing_sense: committed 'negative_unate'}
+    } {
+        lassign [run tclsh $::root/char/verify.tcl -noseq -ref $f/%c_%k.lib full $k $::root/build/char/check/$k $c] code out
+        expect {$code == 1 && [regexp $want $out]} "$c: exit $code, wanted '$want': $out"
+    }
+}
+test "damage: at every corner one entry of each kind of table, a function, a sense and a limit of inv_1 changed are each named by the comparison" {
+    foreach k $::CHAR_CORNERS {
+        foreach {tag cmd want} {
+            fall66 {lib_map_entry_ Y A cell_fall 6 6 {times 0.5}} {cell_fall \[6,6\]}
+            rtr00  {lib_map_entry_ Y A rise_transition 0 0 {times 1.5}} {rise_transition \[0,0\]}
+            pow33  {lib_map_entry_ Y A rise_power 3 3 {times 2}} {rise_power \[3,3\]}
+            func   {string_map_ {function : "(!A)";} {function : "(A)";}} {function: committed}
+            sense  {string_map_ {timing_sense : negative_unate;} {timing_sense : positive_unate;}} {timing_sense: committed}
+            maxcap {regsub_ {max_capacitance : [0-9.]+;} {max_capacitance : 0.3;}} {max_capacitance: committed}
+        } {
+            lassign [regen_verdict $k inv_1 $k$tag $cmd] code out
+            expect {$code == 1 && [regexp "inv_1 .*$want" $out]} "$k $tag: exit $code: $out"
+        }
+    }
+}
+proc lib_map_entry_ {pin rel tbl r c cmd t} { lib_map_entry $t $pin $rel $tbl $r $c $cmd }
+proc string_map_ {a b t} { string map [list $a $b] $t }
+proc regsub_ {re sub t} { regsub $re $t $sub }
+test "limits: the regeneration comparison fails a delay, a transition, an energy, a capacitance and a leakage just past the stated 1 % + floor on either side, and passes them just inside" {
+    set k tt_025C_1v80
+    set t [readfile $::root/build/char/check/$k/inv_1.lib]
+    set cases {}
+    foreach {what kind get put} {
+        cell_rise       time   {lib_table_at Y A cell_rise 3 3}        {lib_map_entry_ Y A cell_rise 3 3}
+        fall_transition time   {lib_table_at Y A fall_transition 3 3}  {lib_map_entry_ Y A fall_transition 3 3}
+        rise_power      energy {lib_table_at Y A rise_power 3 3}       {lib_map_entry_ Y A rise_power 3 3}
+        capacitance     cap    {lib_attr_at A rise_capacitance}        {lib_map_attr_ A rise_capacitance}
+        leakage         leak   {lib_attr_at "" cell_leakage_power}     {lib_map_attr_ "" cell_leakage_power}
+    } {
+        set v [{*}$get $t]
+        set rel [dict get $::STATED_TOL rel]; set fl [dict get $::STATED_TOL $kind]
+        foreach {up q want} {1 1.25 1 0 1.25 1 1 0.75 0 0 0.75 0} {
+            set f [limit_factor $v $rel $fl $q $up]
+            lassign [regen_verdict $k inv_1 lim_${what}_${up}_$q [concat $put [list [list times $f]]]] code out
+            expect {$code == $want} "$what x[format %.5f $f] ([expr {$want ? "past" : "inside"}] the limit): exit $code: $out"
+            if {$want} { expect {[regexp "inv_1 .*(${what}|$kind|capacitance|leakage)" $out]} "$what: the failure does not name it: $out" }
+        }
+    }
+}
+proc lib_table_at {pin rel tbl r c t} { lindex [lib_table $t $pin $rel $tbl] $r $c }
+proc lib_attr_at {pin attr t} {
+    set a [expr {$pin eq "" ? 0 : [string first "\n    pin ($pin) \{" $t]}]
+    regexp -start $a "\n\\s+$attr : (\[^;\]+);" $t -> x
+    return $x
+}
+proc lib_map_attr_ {pin attr cmd t} { lib_map_attr $t $pin $attr $cmd }
+test "limits: a run over three cells with one figure of one cell past the limit names that cell alone" {
+    set k tt_025C_1v80
+    set d $::root/build/char/check/$k
+    set dd $::root/build/char/dmg_regen/one_of_three
+    foreach c {inv_1 inv_2 nand2_1} { writefile $dd/${c}_$k.lib [readfile $d/$c.lib] }
+    writefile $dd/inv_2_$k.lib [lib_map_entry [readfile $d/inv_2.lib] Y A cell_fall 3 3 {times 1.02}]
+    lassign [run tclsh $::root/char/verify.tcl -noseq -ref $dd/%c_%k.lib full $k $d inv_1 inv_2 nand2_1] code out
+    set lines [lmap l [split $out \n] {expr {[regexp {^  } $l] ? $l : [continue]}}]
+    expect {$code == 1 && [llength $lines] == 1 && [regexp {inv_2 pin Y timing A->Y cell_fall \[3,3\]} [lindex $lines 0]]} "exit $code: $out"
+}
+test "damage: one leakage value off by 10x in one corner's files is caught (merged file: the merge check; per-cell file: the corner's regeneration)" {
     set k [lindex $::CHAR_CORNERS end]
-    expect {[llength $::CHAR_CORNERS] > 1} "one corner only: no points gate to damage"
     set bad [leak_times10 [readfile $::root/lib/nodelint_$k.lib] inv_1]
     expect {$bad ne [readfile $::root/lib/nodelint_$k.lib]} "no inv_1 leakage to damage"
     set p [merge_problems $bad $k $::char_cells]
     expect {$p eq [list "inv_1 differs from cells/inv_1/inv_1_$k.lib"]} "merged file: $p"
-    # the per-cell file against what the points gate of make check re-simulated
-    set d $::root/build/char/gate/$k/inv_1_points
-    expect {[file exists $d/results.tcl]} "$d/results.tcl missing: make check did not run the points gate at $k"
-    writefile $::root/build/char/dmg_leak/inv_1.lib [leak_times10 [readfile $::root/cells/inv_1/inv_1_$k.lib] inv_1]
-    lassign [run tclsh $::root/char/verify.tcl compare $k $d $::root/build/char/dmg_leak/inv_1.lib inv_1] code out
-    expect {$code == 1 && [regexp {leakage} $out]} "points comparison missed the 10x leakage: $out"
-    lassign [run tclsh $::root/char/verify.tcl compare $k $d $::root/cells/inv_1/inv_1_$k.lib inv_1] code out
-    expect {$code == 0} "the undamaged inv_1 at $k fails the same comparison: $out"
+    lassign [regen_verdict $k inv_1 leak10 {apply {t { leak_times10 $t inv_1 }}}] code out
+    expect {$code == 1 && [regexp {inv_1 leakage_power value: committed} $out]} "regeneration comparison missed the 10x leakage: $out"
 }
-
-# --- committed Liberty equals the regenerated one ---------------------------
-test "char: committed tt Liberty equals make check's regeneration number for number, to the printed digit (the sequential groups left out)" {
-    set d $::root/build/char/check/tt_025C_1v80
-    expect {[file exists $d/stamp]} "$d/stamp missing: make check did not characterize tt"
-    lassign [run tclsh $::root/char/verify.tcl -noseq full tt_025C_1v80 $d {*}$::char_cells] code out
-    expect {$code == 0} $out
-}
-# a committed tt Liberty of dfxtp_1 with one value changed by `map` (a command
-# prefix on the text): verify.tcl -noseq full's verdict {code out}
-proc noseq_verdict {tag map} {
-    set t [readfile $::root/cells/dfxtp_1/dfxtp_1_tt_025C_1v80.lib]
-    set bad [{*}$map $t]
-    if {$bad eq $t} { error "damage $tag left dfxtp_1's Liberty unchanged" }
-    writefile $::root/build/char/dmg_noseq/$tag/dfxtp_1_tt_025C_1v80.lib $bad
-    return [run tclsh $::root/char/verify.tcl -noseq -ref $::root/build/char/dmg_noseq/$tag/%c_%k.lib full tt_025C_1v80 $::root/build/char/check/tt_025C_1v80 dfxtp_1]
-}
+# a dfxtp_1 Liberty of make check's tt regeneration with one value changed by
+# `map` (a command prefix on the text): verify.tcl -noseq full's verdict
+proc noseq_verdict {tag map} { regen_verdict tt_025C_1v80 dfxtp_1 noseq_$tag $map }
 # the first value after the first occurrence of `key` in t, times f
 proc scale_first_value {key f t} {
     set a [string first $key $t]
@@ -231,27 +364,15 @@ proc scale_first_value {key f t} {
     set x [string range $t {*}$r]
     return [string replace $t {*}$r [char::fmt [expr {$x*$f}]]]
 }
-test "damage: make check's tt comparison flags a flip-flop's clock-to-Q delay changed by 1 %, and leaves its setup table to char/seqcheck.tcl" {
-    lassign [noseq_verdict cell_rise {scale_first_value "cell_rise (" 1.01}] code out
-    expect {$code == 1 && [regexp {dfxtp_1: .*cell_rise} $out]} "a CK->Q cell_rise 1 % off was not flagged: $out"
-    lassign [noseq_verdict setup {scale_first_value "timing_type : setup_rising;" 0.5}] code out
+test "damage: make check's comparison flags a flip-flop's clock-to-Q delay changed by 1.5 %, and leaves its setup table to char/seqcheck.tcl" {
+    lassign [noseq_verdict cell_rise {scale_first_value "cell_rise (" 1.015}] code out
+    expect {$code == 1 && [regexp {dfxtp_1 pin Q timing CK->Q cell_rise} $out]} "a CK->Q cell_rise 1.5 % off was not flagged: $out"
+    set t [readfile $::root/cells/dfxtp_1/dfxtp_1_tt_025C_1v80.lib]
+    set bad [scale_first_value "timing_type : setup_rising;" 0.5 $t]
+    expect {$bad ne $t} "no setup_rising table in the committed dfxtp_1"
+    writefile $::root/build/char/dmg_regen/setup/dfxtp_1_tt_025C_1v80.lib $bad
+    lassign [run tclsh $::root/char/verify.tcl -noseq -ref $::root/build/char/dmg_regen/setup/%c_%k.lib full tt_025C_1v80 $::root/build/char/check/tt_025C_1v80 dfxtp_1] code out
     expect {$code == 0} "the setup_rising group was not left out of the comparison: $out"
-}
-# the first value after key moved by n units of its fifth significant digit
-proc nudge_first_value {key n t} {
-    set a [string first $key $t]
-    if {$a < 0} { return $t }
-    set v [string first "values (" $t $a]
-    if {![regexp -indices -start $v {[-0-9.]+[eE]?[-+0-9]*} $t r]} { return $t }
-    set x [string range $t {*}$r]
-    set unit [expr {pow(10, floor(log10(abs($x))) - 4)}]
-    return [string replace $t {*}$r [char::fmt [expr {$x + $n * $unit}]]]
-}
-test "damage: the tt comparison takes one unit of the fifth significant digit (a rounding boundary) and flags two" {
-    lassign [noseq_verdict nudge1 {nudge_first_value "cell_rise (" 1}] code out
-    expect {$code == 0} "one unit of the fifth digit was flagged: $out"
-    lassign [noseq_verdict nudge2 {nudge_first_value "cell_rise (" 2}] code out
-    expect {$code == 1 && [regexp {dfxtp_1: .*cell_rise} $out]} "two units of the fifth digit were not flagged: $out"
 }
 test "damage: make views refuses make check's results (char/writelib.tcl, char/run.tcl -results without -check write nothing)" {
     set d $::root/build/char/dmg_views/dfxtp_1
@@ -279,56 +400,145 @@ proc gate_failures {kind corner cells} {
     }
     return $bad
 }
-foreach k [lrange $CHAR_CORNERS 1 end] {
-    test "char: committed $k Liberty equals a re-simulation of the centre and its share of the corners of every table, every leakage state and pin capacitance (equal to the printed digit; -like arcs 5 %, transition and energy 8 %)" [list apply {{k} {
-        set bad [gate_failures points $k $::char_cells]
+# the cells with -like arcs (their own simulation against the copied tables,
+# char/verify.tcl points) and with arcs of more than one state (char/states.tcl)
+set like_cells [lmap c $char_cells {expr {[regexp -- {-like } [readfile $root/char/specs/$c.tcl]] ? $c : [continue]}}]
+set states_cells [lindex [run tclsh $root/char/states.tcl -list {*}$char_cells] 1]
+foreach k $CHAR_CORNERS {
+    test "char: -like arcs at $k re-simulated on their own within 5 % (delay) / 8 % (transition, energy) of the tables they copy" [list apply {{k} {
+        expect {[llength $::like_cells]} "no cell with -like arcs: the gate has nothing to check"
+        set bad [gate_failures points $k $::like_cells]
         expect {![llength $bad]} "[llength $bad] cell(s): [join [lrange $bad 0 3] {; }]"
     }} $k]
 }
-test "damage: a tt Liberty with one delay halved fails both comparisons" {
-    set d $::root/build/char/tt_025C_1v80
-    set t [readfile $::root/cells/inv_1/inv_1_tt_025C_1v80.lib]
-    # halve cell_rise[3][3] (the 4th value of the 4th row of the first cell_rise)
-    set a [string first "cell_rise (" $t]
-    set rows [regexp -all -inline -indices {"[^"]*"} [string range $t $a end]]
-    lassign [lindex $rows 5] r0 r1
-    set row [string range $t [expr {$a+$r0}] [expr {$a+$r1}]]
-    set vals [split [string trim $row \"] ,]
-    set v [string trim [lindex $vals 3]]
-    lset vals 3 " [char::fmt [expr {$v/2.0}]]"
-    set bad [string replace $t [expr {$a+$r0}] [expr {$a+$r1}] "\"[join $vals ,]\""]
-    expect {$bad ne $t} "no delay to halve"
-    file mkdir $::root/build/char/dmg_half
-    writefile $::root/build/char/dmg_half/inv_1_tt_025C_1v80.lib $bad
-    lassign [run tclsh $::root/char/verify.tcl -ref $::root/build/char/dmg_half/%c_%k.lib full tt_025C_1v80 $d inv_1] code out
-    expect {$code == 1 && [regexp {cell_rise} $out]} "full comparison missed the halved delay: $out"
-    lassign [run tclsh $::root/char/verify.tcl compare tt_025C_1v80 $d/inv_1 $::root/build/char/dmg_half/inv_1_tt_025C_1v80.lib inv_1] code out
-    expect {$code == 1 && [regexp {cell_rise A->Y \[3,3\]} $out]} "point comparison missed the halved delay: $out"
+test "limits: a -like arc's delay and transition just past 5 % / 8 % of its own simulation fail, just inside pass (dmux4_2 D1->X at the table centre)" {
+    set k tt_025C_1v80
+    set d $::root/build/char/gate/$k/dmux4_2_points
+    expect {[file exists $d/results.tcl]} "$d/results.tcl missing: make check did not run the points gate"
+    set R [dict get [lindex [readfile $d/results.tcl] 0] dmux4_2]
+    set S [dict get $R spec]
+    # the first -like arc and its measured values at the centre
+    set ai -1
+    foreach a [dict get $S arcs] { incr ai; if {[dict get $a like] ne ""} break }
+    set from [dict get $a from]; set to [dict get $a to]
+    set g [dict get $S grid]
+    set t [readfile $::root/cells/dmux4_2/dmux4_2_$k.lib]
+    set n [llength [lmap b [lrange [dict get $S arcs] 0 $ai-1] {expr {[dict get $b from] eq $from && [dict get $b to] eq $to ? 1 : [continue]}}]]
+    foreach {q tbl rel fl} {delay cell_rise 0.05 0.001 trans rise_transition 0.08 0.001} {
+        set v [dict get $R arcs $ai rise $q 3 3]
+        set r [lsearch $g 3]
+        foreach {up qq want} {1 1.25 1 0 1.25 1 1 0.75 0 0 0.75 0} {
+            set f [limit_factor $v $rel $fl $qq $up]
+            set bad [lib_map_entry $t $to $from $tbl $r $r [list setto [expr {$v * $f}]] $n]
+            writefile $::root/build/char/dmg_like/dmux4_2.lib $bad
+            lassign [run tclsh $::root/char/verify.tcl compare $k $d $::root/build/char/dmg_like/dmux4_2.lib dmux4_2] code out
+            expect {$code == $want} "$tbl $from->$to x[format %.4f $f] of its own simulation ([expr {$want ? "past" : "inside"}]): exit $code: $out"
+        }
+    }
 }
 
-# --- one arc of every cell re-simulated within 10 % -------------------------
+# --- timing groups without `when` bound every state they cover (issue 22) ---
 foreach k $CHAR_CORNERS {
-    test "char: one arc of every cell re-simulated at $k within 10 % of its table" [list apply {{k} {
+    test "char: at $k every timing group without `when` is the slowest of the states it covers (every state simulated at three table points, char/states.tcl)" [list apply {{k} {
+        expect {[llength $::states_cells] >= 3} "char/states.tcl -list found [llength $::states_cells] cells with arcs of several states"
+        set bad [gate_failures states $k $::states_cells]
+        expect {![llength $bad]} "[llength $bad] cell(s): [join [lrange $bad 0 3] {; }]"
+    }} $k]
+}
+test "damage (case c-default-arcs): the tt tables of oai21_1, aoi21_1 and mux2_1 as committed at 644b6d7 (one state each) fail the states check, naming the faster entries" {
+    set f $::root/tests/fixtures/cases/c-default-arcs
+    foreach {c want} {
+        oai21_1 {oai21_1 cell_fall B1->Y \[3,3\]: table 0.11241 is faster than the state !A1&A2}
+        aoi21_1 {aoi21_1 cell_fall B1->Y \[3,3\]: table 0.0995 is faster than the state !A1&!A2}
+        mux2_1  {mux2_1 cell_fall A1->X \[3,3\]: table 0.15582 is faster than the state A0&S}
+    } {
+        set d $::root/build/char/gate/tt_025C_1v80/${c}_states
+        lassign [run tclsh $::root/char/states.tcl -results $d -lib $f/%c_%k.lib tt_025C_1v80 $::root/build/char/dmg_states/$c $c] code out
+        expect {$code == 1 && [regexp $want $out]} "$c: exit $code, wanted '$want': [string range $out end-600 end]"
+    }
+}
+test "limits: a table entry 1.25x the stated tolerance under the slowest state, or over it, fails the states check; 0.75x passes; one cell of three damaged is the only one named" {
+    set k tt_025C_1v80
+    set d $::root/build/char/gate/$k/oai21_1_states
+    set R [dict get [lindex [readfile $d/results.tcl] 0] oai21_1]
+    set S [dict get $R spec]
+    set ai [lsearch -index 0 [lmap a [dict get $S arcs] {list [dict get $a from]}] B1]
+    set g [dict get $S grid]
+    set t [readfile $::root/cells/oai21_1/oai21_1_$k.lib]
+    foreach {q tbl oe} {delay cell_fall fall trans rise_transition rise} {
+        set vs {}
+        dict for {si V} [dict get $R arcs $ai $oe bystate] { lappend vs [dict get $V $q 3 3] }
+        set v [tcl::mathfunc::max {*}$vs]
+        foreach {up qq want} {1 1.25 1 0 1.25 1 1 0.75 0 0 0.75 0} {
+            set f [limit_factor $v [dict get $::STATED_TOL rel] [dict get $::STATED_TOL time] $qq $up]
+            writefile $::root/build/char/dmg_states/lim/oai21_1_$k.lib [lib_map_entry $t Y B1 $tbl [lsearch $g 3] [lsearch $g 3] [list setto [expr {$v*$f}]]]
+            lassign [run tclsh $::root/char/states.tcl -results $d -lib $::root/build/char/dmg_states/lim/%c_%k.lib $k $::root/build/char/dmg_states/lim oai21_1] code out
+            expect {$code == $want} "$tbl B1->Y x[format %.5f $f] of the slowest state: exit $code: [string range $out end-400 end]"
+        }
+    }
+    # three cells, one damaged: the verdict names it alone
+    set dd $::root/build/char/dmg_states/three
+    file mkdir $dd
+    foreach c {aoi21_1 mux2_1} {
+        file copy -force $::root/build/char/gate/$k/${c}_states/results.tcl $dd/$c.results.tcl
+        writefile $dd/${c}_$k.lib [readfile $::root/cells/$c/${c}_$k.lib]
+    }
+    writefile $dd/oai21_1_$k.lib [lib_map_entry $t Y B1 cell_fall * * {times 0.9}]
+    set named {}
+    foreach c {aoi21_1 mux2_1 oai21_1} {
+        lassign [run tclsh $::root/char/states.tcl -results $::root/build/char/gate/$k/${c}_states -lib $dd/%c_%k.lib $k $dd/x $c] code o
+        if {$code} { lappend named $c }
+    }
+    expect {$named eq {oai21_1}} "cells named: $named"
+}
+
+# --- one arc of every cell re-simulated within 10 % --------------------------
+foreach k $CHAR_CORNERS {
+    test "char: one arc of every cell re-simulated at $k within 10 % of its table (at the table's centre and far corner, the slowest state)" [list apply {{k} {
         set bad [gate_failures resim $k $::char_cells]
         expect {![llength $bad]} "[llength $bad] cell(s): [join [lrange $bad 0 3] {; }]"
     }} $k]
 }
-test "damage: a Liberty whose inv_2 cell_fall table is halved fails the re-simulation" {
+# the resim verdict of one cell's Liberty file with the SPICE values of make
+# check's gate (the same deck, not simulated twice)
+proc resim_verdict {lib c {corner tt_025C_1v80}} {
+    set d $::root/build/char/dmg_resim/[file rootname [file tail $lib]]
+    file mkdir $d
+    file copy -force $lib $d/$c.lib
+    return [run tclsh $::root/char/resim.tcl -lib $d/%c.lib -measured $::root/build/char/gate/$corner/%c_resim $corner $d $c]
+}
+test "limits (case c-gate-limits): inv_2's cell_fall table x1.12 and x0.88 fail the re-simulation gate, x1.07 and x0.93 pass" {
+    set f $::root/tests/fixtures/cases/c-gate-limits
+    foreach {x want} {1.12 1 0.88 1 1.07 0 0.93 0} {
+        lassign [resim_verdict $f/inv_2_tt_025C_1v80.cell_fall_x$x.lib inv_2] code out
+        expect {$code == $want} "x$x: exit $code (want $want): $out"
+        if {$want} { expect {[regexp {inv_2\s+A->Y\s+fall\s+\S+\s+delay.*FAIL} $out]} "x$x: fall delay not the failing row: $out" }
+    }
+}
+test "limits: the re-simulation gate fails each of delay and transition, rise and fall, 12 % off either way from its own simulation and passes 7 %, at the table centre" {
+    set M [lindex [readfile $::root/build/char/gate/tt_025C_1v80/inv_2_resim/measured.tcl] 0]
     set t [readfile $::root/cells/inv_2/inv_2_tt_025C_1v80.lib]
-    set a [string first "cell_fall (" $t]; set b [string first ");" $t $a]
-    set seg [string range $t $a $b]
-    # halve every value of the values() block
-    set vstart [string first "values" $seg]
-    set vals [string range $seg $vstart end]
-    set nv [regsub -all -- {(\d+\.\d+(?:e-?\d+)?)} $vals {[expr {\1/2.0}]}]
-    set nv [subst -nobackslashes -novariables $nv]
-    set bad [string replace $t [expr {$a+$vstart}] $b $nv]
-    expect {$bad ne $t} "no table to damage"
-    file mkdir $::root/build/char/dmg_resim
-    writefile $::root/build/char/dmg_resim/inv_2.lib $bad
-    # the SPICE values of the resim gate of make check (the same deck: not simulated twice)
-    lassign [run tclsh $::root/char/resim.tcl -lib $::root/build/char/dmg_resim/%c.lib -measured $::root/build/char/gate/tt_025C_1v80/%c_resim tt_025C_1v80 $::root/build/char/dmg_resim inv_2] code out
-    expect {$code == 1 && [regexp {FAIL} $out]} "re-simulation passed a halved cell_fall table: $out"
+    foreach {tbl oe q} {cell_rise rise delay cell_fall fall delay rise_transition rise transition fall_transition fall transition} {
+        set m [lsearch -inline -glob [dict keys [dict get $M inv_2]] *$oe]
+        set v [dict get $M inv_2 $m 3,3 $q]
+        set x [lindex [lib_table $t Y A $tbl] 3 3]
+        foreach {f want} {1.12 1 0.88 1 1.07 0 0.93 0} {
+            # the whole table scaled so that its centre is f times the simulation
+            set bad [lib_map_entry $t Y A $tbl * * [list times [expr {$f * $v / $x}]]]
+            writefile $::root/build/char/dmg_resim/kinds/${tbl}_$f/inv_2.lib $bad
+            lassign [resim_verdict $::root/build/char/dmg_resim/kinds/${tbl}_$f/inv_2.lib inv_2] code out
+            expect {$code == $want} "$tbl x$f of the simulation: exit $code: $out"
+        }
+    }
+}
+test "limits: a re-simulation run over inv_2 and clkinv_4 with inv_2's table 12 % slow flags inv_2 alone" {
+    set t [readfile $::root/cells/inv_2/inv_2_tt_025C_1v80.lib]
+    set d $::root/build/char/dmg_resim/two
+    writefile $d/inv_2.lib [lib_map_entry $t Y A cell_rise * * {times 1.12}]
+    writefile $d/clkinv_4.lib [readfile $::root/cells/clkinv_4/clkinv_4_tt_025C_1v80.lib]
+    lassign [run tclsh $::root/char/resim.tcl -lib $d/%c.lib -measured $::root/build/char/gate/tt_025C_1v80/%c_resim tt_025C_1v80 $d inv_2 clkinv_4] code out
+    set fails [lmap l [split $out \n] {expr {[regexp {FAIL$} $l] ? [lindex $l 0] : [continue]}}]
+    expect {$code == 1 && [lsort -unique $fails] eq {inv_2}} "failing rows: $fails: $out"
 }
 
 # --- clock cells: rise and fall delay balanced at tt -------------------------
@@ -337,20 +547,77 @@ test "char: clock cells (spec clock_cell) have rise and fall delay within their 
     expect {$code == 0} $out
     expect {[regexp {balance tt_025C_1v80: (\d+) clock cells} $out -> n] && $n > 0} "no clock cell checked: $out"
 }
-test "damage: a clkinv_4 Liberty whose cell_rise is 10 % slower fails the balance check" {
+test "limits (case c-gate-limits): clkinv_4's cell_rise x1.03 and x0.97 fail the balance check (spec -balance 0.02), x1.01 and x0.99 pass" {
+    set f $::root/tests/fixtures/cases/c-gate-limits
+    foreach {x want} {1.03 1 0.97 1 1.01 0 0.99 0} {
+        lassign [run tclsh $::root/char/balance.tcl -lib $f/%c_tt_025C_1v80.cell_rise_x$x.lib tt_025C_1v80 clkinv_4] code out
+        expect {$code == $want && ($want == 0 || [regexp {clkinv_4 .* FAIL} $out])} "x$x: exit $code: $out"
+    }
+}
+test "limits: the balance check holds the stated 0.02 on the fall side too, and in a run over the three clock cells names the one damaged" {
     set t [readfile $::root/cells/clkinv_4/clkinv_4_tt_025C_1v80.lib]
-    # the values block of the first cell_rise table, every number times 1.1
-    set a [string first "values (" $t [string first "cell_rise (" $t]]
-    set b [string first ");" $t $a]
-    set nv [regsub -all -- {(\d+\.\d+(?:e-?\d+)?)} [string range $t $a $b] {[expr {\1*1.1}]}]
-    set nv [subst -nobackslashes -novariables $nv]
-    set bad [string replace $t $a $b $nv]
-    expect {$bad ne $t} "no cell_rise to damage"
-    writefile $::root/build/char/dmg_bal/clkinv_4.lib $bad
-    lassign [run tclsh $::root/char/balance.tcl -lib $::root/build/char/dmg_bal/%c.lib tt_025C_1v80 clkinv_4] code out
-    expect {$code == 1 && [regexp {clkinv_4 .* FAIL} $out]} "balance check passed a 10 % slower rise: $out"
+    set r0 [expr {[lindex [lib_table $t Y A cell_rise] 3 3] / [lindex [lib_table $t Y A cell_fall] 3 3]}]
+    # fall scaled so that rise/fall lands 1.25x / 0.75x the stated limit from 1
+    foreach {ratio want} {1.025 1 0.975 1 1.015 0 0.985 0} {
+        set bad [lib_map_entry $t Y A cell_fall * * [list times [expr {$r0 / $ratio}]]]
+        writefile $::root/build/char/dmg_bal/fall_$ratio/clkinv_4.lib $bad
+        lassign [run tclsh $::root/char/balance.tcl -lib $::root/build/char/dmg_bal/fall_$ratio/%c.lib tt_025C_1v80 clkinv_4] code out
+        expect {$code == $want} "rise/fall $ratio by the fall table: exit $code: $out"
+    }
+    set d $::root/build/char/dmg_bal/three
+    foreach c {clkinv_4 clkbuf_4 clkbuf_8} { writefile $d/$c.lib [readfile $::root/cells/$c/${c}_tt_025C_1v80.lib] }
+    writefile $d/clkbuf_4.lib [lib_map_entry [readfile $d/clkbuf_4.lib] X A cell_rise * * {times 1.04}]
+    lassign [run tclsh $::root/char/balance.tcl -lib $d/%c.lib tt_025C_1v80 clkinv_4 clkbuf_4 clkbuf_8] code out
+    set fails [lmap l [split $out \n] {expr {[regexp {FAIL$} $l] ? [lindex $l 1] : [continue]}}]
+    expect {$code == 1 && $fails eq {clkbuf_4}} "failing: $fails: $out"
 }
 
+# --- a regeneration is repeatable (issue 21) ---------------------------------
+test "char: Magic extracts lat_we_1 and aoi22_1 again, in another folder, byte for byte as the build did (address randomization off)" {
+    foreach c {lat_we_1 aoi22_1} {
+        set d $::root/build/char/repeat/extract/$c
+        file delete -force $d
+        file mkdir $d
+        file copy $::root/build/$c/$c.mag $d/$c.mag
+        lassign [magic_script $::root/flow/extract.tcl $d/extract.log NL_CELL $c NL_DIR $d] code log
+        expect {[file exists $d/$c.pex.spice]} "$c: no netlist: [lindex [split [string trim $log] \n] end]"
+        expect {[readfile $d/$c.pex.spice] eq [readfile $::root/build/$c/$c.pex.spice]} "$c: the second extraction differs from the build's"
+    }
+}
+# the two netlists of the case: from shared/ when it is there, else rebuilt
+# (run1 is our extraction, checked by its sha256; run2 is run1 with the diff)
+proc repeat_netlists {} {
+    set f $::root/tests/fixtures/cases/c-repeatable
+    set sh [file normalize $::root/../shared/cases/c-repeatable]
+    if {[file exists $sh/lat_we_1.pex.run1.spice] && [file exists $sh/lat_we_1.pex.run2.spice]} {
+        return [list $sh/lat_we_1.pex.run1.spice $sh/lat_we_1.pex.run2.spice]
+    }
+    set src [readfile $f/SOURCE.md]
+    regexp {([0-9a-f]{64})  lat_we_1.pex.run1.spice} $src -> sha1
+    set mine [lindex [exec sha256sum $::root/build/lat_we_1/lat_we_1.pex.spice] 0]
+    if {$mine ne $sha1} { error "our extraction of lat_we_1 is not the case's run1 (sha256 $mine) and ../shared is not here" }
+    set d $::root/build/char/repeat/case
+    file mkdir $d
+    set t [readfile $::root/build/lat_we_1/lat_we_1.pex.spice]
+    regexp {\n< ([^\n]+)\n---\n> ([^\n]+)} [readfile $f/run1-to-run2.diff] -> old new
+    set t2 [string map [list $old $new] $t]
+    if {$t2 eq $t} { error "run1-to-run2.diff does not apply" }
+    writefile $d/run1.spice $t; writefile $d/run2.spice $t2
+    return [list $d/run1.spice $d/run2.spice]
+}
+test "case c-repeatable: lat_we_1 characterized at tt from either of two extractions of one layout gets the same verdict against the committed Liberty (pass)" {
+    set v {}
+    foreach n [repeat_netlists] tag {run1 run2} {
+        set d $::root/build/char/repeat/$tag
+        file delete -force $d
+        lassign [run tclsh $::root/char/run.tcl -check -pex $n tt_025C_1v80 $d lat_we_1] code out
+        expect {$code == 0} "$tag: characterization failed: $out"
+        lassign [run tclsh $::root/char/verify.tcl -noseq full tt_025C_1v80 $d lat_we_1] code out
+        lappend v $code
+        if {$code} { lappend why "$tag: $out" }
+    }
+    expect {$v eq {0 0}} "verdicts $v: [join [expr {[info exists why] ? $why : {}}] { / }]"
+}
 # --- Verilog -----------------------------------------------------------------
 test "char: lib/nodelint.v compiles with iverilog (with and without power pins) and equals its regeneration" {
     lassign [run tclsh $::root/char/verilog.tcl $::root/build/char/nodelint.v {*}$::char_cells] code out

@@ -10,7 +10,9 @@ namespace eval vt {
     variable tt $::root/lib/nodelint_tt_025C_1v80.lib
 }
 
-# --- Yosys: a plain run maps no dont_use cell, and the latch onto lat_we_1 ----
+# --- Yosys: a plain run maps no dont_use cell; latch RTL is refused ----------
+# (lat_we_1 is dont_use since issue 23: its ratioed write needs a D driver as
+# strong as buf_4, char/drivers.tcl; Yosys leaves the latch as $_DLATCH_P_)
 # cell type -> count after read_liberty -lib, synth, dfflibmap, abc -liberty
 # (no -dont_use flags); "" and the log on a Yosys failure
 proc vt::yosys_map {lib tag} {
@@ -27,23 +29,35 @@ proc vt::yosys_map {lib tag} {
     dict for {n c} [dict get $D modules views_map cells] { dict incr types [dict get $c type] }
     return [list $types ""]
 }
-# problems of a mapping: a dont_use cell, an unmapped internal cell, no latch
+# problems of a mapping: a dont_use cell, an unmapped internal cell other
+# than the latch, a latch on a cell (the library offers none to a mapper)
 proc vt::map_problems {types} {
     set bad {}
     dict for {t n} $types {
         if {[dict exists $::char::dont_use $t]} { lappend bad "$n x $t (dont_use: [dict get $::char::dont_use $t])" }
-        if {[string match {$*} $t]} { lappend bad "$n x $t left unmapped" }
+        if {[string match {$*} $t] && $t ne {$_DLATCH_P_}} { lappend bad "$n x $t left unmapped" }
     }
-    if {![dict exists $types lat_we_1]} { lappend bad "the latch is not on lat_we_1" }
+    if {![dict exists $types {$_DLATCH_P_}]} { lappend bad "the latch was mapped onto a cell" }
     return $bad
 }
-test "views: plain Yosys (dfflibmap + abc -liberty, no -dont_use) maps tests/cases/views_map.v on no dont_use cell, its latch on lat_we_1" {
+test "views: plain Yosys (dfflibmap + abc -liberty, no -dont_use) maps tests/cases/views_map.v on no dont_use cell and refuses its latch (lat_we_1 is dont_use)" {
     foreach k [dict keys $char::corners] {
         lassign [vt::yosys_map $::root/lib/nodelint_$k.lib $k] types log
         expect {$types ne ""} "$k: yosys failed: [lindex [split [string trim $log] \n] end]"
         set bad [vt::map_problems $types]
         expect {![llength $bad]} "$k: [join $bad {; }]"
     }
+}
+test "damage: lat_we_1 without its dont_use is taken by dfflibmap for the latch (the flag is what refuses it)" {
+    set t [readfile $vt::tt]
+    set a [string first "\n  cell (lat_we_1) \{" $t]
+    set c [string range $t $a [string first "\n  cell (" $t [expr {$a + 1}]]]
+    set n [regsub {\n    /\*[^\n]*\*/\n    dont_use : true;} $c "" c2]
+    expect {$n == 1} "lat_we_1 has no dont_use to remove in $vt::tt"
+    writefile $vt::out/latch_free.lib [string map [list $c $c2] $t]
+    lassign [vt::yosys_map $vt::out/latch_free.lib latch_free] types log
+    expect {$types ne "" && [dict exists $types lat_we_1]} "dfflibmap did not take lat_we_1 without its flag: $types $log"
+    expect {[llength [vt::map_problems $types]]} "the check passed a latch mapped onto lat_we_1"
 }
 # the issue's finding, made again: dand4_1 with the Boolean it used to carry
 # (X = CLK&A&B&C&D) and without dont_use is picked by abc (for clk & (&a));
@@ -224,4 +238,51 @@ test "damage: a Liberty whose dor4_1 has no constraint groups shows no setup/hol
     set log [vt::sta_domino $vt::out/no_window.lib dmg]
     expect {![regexp -nocase {warning|error} $log]} "the damaged Liberty does not read cleanly: [lindex [regexp -inline -line -nocase {.*(warning|error).*} $log] 0]"
     expect {![regexp {library setup time} $log] && ![regexp {library hold time} $log]} "still a check at u/A: $log"
+}
+
+# --- who drives a latch's D (issue 23) ----------------------------------------
+# The case's circuit (tests/fixtures/cases/c-latch-driver/latch_driver.v:
+# inv_1 -> lat_we_1.D, buf_4 -> WE) simulated on the extracted cells, and the
+# same with buf_4 on D; the driver rule (char/drivers.tcl) must refuse exactly
+# the one that does not store a 1.
+namespace eval vt {
+    variable ld $::root/tests/fixtures/cases/c-latch-driver/latch_driver.v
+    # the stimulus of the case's header (ns; values of VDD): D = 0 then 1,
+    # writes at 2-4 (0), 12-14 (1, 2 ns) and 20-30 (1, 10 ns)
+    variable we {0 0 2 0 2.08 1 4 1 4.08 0 12 0 12.08 1 14 1 14.08 0 20 0 20.08 1 30 1 30.08 0}
+}
+proc vt::latch_q {corner v nd tag} {
+    lassign [run tclsh $::root/char/netsim.tcl $corner $::root/build/views_test/netsim_${tag}_$corner $v \
+        -pwl [list ND $nd WE_IN $vt::we] -load {Q 5} -at {Q {8 18 38}}] code out
+    if {$code} { error "netsim $tag $corner: $out" }
+    return [lmap {- f} [regexp -all -inline {\(([0-9.]+) of VDD\)} $out] {set f}]
+}
+test "case c-latch-driver: inv_1 on lat_we_1's D stores no 1 at tt and ss (extracted cells), buf_4 does; the driver rule refuses the first and passes the second" {
+    set vbuf $::root/build/views_test/latch_driver_buf4.v
+    set t [readfile $vt::ld]
+    set tb [string map {{inv_1    u_d  (.A(ND),    .Y(d));} {buf_4    u_d  (.A(ND),    .X(d));}} $t]
+    expect {$tb ne $t} "the case's D driver line was not found"
+    writefile $vbuf $tb
+    foreach k {tt_025C_1v80 ss_100C_1v60} {
+        lassign [vt::latch_q $k $vt::ld {0 1 10 1 10.08 0} inv1] q8 q18 q38
+        expect {$q8 < 0.1 && $q18 < 0.9 && $q38 < 0.9} "$k, inv_1 on D: Q $q8 $q18 $q38 of VDD (the fault the rule is for did not show)"
+        lassign [vt::latch_q $k $vbuf {0 0 10 0 10.08 1} buf4] q8 q18 q38
+        expect {$q8 < 0.1 && $q18 > 0.9 && $q38 > 0.9} "$k, buf_4 on D: Q $q8 $q18 $q38 of VDD"
+    }
+    lassign [run tclsh $::root/char/drivers.tcl $vt::ld] code out
+    expect {$code == 1 && [regexp {lat_we_1 u_l.D driven by inv_1 u_d} $out]} "the rule passed inv_1 on D: $out"
+    lassign [run tclsh $::root/char/drivers.tcl $vbuf] code out
+    expect {$code == 0} "the rule refused buf_4 on D: $out"
+}
+test "views: every lat_we_1 and cam_bit_1 D in the built macro (rf8x4) is driven as strongly as buf_4; a copy with one column driver made an inv_1 is refused" {
+    set v $::root/build/macro/rf8x4/rf8x4.v
+    expect {[file exists $v]} "$v missing (make macro-ci)"
+    lassign [run tclsh $::root/char/drivers.tcl $v] code out
+    expect {$code == 0 && [regexp {drivers: pass \((\d+) data pins} $out -> n] && $n >= 32} "macro: $out"
+    set t [readfile $v]
+    set bad [regsub {buf_4 (dbuf0 \(\.A\([^)]*\),\s*)\.X\(} $t {inv_1 \1.Y(}]
+    expect {$bad ne $t} "no dbuf0 (buf_4) in $v"
+    writefile $::root/build/views_test/rf8x4_inv_driver.v $bad
+    lassign [run tclsh $::root/char/drivers.tcl $::root/build/views_test/rf8x4_inv_driver.v] code out
+    expect {$code == 1 && [regexp {driven by inv_1 dbuf0} $out]} "the rule passed an inv_1 column driver: $out"
 }

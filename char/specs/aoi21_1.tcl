@@ -1,5 +1,6 @@
-# aoi21_1: AND-OR-INVERT 2-1, drive 1.  B1's arc is measured with one of A1/A2
-# high (the pull-up then runs through B1 and one A pfet: the slower case).
+# aoi21_1: AND-OR-INVERT 2-1, drive 1.  Each arc's -when is its first state;
+# the characterizer measures every state of A1/A2 that lets B1 switch Y (and
+# so for each arc, char::arc_states) and writes the slowest, entry by entry.
 describe "AND-OR-INVERT, drive 1: Y = !((A1&A2)|B1)."
 footprint aoi21
 drive 1

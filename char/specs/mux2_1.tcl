@@ -1,5 +1,7 @@
 # mux2_1: 2:1 mux, drive 1 (S inverter, AOI22, output inverter).  S has a
-# positive arc (A0 low, A1 high) and a negative one (A0 high, A1 low).
+# positive arc (A0 low, A1 high) and a negative one (A0 high, A1 low).  A0's
+# and A1's arcs are measured with the other data input low and high
+# (char::arc_states), the slower written entry by entry.
 describe "2:1 multiplexer, drive 1: X = S ? A1 : A0 (SN = !S; AOI22 Y = !(A0&SN | A1&S); X = !Y)."
 footprint mux2
 drive 1

@@ -1,6 +1,6 @@
-# oai22_1: OR-AND-INVERT 2-2, drive 1.  Each arc is measured with one input of
-# the other pair high (the pull-down then runs through one nfet of that pair:
-# the slower case).
+# oai22_1: OR-AND-INVERT 2-2, drive 1.  Each arc's -when is its first state;
+# the characterizer measures every state of the other pair that lets the pin
+# switch Y (char::arc_states) and writes the slowest, entry by entry.
 describe "OR-AND-INVERT, drive 1: Y = !((A1|A2)&(B1|B2))."
 footprint oai22
 drive 1
