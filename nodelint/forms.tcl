@@ -123,11 +123,87 @@ proc forms::mag_to_gds {mag gds} {
     }
 }
 
-proc forms::mag_fixed_width {mag} {
+# a .mag's FIXED_BBOX as {width height} in um, or "" when it has none
+proc forms::mag_fixed_size {mag} {
     set f [open $mag]; set t [read $f]; close $f
     set unit [expr {[regexp {magscale 1 2} $t] ? 0.005 : 0.01}]
     if {![regexp {string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $t -> x1 y1 x2 y2]} { return "" }
-    return [expr {($x2 - $x1) * $unit}]
+    return [list [expr {($x2 - $x1) * $unit}] [expr {($y2 - $y1) * $unit}]]
+}
+proc forms::mag_fixed_width {mag} { return [lindex [mag_fixed_size $mag] 0] }
+
+# --- the tap of an abutment composite ------------------------------------------------
+# Without a tap the composite breaks the latch-up rules (Magic's LU.2, LU.3,
+# nwell.4) wherever a cell has no tap of its own: a fault of the composite, not
+# of the cell.  So a form abuts between taps or refuses (exit 2), never without.
+
+# our library's cell NAME: make's build/NAME/ when it is built, else built from
+# cells/NAME/NAME.tcl into DIR (private to this run; make's build/NAME is never
+# written here) -> dict name gds w h from
+proc forms::library_cell {name dir why} {
+    global nlroot
+    set b $nlroot/build/$name
+    if {[file exists $b/$name.gds] && [file exists $b/$name.mag]} {
+        return [cell_files $name $b/$name.gds $b/$name.mag build/$name/$name.gds]
+    }
+    if {![file exists $nlroot/cells/$name/$name.tcl]} {
+        bad "build/$name/$name.gds: missing, and no generator cells/$name/$name.tcl to build it ($why): give --tap CELL (a cell of our library) or --no-abut"
+    }
+    build_private $name $dir
+    return [cell_files $name $dir/$name.gds $dir/$name.mag \
+                "built from cells/$name/$name.tcl for this run; build/$name/$name.gds is not built"]
+}
+
+# build one cell as make does (flow/build_cell.tcl) into DIR; a failed build
+# leaves nothing behind
+proc forms::build_private {name dir} {
+    global nlroot
+    file delete -force $dir
+    file mkdir $dir
+    set cmd [concat [list env NL_CELL=$name NL_OUT=$dir] [composite::magic_cmd] [list $nlroot/flow/build_cell.tcl]]
+    set failed [catch {exec sh -c {cd "$0" && exec "$@"} $dir {*}$cmd 2>@1} out]
+    foreach x {gds mag} {
+        if {$failed || ![file exists $dir/$name.$x] || [file size $dir/$name.$x] == 0} {
+            file delete -force $dir
+            set l [lsearch -inline -glob [split $out \n] {build_cell:*}]
+            bad "cells/$name/$name.tcl: the $name cell could not be built for the composite[expr {$l ne "" ? " ($l)" : ""}]"
+        }
+    }
+}
+
+proc forms::cell_files {name gds mag from} {
+    set wh [mag_fixed_size $mag]
+    if {$wh eq ""} { bad "[rel $mag]: no FIXED_BBOX" }
+    return [dict create name $name gds $gds w [lindex $wh 0] h [lindex $wh 1] from $from]
+}
+
+# a tap whose height is not the rows' would break the rails and wells it meets
+proc forms::tap_fits {tap H what} {
+    if {abs([dict get $tap h] - $H) > 1e-6} {
+        bad "$what: tap cell [dict get $tap name] ([dict get $tap from]) is [format %.3f [dict get $tap h]] um high, the rows [format %.3f $H] um: give --tap CELL of that height or --no-abut"
+    }
+}
+
+# is a layout H um high on our library's template (the one its tap is built to)?
+proc forms::library_rows {tpl H} {
+    return [expr {$tpl ne "" && [dict get $tpl name] eq "nodelint" && abs($H - [dict get $tpl height]) < 1e-6}]
+}
+
+# the one-cell composite's tap: --tap CELL, else the library's tap when the
+# layout is on our template; "" when the cell is that tap (it needs no other)
+proc forms::single_tap {layout cell H tpl dir} {
+    global opt
+    set tap $opt(tap)
+    if {$tap eq ""} {
+        if {![library_rows $tpl $H]} {
+            bad "$layout: no tap cell for the abutment composite of a [format %.3f $H] um high cell on template [template_name $tpl] (the library's tap fits template nodelint's [format %.2f [dict get [inputs::template nodelint] height]] um rows): give --tap CELL (a cell of our library), --no-abut, or lint it with --gds FILE --lef FILE --tap CELL (its own library's tap)"
+        }
+        set tap tap
+    }
+    if {$tap eq $cell} { return "" }
+    set t [library_cell $tap $dir [expr {$opt(tap) ne "" ? "--tap $tap" : "the library's tap"}]]
+    tap_fits $t $H "$layout ([format %.3f $H] um high)"
+    return $t
 }
 
 # a report folder that is never one of our library's own unless the input is
@@ -147,6 +223,7 @@ proc forms::single {pos} {
     set cell [expr {[llength $pos] == 2 ? [lindex $pos 1] : [file rootname [file tail $layout]]}]
     set tpl [template nodelint]
     set work $nlroot/build/nodelint/work/$cell.[pid]
+    if {!$opt(keep)} { lappend ::scratch $work }
     switch -- [string tolower [file extension $layout]] {
         .mag {
             inputs::mag $layout
@@ -170,21 +247,16 @@ proc forms::single {pos} {
         lassign [geometry::place_size [dict get $geo $cell]] W H
         set widths [dict create $cell $W]
         set sources [dict create $cell [dict create mag "" gds $gds]]
-        set tap ""
-        if {$opt(tap) ne ""} {
-            set tap $opt(tap)
-            if {![file exists $nlroot/build/$tap/$tap.gds]} { bad "build/$tap/$tap.gds: missing (tap cell)" }
-        } elseif {$tpl ne "" && abs($H - [dict get $tpl height]) < 1e-6 && $cell ne "tap" && [file exists $nlroot/build/tap/tap.gds]} {
-            set tap tap
-        }
+        set t [single_tap $layout $cell $H $tpl $work/tap]
+        set tap [expr {$t eq "" ? "" : [dict get $t name]}]
         if {$tap ne ""} {
-            set tw [mag_fixed_width $nlroot/build/$tap/$tap.mag]
-            if {$tw eq ""} { bad "build/$tap/$tap.mag: no FIXED_BBOX" }
-            dict set widths $tap $tw
-            dict set sources $tap [dict create mag "" gds $nlroot/build/$tap/$tap.gds]
+            dict set widths $tap [dict get $t w]
+            dict set sources $tap [dict create mag "" gds [dict get $t gds]]
+            if {![string match build/* [dict get $t from]]} { say "nodelint: tap cell $tap [dict get $t from]" }
         }
+        set between [expr {$tap ne "" ? " between $tap cells ([dict get $t from])" : " (the cell is the tap: no other tap)"}]
         lassign [abut $results ab_$cell [list [abutment::self_rows $cell $tap]] $work/abut $sources $widths $H [list $cell] \
-            "with itself in all orientations (C~ | C~ as its mirror image C | C)[expr {$tap ne "" ? " between $tap cells" : ""}], rows mirrored"] results
+            "with itself in all orientations (C~ | C~ as its mirror image C | C)$between, rows mirrored"] results
     } else {
         set results [no_abut $results [list $cell] "--no-abut"]
     }
@@ -290,6 +362,9 @@ proc forms::gds {} {
     inputs::gds $opt(gds)
     if {![llength $opt(lefs)]} { bad "--gds needs --lef FILE" }
     foreach l $opt(lefs) { inputs::lef $l }
+    if {$opt(abut) && $opt(tap) eq ""} {
+        bad "$opt(gds): no tap cell for the abutment composite: give --tap CELL (the tap cell of $opt(gds)) or --no-abut"
+    }
     set tpl [template none]
     set name [expr {$opt(name) ne "" ? $opt(name) : [file rootname [file tail $opt(gds)]]}]
     if {$name in {lib work in abut block} || ![regexp {^[A-Za-z0-9_.-]+$} $name]} {
@@ -308,7 +383,7 @@ proc forms::gds {} {
     if {$opt(abut)} {
         lassign [gds_abutment $results $geo $cells $tpl $gds $lefs $out] results r
         append timing ", abutment composite [format %.1f [dict get $r seconds]] s"
-        set abutline "each cell with itself in all orientations (C~ | C~ as its mirror image C | C)[expr {$opt(tap) ne "" ? " between $opt(tap) cells" : ""}], rows mirrored (Magic drc(full) + KLayout sky130A_mr.drc)"
+        set abutline "each cell with itself in all orientations (C~ | C~ as its mirror image C | C) between $opt(tap) cells, rows mirrored (Magic drc(full) + KLayout sky130A_mr.drc)"
     } else {
         set results [no_abut $results $cells "--no-abut"]
     }
@@ -345,12 +420,15 @@ proc forms::gds_abutment {results geo cells tpl gds lefs out} {
         dict set widths $c $w
         dict incr heights [format %.3f $h]
     }
-    if {$tap ne "" && ![dict exists $widths $tap]} {
+    set tgeo $geo
+    if {![dict exists $widths $tap]} {
         # the tap cell may be outside the --cells sample: measure it too
-        lassign [check [list [dict create cell $tap gds $gds lefs $lefs]] $out/work_tap $tpl] tg
-        dict set widths $tap [lindex [geometry::place_size [dict get $tg $tap]] 0]
+        lassign [check [list [dict create cell $tap gds $gds lefs $lefs]] $out/work_tap $tpl] tgeo
+        dict set widths $tap [lindex [geometry::place_size [dict get $tgeo $tap]] 0]
     }
     set H [format %.3f [expr {$tpl ne "" ? [dict get $tpl height] : [lindex [lsort -stride 2 -index 1 -integer -decreasing $heights] 0]}]]
+    lassign [geometry::place_size [dict get $tgeo $tap]] tw th
+    tap_fits [dict create name $tap from "a cell of $opt(gds)" h $th] $H "$opt(gds) ([format %.3f $H] um rows)"
     set groups {}; set placed {}
     foreach c $cells {
         lassign [dict get $geo $c box] x1 y1 x2 y2
@@ -369,9 +447,9 @@ proc forms::gds_abutment {results geo cells tpl gds lefs out} {
         lappend groups [abutment::self_rows $c [expr {$c eq $tap ? "" : $tap}]]
     }
     set sources [dict create]
-    foreach c [concat $placed [expr {$tap ne "" ? $tap : {}}]] { dict set sources $c [dict create mag "" gds $gds] }
+    foreach c [concat $placed $tap] { dict set sources $c [dict create mag "" gds $gds] }
     return [abut $results abut $groups $out/abut $sources $widths $H $placed \
-                "with itself in all orientations (C~ | C~ as its mirror image C | C)[expr {$tap ne "" ? " between $tap cells" : ""}], rows mirrored"]
+                "with itself in all orientations (C~ | C~ as its mirror image C | C) between $tap cells, rows mirrored"]
 }
 
 # --- a routed block ------------------------------------------------------------------
@@ -430,30 +508,37 @@ proc forms::block_scan {gds lefs} {
 # distinct neighbour pairs {A oA B oB} of the block's rows, each in a group of
 # three rows |tap A B tap| (normal, mirrored, normal)
 proc forms::block_abutment {results scan geo tpl gds out} {
-    global opt nlroot
+    global opt
     set tap [expr {$opt(tap) ne "" ? $opt(tap) : "tap"}]
+    set H [dict get $tpl height]
     set pairs [dict get $scan pairs]
+    set cells [dict get $scan masters]
+    if {![llength $pairs]} {
+        return [list [no_abut $results $cells "no two instances abut"] [dict create seconds 0 line "" magic 0 klayout 0] 0]
+    }
     set widths [dict create]; set sources [dict create]
     foreach m [dict get $scan masters] {
         dict set widths $m [lindex [geometry::place_size [dict get $geo $m]] 0]
         dict set sources $m [dict create mag "" gds $gds]
     }
-    if {![dict exists $widths $tap]} {
-        if {![file exists $nlroot/build/$tap/$tap.gds]} { bad "build/$tap/$tap.gds: missing (tap cell)" }
-        dict set widths $tap [mag_fixed_width $nlroot/build/$tap/$tap.mag]
-        dict set sources $tap [dict create mag "" gds $nlroot/build/$tap/$tap.gds]
+    # the block's own tap master, else --tap or the library's tap (our rows only)
+    if {[dict exists $widths $tap]} {
+        set t [dict create name $tap from "a master of the block" h [lindex [geometry::place_size [dict get $geo $tap]] 1]]
+    } elseif {$opt(tap) eq "" && ![library_rows $tpl $H]} {
+        bad "$opt(block): no tap cell for the abutment composite on template [template_name $tpl] (the library's tap fits template nodelint): give --tap CELL or --no-abut"
+    } else {
+        set t [library_cell $tap $out/work_tap [expr {$opt(tap) ne "" ? "--tap $tap" : "the library's tap"}]]
+        dict set widths $tap [dict get $t w]
+        dict set sources $tap [dict create mag "" gds [dict get $t gds]]
     }
+    tap_fits $t $H "$opt(block) ([format %.3f $H] um rows)"
     set groups {}
     foreach p $pairs {
         lassign $p a oa b ob
         set row [list [list $tap N] [list $a $oa] [list $b $ob] [list $tap N]]
         lappend groups [list $row $row $row]
     }
-    set cells [dict get $scan masters]
-    if {![llength $groups]} {
-        return [list [no_abut $results $cells "no two instances abut"] [dict create seconds 0 line "" magic 0 klayout 0] 0]
-    }
-    lassign [abut $results abut $groups $out/abut $sources $widths [dict get $tpl height] $cells \
-                 "each distinct neighbour pair of the block in a normal and a mirrored row between $tap cells"] results r
+    lassign [abut $results abut $groups $out/abut $sources $widths $H $cells \
+                 "each distinct neighbour pair of the block in a normal and a mirrored row between $tap cells ([dict get $t from])"] results r
     return [list $results $r [llength $pairs]]
 }

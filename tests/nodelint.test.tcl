@@ -366,6 +366,116 @@ test "nodelint on an outside file named like one of our cells: the report goes t
     expect {[file mtime $own] == $mt && [readfile $own] eq $before} "the library's own report of inv_1 was touched"
 }
 
+# --- no tap built (issue 26, tests/fixtures/cases/c-lint-no-tap) -----------------------
+# A tree of the kit's sources with no build/ (a fresh clone where make has not
+# run): nodelint there must not report the kit's tap rules (a composite with no
+# tap: LU.2, LU.3, nwell.4) as the cell's findings.
+
+# a copy of the sources nodelint needs, without build/; -> its root
+proc nlt::no_build_tree {name} {
+    set t $::root/build/$name/tree
+    file delete -force [file dirname $t]
+    file mkdir $t
+    foreach d {nodelint tech template flow cells lib} { file copy $::root/$d $t/$d }
+    expect {![file exists $t/build]} "$t/build exists"
+    return $t
+}
+proc nlt::nodelint_in {tree args} {
+    lassign [run tclsh $tree/nodelint/nodelint {*}$args] code out
+    regsub {\n?child process exited abnormally$} $out {} out
+    return [list $code $out]
+}
+proc nlt::abut_note {json} { return [dict get [json::json2dict [readfile $json]] checks abutment note] }
+# an exit-2 answer: one line, naming WANT
+proc nlt::refused {code out want what} {
+    expect {$code == 2} "$what: exit $code, not 2: $out"
+    expect {[llength [split [string trim $out] \n]] == 1} "$what: not one line: $out"
+    expect {[string match "nodelint: $want" $out]} "$what: '$out' does not say '$want'"
+}
+
+test "nodelint no tap built (issue 26): a clean inv_1 (.gds, as the case runs it, and .mag) is clean between the library's tap built for the run; the tap alone is clean; make's build/tap is not written" {
+    set t [nlt::no_build_tree nl_notap_clean]
+    foreach {layout json} [list $root/build/inv_1/inv_1.gds $t/build/nodelint/in/inv_1.gds/inv_1.nodelint.json \
+                                $root/build/inv_1/inv_1.mag $t/build/nodelint/in/inv_1.mag/inv_1.nodelint.json] {
+        set argv [expr {[string match *.gds $layout] ? [list $layout inv_1] : [list $layout]}]
+        lassign [nlt::nodelint_in $t {*}$argv] code out
+        expect {$code == 0 && [regexp {nodelint inv_1: clean} $out]} "[file tail $layout]: exit $code (want 0, clean): $out"
+        expect {[regexp {tap cell tap built from cells/tap/tap\.tcl for this run} $out]} "[file tail $layout]: the output does not say where the tap came from: $out"
+        set note [nlt::abut_note $json]
+        expect {[string match "*between tap cells (built from cells/tap/tap.tcl for this run*magic 0 klayout 0" $note]} "[file tail $layout]: abutment note: $note"
+    }
+    # the tap cell alone needs no other tap
+    lassign [nlt::nodelint_in $t $root/build/tap/tap.gds] code out
+    expect {$code == 0 && [regexp {nodelint tap: clean} $out]} "tap.gds: exit $code (want 0): $out"
+    expect {[string match "*the cell is the tap: no other tap*" [nlt::abut_note $t/build/nodelint/in/tap.gds/tap.nodelint.json]]} "tap.gds: abutment note"
+    # --tap naming a library cell that is not built: built for the run too
+    lassign [nlt::nodelint_in $t --tap tap --out $t/out_tap $root/build/inv_1/inv_1.gds] code out
+    expect {$code == 0} "--tap tap (not built): exit $code (want 0): $out"
+    expect {![file exists $t/build/tap]} "build/tap was written in the tree: [glob -nocomplain $t/build/tap/*]"
+    expect {![llength [glob -nocomplain $t/build/nodelint/work/*]]} "work folders left: [glob -nocomplain $t/build/nodelint/work/*]"
+}
+
+test "nodelint no tap built (issue 26): damaged inv_1 (a well gap) and fill_2 (a diffusion near the side edge, clean alone) are still flagged, the pairs named with the tap" {
+    set t [nlt::no_build_tree nl_notap_dmg]
+    damaged_copy inv_1 nl_notap_well [list nlc_well_gap 0.10]
+    set w [expr {2 * $tpl::site}]
+    damaged_copy fill_2 nl_notap_abut [list mag_add_rect ndiff [expr {$w - 0.40}] 0.60 [expr {$w - 0.10}] 0.90]
+    lassign [nlt::nodelint_in $t --out $t/well $root/build/nl_notap_well/nl_notap_well.gds] code out
+    expect {$code == 1} "well gap: exit $code (want 1): $out"
+    set fl [nlt::findings $t/well/nl_notap_well.nodelint.json]
+    expect {[nlt::has $fl wells NL.wells.nwell]} "well gap: no wells finding: $fl"
+    set ab [join [lmap f [lsearch -all -inline -index 0 $fl abutment] {lindex $f 5}] \n]
+    expect {[regexp {klayout: nwell.2a at pair tap N \| nl_notap_well N} $ab]} "well gap: KLayout nwell.2a not named at tap | cell: $ab"
+    lassign [nlt::nodelint_in $t --out $t/abut $root/build/nl_notap_abut/nl_notap_abut.mag] code out
+    expect {$code == 1} "edge diffusion: exit $code (want 1): $out"
+    set ab [join [lmap f [lsearch -all -inline -index 0 [nlt::findings $t/abut/nl_notap_abut.nodelint.json] abutment] {lindex $f 5}] \n]
+    expect {[regexp {klayout: difftap.3 at pair nl_notap_abut N \| nl_notap_abut FN} $ab]} "edge diffusion: difftap.3 not named at the pair: $ab"
+    # and none of the kit's tap rules (the composite had its taps)
+    expect {![regexp {LU\.|nwell\.4} $ab]} "tap rules reported as the cell's: $ab"
+}
+
+test "nodelint no tap that fits (issue 26): exit 2, one line naming it, nothing written -- template none or hd's, --tap naming no cell, an hd cell (2.72 um) with or without --tap tap, --gds without --tap" {
+    set t [nlt::no_build_tree nl_notap_bad]
+    set hd $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+    set py [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+    # hd's inv_1 alone in a GDS of its own
+    exec $py -c "import klayout.db as db; ly = db.Layout(); ly.read('$hd/gds/sky130_fd_sc_hd.gds'); k = ly.cell('sky130_fd_sc_hd__inv_1').cell_index()\nfor c in list(ly.top_cells()):\n    c.cell_index() != k and c.prune_cell()\nly.write('$t/hdinv.gds')"
+    set inv $root/build/inv_1/inv_1.gds
+    set hdl [list --lef $hd/lef/sky130_fd_sc_hd.lef $t/hdinv.gds sky130_fd_sc_hd__inv_1]
+    foreach {argv want} [list \
+        [list --template none $inv] "$inv: no tap cell for the abutment composite of a 5.440 um high cell on template none *: give --tap CELL*--no-abut*" \
+        [list --template sky130_fd_sc_hd $inv] "$inv: no tap cell * on template sky130_fd_sc_hd *" \
+        [list --tap nosuch $inv] "build/nosuch/nosuch.gds: missing, and no generator cells/nosuch/nosuch.tcl to build it (--tap nosuch)*" \
+        [concat --template sky130_fd_sc_hd $hdl] "$t/hdinv.gds: no tap cell for the abutment composite of a 2.720 um high cell on template sky130_fd_sc_hd *" \
+        $hdl "$t/hdinv.gds: no tap cell for the abutment composite of a 2.720 um high cell on template nodelint *" \
+        [concat --tap tap --template sky130_fd_sc_hd $hdl] "$t/hdinv.gds (2.720 um high): tap cell tap (built from cells/tap/tap.tcl *) is 5.440 um high, the rows 2.720 um*" \
+        [list --gds $inv --lef $t/cells/inv_1/inv_1.lef --name nl_notap] "$inv: no tap cell for the abutment composite: give --tap CELL*or --no-abut"] {
+        lassign [nlt::nodelint_in $t {*}$argv] code out
+        nlt::refused $code $out $want "nodelint $argv"
+    }
+    expect {![llength [glob -nocomplain $t/build/nodelint/in/*/* $t/build/nodelint/nl_notap/*.json]]} "reports written: [glob -nocomplain $t/build/nodelint/in/*/* $t/build/nodelint/nl_notap/*]"
+    expect {![llength [glob -nocomplain $t/build/nodelint/work/*]]} "work folders left: [glob -nocomplain $t/build/nodelint/work/*]"
+    # with --no-abut the same hd cell is linted (the refusal is the tap's, not the input's)
+    lassign [nlt::nodelint_in $t --no-abut --template sky130_fd_sc_hd {*}$hdl] code out
+    expect {$code != 2} "--no-abut: exit $code: $out"
+}
+
+test "nodelint --block with no tap master and no tap built (issue 26): the library's tap built for the run, a block of two clean cells is clean; on hd's template: exit 2, one line, no report" {
+    set t [nlt::no_build_tree nl_notap_block]
+    set py [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+    regexp {MACRO inv_1\s.*?SIZE (\S+) BY} [readfile $root/lib/nodelint.lef] -> w
+    exec $py -c "import klayout.db as db; ly = db.Layout(); ly.read('$root/build/inv_1/inv_1.gds'); ly.read('$root/build/nand2_1/nand2_1.gds'); top = ly.create_cell('nl_tb')\ntop.insert(db.DCellInstArray(ly.cell('inv_1').cell_index(), db.DTrans(0, 0)))\ntop.insert(db.DCellInstArray(ly.cell('nand2_1').cell_index(), db.DTrans($w, 0)))\nly.write('$t/tb.gds')"
+    lassign [nlt::nodelint_in $t -q --block $t/tb.gds --lef $t/lib/nodelint.lef --out $t/block] code out
+    expect {$code == 0 && [regexp {3 cells, 0 findings} $out]} "exit $code (want 0): $out"
+    set note [nlt::abut_note $t/block/inv_1.nodelint.json]
+    expect {[string match "*between tap cells (built from cells/tap/tap.tcl for this run*magic 0 klayout 0" $note]} "abutment note: $note"
+    expect {![file exists $t/build/tap]} "build/tap was written in the tree"
+    # our library's tap does not fit another template's rows
+    lassign [nlt::nodelint_in $t -q --block $t/tb.gds --lef $t/lib/nodelint.lef --template sky130_fd_sc_hd --out $t/block_hd] code out
+    nlt::refused $code $out "$t/tb.gds: no tap cell for the abutment composite on template sky130_fd_sc_hd *--tap CELL or --no-abut" "--block on hd's template"
+    expect {![llength [glob -nocomplain $t/block_hd/*.json $t/block_hd/*.md]]} "reports written: [glob -nocomplain $t/block_hd/*]"
+}
+
 # --- the composite engine: parts give the findings of one whole run ---------------------
 
 test "abutment chain: every ordered pair in all four orientations (or its mirror image) and every tap seam, taps within the latch-up distance; a lost cell or tap is caught" {
