@@ -439,12 +439,22 @@ lib/nodelint.lef and lib/nodelint.v. What a tool may pick on its own:
 | `make gcd-step` / `make gcd-hd` | the same for gcd_step (block/gcd/gcd_step.v, a combinational gcd step: the bring-up design before the library had a flip-flop) / gcd through the same ORFS on sky130hd | gcd-step 184 s (make test at -j6); gcd-hd 460 s with one core |
 | `make blocks-report` | reports/blocks.md: both libraries through the same ORFS (the runs of make gcd and gcd-hd), shortest period at which the routed block closes at tt and ss (bisection in STA), power at a common clock, leakage, area, route DRC; `make gcd-bench` (in `make bench`): the CI gate's wall time on 2 cores | under 10 s after the four runs it reads |
 
-Usage of the kit itself: `nodelint/nodelint [--template NAME|FILE] [--lef FILE] LAYOUT [CELL]`
+Usage of the kit itself: `nodelint/nodelint [--template NAME|FILE] [--lef FILE] [--tap CELL] LAYOUT [CELL]`
 (a .mag or .gds), `nodelint/nodelint --lib` (all our cells),
 `nodelint/nodelint --gds FILE --lef FILE... [--template NAME|FILE] [--tap CELL]` (another library;
 the GDS's cells and the LEF's macros must agree), `nodelint/nodelint --block GDS --lef FILE [--top CELL]`
 (a routed block: every cell master once, every distinct neighbour pair, the routing shapes against
-the rule table's margins; `make block` and `make macro-ci` gate on it). Without a template
+the rule table's margins; `make block` and `make macro-ci` gate on it). The abutment composites
+always place the cells between tap cells: without one the kit's latch-up rules (Magic's LU.2, LU.3,
+nwell.4) would fail the composite, not the cell. One cell: `--tap CELL` (a cell of our library), else,
+for a layout on template nodelint, the library's tap: build/tap/ when `make` has built it, else built
+from cells/tap/tap.tcl into the run's work folder (make's build/tap is never written; the output and
+the report's abutment note say so). When no tap fits (another template or row height, `--tap` naming
+a cell that is neither built nor has a generator, a tap of another height) nodelint exits 2 with one
+line saying so: give `--tap CELL` or `--no-abut` (another library's cell: `--gds FILE --lef FILE
+--tap CELL`, its own tap). The tap cell linted alone needs no other tap. `--gds` needs `--tap` (a cell
+of the GDS) unless `--no-abut`; `--block` uses the block's own tap master (`--tap`, default `tap`),
+else our library's tap as above. Without a template
 (`--template none`, the default of `--gds`) the template, well and pin-access checks are skipped
 and the report says so. The abutment composites run as parallel parts (`-j N`, default the cores
 available; `nodelint/composite.tcl`). The all-pairs composite (`make check`'s build/drc/abut.drc and
