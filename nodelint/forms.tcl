@@ -243,7 +243,13 @@ proc forms::single {pos} {
     }
     set out [single_out $layout $cell]
     lassign [check [list [dict create cell $cell gds $gds lefs $lefs]] $work $tpl] geo results
-    if {$opt(abut)} {
+    # a cell not one template row high is not abutted (and needs no tap)
+    set off [expr {$tpl ne "" ? [off_rows [dict get $geo $cell] [dict get $tpl height]] : ""}]
+    if {!$opt(abut)} {
+        set results [no_abut $results [list $cell] "--no-abut"]
+    } elseif {$off ne ""} {
+        dict set results $cell abutment $off
+    } else {
         lassign [geometry::place_size [dict get $geo $cell]] W H
         set widths [dict create $cell $W]
         set sources [dict create $cell [dict create mag "" gds $gds]]
@@ -257,8 +263,6 @@ proc forms::single {pos} {
         set between [expr {$tap ne "" ? " between $tap cells ([dict get $t from])" : " (the cell is the tap: no other tap)"}]
         lassign [abut $results ab_$cell [list [abutment::self_rows $cell $tap]] $work/abut $sources $widths $H [list $cell] \
             "with itself in all orientations (C~ | C~ as its mirror image C | C)$between, rows mirrored"] results
-    } else {
-        set results [no_abut $results [list $cell] "--no-abut"]
     }
     set meta [dict create layout $layout lef [join $lefs " "] rules tech/rules.tcl template [template_name $tpl] form single]
     set jpath $out/$cell.nodelint.json
@@ -408,6 +412,22 @@ proc forms::rule_legend {tpl} {
     return $t
 }
 
+# the abutment result of a cell that is not one row of H um high (it cannot sit
+# in the composite's rows, so needs no tap): a cell spanning several rows is
+# not abutted (noted), any other height is a finding; "" for a one-row cell
+proc forms::off_rows {cr H} {
+    set H [format %.3f $H]
+    lassign [dict get $cr box] x1 y1 x2 y2
+    lassign [geometry::place_size $cr] w h
+    if {[format %.3f $h] eq $H} { return "" }
+    set k [expr {round($h / $H)}]
+    if {$k > 1 && abs($h - $k * $H) < 1e-6} {
+        return [abut_res skip {} "spans $k rows of the template: not abutted in single-row composites"]
+    }
+    return [abut_res run [list [dict create rule NL.abut.height layer "" box [list $x1 $y1 $x2 $y2] net "" \
+        message "height [format %.3f $h] is no whole number of $H um rows: not abutted"]] ""]
+}
+
 # each cell with itself in all orientations between two taps, in a group of its
 # own; cells spanning several template rows (a multi-row site) are not abutted
 # (noted), cells of any other height are a finding
@@ -427,24 +447,20 @@ proc forms::gds_abutment {results geo cells tpl gds lefs out} {
         dict set widths $tap [lindex [geometry::place_size [dict get $tgeo $tap]] 0]
     }
     set H [format %.3f [expr {$tpl ne "" ? [dict get $tpl height] : [lindex [lsort -stride 2 -index 1 -integer -decreasing $heights] 0]}]]
-    lassign [geometry::place_size [dict get $tgeo $tap]] tw th
-    tap_fits [dict create name $tap from "a cell of $opt(gds)" h $th] $H "$opt(gds) ([format %.3f $H] um rows)"
     set groups {}; set placed {}
     foreach c $cells {
-        lassign [dict get $geo $c box] x1 y1 x2 y2
-        lassign [geometry::place_size [dict get $geo $c]] w h
-        if {[format %.3f $h] ne $H} {
-            set k [expr {round($h / $H)}]
-            if {$k > 1 && abs($h - $k * $H) < 1e-6} {
-                dict set results $c abutment [abut_res skip {} "spans $k rows of the template: not abutted in single-row composites"]
-            } else {
-                dict set results $c abutment [abut_res run [list [dict create rule NL.abut.height layer "" box [list $x1 $y1 $x2 $y2] net "" \
-                    message "height [format %.3f $h] is no whole number of $H um rows: not abutted"]] ""]
-            }
+        set off [off_rows [dict get $geo $c] $H]
+        if {$off ne ""} {
+            dict set results $c abutment $off
             continue
         }
         lappend placed $c
         lappend groups [abutment::self_rows $c [expr {$c eq $tap ? "" : $tap}]]
+    }
+    # the tap must fit the rows of the cells placed between taps
+    if {[llength $placed]} {
+        set th [lindex [geometry::place_size [dict get $tgeo $tap]] 1]
+        tap_fits [dict create name $tap from "a cell of $opt(gds)" h $th] $H "$opt(gds) ([format %.3f $H] um rows)"
     }
     set sources [dict create]
     foreach c [concat $placed $tap] { dict set sources $c [dict create mag "" gds $gds] }

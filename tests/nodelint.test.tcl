@@ -434,22 +434,24 @@ test "nodelint no tap built (issue 26): damaged inv_1 (a well gap) and fill_2 (a
     expect {![regexp {LU\.|nwell\.4} $ab]} "tap rules reported as the cell's: $ab"
 }
 
-test "nodelint no tap that fits (issue 26): exit 2, one line naming it, nothing written -- template none or hd's, --tap naming no cell, an hd cell (2.72 um) with or without --tap tap, --gds without --tap" {
+test "nodelint no tap that fits (issue 26): exit 2, one line naming it, nothing written -- template none, --tap naming no cell, an hd cell (2.72 um) on hd's template with or without --tap tap, --gds without --tap or with a tap of another height; on our template the hd cell is a height finding" {
     set t [nlt::no_build_tree nl_notap_bad]
     set hd $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
     set py [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
     # hd's inv_1 alone in a GDS of its own
     exec $py -c "import klayout.db as db; ly = db.Layout(); ly.read('$hd/gds/sky130_fd_sc_hd.gds'); k = ly.cell('sky130_fd_sc_hd__inv_1').cell_index()\nfor c in list(ly.top_cells()):\n    c.cell_index() != k and c.prune_cell()\nly.write('$t/hdinv.gds')"
+    # and beside our tap (5.44 um) in one GDS
+    exec $py -c "import klayout.db as db; ly = db.Layout(); ly.read('$t/hdinv.gds'); ly.read('$root/build/tap/tap.gds'); ly.write('$t/hdmix.gds')"
     set inv $root/build/inv_1/inv_1.gds
     set hdl [list --lef $hd/lef/sky130_fd_sc_hd.lef $t/hdinv.gds sky130_fd_sc_hd__inv_1]
     foreach {argv want} [list \
         [list --template none $inv] "$inv: no tap cell for the abutment composite of a 5.440 um high cell on template none *: give --tap CELL*--no-abut*" \
-        [list --template sky130_fd_sc_hd $inv] "$inv: no tap cell * on template sky130_fd_sc_hd *" \
         [list --tap nosuch $inv] "build/nosuch/nosuch.gds: missing, and no generator cells/nosuch/nosuch.tcl to build it (--tap nosuch)*" \
         [concat --template sky130_fd_sc_hd $hdl] "$t/hdinv.gds: no tap cell for the abutment composite of a 2.720 um high cell on template sky130_fd_sc_hd *" \
-        $hdl "$t/hdinv.gds: no tap cell for the abutment composite of a 2.720 um high cell on template nodelint *" \
         [concat --tap tap --template sky130_fd_sc_hd $hdl] "$t/hdinv.gds (2.720 um high): tap cell tap (built from cells/tap/tap.tcl *) is 5.440 um high, the rows 2.720 um*" \
-        [list --gds $inv --lef $t/cells/inv_1/inv_1.lef --name nl_notap] "$inv: no tap cell for the abutment composite: give --tap CELL*or --no-abut"] {
+        [list --gds $inv --lef $t/cells/inv_1/inv_1.lef --name nl_notap] "$inv: no tap cell for the abutment composite: give --tap CELL*or --no-abut" \
+        [list --gds $t/hdmix.gds --lef $hd/lef/sky130_fd_sc_hd.lef --lef $t/cells/tap/tap.lef --cells sky130_fd_sc_hd__inv_1 --tap tap --name nl_notap] \
+            "$t/hdmix.gds (2.720 um rows): tap cell tap (a cell of $t/hdmix.gds) is 5.440 um high, the rows 2.720 um*"] {
         lassign [nlt::nodelint_in $t {*}$argv] code out
         nlt::refused $code $out $want "nodelint $argv"
     }
@@ -458,6 +460,13 @@ test "nodelint no tap that fits (issue 26): exit 2, one line naming it, nothing 
     # with --no-abut the same hd cell is linted (the refusal is the tap's, not the input's)
     lassign [nlt::nodelint_in $t --no-abut --template sky130_fd_sc_hd {*}$hdl] code out
     expect {$code != 2} "--no-abut: exit $code: $out"
+    # a cell that is not one row of the template is not abutted, so needs no tap:
+    # hd's inv_1 on our template is a height finding (as in --gds), not the tap rules
+    lassign [nlt::nodelint_in $t --out $t/hd_ours {*}$hdl] code out
+    expect {$code == 1} "hd inv_1 on our template: exit $code (want 1): $out"
+    set fl [nlt::findings $t/hd_ours/sky130_fd_sc_hd__inv_1.nodelint.json]
+    expect {[nlt::has $fl abutment NL.abut.height] && [nlt::has $fl template NL.template.height]} "hd inv_1 on our template: no height findings: $fl"
+    expect {![nlt::has $fl abutment NL.abut.magic] && ![nlt::has $fl abutment NL.abut.klayout]} "hd inv_1 on our template was abutted: $fl"
 }
 
 test "nodelint --block with no tap master and no tap built (issue 26): the library's tap built for the run, a block of two clean cells is clean; on hd's template: exit 2, one line, no report" {

@@ -449,10 +449,11 @@ always place the cells between tap cells: without one the kit's latch-up rules (
 nwell.4) would fail the composite, not the cell. One cell: `--tap CELL` (a cell of our library), else,
 for a layout on template nodelint, the library's tap: build/tap/ when `make` has built it, else built
 from cells/tap/tap.tcl into the run's work folder (make's build/tap is never written; the output and
-the report's abutment note say so). When no tap fits (another template or row height, `--tap` naming
+the report's abutment note say so). When no tap fits (another template or none, `--tap` naming
 a cell that is neither built nor has a generator, a tap of another height) nodelint exits 2 with one
 line saying so: give `--tap CELL` or `--no-abut` (another library's cell: `--gds FILE --lef FILE
---tap CELL`, its own tap). The tap cell linted alone needs no other tap. `--gds` needs `--tap` (a cell
+--tap CELL`, its own tap). The tap cell linted alone needs no other tap; a cell that is not one
+template row high is not abutted (NL.abut.height, or a note when it spans whole rows, as in `--gds`). `--gds` needs `--tap` (a cell
 of the GDS) unless `--no-abut`; `--block` uses the block's own tap master (`--tap`, default `tap`),
 else our library's tap as above. Without a template
 (`--template none`, the default of `--gds`) the template, well and pin-access checks are skipped
