@@ -393,11 +393,13 @@ proc nlt::refused {code out want what} {
     expect {[string match "nodelint: $want" $out]} "$what: '$out' does not say '$want'"
 }
 
-test "nodelint no tap built (issue 26): a clean inv_1 (.gds, as the case runs it, and .mag) is clean between the library's tap built for the run; the tap alone is clean; make's build/tap is not written" {
+test "nodelint no tap built (issue 26): a clean inv_1 (.gds, as the case runs it, and .mag with --tap tap) is clean between the library's tap built for the run; the tap alone is clean; make's build/tap is not written" {
     set t [nlt::no_build_tree nl_notap_clean]
-    foreach {layout json} [list $root/build/inv_1/inv_1.gds $t/build/nodelint/in/inv_1.gds/inv_1.nodelint.json \
-                                $root/build/inv_1/inv_1.mag $t/build/nodelint/in/inv_1.mag/inv_1.nodelint.json] {
-        set argv [expr {[string match *.gds $layout] ? [list $layout inv_1] : [list $layout]}]
+    # the case's command on the .gds; the .mag with --tap naming the library's
+    # tap, which is not built either
+    set gds $root/build/inv_1/inv_1.gds; set mag $root/build/inv_1/inv_1.mag
+    foreach {layout argv json} [list $gds [list $gds inv_1] $t/build/nodelint/in/inv_1.gds/inv_1.nodelint.json \
+                                     $mag [list --tap tap $mag] $t/build/nodelint/in/inv_1.mag/inv_1.nodelint.json] {
         lassign [nlt::nodelint_in $t {*}$argv] code out
         expect {$code == 0 && [regexp {nodelint inv_1: clean} $out]} "[file tail $layout]: exit $code (want 0, clean): $out"
         expect {[regexp {tap cell tap built from cells/tap/tap\.tcl for this run} $out]} "[file tail $layout]: the output does not say where the tap came from: $out"
@@ -408,9 +410,6 @@ test "nodelint no tap built (issue 26): a clean inv_1 (.gds, as the case runs it
     lassign [nlt::nodelint_in $t $root/build/tap/tap.gds] code out
     expect {$code == 0 && [regexp {nodelint tap: clean} $out]} "tap.gds: exit $code (want 0): $out"
     expect {[string match "*the cell is the tap: no other tap*" [nlt::abut_note $t/build/nodelint/in/tap.gds/tap.nodelint.json]]} "tap.gds: abutment note"
-    # --tap naming a library cell that is not built: built for the run too
-    lassign [nlt::nodelint_in $t --tap tap --out $t/out_tap $root/build/inv_1/inv_1.gds] code out
-    expect {$code == 0} "--tap tap (not built): exit $code (want 0): $out"
     expect {![file exists $t/build/tap]} "build/tap was written in the tree: [glob -nocomplain $t/build/tap/*]"
     expect {![llength [glob -nocomplain $t/build/nodelint/work/*]]} "work folders left: [glob -nocomplain $t/build/nodelint/work/*]"
 }
