@@ -441,8 +441,8 @@ lib/nodelint.lef and lib/nodelint.v. What a tool may pick on its own:
 
 Usage of the kit itself: `nodelint/nodelint [--template NAME|FILE] [--lef FILE] [--tap CELL] LAYOUT [CELL]`
 (a .mag or .gds), `nodelint/nodelint --lib` (all our cells),
-`nodelint/nodelint --gds FILE --lef FILE... [--template NAME|FILE] [--tap CELL]` (another library;
-the GDS's cells and the LEF's macros must agree), `nodelint/nodelint --block GDS --lef FILE [--top CELL]`
+`nodelint/nodelint --gds FILE --lef FILE... [--template NAME|FILE] --tap CELL|--no-abut` (another library;
+the GDS's cells and the LEF's macros must agree), `nodelint/nodelint --block GDS --lef FILE [--top CELL] [--tap CELL]`
 (a routed block: every cell master once, every distinct neighbour pair, the routing shapes against
 the rule table's margins; `make block` and `make macro-ci` gate on it). The abutment composites
 always place the cells between tap cells: without one the kit's latch-up rules (Magic's LU.2, LU.3,
@@ -453,9 +453,9 @@ the report's abutment note say so). When no tap fits (another template or none, 
 a cell that is neither built nor has a generator, a tap of another height) nodelint exits 2 with one
 line saying so: give `--tap CELL` or `--no-abut` (another library's cell: `--gds FILE --lef FILE
 --tap CELL`, its own tap). The tap cell linted alone needs no other tap; a cell that is not one
-template row high is not abutted (NL.abut.height, or a note when it spans whole rows, as in `--gds`). `--gds` needs `--tap` (a cell
-of the GDS) unless `--no-abut`; `--block` uses the block's own tap master (`--tap`, default `tap`),
-else our library's tap as above. Without a template
+template row high is not abutted (NL.abut.height, or a note when it spans whole rows, as in
+`--gds`). `--gds` needs `--tap` (a cell of the GDS) unless `--no-abut`; `--block` uses the block's
+own tap master (`--tap`, default `tap`), else our library's tap as above. Without a template
 (`--template none`, the default of `--gds`) the template, well and pin-access checks are skipped
 and the report says so. The abutment composites run as parallel parts (`-j N`, default the cores
 available; `nodelint/composite.tcl`). The all-pairs composite (`make check`'s build/drc/abut.drc and
