@@ -2,9 +2,11 @@
 # netgen LVS against a netlist generated from the hand CDLs, extraction with
 # R and C) and the post-extraction simulations at tt and ss.
 #   make arrays       build/arr_<x>_4x4/arr_<x>_4x4.result   (about 25 s)
-#   make char-array   build/char/array/result_<corner>.txt and
-#                     char/reports/array_<corner>.md          (about 2 min)
-# Both are part of `make check` (so `make test` runs them).
+#   make char-array   build/char/array/result_<corner>.txt and the report
+#                     build/char/array/array_<corner>.md      (about 2 min)
+# Both are part of `make check` (so `make test` runs them); `make` (all) also
+# copies each report to char/reports/array_<corner>.md where it differs
+# (tests/reports.test.tcl compares the committed one with make check's).
 ARRAY_NAMES := arr_lat_4x4 arr_cam_4x4 arr_rom_4x4
 ARRAY_CELLS := lat_we_1 rfrd_1 cam_bit_1 cam_ml_2 rom_b0_1 rom_b1_1 tap
 ARRAY_DEPS  := $(wildcard block/arrays/*.tcl) flow/lvs.tcl flow/util.tcl flow/pex.tcl \
@@ -43,3 +45,8 @@ build/char/array/hd/hd.ok: char/extract_hd.tcl flow/pex.tcl
 	@touch $@
 
 check: char-array
+
+# the committed reports, rewritten by `make` only (never by make check)
+all: $(foreach k,tt ss,char/reports/array_$(k).md)
+char/reports/array_%.md: build/char/array/result_%.txt
+	@cmp -s build/char/array/array_$*.md $@ || cp build/char/array/array_$*.md $@

@@ -130,10 +130,17 @@ $(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_CORNER_RULES,$(k))))
 lib/nodelint.v: char/verilog.tcl char/char.tcl lib/nodelint_tt_025C_1v80.lib $(foreach c,$(CHAR_CELLS),char/specs/$(c).tcl)
 	@tclsh char/verilog.tcl $@ $(CHAR_CELLS)
 
-# comparison beside sky130_fd_sc_hd: both sides extracted, one ngspice session
-reports/compare_hd.md: char/compare.tcl char/extract_hd.tcl flow/pex.tcl $(CHAR_SRC) $(wildcard char/hd_specs/*.tcl) \
+# comparison beside sky130_fd_sc_hd: both sides extracted, one ngspice
+# session, written into build/reports/ (make check's copy, which
+# tests/reports.test.tcl compares with the committed report figure by figure)
+# and copied into reports/ by `make` where it differs
+build/reports/compare_hd.md: char/compare.tcl char/extract_hd.tcl flow/pex.tcl flow/util.tcl $(CHAR_SRC) $(wildcard char/hd_specs/*.tcl) \
 		$(foreach c,$(CHAR_CELLS),build/$(c)/$(c).spice char/specs/$(c).tcl)
+	@mkdir -p build/reports
 	@tclsh char/compare.tcl $@
+reports/compare_hd.md: build/reports/compare_hd.md
+	@cmp -s $< $@ || cp $< $@
+check: build/reports/compare_hd.md
 
 # one page per cell: datasheets/<c>.md + <c>.png (KLayout picture)
 .PHONY: datasheets

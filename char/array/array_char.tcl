@@ -14,7 +14,10 @@
 # spinit copied as .spiceinit into the run folder build/char/array/<corner>/.
 #   tclsh char/array/array_char.tcl ?tt? ?ss?
 # Writes build/char/array/result_<corner>.txt (one "key value" per line, read by
-# tests/array.test.tcl) and char/reports/array_<corner>.md.
+# tests/array.test.tcl) and build/char/array/array_<corner>.md, the report:
+# `make` copies it to char/reports/ where it differs, make check leaves the
+# tree alone and tests/reports.test.tcl compares every figure of the committed
+# report with it (flow/figures.tcl).
 set root [file normalize [file dirname [info script]]/../..]
 source $root/flow/util.tcl
 source $root/block/arrays/spec.tcl
@@ -499,8 +502,7 @@ proc run_corner {corner} {
     set f [open $root/build/char/array/result_$corner.txt w]
     dict for {k v} $res { puts $f "$k $v" }
     close $f
-    file mkdir $root/char/reports
-    set f [open $root/char/reports/array_$corner.md w]; puts -nonewline $f $md; close $f
+    set f [open $root/build/char/array/array_$corner.md w]; puts -nonewline $f $md; close $f
     puts "array_char $corner: lat [dict get $res lat_readback], cam [dict get $res cam_search], rom [dict get $res rom_read] (ngspice s: [join [lmap {a b} $rt {format "%s %.0f" $a $b}] {, }])"
 }
 

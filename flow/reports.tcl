@@ -1,0 +1,93 @@
+# Every committed report, the command that makes it and what CI re-measures of
+# it (issue 24): the one table.  tests/reports.test.tcl holds every report
+# file of the tree to a row here, compares each report make check regenerates
+# with the committed one figure by figure (flow/figures.tcl), and holds the
+# README's list of reports to `tclsh flow/reports.tcl -md`.
+#
+# coverage
+#   full     make check writes the report again into build/ (BUILD) and every
+#            figure of the committed one must be the same (flow/figures.tcl)
+#   partial  CI re-measures the figures WHAT names (the test named there);
+#            the others are not re-measured, and the report says so in its
+#            first lines
+#   none     CI re-measures none (WHAT says why); the report says so in its
+#            first lines
+#
+#   tclsh flow/reports.tcl -md     the README's table
+namespace eval reports {
+    # path (glob)  made by  coverage  BUILD (full) / what (partial, none)
+    variable table {
+        reports/compare_hd.md {make views (char/compare.tcl)} full
+            build/reports/compare_hd.md
+        datasheets/*.md {make datasheets (char/datasheet.tcl)} full
+            build/reports/datasheets/%.md
+        char/reports/array_tt.md {make char-array (char/array/array_char.tcl)} full
+            build/char/array/array_tt.md
+        char/reports/array_ss.md {make char-array (char/array/array_char.tcl)} full
+            build/char/array/array_ss.md
+        char/reports/domino_area.md {tclsh char/domino/area.tcl char/reports/domino_area.md} full
+            build/reports/domino_area.md
+        char/reports/domino_tt.md {make domino (char/domino/run.tcl bench + report)} partial
+            {dor4_1 as built at tt: its keeper row (delays, VIL, VIH, noise margins) and section 5 (tests/domino.test.tcl, the quick bench); the other rows and sections are not re-measured by CI (one session of every variant: about 200 s a corner)}
+        char/reports/domino_ss.md {make domino (char/domino/run.tcl bench + report)} partial
+            {dor4_1 as built at ss: as domino_tt.md}
+        char/reports/domino_ff.md {make domino (char/domino/run.tcl bench + report)} partial
+            {dor4_1 as built at ff: as domino_tt.md}
+        char/reports/domino_hold.md {make domino (char/domino/run.tcl bench + report)} partial
+            {dor4_1 as built at hold: as domino_tt.md}
+        reports/blocks.md {make gcd gcd-hd gcd-step gcd-step-hd blocks-report (block/gcd/report.tcl)} partial
+            {the nodelint column of the gcd section (make gcd, the CI design: tests/gcd.test.tcl); the sky130_fd_sc_hd column and the gcd_step section are not re-measured by CI (three more ORFS runs)}
+        block/rf32x16/bl_hold.md {tclsh block/rf32x16/bl_hold.tcl (make macro-spice)} partial
+            {the bound (max high phase) and its corner, re-simulated at and past it (tests/bl_hold.test.tcl); the per-corner table is not re-measured}
+        block/rf32x16/report.md {make macro macro-hd macro-spice} none
+            {the full 32x16 macro, its kit-built twin and its transistor-level benches take 20-30 min and about 1 h of ngspice a corner; CI builds the 8x4 (make macro-ci) and checks the committed macro views against their inputs}
+        char/reports/dor4_pareto.md {tclsh char/domino/pareto.tcl dor4_1 or4_1 dor4_pareto.md dor4_variants.tcl} none
+            {15 layout variants of dor4_1 built, extracted and simulated: a design study, not a view}
+        reports/hd_findings.md {make nodelint-hd} none
+            {nodelint on every sky130_fd_sc_hd cell: 6 min on two cores (UNMET hd-lint-speed)}
+        reports/latch_write.md {tclsh char/latch_write.tcl (notes of the runs)} none
+            {notes of the write bench runs and of schematics that were not drawn; the write fault itself is re-simulated by tests/views.test.tcl (case c-latch-driver)}
+        reports/char_notes.md {notes} none
+            {how the characterization works; its timings are of single runs on a loaded machine}
+    }
+}
+
+# the rows as dicts: path made coverage what
+proc reports::rows {} {
+    variable table
+    set out {}
+    foreach {p made cov what} $table { lappend out [dict create path $p made $made coverage $cov what $what] }
+    return $out
+}
+# the row of a report file (relative path), "" if none
+proc reports::row_of {rel} {
+    foreach r [rows] { if {[string match [dict get $r path] $rel]} { return $r } }
+    return ""
+}
+# the build file a full row regenerates for a report file
+proc reports::build_of {r rel} {
+    set b [dict get $r what]
+    if {[string match *%* $b]} { return [string map [list % [file rootname [file tail $rel]]] $b] }
+    return $b
+}
+# the first lines a partial or none report carries, so that a reader sees it
+proc reports::banner {r} {
+    set c [dict get $r coverage]
+    if {$c eq "full"} { return "" }
+    return [expr {$c eq "none" ? "> Not re-measured by CI" : "> Partly re-measured by CI"}]
+}
+# the README's table
+proc reports::md {} {
+    set out [list "| report | made by | CI re-measures |" "|---|---|---|"]
+    foreach r [rows] {
+        set c [dict get $r coverage]
+        set what [expr {$c eq "full" ? "every figure (make check writes it again; tests/reports.test.tcl compares)" : "[expr {$c eq "none" ? "nothing: " : ""}][dict get $r what]"}]
+        lappend out "| `[dict get $r path]` | [dict get $r made] | $what |"
+    }
+    return [join $out \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {$argv eq "-md"} { puts [reports::md]; exit 0 }
+    puts stderr "usage: tclsh flow/reports.tcl -md"; exit 2
+}
