@@ -131,18 +131,49 @@ proc dt::keeper_row {md w} {
     }
     error "no keeper row for W $w"
 }
+# How far the quick bench may sit from the committed report: delays within
+# 3 % of the report's, noise margins within 0.02 V (the one place these are set)
+namespace eval dt {
+    variable agree_delay 0.03
+    variable agree_nm 0.02
+}
 # differences between a quick-bench result dict and a report row (empty: agree)
 proc dt::compare {res row} {
+    variable agree_delay; variable agree_nm
     set bad {}
-    foreach {k rk tol} {dor4_1_clk_x clk_x 0.03 dor4_1_a_x a_x 0.03} {
+    foreach {k rk} {dor4_1_clk_x clk_x dor4_1_a_x a_x} {
         set v [expr {[dict get $res $k]*1e12}]; set r [dict get $row $rk]
-        if {abs($v - $r) > $tol*$r} { lappend bad "$rk: bench [format %.1f $v] ps, report $r ps" }
+        if {abs($v - $r) > $agree_delay*$r} { lappend bad "$rk: bench [format %.1f $v] ps, report $r ps" }
     }
     foreach {k rk} {dor4_1_nml nml dor4_1_nmh nmh} {
         set v [dict get $res $k]; set r [dict get $row $rk]
-        if {abs($v - $r) > 0.02} { lappend bad "$rk: bench [format %.3f $v] V, report $r V" }
+        if {abs($v - $r) > $agree_nm} { lappend bad "$rk: bench [format %.3f $v] V, report $r V" }
     }
     return $bad
+}
+# the quick bench's results (build/domino/quick/results.tcl, run if missing)
+proc dt::quick_results {} {
+    global root
+    set p $root/build/domino/quick/results.tcl
+    if {![file exists $p]} {
+        lassign [run tclsh $root/char/domino/run.tcl quick] code out
+        if {$code} { error "quick bench failed: $out" }
+    }
+    source $p
+    return $results
+}
+# the bench's own figures as a report row (ps, V, unrounded)
+proc dt::bench_row {res} {
+    dict create clk_x [expr {[dict get $res dor4_1_clk_x]*1e12}] a_x [expr {[dict get $res dor4_1_a_x]*1e12}] \
+        nml [dict get $res dor4_1_nml] nmh [dict get $res dor4_1_nmh]
+}
+# that row with figure k moved by d: a delay so that the bench sits d (a
+# fraction of the report's value) above (side 1) or below (-1) the report, a
+# noise margin d volts
+proc dt::row_off {row k side d} {
+    set v [dict get $row $k]
+    dict set row $k [expr {$k in {clk_x a_x} ? $v/(1.0 + $side*$d) : $v - $side*$d}]
+    return $row
 }
 
 test "domino reports: every corner's report is committed with its tables and plots" {apply {{} {
@@ -171,21 +202,88 @@ test "domino quick bench (tt, extracted dor4_1) agrees with the committed tt rep
     set row [dt::keeper_row [readfile $root/char/reports/domino_tt.md] $wk]
     set bad [dt::compare $results $row]
     expect {![llength $bad]} "quick bench and report disagree: [join $bad {; }]"
-    # the comparison can fail: a report row with A->X halved is flagged
-    dict set row a_x [expr {[dict get $row a_x]/2.0}]
-    expect {[llength [dt::compare $results $row]]} "a halved A->X in the report went unnoticed"
 }}}
 
+# The damaged report rows are made from the bench's own figures (exact), one
+# figure off at a time, at fixed fractions of the stated limits (3 %, 0.02 V):
+# 1.2 times past them must be flagged, on that figure alone; 0.8 times inside
+# must pass (a loosened limit lets the 1.2 times cases through and fails here).
+test "domino quick-bench agreement at its limits: a report delay 3.6 % off or a noise margin 0.024 V off, either side, is flagged alone; 2.4 % and 0.016 V pass" {apply {{} {
+    set res [dt::quick_results]
+    set own [dt::bench_row $res]
+    expect {![llength [dt::compare $res $own]]} "the bench disagrees with its own figures: [dt::compare $res $own]"
+    set bad {}
+    set all_inside $own
+    foreach {k past inside} {clk_x 0.036 0.024 a_x 0.036 0.024 nml 0.024 0.016 nmh 0.024 0.016} {
+        foreach side {1 -1} {
+            set got [dt::compare $res [dt::row_off $own $k $side $past]]
+            if {[llength $got] != 1 || ![string match "$k:*" [lindex $got 0]]} { lappend bad "$k off by $side x $past: flagged {$got}, want $k alone" }
+            set got [dt::compare $res [dt::row_off $own $k $side $inside]]
+            if {[llength $got]} { lappend bad "$k off by $side x $inside: flagged {$got}" }
+        }
+        set all_inside [dt::row_off $all_inside $k [expr {$k in {a_x nmh} ? -1 : 1}] $inside]
+    }
+    set got [dt::compare $res $all_inside]
+    if {[llength $got]} { lappend bad "every figure 0.8 times its limit off: flagged {$got}" }
+    expect {![llength $bad]} [join $bad {; }]
+}}}
+
+# the leakage-hold rows of a report that do not hold X low: the row must say
+# "yes" and its X max (mV) must be below plan::x_low of the corner's VDD
+proc dt::hold_problems {md vdd} {
+    set bad {}
+    foreach cell $::plan::domino {
+        if {![regexp -line "^\\| $cell \\| \[0-9.\]+ \\| -?\[0-9.\]+ \\| (-?\[0-9.\]+) \\| (yes|no) \\|$" $md -> xm word]} {
+            lappend bad "$cell: no hold row"; continue
+        }
+        if {$word ne "yes" || !($xm < $::plan::x_low*$vdd*1000.0)} { lappend bad "$cell: X rises to $xm mV in the hold ($word)" }
+    }
+    return $bad
+}
+# the charge-sharing rows whose lowest DYN is not above the inverter's VM
+# (margin mV > 0)
+proc dt::sharing_problems {md} {
+    set bad {}
+    foreach cell {dand4_1 dmux4_2} {
+        if {![regexp -line "^\\| $cell \\| (\[0-9.\]+) \\| -?\[0-9.\]+ \\| (\[0-9.\]+) \\| (-?\[0-9.\]+) \\| -?\[0-9.\]+ \\|$" $md -> dmin vm mg]} {
+            lappend bad "$cell: no charge-sharing row"; continue
+        }
+        if {!($mg > 0)} { lappend bad "$cell: charge sharing droops below the inverter's VM ($dmin V, VM $vm V, margin $mg mV)" }
+    }
+    return $bad
+}
 test "domino reports: hold keeps X low, charge sharing stays above the inverter's switching point" {apply {{} {
     global root
     foreach c [dict keys $::plan::corners] {
         set md [readfile $root/char/reports/domino_$c.md]
-        foreach cell $::plan::domino {
-            expect {[regexp "\\| $cell \\| \[0-9.\]+ \\| -?\[0-9.\]+ \\| -?\[0-9.\]+ \\| yes \\|" $md]} "$c: $cell does not hold X low"
-        }
-        foreach cell {dand4_1 dmux4_2} {
-            expect {[regexp "\\| $cell \\| (\[0-9.\]+) \\| -?\[0-9.\]+ \\| (\[0-9.\]+) \\| (-?\[0-9.\]+) \\|" $md -> dmin vm mg]} "$c: no charge-sharing row for $cell"
-            expect {$mg > 0} "$c: $cell charge sharing droops below the inverter's VM ($dmin < $vm)"
-        }
+        set bad [concat [dt::hold_problems $md [dict get $::plan::corners $c vdd]] [dt::sharing_problems $md]]
+        expect {![llength $bad]} "$c: [join $bad {; }]"
     }
+}}}
+
+# a report text with one table row's field (1-based, after the cell name) replaced
+proc dt::set_field {md cell nf k v} {
+    set re "(?n)^\\| ${cell}((?: \\| \[^|\]*){$nf}) \\|$"
+    if {![regexp $re $md row]} { error "no $nf-field row for $cell" }
+    set f [lmap x [lrange [split $row |] 2 end-1] {string trim $x}]
+    lset f [expr {$k - 1}] $v
+    return [string map [list $row "| $cell | [join $f { | }] |"] $md]
+}
+test "domino reports at their limits: X in the hold at 12 % VDD (the row saying yes), or a charge-sharing margin of -0.1 mV, is flagged alone; 8 % VDD and +0.1 mV pass" {apply {{} {
+    global root
+    set md [readfile $root/char/reports/domino_tt.md]
+    set vdd [dict get $::plan::corners tt vdd]
+    set bad {}
+    foreach {frac want} {0.12 1 0.08 0} {
+        set xm [format %.1f [expr {$frac*$vdd*1000}]]
+        set got [dt::hold_problems [dt::set_field $md dor8_2 4 3 $xm] $vdd]
+        if {[llength $got] != $want || ($want && ![string match "dor8_2:*" [lindex $got 0]])} { lappend bad "hold X $xm mV: {$got}" }
+    }
+    set got [dt::hold_problems [dt::set_field $md dor8_2 4 4 no] $vdd]
+    if {[llength $got] != 1} { lappend bad "a row saying no: {$got}" }
+    foreach {mg want} {-0.1 1 0.1 0} {
+        set got [dt::sharing_problems [dt::set_field $md dmux4_2 5 4 $mg]]
+        if {[llength $got] != $want || ($want && ![string match "dmux4_2:*" [lindex $got 0]])} { lappend bad "sharing margin $mg mV: {$got}" }
+    }
+    expect {![llength $bad]} [join $bad {; }]
 }}}

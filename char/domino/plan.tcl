@@ -19,6 +19,9 @@ namespace eval plan {
     variable period 1.0e-9
     variable window 0.5e-9
     variable hold 10.0e-9
+    # the leakage hold passes while X stays below this fraction of VDD (the
+    # report's "X stays low", checked again by tests/domino.test.tcl)
+    variable x_low 0.1
     # the comparison beside the hd cells runs at a 4 ns period (see bench.tcl)
     variable cmp_period 4.0e-9
     # ideal input ramps (0-100 %) of the delay-target sweep beside or4_1

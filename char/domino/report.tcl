@@ -108,7 +108,7 @@ proc report {corner} {
     append md "| cell | DYN min V | droop mV | X max mV | X stays low |\n|---|---|---|---|---|\n"
     foreach cell $::plan::domino {
         set dmin [r_get $res ${cell}_hold_dynmin]; set xm [r_get $res ${cell}_hold_xmax]
-        append md "| $cell | [v3 $dmin] | [mv [expr {$vdd - $dmin}]] | [mv $xm] | [expr {$xm < 0.1*$vdd ? "yes" : "no"}] |\n"
+        append md "| $cell | [v3 $dmin] | [mv [expr {$vdd - $dmin}]] | [mv $xm] | [expr {$xm < $::plan::x_low*$vdd ? "yes" : "no"}] |\n"
     }
     # beside the kit
     append md "\n## Beside sky130_fd_sc_hd (same drivers, same load, same session)\n\n"
