@@ -11,8 +11,8 @@
 # searches out, mk/char.mk) or at one (-points I,J: driver ramp and related
 # ramp char::slews(I), (J); no pulse width then; -points pulse: only the
 # pulse widths): the constrained edge placed at the table's value
-# (+0 to 2 ps) at the pin must pass, placed max(10 ps, 10 %) inside it must
-# fail, and where index_1 was measured (the first check at the first related
+# plus 2 ps at most at the pin must pass, placed max(10 ps, 10 %) inside it
+# must fail, and where index_1 was measured (the first check at the first related
 # ramp: the slew at the pin falls with a slower related ramp, measured on
 # lat_we_1 at tt from 0.074 to 0.039 ns, as D's edge meets the closing
 # latch) the slew the driver gives at the pin must be the row's index_1
@@ -21,19 +21,49 @@
 # order of the slew at the pin, not of the ramp).  Offsets and widths are set
 # at the drivers' inputs and read at the pins.  Exit 1 with one line per
 # problem; -lib as char/resim.tcl (default the committed cells/<c>/<c>_<k>.lib).
-set here [file dirname [file normalize [info script]]]
-source $here/char.tcl
+# The limits (2 ps, max(10 ps, 10 %), 8 % + 1 ps) are set once, in
+# the seqcheck namespace below; sourced (tests/seq.test.tcl) the file only defines
+# the seqcheck:: procs.
+source [file join [file dirname [file normalize [info script]]] char.tcl]
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-set pat ""; set points centre
-while {[lindex $argv 0] in {-lib -points}} {
-    set argv [lassign $argv o v]
-    if {$o eq "-lib"} { set pat $v } else { set points $v }
+
+namespace eval seqcheck {
+    # the one place the gate's limits are set (ns, fractions):
+    #   late        the edge placed at the Liberty's value may land this much
+    #               later at the pin and must still pass (2 ps, well inside the
+    #               search's 5 ps bracket)
+    #   inside_*    placed max(inside_abs, inside_rel x |value|) inside the
+    #               value the check must fail: max(10 ps, 10 %)
+    #   slew_*      the driver's slew at the pin against the row's index_1:
+    #               within slew_rel x index_1 + slew_abs, 8 % + 1 ps (the
+    #               transition tolerance of char/verify.tcl points)
+    variable late 0.002
+    variable inside_abs 0.010
+    variable inside_rel 0.10
+    variable slew_rel 0.08
+    variable slew_abs 0.001
+    # what the main run sets: the corner and the -points selection
+    variable corner ""
+    variable points centre
 }
-if {[llength $argv] < 3 || !($points in {centre all pulse} || [regexp {^\d+,\d+$} $points])} { puts stderr "usage: tclsh char/seqcheck.tcl ?-lib PATTERN? ?-points centre|all|pulse|I,J? CORNER OUTDIR CELL..."; exit 2 }
-set argv [lassign $argv corner out]
+# the pin-level target at the Liberty's value, and the one inside it
+proc seqcheck::at_value {lv} { variable late; return [expr {$lv + $late}] }
+proc seqcheck::inside {lv} {
+    variable inside_abs; variable inside_rel
+    return [expr {$lv - max($inside_abs, $inside_rel*abs($lv))}]
+}
+proc seqcheck::inside_words {} {
+    variable inside_abs; variable inside_rel
+    return "max([expr {round($inside_abs*1000)}] ps, [expr {round($inside_rel*100)}] %)"
+}
+# is the driver's slew at the pin off the row's index_1?
+proc seqcheck::slew_off {sl idx1} {
+    variable slew_rel; variable slew_abs
+    return [expr {abs($sl - $idx1) > $slew_rel*$idx1 + $slew_abs}]
+}
 
 # pin groups of a cell in our Liberty: pin -> text
-proc lib_pins {t cell} {
+proc seqcheck::lib_pins {t cell} {
     set a [string first "\n  cell ($cell) \{" $t]
     if {$a < 0} { error "no cell ($cell) group" }
     set t [string range $t $a end]
@@ -47,7 +77,7 @@ proc lib_pins {t cell} {
 }
 # a constraint table of a pin group: dict ramps (the driver input ramp of each
 # row, from its comment), idx1, idx2, values (rows); "" if there is none
-proc lib_table {ptext rel type de} {
+proc seqcheck::lib_table {ptext rel type de} {
     foreach g [regexp -all -inline {timing \(\) \{.*?\n      \}} $ptext] {
         if {[string first "related_pin : \"$rel\";" $g] < 0 || [string first "timing_type : $type;" $g] < 0} continue
         set a [string first "${de}_constraint (" $g]
@@ -66,11 +96,11 @@ proc lib_table {ptext rel type de} {
     }
     return ""
 }
-proc nums {s} { return [lmap x [split $s ,] {string trim $x}] }
+proc seqcheck::nums {s} { return [lmap x [split $s ,] {string trim $x}] }
 
 # one circuit: the instances of `make` at each parameter; returns judge results
-proc run_at {cell S make xs dir} {
-    global corner
+proc seqcheck::run_at {cell S make xs dir} {
+    variable corner
     set insts {}; set plan {}
     foreach x $xs {
         lassign [{*}$make $x] ii judge
@@ -86,7 +116,7 @@ proc run_at {cell S make xs dir} {
 # figure is not the input shifted by a constant (a buffer narrows a short pulse,
 # D's load changes as WE closes), so a row of inputs around the value is
 # simulated and the target interpolated between the two that bracket it
-proc input_for {cell S make lv targets dir} {
+proc seqcheck::input_for {cell S make lv targets dir} {
     # the shift at the value itself first (a driver's delay moves an edge)
     set f0 [lindex [run_at $cell $S $make [list $lv] $dir/shift] 0 1]
     set c [expr {$f0 eq "" ? $lv : 2*$lv - $f0}]
@@ -121,12 +151,12 @@ proc input_for {cell S make lv targets dir} {
 
 # pass at the Liberty's value (+2 ps at the pin), fail `inside` it; problems
 # appended to `bad`
-proc check_figure {cell S make lv inside what dir badvar} {
+proc seqcheck::check_figure {cell S make lv inside what dir badvar} {
     upvar 1 $badvar bad
-    lassign [input_for $cell $S $make $lv [list [expr {$lv + 0.002}] $inside] $dir/cal] xa xi
+    lassign [input_for $cell $S $make $lv [list [at_value $lv] $inside] $dir/cal] xa xi
     lassign [run_at $cell $S $make [list $xa $xi] $dir/at] at in
     if {![lindex $at 0]} { lappend bad "$cell $what [char::fmt $lv]: fails at the Liberty's own value (pin [char::fmt [lindex $at 1]])" }
-    if {[lindex $in 0]} { lappend bad "$cell $what [char::fmt $lv]: still passes at [char::fmt [lindex $in 1]] (loose by more than max(10 ps, 10 %))" }
+    if {[lindex $in 0]} { lappend bad "$cell $what [char::fmt $lv]: still passes at [char::fmt [lindex $in 1]] (loose by more than [inside_words])" }
 }
 
 # Constraint figures, all of a cell in the same rounds (one ngspice session a
@@ -137,15 +167,15 @@ proc check_figure {cell S make lv inside what dir badvar} {
 # Targets at the pin: A = lv + 2 ps must pass, I = lv - max(10 ps, 10 %)
 # must fail.  A result settles its target one way by itself (pass at or below
 # A, fail at or above I: the figure holds there; fail at or above A, pass at
-# or below I: it does not), so each target is aimed to the side that settles
-# the outcome it last had (first: the expected one): A 1 ps below (the search
-# puts the boundary at most its 5 ps bracket below the value), I 2.5 ps above,
-# and 0.5 ps beyond after the other outcome.  The input for a pin offset:
-# first from one calibrating instance per row (the driver's delay), then
-# moved by what the last instance missed by.
-proc check_constraints {cell S figs dir badvar} {
+# or below I: it does not).  The first shot aims to the side that settles the
+# expected outcome: A 1 ps below (the search puts the boundary at most its
+# 5 ps bracket below the value), I 2.5 ps above; a shot that did not settle
+# is followed by one across the target, 0.5, 0.25, 0.125 ps from it.  The
+# input for a pin offset: first from one calibrating instance per row (the
+# driver's delay), then moved by what the last instance missed by.
+proc seqcheck::check_constraints {cell S figs dir badvar} {
     upvar 1 $badvar bad
-    global corner
+    variable corner
     set tstop [char::seq::tstop $S $corner]
     # calibration: the pin offset of an input offset at the row's mean value
     set rows [dict create]
@@ -166,15 +196,26 @@ proc check_constraints {cell S figs dir badvar} {
         incr k
         set lv [dict get $f lv]
         set s [dict get $shift [dict get $f row]]
-        lappend open [list $k A [expr {$lv + 0.002}] 1 "" "" 1] [list $k I [expr {$lv - max(0.01, 0.1*abs($lv))}] 0 "" "" 0]
+        lappend open [list $k A [at_value $lv] 1 "" "" 1] [list $k I [inside $lv] 0 "" "" 0]
     }
     set verdict [dict create]
     for {set r 1} {$r <= 4 && [llength $open]} {incr r} {
         set runs {}
         foreach t $open {
             lassign $t k - tg want xl fl pl
-            # aim below a target that should pass (a pass there settles it), above one that should fail
-            set aim [expr {$tg + ($want ? ($pl ? -0.001 : 0.0005) : ($pl ? -0.0005 : 0.0025))}]
+            if {$xl eq ""} {
+                # first shot: below a target that should pass (a pass there
+                # settles it), above one that should fail
+                set aim [expr {$tg + ($want ? -0.001 : 0.0025)}]
+            } else {
+                # the last shot did not settle: a pass above the target or a
+                # fail below it, so the boundary lies between it and the
+                # target; aim across the target, closer each round (0.5,
+                # 0.25, 0.125 ps), so a boundary just inside a limit settles
+                # on the right side instead of bouncing between two shots
+                set d [expr {0.001 / double(1 << ($r - 1))}]
+                set aim [expr {$tg + ($pl ? -$d : $d)}]
+            }
             set x [expr {$xl eq "" ? $aim - [dict get $shift [dict get [lindex $figs $k] row]] : $xl + ($aim - $fl)}]
             lappend runs [list [dict get [lindex $figs $k] make] $x]
         }
@@ -197,21 +238,21 @@ proc check_constraints {cell S figs dir badvar} {
         set what "[dict get $f what] [char::fmt [dict get $f lv]]"
         foreach ab {A I} {
             if {![dict exists $verdict $k $ab]} {
-                lappend bad "$cell $what: the edge was not placed at the [expr {$ab eq "A" ? "value" : "value less max(10 ps, 10 %)"}] in 4 rounds"
+                lappend bad "$cell $what: the edge was not placed at the [expr {$ab eq "A" ? "value" : "value less [inside_words]"}] in 4 rounds"
                 continue
             }
             lassign [dict get $verdict $k $ab] pass fig sl
             if {$ab eq "A" && !$pass} { lappend bad "$cell $what: fails at the Liberty's own value (pin [char::fmt $fig])" }
-            if {$ab eq "I" && $pass} { lappend bad "$cell $what: still passes at [char::fmt $fig] (loose by more than max(10 ps, 10 %))" }
-            if {$ab eq "A" && $sl ne "" && [dict get $f idx1] ne "" && abs($sl - [dict get $f idx1]) > 0.08*[dict get $f idx1] + 0.001} {
+            if {$ab eq "I" && $pass} { lappend bad "$cell $what: still passes at [char::fmt $fig] (loose by more than [inside_words])" }
+            if {$ab eq "A" && $sl ne "" && [dict get $f idx1] ne "" && [slew_off $sl [dict get $f idx1]]} {
                 lappend bad "$cell $what: the driver gives a slew of [char::fmt $sl] ns at the pin, the row's index_1 says [dict get $f idx1]"
             }
         }
     }
 }
 # one instance list per {make x}, packed into circuits; the judges' results in order
-proc run_batch {cell S runs tstop dir} {
-    global corner
+proc seqcheck::run_batch {cell S runs tstop dir} {
+    variable corner
     set groups {}; set cur {}; set plan {}
     foreach run $runs {
         lassign $run make x
@@ -226,8 +267,8 @@ proc run_batch {cell S runs tstop dir} {
 }
 
 # the table points -points selects: {row col} pairs into the Liberty's table
-proc table_points {T} {
-    global points
+proc seqcheck::table_points {T} {
+    variable points
     set ramps [dict get $T ramps]
     set rel [dict get $T idx2]
     set ic [char::fmt [lindex $char::slews [lindex $char::seq::drv_slews [expr {[llength $char::seq::drv_slews]/2}]]]]
@@ -249,7 +290,7 @@ proc table_points {T} {
     return $out
 }
 # what is wrong with a table's shape (its axes must be char/seq.tcl's), or ""
-proc table_shape {T} {
+proc seqcheck::table_shape {T} {
     set want1 [lsort -real [lmap i $char::seq::drv_slews {char::fmt [lindex $char::slews $i]}]]
     set want2 [lmap j $char::seq::rel_slews {char::fmt [lindex $char::slews $j]}]
     if {![llength [dict get $T ramps]]} { return "no /* rows: driver input ramps */ comment (written before char/seq.tcl named its rows: regenerate)" }
@@ -262,9 +303,12 @@ proc table_shape {T} {
     return ""
 }
 
-set bad {}; set n 0
-if {[catch {
-    foreach cell $argv {
+# The gate over CELLS at CORNER (OUT its work folder, PAT the -lib pattern or
+# "", POINTS the -points selection): {figures problems}; a bad input is an error
+proc seqcheck::check {corner_ out cells pat points_} {
+    variable corner $corner_; variable points $points_
+    set bad {}; set n 0
+    foreach cell $cells {
         set S [char::load_spec $cell]
         if {![llength [dict get $S seq]]} continue
         set lp [expr {$pat eq "" ? "$char::root/cells/$cell/${cell}_$corner.lib" : [string map [list %c $cell %k $corner] $pat]}]
@@ -283,7 +327,7 @@ if {[catch {
                 set lvl [dict get $q level]
                 if {![regexp [format {min_pulse_width_%s : ([-0-9.eE+]+);} $lvl] $pt -> lv]} { lappend bad "$cell: $lp: pin $pin has no min_pulse_width_$lvl"; continue }
                 incr n
-                set inside [expr {$lv - max(0.01, 0.1*$lv)}]
+                set inside [inside $lv]
                 check_figure $cell $S [list char::seq::pulse_make $corner $S $q] $lv $inside "min_pulse_width_$lvl of $pin" $out/$cell/p$qi bad
                 continue
             }
@@ -320,10 +364,23 @@ if {[catch {
         }
         if {[llength $figs]} { check_constraints $cell $S $figs $out/$cell/c bad }
     }
-} err]} {
-    puts stderr [lindex [split $err \n] 0]
-    exit 2
+    return [list $n $bad]
 }
-foreach b $bad { puts $b }
-puts "seqcheck $corner ($points): $n figures re-simulated, [llength $bad] problems"
-exit [expr {[llength $bad] > 0}]
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set pat ""; set points centre
+    while {[lindex $argv 0] in {-lib -points}} {
+        set argv [lassign $argv o v]
+        if {$o eq "-lib"} { set pat $v } else { set points $v }
+    }
+    if {[llength $argv] < 3 || !($points in {centre all pulse} || [regexp {^\d+,\d+$} $points])} { puts stderr "usage: tclsh char/seqcheck.tcl ?-lib PATTERN? ?-points centre|all|pulse|I,J? CORNER OUTDIR CELL..."; exit 2 }
+    set cells [lassign $argv corner out]
+    if {[catch {seqcheck::check $corner $out $cells $pat $points} r]} {
+        puts stderr [lindex [split $r \n] 0]
+        exit 2
+    }
+    lassign $r n bad
+    foreach b $bad { puts $b }
+    puts "seqcheck $corner ($points): $n figures re-simulated, [llength $bad] problems"
+    exit [expr {[llength $bad] > 0}]
+}

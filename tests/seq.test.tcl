@@ -148,3 +148,135 @@ test "damage: a lat_we_1 tt Liberty with one corner of a setup table 30 ps more 
     expect {$code == 1 && [regexp "$what: fails at the Liberty's own value" $out]} "value 30 ps optimistic: $out"
     expect {[regexp "$what: the driver gives a slew of \[^,\]*, the row's index_1 says" $out]} "index_1 30 % off: $out"
 }
+
+# --- the gate's limits, exactly: a model cell in place of ngspice -------------
+# char/seqcheck.tcl's own code (Liberty tables, targets, aiming, verdicts) runs
+# on lat_we_1's committed tt Liberty with a model in place of the simulation:
+# a candidate passes when its pin figure is at or above the model's boundary
+# for that figure, the pin figure is the driver's input offset plus a delay
+# the gate must calibrate away, and the slew at the pin is the model's.  The
+# stated limits are typed here, not read from the gate: the edge at the
+# value + 2 ps must pass, max(10 ps, 10 %) inside the value must fail, the
+# slew within 8 % + 1 ps of index_1.  One figure at a time is put 1.2 times
+# its limit past (flagged, alone) or 0.8 times inside (passes); every other
+# figure has its boundary 2 ps below its value (a good Liberty).
+source $root/char/seqcheck.tcl
+namespace eval seqt {
+    variable truth {}       ;# figure key -> {boundary slew}
+    variable delay 0.0371   ;# ns: the model driver's delay
+    variable lib $::root/cells/lat_we_1/lat_we_1_tt_025C_1v80.lib
+}
+# the limits as stated (ns)
+proc seqt::stated_late {} { return 0.002 }
+proc seqt::stated_inside {lv} { return [expr {max(0.010, 0.10*abs($lv))}] }
+proc seqt::stated_slew {idx1} { return [expr {0.08*$idx1 + 0.001}] }
+
+# the model's answer for candidate {make x}: {pass pin-figure slew}
+proc seqt::model {make x} {
+    variable truth; variable delay
+    set key [expr {[lindex $make 0] eq "char::seq::pulse_make" ? "pulse" : [lrange $make 4 7]}]
+    lassign [dict get $truth $key] b sl
+    set fig [expr {$x + $delay}]
+    return [list [expr {$fig >= $b}] $fig $sl]
+}
+# the gate at -points POINTS with the model in place of ngspice: {figures problems}
+proc seqt::gate {points} {
+    rename ::seqcheck::run_at ::seqt::real_run_at
+    rename ::seqcheck::run_batch ::seqt::real_run_batch
+    proc ::seqcheck::run_at {cell S make xs dir} { lmap x $xs { ::seqt::model $make $x } }
+    proc ::seqcheck::run_batch {cell S runs tstop dir} { lmap r $runs { ::seqt::model {*}$r } }
+    try {
+        return [::seqcheck::check tt_025C_1v80 $::root/build/char/seqt lat_we_1 "" $points]
+    } finally {
+        rename ::seqcheck::run_at ""; rename ::seqcheck::run_batch ""
+        rename ::seqt::real_run_at ::seqcheck::run_at; rename ::seqt::real_run_batch ::seqcheck::run_batch
+    }
+}
+# the figures the gate checks at driver ramp ds, related ramp rs (and, with
+# pulse 1, the pulse width): key -> {what value index_1}, read off the
+# committed Liberty
+proc seqt::figures {ds rs pulse} {
+    variable lib
+    set S [char::load_spec lat_we_1]
+    set pins [seqcheck::lib_pins [char::readfile $lib] lat_we_1]
+    set out {}
+    foreach q [dict get $S seq] {
+        set pin [dict get $q pin]; set pt [dict get $pins $pin]
+        if {[dict get $q kind] eq "pulse"} {
+            if {!$pulse} continue
+            regexp [format {min_pulse_width_%s : ([-0-9.eE+]+);} [dict get $q level]] $pt -> lv
+            dict set out pulse [list "min_pulse_width_[dict get $q level] of $pin" $lv ""]
+            continue
+        }
+        foreach chk [dict get $q checks] {
+            foreach de {rise fall} {
+                set T [seqcheck::lib_table $pt [dict get $q related] ${chk}_[dict get $q edge] $de]
+                set r [lsearch -exact [dict get $T ramps] $ds]; set c [lsearch -exact [dict get $T idx2] $rs]
+                set i1 [expr {$chk eq [lindex [dict get $q checks] 0] && $c == 0 ? [lindex [dict get $T idx1] $r] : ""}]
+                dict set out [list $chk $de $ds $rs] [list "${chk}_[dict get $q edge] ${de}_constraint of $pin (driver ramp $ds ns, related ramp $rs ns)" \
+                    [lindex [dict get $T values] $r $c] $i1]
+            }
+        }
+    }
+    return $out
+}
+# a good cell for FIGS: every boundary 2 ps below its value, the slew index_1
+proc seqt::good {figs} {
+    dict map {k f} $figs { lassign $f - lv i1; list [expr {$lv - 0.002}] $i1 }
+}
+# the gate's problems with figure KEY's boundary at b (slew sl), the rest good
+proc seqt::problems {points figs key b sl} {
+    variable truth [dict replace [good $figs] $key [list $b $sl]]
+    lassign [gate $points] n bad
+    if {$n != [dict size $figs]} { error "the gate checked $n figures, the model knows [dict size $figs]" }
+    return $bad
+}
+# the cases at one table point: each figure's boundary 1.2 / 0.8 times the
+# stated limit past / inside, on the optimistic side (the value + 2 ps) and
+# the loose one (max(10 ps, 10 %) inside); returns what went wrong
+proc seqt::edge_cases {points ds rs} {
+    set figs [figures $ds $rs [expr {$points eq "centre"}]]
+    set bad {}
+    lassign [gate_good $points $figs] n b0
+    if {[llength $b0]} { lappend bad "good Liberty flagged: $b0" }
+    dict for {key f} $figs {
+        lassign $f what lv i1
+        foreach {side k want} {late 1.2 "fails at the Liberty's own value" late 0.8 "" loose 1.2 "still passes at" loose 0.8 ""} {
+            set b [expr {$side eq "late" ? $lv + $k*[stated_late] : $lv - $k*[stated_inside $lv]}]
+            set got [problems $points $figs $key $b $i1]
+            if {$want eq "" ? [llength $got] : [llength $got] != 1 || ![string match "lat_we_1 $what *: $want*" [lindex $got 0]]} {
+                lappend bad "$what [char::fmt $lv], boundary $side [char::fmt $b] ($k x the limit): {$got}"
+            }
+        }
+    }
+    return $bad
+}
+proc seqt::gate_good {points figs} {
+    variable truth [good $figs]
+    return [gate $points]
+}
+test "seqcheck limits (model cell): each setup/hold rise/fall figure and the pulse width, the boundary 2.4 ps beyond the value or 1.2 x max(10 ps, 10 %) inside it, is flagged alone; 1.6 ps and 0.8 x pass (10 % at the centre, 10 ps at driver 0.1225 / related 0.01 ns)" {
+    set bad [concat [seqt::edge_cases centre 0.1225 0.1225] [seqt::edge_cases 3,0 0.1225 0.01]]
+    expect {![llength $bad]} "[llength $bad] case(s): [join $bad {; }]"
+}
+test "seqcheck limits (model cell): a driver slew at the pin 1.2 x (8 % + 1 ps) off index_1, faster or slower, is flagged alone on that table; 0.8 x passes" {
+    set figs [seqt::figures 0.1225 0.01 0]
+    set bad {}
+    set n 0
+    dict for {key f} $figs {
+        lassign $f what lv i1
+        if {$i1 eq ""} continue
+        incr n
+        foreach {k want} {1.2 1 0.8 0} {
+            foreach side {1 -1} {
+                set sl [expr {$i1 + $side*$k*[seqt::stated_slew $i1]}]
+                set got [seqt::problems 3,0 $figs $key [expr {$lv - 0.002}] $sl]
+                if {$want ? [llength $got] != 1 || ![string match "lat_we_1 $what *: the driver gives a slew of*" [lindex $got 0]] : [llength $got]} {
+                    lappend bad "$what: slew [char::fmt $sl] against index_1 $i1: {$got}"
+                }
+            }
+        }
+    }
+    expect {$n == 2} "$n tables with a measured index_1 at this point, want 2 (setup rise and fall)"
+    expect {![llength $bad]} "[llength $bad] case(s): [join $bad {; }]"
+}
