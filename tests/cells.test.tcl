@@ -44,16 +44,55 @@ test "damage: met1 cut below m1.2 next to the rail is flagged by both DRC decks"
     expect {$one ne "" && $one eq $two} "alone '$one', in the batch '$two'"
 }
 
-test "damage: a device W changed in the CDL fails LVS" {
-    set cdl [readfile $root/cells/inv_2/inv_2.cdl]
-    set bad [string map {"w=1.30" "w=1.10"} $cdl]
-    expect {$bad ne $cdl} "no W to change"
-    writefile $root/build/dmg_cdl/inv_2_badw.cdl $bad
-    lassign [run tclsh $root/flow/lvs.tcl inv_2 $root/build/dmg_cdl/inv_2_badw.cdl] code out
-    expect {$code != 0} "LVS passed with a changed W: $out"
-    # and the undamaged schematic still passes (the gate, not the cell, changed)
-    lassign [run tclsh $root/flow/lvs.tcl inv_2] code out
-    expect {$code == 0} "undamaged inv_2 failed: $out"
+# --- LVS property tolerance ----------------------------------------------------
+# netgen's sky130A_setup.tcl (the setup flow/lvs.tcl hands netgen) states the
+# tolerance of each compared property: W and L of nfet_01v8 / pfet_01v8(_hvt)
+# 0.01, area and perim of diode_pw2nd_05v5 0.02.  netgen applies it to the
+# mean of the two values, |a - b| <= tol * (a + b) / 2 (measured against an
+# extracted W of 1.3: 1.313 and 1.2871 pass, 1.3131 and 1.287 fail).  The
+# stated figures are typed here, not read from the setup file, so a flow that
+# hands netgen a looser setup fails the "1.2 times" cases.
+namespace eval lvst {
+    #   cell    device  property  stated tolerance
+    variable cases {
+        inv_2   XMN0    w         0.01
+        inv_2   XMN0    l         0.01
+        inv_2   XMP0    w         0.01
+        diode_2 XD0     area      0.02
+        diode_2 XD0     perim     0.02
+    }
+}
+# a copy of CELL's CDL with property KEY of device DEV multiplied by F (the
+# other devices and properties untouched); returns its path
+proc lvst::scaled_cdl {cell dev key f tag} {
+    set cdl [readfile $::root/cells/$cell/$cell.cdl]
+    set re [format {^(%s [^\n]*\m%s=)([0-9.]+)} $dev $key]
+    if {![regexp -line $re $cdl -> - v]} { error "cells/$cell/$cell.cdl: no $key= on $dev" }
+    set bad [regsub -line $re $cdl "\\1[format %.6g [expr {$v * $f}]]"]
+    if {$bad eq $cdl} { error "cells/$cell/$cell.cdl: $dev $key= left unchanged" }
+    set p $::root/build/dmg_cdl/${cell}_${dev}_${key}_$tag.cdl
+    writefile $p $bad
+    return $p
+}
+test "lvs tolerance: a W or L (netgen 1 %), a diode area or perimeter (2 %) 1.2 times its tolerance off, larger or smaller, fails on property errors; 0.8 times passes" {
+    set bad {}
+    foreach {cell dev key tol} $lvst::cases {
+        foreach {k want} {1.2 fail 0.8 pass} {
+            foreach side {1 -1} {
+                set f [expr {1 + $side * $k * $tol}]
+                set cdl [lvst::scaled_cdl $cell $dev $key $f [expr {$side > 0 ? "up" : "dn"}]$k]
+                lassign [run tclsh $root/flow/lvs.tcl $cell $cdl] code out
+                set got [expr {$code == 0 ? "pass" : ([regexp {property errors} $out] && ![regexp {do not match} $out] ? "fail" : "other")}]
+                if {$got ne $want} { lappend bad "$cell $dev $key x[format %.4f $f]: $got, want $want ($out)" }
+            }
+        }
+    }
+    # the undamaged schematics pass (and leave their own reports in build/)
+    foreach cell {inv_2 diode_2} {
+        lassign [run tclsh $root/flow/lvs.tcl $cell] code out
+        if {$code != 0} { lappend bad "undamaged $cell: $out" }
+    }
+    expect {![llength $bad]} "[llength $bad] case(s): [join $bad {; }]"
 }
 
 # flavours (template/flavour.tcl): built by the base's family generator with
@@ -164,17 +203,6 @@ foreach c {dfxtp_1 dfrtp_1} {
         lassign [run tclsh $root/flow/lvs.tcl $c] code out
         expect {$code == 0} "undamaged $c failed: $out"
     }} $c]
-}
-
-test "damage: a diode area off by 10 % in the diode_2 CDL fails LVS (diode area and perimeter are compared)" {
-    set cdl [readfile $root/cells/diode_2/diode_2.cdl]
-    expect {[regexp {area=([0-9.]+)} $cdl -> a]} "no area= in diode_2.cdl"
-    set bad [regsub {area=[0-9.]+} $cdl "area=[format %.4f [expr {$a * 1.1}]]"]
-    writefile $root/build/dmg_cdl/diode_2_area.cdl $bad
-    lassign [run tclsh $root/flow/lvs.tcl diode_2 $root/build/dmg_cdl/diode_2_area.cdl] code out
-    expect {$code != 0 && [regexp {property errors} $out]} "LVS passed a diode 10 % too large: $out"
-    lassign [run tclsh $root/flow/lvs.tcl diode_2] code out
-    expect {$code == 0} "undamaged diode_2 failed: $out"
 }
 
 test "damage: swapped pins A and X in the buf_4 layout fail LVS" {
