@@ -77,17 +77,10 @@ proc char_result {corner} {
 }
 # The stated swing requirements (char/reports/array_<corner>.md): a discharging
 # read bit line, match line or ROM bit line reaches at least 0.6 VDD within its
-# window; one that must hold droops by at most 0.25 VDD.  Returns problems.
-proc swing_problems {r} {
-    set vdd [dict get $r vdd]; set bad {}
-    foreach k {lat_rbl_swing1 cam_ml_swing1 rom_bl_swing0} {
-        if {![string is double -strict [dict get $r $k]] || [dict get $r $k] < 0.6*$vdd} { lappend bad "$k [dict get $r $k] < 0.6 VDD" }
-    }
-    foreach k {lat_rbl_droop0 cam_ml_droop_hit rom_bl_droop1} {
-        if {![string is double -strict [dict get $r $k]] || [dict get $r $k] > 0.25*$vdd} { lappend bad "$k [dict get $r $k] > 0.25 VDD" }
-    }
-    return $bad
-}
+# window; one that must hold droops by at most 0.25 VDD; a latched Q moves by
+# less than 0.1 VDD.  The gate is char/array/limits.tcl's (the report text
+# reads the same figures).
+source $root/char/array/limits.tcl
 foreach corner {tt ss} {
     test "array sim $corner: words written through lat_we_1 read back through rfrd_1" [list apply {{c} {
         set r [char_result $c]
@@ -102,7 +95,7 @@ foreach corner {tt ss} {
         expect {[dict get $r rom_read] eq "pass"} "ROM read [dict get $r rom_read] (see char/reports/array_$c.md)"
     }} $corner]
     test "array sim $corner: read bit line, match line and ROM bit line reach the stated swing" [list apply {{c} {
-        set p [swing_problems [char_result $c]]
+        set p [arrlim::swing_problems [char_result $c]]
         expect {![llength $p]} [join $p {; }]
     }} $corner]
     test "array sim $corner: comparison beside dlxtp_1 and xnor2_1 measured on both sides" [list apply {{c} {
@@ -118,16 +111,34 @@ foreach corner {tt ss} {
         }
         expect {![llength $miss]} "not measured: $miss"
         # while latched (enable low) a D change must not reach Q on either side
-        expect {[dict get $r lat_q_opaque] < 0.1*[dict get $r vdd] && [dict get $r hd_q_opaque] < 0.1*[dict get $r vdd]} "Q followed D while latched"
+        set p [arrlim::opaque_problems $r]
+        expect {![llength $p]} [join $p {; }]
     }} $corner]
 }
-test "swing damage: a bit line that only reaches 0.3 V, or droops 0.6 V, is flagged" {
+# At the limits, from tt's own results, one figure at a time: a swing 2 % short
+# of 0.6 VDD, a droop or a latched Q 2 % over 0.25 / 0.1 VDD is flagged alone;
+# 2 % inside passes.  The fractions are of the stated figures, typed here.
+test "swing damage at the limits: a swing of 0.588 VDD, a droop of 0.255 VDD, a latched Q at 0.102 VDD is flagged alone; 0.612, 0.245, 0.098 VDD pass" {
     set r [char_result tt]
-    dict set r lat_rbl_swing1 0.300
-    expect {[llength [swing_problems $r]] == 1} "low swing not flagged"
-    set r [char_result tt]
-    dict set r rom_bl_droop1 0.600
-    expect {[llength [swing_problems $r]] == 1} "large droop not flagged"
+    set vdd [dict get $r vdd]
+    set bad {}
+    foreach {keys limit} [list $arrlim::swings 0.6 $arrlim::droops 0.25 {lat_q_opaque hd_q_opaque} 0.1] {
+        set over [expr {$limit != 0.6}]
+        foreach k $keys {
+            foreach {f want} {0.98 1 1.02 0} {
+                # past: short of a minimum, over a maximum
+                set v [format %.4f [expr {($over ? 2.0 - $f : $f)*$limit*$vdd}]]
+                set got [concat [arrlim::swing_problems [dict replace $r $k $v]] [arrlim::opaque_problems [dict replace $r $k $v]]]
+                if {[llength $got] != $want || ($want && ![string match "$k *" [lindex $got 0]])} { lappend bad "$k $v V: {$got}" }
+            }
+        }
+    }
+    expect {![llength $bad]} [join $bad {; }]
+    # the reports state the same figures
+    foreach c {tt ss} {
+        set md [readfile $root/char/reports/array_$c.md]
+        expect {[regexp -all {required: at least 0\.6 VDD} $md] == 3 && [regexp -all {required: at most 0\.25 VDD} $md] == 3} "char/reports/array_$c.md does not state 0.6 / 0.25 VDD for each line"
+    }
 }
 test "sim damage: a ROM bit whose source contact is cut in the extracted netlist reads wrong" {
     set ::array_char_lib 1

@@ -18,6 +18,7 @@
 set root [file normalize [file dirname [info script]]/../..]
 source $root/flow/util.tcl
 source $root/block/arrays/spec.tcl
+source $root/char/array/limits.tcl
 
 # corner: models, temperature (C), supply (V)
 set corners {tt {tt 25 1.80} ss {ss 100 1.60}}
@@ -397,8 +398,8 @@ proc run_corner {corner} {
     append md "a bit reads 1 when RBL is below VDD/2 there (a sense inverter's trip point).\n\n"
     append md "| row | written | read |\n|---|---|---|\n$rows\n"
     append md "Read bit line swing (VDD - RBL) reached by a 1 within the window: **[format %.3f $sw1] V** (worst bit;\n"
-    append md "required: at least 0.6 VDD = [format %.2f [expr {0.6*$vdd}]] V); droop under a 0: [format %.3f $dr0] V\n"
-    append md "(required: at most 0.25 VDD = [format %.2f [expr {0.25*$vdd}]] V). RWL to RBL at VDD/2 (worst bit): [ps $tl] ps.\n"
+    append md "required: at least $arrlim::swing_min VDD = [format %.2f [expr {$arrlim::swing_min*$vdd}]] V); droop under a 0: [format %.3f $dr0] V\n"
+    append md "(required: at most $arrlim::droop_max VDD = [format %.2f [expr {$arrlim::droop_max*$vdd}]] V). RWL to RBL at VDD/2 (worst bit): [ps $tl] ps.\n"
     append md "Read-back: [dict get $res lat_readback].\n\n"
     # ---- CAM array
     lassign [run_deck $dir array_cam [deck_cam_array $corner]] m dt; lappend rt array_cam $dt
@@ -431,7 +432,7 @@ proc run_corner {corner} {
     append md "(PCH_N low) with SL and SL_N low, then the key on SL/SL_N for 1 ns; MATCH sampled at the end.\n\n"
     append md "| key | expected MATCH, rows 0..3 | MATCH, rows 0..3 |\n|---|---|---|\n$rows\n"
     append md "Match line swing (VDD - ML) reached by a row with a single mismatching bit: **[format %.3f $mlsw] V**\n"
-    append md "(required: at least 0.6 VDD); droop of the hit row: [format %.3f $mldr] V (required: at most 0.25 VDD);\n"
+    append md "(required: at least $arrlim::swing_min VDD); droop of the hit row: [format %.3f $mldr] V (required: at most $arrlim::droop_max VDD);\n"
     append md "key to MATCH falling (single-bit miss, worst): [ps $tw] ps.\n"
     append md "Search result: [dict get $res cam_search].\n\n"
     # ---- ROM array
@@ -445,8 +446,8 @@ proc run_corner {corner} {
     append md "BL precharged (bench pfet W 2.00), WL high 0.5 ns, BL sensed at WL's fall: a 0 bit must\n"
     append md "pull BL below VDD/2 (a sense inverter's trip point), a 1 bit must leave it above.\n\n"
     append md "| row | programmed | read |\n|---|---|---|\n$rows\n"
-    append md "Bit line swing (VDD - BL) reached by a 0 bit: **[format %.3f $sw] V** (required: at least 0.6 VDD);\n"
-    append md "droop under a 1 bit: [format %.3f $dr] V (required: at most 0.25 VDD; the floating source of\n"
+    append md "Bit line swing (VDD - BL) reached by a 0 bit: **[format %.3f $sw] V** (required: at least $arrlim::swing_min VDD);\n"
+    append md "droop under a 1 bit: [format %.3f $dr] V (required: at most $arrlim::droop_max VDD; the floating source of\n"
     append md "rom_b1_1 starts discharged here, the worst case, and shares its charge with BL).\n"
     append md "WL to BL at VDD/2 (worst 0 bit): [ps $trd] ps. Read: [dict get $res rom_read].\n\n"
     # ---- lat_we_1 beside dlxtp_1
