@@ -24,24 +24,47 @@ test "drc abutment array: every ordered pair, left/right mirrored, rows mirrored
 
 # --- damaged inputs: each gate must flag its damage -------------------------
 
-test "damage: met1 cut below m1.2 next to the rail is flagged by both DRC decks" {
+# --- the DRC gate at its limit -------------------------------------------------
+# The gate passes a cell only at zero errors from each deck.  The kit's met1
+# rules are 0.14 um (Magic met1.1 / met1.2, KLayout m1.1 / m1.2); on the
+# 0.005 um grid one step below is the closest a layout gets past them.  Each
+# damaged copy of inv_1 holds one violation (one rule at one place): a met1
+# strip 0.135 above the VGND rail, or a floating met1 strip 0.135 wide (1.0
+# tall: above the m1.6 area); the same strips at 0.140 are clean.
+test "drc at its limit: one met1 spacing or width of 0.135 (kit 0.14) fails both decks, alone in the batch and as by itself; 0.140 passes" {
     source $root/tech/tech.tcl
     source $root/template/template.tcl
-    # a met1 strip at 0.10 um (< m1.2 = 0.14) above the VGND rail of inv_1
-    set y1 [expr {$tpl::rail_w/2.0 + 0.10}]
-    damaged_copy inv_1 dmg_m1space [list mag_add_rect metal1 0.40 $y1 1.00 [expr {$y1 + 0.30}]]
-    lassign [run tclsh $root/flow/drc.tcl cell dmg_m1space] code out
-    expect {$code != 0} "DRC passed a met1 spacing of 0.10 um: $out"
-    expect {![regexp {magic 0 } $out]} "Magic missed it: $out"
-    expect {[regexp {m1\.2} $out]} "KLayout did not report m1.2: $out"
-    # the gate checks all cells in one composite: the error is the damaged
-    # cell's alone, and the same as when it is checked by itself
-    lassign [run tclsh $root/flow/drc.tcl cells inv_1 dmg_m1space inv_2] code2 out2
-    expect {$code2 != 0} "the batch passed the damaged cell: $out2"
-    expect {[regexp -line {^DRC taps_inv_1 magic 0 klayout 0$} $out2] && [regexp -line {^DRC taps_inv_2 magic 0 klayout 0$} $out2]} "an error of dmg_m1space was put on a clean neighbour: $out2"
-    set one [regexp -inline -line {^DRC taps_dmg_m1space .*$} $out]
-    set two [regexp -inline -line {^DRC taps_dmg_m1space .*$} $out2]
-    expect {$one ne "" && $one eq $two} "alone '$one', in the batch '$two'"
+    expect {[rules::kitmin met1 space] == 0.14 && [rules::kitmin met1 width] == 0.14} "Magic's ruleset no longer says 0.14 for met1 width and space"
+    set rail [expr {$tpl::rail_w/2.0}]
+    set dmg {}
+    foreach {tag d} {past 0.135 in 0.140} {
+        damaged_copy inv_1 drc_sp_$tag [list mag_add_rect metal1 0.40 [expr {$rail + $d}] 1.00 [expr {$rail + $d + 0.30}]]
+        damaged_copy inv_1 drc_w_$tag [list mag_add_rect metal1 0.60 2.00 [expr {0.60 + $d}] 3.00]
+        lappend dmg drc_sp_$tag drc_w_$tag
+    }
+    lassign [run tclsh $root/flow/drc.tcl cells inv_1 {*}$dmg inv_2] code out
+    expect {$code != 0} "the batch passed: $out"
+    set bad {}
+    foreach c {inv_1 inv_2 drc_sp_in drc_w_in} {
+        if {![regexp -line "^DRC taps_$c magic 0 klayout 0$" $out]} { lappend bad "$c not clean" }
+    }
+    foreach {c rule mrule} {drc_sp_past m1.2 met1.2 drc_w_past m1.1 met1.1} {
+        if {![regexp -line "^DRC taps_$c magic (\\d+) klayout (\\d+)$" $out -> nm nk] || !($nm > 0 && $nk > 0)} { lappend bad "$c: not failed by both decks"; continue }
+        # exactly one rule from each deck: the one violation
+        set i [string first "DRC taps_$c " $out]
+        set j [string first "\nDRC " $out [expr {$i + 1}]]
+        set block [string range $out $i [expr {$j < 0 ? "end" : $j - 1}]]
+        set kr [lsort -unique [regexp -all -inline -line {klayout: \S+} $block]]
+        set mr [lsort -unique [lmap {- r} [regexp -all -inline -line {magic: .*\((\S+)\) at} $block] {set r}]]
+        if {$kr ne [list "klayout: $rule"] || $mr ne [list $mrule]} { lappend bad "$c: KLayout {$kr}, Magic {$mr}, want $rule / $mrule alone" }
+    }
+    expect {![llength $bad]} "[join $bad {; }]: $out"
+    # the gate checks all cells in one composite: a cell's errors are the same
+    # as when it is checked by itself
+    lassign [run tclsh $root/flow/drc.tcl cell drc_sp_past] code1 out1
+    set one [regexp -inline -line {^DRC taps_drc_sp_past .*$} $out1]
+    set two [regexp -inline -line {^DRC taps_drc_sp_past .*$} $out]
+    expect {$code1 != 0 && $one ne "" && $one eq $two} "alone '$one', in the batch '$two'"
 }
 
 # --- LVS property tolerance ----------------------------------------------------
