@@ -134,23 +134,59 @@ test "gcd: STA at tt and ss on the routed parasitics (every driver annotated), p
     expect {[dict get $r wns_ss] < [dict get $r wns_tt]} "ss slack [dict get $r wns_ss] not below tt [dict get $r wns_tt]"
 }
 
-test "gcd: the shortest closing period of the routed block at tt and ss, and it closes there and not 10 ps below" {
+# whether the routed block closes at each of PERIODS at corner c (tt, ss):
+# dict period -> 0/1 (block/gcd/figures.tcl with NL_CHECK_PERIODS, one run)
+proc gcd_closes {c periods} {
+    set lib $::root/lib/nodelint_[dict get {tt tt_025C_1v80 ss ss_100C_1v60} $c].lib
+    set env [list NL_RESULTS $::gcdout/orfs/results/nodelint/$::gcd_ci/base NL_LIB $lib \
+        NL_CORNER $c NL_OUT $::root/build/gcd/dmg NL_POWER_PERIOD [lindex $periods 0] NL_NETLIST 0 \
+        NL_SDC $::root/block/gcd/constraint.sdc NL_STEP_PS 10 NL_CHECK_PERIODS $periods]
+    foreach {k v} $env { set ::env($k) $v }
+    file mkdir $::root/build/gcd/dmg
+    lassign [run openroad -exit -no_init $::root/block/gcd/figures.tcl] code out
+    foreach {k v} $env { unset ::env($k) }
+    if {$code} { error "figures.tcl at $c: $out" }
+    set r [dict create]
+    foreach p $periods {
+        if {![regexp -line "^FIG closes_${c}_$p (\\d)" $out -> v]} { error "figures.tcl at $c: no verdict for $p ns: $out" }
+        dict set r $p $v
+    }
+    return $r
+}
+# problems of claimed shortest periods {corner pmin ...}: each must close and
+# the period 10 ps (the search's grid) below it must not; closes: corner ->
+# period -> 0/1
+proc gcd_pmin_problems {claims closes} {
+    set bad {}
+    foreach {c pm} $claims {
+        set below [format %.2f [expr {$pm - 0.01}]]
+        if {![dict get $closes $c $pm]} { lappend bad "$c: does not close at $pm ns" }
+        if {[dict get $closes $c $below]} { lappend bad "$c: closes at $below ns too, not the shortest" }
+    }
+    return $bad
+}
+test "gcd: the shortest closing period of the routed block at tt and ss, and it closes there and not 10 ps below; a claim one 10 ps step above or below at one corner is flagged, at that corner alone" {
     set r [gcd_result]
     foreach c {tt ss} {
         expect {[string is double -strict [dict get $r pmin_$c]]} "$c: pmin '[dict get $r pmin_$c]'"
     }
     expect {[dict get $r pmin_ss] > [dict get $r pmin_tt]} "ss period [dict get $r pmin_ss] not above tt [dict get $r pmin_tt]"
-    # the routed block re-timed at that period closes, 10 ps below it does not
-    set pm [dict get $r pmin_tt]
-    set below [format %.2f [expr {$pm - 0.01}]]
-    foreach {k v} [list NL_RESULTS $gcdout/orfs/results/nodelint/$gcd_ci/base NL_LIB $root/lib/nodelint_tt_025C_1v80.lib \
-            NL_CORNER tt NL_OUT $root/build/gcd/dmg NL_POWER_PERIOD $pm NL_NETLIST 0 \
-            NL_SDC $root/block/gcd/constraint.sdc NL_STEP_PS 10 NL_CHECK_PERIODS [list $pm $below]] { set ::env($k) $v }
-    file mkdir $root/build/gcd/dmg
-    lassign [run openroad -exit -no_init $root/block/gcd/figures.tcl] code out
-    foreach k {NL_RESULTS NL_LIB NL_CORNER NL_OUT NL_POWER_PERIOD NL_NETLIST NL_SDC NL_STEP_PS NL_CHECK_PERIODS} { unset ::env($k) }
-    expect {$code == 0 && [regexp -line "^FIG closes_tt_$pm 1" $out]} "does not close at $pm ns: $out"
-    expect {[regexp -line "^FIG closes_tt_$below 0" $out]} "closes at $below ns too: the search missed it: $out"
+    # the routed block re-timed one grid step either side of each figure
+    set claims {}; set closes {}
+    foreach c {tt ss} {
+        set pm [dict get $r pmin_$c]
+        lappend claims $c $pm
+        dict set closes $c [gcd_closes $c [lmap d {-0.02 -0.01 0 0.01} {format %.2f [expr {$pm + $d}]}]]
+    }
+    set bad [gcd_pmin_problems $claims $closes]
+    expect {![llength $bad]} [join $bad {; }]
+    foreach c {tt ss} {
+        foreach d {0.01 -0.01} {
+            set wrong [dict replace $claims $c [format %.2f [expr {[dict get $claims $c] + $d}]]]
+            set got [gcd_pmin_problems $wrong $closes]
+            expect {[llength $got] == 1 && [string match "$c: *" [lindex $got 0]]} "$c claimed [dict get $wrong $c] ns: {$got}"
+        }
+    }
 }
 
 test "damage: a cell schematic with two pins swapped fails the block's LVS" {
