@@ -78,21 +78,57 @@ test "damage: two nets swapped in the block netlist fail block LVS" {
     expect {$code == 0} "undamaged block LVS failed: $out"
 }
 
-test "damage: a 0.10 um met1 sliver in the merged GDS is flagged by Magic and KLayout" {
+# the bounding box (um) of each item of a KLayout report: {category {x1 y1 x2 y2}}
+proc lyrdb_items {rdb} {
+    set out {}
+    foreach {- item} [regexp -all -inline {<item>(.*?)</item>} [readfile $rdb]] {
+        regexp {<category>'?([^<']*)'?</category>} $item -> c
+        set xs {}; set ys {}
+        foreach {- x y} [regexp -all -inline {(-?[0-9.]+),(-?[0-9.]+)} [regexp -inline {<values>.*</values>} $item]] { lappend xs $x; lappend ys $y }
+        lappend out [list $c [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]]
+    }
+    return $out
+}
+# is box b within box outer grown by g (um) on every side?
+proc box_inside {b outer g} {
+    lassign $b x1 y1 x2 y2; lassign $outer X1 Y1 X2 Y2
+    return [expr {$x1 >= $X1 - $g - 1e-6 && $y1 >= $Y1 - $g - 1e-6 && $x2 <= $X2 + $g + 1e-6 && $y2 <= $Y2 + $g + 1e-6}]
+}
+# The block's DRC gate at its limit: the merged GDS with two floating met1
+# strips in an empty corner, one 0.135 wide (one step of the 0.005 grid below
+# the kit's 0.14, met1.1 / m1.1) and one 0.140 wide, 1.0 long (above the m1.6
+# area).  One Magic and one KLayout run (no extraction): each deck reports the
+# one violation, met1.1 at the 0.135 strip, and nothing at the 0.140 one.
+test "damage: one met1 width of 0.135 in the merged GDS (kit 0.14) is the one error of each deck, at that strip; a 0.140 strip beside it is clean" {
     set d $root/build/block/dmg_drc
+    file delete -force $d
     file mkdir $d
-    writefile $d/damage.py {
+    set past {1.000 1.000 1.135 2.000}; set inside {3.000 1.000 3.140 2.000}
+    writefile $d/damage.py [string map [list @P@ [join [lmap v $past {expr {round($v*1000)}}] ,] @I@ [join [lmap v $inside {expr {round($v*1000)}}] ,]] {
 import pya
 l = pya.Layout(); l.read(src)
 top = l.cell("rowtest")
-top.shapes(l.layer(68, 20)).insert(pya.Box(1000, 1000, 1100, 1100))
+li = l.layer(68, 20)
+m1 = pya.Region(top.begin_shapes_rec(li))
+for b in (pya.Box(@P@), pya.Box(@I@)):
+    if not m1.interacting(pya.Region(b.enlarged(500, 500))).is_empty():
+        raise SystemExit("damage: met1 within 0.5 um of %s" % b)
+    top.shapes(li).insert(b)
 l.write(dst)
-}
+}]
     lassign [run klayout -zz -rd src=$blk/rowtest.gds -rd dst=$d/rowtest.gds -r $d/damage.py] code out
     expect {$code == 0} "klayout could not damage the GDS: $out"
+    set ::env(NL_DRC_ONLY) 1
     lassign [run tclsh $::blkflow drc $d/rowtest.gds $d] code out
-    expect {$code != 0} "DRC passed a 0.10 um met1 square: $out"
-    expect {[regexp {DRC magic (\d+) klayout (\d+)} $out -> nm nk] && $nm > 0 && $nk > 0} "one deck missed it: $out"
+    unset ::env(NL_DRC_ONLY)
+    expect {$code != 0 && [regexp {DRC magic (\d+) klayout (\d+)} $out -> nm nk] && $nm > 0 && $nk > 0} "a deck passed the 0.135 strip: $out"
+    # Magic: one rule, all its boxes at the 0.135 strip (Magic marks the
+    # missing width beside the shape: within the rule's 0.14 of it)
+    set lines [split [string trim [readfile $d/rowtest.magic_drc.txt]] \n]
+    expect {[llength $lines] == 1 && [regexp {^\d+ :: .*\(met1\.1\) :: (.*)$} [lindex $lines 0] -> mb] && [box_inside $mb $past 0.14]} "Magic: [join $lines {; }]"
+    # KLayout: one item, m1.1, on the 0.135 strip
+    set items [lyrdb_items $d/rowtest.lyrdb]
+    expect {[llength $items] == 1 && [lindex $items 0 0] eq "m1.1" && [box_inside [lindex $items 0 1] $past 0]} "KLayout: $items"
 }
 
 test "damage: a Liberty without inv_8 makes block STA fail" {

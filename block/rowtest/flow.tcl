@@ -46,7 +46,8 @@ proc block_drc {gds dir} {
     set ::env(NL_GDS) $gds; set ::env(NL_TOP) $top; set ::env(NL_OUT) $dir
     set t0 [clock milliseconds]
     lassign [sh $dir/magic.log {*}[magic_cmd] $here/magic_check.tcl] - log
-    if {![regexp {Total DRC errors found: (\d+)} $log -> nm] || ![regexp {MAGIC_EXTRACT} $log]} {
+    set extract [expr {!([info exists ::env(NL_DRC_ONLY)] && $::env(NL_DRC_ONLY))}]
+    if {![regexp {Total DRC errors found: (\d+)} $log -> nm] || ($extract && ![regexp {MAGIC_EXTRACT} $log])} {
         fail "drc: Magic did not finish on $gds (see $dir/magic.log)"
     }
     set tm [expr {([clock milliseconds] - $t0) / 1000.0}]
