@@ -201,15 +201,73 @@ test "nodelint proof: a LEF pin moved off its shape is flagged (LEF equals layou
     expect {![nlt::has $fl lef NL.lef.xor Y]} "pin Y flagged too: $fl"
 }
 
-test "nodelint proof: an nfet narrowed to 0.40 under areaid.standardc is flagged" {
-    set new nl_dmg_nfet
-    set y [expr {$tpl::ndiff_bot + [rules::kit nfet.wmin] - 0.02}]
-    nlt::damage_gds inv_1 $new "cut:[nlt::lay diff]:0:$y:10:$tpl::nwell_y;add:[nlt::lay stdc]:0:0:10:$tpl::height"
+# nfets at least 0.42 wide (statement of work), under areaid.standardc too:
+# inv_1's nfet narrowed to one grid step below (0.415) is flagged, to 0.42 not
+test "nodelint proof: an nfet narrowed to 0.415 under areaid.standardc is flagged; at 0.42 it is not" {
+    expect {[rules::kit nfet.wmin] == 0.42} "nfet.wmin [rules::kit nfet.wmin], the statement of work's 0.42"
+    foreach {new w want} {nl_dmg_nfet 0.415 1 nl_dmg_nfet_in 0.42 0} {
+        set y [expr {$tpl::ndiff_bot + $w}]
+        nlt::damage_gds inv_1 $new "cut:[nlt::lay diff]:0:$y:10:$tpl::nwell_y;add:[nlt::lay stdc]:0:0:10:$tpl::height"
+        lassign [nlt::nodelint --no-abut build/$new/$new.gds] code out
+        set fl [lsearch -all -inline -index 1 [nlt::findings $root/build/$new/$new.nodelint.json] NL.nfet.width]
+        if {$want} {
+            expect {$code == 1 && [llength $fl] == 1} "W $w: nodelint exit $code, [llength $fl] nfet width finding(s): $out"
+            expect {[string match "nfet W 0.415 < 0.420 under areaid.standardc*" [lindex $fl 0 5]]} "W $w: [lindex $fl 0 5]"
+        } else {
+            expect {![llength $fl]} "W $w flagged: $fl"
+        }
+    }
+}
+
+# The margins check at its limits: the drawn minimum of each row of the rule
+# table (kit + margin; the figures as the table's why-column states them,
+# typed here) one grid step (0.005) below is flagged, at the minimum is
+# clean.  One damaged fill_4 holds, per layer, a strip one step narrower
+# than the drawn width, a strip at it, a pair of rectangles one step closer
+# than the drawn space and a pair at it (diffusion and li1 share the left
+# half, poly and met1 the right): exactly the four "one step below"
+# structures' rules are flagged, each once, at that structure.
+set nlt::drawn {diff width 0.20 diff space 0.30 poly width 0.15 poly space 0.25 li1 width 0.17 li1 space 0.20 met1 width 0.17 met1 space 0.17}
+proc nlt::margin_ops {} {
+    set ops {}; set where {}
+    foreach {layer what d} $nlt::drawn {
+        set x0 [expr {$layer in {diff li1} ? 0.10 : 1.00}]
+        set k 0
+        foreach {tag v} [list past [expr {$d - 0.005}] in $d] {
+            set y0 [expr {0.90 + ($what eq "space" ? 2 : 0) + $k}]
+            set y1 [expr {$y0 + 0.60}]
+            if {$what eq "width"} {
+                set boxes [list [list $x0 $y0 [expr {$x0 + $v}] $y1]]
+            } else {
+                set boxes [list [list $x0 $y0 [expr {$x0 + 0.25}] $y1] [list [expr {$x0 + 0.25 + $v}] $y0 [expr {$x0 + 0.50 + $v}] $y1]]
+            }
+            foreach b $boxes { lappend ops "add:[nlt::lay $layer]:[join [lmap c $b {format %.3f $c}] :]" }
+            dict set where $layer,$what,$tag [list $x0 $y0 [expr {$x0 + 0.80}] $y1]
+            incr k
+        }
+    }
+    return [list [join $ops \;] $where]
+}
+test "nodelint margins at the limits: per layer (diff, poly, li1, met1) a width and a space one grid step below the drawn minimum are each flagged once, there; at the minimum they are clean" {
+    foreach {layer what d} $nlt::drawn {
+        expect {abs([rules::drawn $layer $what] - $d) < 1e-9} "rule table: $layer $what drawn [rules::drawn $layer $what], stated $d"
+    }
+    lassign [nlt::margin_ops] ops where
+    set new nl_dmg_margins
+    nlt::damage_gds fill_4 $new $ops
     lassign [nlt::nodelint --no-abut build/$new/$new.gds] code out
     expect {$code == 1} "nodelint exit $code (want 1): $out"
-    set fl [nlt::findings $root/build/$new/$new.nodelint.json]
-    set m [lindex [lsearch -inline -index 1 $fl NL.nfet.width] 5]
-    expect {[string match "nfet W 0.400 < 0.420 under areaid.standardc*" $m]} "no nfet width finding: $fl"
+    set fl [lsearch -all -inline -index 0 [nlt::findings $root/build/$new/$new.nodelint.json] margins]
+    set bad {}
+    foreach {layer what d} $nlt::drawn {
+        set rule NL.margin.$layer.$what
+        set hits [lsearch -all -inline -index 1 $fl $rule]
+        lassign [dict get $where $layer,$what,past] X1 Y1 X2 Y2
+        set at [lmap f $hits { lassign [lindex $f 3] x1 y1 x2 y2; expr {$x1 >= $X1 - 1e-6 && $x2 <= $X2 + 1e-6 && $y1 >= $Y1 - 1e-6 && $y2 <= $Y2 + 1e-6 ? $f : [continue]} }]
+        if {[llength $hits] != 1 || [llength $at] != 1} { lappend bad "$layer $what: [llength $hits] finding(s), [llength $at] at the one-step-below structure" }
+    }
+    expect {[llength $fl] == [llength $nlt::drawn] / 3} "[llength $fl] margins findings, want [expr {[llength $nlt::drawn] / 3}]: $fl"
+    expect {![llength $bad]} [join $bad {; }]
 }
 
 test "nodelint proof: a rail narrowed from the template's is flagged (template)" {
