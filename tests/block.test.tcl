@@ -168,27 +168,63 @@ test "block rowtest: nodelint --block on the merged GDS: every master, every nei
     expect {[regexp {neighbour pair} [dict get $d checks abutment note]]} "abutment of the pairs: [dict get $d checks abutment note]"
 }
 
-test "damage: a met1 wire 0.15 from a routed wire in the merged GDS (kit-legal, below the margin) is flagged by nodelint --block" {
+# The routing check at its limits (met1: kit 0.14 + margin 0.03 = 0.17 drawn,
+# width and space): in the merged GDS a wire 0.165 above one routed wire and
+# one 0.170 above another (each wire alone within 0.4 um of it), a free met1
+# strip 0.165 wide and one 0.170 wide in an empty corner; nodelint --block
+# flags exactly the two 0.165 ones, there.
+test "damage: met1 routing 0.165 from a routed wire and a met1 strip 0.165 wide (kit-legal, one step below the 0.17 margin) are each flagged once by nodelint --block; at 0.170 they are not" {
     set d $root/build/block/dmg_route_margin
+    file delete -force $d
     file mkdir $d
-    # a wire beside the lowest-left routed met1 wire of the top cell, 0.15 um
-    # above it (m1.2 is 0.14, the table's drawn minimum 0.17)
     writefile $d/damage.py {
 import pya
 l = pya.Layout(); l.read(src)
 top = l.cell("rowtest")
 li = l.layer(68, 20)
-wires = sorted((s.bbox() for s in top.shapes(li).each() if s.bbox().height() <= 200 and s.bbox().width() >= 1000),
+every = pya.Region(top.begin_shapes_rec(li)); every.merge()
+wires = sorted((s.bbox() for s in top.shapes(li).each() if s.bbox().height() <= 200 and s.bbox().width() >= 2000),
                key=lambda b: (b.bottom, b.left))
-b = wires[0]
-top.shapes(li).insert(pya.Box(b.left, b.top + 150, b.left + 1000, b.top + 320))
+def alone(box, ref):
+    # nothing of met1 within 0.4 um of box but (part of) the wire ref
+    near = every & pya.Region(box.enlarged(400, 400))
+    if ref is not None:
+        near = near - pya.Region(ref)
+    return near.is_empty()
+out = []
+for gap in (165, 170):
+    for b in wires:
+        cx = b.center().x
+        nb = pya.Box(cx - 500, b.top + gap, cx + 500, b.top + gap + 320)
+        if alone(nb, b) and all(not nb.enlarged(1000, 1000).overlaps(o) for o in out):
+            top.shapes(li).insert(nb); out.append(nb); every.insert(nb); break
+for x, w in ((1000, 165), (3000, 170)):
+    nb = pya.Box(x, 1000, x + w, 2000)
+    if not alone(nb, None):
+        raise SystemExit("damage: met1 near %s" % nb)
+    top.shapes(li).insert(nb); out.append(nb)
+with open(dst + ".boxes", "w") as f:
+    for b in out:
+        f.write("BOX %.3f %.3f %.3f %.3f\n" % (b.left / 1000.0, b.bottom / 1000.0, b.right / 1000.0, b.top / 1000.0))
 l.write(dst)
 }
     lassign [run klayout -zz -rd src=$blk/rowtest.gds -rd dst=$d/rowtest.gds -r $d/damage.py] code out
     expect {$code == 0} "klayout could not damage the GDS: $out"
+    set boxes [lmap {- b} [regexp -all -inline -line {^BOX (.*)$} [readfile $d/rowtest.gds.boxes]] {set b}]
+    expect {[llength $boxes] == 4} "damage placed [llength $boxes] shapes: $out"
     lassign [run tclsh $root/nodelint/nodelint --block $d/rowtest.gds --lef $root/lib/nodelint.lef --out $d/nl --no-abut -q] code out
     expect {$code == 1} "nodelint --block exit $code (want 1): $out"
     set r [json::json2dict [readfile $d/nl/rowtest.nodelint.json]]
-    set msgs [lmap f [dict get $r checks routing findings] { dict get $f message }]
-    expect {[lsearch -glob $msgs "routing: met1 space 0.150 < 0.170 = m1.2*"] >= 0} "no routing met1 space finding: $msgs"
+    set fl [dict get $r checks routing findings]
+    set bad {}
+    foreach {rule msg box} [list NL.margin.met1.space "routing: met1 space 0.165 < 0.170 = m1.2*" [lindex $boxes 0] \
+                                 NL.margin.met1.width "routing: met1 width 0.165 < 0.170 = m1.1*" [lindex $boxes 2]] {
+        lassign $box X1 Y1 X2 Y2
+        set hits [lmap f $fl { expr {[dict get $f rule] eq $rule ? $f : [continue]} }]
+        lassign [dict get [lindex $hits 0] box] x1 y1 x2 y2
+        if {[llength $hits] != 1 || ![string match $msg [dict get [lindex $hits 0] message]] || $x1 < $X1 - 0.2 || $x2 > $X2 + 0.2 || $y1 < $Y1 - 0.2 || $y2 > $Y2 + 0.2} {
+            lappend bad "$rule: [lmap f $hits {dict get $f message}]"
+        }
+    }
+    expect {[llength $fl] == 2 && ![llength $bad]} "[llength $fl] routing findings ([lmap f $fl {dict get $f message}]); [join $bad {; }]"
 }
