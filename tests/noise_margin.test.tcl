@@ -2,6 +2,7 @@
 # the unity-gain finder on curves whose VIL/VIH are known in closed form, and
 # bad input that must be refused.
 source $root/nodelint/noise_margin.tcl
+namespace eval nmt {}
 
 proc nm_near {a b tol what} {
     if {abs($a - $b) > $tol} { error "$what: got $a, expected $b (+-$tol)" }
@@ -33,41 +34,64 @@ test "noise margin: the average uses VOL and VOH (not 0 and 1 implied)" {apply {
     nm_near [dict get $m NMH] 0.75 1e-9 NMH
 }}}
 
-test "unity-gain finder: cubic 0.5-1.5u+2u^3 (u=x-0.5): VIL/VIH = 0.5 -+ sqrt(1/12)" {apply {{} {
-    global root
+# The finder's cases on curves whose VIL/VIH are known in closed form, each
+# held to a tenth of its sample spacing (the routine interpolates the slope
+# between segment midpoints: measured 4e-7 on the cubic, 1.2e-6 on the
+# logistic) or, on the ramp whose slope jumps at a sample, a fifth (measured
+# a tenth); a finder that returns the segment instead of interpolating is
+# off by up to a sample and must fail each.  Each returns its problems.
+proc nmt::near {a b tol what} { expr {abs($a - $b) > $tol ? "$what: got $a, expected $b (+-$tol)" : ""} }
+proc nmt::cubic {} {
+    # 0.5-1.5u+2u^3 (u=x-0.5): VIL/VIH = 0.5 -+ sqrt(1/12); 1000 samples on [0,1]
     lassign [nm_sample 0 1 1000 {x { set u [expr {$x-0.5}]; expr {0.5 - 1.5*$u + 2*$u**3} }}] xs ys
     lassign [nm::unity $xs $ys] vil vih
     set d [expr {sqrt(1.0/12)}]
-    nm_near $vil [expr {0.5 - $d}] 1e-4 VIL
-    nm_near $vih [expr {0.5 + $d}] 1e-4 VIH
-}}}
-
-test "unity-gain finder: logistic VDD/(1+exp(k(x-v0))), k=10 v0=0.9 VDD=1.8" {apply {{} {
-    global root
+    return [lsearch -all -inline -not -exact [list [near $vil [expr {0.5 - $d}] 1e-4 VIL] [near $vih [expr {0.5 + $d}] 1e-4 VIH]] ""]
+}
+proc nmt::logistic {} {
+    # VDD/(1+exp(k(x-v0))), k=10 v0=0.9 VDD=1.8; 1800 samples on [0,1.8]
+    # dy/dx = -k*y*(1-y/VDD) = -1  ->  y = VDD/2*(1 +- sqrt(1-4/(k*VDD)))
     set k 10.0; set v0 0.9; set vdd 1.8
     lassign [nm_sample 0 1.8 1800 [list x "expr {$vdd/(1+exp($k*(\$x-$v0)))}"]] xs ys
     lassign [nm::unity $xs $ys] vil vih
-    # dy/dx = -k*y*(1-y/VDD) = -1  ->  y = VDD/2*(1 +- sqrt(1-4/(k*VDD)))
     set r [expr {sqrt(1 - 4/($k*$vdd))}]
+    set bad {}
     foreach {nm y} [list VIL [expr {$vdd/2*(1+$r)}] VIH [expr {$vdd/2*(1-$r)}]] {
         set x [expr {$v0 + log(($vdd-$y)/$y)/$k}]
-        nm_near [set [string tolower $nm]] $x 1e-3 $nm
+        lappend bad [near [set [string tolower $nm]] $x 1e-4 $nm]
     }
     # and a gain of 2 lies inside the unity points
     lassign [nm::unity $xs $ys 2] vil2 vih2
-    expect {$vil2 > $vil && $vih2 < $vih} "gain-2 points $vil2 $vih2 not inside $vil $vih"
-}}}
-
-test "unity-gain finder: piecewise-linear ramp of slope -2.5 from 0.3 to 0.7 (within one sample)" {apply {{} {
-    global root
+    if {!($vil2 > $vil && $vih2 < $vih)} { lappend bad "gain-2 points $vil2 $vih2 not inside $vil $vih" }
+    return [lsearch -all -inline -not -exact $bad ""]
+}
+proc nmt::ramp {} {
+    # slope -2.5 from 0.3 to 0.7, flat outside; 200 samples on [0,1]
     lassign [nm_sample 0 1 200 {x { expr {$x < 0.3 ? 1.0 : ($x > 0.7 ? 0.0 : 1.0 - 2.5*($x-0.3))} }}] xs ys
     lassign [nm::unity $xs $ys] vil vih
-    nm_near $vil 0.3 0.005 VIL
-    nm_near $vih 0.7 0.005 VIH
     set c [nm::vtc_case $xs $ys]
-    nm_near [dict get $c voh] 1.0 1e-12 VOH
-    nm_near [dict get $c vol] 0.0 1e-12 VOL
-}}}
+    return [lsearch -all -inline -not -exact [list [near $vil 0.3 0.001 VIL] [near $vih 0.7 0.001 VIH] \
+        [near [dict get $c voh] 1.0 1e-12 VOH] [near [dict get $c vol] 0.0 1e-12 VOL]] ""]
+}
+foreach {c what} {cubic "cubic 0.5-1.5u+2u^3 (u=x-0.5): VIL/VIH = 0.5 -+ sqrt(1/12), to 1e-4 (a tenth of a sample)"
+                  logistic "logistic VDD/(1+exp(k(x-v0))), k=10 v0=0.9 VDD=1.8, to 1e-4 (a tenth of a sample)"
+                  ramp "piecewise-linear ramp of slope -2.5 from 0.3 to 0.7, to 0.001 (a fifth of a sample)"} {
+    test "unity-gain finder: $what" [list apply {{c} {
+        set p [nmt::$c]
+        expect {![llength $p]} [join $p {; }]
+    }} $c]
+}
+test "damage: a unity-gain finder that returns the crossing segment's midpoint (no interpolation) fails the cubic, the logistic and the ramp" {
+    rename nm::cross nmt::real_cross
+    proc ::nm::cross {x0 s0 x1 s1 t} { return $x1 }
+    try {
+        set got [lmap c {cubic logistic ramp} { expr {[llength [nmt::$c]] ? [continue] : $c} }]
+    } finally {
+        rename ::nm::cross ""
+        rename nmt::real_cross ::nm::cross
+    }
+    expect {![llength $got]} "the damaged finder passed: $got"
+}
 
 test "unity-gain finder refuses bad curves" {apply {{} {
     global root
