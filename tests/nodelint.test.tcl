@@ -127,6 +127,22 @@ test "nodelint proof: a pin moved off the track grid is flagged (pin access)" {
     expect {![nlt::has $fl pin_access NL.pin.access Y]} "pin Y flagged too: $fl"
 }
 
+# Pin access at its limit (two on-grid access points): inv_1's A has two, at
+# the track x 0.23 and y 2.21, 2.55 (its LEF); li1 narrowed beside the upper
+# one so an mcon no longer fits there leaves exactly one: flagged, with the
+# count; the undamaged inv_1 (two) is clean (the library's clean control).
+test "nodelint pin access at its limit: inv_1's A with one of its two access points taken away is flagged (1, needs 2); with both it is not" {
+    set x [expr {$tpl::grid_x0}]; set y [expr {$tpl::grid_y0 + 7*$tpl::grid_py}]
+    set h [expr {[rules::kit mcon.size] / 2.0}]
+    set new nl_dmg_pin1
+    nlt::damage_gds inv_1 $new "cut:[nlt::lay li1]:0:[expr {$y - $h - 0.01}]:[expr {$x + $h - 0.07}]:[expr {$y + $h + 0.01}]"
+    lassign [nlt::nodelint --no-abut build/$new/$new.gds] code out
+    set fl [lsearch -all -inline -index 0 [nlt::findings $root/build/$new/$new.nodelint.json] pin_access]
+    expect {[llength $fl] == 1 && [lindex $fl 0 4] eq "A" && [string match "signal pin A has 1 on-grid access point (*), needs 2" [lindex $fl 0 5]]} "pin access findings: $fl"
+    set d [json::json2dict [readfile $root/build/inv_1/inv_1.nodelint.json]]
+    expect {[dict get $d checks pin_access note] eq "access points: A 2, Y 2"} "undamaged inv_1: [dict get $d checks pin_access note]"
+}
+
 test "nodelint proof: antenna LEF attributes -- a diode without ANTENNADIFFAREA or CLASS ANTENNACELL, and ANTENNACELL without a diode, are flagged (lef)" {
     # diode_2 clean, then its LEF with ANTENNADIFFAREA removed, then CLASS CORE
     set lef [readfile $root/cells/diode_2/diode_2.lef]
