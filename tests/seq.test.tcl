@@ -280,3 +280,60 @@ test "seqcheck limits (model cell): a driver slew at the pin 1.2 x (8 % + 1 ps) 
     expect {$n == 2} "$n tables with a measured index_1 at this point, want 2 (setup rise and fall)"
     expect {![llength $bad]} "[llength $bad] case(s): [join $bad {; }]"
 }
+
+# --- the same limits on the real cell (ngspice) ---------------------------------
+# lat_we_1 at tt, setup_falling rise_constraint of D at the table's centre.
+# The boundary at the pin through the gate's own run_batch: 17 candidates
+# 2.5 ps apart bracket it, 17 more across that bracket (0.16 ps apart) find
+# the zone where pass and fail mix (ngspice places an edge on its time steps:
+# seen 0.18 ps wide, passes and fails interleaved).  The committed Liberty
+# with that one value put 1.2 / 0.8 times a stated limit beyond / inside the
+# zone, optimistic (2 ps) and loose (max(10 ps, 10 %)); the gate at that
+# point (-points 3,3, every other figure as committed) must flag the 1.2
+# cases on that figure alone and pass the 0.8 ones.
+proc seqt::real_boundary {} {
+    set k tt_025C_1v80
+    set seqcheck::corner $k
+    set S [char::load_spec lat_we_1]
+    set q [lindex [lmap x [dict get $S seq] {expr {[dict get $x kind] ne "pulse" ? $x : [continue]}}] 0]
+    set make [list char::seq::constraint_make $k $S $q setup rise 0.1225 0.1225]
+    set tstop [char::seq::tstop $S $k]
+    set dir $::root/build/char/seqt_real
+    lassign [dict get [seqt::figures 0.1225 0.1225 0] {setup rise 0.1225 0.1225}] - lv
+    lassign [lindex [seqcheck::run_batch lat_we_1 $S [list [list $make $lv]] $tstop $dir/cal] 0] - f0
+    set lo [expr {2*$lv - $f0 - 0.02}]; set step 0.0025
+    set ks {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16}
+    # the bracket: every candidate below it fails, every one above passes
+    set xs [lmap i $ks {expr {$lo + $i*$step}}]
+    set res [seqcheck::run_batch lat_we_1 $S [lmap x $xs {list $make $x}] $tstop $dir/r1]
+    set ps [lmap r $res {lindex $r 0}]
+    set i [lsearch -exact $ps 1]
+    if {$i < 1 || [lsearch -exact [lrange $ps $i end] 0] >= 0} { error "no bracket: [lmap x $xs r $res {list $x $r}]" }
+    # across the bracket: the zone from the lowest passing to the highest failing figure
+    set lo [lindex $xs $i-1]
+    set xs [lmap i $ks {expr {$lo + $i*$step/16.0}}]
+    set res [concat [list [lindex $res $i-1] [lindex $res $i]] [seqcheck::run_batch lat_we_1 $S [lmap x $xs {list $make $x}] $tstop $dir/r2]]
+    set pf [lmap r $res {expr {[lindex $r 0] ? [lindex $r 1] : [continue]}}]
+    set ff [lmap r $res {expr {[lindex $r 0] ? [continue] : [lindex $r 1]}}]
+    return [list [tcl::mathfunc::min {*}$pf] [tcl::mathfunc::max {*}$ff] $lv]
+}
+test "seqcheck limits (ngspice, lat_we_1 tt centre setup rise): the value 2.4 ps optimistic or 1.2 x max(10 ps, 10 %) loose is flagged alone; 1.6 ps and 0.8 x pass" {
+    # b_lo: the lowest figure that passed, b_hi: the highest that failed
+    lassign [seqt::real_boundary] b_lo b_hi lv
+    expect {$b_hi - $b_lo < 0.0003} "pass and fail mix from [char::fmt $b_lo] to [char::fmt $b_hi] ns, more than 0.3 ps"
+    set what {setup_falling rise_constraint of D \(driver ramp 0.1225 ns, related ramp 0.1225 ns\)}
+    set bad {}
+    foreach {side f want} {late 1.2 "fails at the Liberty's own value" late 0.8 "" loose 1.2 "still passes at" loose 0.8 ""} {
+        # the value whose stated limit puts the zone f times it away: a past
+        # case beyond the whole zone, an inside one with the zone inside it
+        set b [expr {($side eq "late") == ($f > 1) ? $b_lo : $b_hi}]
+        set v [expr {$side eq "late" ? $b - $f*0.002 : max($b + $f*0.010, $b/(1.0 - $f*0.10))}]
+        seq_damaged_lib lat_we_1 tt_025C_1v80 [list move_point setup_falling rise 0.1225 0.1225 [expr {$v - $lv}] 1.0]
+        lassign [run tclsh $::root/char/seqcheck.tcl -lib $::root/build/char/dmg_seqlib/%c_%k.lib -points 3,3 tt_025C_1v80 $::root/build/char/dmg_seqlib/real_$side$f lat_we_1] code out
+        set probs [lsearch -all -inline [split $out \n] {lat_we_1 *}]
+        if {$want eq "" ? $code != 0 : $code != 1 || [llength $probs] != 1 || ![regexp "^lat_we_1 $what \[^:\]*: $want" [lindex $probs 0]]} {
+            lappend bad "$side $f: value [char::fmt $v] (zone [char::fmt $b_lo] .. [char::fmt $b_hi]): $out"
+        }
+    }
+    expect {![llength $bad]} [join $bad {; }]
+}
