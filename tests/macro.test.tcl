@@ -90,6 +90,34 @@ foreach a [[lindex $c 0] timing_arc_sets] { puts "ARC [get_full_name [$a from]] 
     }
 }
 
+# The bench's verdict at its limits (block/rf32x16/verdict.tcl), on the tt
+# measurements make macro-ci left: a 1 must read at least 0.9 VDD, a 0 at
+# most 0.1 VDD.  One bit at a time, reads (Q) and writes (the latch), a 1 at
+# 0.88 VDD or a 0 at 0.12 VDD (1.2 x the stated 0.1 VDD margin) fails that
+# cycle alone; 0.92 and 0.08 VDD (0.8 x) pass.
+source $mflow/verdict.tcl
+test "macro $mtop: the bench's read/write levels at their limits: one Q or latch bit at 0.88 VDD (a 1) or 0.12 VDD (a 0) fails its cycle alone; 0.92 / 0.08 VDD pass" {
+    set r [dict create]
+    foreach {- k v} [regexp -all -inline -line {^(\w+)\s+=\s+(-?[0-9.eE+-]+)} [readfile $mdir/spice/tt/ngspice.log]] { dict set r $k $v }
+    set vdd 1.80; set B 4
+    lassign [mverdict::judge $r $B $vdd 0] okr nr okw nw first
+    expect {$nr == 5 && $nw == 5 && $okr == $nr && $okw == $nw} "the bench's own tt measurements: reads $okr/$nr writes $okw/$nw ($first)"
+    lassign [mverdict::plan $B] P NP
+    set bad {}
+    # read cycle 3 shows P, write cycle 1 leaves P in word a: bit 0 is 1, bit 1 is 0
+    foreach {key want} {q3_0 1 q3_1 0 s1_0 1 s1_1 0} {
+        foreach {f fails} {1.2 1 0.8 0} {
+            set v [expr {$want ? (1.0 - $f*0.1)*$vdd : $f*0.1*$vdd}]
+            lassign [mverdict::judge [dict replace $r $key $v] $B $vdd 0] okr2 - okw2 - first2
+            set lost [expr {($okr - $okr2) + ($okw - $okw2)}]
+            if {$fails ? $lost != 1 || ![string match "* cycle [string range $key 1 1] bit [string index $key end]: *" $first2] : $lost != 0} {
+                lappend bad "$key at [format %.3f $v] V: reads $okr2/$nr writes $okw2/$nw ($first2)"
+            }
+        }
+    }
+    expect {![llength $bad]} [join $bad {; }]
+}
+
 # --- damaged inputs -------------------------------------------------------------
 
 test "damage: a latch moved one site off its column fails the regular-array check" {

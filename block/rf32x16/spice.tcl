@@ -178,10 +178,9 @@ dict set probe ckwd [safe [net_of wr_dec$a CLK]]
 foreach p {A B C D} { dict set probe rdin$p [safe [net_of rd_dec$a $p]]; dict set probe wrin$p [safe [net_of wr_dec$a $p]] }
 
 }
-set P [expr {0}]
-for {set k 0} {$k < $B} {incr k 2} { set P [expr {$P | (1 << $k)}] }
+source $here/verdict.tcl
+lassign [mverdict::plan $B] P NP expect
 set mask [expr {(1 << $B) - 1}]
-set NP [expr {~$P & $mask}]
 
 # per-cycle inputs: cycle -> dict RE WE RA WA D (D2: value after the mid-phase change)
 set cyc {
@@ -197,8 +196,7 @@ dict set cyc 7 [list RE 1 WE 0 RA $b WA $b D $P]
 dict set cyc 8 [list RE 0 WE 1 RA $b WA $a D $NP D2 $P]
 dict set cyc 9 [list RE 1 WE 0 RA $a WA $a D $P]
 set NC 10
-# expected Q per read cycle
-set expect [dict create 3 $P 4 $NP 6 $NP 7 $P 9 $P]
+# expected Q per read cycle: $expect (mverdict::plan)
 
 proc corner_deck {c} {
     global cdefs dir sdir top body ports probe cyc NC expect B NA W a b P NP mask ndev env qnets hd
@@ -415,31 +413,7 @@ set secs [run_all $corners]
 foreach c $corners {
     set r [corner_parse $c [dict get $secs $c]]
     set vdd [dict get $r vdd]
-    set okr 0; set nr 0; set okw 0; set nw 0; set first ""
-    dict for {k exp} $expect {
-        set bad 0
-        for {set i 0} {$i < $B} {incr i} {
-            set v [get $r q${k}_$i]
-            set want [expr {($exp >> $i) & 1}]
-            if {$v eq "" || ($want && $v < 0.9*$vdd) || (!$want && $v > 0.1*$vdd)} {
-                set bad 1
-                if {$first eq ""} { set first "read cycle $k bit $i: Q=[expr {$v eq "" ? "?" : [format %.3f $v]}] V, expected $want" }
-            }
-        }
-        incr nr; if {!$bad} { incr okr }
-    }
-    foreach {k w val} [expr {$hd ? {} : [list 1 a $P 2 b $NP 5 a $NP 6 b $P 8 a $P]}] {
-        set bad 0
-        for {set i 0} {$i < $B} {incr i} {
-            set v [get $r s${k}_$i]
-            set want [expr {($val >> $i) & 1}]
-            if {$v eq "" || ($want && $v < 0.9*$vdd) || (!$want && $v > 0.1*$vdd)} {
-                set bad 1
-                if {$first eq ""} { set first "write cycle $k bit $i: latch=[expr {$v eq "" ? "?" : [format %.3f $v]}] V, expected $want" }
-            }
-        }
-        incr nw; if {!$bad} { incr okw }
-    }
+    lassign [mverdict::judge $r $B $vdd $hd] okr nr okw nw first
     set ok [expr {$okr == $nr && $okw == $nw}]
     if {!$ok} { set allok 0 }
     set h [dict get $r phase_ns]
