@@ -169,6 +169,24 @@ test "nodelint proof: antenna LEF attributes -- a diode without ANTENNADIFFAREA 
     expect {![llength [nlt::findings $root/build/diode_2/diode_2.nodelint.json]]} "diode_2 has findings"
 }
 
+# The LEF's ANTENNADIFFAREA against the drawn diode diffusion: within
+# 0.0005 um2 (half a unit of its fourth decimal); diode_2's 0.728 put 0.0006
+# off either way is flagged, 0.0004 off is not
+test "nodelint lef: diode_2's ANTENNADIFFAREA 0.0006 um2 off the drawn diode, larger or smaller, is flagged; 0.0004 off is not" {
+    set lef [readfile $root/cells/diode_2/diode_2.lef]
+    expect {[regexp {ANTENNADIFFAREA ([0-9.]+) ;} $lef -> a] && abs($a - 0.728) < 1e-9} "diode_2.lef: ANTENNADIFFAREA is not 0.728"
+    set bad {}
+    foreach {dv want} {0.0006 1 -0.0006 1 0.0004 0 -0.0004 0} {
+        set d $root/build/nl_dmg_antarea
+        file delete -force $d
+        writefile $d/diode_2.lef [string map [list "ANTENNADIFFAREA $a ;" "ANTENNADIFFAREA [format %.6f [expr {$a + $dv}]] ;"] $lef]
+        lassign [nlt::nodelint --no-abut --lef $d/diode_2.lef --out $d build/diode_2/diode_2.gds] code out
+        set fl [lsearch -all -inline -index 1 [nlt::findings $d/diode_2.nodelint.json] NL.lef.antenna.area]
+        if {[llength $fl] != $want} { lappend bad "ANTENNADIFFAREA [expr {$a + $dv}]: [llength $fl] finding(s) ($out)" }
+    }
+    expect {![llength $bad]} [join $bad {; }]
+}
+
 test "nodelint proof: a well gap at the cell edge is flagged (wells; abutment names the pairs)" {
     set new nl_dmg_well
     damaged_copy inv_1 $new [list nlc_well_gap 0.10]
@@ -201,14 +219,14 @@ test "nodelint proof: a diffusion 0.10 from the side edge is clean between taps 
     expect {[regexp {klayout: difftap.3 at pair nl_dmg_abut N \| nl_dmg_abut FN} [join $ab \n]]} "KLayout's difftap.3 does not name the pair N | FN: $ab"
 }
 
-test "nodelint proof: a LEF pin moved off its shape is flagged (LEF equals layout)" {
+test "nodelint proof: a LEF pin moved off its shape by one grid step (0.005) is flagged (LEF equals layout)" {
     set lef [readfile $root/cells/inv_1/inv_1.lef]
-    # shift every RECT of PIN A by 0.10 um in x
+    # shift every RECT of PIN A by 0.005 um (the manufacturing grid) in x
     set i [string first "PIN A\n" $lef]; set j [string first "END A\n" $lef]
     expect {$i > 0 && $j > $i} "no PIN A in inv_1.lef"
     set pin [string range $lef $i $j]
     set moved [regsub -all {RECT ([0-9.]+) ([0-9.]+) ([0-9.]+) ([0-9.]+) ;} $pin {RECT @\1 \2 @\3 \4 ;}]
-    set moved [subst -nobackslashes -novariables [regsub -all {@([0-9.]+)} $moved {[format %.3f [expr {\1 + 0.10}]]}]]
+    set moved [subst -nobackslashes -novariables [regsub -all {@([0-9.]+)} $moved {[format %.3f [expr {\1 + 0.005}]]}]]
     writefile $root/build/nl_dmg_lef/inv_1.lef [string replace $lef $i $j $moved]
     lassign [nlt::nodelint --no-abut --out build/nl_dmg_lef --lef build/nl_dmg_lef/inv_1.lef build/inv_1/inv_1.gds] code out
     expect {$code == 1} "nodelint exit $code (want 1): $out"
