@@ -187,9 +187,9 @@ test "nodelint lef: diode_2's ANTENNADIFFAREA 0.0006 um2 off the drawn diode, la
     expect {![llength $bad]} [join $bad {; }]
 }
 
-test "nodelint proof: a well gap at the cell edge is flagged (wells; abutment names the pairs)" {
+test "nodelint proof: a well gap of one grid step (0.005) at the cell edge is flagged (wells; abutment names the pairs)" {
     set new nl_dmg_well
-    damaged_copy inv_1 $new [list nlc_well_gap 0.10]
+    damaged_copy inv_1 $new [list nlc_well_gap 0.005]
     lassign [nlt::nodelint build/$new/$new.mag] code out
     expect {$code == 1} "nodelint exit $code (want 1): $out"
     set fl [nlt::findings $root/build/$new/$new.nodelint.json]
@@ -304,10 +304,10 @@ test "nodelint margins at the limits: per layer (diff, poly, li1, met1) a width 
     expect {![llength $bad]} [join $bad {; }]
 }
 
-test "nodelint proof: a rail narrowed from the template's is flagged (template)" {
+test "nodelint proof: a rail narrowed from the template's by one grid step (0.005) is flagged (template)" {
     set new nl_dmg_rail
     set y [expr {$tpl::height - $tpl::rail_w / 2.0}]
-    nlt::damage_gds inv_1 $new "cut:[nlt::lay met1]:0:$y:10:[expr {$y + 0.03}]"
+    nlt::damage_gds inv_1 $new "cut:[nlt::lay met1]:0:$y:10:[expr {$y + 0.005}]"
     lassign [nlt::nodelint --no-abut build/$new/$new.gds] code out
     expect {$code == 1} "nodelint exit $code (want 1): $out"
     set fl [nlt::findings $root/build/$new/$new.nodelint.json]
