@@ -13,12 +13,23 @@ foreach a $arr_names {
     }} $a]
 }
 
-test "array damage: a met2 spacing cut in the ROM array is flagged by Magic and KLayout" {
-    # BL0's met2 line runs at x 2.53 (0.20 wide); a 0.20 wide strip 0.08 from it
-    lassign [run tclsh $root/block/arrays/arrays.tcl --damage "{metal2 2.71 5.0 2.91 6.0}" arr_rom_4x4] code out
+# The arrays' DRC gate at its limit: BL0's met2 line in the ROM array has its
+# right edge at x 2.63; a met2 strip 0.135 from it (one grid step below the
+# kit's m2.2 / met2.2 0.14, y 5-6) and one 0.140 from it (y 12-13) in one
+# damaged array: each deck reports the one violation, met2.2, at the first,
+# nothing at the second.
+test "array damage: a met2 spacing of 0.135 in the ROM array (kit 0.14) is each deck's one violation, there; 0.140 beside it is clean" {
+    lassign [run tclsh $root/block/arrays/arrays.tcl --damage "{metal2 2.765 5.0 2.965 6.0} {metal2 2.770 12.0 2.970 13.0}" arr_rom_4x4] code out
     expect {$code == 1} "damaged array not flagged (exit $code): $out"
-    expect {![regexp {magic 0 } $out]} "Magic missed the cut: $out"
-    expect {[regexp {klayout [1-9].*m2\.2} $out]} "KLayout did not report m2.2: $out"
+    expect {[regexp -line {magic ([1-9]\d*) klayout 1 m2\.2 1\s*$} $out]} "not one m2.2 from KLayout and some from Magic: $out"
+    set d $root/build/dmg_arr_rom_4x4
+    set u [expr {[regexp {magscale 1 2} [readfile $d/arr_rom_4x4.mag]] ? 0.005 : 0.01}]
+    foreach l [split [string trim [readfile $d/arr_rom_4x4.magic_drc.txt]] \n] {
+        expect {[regexp {\(met2\.2\) :: (\S+) (\S+) (\S+) (\S+)$} $l -> x1 y1 x2 y2]} "Magic: another rule: $l"
+        expect {$y1*$u >= 5.0 - 0.14 - 1e-6 && $y2*$u <= 6.0 + 0.14 + 1e-6} "Magic: an error away from the 0.135 strip: $l"
+    }
+    set items [regexp -all -inline {<value>edge-pair: \(([0-9.]+),([0-9.]+);} [readfile $d/arr_rom_4x4.lyrdb]]
+    expect {[llength $items] == 3 && [lindex $items 2] >= 5.0 && [lindex $items 2] <= 6.0} "KLayout: not at the 0.135 strip: $items"
 }
 
 test "array damage: one ROM bit flipped in the reference netlist fails LVS" {
