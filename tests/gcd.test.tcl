@@ -66,11 +66,12 @@ test "damage: a platform copy with another site name fails the check, and the gc
     expect {$code != 0 && [string match "*platform check failed*" $out]} "flow ran on a damaged platform: $out"
 }
 
-test "damage: a platform copy whose cell LEF has a site of another size fails the check" {
+test "damage: a platform copy whose cell LEF has a site one grid step (0.005) higher fails the check" {
     set lef $root/build/gcd/dmg/site_size/nodelint.lef
     set t [readfile $root/lib/nodelint.lef]
     set h [format %.3f [route::row_height]]
-    set bad [regsub "(SITE [route::site]\n\[^\n\]*\n\[^\n\]*\n  SIZE \[0-9.\]+ BY )$h" $t "\\1[format %.3f [expr {[route::row_height] / 2}]]"]
+    # one grid step (0.005) higher than the template's row
+    set bad [regsub "(SITE [route::site]\n\[^\n\]*\n\[^\n\]*\n  SIZE \[0-9.\]+ BY )$h" $t "\\1[format %.3f [expr {[route::row_height] + 0.005}]]"]
     expect {$bad ne $t} "damage of the site size did not apply"
     set d [damaged_platform site_size "export SC_LEF = $lef"]
     writefile $lef $bad
