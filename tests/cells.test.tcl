@@ -163,10 +163,10 @@ test "flavour: every low-leakage flavour has its base's footprint (LEF size, pin
         unset -nocomplain fn fb
     }
 }
-test "damage: a flavour LEF one site wider than its base is not its footprint" {
+test "damage: a flavour LEF one grid step (0.005) wider than its base is not its footprint" {
     set lef [readfile $root/cells/nand2h_1/nand2h_1.lef]
     regexp {SIZE (\S+) BY} $lef -> w
-    set bad [regsub {SIZE \S+ BY} $lef "SIZE [format %.3f [expr {$w + 0.46}]] BY"]
+    set bad [regsub {SIZE \S+ BY} $lef "SIZE [format %.3f [expr {$w + 0.005}]] BY"]
     expect {[same_face nand2h_1 nand2_1 $bad [readfile $root/cells/nand2_1/nand2_1.lef]] ne ""} "a wider nand2h_1 passed as nand2_1's footprint"
 }
 test "damage: a flavour whose family ignores the hvt key (tie cells) is refused" {
