@@ -13,12 +13,23 @@ foreach a $arr_names {
     }} $a]
 }
 
-test "array damage: a met2 spacing cut in the ROM array is flagged by Magic and KLayout" {
-    # BL0's met2 line runs at x 2.53 (0.20 wide); a 0.20 wide strip 0.08 from it
-    lassign [run tclsh $root/block/arrays/arrays.tcl --damage "{metal2 2.71 5.0 2.91 6.0}" arr_rom_4x4] code out
+# The arrays' DRC gate at its limit: BL0's met2 line in the ROM array has its
+# right edge at x 2.63; a met2 strip 0.135 from it (one grid step below the
+# kit's m2.2 / met2.2 0.14, y 5-6) and one 0.140 from it (y 12-13) in one
+# damaged array: each deck reports the one violation, met2.2, at the first,
+# nothing at the second.
+test "array damage: a met2 spacing of 0.135 in the ROM array (kit 0.14) is each deck's one violation, there; 0.140 beside it is clean" {
+    lassign [run tclsh $root/block/arrays/arrays.tcl --damage "{metal2 2.765 5.0 2.965 6.0} {metal2 2.770 12.0 2.970 13.0}" arr_rom_4x4] code out
     expect {$code == 1} "damaged array not flagged (exit $code): $out"
-    expect {![regexp {magic 0 } $out]} "Magic missed the cut: $out"
-    expect {[regexp {klayout [1-9].*m2\.2} $out]} "KLayout did not report m2.2: $out"
+    expect {[regexp -line {magic ([1-9]\d*) klayout 1 m2\.2 1\s*$} $out]} "not one m2.2 from KLayout and some from Magic: $out"
+    set d $root/build/dmg_arr_rom_4x4
+    set u [expr {[regexp {magscale 1 2} [readfile $d/arr_rom_4x4.mag]] ? 0.005 : 0.01}]
+    foreach l [split [string trim [readfile $d/arr_rom_4x4.magic_drc.txt]] \n] {
+        expect {[regexp {\(met2\.2\) :: (\S+) (\S+) (\S+) (\S+)$} $l -> x1 y1 x2 y2]} "Magic: another rule: $l"
+        expect {$y1*$u >= 5.0 - 0.14 - 1e-6 && $y2*$u <= 6.0 + 0.14 + 1e-6} "Magic: an error away from the 0.135 strip: $l"
+    }
+    set items [regexp -all -inline {<value>edge-pair: \(([0-9.]+),([0-9.]+);} [readfile $d/arr_rom_4x4.lyrdb]]
+    expect {[llength $items] == 3 && [lindex $items 2] >= 5.0 && [lindex $items 2] <= 6.0} "KLayout: not at the 0.135 strip: $items"
 }
 
 test "array damage: one ROM bit flipped in the reference netlist fails LVS" {
@@ -77,17 +88,10 @@ proc char_result {corner} {
 }
 # The stated swing requirements (char/reports/array_<corner>.md): a discharging
 # read bit line, match line or ROM bit line reaches at least 0.6 VDD within its
-# window; one that must hold droops by at most 0.25 VDD.  Returns problems.
-proc swing_problems {r} {
-    set vdd [dict get $r vdd]; set bad {}
-    foreach k {lat_rbl_swing1 cam_ml_swing1 rom_bl_swing0} {
-        if {![string is double -strict [dict get $r $k]] || [dict get $r $k] < 0.6*$vdd} { lappend bad "$k [dict get $r $k] < 0.6 VDD" }
-    }
-    foreach k {lat_rbl_droop0 cam_ml_droop_hit rom_bl_droop1} {
-        if {![string is double -strict [dict get $r $k]] || [dict get $r $k] > 0.25*$vdd} { lappend bad "$k [dict get $r $k] > 0.25 VDD" }
-    }
-    return $bad
-}
+# window; one that must hold droops by at most 0.25 VDD; a latched Q moves by
+# less than 0.1 VDD.  The gate is char/array/limits.tcl's (the report text
+# reads the same figures).
+source $root/char/array/limits.tcl
 foreach corner {tt ss} {
     test "array sim $corner: words written through lat_we_1 read back through rfrd_1" [list apply {{c} {
         set r [char_result $c]
@@ -102,7 +106,7 @@ foreach corner {tt ss} {
         expect {[dict get $r rom_read] eq "pass"} "ROM read [dict get $r rom_read] (see char/reports/array_$c.md)"
     }} $corner]
     test "array sim $corner: read bit line, match line and ROM bit line reach the stated swing" [list apply {{c} {
-        set p [swing_problems [char_result $c]]
+        set p [arrlim::swing_problems [char_result $c]]
         expect {![llength $p]} [join $p {; }]
     }} $corner]
     test "array sim $corner: comparison beside dlxtp_1 and xnor2_1 measured on both sides" [list apply {{c} {
@@ -118,16 +122,34 @@ foreach corner {tt ss} {
         }
         expect {![llength $miss]} "not measured: $miss"
         # while latched (enable low) a D change must not reach Q on either side
-        expect {[dict get $r lat_q_opaque] < 0.1*[dict get $r vdd] && [dict get $r hd_q_opaque] < 0.1*[dict get $r vdd]} "Q followed D while latched"
+        set p [arrlim::opaque_problems $r]
+        expect {![llength $p]} [join $p {; }]
     }} $corner]
 }
-test "swing damage: a bit line that only reaches 0.3 V, or droops 0.6 V, is flagged" {
+# At the limits, from tt's own results, one figure at a time: a swing 2 % short
+# of 0.6 VDD, a droop or a latched Q 2 % over 0.25 / 0.1 VDD is flagged alone;
+# 2 % inside passes.  The fractions are of the stated figures, typed here.
+test "swing damage at the limits: a swing of 0.588 VDD, a droop of 0.255 VDD, a latched Q at 0.102 VDD is flagged alone; 0.612, 0.245, 0.098 VDD pass" {
     set r [char_result tt]
-    dict set r lat_rbl_swing1 0.300
-    expect {[llength [swing_problems $r]] == 1} "low swing not flagged"
-    set r [char_result tt]
-    dict set r rom_bl_droop1 0.600
-    expect {[llength [swing_problems $r]] == 1} "large droop not flagged"
+    set vdd [dict get $r vdd]
+    set bad {}
+    foreach {keys limit} [list $arrlim::swings 0.6 $arrlim::droops 0.25 {lat_q_opaque hd_q_opaque} 0.1] {
+        set over [expr {$limit != 0.6}]
+        foreach k $keys {
+            foreach {f want} {0.98 1 1.02 0} {
+                # past: short of a minimum, over a maximum
+                set v [format %.4f [expr {($over ? 2.0 - $f : $f)*$limit*$vdd}]]
+                set got [concat [arrlim::swing_problems [dict replace $r $k $v]] [arrlim::opaque_problems [dict replace $r $k $v]]]
+                if {[llength $got] != $want || ($want && ![string match "$k *" [lindex $got 0]])} { lappend bad "$k $v V: {$got}" }
+            }
+        }
+    }
+    expect {![llength $bad]} [join $bad {; }]
+    # the reports state the same figures
+    foreach c {tt ss} {
+        set md [readfile $root/char/reports/array_$c.md]
+        expect {[regexp -all {required: at least 0\.6 VDD} $md] == 3 && [regexp -all {required: at most 0\.25 VDD} $md] == 3} "char/reports/array_$c.md does not state 0.6 / 0.25 VDD for each line"
+    }
 }
 test "sim damage: a ROM bit whose source contact is cut in the extracted netlist reads wrong" {
     set ::array_char_lib 1

@@ -78,21 +78,57 @@ test "damage: two nets swapped in the block netlist fail block LVS" {
     expect {$code == 0} "undamaged block LVS failed: $out"
 }
 
-test "damage: a 0.10 um met1 sliver in the merged GDS is flagged by Magic and KLayout" {
+# the bounding box (um) of each item of a KLayout report: {category {x1 y1 x2 y2}}
+proc lyrdb_items {rdb} {
+    set out {}
+    foreach {- item} [regexp -all -inline {<item>(.*?)</item>} [readfile $rdb]] {
+        regexp {<category>'?([^<']*)'?</category>} $item -> c
+        set xs {}; set ys {}
+        foreach {- x y} [regexp -all -inline {(-?[0-9.]+),(-?[0-9.]+)} [regexp -inline {<values>.*</values>} $item]] { lappend xs $x; lappend ys $y }
+        lappend out [list $c [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]]
+    }
+    return $out
+}
+# is box b within box outer grown by g (um) on every side?
+proc box_inside {b outer g} {
+    lassign $b x1 y1 x2 y2; lassign $outer X1 Y1 X2 Y2
+    return [expr {$x1 >= $X1 - $g - 1e-6 && $y1 >= $Y1 - $g - 1e-6 && $x2 <= $X2 + $g + 1e-6 && $y2 <= $Y2 + $g + 1e-6}]
+}
+# The block's DRC gate at its limit: the merged GDS with two floating met1
+# strips in an empty corner, one 0.135 wide (one step of the 0.005 grid below
+# the kit's 0.14, met1.1 / m1.1) and one 0.140 wide, 1.0 long (above the m1.6
+# area).  One Magic and one KLayout run (no extraction): each deck reports the
+# one violation, met1.1 at the 0.135 strip, and nothing at the 0.140 one.
+test "damage: one met1 width of 0.135 in the merged GDS (kit 0.14) is the one error of each deck, at that strip; a 0.140 strip beside it is clean" {
     set d $root/build/block/dmg_drc
+    file delete -force $d
     file mkdir $d
-    writefile $d/damage.py {
+    set past {1.000 1.000 1.135 2.000}; set inside {3.000 1.000 3.140 2.000}
+    writefile $d/damage.py [string map [list @P@ [join [lmap v $past {expr {round($v*1000)}}] ,] @I@ [join [lmap v $inside {expr {round($v*1000)}}] ,]] {
 import pya
 l = pya.Layout(); l.read(src)
 top = l.cell("rowtest")
-top.shapes(l.layer(68, 20)).insert(pya.Box(1000, 1000, 1100, 1100))
+li = l.layer(68, 20)
+m1 = pya.Region(top.begin_shapes_rec(li))
+for b in (pya.Box(@P@), pya.Box(@I@)):
+    if not m1.interacting(pya.Region(b.enlarged(500, 500))).is_empty():
+        raise SystemExit("damage: met1 within 0.5 um of %s" % b)
+    top.shapes(li).insert(b)
 l.write(dst)
-}
+}]
     lassign [run klayout -zz -rd src=$blk/rowtest.gds -rd dst=$d/rowtest.gds -r $d/damage.py] code out
     expect {$code == 0} "klayout could not damage the GDS: $out"
+    set ::env(NL_DRC_ONLY) 1
     lassign [run tclsh $::blkflow drc $d/rowtest.gds $d] code out
-    expect {$code != 0} "DRC passed a 0.10 um met1 square: $out"
-    expect {[regexp {DRC magic (\d+) klayout (\d+)} $out -> nm nk] && $nm > 0 && $nk > 0} "one deck missed it: $out"
+    unset ::env(NL_DRC_ONLY)
+    expect {$code != 0 && [regexp {DRC magic (\d+) klayout (\d+)} $out -> nm nk] && $nm > 0 && $nk > 0} "a deck passed the 0.135 strip: $out"
+    # Magic: one rule, all its boxes at the 0.135 strip (Magic marks the
+    # missing width beside the shape: within the rule's 0.14 of it)
+    set lines [split [string trim [readfile $d/rowtest.magic_drc.txt]] \n]
+    expect {[llength $lines] == 1 && [regexp {^\d+ :: .*\(met1\.1\) :: (.*)$} [lindex $lines 0] -> mb] && [box_inside $mb $past 0.14]} "Magic: [join $lines {; }]"
+    # KLayout: one item, m1.1, on the 0.135 strip
+    set items [lyrdb_items $d/rowtest.lyrdb]
+    expect {[llength $items] == 1 && [lindex $items 0 0] eq "m1.1" && [box_inside [lindex $items 0 1] $past 0]} "KLayout: $items"
 }
 
 test "damage: a Liberty without inv_8 makes block STA fail" {
@@ -132,27 +168,63 @@ test "block rowtest: nodelint --block on the merged GDS: every master, every nei
     expect {[regexp {neighbour pair} [dict get $d checks abutment note]]} "abutment of the pairs: [dict get $d checks abutment note]"
 }
 
-test "damage: a met1 wire 0.15 from a routed wire in the merged GDS (kit-legal, below the margin) is flagged by nodelint --block" {
+# The routing check at its limits (met1: kit 0.14 + margin 0.03 = 0.17 drawn,
+# width and space): in the merged GDS a wire 0.165 above one routed wire and
+# one 0.170 above another (each wire alone within 0.4 um of it), a free met1
+# strip 0.165 wide and one 0.170 wide in an empty corner; nodelint --block
+# flags exactly the two 0.165 ones, there.
+test "damage: met1 routing 0.165 from a routed wire and a met1 strip 0.165 wide (kit-legal, one step below the 0.17 margin) are each flagged once by nodelint --block; at 0.170 they are not" {
     set d $root/build/block/dmg_route_margin
+    file delete -force $d
     file mkdir $d
-    # a wire beside the lowest-left routed met1 wire of the top cell, 0.15 um
-    # above it (m1.2 is 0.14, the table's drawn minimum 0.17)
     writefile $d/damage.py {
 import pya
 l = pya.Layout(); l.read(src)
 top = l.cell("rowtest")
 li = l.layer(68, 20)
-wires = sorted((s.bbox() for s in top.shapes(li).each() if s.bbox().height() <= 200 and s.bbox().width() >= 1000),
+every = pya.Region(top.begin_shapes_rec(li)); every.merge()
+wires = sorted((s.bbox() for s in top.shapes(li).each() if s.bbox().height() <= 200 and s.bbox().width() >= 2000),
                key=lambda b: (b.bottom, b.left))
-b = wires[0]
-top.shapes(li).insert(pya.Box(b.left, b.top + 150, b.left + 1000, b.top + 320))
+def alone(box, ref):
+    # nothing of met1 within 0.4 um of box but (part of) the wire ref
+    near = every & pya.Region(box.enlarged(400, 400))
+    if ref is not None:
+        near = near - pya.Region(ref)
+    return near.is_empty()
+out = []
+for gap in (165, 170):
+    for b in wires:
+        cx = b.center().x
+        nb = pya.Box(cx - 500, b.top + gap, cx + 500, b.top + gap + 320)
+        if alone(nb, b) and all(not nb.enlarged(1000, 1000).overlaps(o) for o in out):
+            top.shapes(li).insert(nb); out.append(nb); every.insert(nb); break
+for x, w in ((1000, 165), (3000, 170)):
+    nb = pya.Box(x, 1000, x + w, 2000)
+    if not alone(nb, None):
+        raise SystemExit("damage: met1 near %s" % nb)
+    top.shapes(li).insert(nb); out.append(nb)
+with open(dst + ".boxes", "w") as f:
+    for b in out:
+        f.write("BOX %.3f %.3f %.3f %.3f\n" % (b.left / 1000.0, b.bottom / 1000.0, b.right / 1000.0, b.top / 1000.0))
 l.write(dst)
 }
     lassign [run klayout -zz -rd src=$blk/rowtest.gds -rd dst=$d/rowtest.gds -r $d/damage.py] code out
     expect {$code == 0} "klayout could not damage the GDS: $out"
+    set boxes [lmap {- b} [regexp -all -inline -line {^BOX (.*)$} [readfile $d/rowtest.gds.boxes]] {set b}]
+    expect {[llength $boxes] == 4} "damage placed [llength $boxes] shapes: $out"
     lassign [run tclsh $root/nodelint/nodelint --block $d/rowtest.gds --lef $root/lib/nodelint.lef --out $d/nl --no-abut -q] code out
     expect {$code == 1} "nodelint --block exit $code (want 1): $out"
     set r [json::json2dict [readfile $d/nl/rowtest.nodelint.json]]
-    set msgs [lmap f [dict get $r checks routing findings] { dict get $f message }]
-    expect {[lsearch -glob $msgs "routing: met1 space 0.150 < 0.170 = m1.2*"] >= 0} "no routing met1 space finding: $msgs"
+    set fl [dict get $r checks routing findings]
+    set bad {}
+    foreach {rule msg box} [list NL.margin.met1.space "routing: met1 space 0.165 < 0.170 = m1.2*" [lindex $boxes 0] \
+                                 NL.margin.met1.width "routing: met1 width 0.165 < 0.170 = m1.1*" [lindex $boxes 2]] {
+        lassign $box X1 Y1 X2 Y2
+        set hits [lmap f $fl { expr {[dict get $f rule] eq $rule ? $f : [continue]} }]
+        lassign [dict get [lindex $hits 0] box] x1 y1 x2 y2
+        if {[llength $hits] != 1 || ![string match $msg [dict get [lindex $hits 0] message]] || $x1 < $X1 - 0.2 || $x2 > $X2 + 0.2 || $y1 < $Y1 - 0.2 || $y2 > $Y2 + 0.2} {
+            lappend bad "$rule: [lmap f $hits {dict get $f message}]"
+        }
+    }
+    expect {[llength $fl] == 2 && ![llength $bad]} "[llength $fl] routing findings ([lmap f $fl {dict get $f message}]); [join $bad {; }]"
 }

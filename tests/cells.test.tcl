@@ -24,36 +24,98 @@ test "drc abutment array: every ordered pair, left/right mirrored, rows mirrored
 
 # --- damaged inputs: each gate must flag its damage -------------------------
 
-test "damage: met1 cut below m1.2 next to the rail is flagged by both DRC decks" {
+# --- the DRC gate at its limit -------------------------------------------------
+# The gate passes a cell only at zero errors from each deck.  The kit's met1
+# rules are 0.14 um (Magic met1.1 / met1.2, KLayout m1.1 / m1.2); on the
+# 0.005 um grid one step below is the closest a layout gets past them.  Each
+# damaged copy of inv_1 holds one violation (one rule at one place): a met1
+# strip 0.135 above the VGND rail, or a floating met1 strip 0.135 wide (1.0
+# tall: above the m1.6 area); the same strips at 0.140 are clean.
+test "drc at its limit: one met1 spacing or width of 0.135 (kit 0.14) fails both decks, alone in the batch and as by itself; 0.140 passes" {
     source $root/tech/tech.tcl
     source $root/template/template.tcl
-    # a met1 strip at 0.10 um (< m1.2 = 0.14) above the VGND rail of inv_1
-    set y1 [expr {$tpl::rail_w/2.0 + 0.10}]
-    damaged_copy inv_1 dmg_m1space [list mag_add_rect metal1 0.40 $y1 1.00 [expr {$y1 + 0.30}]]
-    lassign [run tclsh $root/flow/drc.tcl cell dmg_m1space] code out
-    expect {$code != 0} "DRC passed a met1 spacing of 0.10 um: $out"
-    expect {![regexp {magic 0 } $out]} "Magic missed it: $out"
-    expect {[regexp {m1\.2} $out]} "KLayout did not report m1.2: $out"
-    # the gate checks all cells in one composite: the error is the damaged
-    # cell's alone, and the same as when it is checked by itself
-    lassign [run tclsh $root/flow/drc.tcl cells inv_1 dmg_m1space inv_2] code2 out2
-    expect {$code2 != 0} "the batch passed the damaged cell: $out2"
-    expect {[regexp -line {^DRC taps_inv_1 magic 0 klayout 0$} $out2] && [regexp -line {^DRC taps_inv_2 magic 0 klayout 0$} $out2]} "an error of dmg_m1space was put on a clean neighbour: $out2"
-    set one [regexp -inline -line {^DRC taps_dmg_m1space .*$} $out]
-    set two [regexp -inline -line {^DRC taps_dmg_m1space .*$} $out2]
-    expect {$one ne "" && $one eq $two} "alone '$one', in the batch '$two'"
+    expect {[rules::kitmin met1 space] == 0.14 && [rules::kitmin met1 width] == 0.14} "Magic's ruleset no longer says 0.14 for met1 width and space"
+    set rail [expr {$tpl::rail_w/2.0}]
+    set dmg {}
+    foreach {tag d} {past 0.135 in 0.140} {
+        damaged_copy inv_1 drc_sp_$tag [list mag_add_rect metal1 0.40 [expr {$rail + $d}] 1.00 [expr {$rail + $d + 0.30}]]
+        damaged_copy inv_1 drc_w_$tag [list mag_add_rect metal1 0.60 2.00 [expr {0.60 + $d}] 3.00]
+        lappend dmg drc_sp_$tag drc_w_$tag
+    }
+    lassign [run tclsh $root/flow/drc.tcl cells inv_1 {*}$dmg inv_2] code out
+    expect {$code != 0} "the batch passed: $out"
+    set bad {}
+    foreach c {inv_1 inv_2 drc_sp_in drc_w_in} {
+        if {![regexp -line "^DRC taps_$c magic 0 klayout 0$" $out]} { lappend bad "$c not clean" }
+    }
+    foreach {c rule mrule} {drc_sp_past m1.2 met1.2 drc_w_past m1.1 met1.1} {
+        if {![regexp -line "^DRC taps_$c magic (\\d+) klayout (\\d+)$" $out -> nm nk] || !($nm > 0 && $nk > 0)} { lappend bad "$c: not failed by both decks"; continue }
+        # exactly one rule from each deck: the one violation
+        set i [string first "DRC taps_$c " $out]
+        set j [string first "\nDRC " $out [expr {$i + 1}]]
+        set block [string range $out $i [expr {$j < 0 ? "end" : $j - 1}]]
+        set kr [lsort -unique [regexp -all -inline -line {klayout: \S+} $block]]
+        set mr [lsort -unique [lmap {- r} [regexp -all -inline -line {magic: .*\((\S+)\) at} $block] {set r}]]
+        if {$kr ne [list "klayout: $rule"] || $mr ne [list $mrule]} { lappend bad "$c: KLayout {$kr}, Magic {$mr}, want $rule / $mrule alone" }
+    }
+    expect {![llength $bad]} "[join $bad {; }]: $out"
+    # the gate checks all cells in one composite: a cell's errors are the same
+    # as when it is checked by itself
+    lassign [run tclsh $root/flow/drc.tcl cell drc_sp_past] code1 out1
+    set one [regexp -inline -line {^DRC taps_drc_sp_past .*$} $out1]
+    set two [regexp -inline -line {^DRC taps_drc_sp_past .*$} $out]
+    expect {$code1 != 0 && $one ne "" && $one eq $two} "alone '$one', in the batch '$two'"
 }
 
-test "damage: a device W changed in the CDL fails LVS" {
-    set cdl [readfile $root/cells/inv_2/inv_2.cdl]
-    set bad [string map {"w=1.30" "w=1.10"} $cdl]
-    expect {$bad ne $cdl} "no W to change"
-    writefile $root/build/dmg_cdl/inv_2_badw.cdl $bad
-    lassign [run tclsh $root/flow/lvs.tcl inv_2 $root/build/dmg_cdl/inv_2_badw.cdl] code out
-    expect {$code != 0} "LVS passed with a changed W: $out"
-    # and the undamaged schematic still passes (the gate, not the cell, changed)
-    lassign [run tclsh $root/flow/lvs.tcl inv_2] code out
-    expect {$code == 0} "undamaged inv_2 failed: $out"
+# --- LVS property tolerance ----------------------------------------------------
+# netgen's sky130A_setup.tcl (the setup flow/lvs.tcl hands netgen) states the
+# tolerance of each compared property: W and L of nfet_01v8 / pfet_01v8(_hvt)
+# 0.01, area and perim of diode_pw2nd_05v5 0.02.  netgen applies it to the
+# mean of the two values, |a - b| <= tol * (a + b) / 2 (measured against an
+# extracted W of 1.3: 1.313 and 1.2871 pass, 1.3131 and 1.287 fail).  The
+# stated figures are typed here, not read from the setup file, so a flow that
+# hands netgen a looser setup fails the "1.2 times" cases.
+namespace eval lvst {
+    #   cell    device  property  stated tolerance
+    variable cases {
+        inv_2   XMN0    w         0.01
+        inv_2   XMN0    l         0.01
+        inv_2   XMP0    w         0.01
+        diode_2 XD0     area      0.02
+        diode_2 XD0     perim     0.02
+    }
+}
+# a copy of CELL's CDL with property KEY of device DEV multiplied by F (the
+# other devices and properties untouched); returns its path
+proc lvst::scaled_cdl {cell dev key f tag} {
+    set cdl [readfile $::root/cells/$cell/$cell.cdl]
+    set re [format {^(%s [^\n]*\m%s=)([0-9.]+)} $dev $key]
+    if {![regexp -line $re $cdl -> - v]} { error "cells/$cell/$cell.cdl: no $key= on $dev" }
+    set bad [regsub -line $re $cdl "\\1[format %.6g [expr {$v * $f}]]"]
+    if {$bad eq $cdl} { error "cells/$cell/$cell.cdl: $dev $key= left unchanged" }
+    set p $::root/build/dmg_cdl/${cell}_${dev}_${key}_$tag.cdl
+    writefile $p $bad
+    return $p
+}
+test "lvs tolerance: a W or L (netgen 1 %), a diode area or perimeter (2 %) 1.2 times its tolerance off, larger or smaller, fails on property errors; 0.8 times passes" {
+    set bad {}
+    foreach {cell dev key tol} $lvst::cases {
+        foreach {k want} {1.2 fail 0.8 pass} {
+            foreach side {1 -1} {
+                set f [expr {1 + $side * $k * $tol}]
+                set cdl [lvst::scaled_cdl $cell $dev $key $f [expr {$side > 0 ? "up" : "dn"}]$k]
+                lassign [run tclsh $root/flow/lvs.tcl $cell $cdl] code out
+                set got [expr {$code == 0 ? "pass" : ([regexp {property errors} $out] && ![regexp {do not match} $out] ? "fail" : "other")}]
+                if {$got ne $want} { lappend bad "$cell $dev $key x[format %.4f $f]: $got, want $want ($out)" }
+            }
+        }
+    }
+    # the undamaged schematics pass (and leave their own reports in build/)
+    foreach cell {inv_2 diode_2} {
+        lassign [run tclsh $root/flow/lvs.tcl $cell] code out
+        if {$code != 0} { lappend bad "undamaged $cell: $out" }
+    }
+    expect {![llength $bad]} "[llength $bad] case(s): [join $bad {; }]"
 }
 
 # flavours (template/flavour.tcl): built by the base's family generator with
@@ -101,10 +163,10 @@ test "flavour: every low-leakage flavour has its base's footprint (LEF size, pin
         unset -nocomplain fn fb
     }
 }
-test "damage: a flavour LEF one site wider than its base is not its footprint" {
+test "damage: a flavour LEF one grid step (0.005) wider than its base is not its footprint" {
     set lef [readfile $root/cells/nand2h_1/nand2h_1.lef]
     regexp {SIZE (\S+) BY} $lef -> w
-    set bad [regsub {SIZE \S+ BY} $lef "SIZE [format %.3f [expr {$w + 0.46}]] BY"]
+    set bad [regsub {SIZE \S+ BY} $lef "SIZE [format %.3f [expr {$w + 0.005}]] BY"]
     expect {[same_face nand2h_1 nand2_1 $bad [readfile $root/cells/nand2_1/nand2_1.lef]] ne ""} "a wider nand2h_1 passed as nand2_1's footprint"
 }
 test "damage: a flavour whose family ignores the hvt key (tie cells) is refused" {
@@ -164,17 +226,6 @@ foreach c {dfxtp_1 dfrtp_1} {
         lassign [run tclsh $root/flow/lvs.tcl $c] code out
         expect {$code == 0} "undamaged $c failed: $out"
     }} $c]
-}
-
-test "damage: a diode area off by 10 % in the diode_2 CDL fails LVS (diode area and perimeter are compared)" {
-    set cdl [readfile $root/cells/diode_2/diode_2.cdl]
-    expect {[regexp {area=([0-9.]+)} $cdl -> a]} "no area= in diode_2.cdl"
-    set bad [regsub {area=[0-9.]+} $cdl "area=[format %.4f [expr {$a * 1.1}]]"]
-    writefile $root/build/dmg_cdl/diode_2_area.cdl $bad
-    lassign [run tclsh $root/flow/lvs.tcl diode_2 $root/build/dmg_cdl/diode_2_area.cdl] code out
-    expect {$code != 0 && [regexp {property errors} $out]} "LVS passed a diode 10 % too large: $out"
-    lassign [run tclsh $root/flow/lvs.tcl diode_2] code out
-    expect {$code == 0} "undamaged diode_2 failed: $out"
 }
 
 test "damage: swapped pins A and X in the buf_4 layout fail LVS" {

@@ -127,6 +127,22 @@ test "nodelint proof: a pin moved off the track grid is flagged (pin access)" {
     expect {![nlt::has $fl pin_access NL.pin.access Y]} "pin Y flagged too: $fl"
 }
 
+# Pin access at its limit (two on-grid access points): inv_1's A has two, at
+# the track x 0.23 and y 2.21, 2.55 (its LEF); li1 narrowed beside the upper
+# one so an mcon no longer fits there leaves exactly one: flagged, with the
+# count; the undamaged inv_1 (two) is clean (the library's clean control).
+test "nodelint pin access at its limit: inv_1's A with one of its two access points taken away is flagged (1, needs 2); with both it is not" {
+    set x [expr {$tpl::grid_x0}]; set y [expr {$tpl::grid_y0 + 7*$tpl::grid_py}]
+    set h [expr {[rules::kit mcon.size] / 2.0}]
+    set new nl_dmg_pin1
+    nlt::damage_gds inv_1 $new "cut:[nlt::lay li1]:0:[expr {$y - $h - 0.01}]:[expr {$x + $h - 0.07}]:[expr {$y + $h + 0.01}]"
+    lassign [nlt::nodelint --no-abut build/$new/$new.gds] code out
+    set fl [lsearch -all -inline -index 0 [nlt::findings $root/build/$new/$new.nodelint.json] pin_access]
+    expect {[llength $fl] == 1 && [lindex $fl 0 4] eq "A" && [string match "signal pin A has 1 on-grid access point (*), needs 2" [lindex $fl 0 5]]} "pin access findings: $fl"
+    set d [json::json2dict [readfile $root/build/inv_1/inv_1.nodelint.json]]
+    expect {[dict get $d checks pin_access note] eq "access points: A 2, Y 2"} "undamaged inv_1: [dict get $d checks pin_access note]"
+}
+
 test "nodelint proof: antenna LEF attributes -- a diode without ANTENNADIFFAREA or CLASS ANTENNACELL, and ANTENNACELL without a diode, are flagged (lef)" {
     # diode_2 clean, then its LEF with ANTENNADIFFAREA removed, then CLASS CORE
     set lef [readfile $root/cells/diode_2/diode_2.lef]
@@ -153,9 +169,27 @@ test "nodelint proof: antenna LEF attributes -- a diode without ANTENNADIFFAREA 
     expect {![llength [nlt::findings $root/build/diode_2/diode_2.nodelint.json]]} "diode_2 has findings"
 }
 
-test "nodelint proof: a well gap at the cell edge is flagged (wells; abutment names the pairs)" {
+# The LEF's ANTENNADIFFAREA against the drawn diode diffusion: within
+# 0.0005 um2 (half a unit of its fourth decimal); diode_2's 0.728 put 0.0006
+# off either way is flagged, 0.0004 off is not
+test "nodelint lef: diode_2's ANTENNADIFFAREA 0.0006 um2 off the drawn diode, larger or smaller, is flagged; 0.0004 off is not" {
+    set lef [readfile $root/cells/diode_2/diode_2.lef]
+    expect {[regexp {ANTENNADIFFAREA ([0-9.]+) ;} $lef -> a] && abs($a - 0.728) < 1e-9} "diode_2.lef: ANTENNADIFFAREA is not 0.728"
+    set bad {}
+    foreach {dv want} {0.0006 1 -0.0006 1 0.0004 0 -0.0004 0} {
+        set d $root/build/nl_dmg_antarea
+        file delete -force $d
+        writefile $d/diode_2.lef [string map [list "ANTENNADIFFAREA $a ;" "ANTENNADIFFAREA [format %.6f [expr {$a + $dv}]] ;"] $lef]
+        lassign [nlt::nodelint --no-abut --lef $d/diode_2.lef --out $d build/diode_2/diode_2.gds] code out
+        set fl [lsearch -all -inline -index 1 [nlt::findings $d/diode_2.nodelint.json] NL.lef.antenna.area]
+        if {[llength $fl] != $want} { lappend bad "ANTENNADIFFAREA [expr {$a + $dv}]: [llength $fl] finding(s) ($out)" }
+    }
+    expect {![llength $bad]} [join $bad {; }]
+}
+
+test "nodelint proof: a well gap of one grid step (0.005) at the cell edge is flagged (wells; abutment names the pairs)" {
     set new nl_dmg_well
-    damaged_copy inv_1 $new [list nlc_well_gap 0.10]
+    damaged_copy inv_1 $new [list nlc_well_gap 0.005]
     lassign [nlt::nodelint build/$new/$new.mag] code out
     expect {$code == 1} "nodelint exit $code (want 1): $out"
     set fl [nlt::findings $root/build/$new/$new.nodelint.json]
@@ -185,14 +219,14 @@ test "nodelint proof: a diffusion 0.10 from the side edge is clean between taps 
     expect {[regexp {klayout: difftap.3 at pair nl_dmg_abut N \| nl_dmg_abut FN} [join $ab \n]]} "KLayout's difftap.3 does not name the pair N | FN: $ab"
 }
 
-test "nodelint proof: a LEF pin moved off its shape is flagged (LEF equals layout)" {
+test "nodelint proof: a LEF pin moved off its shape by one grid step (0.005) is flagged (LEF equals layout)" {
     set lef [readfile $root/cells/inv_1/inv_1.lef]
-    # shift every RECT of PIN A by 0.10 um in x
+    # shift every RECT of PIN A by 0.005 um (the manufacturing grid) in x
     set i [string first "PIN A\n" $lef]; set j [string first "END A\n" $lef]
     expect {$i > 0 && $j > $i} "no PIN A in inv_1.lef"
     set pin [string range $lef $i $j]
     set moved [regsub -all {RECT ([0-9.]+) ([0-9.]+) ([0-9.]+) ([0-9.]+) ;} $pin {RECT @\1 \2 @\3 \4 ;}]
-    set moved [subst -nobackslashes -novariables [regsub -all {@([0-9.]+)} $moved {[format %.3f [expr {\1 + 0.10}]]}]]
+    set moved [subst -nobackslashes -novariables [regsub -all {@([0-9.]+)} $moved {[format %.3f [expr {\1 + 0.005}]]}]]
     writefile $root/build/nl_dmg_lef/inv_1.lef [string replace $lef $i $j $moved]
     lassign [nlt::nodelint --no-abut --out build/nl_dmg_lef --lef build/nl_dmg_lef/inv_1.lef build/inv_1/inv_1.gds] code out
     expect {$code == 1} "nodelint exit $code (want 1): $out"
@@ -201,21 +235,79 @@ test "nodelint proof: a LEF pin moved off its shape is flagged (LEF equals layou
     expect {![nlt::has $fl lef NL.lef.xor Y]} "pin Y flagged too: $fl"
 }
 
-test "nodelint proof: an nfet narrowed to 0.40 under areaid.standardc is flagged" {
-    set new nl_dmg_nfet
-    set y [expr {$tpl::ndiff_bot + [rules::kit nfet.wmin] - 0.02}]
-    nlt::damage_gds inv_1 $new "cut:[nlt::lay diff]:0:$y:10:$tpl::nwell_y;add:[nlt::lay stdc]:0:0:10:$tpl::height"
-    lassign [nlt::nodelint --no-abut build/$new/$new.gds] code out
-    expect {$code == 1} "nodelint exit $code (want 1): $out"
-    set fl [nlt::findings $root/build/$new/$new.nodelint.json]
-    set m [lindex [lsearch -inline -index 1 $fl NL.nfet.width] 5]
-    expect {[string match "nfet W 0.400 < 0.420 under areaid.standardc*" $m]} "no nfet width finding: $fl"
+# nfets at least 0.42 wide (statement of work), under areaid.standardc too:
+# inv_1's nfet narrowed to one grid step below (0.415) is flagged, to 0.42 not
+test "nodelint proof: an nfet narrowed to 0.415 under areaid.standardc is flagged; at 0.42 it is not" {
+    expect {[rules::kit nfet.wmin] == 0.42} "nfet.wmin [rules::kit nfet.wmin], the statement of work's 0.42"
+    foreach {new w want} {nl_dmg_nfet 0.415 1 nl_dmg_nfet_in 0.42 0} {
+        set y [expr {$tpl::ndiff_bot + $w}]
+        nlt::damage_gds inv_1 $new "cut:[nlt::lay diff]:0:$y:10:$tpl::nwell_y;add:[nlt::lay stdc]:0:0:10:$tpl::height"
+        lassign [nlt::nodelint --no-abut build/$new/$new.gds] code out
+        set fl [lsearch -all -inline -index 1 [nlt::findings $root/build/$new/$new.nodelint.json] NL.nfet.width]
+        if {$want} {
+            expect {$code == 1 && [llength $fl] == 1} "W $w: nodelint exit $code, [llength $fl] nfet width finding(s): $out"
+            expect {[string match "nfet W 0.415 < 0.420 under areaid.standardc*" [lindex $fl 0 5]]} "W $w: [lindex $fl 0 5]"
+        } else {
+            expect {![llength $fl]} "W $w flagged: $fl"
+        }
+    }
 }
 
-test "nodelint proof: a rail narrowed from the template's is flagged (template)" {
+# The margins check at its limits: the drawn minimum of each row of the rule
+# table (kit + margin; the figures as the table's why-column states them,
+# typed here) one grid step (0.005) below is flagged, at the minimum is
+# clean.  One damaged fill_4 holds, per layer, a strip one step narrower
+# than the drawn width, a strip at it, a pair of rectangles one step closer
+# than the drawn space and a pair at it (diffusion and li1 share the left
+# half, poly and met1 the right): exactly the four "one step below"
+# structures' rules are flagged, each once, at that structure.
+set nlt::drawn {diff width 0.20 diff space 0.30 poly width 0.15 poly space 0.25 li1 width 0.17 li1 space 0.20 met1 width 0.17 met1 space 0.17}
+proc nlt::margin_ops {} {
+    set ops {}; set where {}
+    foreach {layer what d} $nlt::drawn {
+        set x0 [expr {$layer in {diff li1} ? 0.10 : 1.00}]
+        set k 0
+        foreach {tag v} [list past [expr {$d - 0.005}] in $d] {
+            set y0 [expr {0.90 + ($what eq "space" ? 2 : 0) + $k}]
+            set y1 [expr {$y0 + 0.60}]
+            if {$what eq "width"} {
+                set boxes [list [list $x0 $y0 [expr {$x0 + $v}] $y1]]
+            } else {
+                set boxes [list [list $x0 $y0 [expr {$x0 + 0.25}] $y1] [list [expr {$x0 + 0.25 + $v}] $y0 [expr {$x0 + 0.50 + $v}] $y1]]
+            }
+            foreach b $boxes { lappend ops "add:[nlt::lay $layer]:[join [lmap c $b {format %.3f $c}] :]" }
+            dict set where $layer,$what,$tag [list $x0 $y0 [expr {$x0 + 0.80}] $y1]
+            incr k
+        }
+    }
+    return [list [join $ops \;] $where]
+}
+test "nodelint margins at the limits: per layer (diff, poly, li1, met1) a width and a space one grid step below the drawn minimum are each flagged once, there; at the minimum they are clean" {
+    foreach {layer what d} $nlt::drawn {
+        expect {abs([rules::drawn $layer $what] - $d) < 1e-9} "rule table: $layer $what drawn [rules::drawn $layer $what], stated $d"
+    }
+    lassign [nlt::margin_ops] ops where
+    set new nl_dmg_margins
+    nlt::damage_gds fill_4 $new $ops
+    lassign [nlt::nodelint --no-abut build/$new/$new.gds] code out
+    expect {$code == 1} "nodelint exit $code (want 1): $out"
+    set fl [lsearch -all -inline -index 0 [nlt::findings $root/build/$new/$new.nodelint.json] margins]
+    set bad {}
+    foreach {layer what d} $nlt::drawn {
+        set rule NL.margin.$layer.$what
+        set hits [lsearch -all -inline -index 1 $fl $rule]
+        lassign [dict get $where $layer,$what,past] X1 Y1 X2 Y2
+        set at [lmap f $hits { lassign [lindex $f 3] x1 y1 x2 y2; expr {$x1 >= $X1 - 1e-6 && $x2 <= $X2 + 1e-6 && $y1 >= $Y1 - 1e-6 && $y2 <= $Y2 + 1e-6 ? $f : [continue]} }]
+        if {[llength $hits] != 1 || [llength $at] != 1} { lappend bad "$layer $what: [llength $hits] finding(s), [llength $at] at the one-step-below structure" }
+    }
+    expect {[llength $fl] == [llength $nlt::drawn] / 3} "[llength $fl] margins findings, want [expr {[llength $nlt::drawn] / 3}]: $fl"
+    expect {![llength $bad]} [join $bad {; }]
+}
+
+test "nodelint proof: a rail narrowed from the template's by one grid step (0.005) is flagged (template)" {
     set new nl_dmg_rail
     set y [expr {$tpl::height - $tpl::rail_w / 2.0}]
-    nlt::damage_gds inv_1 $new "cut:[nlt::lay met1]:0:$y:10:[expr {$y + 0.03}]"
+    nlt::damage_gds inv_1 $new "cut:[nlt::lay met1]:0:$y:10:[expr {$y + 0.005}]"
     lassign [nlt::nodelint --no-abut build/$new/$new.gds] code out
     expect {$code == 1} "nodelint exit $code (want 1): $out"
     set fl [nlt::findings $root/build/$new/$new.nodelint.json]
