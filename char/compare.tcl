@@ -32,7 +32,7 @@ set pairs {
     {clkbuf_8 clkbuf_8 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "pfets sized for equal rise and fall delay (both cells)"}
     {xor2_1 xor2_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A->Y (X) with B low; energy: A rising and falling with B low"}
     {xnor2_1 xnor2_1 {1 rise} {1 fall} {0 rise} {0 fall} {1} {0} "A->Y with B high; energy: A rising and falling with B high"}
-    {mux2_1 mux2_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A0->X with S low"}
+    {mux2_1 mux2_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A0->X with S low, the slower of A1 low and high (char::arc_states) on both sides"}
     {diode_2 diode_2 {} {} {} {} {} {} "antenna diodes: no arc; Cin is the DIODE pin's capacitance, leakage from VPWR (none: the junction leaks from the pin)"}
     {dor4_1 or4_1 {1 rise} {0 fall} {0 rise} {0 fall} {0} {0}
         "rise: A->X during evaluation; fall: CLK->X precharge; energy: one evaluate+precharge cycle with A high"}
@@ -51,8 +51,8 @@ set pairs {
     {or2_1 or2_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A->X with B low on both sides"}
     {aoi21_1 a21oi_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A1->Y with A2 high, B1 low on both sides"}
     {oai21_1 o21ai_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A1->Y with A2 low, B1 high on both sides"}
-    {aoi22_1 a22oi_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A1->Y with A2, B1 high, B2 low on both sides"}
-    {oai22_1 o22ai_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A1->Y with A2, B2 low, B1 high on both sides"}
+    {aoi22_1 a22oi_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A1->Y with A2 high, the slowest state of B1 and B2 (not both high) on both sides"}
+    {oai22_1 o22ai_1 {0 rise} {0 fall} {0 rise} {0 fall} {0} {0} "A1->Y with A2 low, the slowest state of B1 and B2 (not both low) on both sides"}
     {cam_bit_1 xnor2_1 {} {0 fall} {} {0 fall} {} {}
         "fall: SL->ML (mismatch, stored 0) vs A->Y (B high); ML is precharged outside the cell and discharged to VGND, so the cell draws no energy per cycle from VPWR: not compared"}
 }
@@ -237,7 +237,8 @@ if {[catch {
     lappend md "Both sides Magic-extracted with parasitic R and C (ours: flow/extract.tcl; the kit's cells: char/extract_hd.tcl"
     lappend md "from the PDK GDS into build/char/hd/), simulated in one ngspice session of a few circuits per process (build/char/compare/deck_<i>.cir)"
     lappend md "with the same ideal input ramp (0.1225 ns, 20-80 %) and the same load (8.66 fF x the drive of the pair)."
-    lappend md "Delays 50 %-50 %. Energy per cycle: everything drawn from VPWR over one output rise and one output fall at"
+    lappend md "Delays 50 %-50 %, the slowest of the states of the other inputs the arc's timing group covers (char::arc_states)."
+    lappend md "Energy per cycle: everything drawn from VPWR over one output rise and one output fall at"
     lappend md "that load (C V^2 of the load included). Leakage: mean of the .op leakage over the input states simulated."
     lappend md "Ratio = ours / kit." ""
     lappend md "| ours / kit | area um2 | ratio | rise ps | ratio | fall ps | ratio | energy/cycle fJ | ratio | leakage nW | ratio | Cin fF | ratio |"

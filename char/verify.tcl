@@ -95,7 +95,7 @@ if {[catch {
                     set a [char::lib_drop_seq $a $S]; set b [char::lib_drop_seq $b $S]
                 }
                 set d [char::lib_diff $a $b]
-                foreach x $d { lappend bad "$c: $x" }
+                foreach x $d { lappend bad $x }
                 incr nval [llength [lmap x [char::lib_tokens $b] {expr {[char::isnum $x] ? 1 : [continue]}}]]
             }
             set tol "[char::tol_words][expr {$noseq ? " (sequential groups left out)" : ""}]"

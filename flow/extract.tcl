@@ -1,9 +1,10 @@
 # Extract one cell for LVS: build/<cell>/<cell>.spice (no parasitics) and,
 # for characterization, build/<cell>/<cell>.pex.spice (R and C).
-#   NL_CELL=<cell> magic ... flow/extract.tcl
+#   NL_CELL=<cell> ?NL_DIR=<dir>? magic ... flow/extract.tcl
+# (NL_DIR: another folder holding <cell>.mag, default build/<cell>)
 set root [file normalize [file dirname [info script]]/..]
 set cell $env(NL_CELL)
-set dir $root/build/$cell
+set dir [expr {[info exists env(NL_DIR)] ? [file normalize $env(NL_DIR)] : "$root/build/$cell"}]
 if {![file exists $dir/$cell.mag]} { puts stderr "extract: $dir/$cell.mag: missing"; quit -noprompt; exit 2 }
 cd $dir
 load $cell.mag

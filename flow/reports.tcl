@@ -28,25 +28,27 @@ namespace eval reports {
         char/reports/domino_area.md {tclsh char/domino/area.tcl char/reports/domino_area.md} full
             build/reports/domino_area.md
         char/reports/domino_tt.md {make domino (char/domino/run.tcl bench + report)} partial
-            {dor4_1 as built at tt: its keeper row (delays, VIL, VIH, noise margins) and section 5 (tests/domino.test.tcl, the quick bench); the other rows and sections are not re-measured by CI (one session of every variant: about 200 s a corner)}
+            {dor4_1 as built at tt: its keeper row (delays, VIL, VIH, noise margins) and section 5 (tests/domino.test.tcl, the quick bench); the other rows and sections are not re-measured by CI (one session of every layout variant a corner)}
         char/reports/domino_ss.md {make domino (char/domino/run.tcl bench + report)} partial
-            {dor4_1 as built at ss: as domino_tt.md}
+            {dor4_1 as built at ss: its keeper row (delays, VIL, VIH, noise margins) and section 5 (tests/domino.test.tcl, the quick bench); the other rows and sections are not re-measured by CI (one session of every layout variant a corner)}
         char/reports/domino_ff.md {make domino (char/domino/run.tcl bench + report)} partial
-            {dor4_1 as built at ff: as domino_tt.md}
+            {dor4_1 as built at ff: its keeper row (delays, VIL, VIH, noise margins) and section 5 (tests/domino.test.tcl, the quick bench); the other rows and sections are not re-measured by CI (one session of every layout variant a corner)}
         char/reports/domino_hold.md {make domino (char/domino/run.tcl bench + report)} partial
-            {dor4_1 as built at hold: as domino_tt.md}
+            {dor4_1 as built at hold: its keeper row (delays, VIL, VIH, noise margins) and section 5 (tests/domino.test.tcl, the quick bench); the other rows and sections are not re-measured by CI (one session of every layout variant a corner)}
         reports/blocks.md {make gcd gcd-hd gcd-step gcd-step-hd blocks-report (block/gcd/report.tcl)} partial
-            {the nodelint column of the gcd section (make gcd, the CI design: tests/gcd.test.tcl); the sky130_fd_sc_hd column and the gcd_step section are not re-measured by CI (three more ORFS runs)}
+            {the nodelint column of the gcd section (make gcd, the CI design; tests/reports.test.tcl); the sky130_fd_sc_hd column and the gcd_step section are not re-measured by CI (three more ORFS runs)}
         block/rf32x16/bl_hold.md {tclsh block/rf32x16/bl_hold.tcl (make macro-spice)} partial
             {the bound (max high phase) and its corner, re-simulated at and past it (tests/bl_hold.test.tcl); the per-corner table is not re-measured}
         block/rf32x16/report.md {make macro macro-hd macro-spice} none
-            {the full 32x16 macro, its kit-built twin and its transistor-level benches take 20-30 min and about 1 h of ngspice a corner; CI builds the 8x4 (make macro-ci) and checks the committed macro views against their inputs}
+            {the full 32x16 macro, its kit-built twin and its transistor-level benches take longer than CI's hour; CI builds the 8x4 (make macro-ci)}
         char/reports/dor4_pareto.md {tclsh char/domino/pareto.tcl dor4_1 or4_1 dor4_pareto.md dor4_variants.tcl} none
             {15 layout variants of dor4_1 built, extracted and simulated: a design study, not a view}
         reports/hd_findings.md {make nodelint-hd} none
-            {nodelint on every sky130_fd_sc_hd cell: 6 min on two cores (UNMET hd-lint-speed)}
+            {nodelint on every sky130_fd_sc_hd cell (UNMET hd-lint-speed)}
         reports/latch_write.md {tclsh char/latch_write.tcl (notes of the runs)} none
             {notes of the write bench runs and of schematics that were not drawn; the write fault itself is re-simulated by tests/views.test.tcl (case c-latch-driver)}
+        block/rowtest/report.md {notes (make block writes its figures: build/block/rowtest/result.txt)} none
+            {a description of the block and its flow, with no figure of a run; make block's figures are gated by tests/block.test.tcl}
         reports/char_notes.md {notes} none
             {how the characterization works; its timings are of single runs on a loaded machine}
     }
@@ -76,6 +78,20 @@ proc reports::banner {r} {
     if {$c eq "full"} { return "" }
     return [expr {$c eq "none" ? "> Not re-measured by CI" : "> Partly re-measured by CI"}]
 }
+# the banner line a generator writes under its report's title ("" for a
+# report CI re-measures in full)
+proc reports::banner_line {rel} {
+    set r [row_of $rel]
+    if {$r eq "" || [banner $r] eq ""} { return "" }
+    return "[banner $r]: [dict get $r what] (flow/reports.tcl)."
+}
+# TEXT (a report, its title first) with REL's banner line under the title
+proc reports::stamp {text rel} {
+    set b [banner_line $rel]
+    if {$b eq ""} { return $text }
+    set lines [split $text \n]
+    return [join [concat [lrange $lines 0 0] [list "" $b] [lrange $lines 1 end]] \n]
+}
 # the README's table
 proc reports::md {} {
     set out [list "| report | made by | CI re-measures |" "|---|---|---|"]
@@ -89,5 +105,15 @@ proc reports::md {} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {$argv eq "-md"} { puts [reports::md]; exit 0 }
-    puts stderr "usage: tclsh flow/reports.tcl -md"; exit 2
+    # -stamp REL FILE: FILE (written for report REL) with REL's banner, in place
+    if {[lindex $argv 0] eq "-stamp" && [llength $argv] == 3} {
+        lassign $argv - rel file
+        if {[reports::row_of $rel] eq ""} { puts stderr "reports: $rel: no row in flow/reports.tcl"; exit 2 }
+        if {![file exists $file]} { puts stderr "reports: $file: missing"; exit 2 }
+        set f [open $file]; set t [read $f]; close $f
+        set f [open $file.tmp w]; puts -nonewline $f [reports::stamp $t $rel]; close $f
+        file rename -force $file.tmp $file
+        exit 0
+    }
+    puts stderr "usage: tclsh flow/reports.tcl -md | -stamp REL FILE"; exit 2
 }

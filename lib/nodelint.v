@@ -65,7 +65,7 @@ module aoi21_1 (Y, A1, A2, B1
   specify
     (A1 => Y) = (0.12217, 0.10791);
     (A2 => Y) = (0.13599, 0.10881);
-    (B1 => Y) = (0.16006, 0.0995);
+    (B1 => Y) = (0.16006, 0.10676);
   endspecify
 endmodule
 `endcelldefine
@@ -110,10 +110,10 @@ module aoi22_1 (Y, A1, A2, B1, B2
 `endif
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 => Y) = (0.13231, 0.10851);
-    (A2 => Y) = (0.11886, 0.10762);
-    (B1 => Y) = (0.16326, 0.1357);
-    (B2 => Y) = (0.1478, 0.13267);
+    (A1 => Y) = (0.14682, 0.10897);
+    (A2 => Y) = (0.13502, 0.1082);
+    (B1 => Y) = (0.176, 0.14954);
+    (B2 => Y) = (0.16249, 0.14584);
   endspecify
 endmodule
 `endcelldefine
@@ -135,10 +135,10 @@ module aoi22h_1 (Y, A1, A2, B1, B2
 `endif
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 => Y) = (0.17008, 0.109);
-    (A2 => Y) = (0.15246, 0.10802);
-    (B1 => Y) = (0.2069, 0.13379);
-    (B2 => Y) = (0.18715, 0.13079);
+    (A1 => Y) = (0.18916, 0.10941);
+    (A2 => Y) = (0.1737, 0.10859);
+    (B1 => Y) = (0.22358, 0.14686);
+    (B2 => Y) = (0.20598, 0.14339);
   endspecify
 endmodule
 `endcelldefine
@@ -384,7 +384,7 @@ module cam_ml_2 (MATCH, ML, PCH_N
 `endif
   assign MATCH = ML;
   specify
-    (ML => MATCH) = (0.16928, 0.1824);
+    (ML => MATCH) = (0.16928, 0.18249);
   endspecify
 endmodule
 `endcelldefine
@@ -1358,8 +1358,8 @@ module mux2_1 (X, A0, A1, S
 `endif
   assign X = (A0&~S)|(A1&S);
   specify
-    (A0 => X) = (0.16371, 0.19141);
-    (A1 => X) = (0.13337, 0.15582);
+    (A0 => X) = (0.16371, 0.22771);
+    (A1 => X) = (0.14117, 0.19379);
     (S => X) = (0.13595, 0.18259);
   endspecify
 endmodule
@@ -1381,8 +1381,8 @@ module mux2h_1 (X, A0, A1, S
 `endif
   assign X = (A0&~S)|(A1&S);
   specify
-    (A0 => X) = (0.17789, 0.22468);
-    (A1 => X) = (0.14921, 0.18308);
+    (A0 => X) = (0.1789, 0.27344);
+    (A1 => X) = (0.15916, 0.23261);
     (S => X) = (0.1519, 0.22071);
   endspecify
 endmodule
@@ -1716,7 +1716,7 @@ module oai21_1 (Y, A1, A2, B1
   specify
     (A1 => Y) = (0.12371, 0.10821);
     (A2 => Y) = (0.1407, 0.12913);
-    (B1 => Y) = (0.099341, 0.11241);
+    (B1 => Y) = (0.10247, 0.13487);
   endspecify
 endmodule
 `endcelldefine
@@ -1739,7 +1739,7 @@ module oai21h_1 (Y, A1, A2, B1
   specify
     (A1 => Y) = (0.17302, 0.10898);
     (A2 => Y) = (0.19315, 0.12678);
-    (B1 => Y) = (0.11176, 0.10263);
+    (B1 => Y) = (0.11231, 0.12369);
   endspecify
 endmodule
 `endcelldefine
@@ -1763,8 +1763,8 @@ module oai22_1 (Y, A1, A2, B1, B2
   specify
     (A1 => Y) = (0.14095, 0.14651);
     (A2 => Y) = (0.12411, 0.12916);
-    (B1 => Y) = (0.16072, 0.15541);
-    (B2 => Y) = (0.14291, 0.13771);
+    (B1 => Y) = (0.16511, 0.15541);
+    (B2 => Y) = (0.14748, 0.13771);
   endspecify
 endmodule
 `endcelldefine
@@ -1788,8 +1788,8 @@ module oai22h_1 (Y, A1, A2, B1, B2
   specify
     (A1 => Y) = (0.17864, 0.14391);
     (A2 => Y) = (0.15872, 0.12801);
-    (B1 => Y) = (0.20448, 0.15283);
-    (B2 => Y) = (0.18423, 0.13675);
+    (B1 => Y) = (0.21144, 0.15283);
+    (B2 => Y) = (0.19101, 0.13675);
   endspecify
 endmodule
 `endcelldefine

@@ -32,7 +32,7 @@ nodelint-hd: reports/hd_findings.md
 reports/hd_findings.md: $(NL_SRC)
 	@mkdir -p build/nodelint
 	@tclsh nodelint/nodelint -q $(NL_HD_ARGS) --name hd; st=$$?; \
-	  test $$st -le 1 && cp build/nodelint/hd/rules.md $@
+	  test $$st -le 1 && cp build/nodelint/hd/rules.md $@.tmp && tclsh flow/reports.tcl -stamp $@ $@.tmp && mv $@.tmp $@
 
 nodelint-bench: $(foreach c,$(ALL_CELLS),build/$(c)/$(c).gds)
 	@tclsh nodelint/report_bench.tcl $(ALL_CELLS)

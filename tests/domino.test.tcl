@@ -121,15 +121,51 @@ proc dom_sizing {cell} {
 # session, about 30 s) and checks it against the committed tt report's keeper
 # row for dor4_1's keeper width.
 
-# the keeper row of a report for width w: dict clk_x a_x nml nmh (ps, V)
+# the keeper row of a report for width w: dict clk_x a_x nml nmh (ps, V) and
+# vil_one vil_all vih_one vih_all (V)
 proc dt::keeper_row {md w} {
     foreach l [split $md \n] {
         set f [lmap x [split [string trim $l |] |] {string trim $x}]
         if {[llength $f] == 8 && [lindex $f 0] eq $w && [string is double -strict [lindex $f 1]]} {
-            return [dict create clk_x [lindex $f 1] a_x [lindex $f 2] nml [lindex $f 5] nmh [lindex $f 6]]
+            lassign [split [string map {" " ""} [lindex $f 3]] /] vil1 vila
+            lassign [split [string map {" " ""} [lindex $f 4]] /] vih1 viha
+            return [dict create clk_x [lindex $f 1] a_x [lindex $f 2] nml [lindex $f 5] nmh [lindex $f 6] \
+                        vil_one $vil1 vil_all $vila vih_one $vih1 vih_all $viha]
         }
     }
     error "no keeper row for W $w"
+}
+# section 5 of a report (noise margins of dor4_1 as built): dict vol_one voh_one
+# vil_one vih_one (the same for all) nml nmh (V)
+proc dt::section5 {md} {
+    set a [string first "Noise margins of dor4_1 as built" $md]
+    if {$a < 0} { error "no section 5 (noise margins of dor4_1 as built)" }
+    set t [string range $md $a [string first "\n## " $md $a]]
+    set d [dict create]
+    foreach {case key} {{one input} one {all inputs} all} {
+        if {![regexp -line "^\\| $case \\| (\\S+) \\| (\\S+) \\| (\\S+) \\| (\\S+) \\|$" $t -> vol voh vil vih]} { error "section 5: no '$case' row" }
+        foreach k {vol voh vil vih} { dict set d ${k}_$key [set $k] }
+    }
+    if {![regexp {NML = (\S+) V, NMH = (\S+) V} $t -> nml nmh]} { error "section 5: no 'NML = .. V, NMH = .. V' line" }
+    dict set d nml $nml; dict set d nmh $nmh
+    return $d
+}
+# the differences of section 5 from the quick bench (noise-margin tolerance)
+proc dt::compare5 {res sec} {
+    variable agree_nm
+    set bad {}
+    foreach case {one all} {
+        set V [dict get $res dor4_1_vtc_$case]
+        foreach k {vol voh vil vih} {
+            set v [dict get $V $k]; set r [dict get $sec ${k}_$case]
+            if {abs($v - $r) > $agree_nm} { lappend bad "section 5 $k ($case): bench [format %.3f $v] V, report $r V" }
+        }
+    }
+    foreach k {nml nmh} {
+        set v [dict get $res dor4_1_$k]; set r [dict get $sec $k]
+        if {abs($v - $r) > $agree_nm} { lappend bad "section 5 [string toupper $k]: bench [format %.3f $v] V, report $r V" }
+    }
+    return $bad
 }
 # How far the quick bench may sit from the committed report: delays within
 # 3 % of the report's, noise margins within 0.02 V (the one place these are set)
@@ -149,14 +185,23 @@ proc dt::compare {res row} {
         set v [dict get $res $k]; set r [dict get $row $rk]
         if {abs($v - $r) > $agree_nm} { lappend bad "$rk: bench [format %.3f $v] V, report $r V" }
     }
+    # the row's VIL and VIH of both cases (when the row has them)
+    foreach case {one all} {
+        foreach k {vil vih} {
+            if {![dict exists $row ${k}_$case]} continue
+            set v [dict get $res dor4_1_vtc_$case $k]; set r [dict get $row ${k}_$case]
+            if {abs($v - $r) > $agree_nm} { lappend bad "${k}_$case: bench [format %.3f $v] V, report $r V" }
+        }
+    }
     return $bad
 }
-# the quick bench's results (build/domino/quick/results.tcl, run if missing)
-proc dt::quick_results {} {
+# the quick bench's results at a corner (build/domino/quick_<corner>/results.tcl,
+# which make check writes; run if missing)
+proc dt::quick_results {{corner tt}} {
     global root
-    set p $root/build/domino/quick/results.tcl
+    set p $root/build/domino/quick_$corner/results.tcl
     if {![file exists $p]} {
-        lassign [run tclsh $root/char/domino/run.tcl quick] code out
+        lassign [run tclsh $root/char/domino/run.tcl quick $corner] code out
         if {$code} { error "quick bench failed: $out" }
     }
     source $p
@@ -193,15 +238,21 @@ test "domino reports: every corner's report is committed with its tables and plo
     }
 }}}
 
-test "domino quick bench (tt, extracted dor4_1) agrees with the committed tt report" {apply {{} {
+foreach c [dict keys $::plan::corners] {
+    test "domino quick bench ($c, extracted dor4_1 as built) agrees with the committed $c report: its keeper row (CLK->X, A->X, VIL, VIH, NML, NMH) and section 5" [list apply {{c} {
+        global root
+        set results [dt::quick_results $c]
+        set md [readfile $root/char/reports/domino_$c.md]
+        set wk [dict get [dom_sizing dor4_1] sz wk]
+        set bad [concat [dt::compare $results [dt::keeper_row $md $wk]] [dt::compare5 $results [dt::section5 $md]]]
+        expect {![llength $bad]} "quick bench and report disagree: [join $bad {; }]"
+    }} $c]
+}
+test "damage (case c-report-figures): the checker's domino_ss.md, section 5 NML doubled and NMH halved, fails the quick bench's comparison naming both" {apply {{} {
     global root
-    lassign [run tclsh $root/char/domino/run.tcl quick] code out
-    expect {$code == 0} "quick bench failed: $out"
-    source $root/build/domino/quick/results.tcl
-    set wk [dict get [dom_sizing dor4_1] sz wk]
-    set row [dt::keeper_row [readfile $root/char/reports/domino_tt.md] $wk]
-    set bad [dt::compare $results $row]
-    expect {![llength $bad]} "quick bench and report disagree: [join $bad {; }]"
+    set md [readfile $root/tests/fixtures/cases/c-report-figures/domino_ss.md]
+    set bad [dt::compare5 [dt::quick_results ss] [dt::section5 $md]]
+    expect {[llength $bad] == 2 && [string match "section 5 NML:*" [lindex $bad 0]] && [string match "section 5 NMH:*" [lindex $bad 1]]} "got: $bad"
 }}}
 
 # The damaged report rows are made from the bench's own figures (exact), one

@@ -56,3 +56,52 @@ test "damage: a \"not met\" whose row is gone, and a row with no measured value,
     expect {$holed ne $text} "nothing to damage"
     expect {[catch {unmet_rows $holed} err] && [string match *dor4-area*measured* $err]} "a row without its measured value passed: [expr {[info exists err] ? $err : {}}]"
 }
+
+# --- the measured column quotes its reports (issue 24) ------------------------
+# Every number of a row's measured column must be a figure of a report the row
+# names (a path ending .md in its measured or command column; <corner> stands
+# for each domino corner), so a quote cannot part from what the report says
+# (and the reports themselves are held to their re-measurement,
+# tests/reports.test.tcl).  Speed rows quote a benchmark run, not a report:
+# `make bench` and .ci/run's stage table measure them (no timed test).
+source $root/flow/figures.tcl
+set unmet_bench_rows {lint-cell-speed lint-lib-speed hd-lint-speed ci-time}
+proc unmet_quote_problems {rows} {
+    set bad {}
+    dict for {id f} $rows {
+        if {$id in $::unmet_bench_rows} continue
+        lassign $f - - target measured corner command
+        set paths {}
+        foreach p [regexp -all -inline {[A-Za-z0-9_./<>-]+\.md} "$measured $command"] {
+            if {[string match *<corner>* $p]} {
+                foreach c {tt ss ff hold} { lappend paths [string map [list <corner> $c] $p] }
+            } else { lappend paths $p }
+        }
+        set figs {}
+        foreach p [lsort -unique $paths] {
+            if {![file exists $::root/$p]} { lappend bad "$id: names $p, which is not there"; continue }
+            foreach x [figures::of [readfile $::root/$p]] { lappend figs [lindex $x 1] }
+        }
+        if {![llength $paths]} { lappend bad "$id: names no report"; continue }
+        foreach n [lmap {- n} [regexp -all -inline {(?:^|[^A-Za-z0-9_.])([0-9]+\.[0-9]+|[0-9]+)(?=[^0-9]|$)} $measured] {set n}] {
+            # the same figure at the quote's printed precision
+            set hu [figures::half_unit $n]
+            set hit 0
+            foreach x $figs { if {[string is double -strict $x] && abs($x - $n) <= $hu + 1e-12} { set hit 1; break } }
+            if {!$hit} { lappend bad "$id: $n is in none of [join [lsort -unique $paths] {, }]" }
+        }
+    }
+    return $bad
+}
+test "unmet: every figure of a row's measured column is a figure of a report the row names (speed rows: benchmark runs)" {
+    set bad [unmet_quote_problems [unmet_rows [readfile $root/UNMET.md]]]
+    expect {![llength $bad]} "[llength $bad] quote(s): [join [lrange $bad 0 5] {; }]"
+}
+test "damage: an UNMET row quoting a figure its report does not hold is flagged" {
+    set rows [unmet_rows [readfile $root/UNMET.md]]
+    set f [dict get $rows dor4-centre]
+    lset f 3 "[lindex $f 3] 0.27"
+    dict set rows dor4-centre $f
+    set bad [unmet_quote_problems $rows]
+    expect {[llength $bad] == 1 && [string match "dor4-centre: 0.27 *" [lindex $bad 0]]} "got: $bad"
+}

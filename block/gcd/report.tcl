@@ -85,6 +85,7 @@ foreach design $argv {
     set cells [lmap m [dict get $a masters] { if {$m in {tap fill_1 fill_2 fill_4 decap_4}} continue; set m }]
     lappend out "" "Our cells in the routed $design: [join $cells {, }]."
 }
-set f [open $report.tmp w]; puts $f [join $out \n]; close $f
+source $root/flow/reports.tcl
+set f [open $report.tmp w]; puts $f [reports::stamp [join $out \n] reports/blocks.md]; close $f
 file rename -force $report.tmp $report
 puts "blocks report: $report"

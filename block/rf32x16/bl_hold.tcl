@@ -202,7 +202,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             } else {
                 lappend md "max high phase (ns): none"
             }
-            blh::writef $out "[join $md \n]\n"
+            source $root/flow/reports.tcl
+            blh::writef $out [reports::stamp "[join $md \n]\n" block/rf32x16/bl_hold.md]
             puts "bl_hold: [llength $rows] corners -> $out"
         }
         default { blh::fail "usage: bl_hold.tcl bench CORNER ?-leak K? ?-phase NS? | report OUT.md" }

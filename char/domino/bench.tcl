@@ -66,7 +66,7 @@ proc bench {corner quick} {
     set bn::vdd $vdd
     set bn::lines {}; set bn::meas {}; set bn::vtc {}; set bn::nodesets {}; set bn::subckts {}; set bn::leak {}; set bn::invs {}; set bn::vlines {}; set bn::tovtc 0; set bn::lnodesets {}
     set h [expr {$vdd/2.0}]
-    set out $root/build/domino/[expr {$quick ? "quick" : $corner}]
+    set out $root/build/domino/[expr {$quick ? "quick_$corner" : $corner}]
     file delete -force $out
     file mkdir $out/net
     # netlists (DYN exposed as a port on the domino cells)

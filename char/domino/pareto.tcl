@@ -141,7 +141,8 @@ if {[catch {
         lappend md "| $l | [format %.2f $w] | [format %.2f $ar] | [r2 $ar $ka] | [r2 [expr {$ar*9/16.0}] $ka] | [f1 $dc] | [r2 $dc $kc] | [f1 $ds] | [r2 $ds $ks] | [f1 $e] | [r2 $e $ke] | $fr |"
     }
     lappend md "| sky130_fd_sc_hd__$hd | $kw | [format %.2f $ka] | 1.00 | - | [f1 $kc] | 1.00 | [f1 $ks] | 1.00 | [f1 $ke] | 1.00 | |"
-    char::writefile $outmd "[join $md \n]\n"
+    source $char::root/flow/reports.tcl
+    char::writefile $outmd [reports::stamp "[join $md \n]\n" char/reports/dor4_pareto.md]
 } err]} {
     puts stderr "pareto: [lindex [split $err \n] 0]"
     exit 1

@@ -146,6 +146,7 @@ proc report {corner} {
     append md "\n"
     set ea [expr {-([r_get $res dor4_1_ecell]+[r_get $res dor4_1_edrv])}]; set eb [expr {-([r_get $res sky130_fd_sc_hd__or4_1_ecell]+[r_get $res sky130_fd_sc_hd__or4_1_edrv])}]
     append md "It costs [format %.1f [expr {$ea/$eb}]]x the energy per switching cycle and [format %.1f [expr {[lindex [lef_area dor4_1] 2]/[lindex [lef_area sky130_fd_sc_hd__or4_1] 2]}]]x the area.\n"
-    writef $root/char/reports/domino_$corner.md $md
+    source $root/flow/reports.tcl
+    writef $root/char/reports/domino_$corner.md [reports::stamp $md char/reports/domino_$corner.md]
     puts "report: char/reports/domino_$corner.md"
 }

@@ -7,8 +7,11 @@
 #   tclsh char/domino/run.tcl bench CORNER    one ngspice session: every bench of
 #                                             the corner; build/domino/CORNER/
 #   tclsh char/domino/run.tcl report CORNER   char/reports/domino_CORNER.md + PNGs
-#   tclsh char/domino/run.tcl quick           reduced bench (tt, dor4_1 as built):
-#                                             build/domino/quick/ (used by the test)
+#   tclsh char/domino/run.tcl quick ?CORNER?  reduced bench (dor4_1 as built: its
+#                                             delays, both VTCs and noise margins;
+#                                             default tt): build/domino/quick_CORNER/
+#                                             (make check; tests/domino.test.tcl
+#                                             holds each corner's report to it)
 # CORNER: tt (25 C 1.80 V), ss (100 C 1.60 V), ff (-40 C 1.95 V), hold (ff models
 # 125 C 1.95 V: the worst-leakage case); char/domino/plan.tcl reads the first
 # three from the signoff corners (char/corners.tcl).
@@ -107,10 +110,14 @@ switch -- $cmd {
         if {![dict exists $::plan::corners $corner]} { fail "run.tcl: unknown corner '$corner' ([dict keys $::plan::corners])" 2 }
         bench $corner 0
     }
-    quick { bench tt 1 }
+    quick {
+        if {$corner eq ""} { set corner tt }
+        if {![dict exists $::plan::corners $corner]} { fail "run.tcl: unknown corner '$corner' ([dict keys $::plan::corners])" 2 }
+        bench $corner 1
+    }
     report {
         if {![dict exists $::plan::corners $corner]} { fail "run.tcl: unknown corner '$corner' ([dict keys $::plan::corners])" 2 }
         report $corner
     }
-    default { fail "usage: run.tcl prep | bench CORNER | report CORNER | quick" 2 }
+    default { fail "usage: run.tcl prep | bench CORNER | report CORNER | quick ?CORNER?" 2 }
 }

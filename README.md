@@ -13,6 +13,77 @@ used only as a second input for reports.
 
 `.ci/run` runs `scripts/install-deps.sh` and then `make -j$(nproc) test`.
 
+## What `make test` holds, and how close
+
+`make test` runs `make -k check` (build, gates, regenerations into `build/`; it
+never writes a committed file) and then the tests (`tests/*.test.tcl`), each
+shown to fail on a damaged input just past its limit and to pass one just inside.
+
+- **Liberty, every corner.** make check characterizes every cell at every corner
+  of `char/corners.tcl` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95) into
+  `build/char/check/<corner>/` and `char/verify.tcl full` compares each committed
+  per-cell file with it: every word equal (attributes, senses, functions, limits,
+  indices), every measured figure within **1 % plus a floor** (0.1 ps, 0.001 fJ,
+  0.01 fF, 0.001 nW; `char::same_value`, char/libcmp.tcl), each difference named by
+  cell, pin, related pin, table and [row,column]. The sequential searches
+  (setup/hold, recovery/removal, min_pulse_width) are left out of that run and
+  re-simulated at every table point of every corner by `char/seqcheck.tcl`.
+- **Why 1 %.** Magic runs with address randomization off (`setarch -R`,
+  flow/util.tcl `magic_cmd`): its hash tables are keyed by addresses, and with
+  randomization the same GDS extracted lat_we_1 with one capacitor 0.14011f or
+  0.14012f in different runs. ngspice on one deck, one thread, gives the same bytes
+  run to run, so a regeneration on the same machine is the committed file. The
+  tolerance covers what is left, the simulation's answer to a netlist that differs
+  in its last printed digits: measured on 8 cells x 4 netlists with one capacitor
+  moved by one unit of its fifth digit, and on every cell with every capacitor moved
+  so (reports/char_notes.md, "How close a regeneration is").
+- **Timing groups without `when`** cover every state of the other inputs in which
+  the related pin switches the output with the group's sense (`char::arc_states`):
+  the characterizer measures each such state and writes the slowest delay and
+  transition entry by entry (internal energy: their mean); `char/states.tcl`
+  re-simulates every state of every such arc at three table points at every corner
+  and fails a table faster than a state, or not the slowest state (1 % as above).
+- **One arc a cell re-simulated within 10 %** (`char/resim.tcl`, every corner): the
+  first arc, both edges, at the table centre and its far corner, every state it
+  covers, in a deck of its own with a 10 ps step; compared with the table's own
+  entries (between grid points the table is interpolated as OpenSTA does, which put
+  inv_2's fall a few per cent under the simulation while the grid agreed to the
+  printed digit: the gate holds the characterization, not the grid's density).
+  Clock cells hold rise/fall within their `clock_cell -balance` (0.02).
+- **Reports.** The committed reports and what CI re-measures of each (the one table,
+  `flow/reports.tcl`; `tests/reports.test.tcl` holds the tree to it and this table to
+  the file):
+
+| report | made by | CI re-measures |
+|---|---|---|
+| `reports/compare_hd.md` | make views (char/compare.tcl) | every figure (make check writes it again; tests/reports.test.tcl compares) |
+| `datasheets/*.md` | make datasheets (char/datasheet.tcl) | every figure (make check writes it again; tests/reports.test.tcl compares) |
+| `char/reports/array_tt.md` | make char-array (char/array/array_char.tcl) | every figure (make check writes it again; tests/reports.test.tcl compares) |
+| `char/reports/array_ss.md` | make char-array (char/array/array_char.tcl) | every figure (make check writes it again; tests/reports.test.tcl compares) |
+| `char/reports/domino_area.md` | tclsh char/domino/area.tcl char/reports/domino_area.md | every figure (make check writes it again; tests/reports.test.tcl compares) |
+| `char/reports/domino_tt.md` | make domino (char/domino/run.tcl bench + report) | dor4_1 as built at tt: its keeper row (delays, VIL, VIH, noise margins) and section 5 (tests/domino.test.tcl, the quick bench); the other rows and sections are not re-measured by CI (one session of every layout variant a corner) |
+| `char/reports/domino_ss.md` | make domino (char/domino/run.tcl bench + report) | dor4_1 as built at ss: its keeper row (delays, VIL, VIH, noise margins) and section 5 (tests/domino.test.tcl, the quick bench); the other rows and sections are not re-measured by CI (one session of every layout variant a corner) |
+| `char/reports/domino_ff.md` | make domino (char/domino/run.tcl bench + report) | dor4_1 as built at ff: its keeper row (delays, VIL, VIH, noise margins) and section 5 (tests/domino.test.tcl, the quick bench); the other rows and sections are not re-measured by CI (one session of every layout variant a corner) |
+| `char/reports/domino_hold.md` | make domino (char/domino/run.tcl bench + report) | dor4_1 as built at hold: its keeper row (delays, VIL, VIH, noise margins) and section 5 (tests/domino.test.tcl, the quick bench); the other rows and sections are not re-measured by CI (one session of every layout variant a corner) |
+| `reports/blocks.md` | make gcd gcd-hd gcd-step gcd-step-hd blocks-report (block/gcd/report.tcl) | the nodelint column of the gcd section (make gcd, the CI design; tests/reports.test.tcl); the sky130_fd_sc_hd column and the gcd_step section are not re-measured by CI (three more ORFS runs) |
+| `block/rf32x16/bl_hold.md` | tclsh block/rf32x16/bl_hold.tcl (make macro-spice) | the bound (max high phase) and its corner, re-simulated at and past it (tests/bl_hold.test.tcl); the per-corner table is not re-measured |
+| `block/rf32x16/report.md` | make macro macro-hd macro-spice | nothing: the full 32x16 macro, its kit-built twin and its transistor-level benches take longer than CI's hour; CI builds the 8x4 (make macro-ci) |
+| `char/reports/dor4_pareto.md` | tclsh char/domino/pareto.tcl dor4_1 or4_1 dor4_pareto.md dor4_variants.tcl | nothing: 15 layout variants of dor4_1 built, extracted and simulated: a design study, not a view |
+| `reports/hd_findings.md` | make nodelint-hd | nothing: nodelint on every sky130_fd_sc_hd cell (UNMET hd-lint-speed) |
+| `reports/latch_write.md` | tclsh char/latch_write.tcl (notes of the runs) | nothing: notes of the write bench runs and of schematics that were not drawn; the write fault itself is re-simulated by tests/views.test.tcl (case c-latch-driver) |
+| `block/rowtest/report.md` | notes (make block writes its figures: build/block/rowtest/result.txt) | nothing: a description of the block and its flow, with no figure of a run; make block's figures are gated by tests/block.test.tcl |
+| `reports/char_notes.md` | notes | nothing: how the characterization works; its timings are of single runs on a loaded machine |
+
+  A report CI re-measures in part or not at all says so in its first lines. Every
+  figure in the measured column of UNMET.md is a figure of a report the row names
+  (tests/unmet.test.tcl); the speed rows are benchmark runs (`make bench`, .ci/run).
+  This README quotes no measured figure: it names the report that holds it
+  (tests/readme.test.tcl checks both the cell tables' sizes and widths against the
+  LEF and the hand CDLs, and that no other figure with a unit of measure is quoted).
+- **Not regenerated by CI:** the full 32x16 macro's views (block/rf32x16/views/; see
+  "Other make targets"), the domino benches beyond dor4_1 as built, the kit's side
+  of reports/blocks.md and the reports marked "none" above.
+
 ## Layout of the repository
 
 | path | what |
@@ -29,10 +100,10 @@ used only as a second input for reports.
 | `template/flop.tcl` | flip-flops: dfxtp_1, dfrtp_1 (C2MOS latches, clock pair, NAND pair); nl::cell_edf (gated master clock, parked in template/parked/edfxtp_1) |
 | `template/flavour.tcl` | `nl::flavour NAME BASE {KEYS}`: a cell built by its base's generator with sizing keys changed (the low-leakage flavours, `hvt 1`) |
 | `cells/<name>/` | `<name>.tcl` generator (sizing and why), `<name>.cdl` hand-written schematic, `<name>.lef` (generated, committed) |
-| `flow/` | Magic/netgen/KLayout scripts: build, extract, LVS, DRC, LEF merge |
+| `flow/` | Magic/netgen/KLayout scripts: build, extract, LVS, DRC, LEF merge; `util.tcl` (the one Magic command line), `reports.tcl` (the table of reports and what CI re-measures), `figures.tcl` (a report's figures, named, and the comparison with a regeneration) |
 | `lib/nodelint.lef` | merged LEF with the site (generated, committed) |
-| `tests/` | `run.tcl` runner, `*.test.tcl` tests, `cases/` inputs we wrote |
-| `char/` | characterization: `char.tcl` (ngspice benches per cell and corner), `specs/<cell>.tcl` (pins, arcs, vectors), `liberty.tcl`, `verilog.tcl`, `datasheet.tcl`, `compare.tcl` + `hd_specs/` (beside sky130_fd_sc_hd), `domino/` and `array/` benches, `reports/` their measurements |
+| `tests/` | `run.tcl` runner, `*.test.tcl` tests, `cases/` inputs we wrote, `fixtures/cases/c-*/` the checker's cases of the issues (source named in each SOURCE.md) |
+| `char/` | characterization: `char.tcl` (ngspice benches per cell and corner), `specs/<cell>.tcl` (pins, arcs, vectors), `liberty.tcl`, `verilog.tcl`, `datasheet.tcl`, `compare.tcl` + `hd_specs/` (beside sky130_fd_sc_hd), `domino/` and `array/` benches, `reports/` their measurements; the gates `verify.tcl` (committed Liberty against a regeneration), `states.tcl` (every state a timing group covers), `resim.tcl`, `balance.tcl`, `seqcheck.tcl`, `functest.tcl`; `drivers.tcl` (who drives a latch bit's D), `netsim.tcl` (a gate-level netlist on the extracted cells) |
 | `block/` | OpenROAD blocks: `rowtest/` (every row cell placed and routed), `rf32x16/` (the latch-array macro), `arrays/` (4x4 arrays of the array cells), `pnr_common.tcl` (shared P&R steps) |
 | `lib/` | merged views: `nodelint.lef`, `nodelint_<corner>.lib`, `nodelint.v` (generated, committed) |
 | `datasheets/` | one page per cell (`<cell>.md` + layout picture), generated by `make datasheets` |
@@ -68,7 +139,7 @@ Cells are tapless with pins VPWR, VGND, VPB (nwell), VNB (pwell).
 | tiehi / tielo | 3 | 1.38 | 0.65 | 1.00 | diode-connected device holds the gate; output never sees a gate |
 | nand2_1 | 4 | 1.84 | 2 x 0.82 (series) | 2 x 1.00 | widest series nfet under the Y bar (template/logic.tcl); decoder gate |
 | nor2_1 | 4 | 1.84 | 2 x 0.65 | 2 x 1.50 (series) | widest series pfet over the Y bar; register-file address predecode |
-| nand2_2 | 6 | 2.76 | 2 x 1.00 per input (series) | 2 x 2.00 per input | two fingers an input (A A B B); balanced edges at 17.3 fF (template/complex.tcl) |
+| nand2_2 | 6 | 2.76 | 2 x 1.00 per input (series) | 2 x 2.00 per input | two fingers an input (A A B B); widths for balanced edges (template/complex.tcl) |
 | nand3_1 | 6 | 2.76 | 3 x 1.40 (series) | 3 x 1.50 | full-height stack; widest pfet under the Y bar |
 | nand4_1 | 8 | 3.68 | 4 x 1.40 (series) | 4 x 1.50 | as nand3_1; one wide node per inner pad |
 | nor2_2 | 6 | 2.76 | 2 x 0.65 per input | 2 x 2.10 per input (series) | two fingers an input; widest pfet the template holds |
@@ -79,16 +150,16 @@ Cells are tapless with pins VPWR, VGND, VPB (nwell), VNB (pwell).
 | oai21_1 | 6 | 2.76 | 0.82 | 2.10 | as aoi21_1 |
 | aoi22_1 | 7 | 3.22 | 0.82 | 2.10 | as aoi21_1 |
 | oai22_1 | 7 | 3.22 | 0.82 | 2.10 | as aoi21_1 |
-| buf_1 | 5 | 2.30 | 0.65; 0.65 | 1.00; 1.00 | two inv_1 stages; rise/fall 141.0/141.9 ps at tt |
+| buf_1 | 5 | 2.30 | 0.65; 0.65 | 1.00; 1.00 | two inv_1 stages |
 | buf_2 | 5 | 2.30 | 0.65; 1.30 | 1.00; 2.00 | inv_1 driving one tall inv_2 finger |
-| clkinv_4 | 6 | 2.76 | 4 x 0.65 | 4 x 1.90 | clock inverter: pfets for equal rise/fall delay at tt (90.8/91.0 ps) |
-| clkbuf_4 | 8 | 3.68 | 0.65; 4 x 0.65 | 2.10; 4 x 1.90 | clock buffer, balanced at tt (174.9/176.4 ps) |
-| clkbuf_8 | 13 | 5.98 | 2 x 0.65; 8 x 0.65 | 2 x 2.10; 8 x 1.70 | clock buffer, balanced at tt (174.8/174.5 ps; 1.90 until the full extraction of 0135978 put it at 0.971) |
+| clkinv_4 | 6 | 2.76 | 4 x 0.65 | 4 x 1.90 | clock inverter: pfets for equal rise/fall delay at tt (char/balance.tcl) |
+| clkbuf_4 | 8 | 3.68 | 0.65; 4 x 0.65 | 2.10; 4 x 1.90 | clock buffer, balanced at tt (char/balance.tcl) |
+| clkbuf_8 | 13 | 5.98 | 2 x 0.65; 8 x 0.65 | 2 x 2.10; 8 x 1.70 | clock buffer, balanced at tt (char/balance.tcl; output pfets 1.70, not 1.90, after the full extraction) |
 | xor2_1 | 9 | 4.14 | 0.82, 1.05 | 1.70, 1.73 | NOR2 + AOI21 (template/xormux.tcl); widest the bars allow |
 | xnor2_1 | 9 | 4.14 | 1.05 | 1.73, 2.10 | NAND2 + OAI21, the dual |
 | mux2_1 | 11 | 5.06 | 1.05 | 1.50, 1.73, 2.10 | S inverter, AOI22, output inverter |
 | diode_2 | 2 | 0.92 | ndiode 0.56 x 1.30 | - | antenna diode (LEF CLASS CORE ANTENNACELL, ANTENNADIFFAREA 0.728) |
-| dfxtp_1 | 27 | 12.42 | 1.00 (26 devices) | 1.50 | positive-edge D flip-flop, C2MOS master-slave (template/flop.tcl); sized by clock-to-Q (char/sweep.tcl at tt: 352/356 ps at 0.65/1.00, 302/314 ps at 1.00/1.50 for 30 % more CK capacitance) |
+| dfxtp_1 | 27 | 12.42 | 1.00 (26 devices) | 1.50 | positive-edge D flip-flop, C2MOS master-slave (template/flop.tcl); sized by clock-to-Q (char/sweep.tcl, the generator's comment: 1.00/1.50 against 0.65/1.00 for more CK capacitance) |
 | dfrtp_1 | 31 | 14.26 | 0.65 (32 devices) | 1.00 | as dfxtp_1 with NAND2 storage gates on RESET_B (one shared pad), input inverter, Q = !SN |
 | decap_4 | 4 | 1.84 | 0.70 (L 0.80) | 1.35 (L 0.80) | largest widths that keep the pads off the npc band |
 | tap | 3 | 1.38 | - | - | p+ tap to VGND, n+ tap to VPWR |
@@ -125,7 +196,8 @@ extracted with R and C, one table point each in one ngspice session, tt_025C_1v8
   (no buffer list) on 64 lat_we_1 enables picked clkbuf_4 as root and clkbuf_8 at the sinks
   by their names, the same with `is_clock_cell : true` added, and buf_4/buf_8 once the
   clkbufs were dont_use. Drive 4 and 8 (not 2): the tree's branches and its root/trunk; a
-  clkbuf_2 would add little beside buf_2, already within 3 % (151.7 / 156.0 ps).
+  clkbuf_2 would add little beside buf_2, whose edges are already nearly equal
+  (reports/compare_hd.md).
 - diode_2: an n+ diffusion diode (Magic ndiode, sky130_fd_pr__diode_pw2nd_05v5) in the
   pwell, cathode DIODE on li1. Magic's `lef write` emits `CLASS CORE ANTENNACELL` from the
   cell's LEFclass property and ANTENNAGATEAREA / ANTENNADIFFAREA (0.728 = the drawn
@@ -202,19 +274,12 @@ char/hd_specs/):
 - Energy per clock with D still and toggling: char/flop_energy.tcl (reports/compare_hd.md's
   flip-flop table).
 
-Not yet done for the flip-flops (the committed lib/*.lib, lib/nodelint.v, datasheets and
-reports/compare_hd.md do not hold them): `make views` at every corner (tt's per-cell Liberty of
-the four sequential cells is regenerated, cells/<c>/<c>_tt_025C_1v80.lib). Its cost, measured at
-tt on the extracted netlists (char/seqbench.tcl under /usr/bin/time, host load 14-22):
-dfxtp_1's searches (3x3 setup/hold tables per D edge, CK high and low pulses) are 248 transient
-instances, 551 s of CPU; with the earlier rounds of 8, 4, 4, 4 candidates per figure they were
-800 instances, 1,250 s (figures within 4.9 ps of each other, the searches' 5 ps bracket);
-dfrtp_1's whole tt run, arcs included, 1,182 s.
-`make check` does not run them: its tt regeneration leaves them out and char/seqcheck.tcl
-re-simulates every table point instead (reports/char_notes.md, "CI and make"). And before it is
-trusted: the .op leakage of dfrtp_1 in the state CK=0, D=1, RESET_B=1 came out 70 uA (the
-slave loop solved at its metastable point; the other seven states 1.8-3.1 nW): a flip-flop's
-leakage states need their loops set (a write first, or .nodeset).
+The flip-flops are in every corner's Liberty, lib/nodelint.v, the datasheets and
+reports/compare_hd.md. `make check` leaves their sequential searches out of its
+regeneration and char/seqcheck.tcl re-simulates every table point of those groups at every
+corner instead (reports/char_notes.md, "CI and make"). Their leakage states start the `.op`
+from a stored 0 (`.nodeset`): without it dfrtp_1's slave loop solved at its metastable point
+in one state.
 
 ## Low-leakage flavours (issue 14)
 
@@ -266,87 +331,42 @@ quotes its sweep (char/sweep.tcl, extracted with R and C, tt_025C_1v80).
 | clkbufh_4, clkbufh_8 | clkbuf_* | 8, 13 | output stage 1.90 -> 1.50 / 1.60 | rise and fall equal again at tt |
 
 aoi21h_1 and oai21h_1 use the kit's stack order (complex.tcl `yfirst 1`: B1's device next
-to Y, the A pair next to the rail; same sites). With aoi21_1's order their leakage was 1.56x
-and 1.48x the kit's: in the states where B1 holds Y, the A pair's and the split node's
+to Y, the A pair next to the rail; same sites). With aoi21_1's order their leakage stayed
+above the kit's: in the states where B1 holds Y, the A pair's and the split node's
 terminals (four or five) sat at Y's level across the junction from their well, against the
-kit's one; per state 0.0137-0.0158 nW against 0.0059 (aoi21, B1 high). At our widths the
-leakage of a device hardly follows its width (aoi21h: wn 0.82 -> 0.65 or wp 2.10 -> 1.50 move
-it by 1-2 %): what sets it is how many terminals sit across a junction, so the order matters
-and the width does not.
+kit's one. At our widths the leakage of a device hardly follows its width (char/sweep.tcl,
+the generators' comments): what sets it is how many terminals sit across a junction, so
+the order matters and the width does not.
 
 **Clock cells.** clkbufh_4 and clkbufh_8 are low-leakage clock buffers for gated or idle
 clock-tree sections, where the tree leaks without switching (in a running tree leakage is
-a small part of its power: clkbuf_4 draws 194 fJ a cycle, 19 uW at 100 MHz, and leaks
-1.7 nW). A clock cell must keep
+a small part of its power; reports/compare_hd.md gives both). A clock cell must keep
 equal rise and fall (`clock_cell -balance 0.02`, char/balance.tcl): stage 1's hvt pfet is at
 the widest finger, so the output stage's pfets are narrowed until the edges agree. There is
 no clkinvh_4: a one-stage inverter is balanced only by its own pfet/nfet ratio, and with hvt
 pfets at the widest finger (4 x 2.10) and nfets at the narrowest with two licons (0.65) its rise
-stays 20 % slower than its fall (109.2 / 91.4 ps); an unbalanced clock inverter would bend the
+stays far slower than its fall (char/sweep.tcl); an unbalanced clock inverter would bend the
 duty cycle, so clock inversion in a low-leakage tree is left to clkinv_4 (or clkbufh_*).
-The tie cells need no flavour: tiehi/tielo leak 3e-8 nW (no path between the rails).
+The tie cells need no flavour: tiehi/tielo have no path between the rails.
 
 **Abutment array.** A flavour cannot borrow its base's pairs: its hvtp band reaches every
 side edge, and a widened pfet moves pdiff, licons and li1 in the columns next to the edges
 (KLayout XOR of nand2h_1 against nand2_1: diff, licon, li1 and hvtp differ; of a flavour
 with its base's widths: hvtp only). Nor does "every distinct side geometry once": at
-the farthest reach of Magic's rules short of the latch-up distance (nwell.2a, 1.27 um), 92
-of the 102 side strips of the 51 svt cells are already distinct, and no entry of the rule
-table bounds the other rules' reach more tightly. So the array keeps every ordered pair in
-all four orientations and is packed instead (nodelint/checks/abutment.tcl): the row of the
-k-th cell A holds only the cells from the k-th on, chained `|T A B A B' A ... T|`, so each B
-meets A on both sides and one row gives both orders; a tap closes a run before the latch-up
-reach. tests/cells.test.tcl proves the packed rows hold exactly the junctions of the
-unpacked ones (and flags a cell taken out, or a run without taps). For the 75 cells the
-packed array is 44 % shorter (102 216 um of rows against 181 056, 31 524 instances against
-67 800) for the same 22 800 distinct junctions, 2.5x the 51 svt cells' 9 024. Measured with
-`NL_JOBS=2 make build/drc/abut.drc`: 75 cells packed, Magic 0, KLayout 0, 1253 s at host load
-21-25; the 51 svt cells unpacked took 296 s at load 14-15 on the same day. The 75-cell array
-was not run unpacked, so the packing's gain in time is not measured yet.
+the farthest reach of Magic's rules short of the latch-up distance (nwell.2a), most side
+strips of the svt cells are already distinct, and no entry of the rule table bounds the
+other rules' reach more tightly. So the array keeps every ordered pair in all four
+orientations and is packed instead (nodelint/checks/abutment.tcl): the row of the k-th
+cell A holds only the cells from the k-th on, chained `|T A B A B' A ... T|`, so each B
+meets A on both sides and one row gives both orders; a tap closes a run before the
+latch-up reach. tests/cells.test.tcl proves the packed rows hold exactly the junctions of
+the unpacked ones (and flags a cell taken out, or a run without taps).
 
-**Leakage and delay** (tt_025C_1v80, reports/compare_hd.md: both sides extracted with R
-and C, slew 0.1225 ns, 8.66 fF x drive, one ngspice session; first arc, 50 %-50 %; penalty =
-low-leakage / svt - 1):
-
-| low-leakage (svt base) / kit | leakage nW: svt / low-leakage / kit | low-leakage / kit | rise ps: svt / low-leakage / kit | rise penalty | fall ps: svt / low-leakage / kit | fall penalty |
-|---|---|---|---|---|---|---|
-| and2h_1 (and2_1) / and2_1 | 0.736 / 0.0116 / 0.0127 | 0.91 | 139.2 / 151.2 / 192.8 | +9% | 127.7 / 144.2 / 205.3 | +13% |
-| aoi21h_1 (aoi21_1) / a21oi_1 | 0.288 / 0.00741 / 0.00747 | 0.99 | 122.1 / 206.9 / 266.1 | +70% | 108.0 / 115.7 / 124.9 | +7% |
-| aoi22h_1 (aoi22_1) / a22oi_1 | 0.366 / 0.0118 / 0.012 | 0.98 | 132.2 / 170.1 / 354.1 | +29% | 108.5 / 109.0 / 138.4 | +0% |
-| bufh_1 (buf_1) / buf_1 | 0.511 / 0.00916 / 0.00923 | 0.99 | 135.6 / 138.9 / 172.3 | +2% | 136.0 / 148.8 / 161.6 | +9% |
-| bufh_16 (buf_16) / buf_16 | 3.37 / 0.047 / 0.103 | 0.46 | 184.2 / 207.1 / 189.8 | +12% | 199.9 / 226.5 / 199.4 | +13% |
-| bufh_2 (buf_2) / buf_2 | 0.593 / 0.00927 / 0.0139 | 0.66 | 149.7 / 172.5 / 183.6 | +15% | 153.6 / 157.7 / 202.3 | +3% |
-| bufh_4 (buf_4) / buf_4 | 0.929 / 0.014 / 0.0235 | 0.6 | 174.3 / 196.6 / 197.3 | +13% | 190.7 / 190.0 / 224.7 | -0% |
-| bufh_8 (buf_8) / buf_8 | 1.68 / 0.0235 / 0.0516 | 0.46 | 175.5 / 196.3 / 186.5 | +12% | 194.3 / 223.1 / 197.2 | +15% |
-| clkbufh_4 (clkbuf_4) / clkbuf_4 | 1.66 / 0.0228 / 0.0231 | 0.99 | 172.6 / 191.6 / 218.1 | +11% | 175.3 / 189.7 / 234.2 | +8% |
-| clkbufh_8 (clkbuf_8) / clkbuf_8 | 3.31 / 0.0454 / 0.0462 | 0.98 | 174.7 / 194.1 / 221.7 | +11% | 180.0 / 194.7 / 233.5 | +8% |
-| invh_1 (inv_1) / inv_1 | 0.256 / 0.00458 / 0.0047 | 0.97 | 119.3 / 122.9 / 145.4 | +3% | 87.4 / 89.4 / 85.5 | +2% |
-| invh_2 (inv_2) / inv_2 | 0.337 / 0.00469 / 0.00939 | 0.5 | 118.7 / 144.9 / 142.5 | +22% | 84.1 / 84.3 / 83.7 | +0% |
-| invh_4 (inv_4) / inv_4 | 0.674 / 0.00938 / 0.0188 | 0.5 | 117.5 / 142.5 / 149.1 | +21% | 82.9 / 83.2 / 87.6 | +0% |
-| invh_8 (inv_8) / inv_8 | 1.35 / 0.0188 / 0.0376 | 0.5 | 122.4 / 148.3 / 149.4 | +21% | 87.3 / 87.5 / 88.1 | +0% |
-| mux2h_1 (mux2_1) / mux2_1 | 1.08 / 0.0211 / 0.022 | 0.96 | 164.0 / 178.0 / 211.5 | +9% | 191.3 / 225.0 / 333.0 | +18% |
-| nand2h_1 (nand2_1) / nand2_1 | 0.258 / 0.00672 / 0.00678 | 0.99 | 123.9 / 127.8 / 150.8 | +3% | 98.6 / 101.6 / 112.1 | +3% |
-| nand2h_2 (nand2_2) / nand2_2 | 0.678 / 0.0133 / 0.0136 | 0.98 | 91.1 / 112.0 / 150.3 | +23% | 94.6 / 95.5 / 117.0 | +1% |
-| nand3h_1 (nand3_1) / nand3_1 | 0.225 / 0.00765 / 0.00768 | 1.0 | 110.5 / 134.6 / 163.5 | +22% | 92.5 / 131.5 / 147.8 | +42% |
-| nand4h_1 (nand4_1) / nand4_1 | 0.153 / 0.00803 / 0.00805 | 1.0 | 116.2 / 142.2 / 164.9 | +22% | 108.2 / 177.4 / 173.3 | +64% |
-| nor2h_1 (nor2_1) / nor2_1 | 0.212 / 0.00658 / 0.00671 | 0.98 | 141.1 / 181.8 / 246.7 | +29% | 92.2 / 92.3 / 93.2 | +0% |
-| nor2h_2 (nor2_2) / nor2_2 | 0.494 / 0.0129 / 0.0134 | 0.96 | 117.8 / 149.9 / 260.0 | +27% | 92.3 / 92.4 / 94.0 | +0% |
-| nor3h_1 (nor3_1) / nor3_1 | 0.16 / 0.00758 / 0.00785 | 0.97 | 150.6 / 196.9 / 395.1 | +31% | 97.9 / 98.0 / 103.9 | +0% |
-| oai21h_1 (oai21_1) / o21ai_1 | 0.388 / 0.00756 / 0.00778 | 0.97 | 123.6 / 173.2 / 276.9 | +40% | 108.4 / 109.1 / 129.6 | +1% |
-| oai22h_1 (oai22_1) / o22ai_1 | 0.373 / 0.012 / 0.0123 | 0.97 | 141.0 / 178.6 / 296.9 | +27% | 146.6 / 144.0 / 148.3 | -2% |
-| or2h_1 (or2_1) / or2_1 | 0.361 / 0.011 / 0.0114 | 0.97 | 137.5 / 156.0 / 173.5 | +13% | 148.8 / 177.2 / 304.7 | +19% |
-| xnor2h_1 (xnor2_1) / xnor2_1 | 0.9 / 0.0166 / 0.0168 | 0.99 | 141.8 / 160.3 / 191.5 | +13% | 166.2 / 193.1 / 196.6 | +16% |
-| xor2h_1 (xor2_1) / xor2_1 | 0.504 / 0.0154 / 0.0155 | 1.0 | 188.0 / 226.0 / 282.4 | +20% | 187.7 / 219.7 / 224.1 | +17% |
-
-Every low-leakage cell leaks at or below its kit cell at tt (0.46x to 0.998x: nand3h_1,
-nand4h_1 and xor2h_1, printed 1.0, are 0.00765 / 0.00768, 0.00803 / 0.00805 and 0.01543 /
-0.01549 nW; their generators quote the sweep). Against our svt cells the flavours cost up to
-+31 % of rise where the pfet could not be widened (nor3h_1), +70 % / +40 % of rise for aoi21h_1
-/ oai21h_1 (the kit's stack order, aoi21h_1's pfets bounded to 1.50 by the bar), and +42 % /
-+64 % of fall for nand3h_1 / nand4h_1 (nfets narrowed to reach the kit's leakage); every
-flavour but invh_1 (fall, +5 %), invh_2, bufh_8, bufh_16 (rise and fall, up to +14 %) and
-nand4h_1 (fall, +2 %) still switches faster than its kit cell. At ss_100C_1v60 and ff_n40C_1v95 the leakage of each
-flavour is in its Liberty and datasheet.
+**Leakage and delay** of every flavour beside its svt base and the base's kit cell: the
+table "Low-leakage flavours: svt / low-leakage / kit" of reports/compare_hd.md (tt, both
+sides extracted; make check regenerates it and compares every figure). The low-leakage
+target (every static and sequential cell at or below its kit cell) is UNMET leak-hvt; at
+ss_100C_1v60 and ff_n40C_1v95 the leakage of each flavour is in its Liberty and datasheet.
 
 ## Domino cells
 
@@ -356,13 +376,11 @@ output, a static inverter driving X. Evaluate while CLK is high; X is low in pre
 Measurements per corner: char/reports/domino_<corner>.md (`make domino`).
 dor4_1 is sized for half the delay of sky130_fd_sc_hd__or4_1 (A->X rise, same input ramp):
 the frontier of 15 sizing and layout variants (char/reports/dor4_pareto.md, tt, both sides
-extracted, one session) holds no point at 0.5x at the Liberty centre: the fastest is 0.54x
-at 7.3x the area; the cell is the fastest point at its previous area (0.55x at the centre,
-7.0x area, 3.9x scaled to 9 tracks, 2.72x the energy per cycle; keeper L 0.30 and a
-high-skew inverter with one nfet finger). No point reaches 4x the area (the smallest is
-4.33x, at 0.74x the delay): the nfet row holds every nfet of the cell and sets its width (char/reports/domino_area.md:
-the cells' nfet stripes alone need 38 % less width than dor4_1 has, a lower bound that
-still leaves it at 4.3x). Ramps: char/reports/domino_<corner>.md.
+extracted, one session) holds no point at half the kit's delay at the Liberty centre; the
+cell is the fastest point at its previous area (keeper L 0.30 and a high-skew inverter with
+one nfet finger). No variant reaches 4x the kit's area: the nfet row holds every nfet of the
+cell and sets its width (char/reports/domino_area.md gives the lower bound). The figures
+are the UNMET rows dor4-* and the reports they name.
 
 | cell | sites | width um | pins | function | PDN W | footer | precharge | keeper | inverter n/p |
 |---|---|---|---|---|---|---|---|---|---|
@@ -383,15 +401,27 @@ The views are lib/nodelint_<corner>.lib (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v9
 lib/nodelint.lef and lib/nodelint.v. What a tool may pick on its own:
 
 - **For synthesis and the resizer:** the static cells (inverters, buffers, the
-  hvt family, nand/nor/and/or/aoi/oai, xor/xnor, mux2, the clock cells), tiehi/tielo
-  (hilomap / insert_tiecells) and lat_we_1, the library's latch: a plain Yosys run
-  (`dfflibmap -liberty` then `abc -liberty`, no `-dont_use`) maps latch RTL onto it.
+  hvt family, nand/nor/and/or/aoi/oai, xor/xnor, mux2, the clock cells), the flip-flops
+  and tiehi/tielo (hilomap / insert_tiecells). The library offers no latch to a mapper: a
+  plain Yosys run (`dfflibmap -liberty` then `abc -liberty`, no `-dont_use`) leaves latch
+  RTL as `$_DLATCH_P_` (tests/views.test.tcl).
 - **For generators and designers only (`dont_use : true`):** the domino cells
   (dor4_1, dor8_2, dor16_4, dand4_1, dmux4_2: CLK must be a clock and the inputs must
   rise only while it is high; a mapper drove CLK with data), pch_4 (a precharge header),
-  the array cells rfrd_1, rom_b0_1, rom_b1_1 (they pull a precharged line low and never
-  drive it high), cam_bit_1, cam_ml_2, and tap, fill_*, decap_4 (placed by their flow
-  steps). The list and the reason for each are in one table, `char/dont_use.tcl`; the
+  the array cells lat_we_1, rfrd_1, rom_b0_1, rom_b1_1, cam_bit_1, cam_ml_2, and tap,
+  fill_*, decap_4 (placed by their flow steps). lat_we_1 (and cam_bit_1, its storage)
+  writes through a pass device that joins D to the storage node while WE is high, a
+  ratioed write: D's driver must hold D against the stored value. With inv_1 on D no WE
+  pulse writes a 1 (D sits near a fifth of VDD; the case tests/fixtures/cases/c-latch-driver,
+  simulated at tt and ss on the extracted cells by tests/views.test.tcl), with buf_4 (the
+  macro's column write driver) it writes. No Liberty attribute bounds a driver's strength,
+  so the cell is kept from synthesis and the resizer, and a netlist that places it is
+  held by `char/drivers.tcl NETLIST.v`: every latch bit's D must be driven by a cell whose
+  pull-up and pull-down output resistance (the slope of its tt Liberty tables over the
+  load) is no larger than the spec's `driver` (buf_4); a port, a tie cell or an undriven
+  net is refused too. tests/views.test.tcl runs it on the built macro and on the case. A
+  12-transistor differential-write bit that any driver could write is UNMET lat-we-pulse
+  (reports/latch_write.md). The list and the reason for each are in one table, `char/dont_use.tcl`; the
   Liberty writer copies the reason beside the flag and `tests/views.test.tcl` holds every
   Liberty to that table.
 - **What the Liberty says, so tools read it as meant:** lat_we_1's Q is the bare state
@@ -421,23 +451,26 @@ lib/nodelint.lef and lib/nodelint.v. What a tool may pick on its own:
 
 ## Other make targets
 
-`make` and `make test` (the two commands above): see the stage table that `make test` prints last (CI on two cores: reports in the closing notes of the issues; the figure is UNMET ci-time). Every target below is a dry run under `make -n`.
+`make` and `make test` (the two commands above): `make test` prints a table of wall time
+per stage last (the CI figure is UNMET ci-time). Timings of the targets below, each of one
+run on a loaded machine, are in reports/char_notes.md ("Timings"; not re-measured by CI).
+Every target below is a dry run under `make -n`.
 
-| target | what | cost (wall, measured on this machine) |
+| target | what | in `make test` |
 |---|---|---|
-| `make nodelint` | nodelint on every cell: build/<cell>/<cell>.nodelint.json, build/nodelint/summary.md (part of `make`) | 3.3 s for the library once build/drc/abut.drc is there (its all-pairs composite: 201 s on 2 cores, 90 s at -j6) |
-| `make nodelint-hd` | nodelint on all sky130_fd_sc_hd cells (second input) against hd's own template; findings per rule in reports/hd_findings.md | 6 min wall on 2 cores at load 25 (UNMET hd-lint-speed) |
-| `make arrays` | the 4x4 arrays of the array cells, DRC + LVS (part of `make`) | 20 s per array, the three side by side |
-| `make block` | block/rowtest: OpenROAD P&R of every row cell (router tech LEF with the rule table's margins), merged GDS DRC/LVS, STA at tt/ss, nodelint --block (zero findings: a gate; part of `make`) | 184 s wall (make test at -j6) |
-| `make macro` / `make macro-ci` | block/rf32x16: the 32x16 latch-array macro (full size) / the reduced 8x4 macro run in CI; report in block/rf32x16/report.md | macro-ci 228 s wall (make test at -j6); the full macro much longer |
-| `make macro-spice` / `make macro-hd` | the full macro at transistor level (ngspice tt/ss, its Liberty) / the same array from sky130_fd_sc_hd cells for comparison | not measured in this session |
-| `make domino`, `make char-array` | the domino and array measurements (reports in char/reports/) | char-array about 2 min; domino not measured in this session |
-| `make views`, `make datasheets` | Liberty per cell and corner at the signoff corners of char/corners.tcl (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; ss_n40C_1v60, ff_100C_1v95, tt_100C_1v80 defined there, not characterized yet; cells/<c>/<c>_<corner>.lib, lib/nodelint_<corner>.lib), lib/nodelint.v, datasheets/<c>.md, reports/compare_hd.md (part of `make`; one ngspice session per cell and corner under make -jN, each table point a circuit of its own, a cell re-simulated only when its netlist, spec, the characterizer or its corner changed; how: reports/char_notes.md) | every cell at three corners from nothing: 62 min wall on 8 cores (make -j8, with other jobs beside it); tt alone about 20 min; compare_hd 4-7 min; datasheets 3 min |
-| `make bench` | nodelint (on 2 cores: `taskset -c 0,1`) and characterization timings: every corner of every cell from nothing on 2 and 8 cores, and the CPU of the last make check's characterization gates (build/bench/char.md) | not run in this session (it characterizes every corner from nothing on 2 and on 8 cores) |
-| `make platform` | the ORFS platform `platform/nodelint/`: its tech LEF (rule table's margins) and `platform.mk` (site, tap/fill/tie/buffer cells, dont_use) read off tech/ and lib/ into build/platform/nodelint/, then checked against tech/ (`platform/nodelint/check.tcl`) | under 10 s |
-| `make gcd` | ORFS's gcd (`$FLOW_HOME/designs/src/gcd`) through `$FLOW_HOME`'s Makefile on our platform (design config block/gcd/config.mk): synthesis to merged GDS, Magic drc(full) + KLayout DRC, netgen LVS with the hand CDLs, STA at tt/ss with the routed parasitics; build/gcd/nodelint/gcd/result.txt (part of `make check`: the CI design) | 487 s wall with NL_JOBS=2 (ORFS 286 s, merged-GDS DRC 198 s, LVS 1 s) |
-| `make gcd-step` / `make gcd-hd` | the same for gcd_step (block/gcd/gcd_step.v, a combinational gcd step: the bring-up design before the library had a flip-flop) / gcd through the same ORFS on sky130hd | gcd-step 184 s (make test at -j6); gcd-hd 460 s with one core |
-| `make blocks-report` | reports/blocks.md: both libraries through the same ORFS (the runs of make gcd and gcd-hd), shortest period at which the routed block closes at tt and ss (bisection in STA), power at a common clock, leakage, area, route DRC; `make gcd-bench` (in `make bench`): the CI gate's wall time on 2 cores | under 10 s after the four runs it reads |
+| `make nodelint` | nodelint on every cell: build/<cell>/<cell>.nodelint.json, build/nodelint/summary.md (part of `make`) | yes |
+| `make nodelint-hd` | nodelint on all sky130_fd_sc_hd cells (second input) against hd's own template; findings per rule in reports/hd_findings.md | no (UNMET hd-lint-speed) |
+| `make arrays` | the 4x4 arrays of the array cells, DRC + LVS (part of `make`) | yes |
+| `make block` | block/rowtest: OpenROAD P&R of every row cell (router tech LEF with the rule table's margins), merged GDS DRC/LVS, STA at tt/ss, nodelint --block (zero findings: a gate; part of `make`) | yes |
+| `make macro` / `make macro-ci` | block/rf32x16: the 32x16 latch-array macro (full size; copies its abstract LEF to block/rf32x16/views/) / the reduced 8x4 macro run in CI; report in block/rf32x16/report.md | macro-ci only |
+| `make macro-spice` / `make macro-hd` | the full macro at transistor level (ngspice tt/ss, its Liberty into block/rf32x16/views/) / the same array from sky130_fd_sc_hd cells for comparison | no |
+| `make domino`, `make char-array` | the domino and array measurements (reports in char/reports/) | char-array and the domino quick bench of every corner |
+| `make views`, `make datasheets` | Liberty per cell and corner at the signoff corners of char/corners.tcl (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; ss_n40C_1v60, ff_100C_1v95, tt_100C_1v80 defined there, not characterized yet; cells/<c>/<c>_<corner>.lib, lib/nodelint_<corner>.lib), lib/nodelint.v, datasheets/<c>.md, reports/compare_hd.md (part of `make`; one ngspice session per cell and corner under make -jN, each table point a circuit of its own, a cell re-simulated only when its netlist, spec, the characterizer or its corner changed; how: reports/char_notes.md) | regenerated into build/ and compared, never written |
+| `make bench` | nodelint (on 2 cores: `taskset -c 0,1`) and characterization timings: every corner of every cell from nothing on 2 and 8 cores, and the CPU of the last make check's characterization gates (build/bench/char.md) | no |
+| `make platform` | the ORFS platform `platform/nodelint/`: its tech LEF (rule table's margins) and `platform.mk` (site, tap/fill/tie/buffer cells, dont_use) read off tech/ and lib/ into build/platform/nodelint/, then checked against tech/ (`platform/nodelint/check.tcl`) | yes |
+| `make gcd` | ORFS's gcd (`$FLOW_HOME/designs/src/gcd`) through `$FLOW_HOME`'s Makefile on our platform (design config block/gcd/config.mk): synthesis to merged GDS, Magic drc(full) + KLayout DRC, netgen LVS with the hand CDLs, STA at tt/ss with the routed parasitics; build/gcd/nodelint/gcd/result.txt (the CI design) | yes |
+| `make gcd-step` / `make gcd-hd` | the same for gcd_step (block/gcd/gcd_step.v, a combinational gcd step: the bring-up design before the library had a flip-flop) / gcd through the same ORFS on sky130hd | no |
+| `make blocks-report` | reports/blocks.md: both libraries through the same ORFS (the runs of make gcd and gcd-hd), shortest period at which the routed block closes at tt and ss (bisection in STA), power at a common clock, leakage, area, route DRC; `make gcd-bench` (in `make bench`): the CI gate's wall time on 2 cores | no (its gcd column: tests/reports.test.tcl) |
 
 Usage of the kit itself: `nodelint/nodelint [--template NAME|FILE] [--lef FILE] [--tap CELL] LAYOUT [CELL]`
 (a .mag or .gds), `nodelint/nodelint --lib` (all our cells),
@@ -500,11 +533,10 @@ purpose only, and a router wire ending inside a pin was then a met3 stub below m
 area for the kit's deck; on drawing only, Magic made no ports of them and LVS failed pin
 matching).
 
-ORFS's gcd through the platform (`make gcd`, the CI design; reports/blocks.md beside
-sky130hd through the same ORFS): routed with 0 violations, Magic 0 / KLayout 0 on the
-merged GDS, LVS match; shortest closing period 2.76 ns at tt against 3.88 ns (0.71x) and
-4.06 against 7.71 ns at ss; cell area 10,002 against 4,359 um2 (2.29x, UNMET gcd-area);
-synthesis maps its enable flip-flops onto dfxtp_1 and a mux2_1.
+ORFS's gcd through the platform (`make gcd`, the CI design): routed, Magic and KLayout on the
+merged GDS, LVS, STA at tt and ss; reports/blocks.md puts it beside sky130hd through the same
+ORFS (shortest closing period, area, power; UNMET gcd-area). Synthesis maps its enable
+flip-flops onto dfxtp_1 and a mux2_1.
 
 ## Tools used where they lie
 

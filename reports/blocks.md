@@ -1,5 +1,7 @@
 # Blocks through ORFS: our library against sky130_fd_sc_hd
 
+> Partly re-measured by CI: the nodelint column of the gcd section (make gcd, the CI design; tests/reports.test.tcl); the sky130_fd_sc_hd column and the gcd_step section are not re-measured by CI (three more ORFS runs) (flow/reports.tcl).
+
 Written by `make blocks-report` (block/gcd/report.tcl) from the runs of `make gcd` and
 `make gcd-hd` (block/gcd/flow.tcl). Each design goes through the same ORFS (`$FLOW_HOME/Makefile`,
 design config block/gcd/config.mk, the settings of ORFS's own sky130hd gcd config but flat) on

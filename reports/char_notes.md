@@ -1,5 +1,7 @@
 # Characterization notes (issue 6)
 
+> Not re-measured by CI: how the characterization works; its timings are of single runs on a loaded machine (flow/reports.tcl).
+
 How the Liberty, Verilog and datasheets are made, what the numbers mean, and
 what is not modelled yet. Code: `char/` (characterizer `char/char.tcl`, one
 spec per cell in `char/specs/`), make targets in `mk/char.mk`, gates in
@@ -15,11 +17,9 @@ spec per cell in `char/specs/`), make targets in `mk/char.mk`, gates in
   input charge). Every table point, leakage state and pin-capacitance point is
   its own instance with its own supply source. A point in its own circuit has
   its own time steps, so a point re-simulated alone (`char/verify.tcl
-  points`, the gate of the corners make check does not regenerate) is the
-  same simulation and gives the committed value to the printed digit; when a
+  points`, `char/states.tcl`) is the same simulation as in the full run; when a
   cell's points shared one circuit the two runs differed by up to 18 % at the
-  slowest slew (dor4_1 at ff), and the shared steps made the run slower
-  (xor2_1 tt 57 -> 36 s, dor4_1 111 -> 12 s on one core).
+  slowest slew (dor4_1 at ff), and the shared steps made the run slower.
 - Why this shape (measured on this machine): one `alter`+`tran` per point
   costs ~0.2 s of set-up each; ngspice `meas` took ~50 ms per statement (longer
   than the simulation); one circuit for the whole library makes every instance
@@ -35,15 +35,20 @@ spec per cell in `char/specs/`), make targets in `mk/char.mk`, gates in
   with another device (the kit's special_nfet in the hd latch of the
   comparison) gets the full section. A session's circuits go in decks of at
   most 24, one ngspice process each (a process slowed with every circuit it
-  had sourced: a point of 0.3 s took 7-9 s as the 150th).
+  had sourced: a point of 0.3 s took 7-9 s as the 150th); a circuit that
+  loads the kit's whole model library (a kit cell of the comparison with a
+  device outside the FET families: its flip-flops, latch, diode) gets a deck
+  of its own, as each further load of that library in one process is slower
+  than the last (char/compare.tcl's deck of eleven such circuits ran past
+  ten minutes).
 - Threads: every run's `.spiceinit` (flow/spiceinit.tcl) is the kit's spinit
   with `set num_threads=1`. ngspice starts 2 OpenMP threads unless told (it
   does not read OMP_NUM_THREADS); with two sessions on two cores the threads
   spun on one core waiting for each other and a point of 0.3 s took 6 s.
-  Results are byte-identical with one thread. ngspice is not bit-for-bit
-  repeatable run to run (two CI runs of one commit gave aoi22_1's A2
-  capacitance at tt as 0.0047894 and 0.0047893): the figures are stable to the
-  fifth significant digit within one unit, and the gates compare to that.
+  Results are byte-identical with one thread, run to run, on one deck. The
+  last-digit differences two CI runs of one commit showed (aoi22_1's A2
+  capacitance at tt 0.0047894 / 0.0047893) came from the extraction, not from
+  ngspice: below, "How close a regeneration is".
 - Solver KLU, `trtol=1 reltol=1e-4`, 100 ps largest step: within 2 % of a
   2 ps-step run on every delay and transition of inv_1 and buf_16 (the
   default tolerances were up to 50 % off on fast output edges).
@@ -69,8 +74,22 @@ spec per cell in `char/specs/`), make targets in `mk/char.mk`, gates in
   the table centre (0.1225 ns, middle load), over VDD; rise and fall
   separately (Miller effect included).
 - Arcs declared `-like PIN` (the wide-OR and mux inputs after the first) take
-  the tables of PIN's arc; `make test` re-simulates five points of every such
-  arc at ss and ff (char/verify.tcl points) and holds the copy to 2 %.
+  the tables of PIN's arc; `make test` re-simulates the centre and a share of
+  the four corners of every such arc's tables at every corner (char/verify.tcl
+  points) and holds the copy to 5 % (delay) and 8 % (transition, internal
+  energy), plus 1 ps / 0.1 fJ.
+- States of a timing group. A timing group without `when` is applied by STA
+  in every state of the other inputs in which its related pin switches the
+  output with its sense; `char::arc_states` lists them from the output's
+  function (oai21_1 B1->Y: A1 A2 = 10, 01, 11; mux2_1 A1->X: A0 = 0, 1). Each
+  state is its own set of table points; the table holds the slowest delay and
+  transition of the states entry by entry, and the mean of their internal
+  energies (pin capacitance and the comparison's total energy: the spec's
+  own first state). Before, only the spec's state was measured and STA was
+  told oai21_1's B1->Y fall in the state A1=0 A2=1 a fifth faster than it is.
+  `char/states.tcl` re-simulates every state of every such arc at three table
+  points ({0 0}, {3 3}, {6 6}) and fails a table entry faster than a state or
+  not the slowest state.
 
 ## How the domino cells are modelled for OpenSTA
 
@@ -247,32 +266,63 @@ not made yet. The macro Liberty
   char/corners.tcl changes, so a new corner simulates that corner only) and
   the Liberty written from its results (rerun alone when char/liberty.tcl or
   the cell's LEF changed). A second `make views` does nothing.
-- `make check` (so `make test`) regenerates the first corner (tt) into
-  build/char/check/tt_025C_1v80/ with the sequential searches left out: a
-  cell with setup_hold, recovery_removal or min_pulse words is run apart
+- `make check` (so `make test`) regenerates every corner into
+  build/char/check/<corner>/ with the sequential searches left out: a cell
+  with setup_hold, recovery_removal or min_pulse words is run apart
   (`char/run.tcl -check`); its Liberty has none of those groups and its
-  results say so (`seq_left_out`); every other cell's file is make views' own
-  (build/char/tt_025C_1v80/). tests/char.test.tcl compares it with the
-  committed files (`char/verify.tcl -noseq full`: every word and number
-  equal, the groups char/seq.tcl writes for the spec's words left out of
-  both sides, `char::lib_drop_seq`); char/seqcheck.tcl -points all
-  re-simulates every value of those groups at tt instead (above). Leaving
-  the groups out rather than copying them back from the committed file: no
-  check-mode result ever holds a sequential figure, so none can be written
-  back into cells/; make views reads only build/char/<corner>/ and
-  `char/writelib.tcl` (and `char/run.tcl -results`) refuses check-mode
-  results without -check (a test).
-  Damage tests: dfxtp_1's committed tt clock-to-Q delay 1 % off fails the
-  comparison (its setup table halved does not: that is seqcheck's), lat_we_1's
-  setup corner (driver ramp 0.6507, WE ramp 0.01 ns) 30 ps optimistic and its
-  row's index_1 30 % off fail seqcheck at that point, the centre 100 ps
-  optimistic fails it at the centre, min_pulse_width halved / doubled fails it.
-  At each of the other corners the points gate
-  re-simulates the centre of every table and its share of the four table
-  corners (dealt round-robin over those corners, so together they check all
-  four; char/verify.tcl gate_points),
-  every leakage state, the mean leakage and every pin capacitance (5 %;
-  transition and internal energy 8 %). One arc of every cell is re-simulated
-  in a deck of its own at every corner (10 %); the Verilog-vs-SPICE vectors run
-  at tt and ss; then the KLayout XOR against the kit and the damaged copies.
+  results say so (`seq_left_out`); every other cell's file is make views'
+  own (build/char/<corner>/). tests/char.test.tcl compares each corner with
+  the committed files (`char/verify.tcl -noseq full`: every word equal, every
+  measured figure within char::same_value, below; the groups char/seq.tcl
+  writes for the spec's words left out of both sides, `char::lib_drop_seq`),
+  and char/seqcheck.tcl -points all re-simulates every value of those groups
+  at every corner. Leaving the groups out rather than copying them back from
+  the committed file: no check-mode result ever holds a sequential figure, so
+  none can be written back into cells/; make views reads only
+  build/char/<corner>/ and `char/writelib.tcl` (and `char/run.tcl -results`)
+  refuses check-mode results without -check (a test).
+- The other characterization gates of make check, every corner: the -like
+  arcs re-simulated on their own (char/verify.tcl points), every state of the
+  timing groups without `when` (char/states.tcl), one arc a cell in a deck of
+  its own (char/resim.tcl: 10 %, at the table centre and far corner, the
+  slowest state), the Verilog-vs-SPICE vectors at tt and ss, the Liberty's
+  own logic of the sequential cells at tt, the clock cells' balance at tt;
+  then the KLayout XOR against the kit and the damaged copies. Each gate's
+  tests put a damaged input just past its limit on each side (fail) and one
+  just inside (pass), with the limit typed as stated, not read from the gate.
 
+## How close a regeneration is
+
+A regeneration is held to the committed file within **1 % of the larger
+figure plus a floor** per kind: 0.1 ps, 0.001 fJ, 0.01 fF, 0.001 nW
+(`char::same_value`, char/libcmp.tcl, the one place). Words, indices, limits
+and conditions must be equal.
+
+- Extraction. Magic's hash tables are keyed by addresses; with address
+  randomization the same GDS extracted lat_we_1 with C43 0.14011f in some runs
+  and 0.14012f in others (aoi22_1 and aoi22h_1 likewise), and the tt
+  regeneration of lat_we_1 from the second moved ten figures (up to 0.33 %,
+  fall_transition 38.65 / 38.78 ps). Every Magic run of the flow now has
+  randomization off (`setarch -R`, flow/util.tcl `magic_cmd`, the Makefile's
+  MAGIC): five extractions of all 77 cells, two of them in folders of other
+  depths with another environment, gave byte-identical netlists, the same as
+  make's. ngspice on one deck with one thread gives the same bytes run to run.
+  So on this machine a regeneration is the committed file.
+- What is left is the simulation's answer to a netlist that differs in its
+  last printed digits (a machine whose extraction rounds one capacitor the
+  other way). Measured at tt with this characterizer: NUDGE_LINE
+- So the tolerance covers a one-capacitor difference several times over and
+  still fails a clock-to-Q delay 1.5 % off, a delay halved, a sense flipped
+  (tests/char.test.tcl, with the limit cases just past and just inside it).
+
+## Timings
+
+Single runs on this machine with other jobs beside them (not re-measured by
+CI; `make bench` measures on 2 and 8 cores):
+
+- `make views` from nothing, every cell at three corners, with the states of
+  every default arc: about a quarter of an hour at make -j5 beside other jobs;
+  reports/compare_hd.md (char/compare.tcl) several minutes on one core.
+- One domino bench corner (`char/domino/run.tcl bench tt`): one ngspice
+  session of every layout variant, a few minutes on one core; the quick bench
+  of dor4_1 as built, under a minute.

@@ -1,5 +1,7 @@
 # nodelint: hd (437 cells)
 
+> Not re-measured by CI: nodelint on every sky130_fd_sc_hd cell (UNMET hd-lint-speed) (flow/reports.tcl).
+
 Input: `sky130_fd_sc_hd.gds` + `sky130_fd_sc_hd.lef`, 437 cells matching sky130_fd_sc_hd__*; rule numbers from tech/rules.tcl (kit values read from Magic's sky130A ruleset); template sky130_fd_sc_hd (tech/templates/sky130_fd_sc_hd.tcl).
 Command: `nodelint/nodelint -q --gds $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds --lef $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef --tap sky130_fd_sc_hd__tapvpwrvgnd_1 --template sky130_fd_sc_hd --cells sky130_fd_sc_hd__* --name hd`.
 Abutment: each cell with itself in all orientations (C~ | C~ as its mirror image C | C) between sky130_fd_sc_hd__tapvpwrvgnd_1 cells, rows mirrored (Magic drc(full) + KLayout sky130A_mr.drc).

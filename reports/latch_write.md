@@ -1,5 +1,7 @@
 # lat_we_1 and cam_bit_1: writing with the library's own drivers (issue 12)
 
+> Not re-measured by CI: notes of the write bench runs and of schematics that were not drawn; the write fault itself is re-simulated by tests/views.test.tcl (case c-latch-driver) (flow/reports.tcl).
+
 Bench: `tclsh char/latch_write.tcl CELL OUTDIR CORNER` (char/seq.tcl's `min_pulse`
 search), or `-width NS` for one write of each value. The cell is the Magic-extracted
 netlist (R and C); D is driven by the spec's `driver` cell, WE by `buf_4`, both

@@ -1,5 +1,7 @@
 # rf32x16: 32-word x 16-bit latch-array register file (issue 8)
 
+> Not re-measured by CI: the full 32x16 macro, its kit-built twin and its transistor-level benches take longer than CI's hour; CI builds the 8x4 (make macro-ci) (flow/reports.tcl).
+
 One write port, one read port, one clock. CLK low precharges, CLK high
 accesses. Built by `make macro` (layout, checks, gate-level simulation) and
 `make macro-spice` (transistor level, Liberty); the 8x4 reduced macro runs

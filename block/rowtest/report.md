@@ -1,9 +1,8 @@
 # rowtest: a placed and routed block of every row cell
 
-`make block` (mk/block.mk, driver `block/rowtest/flow.tcl all`). All figures below
-were measured on this machine (8 cores shared with other jobs, load average near 8; OpenROAD 26Q2, KLayout 0.30.8,
-magic 8.3.629, netgen 1.5.321, OpenSTA 3.1.0) from `build/block/rowtest/result.txt`
-and the logs beside it.
+> Not re-measured by CI: a description of the block and its flow, with no figure of a run; make block's figures are gated by tests/block.test.tcl (flow/reports.tcl).
+
+`make block` (mk/block.mk, driver `block/rowtest/flow.tcl all`).
 
 ## What it is
 
@@ -37,53 +36,13 @@ and the logs beside it.
   netlist, the SPEF, `rowtest.sdc` (virtual clock 2.0 ns, 0.2 ns in/out delay,
   0.1 ns input slew, 20 fF on outputs).
 
-## Results (make block with the committed Liberty)
+## Results
 
-Re-measured with the low-leakage flavours (issue 14: one instance each of the 24 new
-`<function>h_<drive>` cells on outputs lp, fed from the lanes' inv_2/inv_4 outputs), `make
-block` on a host at load 21-25: 861 instances, 64 masters, detailed route 0 violations,
-Magic drc(full) 0, KLayout 0, LVS match, nodelint --block 0 findings; STA tt WNS +0.410 ns,
-ss WNS -0.042 ns (TNS -0.105: the svt lane in[3] > inv_1 > inv_2 > xor2_1 > xnor2_1 > mux2_1 >
-buf_1 > buf_2 > s[3], whose inv_2 output now also drives three low-leakage gates); 442 s
-(detailed route 171, Magic drc + extraction 126, nodelint 106). The tables below are from
-earlier runs.
-
-| item | value |
-|---|---|
-| die / core | 74.10 x 67.78 um / 63.02 x 54.40 um (10 rows of 5.44 um) |
-| cell area | 1438.9 um2 logic + decap; 3428.3 um2 with taps and fill (core full) |
-| instances | 370: inv_1 17, inv_2 16, inv_4 16, inv_8 8, buf_4 9, buf_8 8, buf_16 8, invh_1 8, invh_4 8, bufh_4 8, tiehi 1, tielo 1, decap_4 8, tap 24, fill_4 151, fill_2 40, fill_1 39 |
-| routed signal wire length | 1703 um (router's table: met1 654, met2 1027, met3 23); 374 vias |
-| detailed-route violations | 0 (`detailed_route_num_drvs`; route_drc.rpt empty) |
-| pin access | 142 pins, 26 unique instance patterns, no DRT-0073/0074 |
-| Magic drc(full), top cell | 0 |
-| KLayout sky130A_mr feol/beol/offgrid | 0 |
-| netgen LVS | Circuits match uniquely (every leaf cell matched against its hand CDL; tap/fill flattened, no devices) |
-| STA tt_025C_1v80 | WNS +0.925 ns, TNS 0, worst hold +0.783 ns, 32 timed endpoints, 0 unannotated nets |
-| STA ss_100C_1v60 | WNS +0.703 ns, TNS 0, worst hold +0.911 ns, 32 endpoints, 0 unannotated |
-| nodelint --block (merged GDS) | 0 findings: 17 cell masters, 105 distinct neighbour pairs, the routing shapes (a gate) |
-
-From the run before the router kept the table's margins (kit tech LEF, WNS +0.920 ns; the
-path report below was not re-run): worst tt path, stage delays (ns): inv_1 0.104, inv_2 0.066, inv_4 0.065, inv_8 0.033,
-buf_4 0.113, buf_8 0.115, buf_16 0.117, inv_4 0.062; arrival 0.880 ns.
-Worst tt path through the hvt branch (OpenSTA `report_checks -to [get_ports h*]` on the same
-netlist, SPEF and Liberty): in[0] -> h[0], inv_1 0.094, inv_2 0.065, invh_1 0.105,
-invh_4 0.037, bufh_4 0.136; arrival 0.639 ns, slack +1.161 ns.
-
-## Time per step (wall, this machine)
-
-| step | s |
-|---|---|
-| OpenROAD total (read, floorplan, tapcell, PDN, place, GRT, fill, RCX, write: each < 0.2) | 11.0 |
-| of which detailed routing | 10.3 |
-| KLayout merge (def2stream) | 3.6 |
-| Magic drc(full) + extraction | 20.4 |
-| KLayout sky130A_mr (feol, beol, offgrid) | 8.8 |
-| netgen LVS | 0.2 |
-| OpenSTA tt / ss | 0.18 / 0.16 |
-| nodelint --block (of which the neighbour-pair composite 52) | 55 |
-| **make block** | **99** |
-| tests/block.test.tcl (damaged GDS re-checked by both decks: most of it) | 33 |
+`make block` writes the block's figures into `build/block/rowtest/result.txt` (route
+violations, Magic and KLayout DRC, LVS, STA at tt and ss, nodelint --block, die, area,
+instances, wire length) and tests/block.test.tcl gates them (route 0, DRC 0 / 0, LVS match,
+timed at both corners with every net annotated, nodelint 0 findings). This page describes
+the block and its flow; it quotes none of those figures, which change with every cell.
 
 ## nodelint on the block
 
@@ -95,13 +54,10 @@ in a normal row, a mirrored row and a normal row again (Magic drc(full) + KLayou
 top's own shapes (router wires and vias, the power grid) are checked against the rule
 table's widths and spaces, kit + margin, among themselves and against the cells' shapes.
 0 findings. Before the router took the table's margins (the kit tech LEF, routing at the
-kit minimum) nodelint's margin findings on this block were met1 width 182, met1 space 212
-and li1 space 52; tests/block.test.tcl puts a met1 wire 0.15 um from a routed wire (legal
-for the kit, below the margin) and nodelint --block flags it.
+kit minimum) nodelint found met1 width, met1 space and li1 space below the margins on
+this block; tests/block.test.tcl puts a met1 wire just under the margin from a routed wire
+(legal for the kit) and nodelint --block flags it.
 
 ## Not done / limits
 
-- No Yosys synthesis (the structural netlist was allowed); the block has no
-  sequential cells (the library's row cells have none), so STA times
-  input-to-output paths against a virtual clock.
-- Routing used only met1/met2: the block is small (116 logic cells).
+- No Yosys synthesis (the structural netlist was allowed).

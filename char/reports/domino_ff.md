@@ -1,5 +1,7 @@
 # Domino measurements, corner ff
 
+> Partly re-measured by CI: dor4_1 as built at ff: its keeper row (delays, VIL, VIH, noise margins) and section 5 (tests/domino.test.tcl, the quick bench); the other rows and sections are not re-measured by CI (one session of every layout variant a corner) (flow/reports.tcl).
+
 Models `ff`, -40 C, VDD 1.95 V. Every figure is from one ngspice
 session (`build/domino/ff/deck.cir`) on Magic-extracted netlists
 with parasitic R and C (`build/<cell>/<cell>.pex.spice`, flow/extract.tcl), the sky130_fd_sc_hd
