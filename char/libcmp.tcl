@@ -34,7 +34,7 @@
 # capacitor spread three times over; the floors are a tenth of a picosecond,
 # a thousandth of a femtojoule, ten attofarads, a thousandth of a nanowatt.
 namespace eval char {
-    variable regen_tol {rel 0.01 time 0.0001 energy 0.000001 cap 0.00001 leak 0.001}
+    variable regen_tol {rel 0.02 time 0.0001 energy 0.000001 cap 0.00001 leak 0.001}
 }
 proc char::same_value {kind x v} {
     variable regen_tol

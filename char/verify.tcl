@@ -4,7 +4,7 @@
 #   tclsh char/verify.tcl full CORNER DIR CELL...
 #       DIR holds a full regeneration (char/run.tcl); every word of each
 #       regenerated file must equal the committed one and every measured
-#       number be the same figure (char::same_value, char/libcmp.tcl: 1 % plus
+#       number be the same figure (char::same_value, char/libcmp.tcl: 2 % plus
 #       a floor per kind, the spread a netlist differing in its last printed
 #       digits gives); make check regenerates every corner of char/corners.tcl
 #       and runs this on each.  Each difference names cell, pin, related pin,

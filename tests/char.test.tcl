@@ -242,10 +242,10 @@ proc lib_map_attr {text pin attr cmd} {
 }
 
 # The stated tolerance of the regeneration gates (README, "Characterization
-# gates"; char/libcmp.tcl char::regen_tol): 1 % of the larger figure plus a
+# gates"; char/libcmp.tcl char::regen_tol): 2 % of the larger figure plus a
 # floor per kind.  The limit tests below build their damaged figures from
 # these stated numbers, not from the variable, so a loosened gate fails them.
-set STATED_TOL {rel 0.01 time 0.0001 energy 0.000001 cap 0.00001 leak 0.001}
+set STATED_TOL {rel 0.02 time 0.0001 energy 0.000001 cap 0.00001 leak 0.001}
 # factors that put V just past (q = 1.25) or just inside (q = 0.75) a limit
 # of rel * max(|x|,|v|) + floor, upward (up 1) or downward (up 0)
 proc limit_factor {v rel floor q up} {
@@ -269,7 +269,7 @@ proc regen_verdict {k c tag cmd} {
     return [run tclsh $::root/char/verify.tcl -noseq -ref $::root/build/char/dmg_regen/$tag/%c_%k.lib full $k $d $c]
 }
 foreach k $CHAR_CORNERS {
-    test "char: committed $k Liberty equals make check's regeneration of every cell (every word; every figure within 1 % + floors: char::same_value; sequential groups left out)" [list apply {{k} {
+    test "char: committed $k Liberty equals make check's regeneration of every cell (every word; every figure within 2 % + floors: char::same_value; sequential groups left out)" [list apply {{k} {
         set d $::root/build/char/check/$k
         expect {[file exists $d/stamp]} "$d/stamp missing: make check did not characterize $k"
         lassign [run tclsh $::root/char/verify.tcl -noseq full $k $d {*}$::char_cells] code out
@@ -305,7 +305,7 @@ test "damage: at every corner one entry of each kind of table, a function, a sen
 proc lib_map_entry_ {pin rel tbl r c cmd t} { lib_map_entry $t $pin $rel $tbl $r $c $cmd }
 proc string_map_ {a b t} { string map [list $a $b] $t }
 proc regsub_ {re sub t} { regsub $re $t $sub }
-test "limits: the regeneration comparison fails a delay, a transition, an energy, a capacitance and a leakage just past the stated 1 % + floor on either side, and passes them just inside" {
+test "limits: the regeneration comparison fails a delay, a transition, an energy, a capacitance and a leakage just past the stated 2 % + floor on either side, and passes them just inside" {
     set k tt_025C_1v80
     set t [readfile $::root/build/char/check/$k/inv_1.lib]
     set cases {}
@@ -338,7 +338,7 @@ test "limits: a run over three cells with one figure of one cell past the limit 
     set d $::root/build/char/check/$k
     set dd $::root/build/char/dmg_regen/one_of_three
     foreach c {inv_1 inv_2 nand2_1} { writefile $dd/${c}_$k.lib [readfile $d/$c.lib] }
-    writefile $dd/inv_2_$k.lib [lib_map_entry [readfile $d/inv_2.lib] Y A cell_fall 3 3 {times 1.02}]
+    writefile $dd/inv_2_$k.lib [lib_map_entry [readfile $d/inv_2.lib] Y A cell_fall 3 3 {times 1.04}]
     lassign [run tclsh $::root/char/verify.tcl -noseq -ref $dd/%c_%k.lib full $k $d inv_1 inv_2 nand2_1] code out
     set lines [lmap l [split $out \n] {expr {[regexp {^  } $l] ? $l : [continue]}}]
     expect {$code == 1 && [llength $lines] == 1 && [regexp {inv_2 pin Y timing A->Y cell_fall \[3,3\]} [lindex $lines 0]]} "exit $code: $out"
@@ -364,9 +364,9 @@ proc scale_first_value {key f t} {
     set x [string range $t {*}$r]
     return [string replace $t {*}$r [char::fmt [expr {$x*$f}]]]
 }
-test "damage: make check's comparison flags a flip-flop's clock-to-Q delay changed by 1.5 %, and leaves its setup table to char/seqcheck.tcl" {
-    lassign [noseq_verdict cell_rise {scale_first_value "cell_rise (" 1.015}] code out
-    expect {$code == 1 && [regexp {dfxtp_1 pin Q timing CK->Q cell_rise} $out]} "a CK->Q cell_rise 1.5 % off was not flagged: $out"
+test "damage: make check's comparison flags a flip-flop's clock-to-Q delay changed by 2.5 %, and leaves its setup table to char/seqcheck.tcl" {
+    lassign [noseq_verdict cell_rise {scale_first_value "cell_rise (" 1.025}] code out
+    expect {$code == 1 && [regexp {dfxtp_1 pin Q timing CK->Q cell_rise} $out]} "a CK->Q cell_rise 2.5 % off was not flagged: $out"
     set t [readfile $::root/cells/dfxtp_1/dfxtp_1_tt_025C_1v80.lib]
     set bad [scale_first_value "timing_type : setup_rising;" 0.5 $t]
     expect {$bad ne $t} "no setup_rising table in the committed dfxtp_1"

@@ -9,7 +9,7 @@ namespace eval rdm {
     # design values (not measurements): each must keep its words around it
     variable stated {
         "0.1 ps" "0.001 fJ" "0.01 fF" "0.001 nW" "10 ps" "0.1225 ns" "8.66 fF" "2 ns"
-        "1 %" "10 %" "5 %" "8 %" "4x"
+        "2 %" "10 %" "5 %" "8 %" "4x"
     }
 }
 # the figures with a unit of measure in a text: list of {line figure}

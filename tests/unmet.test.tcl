@@ -100,8 +100,8 @@ test "unmet: every figure of a row's measured column is a figure of a report the
 test "damage: an UNMET row quoting a figure its report does not hold is flagged" {
     set rows [unmet_rows [readfile $root/UNMET.md]]
     set f [dict get $rows dor4-centre]
-    lset f 3 "[lindex $f 3] 0.27"
+    lset f 3 "[lindex $f 3] 51.23"
     dict set rows dor4-centre $f
     set bad [unmet_quote_problems $rows]
-    expect {[llength $bad] == 1 && [string match "dor4-centre: 0.27 *" [lindex $bad 0]]} "got: $bad"
+    expect {[llength $bad] == 1 && [string match "dor4-centre: 51.23 *" [lindex $bad 0]]} "got: $bad"
 }

@@ -23,26 +23,26 @@ shown to fail on a damaged input just past its limit and to pass one just inside
   of `char/corners.tcl` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95) into
   `build/char/check/<corner>/` and `char/verify.tcl full` compares each committed
   per-cell file with it: every word equal (attributes, senses, functions, limits,
-  indices), every measured figure within **1 % plus a floor** (0.1 ps, 0.001 fJ,
+  indices), every measured figure within **2 % plus a floor** (0.1 ps, 0.001 fJ,
   0.01 fF, 0.001 nW; `char::same_value`, char/libcmp.tcl), each difference named by
   cell, pin, related pin, table and [row,column]. The sequential searches
   (setup/hold, recovery/removal, min_pulse_width) are left out of that run and
   re-simulated at every table point of every corner by `char/seqcheck.tcl`.
-- **Why 1 %.** Magic runs with address randomization off (`setarch -R`,
+- **Why 2 %.** Magic runs with address randomization off (`setarch -R`,
   flow/util.tcl `magic_cmd`): its hash tables are keyed by addresses, and with
   randomization the same GDS extracted lat_we_1 with one capacitor 0.14011f or
   0.14012f in different runs. ngspice on one deck, one thread, gives the same bytes
   run to run, so a regeneration on the same machine is the committed file. The
   tolerance covers what is left, the simulation's answer to a netlist that differs
-  in its last printed digits: measured on 8 cells x 4 netlists with one capacitor
-  moved by one unit of its fifth digit, and on every cell with every capacitor moved
-  so (reports/char_notes.md, "How close a regeneration is").
+  in its last printed digits: measured on 110 netlists of 55 cells with one capacitor
+  moved by one unit of its fifth digit, and on cells with every capacitor moved so
+  (reports/char_notes.md, "How close a regeneration is").
 - **Timing groups without `when`** cover every state of the other inputs in which
   the related pin switches the output with the group's sense (`char::arc_states`):
   the characterizer measures each such state and writes the slowest delay and
   transition entry by entry (internal energy: their mean); `char/states.tcl`
   re-simulates every state of every such arc at three table points at every corner
-  and fails a table faster than a state, or not the slowest state (1 % as above).
+  and fails a table faster than a state, or not the slowest state (2 % as above).
 - **One arc a cell re-simulated within 10 %** (`char/resim.tcl`, every corner): the
   first arc, both edges, at the table centre and its far corner, every state it
   covers, in a deck of its own with a 10 ps step; compared with the table's own

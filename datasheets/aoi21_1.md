@@ -33,8 +33,8 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 | A1->Y combinational | fall | 107.9 | 153.3 | 81.4 | -15.7 | -11.8 |
 | A2->Y combinational | rise | 136.0 | 165.5 | 131.7 | 35.8 | 28.7 |
 | A2->Y combinational | fall | 108.8 | 159.5 | 78.7 | -15.6 | -11.8 |
-| B1->Y combinational | rise | 160.1 | 200.0 | 130.6 | 41.9 | 33.1 |
-| B1->Y combinational | fall | 99.5 | 132.2 | 72.5 | -9.0 | -5.8 |
+| B1->Y combinational | rise | 160.1 | 200.0 | 130.6 | 40.1 | 32.1 |
+| B1->Y combinational | fall | 106.8 | 143.8 | 72.5 | -8.3 | -5.3 |
 
 | corner | leakage nW (mean over the input states, .op) | A1->Y rise / fall ps (table centre) |
 |---|---|---|

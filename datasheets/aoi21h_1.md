@@ -33,8 +33,8 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 | A1->Y combinational | fall | 115.7 | 164.5 | 88.2 | -11.6 | -8.5 |
 | A2->Y combinational | rise | 234.5 | 317.3 | 200.1 | 36.0 | 29.0 |
 | A2->Y combinational | fall | 117.8 | 173.2 | 86.1 | -11.6 | -8.5 |
-| B1->Y combinational | rise | 210.5 | 280.8 | 200.2 | 32.0 | 25.5 |
-| B1->Y combinational | fall | 82.4 | 108.3 | 63.6 | -15.0 | -11.6 |
+| B1->Y combinational | rise | 210.5 | 280.8 | 200.2 | 28.5 | 22.8 |
+| B1->Y combinational | fall | 82.4 | 108.3 | 63.6 | -15.1 | -11.6 |
 
 | corner | leakage nW (mean over the input states, .op) | A1->Y rise / fall ps (table centre) |
 |---|---|---|

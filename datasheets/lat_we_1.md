@@ -5,6 +5,7 @@ Write-enabled latch bit: Q follows D while WE is high and holds while WE is low.
 ![lat_we_1 layout](lat_we_1.png)
 
 Size 4.14 x 5.44 um, area 22.52 um2 (9 sites of 0.46 um, 16 tracks).
+dont_use in the Liberty: latch bit with a ratioed write: D needs a driver as strong as buf_4 (inv_1 cannot write a 1); placed by array generators, its D driver checked by char/drivers.tcl (char/dont_use.tcl).
 
 Function: Q = IQ.
 State IQ: a latch, enable WE, data D.

@@ -33,8 +33,8 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 | A1->Y combinational | fall | 108.2 | 154.0 | 83.5 | -15.1 | -11.4 |
 | A2->Y combinational | rise | 140.7 | 175.4 | 115.8 | 36.4 | 29.4 |
 | A2->Y combinational | fall | 129.1 | 187.2 | 100.5 | -10.4 | -7.2 |
-| B1->Y combinational | rise | 99.3 | 115.2 | 74.3 | 37.9 | 30.5 |
-| B1->Y combinational | fall | 112.4 | 165.7 | 80.8 | -15.9 | -11.9 |
+| B1->Y combinational | rise | 102.5 | 118.8 | 89.5 | 39.8 | 32.2 |
+| B1->Y combinational | fall | 134.9 | 202.7 | 99.9 | -14.0 | -10.3 |
 
 | corner | leakage nW (mean over the input states, .op) | A1->Y rise / fall ps (table centre) |
 |---|---|---|

@@ -33,8 +33,8 @@ Table centre: input slew 0.1225 ns, load 8.66 fF (tables: 7 slews 0.01-1.5 ns x 
 | A1->Y combinational | fall | 109.0 | 160.3 | 73.9 | -14.4 | -10.9 |
 | A2->Y combinational | rise | 193.1 | 255.1 | 152.2 | 39.5 | 31.4 |
 | A2->Y combinational | fall | 126.8 | 188.6 | 91.0 | -10.5 | -7.4 |
-| B1->Y combinational | rise | 111.8 | 133.7 | 73.9 | 28.7 | 23.2 |
-| B1->Y combinational | fall | 102.6 | 144.7 | 78.5 | -15.2 | -11.5 |
+| B1->Y combinational | rise | 112.3 | 134.2 | 88.7 | 30.3 | 24.1 |
+| B1->Y combinational | fall | 123.7 | 177.5 | 92.3 | -13.6 | -10.1 |
 
 | corner | leakage nW (mean over the input states, .op) | A1->Y rise / fall ps (table centre) |
 |---|---|---|

@@ -293,26 +293,37 @@ not made yet. The macro Liberty
 
 ## How close a regeneration is
 
-A regeneration is held to the committed file within **1 % of the larger
+A regeneration is held to the committed file within **2 % of the larger
 figure plus a floor** per kind: 0.1 ps, 0.001 fJ, 0.01 fF, 0.001 nW
 (`char::same_value`, char/libcmp.tcl, the one place). Words, indices, limits
 and conditions must be equal.
 
 - Extraction. Magic's hash tables are keyed by addresses; with address
   randomization the same GDS extracted lat_we_1 with C43 0.14011f in some runs
-  and 0.14012f in others (aoi22_1 and aoi22h_1 likewise), and the tt
-  regeneration of lat_we_1 from the second moved ten figures (up to 0.33 %,
-  fall_transition 38.65 / 38.78 ps). Every Magic run of the flow now has
-  randomization off (`setarch -R`, flow/util.tcl `magic_cmd`, the Makefile's
-  MAGIC): five extractions of all 77 cells, two of them in folders of other
-  depths with another environment, gave byte-identical netlists, the same as
-  make's. ngspice on one deck with one thread gives the same bytes run to run.
-  So on this machine a regeneration is the committed file.
+  and 0.14012f in others (aoi22_1 likewise: C11 0.1801f / 0.18009f), and the
+  tt regeneration of lat_we_1 from the second moved ten figures (up to
+  0.33 %, fall_transition 38.65 / 38.78 ps). Every Magic run of the flow now
+  has randomization off (`setarch -R`, flow/util.tcl `magic_cmd`, the
+  Makefile's MAGIC): five extractions of all 77 cells, two of them in folders
+  of other depths with another environment, gave byte-identical netlists, the
+  same as make's. ngspice on one deck with one thread gives the same bytes run
+  to run. So on this machine a regeneration is the committed file.
 - What is left is the simulation's answer to a netlist that differs in its
   last printed digits (a machine whose extraction rounds one capacitor the
-  other way). Measured at tt with this characterizer: NUDGE_LINE
-- So the tolerance covers a one-capacitor difference several times over and
-  still fails a clock-to-Q delay 1.5 % off, a delay halved, a sense flipped
+  other way, the variation the runs above showed). Measured at tt with this
+  characterizer (`char/run.tcl -check -pex`): 110 netlists of 55 cells, each
+  with one capacitor moved by one unit of its fifth digit, moved no figure
+  beyond the floors by more than 1.23 % (oai21h_1 rise_transition at slew
+  0.1225 ns and 1.29 fF, 106.59 / 105.28 ps: the 100 ps largest step puts the
+  time points of a fast edge elsewhere), the next 0.39 % (mux2_1); every
+  capacitor of a cell moved so at once moved a figure by up to 3.0 % (or2h_1
+  fall_transition 24.31 / 25.05 ps). With a 50 ps largest step the same
+  one-capacitor netlists of the four worst cells moved at most 0.35 %, with
+  20 ps 0.1 %, for about a quarter and three fifths more simulation; the
+  characterizer keeps 100 ps and the gates 2 %, so that the four worst cells
+  above keep a margin of more than half.
+- So the tolerance covers a one-capacitor difference and still fails a
+  clock-to-Q delay 2.5 % off, a delay halved, a sense flipped
   (tests/char.test.tcl, with the limit cases just past and just inside it).
 
 ## Timings
