@@ -109,10 +109,5 @@ if {[catch {
     puts stderr [lindex [split $err \n] 0]
     exit 2
 }
-foreach r $rows { puts $r }
-if {[llength $bad]} {
-    puts "drivers: FAIL, [llength $bad] data pin(s) without a driver as strong as the spec's"
-    foreach b [lrange $bad 0 19] { puts "  $b" }
-    exit 1
-}
-puts "drivers: pass ([llength $rows] data pins, each driven at least as strongly as its spec's driver)"
+char::gate_verdict $rows $bad "drivers: FAIL, [llength $bad] data pin(s) without a driver as strong as the spec's" \
+    "drivers: pass ([llength $rows] data pins, each driven at least as strongly as its spec's driver)"

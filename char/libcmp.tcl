@@ -55,6 +55,19 @@ proc char::pct {x v} {
     return [format "%+.2f %%" [expr {100.0 * ($v - $x) / abs($x)}]]
 }
 
+# a gate's last lines: its ROWS, then FAILLINE and the first MAX problems
+# (exit 1), or PASSLINE (exit 0)
+proc char::gate_verdict {rows bad failline passline {max 20}} {
+    foreach r $rows { puts $r }
+    if {[llength $bad]} {
+        puts $failline
+        foreach x [lrange $bad 0 [expr {$max - 1}]] { puts "  $x" }
+        exit 1
+    }
+    puts $passline
+    exit 0
+}
+
 proc char::lib_tokens {t} {
     regsub -all {/\*.*?\*/} $t {} t
     return [regexp -all -inline {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[A-Za-z_][A-Za-z0-9_.]*|[^\s\w]} $t]

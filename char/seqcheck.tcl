@@ -172,7 +172,12 @@ proc seqcheck::check_figure {cell S make lv inside what dir badvar} {
 # 5 ps bracket below the value), I 2.5 ps above; a shot that did not settle
 # is followed by one across the target, 0.5, 0.25, 0.125 ps from it.  The
 # input for a pin offset: first from one calibrating instance per row (the
-# driver's delay), then moved by what the last instance missed by.
+# driver's delay), then moved by what the last instance missed by, scaled by
+# the pin's response to the input over the last two shots (secant): with a
+# slow driver near the closing edge the pin does not move one for one with
+# the input (lat_we_1 and cam_bit_1 at ff, driver ramp 0.6507 ns: four rounds
+# moved by the miss alone left the edge unplaced).  Up to ROUNDS rounds.
+namespace eval seqcheck { variable rounds 6 }
 proc seqcheck::check_constraints {cell S figs dir badvar} {
     upvar 1 $badvar bad
     variable corner
@@ -189,20 +194,21 @@ proc seqcheck::check_constraints {cell S figs dir badvar} {
     foreach c $cal r [run_batch $cell $S [lmap c $cal {lrange $c 1 2}] $tstop $dir/cal] {
         dict set shift [lindex $c 0] [expr {[lindex $r 1] - [lindex $c 2]}]
     }
-    # targets: {fig-index A|I target want-pass x-last f-last pass-last}
+    variable rounds
+    # targets: {fig-index A|I target want-pass x-last f-last pass-last x-before f-before}
     set open {}
     set k -1
     foreach f $figs {
         incr k
         set lv [dict get $f lv]
         set s [dict get $shift [dict get $f row]]
-        lappend open [list $k A [at_value $lv] 1 "" "" 1] [list $k I [inside $lv] 0 "" "" 0]
+        lappend open [list $k A [at_value $lv] 1 "" "" 1 "" ""] [list $k I [inside $lv] 0 "" "" 0 "" ""]
     }
     set verdict [dict create]
-    for {set r 1} {$r <= 4 && [llength $open]} {incr r} {
+    for {set r 1} {$r <= $rounds && [llength $open]} {incr r} {
         set runs {}
         foreach t $open {
-            lassign $t k - tg want xl fl pl
+            lassign $t k - tg want xl fl pl xb fb
             if {$xl eq ""} {
                 # first shot: below a target that should pass (a pass there
                 # settles it), above one that should fail
@@ -213,21 +219,27 @@ proc seqcheck::check_constraints {cell S figs dir badvar} {
                 # target; aim across the target, closer each round (0.5,
                 # 0.25, 0.125 ps), so a boundary just inside a limit settles
                 # on the right side instead of bouncing between two shots
-                set d [expr {0.001 / double(1 << ($r - 1))}]
+                set d [expr {0.001 / double(1 << min($r - 1, 3))}]
                 set aim [expr {$tg + ($pl ? -$d : $d)}]
             }
-            set x [expr {$xl eq "" ? $aim - [dict get $shift [dict get [lindex $figs $k] row]] : $xl + ($aim - $fl)}]
+            # the pin's response to the input over the last two shots
+            set gain 1.0
+            if {$xb ne "" && $xl ne "" && abs($xl - $xb) > 1e-6} {
+                set g [expr {($fl - $fb) / ($xl - $xb)}]
+                if {$g > 0.1 && $g < 10} { set gain $g }
+            }
+            set x [expr {$xl eq "" ? $aim - [dict get $shift [dict get [lindex $figs $k] row]] : $xl + ($aim - $fl) / $gain}]
             lappend runs [list [dict get [lindex $figs $k] make] $x]
         }
         set still {}
         foreach t $open run $runs res [run_batch $cell $S $runs $tstop $dir/r$r] {
-            lassign $t k ab tg want
+            lassign $t k ab tg want xl fl
             lassign $res pass fig sl
             set x [lindex $run 1]
             if {$pass && $fig <= $tg || !$pass && $fig >= $tg} {
                 dict set verdict $k $ab [list $pass $fig $sl]
             } else {
-                lappend still [list $k $ab $tg $want $x $fig $pass]
+                lappend still [list $k $ab $tg $want $x $fig $pass $xl $fl]
             }
         }
         set open $still
@@ -238,7 +250,7 @@ proc seqcheck::check_constraints {cell S figs dir badvar} {
         set what "[dict get $f what] [char::fmt [dict get $f lv]]"
         foreach ab {A I} {
             if {![dict exists $verdict $k $ab]} {
-                lappend bad "$cell $what: the edge was not placed at the [expr {$ab eq "A" ? "value" : "value less [inside_words]"}] in 4 rounds"
+                lappend bad "$cell $what: the edge was not placed at the [expr {$ab eq "A" ? "value" : "value less [inside_words]"}] in $rounds rounds"
                 continue
             }
             lassign [dict get $verdict $k $ab] pass fig sl

@@ -139,10 +139,5 @@ if {[catch {
     puts stderr [lindex [split $err \n] 0]
     exit 2
 }
-foreach r $rows { puts $r }
-if {[llength $bad]} {
-    puts "states $corner: FAIL, [llength $bad] of $nchk entries do not bound their states ([char::tol_words])"
-    foreach x [lrange $bad 0 39] { puts "  $x" }
-    exit 1
-}
-puts "states $corner: pass ([llength $cells] cells, $nchk entries equal to their slowest state within [char::tol_words])"
+char::gate_verdict $rows $bad "states $corner: FAIL, [llength $bad] of $nchk entries do not bound their states ([char::tol_words])" \
+    "states $corner: pass ([llength $cells] cells, $nchk entries equal to their slowest state within [char::tol_words])" 40

@@ -3,14 +3,15 @@
 # doubled by hand landed green).
 #   figures::of TEXT            -> list of {name value}: every number of the
 #                                  text in reading order; a table cell's name
-#                                  is its table's heading, row label and
-#                                  column head (and "k of n" where a cell
-#                                  holds several figures, as "102.3 / 186.7");
-#                                  prose: its heading and the sentence with
-#                                  the number marked
+#                                  is its heading, row label and column head
+#                                  (and "k of n" where a cell holds several
+#                                  figures, as "102.3 / 186.7"); prose: its
+#                                  heading and the line with its numbers
+#                                  marked #
 #   figures::diff A B           -> the differences of B (regenerated) from A
-#                                  (committed): the words must be equal, each
-#                                  figure the same within figures::tol
+#                                  (committed): lines paired by their words, a
+#                                  line of one side only named, each figure of
+#                                  a pair the same within figures::same
 #   figures::same A B           the one tolerance: 1 % of the larger plus half
 #                                  a unit of the last digit either prints (a
 #                                  ratio printed 0.55 may be 0.54 or 0.56 after
@@ -35,97 +36,131 @@ proc figures::same {a b} {
     return [expr {abs($a - $b) <= $tol}]
 }
 
-# the text's lines with their context: {kind heading tableid header rowlabel line}
-proc figures::lines {text} {
-    set out {}
-    set heading ""; set header {}; set inTable 0
-    foreach l [split $text \n] {
-        if {[regexp {^#+\s+(.*)$} $l -> h]} {
-            set heading [join [words [string trim $h]] " "]
-            set inTable 0
-            lappend out [list text $heading {} {} $h]
-            continue
-        }
-        if {[regexp {^\s*\|} $l]} {
-            set cells [lmap c [lrange [split [string trim $l] |] 1 end-1] {string trim $c}]
-            if {!$inTable} { set header $cells; set inTable 1; lappend out [list head $heading $header "" $l]; continue }
-            if {[regexp {^\s*\|[-:| ]+\|\s*$} $l]} continue
-            lappend out [list row $heading $header $cells $l]
-            continue
-        }
-        set inTable 0
-        lappend out [list text $heading {} {} $l]
-    }
-    return $out
-}
-
-proc figures::of {text} {
-    variable num
-    set out {}
-    foreach L [lines $text] {
-        lassign $L kind heading header cells line
-        switch -- $kind {
-            row {
-                set label [join [words [lindex $cells 0]] " "]
-                for {set i 0} {$i < [llength $cells]} {incr i} {
-                    set c [lindex $cells $i]
-                    # numbers inside a name (inv_1, sky130_fd_sc_hd) are part of it
-                    set ns [lmap {-> n} [regexp -all -inline -- "(?:^|\[^A-Za-z0-9_.\])(${num})" $c] {set n}]
-                    set k 0
-                    foreach n $ns {
-                        incr k
-                        set col [expr {$i < [llength $header] ? [join [words [lindex $header $i]] " "] : "column [expr {$i+1}]"}]
-                        set name "\[$heading\] row '$label', column '$col'"
-                        if {[llength $ns] > 1} { append name " ($k of [llength $ns])" }
-                        lappend out [list $name $n]
-                    }
-                }
-            }
-            text - head {
-                set ns [lmap {-> n} [regexp -all -inline -- "(?:^|\[^A-Za-z0-9_.\])(${num})" $line] {set n}]
-                set k 0
-                set s [join [words $line] " "]
-                if {[string length $s] > 90} { set s "[string range $s 0 86]..." }
-                foreach n $ns {
-                    incr k
-                    lappend out [list "\[$heading\] '$s' ([expr {$kind eq "head" ? "table head, " : ""}]figure $k)" $n]
-                }
-            }
-        }
-    }
-    return $out
-}
-
-# the words of a text with its numbers taken out (the structure that must match)
+# the words of a text with its numbers marked # (the shape that must match);
+# a number inside a name (inv_1, sky130_fd_sc_hd) is part of the name
 proc figures::words {text} {
     variable num
     regsub -all -- "(^|\[^A-Za-z0-9_.\])${num}" $text "\\1#" t
     return [regexp -all -inline {\S+} $t]
 }
+# the numbers of a piece of text that words marks
+proc figures::numbers {text} {
+    variable num
+    return [lmap {- n} [regexp -all -inline -- "(?:^|\[^A-Za-z0-9_.\])(${num})" $text] {set n}]
+}
+
+# the text's lines with their context: {kind heading header cells line index}
+proc figures::lines {text} {
+    set out {}
+    set heading ""; set header {}; set inTable 0; set i -1
+    foreach l [split $text \n] {
+        incr i
+        if {[regexp {^#+\s+(.*)$} $l -> h]} {
+            set heading [join [words [string trim $h]] " "]
+            set inTable 0
+            lappend out [list text $heading {} {} $h $i]
+            continue
+        }
+        if {[regexp {^\s*\|} $l]} {
+            set cells [lmap c [lrange [split [string trim $l] |] 1 end-1] {string trim $c}]
+            if {!$inTable} { set header $cells; set inTable 1; lappend out [list head $heading $header "" $l $i]; continue }
+            if {[regexp {^\s*\|[-:| ]+\|\s*$} $l]} continue
+            lappend out [list row $heading $header $cells $l $i]
+            continue
+        }
+        set inTable 0
+        lappend out [list text $heading {} {} $l $i]
+    }
+    return $out
+}
+
+# the named figures of one line of figures::lines
+proc figures::of_line {L} {
+    lassign $L kind heading header cells line
+    set out {}
+    if {$kind eq "row"} {
+        set label [join [words [lindex $cells 0]] " "]
+        for {set i 0} {$i < [llength $cells]} {incr i} {
+            set ns [numbers [lindex $cells $i]]
+            set col [expr {$i < [llength $header] ? [join [words [lindex $header $i]] " "] : "column [expr {$i+1}]"}]
+            set k 0
+            foreach n $ns {
+                incr k
+                set name "\[$heading\] row '$label', column '$col'"
+                if {[llength $ns] > 1} { append name " ($k of [llength $ns])" }
+                lappend out [list $name $n]
+            }
+        }
+        return $out
+    }
+    set s [join [words $line] " "]
+    if {[string length $s] > 90} { set s "[string range $s 0 86]..." }
+    set k 0
+    foreach n [numbers $line] {
+        incr k
+        lappend out [list "\[$heading\] '$s' ([expr {$kind eq "head" ? "table head, " : ""}]figure $k)" $n]
+    }
+    return $out
+}
+proc figures::of {text} {
+    set out {}
+    foreach L [lines $text] { lappend out {*}[of_line $L] }
+    return $out
+}
+# line index -> its named figures
+proc figures::by_line {text} {
+    set by [dict create]
+    foreach L [lines $text] { dict set by [lindex $L 5] [of_line $L] }
+    return $by
+}
+
+# the lines of two texts paired by their words (a longest common subsequence,
+# so that a line added or reworded on one side leaves the rest paired)
+# -> list of {i j}, -1 for a line of one side only
+proc figures::pair_lines {la lb} {
+    set ka [lmap l $la {words $l}]; set kb [lmap l $lb {words $l}]
+    set n [llength $ka]; set m [llength $kb]
+    for {set i $n} {$i >= 0} {incr i -1} {
+        for {set j $m} {$j >= 0} {incr j -1} {
+            if {$i == $n || $j == $m} {
+                set L($i,$j) 0
+            } elseif {[lindex $ka $i] eq [lindex $kb $j]} {
+                set L($i,$j) [expr {$L([expr {$i+1}],[expr {$j+1}]) + 1}]
+            } else {
+                set L($i,$j) [expr {max($L([expr {$i+1}],$j), $L($i,[expr {$j+1}]))}]
+            }
+        }
+    }
+    set out {}; set i 0; set j 0
+    while {$i < $n || $j < $m} {
+        if {$i < $n && $j < $m && [lindex $ka $i] eq [lindex $kb $j]} {
+            lappend out [list $i $j]; incr i; incr j
+        } elseif {$j == $m || ($i < $n && $L([expr {$i+1}],$j) >= $L($i,[expr {$j+1}]))} {
+            lappend out [list $i -1]; incr i
+        } else {
+            lappend out [list -1 $j]; incr j
+        }
+    }
+    return $out
+}
 
 proc figures::diff {a b} {
     set out {}
-    # the words first: a line added, lost or reworded
     set la [split $a \n]; set lb [split $b \n]
-    foreach x $la y $lb {
-        if {[words $x] ne [words $y]} {
-            lappend out "the words differ: committed '[string trim [string range $x 0 100]]', regenerated '[string trim [string range $y 0 100]]'"
-            break
+    set na [by_line $a]; set nb [by_line $b]
+    foreach p [pair_lines $la $lb] {
+        lassign $p i j
+        if {$i < 0} { lappend out "a line only in the regeneration: '[string trim [string range [lindex $lb $j] 0 100]]'"; continue }
+        if {$j < 0} { lappend out "a line only in the committed report: '[string trim [string range [lindex $la $i] 0 100]]'"; continue }
+        if {![dict exists $na $i] || ![dict exists $nb $j]} continue
+        foreach x [dict get $na $i] y [dict get $nb $j] {
+            lassign $x name va; lassign $y - vb
+            if {![same $va $vb]} {
+                set pc [expr {$va != 0 ? [format " (%+.1f %%)" [expr {100.0 * ($vb - $va) / abs($va)}]] : ""}]
+                lappend out "$name: committed $va, regenerated $vb$pc"
+            }
         }
-    }
-    set fa [of $a]; set fb [of $b]
-    if {[llength $fa] != [llength $fb]} {
-        lappend out "[llength $fa] figures committed, [llength $fb] regenerated (rows or sentences differ)"
-    }
-    foreach x $fa y $fb {
-        if {$x eq "" || $y eq ""} break
-        lassign $x na va; lassign $y nb vb
-        if {$na ne $nb} { lappend out "$na: not where the regeneration has it ($nb)"; break }
-        if {![same $va $vb]} {
-            set p [expr {$va != 0 ? [format " (%+.1f %%)" [expr {100.0 * ($vb - $va) / abs($va)}]] : ""}]
-            lappend out "$na: committed $va, regenerated $vb$p"
-        }
-        if {[llength $out] >= 20} break
+        if {[llength $out] >= 40} break
     }
     return $out
 }

@@ -195,19 +195,24 @@ proc leak_times10 {text c} {
 proc lib_values_range {text pin rel tbl {n 0}} {
     set a [string first "\n    pin ($pin) \{" $text]
     if {$a < 0} { error "no pin $pin" }
-    set at $a
-    for {set k 0} {$k <= $n} {incr k} {
-        set at [string first "related_pin : \"$rel\";" $text $at]
-        if {$at < 0} { error "no group of $pin related to $rel" }
-        set t [string first "\n        $tbl (" $text $at]
+    set end [string first "\n    pin (" $text [expr {$a + 1}]]
+    if {$end < 0} { set end [string length $text] }
+    # the groups of the pin related to REL that hold TBL, in order
+    set k 0; set at $a
+    while {[set at [string first "related_pin : \"$rel\";" $text $at]] >= 0 && $at < $end} {
         set next [string first "related_pin : \"" $text [expr {$at + 1}]]
-        if {$t >= 0 && ($next < 0 || $t < $next) && $k == $n} break
-        if {$k == $n} { error "no $tbl in group $n of $pin related to $rel" }
+        if {$next < 0 || $next > $end} { set next $end }
+        set t [string first "\n        $tbl (" $text $at]
+        if {$t >= 0 && $t < $next} {
+            if {$k == $n} {
+                set v [string first "values (" $text $t]
+                return [list $v [string first ");" $text $v]]
+            }
+            incr k
+        }
         set at [expr {$at + 1}]
     }
-    set v [string first "values (" $text $t]
-    set e [string first ");" $text $v]
-    return [list $v $e]
+    error "no $tbl in group $n of $pin related to $rel"
 }
 # the table as a list of rows
 proc lib_table {text pin rel tbl {n 0}} {
@@ -227,7 +232,7 @@ proc lib_map_entry {text pin rel tbl r c cmd {n 0}} {
         }
         lappend out "\"[join $row {, }]\""
     }
-    return [string replace $text $v $e "values ( \\\n            [join $out ", \\\n            "] );"]
+    return [string replace $text $v $e "values ( \\\n            [join $out ", \\\n            "] )"]
 }
 proc times {f x} { expr {$x * $f} }
 proc setto {y x} { return $y }

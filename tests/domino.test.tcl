@@ -150,13 +150,14 @@ proc dt::section5 {md} {
     dict set d nml $nml; dict set d nmh $nmh
     return $d
 }
-# the differences of section 5 from the quick bench (noise-margin tolerance)
+# the differences of section 5 from the quick bench (noise-margin tolerance):
+# VOL, VOH and the margins (VIL and VIH: dt::sums)
 proc dt::compare5 {res sec} {
     variable agree_nm
     set bad {}
     foreach case {one all} {
         set V [dict get $res dor4_1_vtc_$case]
-        foreach k {vol voh vil vih} {
+        foreach k {vol voh} {
             set v [dict get $V $k]; set r [dict get $sec ${k}_$case]
             if {abs($v - $r) > $agree_nm} { lappend bad "section 5 $k ($case): bench [format %.3f $v] V, report $r V" }
         }
@@ -185,12 +186,37 @@ proc dt::compare {res row} {
         set v [dict get $res $k]; set r [dict get $row $rk]
         if {abs($v - $r) > $agree_nm} { lappend bad "$rk: bench [format %.3f $v] V, report $r V" }
     }
-    # the row's VIL and VIH of both cases (when the row has them)
-    foreach case {one all} {
-        foreach k {vil vih} {
-            if {![dict exists $row ${k}_$case]} continue
-            set v [dict get $res dor4_1_vtc_$case $k]; set r [dict get $row ${k}_$case]
-            if {abs($v - $r) > $agree_nm} { lappend bad "${k}_$case: bench [format %.3f $v] V, report $r V" }
+    return $bad
+}
+# The VIL and VIH of a case are where the VTC's slope is -1, which a small
+# change of the circuit moves along a flat stretch (the quick bench's dor4_1
+# alone against the full bench's session of every variant: VIH of one input
+# 0.802 / 0.777 V at tt) while the noise margins, their averages, agree within
+# 0.02 V; so VIL and VIH are held to the report's own noise margins
+# (NML = VIL - VOL, NMH = VOH - VIH, averaged over the two cases) and to VOL /
+# VOH: a changed VIL or VIH, or margin, breaks the sum.
+proc dt::sums {md} {
+    variable agree_nm
+    set bad {}
+    set s5 [dt::section5 $md]
+    set nml [expr {(([dict get $s5 vil_one] - [dict get $s5 vol_one]) + ([dict get $s5 vil_all] - [dict get $s5 vol_all])) / 2.0}]
+    set nmh [expr {(([dict get $s5 voh_one] - [dict get $s5 vih_one]) + ([dict get $s5 voh_all] - [dict get $s5 vih_all])) / 2.0}]
+    # the report prints three decimals: half a unit of each of the four terms
+    foreach {k v} [list nml $nml nmh $nmh] {
+        if {abs($v - [dict get $s5 $k]) > 0.0021} { lappend bad "section 5 [string toupper $k] [dict get $s5 $k] V is not its VIL/VIH/VOL/VOH's [format %.3f $v] V" }
+    }
+    set wk [dict get [dom_sizing dor4_1] sz wk]
+    foreach w $::plan::keeper_w {
+        set row [dt::keeper_row $md $w]
+        if {$w == $wk} {
+            foreach k {vil_one vil_all vih_one vih_all} {
+                if {abs([dict get $row $k] - [dict get $s5 [string map {_one _one _all _all} $k]]) > 1e-9} { lappend bad "keeper row $w $k [dict get $row $k] V, section 5 [dict get $s5 $k] V" }
+            }
+        }
+        set rl [expr {([dict get $row vil_one] + [dict get $row vil_all]) / 2.0 - [dict get $s5 vol_one]}]
+        set rh [expr {[dict get $s5 voh_one] - ([dict get $row vih_one] + [dict get $row vih_all]) / 2.0}]
+        foreach {k v} [list nml $rl nmh $rh] {
+            if {abs($v - [dict get $row $k]) > 0.0021} { lappend bad "keeper row $w [string toupper $k] [dict get $row $k] V is not its VIL/VIH's [format %.3f $v] V" }
         }
     }
     return $bad
@@ -239,7 +265,7 @@ test "domino reports: every corner's report is committed with its tables and plo
 }}}
 
 foreach c [dict keys $::plan::corners] {
-    test "domino quick bench ($c, extracted dor4_1 as built) agrees with the committed $c report: its keeper row (CLK->X, A->X, VIL, VIH, NML, NMH) and section 5" [list apply {{c} {
+    test "domino quick bench ($c, extracted dor4_1 as built) agrees with the committed $c report: its keeper row (CLK->X, A->X, NML, NMH) and section 5 (VOL, VOH, NML, NMH)" [list apply {{c} {
         global root
         set results [dt::quick_results $c]
         set md [readfile $root/char/reports/domino_$c.md]
@@ -248,6 +274,33 @@ foreach c [dict keys $::plan::corners] {
         expect {![llength $bad]} "quick bench and report disagree: [join $bad {; }]"
     }} $c]
 }
+test "domino reports: every corner's noise margins are the sums of its VIL, VIH, VOL and VOH (section 5 and every keeper row; dor4_1's row is section 5's)" {apply {{} {
+    global root
+    set bad {}
+    foreach c [dict keys $::plan::corners] {
+        foreach b [dt::sums [readfile $root/char/reports/domino_$c.md]] { lappend bad "$c: $b" }
+    }
+    expect {![llength $bad]} [join [lrange $bad 0 4] {; }]
+}}}
+test "damage: a domino report with one VIL, one VIH or one margin moved by 0.01 V (one keeper row or section 5) breaks its sums" {apply {{} {
+    global root
+    set md [readfile $root/char/reports/domino_tt.md]
+    set s5 [dt::section5 $md]
+    foreach {k} {vil_one vih_all nml nmh} {
+        set v [dict get $s5 $k]
+        set case [expr {[string match *_* $k] ? [lindex [split $k _] 1] : ""}]
+        if {$case ne ""} {
+            set row [expr {$case eq "one" ? "one input" : "all inputs"}]
+            set old [regexp -inline -line "^\\| $row \\|.*$" $md]
+            set new [string map [list " $v |" " [format %.3f [expr {$v + 0.01}]] |"] [lindex $old 0]]
+            set bad [string map [list [lindex $old 0] $new] $md]
+        } else {
+            set bad [string map [list "[string toupper $k] = $v V" "[string toupper $k] = [format %.3f [expr {$v + 0.01}]] V"] $md]
+        }
+        expect {$bad ne $md} "$k: nothing to damage"
+        expect {[llength [dt::sums $bad]]} "$k moved by 0.01 V: the sums held"
+    }
+}}}
 test "damage (case c-report-figures): the checker's domino_ss.md, section 5 NML doubled and NMH halved, fails the quick bench's comparison naming both" {apply {{} {
     global root
     set md [readfile $root/tests/fixtures/cases/c-report-figures/domino_ss.md]

@@ -60,9 +60,11 @@ foreach r [reports::rows] {
 }
 test "damage (case c-report-figures): the checker's compare_hd.md, dor4_1's rise halved with its ratio, fails naming the figures" {
     # the damaged file in place of the committed one, against make check's regeneration
+    # (its other lines are 644b6d7's: the rows of the cells whose arcs now
+    # take their slowest state, and a reworded line, differ as well)
     set d [figures::diff [readfile $::root/tests/fixtures/cases/c-report-figures/compare_hd.md] [readfile $::root/build/reports/compare_hd.md]]
-    expect {[llength $d] >= 2 && [regexp {row 'dor4_1 / or4_1', column 'rise ps' \(1 of 2\): committed 51.2} [lindex $d 0]] \
-            && [regexp {row 'dor4_1 / or4_1', column 'ratio': committed 0.27} [lindex $d 1]]} "got: [join $d { / }]"
+    expect {[lsearch -regexp $d {row 'dor4_1 / or4_1', column 'rise ps' \(1 of 2\): committed 51.2, regenerated 102.3}] >= 0 \
+            && [lsearch -regexp $d {row 'dor4_1 / or4_1', column 'ratio': committed 0.27, regenerated 0.55}] >= 0} "got: [join $d { / }]"
 }
 test "limits: a figure 1.25 times the stated tolerance off (1 % + half a printed digit) either way is flagged, 0.75 times passes, a changed word is flagged" {
     set t "| cell | delay ps |\n|---|---|\n| inv_1 | 119.3 |\n"
@@ -75,7 +77,7 @@ test "limits: a figure 1.25 times the stated tolerance off (1 % + half a printed
         if {$want} { expect {[regexp {row 'inv_1', column 'delay ps': committed 119.3} [lindex $d 0]]} "not named: $d" }
     }
     set d [figures::diff $t [string map {inv_1 inv_2} $t]]
-    expect {[llength $d] && [string match "the words differ*" [lindex $d 0]]} "a changed word: $d"
+    expect {[llength $d] == 2 && [string match "a line only in the committed report: '| inv_1 |*" [lindex $d 0]]} "a changed word: $d"
 }
 
 # --- reports/blocks.md: the gcd section's nodelint column is make gcd's -------

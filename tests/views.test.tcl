@@ -15,37 +15,41 @@ namespace eval vt {
 # strong as buf_4, char/drivers.tcl; Yosys leaves the latch as $_DLATCH_P_)
 # cell type -> count after read_liberty -lib, synth, dfflibmap, abc -liberty
 # (no -dont_use flags); "" and the log on a Yosys failure
-proc vt::yosys_map {lib tag} {
+proc vt::yosys_map {lib tag {top views_map}} {
     variable out
     file mkdir $out
     set json $out/map_$tag.json
     file delete $json
-    set s "read_liberty -lib $lib; read_verilog $::root/tests/cases/views_map.v; synth -top views_map -flatten; "
+    set s "read_liberty -lib $lib; read_verilog $::root/tests/cases/$top.v; synth -top $top -flatten; "
     append s "dfflibmap -liberty $lib; abc -liberty $lib; opt_clean; write_json $json"
     lassign [run yosys -q -p $s] code log
     if {$code || ![file exists $json]} { return [list "" $log] }
     set D [json::json2dict [readfile $json]]
     set types [dict create]
-    dict for {n c} [dict get $D modules views_map cells] { dict incr types [dict get $c type] }
+    dict for {n c} [dict get $D modules $top cells] { dict incr types [dict get $c type] }
     return [list $types ""]
 }
-# problems of a mapping: a dont_use cell, an unmapped internal cell other
-# than the latch, a latch on a cell (the library offers none to a mapper)
+# problems of a mapping: a dont_use cell, an unmapped internal cell
 proc vt::map_problems {types} {
     set bad {}
     dict for {t n} $types {
         if {[dict exists $::char::dont_use $t]} { lappend bad "$n x $t (dont_use: [dict get $::char::dont_use $t])" }
-        if {[string match {$*} $t] && $t ne {$_DLATCH_P_}} { lappend bad "$n x $t left unmapped" }
+        if {[string match {$*} $t]} { lappend bad "$n x $t left unmapped" }
     }
-    if {![dict exists $types {$_DLATCH_P_}]} { lappend bad "the latch was mapped onto a cell" }
     return $bad
 }
-test "views: plain Yosys (dfflibmap + abc -liberty, no -dont_use) maps tests/cases/views_map.v on no dont_use cell and refuses its latch (lat_we_1 is dont_use)" {
+test "views: plain Yosys (dfflibmap + abc -liberty, no -dont_use) maps tests/cases/views_map.v on no dont_use cell" {
     foreach k [dict keys $char::corners] {
         lassign [vt::yosys_map $::root/lib/nodelint_$k.lib $k] types log
         expect {$types ne ""} "$k: yosys failed: [lindex [split [string trim $log] \n] end]"
         set bad [vt::map_problems $types]
         expect {![llength $bad]} "$k: [join $bad {; }]"
+    }
+}
+test "views: plain Yosys refuses latch RTL (tests/cases/views_latch.v): the library offers no latch to a mapper (lat_we_1 is dont_use)" {
+    foreach k [dict keys $char::corners] {
+        lassign [vt::yosys_map $::root/lib/nodelint_$k.lib latch_$k views_latch] types log
+        expect {$types eq "" && [regexp {D latches are not supported} $log]} "$k: the latch was mapped ($types) or Yosys failed otherwise: [lindex [split [string trim $log] \n] end]"
     }
 }
 test "damage: lat_we_1 without its dont_use is taken by dfflibmap for the latch (the flag is what refuses it)" {
@@ -55,9 +59,8 @@ test "damage: lat_we_1 without its dont_use is taken by dfflibmap for the latch 
     set n [regsub {\n    /\*[^\n]*\*/\n    dont_use : true;} $c "" c2]
     expect {$n == 1} "lat_we_1 has no dont_use to remove in $vt::tt"
     writefile $vt::out/latch_free.lib [string map [list $c $c2] $t]
-    lassign [vt::yosys_map $vt::out/latch_free.lib latch_free] types log
+    lassign [vt::yosys_map $vt::out/latch_free.lib latch_free views_latch] types log
     expect {$types ne "" && [dict exists $types lat_we_1]} "dfflibmap did not take lat_we_1 without its flag: $types $log"
-    expect {[llength [vt::map_problems $types]]} "the check passed a latch mapped onto lat_we_1"
 }
 # the issue's finding, made again: dand4_1 with the Boolean it used to carry
 # (X = CLK&A&B&C&D) and without dont_use is picked by abc (for clk & (&a));
@@ -274,7 +277,7 @@ test "case c-latch-driver: inv_1 on lat_we_1's D stores no 1 at tt and ss (extra
     lassign [run tclsh $::root/char/drivers.tcl $vbuf] code out
     expect {$code == 0} "the rule refused buf_4 on D: $out"
 }
-test "views: every lat_we_1 and cam_bit_1 D in the built macro (rf8x4) is driven as strongly as buf_4; a copy with one column driver made an inv_1 is refused" {
+test "views: every latch bit's D in the built macro (rf8x4) is driven as strongly as buf_4; a copy with one column driver made an inv_1 is refused" {
     set v $::root/build/macro/rf8x4/rf8x4.v
     expect {[file exists $v]} "$v missing (make macro-ci)"
     lassign [run tclsh $::root/char/drivers.tcl $v] code out

@@ -25,4 +25,4 @@ not here, and on a row here with a field missing.
 | lint-lib-speed | nodelint --lib, every check and all-pairs abutment, 2 cores | < 30 s | 220 s wall, 216 s CPU for 51 cells at host load 27 (geometry 3.8 s, abutment composite 214.5 s); the composite draws each seam once (one chain in rows of one tap span, a pair and its mirror image one seam): make's build/drc/abut.drc 192 s wall / 212 s CPU against 701 s / 684 s for the pair rows at load 25 (NL_JOBS=2, two cores), Magic drc(full) the larger part | 2 cores (taskset -c 0,1), host load 27 | `taskset -c 0,1 tclsh nodelint/nodelint -q --lib --no-reuse` | 15 |
 | hd-lint-speed | nodelint on every sky130_fd_sc_hd cell with abutment, 2 cores | < 60 s | 371 s wall, 293 s CPU at host load 25 (79-105 s wall at load 15-19 before); same session on taskset -c 4,5: 313 s / 344 s CPU with four self-abutment rows, 284 s / 291 s with three (geometry about 40 s, Magic about 145 s, KLayout about 90 s wall) | 2 cores (taskset -c 0,1), host load 25 | taskset -c 0,1 make nodelint-hd | 15 |
 | ci-time | .ci/run from a fresh clone, taskset -c 0,1 | < 20 min | 23.5 min (1,411 s: 338 passed, 0 failed, at eea6ee9; make build+check 1,077 s of it); the last stop's run took 54 min before the cells between taps went into one composite and ngspice ran one thread per session | 2 cores (taskset -c 6,7, other jobs on the other cores) | taskset -c 0,1 .ci/run | 16 |
-| gcd-area | gcd cell area (logic cells), ours / sky130_fd_sc_hd, same ORFS | <= 2x | 2.29x (10002 / 4359 um2; 570 / 448 instances); the 16-track cells at the template's height are 2-3.4x the kit's area cell for cell (reports/compare_hd.md), the shorter period (0.71x at tt) was met; gcd_step 1.87x (5680 / 3032 um2) | - | make gcd; make gcd-hd; make blocks-report (reports/blocks.md) | 13 |
+| gcd-area | gcd cell area (logic cells), ours / sky130_fd_sc_hd, same ORFS | <= 2x | 2.32x (10112 / 4359 um2; 582 / 448 instances); the 16-track cells at the template's height are larger than the kit's cell for cell (reports/compare_hd.md); gcd_step 1.92x (5813 / 3032 um2) (reports/blocks.md) | - | make gcd; make gcd-hd; make blocks-report (reports/blocks.md) | 13 |

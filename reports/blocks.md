@@ -19,36 +19,36 @@ not counted).
 
 | figure | nodelint | sky130_fd_sc_hd | nodelint / hd |
 |---|---|---|---|
-| die (um) | 140.06 x 140.06 | 82.39 x 82.39 | 2.89 (area) |
-| cell area (um2) | 10002 | 4359 | 2.29 |
-| instances | 570 | 448 | 1.27 |
-| shortest closing period at tt (ns) | 2.76 | 3.88 | 0.71 |
-| shortest closing period at ss (ns) | 4.06 | 7.71 | 0.53 |
-| setup slack at 2.0 ns, tt / ss (ns) | -0.605 / -1.645 | -1.503 / -5.211 | |
-| power at 3.88 ns, tt (mW) | 2.15 | 2.1 | 1.02 |
-| leakage, tt (uW) | 0.282 | 0.00185 | 152.43 |
-| leakage, ss (uW) | 1.41 | 2.7 | 0.52 |
+| die (um) | 140.13 x 140.13 | 82.39 x 82.39 | 2.89 (area) |
+| cell area (um2) | 10112 | 4359 | 2.32 |
+| instances | 582 | 448 | 1.30 |
+| shortest closing period at tt (ns) | 3.01 | 3.88 | 0.78 |
+| shortest closing period at ss (ns) | 4.46 | 7.71 | 0.58 |
+| setup slack at 2.0 ns, tt / ss (ns) | -0.803 / -1.961 | -1.503 / -5.211 | |
+| power at 3.88 ns, tt (mW) | 2.16 | 2.1 | 1.03 |
+| leakage, tt (uW) | 0.274 | 0.00185 | 148.11 |
+| leakage, ss (uW) | 1.37 | 2.7 | 0.51 |
 | route DRC (violations) | 0 | 0 | |
 | merged GDS DRC, Magic drc(full) / KLayout | 0 / 0 | not run | |
 | LVS (netgen, hand CDLs) | match | not run | |
 
-Our cells in the routed gcd: and2_1, aoi21_1, aoi21h_1, aoi22h_1, buf_1, buf_16, buf_2, buf_4, buf_8, bufh_16, bufh_2, bufh_4, bufh_8, clkbuf_4, clkbuf_8, clkbufh_8, dfxtp_1, inv_1, inv_2, inv_4, invh_1, invh_2, invh_4, mux2_1, nand2_1, nand2_2, nand2h_2, nand3_1, nand3h_1, nand4h_1, nor2_1, nor2_2, nor2h_1, nor2h_2, nor3_1, nor3h_1, oai21_1, oai21h_1, oai22_1, oai22h_1, or2_1, or2h_1, xnor2_1, xnor2h_1, xor2h_1.
+Our cells in the routed gcd: and2_1, aoi21_1, aoi21h_1, aoi22h_1, buf_1, buf_16, buf_2, buf_4, buf_8, bufh_2, bufh_4, bufh_8, clkbuf_8, clkbufh_4, clkinv_4, dfxtp_1, inv_1, inv_2, inv_4, invh_1, invh_2, invh_4, mux2_1, nand2_1, nand2h_2, nand3_1, nand3h_1, nand4h_1, nor2_2, nor2h_1, nor2h_2, nor3h_1, oai21_1, oai21h_1, oai22_1, oai22h_1, or2h_1, xnor2h_1, xor2h_1.
 
 ## gcd_step (implemented at 3.0 ns)
 
 | figure | nodelint | sky130_fd_sc_hd | nodelint / hd |
 |---|---|---|---|
-| die (um) | 118.42 x 118.42 | 74.42 x 74.42 | 2.53 (area) |
-| cell area (um2) | 5680 | 3032 | 1.87 |
-| instances | 407 | 341 | 1.19 |
-| shortest closing period at tt (ns) | 3.26 | 3.96 | 0.82 |
-| shortest closing period at ss (ns) | 4.74 | 7.75 | 0.61 |
-| setup slack at 3.0 ns, tt / ss (ns) | -0.154 / -1.044 | -0.573 / -2.850 | |
-| power at 3.96 ns, tt (mW) | 0.534 | 0.526 | 1.02 |
-| leakage, tt (uW) | 0.17 | 0.00146 | 116.44 |
-| leakage, ss (uW) | 0.883 | 2.04 | 0.43 |
+| die (um) | 117.94 x 117.94 | 74.42 x 74.42 | 2.51 (area) |
+| cell area (um2) | 5813 | 3032 | 1.92 |
+| instances | 405 | 341 | 1.19 |
+| shortest closing period at tt (ns) | 3.29 | 3.96 | 0.83 |
+| shortest closing period at ss (ns) | 4.68 | 7.75 | 0.60 |
+| setup slack at 3.0 ns, tt / ss (ns) | -0.172 / -1.006 | -0.573 / -2.850 | |
+| power at 3.96 ns, tt (mW) | 0.55 | 0.526 | 1.05 |
+| leakage, tt (uW) | 0.167 | 0.00146 | 114.38 |
+| leakage, ss (uW) | 0.867 | 2.04 | 0.43 |
 | route DRC (violations) | 0 | 0 | |
 | merged GDS DRC, Magic drc(full) / KLayout | 0 / 0 | not run | |
 | LVS (netgen, hand CDLs) | match | not run | |
 
-Our cells in the routed gcd_step: and2_1, aoi21_1, aoi21h_1, aoi22_1, buf_1, buf_16, buf_2, buf_4, buf_8, bufh_1, bufh_16, bufh_2, bufh_4, bufh_8, clkbufh_4, inv_1, inv_2, inv_4, inv_8, invh_2, invh_4, mux2_1, nand2_1, nand2_2, nand2h_1, nand2h_2, nand3_1, nand3h_1, nand4_1, nand4h_1, nor2_1, nor2_2, nor2h_1, nor2h_2, nor3_1, nor3h_1, oai21_1, oai21h_1, oai22_1, oai22h_1, or2_1, or2h_1, xnor2_1, xnor2h_1, xor2h_1.
+Our cells in the routed gcd_step: and2_1, aoi21_1, aoi21h_1, aoi22_1, buf_1, buf_16, buf_2, buf_4, buf_8, bufh_1, bufh_16, bufh_2, bufh_4, bufh_8, clkbufh_8, inv_1, inv_2, inv_4, invh_2, invh_4, mux2_1, nand2_1, nand2_2, nand2h_1, nand2h_2, nand3_1, nand3h_1, nand4_1, nand4h_1, nor2_1, nor2_2, nor2h_1, nor2h_2, nor3_1, nor3h_1, oai21_1, oai21h_1, oai22_1, oai22h_1, or2_1, or2h_1, xnor2_1, xnor2h_1, xor2h_1.
