@@ -25,16 +25,16 @@ namespace eval reports {
             build/char/array/array_tt.md
         char/reports/array_ss.md {make char-array (char/array/array_char.tcl)} full
             build/char/array/array_ss.md
-        char/reports/domino_area.md {tclsh char/domino/area.tcl char/reports/domino_area.md} full
+        char/reports/domino_area.md {make (char/domino/area.tcl)} full
             build/reports/domino_area.md
         char/reports/domino_tt.md {make domino (char/domino/run.tcl bench + report)} partial
-            {dor4_1 as built at tt: its keeper row (delays, VIL, VIH, noise margins) and section 5 (tests/domino.test.tcl, the quick bench); the other rows and sections are not re-measured by CI (one session of every layout variant a corner)}
+            {dor4_1 as built at tt: its keeper row's delays and noise margins and section 5's VOL, VOH and margins (the quick bench), and every VIL and VIH of the report through the margins they sum to (tests/domino.test.tcl); the other figures are not re-measured by CI (one session of every layout variant a corner)}
         char/reports/domino_ss.md {make domino (char/domino/run.tcl bench + report)} partial
-            {dor4_1 as built at ss: its keeper row (delays, VIL, VIH, noise margins) and section 5 (tests/domino.test.tcl, the quick bench); the other rows and sections are not re-measured by CI (one session of every layout variant a corner)}
+            {dor4_1 as built at ss: its keeper row's delays and noise margins and section 5's VOL, VOH and margins (the quick bench), and every VIL and VIH of the report through the margins they sum to (tests/domino.test.tcl); the other figures are not re-measured by CI (one session of every layout variant a corner)}
         char/reports/domino_ff.md {make domino (char/domino/run.tcl bench + report)} partial
-            {dor4_1 as built at ff: its keeper row (delays, VIL, VIH, noise margins) and section 5 (tests/domino.test.tcl, the quick bench); the other rows and sections are not re-measured by CI (one session of every layout variant a corner)}
+            {dor4_1 as built at ff: its keeper row's delays and noise margins and section 5's VOL, VOH and margins (the quick bench), and every VIL and VIH of the report through the margins they sum to (tests/domino.test.tcl); the other figures are not re-measured by CI (one session of every layout variant a corner)}
         char/reports/domino_hold.md {make domino (char/domino/run.tcl bench + report)} partial
-            {dor4_1 as built at hold: its keeper row (delays, VIL, VIH, noise margins) and section 5 (tests/domino.test.tcl, the quick bench); the other rows and sections are not re-measured by CI (one session of every layout variant a corner)}
+            {dor4_1 as built at hold: its keeper row's delays and noise margins and section 5's VOL, VOH and margins (the quick bench), and every VIL and VIH of the report through the margins they sum to (tests/domino.test.tcl); the other figures are not re-measured by CI (one session of every layout variant a corner)}
         reports/blocks.md {make gcd gcd-hd gcd-step gcd-step-hd blocks-report (block/gcd/report.tcl)} partial
             {the nodelint column of the gcd section (make gcd, the CI design; tests/reports.test.tcl); the sky130_fd_sc_hd column and the gcd_step section are not re-measured by CI (three more ORFS runs)}
         block/rf32x16/bl_hold.md {tclsh block/rf32x16/bl_hold.tcl (make macro-spice)} partial

@@ -289,3 +289,28 @@ test "views: every latch bit's D in the built macro (rf8x4) is driven as strongl
     lassign [run tclsh $::root/char/drivers.tcl $::root/build/views_test/rf8x4_inv_driver.v] code out
     expect {$code == 1 && [regexp {driven by inv_1 dbuf0} $out]} "the rule passed an inv_1 column driver: $out"
 }
+test "limits: the driver rule passes a D driver whose pull-up (or pull-down) resistance is 0.99 times buf_4's and refuses 1.01 times, on either table" {
+    set t [readfile $vt::tt]
+    set v $::root/build/views_test/latch_inv4.v
+    writefile $v "module latch_inv4 (input ND, input WE_IN, output Q);\n  wire d, we;\n  inv_4    u_d  (.A(ND), .Y(d));\n  buf_4    u_we (.A(WE_IN), .X(we));\n  lat_we_1 u_l  (.D(d), .WE(we), .Q(Q));\nendmodule\n"
+    # the resistances the rule reads (its own procs: char/drivers.tcl)
+    lassign [run tclsh $::root/char/drivers.tcl $v] code out
+    expect {[regexp {inv_4 u_d.Y: pull-up ([0-9.]+) / pull-down ([0-9.]+) kohm against buf_4's ([0-9.]+) / ([0-9.]+)} $out -> u d bu bd]} "no resistances in: $out"
+    foreach {tbl r rb} [list cell_rise $u $bu cell_fall $d $bd] {
+        foreach {q want} {0.99 0 1.01 1} {
+            # inv_4's table scaled so that its slope is q times buf_4's
+            set a [string first "\n  cell (inv_4) \{" $t]
+            set b [string first "\n  cell (" $t [expr {$a + 1}]]
+            set c [string range $t $a $b]
+            set s [string first "$tbl (" $c]
+            set vs [string first "values (" $c $s]; set ve [string first ");" $c $vs]
+            set f [expr {$q * $rb / $r}]
+            set nv [regsub -all {([0-9]+\.[0-9]+(?:e-?[0-9]+)?)} [string range $c $vs $ve] {[expr {\1*$f}]}]
+            set nv [subst -nobackslashes $nv]
+            set lib $::root/build/views_test/drv_${tbl}_$q.lib
+            writefile $lib [string replace $t [expr {$a + $vs}] [expr {$a + $ve}] $nv]
+            lassign [run tclsh $::root/char/drivers.tcl -lib $lib $v] code out
+            expect {$code == $want} "$tbl at $q x buf_4's: exit $code: $out"
+        }
+    }
+}

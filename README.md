@@ -60,11 +60,11 @@ shown to fail on a damaged input just past its limit and to pass one just inside
 | `datasheets/*.md` | make datasheets (char/datasheet.tcl) | every figure (make check writes it again; tests/reports.test.tcl compares) |
 | `char/reports/array_tt.md` | make char-array (char/array/array_char.tcl) | every figure (make check writes it again; tests/reports.test.tcl compares) |
 | `char/reports/array_ss.md` | make char-array (char/array/array_char.tcl) | every figure (make check writes it again; tests/reports.test.tcl compares) |
-| `char/reports/domino_area.md` | tclsh char/domino/area.tcl char/reports/domino_area.md | every figure (make check writes it again; tests/reports.test.tcl compares) |
-| `char/reports/domino_tt.md` | make domino (char/domino/run.tcl bench + report) | dor4_1 as built at tt: its keeper row (delays, VIL, VIH, noise margins) and section 5 (tests/domino.test.tcl, the quick bench); the other rows and sections are not re-measured by CI (one session of every layout variant a corner) |
-| `char/reports/domino_ss.md` | make domino (char/domino/run.tcl bench + report) | dor4_1 as built at ss: its keeper row (delays, VIL, VIH, noise margins) and section 5 (tests/domino.test.tcl, the quick bench); the other rows and sections are not re-measured by CI (one session of every layout variant a corner) |
-| `char/reports/domino_ff.md` | make domino (char/domino/run.tcl bench + report) | dor4_1 as built at ff: its keeper row (delays, VIL, VIH, noise margins) and section 5 (tests/domino.test.tcl, the quick bench); the other rows and sections are not re-measured by CI (one session of every layout variant a corner) |
-| `char/reports/domino_hold.md` | make domino (char/domino/run.tcl bench + report) | dor4_1 as built at hold: its keeper row (delays, VIL, VIH, noise margins) and section 5 (tests/domino.test.tcl, the quick bench); the other rows and sections are not re-measured by CI (one session of every layout variant a corner) |
+| `char/reports/domino_area.md` | make (char/domino/area.tcl) | every figure (make check writes it again; tests/reports.test.tcl compares) |
+| `char/reports/domino_tt.md` | make domino (char/domino/run.tcl bench + report) | dor4_1 as built at tt: its keeper row's delays and noise margins and section 5's VOL, VOH and margins (the quick bench), and every VIL and VIH of the report through the margins they sum to (tests/domino.test.tcl); the other figures are not re-measured by CI (one session of every layout variant a corner) |
+| `char/reports/domino_ss.md` | make domino (char/domino/run.tcl bench + report) | dor4_1 as built at ss: its keeper row's delays and noise margins and section 5's VOL, VOH and margins (the quick bench), and every VIL and VIH of the report through the margins they sum to (tests/domino.test.tcl); the other figures are not re-measured by CI (one session of every layout variant a corner) |
+| `char/reports/domino_ff.md` | make domino (char/domino/run.tcl bench + report) | dor4_1 as built at ff: its keeper row's delays and noise margins and section 5's VOL, VOH and margins (the quick bench), and every VIL and VIH of the report through the margins they sum to (tests/domino.test.tcl); the other figures are not re-measured by CI (one session of every layout variant a corner) |
+| `char/reports/domino_hold.md` | make domino (char/domino/run.tcl bench + report) | dor4_1 as built at hold: its keeper row's delays and noise margins and section 5's VOL, VOH and margins (the quick bench), and every VIL and VIH of the report through the margins they sum to (tests/domino.test.tcl); the other figures are not re-measured by CI (one session of every layout variant a corner) |
 | `reports/blocks.md` | make gcd gcd-hd gcd-step gcd-step-hd blocks-report (block/gcd/report.tcl) | the nodelint column of the gcd section (make gcd, the CI design; tests/reports.test.tcl); the sky130_fd_sc_hd column and the gcd_step section are not re-measured by CI (three more ORFS runs) |
 | `block/rf32x16/bl_hold.md` | tclsh block/rf32x16/bl_hold.tcl (make macro-spice) | the bound (max high phase) and its corner, re-simulated at and past it (tests/bl_hold.test.tcl); the per-corner table is not re-measured |
 | `block/rf32x16/report.md` | make macro macro-hd macro-spice | nothing: the full 32x16 macro, its kit-built twin and its transistor-level benches take longer than CI's hour; CI builds the 8x4 (make macro-ci) |

@@ -1,6 +1,6 @@
 # Domino measurements, corner hold
 
-> Partly re-measured by CI: dor4_1 as built at hold: its keeper row (delays, VIL, VIH, noise margins) and section 5 (tests/domino.test.tcl, the quick bench); the other rows and sections are not re-measured by CI (one session of every layout variant a corner) (flow/reports.tcl).
+> Partly re-measured by CI: dor4_1 as built at hold: its keeper row's delays and noise margins and section 5's VOL, VOH and margins (the quick bench), and every VIL and VIH of the report through the margins they sum to (tests/domino.test.tcl); the other figures are not re-measured by CI (one session of every layout variant a corner) (flow/reports.tcl).
 
 Models `ff`, 125 C, VDD 1.95 V. Every figure is from one ngspice
 session (`build/domino/hold/deck.cir`) on Magic-extracted netlists
