@@ -4,16 +4,21 @@
 # Magic + KLayout DRC, netgen LVS, nodelint, gate-level simulation.
 #   make macro        the full 32x16: build/macro/rf32x16/rf32x16.gds and .v
 #                     (route, regular-array check, DRC, LVS, nodelint,
-#                     gate-level sim; about 11 min); copies its abstract LEF
-#                     to block/rf32x16/views/
+#                     gate-level sim; 20-30 min); copies its abstract LEF to
+#                     block/rf32x16/views/ with rf32x16.lef.manifest
 #   make macro-spice  the full 32x16 at transistor level: ngspice read/write
 #                     bench at tt and ss on the extracted macro and its Liberty
 #                     (about 1 h per corner, corners in parallel, ~6 GB each);
-#                     copies the Liberty to block/rf32x16/views/
+#                     copies the Liberty to block/rf32x16/views/ with
+#                     rf32x16.lib.manifest
 #   make macro-ci     the reduced 8x4 (part of `make check`, so `make test`):
 #                     all of the above including the ngspice benches (~2 min)
+# CI builds only the 8x4: it cannot regenerate the committed 32x16 views, so
+# it recomputes the inputs their manifests record and fails on any
+# difference (block/rf32x16/views.tcl, tests/macro.test.tcl).
 MACRO_CELLS := lat_we_1 rfrd_1 pch_4 inv_1 inv_2 dor4_1 dand4_1 nor2_1 buf_4 buf_8 tiehi tap fill_1 fill_2 fill_4
-MACRO_DEPS := $(wildcard block/rf32x16/*.tcl block/pnr_common.tcl nodelint/nodelint nodelint/*.tcl nodelint/checks/* tech/*.tcl tech/templates/*.tcl) \
+# views.tcl is no input of the flow (it records the views' inputs, below)
+MACRO_DEPS := $(filter-out block/rf32x16/views.tcl,$(wildcard block/rf32x16/*.tcl)) $(wildcard block/pnr_common.tcl nodelint/nodelint nodelint/*.tcl nodelint/checks/* tech/*.tcl tech/templates/*.tcl) \
 	block/rowtest/flow.tcl block/rowtest/magic_check.tcl \
 	block/rowtest/lvs.tcl lib/nodelint.lef build/macro/views.sum \
 	$(foreach c,$(MACRO_CELLS),build/$(c)/$(c).gds cells/$(c)/$(c).cdl)
@@ -27,6 +32,18 @@ build/macro/views.sum: macro-views-sum
 	@mkdir -p build/macro
 	@cat lib/nodelint.v 2>/dev/null | cksum > $@.tmp; \
 	  if cmp -s $@.tmp $@; then rm -f $@.tmp; else mv $@.tmp $@; fi
+
+# The inputs of the committed 32x16 views (block/rf32x16/views.tcl inputs:
+# the routing's, the merge's, the extraction's, the bench's, tool versions),
+# rewritten only when one changed: the 32x16 reruns for a changed tool, PDK or
+# ORFS file as for a changed source, and its views are written only when the
+# inputs are still the ones it started from.
+.PHONY: macro-inputs
+build/macro/rf32x16/inputs.txt: macro-inputs
+	@mkdir -p $(dir $@)
+	@tclsh block/rf32x16/views.tcl inputs > $@.tmp || { rm -f $@.tmp; exit 1; }; \
+	  if cmp -s $@.tmp $@; then rm -f $@.tmp; else mv $@.tmp $@; fi
+build/macro/rf32x16/macro.ok: build/macro/rf32x16/inputs.txt
 
 .PHONY: macro macro-ci macro-spice
 macro: build/macro/rf32x16/macro.ok
@@ -42,14 +59,16 @@ build/macro/rf%/macro.ok: $(MACRO_DEPS)
 	@n=$*; w=$${n%x*}; b=$${n#*x}; s=$$(date +%s); \
 	  NL_MACRO_SPICE=$(MACRO_SPICE) tclsh block/rf32x16/flow.tcl $$w $$b > $(dir $@)flow.log 2>&1; st=$$?; \
 	  echo "macro rf$*: $$(tail -1 $(dir $@)flow.log) ($$(( $$(date +%s) - s )) s, see $(dir $@)result.txt)"; \
-	  test $$st -eq 0 && touch $@
-	@if [ "$*" = 32x16 ]; then mkdir -p block/rf32x16/views && cp $(dir $@)rf32x16.lef block/rf32x16/views/rf32x16.lef; fi
+	  exit $$st
+	@if [ "$*" = 32x16 ]; then tclsh block/rf32x16/views.tcl write lef $(dir $@)inputs.txt; fi
+	@touch $@
 
 build/macro/rf32x16/spice.ok: build/macro/rf32x16/macro.ok
 	@rm -f $@
 	@s=$$(date +%s); tclsh block/rf32x16/spice.tcl 32 16 tt ss > build/macro/rf32x16/spice.log 2>&1; st=$$?; \
-	  cat build/macro/rf32x16/spice.log; echo "macro-spice rf32x16: $$(( $$(date +%s) - s )) s"; \
-	  test $$st -eq 0 && cp build/macro/rf32x16/rf32x16_tt_025C_1v80.lib build/macro/rf32x16/rf32x16_ss_100C_1v60.lib block/rf32x16/views/ && touch $@
+	  cat build/macro/rf32x16/spice.log; echo "macro-spice rf32x16: $$(( $$(date +%s) - s )) s"; exit $$st
+	@tclsh block/rf32x16/views.tcl write lib build/macro/rf32x16/inputs.txt
+	@touch $@
 
 # the same 32x16 array from sky130_fd_sc_hd cells (dlxtp_1 + mux4/mux2) through
 # the same OpenROAD steps with the sky130hd platform, for the report's comparison

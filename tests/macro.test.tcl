@@ -148,3 +148,134 @@ test "bad input: the generator refuses a word count that is not a power of two" 
     expect {$code == 2 && [regexp {^gen: WORDS '12'} $out]} "gen: $out"
     expect {![file exists $root/build/macro/dmg/gen/rf12x4_in.v]} "gen left a netlist behind"
 }
+
+# --- the committed views of the full rf32x16 (issue 27) -------------------------
+# CI builds only the 8x4: the committed 32x16 abstract (make macro) and Liberty
+# (make macro-spice) are checked through their manifests, whose inputs are
+# recomputed here from the tree and its build (block/rf32x16/views.tcl).
+source $root/block/rf32x16/views.tcl
+set vcase $root/tests/fixtures/cases/c-macro-views
+set vdir $root/block/rf32x16/views
+
+# the tree's inputs, computed once for the tests that compare against them
+proc views_now {} {
+    if {![info exists ::views_now]} { set ::views_now [views::inputs $::root] }
+    return $::views_now
+}
+
+# a scratch copy of the tree in DST: links to the tree's files, except each of
+# PATHS (root-relative), a real copy in real folders, for a test to change
+proc shadow_dir {src dst} {
+    file mkdir $dst
+    foreach e [glob -nocomplain -tails -directory $src * .*] {
+        if {$e ni {. ..}} { file link -symbolic $dst/$e $src/$e }
+    }
+}
+proc shadow_tree {dst paths} {
+    file delete -force $dst
+    shadow_dir $::root $dst
+    foreach p $paths {
+        set s $::root; set d $dst
+        foreach part [file split $p] {
+            set s $s/$part; set d $d/$part
+            if {[file type $d] ne "link"} continue
+            file delete $d
+            if {[file isdirectory $s]} { shadow_dir $s $d } else { file copy $s $d }
+        }
+    }
+    return $dst
+}
+# a copy of the committed views and manifests in build/macro/dmg/NAME
+proc views_copy {name} {
+    set d $::root/build/macro/dmg/$name
+    file delete -force $d; file mkdir $d
+    foreach f [glob -directory $::vdir *] { file copy $f $d }
+    return $d
+}
+proc edit_file {path from to} {
+    set t [readfile $path]
+    set bad [string map [list $from $to] $t]
+    if {$bad eq $t} { error "damage did not apply to $path ('$from' not found)" }
+    file delete $path; writefile $path $bad
+}
+
+test "macro rf32x16: the committed views (abstract LEF, tt/ss Liberty) are the ones the tree builds (their manifests against the recomputed inputs)" {
+    set d [views::check $root $vdir [views_now]]
+    expect {[llength $d] == 0} "[llength $d] differences: [join $d {; }]"
+}
+
+test "damage: the abstract issue 27 found committed (built before the router kept the table's margins) is flagged" {
+    set d [views_copy stale]
+    file copy -force $vcase/rf32x16.stale.lef $d/rf32x16.lef
+    set out [views::check $root $d [views_now]]
+    expect {[lsearch -regexp $out {rf32x16\.lef: not the view its manifest records.*make macro}] >= 0} "stale abstract not flagged: [join $out {; }]"
+}
+
+test "damage: a manifest with one input's sha256 altered is flagged, naming that input" {
+    set d [views_copy hash]
+    set t [readfile $d/rf32x16.lef.manifest]
+    expect {[regexp -line {^file block/rf32x16/pnr\.tcl ([0-9a-f]{64})$} $t -> h]} "no pnr.tcl line in the manifest"
+    edit_file $d/rf32x16.lef.manifest "pnr.tcl $h" "pnr.tcl [string reverse $h]"
+    set out [views::check $root $d [views_now]]
+    expect {[lsearch -regexp $out {^rf32x16\.lef\.manifest: file block/rf32x16/pnr\.tcl: .*make macro\)$}] >= 0} "altered hash not flagged: [join $out {; }]"
+}
+
+test "damage: a changed P&R script in a scratch copy of the tree is flagged for both views" {
+    set s [shadow_tree $root/build/macro/dmg/shadow_pnr {block/rf32x16/pnr.tcl}]
+    edit_file $s/block/rf32x16/pnr.tcl {global_placement -density 0.60} {global_placement -density 0.65}
+    set out [views::check $s $vdir]
+    foreach m {lef lib} {
+        expect {[lsearch -regexp $out "^rf32x16\\.$m\\.manifest: file block/rf32x16/pnr\\.tcl: "] >= 0} "changed pnr.tcl not flagged for $m: [join $out {; }]"
+    }
+}
+
+test "damage: a macro cell's LEF changed in lib/nodelint.lef is flagged; another cell's is not an input" {
+    set s [shadow_tree $root/build/macro/dmg/shadow_lef {lib/nodelint.lef}]
+    set t [readfile $s/lib/nodelint.lef]
+    expect {[regexp {MACRO lat_we_1\n.*?\n  SIZE ([0-9.]+) BY} $t -> w]} "no SIZE of lat_we_1"
+    regsub {(MACRO lat_we_1\n.*?\n  SIZE )[0-9.]+( BY)} $t "\\1[format %.3f [expr {$w + 0.46}]]\\2" bad
+    expect {$bad ne $t} "damage did not apply"
+    file delete $s/lib/nodelint.lef; writefile $s/lib/nodelint.lef $bad
+    set out [views::check $s $vdir]
+    expect {[lsearch -regexp $out {^rf32x16\.lef\.manifest: lef lat_we_1: }] >= 0} "changed lat_we_1 LEF not flagged: [join $out {; }]"
+    # and2_1 is not in the macro: a change to it leaves the inputs as they are
+    regsub {(MACRO and2_1\n.*?\n  SIZE )[0-9.]+( BY)} $t {\19.999\2} other
+    expect {$other ne $t} "damage did not apply"
+    file delete $s/lib/nodelint.lef; writefile $s/lib/nodelint.lef $other
+    expect {[views::inputs $s] eq [views_now]} "a cell outside the macro changed its inputs"
+}
+
+test "damage: a changed cell GDS is flagged for the Liberty (merged, extracted) and not for the abstract (P&R reads LEF)" {
+    set s [shadow_tree $root/build/macro/dmg/shadow_gds {build/lat_we_1/lat_we_1.gds}]
+    set f [open $s/build/lat_we_1/lat_we_1.gds a]; fconfigure $f -translation binary; puts -nonewline $f "\0\0\0\0"; close $f
+    set out [views::check $s $vdir]
+    expect {[lsearch -regexp $out {^rf32x16\.lib\.manifest: gds lat_we_1: }] >= 0} "changed GDS not flagged for the Liberty: [join $out {; }]"
+    expect {[lsearch -regexp $out {^rf32x16\.lef\.manifest: gds }] < 0} "a cell GDS is listed as an input of the abstract: [join $out {; }]"
+}
+
+test "the cells' Liberty and lib/nodelint.v are no input of the macro's views (changed in a scratch copy: the same inputs)" {
+    set s [shadow_tree $root/build/macro/dmg/shadow_lib {lib/nodelint_tt_025C_1v80.lib lib/nodelint.v}]
+    edit_file $s/lib/nodelint_tt_025C_1v80.lib "library" "library /* changed */"
+    edit_file $s/lib/nodelint.v "module" "module /* changed */"
+    expect {[views::inputs $s] eq [views_now]} "the cells' Liberty or Verilog changed the views' inputs"
+}
+
+test "damage: make macro writes no view when an input changed during the build (snapshot differs)" {
+    set s [shadow_tree $root/build/macro/dmg/shadow_write {block/rf32x16/views/rf32x16.lef block/rf32x16/views/rf32x16.lef.manifest}]
+    set snap $root/build/macro/dmg/inputs_snapshot.txt
+    set lines [views::input_lines [views_now] lib]
+    set i [lsearch -regexp $lines {^file block/rf32x16/pnr\.tcl }]
+    writefile $snap [join [lreplace $lines $i $i "file block/rf32x16/pnr.tcl [string repeat 0 64]"] \n]
+    set before [readfile $s/block/rf32x16/views/rf32x16.lef.manifest]
+    expect {[catch {views::write $s lef $snap} err]} "write went ahead with a changed input"
+    expect {[regexp {changed during the build.*file block/rf32x16/pnr\.tcl} $err]} "refusal does not name the input: $err"
+    expect {[readfile $s/block/rf32x16/views/rf32x16.lef.manifest] eq $before} "the manifest was rewritten"
+    expect {[glob -nocomplain $s/block/rf32x16/views/*.tmp] eq ""} "half-written files left: [glob -nocomplain $s/block/rf32x16/views/*.tmp]"
+}
+
+test "bad input: views.tcl check on a manifest line that is not KIND NAME VALUE: one line naming the file, exit 2" {
+    set d [views_copy badline]
+    writefile $d/rf32x16.lef.manifest "[readfile $d/rf32x16.lef.manifest]garbage\n"
+    lassign [run tclsh $mflow/views.tcl check $d] code out
+    expect {$code == 2 && [llength [split [string trim $out] \n]] == 1 && [regexp {rf32x16\.lef\.manifest:\d+: not 'KIND NAME VALUE'} $out]} "exit $code: $out"
+}

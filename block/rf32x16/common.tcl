@@ -2,6 +2,9 @@
 # (hd_flow.tcl).  Needs flow/util.tcl (fail) sourced first.
 
 # sh, timed: flow/util.tcl
+# the cells of the macro: the GDS merged into it, its LVS leaves, and the
+# cells whose views its committed views are built from (views.tcl)
+proc rf_leaf_cells {} { return {lat_we_1 rfrd_1 pch_4 inv_1 inv_2 dor4_1 dand4_1 nor2_1 buf_4 buf_8 tiehi tap fill_1 fill_2 fill_4} }
 proc readf {p} { set f [open $p]; set t [read $f]; close $f; return $t }
 
 # Merged GDS of a routed DEF: KLayout def2stream with the ORFS sky130hd .lyt

@@ -24,9 +24,8 @@ if {![info exists env(FLOW_HOME)]} { fail "macro: FLOW_HOME is not set (ORFS: te
 # the router's tech LEF: the sky130hd one with the rule table's margins (tech/route.tcl)
 set kit_tlef $env(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
 set tlef $out/nodelint_route.tlef
-set leaf {lat_we_1 rfrd_1 pch_4 inv_1 inv_2 dor4_1 dand4_1 nor2_1 buf_4 buf_8 tiehi tap fill_1 fill_2 fill_4}
-
 source $here/common.tcl
+set leaf [rf_leaf_cells]
 
 set need [list $kit_tlef $env(FLOW_HOME)/util/def2stream.py $env(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt $root/lib/nodelint.lef]
 foreach c $leaf { lappend need $root/build/$c/$c.gds $root/cells/$c/$c.cdl }
