@@ -277,5 +277,7 @@ test "bad input: views.tcl check on a manifest line that is not KIND NAME VALUE:
     set d [views_copy badline]
     writefile $d/rf32x16.lef.manifest "[readfile $d/rf32x16.lef.manifest]garbage\n"
     lassign [run tclsh $mflow/views.tcl check $d] code out
-    expect {$code == 2 && [llength [split [string trim $out] \n]] == 1 && [regexp {rf32x16\.lef\.manifest:\d+: not 'KIND NAME VALUE'} $out]} "exit $code: $out"
+    # (run appends Tcl's own "child process exited abnormally")
+    set lines [lsearch -all -inline -not -exact [split [string trim $out] \n] "child process exited abnormally"]
+    expect {$code == 2 && [llength $lines] == 1 && [regexp {rf32x16\.lef\.manifest:\d+: not 'KIND NAME VALUE'} $out]} "exit $code: $out"
 }

@@ -41,16 +41,17 @@ phase may last at most 0.68 ms (the Liberty's `max_clock_high_phase`, see
 | die (um) | 189.52 x 217.60 = 41,240 um2 | 155.88 x 155.88 = 24,297 um2 |
 | cell area without tap/fill | 22,492 um2 | 12,825 um2 |
 | storage + read port per bit | 32.5 um2 (lat_we_1 22.5 + rfrd_1 10.0) | 15.0 um2 (dlxtp_1; read mux separate) |
-| instances (with tap and fill) | 3000 | 2531 |
+| instances (with tap and fill) | 2990 | 2531 |
 | detailed-route violations | 0 | 0 |
 | Magic drc(full) / KLayout sky130A_mr (feol, beol, offgrid) | 0 / 0 | 0 / 0 |
 | netgen LVS vs write_verilog -include_pwr_gnd | match | not run (hd CDL not wired into the flow) |
 | gate-level simulation (iverilog, lib/nodelint.v) | pass: every word written and read back, pattern and complement, 196 checks | - |
 
-Step times of `make macro` (2 cores of an 8-core machine shared with other
-jobs, load average near 20, build/macro/rf32x16/result.txt): OpenROAD 1472 s
-(detailed route 1471 s), merge 3 s, Magic DRC + extraction and KLayout DRC 514 s,
-nodelint 76 s; 2069 s in all. With the kit's tech LEF the detailed route took 131 s
+Step times of `make macro` (issue 27's regeneration: `make -j3 macro` on an
+8-core machine shared with other jobs, load average 7-8; OpenROAD, Magic and
+KLayout run one thread each; build/macro/rf32x16/result.txt): OpenROAD 649 s
+(detailed route 648 s), merge 2 s, Magic DRC + extraction and KLayout DRC 386 s,
+nodelint 28 s; 1068 s in all (an earlier run at load 20: OpenROAD 1472 s, 2069 s). With the kit's tech LEF the detailed route took 131 s
 (678 s in all): met1 at the table's 0.17 width and 0.17 space fills the 0.34 um
 track pitch exactly, and the router needs many more iterations to clear it. The hd
 array (earlier run, 8 cores): OpenROAD 169 s, DRC 427 s.
@@ -156,6 +157,13 @@ bench at the bound reads 0 (X below 10 % VDD), and the damaged input, a phase 2.
 the bound (past t_fail), reads 1 and is flagged.
 
 ## Views
+
+Written by `make macro` (the abstract) and `make macro-spice` (the Liberty), each
+with a manifest beside it (rf32x16.lef.manifest, rf32x16.lib.manifest): the sha256
+of the views and of every input they were built from, and the tool versions
+(block/rf32x16/views.tcl). CI builds only the 8x4 and regenerates none of these
+views; it recomputes the manifests' inputs from the tree and fails, naming each,
+when one changed (tests/macro.test.tcl; README, "Committed views of the 32x16 macro").
 
 - block/rf32x16/views/rf32x16.lef: OpenROAD write_abstract_lef of the routed
   macro (pins on met2/met3 at the edges, met4 power straps, OBS).
