@@ -273,6 +273,12 @@ test "damage: make macro writes no view when an input changed during the build (
     expect {[glob -nocomplain $s/block/rf32x16/views/*.tmp] eq ""} "half-written files left: [glob -nocomplain $s/block/rf32x16/views/*.tmp]"
 }
 
+test "bad input: a netlist cell missing from the macro's leaf list (whose LEF and GDS are the inputs) is refused, naming common.tcl" {
+    set s [shadow_tree $root/build/macro/dmg/shadow_leaf {block/rf32x16/common.tcl}]
+    edit_file $s/block/rf32x16/common.tcl { tiehi tap } { tiehi }
+    expect {[catch {views::inputs $s} err] && [regexp {instantiates tap, not in rf_leaf_cells .*common\.tcl} $err]} "not refused: $err"
+}
+
 test "bad input: views.tcl check on a manifest line that is not KIND NAME VALUE: one line naming the file, exit 2" {
     set d [views_copy badline]
     writefile $d/rf32x16.lef.manifest "[readfile $d/rf32x16.lef.manifest]garbage\n"

@@ -79,6 +79,13 @@ proc views::lef_slices {lef cells} {
     return $r
 }
 
+# an environment variable a step reads, as a manifest value (never empty)
+proc views::env_value {v} {
+    global env
+    if {![info exists env($v)]} { return unset }
+    return [expr {[string trim $env($v)] eq "" ? "empty" : $env($v)}]
+}
+
 # the first line of a tool's version output
 proc views::tool_version {tool args} {
     if {[catch {exec $tool {*}$args </dev/null 2>@1} out]} { error "$tool $args: $out" }
@@ -101,6 +108,11 @@ proc views::routing_inputs {root tmp} {
     if {[catch {exec tclsh $root/block/rf32x16/gen.tcl $W $B $tmp 2>@1} out]} { error "gen.tcl $W $B: $out" }
     set r {}
     foreach f [list ${top}_in.v ${top}_plan.tcl] { lappend r [list gen $f [sha_file $tmp/$f]] }
+    # the netlist's cells are the leaf cells whose LEF and GDS are inputs
+    set leaf [leaf_cells $root]
+    foreach {- m} [regexp -all -inline -line {^\s*(\S+) \S+ \(} [readf $tmp/${top}_in.v]] {
+        if {$m ni $leaf && $m ne "module"} { error "gen.tcl $W $B instantiates $m, not in rf_leaf_cells ($root/block/rf32x16/common.tcl)" }
+    }
     set kit $env(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
     set script "source {$root/tech/route.tcl}; route::tech_lef {$kit} {$tmp/nodelint_route.tlef}
         puts \"site \[route::site\] \[route::site_width\] \[route::row_height\]\"
@@ -132,7 +144,7 @@ proc views::inputs {root} {
     foreach f $lef_files { lappend r [list file $f [sha_file $root/$f] lef] }
     set cells [leaf_cells $root]
     foreach {c s} [lef_slices $root/lib/nodelint.lef $cells] { lappend r [list lef $c $s lef] }
-    foreach v $lef_env { lappend r [list env $v [expr {[info exists env($v)] ? $env($v) : "unset"}] lef] }
+    foreach v $lef_env { lappend r [list env $v [env_value $v] lef] }
     lappend r [list tool openroad [tool_version openroad -version] lef]
     # the Liberty: the merged GDS (cells' GDS as make builds them: Magic
     # writes them byte for byte from the same generator), Magic extraction,
@@ -142,7 +154,7 @@ proc views::inputs {root} {
     foreach f $lib_orfs { lappend r [list orfs $f [sha_file $env(FLOW_HOME)/$f] lib] }
     set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]/sky130A
     foreach f $lib_pdk { lappend r [list pdk $f [sha_file $pdk/$f] lib] }
-    foreach v $lib_env { lappend r [list env $v [expr {[info exists env($v)] ? $env($v) : "unset"}] lib] }
+    foreach v $lib_env { lappend r [list env $v [env_value $v] lib] }
     lappend r [list tool magic [tool_version magic --version] lib]
     lappend r [list tool klayout [tool_version klayout -v] lib]
     lappend r [list tool ngspice [tool_version ngspice -v] lib]

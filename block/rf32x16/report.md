@@ -47,11 +47,13 @@ phase may last at most 0.68 ms (the Liberty's `max_clock_high_phase`, see
 | netgen LVS vs write_verilog -include_pwr_gnd | match | not run (hd CDL not wired into the flow) |
 | gate-level simulation (iverilog, lib/nodelint.v) | pass: every word written and read back, pattern and complement, 196 checks | - |
 
-Step times of `make macro` (issue 27's regeneration: `make -j3 macro` on an
-8-core machine shared with other jobs, load average 7-8; OpenROAD, Magic and
-KLayout run one thread each; build/macro/rf32x16/result.txt): OpenROAD 649 s
-(detailed route 648 s), merge 2 s, Magic DRC + extraction and KLayout DRC 386 s,
-nodelint 28 s; 1068 s in all (an earlier run at load 20: OpenROAD 1472 s, 2069 s). With the kit's tech LEF the detailed route took 131 s
+Step times of `make macro` (issue 27's regeneration, the first of two runs that
+wrote the same DEF and abstract byte for byte: `make -j3 macro` on an 8-core
+machine shared with other jobs, load average 7-8; OpenROAD, Magic and KLayout run
+one thread each; build/macro/rf32x16/result.txt): OpenROAD 649 s (detailed route
+648 s), merge 2 s, Magic DRC + extraction and KLayout DRC 386 s, nodelint 28 s;
+1068 s in all (the second run 1182 s; an earlier run at load 20: OpenROAD 1472 s,
+2069 s). With the kit's tech LEF the detailed route took 131 s
 (678 s in all): met1 at the table's 0.17 width and 0.17 space fills the 0.34 um
 track pitch exactly, and the router needs many more iterations to clear it. The hd
 array (earlier run, 8 cores): OpenROAD 169 s, DRC 427 s.
