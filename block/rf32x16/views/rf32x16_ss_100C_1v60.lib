@@ -1,7 +1,7 @@
 /* rf32x16, corner ss_100C_1v60: measured by block/rf32x16/spice.tcl on the
    Magic-extracted macro (C only) with ngspice; scalar values at the bench's
-   input edge and 10 fF on Q.  Energy per cycle (fJ): idle 9076.1,
-   read 4808.8, write 6397.2 (all bits flipping: 6890.3). */
+   input edge and 10 fF on Q.  Energy per cycle (fJ): idle 9521.2,
+   read 4497.5, write 6496.5 (all bits flipping: 6897.4). */
 library (rf32x16_ss_100C_1v60) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -37,79 +37,79 @@ library (rf32x16_ss_100C_1v60) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00410;
+      capacitance : 0.00411;
       /* the read bit lines have no keeper: a read of 0 holds for a high phase of at most
          this (ns; worst corner, block/rf32x16/bl_hold.md), so CLK may not stop high */
       max_clock_high_phase : 680000;
       timing () { related_pin : "CLK"; timing_type : min_pulse_width;
-        rise_constraint (scalar) { values ("2.1653"); }
-        fall_constraint (scalar) { values ("0.7420"); } }
+        rise_constraint (scalar) { values ("2.0731"); }
+        fall_constraint (scalar) { values ("0.7298"); } }
     }
     pin (RE) {
       direction : input;
-      capacitance : 0.00698;
+      capacitance : 0.00701;
       timing () { related_pin : "CLK"; timing_type : setup_rising;
         rise_constraint (scalar) { values ("0.0000"); }
         fall_constraint (scalar) { values ("0.0000"); } }
       timing () { related_pin : "CLK"; timing_type : hold_falling;
-        rise_constraint (scalar) { values ("0.5516"); }
-        fall_constraint (scalar) { values ("0.5516"); } }
+        rise_constraint (scalar) { values ("0.5557"); }
+        fall_constraint (scalar) { values ("0.5557"); } }
     }
     pin (WE) {
       direction : input;
-      capacitance : 0.00698;
+      capacitance : 0.00701;
       timing () { related_pin : "CLK"; timing_type : setup_rising;
         rise_constraint (scalar) { values ("0.0000"); }
         fall_constraint (scalar) { values ("0.0000"); } }
       timing () { related_pin : "CLK"; timing_type : hold_falling;
-        rise_constraint (scalar) { values ("0.5533"); }
-        fall_constraint (scalar) { values ("0.5533"); } }
+        rise_constraint (scalar) { values ("0.5553"); }
+        fall_constraint (scalar) { values ("0.5553"); } }
     }
     bus (RA) {
       bus_type : addr;
       direction : input;
-      capacitance : 0.01200;
+      capacitance : 0.01249;
       timing () { related_pin : "CLK"; timing_type : setup_rising;
         rise_constraint (scalar) { values ("0.0000"); }
         fall_constraint (scalar) { values ("0.0000"); } }
       timing () { related_pin : "CLK"; timing_type : hold_falling;
-        rise_constraint (scalar) { values ("0.5516"); }
-        fall_constraint (scalar) { values ("0.5516"); } }
+        rise_constraint (scalar) { values ("0.5557"); }
+        fall_constraint (scalar) { values ("0.5557"); } }
     }
     bus (WA) {
       bus_type : addr;
       direction : input;
-      capacitance : 0.01200;
+      capacitance : 0.01249;
       timing () { related_pin : "CLK"; timing_type : setup_rising;
         rise_constraint (scalar) { values ("0.0000"); }
         fall_constraint (scalar) { values ("0.0000"); } }
       timing () { related_pin : "CLK"; timing_type : hold_falling;
-        rise_constraint (scalar) { values ("0.5533"); }
-        fall_constraint (scalar) { values ("0.5533"); } }
+        rise_constraint (scalar) { values ("0.5553"); }
+        fall_constraint (scalar) { values ("0.5553"); } }
     }
     bus (D) {
       bus_type : data;
       direction : input;
-      capacitance : 0.00493;
+      capacitance : 0.00535;
       timing () { related_pin : "CLK"; timing_type : setup_falling;
         rise_constraint (scalar) { values ("0.0000"); }
         fall_constraint (scalar) { values ("0.0000"); } }
       timing () { related_pin : "CLK"; timing_type : hold_falling;
-        rise_constraint (scalar) { values ("0.9249"); }
-        fall_constraint (scalar) { values ("0.9249"); } }
+        rise_constraint (scalar) { values ("0.9201"); }
+        fall_constraint (scalar) { values ("0.9201"); } }
     }
     bus (Q) {
       bus_type : data;
       direction : output;
       max_capacitance : 0.05;
       timing () { related_pin : "CLK"; timing_type : rising_edge;
-        cell_rise (scalar) { values ("2.1653"); }
-        rise_transition (scalar) { values ("0.1291"); }
-        cell_fall (scalar) { values ("2.1653"); }
-        fall_transition (scalar) { values ("0.1291"); } }
+        cell_rise (scalar) { values ("2.0731"); }
+        rise_transition (scalar) { values ("0.1215"); }
+        cell_fall (scalar) { values ("2.0731"); }
+        fall_transition (scalar) { values ("0.1215"); } }
       timing () { related_pin : "CLK"; timing_type : falling_edge;
-        cell_fall (scalar) { values ("1.1222"); }
-        fall_transition (scalar) { values ("0.1291"); } }
+        cell_fall (scalar) { values ("1.2104"); }
+        fall_transition (scalar) { values ("0.1215"); } }
     }
   }
 }

@@ -1,7 +1,7 @@
 /* rf32x16, corner tt_025C_1v80: measured by block/rf32x16/spice.tcl on the
    Magic-extracted macro (C only) with ngspice; scalar values at the bench's
-   input edge and 10 fF on Q.  Energy per cycle (fJ): idle 1953.7,
-   read 6084.5, write 7869.9 (all bits flipping: 8788.6). */
+   input edge and 10 fF on Q.  Energy per cycle (fJ): idle 1952.4,
+   read 5684.9, write 7998.6 (all bits flipping: 8789.5). */
 library (rf32x16_tt_025C_1v80) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -37,79 +37,79 @@ library (rf32x16_tt_025C_1v80) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00434;
+      capacitance : 0.00435;
       /* the read bit lines have no keeper: a read of 0 holds for a high phase of at most
          this (ns; worst corner, block/rf32x16/bl_hold.md), so CLK may not stop high */
       max_clock_high_phase : 680000;
       timing () { related_pin : "CLK"; timing_type : min_pulse_width;
-        rise_constraint (scalar) { values ("1.4358"); }
-        fall_constraint (scalar) { values ("0.5829"); } }
+        rise_constraint (scalar) { values ("1.3735"); }
+        fall_constraint (scalar) { values ("0.5827"); } }
     }
     pin (RE) {
       direction : input;
-      capacitance : 0.00704;
+      capacitance : 0.00707;
       timing () { related_pin : "CLK"; timing_type : setup_rising;
         rise_constraint (scalar) { values ("0.0000"); }
         fall_constraint (scalar) { values ("0.0000"); } }
       timing () { related_pin : "CLK"; timing_type : hold_falling;
-        rise_constraint (scalar) { values ("0.3950"); }
-        fall_constraint (scalar) { values ("0.3950"); } }
+        rise_constraint (scalar) { values ("0.3977"); }
+        fall_constraint (scalar) { values ("0.3977"); } }
     }
     pin (WE) {
       direction : input;
-      capacitance : 0.00704;
+      capacitance : 0.00707;
       timing () { related_pin : "CLK"; timing_type : setup_rising;
         rise_constraint (scalar) { values ("0.0000"); }
         fall_constraint (scalar) { values ("0.0000"); } }
       timing () { related_pin : "CLK"; timing_type : hold_falling;
-        rise_constraint (scalar) { values ("0.3961"); }
-        fall_constraint (scalar) { values ("0.3961"); } }
+        rise_constraint (scalar) { values ("0.3973"); }
+        fall_constraint (scalar) { values ("0.3973"); } }
     }
     bus (RA) {
       bus_type : addr;
       direction : input;
-      capacitance : 0.01211;
+      capacitance : 0.01259;
       timing () { related_pin : "CLK"; timing_type : setup_rising;
         rise_constraint (scalar) { values ("0.0000"); }
         fall_constraint (scalar) { values ("0.0000"); } }
       timing () { related_pin : "CLK"; timing_type : hold_falling;
-        rise_constraint (scalar) { values ("0.3950"); }
-        fall_constraint (scalar) { values ("0.3950"); } }
+        rise_constraint (scalar) { values ("0.3977"); }
+        fall_constraint (scalar) { values ("0.3977"); } }
     }
     bus (WA) {
       bus_type : addr;
       direction : input;
-      capacitance : 0.01211;
+      capacitance : 0.01259;
       timing () { related_pin : "CLK"; timing_type : setup_rising;
         rise_constraint (scalar) { values ("0.0000"); }
         fall_constraint (scalar) { values ("0.0000"); } }
       timing () { related_pin : "CLK"; timing_type : hold_falling;
-        rise_constraint (scalar) { values ("0.3961"); }
-        fall_constraint (scalar) { values ("0.3961"); } }
+        rise_constraint (scalar) { values ("0.3973"); }
+        fall_constraint (scalar) { values ("0.3973"); } }
     }
     bus (D) {
       bus_type : data;
       direction : input;
-      capacitance : 0.00500;
+      capacitance : 0.00542;
       timing () { related_pin : "CLK"; timing_type : setup_falling;
         rise_constraint (scalar) { values ("0.0000"); }
         fall_constraint (scalar) { values ("0.0000"); } }
       timing () { related_pin : "CLK"; timing_type : hold_falling;
-        rise_constraint (scalar) { values ("0.6684"); }
-        fall_constraint (scalar) { values ("0.6684"); } }
+        rise_constraint (scalar) { values ("0.6672"); }
+        fall_constraint (scalar) { values ("0.6672"); } }
     }
     bus (Q) {
       bus_type : data;
       direction : output;
       max_capacitance : 0.05;
       timing () { related_pin : "CLK"; timing_type : rising_edge;
-        cell_rise (scalar) { values ("1.4358"); }
-        rise_transition (scalar) { values ("0.0970"); }
-        cell_fall (scalar) { values ("1.4358"); }
-        fall_transition (scalar) { values ("0.0970"); } }
+        cell_rise (scalar) { values ("1.3735"); }
+        rise_transition (scalar) { values ("0.0977"); }
+        cell_fall (scalar) { values ("1.3735"); }
+        fall_transition (scalar) { values ("0.0977"); } }
       timing () { related_pin : "CLK"; timing_type : falling_edge;
-        cell_fall (scalar) { values ("0.7828"); }
-        fall_transition (scalar) { values ("0.0970"); } }
+        cell_fall (scalar) { values ("0.8402"); }
+        fall_transition (scalar) { values ("0.0977"); } }
     }
   }
 }

@@ -430,7 +430,7 @@ lib/nodelint.lef and lib/nodelint.v. What a tool may pick on its own:
 | `make arrays` | the 4x4 arrays of the array cells, DRC + LVS (part of `make`) | 20 s per array, the three side by side |
 | `make block` | block/rowtest: OpenROAD P&R of every row cell (router tech LEF with the rule table's margins), merged GDS DRC/LVS, STA at tt/ss, nodelint --block (zero findings: a gate; part of `make`) | 184 s wall (make test at -j6) |
 | `make macro` / `make macro-ci` | block/rf32x16: the 32x16 latch-array macro (full size; writes the committed abstract block/rf32x16/views/rf32x16.lef and its manifest rf32x16.lef.manifest) / the reduced 8x4 macro run in CI; report in block/rf32x16/report.md. **CI does not build the 32x16**: see "Committed views of the 32x16 macro" below | macro-ci 228 s wall (make test at -j6); make macro 1,068 s and 1,182 s wall (two runs of the flow, make -j3 at load 7-8: OpenROAD, Magic and KLayout use one core each) |
-| `make macro-spice` / `make macro-hd` | the full macro at transistor level (ngspice tt/ss; writes the committed Liberty block/rf32x16/views/rf32x16_tt_025C_1v80.lib, rf32x16_ss_100C_1v60.lib and rf32x16.lib.manifest; not built by CI) / the same array from sky130_fd_sc_hd cells for comparison | macro-spice (measured below when it finishes); macro-hd not measured in this session |
+| `make macro-spice` / `make macro-hd` | the full macro at transistor level (ngspice tt/ss; writes the committed Liberty block/rf32x16/views/rf32x16_tt_025C_1v80.lib, rf32x16_ss_100C_1v60.lib and rf32x16.lib.manifest; not built by CI) / the same array from sky130_fd_sc_hd cells for comparison | macro-spice 2,227 s wall for the benches (tt and ss in parallel, one core and about 6 GB each) 3,412 s in all at -j3 with the make macro it ran first (its inputs had changed); macro-hd not measured in this session |
 
 ### Committed views of the 32x16 macro
 

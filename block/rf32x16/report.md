@@ -78,18 +78,22 @@ at the end of the phase) and every latch output holds its word.
 | | rf32x16 tt | rf32x16 ss | rf8x4 tt | rf8x4 ss |
 |---|---|---|---|---|
 | reads / writes correct | 5/5, 5/5 | 5/5, 5/5 | 5/5, 5/5 | 5/5, 5/5 |
-| read access CLK rise -> Q (ns) | 1.436 | 2.165 | 0.965 | 1.490 |
-| write time CLK rise -> latch flipped (ns) | 1.143 | 1.739 | 0.837 | 1.295 |
-| bit-line precharge CLK fall -> RBL 90 % (ns) | 0.583 | 0.742 | 0.408 | 0.525 |
-| energy per read cycle (pJ) | 6.08 | 4.81 | 2.39 | 1.74 |
-| energy per write cycle, 16 (4) bits flipping (pJ) | 8.79 | 6.89 | 3.08 | 2.26 |
+| read access CLK rise -> Q (ns) | 1.374 | 2.073 | 0.965 | 1.490 |
+| write time CLK rise -> latch flipped (ns) | 1.143 | 1.741 | 0.837 | 1.295 |
+| bit-line precharge CLK fall -> RBL 90 % (ns) | 0.583 | 0.730 | 0.408 | 0.525 |
+| energy per read cycle (pJ) | 5.68 | 4.50 | 2.39 | 1.74 |
+| energy per write cycle, 16 (4) bits flipping (pJ) | 8.79 | 6.90 | 3.08 | 2.26 |
 | leakage, precharge state, every latch 0 (uW) | 0.751 | 4.005 | 0.107 | 0.542 |
-| ngspice time (s) | 2101 | 2185 | 162 | 168 |
+| ngspice time (s) | 2139 | 2223 | 162 | 168 |
 
-The 32x16 columns are from the routing before the router kept the rule table's
-margins (make macro-spice, about an hour per corner, not re-run); the 8x4 columns
-from `make macro-ci` routed with the margins (met1 wires 0.17 um apart instead of
-0.14: the 8x4 read access 0.944 -> 0.965 ns at tt, 1.453 -> 1.490 ns at ss).
+Both sizes are routed with the rule table's margins. The 32x16 columns are issue
+27's `make macro-spice` (2,227 s wall, the two corners in parallel, one core and
+about 6 GB each, on the routing `make macro` committed); before, they were from the
+routing without the margins and the committed Liberty had not been regenerated
+since (read access 1.436 / 2.165 ns and read energy 6.08 / 4.81 pJ at tt / ss; at
+ss write 1.739 ns, precharge 0.742 ns, write energy 6.89 pJ). The 8x4 columns are
+from `make macro-ci` (met1 wires 0.17 um apart instead of 0.14: the 8x4 read access
+0.944 -> 0.965 ns at tt, 1.453 -> 1.490 ns at ss).
 
 Energy is the supply charge times VDD over one cycle window; it is dominated
 by the clocked circuits, not by the bits: every cycle precharges all 64
@@ -115,7 +119,7 @@ signals met1-met5). block/rf32x16/gen_hd.tcl, pnr_hd.tcl, hd_flow.tcl
 | | ours, rf32x16 | hd32x16 |
 |---|---|---|
 | die area | 41,240 um2 (1.70x) | 24,297 um2 |
-| read access | 1.44 ns tt, 2.17 ns ss: CLK rise -> Q, ngspice (address set up before CLK rises) | 3.55 ns tt, 7.02 ns ss: RA -> Q through the mux tree, OpenSTA with the hd Liberty and OpenROAD's parasitics |
+| read access | 1.37 ns tt, 2.07 ns ss: CLK rise -> Q, ngspice (address set up before CLK rises) | 3.55 ns tt, 7.02 ns ss: RA -> Q through the mux tree, OpenSTA with the hd Liberty and OpenROAD's parasitics |
 | write | 1.14 ns tt, 1.74 ns ss: CLK rise -> latch flipped, ngspice | 1.80 ns tt, 3.40 ns ss: CLK -> GATE -> Q of the latest latch, OpenSTA |
 | leakage | 0.75 uW tt, 4.0 uW ss (ngspice op) | 0.006 uW tt, 10.3 uW ss (hd Liberty) |
 
@@ -125,7 +129,7 @@ every bit flipping 2.98 pJ vs 0.60 pJ; the hd read access RA -> Q is 1.19 ns
 (tt) against our CLK -> Q 0.94 ns. The hd array is smaller (its cells are
 half our 5.44 um height and it has no precharge or domino periphery) and uses
 a tenth of the energy per access; ours gives a clocked, registered-address
-read with a 1.44 ns access at 32 words (tt; 2.17 ns at ss), against the hd
+read with a 1.37 ns access at 32 words (tt; 2.07 ns at ss), against the hd
 array's 3.55 ns RA -> Q (OpenSTA, tt).
 
 ## Read bit line hold (issue 17)
