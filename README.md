@@ -430,7 +430,14 @@ lib/nodelint.lef and lib/nodelint.v. What a tool may pick on its own:
 | `make arrays` | the 4x4 arrays of the array cells, DRC + LVS (part of `make`) | 20 s per array, the three side by side |
 | `make block` | block/rowtest: OpenROAD P&R of every row cell (router tech LEF with the rule table's margins), merged GDS DRC/LVS, STA at tt/ss, nodelint --block (zero findings: a gate; part of `make`) | 184 s wall (make test at -j6) |
 | `make macro` / `make macro-ci` | block/rf32x16: the 32x16 latch-array macro (full size; writes the committed abstract block/rf32x16/views/rf32x16.lef and its manifest rf32x16.lef.manifest) / the reduced 8x4 macro run in CI; report in block/rf32x16/report.md. **CI does not build the 32x16**: see "Committed views of the 32x16 macro" below | macro-ci 228 s wall (make test at -j6); make macro 1,068 s and 1,182 s wall (two runs of the flow, make -j3 at load 7-8: OpenROAD, Magic and KLayout use one core each) |
-| `make macro-spice` / `make macro-hd` | the full macro at transistor level (ngspice tt/ss; writes the committed Liberty block/rf32x16/views/rf32x16_tt_025C_1v80.lib, rf32x16_ss_100C_1v60.lib and rf32x16.lib.manifest; not built by CI) / the same array from sky130_fd_sc_hd cells for comparison | macro-spice 2,227 s wall for the benches (tt and ss in parallel, one core and about 6 GB each) 3,412 s in all at -j3 with the make macro it ran first (its inputs had changed); macro-hd not measured in this session |
+| `make macro-spice` / `make macro-hd` | the full macro at transistor level (ngspice tt/ss; writes the committed Liberty block/rf32x16/views/rf32x16_tt_025C_1v80.lib, rf32x16_ss_100C_1v60.lib and rf32x16.lib.manifest; not built by CI) / the same array from sky130_fd_sc_hd cells for comparison | macro-spice 2,227 s wall for the benches (tt and ss in parallel, one core and about 6 GB each); 3,412 s in all at -j3 with the make macro it ran first (its inputs had changed); macro-hd not measured in this session |
+| `make domino`, `make char-array` | the domino and array measurements (reports in char/reports/) | char-array about 2 min; domino not measured in this session |
+| `make views`, `make datasheets` | Liberty per cell and corner at the signoff corners of char/corners.tcl (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; ss_n40C_1v60, ff_100C_1v95, tt_100C_1v80 defined there, not characterized yet; cells/<c>/<c>_<corner>.lib, lib/nodelint_<corner>.lib), lib/nodelint.v, datasheets/<c>.md, reports/compare_hd.md (part of `make`; one ngspice session per cell and corner under make -jN, each table point a circuit of its own, a cell re-simulated only when its netlist, spec, the characterizer or its corner changed; how: reports/char_notes.md) | every cell at three corners from nothing: 62 min wall on 8 cores (make -j8, with other jobs beside it); tt alone about 20 min; compare_hd 4-7 min; datasheets 3 min |
+| `make bench` | nodelint (on 2 cores: `taskset -c 0,1`) and characterization timings: every corner of every cell from nothing on 2 and 8 cores, and the CPU of the last make check's characterization gates (build/bench/char.md) | not run in this session (it characterizes every corner from nothing on 2 and on 8 cores) |
+| `make platform` | the ORFS platform `platform/nodelint/`: its tech LEF (rule table's margins) and `platform.mk` (site, tap/fill/tie/buffer cells, dont_use) read off tech/ and lib/ into build/platform/nodelint/, then checked against tech/ (`platform/nodelint/check.tcl`) | under 10 s |
+| `make gcd` | ORFS's gcd (`$FLOW_HOME/designs/src/gcd`) through `$FLOW_HOME`'s Makefile on our platform (design config block/gcd/config.mk): synthesis to merged GDS, Magic drc(full) + KLayout DRC, netgen LVS with the hand CDLs, STA at tt/ss with the routed parasitics; build/gcd/nodelint/gcd/result.txt (part of `make check`: the CI design) | 487 s wall with NL_JOBS=2 (ORFS 286 s, merged-GDS DRC 198 s, LVS 1 s) |
+| `make gcd-step` / `make gcd-hd` | the same for gcd_step (block/gcd/gcd_step.v, a combinational gcd step: the bring-up design before the library had a flip-flop) / gcd through the same ORFS on sky130hd | gcd-step 184 s (make test at -j6); gcd-hd 460 s with one core |
+| `make blocks-report` | reports/blocks.md: both libraries through the same ORFS (the runs of make gcd and gcd-hd), shortest period at which the routed block closes at tt and ss (bisection in STA), power at a common clock, leakage, area, route DRC; `make gcd-bench` (in `make bench`): the CI gate's wall time on 2 cores | under 10 s after the four runs it reads |
 
 ### Committed views of the 32x16 macro
 
@@ -446,10 +453,12 @@ build (`tclsh block/rf32x16/views.tcl check` does the same by hand) and fails, n
 input, when one differs from its manifest or a view is not the file its manifest records.
 The inputs (block/rf32x16/views.tcl): for the abstract, the generator's 32x16 netlist and
 plan, the router's tech LEF and its view of the template (site, rail, tracks), the flow and
-P&R scripts, the LEF of each cell of the macro in lib/nodelint.lef (another cell's is no
-input), the environment the P&R reads and the OpenROAD version; for the Liberty, those and
-the macro cells' GDS as make builds them, the merge, extraction and bench scripts, ORFS's
-def2stream and layer map, the PDK's Magic tech and model entry files, and the Magic, KLayout
+P&R scripts, the LEF of each cell of the macro in lib/nodelint.lef and the file's units and
+site (another cell's LEF is no input), the environment the P&R reads and the OpenROAD
+version; for the Liberty, those and the macro cells' GDS as make builds them, the merge,
+extraction and bench scripts, bl_hold.md's bound, ORFS's def2stream and layer map, the PDK's
+Magic tech file and model entry file (the model files it includes stand behind the PDK's
+nodeinfo.json, which names the open_pdks and sky130_fd_pr commits), and the Magic, KLayout
 and ngspice versions. The cells' Liberty and lib/nodelint.v are no input (the P&R reads no
 Liberty; the Verilog drives the gate-level simulation, a check). A change to an input fails
 CI until `make macro` (the abstract) or `make macro-spice` (the Liberty, which reruns `make
@@ -458,13 +467,6 @@ CI does not rebuild the views to compare their bytes: it trusts that the same in
 the same views (two `make macro` runs, and a fresh clone's, wrote the same abstract byte for
 byte; ngspice may differ in the last printed digit between runs, so a rerun Liberty need not
 be byte-identical).
-| `make domino`, `make char-array` | the domino and array measurements (reports in char/reports/) | char-array about 2 min; domino not measured in this session |
-| `make views`, `make datasheets` | Liberty per cell and corner at the signoff corners of char/corners.tcl (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; ss_n40C_1v60, ff_100C_1v95, tt_100C_1v80 defined there, not characterized yet; cells/<c>/<c>_<corner>.lib, lib/nodelint_<corner>.lib), lib/nodelint.v, datasheets/<c>.md, reports/compare_hd.md (part of `make`; one ngspice session per cell and corner under make -jN, each table point a circuit of its own, a cell re-simulated only when its netlist, spec, the characterizer or its corner changed; how: reports/char_notes.md) | every cell at three corners from nothing: 62 min wall on 8 cores (make -j8, with other jobs beside it); tt alone about 20 min; compare_hd 4-7 min; datasheets 3 min |
-| `make bench` | nodelint (on 2 cores: `taskset -c 0,1`) and characterization timings: every corner of every cell from nothing on 2 and 8 cores, and the CPU of the last make check's characterization gates (build/bench/char.md) | not run in this session (it characterizes every corner from nothing on 2 and on 8 cores) |
-| `make platform` | the ORFS platform `platform/nodelint/`: its tech LEF (rule table's margins) and `platform.mk` (site, tap/fill/tie/buffer cells, dont_use) read off tech/ and lib/ into build/platform/nodelint/, then checked against tech/ (`platform/nodelint/check.tcl`) | under 10 s |
-| `make gcd` | ORFS's gcd (`$FLOW_HOME/designs/src/gcd`) through `$FLOW_HOME`'s Makefile on our platform (design config block/gcd/config.mk): synthesis to merged GDS, Magic drc(full) + KLayout DRC, netgen LVS with the hand CDLs, STA at tt/ss with the routed parasitics; build/gcd/nodelint/gcd/result.txt (part of `make check`: the CI design) | 487 s wall with NL_JOBS=2 (ORFS 286 s, merged-GDS DRC 198 s, LVS 1 s) |
-| `make gcd-step` / `make gcd-hd` | the same for gcd_step (block/gcd/gcd_step.v, a combinational gcd step: the bring-up design before the library had a flip-flop) / gcd through the same ORFS on sky130hd | gcd-step 184 s (make test at -j6); gcd-hd 460 s with one core |
-| `make blocks-report` | reports/blocks.md: both libraries through the same ORFS (the runs of make gcd and gcd-hd), shortest period at which the routed block closes at tt and ss (bisection in STA), power at a common clock, leakage, area, route DRC; `make gcd-bench` (in `make bench`): the CI gate's wall time on 2 cores | under 10 s after the four runs it reads |
 
 Usage of the kit itself: `nodelint/nodelint [--template NAME|FILE] [--lef FILE] LAYOUT [CELL]`
 (a .mag or .gds), `nodelint/nodelint --lib` (all our cells),
