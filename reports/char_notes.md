@@ -334,6 +334,9 @@ CI; `make bench` measures on 2 and 8 cores):
 - `make views` from nothing, every cell at three corners, with the states of
   every default arc: about a quarter of an hour at make -j5 beside other jobs;
   reports/compare_hd.md (char/compare.tcl) several minutes on one core.
+- `make macro` (the 32x16: routing, DRC, LVS, nodelint, gate-level simulation):
+  1,068 s and 1,182 s of the flow at make -j3 (load 7-8); `make macro-spice`: the
+  benches 2,227 s with tt and ss side by side, one core and about 6 GB each.
 - One domino bench corner (`char/domino/run.tcl bench tt`): one ngspice
   session of every layout variant, a few minutes on one core; the quick bench
   of dor4_1 as built, under a minute.

@@ -43,16 +43,19 @@ phase may last at most 0.68 ms (the Liberty's `max_clock_high_phase`, see
 | die (um) | 189.52 x 217.60 = 41,240 um2 | 155.88 x 155.88 = 24,297 um2 |
 | cell area without tap/fill | 22,492 um2 | 12,825 um2 |
 | storage + read port per bit | 32.5 um2 (lat_we_1 22.5 + rfrd_1 10.0) | 15.0 um2 (dlxtp_1; read mux separate) |
-| instances (with tap and fill) | 3000 | 2531 |
+| instances (with tap and fill) | 2990 | 2531 |
 | detailed-route violations | 0 | 0 |
 | Magic drc(full) / KLayout sky130A_mr (feol, beol, offgrid) | 0 / 0 | 0 / 0 |
 | netgen LVS vs write_verilog -include_pwr_gnd | match | not run (hd CDL not wired into the flow) |
 | gate-level simulation (iverilog, lib/nodelint.v) | pass: every word written and read back, pattern and complement, 196 checks | - |
 
-Step times of `make macro` (2 cores of an 8-core machine shared with other
-jobs, load average near 20, build/macro/rf32x16/result.txt): OpenROAD 1472 s
-(detailed route 1471 s), merge 3 s, Magic DRC + extraction and KLayout DRC 514 s,
-nodelint 76 s; 2069 s in all. With the kit's tech LEF the detailed route took 131 s
+Step times of `make macro` (issue 27's regeneration, the first of two runs that
+wrote the same DEF and abstract byte for byte: `make -j3 macro` on an 8-core
+machine shared with other jobs, load average 7-8; OpenROAD, Magic and KLayout run
+one thread each; build/macro/rf32x16/result.txt): OpenROAD 649 s (detailed route
+648 s), merge 2 s, Magic DRC + extraction and KLayout DRC 386 s, nodelint 28 s;
+1068 s in all (the second run 1182 s; an earlier run at load 20: OpenROAD 1472 s,
+2069 s). With the kit's tech LEF the detailed route took 131 s
 (678 s in all): met1 at the table's 0.17 width and 0.17 space fills the 0.34 um
 track pitch exactly, and the router needs many more iterations to clear it. The hd
 array (earlier run, 8 cores): OpenROAD 169 s, DRC 427 s.
@@ -77,18 +80,22 @@ at the end of the phase) and every latch output holds its word.
 | | rf32x16 tt | rf32x16 ss | rf8x4 tt | rf8x4 ss |
 |---|---|---|---|---|
 | reads / writes correct | 5/5, 5/5 | 5/5, 5/5 | 5/5, 5/5 | 5/5, 5/5 |
-| read access CLK rise -> Q (ns) | 1.436 | 2.165 | 0.965 | 1.490 |
-| write time CLK rise -> latch flipped (ns) | 1.143 | 1.739 | 0.837 | 1.295 |
-| bit-line precharge CLK fall -> RBL 90 % (ns) | 0.583 | 0.742 | 0.408 | 0.525 |
-| energy per read cycle (pJ) | 6.08 | 4.81 | 2.39 | 1.74 |
-| energy per write cycle, 16 (4) bits flipping (pJ) | 8.79 | 6.89 | 3.08 | 2.26 |
+| read access CLK rise -> Q (ns) | 1.374 | 2.073 | 0.965 | 1.490 |
+| write time CLK rise -> latch flipped (ns) | 1.143 | 1.741 | 0.837 | 1.295 |
+| bit-line precharge CLK fall -> RBL 90 % (ns) | 0.583 | 0.730 | 0.408 | 0.525 |
+| energy per read cycle (pJ) | 5.68 | 4.50 | 2.39 | 1.74 |
+| energy per write cycle, 16 (4) bits flipping (pJ) | 8.79 | 6.90 | 3.08 | 2.26 |
 | leakage, precharge state, every latch 0 (uW) | 0.751 | 4.005 | 0.107 | 0.542 |
-| ngspice time (s) | 2101 | 2185 | 162 | 168 |
+| ngspice time (s) | 2139 | 2223 | 162 | 168 |
 
-The 32x16 columns are from the routing before the router kept the rule table's
-margins (make macro-spice, about an hour per corner, not re-run); the 8x4 columns
-from `make macro-ci` routed with the margins (met1 wires 0.17 um apart instead of
-0.14: the 8x4 read access 0.944 -> 0.965 ns at tt, 1.453 -> 1.490 ns at ss).
+Both sizes are routed with the rule table's margins. The 32x16 columns are issue
+27's `make macro-spice` (2,227 s wall, the two corners in parallel, one core and
+about 6 GB each, on the routing `make macro` committed); before, they were from the
+routing without the margins and the committed Liberty had not been regenerated
+since (read access 1.436 / 2.165 ns and read energy 6.08 / 4.81 pJ at tt / ss; at
+ss write 1.739 ns, precharge 0.742 ns, write energy 6.89 pJ). The 8x4 columns are
+from `make macro-ci` (met1 wires 0.17 um apart instead of 0.14: the 8x4 read access
+0.944 -> 0.965 ns at tt, 1.453 -> 1.490 ns at ss).
 
 Energy is the supply charge times VDD over one cycle window; it is dominated
 by the clocked circuits, not by the bits: every cycle precharges all 64
@@ -114,7 +121,7 @@ signals met1-met5). block/rf32x16/gen_hd.tcl, pnr_hd.tcl, hd_flow.tcl
 | | ours, rf32x16 | hd32x16 |
 |---|---|---|
 | die area | 41,240 um2 (1.70x) | 24,297 um2 |
-| read access | 1.44 ns tt, 2.17 ns ss: CLK rise -> Q, ngspice (address set up before CLK rises) | 3.55 ns tt, 7.02 ns ss: RA -> Q through the mux tree, OpenSTA with the hd Liberty and OpenROAD's parasitics |
+| read access | 1.37 ns tt, 2.07 ns ss: CLK rise -> Q, ngspice (address set up before CLK rises) | 3.55 ns tt, 7.02 ns ss: RA -> Q through the mux tree, OpenSTA with the hd Liberty and OpenROAD's parasitics |
 | write | 1.14 ns tt, 1.74 ns ss: CLK rise -> latch flipped, ngspice | 1.80 ns tt, 3.40 ns ss: CLK -> GATE -> Q of the latest latch, OpenSTA |
 | leakage | 0.75 uW tt, 4.0 uW ss (ngspice op) | 0.006 uW tt, 10.3 uW ss (hd Liberty) |
 
@@ -124,7 +131,7 @@ every bit flipping 2.98 pJ vs 0.60 pJ; the hd read access RA -> Q is 1.19 ns
 (tt) against our CLK -> Q 0.94 ns. The hd array is smaller (its cells are
 half our 5.44 um height and it has no precharge or domino periphery) and uses
 a tenth of the energy per access; ours gives a clocked, registered-address
-read with a 1.44 ns access at 32 words (tt; 2.17 ns at ss), against the hd
+read with a 1.37 ns access at 32 words (tt; 2.07 ns at ss), against the hd
 array's 3.55 ns RA -> Q (OpenSTA, tt).
 
 ## Read bit line hold (issue 17)
@@ -158,6 +165,13 @@ bench at the bound reads 0 (X below 10 % VDD), and the damaged input, a phase 2.
 the bound (past t_fail), reads 1 and is flagged.
 
 ## Views
+
+Written by `make macro` (the abstract) and `make macro-spice` (the Liberty), each
+with a manifest beside it (rf32x16.lef.manifest, rf32x16.lib.manifest): the sha256
+of the views and of every input they were built from, and the tool versions
+(block/rf32x16/views.tcl). CI builds only the 8x4 and regenerates none of these
+views; it recomputes the manifests' inputs from the tree and fails, naming each,
+when one changed (tests/macro.test.tcl; README, "Committed views of the 32x16 macro").
 
 - block/rf32x16/views/rf32x16.lef: OpenROAD write_abstract_lef of the routed
   macro (pins on met2/met3 at the edges, met4 power straps, OBS).
