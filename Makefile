@@ -42,8 +42,8 @@ build/$(1)/$(1).gds: cells/$(1)/$(1).tcl $(BUILDER)
 	@cp build/$(1)/$(1).lef cells/$(1)/$(1).lef
 	@echo "built $(1)"
 
-build/$(1)/$(1).spice: build/$(1)/$(1).gds flow/extract.tcl flow/pex.tcl flow/util.tcl
-	@cd build/$(1) && NL_CELL=$(1) $(MAGIC) $(CURDIR)/flow/extract.tcl > extract.log 2>&1 \
+build/$(1)/$(1).spice: build/$(1)/$(1).gds flow/extract.tcl flow/pex.tcl flow/extract_run.tcl
+	@tclsh flow/extract_run.tcl $(1) build/$(1) > build/$(1)/extract.log 2>&1 \
 	  || { echo "extract: $(1): magic failed (see build/$(1)/extract.log)" >&2; exit 1; }
 	@test -s $$@ || { echo "extract: $(1): no netlist" >&2; exit 1; }
 

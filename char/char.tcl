@@ -454,11 +454,17 @@ proc char::model_lines {cname pexes} {
     set d $::env(PDK_ROOT)/sky130A/libs.tech/combined
     set known {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_hvt
                sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt}
-    set used {}
+    set used {}; set sizes [dict create]
     foreach p $pexes {
-        foreach {- dev} [regexp -all -inline -line {^[Xx]\S*\s.*\s(sky130_fd_pr__\S+)\s} [readfile $p]] {
+        foreach {- dev ps} [regexp -all -inline -line {^[Xx]\S*\s.*?\s(sky130_fd_pr__\S+)\s(.*)$} [readfile $p]] {
             if {$dev ni $known} { return [list ".lib $d/sky130.lib.spice [dict get $C model]"] }
             if {$dev ni $used} { lappend used $dev }
+            if {![regexp {\ml=([0-9.eE+-]+)} $ps -> l] || ![regexp {\mw=([0-9.eE+-]+)} $ps -> w]} {
+                cfail "char: $p: a $dev without l= and w="
+            }
+            set nf [expr {[regexp {\mnf=([0-9]+)} $ps -> n] ? $n : 1}]
+            dict set sizes $dev [list $l $w] 1
+            dict set sizes $dev [list $l [expr {$w / double($nf)}]] 1
         }
     }
     set l {}
@@ -466,26 +472,41 @@ proc char::model_lines {cname pexes} {
     foreach f [list parameters_fet_[dict get $C model] parameters_res_nom parameters_cap_nom models_global] {
         lappend l ".include $d/continuous/$f.spice"
     }
-    if {[llength $used]} { lappend l ".include [fet_models $d/continuous/models_fet.spice [lsort $used]]" }
+    if {[llength $used]} { lappend l ".include [fet_models $d/continuous/models_fet.spice [lsort $used] $sizes]" }
     return $l
 }
 
 # The kit's models_fet.spice with only the device subcircuits the circuit
-# uses (each holds its own model bins) and the lines outside any subcircuit:
-# every arc point is a circuit of its own, and parsing the 2 MB file of 22
-# device families was most of a point's `source` (nand2_1: 0.10 -> 0.06 s with
-# three families; results byte-identical).  Written once per family set into
-# build/char/models/ (a run-time copy outside the sources), atomically:
-# sessions run side by side.
-proc char::fet_models {src keep} {
+# uses and, in each, only the model bins whose length and width ranges hold a
+# device of the circuit (SIZES: family -> {l w} in um -> 1), with the lines
+# outside any subcircuit.  Every arc point is a circuit of its own and parsing
+# the models was most of a point's `source` (2 MB for 22 families; 600 kB for
+# the two our cells use, 48 bins each: a `source` took three times the
+# point's transient).  ngspice picks a bin by the device's l and w, so the
+# bins kept are the ones it would pick: results byte-identical (the Liberty
+# of every cell at every corner, make views).  Written once per family and
+# bin set into build/char/models/ (a run-time copy outside the sources),
+# atomically: sessions run side by side.
+proc char::fet_models {src keep sizes} {
     variable root
-    set out $root/build/char/models/models_fet_[join [lmap k $keep { string map {sky130_fd_pr__ ""} $k }] -].spice
+    set bins [list $keep [lsort [lmap {k v} $sizes {list $k [lsort -dictionary [dict keys $v]]}]]]
+    set tag [format %08x [zlib crc32 $bins]]
+    set out $root/build/char/models/models_fet_[join [lmap k $keep { string map {sky130_fd_pr__ ""} $k }] -]_$tag.spice
     if {[file exists $out] && [file mtime $out] >= [file mtime $src]} { return $out }
     set f [open $src]; set lines [split [read $f] \n]; close $f
-    set kept {}; set in ""
+    set kept {}; set in ""; set model {}
     foreach line $lines {
         if {$in eq "" && [regexp {^\.subckt\s+(\S+)} $line -> name]} {
             set in $name; set take [expr {$name in $keep}]
+        }
+        if {$in ne "" && $take && ([regexp -nocase {^\.model\s} $line] || [regexp -nocase {^\.ends\M} $line])} {
+            # a model bin ends where the next begins or the subcircuit ends
+            if {[llength $model] && [bin_holds $model [dict get $sizes $in]]} { lappend kept {*}$model }
+            set model {}
+            if {[regexp -nocase {^\.model\s} $line]} { lappend model $line; continue }
+        } elseif {[llength $model]} {
+            lappend model $line
+            continue
         }
         if {$in eq "" || $take} { lappend kept $line }
         if {$in ne "" && [regexp -nocase {^\.ends\M} $line]} { set in "" }
@@ -495,6 +516,22 @@ proc char::fet_models {src keep} {
     set f [open $tmp w]; puts -nonewline $f [join $kept \n]; close $f
     file rename -force $tmp $out
     return $out
+}
+# a model bin (its lines) holds a device of SIZES ({l w} in um -> 1): its
+# lmin..lmax and wmin..wmax (m) hold the device's l and w, ends included; a
+# model without limits holds every device
+proc char::bin_holds {model sizes} {
+    set t [join $model " "]
+    foreach k {lmin lmax wmin wmax} {
+        if {![regexp -nocase "\\m$k\\s*=\\s*(\[0-9.eE+-\]+)" $t -> v]} { return 1 }
+        set $k $v
+    }
+    foreach lw [dict keys $sizes] {
+        lassign $lw l w
+        set l [expr {$l * 1e-6}]; set w [expr {$w * 1e-6}]
+        if {$l >= $lmin * (1 - 1e-9) && $l <= $lmax * (1 + 1e-9) && $w >= $wmin * (1 - 1e-9) && $w <= $wmax * (1 + 1e-9)} { return 1 }
+    }
+    return 0
 }
 
 proc char::fmt {x} {

@@ -212,13 +212,14 @@ if {[catch {
         lappend fours $o; lappend hdcells $k
     }
     # the kit side, extracted into build/char/hd (Magic, from the PDK GDS)
+    # one cell a session in flow/extract_run.tcl's canonical place, so the
+    # netlist does not depend on which cells were extracted before
     set need [lmap k [lsort -unique $hdcells] {expr {[file exists $char::root/build/char/hd/hd_$k.pex.spice] ? [continue] : $k}}]
-    if {[llength $need]} {
-        set env(NL_HD_CELLS) $need
-        # its log goes beside build/char/hd (a fresh tree has no build/char yet)
-        file mkdir $char::root/build/char
-        catch {exec {*}[magic_cmd] $char::root/char/extract_hd.tcl > $char::root/build/char/extract_hd.log 2>@1}
-        foreach k $need { if {![file exists $char::root/build/char/hd/hd_$k.pex.spice]} { error "compare: hd $k not extracted (see build/char/extract_hd.log)" } }
+    file mkdir $char::root/build/char/hd
+    foreach k $need {
+        if {[catch {exec tclsh $char::root/flow/extract_run.tcl -hd $k $char::root/build/char/hd > $char::root/build/char/hd/extract_$k.log 2>@1}]} {
+            error "compare: hd $k not extracted (see build/char/hd/extract_$k.log)"
+        }
     }
     foreach k [lsort -unique $hdcells] {
         dict set char::extra hd_$k [dict create spec $char::root/char/hd_specs/hd_$k.tcl pex $char::root/build/char/hd/hd_$k.pex.spice]

@@ -6,7 +6,9 @@
 # writes OUT/PREFIX<cell>.pex.spice (subckt PREFIX<cell>); OUT defaults to
 # build/char/hd, PREFIX to hd_.  An unknown cell is a one-line error, exit 2.
 set root [file normalize [file dirname [info script]]/..]
-source $root/flow/pex.tcl
+# flow/pex.tcl, or its copy beside this script (flow/extract_run.tcl -hd)
+set pex [file join [file dirname [info script]] pex.tcl]
+source [expr {[file exists $pex] ? $pex : "$root/flow/pex.tcl"}]
 set out [expr {[info exists env(NL_HD_OUT)] ? $env(NL_HD_OUT) : "$root/build/char/hd"}]
 set pre [expr {[info exists env(NL_HD_PREFIX)] ? $env(NL_HD_PREFIX) : "hd_"}]
 file mkdir $out

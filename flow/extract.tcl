@@ -1,7 +1,9 @@
-# Extract one cell for LVS: build/<cell>/<cell>.spice (no parasitics) and,
-# for characterization, build/<cell>/<cell>.pex.spice (R and C).
+# Extract one cell for LVS: <cell>.spice (no parasitics) and, for
+# characterization, <cell>.pex.spice (R and C), beside <cell>.mag.
 #   NL_CELL=<cell> ?NL_DIR=<dir>? magic ... flow/extract.tcl
-# (NL_DIR: another folder holding <cell>.mag, default build/<cell>)
+# (NL_DIR: the folder holding <cell>.mag, default build/<cell>).  The build
+# and the tests run it through flow/extract_run.tcl, which makes the netlist
+# the same wherever and by whomever it is run (see there).
 set root [file normalize [file dirname [info script]]/..]
 set cell $env(NL_CELL)
 set dir [expr {[info exists env(NL_DIR)] ? [file normalize $env(NL_DIR)] : "$root/build/$cell"}]
@@ -13,7 +15,7 @@ extract path $dir
 extract all
 ext2spice lvs
 ext2spice -p $dir -o $dir/$cell.spice
-source $root/flow/pex.tcl
+source [file join [file dirname [info script]] pex.tcl]
 nl_diode_units $dir/$cell.spice
 # parasitic netlist: coupling C and resistance (only where there are devices:
 # extresist has nothing to do, and crashes, on a cell with none)

@@ -24,9 +24,10 @@ proc timed {name body} {
 # tables are keyed by addresses, so the order in which extraction sums a
 # node's capacitance, and the last printed digit, followed the random
 # addresses (lat_we_1: C43 0.14011f or 0.14012f in repeated runs of one GDS,
-# aoi22_1 likewise).  With -R every run gives the same netlist, whatever the
-# folder or the environment (77 cells, five runs in folders of different
-# depth and with another environment: byte-identical).
+# aoi22_1 likewise).  With -R one command in one environment repeats itself;
+# the addresses still follow the environment and the paths Magic is given, so
+# the extractions whose netlists are measured run through
+# flow/extract_run.tcl, which fixes those too.
 proc magic_cmd {} {
     return [list {*}[no_aslr] magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
 }

@@ -36,10 +36,10 @@ build/char/array/result_%.txt: $(CHAR_ARRAY_DEPS)
 	  tail -1 build/char/array/char_$*.log; test $$st -eq 0
 
 # the kit cells of the comparison, extracted from the PDK's GDS into build/
-build/char/array/hd/hd.ok: char/extract_hd.tcl flow/pex.tcl
+build/char/array/hd/hd.ok: char/extract_hd.tcl flow/pex.tcl flow/extract_run.tcl
 	@mkdir -p build/char/array/hd
 	@rm -f $@
-	@NL_HD_CELLS="dlxtp_1 xnor2_1" NL_HD_OUT=$(CURDIR)/build/char/array/hd $(MAGIC) char/extract_hd.tcl > build/char/array/extract_hd.log 2>&1; \
+	@{ tclsh flow/extract_run.tcl -hd dlxtp_1 build/char/array/hd && tclsh flow/extract_run.tcl -hd xnor2_1 build/char/array/hd; } > build/char/array/extract_hd.log 2>&1; \
 	  test -s build/char/array/hd/hd_dlxtp_1.pex.spice -a -s build/char/array/hd/hd_xnor2_1.pex.spice \
 	  || { echo "char-array: kit cells not extracted (see build/char/array/extract_hd.log)" >&2; exit 1; }
 	@touch $@

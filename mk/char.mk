@@ -134,7 +134,7 @@ lib/nodelint.v: char/verilog.tcl char/char.tcl lib/nodelint_tt_025C_1v80.lib $(f
 # session, written into build/reports/ (make check's copy, which
 # tests/reports.test.tcl compares with the committed report figure by figure)
 # and copied into reports/ by `make` where it differs
-build/reports/compare_hd.md: char/compare.tcl char/extract_hd.tcl flow/pex.tcl flow/util.tcl $(CHAR_SRC) $(wildcard char/hd_specs/*.tcl) \
+build/reports/compare_hd.md: char/compare.tcl char/extract_hd.tcl flow/pex.tcl flow/extract_run.tcl $(CHAR_SRC) $(wildcard char/hd_specs/*.tcl) \
 		$(foreach c,$(CHAR_CELLS),build/$(c)/$(c).spice char/specs/$(c).tcl)
 	@mkdir -p build/reports
 	@tclsh char/compare.tcl $@

@@ -578,13 +578,14 @@ test "limits: the balance check holds the stated 0.02 on the fall side too, and 
 }
 
 # --- a regeneration is repeatable (issue 21) ---------------------------------
-test "char: Magic extracts lat_we_1 and aoi22_1 again, in another folder, byte for byte as the build did (address randomization off)" {
+test "char: Magic extracts lat_we_1 and aoi22_1 again, from another folder with another environment, byte for byte as the build did (flow/extract_run.tcl)" {
     foreach c {lat_we_1 aoi22_1} {
-        set d $::root/build/char/repeat/extract/$c
+        set d $::root/build/char/repeat/extract/a/much/deeper/folder/than/the/build/$c
         file delete -force $d
         file mkdir $d
         file copy $::root/build/$c/$c.mag $d/$c.mag
-        lassign [magic_script $::root/flow/extract.tcl $d/extract.log NL_CELL $c NL_DIR $d] code log
+        # another caller: its folder, a larger environment
+        lassign [run env NL_REPEAT_TEST=[string repeat x 4000] sh -c "cd $d && tclsh $::root/flow/extract_run.tcl $c ."] code log
         expect {[file exists $d/$c.pex.spice]} "$c: no netlist: [lindex [split [string trim $log] \n] end]"
         expect {[readfile $d/$c.pex.spice] eq [readfile $::root/build/$c/$c.pex.spice]} "$c: the second extraction differs from the build's"
     }

@@ -537,7 +537,8 @@ foreach c $sel { if {![dict exists $corners $c]} { fail "array_char: unknown cor
 # the kit cells, extracted into build/ (never into the repository)
 set hd $root/build/char/array/hd
 if {![file exists $hd/hd_dlxtp_1.pex.spice] || ![file exists $hd/hd_xnor2_1.pex.spice]} {
-    set env(NL_HD_CELLS) "dlxtp_1 xnor2_1"; set env(NL_HD_OUT) $hd
-    magic_run $root/char/extract_hd.tcl $root/build/char/array/extract_hd.log
+    foreach k {dlxtp_1 xnor2_1} {
+        catch {exec tclsh $root/flow/extract_run.tcl -hd $k $hd > $root/build/char/array/extract_hd_$k.log 2>@1}
+    }
 }
 foreach c $sel { run_corner $c }

@@ -49,7 +49,7 @@ proc variant {cell new gensub cdlsub} {
     writef $dir/$new.cdl $cdl
     set log [magic_env $root/flow/build_cell.tcl $dir/build.log NL_CELL $new NL_OUT $dir NL_GEN $dir/$new.gen.tcl]
     if {![file exists $dir/$new.mag]} { fail "prep: $new: build failed (see $dir/build.log)" }
-    magic_env $root/flow/extract.tcl $dir/extract.log NL_CELL $new
+    catch {exec tclsh $root/flow/extract_run.tcl $new $dir > $dir/extract.log 2>@1}
     if {![file exists $dir/$new.pex.spice]} { fail "prep: $new: extraction failed (see $dir/extract.log)" }
     if {[catch {exec tclsh $root/flow/lvs.tcl $new $dir/$new.cdl} out]} { fail "prep: $new: $out" }
     puts "  $new: [lindex [split $out \n] 0]"
@@ -68,7 +68,7 @@ proc prep {} {
         file delete -force $dir
         magic_env $root/char/domino/hd_mag.tcl $root/build/domino/hd_$c.log NL_HD_CELL $c
         if {![file exists $dir/$c.mag]} { fail "prep: $c: not read from the PDK GDS (see build/domino/hd_$c.log)" }
-        magic_env $root/flow/extract.tcl $dir/extract.log NL_CELL $c
+        catch {exec tclsh $root/flow/extract_run.tcl $c $dir > $dir/extract.log 2>@1}
         if {![file exists $dir/$c.pex.spice]} { fail "prep: $c: extraction failed" }
         puts "  $c: extracted"
     }

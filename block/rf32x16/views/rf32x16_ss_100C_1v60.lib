@@ -1,7 +1,7 @@
 /* rf32x16, corner ss_100C_1v60: measured by block/rf32x16/spice.tcl on the
    Magic-extracted macro (C only) with ngspice; scalar values at the bench's
-   input edge and 10 fF on Q.  Energy per cycle (fJ): idle 9521.2,
-   read 4497.5, write 6496.5 (all bits flipping: 6897.4). */
+   input edge and 10 fF on Q.  Energy per cycle (fJ): idle 9548.9,
+   read 4497.7, write 6496.6 (all bits flipping: 6897.5). */
 library (rf32x16_ss_100C_1v60) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -95,8 +95,8 @@ library (rf32x16_ss_100C_1v60) {
         rise_constraint (scalar) { values ("0.0000"); }
         fall_constraint (scalar) { values ("0.0000"); } }
       timing () { related_pin : "CLK"; timing_type : hold_falling;
-        rise_constraint (scalar) { values ("0.9201"); }
-        fall_constraint (scalar) { values ("0.9201"); } }
+        rise_constraint (scalar) { values ("0.9210"); }
+        fall_constraint (scalar) { values ("0.9210"); } }
     }
     bus (Q) {
       bus_type : data;

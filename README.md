@@ -28,13 +28,17 @@ shown to fail on a damaged input just past its limit and to pass one just inside
   cell, pin, related pin, table and [row,column]. The sequential searches
   (setup/hold, recovery/removal, min_pulse_width) are left out of that run and
   re-simulated at every table point of every corner by `char/seqcheck.tcl`.
-- **Why 2 %.** Magic runs with address randomization off (`setarch -R`,
-  flow/util.tcl `magic_cmd`): its hash tables are keyed by addresses, and with
-  randomization the same GDS extracted lat_we_1 with one capacitor 0.14011f or
-  0.14012f in different runs. ngspice on one deck, one thread, gives the same bytes
-  run to run, so a regeneration on the same machine is the committed file. The
-  tolerance covers what is left, the simulation's answer to a netlist that differs
-  in its last printed digits: measured on 110 netlists of 55 cells with one capacitor
+- **Why 2 %.** Magic's hash tables are keyed by addresses, and the same GDS
+  extracted lat_we_1 with one capacitor 0.14011f or 0.14012f in different runs:
+  with address randomization, and with it off but another environment or folder.
+  Every extraction whose netlist is measured now runs through `flow/extract_run.tcl`:
+  randomization off (`setarch -R`), an environment of fixed variables only, a fresh
+  folder of fixed length holding copies of the layout and the scripts, one cell a
+  session; the same layout then gives the same netlist from any clone, caller and
+  folder. ngspice on one deck, one thread, gives the same bytes run to run, so a
+  regeneration is the committed file. The tolerance covers what could still differ,
+  the simulation's answer to a netlist whose last printed digits differ (another
+  machine's arithmetic): measured on 110 netlists of 55 cells with one capacitor
   moved by one unit of its fifth digit, and on cells with every capacitor moved so
   (reports/char_notes.md, "How close a regeneration is").
 - **Timing groups without `when`** cover every state of the other inputs in which

@@ -302,12 +302,19 @@ and conditions must be equal.
   randomization the same GDS extracted lat_we_1 with C43 0.14011f in some runs
   and 0.14012f in others (aoi22_1 likewise: C11 0.1801f / 0.18009f), and the
   tt regeneration of lat_we_1 from the second moved ten figures (up to
-  0.33 %, fall_transition 38.65 / 38.78 ps). Every Magic run of the flow now
-  has randomization off (`setarch -R`, flow/util.tcl `magic_cmd`, the
-  Makefile's MAGIC): five extractions of all 77 cells, two of them in folders
-  of other depths with another environment, gave byte-identical netlists, the
-  same as make's. ngspice on one deck with one thread gives the same bytes run
-  to run. So on this machine a regeneration is the committed file.
+  0.33 %, fall_transition 38.65 / 38.78 ps). Randomization off (`setarch -R`,
+  flow/util.tcl `magic_cmd`) made one command repeat itself, but not another
+  caller's: a CI run's test extracted lat_we_1 again from its own environment
+  and got the other C43 than its build. The addresses follow everything
+  Magic allocates, the environment and the paths it is given included. So
+  every extraction whose netlist is measured runs through
+  `flow/extract_run.tcl`: randomization off, `env -i` with fixed variables, a
+  fresh folder /tmp/nlx.XXXXXXXX (always that long) holding copies of the
+  layout and the two scripts, one cell a session (the kit's cells of the
+  comparisons too). The 73 cells with devices extracted so from three
+  contexts (folders of other depths, an environment 5 kB larger) gave
+  byte-identical netlists. ngspice on one deck with one thread gives the same
+  bytes run to run. So a regeneration is the committed file.
 - What is left is the simulation's answer to a netlist that differs in its
   last printed digits (a machine whose extraction rounds one capacitor the
   other way, the variation the runs above showed). Measured at tt with this
