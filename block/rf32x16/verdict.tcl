@@ -27,28 +27,24 @@ proc mverdict::judge {r B vdd hd} {
     lassign [plan $B] - - expect writes
     set okr 0; set nr 0; set okw 0; set nw 0; set first ""
     dict for {k exp} $expect {
-        set bad 0
-        for {set i 0} {$i < $B} {incr i} {
-            set v [expr {[dict exists $r q${k}_$i] ? [dict get $r q${k}_$i] : ""}]
-            set want [expr {($exp >> $i) & 1}]
-            if {[level_bad $v $want $vdd]} {
-                set bad 1
-                if {$first eq ""} { set first "read cycle $k bit $i: Q=[expr {$v eq "" ? "?" : [format %.3f $v]}] V, expected $want" }
-            }
-        }
-        incr nr; if {!$bad} { incr okr }
+        set why [word_problem $r q $k $B $exp $vdd "read cycle $k" Q]
+        incr nr; if {$why eq ""} { incr okr } elseif {$first eq ""} { set first $why }
     }
     foreach {k w val} [expr {$hd ? {} : $writes}] {
-        set bad 0
-        for {set i 0} {$i < $B} {incr i} {
-            set v [expr {[dict exists $r s${k}_$i] ? [dict get $r s${k}_$i] : ""}]
-            set want [expr {($val >> $i) & 1}]
-            if {[level_bad $v $want $vdd]} {
-                set bad 1
-                if {$first eq ""} { set first "write cycle $k bit $i: latch=[expr {$v eq "" ? "?" : [format %.3f $v]}] V, expected $want" }
-            }
-        }
-        incr nw; if {!$bad} { incr okw }
+        set why [word_problem $r s $k $B $val $vdd "write cycle $k" latch]
+        incr nw; if {$why eq ""} { incr okw } elseif {$first eq ""} { set first $why }
     }
     return [list $okr $nr $okw $nw $first]
+}
+# the first bit of word VAL (B bits) whose level in r (keys PREFIX<k>_<bit>)
+# is not the one expected, as "WHAT bit i: NAME=v V, expected b"; "" if none
+proc mverdict::word_problem {r prefix k B val vdd what name} {
+    for {set i 0} {$i < $B} {incr i} {
+        set v [expr {[dict exists $r ${prefix}${k}_$i] ? [dict get $r ${prefix}${k}_$i] : ""}]
+        set want [expr {($val >> $i) & 1}]
+        if {[level_bad $v $want $vdd]} {
+            return "$what bit $i: $name=[expr {$v eq "" ? "?" : [format %.3f $v]}] V, expected $want"
+        }
+    }
+    return ""
 }

@@ -31,7 +31,8 @@ namespace eval views {
     # Verilog only drives the gate-level simulation, a check, not a view).
     variable lef_files {block/rf32x16/flow.tcl block/rf32x16/pnr.tcl block/pnr_common.tcl tech/route.tcl}
     variable lib_files {block/rf32x16/common.tcl block/rowtest/flow.tcl block/rowtest/magic_check.tcl
-        block/rf32x16/pex.tcl block/rf32x16/spice.tcl block/rf32x16/bl_hold.md flow/spiceinit.tcl}
+        block/rf32x16/pex.tcl block/rf32x16/spice.tcl block/rf32x16/verdict.tcl block/rf32x16/bl_hold.md
+        flow/spiceinit.tcl flow/util.tcl}
     variable lef_env {NL_SIGNAL_LAYERS NL_LIBS}
     variable lib_env {NL_SPICE_PEX}
     # what the merge reads of ORFS and what extraction and ngspice read of the PDK
