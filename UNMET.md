@@ -24,5 +24,5 @@ not here, and on a row here with a field missing.
 | lint-cell-speed | nodelint, one cell of ours, every check with abutment, 2 cores | < 1 s | 16.4-18.3 s wall, 15.2-15.4 s CPU (inv_1) at host load 25-27, where the same command gave 5.4 s / 5.7 s CPU at load 15-19; without abutment 1.1 s; floor: a fresh KLayout running an empty script costs 5.8 s CPU here (its Ruby and Python bindings registered at startup, `klayout -b -d 31`), the kit's deck on inv_1 alone 10.8 s CPU of which its 785 operations 1.7 s, so not below 1 s with the kit's deck in a KLayout process per run | 2 cores (taskset -c 0,1), host load 25-27 | `taskset -c 0,1 tclsh nodelint/nodelint build/inv_1/inv_1.gds`; make nodelint-bench | 15 |
 | lint-lib-speed | nodelint --lib, every check and all-pairs abutment, 2 cores | < 30 s | 220 s wall, 216 s CPU for 51 cells at host load 27 (geometry 3.8 s, abutment composite 214.5 s); the composite draws each seam once (one chain in rows of one tap span, a pair and its mirror image one seam): make's build/drc/abut.drc 192 s wall / 212 s CPU against 701 s / 684 s for the pair rows at load 25 (NL_JOBS=2, two cores), Magic drc(full) the larger part | 2 cores (taskset -c 0,1), host load 27 | `taskset -c 0,1 tclsh nodelint/nodelint -q --lib --no-reuse` | 15 |
 | hd-lint-speed | nodelint on every sky130_fd_sc_hd cell with abutment, 2 cores | < 60 s | 371 s wall, 293 s CPU at host load 25 (79-105 s wall at load 15-19 before); same session on taskset -c 4,5: 313 s / 344 s CPU with four self-abutment rows, 284 s / 291 s with three (geometry about 40 s, Magic about 145 s, KLayout about 90 s wall) | 2 cores (taskset -c 0,1), host load 25 | taskset -c 0,1 make nodelint-hd | 15 |
-| ci-time | .ci/run from a fresh clone, taskset -c 0,1 | < 20 min | 43.8 min (2,630 s: 408 passed, 0 failed, at 7444ea0; make build+check 2,147 s of it). make check now regenerates all three corners in full (issue 20), the states, reports and cases of issues 21-27 were added; the characterization's model bins were trimmed to the devices (about twice as fast) | 2 cores (taskset -c 6,7, other jobs on the other cores) | taskset -c 0,1 .ci/run | 16 |
+| ci-time | .ci/run from a fresh clone, taskset -c 0,1 | < 20 min | 47.4 min (2,843 s: 408 passed, 0 failed, at 9c3b033; make build+check 2,312 s of it); 43.8 min at 7444ea0 on cores 6,7 with other jobs beside it. make check now regenerates all three corners in full (issue 20) and runs the states, report and case checks of issues 21-27; the characterization's model bins were trimmed to the devices (about twice as fast) | 2 cores (taskset -c 0,1) | taskset -c 0,1 .ci/run | 16 |
 | gcd-area | gcd cell area (logic cells), ours / sky130_fd_sc_hd, same ORFS | <= 2x | 2.32x (10112 / 4359 um2; 582 / 448 instances); the 16-track cells at the template's height are larger than the kit's cell for cell (reports/compare_hd.md); gcd_step 1.92x (5813 / 3032 um2) (reports/blocks.md) | - | make gcd; make gcd-hd; make blocks-report (reports/blocks.md) | 13 |
